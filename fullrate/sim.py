@@ -1,0 +1,126 @@
+"""Run ngspice decks in parallel, one thread each, with a timeout and a progress line.
+
+A deck writes its results with `echo`/`print` lines of the form `RESULT name value` to stdout;
+`parse_results` collects them. A deck that fails, times out or does not print `RESULT done 1`
+is reported as failed with its name: never dropped, never counted as a pass.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "spinit"
+NGSPICE = os.environ.get("NGSPICE", "ngspice")
+
+_RES = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
+
+
+class ToolMissing(RuntimeError):
+    pass
+
+
+def require(tool: str) -> str:
+    path = shutil.which(tool)
+    if not path:
+        raise ToolMissing(f"tool missing: {tool} is not on PATH")
+    return path
+
+
+def lib_line(process: str, mismatch: bool = False) -> str:
+    """The kit's corner section; `_mm` sections add per-instance mismatch (MC_MM_SWITCH)."""
+    if not LIB.exists():
+        raise ToolMissing(f"tool missing: SKY130 model library {LIB} (set PDK_ROOT)")
+    sec = f"{process}_mm" if mismatch else process
+    return f".lib {LIB} {sec}"
+
+
+def prepare_dir(d: Path) -> Path:
+    """A deck directory with the kit's spinit plus one ngspice thread per process."""
+    d.mkdir(parents=True, exist_ok=True)
+    si = d / ".spiceinit"
+    text = SPINIT.read_text() + "\nset num_threads=1\n"
+    if not si.exists() or si.read_text() != text:
+        si.write_text(text)
+    return d
+
+
+@dataclass
+class Job:
+    name: str               # unique deck name (shown in progress and in failures)
+    deck: Path
+    timeout: float = 300.0
+    label: str = ""         # e.g. "opamp_a tt_27C_1p80V loopgain"
+
+
+@dataclass
+class Result:
+    name: str
+    ok: bool
+    values: dict = field(default_factory=dict)
+    error: str = ""
+    seconds: float = 0.0
+    log: Path | None = None
+
+
+def parse_results(text: str) -> dict:
+    out = {}
+    for k, v in _RES.findall(text):
+        try:
+            out[k] = float(v)
+        except ValueError:
+            out[k] = float("nan")
+    return out
+
+
+def run_one(job: Job) -> Result:
+    t0 = time.time()
+    log = job.deck.with_suffix(".log")
+    try:
+        p = subprocess.run([NGSPICE, "-b", job.deck.name], cwd=job.deck.parent,
+                           capture_output=True, text=True, timeout=job.timeout,
+                           env={**os.environ, "OMP_NUM_THREADS": "1"})
+        text = p.stdout + "\n" + p.stderr
+    except subprocess.TimeoutExpired as e:
+        log.write_text(str(e.stdout or ""))
+        return Result(job.name, False, error=f"timeout after {job.timeout:.0f} s", seconds=time.time() - t0, log=log)
+    except FileNotFoundError:
+        raise ToolMissing("tool missing: ngspice is not on PATH") from None
+    log.write_text(text)
+    vals = parse_results(text)
+    ok = vals.get("done") == 1.0
+    err = ""
+    if not ok:
+        m = re.search(r"(?im)^.*(error|singular|timestep too small|no convergence).*$", text)
+        err = (m.group(0).strip() if m else f"no 'RESULT done 1' (exit {p.returncode})")[:160]
+    return Result(job.name, ok, vals, err, time.time() - t0, log)
+
+
+def workers() -> int:
+    n = os.environ.get("FULLRATE_JOBS")
+    return max(1, int(n)) if n else max(1, os.cpu_count() or 1)
+
+
+def run_all(jobs: list[Job], quiet: bool = False) -> dict[str, Result]:
+    """Run every job on all cores; print `[done/total] label` as each one finishes."""
+    require(NGSPICE)
+    out: dict[str, Result] = {}
+    total = len(jobs)
+    with ThreadPoolExecutor(max_workers=workers()) as ex:
+        futs = {ex.submit(run_one, j): j for j in jobs}
+        for i, f in enumerate(as_completed(futs), 1):
+            j = futs[f]
+            r = f.result()
+            out[j.name] = r
+            if not quiet:
+                st = "ok" if r.ok else f"FAILED ({r.error})"
+                print(f"  [{i}/{total}] {j.label or j.name}: {st} {r.seconds:.1f}s", file=sys.stderr, flush=True)
+    return out

@@ -1,0 +1,199 @@
+"""Load and validate spec/frontend.yaml. Any fault raises SpecError with one line naming the field."""
+from __future__ import annotations
+
+import hashlib
+from pathlib import Path
+
+import yaml
+
+from . import ROOT
+
+DEFAULT = ROOT / "spec" / "frontend.yaml"
+
+PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
+UNITS = {"dB", "MHz", "deg", "V", "V/us", "ns", "mV", "uA", "mm2"}
+DIRECTIONS = {"min", "max"}
+BENCHES = {"loopgain", "outrange", "step", "offset_mc", "op", "area", "holdfft"}
+# every row of the brief's starting table must be present
+REQUIRED_ROWS = {
+    "dc_gain": "dB", "gbw": "MHz", "pm": "deg", "out_range": "V", "slew": "V/us",
+    "settle": "ns", "offset_sigma": "mV", "i_amp": "uA", "area": "mm2", "sndr": "dB",
+}
+TOP_KEYS = {"version", "seed", "montecarlo", "supply", "load", "corners", "table", "topologies",
+            "switches", "hold", "design"}
+ROW_KEYS = {"name", "brief", "limit", "unit", "direction", "bench", "blocks", "revised"}
+TOPOLOGIES = {"a", "b", "c"}
+SWITCHES = {"bootstrap", "tgate"}
+DESIGN_KEYS = {"nmos", "pmos", "l", "l_bias", "power_budget", "bias_fraction", "vdsat",
+               "gbw_design", "cc_over_cl", "vcm"}
+
+
+class SpecError(ValueError):
+    """A malformed spec; str() is one line naming the field."""
+
+
+def _need(d: dict, key: str, where: str):
+    if not isinstance(d, dict):
+        raise SpecError(f"spec: {where}: expected a mapping")
+    if key not in d:
+        raise SpecError(f"spec: {where}.{key}: missing")
+    return d[key]
+
+
+def _num(v, where: str, positive: bool = False) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise SpecError(f"spec: {where}: expected a number, got {v!r}")
+    if positive and v <= 0:
+        raise SpecError(f"spec: {where}: must be > 0, got {v!r}")
+    return float(v)
+
+
+def _keys(d: dict, allowed: set, where: str) -> None:
+    if not isinstance(d, dict):
+        raise SpecError(f"spec: {where}: expected a mapping")
+    extra = sorted(set(d) - allowed)
+    if extra:
+        raise SpecError(f"spec: {where}.{extra[0]}: unknown key")
+
+
+def check_corner(c: dict, where: str) -> dict:
+    _keys(c, {"process", "temp", "vdd"}, where)
+    p = _need(c, "process", where)
+    if p not in PROCESSES:
+        raise SpecError(f"spec: {where}.process: unknown corner {p!r} (known: {' '.join(sorted(PROCESSES))})")
+    t = _num(_need(c, "temp", where), f"{where}.temp")
+    if not -55 <= t <= 150:
+        raise SpecError(f"spec: {where}.temp: {t} C outside -55..150")
+    v = _num(_need(c, "vdd", where), f"{where}.vdd", positive=True)
+    if not 1.4 <= v <= 2.0:
+        raise SpecError(f"spec: {where}.vdd: {v} V outside the 1.8 V devices' 1.4..2.0 V")
+    return {"process": p, "temp": t, "vdd": v}
+
+
+def validate(s) -> dict:
+    if not isinstance(s, dict):
+        raise SpecError("spec: top level: expected a mapping")
+    _keys(s, TOP_KEYS, "spec")
+    for k in sorted(TOP_KEYS):
+        _need(s, k, "spec")
+    if not isinstance(s["seed"], int) or isinstance(s["seed"], bool) or s["seed"] < 0:
+        raise SpecError(f"spec: seed: expected a non-negative integer, got {s['seed']!r}")
+    mc = s["montecarlo"]
+    _keys(mc, {"samples", "short_samples"}, "montecarlo")
+    for k in ("samples", "short_samples"):
+        v = _need(mc, k, "montecarlo")
+        if not isinstance(v, int) or isinstance(v, bool) or v < 8:
+            raise SpecError(f"spec: montecarlo.{k}: expected an integer >= 8, got {v!r}")
+    _keys(s["supply"], {"vdd"}, "supply")
+    _num(_need(s["supply"], "vdd", "supply"), "supply.vdd", positive=True)
+    _keys(s["load"], {"cl"}, "load")
+    _num(_need(s["load"], "cl", "load"), "load.cl", positive=True)
+
+    co = s["corners"]
+    _keys(co, {"process", "temp", "vdd", "short"}, "corners")
+    for p in _need(co, "process", "corners"):
+        if p not in PROCESSES:
+            raise SpecError(f"spec: corners.process: unknown corner {p!r} (known: {' '.join(sorted(PROCESSES))})")
+    for i, t in enumerate(_need(co, "temp", "corners")):
+        check_corner({"process": "tt", "temp": t, "vdd": 1.8}, f"corners.temp[{i}]")
+    for i, v in enumerate(_need(co, "vdd", "corners")):
+        check_corner({"process": "tt", "temp": 27, "vdd": v}, f"corners.vdd[{i}]")
+    short = _need(co, "short", "corners")
+    if not isinstance(short, list) or not short:
+        raise SpecError("spec: corners.short: expected a non-empty list")
+    for i, c in enumerate(short):
+        check_corner(c, f"corners.short[{i}]")
+
+    table = s["table"]
+    if not isinstance(table, dict):
+        raise SpecError("spec: table: expected a mapping")
+    for rid, unit in REQUIRED_ROWS.items():
+        if rid not in table:
+            raise SpecError(f"spec: table.{rid}: missing row (every row of the brief's table stays)")
+    for rid, row in table.items():
+        w = f"table.{rid}"
+        if rid not in REQUIRED_ROWS:
+            raise SpecError(f"spec: {w}: unknown row")
+        _keys(row, ROW_KEYS, w)
+        for k in ("name", "brief", "limit", "unit", "direction", "bench", "blocks"):
+            _need(row, k, w)
+        _num(row["brief"], f"{w}.brief")
+        _num(row["limit"], f"{w}.limit")
+        if row["unit"] not in UNITS:
+            raise SpecError(f"spec: {w}.unit: unknown unit {row['unit']!r}")
+        if row["unit"] != REQUIRED_ROWS[rid]:
+            raise SpecError(f"spec: {w}.unit: {row['unit']!r} but this row is in {REQUIRED_ROWS[rid]!r}")
+        if row["direction"] not in DIRECTIONS:
+            raise SpecError(f"spec: {w}.direction: expected min or max, got {row['direction']!r}")
+        if row["bench"] not in BENCHES:
+            raise SpecError(f"spec: {w}.bench: unknown bench {row['bench']!r}")
+        if row["limit"] != row["brief"] and not row.get("revised"):
+            raise SpecError(f"spec: {w}.revised: limit differs from the brief without a written reason")
+
+    _keys(s["topologies"], TOPOLOGIES, "topologies")
+    for t in sorted(TOPOLOGIES):
+        _need(s["topologies"], t, "topologies")
+    _keys(s["switches"], SWITCHES, "switches")
+    for t in sorted(SWITCHES):
+        _need(s["switches"], t, "switches")
+
+    h = s["hold"]
+    _keys(h, {"ch", "fs", "npts", "amplitude_vpp", "cycles"}, "hold")
+    for k in ("ch", "fs", "amplitude_vpp"):
+        _num(_need(h, k, "hold"), f"hold.{k}", positive=True)
+    n, m = _need(h, "npts", "hold"), _need(h, "cycles", "hold")
+    if not isinstance(n, int) or n < 16 or n & (n - 1):
+        raise SpecError(f"spec: hold.npts: expected a power of two >= 16, got {n!r}")
+    if not isinstance(m, int) or m % 2 == 0 or not 0 < m < n // 2:
+        raise SpecError(f"spec: hold.cycles: expected an odd integer below npts/2 (coherent), got {m!r}")
+
+    d = s["design"]
+    _keys(d, DESIGN_KEYS, "design")
+    for k in sorted(DESIGN_KEYS):
+        _need(d, k, "design")
+    for k in ("l", "l_bias", "power_budget", "bias_fraction", "gbw_design", "cc_over_cl", "vcm"):
+        _num(d[k], f"design.{k}", positive=True)
+    if d["l"] < 0.15:
+        raise SpecError(f"spec: design.l: {d['l']} um below the 1.8 V devices' 0.15 um")
+    if not isinstance(d["vdsat"], dict):
+        raise SpecError("spec: design.vdsat: expected a mapping")
+    _keys(d["vdsat"], {"input", "mirror", "tail", "out_n", "out_p"}, "design.vdsat")
+    for k in ("input", "mirror", "tail", "out_n", "out_p"):
+        v = _num(_need(d["vdsat"], k, "design.vdsat"), f"design.vdsat.{k}", positive=True)
+        if v > 0.6:
+            raise SpecError(f"spec: design.vdsat.{k}: {v} V leaves no headroom at 1.8 V")
+    return s
+
+
+def load(path: str | Path = DEFAULT) -> dict:
+    p = Path(path)
+    try:
+        text = p.read_text()
+    except OSError as e:
+        raise SpecError(f"spec: {p}: cannot read ({e.strerror})") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        where = f"line {mark.line + 1}" if mark else "?"
+        raise SpecError(f"spec: {p.name}: malformed YAML at {where}") from None
+    s = validate(data)
+    s["_hash"] = hashlib.sha256(text.encode()).hexdigest()[:16]
+    s["_path"] = str(p)
+    return s
+
+
+def all_corners(s: dict) -> list[dict]:
+    """The full corner set, in a fixed order: process, temperature, supply."""
+    c = s["corners"]
+    return [{"process": p, "temp": float(t), "vdd": float(v)}
+            for p in c["process"] for t in c["temp"] for v in c["vdd"]]
+
+
+def short_corners(s: dict) -> list[dict]:
+    return [check_corner(c, "corners.short") for c in s["corners"]["short"]]
+
+
+def corner_name(c: dict) -> str:
+    t = int(c["temp"])
+    return f"{c['process']}_{'m' if t < 0 else ''}{abs(t)}C_{c['vdd']:.2f}V".replace(".", "p")
