@@ -29,3 +29,17 @@ def render(template: str, out: Path | None = None, **ctx) -> str:
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
     return text
+
+
+
+
+def opamp_netlists(spec: dict, sizes: dict, outdir: Path) -> dict[str, Path]:
+    """Render opamp_a/b/c from the sizes (fullrate.sizing) into outdir; returns {topo: path}."""
+    out = {}
+    for topo in ("a", "b", "c"):
+        path = outdir / f"opamp_{topo}.spice"
+        render(f"cells/opamp_{topo}.spice.j2", path, dev=sizes[topo]["devices"],
+               nmos=spec["design"]["nmos"], pmos=spec["design"]["pmos"],
+               title=spec["topologies"][topo]["name"], spec_hash=spec["_hash"], seed=spec["seed"])
+        out[topo] = path
+    return out

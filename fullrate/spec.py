@@ -157,8 +157,8 @@ def validate(s) -> dict:
         raise SpecError(f"spec: design.l: {d['l']} um below the 1.8 V devices' 0.15 um")
     if not isinstance(d["vdsat"], dict):
         raise SpecError("spec: design.vdsat: expected a mapping")
-    _keys(d["vdsat"], {"input", "mirror", "tail", "out_n", "out_p"}, "design.vdsat")
-    for k in ("input", "mirror", "tail", "out_n", "out_p"):
+    _keys(d["vdsat"], {"input", "mirror", "tail"}, "design.vdsat")
+    for k in ("input", "mirror", "tail"):
         v = _num(_need(d["vdsat"], k, "design.vdsat"), f"design.vdsat.{k}", positive=True)
         if v > 0.6:
             raise SpecError(f"spec: design.vdsat.{k}: {v} V leaves no headroom at 1.8 V")

@@ -117,7 +117,7 @@ switches:
     name: Transmission gate
 hold:
   ch: 1.0e-12            # F, cap_mim_m3_1
-  fs: 50.0e6             # Hz
+  fs: 5.0e+7             # Hz
   npts: 64
   amplitude_vpp: 0.8
   cycles: 31             # odd and prime to 64: fin = 31/64 * fs = 24.22 MHz
@@ -125,16 +125,14 @@ design:
   # the designer's choices; everything else follows from the coded hand analysis
   nmos: sky130_fd_pr__nfet_01v8
   pmos: sky130_fd_pr__pfet_01v8_lvt     # low-Vth PMOS: the standard one leaves no ICMR at 1.8 V
-  l: 0.5                 # um, channel length of the signal devices
+  l: 1.0                 # um, signal devices: the lvt PMOS has lambda 0.33/V at 0.5 um, 0.12/V at 1 um
   l_bias: 1.0            # um, bias devices
   power_budget: 0.9e-3   # W at 1.8 V -> 500 uA in all
   bias_fraction: 0.1     # bias branch current / total
-  vdsat:
-    input: 0.12          # V, moderate inversion: gm/Id and offset
-    mirror: 0.20
-    tail: 0.25
-    out_n: 0.20
-    out_p: 0.25
-  gbw_design: 130.0e6    # Hz, design target above the limit for corner margin
+  vdsat:                 # overdrives; M6 takes the mirror's (same Vgs: no systematic offset),
+    input: 0.10          # V, input pair, moderate inversion: gm/Id and ICMR
+    mirror: 0.15         # V, M4/M5 (ICMR low end = Vthn + this - |Vthp|)
+    tail: 0.20           # V, M3 and every PMOS current source (ICMR high end, output high end)
+  gbw_design: 1.3e+8    # Hz, design target above the limit for corner margin
   cc_over_cl: 0.3
   vcm: 0.70              # V, hold-path common mode

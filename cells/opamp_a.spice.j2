@@ -1,0 +1,2 @@
+{%- set topo = "a" -%}
+{%- include "cells/opamp.spice.j2" -%}

@@ -1,0 +1,2 @@
+{%- set topo = "b" -%}
+{%- include "cells/opamp.spice.j2" -%}

@@ -1,0 +1,2 @@
+{%- set topo = "c" -%}
+{%- include "cells/opamp.spice.j2" -%}

@@ -1,0 +1,29 @@
+"""Command line: python -m fullrate <step> [--spec FILE]. Errors are one line on stderr, exit 2."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from . import spec as specmod
+from .sim import ToolMissing
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="fullrate")
+    ap.add_argument("step", choices=["check-spec", "devices", "design", "op", "milestone", "run"])
+    ap.add_argument("spec_file", nargs="?", default=str(specmod.DEFAULT))
+    a = ap.parse_args(argv)
+    try:
+        s = specmod.load(a.spec_file)
+        if a.step == "check-spec":
+            print(f"spec ok: {a.spec_file} ({len(s['table'])} rows, {len(specmod.all_corners(s))} corners, seed {s['seed']})")
+            return 0
+        from . import flow
+        return flow.run_step(a.step, s)
+    except (specmod.SpecError, ToolMissing) as e:
+        print(str(e), file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

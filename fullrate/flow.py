@@ -1,0 +1,44 @@
+"""The study's steps in data-flow order: devices -> design (sizing, netlists) -> op check -> milestone."""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+from . import BUILD, REPORTS, devices, netlist, opcheck, sizing
+
+
+def log(msg: str) -> None:
+    print(f"[fullrate] {msg}", file=sys.stderr, flush=True)
+
+
+def design(spec: dict) -> tuple[dict, dict]:
+    """Device data -> sizes -> netlists under build/netlists (deterministic for spec + seed)."""
+    dev = devices.characterise(spec)
+    sizes = {t: sizing.size_opamp(spec, dev, t) for t in ("a", "b", "c")}
+    out = BUILD / "netlists"
+    paths = netlist.opamp_netlists(spec, sizes, out)
+    (out / "sizes.json").write_text(json.dumps(sizes, indent=1, sort_keys=True, default=float))
+    return sizes, paths
+
+
+def run_step(step: str, spec: dict) -> int:
+    if step == "devices":
+        data = devices.characterise(spec)
+        devices.write_report(data)
+        return 0
+    log("device data (cached in build/devices)")
+    sizes, paths = design(spec)
+    log("netlists: " + " ".join(str(p.relative_to(BUILD.parent)) for p in paths.values()))
+    if step == "design":
+        return 0
+    evals = opcheck.run(spec, paths, sizes)
+    opcheck.write_report(spec, evals)
+    for e in evals:
+        log(f"op opamp_{e['topo']}: {'ok' if e['ok'] else 'MISMATCH: ' + '; '.join(e['bad'])}")
+    if step == "op":
+        return 0
+    from . import milestone
+    milestone.write(spec, sizes, evals)
+    log(f"milestone report: {REPORTS / 'milestone-1.md'}")
+    return 0

@@ -1,0 +1,592 @@
+"""Layout generator: Python places kit-generated devices and routes them; Magic draws them.
+
+Flow (all files in build/layout/<cell>/):
+  1. units.tcl  (layout/units.tcl.j2): Magic's own generators (`magic::gencell_create`) make one
+     cell per distinct device unit; their .mag files are parsed here for pin geometry.
+  2. Python places the units row by row in groups (placement YAML), wires every pin straight
+     up/down to a per-channel metal2 track (metal1 stubs, or metal4 for the MIM cap), joins tracks of
+     one net in different channels by a vertical metal3 trunk left of the groups, draws a contacted tap
+     ring (nwell + ntap for PMOS groups, ptap otherwise) round each group with a `ring` net, and
+     labels the trunks of the subcircuit pins as ports.
+  3. cell.tcl (layout/cell.tcl.j2): Magic places, paints, labels and writes .mag, GDS and LEF.
+
+Routing is correct by construction: vertical wires are metal1 (metal4), horizontal tracks metal2,
+trunks metal3, so shapes of different nets only ever cross on different layers.
+
+Units are integers of 0.005 um (the kit's manufacturing grid) throughout.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import BUILD, ROOT
+from .netlist import env as _jenv
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+GRID = 0.005  # um per internal unit
+
+
+def iu(x_um: float) -> int:
+    return int(round(x_um / GRID))
+
+
+def um(v: int) -> str:
+    return f"{v * GRID:.3f}um"
+
+
+# ---------------------------------------------------------------- design rules used by the router
+# Chosen with margin over the sky130 minimums (m1/m2 width 0.14 space 0.14, m3 0.3/0.3, via1 0.26 pad).
+R = dict(
+    stub_w=iu(0.26),     # metal1 vertical wire
+    via1=iu(0.26),       # via contact areas as Magic draws them (cut + minimum enclosure)
+    via2=iu(0.32),
+    via3=iu(0.32),
+    via_ext=iu(0.05),    # extra metal round a via on both layers (the "one direction" overlap rules)
+    track_w=iu(0.40),    # metal2 track width
+    track_pitch=iu(0.90),
+    chan_gap=iu(0.60),   # row edge to first track
+    unit_gap=iu(0.70),   # between unit bounding boxes in a row
+    trunk_w=iu(0.50),
+    trunk_pitch=iu(1.20),
+    ring_w=iu(0.80),     # tap ring width
+    ring_gap=iu(0.70),   # content to ring inner edge
+    group_gap=iu(3.00),  # ring outer edge to next ring (covers nwell spacing)
+    trunk_gap=iu(1.50),  # ring outer edge to first trunk
+    m4_w=iu(0.60),
+)
+
+
+# ---------------------------------------------------------------- netlist
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: list[str]
+    params: dict[str, float]
+
+    @property
+    def kind(self) -> str:
+        if "fet" in self.model:
+            return "pmos" if "pfet" in self.model else "nmos"
+        if "cap_mim" in self.model:
+            return "cap"
+        if "res_" in self.model:
+            return "res"
+        raise ValueError(f"{self.name}: model {self.model} not handled by the layout generator")
+
+
+def _num(s: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", s)
+    if not m:
+        raise ValueError(f"cannot read number {s!r}")
+    mult = {"": 1, "u": 1, "um": 1, "n": 1e-3, "m": 1e-3}.get(m.group(2).lower())
+    if mult is None:
+        raise ValueError(f"unit of {s!r} not handled (W/L are in um)")
+    return float(m.group(1)) * mult
+
+
+def parse_spice(path: Path, cell: str) -> tuple[list[str], list[Device]]:
+    """Pins and X-devices of .subckt `cell` (kit devices are subcircuit calls, W/L in um)."""
+    lines: list[str] = []
+    for raw in Path(path).read_text().splitlines():
+        s = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if not s.strip():
+            continue
+        if s.lstrip().startswith("+") and lines:
+            lines[-1] += " " + s.lstrip()[1:]
+        else:
+            lines.append(s.strip())
+    pins, devs, inside = None, [], False
+    for ln in lines:
+        tok = ln.split()
+        low = tok[0].lower()
+        if low == ".subckt" and tok[1] == cell:
+            inside, pins = True, [t for t in tok[2:] if "=" not in t]
+        elif low == ".ends" and inside:
+            break
+        elif inside and low.startswith("x"):
+            pos = [t for t in tok[1:] if "=" not in t]
+            kv = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+            devs.append(Device(tok[0], pos[-1], pos[:-1], {k.lower(): _num(v) for k, v in kv.items()}))
+    if pins is None:
+        raise ValueError(f"subckt {cell} not found in {path}")
+    return pins, devs
+
+
+# ---------------------------------------------------------------- .mag geometry
+@dataclass
+class Mag:
+    rects: dict[str, list[tuple[int, int, int, int]]] = field(default_factory=dict)
+    fixed_bbox: tuple[int, int, int, int] | None = None
+
+    def bbox(self, skip=("checkpaint", "error_s", "error_p", "error_ps")):
+        if self.fixed_bbox:
+            return self.fixed_bbox
+        rs = [r for k, v in self.rects.items() if k not in skip for r in v]
+        return (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs), max(r[3] for r in rs))
+
+
+def read_mag(path: Path) -> Mag:
+    scale, layer, m = 2, None, Mag()
+    for ln in Path(path).read_text().splitlines():
+        if ln.startswith("magscale"):
+            a, b = map(int, ln.split()[1:3])
+            scale = 2 * a // b  # file unit in 0.005 um (magscale 1 2 -> 1; none -> 2)
+        elif ln.startswith("<< "):
+            layer = ln[3:-3].strip()
+        elif ln.startswith("rect ") and layer:
+            x1, y1, x2, y2 = (int(v) * scale for v in ln.split()[1:5])
+            m.rects.setdefault(layer, []).append((x1, y1, x2, y2))
+        elif ln.startswith("string FIXED_BBOX"):
+            m.fixed_bbox = tuple(int(v) * scale for v in ln.split()[2:6])
+    return m
+
+
+def touch(a, b) -> bool:
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def components(rects):
+    """Connected groups of touching rectangles, each returned with its bounding box."""
+    n, parent = len(rects), list(range(len(rects)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i in range(n):
+        for j in range(i + 1, n):
+            if touch(rects[i], rects[j]):
+                parent[find(i)] = find(j)
+    groups: dict[int, list] = {}
+    for i in range(n):
+        groups.setdefault(find(i), []).append(rects[i])
+    out = []
+    for rs in groups.values():
+        bb = (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs), max(r[3] for r in rs))
+        out.append((bb, rs))
+    return sorted(out, key=lambda t: (t[0][0], t[0][1]))
+
+
+# ---------------------------------------------------------------- units
+@dataclass
+class UnitType:
+    key: str
+    model: str
+    params: dict  # gencell parameters
+    cellname: str = ""
+    mag: Mag | None = None
+
+    def tcl_params(self) -> str:
+        return " ".join(f"{k} {v}" for k, v in self.params.items())
+
+
+def _fmt(v: float) -> str:
+    return f"{v:.4g}"
+
+
+def unit_type_for(dev: Device, nunits: int, over: dict | None = None) -> UnitType:
+    p = dict(dev.params)
+    if over:
+        p.update(over)
+    k = dev.kind
+    if k in ("nmos", "pmos"):
+        nf_tot = int(round(p.get("nf", 1))) * int(round(p.get("m", 1)))
+        if nf_tot % nunits:
+            raise ValueError(f"{dev.name}: {nf_tot} fingers cannot be split over {nunits} units")
+        wf = p["w"] / int(round(p.get("nf", 1)))
+        nf = nf_tot // nunits
+        gp = {"w": _fmt(wf), "l": _fmt(p["l"]), "nf": nf, "m": 1, "guard": 0, "topc": 1, "botc": 0}
+    elif k == "cap":
+        if nunits != int(round(p.get("m", 1))):
+            raise ValueError(f"{dev.name}: cap m={p.get('m', 1)} but {nunits} units placed")
+        gp = {"w": _fmt(p["w"]), "l": _fmt(p["l"])}
+    else:  # res
+        if nunits != int(round(p.get("m", 1))):
+            raise ValueError(f"{dev.name}: res m={p.get('m', 1)} but {nunits} units placed")
+        gp = {"l": _fmt(p["l"]), "guard": 0}
+        if dev.model == "sky130_fd_pr__res_high_po":
+            gp["w"] = _fmt(p["w"])
+    key = dev.model + ":" + ",".join(f"{a}={b}" for a, b in gp.items())
+    return UnitType(key, dev.model, gp)
+
+
+def dummy_type(like: UnitType) -> UnitType:
+    gp = dict(like.params, nf=1)
+    return UnitType(like.model + ":" + ",".join(f"{a}={b}" for a, b in gp.items()), like.model, gp)
+
+
+def unit_pins(ut: UnitType, kind: str):
+    """[(role, side, bbox)] for a unit: side 'top' pins are wired upwards, 'bot' downwards."""
+    m = ut.mag
+    if kind in ("nmos", "pmos"):
+        diffc = m.rects.get("ndiffc", []) + m.rects.get("pdiffc", [])
+        pcs = m.rects.get("polycont", [])
+        gates, sds = [], []
+        for bb, _ in components(m.rects.get("metal1", [])):
+            if any(touch(bb, r) for r in pcs):
+                gates.append(bb)
+            elif any(touch(bb, r) for r in diffc):
+                sds.append(bb)
+        gates.sort()
+        sds.sort()
+        if len(sds) != ut.params["nf"] + 1 or len(gates) != ut.params["nf"]:
+            raise RuntimeError(f"unexpected pins in {ut.cellname}: {len(gates)} gates, {len(sds)} s/d")
+        pins = [("g", "top", (gates[0][0], gates[0][1], gates[-1][2], gates[-1][3]))]
+        pins += [("s" if i % 2 == 0 else "d", "bot", bb) for i, bb in enumerate(sds)]
+        return pins
+    if kind == "res":
+        comps = sorted(components(m.rects.get("metal1", [])), key=lambda t: t[0][1])
+        return [("r1", "top", comps[-1][0]), ("r2", "bot", comps[0][0])]
+    if kind == "cap":
+        capc = m.rects.get("mimcapcontact", [])
+        out = []
+        for bb, _ in components(m.rects.get("metal4", [])):
+            top = any(touch(bb, r) for r in capc)
+            out.append(("c1" if top else "c2", "top", bb))
+        return out
+    raise ValueError(kind)
+
+
+# ---------------------------------------------------------------- placement + routing
+@dataclass
+class Art:
+    paints: list = field(default_factory=list)   # (layer, box)
+    uses: list = field(default_factory=list)     # (cellname, instname, x, y)
+    labels: list = field(default_factory=list)   # (net, layer, box)
+    routes: dict = field(default_factory=dict)   # net -> {"tracks": [...], "trunk": box}
+    groups: list = field(default_factory=list)   # guard-ring groups for the checker
+    bbox: tuple = (0, 0, 0, 0)
+
+    def paint(self, layer, x1, y1, x2, y2):
+        self.paints.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+
+
+def _sq(x, y, s):
+    h = s // 2
+    return (x - h, y - h, x - h + s, y - h + s)
+
+
+_VIA_LAYERS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
+
+
+def _via(art: Art, kind: str, x: int, y: int):
+    s = R[kind]
+    for m in _VIA_LAYERS[kind]:
+        art.paints.append((m, _sq(x, y, s + 2 * R["via_ext"])))
+    art.paints.append((kind, _sq(x, y, s)))
+
+
+def load_placement(path: Path) -> dict:
+    return yaml.safe_load(Path(path).read_text())
+
+
+def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, UnitType],
+         inst_types: dict) -> Art:
+    """Place units and route. inst_types: (group, row, col) -> (UnitType, device-or-None)."""
+    byname = {d.name: d for d in devs}
+    art = Art()
+    # channel pins: list per channel of (net, x, ystart, kind) ; kind m1 or m4
+    channels = []  # dict(y0, dir, pins)
+    ring_net_of_group = {}
+    y = 0
+    for gi, g in enumerate(place["groups"]):
+        ring = g.get("ring")
+        ring_net_of_group[g["name"]] = ring
+        gy0 = y
+        content_y0 = y + (R["ring_w"] + R["ring_gap"] if ring else 0)
+        cy = content_y0
+        row_boxes = []
+        group_chans = []
+        insts = []
+        for ri, row in enumerate(g["rows"]):
+            types = [inst_types[(g["name"], ri, ci)] for ci in range(len(row))]
+            nbot = set()
+            ntop = set()
+            for ut, dev in types:
+                kind = _kind(ut.model)
+                for role, side, _ in unit_pins(ut, kind):
+                    net = _pin_net(role, kind, dev, ring)
+                    (ntop if side == "top" else nbot).add(net)
+            bot_h = R["chan_gap"] + len(nbot) * R["track_pitch"]
+            top_h = R["chan_gap"] + len(ntop) * R["track_pitch"] + iu(0.6)
+            ylo = min(ut.mag.bbox()[1] for ut, _ in types)
+            yhi = max(ut.mag.bbox()[3] for ut, _ in types)
+            row_y = cy + bot_h - ylo  # unit origin y
+            # bottom channel tracks: ordered nearest first
+            bot = dict(y_edge=row_y + ylo, dir=-1, nets=sorted(nbot), pins=[])
+            top = dict(y_edge=row_y + yhi, dir=+1, nets=sorted(ntop), pins=[])
+            x = 0
+            for ci, (ut, dev) in enumerate(types):
+                bx = ut.mag.bbox()
+                ox = x - bx[0]
+                nm = f"{g['name']}_{dev.name if dev else 'dummy'}_{ri}_{ci}"
+                art.uses.append((ut.cellname, nm, ox, row_y))
+                insts.append(nm)
+                kind = _kind(ut.model)
+                for role, side, pb in unit_pins(ut, kind):
+                    net = _pin_net(role, kind, dev, ring)
+                    pbox = (pb[0] + ox, pb[1] + row_y, pb[2] + ox, pb[3] + row_y)
+                    if role == "g":  # the generator leaves finger gates apart: strap them
+                        art.paint("metal1", *pbox)
+                    (top if side == "top" else bot)["pins"].append((net, pbox, "m4" if kind == "cap" else "m1"))
+                x = ox + bx[2] + R["unit_gap"]
+            row_boxes.append((0, row_y + ylo, x - R["unit_gap"], row_y + yhi))
+            for ch in (bot, top):
+                ch["track_y"] = {n: ch["y_edge"] + ch["dir"] * (R["chan_gap"] + i * R["track_pitch"] + R["track_w"] // 2)
+                                 for i, n in enumerate(ch["nets"])}
+                ch["group"] = g["name"]
+                group_chans.append(ch)
+            cy = row_y + yhi + top_h
+        cx1 = max(b[2] for b in row_boxes)
+        content = (0, content_y0, cx1, cy)
+        if ring:
+            ro = (-R["ring_gap"] - R["ring_w"], gy0, cx1 + R["ring_gap"] + R["ring_w"], cy + R["ring_gap"] + R["ring_w"])
+            kinds = {_kind(t.model) for (gn, _, _), (t, _) in inst_types.items() if gn == g["name"]}
+            tap = "n" if "pmos" in kinds else "p"
+            _ring(art, ro, tap)
+            # ring to its net: via1 on the left side at a track of the top channel
+            top = group_chans[-1]
+            if ring not in top["nets"]:
+                top["nets"].append(ring)
+                top["track_y"][ring] = top["y_edge"] + top["dir"] * (R["chan_gap"] + (len(top["nets"]) - 1) * R["track_pitch"] + R["track_w"] // 2)
+                if top["track_y"][ring] + R["track_w"] > ro[3] - R["ring_w"]:
+                    raise RuntimeError("no room for the ring track")
+            xr = ro[0] + R["ring_w"] // 2
+            top["pins"].append((ring, (xr - 1, top["track_y"][ring], xr + 1, top["track_y"][ring]), "ring"))
+            art.groups.append(dict(name=g["name"], net=ring, tap=tap, ring=ro, insts=insts))
+            y = ro[3] + R["group_gap"]
+        else:
+            if pins and g.get("sensitive"):
+                raise ValueError(f"group {g['name']} is sensitive but has no ring")
+            y = cy + R["group_gap"]
+        channels += group_chans
+        art.bbox = (min(art.bbox[0], content[0] - R["ring_gap"] - R["ring_w"]), 0,
+                    max(art.bbox[2], content[2] + R["ring_gap"] + R["ring_w"]), y - R["group_gap"])
+
+    # which nets need a trunk: in more than one channel, or a port
+    chans_of: dict[str, int] = {}
+    for ch in channels:
+        for n in {p[0] for p in ch["pins"]}:
+            chans_of[n] = chans_of.get(n, 0) + 1
+    trunk_nets = sorted(n for n in chans_of if chans_of[n] > 1 or n in pins)
+    missing = [p for p in pins if p not in chans_of]
+    if missing:
+        raise RuntimeError(f"ports without any device pin: {missing}")
+    x_left = art.bbox[0] - R["trunk_gap"]
+    trunk_x = {n: x_left - i * R["trunk_pitch"] - R["trunk_w"] // 2 for i, n in enumerate(trunk_nets)}
+    trunk_y: dict[str, list[int]] = {n: [] for n in trunk_nets}
+
+    for ch in channels:
+        for net in ch["nets"]:
+            ps = [p for p in ch["pins"] if p[0] == net]
+            if not ps:
+                continue
+            ty = ch["track_y"][net]
+            xs = []
+            for _, pb, kind in ps:
+                xc = (pb[0] + pb[2]) // 2
+                xs.append(xc)
+                if kind == "ring":
+                    _via(art, "via1", xc, ty)
+                    continue
+                if kind == "m1":
+                    yfrom = pb[3] if ch["dir"] < 0 else pb[1]  # overlap the pin fully
+                    h = R["stub_w"] // 2
+                    art.paint("metal1", xc - h, yfrom, xc + h, ty)
+                    _via(art, "via1", xc, ty)
+                else:  # metal4 pin of the MIM cap: via3 above the track, metal3 jog down, via2
+                    h = R["m4_w"] // 2
+                    yv3 = ty + iu(0.5)
+                    art.paint("metal4", xc - h, pb[1], xc + h, yv3 + R["via3"] // 2)
+                    _via(art, "via3", xc, yv3)
+                    art.paint("metal3", xc - R["via2"] // 2, ty - R["via2"] // 2, xc + R["via2"] // 2, yv3 + R["via3"] // 2)
+                    _via(art, "via2", xc, ty)
+            x1, x2 = min(xs), max(xs)
+            if net in trunk_x:
+                x1 = trunk_x[net]
+                _via(art, "via2", x1, ty)
+                trunk_y[net].append(ty)
+            h = R["track_w"] // 2
+            art.paint("metal2", x1 - h, ty - h, x2 + h, ty + h)
+            art.routes.setdefault(net, {"tracks": [], "trunk": None})["tracks"].append((x1 - h, ty - h, x2 + h, ty + h))
+    for net in trunk_nets:
+        x, ys = trunk_x[net], trunk_y[net]
+        h = R["trunk_w"] // 2
+        y1, y2 = min(ys) - R["via2"] // 2, max(ys) + R["via2"] // 2
+        if y2 - y1 < iu(2.0):
+            y2 = y1 + iu(2.0)
+        box = (x - h, y1, x + h, y2)
+        art.paint("metal3", *box)
+        art.routes[net]["trunk"] = box
+        if net in pins:
+            art.labels.append((net, "metal3", box))
+    xs = [b[0] for _, b in art.paints] + [b[2] for _, b in art.paints]
+    ys = [b[1] for _, b in art.paints] + [b[3] for _, b in art.paints]
+    art.bbox = (min(xs + [art.bbox[0]]), min(ys + [art.bbox[1]]), max(xs + [art.bbox[2]]), max(ys + [art.bbox[3]]))
+    return art
+
+
+def _kind(model: str) -> str:
+    return Device("", model, [], {}).kind
+
+
+def _pin_net(role: str, kind: str, dev: Device | None, ring: str | None) -> str:
+    if dev is None:  # dummy: every terminal on the ring net
+        if not ring:
+            raise ValueError("dummies need a group with a ring net")
+        return ring
+    idx = {"nmos": {"d": 0, "g": 1, "s": 2}, "pmos": {"d": 0, "g": 1, "s": 2},
+           "res": {"r1": 0, "r2": 1}, "cap": {"c1": 0, "c2": 1}}[kind][role]
+    return dev.nets[idx]
+
+
+def _ring(art: Art, ro, tap: str):
+    """Closed tap ring: diffusion + licon strip (outer) + li + mcon strip (inner) + metal1."""
+    x1, y1, x2, y2 = ro
+    w = R["ring_w"]
+    diff, cont = ("nsubdiff", "nsubdiffcont") if tap == "n" else ("psubdiff", "psubdiffcont")
+    if tap == "n":
+        e = iu(0.4)
+        art.paint("nwell", x1 - e, y1 - e, x2 + e, y2 + e)
+
+    def frame(layer, a, b):  # strip between offsets a..b from the outer edge
+        art.paint(layer, x1 + a, y1 + a, x2 - a, y1 + b)
+        art.paint(layer, x1 + a, y2 - b, x2 - a, y2 - a)
+        art.paint(layer, x1 + a, y1 + a, x1 + b, y2 - a)
+        art.paint(layer, x2 - b, y1 + a, x2 - a, y2 - a)
+    frame(diff, 0, w)
+    frame("locali", 0, w)
+    frame("metal1", 0, w)
+    frame(cont, iu(0.12), iu(0.12) + iu(0.22))
+    frame("viali", iu(0.46), iu(0.46) + iu(0.22))
+
+
+# ---------------------------------------------------------------- Magic runs
+def run_magic(script: Path, cwd: Path, log: Path, timeout: int = 900) -> str:
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name],
+                       cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    log.write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise RuntimeError(f"magic failed on {script} (see {log})")
+    return r.stdout
+
+
+def generate(cell: str, netlist: Path, place: dict, out: Path, overrides: dict | None = None) -> dict:
+    """Write and run the Magic scripts; returns info (bbox, routes, groups)."""
+    out.mkdir(parents=True, exist_ok=True)
+    ports, devs = parse_spice(netlist, cell)
+    # placement may name a device with or without the netlist's leading X
+    byname = {d.name: d for d in devs}
+    byname.update({d.name[1:]: d for d in devs if d.name[:1] in "xX" and d.name[1:] not in byname})
+    counts: dict[str, int] = {}
+    for g in place["groups"]:
+        for row in g["rows"]:
+            for e in row:
+                if e != "dummy":
+                    if e not in byname:
+                        raise ValueError(f"placement names {e}, not in the netlist of {cell}")
+                    counts[byname[e].name] = counts.get(byname[e].name, 0) + 1
+    unplaced = [d.name for d in devs if d.name not in counts]
+    if unplaced:
+        raise ValueError(f"devices not placed: {unplaced}")
+    types: dict[str, UnitType] = {}
+    dev_type = {}
+    for d in devs:
+        ut = unit_type_for(d, counts[d.name], (overrides or {}).get(d.name))
+        dev_type[d.name] = types.setdefault(ut.key, ut)
+    inst_types = {}
+    for g in place["groups"]:
+        for ri, row in enumerate(g["rows"]):
+            for ci, e in enumerate(row):
+                if e == "dummy":
+                    nb = next(row[j] for j in sorted(range(len(row)), key=lambda j: abs(j - ci)) if row[j] != "dummy")
+                    ut = dummy_type(dev_type[byname[nb].name])
+                    ut = types.setdefault(ut.key, ut)
+                    inst_types[(g["name"], ri, ci)] = (ut, None)
+                else:
+                    inst_types[(g["name"], ri, ci)] = (dev_type[byname[e].name], byname[e])
+    tlist = sorted(types.values(), key=lambda t: t.key)
+    for i, t in enumerate(tlist):
+        t.cellname = f"{cell}_u{i}"
+    e = _jenv()
+    (out / "units.tcl").write_text(e.get_template("layout/units.tcl.j2").render(units=tlist))
+    run_magic(out / "units.tcl", out, out / "units.log")
+    names = dict(ln.split() for ln in (out / "units.txt").read_text().splitlines() if ln.strip())
+    for t in tlist:
+        t.cellname = names[t.cellname]
+        t.mag = read_mag(out / f"{t.cellname}.mag")
+    art = plan(ports, devs, place, types, inst_types)
+    fmt = lambda b: " ".join(um(v) for v in b)
+    (out / "cell.tcl").write_text(e.get_template("layout/cell.tcl.j2").render(
+        cell=cell, uses=[(c, n, um(x), um(y)) for c, n, x, y in art.uses],
+        paints=[(l, fmt(b)) for l, b in art.paints], labels=[(n, l, fmt(b)) for n, l, b in art.labels]))
+    run_magic(out / "cell.tcl", out, out / "cell.log")
+    info = dict(cell=cell, bbox_um=[v * GRID for v in art.bbox], ports=ports,
+                area_um2=(art.bbox[2] - art.bbox[0]) * (art.bbox[3] - art.bbox[1]) * GRID * GRID,
+                routes={n: {"tracks": [[v * GRID for v in b] for b in r["tracks"]],
+                            "trunk": [v * GRID for v in r["trunk"]] if r["trunk"] else None}
+                        for n, r in art.routes.items()},
+                groups=[dict(g, ring=[v * GRID for v in g["ring"]]) for g in art.groups])
+    (out / "layout.json").write_text(json.dumps(info, indent=1, sort_keys=True))
+    return info
+
+
+def placement_path(cell: str) -> Path:
+    for p in (ROOT / "layout" / f"{cell}.yaml", ROOT / "tests" / "cases" / f"{cell}.place.yaml"):
+        if p.exists():
+            return p
+    raise FileNotFoundError(f"no placement for {cell} in layout/ or tests/cases/")
+
+
+def build_cell(cell: str, netlist_path, place_path=None, out=None, overrides=None,
+               pex: bool = True) -> dict:
+    """Generate, then DRC (Magic + KLayout), LVS (netgen), extraction, LEF, PNG. Returns a status dict."""
+    from . import verify
+    out = Path(out) if out else BUILD / "layout" / cell
+    if out.exists():
+        shutil.rmtree(out)
+    place = load_placement(place_path or placement_path(cell))
+    st: dict = {"cell": cell, "dir": str(out), "times_s": {}}
+    t = time.time()
+    info = generate(cell, Path(netlist_path), place, out, overrides)
+    st["times_s"]["generate"] = round(time.time() - t, 1)
+    st["area_um2"] = round(info["area_um2"], 1)
+    st.update(verify.verify_all(cell, out, Path(netlist_path), pex=pex, times=st["times_s"]))
+    (out / "status.json").write_text(json.dumps(st, indent=1, sort_keys=True))
+    return st
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--netlist", help="schematic netlist (default build/netlists/<cell>.spice)")
+    ap.add_argument("--place", help="placement YAML (default layout/<cell>.yaml)")
+    ap.add_argument("--out")
+    ap.add_argument("--no-pex", action="store_true")
+    a = ap.parse_args(argv)
+    net = a.netlist or BUILD / "netlists" / f"{a.cell}.spice"
+    st = build_cell(a.cell, net, a.place, a.out, pex=not a.no_pex)
+    for k in ("area_um2", "drc_magic", "drc_klayout", "lvs", "guardring", "pex", "lef", "png"):
+        if k in st:
+            print(f"{k:12s} {st[k]}")
+    print("times_s     ", st["times_s"])
+    print("STATUS", "PASS" if st["ok"] else "FAIL")
+    return 0 if st["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,186 @@
+"""Size the three op-amps from the spec and the ngspice device data with the coded method (design.py).
+
+Every W, L, multiplier and passive follows from spec/frontend.yaml (the designer's choices) and the tt
+27 C device table; nothing is typed in by hand here except the structural choices commented below.
+The hand predictions made on the way are kept in `hand` for the milestone report.
+"""
+from __future__ import annotations
+
+import math
+
+from . import design as D
+
+# kit passives (model equations of sky130_fd_pr__res_high_po / cap_mim_m3_1, nominal parameters in
+# libs.tech/combined/continuous/parameters_{res,cap}_nom.spice): used to turn R and C into w, l
+RES_RSH = 325.0        # ohm/sq, sw_sky130_fd_pr__res_high_po_rs
+RES_HEAD = 345.8312    # ohm*um, rhead_ps (one head per resistor in the model)
+RES_W = 1.41           # um, the kit's 1p41 width: low head resistance, good matching
+MIM_CA = 2.0e-15       # F/um2, sw_cap_mim_ca
+MIM_DW = 0.15          # um, sw_cap_mim_dw
+MIM_MAX = 30.0         # um, largest side of one MIM unit we draw
+FINGER_MAX = 5.0       # um, widest finger: keeps gate resistance and layout aspect sane
+UNIT_P_MIN_W = 1.0
+
+
+def _interp(table: dict, x: float) -> float:
+    """Linear interpolation in a {'0.1': v, ...} table (device data at three overdrives)."""
+    pts = sorted((float(k), v) for k, v in table.items())
+    if x <= pts[0][0]:
+        (x0, y0), (x1, y1) = pts[0], pts[1]
+    elif x >= pts[-1][0]:
+        (x0, y0), (x1, y1) = pts[-2], pts[-1]
+    else:
+        i = next(i for i in range(1, len(pts)) if pts[i][0] >= x)
+        (x0, y0), (x1, y1) = pts[i - 1], pts[i]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def _round(x: float, q: float = 0.01) -> float:
+    return round(round(x / q) * q, 4)
+
+
+def mos(w: float, l: float, nf: int | None = None, m: int = 1) -> dict:
+    """A device entry; w is the total width of one instance (nf fingers of w/nf each)."""
+    if nf is None:
+        nf = max(1, math.ceil(w / FINGER_MAX - 1e-9))
+    w = max(_round(w / nf, 0.01), 0.42) * nf     # the kit's minimum finger width is 0.42 um
+    return {"w": round(w, 4), "l": l, "nf": int(nf), "m": int(m)}
+
+
+def res_high_po(r: float, w: float = RES_W) -> dict:
+    """res_high_po of resistance r: R = RES_HEAD/(w+0.156) + RES_RSH (l + 0.247)/w (model equation)."""
+    head = RES_HEAD / (w + 0.1558)
+    l = (r - head) * w / RES_RSH - 0.247
+    if l < 0.5:
+        raise ValueError(f"res_high_po: {r:.0f} ohm needs l = {l:.2f} um < 0.5 um at w = {w}")
+    return {"w": w, "l": _round(l), "r": r}
+
+
+def mim(c: float) -> dict:
+    """cap_mim_m3_1 of capacitance c as m equal squares of side <= MIM_MAX."""
+    m = 1
+    while True:
+        side = math.sqrt(c / m / MIM_CA) - MIM_DW
+        if side <= MIM_MAX:
+            break
+        m += 1
+    side = _round(side, 0.05)
+    return {"w": side, "l": side, "m": m, "c": c}
+
+
+def devdata(dev: dict, key: str, l: float, corner: str = "tt_27") -> dict:
+    data = dev.get("data", dev)
+    return data[corner][f"{key}_L{l}"]
+
+
+def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
+    d = spec["design"]
+    vdd = spec["supply"]["vdd"]
+    cl = spec["load"]["cl"]
+    L, LB = float(d["l"]), float(d["l_bias"])
+    vs = d["vdsat"]
+    n, p, nb = devdata(dev, "n", L), devdata(dev, "p", L), devdata(dev, "n", LB)
+    kpn = lambda vov, x=n: _interp(x["kp_vov"], vov)
+    kpp = lambda vov: _interp(p["kp_vov"], vov)
+    gmid_n = lambda vov: _interp(n["gm_id"], vov)
+    gmid_p = lambda vov: _interp(p["gm_id"], vov)
+    h: dict = {}
+
+    # 1. Cc from the load, gm1 from the design GBW (Cc = gm1/wT), input current from measured gm/Id
+    cc = d["cc_over_cl"] * cl
+    gm1 = cc * 2 * math.pi * d["gbw_design"]
+    i1 = gm1 / gmid_p(vs["input"])
+    # 2. supply current from the power budget; the bias takes bias_fraction in three equal legs
+    cur = D.supply_currents(d["power_budget"], vdd, d["bias_fraction"])
+    i_total = cur["i_tail"] + cur["i_out"] + cur["i_bias"]
+    i_unit = cur["i_bias"] / 3
+    m3 = max(2, round(2 * i1 / i_unit))
+    i_tail = m3 * i_unit
+    i1 = i_tail / 2
+    m7 = math.floor((i_total - cur["i_bias"] - i_tail) / i_unit)
+    i_out = m7 * i_unit
+    h.update(i_total=i_total, i_unit=i_unit, i_tail=i_tail, i_out=i_out, i_d1=i1, cc=cc, gm1_target=gm1)
+
+    # 3. W/L from the chosen Vdsat: (W/L) = 2 I / (KP Vdsat^2), KP read at that overdrive
+    wl_unit = D.wl_from_vdsat(i_unit, kpp(vs["tail"]), vs["tail"])
+    wl1 = D.wl_from_vdsat(i1, kpp(vs["input"]), vs["input"])
+    wl4 = D.wl_from_vdsat(i1, kpn(vs["mirror"]), vs["mirror"])
+    wl6 = wl4 * i_out / i1             # same Vgs as M4: no systematic offset (n5 sits at Vgs4)
+    gm1 = i1 * gmid_p(vs["input"])
+    gm6 = i_out * gmid_n(vs["mirror"])
+    gm4 = i1 * gmid_n(vs["mirror"])
+    h.update(wl1=wl1, wl4=wl4, wl6=wl6, wl_unit=wl_unit, gm1=gm1, gm6=gm6, gm4=gm4)
+
+    # 4. gain from the gm and output-resistance product (lambda from the op points)
+    h["a0"] = D.dc_gain(gm1, gm6, D.ro(p["lambda"], i1), D.ro(n["lambda"], i1),
+                        D.ro(n["lambda"], i_out), D.ro(p["lambda"], i_out))
+    h["a0_db"] = 20 * math.log10(h["a0"])
+    h["gbw"] = gm1 / (2 * math.pi * cc)
+    h["slew"] = D.slew(i_tail, cc, i_out, cl)
+    h["icmr"] = D.icmr(vdd, 0.0, n["vth"], vs["mirror"], p["vth"], vs["tail"], vs["input"])
+    h["out_range"] = D.output_range(vdd, 0.0, vs["mirror"], vs["tail"])
+    # 5. mirror pole gm4/C4 > sqrt(3) wT, C4 = gate caps of M4, M5 + drain caps at node 4
+    c4 = 2 * wl4 * L * (n["cgg_per_um"] + n["cdb_per_um"]) + wl1 * L * (p["cgd_per_um"] + p["cdb_per_um"])
+    h.update(c4=c4, mirror_pole_ok=D.mirror_pole_ok(gm4, c4, d["gbw_design"]),
+             wl4_min=D.min_wl4(kpn(vs["mirror"]), i1, c4, d["gbw_design"]),
+             mirror_pole_hz=gm4 / c4 / (2 * math.pi))
+    # 6. Rz cancels the output pole: Rz = (1 + CL/Cc)/gm6
+    h["rz"] = D.rz_miller(gm6, cl, cc)
+    c1 = wl6 * L * n["cgg_per_um"] + wl4 * L * n["cdb_per_um"] + wl1 * L * p["cdb_per_um"]
+    h["c1"] = c1
+    h["p2_hz"] = D.miller_p2(gm6, c1, cl, cc) / (2 * math.pi)
+
+    dv: dict = {}
+    dv["M1"] = dv["M2"] = mos(wl1 * L, L, nf=2 * max(1, math.ceil(wl1 * L / FINGER_MAX / 2)))
+    dv["M4"] = dv["M5"] = mos(wl4 * L, L)
+    dv["M6"] = mos(wl6 * L, L)
+    unit = mos(max(wl_unit * L, UNIT_P_MIN_W), L)
+    dv["M3"] = {**unit, "m": m3}
+    dv["M7"] = {**unit, "m": m7}
+    dv["MB3"] = dv["MB4"] = dict(unit)
+    dv["CC"] = mim(cc)
+
+    # 7. beta multiplier: diode MB1 at the mirror Vdsat and L_bias, K = 4, RB from the relation
+    wlb1 = D.wl_from_vdsat(i_unit, kpn(vs["mirror"], nb), vs["mirror"])
+    rb = D.beta_multiplier_rb(i_unit, kpn(vs["mirror"], nb), wlb1, 4 * wlb1)
+    h.update(wl_b1=wlb1, rb=rb)
+    dv["MB1"] = mos(wlb1 * LB, LB)
+    dv["MB2"] = {**dv["MB1"], "m": 4}
+    dv["RB"] = res_high_po(rb)
+    # start-up: a weak long PMOS (sub-uA once running) against MS2; MS3 injects into vbn
+    dv["MS1"] = mos(0.42, 20.0)
+    dv["MS2"] = mos(1.0, LB)
+    dv["MS3"] = mos(1.0, LB)
+
+    if topo == "a":
+        dv["RZ"] = res_high_po(h["rz"])
+    elif topo == "b":
+        # M8 overdrive = that of MB6 (Vgs8 = vb2 - V(n5) = Vgs(MB6) when MB7 matches M4's density)
+        vov8 = vs["mirror"]
+        wl8 = D.tracking_wl8(kpn(vov8), gm6, vov8, cl, cc)
+        h.update(wl8=wl8, rz_track=D.rz_triode(kpn(vov8), wl8, vov8))
+        dv["M8"] = mos(wl8 * L, L)
+        dv["MB5"] = dict(unit)
+        dv["MB6"] = mos(D.wl_from_vdsat(i_unit, kpn(vov8), vov8) * L, L)
+        dv["MB7"] = mos(wl4 * L * i_unit / i1, L)
+    elif topo == "c":
+        # cascodes as the mirror; MB9 at twice the overdrive puts vcn one Vdsat above Vgs
+        dv["M4C"] = dv["M5C"] = dict(dv["M4"])
+        vov9 = 2 * vs["mirror"] + 0.05
+        dv["MB8"] = dict(unit)
+        dv["MB9"] = mos(D.wl_from_vdsat(i_unit, kpn(vov9), vov9) * L, L)
+        gmc = gm4
+        ca = wl4 * L * (n["cgs_per_um"] + 2 * n["cdb_per_um"])
+        h.update(gmc=gmc, ca=ca, gmc_min=D.indirect_gmc_min(gm1, cc, ca, cl),
+                 pm_hand=D.indirect_pm_estimate(gm1, gm6, gmc, c1, ca, cc, cl))
+    if topo in "ab":
+        g1 = i1 * (p["lambda"] + n["lambda"])
+        g2 = i_out * (p["lambda"] + n["lambda"])
+        rz = h["rz"]
+        num, den = D.miller_tf(gm1, gm6, g1, g2, c1, cc, cl, rz)
+        try:
+            wt, pm = D.unity_gain_pm(num, den)
+            h["pm_hand"] = pm
+        except ValueError:
+            h["pm_hand"] = float("nan")
+    return {"devices": dv, "hand": h}

@@ -1,0 +1,215 @@
+"""Sign-off checks of a Magic layout directory: DRC (Magic + KLayout), LVS (netgen), extraction, views.
+
+Every check returns a dict with "ok" and the figures it read from the tool's own report; a tool
+that fails to run, or a report that cannot be read, is a failure, never a pass.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from .layout import MAGICRC, PDK_ROOT, run_magic
+
+KLAYOUT_DRC = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+NETGEN_SETUP = PDK_ROOT / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+
+
+def _tcl(d: Path, name: str, body: str) -> Path:
+    p = d / name
+    p.write_text(body + "\nquit -noprompt\n")
+    return p
+
+
+# ---------------------------------------------------------------- DRC
+def drc_magic(d: Path, cell: str) -> dict:
+    """Full-rule-set DRC in Magic; the count and the distinct rule texts."""
+    s = _tcl(d, "drc.tcl", f"""load {cell} -silent
+drc style drc(full)
+drc euclidean on
+select top cell
+drc check
+drc catchup
+set n [drc list count total]
+puts "DRCCOUNT $n"
+foreach {{why boxes}} [drc listall why] {{ puts "DRCWHY [llength $boxes] $why" }}""")
+    out = run_magic(s, d, d / "drc.log")
+    m = re.search(r"^DRCCOUNT (\d+)", out, re.M)
+    if not m:
+        return {"ok": False, "count": None, "error": "no DRC count in drc.log"}
+    n = int(m.group(1))
+    why = re.findall(r"^DRCWHY (\d+) (.*)$", out, re.M)
+    return {"ok": n == 0, "count": n, "rules": [f"{c} x {w}" for c, w in why][:20]}
+
+
+def drc_klayout(d: Path, cell: str) -> dict:
+    """The kit's KLayout deck with front end, back end and off-grid checks."""
+    gds, rdb = d / f"{cell}.gds", d / f"{cell}_klayout.lyrdb"
+    if rdb.exists():
+        rdb.unlink()
+    r = subprocess.run(["klayout", "-b", "-r", str(KLAYOUT_DRC), "-rd", f"input={gds}", "-rd", f"report={rdb}",
+                        "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"topcell={cell}"],
+                       capture_output=True, text=True, cwd=d, timeout=1800)
+    (d / "klayout_drc.log").write_text(r.stdout + r.stderr)
+    if not rdb.exists():
+        return {"ok": False, "count": None, "error": f"no report (rc {r.returncode})"}
+    txt = rdb.read_text()
+    items = re.findall(r"<item>.*?<category>'?([^<']*)'?</category>", txt, re.S)
+    cats: dict[str, int] = {}
+    for c in items:
+        cats[c] = cats.get(c, 0) + 1
+    return {"ok": len(items) == 0 and r.returncode == 0, "count": len(items), "rules": cats}
+
+
+# ---------------------------------------------------------------- LVS
+def extract_lvs(d: Path, cell: str) -> Path:
+    s = _tcl(d, "ext_lvs.tcl", f"""load {cell} -silent
+select top cell
+extract path ext_lvs
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -p ext_lvs -o {cell}_ext.spice {cell}""")
+    (d / "ext_lvs").mkdir(exist_ok=True)
+    run_magic(s, d, d / "ext_lvs.log")
+    return d / f"{cell}_ext.spice"
+
+
+def drop_dummies(src: Path, dst: Path) -> int:
+    """Remove MOS devices whose four terminals are all one net (the layout's dummies).
+
+    A real device shorted this way by a layout fault still fails LVS: its device count then misses.
+    """
+    lines, n = [], 0
+    for ln in src.read_text().splitlines():
+        t = ln.split()
+        if len(t) >= 6 and t[0][:1] in "XxMm" and "fet" in t[5] and len(set(t[1:5])) == 1:
+            n += 1
+            continue
+        lines.append(ln)
+    dst.write_text("\n".join(lines) + "\n")
+    return n
+
+
+def parse_netgen(report: str) -> dict:
+    """Read netgen's LVS report (netgen exits 0 whether or not the circuits match)."""
+    uniq = "Circuits match uniquely" in report
+    # the final verdict is the last "match" sentence of the top-level comparison
+    nomatch = bool(re.search(r"Netlists do not match|Circuits do not match|Top level cell failed pin matching", report))
+    prop = re.search(r"There were property errors|Property errors were found", report) is not None
+    prop = prop or bool(re.search(r"^\s*Property .* mismatch|has no matching property", report, re.M))
+    prop_lines = re.findall(r"^(.*(?:mismatch|Property errors).*)$", report, re.M)
+    # kit primitives are black boxes by design; any other black box (an own cell) is an error
+    blackbox = sorted({c for c in re.findall(r"cell (\S+) is a placeholder, treated as a black box", report)
+                       if not c.startswith("sky130_fd_pr__")})
+    pins_bad = "Final result: Top level cell failed pin matching" in report or \
+        bool(re.search(r"Cell pin lists .* are not equivalent|Pin .* not matched", report))
+    ok = uniq and not nomatch and not prop and not blackbox and not pins_bad
+    return {"ok": ok, "match_uniquely": uniq, "no_match": nomatch, "property_errors": prop,
+            "property_lines": prop_lines[:10], "black_boxes": blackbox, "pin_errors": pins_bad}
+
+
+def lvs(d: Path, cell: str, schematic: Path) -> dict:
+    raw = extract_lvs(d, cell)
+    lay = d / f"{cell}_lvs.spice"
+    ndummy = drop_dummies(raw, lay)
+    setup = d / "sky130A_setup.tcl"  # writable copy under build/, never in the repo
+    shutil.copy(NETGEN_SETUP, setup)
+    rpt = d / "lvs.out"
+    if rpt.exists():  # netgen appends to an existing report
+        rpt.unlink()
+    r = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{Path(schematic).resolve()} {cell}",
+                        str(setup), str(rpt)], capture_output=True, text=True, cwd=d, timeout=900)
+    (d / "lvs.log").write_text(r.stdout + r.stderr)
+    if not rpt.exists():
+        return {"ok": False, "error": "netgen wrote no report"}
+    res = parse_netgen(rpt.read_text() + "\n" + r.stdout)
+    res["dummies_removed"] = ndummy
+    return res
+
+
+# ---------------------------------------------------------------- extraction with parasitics
+def pex(d: Path, cell: str, resistance: bool = True) -> dict:
+    """Coupling capacitance (and wire resistance via extresist) into build/.../<cell>_pex.spice."""
+    pd = d / "pex"
+    pd.mkdir(exist_ok=True)
+    for f in d.glob("*.mag"):
+        shutil.copy(f, pd / f.name)
+    res = """extract do resistance
+extract all
+extresist tolerance 10
+extresist all
+ext2spice extresist on
+""" if resistance else "extract all\n"
+    s = _tcl(pd, "pex.tcl", f"""load {cell} -silent
+select top cell
+extract do capacitance
+extract do coupling
+extract do adjust
+{res}ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice -o {cell}_pex.spice {cell}""")
+    run_magic(s, pd, pd / "pex.log")
+    out = pd / f"{cell}_pex.spice"
+    if not out.exists():
+        return {"ok": False, "error": "no PEX netlist"}
+    t = out.read_text()
+    ncap = len(re.findall(r"^C\S*\s", t, re.M))
+    nres = len(re.findall(r"^R\S*\s", t, re.M))
+    return {"ok": ncap > 0, "netlist": str(out), "caps": ncap, "resistors": nres}
+
+
+# ---------------------------------------------------------------- views
+def lef_pins(d: Path, cell: str, ports) -> dict:
+    lef = d / f"{cell}.lef"
+    if not lef.exists():
+        return {"ok": False, "error": "no LEF"}
+    pins = re.findall(r"^\s*PIN (\S+)", lef.read_text(), re.M)
+    return {"ok": sorted(pins) == sorted(ports), "pins": pins}
+
+
+def png(d: Path, cell: str, out: Path | None = None, size: int = 600) -> dict:
+    out = out or d / f"{cell}.png"
+    script = d / "png.py"
+    script.write_text(f"""import pya
+lv = pya.LayoutView()
+lv.load_layout({str(d / (cell + '.gds'))!r}, 0)
+lv.max_hier()
+lv.set_config("background-color", "#ffffff")
+lv.zoom_fit()
+lv.save_image({str(out)!r}, {size}, {size})
+""")
+    r = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, timeout=300)
+    return {"ok": out.exists(), "path": str(out), **({} if out.exists() else {"error": r.stderr[-300:]})}
+
+
+def verify_all(cell: str, d: Path, schematic: Path, pex: bool = True, times: dict | None = None) -> dict:
+    from . import guardring
+    import json
+    times = {} if times is None else times
+    st: dict = {}
+    info = json.loads((d / "layout.json").read_text())
+
+    def step(name, fn, *a, **k):
+        t = time.time()
+        try:
+            st[name] = fn(*a, **k)
+        except Exception as e:  # a check that cannot run is a failed check
+            st[name] = {"ok": False, "error": f"{type(e).__name__}: {e}"}
+        times[name] = round(time.time() - t, 1)
+    step("drc_magic", drc_magic, d, cell)
+    step("drc_klayout", drc_klayout, d, cell)
+    step("lvs", lvs, d, cell, schematic)
+    step("guardring", guardring.check_dir, d, cell)
+    step("lef", lef_pins, d, cell, info["ports"])
+    step("png", png, d, cell)
+    if pex:
+        step("pex", globals()["pex"], d, cell)
+    st["ok"] = all(st[k]["ok"] for k in ("drc_magic", "drc_klayout", "lvs", "guardring", "lef")) and \
+        (not pex or st["pex"]["ok"])
+    return st
