@@ -11,13 +11,13 @@ vin inp 0 dc {{ vcm|n }} ac 1
 xdut inp out out vdd vss {{ subckt }}
 cl out 0 {{ cl|n }}
 .control
-noise v(out) vin dec 40 1 {{ fmax|n }}
+noise v(out) vin dec {{ ppd }} 1 {{ fmax|n }}
 setplot noise1
-{% for key, f in [("noise_1k", 1e3), ("noise_1M", 1e6), ("noise_10M", 1e7)] %}
-let m = 1e99
-meas noise m find inoise_spectrum at={{ f|n }}
-if m < 1e98
-let r = m*1e9
+* spot values: the dec-{{ ppd }} grid from 1 Hz puts each spot frequency on a grid point (index checked)
+{% for key, f, k in noise_spots %}
+let fk = frequency[{{ k }}]
+if abs(fk/{{ f|n }} - 1) < 1e-3
+let r = inoise_spectrum[{{ k }}]*1e9
 echo "RESULT {{ key }} $&r"
 end
 {% endfor %}

@@ -24,7 +24,7 @@ Xmnp2 p g b vss sky130_fd_pr__nfet_01v8 w={{ p.wnp|n }} l={{ p.ln|n }}
 Xmd1 g vdd x vss sky130_fd_pr__nfet_01v8 w={{ p.wd|n }} l={{ p.ln|n }}
 Xmi1n ckn clk vss vss sky130_fd_pr__nfet_01v8 w={{ p.wi1n|n }} l={{ p.ln|n }}
 Xmi1p ckn clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ p.wi1p|n }} l={{ p.lp|n }}
-Xmi2n x ckn vss vss sky130_fd_pr__nfet_01v8 w={{ p.wd|n }} l={{ p.ln|n }}
+Xmi2n x ckn vss vss sky130_fd_pr__nfet_01v8 w={{ p.wi2n|n }} l={{ p.ln|n }}
 Xmi2p x ckn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ p.wi2p|n }} l={{ p.lp|n }}
 * hold capacitor: parallel MIM units (each below the ~30x30 um maximum)
 {% for i in range(p.ch_m) %}

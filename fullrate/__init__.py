@@ -1,6 +1,8 @@
 """FullrateHoldStudy: a SKY130 1.8 V converter front end, designed, simulated and signed off."""
+import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
+# generated output; FULLRATE_BUILD moves it (tests build into fresh folders)
+BUILD = Path(os.environ.get("FULLRATE_BUILD", ROOT / "build")).resolve()
 REPORTS = ROOT / "reports"

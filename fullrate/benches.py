@@ -39,8 +39,12 @@ CROSSCHECK = "openloop"      # at the tt/27 C/1.8 V corner only
 MC_BENCH = "offset_mc"       # at the Monte-Carlo corner only, when mc_samples is given
 
 NOISE_FMAX = 25e6            # Hz: the hold path's band (fs/2)
+NOISE_PPD = 40               # points per decade from 1 Hz: 1 kHz, 1 MHz, 10 MHz fall on grid points
+NOISE_SPOTS = [("noise_1k", 1e3), ("noise_1M", 1e6), ("noise_10M", 1e7)]
 ICMR_ERR = 0.010             # V: |out - in| allowed in the follower for the ICMR
 STARTUP_TOL = 0.10           # start-up passes when the bias is within 10 % of its op value
+OUTR_SPAN = 4e-3            # V: fine differential sweep +- around the offset (gain >= ~50 dB swings out in < 1 mV)
+OUTR_STEP = 2e-6             # V
 STEP = 0.5                   # V
 SETTLE_TOL = 1e-3            # of the step
 
@@ -112,7 +116,8 @@ def _ctx(spec: dict, topo: str, netlist: Path, corner: dict, label: str) -> dict
     return dict(label=label, lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
                 netlist=str(Path(netlist).resolve()), subckt=f"opamp_{topo}", cl=spec["load"]["cl"],
                 vcm=d["vcm"], nmos=d["nmos"], pmos=d["pmos"], seed=spec["seed"], mc_samples=0,
-                fmax=NOISE_FMAX, icmr_err=ICMR_ERR, step=STEP, settle_tol=SETTLE_TOL,
+                lo=d["vcm"] - STEP / 2, hi=d["vcm"] + STEP / 2, span=OUTR_SPAN, fine=OUTR_STEP, fmax=NOISE_FMAX, ppd=NOISE_PPD,
+                noise_spots=[(k, f, round(NOISE_PPD * math.log10(f))) for k, f in NOISE_SPOTS], icmr_err=ICMR_ERR, step=STEP, settle_tol=SETTLE_TOL,
                 startup_tol=STARTUP_TOL)
 
 

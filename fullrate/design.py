@@ -430,3 +430,16 @@ def ktc_noise_v2(c: float, temp_c: float) -> float:
 def ktc_snr_db(c: float, vpp: float, temp_c: float = 27.0) -> float:
     """kT/C bound on SNR for a full-scale sine of vpp:  SNR = 10 log10((vpp/2)^2/2 / (kT/C))."""
     return 10.0 * math.log10((vpp / 2.0) ** 2 / 2.0 / ktc_noise_v2(c, temp_c))
+
+
+# ---------------------------------------------------------------- step response (hand estimate)
+
+
+def settle_time(v_step: float, sr: float, wt: float, tol: float = 1e-3) -> float:
+    """Slew, then single-pole linear settling of the unity-gain loop (closed-loop pole at wT):
+    the output slews while the error exceeds the linear range SR/wT, then settles as exp(-wT t):
+        t = max(0, v_step/SR - 1/wT) + ln(min(v_step, SR/wT) / (tol v_step)) / wT.
+    Optimistic for PM below ~75 deg (ringing adds time)."""
+    v_lin = sr / wt
+    t_slew = max(0.0, v_step / sr - 1.0 / wt)
+    return t_slew + math.log(min(v_step, v_lin) / (tol * v_step)) / wt

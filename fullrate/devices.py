@@ -36,7 +36,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import ROOT
+from . import BUILD as BUILD_ROOT, ROOT
 from . import sim
 from .netlist import render
 
@@ -49,7 +49,7 @@ VDS_LAMBDA = (0.6, 1.0)      # V, two-point lambda
 SD_EXT = 0.29                # um, source/drain diffusion length for AD/PD (single finger)
 FREQ = 1e6                   # Hz, capacitance extraction
 TEMPLATE = "benches/devsweep.spice.j2"
-BUILD = ROOT / "build" / "devices"
+BUILD = BUILD_ROOT / "devices"
 REPORT = ROOT / "reports" / "devices.md"
 _VERSION = 2                 # bump when the extraction changes, to invalidate caches
 

@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import BUILD, REPORTS, devices, netlist, opcheck, sizing
+from . import BUILD, REPORTS, devices, netlist, opcheck, provenance, sizing
 
 
 def log(msg: str) -> None:
@@ -14,7 +14,7 @@ def log(msg: str) -> None:
 
 def design(spec: dict) -> tuple[dict, dict]:
     """Device data -> sizes -> netlists under build/netlists (deterministic for spec + seed)."""
-    dev = devices.characterise(spec)
+    dev = devices.characterise(spec, only_tt=True, quiet=True)  # sizing reads tt 27 C only
     sizes = {t: sizing.size_opamp(spec, dev, t) for t in ("a", "b", "c")}
     out = BUILD / "netlists"
     paths = netlist.opamp_netlists(spec, sizes, out)
@@ -23,17 +23,18 @@ def design(spec: dict) -> tuple[dict, dict]:
 
 
 def run_step(step: str, spec: dict) -> int:
-    if step == "devices":
-        data = devices.characterise(spec)
-        devices.write_report(data)
-        return 0
+    if step in ("devices", "run", "milestone"):
+        log("device characterisation at every process/temperature corner")
+        devices.write_report(devices.characterise(spec), design=spec["design"])
+        if step == "devices":
+            return 0
     log("device data (cached in build/devices)")
     sizes, paths = design(spec)
     log("netlists: " + " ".join(str(p.relative_to(BUILD.parent)) for p in paths.values()))
     if step == "design":
         return 0
     evals = opcheck.run(spec, paths, sizes)
-    opcheck.write_report(spec, evals)
+    opcheck.write_report(spec, evals, prov=provenance.block(spec))
     for e in evals:
         log(f"op opamp_{e['topo']}: {'ok' if e['ok'] else 'MISMATCH: ' + '; '.join(e['bad'])}")
     if step == "op":

@@ -280,6 +280,7 @@ def _sq(x, y, s):
     return (x - h, y - h, x - h + s, y - h + s)
 
 
+_CONTACTS = {"via1", "via2", "via3", "viali", "psubdiffcont", "nsubdiffcont"}
 _VIA_LAYERS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
 
 
@@ -533,7 +534,9 @@ def generate(cell: str, netlist: Path, place: dict, out: Path, overrides: dict |
     fmt = lambda b: " ".join(um(v) for v in b)
     (out / "cell.tcl").write_text(e.get_template("layout/cell.tcl.j2").render(
         cell=cell, uses=[(c, n, um(x), um(y)) for c, n, x, y in art.uses],
-        paints=[(l, fmt(b)) for l, b in art.paints], labels=[(n, l, fmt(b)) for n, l, b in art.labels]))
+        # contacts last: painting metal over a contact in Magic eats into the contact
+        paints=[(l, fmt(b)) for l, b in sorted(art.paints, key=lambda p: p[0] in _CONTACTS)], labels=[(n, l, fmt(b)) for n, l, b in art.labels]))
+    (out / f"{cell}.mag").unlink(missing_ok=True)  # `load` would otherwise paint over an old copy
     run_magic(out / "cell.tcl", out, out / "cell.log")
     info = dict(cell=cell, bbox_um=[v * GRID for v in art.bbox], ports=ports,
                 area_um2=(art.bbox[2] - art.bbox[0]) * (art.bbox[3] - art.bbox[1]) * GRID * GRID,

@@ -219,9 +219,11 @@ def size_switches(spec: dict, dev: dict | None = None) -> dict:
     wsw = math.ceil(nmos_wl_for_ron(ron["ron_max"], float(rb.max()), ln) * 2) / 2  # 0.5 um grid
     ron_boot = float(rb.max()) / wsw
     # helper devices, scaled from the switch (why: charge g fast, discharge it faster)
-    win, wpg, wb, wd = wsw / 2, wsw / 2, wsw / 2, wsw
+    win, wpg, wb, wd = wsw / 2, wsw / 2, wsw / 2, 2 * wsw
     wpt, wpp, wnp = 4.0, 4.0, 1.0
-    wi1n, wi1p, wi2p = max(1.0, wd / 4), max(2.0, wd / 2), wd
+    # md1 (wd) twice the switch: g follows x down closely, so Vds(md1) = V(g) - V(x) stays near vin
+    wi2n = wsw
+    wi1n, wi1p, wi2p = max(1.0, wi2n / 2), max(2.0, wi2n), wi2n
     # parasitic on g and t: gates hung on g (switch, min, mnp2, mpt), plus ~1 fF/um of junction and
     # well capacitance for the drains/wells of mpg, md1, mpt (rough; the bench reports the real boost)
     cg = dev["cgg_n"]
@@ -230,7 +232,7 @@ def size_switches(spec: dict, dev: dict | None = None) -> dict:
     cb_m, cb_w = mim_units(cb, dev)
     ch_m, ch_w = mim_units(ch, dev)
     boot = dict(wsw=wsw, lsw=ln, ln=ln, lp=lp, win=win, wpg=wpg, wb=wb, wd=wd, wpt=wpt, wpp=wpp,
-                wnp=wnp, wi1n=wi1n, wi1p=wi1p, wi2p=wi2p, cb=cb, cb_m=cb_m, cb_w=cb_w,
+                wnp=wnp, wi2n=wi2n, wi1n=wi1n, wi1p=wi1p, wi2p=wi2p, cb=cb, cb_m=cb_m, cb_w=cb_w,
                 ch_m=ch_m, ch_w=ch_w, c_par=c_par, ron=ron_boot, ron_bounds=ron, delta_r=delta)
     wn, wp = tgate_sizes(ron_boot, dev["rw_n"], dev["rw_p"])
     wn, wp = math.ceil(wn * 2) / 2, math.ceil(wp * 2) / 2
@@ -309,9 +311,9 @@ def fft_metrics(samples, cycles: int, n_harm: int = 9) -> dict:
 # ---------------------------------------------------------------------------------------------
 # decks
 # ---------------------------------------------------------------------------------------------
-def _timing(spec: dict, vdd: float, complement: bool, nov: float = 0.3e-9, tr: float = 0.1e-9):
+def _timing(spec: dict, vdd: float, complement: bool, nov: float = 0.3e-9, tr: float = 0.2e-9):
     T = 1.0 / spec["hold"]["fs"]
-    pw = T / 2 - 0.7e-9                 # track: 0 .. T/2 - 0.6 ns
+    pw = T / 2 - 0.5e-9 - 2 * tr        # track ends by T/2 - 0.5 ns
     clk = {"td": 0.0, "tr": tr, "pw": pw}
     if complement:                      # exact complement, edges aligned (transmission gate)
         clkb = {"v0": vdd, "v1": 0.0, "td": 0.0, "pw": pw}

@@ -1,0 +1,29 @@
+# FullrateHoldStudy flow. `make run` = the full study at the default spec; `make test` = the tests.
+PY      ?= python3
+VENV    := .venv
+VPY     := $(VENV)/bin/python
+SPEC    ?= spec/frontend.yaml
+
+.PHONY: run test check design op milestone devices layout datasheet compare clean venv
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	$(PY) -m venv $(VENV)
+	$(VPY) -m pip install -q --upgrade pip
+	$(VPY) -m pip install -q -r requirements.txt
+	touch $@
+
+run: venv
+	$(VPY) -m fullrate run $(SPEC)
+
+test: venv
+	$(VPY) -m pytest -q
+
+check: venv
+	$(VPY) -m fullrate check $(SPEC)
+
+devices design op milestone: venv
+	$(VPY) -m fullrate $@ $(SPEC)
+
+clean:
+	rm -rf build
