@@ -6,7 +6,7 @@
 .include {{ buffer_path }}
 {% endif %}
 .temp {{ temp|n }}
-.options reltol={{ reltol|n }} method=gear
+.options reltol={{ reltol|n }} method=gear seed={{ seed }}
 Vdd vdd 0 {{ vdd|n }}
 Vss vss 0 0
 * clk high = track ({{ fs|n }} S/s); clkb high = hold
@@ -16,7 +16,7 @@ Vclkb clkb 0 PULSE({{ clkb.v0|n }} {{ clkb.v1|n }} {{ clkb.td|n(6) }} {{ clk.tr|
 Vsig ins 0 SIN({{ vcm|n }} {{ (vpp/2)|n }} {{ fin|n(10) }} 0 0 0)
 {% if noise_na > 0 %}
 * kT/C: white noise in series with the input, rms sized from .noise of the sampling network (see trackhold.py)
-Vnoise vin ins DC 0 TRNOISE({{ noise_na|n }} {{ noise_nt|n }} 0 0)
+Vnoise vin ins DC 0 TRNOISE({{ noise_na|n }} {{ noise_nt|n(8) }} 0 0)
 {% else %}
 Vnoise vin ins DC 0
 {% endif %}

@@ -13,16 +13,14 @@ vin inp 0 {{ vcm|n }}
 xdut inp out out vdd vss {{ subckt }}
 .control
 {% if mc_samples %}
-let k = 0
-while k < {{ mc_samples }}
-  let s = {{ seed }} + 1 + k
-  setseed $&s
-  mc_source
-  op
-  let r = (v(out) - v(inp))*1000
-  echo "RESULT os_$&k $&r"
-  let k = k + 1
-end
+* seeds written out: `$&vec` would print a large seed in floating-point form
+{% for k in range(mc_samples) %}
+setseed {{ seed + 1 + k }}
+mc_source
+op
+let r = (v(out) - v(inp))*1000
+echo "RESULT os_{{ k }} $&r"
+{% endfor %}
 echo "RESULT mc_samples {{ mc_samples }}"
 {% else %}
 op

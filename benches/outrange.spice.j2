@@ -2,8 +2,8 @@
     inp = vcm + vid; vid is swept finely so that the output crosses its whole range; the open-loop DC gain
     at each output level is A = d v(out) / d vid. The brief's linear output range is the output span over
     which A stays above half its peak: out_lo/out_hi are v(out) where A first rises through and last falls
-    through Apk/2; out_range = out_hi - out_lo. Two passes: a coarse sweep finds the vid where out = VDD/2
-    (the offset), the fine sweep is centred there. 2 pF load (no DC effect). -#}
+    through Apk/2; out_range = out_hi - out_lo. Two passes: a coarse sweep (100 uV steps) finds the vid span where
+    out goes from 50 mV to VDD - 50 mV; the fine sweep covers that span +- 25 % in {{ fine_points }} steps. 2 pF load (no DC effect). -#}
 * outrange {{ label }}
 {{ lib }}
 .temp {{ temp|n }}
@@ -16,13 +16,18 @@ vid inp inn 0
 xdut inp inn out vdd vss {{ subckt }}
 cl out 0 {{ cl|n }}
 .control
-dc vid -50m 50m 20u
-let vmid = 1e99
-meas dc vmid when v(out)={{ (vdd/2)|n }} cross=1
-if vmid < 1e98
-let a = vmid - {{ span|n }}
-let b = vmid + {{ span|n }}
-dc vid $&a $&b {{ fine|n }}
+dc vid -50m 50m 100u
+let va = 1e99
+let vb = 1e99
+meas dc va when v(out)=0.05 cross=1
+meas dc vb when v(out)={{ (vdd - 0.05)|n }} cross=1
+if va < 1e98
+if vb < 1e98
+let w = vb - va
+let a = va - 0.25*w
+let b = vb + 0.25*w
+let st = (b - a)/{{ fine_points }}
+dc vid $&a $&b $&st
 let g = deriv(v(out))
 let gpk = 1e99
 meas dc gpk max g
@@ -43,6 +48,7 @@ echo "RESULT out_lo $&olo"
 echo "RESULT out_hi $&ohi"
 let r = ohi - olo
 echo "RESULT out_range $&r"
+end
 end
 end
 end

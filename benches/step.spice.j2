@@ -3,6 +3,8 @@
       slew   = 0.8 x (out swing) / (t90 - t10), 10 % and 90 % of the output's own initial and final
                levels (the offset is not counted as error); V/us.
       settle = time from the input step to the last exit of out from final +- {{ settle_tol|n }} x {{ step|n }} V; ns.
+               Final = out 0.2 ns before the window's end (500 ns per edge); a last exit in the window's
+               last 20 ns counts as not settled and prints nothing (a FAIL row).
     `slew` is the slower edge's (the smaller), `settle` the slower edge's (the larger). -#}
 * step {{ label }}
 {{ lib }}
@@ -45,7 +47,8 @@ end
 let err = abs(v(out) - vf)
 let tx = 1e99
 meas tran tx when err=$&band cross=last from={{ ta|n }} to={{ (tb - 0.2e-9)|n }}
-if tx < 1e98
+* a last exit within 20 ns of the window's end means it never settled (ringing): no value
+if tx < {{ (tb - 20e-9)|n }}
 let settle_{{ edge }} = (tx - {{ ta|n }})*1e9
 echo "RESULT settle_{{ edge }} $&settle_{{ edge }}"
 end

@@ -10,7 +10,7 @@ from .sim import ToolMissing
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="fullrate")
-    ap.add_argument("step", choices=["check-spec", "devices", "design", "op", "milestone", "run"])
+    ap.add_argument("step", choices=["check-spec", "devices", "design", "op", "milestone", "check", "run"])
     ap.add_argument("spec_file", nargs="?", default=str(specmod.DEFAULT))
     a = ap.parse_args(argv)
     try:

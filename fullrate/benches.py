@@ -42,9 +42,10 @@ NOISE_FMAX = 25e6            # Hz: the hold path's band (fs/2)
 NOISE_PPD = 40               # points per decade from 1 Hz: 1 kHz, 1 MHz, 10 MHz fall on grid points
 NOISE_SPOTS = [("noise_1k", 1e3), ("noise_1M", 1e6), ("noise_10M", 1e7)]
 ICMR_ERR = 0.010             # V: |out - in| allowed in the follower for the ICMR
+STARTUP_RAMP = 100e-6       # s, supply ramp 0 -> VDD
+STARTUP_STOP = 150e-6
 STARTUP_TOL = 0.10           # start-up passes when the bias is within 10 % of its op value
-OUTR_SPAN = 4e-3            # V: fine differential sweep +- around the offset (gain >= ~50 dB swings out in < 1 mV)
-OUTR_STEP = 2e-6             # V
+OUTR_POINTS = 1500           # fine-sweep points over the output's transition
 STEP = 0.5                   # V
 SETTLE_TOL = 1e-3            # of the step
 
@@ -82,6 +83,8 @@ FIGURES = {
     "startup_ok": ("startup", "startup_ok"),     # 1/0
     "i_bias_startup": ("startup", "i_bias_end"),
     "i_startup_branch": ("startup", "i_ms3_end"),
+    "i_startup_standing": ("startup", "i_su_standing_op"),  # uA through MS1/MS2 once running
+    "t_start": ("startup", "t_start_us"),        # us to 90 % of the op bias current
     "startup_off_ok": ("startup", "off_started"),  # 1 = started even without MS3 (MS3 not needed here)
 }
 CROSS_FIGURES = ["dc_gain", "gbw", "pm"]
@@ -116,9 +119,9 @@ def _ctx(spec: dict, topo: str, netlist: Path, corner: dict, label: str) -> dict
     return dict(label=label, lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
                 netlist=str(Path(netlist).resolve()), subckt=f"opamp_{topo}", cl=spec["load"]["cl"],
                 vcm=d["vcm"], nmos=d["nmos"], pmos=d["pmos"], seed=spec["seed"], mc_samples=0,
-                lo=d["vcm"] - STEP / 2, hi=d["vcm"] + STEP / 2, span=OUTR_SPAN, fine=OUTR_STEP, fmax=NOISE_FMAX, ppd=NOISE_PPD,
+                lo=d["vcm"] - STEP / 2, hi=d["vcm"] + STEP / 2, fine_points=OUTR_POINTS, fmax=NOISE_FMAX, ppd=NOISE_PPD,
                 noise_spots=[(k, f, round(NOISE_PPD * math.log10(f))) for k, f in NOISE_SPOTS], icmr_err=ICMR_ERR, step=STEP, settle_tol=SETTLE_TOL,
-                startup_tol=STARTUP_TOL)
+                startup_tol=STARTUP_TOL, tramp=STARTUP_RAMP, tstop=STARTUP_STOP)
 
 
 def build_jobs(spec: dict, topo: str, netlist: Path, corners: list[dict], outdir: Path,

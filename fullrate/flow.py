@@ -30,6 +30,8 @@ def run_step(step: str, spec: dict) -> int:
             return 0
     log("device data (cached in build/devices)")
     sizes, paths = design(spec)
+    if step == "check":
+        return short_check(spec, sizes, paths)
     log("netlists: " + " ".join(str(p.relative_to(BUILD.parent)) for p in paths.values()))
     if step == "design":
         return 0
@@ -42,4 +44,32 @@ def run_step(step: str, spec: dict) -> int:
     from . import milestone
     milestone.write(spec, sizes, evals)
     log(f"milestone report: {REPORTS / 'milestone-1.md'}")
-    return 0
+    if step == "milestone":
+        return 0
+    return full_run(spec, sizes, paths)
+
+
+def short_check(spec: dict, sizes: dict, paths: dict) -> int:
+    """make check: the spec's short corners plus the fixed-seed Monte Carlo (short sample count)."""
+    from . import check
+    from .spec import short_corners
+    out = BUILD / "check"
+    st = check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["short_samples"], out, "short form")
+    check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
+    return st
+
+
+def full_run(spec: dict, sizes: dict, paths: dict) -> int:
+    """make run: all 45 corners, full Monte Carlo; tables committed under reports/figures/."""
+    import shutil
+    from . import check
+    from .spec import all_corners
+    out = BUILD / "full"
+    st = check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners")
+    dest = REPORTS / "figures"
+    dest.mkdir(parents=True, exist_ok=True)
+    for f in (out / "figures").iterdir():
+        shutil.copy(f, dest / f.name)
+    check.save_record(spec, sorted((out / "figures").glob("*.csv")), "run")
+    log(f"figures: {dest}")
+    return st

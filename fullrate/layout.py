@@ -194,6 +194,9 @@ class UnitType:
         return " ".join(f"{k} {v}" for k, v in self.params.items())
 
 
+RES_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
+
+
 def _fmt(v: float) -> str:
     return f"{v:.4g}"
 
@@ -218,8 +221,15 @@ def unit_type_for(dev: Device, nunits: int, over: dict | None = None) -> UnitTyp
         if nunits != int(round(p.get("m", 1))):
             raise ValueError(f"{dev.name}: res m={p.get('m', 1)} but {nunits} units placed")
         gp = {"l": _fmt(p["l"]), "guard": 0}
-        if dev.model == "sky130_fd_pr__res_high_po":
-            gp["w"] = _fmt(p["w"])
+        model = dev.model
+        if model in ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po"):
+            # the kit generates (and Magic extracts) only the fixed-width variants
+            v = f"{p['w']:.2f}".replace(".", "p")
+            if v not in RES_WIDTHS:
+                raise ValueError(f"{dev.name}: w={p['w']} is not one of the kit's poly resistor widths")
+            model = f"{model}_{v}"
+        key = model + ":" + ",".join(f"{a}={b}" for a, b in gp.items())
+        return UnitType(key, model, gp)
     key = dev.model + ":" + ",".join(f"{a}={b}" for a, b in gp.items())
     return UnitType(key, dev.model, gp)
 
@@ -313,6 +323,7 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
         row_boxes = []
         group_chans = []
         insts = []
+        strips = []
         for ri, row in enumerate(g["rows"]):
             types = [inst_types[(g["name"], ri, ci)] for ci in range(len(row))]
             nbot = set()
@@ -352,13 +363,24 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
                 ch["group"] = g["name"]
                 group_chans.append(ch)
             cy = row_y + yhi + top_h
+            if ring and ri < len(g["rows"]) - 1:
+                # tap strip between rows: keeps every device within the latch-up distance of a tap
+                strips.append(cy + R["ring_gap"])
+                cy += 2 * R["ring_gap"] + R["ring_w"]
         cx1 = max(b[2] for b in row_boxes)
         content = (0, content_y0, cx1, cy)
         if ring:
             ro = (-R["ring_gap"] - R["ring_w"], gy0, cx1 + R["ring_gap"] + R["ring_w"], cy + R["ring_gap"] + R["ring_w"])
             kinds = {_kind(t.model) for (gn, _, _), (t, _) in inst_types.items() if gn == g["name"]}
+            for (gn, _, _), (t, dv) in inst_types.items():
+                if gn == g["name"] and dv is not None and _kind(t.model) in ("nmos", "pmos") and dv.nets[3] != ring:
+                    raise ValueError(f"{dv.name}: body {dv.nets[3]} differs from the ring net {ring} of group {gn}")
+            if "pmos" in kinds and "nmos" in kinds:
+                raise ValueError(f"group {g['name']} mixes NMOS and PMOS")
             tap = "n" if "pmos" in kinds else "p"
             _ring(art, ro, tap)
+            for sy in strips:
+                _strip(art, (ro[0], sy, ro[2], sy + R["ring_w"]), tap)
             # ring to its net: via1 on the left side at a track of the top channel
             top = group_chans[-1]
             if ring not in top["nets"]:
@@ -383,7 +405,8 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
     for ch in channels:
         for n in {p[0] for p in ch["pins"]}:
             chans_of[n] = chans_of.get(n, 0) + 1
-    trunk_nets = sorted(n for n in chans_of if chans_of[n] > 1 or n in pins)
+    ring_nets = {g["net"] for g in art.groups}
+    trunk_nets = sorted(n for n in chans_of if chans_of[n] > 1 or n in pins or n in ring_nets)
     missing = [p for p in pins if p not in chans_of]
     if missing:
         raise RuntimeError(f"ports without any device pin: {missing}")
@@ -414,7 +437,8 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
                     yv3 = ty + iu(0.5)
                     art.paint("metal4", xc - h, pb[1], xc + h, yv3 + R["via3"] // 2)
                     _via(art, "via3", xc, yv3)
-                    art.paint("metal3", xc - R["via2"] // 2, ty - R["via2"] // 2, xc + R["via2"] // 2, yv3 + R["via3"] // 2)
+                    e = R["via2"] // 2 + R["via_ext"]  # as wide as the via pads: no notches
+                    art.paint("metal3", xc - e, ty - e, xc + e, yv3 + e)
                     _via(art, "via2", xc, ty)
             x1, x2 = min(xs), max(xs)
             if net in trunk_x:
@@ -433,8 +457,8 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
         box = (x - h, y1, x + h, y2)
         art.paint("metal3", *box)
         art.routes[net]["trunk"] = box
-        if net in pins:
-            art.labels.append((net, "metal3", box))
+        if net in pins or net in ring_nets:  # ring nets are labelled (not as ports) for the checker
+            art.labels.append((net, "metal3", box, net in pins))
     xs = [b[0] for _, b in art.paints] + [b[2] for _, b in art.paints]
     ys = [b[1] for _, b in art.paints] + [b[3] for _, b in art.paints]
     art.bbox = (min(xs + [art.bbox[0]]), min(ys + [art.bbox[1]]), max(xs + [art.bbox[2]]), max(ys + [art.bbox[3]]))
@@ -453,6 +477,17 @@ def _pin_net(role: str, kind: str, dev: Device | None, ring: str | None) -> str:
     idx = {"nmos": {"d": 0, "g": 1, "s": 2}, "pmos": {"d": 0, "g": 1, "s": 2},
            "res": {"r1": 0, "r2": 1}, "cap": {"c1": 0, "c2": 1}}[kind][role]
     return dev.nets[idx]
+
+
+def _strip(art: Art, box, tap: str):
+    """Horizontal contacted tap strip joining the two sides of a ring."""
+    x1, y1, x2, y2 = box
+    diff, cont = ("nsubdiff", "nsubdiffcont") if tap == "n" else ("psubdiff", "psubdiffcont")
+    for layer in (diff, "locali", "metal1"):
+        art.paint(layer, x1, y1, x2, y2)
+    w = R["ring_w"]
+    art.paint(cont, x1 + iu(0.12), y1 + iu(0.12), x2 - iu(0.12), y1 + iu(0.34))
+    art.paint("viali", x1 + iu(0.46), y1 + iu(0.46), x2 - iu(0.46), y1 + iu(0.68))
 
 
 def _ring(art: Art, ro, tap: str):
@@ -535,7 +570,7 @@ def generate(cell: str, netlist: Path, place: dict, out: Path, overrides: dict |
     (out / "cell.tcl").write_text(e.get_template("layout/cell.tcl.j2").render(
         cell=cell, uses=[(c, n, um(x), um(y)) for c, n, x, y in art.uses],
         # contacts last: painting metal over a contact in Magic eats into the contact
-        paints=[(l, fmt(b)) for l, b in sorted(art.paints, key=lambda p: p[0] in _CONTACTS)], labels=[(n, l, fmt(b)) for n, l, b in art.labels]))
+        paints=[(l, fmt(b)) for l, b in sorted(art.paints, key=lambda p: p[0] in _CONTACTS)], labels=[(n, l, fmt(b), p) for n, l, b, p in art.labels]))
     (out / f"{cell}.mag").unlink(missing_ok=True)  # `load` would otherwise paint over an old copy
     run_magic(out / "cell.tcl", out, out / "cell.log")
     info = dict(cell=cell, bbox_um=[v * GRID for v in art.bbox], ports=ports,

@@ -6,8 +6,12 @@ The hand predictions made on the way are kept in `hand` for the milestone report
 """
 from __future__ import annotations
 
+import hashlib
+import json
 import math
+import subprocess
 
+from . import BUILD
 from . import design as D
 
 # kit passives (model equations of sky130_fd_pr__res_high_po / cap_mim_m3_1, nominal parameters in
@@ -71,6 +75,66 @@ def mim(c: float) -> dict:
 def devdata(dev: dict, key: str, l: float, corner: str = "tt_27") -> dict:
     data = dev.get("data", dev)
     return data[corner][f"{key}_L{l}"]
+
+
+_BIAS_DECK = """* beta-multiplier calibration: MB1..MB4, RB and start-up exactly as in cells/opamp.spice.j2
+{lib}
+.temp {temp}
+.param rbl={l0}
+vdd vdd 0 {vdd}
+XMB1 vbn vbn 0 0 {nmos} w={b1[w]} l={b1[l]} nf={b1[nf]} m=1
+XMB2 vbp vbn nrb 0 {nmos} w={b1[w]} l={b1[l]} nf={b1[nf]} m=4
+XMB3 vbn vbp vdd vdd {pmos} w={u[w]} l={u[l]} nf={u[nf]} m=1
+XMB4 vbp vbp vdd vdd {pmos} w={u[w]} l={u[l]} nf={u[nf]} m=1
+XRB nrb 0 0 sky130_fd_pr__res_high_po w={rw} l={{rbl}}
+XMS1 su 0 vdd vdd {pmos} w=0.42 l=20 nf=1 m=1
+XMS2 su vbn 0 0 {nmos} w=1 l={lb} nf=1 m=1
+XMS3 vbp su vbn 0 {nmos} w=1 l={lb} nf=1 m=1
+.control
+{sweep}
+echo "RESULT done 1"
+.endc
+.end
+"""
+
+
+def calibrate_rb(spec: dict, b1: dict, unit: dict, rb_hand: float, i_target: float) -> tuple[float, dict]:
+    """Explicit correction of the beta-multiplier R_B by ngspice operating points of the bias cell.
+
+    Why: beta_multiplier_rb assumes square law and no body effect; MB2 (Vov about 0.09 V, source at
+    I*RB) sits in moderate inversion with Vsb > 0, so the hand RB gives about 26 % more current at tt
+    (reports/design-log.md, 2026-12-17). The cell is simulated at the spec's first short corner (tt,
+    27 C, nominal VDD) for R_B lengths 0.7 .. 1.5 x the hand length, and the length giving I(MB1) =
+    i_target is interpolated in log(I) vs log(l). Cached under build/sizing by a hash of the deck.
+    """
+    from . import sim
+    c = spec["corners"]["short"][0]
+    d = spec["design"]
+    l0 = res_high_po(rb_hand)["l"]
+    ls = [_round(l0 * f) for f in (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35, 1.5)]
+    sweep = "\n".join(f"alterparam rbl={l}\nreset\nop\nlet r=@m.xmb1.m{d['nmos']}[id]\n"
+                       f"echo \"RESULT i_{k} $&r\"" for k, l in enumerate(ls))
+    deck = _BIAS_DECK.format(lib=sim.lib_line(c["process"]), temp=c["temp"], vdd=c["vdd"], l0=ls[0],
+                             nmos=d["nmos"], pmos=d["pmos"], b1=b1, u=unit, rw=RES_W, lb=float(d["l_bias"]),
+                             sweep=sweep)
+    key = hashlib.sha256(deck.encode()).hexdigest()[:16]
+    wd = sim.prepare_dir(BUILD / "sizing")
+    cache = wd / f"rbcal_{key}.json"
+    if cache.exists():
+        cur = json.loads(cache.read_text())
+    else:
+        (wd / f"rbcal_{key}.spice").write_text(deck)
+        r = sim.run_one(sim.Job(f"rbcal_{key}", wd / f"rbcal_{key}.spice", 120))
+        if not r.ok:
+            raise RuntimeError(f"R_B calibration deck failed: {r.error}")
+        cur = [r.values[f"i_{k}"] for k in range(len(ls))]
+        cache.write_text(json.dumps(cur))
+    import numpy as np
+    x, y = np.log(ls), np.log(np.abs(cur))
+    order = np.argsort(y)
+    l_cal = float(np.exp(np.interp(math.log(i_target), y[order], x[order])))
+    rb = (RES_HEAD / (RES_W + 0.1558) + RES_RSH * (l_cal + 0.247) / RES_W)
+    return rb, {"rb_cal_l": ls, "rb_cal_i": cur, "rb_cal_len": l_cal}
 
 
 def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
@@ -143,9 +207,12 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     # 7. beta multiplier: diode MB1 at the mirror Vdsat and L_bias, K = 4, RB from the relation
     wlb1 = D.wl_from_vdsat(i_unit, kpn(vs["mirror"], nb), vs["mirror"])
     rb = D.beta_multiplier_rb(i_unit, kpn(vs["mirror"], nb), wlb1, 4 * wlb1)
-    h.update(wl_b1=wlb1, rb=rb)
+    h.update(wl_b1=wlb1, rb_hand=rb)
     dv["MB1"] = mos(wlb1 * LB, LB)
     dv["MB2"] = {**dv["MB1"], "m": 4}
+    rb, cal = calibrate_rb(spec, dv["MB1"], unit, rb, i_unit)
+    h.update(cal)
+    h["rb"] = rb
     dv["RB"] = res_high_po(rb)
     # start-up: a weak long PMOS (sub-uA once running) against MS2; MS3 injects into vbn
     dv["MS1"] = mos(0.42, 20.0)

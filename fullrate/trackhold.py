@@ -33,7 +33,8 @@ SWITCHES = ("bootstrap", "tgate")
 CELL = {"bootstrap": "th_bootstrap", "tgate": "th_tgate"}
 RATING = 1.8          # V, the 1.8 V devices' rating (nominal supply of the device family)
 N_LEAD = 5            # settling lead-in, clock periods (bootstrap cap charges from zero)
-NT_NOISE = 100e-12    # s, trnoise update interval (the sinc^4 shaping is accounted for in the sizing)
+NT_NOISE = 91.7313e-12    # s, trnoise update interval (sinc^4 shaping accounted for in the sizing);
+                      # not a multiple of the clock edge times: coinciding breakpoints stall the step
 
 # ---------------------------------------------------------------------------------------------
 # device characterisation (ngspice operating points; numbers are not typed in by hand)
@@ -386,7 +387,7 @@ def ktc_from_noise(res: sim.Result, temp_c: float, nt: float = NT_NOISE) -> dict
     h2 = (on / inn) ** 2
     v2 = res.values["onoise_total"] ** 2
     g = 2 * nt * np.sinc(f * nt) ** 4 * h2
-    integ = np.trapz(g, f)
+    integ = np.trapezoid(g, f)
     na = math.sqrt(v2 / integ)
     ktc = K_B * (temp_c + 273.15) / 1e-12
     return {"na": na, "v_out": math.sqrt(v2), "v_ktc_1p": math.sqrt(ktc),
@@ -394,10 +395,73 @@ def ktc_from_noise(res: sim.Result, temp_c: float, nt: float = NT_NOISE) -> dict
 
 
 # ---------------------------------------------------------------------------------------------
+# kT/C static check and the bootstrap-capacitor fault
+# ---------------------------------------------------------------------------------------------
+KTC_TOL_NOISE = 0.15   # |std/v_noise - 1|: the std of 256 samples has ~4.4 % (1 sigma) sampling error
+KTC_TOL_KTC = 0.25     # |std/sqrt(kT/C) - 1|: .noise of the kit MOS gives ~10 % below kT/C (see report)
+
+
+def ktc_verdict(std: float, v_noise: float, v_ktc: float) -> dict:
+    r1, r2 = std / v_noise, std / v_ktc
+    ok = abs(r1 - 1) <= KTC_TOL_NOISE and abs(r2 - 1) <= KTC_TOL_KTC
+    return {"std": std, "v_noise": v_noise, "v_ktc": v_ktc, "ratio_noise": r1, "ratio_ktc": r2,
+            "verdict": "PASS" if ok else "FAIL"}
+
+
+def ktc_static(spec: dict, sizes: dict, switch: str = "bootstrap", corner: dict | None = None,
+               noise: bool = True, n: int = 256, quiet: bool = True) -> dict:
+    """DC input, n held samples with the trnoise source sized from .noise (noise=False: the source
+    is removed, the planted fault); std of the held samples against .noise and kT/C."""
+    corner = corner or {"process": "tt", "temp": 27.0, "vdd": spec["supply"]["vdd"]}
+    nj = noise_job(spec, sizes, switch, corner)
+    r = sim.run_all([nj], quiet=quiet)[nj.name]
+    if not r.ok:
+        raise RuntimeError(f"{nj.name}: {r.error}")
+    nz = ktc_from_noise(r, corner["temp"])
+    j, _ = fft_job(spec, sizes, switch, corner, tag=f"static_{'on' if noise else 'off'}",
+                   noise_na=nz["na"] if noise else 0.0, npts=n, vpp=0.0)
+    rr = sim.run_all([j], quiet=quiet)[j.name]
+    if not rr.ok:
+        raise RuntimeError(f"{j.name}: {rr.error}")
+    x = samples_of(rr, n)
+    out = ktc_verdict(float(x.std(ddof=1)), nz["v_out"], nz["v_ktc_1p"])
+    out.update(na=nz["na"], n=n, switch=switch)
+    return out
+
+
+def cb_fault_sndr(spec: dict, sizes: dict, scale: float = 0.1, corner: dict | None = None,
+                  quiet: bool = True) -> dict:
+    """SNDR of the bootstrapped switch (switch only, kT/C trnoise on as in the study) with the
+    nominal and the scaled Cb."""
+    corner = corner or {"process": "tt", "temp": 27.0, "vdd": spec["supply"]["vdd"]}
+    nj = noise_job(spec, sizes, "bootstrap", corner)
+    r = sim.run_all([nj], quiet=quiet)[nj.name]
+    if not r.ok:
+        raise RuntimeError(f"{nj.name}: {r.error}")
+    na = ktc_from_noise(r, corner["temp"])["na"]
+    bad = render_faulted_bootstrap(sizes["bootstrap"], scale)
+    jn, _ = fft_job(spec, sizes, "bootstrap", corner, tag="cbnom", noise_na=na)
+    jf, _ = fft_job(spec, sizes, "bootstrap", corner, tag=f"cb{scale:g}", cell_file=bad, noise_na=na)
+    rr = sim.run_all([jn, jf], quiet=quiet)
+    out = {}
+    for k, j in (("nominal", jn), ("fault", jf)):
+        if not rr[j.name].ok:
+            raise RuntimeError(f"{j.name}: {rr[j.name].error}")
+        out[k] = fft_metrics(samples_of(rr[j.name], spec["hold"]["npts"]), spec["hold"]["cycles"])["sndr"]
+    out["limit"] = spec["table"]["sndr"]["limit"]
+    out["fault_file"] = str(bad)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
 # study
 # ---------------------------------------------------------------------------------------------
 def samples_of(res: sim.Result, n: int) -> np.ndarray:
-    return np.array([res.values[f"s{k}"] for k in range(n)])
+    """The n held samples; a deck whose transient stopped early (missing or NaN samples) raises."""
+    x = np.array([res.values.get(f"s{k}", float("nan")) for k in range(n)])
+    if not np.all(np.isfinite(x)):
+        raise RuntimeError(f"{res.name}: {int(np.sum(~np.isfinite(x)))} of {n} samples missing (log {res.log})")
+    return x
 
 
 def reliability_of(res: sim.Result) -> dict:
@@ -436,7 +500,12 @@ def run_study(spec: dict, sizes: dict, corners: list[dict], switches=SWITCHES, b
         r = rr[j.name]
         row = {"corner": c, "ok": r.ok, "error": r.error, "noise": nz.get((s, cn))}
         if r.ok:
-            x = samples_of(r, n)
+            try:
+                x = samples_of(r, n)
+            except RuntimeError as e:
+                row.update(ok=False, error=str(e)[:160])
+                res[(s, cn)] = row
+                continue
             row.update(fft_metrics(x, spec["hold"]["cycles"]))
             row["samples"] = x.tolist()
             row["rel"] = reliability_of(r)

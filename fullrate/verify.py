@@ -79,13 +79,21 @@ ext2spice -p ext_lvs -o {cell}_ext.spice {cell}""")
     return d / f"{cell}_ext.spice"
 
 
-def drop_dummies(src: Path, dst: Path) -> int:
+_FIXED_RES = re.compile(r"\b(sky130_fd_pr__res_x?high_po)_(\d)p(\d\d)\b")
+
+
+def drop_dummies(src: Path, dst: Path, generic_res: bool = False) -> int:
     """Remove MOS devices whose four terminals are all one net (the layout's dummies).
 
     A real device shorted this way by a layout fault still fails LVS: its device count then misses.
+    generic_res: Magic extracts a poly resistor under its fixed-width name (..._1p41); when the
+    schematic uses the generic model, write it as that model with its width (w=1.41) so that netgen
+    compares W like any other property.
     """
     lines, n = [], 0
     for ln in src.read_text().splitlines():
+        if generic_res:
+            ln = _FIXED_RES.sub(lambda m: f"{m.group(1)} w={m.group(2)}.{m.group(3)}", ln)
         t = ln.split()
         if len(t) >= 6 and t[0][:1] in "XxMm" and "fet" in t[5] and len(set(t[1:5])) == 1:
             n += 1
@@ -116,9 +124,10 @@ def parse_netgen(report: str) -> dict:
 def lvs(d: Path, cell: str, schematic: Path) -> dict:
     raw = extract_lvs(d, cell)
     lay = d / f"{cell}_lvs.spice"
-    ndummy = drop_dummies(raw, lay)
-    setup = d / "sky130A_setup.tcl"  # writable copy under build/, never in the repo
-    shutil.copy(NETGEN_SETUP, setup)
+    sch = Path(schematic).read_text()
+    ndummy = drop_dummies(raw, lay, generic_res=bool(re.search(r"sky130_fd_pr__res_x?high_po\s", sch)))
+    shutil.copy(NETGEN_SETUP, d / "sky130A_setup.tcl")  # writable copy under build/, never in the repo
+    setup = d / "sky130A_setup.tcl"
     rpt = d / "lvs.out"
     if rpt.exists():  # netgen appends to an existing report
         rpt.unlink()
@@ -153,6 +162,7 @@ extract do adjust
 {res}ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
+ext2spice subcircuit top on
 ext2spice -o {cell}_pex.spice {cell}""")
     run_magic(s, pd, pd / "pex.log")
     out = pd / f"{cell}_pex.spice"
@@ -213,3 +223,67 @@ def verify_all(cell: str, d: Path, schematic: Path, pex: bool = True, times: dic
     st["ok"] = all(st[k]["ok"] for k in ("drc_magic", "drc_klayout", "lvs", "guardring", "lef")) and \
         (not pex or st["pex"]["ok"])
     return st
+
+
+# ---------------------------------------------------------------- planted layout faults
+def _um(v: float) -> str:
+    return f"{round(v / 0.005) * 0.005:.3f}um"
+
+
+def _box(b) -> str:
+    return " ".join(_um(v) for v in b)
+
+
+def fault_ops(info: dict, kind: str, a: str | None = None, b: str | None = None) -> str:
+    """Magic commands that plant one fault, computed from the clean layout's routes (layout.json).
+
+    short:   nets a and b joined by a metal4 bridge with via3 onto both metal3 trunks (metal4 crosses
+             the other trunks without touching them); a gate net and its device's source = gate short
+    open:    a 0.4 um gap cut in the metal2 track that joins net a's first channel to its trunk
+    spacing: a metal2 shape of net a pushed to 0.07 um of net b's track (minimum is 0.14 um)
+    """
+    r = info["routes"]
+    if kind == "short":
+        ta, tb = r[a]["trunk"], r[b]["trunk"]
+        xa, xb = (ta[0] + ta[2]) / 2, (tb[0] + tb[2]) / 2
+        y = (ta[1] + ta[3]) / 2
+        yb = min(max(y, tb[1] + 0.4), tb[3] - 0.4)
+        ops = []
+        for x, yy in ((xa, y), (xb, yb)):
+            ops.append(f"box values {_box((x - 0.16, yy - 0.16, x + 0.16, yy + 0.16))}\npaint via3")
+        ops.append(f"box values {_box((min(xa, xb) - 0.3, y - 0.3, max(xa, xb) + 0.3, y + 0.3))}\npaint metal4")
+        ops.append(f"box values {_box((xb - 0.3, min(y, yb) - 0.3, xb + 0.3, max(y, yb) + 0.3))}\npaint metal4")
+        return "\n".join(ops[2:] + ops[:2])  # contacts after metal
+    if kind == "open":
+        t = r[a]["tracks"][0]
+        x = t[0] + 1.5
+        return f"box values {_box((x, t[1] - 0.05, x + 0.4, t[3] + 0.05))}\nerase metal2"
+    if kind == "spacing":
+        best = None
+        for ta in r[a]["tracks"]:
+            for tb in r[b]["tracks"]:
+                x1, x2 = max(ta[0], tb[0]), min(ta[2], tb[2])
+                gap = max(tb[1] - ta[3], ta[1] - tb[3])
+                if x2 - x1 > 2.0 and 0 < gap < 2.0 and (best is None or gap < best[0]):
+                    best = (gap, ta, tb, x1, x2)
+        if best is None:
+            raise ValueError(f"no track of {b} next to a track of {a}")
+        gap, ta, tb, x1, x2 = best
+        xm = (x1 + x2) / 2
+        if tb[1] > ta[3]:   # b above a: grow a upwards
+            box = (xm, ta[3] - 0.1, xm + 0.6, tb[1] - 0.07)
+        else:               # b below a: grow a downwards
+            box = (xm, tb[3] + 0.07, xm + 0.6, ta[1] + 0.1)
+        return f"box values {_box(box)}\npaint metal2"
+    raise ValueError(kind)
+
+
+def plant_fault(clean: Path, dst: Path, cell: str, ops: str) -> Path:
+    """Copy a built layout directory to dst and apply Magic commands to the copy's top cell."""
+    clean, dst = Path(clean), Path(dst)
+    if dst.exists():
+        shutil.rmtree(dst)
+    shutil.copytree(clean, dst, ignore=shutil.ignore_patterns("pex", "ext_lvs", "*.png"))
+    s = _tcl(dst, "fault.tcl", f"load {cell} -silent\n{ops}\nselect top cell\nsave {cell}\ngds write {cell}.gds")
+    run_magic(s, dst, dst / "fault.log")
+    return dst
