@@ -6,7 +6,7 @@
 .include {{ buffer_path }}
 {% endif %}
 .temp {{ temp|n }}
-.options reltol={{ reltol|n }} method=gear seed={{ seed }}
+.options reltol={{ reltol|n }} method=gear
 Vdd vdd 0 {{ vdd|n }}
 Vss vss 0 0
 * clk high = track ({{ fs|n }} S/s); clkb high = hold
@@ -26,6 +26,7 @@ Xbuf vhold out out vdd vss {{ buffer }}
 Cload out 0 {{ cload|n }}
 {% endif %}
 .control
+* setseed: seen NOT to make TRNOISE repeatable in ngspice 45 (nor rndseed); noise checks are statistical
 setseed {{ seed }}
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
 {% for t in sample_times %}

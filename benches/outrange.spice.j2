@@ -3,7 +3,7 @@
     at each output level is A = d v(out) / d vid. The brief's linear output range is the output span over
     which A stays above half its peak: out_lo/out_hi are v(out) where A first rises through and last falls
     through Apk/2; out_range = out_hi - out_lo. Two passes: a coarse sweep (100 uV steps) finds the vid span where
-    out goes from 50 mV to VDD - 50 mV; the fine sweep covers that span +- 25 % in {{ fine_points }} steps. 2 pF load (no DC effect). -#}
+    out crosses 3 % .. 97 % of its own swing; the fine sweep covers that span +- 25 % in {{ fine_points }} steps. 2 pF load (no DC effect). -#}
 * outrange {{ label }}
 {{ lib }}
 .temp {{ temp|n }}
@@ -19,8 +19,14 @@ cl out 0 {{ cl|n }}
 dc vid -50m 50m 100u
 let va = 1e99
 let vb = 1e99
-meas dc va when v(out)=0.05 cross=1
-meas dc vb when v(out)={{ (vdd - 0.05)|n }} cross=1
+let omin = 1e99
+let omax = 1e99
+meas dc omin min v(out)
+meas dc omax max v(out)
+let o1 = omin + 0.03*(omax - omin)
+let o2 = omax - 0.03*(omax - omin)
+meas dc va when v(out)=$&o1 cross=1
+meas dc vb when v(out)=$&o2 cross=1
 if va < 1e98
 if vb < 1e98
 let w = vb - va

@@ -10,8 +10,10 @@ from .sim import ToolMissing
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="fullrate")
-    ap.add_argument("step", choices=["check-spec", "devices", "design", "op", "milestone", "check", "run"])
+    ap.add_argument("step", choices=["check-spec", "devices", "design", "op", "milestone", "check", "layout", "run"])
     ap.add_argument("spec_file", nargs="?", default=str(specmod.DEFAULT))
+    ap.add_argument("--topologies", default=None,
+                    help="layout: which op-amps (default: the central block in CI, all in run)")
     a = ap.parse_args(argv)
     try:
         s = specmod.load(a.spec_file)
@@ -19,7 +21,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"spec ok: {a.spec_file} ({len(s['table'])} rows, {len(specmod.all_corners(s))} corners, seed {s['seed']})")
             return 0
         from . import flow
-        return flow.run_step(a.step, s)
+        return flow.run_step(a.step, s, a.topologies)
     except (specmod.SpecError, ToolMissing) as e:
         print(str(e), file=sys.stderr)
         return 2

@@ -21,7 +21,9 @@ Methods (stated in each deck too):
   op        supply currents (i_amp = all current from vdd, bias included).
   offset    systematic offset at every corner; with mc_samples, a separate deck 'offset_mc' at the
             Monte-Carlo corner (tt/27 C/1.8 V) on the `_mm` section. sigma and its 95 % chi-square
-            confidence interval are computed here from the samples.
+            confidence interval are computed here from the samples. No MC when that corner is not in
+            the list given to build_jobs.
+Each build_jobs call snapshots the netlist into outdir and the decks include the snapshot.
 """
 from __future__ import annotations
 
@@ -80,6 +82,7 @@ FIGURES = {
     "noise_int": ("noise", "noise_int"),         # uVrms, 1 Hz .. 25 MHz
     "icmr_lo": ("icmr", "icmr_lo"),              # V
     "icmr_hi": ("icmr", "icmr_hi"),
+    "step_in_icmr": ("", ""),                    # 1 when the step bench's levels lie inside this corner's ICMR
     "startup_ok": ("startup", "startup_ok"),     # 1/0
     "i_bias_startup": ("startup", "i_bias_end"),
     "i_startup_branch": ("startup", "i_ms3_end"),
@@ -119,8 +122,10 @@ def _ctx(spec: dict, topo: str, netlist: Path, corner: dict, label: str) -> dict
     return dict(label=label, lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
                 netlist=str(Path(netlist).resolve()), subckt=f"opamp_{topo}", cl=spec["load"]["cl"],
                 vcm=d["vcm"], nmos=d["nmos"], pmos=d["pmos"], seed=spec["seed"], mc_samples=0,
-                lo=d["vcm"] - STEP / 2, hi=d["vcm"] + STEP / 2, fine_points=OUTR_POINTS, fmax=NOISE_FMAX, ppd=NOISE_PPD,
-                noise_spots=[(k, f, round(NOISE_PPD * math.log10(f))) for k, f in NOISE_SPOTS], icmr_err=ICMR_ERR, step=STEP, settle_tol=SETTLE_TOL,
+                lo=d["vcm"] - STEP / 2, hi=d["vcm"] + STEP / 2, step=STEP, settle_tol=SETTLE_TOL,
+                fine_points=OUTR_POINTS, icmr_err=ICMR_ERR,
+                fmax=NOISE_FMAX, ppd=NOISE_PPD,
+                noise_spots=[(k, f, round(NOISE_PPD * math.log10(f))) for k, f in NOISE_SPOTS],
                 startup_tol=STARTUP_TOL, tramp=STARTUP_RAMP, tstop=STARTUP_STOP)
 
 
@@ -128,9 +133,16 @@ def build_jobs(spec: dict, topo: str, netlist: Path, corners: list[dict], outdir
                mc_samples: int | None, benches: list[str] | None = None) -> list[sim.Job]:
     """One deck per corner x bench (benches defaults to BENCH_NAMES; 'openloop' at tt/27 C/1.8 V and
     'offset_mc' at the MC corner are added when that corner is in the list)."""
-    netlist = Path(netlist)
     benches = list(BENCH_NAMES if benches is None else benches)
     jobs = []
+    # the decks include a snapshot of the netlist, so a netlist regenerated while they run cannot give
+    # decks of one run different circuits
+    snap = Path(outdir) / f"opamp_{topo}" / f"opamp_{topo}.spice"
+    snap.parent.mkdir(parents=True, exist_ok=True)
+    text = Path(netlist).read_text()
+    if not snap.exists() or snap.read_text() != text:
+        snap.write_text(text)
+    netlist = snap
     nosu = None
     for c in corners:
         cn = corner_name(c)
@@ -204,6 +216,14 @@ def collect(spec: dict, topo: str, results: dict[str, sim.Result]) -> list[dict]
             return v, name, ""
 
         for fig, (bench, key) in FIGURES.items():
+            if fig == "step_in_icmr":
+                if "icmr" in decks and "step" in decks:
+                    lo, dk, e1 = get("icmr", "icmr_lo")
+                    hi, _, e2 = get("icmr", "icmr_hi")
+                    v = None if lo is None or hi is None else float(
+                        lo <= spec["design"]["vcm"] - STEP / 2 and spec["design"]["vcm"] + STEP / 2 <= hi)
+                    rows.append(_row(topo, cn, fig, v, dk, v is not None, e1 or e2))
+                continue
             if bench not in decks:
                 continue
             v, deck, err = get(bench, key)

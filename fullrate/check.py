@@ -141,26 +141,40 @@ def signoff_blocks() -> list[str]:
     return list(data.get("blocks") or [])
 
 
-def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict], mc_samples: int,
-        outdir: Path, label: str) -> int:
-    t0 = time.time()
+def measure(spec: dict, netlists: dict[str, Path], areas: dict[str, float | None], corners: list[dict],
+            mc_samples: int, outdir: Path, label: str, bench_names: list[str] | None = None
+            ) -> tuple[dict, dict, list[str]]:
+    """Run every bench of every topology at every corner in parallel; returns
+    ({block: table rows}, {block: all measured rows}, [failed deck names])."""
     jobs = []
     for topo, nl in netlists.items():
-        jobs += benches.build_jobs(spec, topo, nl, corners, outdir / "decks", mc_samples)
+        jobs += benches.build_jobs(spec, topo, nl, corners, outdir / "decks", mc_samples, bench_names)
     print(f"[fullrate] {label}: {len(jobs)} decks, {len(netlists)} topologies x {len(corners)} corners, "
           f"{sim.workers()} in parallel", file=sys.stderr, flush=True)
     results = sim.run_all(jobs)
-    all_rows, failed_decks = [], sorted(n for n, r in results.items() if not r.ok)
+    rows, meas = {}, {}
     for topo in netlists:
         block = f"opamp_{topo}"
-        measured = benches.collect(spec, topo, results)
-        rows = table_rows(spec, block, measured, area_estimate(sizes[topo]["devices"]))
-        write_tables(spec, block, rows, measured, outdir / "figures", f"{spec['topologies'][topo]['name']} ({label})")
-        all_rows += rows
+        meas[block] = benches.collect(spec, topo, results)
+        rows[block] = table_rows(spec, block, meas[block], areas.get(topo))
+    return rows, meas, sorted(n for n, r in results.items() if not r.ok)
+
+
+def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict], mc_samples: int,
+        outdir: Path, label: str) -> int:
+    t0 = time.time()
+    areas = {t: area_estimate(sizes[t]["devices"]) for t in netlists}
+    rows, meas, failed = measure(spec, netlists, areas, corners, mc_samples, outdir, label)
+    all_rows = []
+    for topo in netlists:
+        block = f"opamp_{topo}"
+        write_tables(spec, block, rows[block], meas[block], outdir / "figures",
+                     f"{spec['topologies'][topo]['name']} ({label})")
+        all_rows += rows[block]
     cmp_text = comparison(spec, all_rows)
     (outdir / "figures" / "comparison.md").write_text(f"# Three topologies side by side ({label})\n\n{provenance(spec)}\n\n"
                                                        + cmp_text + "\n")
-    return finish(spec, all_rows, failed_decks, label, time.time() - t0)
+    return finish(spec, all_rows, failed, label, time.time() - t0)
 
 
 def expected_rows(spec: dict, blocks: list[str], corners: list[str]) -> set:

@@ -22,7 +22,10 @@ def design(spec: dict) -> tuple[dict, dict]:
     return sizes, paths
 
 
-def run_step(step: str, spec: dict) -> int:
+CENTRAL = "b"   # the front end's buffer: the brief's circuit under study (tracking-MOS Rz)
+
+
+def run_step(step: str, spec: dict, topologies: str | None = None) -> int:
     if step in ("devices", "run", "milestone"):
         log("device characterisation at every process/temperature corner")
         devices.write_report(devices.characterise(spec), design=spec["design"])
@@ -32,6 +35,8 @@ def run_step(step: str, spec: dict) -> int:
     sizes, paths = design(spec)
     if step == "check":
         return short_check(spec, sizes, paths)
+    if step == "layout":
+        return layout_and_post(spec, sizes, paths, list(topologies or CENTRAL))
     log("netlists: " + " ".join(str(p.relative_to(BUILD.parent)) for p in paths.values()))
     if step == "design":
         return 0
@@ -46,7 +51,14 @@ def run_step(step: str, spec: dict) -> int:
     log(f"milestone report: {REPORTS / 'milestone-1.md'}")
     if step == "milestone":
         return 0
-    return full_run(spec, sizes, paths)
+    st = full_run(spec, sizes, paths)
+    return layout_and_post(spec, sizes, paths, list(topologies or "abc")) or st
+
+
+def layout_and_post(spec: dict, sizes: dict, paths: dict, topos: list[str]) -> int:
+    from . import postlayout
+    st = postlayout.layout(spec, paths, topos)
+    return postlayout.post_check(spec, sizes, paths, st, topos)
 
 
 def short_check(spec: dict, sizes: dict, paths: dict) -> int:

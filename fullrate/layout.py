@@ -570,7 +570,8 @@ def generate(cell: str, netlist: Path, place: dict, out: Path, overrides: dict |
     (out / "cell.tcl").write_text(e.get_template("layout/cell.tcl.j2").render(
         cell=cell, uses=[(c, n, um(x), um(y)) for c, n, x, y in art.uses],
         # contacts last: painting metal over a contact in Magic eats into the contact
-        paints=[(l, fmt(b)) for l, b in sorted(art.paints, key=lambda p: p[0] in _CONTACTS)], labels=[(n, l, fmt(b), p) for n, l, b, p in art.labels]))
+        paints=[(l, fmt(b)) for l, b in sorted(art.paints, key=lambda p: p[0] in _CONTACTS)], labels=[(n, l, fmt(b), (ports.index(n) + 1) if p else 0) for n, l, b, p in
+                sorted(art.labels, key=lambda t: ports.index(t[0]) if t[0] in ports else len(ports))]))
     (out / f"{cell}.mag").unlink(missing_ok=True)  # `load` would otherwise paint over an old copy
     run_magic(out / "cell.tcl", out, out / "cell.log")
     info = dict(cell=cell, bbox_um=[v * GRID for v in art.bbox], ports=ports,

@@ -21,7 +21,7 @@ LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "spinit"
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 
-_RES = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
+_RES = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)
 
 
 class ToolMissing(RuntimeError):

@@ -24,6 +24,12 @@ MIM_DW = 0.15          # um, sw_cap_mim_dw
 MIM_MAX = 30.0         # um, largest side of one MIM unit we draw
 FINGER_MAX = 5.0       # um, widest finger: keeps gate resistance and layout aspect sane
 UNIT_P_MIN_W = 1.0
+# M6 length (structural choice, design-log 2026-12-17): M6's gate is most of C1, the first-stage output
+# node. C1 sets both the Rz*C1 pole of (a)/(b) (Rz = (1+CL/Cc)/gm6 is about 1 kOhm, C1 about 0.6 pF at
+# L = 1 um: a pole near 270 MHz) and, in (c), p2 = gm6 Cc/(C1 (CL+Cc)). Gate area scales as (W/L) L^2,
+# so L = 0.5 um cuts C1 by about 2x at the same Vgs even though W/L rises. The gain cost falls on the
+# second stage only (ro6 with lambda_n 0.096/V instead of 0.056/V): about -1.4 dB.
+L6 = 0.5
 
 
 def _interp(table: dict, x: float) -> float:
@@ -137,6 +143,55 @@ def calibrate_rb(spec: dict, b1: dict, unit: dict, rb_hand: float, i_target: flo
     return rb, {"rb_cal_l": ls, "rb_cal_i": cur, "rb_cal_len": l_cal}
 
 
+NMOS_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+_M8_DECK = """* M8 calibration: opamp_b as a unity-gain buffer at vcm, M8's channel conductance at Vds = 0
+{lib}
+.temp {temp}
+.include {netlist}
+vdd vdd 0 {vdd}
+vin inp 0 {vcm}
+xdut inp out out vdd 0 opamp_b
+.control
+op
+let g = @m.xdut.xm8.m{model}[gds]
+echo "RESULT gds $&g"
+echo "RESULT done 1"
+.endc
+.end
+"""
+
+
+def calibrate_m8(spec: dict, dv: dict, rz_target: float) -> tuple[float, dict]:
+    """W8 giving Rz = rz_target at the first short corner (tt): one op of the provisional cell, then
+    W8' = W8 (1/gds)/rz_target, since a deep-triode channel's conductance is proportional to W.
+    Cached under build/sizing by a hash of the deck and netlist."""
+    from . import sim
+    from .netlist import render
+    d = spec["design"]
+    c = spec["corners"]["short"][0]
+    wd = sim.prepare_dir(BUILD / "sizing")
+    text = render("cells/opamp_b.spice.j2", None, dev=dv, nmos=d["nmos"], pmos=d["pmos"], title="cal",
+                  spec_hash="cal", seed=0)
+    key = hashlib.sha256((text + str(c) + str(d["vcm"])).encode()).hexdigest()[:16]
+    cache = wd / f"m8cal_{key}.json"
+    if cache.exists():
+        gds = json.loads(cache.read_text())
+    else:
+        nl = wd / f"m8cal_{key}_opamp_b.spice"
+        nl.write_text(text)
+        deck = wd / f"m8cal_{key}.spice"
+        deck.write_text(_M8_DECK.format(lib=sim.lib_line(c["process"]), temp=c["temp"], vdd=c["vdd"],
+                                        vcm=d["vcm"], netlist=nl.name, model=NMOS_LVT))
+        r = sim.run_one(sim.Job(f"m8cal_{key}", deck, 120))
+        if not r.ok or "gds" not in r.values:
+            raise RuntimeError(f"M8 calibration deck failed: {r.error}")
+        gds = r.values["gds"]
+        cache.write_text(json.dumps(gds))
+    w8 = dv["M8"]["w"] / (rz_target * gds)
+    return w8, {"m8_w_hand": dv["M8"]["w"], "m8_rz_hand_sim": 1.0 / gds, "m8_w_cal": w8}
+
+
 def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     d = spec["design"]
     vdd = spec["supply"]["vdd"]
@@ -169,15 +224,20 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     wl_unit = D.wl_from_vdsat(i_unit, kpp(vs["tail"]), vs["tail"])
     wl1 = D.wl_from_vdsat(i1, kpp(vs["input"]), vs["input"])
     wl4 = D.wl_from_vdsat(i1, kpn(vs["mirror"]), vs["mirror"])
-    wl6 = wl4 * i_out / i1             # same Vgs as M4: no systematic offset (n5 sits at Vgs4)
+    # M6 has the same Vgs as M4 (n5 sits at Vgs4: no systematic offset) but its own length L6, so its
+    # overdrive is Vgs4 - Vth(L6):  vov6 = Vth(L) + Vdsat_mirror - Vth(L6),  (W/L)6 = 2 I6/(KP(L6) vov6^2)
+    n6 = devdata(dev, "n", L6)
+    vov6 = n["vth"] + vs["mirror"] - n6["vth"]
+    wl6 = D.wl_from_vdsat(i_out, _interp(n6["kp_vov"], vov6), vov6)
     gm1 = i1 * gmid_p(vs["input"])
-    gm6 = i_out * gmid_n(vs["mirror"])
+    gm6 = i_out * _interp(n6["gm_id"], vov6)
     gm4 = i1 * gmid_n(vs["mirror"])
     h.update(wl1=wl1, wl4=wl4, wl6=wl6, wl_unit=wl_unit, gm1=gm1, gm6=gm6, gm4=gm4)
 
     # 4. gain from the gm and output-resistance product (lambda from the op points)
     h["a0"] = D.dc_gain(gm1, gm6, D.ro(p["lambda"], i1), D.ro(n["lambda"], i1),
-                        D.ro(n["lambda"], i_out), D.ro(p["lambda"], i_out))
+                        D.ro(n6["lambda"], i_out), D.ro(p["lambda"], i_out))
+    h["vov6"] = vov6
     h["a0_db"] = 20 * math.log10(h["a0"])
     h["gbw"] = gm1 / (2 * math.pi * cc)
     h["slew"] = D.slew(i_tail, cc, i_out, cl)
@@ -188,16 +248,24 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     h.update(c4=c4, mirror_pole_ok=D.mirror_pole_ok(gm4, c4, d["gbw_design"]),
              wl4_min=D.min_wl4(kpn(vs["mirror"]), i1, c4, d["gbw_design"]),
              mirror_pole_hz=gm4 / c4 / (2 * math.pi))
-    # 6. Rz cancels the output pole: Rz = (1 + CL/Cc)/gm6
-    h["rz"] = D.rz_miller(gm6, cl, cc)
-    c1 = wl6 * L * n["cgg_per_um"] + wl4 * L * n["cdb_per_um"] + wl1 * L * p["cdb_per_um"]
+    # 6. Rz: the LHP zero cancels the real output pole. D.rz_miller puts the zero at gm6/CL, which
+    # holds only for C1 << Cc; here C1 (M6's gate) is about 0.6 Cc, and the real pole is lower:
+    # |p2| = gm6 Cc/(C1 CL' + Cc (C1 + CL')) (D.miller_p2), CL' = CL + drain caps of M6, M7.
+    # Zero of D.miller_tf: |z| = 1/(Cc (Rz - 1/gm6)); |z| = |p2|  =>  Rz = 1/gm6 + 1/(Cc |p2|).
+    # (design-log 2026-12-17: Rz swept 0.5..2.8 x rz_miller at three corners, PM peaked near 1.8 x;
+    # this relation gives 1.66 x.)
+    c1 = wl6 * L6 * n6["cgg_per_um"] + wl4 * L * n["cdb_per_um"] + wl1 * L * p["cdb_per_um"]
     h["c1"] = c1
-    h["p2_hz"] = D.miller_p2(gm6, c1, cl, cc) / (2 * math.pi)
+    cl_eff = cl + wl6 * L6 * n6["cdb_per_um"] + m7 * max(wl_unit * L, UNIT_P_MIN_W) * p["cdb_per_um"]
+    p2 = D.miller_p2(gm6, c1, cl_eff, cc)
+    h["rz_miller"] = D.rz_miller(gm6, cl, cc)
+    h["rz"] = 1.0 / gm6 + 1.0 / (cc * p2)
+    h["p2_hz"] = p2 / (2 * math.pi)
 
     dv: dict = {}
     dv["M1"] = dv["M2"] = mos(wl1 * L, L, nf=2 * max(1, math.ceil(wl1 * L / FINGER_MAX / 2)))
     dv["M4"] = dv["M5"] = mos(wl4 * L, L)
-    dv["M6"] = mos(wl6 * L, L)
+    dv["M6"] = mos(wl6 * L6, L6)
     unit = mos(max(wl_unit * L, UNIT_P_MIN_W), L)
     dv["M3"] = {**unit, "m": m3}
     dv["M7"] = {**unit, "m": m7}
@@ -224,12 +292,23 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     elif topo == "b":
         # M8 overdrive = that of MB6 (Vgs8 = vb2 - V(n5) = Vgs(MB6) when MB7 matches M4's density)
         vov8 = vs["mirror"]
-        wl8 = D.tracking_wl8(kpn(vov8), gm6, vov8, cl, cc)
+        # Rz = 1/(KPn (W/L)8 Vov8) (D.rz_triode) set to the Rz of step 6 (same relation as
+        # D.tracking_wl8, with the exact p2 instead of gm6/CL)
+        wl8 = 1.0 / (kpn(vov8) * h["rz"] * vov8)
         h.update(wl8=wl8, rz_track=D.rz_triode(kpn(vov8), wl8, vov8))
-        dv["M8"] = mos(wl8 * L, L)
+        # M8 and MB6 are the kit's low-Vth NMOS (matched pair, both with Vsb about Vgs4): the stack
+        # vb2 = Vgs(MB7) + Vgs(MB6) was about 1.62 V with nfet_01v8 (body effect at Vsb 0.75 V), which
+        # left MB5 no headroom at VDD = 1.62 V; the lvt pair takes about 0.15 V off vb2 at every corner
+        # (ngspice op, design-log 2026-12-17). Tracking holds: Vov8 = Vov(MB6) and both follow Vov6.
+        dv["M8"] = {**mos(wl8 * L, L), "model": NMOS_LVT}
         dv["MB5"] = dict(unit)
-        dv["MB6"] = mos(D.wl_from_vdsat(i_unit, kpn(vov8), vov8) * L, L)
+        dv["MB6"] = {**mos(D.wl_from_vdsat(i_unit, kpn(vov8), vov8) * L, L), "model": NMOS_LVT}
         dv["MB7"] = mos(wl4 * L * i_unit / i1, L)
+        # The square-law Rz misses the lvt device's own KP and its moderate inversion: one tt op of the
+        # whole cell reads M8's channel conductance and scales W8 (Rz ~ 1/W8 in deep triode).
+        w8, cal8 = calibrate_m8(spec, dv, h["rz"])
+        dv["M8"] = {**mos(w8, L), "model": NMOS_LVT}
+        h.update(cal8)
     elif topo == "c":
         # cascodes as the mirror; MB9 at twice the overdrive puts vcn one Vdsat above Vgs
         dv["M4C"] = dv["M5C"] = dict(dv["M4"])
@@ -242,7 +321,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
                  pm_hand=D.indirect_pm_estimate(gm1, gm6, gmc, c1, ca, cc, cl))
     if topo in "ab":
         g1 = i1 * (p["lambda"] + n["lambda"])
-        g2 = i_out * (p["lambda"] + n["lambda"])
+        g2 = i_out * (p["lambda"] + n6["lambda"])
         rz = h["rz"]
         num, den = D.miller_tf(gm1, gm6, g1, g2, c1, cc, cl, rz)
         try:

@@ -328,8 +328,10 @@ def _timing(spec: dict, vdd: float, complement: bool, nov: float = 0.3e-9, tr: f
 def fft_job(spec: dict, sizes: dict, switch: str, corner: dict, tag: str = "", buffer: str | None = None,
             buffer_path: str | None = None, noise_na: float = 0.0, npts: int | None = None,
             vpp: float | None = None, cell_file: Path | None = None, seed: int | None = None,
-            timeout: float = 600.0) -> tuple[sim.Job, dict]:
-    h = spec["hold"]
+            timeout: float = 600.0, cycles: int | None = None) -> tuple[sim.Job, dict]:
+    h = dict(spec["hold"])
+    if cycles is not None:
+        h["cycles"] = cycles
     n = npts or h["npts"]
     vpp = h["amplitude_vpp"] if vpp is None else vpp
     vdd = corner["vdd"]
@@ -512,6 +514,41 @@ def run_study(spec: dict, sizes: dict, corners: list[dict], switches=SWITCHES, b
             row["vgs_sw"] = [r.values[k] for k in sorted(r.values) if k.startswith("vgs_sw")]
         res[(s, cn)] = row
     return res
+
+
+def sndr_vs_fin(spec: dict, sizes: dict, cycles_list=(1, 3, 7, 15, 23, 31), switches=SWITCHES,
+                corner: dict | None = None, quiet: bool = True) -> dict:
+    """SNDR at tt against the input frequency (coherent bins), switch only, noise off."""
+    corner = corner or {"process": "tt", "temp": 27.0, "vdd": spec["supply"]["vdd"]}
+    jobs = {(s, m): fft_job(spec, sizes, s, corner, tag=f"fin{m}", cycles=m)[0]
+            for s in switches for m in cycles_list}
+    rr = sim.run_all(list(jobs.values()), quiet=quiet)
+    out = {}
+    for (s, m), j in jobs.items():
+        r = rr[j.name]
+        out[(s, m)] = (fft_metrics(samples_of(r, spec["hold"]["npts"]), m)["sndr"] if r.ok else float("nan"))
+    return out
+
+
+def plot_sndr_vs_fin(spec: dict, data: dict, out: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5, 2.8), dpi=90)
+    h = spec["hold"]
+    for s in SWITCHES:
+        pts = sorted((m, v) for (sw, m), v in data.items() if sw == s)
+        if pts:
+            ax.plot([m / h["npts"] * h["fs"] / 1e6 for m, _ in pts], [v for _, v in pts], "o-", label=CELL[s])
+    ax.axhline(spec["table"]["sndr"]["limit"], color="r", ls="--", lw=0.8, label="limit")
+    ax.set_xlabel("fin (MHz), fs = 50 MS/s")
+    ax.set_ylabel("SNDR (dB)")
+    ax.set_title("Switch only, tt 27C 1.8V, no noise", fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    return out
 
 
 def write_reports(spec: dict, sizes: dict, res: dict, buffer: str | None, out_dir: Path | None = None) -> list[Path]:
