@@ -213,6 +213,13 @@ def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, se
         print(f"{RED}FAIL: the table lost a row: {b} {c} {f}{OFF}")
         status = 1
     print(f"{label}: {len(rows)} rows in {seconds:.0f} s; exit {status}")
+    summary = [f"{label}: " + ", ".join(
+        f"{b} {sum(r['pass'] for r in rows if r['block'] == b)}/{sum(r['block'] == b for r in rows)} rows pass"
+        + (" (signed off)" if b in signed else "") for b in blocks)
+        + (f"; {len(failed_decks)} decks failed" if failed_decks else "") + f"; {seconds:.0f} s"]
+    d = BUILD / "summary"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{label.replace(' ', '_')}.txt").write_text("\n".join(summary) + "\n")
     return status
 
 

@@ -57,6 +57,12 @@ def write_layout_report(spec: dict, st: dict[str, dict]) -> None:
     L += ["", "Times (s): " + "; ".join(f"opamp_{t} " + ", ".join(f"{k} {v}" for k, v in s["times_s"].items())
                                         for t, s in sorted(st.items()))]
     (REPORTS / "layout.md").write_text("\n".join(L) + "\n")
+    d = BUILD / "summary"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "layout.txt").write_text("".join(
+        f"layout opamp_{t}: Magic DRC {s['drc_magic']['count']}, KLayout DRC {s['drc_klayout']['count']}, "
+        f"LVS {'match' if s['lvs'].get('ok') else 'FAIL'}, guard rings {'pass' if s.get('guardring', {}).get('ok') else 'FAIL'}, "
+        f"area {s.get('area_um2')} um2\n" for t, s in sorted(st.items())))
 
 
 def _read_pre(path: Path) -> dict:

@@ -589,12 +589,13 @@ def write_reports(spec: dict, sizes: dict, res: dict, buffer: str | None, out_di
             for cn, r in sorted(rows):
                 if not r["ok"]:
                     continue
-                L += [f"### {cn}", "", "| device | Vgs | Vgd | Vds | Vgb | worst of gs/gd/ds vs 1.8 V |",
-                      "|---|---|---|---|---|---|"]
+                vdd = r["corner"]["vdd"]
+                L += [f"### {cn}", "", "| device | Vgs | Vgd | Vds | Vgb | worst of gs/gd/ds | vs 1.8 V rating | above this corner's VDD |",
+                      "|---|---|---|---|---|---|---|---|"]
                 for dn, e in sorted(r["rel"].items()):
                     w = max(e["gs"], e["gd"], e["ds"])
-                    L.append(f"| {dn} | {e['gs']:.3f} | {e['gd']:.3f} | {e['ds']:.3f} | {e['gb']:.3f} | "
-                             f"{'ok' if w <= RATING else 'OVER'} ({w:.3f}) |")
+                    L.append(f"| {dn} | {e['gs']:.3f} | {e['gd']:.3f} | {e['ds']:.3f} | {e['gb']:.3f} | {w:.3f} | "
+                             f"{'ok' if w <= RATING else 'OVER'} | {w - vdd:+.3f} |")
                 L.append("")
         f = out_dir / f"{CELL[s]}.md"
         f.write_text("\n".join(L) + "\n")
@@ -628,9 +629,15 @@ def main(argv=None) -> int:
     ap.add_argument("--buffer", default=None, help="subckt name of the unity-gain buffer")
     ap.add_argument("--buffer-path", default=None)
     ap.add_argument("--no-report", action="store_true")
+    ap.add_argument("--report-only", action="store_true", help="rewrite the .md from build/th/study.json")
     a = ap.parse_args(argv)
     spec = load()
     sizes = size_switches(spec)
+    if a.report_only:
+        d = json.loads((THDIR / "study.json").read_text())
+        res = {tuple(k.split("|")): v for k, v in d.items()}
+        write_reports(spec, sizes, res, a.buffer)
+        return 0
     corners = all_corners(spec) if a.all else short_corners(spec)
     res = run_study(spec, sizes, corners, buffer=a.buffer, buffer_path=a.buffer_path)
     (THDIR / "study.json").write_text(json.dumps(
