@@ -174,14 +174,15 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
     cmp_text = comparison(spec, all_rows)
     (outdir / "figures" / "comparison.md").write_text(f"# Three topologies side by side ({label})\n\n{provenance(spec)}\n\n"
                                                        + cmp_text + "\n")
-    return finish(spec, all_rows, failed, label, time.time() - t0)
+    return finish(spec, all_rows, failed, label, time.time() - t0, summary_file=True)
 
 
 def expected_rows(spec: dict, blocks: list[str], corners: list[str]) -> set:
     return {(b, c, f) for b in blocks for c in corners for f in OPAMP_ROWS if f != "offset_sigma"}
 
 
-def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, seconds: float) -> int:
+def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, seconds: float,
+           summary_file: bool = False) -> int:
     """Print the table and decide the exit status."""
     signed = set(signoff_blocks())
     print(f"\n{label}: every figure beside its limit and the brief's figure")
@@ -217,9 +218,10 @@ def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, se
         f"{b} {sum(r['pass'] for r in rows if r['block'] == b)}/{sum(r['block'] == b for r in rows)} rows pass"
         + (" (signed off)" if b in signed else "") for b in blocks)
         + (f"; {len(failed_decks)} decks failed" if failed_decks else "") + f"; {seconds:.0f} s"]
-    d = BUILD / "summary"
-    d.mkdir(parents=True, exist_ok=True)
-    (d / f"{label.replace(' ', '_')}.txt").write_text("\n".join(summary) + "\n")
+    if summary_file:
+        d = BUILD / "summary"
+        d.mkdir(parents=True, exist_ok=True)
+        (d / f"{label.replace(' ', '_')}.txt").write_text("\n".join(summary) + "\n")
     return status
 
 

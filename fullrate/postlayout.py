@@ -125,7 +125,7 @@ def post_check(spec: dict, sizes: dict, paths: dict[str, Path], st: dict[str, di
                      f"{'PASS' if r['pass'] else 'FAIL'}{'' if r['ran'] else ' (' + r['error'] + ')'} |")
         (dest / f"{b}-post.md").write_text("\n".join(L) + "\n")
         rows_all += [dict(r, block=f"{b}-post") for r in post[b]]
-    status = check.finish(spec, rows_all, failed + failed_pre, "post-layout", time.time() - t0)
+    status = check.finish(spec, rows_all, failed + failed_pre, "post-layout", time.time() - t0, summary_file=True)
     bad_layout = [t for t in topos if not st[t]["ok"]]
     for t in bad_layout:
         print(f"{check.RED}FAIL: opamp_{t} layout is not clean (DRC/LVS/guard rings){check.OFF}")
