@@ -27,3 +27,7 @@ devices design op milestone layout: venv
 
 clean:
 	rm -rf build
+
+# compare two run records (default: the last two in build/runs/); make compare A=<record> B=<record>
+compare: venv
+	$(VPY) -m fullrate.compare $(A) $(B)

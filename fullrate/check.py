@@ -161,7 +161,7 @@ def measure(spec: dict, netlists: dict[str, Path], areas: dict[str, float | None
 
 
 def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict], mc_samples: int,
-        outdir: Path, label: str) -> int:
+        outdir: Path, label: str, buffer_topo: str = "b") -> int:
     t0 = time.time()
     areas = {t: area_estimate(sizes[t]["devices"]) for t in netlists}
     rows, meas, failed = measure(spec, netlists, areas, corners, mc_samples, outdir, label)
@@ -171,14 +171,23 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         write_tables(spec, block, rows[block], meas[block], outdir / "figures",
                      f"{spec['topologies'][topo]['name']} ({label})")
         all_rows += rows[block]
+    print(f"[fullrate] {label}: hold path, both switches, buffer opamp_{buffer_topo}", file=sys.stderr, flush=True)
+    hrows, hfailed, _raw = hold_rows(spec, corners, buffer_topo, netlists[buffer_topo])
+    write_hold_tables(spec, hrows, outdir / "figures", label)
+    failed += hfailed
     cmp_text = comparison(spec, all_rows)
+    all_rows += hrows
     (outdir / "figures" / "comparison.md").write_text(f"# Three topologies side by side ({label})\n\n{provenance(spec)}\n\n"
                                                        + cmp_text + "\n")
     return finish(spec, all_rows, failed, label, time.time() - t0, summary_file=True)
 
 
 def expected_rows(spec: dict, blocks: list[str], corners: list[str]) -> set:
-    return {(b, c, f) for b in blocks for c in corners for f in OPAMP_ROWS if f != "offset_sigma"}
+    out = set()
+    for b in blocks:
+        figs = ["sndr"] if b.startswith("th_") else [f for f in OPAMP_ROWS if f != "offset_sigma"]
+        out |= {(b, c, f) for c in corners for f in figs}
+    return out
 
 
 def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, seconds: float,
@@ -239,3 +248,60 @@ def save_record(spec: dict, rows_csv: list[Path], label: str) -> Path:
 
 
 __all__ = ["run", "judge", "table_rows", "finish", "corner_name"]
+
+
+def hold_rows(spec: dict, corners: list[dict], buffer_topo: str, buffer_path: Path) -> tuple[list[dict], list[str], dict]:
+    """Hold-path SNDR of both switches with the op-amp as unity-gain buffer, one row per corner.
+    A failed deck (noise sizing or FFT) is a FAIL row naming it."""
+    from . import trackhold as th
+    sizes = th.size_switches(spec)
+    row = spec["table"]["sndr"]
+    rows, failed, raw = [], [], {}
+    buf = f"opamp_{buffer_topo}"
+    try:     # both switches, every corner, in one parallel batch
+        res = th.run_study(spec, sizes, corners, buffer=buf, buffer_path=str(Path(buffer_path).resolve()))
+    except RuntimeError as e:              # a .noise sizing deck failed: every row fails, naming it
+        res = {(sw, corner_name(c)): {"corner": c, "ok": False, "error": str(e)[:160]}
+               for sw in th.SWITCHES for c in corners}
+        failed.append(str(e).split(":")[0])
+    for sw in th.SWITCHES:
+        block = th.CELL[sw]
+        raw[sw] = {k: v for k, v in res.items() if k[0] == sw}
+        for c in corners:
+            cn = corner_name(c)
+            r = res[(sw, cn)]
+            v = r.get("sndr") if r.get("ok") else None
+            ok, margin = judge(row, v)
+            deck = f"th_{sw}_{cn}_{buf}"
+            if not r.get("ok"):
+                failed.append(deck)
+            rows.append({"block": block, "corner": cn, "figure": "sndr", "name": row["name"], "unit": row["unit"],
+                         "value": v, "limit": row["limit"], "brief": row["brief"], "direction": row["direction"],
+                         "margin": margin, "pass": ok, "deck": deck, "ran": bool(r.get("ok")),
+                         "error": r.get("error", ""), "buffer": buf})
+    return rows, failed, {"sizes": sizes, "res": raw}
+
+
+def write_hold_tables(spec: dict, rows: list[dict], outdir: Path, label: str) -> None:
+    outdir.mkdir(parents=True, exist_ok=True)
+    for block in sorted({r["block"] for r in rows}):
+        rs = [r for r in rows if r["block"] == block]
+        with open(outdir / f"{block}.csv", "w", newline="") as f:
+            w = csv.writer(f)
+            w.writerow(["block", "corner", "figure", "unit", "value", "limit", "brief", "direction", "margin", "pass", "deck"])
+            for r in rs:
+                w.writerow([block, r["corner"], "sndr", "dB", "" if r["value"] is None else f"{r['value']:.6g}",
+                            r["limit"], r["brief"], r["direction"], "" if r["margin"] is None else f"{r['margin']:.6g}",
+                            "PASS" if r["pass"] else "FAIL", r["deck"]])
+        worst = min(rs, key=lambda r: (r["margin"] is not None, r["margin"] or 0))
+        L = [f"# {block}: hold-path SNDR with {rs[0]['buffer']} as unity-gain buffer ({label})", "", provenance(spec), "",
+             f"1 pF cap_mim_m3_1 hold capacitor, {spec['hold']['fs'] / 1e6:.0f} MS/s, {spec['hold']['amplitude_vpp']} Vpp "
+             f"tone at {spec['hold']['cycles']}/{spec['hold']['npts']} fs, coherent {spec['hold']['npts']}-point FFT, "
+             f"kT/C noise from a trnoise source sized by .noise; common mode {spec['design']['vcm']} V.", "",
+             f"Worst: {_fmt(worst['value'])} dB at {worst['corner']} (limit >= {worst['limit']}, brief >= {worst['brief']}); "
+             f"{sum(not r['pass'] for r in rs)}/{len(rs)} corners fail.", "",
+             "| corner | SNDR dB | limit | brief | margin | result | deck |", "|---|---|---|---|---|---|---|"]
+        for r in rs:
+            L.append(f"| {r['corner']} | {_fmt(r['value'])} | {r['limit']} | {r['brief']} | {_fmt(r['margin'])} | "
+                     f"{'PASS' if r['pass'] else 'FAIL' + ('' if r['ran'] else ' (' + r['error'] + ')')} | {r['deck']} |")
+        (outdir / f"{block}-buffered.md").write_text("\n".join(L) + "\n")

@@ -66,7 +66,8 @@ def short_check(spec: dict, sizes: dict, paths: dict) -> int:
     from . import check
     from .spec import short_corners
     out = BUILD / "check"
-    st = check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["short_samples"], out, "short form")
+    st = check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["short_samples"], out, "short form",
+                   CENTRAL)
     check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
     return st
 
@@ -77,7 +78,8 @@ def full_run(spec: dict, sizes: dict, paths: dict) -> int:
     from . import check
     from .spec import all_corners
     out = BUILD / "full"
-    st = check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners")
+    st = check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners",
+                   CENTRAL)
     dest = REPORTS / "figures"
     dest.mkdir(parents=True, exist_ok=True)
     for f in (out / "figures").iterdir():

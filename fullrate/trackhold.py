@@ -586,8 +586,20 @@ def write_reports(spec: dict, sizes: dict, res: dict, buffer: str | None, out_di
                   "listed but not held to the rating for the sampling switch: in track its channel is "
                   "inverted and shields the oxide from the bulk, so the oxide sees Vgs (= VDD by "
                   "design) while V(g) - V(bulk) = VDD + vin.", ""]
+            # summary over every corner run, then the detail at the short-form corners
+            L += ["Worst over all corners run (value @ corner; excess is over that corner's VDD):", "",
+                  "| device | worst of gs/gd/ds | corner | above VDD | worst Vgb |", "|---|---|---|---|---|"]
+            for dn in sorted({d for _, r in rows if r["ok"] for d in r["rel"]}):
+                cand = [(max(r["rel"][dn]["gs"], r["rel"][dn]["gd"], r["rel"][dn]["ds"]), cn, r)
+                        for cn, r in rows if r["ok"]]
+                w, cn, r = max(cand, key=lambda t: t[0])
+                ex = max(c[0] - c[2]["corner"]["vdd"] for c in cand)
+                gb = max(c[2]["rel"][dn]["gb"] for c in cand)
+                L.append(f"| {dn} | {w:.3f} | {cn} | {ex:+.3f} (max) | {gb:.3f} |")
+            L.append("")
+            short = {corner_name(c) for c in short_corners(spec)}
             for cn, r in sorted(rows):
-                if not r["ok"]:
+                if not r["ok"] or cn not in short:
                     continue
                 vdd = r["corner"]["vdd"]
                 L += [f"### {cn}", "", "| device | Vgs | Vgd | Vds | Vgb | worst of gs/gd/ds | vs 1.8 V rating | above this corner's VDD |",
