@@ -31,3 +31,8 @@ clean:
 # compare two run records (default: the last two in build/runs/); make compare A=<record> B=<record>
 compare: venv
 	$(VPY) -m fullrate.compare $(A) $(B)
+
+# planted faults on copies under build/faults/ (FAULTS_ARGS e.g. --only cc_third,m1_wide or --layout-netlist F)
+.PHONY: faults
+faults: venv
+	$(VPY) -m fullrate.faults $(FAULTS_ARGS) $(SPEC)

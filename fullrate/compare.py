@@ -201,7 +201,7 @@ def _v(x: float | None) -> str:
 
 
 def _k(key) -> str:
-    return f"{key[0]:9} {key[1]:16} {key[2]:13}"
+    return f"{key[0]:13} {key[1]:16} {key[2]:13}"
 
 
 def report(d: Diff) -> str:

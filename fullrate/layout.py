@@ -65,6 +65,7 @@ R = dict(
     group_gap=iu(3.00),  # ring outer edge to next ring (covers nwell spacing)
     trunk_gap=iu(1.50),  # ring outer edge to first trunk
     m4_w=iu(0.60),
+    capm11=iu(1.34 + 0.10),  # mimcap to unrelated metal3 (capm.11) plus margin
 )
 
 
@@ -194,6 +195,7 @@ class UnitType:
         return " ".join(f"{k} {v}" for k, v in self.params.items())
 
 
+MIM_MAX = 30.0  # um, wmax/lmax of sky130::sky130_fd_pr__cap_mim_m3_1_defaults
 RES_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 
 
@@ -214,6 +216,9 @@ def unit_type_for(dev: Device, nunits: int, over: dict | None = None) -> UnitTyp
         nf = nf_tot // nunits
         gp = {"w": _fmt(wf), "l": _fmt(p["l"]), "nf": nf, "m": 1, "guard": 0, "topc": 1, "botc": 0}
     elif k == "cap":
+        # the kit generator silently clamps a MIM unit to 30 x 30 um: refuse instead
+        if max(p["w"], p["l"]) > MIM_MAX:
+            raise ValueError(f"{dev.name}: MIM unit {p['w']} x {p['l']} um exceeds the kit's {MIM_MAX} um maximum")
         if nunits != int(round(p.get("m", 1))):
             raise ValueError(f"{dev.name}: cap m={p.get('m', 1)} but {nunits} units placed")
         gp = {"w": _fmt(p["w"]), "l": _fmt(p["l"])}
@@ -255,6 +260,11 @@ def unit_pins(ut: UnitType, kind: str):
         sds.sort()
         if len(sds) != ut.params["nf"] + 1 or len(gates) != ut.params["nf"]:
             raise RuntimeError(f"unexpected pins in {ut.cellname}: {len(gates)} gates, {len(sds)} s/d")
+        # at short L the generator alternates gate contacts top/bottom whatever topc/botc say; the
+        # router straps gates on top only, so such a device must be placed as one-finger units
+        if any(gb[1] < max(sd[3] for sd in sds) for gb in gates):
+            raise ValueError(f"{ut.cellname} ({ut.model} l={ut.params['l']} nf={ut.params['nf']}): gate contacts on "
+                             "both sides; place this device as nf=1 units (more entries in the row)")
         pins = [("g", "top", (gates[0][0], gates[0][1], gates[-1][2], gates[-1][3]))]
         pins += [("s" if i % 2 == 0 else "d", "bot", bb) for i, bb in enumerate(sds)]
         return pins
@@ -294,10 +304,17 @@ _CONTACTS = {"via1", "via2", "via3", "viali", "psubdiffcont", "nsubdiffcont"}
 _VIA_LAYERS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
 
 
-def _via(art: Art, kind: str, x: int, y: int):
+def _via(art: Art, kind: str, x: int, y: int, narrow_m1: bool = False):
+    """narrow_m1: the metal1 pad only as wide as the stub (0.055 um enclosure across, 0.105 along):
+    at short L the source/drain stubs are 0.18 um apart and a full pad would come within 0.13 um."""
     s = R[kind]
     for m in _VIA_LAYERS[kind]:
-        art.paints.append((m, _sq(x, y, s + 2 * R["via_ext"])))
+        if narrow_m1 and m == "metal1":
+            b = _sq(x, y, s + 2 * R["via_ext"])
+            h = R["stub_w"] // 2
+            art.paints.append((m, (x - h, b[1], x - h + R["stub_w"], b[3])))
+        else:
+            art.paints.append((m, _sq(x, y, s + 2 * R["via_ext"])))
     art.paints.append((kind, _sq(x, y, s)))
 
 
@@ -333,14 +350,27 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
                 for role, side, _ in unit_pins(ut, kind):
                     net = _pin_net(role, kind, dev, ring)
                     (ntop if side == "top" else nbot).add(net)
-            bot_h = R["chan_gap"] + len(nbot) * R["track_pitch"]
-            top_h = R["chan_gap"] + len(ntop) * R["track_pitch"] + iu(0.6)
             ylo = min(ut.mag.bbox()[1] for ut, _ in types)
             yhi = max(ut.mag.bbox()[3] for ut, _ in types)
+            # MIM cap rows: the metal3 jogs and via2 pads of the cap's own tracks must keep capm.11
+            # (1.34 um from the mimcap to unrelated metal3); widen the top channel's gap if needed
+            top_gap = R["chan_gap"]
+            nts = sorted(ntop)
+            for ut, dev in types:
+                if _kind(ut.model) != "cap" or "mimcap" not in ut.mag.rects:
+                    continue
+                over = max(r[3] for r in ut.mag.rects["mimcap"]) - yhi  # <= 0: mimcap below bbox top
+                e = R["via2"] // 2 + R["via_ext"]
+                for role, _, _ in unit_pins(ut, "cap"):
+                    i = nts.index(_pin_net(role, "cap", dev, ring))
+                    need = R["capm11"] + over - i * R["track_pitch"] - R["track_w"] // 2 + e
+                    top_gap = max(top_gap, need)
+            bot_h = R["chan_gap"] + len(nbot) * R["track_pitch"]
+            top_h = top_gap + len(ntop) * R["track_pitch"] + iu(0.6)
             row_y = cy + bot_h - ylo  # unit origin y
             # bottom channel tracks: ordered nearest first
-            bot = dict(y_edge=row_y + ylo, dir=-1, nets=sorted(nbot), pins=[])
-            top = dict(y_edge=row_y + yhi, dir=+1, nets=sorted(ntop), pins=[])
+            bot = dict(y_edge=row_y + ylo, dir=-1, nets=sorted(nbot), pins=[], gap=R["chan_gap"])
+            top = dict(y_edge=row_y + yhi, dir=+1, nets=sorted(ntop), pins=[], gap=top_gap)
             x = 0
             for ci, (ut, dev) in enumerate(types):
                 bx = ut.mag.bbox()
@@ -358,7 +388,7 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
                 x = ox + bx[2] + R["unit_gap"]
             row_boxes.append((0, row_y + ylo, x - R["unit_gap"], row_y + yhi))
             for ch in (bot, top):
-                ch["track_y"] = {n: ch["y_edge"] + ch["dir"] * (R["chan_gap"] + i * R["track_pitch"] + R["track_w"] // 2)
+                ch["track_y"] = {n: ch["y_edge"] + ch["dir"] * (ch["gap"] + i * R["track_pitch"] + R["track_w"] // 2)
                                  for i, n in enumerate(ch["nets"])}
                 ch["group"] = g["name"]
                 group_chans.append(ch)
@@ -385,7 +415,7 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
             top = group_chans[-1]
             if ring not in top["nets"]:
                 top["nets"].append(ring)
-                top["track_y"][ring] = top["y_edge"] + top["dir"] * (R["chan_gap"] + (len(top["nets"]) - 1) * R["track_pitch"] + R["track_w"] // 2)
+                top["track_y"][ring] = top["y_edge"] + top["dir"] * (top["gap"] + (len(top["nets"]) - 1) * R["track_pitch"] + R["track_w"] // 2)
                 if top["track_y"][ring] + R["track_w"] > ro[3] - R["ring_w"]:
                     raise RuntimeError("no room for the ring track")
             xr = ro[0] + R["ring_w"] // 2
@@ -431,11 +461,14 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
                     yfrom = pb[3] if ch["dir"] < 0 else pb[1]  # overlap the pin fully
                     h = R["stub_w"] // 2
                     art.paint("metal1", xc - h, yfrom, xc + h, ty)
-                    _via(art, "via1", xc, ty)
+                    _via(art, "via1", xc, ty, narrow_m1=True)
                 else:  # metal4 pin of the MIM cap: via3 above the track, metal3 jog down, via2
                     h = R["m4_w"] // 2
                     yv3 = ty + iu(0.5)
                     art.paint("metal4", xc - h, pb[1], xc + h, yv3 + R["via3"] // 2)
+                    # the stub's stretch between the plate and its via: the one place a cut opens it
+                    gap = (xc - h, pb[3], xc + h, yv3 - R["via3"] // 2 - R["via_ext"])
+                    art.routes.setdefault(net, {"tracks": [], "trunk": None}).setdefault("bridges", []).append(gap)
                     _via(art, "via3", xc, yv3)
                     e = R["via2"] // 2 + R["via_ext"]  # as wide as the via pads: no notches
                     art.paint("metal3", xc - e, ty - e, xc + e, yv3 + e)
@@ -541,8 +574,13 @@ def generate(cell: str, netlist: Path, place: dict, out: Path, overrides: dict |
         raise ValueError(f"devices not placed: {unplaced}")
     types: dict[str, UnitType] = {}
     dev_type = {}
+    # placement `fingers: {dev: n}`: draw a device the schematic gives as one wide finger (W total)
+    # as n fingers of W/n; explicit overrides (planted faults) win
+    over = {byname[k].name: {"nf": int(v)} for k, v in (place.get("fingers") or {}).items()}
+    for k, v in (overrides or {}).items():
+        over[k] = dict(over.get(k, {}), **v)
     for d in devs:
-        ut = unit_type_for(d, counts[d.name], (overrides or {}).get(d.name))
+        ut = unit_type_for(d, counts[d.name], over.get(d.name))
         dev_type[d.name] = types.setdefault(ut.key, ut)
     inst_types = {}
     for g in place["groups"]:
@@ -577,7 +615,8 @@ def generate(cell: str, netlist: Path, place: dict, out: Path, overrides: dict |
     info = dict(cell=cell, bbox_um=[v * GRID for v in art.bbox], ports=ports,
                 area_um2=(art.bbox[2] - art.bbox[0]) * (art.bbox[3] - art.bbox[1]) * GRID * GRID,
                 routes={n: {"tracks": [[v * GRID for v in b] for b in r["tracks"]],
-                            "trunk": [v * GRID for v in r["trunk"]] if r["trunk"] else None}
+                            "trunk": [v * GRID for v in r["trunk"]] if r["trunk"] else None,
+                            **({"bridges": [[v * GRID for v in b] for b in r["bridges"]]} if r.get("bridges") else {})}
                         for n, r in art.routes.items()},
                 groups=[dict(g, ring=[v * GRID for v in g["ring"]]) for g in art.groups])
     (out / "layout.json").write_text(json.dumps(info, indent=1, sort_keys=True))
@@ -609,6 +648,175 @@ def build_cell(cell: str, netlist_path, place_path=None, out=None, overrides=Non
     return st
 
 
+# ---------------------------------------------------------------- assembly of verified cells
+# A block made of whole cells (the front end: track-and-hold cell + op-amp), each placed as its own
+# subcell instance. Cells are stacked bottom to top with their left edges aligned; every net of the
+# block's schematic gets a vertical metal3 line in a channel left of all cells, reached from each
+# cell's port trunk (metal3) by a horizontal metal4 wire with via3 at both ends. Left of its trunks a
+# cell holds only other metal3 trunks, so the metal4 wires cross nothing but metal3: correct by
+# construction, as in plan().
+A = dict(
+    cell_gap=iu(5.0),     # between stacked cells (ring nwells, channels)
+    chan_gap=iu(2.0),     # leftmost cell edge to the first net line
+    line_w=iu(0.50),      # metal3 net line
+    line_pitch=iu(1.20),
+    wire_w=iu(0.40),      # metal4 wire (min 0.3)
+    wire_pitch=iu(0.90),  # between metal4 wires of different endpoints
+    end_margin=iu(0.25),  # via3 pad inside the trunk's ends
+)
+
+
+def _assign_rows(ends: list[dict]) -> None:
+    """Give each endpoint a y inside its trunk span, all at least wire_pitch apart (earliest-end
+    first: the greedy interval choice that succeeds whenever any choice does on a line)."""
+    last = None
+    for e in sorted(ends, key=lambda e: (e["span"][1], e["span"][0])):
+        lo, hi = e["span"][0] + A["end_margin"], e["span"][1] - A["end_margin"]
+        y = lo if last is None else max(lo, last + A["wire_pitch"])
+        if y > hi:
+            raise RuntimeError(f"no room for a wire to {e['inst']}.{e['pin']} on its trunk {e['span']}")
+        e["y"] = y
+        last = y
+
+
+def assemble(cell: str, schematic: Path, subdirs: dict[str, Path], order: list[str], out: Path) -> dict:
+    """Top cell `cell` of the schematic, instances of the built cells in subdirs ({cellname: dir with
+    <cell>.mag and layout.json}) stacked in `order` (bottom to top). Returns info like generate()."""
+    out.mkdir(parents=True, exist_ok=True)
+    ports, insts = parse_spice(schematic, cell)
+    for sub, d in subdirs.items():  # every .mag of the subcells beside the top (one search path)
+        for f in Path(d).glob("*.mag"):
+            dst = out / f.name
+            if dst.exists() and dst.read_bytes() != f.read_bytes():
+                raise RuntimeError(f"two different cells named {f.stem} in {list(subdirs.values())}")
+            shutil.copy(f, dst)
+    infos = {sub: json.loads((Path(d) / "layout.json").read_text()) for sub, d in subdirs.items()}
+    art = Art()
+    y, off = 0, {}
+    for sub in order:
+        b = [iu(v) for v in infos[sub]["bbox_um"]]
+        off[sub] = (-b[0], y - b[1])
+        art.uses.append((sub, f"x{sub}", off[sub][0], off[sub][1]))
+        y += b[3] - b[1] + A["cell_gap"]
+    byinst = {}
+    for x in insts:
+        if x.model not in subdirs:
+            raise ValueError(f"{x.name}: {x.model} is not one of the built cells {sorted(subdirs)}")
+        if x.model in byinst.values():
+            raise ValueError(f"{x.model} instantiated twice: the stacker places each cell once")
+        byinst[x.name] = x.model
+    ends: list[dict] = []
+    nets: dict[str, list[dict]] = {}
+    for x in insts:
+        sub = x.model
+        pins = infos[sub]["ports"]
+        if len(pins) != len(x.nets):
+            raise ValueError(f"{x.name}: {len(x.nets)} nets for the {len(pins)} ports of {sub}")
+        dx, dy = off[sub]
+        for pin, net in zip(pins, x.nets):
+            t = infos[sub]["routes"][pin]["trunk"]
+            tb = [iu(v) for v in t]
+            e = dict(inst=x.name, pin=pin, net=net, x=(tb[0] + tb[2]) // 2 + dx, span=(tb[1] + dy, tb[3] + dy))
+            ends.append(e)
+            nets.setdefault(net, []).append(e)
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise RuntimeError(f"ports of {cell} reach no cell: {missing}")
+    _assign_rows(ends)
+    x0 = min(off[s][0] + iu(infos[s]["bbox_um"][0]) for s in order) - A["chan_gap"]
+    order_nets = ports + sorted(n for n in nets if n not in ports)
+    line_x = {n: x0 - i * A["line_pitch"] - A["line_w"] // 2 for i, n in enumerate(order_nets)}
+    hw = A["wire_w"] // 2
+    for n in order_nets:
+        es = nets[n]
+        ys = [e["y"] for e in es]
+        lx = line_x[n]
+        y1, y2 = min(ys) - R["via3"] // 2 - R["via_ext"], max(ys) + R["via3"] // 2 + R["via_ext"]
+        if y2 - y1 < iu(2.0):
+            y2 = y1 + iu(2.0)
+        box = (lx - A["line_w"] // 2, y1, lx + A["line_w"] // 2, y2)
+        art.paint("metal3", *box)
+        art.labels.append((n, "metal3", box, n in ports))
+        art.routes[n] = {"tracks": [], "trunk": box}
+        for e in es:
+            art.paint("metal4", lx - hw - R["via_ext"], e["y"] - hw, e["x"] + hw + R["via_ext"], e["y"] + hw)
+            _via(art, "via3", lx, e["y"])
+            _via(art, "via3", e["x"], e["y"])
+            art.routes[n]["tracks"].append((lx, e["y"] - hw, e["x"], e["y"] + hw))
+    xs = [b[0] for _, b in art.paints] + [off[s][0] + iu(infos[s]["bbox_um"][0]) for s in order]
+    x2 = max(off[s][0] + iu(infos[s]["bbox_um"][2]) for s in order)
+    art.bbox = (min(xs), 0, x2, y - A["cell_gap"])
+    fmt = lambda b: " ".join(um(v) for v in b)
+    e = _jenv()
+    (out / "cell.tcl").write_text(e.get_template("layout/cell.tcl.j2").render(
+        cell=cell, uses=[(c, n, um(x), um(yy)) for c, n, x, yy in art.uses],
+        paints=[(l, fmt(b)) for l, b in sorted(art.paints, key=lambda p: p[0] in _CONTACTS)],
+        labels=[(n, l, fmt(b), (ports.index(n) + 1) if p else 0) for n, l, b, p in art.labels]))
+    (out / f"{cell}.mag").unlink(missing_ok=True)
+    run_magic(out / "cell.tcl", out, out / "cell.log")
+    info = dict(cell=cell, bbox_um=[v * GRID for v in art.bbox], ports=ports,
+                area_um2=(art.bbox[2] - art.bbox[0]) * (art.bbox[3] - art.bbox[1]) * GRID * GRID,
+                routes={n: {"tracks": [[v * GRID for v in b] for b in r["tracks"]],
+                            "trunk": [v * GRID for v in r["trunk"]]} for n, r in art.routes.items()},
+                groups=[], subcells={s: {"dir": str(subdirs[s]), "offset_um": [v * GRID for v in off[s]]} for s in order})
+    (out / "layout.json").write_text(json.dumps(info, indent=1, sort_keys=True))
+    return info
+
+
+def frontend_netlists(switch: str, out: Path, spec: dict | None = None) -> dict[str, Path]:
+    """Schematic netlists of the front end: th_<switch> (trackhold sizes), the central op-amp
+    (build/netlists/opamp_<topo>.spice as the flow wrote it) and frontend_<switch> (cells/frontend.spice.j2)."""
+    from . import trackhold as th
+    from .netlist import render
+    from .spec import load
+    place = load_placement(placement_path(f"frontend_{switch}"))
+    spec = spec or load()
+    topo = place["opamp"]
+    out.mkdir(parents=True, exist_ok=True)
+    thp = th.render_cell(switch, th.size_switches(spec)[switch], out / f"th_{switch}.spice")
+    opp = Path(place.get("opamp_netlist") or BUILD / "netlists" / f"opamp_{topo}.spice")
+    if not opp.is_absolute():
+        opp = ROOT / opp
+    fe = out / f"frontend_{switch}.spice"
+    render("cells/frontend.spice.j2", out=fe, switch=switch, topo=topo,
+           th_text=thp.read_text(), opamp_text=opp.read_text())
+    return {"th": thp, "opamp": opp, "frontend": fe, "place": place}
+
+
+def build_frontend(switch: str, out=None, pex: bool = True, spec: dict | None = None) -> dict:
+    """Both cells built and verified on their own (DRC, LVS, guard rings, extraction), then the
+    assembly: DRC on both decks, hierarchical LVS, extraction, LEF, PNG. Returns a status dict."""
+    from . import verify
+    cell = f"frontend_{switch}"
+    out = Path(out) if out else BUILD / "layout" / cell
+    if out.exists():
+        shutil.rmtree(out)
+    t = time.time()
+    nl = frontend_netlists(switch, out / "netlists", spec)
+    place = nl["place"]
+    st: dict = {"cell": cell, "dir": str(out), "times_s": {}, "cells": {},
+                "netlists": {k: str(v) for k, v in nl.items() if k != "place"}}
+    subdirs = {}
+    for c in place["cells"]:
+        name = c["cell"]
+        net = nl["th"] if name.startswith("th_") else nl["opamp"]
+        pp = Path(c["place"]) if c.get("place") else placement_path(name)
+        s = build_cell(name, net, pp if pp.is_absolute() else ROOT / pp, out=out / "cells" / name, pex=pex)
+        st["cells"][name] = s
+        subdirs[name] = Path(s["dir"])
+    st["times_s"]["cells"] = round(time.time() - t, 1)
+    t = time.time()
+    top = out / "top"
+    info = assemble(cell, nl["frontend"], subdirs, [c["cell"] for c in place["cells"]], top)
+    st["times_s"]["assemble"] = round(time.time() - t, 1)
+    st["area_um2"] = round(info["area_um2"], 1)
+    st["top_dir"] = str(top)
+    st.update(verify.verify_assembly(cell, top, nl["frontend"], list(subdirs), pex=pex, times=st["times_s"]))
+    st["ok"] = st["ok"] and all(s["ok"] for s in st["cells"].values())
+    (out / "status.json").write_text(json.dumps(st, indent=1, sort_keys=True, default=str))
+    return st
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cell")
@@ -617,6 +825,17 @@ def main(argv=None) -> int:
     ap.add_argument("--out")
     ap.add_argument("--no-pex", action="store_true")
     a = ap.parse_args(argv)
+    if a.cell.startswith("frontend_"):  # an assembly: cells and netlists come from its placement
+        st = build_frontend(a.cell[len("frontend_"):], a.out, pex=not a.no_pex)
+        for name, s in st["cells"].items():
+            print(f"{name:14s} area {s.get('area_um2')} DRC {s['drc_magic']['count']}/{s['drc_klayout']['count']} "
+                  f"LVS {'match' if s['lvs'].get('ok') else 'FAIL'} rings {'pass' if s['guardring'].get('ok') else 'FAIL'}")
+        for k in ("area_um2", "drc_magic", "drc_klayout", "lvs", "pex", "lef", "png"):
+            if k in st:
+                print(f"{k:12s} {st[k]}")
+        print("times_s     ", st["times_s"])
+        print("STATUS", "PASS" if st["ok"] else "FAIL")
+        return 0 if st["ok"] else 1
     net = a.netlist or BUILD / "netlists" / f"{a.cell}.spice"
     st = build_cell(a.cell, net, a.place, a.out, pex=not a.no_pex)
     for k in ("area_um2", "drc_magic", "drc_klayout", "lvs", "guardring", "pex", "lef", "png"):

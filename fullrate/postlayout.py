@@ -130,3 +130,141 @@ def post_check(spec: dict, sizes: dict, paths: dict[str, Path], st: dict[str, di
     for t in bad_layout:
         print(f"{check.RED}FAIL: opamp_{t} layout is not clean (DRC/LVS/guard rings){check.OFF}")
     return 1 if (status or bad_layout or missing) else 0
+
+
+# ---------------------------------------------------------------- hold path after layout (issue 6)
+# Added by the track-and-hold layout work; the functions above are unchanged.
+_ADAPTER = """* bench adapter, not a cell: the extracted front end ({cell}) put into the holdfft bench's two
+* slots. th_{sw} below is the whole front end with its output on the bench's vhold pin; the buffer
+* slot (fe_tap) ties its inp to out with a 0 V source, so the bench's 2 pF load and its samples sit on
+* the front end's own output. The extracted subcells are renamed (fe_*) to keep th_{sw} free.
+.include {pex}
+.subckt th_{sw} vin vhold clk clkb vdd vss
+Xfe vin vhold clk clkb vdd vss {cell}
+.ends th_{sw}
+.subckt fe_tap inp inn out vdd vss
+Vtap inp out 0
+.ends fe_tap
+"""
+
+
+def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] | None = None,
+              build: bool = True, quiet: bool = False) -> dict:
+    """Front ends (th_<sw> + the central op-amp as unity-gain buffer) laid out, verified and
+    extracted (layout.build_frontend), then the hold-path FFT at the short-form corners on the
+    extracted front end beside the same bench on the schematic netlists, one batch. The kT/C noise
+    source is sized by the schematic's .noise run for both columns (same na per switch and corner).
+    Writes reports/figures/th_<sw>-post.md and LEF/PNG views to reports/layout/."""
+    import re
+    from . import layout as lay
+    from . import sim
+    from . import trackhold as th
+    from .spec import corner_name
+    t0 = time.time()
+    corners = corners or short_corners(spec)
+    sizes = th.size_switches(spec)
+    row = spec["table"]["sndr"]
+    st, times = {}, {}
+    dest = REPORTS / "layout"
+    dest.mkdir(parents=True, exist_ok=True)
+    for sw in switches:
+        cell = f"frontend_{sw}"
+        t = time.time()
+        sfile = BUILD / "layout" / cell / "status.json"
+        if build or not sfile.exists():
+            log(f"layout {cell}: th_{sw} and the op-amp built and verified, then the assembly")
+            st[sw] = lay.build_frontend(sw, spec=spec)
+        else:
+            st[sw] = json.loads(sfile.read_text())
+        times[f"layout_{sw}"] = round(time.time() - t, 1)
+        s = st[sw]
+        for name, d in [(n, Path(c["dir"])) for n, c in s["cells"].items() if n.startswith("th_")] + \
+                       [(cell, Path(s["top_dir"]))]:
+            for ext in ("lef", "png"):
+                f = d / f"{name}.{ext}"
+                if f.exists():
+                    shutil.copy(f, dest / f.name)
+    topo = lay.load_placement(lay.placement_path(f"frontend_{switches[0]}"))["opamp"]
+    buf = f"opamp_{topo}"
+    # noise sizing (schematic sampling network), then pre and post FFT decks in one batch
+    t = time.time()
+    nj = {(sw, corner_name(c)): th.noise_job(spec, sizes, sw, c) for sw in switches for c in corners}
+    nr = sim.run_all(list(nj.values()), quiet=quiet)
+    na = {}
+    for k, j in nj.items():
+        if not nr[j.name].ok:
+            raise RuntimeError(f"{j.name}: {nr[j.name].error}")
+        c = next(c for c in corners if corner_name(c) == k[1])
+        na[k] = th.ktc_from_noise(nr[j.name], c["temp"])["na"]
+    jobs = {}
+    for sw in switches:
+        s = st[sw]
+        pex = s.get("pex", {}).get("netlist")
+        adapter = None
+        if pex:
+            d = BUILD / "th_post" / sw
+            d.mkdir(parents=True, exist_ok=True)
+            body = Path(pex).read_text()
+            body = re.sub(rf"\b(th_{sw}|{buf})\b", r"fe_\1", body)  # subcells renamed, top kept
+            (d / f"frontend_{sw}_pex.spice").write_text(body)
+            adapter = d / f"frontend_{sw}_bench.spice"
+            adapter.write_text(_ADAPTER.format(cell=f"frontend_{sw}", sw=sw, pex=(d / f"frontend_{sw}_pex.spice").resolve()))
+        for c in corners:
+            k = (sw, corner_name(c))
+            # pre-layout: the very schematic netlists the layout was built and LVS-checked against
+            jp, _ = th.fft_job(spec, sizes, sw, c, tag=f"pre_{buf}", buffer=buf, cell_file=Path(s["netlists"]["th"]),
+                               buffer_path=str(Path(s["netlists"]["opamp"]).resolve()), noise_na=na[k], timeout=1800)
+            jobs[(sw, k[1], "pre")] = jp
+            if adapter:
+                jq, _ = th.fft_job(spec, sizes, sw, c, tag="post_frontend", buffer="fe_tap",
+                                   buffer_path=str(adapter), cell_file=adapter, noise_na=na[k], timeout=3600)
+                jobs[(sw, k[1], "post")] = jq
+    rr = sim.run_all(list(jobs.values()), quiet=quiet)
+    times["fft"] = round(time.time() - t, 1)
+    n, cyc = spec["hold"]["npts"], spec["hold"]["cycles"]
+    res: dict = {}
+    for (sw, cn, kind), j in jobs.items():
+        r = rr[j.name]
+        v, err = None, r.error
+        if r.ok:
+            try:
+                v = th.fft_metrics(th.samples_of(r, n), cyc)["sndr"]
+            except RuntimeError as e:
+                err = str(e)[:160]
+        res[(sw, cn, kind)] = {"sndr": v, "error": err, "seconds": round(r.seconds, 1), "deck": j.name}
+    for sw in switches:
+        s = st[sw]
+        cells = s["cells"]
+        thc = cells[f"th_{sw}"]
+        L = [f"# th_{sw}: hold-path SNDR after layout (front end frontend_{sw} = th_{sw} + {buf} buffer)", "",
+             provenance(spec), "",
+             f"Post-layout: the extracted front end (`frontend_{sw}`, Magic R and C extraction of the assembly, "
+             f"op-amp placed as its own cell) in the holdfft bench through a bench adapter (0 V source into the "
+             f"bench's 2 pF load). Pre-layout: the same bench on the schematic th_{sw} with the schematic {buf} as "
+             f"unity-gain buffer, same run. kT/C trnoise from the schematic's .noise for both columns (TRNOISE "
+             f"is not repeatable: a few tenths of a dB between runs is noise). Generated by "
+             f"`fullrate.postlayout.hold_post`.", "",
+             "## Layout", "",
+             "| cell | area um2 | Magic DRC | KLayout DRC | LVS (netgen, properties) | guard rings |",
+             "|---|---|---|---|---|---|"]
+        for name, c in list(cells.items()) + [(f"frontend_{sw}", s)]:
+            gr = c.get("guardring", {}).get("ok")
+            L.append(f"| {name} | {c.get('area_um2')} | {c['drc_magic'].get('count')} | {c['drc_klayout'].get('count')} | "
+                     f"{'match' if c['lvs'].get('ok') else 'FAIL'}{' (hierarchical)' if name.startswith('frontend') else ''} | "
+                     f"{'pass' if gr else ('in the cells' if name.startswith('frontend') else 'FAIL')} |")
+        L += ["", "## Hold-path SNDR, short-form corners", "",
+              "| corner | pre-layout SNDR dB | post-layout SNDR dB | post - pre dB | limit dB | brief dB | post result | post deck s |",
+              "|---|---|---|---|---|---|---|---|"]
+        for c in corners:
+            cn = corner_name(c)
+            pre, post = res[(sw, cn, "pre")], res.get((sw, cn, "post"), {"sndr": None, "error": "no extracted netlist", "seconds": 0})
+            f = lambda x: "—" if x is None else f"{x:.1f}"
+            d = (post["sndr"] - pre["sndr"]) if (pre["sndr"] is not None and post["sndr"] is not None) else None
+            ok = post["sndr"] is not None and post["sndr"] >= row["limit"]
+            L.append(f"| {cn} | {f(pre['sndr'])}{'' if pre['sndr'] is not None else ' (' + pre['error'] + ')'} | "
+                     f"{f(post['sndr'])}{'' if post['sndr'] is not None else ' (' + post['error'] + ')'} | "
+                     f"{'—' if d is None else f'{d:+.1f}'} | {row['limit']} | {row['brief']} | {'PASS' if ok else 'FAIL'} | {post['seconds']} |")
+        L += ["", "Times (s): " + ", ".join(f"{k} {v}" for k, v in s["times_s"].items()) + f"; fft batch {times['fft']}"]
+        (REPORTS / "figures" / f"th_{sw}-post.md").write_text("\n".join(L) + "\n")
+    log(f"hold_post: {time.time() - t0:.0f} s")
+    return {"status": st, "sndr": res, "times": times}

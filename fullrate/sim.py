@@ -106,7 +106,12 @@ def run_one(job: Job) -> Result:
 
 def workers() -> int:
     n = os.environ.get("FULLRATE_JOBS")
-    return max(1, int(n)) if n else max(1, os.cpu_count() or 1)
+    if n:
+        return max(1, int(n))
+    try:     # cores this process may use (taskset), not the machine's count
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
 
 
 def run_all(jobs: list[Job], quiet: bool = False) -> dict[str, Result]:

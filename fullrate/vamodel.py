@@ -5,12 +5,13 @@ Flow per topology, all at tt/27 C/1.8 V:
   2. `fit` turns those measured figures into the model's parameters (never typed by hand):
        a0          from dc_gain
        fp1, fp2    the two-pole loop with |T| = 1 at gbw and phase 180 - pm there (solved exactly, so the
-                   fitted poles include the 2 pF load the benches use; the model is valid at that load)
+                   fitted poles include the 2 pF load the benches use; the model is valid at that load);
+       fp3         = fp2 (a repeated pole) when pm < PM_TWO_POLE, so that an unstable loop (pm <= 0) fits
        sr_rise/fall  slew_rise / slew_fall, then corrected by a few model step runs (`refine_slew`): the
                    bench's 10-90 % slew includes the linear tail, so the limit current must sit above it
        out_lo/hi   directly (the model's tanh clip halves its gain exactly there)
        vos, vzero  offset_sys; vzero = vcm + vos
-       en2, kf     white + 1/f from noise_1k and noise_1M
+       en2, kf, af white + 1/f^af through noise_1k, noise_1M, noise_10M
        iq          i_amp
   3. OpenVAF compiles the model to build/models/opamp.osdi; a wrapper `.subckt opamp_<t>` (file
      opamp_<t>_va.spice) holds an N-device and its `.model`;
@@ -25,6 +26,7 @@ Entry points: `python -m fullrate.vamodel [a b c]`; `fit(measured, vcm)`; `compi
 from __future__ import annotations
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -68,6 +70,9 @@ UNITS = {"dc_gain": "dB", "gbw": "MHz", "pm": "deg", "slew": "V/us", "slew_rise"
 NEEDED = ["dc_gain", "gbw", "pm", "slew_rise", "slew_fall", "out_lo", "out_hi", "offset_sys", "i_amp",
           "noise_1k", "noise_1M"]
 SLEW_ITERS = 4
+# figures the fit targets (their rows show that the model reproduces them through the benches); the
+# others are predictions the fit never saw
+FITTED = set(NEEDED) | {"noise_10M"}
 
 
 class FitError(ValueError):
@@ -75,22 +80,49 @@ class FitError(ValueError):
 
 
 # ---------------------------------------------------------------- fit
-def two_poles(a0: float, fu: float, pm_deg: float) -> tuple[float, float]:
-    """Poles (Hz) of A0/((1+s/p1)(1+s/p2)) with |T(fu)| = 1 and phase -(180 - pm) at fu; p1 < p2."""
+def two_poles(a0: float, fu: float, pm_deg: float, n: int = 1) -> tuple[float, float]:
+    """Poles (Hz) of A0/((1+s/p1)(1+s/p2)^n) with |T(fu)| = 1 and phase -(180 - pm) at fu; p1 < p2.
+    n = 1 covers 0 < pm < 90; n = 2 (a repeated non-dominant pole) also pm <= 0 (an unstable buffer)."""
     th = math.radians(180.0 - pm_deg)
-    if not (0 < th < math.pi):
-        raise FitError(f"phase margin {pm_deg} deg outside (0, 180)")
+    if not (0 < th < (n + 1) * math.pi / 2):
+        raise FitError(f"phase margin {pm_deg} deg outside what {n + 1} poles give")
 
-    def f(beta):  # beta = atan(fu/p2); the dominant pole takes the rest of the phase
-        a = math.tan(th - beta)
-        return math.log((1 + a * a) * (1 + math.tan(beta) ** 2)) - 2 * math.log(a0)
+    def f(beta):  # beta = atan(fu/p2) per non-dominant pole; the dominant pole takes the rest of the phase
+        a = math.tan(th - n * beta)
+        return math.log(1 + a * a) + n * math.log(1 + math.tan(beta) ** 2) - 2 * math.log(a0)
 
-    lo = max(0.0, th - math.pi / 2) + 1e-12
-    hi = th / 2
-    if f(lo) * f(hi) > 0:
-        raise FitError(f"no two-pole loop with A0={a0:.4g}, GBW={fu:.4g} Hz, PM={pm_deg:.3g} deg")
+    lo = max(0.0, (th - math.pi / 2) / n) + 1e-12
+    hi = min(th / (n + 1), math.pi / 2 - 1e-9)     # at hi the dominant pole's phase equals one other's
+    if not (lo < hi) or f(lo) * f(hi) > 0:
+        raise FitError(f"no {n + 1}-pole loop with A0={a0:.4g}, GBW={fu:.4g} Hz, PM={pm_deg:.3g} deg")
     beta = brentq(f, lo, hi, xtol=1e-14)
-    return fu / math.tan(th - beta), fu / math.tan(beta)
+    return fu / math.tan(th - n * beta), fu / math.tan(beta)
+
+
+PM_TWO_POLE = 10.0   # deg: below this the loop is fitted with a repeated non-dominant pole
+
+
+def fit_noise(n1k: float, n1m: float, n10m: float | None) -> tuple[float, float, float]:
+    """(en2 V^2/Hz, kf, af) of en2 + kf/f^af through the spot densities (nV/rtHz) at 1 kHz, 1 MHz and,
+    when given and consistent, 10 MHz; else af = 1 through the first two."""
+    f1, f2, f3 = 1e3, 1e6, 1e7
+    s1, s2 = (n1k * 1e-9) ** 2, (n1m * 1e-9) ** 2
+    if n10m is not None and math.isfinite(n10m) and s1 > s2:
+        s3 = (n10m * 1e-9) ** 2
+
+        def af_of(e):
+            return math.log((s1 - e) / (s2 - e)) / math.log(f2 / f1)
+
+        def g(e):
+            return e + (s2 - e) * (f2 / f3) ** af_of(e) - s3
+
+        hi = min(s3, s2) * (1 - 1e-9)
+        if s3 < s2 and g(0.0) < 0 < g(hi):
+            e = brentq(g, 0.0, hi, xtol=1e-30, rtol=1e-12)
+            af = af_of(e)
+            return e, (s2 - e) * f2 ** af, af
+    kf = max(0.0, (s1 - s2) / (1 / f1 - 1 / f2))
+    return max(0.0, s2 - kf / f2), kf, 1.0
 
 
 def fit(measured: dict, vcm: float) -> dict:
@@ -100,26 +132,37 @@ def fit(measured: dict, vcm: float) -> dict:
         raise FitError("measured figures missing: " + ", ".join(miss))
     m = measured
     a0 = 10 ** (m["dc_gain"] / 20)
-    fp1, fp2 = two_poles(a0, m["gbw"] * 1e6, m["pm"])
+    n2 = 1 if m["pm"] >= PM_TWO_POLE else 2
+    fp1, fp2 = two_poles(a0, m["gbw"] * 1e6, m["pm"], n2)
     vos = m["offset_sys"] * 1e-3
-    s1 = (m["noise_1k"] * 1e-9) ** 2
-    s2 = (m["noise_1M"] * 1e-9) ** 2
-    kf = max(0.0, (s1 - s2) / (1 / 1e3 - 1 / 1e6))
-    en2 = max(0.0, s2 - kf / 1e6)
-    return {"a0": a0, "fp1": fp1, "fp2": fp2, "fz": 0.0,
+    en2, kf, af = fit_noise(m["noise_1k"], m["noise_1M"], m.get("noise_10M"))
+    return {"a0": a0, "fp1": fp1, "fp2": fp2, "fp3": fp2 if n2 == 2 else 0.0, "fz": 0.0,
             "sr_rise": m["slew_rise"] * 1e6, "sr_fall": m["slew_fall"] * 1e6,
             "out_lo": m["out_lo"], "out_hi": m["out_hi"], "vzero": vcm + vos, "vos": vos,
-            "en2": en2, "kf": kf, "iq": m["i_amp"] * 1e-6}
+            "en2": en2, "kf": kf, "af": af, "iq": m["i_amp"] * 1e-6}
 
 
 # ---------------------------------------------------------------- build
-def compile_model(out: Path | None = None) -> Path:
+FORBIDDEN = ["transition", "absdelay", "$bound_step", "slew(", "last_crossing", "@(", "$abstime"]
+
+
+def not_smooth(text: str) -> list[str]:
+    """Constructs the project bans in models (event- or time-step-driven), found outside comments."""
+    code = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    code = re.sub(r"//[^\n]*", " ", code)
+    return [f for f in FORBIDDEN if f in code]
+
+
+def compile_model(out: Path | None = None, va: Path = VA) -> Path:
+    bad = not_smooth(Path(va).read_text())
+    if bad:
+        raise ValueError(f"{va}: not smooth: {', '.join(bad)}")
     out = Path(out or BUILD / "models" / "opamp.osdi")
     out.parent.mkdir(parents=True, exist_ok=True)
     exe = sim.require("openvaf")
-    p = subprocess.run([exe, str(VA), "-o", str(out)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run([exe, str(va), "-o", str(out)], capture_output=True, text=True, timeout=120)
     if p.returncode != 0 or not out.exists():
-        raise RuntimeError(f"openvaf failed on {VA}: {(p.stdout + p.stderr).strip()[-400:]}")
+        raise RuntimeError(f"openvaf failed on {va}: {(p.stdout + p.stderr).strip()[-400:]}")
     return out
 
 
@@ -142,6 +185,8 @@ def write_wrapper(topo: str, params: dict, path: Path) -> Path:
 def jobs_for(spec: dict, topo: str, netlist: Path, outdir: Path, benches_: list[str],
              osdi: Path | None = None) -> list[sim.Job]:
     js = benches.build_jobs(spec, topo, netlist, [TT], outdir, None, benches_)
+    # build_jobs adds the open-loop cross-check at tt whenever loopgain runs; no figure here needs it
+    js = [j for j in js if not j.name.endswith(" " + benches.CROSSCHECK)]
     if osdi is not None:
         # the bench templates have no hook for pre_osdi: load the library from each deck dir's .spiceinit
         for d in {j.deck.parent for j in js}:
@@ -180,7 +225,7 @@ def refine_slew(spec: dict, params: dict[str, dict], target: dict[str, dict], os
     for i in range(iters):
         nets = {t: write_wrapper(t, params[t], outdir / f"it{i}" / f"opamp_{t}_va.spice") for t in todo}
         got = measure(spec, nets, outdir / f"it{i}", osdi, ["step"])
-        for t in list(todo):
+        for t in sorted(todo):
             vals = got[t][0]
             done = True
             for edge in ("rise", "fall"):
@@ -215,6 +260,11 @@ def compare(trans: dict, model: dict, figs: list[str] | None = None) -> list[dic
     return rows
 
 
+def _rel(p: Path) -> str:
+    p = Path(p).resolve()
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+
+
 def _f(v):
     if v is None:
         return "—"
@@ -224,25 +274,28 @@ def _f(v):
 def write_report(spec: dict, out: dict, path: Path | None = None) -> Path:
     path = Path(path or REPORTS / "vamodel.md")
     L = ["# Verilog-A op-amp model against the transistor level (tt/27 C/1.8 V)", "",
-         f"> {provenance(spec)}", "",
+         provenance(spec), "",
          "Model `models/opamp.va` (module `opamp_beh`, compiled by OpenVAF), parameters fitted by "
          "`fullrate/vamodel.py` from the transistor-level bench figures (none typed). The same bench decks "
          "(fullrate/benches.py) ran on both. Error = model - transistor (abs) or (model - transistor)/transistor "
-         "(rel). Two-pole fit at the benches' 2 pF load: gain margin and behaviour at other loads are not "
-         "modelled.", ""]
+         "(rel). Two-pole fit (a repeated second pole when pm < 10 deg) at the benches' 2 pF load: gain margin, "
+         "pole-zero doublets and behaviour at other loads are not modelled. Role: `fitted` figures were fit targets (the row checks that the model, the fit and the "
+         "benches agree); `predicted` figures were never given to the fit.", ""]
     for t, o in out.items():
         rows = o["rows"]
         nf = sum(not r["pass"] for r in rows)
         L += [f"## opamp_{t}: {'all within tolerance' if nf == 0 else f'{nf} figure(s) outside tolerance'}", "",
               f"netlist `{o['netlist']}`", "",
-              "| figure | unit | transistor | model | error | tolerance | result |", "|---|---|---|---|---|---|---|"]
+              "| figure | role | unit | transistor | model | error | tolerance | result |",
+              "|---|---|---|---|---|---|---|---|"]
         for r in rows:
             if r["err"] is None:
                 e = "—"
             else:
                 e = f"{r['err']:+.3g}" if r["kind"] == "abs" else f"{100 * r['err']:+.2f} %"
             tol = f"± {r['tol']:g}" if r["kind"] == "abs" else f"± {100 * r['tol']:g} %"
-            L.append(f"| {r['figure']} | {r['unit']} | {_f(r['trans'])} | {_f(r['model'])} | {e} | {tol} | "
+            role = "fitted" if r["figure"] in FITTED else "predicted"
+            L.append(f"| {r['figure']} | {role} | {r['unit']} | {_f(r['trans'])} | {_f(r['model'])} | {e} | {tol} | "
                      f"{'PASS' if r['pass'] else '**FAIL**'} |")
         L += ["", "Fitted parameters: " + ", ".join(f"{k}={v:.4g}" for k, v in o["params"].items()), ""]
         if o.get("errors"):
@@ -253,13 +306,15 @@ def write_report(spec: dict, out: dict, path: Path | None = None) -> Path:
 
 
 def run(spec: dict, nets: dict[str, Path], outdir: Path, report: Path | None = None,
-        override: dict | None = None, log=print) -> dict:
+        override: dict | None = None, trans: dict | None = None, log=print) -> dict:
     """Transistor benches -> fit (figures in `override` replace measured ones before the fit: the planted
-    fault hook) -> model benches -> error table. Returns {topo: {params, trans, model, rows, ...}}."""
+    fault hook) -> model benches -> error table. Returns {topo: {params, trans, model, rows, ...}}.
+    `trans` (a previous run's measure() result) skips the transistor benches."""
     t0 = time.time()
     osdi = compile_model(outdir / "opamp.osdi")
-    trans = measure(spec, nets, outdir / "trans")
-    log(f"transistor benches: {time.time() - t0:.1f} s")
+    if trans is None:
+        trans = measure(spec, nets, outdir / "trans")
+        log(f"transistor benches: {time.time() - t0:.1f} s")
     vcm = spec["design"]["vcm"]
     params, target = {}, {}
     for t in nets:
@@ -279,8 +334,8 @@ def run(spec: dict, nets: dict[str, Path], outdir: Path, report: Path | None = N
         rows = compare(trans[t][0], model[t][0])
         errs = {f"transistor {k}": v for k, v in trans[t][1].items() if k in TOL}
         errs.update({f"model {k}": v for k, v in model[t][1].items() if k in TOL})
-        out[t] = {"params": params[t], "trans": trans[t][0], "model": model[t][0], "rows": rows,
-                  "netlist": str(nets[t]), "wrapper": wr[t], "slew_hist": hist[t], "errors": errs}
+        out[t] = {"params": params[t], "trans": trans[t][0], "model": model[t][0], "rows": rows, "raw": trans[t],
+                  "netlist": _rel(nets[t]), "wrapper": wr[t], "slew_hist": hist[t], "errors": errs}
     if report is not None:
         write_report(spec, out, report)
     log(f"total: {time.time() - t0:.1f} s")

@@ -241,6 +241,7 @@ def fault_ops(info: dict, kind: str, a: str | None = None, b: str | None = None)
              the other trunks without touching them); a gate net and its device's source = gate short
     open:    a 0.4 um gap cut in the metal2 track that joins net a's first channel to its trunk
     spacing: a metal2 shape of net a pushed to 0.07 um of net b's track (minimum is 0.14 um)
+    cap_open: a 0.4 um cut in the metal4 stub joining a MIM cap plate of net a to its via (plate floats)
     """
     r = info["routes"]
     if kind == "short":
@@ -275,6 +276,10 @@ def fault_ops(info: dict, kind: str, a: str | None = None, b: str | None = None)
         else:               # b below a: grow a downwards
             box = (xm, tb[3] + 0.07, xm + 0.6, ta[1] + 0.1)
         return f"box values {_box(box)}\npaint metal2"
+    if kind == "cap_open":  # the metal4 stub between a MIM plate of net a and its via cut through
+        g = r[a]["bridges"][0]
+        ym = (g[1] + g[3]) / 2
+        return f"box values {_box((g[0] - 0.1, ym - 0.2, g[2] + 0.1, ym + 0.2))}\nerase metal4"
     raise ValueError(kind)
 
 
@@ -287,3 +292,112 @@ def plant_fault(clean: Path, dst: Path, cell: str, ops: str) -> Path:
     s = _tcl(dst, "fault.tcl", f"load {cell} -silent\n{ops}\nselect top cell\nsave {cell}\ngds write {cell}.gds")
     run_magic(s, dst, dst / "fault.log")
     return dst
+
+
+# ---------------------------------------------------------------- assemblies (cells of cells)
+def _blocks(text: str) -> dict[str, tuple[list[str], str]]:
+    """{subckt name: (pins, block text)} of a SPICE file (continuation lines joined)."""
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    out, cur, buf = {}, None, []
+    for ln in lines:
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            cur, buf = t[1], [ln]
+            pins = [p for p in t[2:] if "=" not in p]
+        elif cur:
+            buf.append(ln)
+            if t and t[0].lower() == ".ends":
+                out[cur] = (pins, "\n".join(buf))
+                cur = None
+    return out
+
+
+def lvs_hier(d: Path, cell: str, schematic: Path, subcells: list[str]) -> dict:
+    """Hierarchical LVS of an assembly: Magic extracts the top with its subcells kept as subcircuits;
+    each subcell's definition is replaced by its own flat LVS extraction (from the same .mag, dummies
+    dropped as in lvs()), so netgen compares th_*/opamp_* cell by cell and then the top, which
+    connects them. A subcircuit pin list that differs between the two extractions is an error."""
+    s = _tcl(d, "ext_hier.tcl", f"""load {cell} -silent
+select top cell
+extract path ext_hier
+extract all
+ext2spice lvs
+ext2spice hierarchy on
+ext2spice subcircuit top on
+ext2spice -p ext_hier -o {cell}_hier.spice {cell}""")
+    (d / "ext_hier").mkdir(exist_ok=True)
+    run_magic(s, d, d / "ext_hier.log")
+    hier = _blocks((d / f"{cell}_hier.spice").read_text())
+    if cell not in hier:
+        return {"ok": False, "error": f"no subckt {cell} in the hierarchical extraction"}
+    sch = Path(schematic).read_text()
+    generic = bool(re.search(r"sky130_fd_pr__res_x?high_po\s", sch))
+    parts, ndummy = [], 0
+    for sub in subcells:
+        raw = extract_lvs(d, sub)
+        flat = d / f"{sub}_lvs.spice"
+        ndummy += drop_dummies(raw, flat, generic_res=generic)
+        fb = _blocks(flat.read_text())
+        if sub not in fb or sub not in hier:
+            return {"ok": False, "error": f"subcell {sub} missing from an extraction"}
+        if fb[sub][0] != hier[sub][0]:
+            return {"ok": False, "error": f"{sub}: pins {hier[sub][0]} (hierarchical) vs {fb[sub][0]} (flat)"}
+        parts.append(fb[sub][1])
+    top_calls = [ln.split()[-1] for ln in hier[cell][1].splitlines()[1:-1] if ln[:1] in "Xx"]
+    strays = sorted({c for c in top_calls if c not in subcells})
+    if strays:  # the top holds only wires: any device or other cell there is an error
+        return {"ok": False, "error": f"top-level instances of {strays}"}
+    devs_top = [ln for ln in hier[cell][1].splitlines()[1:-1] if ln[:1] in "MmCcRr"]
+    lay = d / f"{cell}_lvs.spice"
+    lay.write_text("* hierarchical layout netlist: flat subcell extractions + the extracted top\n"
+                   + "\n".join(parts + [hier[cell][1]]) + "\n")
+    shutil.copy(NETGEN_SETUP, d / "sky130A_setup.tcl")
+    rpt = d / "lvs.out"
+    if rpt.exists():
+        rpt.unlink()
+    r = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{Path(schematic).resolve()} {cell}",
+                        str(d / "sky130A_setup.tcl"), str(rpt)], capture_output=True, text=True, cwd=d, timeout=900)
+    (d / "lvs.log").write_text(r.stdout + r.stderr)
+    if not rpt.exists():
+        return {"ok": False, "error": "netgen wrote no report"}
+    txt = rpt.read_text() + "\n" + r.stdout
+    res = parse_netgen(txt)
+    # one "match" verdict per compared cell: subcells first, the top last
+    res["cells_compared"] = re.findall(r"^Subcircuit summary:|^Contents of circuit 1:\s+Circuit: '(\S+)'", txt, re.M)
+    res["cells_compared"] = [c for c in res["cells_compared"] if c]
+    res["top_devices"] = len(devs_top)
+    res["ok"] = res["ok"] and not devs_top and all(c in res["cells_compared"] for c in subcells + [cell])
+    res["dummies_removed"] = ndummy
+    return res
+
+
+def verify_assembly(cell: str, d: Path, schematic: Path, subcells: list[str], pex: bool = True,
+                    times: dict | None = None) -> dict:
+    """DRC (both decks, the whole hierarchy), hierarchical LVS, LEF, PNG, extraction of an assembly.
+    Guard rings are checked in each cell's own build (the top adds no devices)."""
+    import json
+    times = {} if times is None else times
+    st: dict = {}
+    info = json.loads((d / "layout.json").read_text())
+
+    def step(name, fn, *a, **k):
+        t = time.time()
+        try:
+            st[name] = fn(*a, **k)
+        except Exception as e:
+            st[name] = {"ok": False, "error": f"{type(e).__name__}: {e}"}
+        times[name] = round(time.time() - t, 1)
+    step("drc_magic", drc_magic, d, cell)
+    step("drc_klayout", drc_klayout, d, cell)
+    step("lvs", lvs_hier, d, cell, schematic, subcells)
+    step("lef", lef_pins, d, cell, info["ports"])
+    step("png", png, d, cell)
+    if pex:
+        step("pex", globals()["pex"], d, cell)
+    st["ok"] = all(st[k]["ok"] for k in ("drc_magic", "drc_klayout", "lvs", "lef")) and (not pex or st["pex"]["ok"])
+    return st

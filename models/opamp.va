@@ -8,7 +8,8 @@
 //   n1: cint*ddt(v) + (v - x0)/r1 = i1(vd)             dominant pole fp1; i1 = gm*vd, tanh-limited to
 //                                                      +ip / -in: the slew limit (two edges fitted apart)
 //   n2: ddt(v)/(2 pi fp2) + v = v(n1)                 second pole
-//   vt = v(n2) + ddt(v(n2))/(2 pi fz)                 optional zero (fz = 0: none; fz < 0: right half plane)
+//   n3: ddt(v)/(2 pi fp3) + v = v(n2)                 optional third pole (fp3 = 0: v(n3) = v(n2))
+//   vt = v(n3) + ddt(v(n3))/(2 pi fz)                 optional zero (fz = 0: none; fz < 0: right half plane)
 //   out = clip(vt) through rout                        clip = mid + h tanh((vt - mid)/h): the small-signal gain
 //                                                      falls to half its peak exactly at out_lo / out_hi
 //   vdd -> vss: iq                                     quiescent supply current
@@ -21,11 +22,12 @@
 module opamp_beh(inp, inn, out, vdd, vss);
     inout inp, inn, out, vdd, vss;
     electrical inp, inn, out, vdd, vss;
-    electrical n1, n2, nn;
+    electrical n1, n2, n3, nn;
 
     parameter real a0 = 1000 from (1:inf);          // V/V, DC gain at out = vzero
     parameter real fp1 = 1e5 from (0:inf);          // Hz, dominant pole
     parameter real fp2 = 1e8 from (0:inf);          // Hz, second pole
+    parameter real fp3 = 0 from [0:inf);            // Hz, third pole (0 = none)
     parameter real fz = 0;                          // Hz, zero (0 = none, negative = RHP)
     parameter real sr_rise = 100e6 from (0:inf);    // V/s, rising slew limit at the output
     parameter real sr_fall = 100e6 from (0:inf);    // V/s, falling slew limit
@@ -34,12 +36,13 @@ module opamp_beh(inp, inn, out, vdd, vss);
     parameter real vzero = 0.9;                     // V above vss, output for zero differential input
     parameter real vos = 0;                         // V, input offset (out - in of a unity buffer)
     parameter real en2 = 0 from [0:inf);            // V^2/Hz, white input noise density
-    parameter real kf = 0 from [0:inf);             // V^2, 1/f input noise: density kf/f
+    parameter real kf = 0 from [0:inf);             // 1/f input noise: density kf/f^af (V^2/Hz at 1 Hz)
+    parameter real af = 1.0 from (0:inf);           // 1/f exponent
     parameter real iq = 0;                          // A, supply current vdd -> vss
-    parameter real rout = 10 from (0:inf);          // Ohm, output resistance
+    parameter real rout = 1 from (0:inf);           // Ohm, output resistance (pole with 2 pF far above the GBW)
     parameter real cint = 1e-12 from (0:inf);       // F, internal integrating capacitance (scaling only)
 
-    real mid, h, u0, g0, x0, aint, r1, gm, ip, im, vd, i1, vt, gn;
+    real mid, h, u0, g0, x0, aint, r1, gm, ip, im, vd, i1, vt, gn, v3;
 
     analog begin
         mid = 0.5 * (out_lo + out_hi);
@@ -68,17 +71,22 @@ module opamp_beh(inp, inn, out, vdd, vss);
         // unit-scaled internal stages: gn keeps the currents small against the circuit's abstol
         gn = 1e-3;
         I(n2, vss) <+ gn * (V(n2, vss) - V(n1, vss) + ddt(V(n2, vss)) / (`M_TWO_PI * fp2));
-        if (fz != 0)
-            vt = V(n2, vss) + ddt(V(n2, vss)) / (`M_TWO_PI * fz);
+        if (fp3 > 0)
+            I(n3, vss) <+ gn * (V(n3, vss) - V(n2, vss) + ddt(V(n3, vss)) / (`M_TWO_PI * fp3));
         else
-            vt = V(n2, vss);
+            I(n3, vss) <+ gn * (V(n3, vss) - V(n2, vss));
+        v3 = V(n3, vss);
+        if (fz != 0)
+            vt = v3 + ddt(v3) / (`M_TWO_PI * fz);
+        else
+            vt = v3;
 
         I(out, vss) <+ (V(out, vss) - (mid + h * tanh((vt - mid) / h))) / rout;
 
-        // input-referred noise as a voltage on nn (1 S to vss, noiseless): density en2 + kf/f
+        // input-referred noise as a voltage on nn (1 S to vss, noiseless): density en2 + kf/f^af
         I(nn, vss) <+ V(nn, vss);
         I(nn, vss) <+ white_noise(en2, "white");
-        I(nn, vss) <+ flicker_noise(kf, 1.0, "flicker");
+        I(nn, vss) <+ flicker_noise(kf, af, "flicker");
 
         I(vdd, vss) <+ iq;
     end
