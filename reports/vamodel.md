@@ -1,12 +1,12 @@
 # Verilog-A op-amp model against the transistor level (tt/27 C/1.8 V)
 
-> provenance: git 3728de75a975 (dirty tree); spec ba91b1a5f89c8009; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git e0fe8115a433 (dirty tree); spec ba91b1a5f89c8009; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
-Model `models/opamp.va` (module `opamp_beh`, compiled by OpenVAF), parameters fitted by `fullrate/vamodel.py` from the transistor-level bench figures (none typed). The same bench decks (fullrate/benches.py) ran on both. Error = model - transistor (abs) or (model - transistor)/transistor (rel). Two-pole fit at the benches' 2 pF load: gain margin and behaviour at other loads are not modelled. Role: `fitted` figures were fit targets (the row checks that the model, the fit and the benches agree); `predicted` figures were never given to the fit.
+Model `models/opamp.va` (module `opamp_beh`, compiled by OpenVAF), parameters fitted by `fullrate/vamodel.py` from the transistor-level bench figures (none typed). The same bench decks (fullrate/benches.py) ran on both. Error = model - transistor (abs) or (model - transistor)/transistor (rel). Two-pole fit (a repeated second pole when pm < 10 deg) at the benches' 2 pF load: gain margin, pole-zero doublets and behaviour at other loads are not modelled. Role: `fitted` figures were fit targets (the row checks that the model, the fit and the benches agree); `predicted` figures were never given to the fit.
 
 ## opamp_a: all within tolerance
 
-netlist `/work/main/build/netlists/opamp_a.spice`
+netlist `build/netlists/opamp_a.spice`
 
 | figure | role | unit | transistor | model | error | tolerance | result |
 |---|---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Fitted parameters: a0=1964, fp1=5.76e+04, fp2=3.609e+08, fp3=0, fz=0, sr_rise=1.
 
 ## opamp_b: all within tolerance
 
-netlist `/work/main/build/netlists/opamp_b.spice`
+netlist `build/netlists/opamp_b.spice`
 
 | figure | role | unit | transistor | model | error | tolerance | result |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Fitted parameters: a0=1964, fp1=5.812e+04, fp2=3.264e+08, fp3=0, fz=0, sr_rise=9
 
 ## opamp_c: 1 figure(s) outside tolerance
 
-netlist `/work/main/build/netlists/opamp_c.spice`
+netlist `build/netlists/opamp_c.spice`
 
 | figure | role | unit | transistor | model | error | tolerance | result |
 |---|---|---|---|---|---|---|---|

@@ -1,0 +1,97 @@
+# Design log: op-amps (a), (b), (c)
+
+Every change: what, which relation motivated it, measured effect. Measurements are ngspice runs of the
+project benches (`benches/loopgain`, `step`, `op`, `offset` incl. 24-sample `_mm` MC at tt) plus a
+stand-in open-loop output-range deck (half-peak gain, dc sweep of vid) and a follower ICMR sweep (all of
+M1, M2, M3 saturated and |out-in| < 10 mV), at tt/27/1.8, ss/125/1.62, ff/-40/1.98.
+Figures are written as tt / ss125 / ff-40.
+
+## 2026-12-17: starting point (first sizing)
+- a: PM 50.6 / 48.3 / 53.0 deg, GBW 118.6 / 110.2 / 127.7 MHz, gain 66.4 / 63.2 / 67.6 dB,
+  out range 1.10 / 0.82 / 1.37 V, I 585.6 / 670.3 / 523.7 uA.
+- b: PM 48.4 / 5.3 / 54.0 deg; settling 82 ns at ss125; MB5 in triode at tt.
+- c: PM -45 / -49 / -39 deg (unstable), settling 500 ns.
+- Supply current 26 % above the hand value at tt (I(MB1) 21.0 uA for 16.67 uA designed).
+
+## 1. R_B from an op point of the bias cell (sizing.calibrate_rb)
+Relation: D.beta_multiplier_rb (square law, no body effect). MB2 runs at Vov 0.09 V with Vsb = I R_B,
+so the relation undershoots R_B. New step: the bias cell (MB1..MB4, RB, start-up, exactly as in the cell)
+is simulated at tt for R_B lengths 0.7..1.5 x the hand length; the length giving I(MB1) = i_unit is
+interpolated (log-log), cached in build/sizing/ by a hash of the deck. Not a typed number.
+Effect: I(MB1) 21.02 -> 16.66 uA (target 16.67); M6 351.9 uA (hand 350, +0.5 %); total at tt
+585.6 -> 463.4 uA (a). R_B 4.50 -> 5.45 kOhm (+21 %).
+
+## 2. Power budget from the worst corner: 0.9 -> 0.81 mW (spec design.power_budget)
+The beta-multiplier current is not constant over corners: op bench over all 45 corners gave
+max/tt = 629.3/463.4 = 1.36 (fs/125 C/1.98 V; res_high_po falls and KP falls at 125 C; lambda of MB3
+gives +4 %/0.18 V). 600/1.36 with margin for the extra bias legs of (b), (c) -> 450 uA nominal.
+Effect (a, first trial): I 432 / 492 / 391 uA; GBW fell to 91 / 86 / 98 MHz, PM 54 / 52 / 56 deg.
+
+## 3. M6 at L = 0.5 um (structural, sizing.L6)
+Relation: D.miller_tf / D.miller_p2: C1 (first-stage output) is mostly M6's gate, 0.59 pF at L = 1 um,
+about Cc (0.6 pF); with Rz ~ 1.1 kOhm the Rz*C1 pole was near 250 MHz, and p2 = gm6 Cc/(C1 CL + Cc(C1+CL))
+fell. Gate area ~ (W/L) L^2: L6 = 0.5 um halves C1 at the same Vgs. M6 keeps Vgs6 = Vgs4 (no systematic
+offset): vov6 = Vth(L=1) + Vdsat_mirror - Vth(L=0.5), (W/L)6 = 2 I6/(KP(L6) vov6^2), all from the device table.
+Effect (a): PM 54.2 / 51.8 / 56.4 -> 66.7 / 63.9 / 69.3 deg; GBW 91 / 86 / 98 -> 98.5 / 93.2 / 105.3 MHz;
+gain -0.5 dB (66.5 / 64.3 / 67.2 dB). b: PM 74.5 / 41.5 / 74.7 (b's Rz still wrong, see 6).
+
+## 4. Output range: Vdsat tail 0.20 -> 0.10 V, mirror 0.15 -> 0.12 V (spec design.vdsat)
+Relation: D.output_range (Vdsat6 < Vout < VDD - Vdsat7); the measured half-gain edges sat about
+0.3 V from each rail at ss/125/1.62 (out_lo 0.325, out_hi 1.211 -> 0.886 V) because Vov grows as KP falls
+at 125 C under a constant-gm bias. Tail 0.12 alone: 0.886 -> 0.972 V at ss125, gain -1.5 dB.
+Tail 0.10 and mirror 0.12 (M6's overdrive follows the mirror's): 1.035 / 1.293 / 1.53 V at
+ss125 / tt / ff-40 (out_lo 0.270 / 0.228 / 0.197, out_hi 1.305 / 1.521 / 1.727 V).
+Cost: PM 55.7 / 58.9 / 61.3 deg for a (gbw_design 1.45e8 trial), larger PMOS sources.
+Also ICMR high end gains 0.1 V (Vdsat3).
+
+## 5. Rz cancels the real p2, not gm6/CL (sizing step 6)
+Rz swept in (a) at 0.5, 0.7, 1.0, 1.4, 1.8, 2.2, 2.8 x rz_miller: PM (tt) 51.5, 54.7, 58.9, 63.5, 65.6,
+62.8, 46.8 deg; ss125 48.4 ... 62.4 (1.8 x) ... 45.8. The optimum is not at (1+CL/Cc)/gm6 because that
+places the zero at gm6/CL, valid only for C1 << Cc. New relation (derived in the sizing.py comment): zero
+of D.miller_tf |z| = 1/(Cc (Rz - 1/gm6)) set on |p2| = D.miller_p2(gm6, C1, CL', Cc) with CL' = CL + drain
+caps of M6, M7:  Rz = 1/gm6 + 1/(Cc |p2|)  -> 1.66 x rz_miller (1594 vs 960 Ohm in that trial).
+Effect (a, gbw_design 1.45e8): PM 58.9 / 55.7 / 61.3 -> 65.6 / 62.4 / 66.8 deg, GBW 136 / 126 / 155 MHz.
+
+## 6. (b): low-Vt NMOS pair for MB6 and M8, and W8 from an op point (sizing.calibrate_m8)
+Relation: D.tracking_wl8 / D.rz_triode with Vov8 = Vov(MB6). Problems seen: vb2 = Vgs(MB7) + Vgs(MB6)
+about 1.62 V (MB6 with Vsb ~ 0.75 V) left MB5 in triode; M8's Rz about 2x the target.
+Change: MB6 and M8 are sky130_fd_pr__nfet_01v8_lvt (matched: both at Vsb ~ Vgs4, same L, so Vov8 =
+Vov(MB6) still tracks Vov6). ngspice op at 10 uA, W/L = 4/1, Vsb = 0.75 V: Vgs lvt / std =
+0.715 / 0.862 (tt), 0.766 / 0.908 (ss -40), 0.657 / 0.810 (ff 125): 0.14 - 0.15 V off vb2.
+Then one tt op of the whole provisional cell reads M8's [gds] and scales W8 (deep triode: G ~ W):
+at the committed spec: see the hand keys below (build/netlists/sizes.json,
+hand keys m8_*): at the committed spec hand W8 = 14.58 um simulates 2.53 kOhm for a 1.68 kOhm target -> W8 = 21.9 um; R_B 4.00 (hand) -> 5.78 kOhm. A first version of this step had the ratio inverted (PM 15 deg, GBW 240 MHz); fixed.
+Effect (b, gbw_design 1.35e8 trial): PM 15.6 / 9.5 / 15.8 (inverted) -> 63.5 / 59.3 / 64.9 deg.
+
+## 7. gbw_design kept at 1.3e8: the tail is quantised in bias units
+m3 = round(2 i1/i_unit): gbw_design 1.2e8 .. 1.3e8 all give m3 = 4 (60 uA), 1.35e8 .. 1.45e8 give
+m3 = 5. m3 = 5: (a) PM 65.6 / 62.4 / 66.8, GBW 136 / 126 / 155; m3 = 4: PM 73.3 / 70.2 / 75.6,
+GBW 108 / 102 / 121 MHz. Chosen m3 = 4 (PM margin at every corner; GBW margin only 2 % at ss125).
+
+## Result at the committed spec (tt / ss125 1.62 V / ff-40 1.98 V), limits in brackets
+| row | a | b | c |
+|---|---|---|---|
+| DC gain dB [>= 60] | 65.9 / 64.7 / 66.2 | 65.9 / 64.7 / 66.2 | 68.6 / 67.3 / 69.0 |
+| GBW MHz [>= 100] | 108.3 / 102.3 / 120.8 | 108.3 / 107.7 / 118.5 | 221 / 202 / 239 (no real crossing margin) |
+| PM deg [>= 60] | 73.3 / 70.2 / 75.6 | 71.7 / 69.0 / 73.3 | **-7.3 / -13.4 / 0.4** |
+| slew V/us [>= 50] | 90.6 / 101.1 / 84.1 | 84.9 / 95.4 / 79.2 | unstable |
+| settle ns [<= 20] | 12.3 / 12.5 / 13.0 | 13.9 / 14.4 / 13.2 | **480** (tt) |
+| out range V [>= 1] | 1.293 / 1.035 / 1.53 | same | 1.292 / 1.035 / 1.53 |
+| offset sigma mV [<= 2] (tt, 24 MC) | 1.92 | 1.92 | 1.74 |
+| I amp+bias uA [<= 600] | 428.6 / 477.4 / 401.0 | 441.7 / 491.5 / 413.1 | 443.2 / 493.5 / 414.7 |
+| I, worst of 45 corners | **602.7** (fs/125/1.98) | **~622** | **~623** |
+| ICMR V (follower, all sat) | 0.28..1.145 / 0.375..0.99 / 0.25..1.325 | same | - |
+
+Area (pre-layout): gate area 1238 um2 (a), 1305 (b, c); MIM 367 um2; far below 0.015 mm2 = 15000 um2.
+Open:
+- c unstable: the coded model (D.indirect_tf) says the p2/p3 pair is complex: the real-pole bound
+  D.indirect_gmc_real_poles needs gmc > ~5.5 mS with gm6 4.5 mS, C1 0.4 pF (L6 = 0.5 made C1 smaller,
+  which moves c the wrong way) while gm4 = 0.46 mS; the measured unity crossing 220 MHz matches the model's
+  231 MHz. Not fixed in this session. Model sweep (D.indirect_tf, ideal): Cc 0.3 pF with gm1 halved,
+  gmc 1 mS gives PM 73 deg at 136 MHz; Cc 0.6 pF, gm6 4.5 mS, C1 1 pF, gmc 1 mS gives 64 deg at 147 MHz.
+- Supply current at fs/125 C/1.98 V is 603 (a) / 622 (b, c) uA: the corner ratio grew to 1.41 with the
+  new overdrives. A power_budget near 0.78 mW (or a supply-insensitive bias) is the next step.
+- offset sigma 1.92 mV at 24 samples: the 95 % interval straddles 2 mV.
+- ICMR at ss/125/1.62 is 0.375..0.99 V (0.615 V span): the 0.8 Vpp hold signal (0.3..1.1 V) does not fit;
+  at tt 0.28..1.145 V it does. The span VDD - Vdsat3 - Vov1 - Vgs4 is the limit, not Vthp.
+- GBW margin at ss/125/1.62 is 2 % for (a).
