@@ -263,7 +263,8 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     h["p2_hz"] = p2 / (2 * math.pi)
 
     dv: dict = {}
-    dv["M1"] = dv["M2"] = mos(wl1 * L, L, nf=2 * max(1, math.ceil(wl1 * L / FINGER_MAX / 2)))
+    # fingers in fours: the pair is laid out as a 2x2 common centroid (ABBA over BAAB)
+    dv["M1"] = dv["M2"] = mos(wl1 * L, L, nf=4 * max(1, math.ceil(wl1 * L / FINGER_MAX / 4)))
     dv["M4"] = dv["M5"] = mos(wl4 * L, L)
     dv["M6"] = mos(wl6 * L6, L6)
     unit = mos(max(wl_unit * L, UNIT_P_MIN_W), L)
