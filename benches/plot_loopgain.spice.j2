@@ -24,6 +24,18 @@ let t = -1/(1 - 1/(2*(ac1.i1*v(x) - ac1.v1*i(vi)) + ac1.v1 + i(vi)))
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 wrdata loopgain.txt tdb tph
+* the crossing and the phase there, for the PM marker (same measures as the loopgain bench)
+let ugf = 1e99
+let phu = 1e99
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+if ugf < 1e98
+echo "RESULT ugf $&ugf"
+end
+if phu < 1e98
+let r = 180 + phu
+echo "RESULT pm $&r"
+end
 echo "RESULT done 1"
 .endc
 .end

@@ -43,7 +43,7 @@ def table_rows(spec: dict, block: str, measured: list[dict], area_mm2: float | N
         row = t[rid]
         for cn in corners:
             if rid == "area":
-                m = {"value": area_mm2, "deck": "pre-layout estimate", "ok": area_mm2 is not None, "error": ""}
+                m = {"value": area_mm2, "deck": "area", "ok": area_mm2 is not None, "error": ""}
             elif rid == "offset_sigma":
                 m = by.get((cn, rid))
                 if m is None:
@@ -163,8 +163,17 @@ def measure(spec: dict, netlists: dict[str, Path], areas: dict[str, float | None
 def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict], mc_samples: int,
         outdir: Path, label: str, buffer_topo: str = "b") -> int:
     t0 = time.time()
-    areas = {t: area_estimate(sizes[t]["devices"]) for t in netlists}
+    from .postlayout import layout_area
+    areas, area_src = {}, {}
+    for t in netlists:     # the layout's bounding box when it exists for this netlist, else the estimate
+        la = layout_area(f"opamp_{t}", netlists[t])
+        areas[t] = la if la is not None else area_estimate(sizes[t]["devices"])
+        area_src[t] = "layout bounding box" if la is not None else "pre-layout estimate"
     rows, meas, failed = measure(spec, netlists, areas, corners, mc_samples, outdir, label)
+    for t in netlists:
+        for r in rows[f"opamp_{t}"]:
+            if r["figure"] == "area":
+                r["deck"] = area_src[t]
     all_rows = []
     for topo in netlists:
         block = f"opamp_{topo}"

@@ -51,8 +51,12 @@ def run_step(step: str, spec: dict, topologies: str | None = None) -> int:
     log(f"milestone report: {REPORTS / 'milestone-1.md'}")
     if step == "milestone":
         return 0
+    # layouts first, so the 45-corner table's area rows are the layouts' bounding boxes
+    from . import postlayout
+    topos = list(topologies or "abc")
+    lay = postlayout.layout(spec, paths, topos)
     st = full_run(spec, sizes, paths)
-    return layout_and_post(spec, sizes, paths, list(topologies or "abc")) or st
+    return postlayout.post_check(spec, sizes, paths, lay, topos) or st
 
 
 def layout_and_post(spec: dict, sizes: dict, paths: dict, topos: list[str]) -> int:

@@ -8,8 +8,10 @@ import math
 from . import REPORTS, design as D, devices
 from .provenance import block as provenance
 
-# area estimate: active W*L times a layout factor for contacts, spacing, wells and guard rings
-LAYOUT_FACTOR = 6.0
+# area estimate: active W*L times a layout factor for contacts, spacing, wells, guard rings and the
+# routing channels. 6 was the first guess; the first layouts (opamp_a 16,672 um2 against 0.0081 mm2
+# estimated at 6) put it at 12.5
+LAYOUT_FACTOR = 12.5
 RES_PITCH = 2.0        # um of layout height per um of resistor width (end contacts, spacing)
 
 

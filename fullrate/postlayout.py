@@ -29,6 +29,8 @@ def layout(spec: dict, paths: dict[str, Path], topos: list[str]) -> dict[str, di
         log(f"layout [{i}/{len(topos)}] {cell}: generate, DRC (Magic, KLayout), LVS, guard rings, extraction")
         st = build_cell(cell, paths[t])
         out[t] = st
+        # which netlist this layout is of: the spec check takes its area only for identical bytes
+        (Path(st["dir"]) / "netlist.sha256").write_text(_sha(paths[t]))
         d = Path(st["dir"])
         for ext in ("lef", "png"):
             f = d / f"{cell}.{ext}"
@@ -39,6 +41,22 @@ def layout(spec: dict, paths: dict[str, Path], topos: list[str]) -> dict[str, di
             f"LVS {'match' if st['lvs'].get('ok') else 'MISMATCH'}")
     write_layout_report(spec, out)
     return out
+
+
+def _sha(path: Path) -> str:
+    import hashlib
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def layout_area(cell: str, netlist: Path) -> float | None:
+    """mm2 of the layout's bounding box when build/layout/<cell> is a layout of exactly this netlist."""
+    d = BUILD / "layout" / cell
+    try:
+        if (d / "netlist.sha256").read_text().strip() != _sha(netlist):
+            return None
+        return json.loads((d / "status.json").read_text())["area_um2"] * 1e-6
+    except (OSError, KeyError, ValueError):
+        return None
 
 
 def write_layout_report(spec: dict, st: dict[str, dict]) -> None:
