@@ -88,6 +88,9 @@ def full_run(spec: dict, sizes: dict, paths: dict) -> int:
     dest.mkdir(parents=True, exist_ok=True)
     for f in (out / "figures").iterdir():
         shutil.copy(f, dest / f.name)
-    check.save_record(spec, sorted((out / "figures").glob("*.csv")), "run")
-    log(f"figures: {dest}")
+    rec = check.save_record(spec, sorted((out / "figures").glob("*.csv")), "run")
+    # the published figures a user compares a fresh run against (make compare A=reports/baseline.csv)
+    shutil.copy(rec / "figures.csv", REPORTS / "baseline.csv")
+    shutil.copy(rec / "provenance.yaml", REPORTS / "baseline.provenance.yaml")
+    log(f"figures: {dest}; baseline: {REPORTS / 'baseline.csv'}")
     return st

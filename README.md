@@ -16,7 +16,12 @@ make test    # the tests (same set-up, then pytest)
 Both need Python 3.11 (`python3`), ngspice 45, Magic 8.3, netgen, KLayout 0.30 and OpenVAF on the
 PATH and the kit at `$PDK_ROOT/sky130A` (default `/opt/pdk`). The Python packages are pinned in
 `requirements.txt` (jinja2, numpy, scipy, pandas, matplotlib, pytest, PyYAML: all served by PyPI).
-`make check` is the short form CI runs (tt and two extreme corners plus a fixed-seed Monte Carlo).
+Other targets: `make check` (the short form CI runs: tt and two extreme corners, the hold path, and
+a fixed-seed Monte Carlo; exits non-zero when a block listed in `reports/signoff.yaml` misses a row,
+a bench fails to run or the table loses a row), `make layout` (the central block opamp_b: layout,
+DRC in Magic and KLayout, netgen LVS, guard rings, extraction, post-layout short form), `make faults`
+(planted faults that the checks must catch), `make compare [A=.. B=..]` (run-to-run differences;
+`A=reports/baseline.csv` compares against the published full run), `make datasheet`.
 
 ## Flow
 
@@ -31,6 +36,11 @@ extraction -> re-simulation.
 Steps one at a time: `.venv/bin/python -m fullrate {check-spec|devices|design|op|milestone|run} [spec.yaml]`.
 A malformed spec, an unknown corner or a missing tool gives one error line naming it (exit 2).
 Set `FULLRATE_JOBS` to limit parallel simulations (default: all cores); `FULLRATE_BUILD` moves `build/`.
+
+`make run` builds all three layouts first (so the area rows are bounding boxes), runs every bench
+at all 45 corners with the full Monte Carlo, the hold path with opamp_b as buffer, the post-layout
+short form of all three op-amps, and writes `reports/figures/`, `reports/baseline.csv` and the
+datasheet. Each run leaves a record in `build/runs/` for `make compare`.
 
 Generated output goes to `build/` (ignored); short reports to `reports/`. GDS, waveforms and
 extraction output are never committed.
