@@ -28,6 +28,10 @@ devices design op milestone layout: venv
 clean:
 	rm -rf build
 
+# reports/datasheet.md from build/ results (build/full when present, else build/check) + tt plot decks
+datasheet: venv
+	$(VPY) -m fullrate.datasheet $(SPEC)
+
 # compare two run records (default: the last two in build/runs/); make compare A=<record> B=<record>
 compare: venv
 	$(VPY) -m fullrate.compare $(A) $(B)

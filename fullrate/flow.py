@@ -56,7 +56,10 @@ def run_step(step: str, spec: dict, topologies: str | None = None) -> int:
     topos = list(topologies or "abc")
     lay = postlayout.layout(spec, paths, topos)
     st = full_run(spec, sizes, paths)
-    return postlayout.post_check(spec, sizes, paths, lay, topos) or st
+    st = postlayout.post_check(spec, sizes, paths, lay, topos) or st
+    from . import datasheet
+    log(f"datasheet: {datasheet.write(spec)}")
+    return st
 
 
 def layout_and_post(spec: dict, sizes: dict, paths: dict, topos: list[str]) -> int:

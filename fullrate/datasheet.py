@@ -1,0 +1,791 @@
+"""The datasheet (reports/datasheet.md) rebuilt from results already under build/.
+
+Sources, in this order: build/full/figures (make run) when present, else build/check/figures (make
+check); the datasheet says which. Post-layout columns come from reports/figures/<block>-post.md where
+those exist; the switch-only hold-path study from build/th/study.json. Nothing here re-measures a table
+figure: the only simulations are the tt plot decks (benches/plot_*.spice.j2, via sim.run_all) whose
+waveforms go to build/datasheet/ and become small PNGs in reports/datasheet/. A block with no results
+gets a sentence saying so, never an empty table.
+
+    python -m fullrate.datasheet [spec.yaml] [--no-plots]      (make datasheet)
+    fullrate.datasheet.write(spec)                             (end of make run)
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import importlib.util
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+from . import BUILD, REPORTS, ROOT
+from .spec import all_corners, corner_name
+
+OPAMPS = ["opamp_a", "opamp_b", "opamp_c"]
+SWITCHES = ["bootstrap", "tgate"]
+OPAMP_ROWS = ["dc_gain", "gbw", "pm", "out_range", "slew", "settle", "offset_sigma", "i_amp", "area"]
+TT = {"process": "tt", "temp": 27.0, "vdd": 1.8}
+PNG_MAX = 60_000          # bytes per plot
+DPI = 80
+PLOTS = ["loopgain", "step", "outrange", "noise", "startup"]
+PINS = {
+    "inp": "non-inverting input", "inn": "inverting input", "out": "output",
+    "vdd": "supply (1.8 V nominal)", "vss": "ground", "vin": "analog input",
+    "vhold": "held output (top plate of the 1 pF hold capacitor)",
+    "clk": "sample clock (high = track)", "clkb": "complementary sample clock",
+}
+
+
+# ------------------------------------------------------------------------------------------- reading
+def results_dir(build: Path = BUILD) -> tuple[Path | None, str]:
+    """(figures dir, sentence naming it); None when neither run has left figures."""
+    full, short = build / "full" / "figures", build / "check" / "figures"
+    if full.is_dir() and any(full.glob("*.csv")):
+        return full, f"`{_rel(full)}` (the full run, `make run`)"
+    if short.is_dir() and any(short.glob("*.csv")):
+        return short, (f"`{_rel(short)}` (the short form, `make check`: not the full corner set; "
+                       f"`{_rel(full)}` does not exist)")
+    return None, f"neither `{_rel(full)}` nor `{_rel(short)}` holds results"
+
+
+def _rel(p: Path) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def _f(s):
+    if s is None or s == "" or s == "—":
+        return None
+    try:
+        return float(s)
+    except ValueError:
+        return None
+
+
+def read_rows(path: Path) -> list[dict]:
+    """A check.py figures CSV -> rows with floats (value/margin None when missing) and pass as bool."""
+    if not path.exists():
+        return []
+    out = []
+    with open(path, newline="") as f:
+        for r in csv.DictReader(f):
+            v, lim = _f(r["value"]), float(r["limit"])
+            # judged again here: a row passes only when the CSV says so AND the value meets the limit
+            m = None if v is None else (v - lim if r["direction"] == "min" else lim - v)
+            out.append({**r, "value": v, "margin": m, "limit": lim, "brief": float(r["brief"]),
+                        "pass": r["pass"] == "PASS" and m is not None and m >= 0})
+    return out
+
+
+def read_post(path: Path) -> list[dict]:
+    """reports/figures/opamp_*-post.md: | corner | figure | unit | pre | post | limit | brief | post result |."""
+    if not path.exists():
+        return []
+    out = []
+    for line in path.read_text().splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(c) == 8 and re.match(r"^[a-z]{2}_", c[0]):
+            out.append({"corner": c[0], "figure": c[1], "unit": c[2], "pre": _f(c[3]), "value": _f(c[4]),
+                        "pass": c[7].startswith("PASS"), "result": c[7]})
+    return out
+
+
+def read_th_post(path: Path) -> list[dict]:
+    """reports/figures/th_*-post.md SNDR table: | corner | pre | post | post-pre | limit | brief | result | s |."""
+    if not path.exists():
+        return []
+    out = []
+    for line in path.read_text().splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(c) == 8 and re.match(r"^[a-z]{2}_", c[0]):
+            num = lambda s: _f(s.split(" ")[0])
+            out.append({"corner": c[0], "pre": num(c[1]), "value": num(c[2]), "pass": c[6].startswith("PASS"),
+                        "result": c[6]})
+    return out
+
+
+def read_th_study(path: Path) -> dict:
+    """build/th/study.json -> {switch: [{corner, ok, sndr, sfdr, thd, enob, error}]}."""
+    if not path.exists():
+        return {}
+    d = json.loads(path.read_text())
+    out: dict = {}
+    for k, v in d.items():
+        sw, cn = k.split("|")
+        ok = v.get("ok") in (True, "True")
+        out.setdefault(sw, []).append({"corner": cn, "ok": ok, "error": v.get("error", ""),
+                                       **{m: _f(v.get(m)) if ok else None for m in ("sndr", "sfdr", "thd", "enob")}})
+    return out
+
+
+def mc_line(md: Path) -> str | None:
+    if not md.exists():
+        return None
+    m = re.search(r"sigma ([\d.]+) mV over (\d+) samples, 95 % interval ([\d.]+) \.\. ([\d.]+) mV", md.read_text())
+    return f"{m.group(1)} mV (n = {m.group(2)}, 95 % CI {m.group(3)} .. {m.group(4)})" if m else None
+
+
+def pins(kind: str, switch: str = "") -> list[str]:
+    """The .subckt line of the block's netlist (built netlist first, else the cell template)."""
+    if kind.startswith("opamp_"):
+        cands = [BUILD / "netlists" / f"{kind}.spice", ROOT / "cells" / "opamp.spice.j2"]
+    elif kind == "frontend":
+        cands = [ROOT / "cells" / "frontend.spice.j2"]
+    else:
+        cands = [ROOT / "cells" / f"{kind}.spice.j2"]
+    for p in cands:
+        if p.exists():
+            # templates carry jinja fields in the name (frontend_{{ switch }}): blank them first
+            m = re.search(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", re.sub(r"\{\{.*?\}\}", "X", p.read_text()))
+            if m:
+                return m.group(2).split()
+    return []
+
+
+# ------------------------------------------------------------------------------------------ judging
+def _op(direction: str) -> str:
+    return ">=" if direction == "min" else "<="
+
+
+def fmt(v, unit: str = "") -> str:
+    if v is None or (isinstance(v, float) and math.isnan(v)):
+        return "—"
+    if isinstance(v, float) and math.isinf(v):
+        return "inf"
+    if unit == "mm2":
+        return f"{v:.4f}"
+    return f"{v:.3g}" if abs(v) < 10 else f"{v:.1f}"
+
+
+def summary(rows: list[dict], tt: str) -> dict | None:
+    """min / typ / max of one figure's rows, the worst row (smallest margin; a missing value is worst)."""
+    if not rows:
+        return None
+    vals = [r["value"] for r in rows if r["value"] is not None]
+    typ = next((r["value"] for r in rows if r["corner"] == tt), None)
+    worst = min(rows, key=lambda r: (r["margin"] is not None, r["margin"] if r["margin"] is not None else 0))
+    fails = [r for r in rows if not r["pass"]]
+    return {"min": min(vals) if vals else None, "max": max(vals) if vals else None, "typ": typ, "worst": worst,
+            "fails": fails, "n": len(rows), "all_pass": not fails}
+
+
+def norm_margin(margin: float | None, limit: float) -> float:
+    if margin is None:
+        return -math.inf
+    return margin / abs(limit) if limit else margin
+
+
+def winner(cands: dict[str, list[dict]]) -> tuple[str | None, list[tuple], str]:
+    """cands: {name: [{figure, all_pass, margin, limit}]} -> (winner, ranking, why).
+    Rows met at all corners count first; on a tie, the tightest row's margin relative to its limit."""
+    if not cands:
+        return None, [], "no candidates with results"
+    score = {}
+    for name, rows in cands.items():
+        n_ok = sum(bool(r["all_pass"]) for r in rows)
+        tight = min(rows, key=lambda r: norm_margin(r["margin"], r["limit"])) if rows else None
+        score[name] = (n_ok, norm_margin(tight["margin"], tight["limit"]) if tight else -math.inf, len(rows),
+                       tight["figure"] if tight else "—")
+    rank = sorted(score.items(), key=lambda kv: (kv[1][0], kv[1][1]), reverse=True)
+    best = rank[0]
+    if len(rank) == 1:
+        return best[0], rank, f"{best[0]} is the only candidate with results"
+    second = rank[1]
+    if best[1][0] > second[1][0]:
+        why = (f"{best[0]} meets {best[1][0]}/{best[1][2]} rows at every corner, "
+               f"{second[0]} {second[1][0]}/{second[1][2]}")
+    else:
+        why = (f"all leaders meet {best[1][0]}/{best[1][2]} rows at every corner; {best[0]}'s tightest row "
+               f"({best[1][3]}) keeps {100 * best[1][1]:+.1f} % of its limit against {second[0]}'s "
+               f"({second[1][3]}) {100 * second[1][1]:+.1f} %")
+    return best[0], rank, why
+
+
+def _fail_lines(block: str, rows: list[dict], unit_of: dict, what: str = "") -> list[str]:
+    out = []
+    for r in rows:
+        u = unit_of.get(r["figure"], r.get("unit", ""))
+        v = "no value" if r["value"] is None else f"{fmt(r['value'], u)} {u}"
+        why = "" if r["value"] is not None else f" (deck {r.get('deck', '?')} gave no result)"
+        out.append(f"- **FAIL** {block}{what} `{r['figure']}` at {r['corner']}: {v}{why} against "
+                   f"{_op(r['direction'])} {r['limit']:g} {u} (brief {_op(r['direction'])} {r['brief']:g})"
+                   + ("" if r["margin"] is None else f", margin {fmt(r['margin'], u)}"))
+    return out
+
+
+# --------------------------------------------------------------------------------------- sections
+def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir: Path, plots: dict) -> list[str]:
+    topo = block[-1]
+    L = [f"## {block}: {spec['topologies'][topo]['name']}", ""]
+    p = pins(block)
+    L += ["**Pins** (`.subckt " + block + " " + " ".join(p) + "`): " +
+          "; ".join(f"`{x}` {PINS.get(x, '')}" for x in p) if p else "**Pins**: netlist not found.", ""]
+    rows = read_rows(figdir / f"{block}.csv") if figdir else []
+    if not rows:
+        L += [f"**No results for {block}**: `{_rel(figdir / (block + '.csv')) if figdir else 'build/*/figures'}` "
+              "is missing. Run `make check` or `make run`; no figure of this block is shown.", ""]
+        return L
+    corners = sorted({r["corner"] for r in rows})
+    L += [f"**Operating conditions**: unity-gain buffer, {spec['load']['cl'] * 1e12:g} pF load, common mode "
+          f"{spec['design']['vcm']} V; corners run: {len(corners)} ({', '.join(corners)}); typ = {tt}.", ""]
+    post = read_post(post_dir / f"{block}-post.md")
+    unit_of = {f: spec["table"][f]["unit"] for f in OPAMP_ROWS}
+    L += ["| figure | unit | min | typ | max | worst corner | MC sigma | limit | brief | worst margin | "
+          "post-layout min / typ / max | pre result | post result |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    fails, post_fails = [], []
+    for fig in OPAMP_ROWS:
+        t = spec["table"][fig]
+        u = t["unit"]
+        rs = [r for r in rows if r["figure"] == fig]
+        s = summary(rs, tt)
+        if s is None:
+            L.append(f"| {t['name']} | {u} | — | — | — | — | — | {_op(t['direction'])} {t['limit']} | "
+                     f"{_op(t['direction'])} {t['brief']} | — | — | **FAIL (no row)** | — |")
+            fails.append(f"- **FAIL** {block} `{fig}`: no row in the results table")
+            continue
+        fails += _fail_lines(block, s["fails"], unit_of)
+        mc = "—"
+        if fig == "offset_sigma":
+            mc = mc_line(figdir / f"{block}.md") or fmt(s["typ"], u)
+        pr = [r for r in post if r["figure"] == fig]
+        if pr:
+            pv = [r["value"] for r in pr if r["value"] is not None]
+            ptyp = next((r["value"] for r in pr if r["corner"] == tt), None)
+            pcol = f"{fmt(min(pv) if pv else None, u)} / {fmt(ptyp, u)} / {fmt(max(pv) if pv else None, u)}"
+            pbad = [r for r in pr if not r["pass"]]
+            pres = "PASS" if not pbad else f"**FAIL** {len(pbad)}/{len(pr)}"
+            post_fails += [f"- **FAIL** {block} post-layout `{fig}` at {r['corner']}: {fmt(r['value'], u)} {u} "
+                           f"against {_op(t['direction'])} {t['limit']}" for r in pbad]
+        else:
+            pcol, pres = "not run", "—"
+        w = s["worst"]
+        res = "PASS" if s["all_pass"] else f"**FAIL** {len(s['fails'])}/{s['n']}"
+        L.append(f"| {t['name']} | {u} | {fmt(s['min'], u)} | {fmt(s['typ'], u)} | {fmt(s['max'], u)} | {w['corner']} | "
+                 f"{mc} | {_op(t['direction'])} {t['limit']} | {_op(t['direction'])} {t['brief']} | "
+                 f"{fmt(w['margin'], u)} | {pcol} | {res} | {pres} |")
+    L += ["", "MC sigma: only the input offset has a mismatch bench (kit `_mm` sections at tt 27 C 1.8 V); "
+          "the other rows are corner results only. Area before layout is the device-area estimate."]
+    if not post:
+        L += ["", f"Post-layout: no `{_rel(post_dir / (block + '-post.md'))}` (this op-amp was not laid out and "
+                  "re-simulated), so the post columns say *not run*."]
+    else:
+        # the post table carries its own pre-layout column: say when it is not the run shown here
+        odd = [(r["figure"], r["pre"], next((x["value"] for x in rows if x["figure"] == r["figure"]
+                                             and x["corner"] == r["corner"]), None)) for r in post if r["corner"] == tt]
+        odd = [(f, a, b) for f, a, b in odd if a is not None and b is not None and abs(a - b) > 0.1 * max(abs(b), 1e-12)]
+        L += ["", f"Post-layout: `{_rel(post_dir / (block + '-post.md'))}` (extracted R and C, short-form corners)."]
+        if odd:
+            L += ["That table's own pre-layout column disagrees with the pre-layout results above by more than "
+                  "10 % at tt (" + "; ".join(f"{f}: {fmt(a)} there, {fmt(b)} here" for f, a, b in odd) +
+                  "): it was made from another run or netlist; re-run the layout step to line them up."]
+    L += ["", "**Red rows**:" if fails or post_fails else "**Red rows**: none; every row passes at every corner run."]
+    L += fails + post_fails + [""]
+    L += plot_links(block, plots)
+    lay = REPORTS / "layout" / f"{block}.png"
+    L += [f"Layout: [{block}.png](layout/{block}.png)" if lay.exists() else "Layout: no picture (not laid out).", ""]
+    return L
+
+
+def plot_links(block: str, plots: dict) -> list[str]:
+    got = plots.get(block, {})
+    if not got:
+        return ["Plots: not made in this build (`make datasheet` runs the tt plot decks).", ""]
+    names = {"loopgain": "loop gain (Bode, PM marked)", "step": "step response and settling band",
+             "outrange": "output range and half-peak-gain line", "noise": "input noise spectrum",
+             "mc": "Monte-Carlo offset histogram", "startup": "start-up ramp"}
+    out = []
+    for k, title in names.items():
+        v = got.get(k)
+        if isinstance(v, Path):
+            out.append(f"![{block} {title}](datasheet/{v.name})")
+        else:
+            out.append(f"- {title}: **not plotted** ({v or 'no data'})")
+    return out + [""]
+
+
+def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_study: Path) -> tuple[list[str], dict]:
+    """Switch-only sections (th_bootstrap, th_tgate) and the front end; returns text and comparison rows."""
+    row = spec["table"]["sndr"]
+    study = read_th_study(th_study)
+    buf_note = {}
+    cmp: dict = {}
+    L = []
+    for sw in SWITCHES:
+        cell = f"th_{sw}"
+        rep = post_dir / f"{cell}.md"
+        m = re.search(r"Buffer: \*\*(.*?)\*\*", rep.read_text()) if rep.exists() else None
+        buf_note[sw] = m.group(1) if m else "not stated"
+        L += [f"## {cell}: {spec['switches'][sw]['name']} (switch only)", ""]
+        p = pins(cell)
+        L += ["**Pins** (`.subckt " + cell + " " + " ".join(p) + "`): " +
+              "; ".join(f"`{x}` {PINS.get(x, '')}" for x in p), ""]
+        h = spec["hold"]
+        L += [f"**Operating conditions**: {h['ch'] * 1e12:g} pF hold capacitor, {h['fs'] / 1e6:g} MS/s, "
+              f"{h['amplitude_vpp']} Vpp tone at {h['cycles']}/{h['npts']} fs, common mode {spec['design']['vcm']} V, "
+              f"kT/C noise on; buffer: {buf_note[sw]} (from `{_rel(rep)}`).", ""]
+        rs = study.get(sw, [])
+        if not rs:
+            L += [f"**No results for {cell} alone**: `{_rel(th_study)}` is missing or has no {sw} rows "
+                  "(`python -m fullrate.trackhold --all` writes it).", ""]
+        else:
+            srows = [{"corner": r["corner"], "figure": "sndr", "value": r["sndr"], "limit": row["limit"],
+                      "brief": row["brief"], "direction": "min", "deck": f"{cell} {r['corner']}",
+                      "margin": None if r["sndr"] is None else r["sndr"] - row["limit"],
+                      "pass": r["sndr"] is not None and r["sndr"] >= row["limit"]} for r in rs]
+            s = summary(srows, tt)
+            L += [f"Corners run: {s['n']} (from `{_rel(th_study)}`).", "",
+                  "| figure | unit | min | typ | max | worst corner | limit | brief | worst margin | result |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+            L.append(f"| {row['name']} | dB | {fmt(s['min'])} | {fmt(s['typ'])} | {fmt(s['max'])} | {s['worst']['corner']} | "
+                     f">= {row['limit']} | >= {row['brief']} | {fmt(s['worst']['margin'])} | "
+                     f"{'PASS' if s['all_pass'] else '**FAIL** %d/%d' % (len(s['fails']), s['n'])} |")
+            for m_, u in (("sfdr", "dB"), ("thd", "dB"), ("enob", "bit")):
+                v = [r[m_] for r in rs if r[m_] is not None]
+                ty = next((r[m_] for r in rs if r["corner"] == tt), None)
+                L.append(f"| {m_.upper()} (no limit) | {u} | {fmt(min(v) if v else None)} | {fmt(ty)} | "
+                         f"{fmt(max(v) if v else None)} | — | — | — | — | — |")
+            L += ["", "MC sigma: no mismatch run of the hold path. Post-layout of the switch alone: see the front end "
+                  "(the switch is extracted as part of it).", ""]
+            L += ["**Red rows**:" if s["fails"] else "**Red rows**: none at any corner run."]
+            L += _fail_lines(cell, s["fails"], {"sndr": "dB"}, " (switch only)") + [""]
+            cmp.setdefault(sw, []).append({"figure": "sndr, switch only", "all_pass": s["all_pass"],
+                                           "margin": s["worst"]["margin"], "limit": row["limit"],
+                                           "worst": s["worst"]["value"], "corner": s["worst"]["corner"]})
+        spec_png = post_dir / f"{cell}_spectrum_tt.png"
+        L += [f"FFT spectrum at tt: ![{cell} spectrum](figures/{spec_png.name})" if spec_png.exists()
+              else "FFT spectrum: not made (`python -m fullrate.trackhold` draws it).", ""]
+        lay = REPORTS / "layout" / f"{cell}.png"
+        L += [f"Layout: [{cell}.png](layout/{cell}.png)" if lay.exists() else "Layout: no picture.", ""]
+    if (post_dir / "th_sndr_vs_fin.png").exists():
+        L += ["SNDR against input frequency (switch only, tt): ![sndr vs fin](figures/th_sndr_vs_fin.png)", ""]
+
+    # the front end: hold path with the central op-amp as unity-gain buffer
+    L += ["## Front end: hold path + opamp_b unity-gain buffer", ""]
+    p = pins("frontend")
+    L += ["**Pins** (`.subckt frontend_<switch> " + " ".join(p) + "`): " +
+          "; ".join(f"`{x}` {PINS.get(x, 'buffered held output' if x == 'out' else '')}" for x in p), ""]
+    any_rows = False
+    fails = []
+    tab = ["| switch | min | typ | max | worst corner | limit | brief | worst margin | post-layout min / typ / max | pre result | post result |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for sw in SWITCHES:
+        cell = f"th_{sw}"
+        rs = read_rows(figdir / f"{cell}.csv") if figdir else []
+        post = read_th_post(post_dir / f"{cell}-post.md")
+        if not rs:
+            tab.append(f"| {sw} | — | — | — | — | >= {row['limit']} | >= {row['brief']} | — | — | "
+                       f"**FAIL (no results: `{cell}.csv` missing)** | — |")
+            fails.append(f"- **FAIL** front end ({sw}): no results in the figures directory")
+            continue
+        any_rows = True
+        s = summary(rs, tt)
+        if post:
+            pv = [r["value"] for r in post if r["value"] is not None]
+            ptyp = next((r["value"] for r in post if r["corner"] == tt), None)
+            pcol = f"{fmt(min(pv) if pv else None)} / {fmt(ptyp)} / {fmt(max(pv) if pv else None)}"
+            pb = [r for r in post if not r["pass"]]
+            pres = "PASS" if not pb else f"**FAIL** {len(pb)}/{len(post)}"
+            fails += [f"- **FAIL** front end ({sw}) post-layout SNDR at {r['corner']}: {fmt(r['value'])} dB against "
+                      f">= {row['limit']}" for r in pb]
+        else:
+            pcol, pres = "not run", "—"
+        tab.append(f"| {sw} | {fmt(s['min'])} | {fmt(s['typ'])} | {fmt(s['max'])} | {s['worst']['corner']} | "
+                   f">= {row['limit']} | >= {row['brief']} | {fmt(s['worst']['margin'])} | {pcol} | "
+                   f"{'PASS' if s['all_pass'] else '**FAIL** %d/%d' % (len(s['fails']), s['n'])} | {pres} |")
+        fails += _fail_lines(f"front end ({sw})", s["fails"], {"sndr": "dB"})
+        cmp.setdefault(sw, []).append({"figure": "sndr, front end (opamp_b buffer)", "all_pass": s["all_pass"],
+                                       "margin": s["worst"]["margin"], "limit": row["limit"],
+                                       "worst": s["worst"]["value"], "corner": s["worst"]["corner"]})
+    if any_rows:
+        corners = sorted({r["corner"] for sw in SWITCHES for r in (read_rows(figdir / f"th_{sw}.csv") if figdir else [])})
+        L += [f"**Operating conditions**: as the switch sections, the held voltage read through opamp_b (unity gain, "
+              f"{spec['load']['cl'] * 1e12:g} pF); corners run: {', '.join(corners)}.", "", row["name"] + " (dB):", ""]
+        L += tab + [""]
+    else:
+        L += ["**No front-end results**: neither `th_bootstrap.csv` nor `th_tgate.csv` is in the figures directory "
+              "(`make check` / `make run` write them).", ""]
+    L += ["**Red rows**:" if fails else "**Red rows**: none."] + fails + [""]
+    for sw in SWITCHES:
+        lay = REPORTS / "layout" / f"frontend_{sw}.png"
+        L.append(f"Layout: [frontend_{sw}.png](layout/frontend_{sw}.png)" if lay.exists()
+                 else f"Layout frontend_{sw}: no picture.")
+    return L + [""], cmp
+
+
+def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict) -> list[str]:
+    L = ["## Comparison: three compensation schemes, two switches", ""]
+    cands: dict = {}
+    per: dict = {}
+    for b in OPAMPS:
+        rows = read_rows(figdir / f"{b}.csv") if figdir else []
+        if not rows:
+            continue
+        cands[b] = []
+        for fig in OPAMP_ROWS:
+            s = summary([r for r in rows if r["figure"] == fig], "")
+            if s is None:
+                cands[b].append({"figure": fig, "all_pass": False, "margin": None, "limit": spec["table"][fig]["limit"]})
+                continue
+            per[(b, fig)] = s
+            cands[b].append({"figure": fig, "all_pass": s["all_pass"], "margin": s["worst"]["margin"],
+                             "limit": spec["table"][fig]["limit"]})
+    if not cands:
+        L += ["**No op-amp results**: no comparison can be made.", ""]
+    else:
+        bl = [b for b in OPAMPS if b in cands]
+        L += ["Op-amps, worst case over the corners run (margin in the row's unit; FAIL = some corner misses):", "",
+              "| figure | unit | limit | brief | " + " | ".join(bl) + " |", "|---|---|---|---|" + "---|" * len(bl)]
+        for fig in OPAMP_ROWS:
+            t = spec["table"][fig]
+            cells = []
+            for b in bl:
+                s = per.get((b, fig))
+                cells.append("no row, FAIL" if s is None else
+                             f"{fmt(s['worst']['value'], t['unit'])} ({fmt(s['worst']['margin'], t['unit'])})"
+                             f"{'' if s['all_pass'] else ' **FAIL**'}")
+            L.append(f"| {t['name']} | {t['unit']} | {_op(t['direction'])} {t['limit']} | {_op(t['direction'])} "
+                     f"{t['brief']} | " + " | ".join(cells) + " |")
+        w, rank, why = winner(cands)
+        L += ["", "| op-amp | rows met at every corner | tightest row | its margin / limit |", "|---|---|---|---|"]
+        L += [f"| {n} | {s[0]}/{s[2]} | {s[3]} | {100 * s[1]:+.1f} % |" for n, s in rank]
+        L += ["", f"**Op-amp winner: {w}** ({spec['topologies'][w[-1]]['name']}): {why}."
+              + ("" if len(cands) == 3 else f" Only {', '.join(bl)} had results."),
+              "The ranking uses the pre-layout rows over the corners run; post-layout rows (where a block was laid "
+              "out) are in the block's section and are not part of the ranking, since not every op-amp has them.", ""]
+    if not th_cmp:
+        L += ["**No hold-path results**: the switches cannot be compared.", ""]
+    else:
+        figs = sorted({r["figure"] for rs in th_cmp.values() for r in rs})
+        sws = [s for s in SWITCHES if s in th_cmp]
+        L += ["Switches (SNDR in dB, worst over the corners run, margin against >= "
+              f"{spec['table']['sndr']['limit']}):", "",
+              "| row | " + " | ".join(f"th_{s}" for s in sws) + " |", "|---|" + "---|" * len(sws)]
+        for f in figs:
+            cells = []
+            for s in sws:
+                r = next((x for x in th_cmp[s] if x["figure"] == f), None)
+                cells.append("no results" if r is None else
+                             f"{fmt(r['worst'])} at {r['corner']} ({fmt(r['margin'])}){'' if r['all_pass'] else ' **FAIL**'}")
+            L.append(f"| {f} | " + " | ".join(cells) + " |")
+        # a switch missing a row counts that row as not met
+        full = {s: th_cmp[s] + [{"figure": f, "all_pass": False, "margin": None, "limit": 1.0}
+                                for f in figs if f not in {x["figure"] for x in th_cmp[s]}] for s in sws}
+        w, rank, why = winner({f"th_{s}": v for s, v in full.items()})
+        L += ["", f"**Switch winner: {w}** ({spec['switches'][w[3:]]['name']}): {why}.", ""]
+    return L
+
+
+def _seed_module():
+    p = ROOT / "tests" / "test_design_seed.py"
+    spec_ = importlib.util.spec_from_file_location("_seed_replay", p)
+    mod = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(mod)
+    return mod
+
+
+def hand_section(spec: dict, figdir: Path | None, tt: str, sizes_path: Path) -> list[str]:
+    L = ["## The hand analysis, audited", "",
+         "Left: the seed report's 0.35 um design replayed through `fullrate.design` (the inputs and printed "
+         "values are the table of `tests/test_design_seed.py`, which also holds each relation against a planted "
+         "fault). Right: the same steps as `fullrate/sizing.py` takes them on SKY130 with ngspice device data "
+         "(`hand` in `build/netlists/sizes.json`), beside what the benches then measured at tt.", "",
+         "### Seed report (0.35 um, 3.3 V, 10 pF, 2 mW)", ""]
+    try:
+        mod = _seed_module()
+        s = mod.compute_seed()
+        L += ["| step quantity | report printed | coded method | agreement | note |", "|---|---|---|---|---|"]
+        for name, (printed, key, note) in mod.TABLE.items():
+            ours = s[key]
+            d = (printed / ours - 1) * 100 if ours else float("nan")
+            L.append(f"| {name} | {printed:.4g} | {ours:.4g} | {d:+.2f} % | {note} |")
+        lo, hi = s["icmr"]
+        L += ["", f"ICMR {lo:.3f} .. {hi:.3f} V; output range {s['ovr'][0]:.3f} .. {s['ovr'][1]:.3f} V; "
+                  f"A0 = {s['a0']:.0f} (the gain the W/L product was solved for).", ""]
+    except Exception as e:       # the audit must say why it is missing, not vanish
+        L += [f"**Seed replay not available**: {type(e).__name__}: {e}", ""]
+    L += ["### This project (SKY130, 1.8 V, 2 pF)", ""]
+    if not sizes_path.exists():
+        return L + [f"**No sizing record**: `{_rel(sizes_path)}` is missing (`make design` writes it).", ""]
+    sizes = json.loads(sizes_path.read_text())
+    steps = [
+        ("1. Cc = (Cc/CL) CL", "cc", 1e12, "pF"), ("1. gm1 target = Cc 2 pi GBW_design", "gm1_target", 1e3, "mS"),
+        ("2. total current from the power budget", "i_total", 1e6, "uA"), ("2. tail current", "i_tail", 1e6, "uA"),
+        ("2. output-stage current", "i_out", 1e6, "uA"), ("3. (W/L)1 from Vdsat_input", "wl1", 1, ""),
+        ("3. (W/L)4 from Vdsat_mirror", "wl4", 1, ""), ("3. (W/L)6", "wl6", 1, ""), ("3. gm1", "gm1", 1e3, "mS"),
+        ("3. gm6", "gm6", 1e3, "mS"), ("4. A0 = gm1 gm6 (ro2||ro4)(ro6||ro7)", "a0_db", 1, "dB"),
+        ("4. GBW = gm1 / (2 pi Cc)", "gbw", 1e-6, "MHz"), ("5. mirror pole gm4/C4", "mirror_pole_hz", 1e-6, "MHz"),
+        ("5. (W/L)4 minimum", "wl4_min", 1, ""), ("6. Rz = (1 + CL/Cc)/gm6 (seed relation)", "rz_miller", 1e-3, "kOhm"),
+        ("6. Rz with the real p2", "rz", 1e-3, "kOhm"), ("6. p2", "p2_hz", 1e-6, "MHz"),
+        ("6. PM of the coded transfer function", "pm_hand", 1, "deg"), ("7. R_B hand", "rb_hand", 1e-3, "kOhm"),
+        ("7. R_B after the tt calibration", "rb", 1e-3, "kOhm"), ("7. (W/L)8 tracking Rz (b)", "wl8", 1, ""),
+        ("(c) gmc", "gmc", 1e3, "mS"), ("(c) gmc minimum", "gmc_min", 1e3, "mS")]
+    tp = [t for t in "abc" if t in sizes]
+    L += ["| step | unit | " + " | ".join(f"opamp_{t}" for t in tp) + " |", "|---|---|" + "---|" * len(tp)]
+    for label, key, k, u in steps:
+        vals = [sizes[t]["hand"].get(key) for t in tp]
+        if all(v is None for v in vals):
+            continue
+        L.append(f"| {label} | {u} | " + " | ".join("—" if v is None else fmt(float(v) * k) for v in vals) + " |")
+    for label, key, k, u in (("4. slew = min(I_tail/Cc, I_out/(CL+Cc))", "slew", 1e-6, "V/us"),):
+        L.append(f"| {label} | {u} | " + " | ".join(fmt(sizes[t]["hand"][key]["sr"] * k) for t in tp) + " |")
+    L.append("| 4. ICMR | V | " + " | ".join("%.2f .. %.2f" % tuple(sizes[t]["hand"]["icmr"]) for t in tp) + " |")
+    L.append("| 4. output range (ideal Vdsat ends) | V | " +
+             " | ".join("%.2f .. %.2f" % tuple(sizes[t]["hand"]["out_range"]) for t in tp) + " |")
+    # hand prediction beside the tt measurement
+    pairs = [("dc_gain", "a0_db", 1), ("gbw", "gbw", 1e-6), ("pm", "pm_hand", 1), ("slew", None, 1e-6),
+             ("i_amp", "i_total", 1e6), ("out_range", None, 1)]
+    if figdir:
+        L += ["", "Hand prediction against the tt measurement (prediction / measured):", "",
+              "| figure | unit | " + " | ".join(f"opamp_{t}" for t in tp) + " |", "|---|---|" + "---|" * len(tp)]
+        for fig, key, k in pairs:
+            cells = []
+            for t in tp:
+                h = sizes[t]["hand"]
+                hv = (h["slew"]["sr"] * k if fig == "slew" else (h["out_range"][1] - h["out_range"][0]) if fig == "out_range"
+                      else (h.get(key) * k if h.get(key) is not None else None))
+                mv = next((r["value"] for r in read_rows(figdir / f"opamp_{t}.csv")
+                           if r["figure"] == fig and r["corner"] == tt), None)
+                cells.append(f"{fmt(hv)} / {fmt(mv)}")
+            L.append(f"| {spec['table'][fig]['name']} | {spec['table'][fig]['unit']} | " + " | ".join(cells) + " |")
+    return L + [""]
+
+
+# ----------------------------------------------------------------------------------------- plots
+def _netlist_for(block: str, figdir: Path | None) -> Path:
+    """The snapshot the table was measured on when it is there, else the current netlist."""
+    if figdir is not None:
+        snap = figdir.parent / "decks" / block / f"{block}.spice"
+        if snap.exists():
+            return snap
+    return BUILD / "netlists" / f"{block}.spice"
+
+
+def run_plot_decks(spec: dict, figdir: Path | None, outdir: Path) -> dict:
+    """Render and run the tt plot decks of every op-amp; {(block, plot): (Result, deck dir)}."""
+    from . import benches, sim
+    from .netlist import render
+    jobs, where = [], {}
+    for b in OPAMPS:
+        nl = _netlist_for(b, figdir)
+        if not nl.exists():
+            continue
+        d = sim.prepare_dir(outdir / b)
+        for p in PLOTS:
+            ctx = benches._ctx(spec, b[-1], nl, TT, f"datasheet {b} {p}")
+            deck = d / f"plot_{p}.spice"
+            render(f"benches/plot_{p}.spice.j2", deck, **ctx)
+            name = f"datasheet {b} {p}"
+            jobs.append(sim.Job(name=name, deck=deck, timeout=300.0, label=name))
+            where[name] = (b, p, d)
+    res = sim.run_all(jobs)
+    return {(where[n][0], where[n][1]): (r, where[n][2]) for n, r in res.items()}
+
+
+def _load(path: Path):
+    import numpy as np
+    return np.loadtxt(path, skiprows=1, ndmin=2)
+
+
+def _save(fig, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    import matplotlib.pyplot as plt
+    plt.close(fig)
+    if path.stat().st_size > PNG_MAX:
+        raise RuntimeError(f"{path.name} is {path.stat().st_size} bytes (> {PNG_MAX})")
+    return path
+
+
+def make_plots(spec: dict, figdir: Path | None, png_dir: Path, sim_dir: Path) -> dict:
+    """{block: {plot: Path | 'reason'}}; every plot that could not be made says why."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    res = run_plot_decks(spec, figdir, sim_dir)
+    tt = corner_name(TT)
+    out: dict = {}
+    for b in OPAMPS:
+        got = out.setdefault(b, {})
+        rows = read_rows(figdir / f"{b}.csv") if figdir else []
+        val = lambda f: next((r["value"] for r in rows if r["figure"] == f and r["corner"] == tt), None)
+        for p in PLOTS:
+            r = res.get((b, p))
+            if r is None:
+                got[p] = "no netlist"
+                continue
+            result, d = r
+            if not result.ok:
+                got[p] = f"plot deck failed: {result.error}"
+                continue
+            try:
+                data = _load(d / f"{p}.txt")
+                fig, ax = plt.subplots(figsize=(5, 2.8))
+                if p == "loopgain":
+                    f, m, ph = data[:, 0], data[:, 1], data[:, 2]
+                    ax.semilogx(f, m, "b")
+                    ax.set_ylabel("|T| (dB)", color="b")
+                    ax2 = ax.twinx()
+                    ax2.semilogx(f, ph, "g")
+                    ax2.set_ylabel("phase (deg)", color="g")
+                    ax.axhline(0, color="k", lw=0.5)
+                    ugf, pm = result.values.get("ugf"), result.values.get("pm")
+                    if ugf and pm is not None:
+                        ax.axvline(ugf, color="r", ls="--", lw=0.8)
+                        ax2.annotate("", xy=(ugf, pm - 180), xytext=(ugf, -180),
+                                     arrowprops=dict(arrowstyle="<->", color="r"))
+                        ax2.axhline(-180, color="r", lw=0.5, ls=":")
+                        ax.set_title(f"{b} loop gain, tt: UGF {ugf / 1e6:.0f} MHz, PM {pm:.1f} deg", fontsize=9)
+                    ax.set_xlabel("frequency (Hz)")
+                elif p == "step":
+                    t, vout = data[:, 0], data[:, 2]
+                    sel = (t > 15e-9) & (t < 120e-9)
+                    vf = float(np.interp(519.8e-9, t, vout))
+                    band = benches_settle_band()
+                    ax.plot((t[sel] - 20e-9) * 1e9, (vout[sel] - vf) * 1e3, "b", lw=0.8)
+                    ax.axhline(band * 1e3, color="r", ls="--", lw=0.8)
+                    ax.axhline(-band * 1e3, color="r", ls="--", lw=0.8)
+                    ax.set_ylim(-10 * band * 1e3, 10 * band * 1e3)
+                    st = val("settle")
+                    if st is not None:
+                        ax.axvline(st, color="g", lw=0.8)
+                    ax.set_xlabel("time after the rising input step (ns)")
+                    ax.set_ylabel("vout - final (mV)")
+                    ax.set_title(f"{b} 0.5 V step, tt: +-0.1 % band; settle {fmt(st)} ns (table)", fontsize=9)
+                    ins = ax.inset_axes([0.62, 0.55, 0.35, 0.4])
+                    s2 = (t > 15e-9) & (t < 60e-9)
+                    ins.plot((t[s2] - 20e-9) * 1e9, data[s2, 1], "k", lw=0.6)
+                    ins.plot((t[s2] - 20e-9) * 1e9, vout[s2], "b", lw=0.8)
+                    ins.tick_params(labelsize=6)
+                elif p == "outrange":
+                    vo, g = data[:, 1], data[:, 2]
+                    ax.plot(vo, g, "b")
+                    ax.axhline(g.max() / 2, color="r", ls="--", lw=0.8, label="half peak gain")
+                    lo = val("out_range")
+                    ax.set_xlabel("vout (V)")
+                    ax.set_ylabel("d vout / d vid (V/V)")
+                    ax.set_title(f"{b} open-loop gain vs output, tt: range {fmt(lo)} V (table)", fontsize=9)
+                    ax.legend(fontsize=7)
+                elif p == "noise":
+                    ax.loglog(data[:, 0], data[:, 1] * 1e9, "b")
+                    ax.set_xlabel("frequency (Hz)")
+                    ax.set_ylabel("input noise (nV/rtHz)")
+                    ax.set_title(f"{b} input-referred noise, unity-gain buffer, tt", fontsize=9)
+                elif p == "startup":
+                    t = data[:, 0] * 1e6
+                    ax.plot(t, data[:, 1], "k", label="VDD")
+                    ax.plot(t, data[:, 3], "b", label="vout")
+                    ax.set_ylabel("V")
+                    ax2 = ax.twinx()
+                    ax2.plot(t, data[:, 2] * 1e6, "r", label="I(MB1)")
+                    ax2.set_ylabel("bias current (uA)", color="r")
+                    ax.set_xlabel("time (us)")
+                    ax.legend(fontsize=7, loc="upper left")
+                    ax.set_title(f"{b} start-up from a 100 us supply ramp, tt", fontsize=9)
+                got[p] = _save(fig, png_dir / f"{b}_{p}.png")
+            except Exception as e:        # a broken waveform file is named, not skipped
+                plt.close("all")
+                got[p] = f"{type(e).__name__}: {e}"[:160]
+        # MC histogram from the very Monte-Carlo deck the table's sigma came from
+        log = (figdir.parent / "decks" / b / tt / "offset_mc.log") if figdir else None
+        if log is None or not log.exists():
+            got["mc"] = f"no Monte-Carlo log ({_rel(log) if log else 'no results'})"
+            continue
+        from .sim import parse_results
+        v = parse_results(log.read_text())
+        xs = [v[k] for k in sorted(v) if k.startswith("os_") and math.isfinite(v[k])]
+        if len(xs) < 2:
+            got["mc"] = "fewer than two Monte-Carlo samples in the log"
+            continue
+        fig, ax = plt.subplots(figsize=(5, 2.8))
+        ax.hist(xs, bins=max(6, len(xs) // 4), color="tab:blue", edgecolor="k")
+        sd = float(np.std(xs, ddof=1))
+        ax.set_xlabel("input offset (mV)")
+        ax.set_ylabel("samples")
+        ax.set_title(f"{b} offset, {len(xs)} mismatch samples at tt: sigma {sd:.2f} mV "
+                     f"(limit {spec['table']['offset_sigma']['limit']})", fontsize=9)
+        got["mc"] = _save(fig, png_dir / f"{b}_mc.png")
+    return out
+
+
+def benches_settle_band() -> float:
+    from . import benches
+    return benches.SETTLE_TOL * benches.STEP
+
+
+# ------------------------------------------------------------------------------------------ build
+def build(spec: dict, figdir: Path | None | str = "auto", out: Path | None = None, png_dir: Path | None = None,
+          post_dir: Path | None = None, th_study: Path | None = None, sizes_path: Path | None = None,
+          plots: bool = True, sim_dir: Path | None = None) -> str:
+    """Write the datasheet and return its text. figdir 'auto' picks build/full, else build/check."""
+    from .provenance import block as provenance
+    if figdir == "auto":
+        figdir, src = results_dir()
+    else:
+        src = f"`{_rel(figdir)}` (given)" if figdir and Path(figdir).is_dir() else f"`{figdir}` holds no results"
+        figdir = Path(figdir) if figdir and Path(figdir).is_dir() else None
+    out = out or REPORTS / "datasheet.md"
+    png_dir = png_dir or out.parent / "datasheet"
+    post_dir = post_dir or REPORTS / "figures"
+    th_study = th_study or BUILD / "th" / "study.json"
+    sizes_path = sizes_path or BUILD / "netlists" / "sizes.json"
+    tt = corner_name(TT)
+    made: dict = {}
+    if plots and figdir is not None:
+        made = make_plots(spec, figdir, png_dir, sim_dir or BUILD / "datasheet")
+    L = ["# FullrateHoldStudy datasheet", "", provenance(spec), "",
+         f"Generated by `fullrate.datasheet` (`make datasheet`). Results from {src}.", ""]
+    if figdir is None:
+        L += ["**No results**: no figures table was found, so every block below states that it has none. "
+              "Run `make check` (short form) or `make run` (45 corners) first.", ""]
+    c = spec["corners"]
+    L += ["## Operating conditions (the spec)", "",
+          f"Process {', '.join(c['process'])}; temperature {', '.join(str(t) for t in c['temp'])} C; supply "
+          f"{', '.join(str(v) for v in c['vdd'])} V: {len(all_corners(spec))} corners in the full run; the short "
+          f"form runs " + ", ".join(corner_name(x) for x in c["short"]) + ". typ = tt 27 C 1.8 V. Load "
+          f"{spec['load']['cl'] * 1e12:g} pF; Monte Carlo {spec['montecarlo']['samples']} samples (short form "
+          f"{spec['montecarlo']['short_samples']}), seed {spec['seed']}.", "",
+          "Every row: min / typ / max over the corners that ran, beside the checked limit and the brief's figure; "
+          "*pre* = pre-layout result over all corners run, *post* = post-layout (extracted) where it ran.", ""]
+    th_text, th_cmp = th_sections(spec, figdir, tt, post_dir, th_study)
+    L += comparison_section(spec, figdir, th_cmp)
+    for b in OPAMPS:
+        L += opamp_section(spec, b, figdir, tt, post_dir, made)
+    L += th_text
+    L += hand_section(spec, figdir, tt, sizes_path)
+    text = "\n".join(L) + "\n"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return text
+
+
+def write(spec: dict, plots: bool = True) -> Path:
+    """The call at the end of `make run`: reports/datasheet.md from build/ (prefers build/full)."""
+    build(spec, plots=plots)
+    return REPORTS / "datasheet.md"
+
+
+def main(argv=None) -> int:
+    from .spec import DEFAULT, SpecError, load
+    ap = argparse.ArgumentParser(description="Build reports/datasheet.md from build/ results")
+    ap.add_argument("spec_file", nargs="?", default=str(DEFAULT))
+    ap.add_argument("--no-plots", action="store_true", help="skip the tt plot decks")
+    a = ap.parse_args(argv)
+    try:
+        spec = load(a.spec_file)
+    except SpecError as e:
+        print(str(e), file=sys.stderr)
+        return 2
+    p = write(spec, plots=not a.no_plots)
+    print(f"[fullrate] datasheet: {p}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
