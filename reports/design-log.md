@@ -95,3 +95,29 @@ Open:
 - ICMR at ss/125/1.62 is 0.375..0.99 V (0.615 V span): the 0.8 Vpp hold signal (0.3..1.1 V) does not fit;
   at tt 0.28..1.145 V it does. The span VDD - Vdsat3 - Vov1 - Vgs4 is the limit, not Vthp.
 - GBW margin at ss/125/1.62 is 2 % for (a).
+
+## 2026-12-16 topology (c): extra cascode current tried, PM fixed, settling not; reverted (time box)
+Relation: D.indirect_tf / D.unity_gain_pm with the sized values (gm1 0.45 mS, gm6 5.0 mS, C1 0.42 pF,
+CA 0.09 pF, Cc 0.6 pF, CL 2 pF). With gmc = gm4 = 0.51 mS the p2/p3 pair is complex (|p| ~ 250 MHz) and
+the loop crosses near sqrt(gm1 gm6/(C1 CL)) ~ 260 MHz: above gmc/Cc the Cc path through the cascode has
+run out and the amplifier is uncompensated. Sweeps of the model: lowering Cc with gm1 (option 1) does
+not help, because gmc = i1 gm/Id falls with gm1 (m3 2..5, Cc 0.15..0.4 pF: PM 20..36 deg, crossing
+185..310 MHz); option 4 alone (wider cascode, gm/Id 14 -> 18) changes PM by < 5 deg; gm6 does not matter
+(x0.4..x1 same PM). What works in the model is gmc ~ 1 mS at Cc 0.6 pF (PM 66 deg, model, with k = 2).
+Tried (option 2, topo c only, not kept): MC1 (NMOS bias unit from vbn, m = 2) sinks 30 uA at nc, MC2
+(PMOS unit from vbp, m = 2) sources it at n5, M5C 2x wide (M4C's density): gmc 0.92 mS; the 2 units taken
+off M7 (m7 22 -> 20, M6 scaled): current unchanged. quick decks (tt / ss125 1.62 / ff-40 1.98; the first
+run used fs125 1.98 as its third corner):
+- vcn as before (MB9 vov 0.29 V, nc = 0.15 V at tt): PM 62.0 / 52.7 / 68.8 (fs), gain 64.1 / 63.0 / 52.7 (fs),
+  GBW 134 / 140 / 102 (fs), settle 79 / 94 / 62 ns.
+- MB9 vov 0.39 V (nc 0.24 V, M5 and MC1 out of the triode edge): PM 68.1 / 58.0 / 70.5, gain 64.4 / 63.4 /
+  64.7 dB, GBW 128 / 138 / 133 MHz, slew 100 / 107 / 87 V/us, I 443 / 494 / 415 uA, settle 126 / 108 / 98 ns.
+- plus MB8 m = 2 (vcn at half the impedance, +15 uA): PM 71.7 / 67.3 / 72.9, GBW 119 / 121 / 126 MHz,
+  gain 64.4 / 63.4 / 64.7 dB, I 458 / 509 / 428 uA, but settle 228 / 195 / 142 ns (limit 20).
+Why settling fails: a small 10 mV step at tt settles in 29 ns; the 0.5 V step rings for > 100 ns while vcn
+moves by 40 mV and recovers slowly. MC1/MC2 inject their difference straight into n5 (high impedance), so
+any disturbance of vbn/vbp/vcn during the slew becomes a slow error signal, unlike M3/M7 in (a)/(b).
+Time box ran out before this was resolved, the layout (MC1/MC2 in layout/opamp_c.yaml) was not added, and
+`fullrate op` was not run: the changes were reverted; the diff is kept outside the repo
+(/tmp/topo_c_option2.patch). Next steps to try: stiffer vcn/vbn for the cascode (or feed MC1 from its own
+diode), or option 3 (Rz in series with Cc).
