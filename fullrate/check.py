@@ -63,7 +63,7 @@ def table_rows(spec: dict, block: str, measured: list[dict], area_mm2: float | N
 
 
 def _fmt(v, unit=""):
-    if v is None:
+    if v is None or (isinstance(v, float) and math.isnan(v)):
         return "—"
     if isinstance(v, float) and math.isinf(v):
         return "inf"

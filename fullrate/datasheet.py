@@ -21,7 +21,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import BUILD, REPORTS, ROOT
+from . import BUILD, REPORTS, ROOT, check
 from .spec import all_corners, corner_name
 
 OPAMPS = ["opamp_a", "opamp_b", "opamp_c"]
@@ -152,14 +152,7 @@ def _op(direction: str) -> str:
     return ">=" if direction == "min" else "<="
 
 
-def fmt(v, unit: str = "") -> str:
-    if v is None or (isinstance(v, float) and math.isnan(v)):
-        return "—"
-    if isinstance(v, float) and math.isinf(v):
-        return "inf"
-    if unit == "mm2":
-        return f"{v:.4f}"
-    return f"{v:.3g}" if abs(v) < 10 else f"{v:.1f}"
+fmt = check._fmt     # one number format for every table
 
 
 def summary(rows: list[dict], tt: str) -> dict | None:
