@@ -22,7 +22,7 @@ test: venv
 check: venv
 	$(VPY) -m fullrate check $(SPEC)
 
-devices design op milestone layout: venv
+devices design op milestone layout frontend: venv
 	$(VPY) -m fullrate $@ $(SPEC)
 
 clean:

@@ -10,7 +10,7 @@ from .sim import ToolMissing
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="fullrate")
-    ap.add_argument("step", choices=["check-spec", "devices", "design", "op", "milestone", "check", "layout", "run"])
+    ap.add_argument("step", choices=["check-spec", "devices", "design", "op", "milestone", "check", "layout", "frontend", "run"])
     ap.add_argument("spec_file", nargs="?", default=str(specmod.DEFAULT))
     ap.add_argument("--topologies", default=None,
                     help="layout: which op-amps (default: the central block in CI, all in run)")

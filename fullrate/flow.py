@@ -37,6 +37,12 @@ def run_step(step: str, spec: dict, topologies: str | None = None) -> int:
         return short_check(spec, sizes, paths)
     if step == "layout":
         return layout_and_post(spec, sizes, paths, list(topologies or CENTRAL))
+    if step == "frontend":
+        # the track-and-hold cells and the assembled front ends: layout, DRC, LVS, extraction and the
+        # hold-path FFT on the extracted front end (about 20 min a deck: not in CI)
+        from . import postlayout
+        postlayout.hold_post(spec)
+        return 0
     log("netlists: " + " ".join(str(p.relative_to(BUILD.parent)) for p in paths.values()))
     if step == "design":
         return 0

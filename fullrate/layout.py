@@ -634,7 +634,7 @@ def build_cell(cell: str, netlist_path, place_path=None, out=None, overrides=Non
                pex: bool = True) -> dict:
     """Generate, then DRC (Magic + KLayout), LVS (netgen), extraction, LEF, PNG. Returns a status dict."""
     from . import verify
-    out = Path(out) if out else BUILD / "layout" / cell
+    out = Path(out).resolve() if out else BUILD / "layout" / cell  # tools run with cwd=out
     if out.exists():
         shutil.rmtree(out)
     place = load_placement(place_path or placement_path(cell))
@@ -788,7 +788,7 @@ def build_frontend(switch: str, out=None, pex: bool = True, spec: dict | None = 
     assembly: DRC on both decks, hierarchical LVS, extraction, LEF, PNG. Returns a status dict."""
     from . import verify
     cell = f"frontend_{switch}"
-    out = Path(out) if out else BUILD / "layout" / cell
+    out = Path(out).resolve() if out else BUILD / "layout" / cell
     if out.exists():
         shutil.rmtree(out)
     t = time.time()

@@ -50,3 +50,21 @@ def test_mim_unit_above_kit_maximum_refused():
     dev = layout.Device("Xch0", "sky130_fd_pr__cap_mim_m3_1", ["vhold", "vss"], {"w": 31.0, "l": 31.0})
     with pytest.raises(ValueError, match="maximum"):
         layout.unit_type_for(dev, 1)
+
+
+@pytest.mark.slow
+def test_frontend_tgate_assembly_lvs_and_open_feedback():
+    """The assembled front end (th_tgate + op-amp as subcells) is DRC- and hierarchically LVS-clean;
+    cutting the metal4 wire that feeds out back to the op-amp's inn makes the hierarchical LVS fail."""
+    st = layout.build_frontend("tgate", out=WORK / "fe", pex=False)
+    assert st["drc_magic"]["count"] == 0 and st["drc_klayout"]["count"] == 0, st
+    assert st["lvs"]["ok"], st["lvs"]
+    assert {"th_tgate", "opamp_b", "frontend_tgate"} <= set(st["lvs"]["cells_compared"])
+    top = Path(st["top_dir"])
+    info = json.loads((top / "layout.json").read_text())
+    w = info["routes"]["out"]["tracks"][0]  # Xop's pins in order inp, inn, out: the first "out" wire is inn's
+    xm, ym = (w[0] + w[2]) / 2, (w[1] + w[3]) / 2
+    ops = f"box values {verify._box((xm, ym - 0.4, xm + 0.4, ym + 0.4))}\nerase metal4"
+    d = verify.plant_fault(top, WORK / "fe_open", "frontend_tgate", ops)
+    r = verify.lvs_hier(d, "frontend_tgate", Path(st["netlists"]["frontend"]), ["opamp_b", "th_tgate"])
+    assert not r["ok"], r
