@@ -1,20 +1,20 @@
 # Milestone 1: the limit review
 
-> provenance: git dfaf9daf8414 (dirty tree); spec 4c54d35e70177194; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git a4b0170a612c (dirty tree); spec ba91b1a5f89c8009; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
 Each row of the brief's starting table, the coded hand analysis's prediction for each topology (tt 27 C device data from ngspice, `fullrate/design.py` + `fullrate/sizing.py`), and the limit. A limit differs from the brief only where the spec's `revised:` gives the engineering reason; after this milestone the table is fixed.
 
 | row | unit | brief | hand (a) | hand (b) | hand (c) | limit | decision |
 |---|---|---|---|---|---|---|---|
-| DC open-loop gain | dB | >= 60 | 73.5 | 73.5 | 73.5 | >= 60 | kept |
-| Unity-gain frequency of the loop gain | MHz | >= 100 | 132.0 | 132.0 | 132.0 | >= 100 | kept |
-| Phase margin, unity-gain buffer, 2 pF | deg | >= 60 | 65.7 | 65.7 | 92.6 | >= 60 | kept |
-| Linear output range (open-loop gain above half its peak) | V | >= 1.0 | 1.45 | 1.45 | 1.45 | >= 1.0 | kept |
-| Slew rate, 10-90 %, slower edge | V/us | >= 50 | 134.6 | 134.6 | 134.6 | >= 50 | kept |
-| 0.1 % settling of a 0.5 V step, unity gain, 2 pF | ns | <= 20 | 9.48 | 9.48 | 9.48 | <= 20 | kept |
+| DC open-loop gain | dB | >= 60 | 73.7 | 73.7 | 73.7 | >= 60 | kept |
+| Unity-gain frequency of the loop gain | MHz | >= 100 | 118.8 | 118.8 | 118.8 | >= 100 | kept |
+| Phase margin, unity-gain buffer, 2 pF | deg | >= 60 | 87.2 | 87.2 | 115.8 | >= 60 | kept |
+| Linear output range (open-loop gain above half its peak) | V | >= 1.0 | 1.58 | 1.58 | 1.58 | >= 1.0 | kept |
+| Slew rate, 10-90 %, slower edge | V/us | >= 50 | 125.0 | 125.0 | 125.0 | >= 50 | kept |
+| 0.1 % settling of a 0.5 V step, unity gain, 2 pF | ns | <= 20 | 10.5 | 10.5 | 10.5 | <= 20 | kept |
 | Input offset, mismatch sigma | mV | <= 2 | — | — | — | <= 2 | kept |
-| Amplifier supply current (amplifier and bias) | uA | <= 600 | 500.0 | 500.0 | 500.0 | <= 600 | kept |
-| Area | mm2 | <= 0.015 | 0.0048 | 0.0050 | 0.0050 | <= 0.015 | kept |
+| Amplifier supply current (amplifier and bias) | uA | <= 600 | 450.0 | 450.0 | 450.0 | <= 600 | kept |
+| Area | mm2 | <= 0.015 | 0.0161 | 0.0169 | 0.0169 | <= 0.015 | kept |
 | Hold-path SNDR, 50 MS/s, 0.8 Vpp near-Nyquist tone, coherent 64-point FFT | dB | >= 54 | — | — | — | >= 54 | kept |
 
 ## Reasons, one line each
@@ -32,45 +32,45 @@ Each row of the brief's starting table, the coded hand analysis's prediction for
 
 ## The buffer's input range against the 0.8 Vpp hold signal
 
-Hand ICMR of the PMOS-input unity-gain buffer: low = Vthn + Vdsat4 - |Vthp|, high = VDD - Vdsat3 - Vdsat1 - |Vthp| (input pair in its own well, no body effect). At tt 27 C 1.8 V: 0.265 .. 1.028 V, span 0.763 V. Worst corner fs_-40 at 1.62 V: 0.390 .. 0.885 V, span 0.494 V.
+Hand ICMR of the PMOS-input unity-gain buffer: low = Vthn + Vdsat4 - |Vthp|, high = VDD - Vdsat3 - Vdsat1 - |Vthp| (input pair in its own well, no body effect). At tt 27 C 1.8 V: 0.235 .. 1.128 V, span 0.893 V. Worst corner fs_-40 at 1.62 V: 0.360 .. 0.985 V, span 0.624 V.
 
 The hold signal spans 0.30 .. 1.10 V (vcm 0.7 V, 0.8 Vpp). It does NOT fit the hand ICMR at every corner: the input pair or the tail leaves saturation at the ends of the swing at the slow, low-supply corners, and the SNDR row is expected to fail there. The limit is not lowered: the brief fixes the 0.8 Vpp tone and the 54 dB, and a limit is never changed to make a check pass; the miss will be reported.
 
 | corner | VDD | low V | high V | span V |
 |---|---|---|---|---|
-| ff_-40 | 1.62 | 0.280 | 0.817 | 0.538 |
-| ff_-40 | 1.8 | 0.280 | 0.997 | 0.718 |
-| ff_125 | 1.62 | 0.437 | 1.122 | 0.685 |
-| ff_125 | 1.8 | 0.437 | 1.302 | 0.865 |
-| ff_27 | 1.62 | 0.344 | 0.941 | 0.598 |
-| ff_27 | 1.8 | 0.344 | 1.121 | 0.778 |
-| fs_-40 | 1.62 | 0.390 | 0.885 | 0.494 |
-| fs_-40 | 1.8 | 0.390 | 1.065 | 0.674 |
-| fs_125 | 1.62 | 0.547 | 1.190 | 0.643 |
-| fs_125 | 1.8 | 0.547 | 1.370 | 0.823 |
-| fs_27 | 1.62 | 0.454 | 1.009 | 0.554 |
-| fs_27 | 1.8 | 0.454 | 1.189 | 0.734 |
-| sf_-40 | 1.62 | 0.019 | 0.570 | 0.551 |
-| sf_-40 | 1.8 | 0.019 | 0.750 | 0.731 |
-| sf_125 | 1.62 | 0.176 | 0.875 | 0.699 |
-| sf_125 | 1.8 | 0.176 | 1.055 | 0.879 |
-| sf_27 | 1.62 | 0.083 | 0.694 | 0.611 |
-| sf_27 | 1.8 | 0.083 | 0.874 | 0.791 |
-| ss_-40 | 1.62 | 0.123 | 0.631 | 0.507 |
-| ss_-40 | 1.8 | 0.123 | 0.811 | 0.687 |
-| ss_125 | 1.62 | 0.280 | 0.937 | 0.656 |
-| ss_125 | 1.8 | 0.280 | 1.117 | 0.836 |
-| ss_27 | 1.62 | 0.187 | 0.755 | 0.568 |
-| ss_27 | 1.8 | 0.187 | 0.935 | 0.748 |
-| tt_-40 | 1.62 | 0.202 | 0.724 | 0.522 |
-| tt_-40 | 1.8 | 0.202 | 0.904 | 0.702 |
-| tt_125 | 1.62 | 0.359 | 1.030 | 0.671 |
-| tt_125 | 1.8 | 0.359 | 1.210 | 0.851 |
-| tt_27 | 1.62 | 0.265 | 0.848 | 0.583 |
-| tt_27 | 1.8 | 0.265 | 1.028 | 0.763 |
+| ff_-40 | 1.62 | 0.250 | 0.917 | 0.668 |
+| ff_-40 | 1.8 | 0.250 | 1.097 | 0.848 |
+| ff_125 | 1.62 | 0.407 | 1.222 | 0.815 |
+| ff_125 | 1.8 | 0.407 | 1.402 | 0.995 |
+| ff_27 | 1.62 | 0.314 | 1.041 | 0.728 |
+| ff_27 | 1.8 | 0.314 | 1.221 | 0.908 |
+| fs_-40 | 1.62 | 0.360 | 0.985 | 0.624 |
+| fs_-40 | 1.8 | 0.360 | 1.165 | 0.804 |
+| fs_125 | 1.62 | 0.517 | 1.290 | 0.773 |
+| fs_125 | 1.8 | 0.517 | 1.470 | 0.953 |
+| fs_27 | 1.62 | 0.424 | 1.109 | 0.684 |
+| fs_27 | 1.8 | 0.424 | 1.289 | 0.864 |
+| sf_-40 | 1.62 | -0.011 | 0.670 | 0.681 |
+| sf_-40 | 1.8 | -0.011 | 0.850 | 0.861 |
+| sf_125 | 1.62 | 0.146 | 0.975 | 0.829 |
+| sf_125 | 1.8 | 0.146 | 1.155 | 1.009 |
+| sf_27 | 1.62 | 0.053 | 0.794 | 0.741 |
+| sf_27 | 1.8 | 0.053 | 0.974 | 0.921 |
+| ss_-40 | 1.62 | 0.093 | 0.731 | 0.637 |
+| ss_-40 | 1.8 | 0.093 | 0.911 | 0.817 |
+| ss_125 | 1.62 | 0.250 | 1.037 | 0.786 |
+| ss_125 | 1.8 | 0.250 | 1.217 | 0.966 |
+| ss_27 | 1.62 | 0.157 | 0.855 | 0.698 |
+| ss_27 | 1.8 | 0.157 | 1.035 | 0.878 |
+| tt_-40 | 1.62 | 0.172 | 0.824 | 0.652 |
+| tt_-40 | 1.8 | 0.172 | 1.004 | 0.832 |
+| tt_125 | 1.62 | 0.329 | 1.130 | 0.801 |
+| tt_125 | 1.8 | 0.329 | 1.310 | 0.981 |
+| tt_27 | 1.62 | 0.235 | 0.948 | 0.713 |
+| tt_27 | 1.8 | 0.235 | 1.128 | 0.893 |
 
 ## tt operating point against the hand currents
 
-- opamp_a: supply 585.6 uA; input device M1 49.2 uA vs hand 41.7 (+18 %); second stage M6 444.8 uA vs hand 350.0 (+27 %); tail M3 98.5 uA vs hand 83.3 (+18 %); bias leg MB1 21.0 uA vs hand 16.7 (+26 %)
-- opamp_b: supply 600.9 uA; input device M1 49.2 uA vs hand 41.7 (+18 %); second stage M6 444.8 uA vs hand 350.0 (+27 %); tail M3 98.5 uA vs hand 83.3 (+18 %); bias leg MB1 21.0 uA vs hand 16.7 (+26 %); regions: MB5 in triode, designed sat
-- opamp_c: supply 606.1 uA; input device M1 49.2 uA vs hand 41.7 (+18 %); second stage M6 444.8 uA vs hand 350.0 (+27 %); tail M3 98.5 uA vs hand 83.3 (+18 %); bias leg MB1 21.0 uA vs hand 16.7 (+26 %)
+- opamp_a: supply 428.6 uA; input device M1 34.0 uA vs hand 37.5 (-9 %); second stage M6 331.0 uA vs hand 330.0 (+0 %); tail M3 67.9 uA vs hand 75.0 (-9 %); bias leg MB1 15.0 uA vs hand 15.0 (+0 %)
+- opamp_b: supply 441.7 uA; input device M1 34.0 uA vs hand 37.5 (-9 %); second stage M6 331.0 uA vs hand 330.0 (+0 %); tail M3 67.9 uA vs hand 75.0 (-9 %); bias leg MB1 15.0 uA vs hand 15.0 (+0 %)
+- opamp_c: supply 443.2 uA; input device M1 34.0 uA vs hand 37.5 (-9 %); second stage M6 331.0 uA vs hand 330.0 (+0 %); tail M3 67.9 uA vs hand 75.0 (-9 %); bias leg MB1 15.0 uA vs hand 15.0 (+0 %)
