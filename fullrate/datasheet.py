@@ -174,22 +174,28 @@ def norm_margin(margin: float | None, limit: float) -> float:
 
 
 def winner(cands: dict[str, list[dict]]) -> tuple[str | None, list[tuple], str]:
-    """cands: {name: [{figure, all_pass, margin, limit}]} -> (winner, ranking, why).
-    Rows met at all corners count first; on a tie, the tightest row's margin relative to its limit."""
+    """cands: {name: [{figure, all_pass, margin, limit, n_fail}]} -> (winner, ranking, why).
+    Fewest failing (row, corner) pairs first (an amplifier unstable at most corners cannot win on the
+    two rows it meets); then rows met at all corners; then the tightest row's margin relative to its
+    limit. n_fail defaults to 0 for a passing row and 1 for a failing one."""
     if not cands:
         return None, [], "no candidates with results"
     score = {}
     for name, rows in cands.items():
         n_ok = sum(bool(r["all_pass"]) for r in rows)
+        n_fail = sum(r.get("n_fail", 0 if r["all_pass"] else 1) for r in rows)
         tight = min(rows, key=lambda r: norm_margin(r["margin"], r["limit"])) if rows else None
         score[name] = (n_ok, norm_margin(tight["margin"], tight["limit"]) if tight else -math.inf, len(rows),
-                       tight["figure"] if tight else "—")
-    rank = sorted(score.items(), key=lambda kv: (kv[1][0], kv[1][1]), reverse=True)
+                       tight["figure"] if tight else "—", n_fail)
+    rank = sorted(score.items(), key=lambda kv: (-kv[1][4], kv[1][0], kv[1][1]), reverse=True)
     best = rank[0]
     if len(rank) == 1:
         return best[0], rank, f"{best[0]} is the only candidate with results"
     second = rank[1]
-    if best[1][0] > second[1][0]:
+    if best[1][4] < second[1][4]:
+        why = (f"{best[0]} fails {best[1][4]} (row, corner) pairs against {second[0]}'s {second[1][4]}; "
+               f"it meets {best[1][0]}/{best[1][2]} rows at every corner, {second[0]} {second[1][0]}/{second[1][2]}")
+    elif best[1][0] > second[1][0]:
         why = (f"{best[0]} meets {best[1][0]}/{best[1][2]} rows at every corner, "
                f"{second[0]} {second[1][0]}/{second[1][2]}")
     else:
@@ -426,7 +432,7 @@ def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict) -> list[st
                 continue
             per[(b, fig)] = s
             cands[b].append({"figure": fig, "all_pass": s["all_pass"], "margin": s["worst"]["margin"],
-                             "limit": spec["table"][fig]["limit"]})
+                             "limit": spec["table"][fig]["limit"], "n_fail": len(s["fails"])})
     if not cands:
         L += ["**No op-amp results**: no comparison can be made.", ""]
     else:

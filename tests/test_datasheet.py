@@ -125,6 +125,10 @@ def test_winner_rule():
     w, _, _ = ds.winner({"x": [row("g", False, None)], "y": [row("g", False, -5.0)]})
     assert w == "y"
     assert ds.norm_margin(None, 1.0) == -math.inf
+    # fewest failing (row, corner) pairs first: meeting two rows does not win when 42 corners fail
+    w, _, why = ds.winner({"c": [{**row("pm", False, -70.0), "n_fail": 42}, row("g", True, 5.0)],
+                           "b": [{**row("pm", True, 8.0), "n_fail": 0}, {**row("g", False, -1.0), "n_fail": 4}]})
+    assert w == "b" and "4" in why
 
 
 def test_missing_results_are_stated(tmp_path, spec):
