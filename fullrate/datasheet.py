@@ -352,7 +352,7 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
                   "(the switch is extracted as part of it).", ""]
             L += ["**Red rows**:" if s["fails"] else "**Red rows**: none at any corner run."]
             L += _fail_lines(cell, s["fails"], {"sndr": "dB"}, " (switch only)") + [""]
-            cmp.setdefault(sw, []).append({"figure": "sndr, switch only", "all_pass": s["all_pass"],
+            cmp.setdefault(sw, []).append({"figure": "sndr, switch only", "all_pass": s["all_pass"], "n_fail": len(s["fails"]),
                                            "margin": s["worst"]["margin"], "limit": row["limit"],
                                            "worst": s["worst"]["value"], "corner": s["worst"]["corner"]})
         spec_png = post_dir / f"{cell}_spectrum_tt.png"
@@ -397,7 +397,7 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
                    f">= {row['limit']} | >= {row['brief']} | {fmt(s['worst']['margin'])} | {pcol} | "
                    f"{'PASS' if s['all_pass'] else '**FAIL** %d/%d' % (len(s['fails']), s['n'])} | {pres} |")
         fails += _fail_lines(f"front end ({sw})", s["fails"], {"sndr": "dB"})
-        cmp.setdefault(sw, []).append({"figure": "sndr, front end (opamp_b buffer)", "all_pass": s["all_pass"],
+        cmp.setdefault(sw, []).append({"figure": "sndr, front end (opamp_b buffer)", "all_pass": s["all_pass"], "n_fail": len(s["fails"]),
                                        "margin": s["worst"]["margin"], "limit": row["limit"],
                                        "worst": s["worst"]["value"], "corner": s["worst"]["corner"]})
     if any_rows:

@@ -268,7 +268,7 @@ def main(argv: list[str] | None = None) -> int:
     except DeviceCharError as e:
         print(str(e), file=sys.stderr)
         return 1
-    p = write_report(data, design=spec["design"])
+    p = write_report(data, design=spec["design"], spec=spec)
     print(f"wrote {p.relative_to(ROOT)} ({len(data)} corners)", file=sys.stderr)
     return 0
 

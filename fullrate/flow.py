@@ -28,7 +28,7 @@ CENTRAL = "b"   # the front end's buffer: the brief's circuit under study (track
 def run_step(step: str, spec: dict, topologies: str | None = None) -> int:
     if step in ("devices", "run", "milestone"):
         log("device characterisation at every process/temperature corner")
-        devices.write_report(devices.characterise(spec), design=spec["design"])
+        devices.write_report(devices.characterise(spec), design=spec["design"], spec=spec)
         if step == "devices":
             return 0
     log("device data (cached in build/devices)")
