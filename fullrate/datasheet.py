@@ -82,31 +82,25 @@ def read_rows(path: Path) -> list[dict]:
     return out
 
 
-def read_post(path: Path) -> list[dict]:
-    """reports/figures/opamp_*-post.md: | corner | figure | unit | pre | post | limit | brief | post result |."""
+def _md_rows(path: Path, ncols: int) -> list[list[str]]:
+    """Cells of the corner rows (first cell like 'tt_27C_1p80V') of a markdown table with ncols columns."""
     if not path.exists():
         return []
-    out = []
-    for line in path.read_text().splitlines():
-        c = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(c) == 8 and re.match(r"^[a-z]{2}_", c[0]):
-            out.append({"corner": c[0], "figure": c[1], "unit": c[2], "pre": _f(c[3]), "value": _f(c[4]),
-                        "pass": c[7].startswith("PASS"), "result": c[7]})
-    return out
+    rows = ([x.strip() for x in line.strip().strip("|").split("|")] for line in path.read_text().splitlines())
+    return [c for c in rows if len(c) == ncols and re.match(r"^[a-z]{2}_", c[0])]
+
+
+def read_post(path: Path) -> list[dict]:
+    """reports/figures/opamp_*-post.md: | corner | figure | unit | pre | post | limit | brief | post result |."""
+    return [{"corner": c[0], "figure": c[1], "unit": c[2], "pre": _f(c[3]), "value": _f(c[4]),
+             "pass": c[7].startswith("PASS"), "result": c[7]} for c in _md_rows(path, 8)]
 
 
 def read_th_post(path: Path) -> list[dict]:
     """reports/figures/th_*-post.md SNDR table: | corner | pre | post | post-pre | limit | brief | result | s |."""
-    if not path.exists():
-        return []
-    out = []
-    for line in path.read_text().splitlines():
-        c = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(c) == 8 and re.match(r"^[a-z]{2}_", c[0]):
-            num = lambda s: _f(s.split(" ")[0])
-            out.append({"corner": c[0], "pre": num(c[1]), "value": num(c[2]), "pass": c[6].startswith("PASS"),
-                        "result": c[6]})
-    return out
+    num = lambda s: _f(s.split(" ")[0])
+    return [{"corner": c[0], "pre": num(c[1]), "value": num(c[2]), "pass": c[6].startswith("PASS"), "result": c[6]}
+            for c in _md_rows(path, 8)]
 
 
 def read_th_study(path: Path) -> dict:

@@ -2,27 +2,14 @@
 integral (and kT/C) on a static case; with the source removed (planted fault) the check FAILS."""
 import pytest
 
-from fullrate import sim, spec, trackhold as th
+from fullrate import trackhold as th
 
 pytestmark = pytest.mark.slow
-
-
-@pytest.fixture(scope="module")
-def sized():
-    try:
-        sim.require(sim.NGSPICE)
-        sim.lib_line("tt")
-    except sim.ToolMissing as e:
-        pytest.skip(str(e))
-    s = spec.load()
-    return s, th.size_switches(s)
-
 
 def test_verdict_logic():
     assert th.ktc_verdict(60e-6, 58e-6, 64e-6)["verdict"] == "PASS"
     assert th.ktc_verdict(2e-6, 58e-6, 64e-6)["verdict"] == "FAIL"
     assert th.ktc_verdict(80e-6, 58e-6, 64e-6)["verdict"] == "FAIL"
-
 
 @pytest.mark.parametrize("noise,expect", [(True, "PASS"), (False, "FAIL")], ids=["noise_on", "noise_removed"])
 def test_static_ktc(sized, noise, expect):

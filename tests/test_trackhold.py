@@ -4,18 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from fullrate import ROOT, sim, spec, trackhold as th
+from fullrate import ROOT, trackhold as th
 
-
-@pytest.fixture(scope="module")
-def sized():
-    try:
-        sim.require(sim.NGSPICE)
-        sim.lib_line("tt")
-    except sim.ToolMissing as e:
-        pytest.skip(str(e))
-    s = spec.load()
-    return s, th.size_switches(s)
 
 
 def test_sizes_follow_relations(sized):
