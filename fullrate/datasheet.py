@@ -82,6 +82,15 @@ def read_rows(path: Path) -> list[dict]:
     return out
 
 
+def post_cells(rows: list[dict], tt: str, unit: str = "") -> tuple[str, str, list[dict]]:
+    """Post-layout columns of a datasheet row: 'min / typ / max', the pass count, and the failing rows."""
+    pv = [r["value"] for r in rows if r["value"] is not None]
+    typ = next((r["value"] for r in rows if r["corner"] == tt), None)
+    col = f"{fmt(min(pv) if pv else None, unit)} / {fmt(typ, unit)} / {fmt(max(pv) if pv else None, unit)}"
+    bad = [r for r in rows if not r["pass"]]
+    return col, ("PASS" if not bad else f"**FAIL** {len(bad)}/{len(rows)}"), bad
+
+
 def _md_rows(path: Path, ncols: int) -> list[list[str]]:
     """Cells of the corner rows (first cell like 'tt_27C_1p80V') of a markdown table with ncols columns."""
     if not path.exists():
@@ -247,11 +256,7 @@ def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir
             mc = mc_line(figdir / f"{block}.md") or fmt(s["typ"], u)
         pr = [r for r in post if r["figure"] == fig]
         if pr:
-            pv = [r["value"] for r in pr if r["value"] is not None]
-            ptyp = next((r["value"] for r in pr if r["corner"] == tt), None)
-            pcol = f"{fmt(min(pv) if pv else None, u)} / {fmt(ptyp, u)} / {fmt(max(pv) if pv else None, u)}"
-            pbad = [r for r in pr if not r["pass"]]
-            pres = "PASS" if not pbad else f"**FAIL** {len(pbad)}/{len(pr)}"
+            pcol, pres, pbad = post_cells(pr, tt, u)
             post_fails += [f"- **FAIL** {block} post-layout `{fig}` at {r['corner']}: {fmt(r['value'], u)} {u} "
                            f"against {_op(t['direction'])} {t['limit']}" for r in pbad]
         else:
@@ -378,11 +383,7 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
         any_rows = True
         s = summary(rs, tt)
         if post:
-            pv = [r["value"] for r in post if r["value"] is not None]
-            ptyp = next((r["value"] for r in post if r["corner"] == tt), None)
-            pcol = f"{fmt(min(pv) if pv else None)} / {fmt(ptyp)} / {fmt(max(pv) if pv else None)}"
-            pb = [r for r in post if not r["pass"]]
-            pres = "PASS" if not pb else f"**FAIL** {len(pb)}/{len(post)}"
+            pcol, pres, pb = post_cells(post, tt)
             fails += [f"- **FAIL** front end ({sw}) post-layout SNDR at {r['corner']}: {fmt(r['value'])} dB against "
                       f">= {row['limit']}" for r in pb]
         else:

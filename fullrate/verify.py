@@ -198,13 +198,8 @@ lv.save_image({str(out)!r}, {size}, {size})
     return {"ok": out.exists(), "path": str(out), **({} if out.exists() else {"error": r.stderr[-300:]})}
 
 
-def verify_all(cell: str, d: Path, schematic: Path, pex: bool = True, times: dict | None = None) -> dict:
-    from . import guardring
-    import json
-    times = {} if times is None else times
-    st: dict = {}
-    info = json.loads((d / "layout.json").read_text())
-
+def _stepper(st: dict, times: dict):
+    """step(name, fn, ...): run one check, time it, and record a check that cannot run as failed."""
     def step(name, fn, *a, **k):
         t = time.time()
         try:
@@ -212,6 +207,16 @@ def verify_all(cell: str, d: Path, schematic: Path, pex: bool = True, times: dic
         except Exception as e:  # a check that cannot run is a failed check
             st[name] = {"ok": False, "error": f"{type(e).__name__}: {e}"}
         times[name] = round(time.time() - t, 1)
+    return step
+
+
+def verify_all(cell: str, d: Path, schematic: Path, pex: bool = True, times: dict | None = None) -> dict:
+    from . import guardring
+    import json
+    times = {} if times is None else times
+    st: dict = {}
+    info = json.loads((d / "layout.json").read_text())
+    step = _stepper(st, times)
     step("drc_magic", drc_magic, d, cell)
     step("drc_klayout", drc_klayout, d, cell)
     step("lvs", lvs, d, cell, schematic)
@@ -384,14 +389,7 @@ def verify_assembly(cell: str, d: Path, schematic: Path, subcells: list[str], pe
     times = {} if times is None else times
     st: dict = {}
     info = json.loads((d / "layout.json").read_text())
-
-    def step(name, fn, *a, **k):
-        t = time.time()
-        try:
-            st[name] = fn(*a, **k)
-        except Exception as e:
-            st[name] = {"ok": False, "error": f"{type(e).__name__}: {e}"}
-        times[name] = round(time.time() - t, 1)
+    step = _stepper(st, times)
     step("drc_magic", drc_magic, d, cell)
     step("drc_klayout", drc_klayout, d, cell)
     step("lvs", lvs_hier, d, cell, schematic, subcells)
