@@ -3,7 +3,8 @@
 Flow (all files in build/layout/<cell>/):
   1. units.tcl  (layout/units.tcl.j2): Magic's own generators (`magic::gencell_create`) make one
      cell per distinct device unit; their .mag files are parsed here for pin geometry.
-  2. Python places the units row by row in groups (placement YAML), wires every pin straight
+  2. Python places the units row by row in groups (placement YAML; groups stacked in shelves, a
+     group with `beside: <group>` to the right of that one, its tracks reaching the trunks by metal4), wires every pin straight
      up/down to a per-channel metal2 track (metal1 stubs, or metal4 for the MIM cap), joins tracks of
      one net in different channels by a vertical metal3 trunk left of the groups, draws a contacted tap
      ring (nwell + ntap for PMOS groups, ptap otherwise) round each group with a `ring` net, and
@@ -318,24 +319,52 @@ def _via(art: Art, kind: str, x: int, y: int, narrow_m1: bool = False):
     art.paints.append((kind, _sq(x, y, s)))
 
 
+LIFT_STEP, LIFT_MAX = iu(0.1), iu(10.0)  # search for the lift of a `beside` group (see generate)
+
+
 def load_placement(path: Path) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
 
+class WireClash(ValueError):
+    """Metal4 wires of two `beside` groups on one shelf would touch; .group is the later group."""
+    def __init__(self, msg: str, group: str):
+        super().__init__(msg)
+        self.group = group
+
+
 def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, UnitType],
-         inst_types: dict) -> Art:
-    """Place units and route. inst_types: (group, row, col) -> (UnitType, device-or-None)."""
+         inst_types: dict, lift: dict[str, int] | None = None) -> Art:
+    """Place units and route. inst_types: (group, row, col) -> (UnitType, device-or-None).
+    lift: group -> extra height (internal units) of a `beside` group over its anchor's bottom."""
+    lift = lift or {}
     byname = {d.name: d for d in devs}
     art = Art()
     # channel pins: list per channel of (net, x, ystart, kind) ; kind m1 or m4
     channels = []  # dict(y0, dir, pins)
     ring_net_of_group = {}
+    # Groups are packed in shelves: a group without `beside` starts a new shelf above everything
+    # placed so far, at the left edge; a group with `beside: <earlier group>` sits to the right of
+    # that group, bottoms aligned, so narrow groups can share the height of one shelf.
+    outer: dict[str, tuple] = {}   # group name -> outer box (ring outer edge, or content if no ring)
+    has_cap: dict[str, bool] = {}
     y = 0
     for gi, g in enumerate(place["groups"]):
         ring = g.get("ring")
         ring_net_of_group[g["name"]] = ring
-        gy0 = y
-        content_y0 = y + (R["ring_w"] + R["ring_gap"] if ring else 0)
+        margin = R["ring_w"] + R["ring_gap"] if ring else 0
+        anchor = g.get("beside")
+        if anchor:
+            if anchor not in outer:
+                raise ValueError(f"group {g['name']}: beside {anchor!r}, which is not an earlier group")
+            gy0 = outer[anchor][1] + lift.get(g["name"], 0)
+            x0 = outer[anchor][2] + R["group_gap"] + margin  # content left edge
+            # channel tracks of this group reach the trunks by metal4 over the groups to their left,
+            # from a via2+via3 stack in the gap left of this group
+            bridge_x = outer[anchor][2] + R["group_gap"] // 2
+        else:
+            gy0, x0, bridge_x = y, 0, None
+        content_y0 = gy0 + margin
         cy = content_y0
         row_boxes = []
         group_chans = []
@@ -371,7 +400,7 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
             # bottom channel tracks: ordered nearest first
             bot = dict(y_edge=row_y + ylo, dir=-1, nets=sorted(nbot), pins=[], gap=R["chan_gap"])
             top = dict(y_edge=row_y + yhi, dir=+1, nets=sorted(ntop), pins=[], gap=top_gap)
-            x = 0
+            x = x0
             for ci, (ut, dev) in enumerate(types):
                 bx = ut.mag.bbox()
                 ox = x - bx[0]
@@ -386,11 +415,12 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
                         art.paint("metal1", *pbox)
                     (top if side == "top" else bot)["pins"].append((net, pbox, "m4" if kind == "cap" else "m1"))
                 x = ox + bx[2] + R["unit_gap"]
-            row_boxes.append((0, row_y + ylo, x - R["unit_gap"], row_y + yhi))
+            row_boxes.append((x0, row_y + ylo, x - R["unit_gap"], row_y + yhi))
             for ch in (bot, top):
                 ch["track_y"] = {n: ch["y_edge"] + ch["dir"] * (ch["gap"] + i * R["track_pitch"] + R["track_w"] // 2)
                                  for i, n in enumerate(ch["nets"])}
                 ch["group"] = g["name"]
+                ch["bridge_x"] = bridge_x
                 group_chans.append(ch)
             cy = row_y + yhi + top_h
             if ring and ri < len(g["rows"]) - 1:
@@ -398,9 +428,10 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
                 strips.append(cy + R["ring_gap"])
                 cy += 2 * R["ring_gap"] + R["ring_w"]
         cx1 = max(b[2] for b in row_boxes)
-        content = (0, content_y0, cx1, cy)
+        content = (x0, content_y0, cx1, cy)
+        has_cap[g["name"]] = any(_kind(t.model) == "cap" for (gn, _, _), (t, _) in inst_types.items() if gn == g["name"])
         if ring:
-            ro = (-R["ring_gap"] - R["ring_w"], gy0, cx1 + R["ring_gap"] + R["ring_w"], cy + R["ring_gap"] + R["ring_w"])
+            ro = (x0 - R["ring_gap"] - R["ring_w"], gy0, cx1 + R["ring_gap"] + R["ring_w"], cy + R["ring_gap"] + R["ring_w"])
             kinds = {_kind(t.model) for (gn, _, _), (t, _) in inst_types.items() if gn == g["name"]}
             for (gn, _, _), (t, dv) in inst_types.items():
                 if gn == g["name"] and dv is not None and _kind(t.model) in ("nmos", "pmos") and dv.nets[3] != ring:
@@ -421,11 +452,17 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
             xr = ro[0] + R["ring_w"] // 2
             top["pins"].append((ring, (xr - 1, top["track_y"][ring], xr + 1, top["track_y"][ring]), "ring"))
             art.groups.append(dict(name=g["name"], net=ring, tap=tap, ring=ro, insts=insts))
-            y = ro[3] + R["group_gap"]
+            box = ro
         else:
             if pins and g.get("sensitive"):
                 raise ValueError(f"group {g['name']} is sensitive but has no ring")
-            y = cy + R["group_gap"]
+            box = content
+        for n, b in outer.items():
+            if box[0] < b[2] + R["group_gap"] and b[0] < box[2] + R["group_gap"] and \
+                    box[1] < b[3] + R["group_gap"] and b[1] < box[3] + R["group_gap"]:
+                raise ValueError(f"group {g['name']} overlaps group {n} (or is closer than the group gap)")
+        outer[g["name"]] = box
+        y = max(y, box[3] + R["group_gap"])
         channels += group_chans
         art.bbox = (min(art.bbox[0], content[0] - R["ring_gap"] - R["ring_w"]), 0,
                     max(art.bbox[2], content[2] + R["ring_gap"] + R["ring_w"]), y - R["group_gap"])
@@ -443,6 +480,7 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
     x_left = art.bbox[0] - R["trunk_gap"]
     trunk_x = {n: x_left - i * R["trunk_pitch"] - R["trunk_w"] // 2 for i, n in enumerate(trunk_nets)}
     trunk_y: dict[str, list[int]] = {n: [] for n in trunk_nets}
+    m4_wires: list = []  # (net, box, group) of the metal4 wires from `beside` groups to their trunks
 
     for ch in channels:
         for net in ch["nets"]:
@@ -474,13 +512,38 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
                     art.paint("metal3", xc - e, ty - e, xc + e, yv3 + e)
                     _via(art, "via2", xc, ty)
             x1, x2 = min(xs), max(xs)
-            if net in trunk_x:
+            if net in trunk_x and ch["bridge_x"] is not None:
+                # metal2 to the stack left of the group, metal4 from there to the trunk (metal4 crosses
+                # only metal1-3 of the groups on its way: checked below, no MIM cap there)
+                x1 = ch["bridge_x"]
+                _via(art, "via2", x1, ty)
+                _via(art, "via3", x1, ty)
+                e = R["via2"] // 2 + R["via_ext"]  # the stack's metal3 alone is below met3.6 (0.24 um2): widen it
+                art.paint("metal3", x1 - iu(0.32), ty - e, x1 + iu(0.32), ty + e)
+                _via(art, "via3", trunk_x[net], ty)
+                h = R["track_w"] // 2
+                wire = (trunk_x[net] - h, ty - h, x1 + h, ty + h)
+                art.paint("metal4", *wire)
+                m4_wires.append((net, wire, ch["group"]))
+                art.routes.setdefault(net, {"tracks": [], "trunk": None}).setdefault("m4", []).append(wire)
+                trunk_y[net].append(ty)
+            elif net in trunk_x:
                 x1 = trunk_x[net]
                 _via(art, "via2", x1, ty)
                 trunk_y[net].append(ty)
             h = R["track_w"] // 2
             art.paint("metal2", x1 - h, ty - h, x2 + h, ty + h)
             art.routes.setdefault(net, {"tracks": [], "trunk": None})["tracks"].append((x1 - h, ty - h, x2 + h, ty + h))
+    # correct by construction only while the metal4 wires keep off MIM caps and off each other
+    sp = iu(0.30) + 2 * R["via_ext"]  # m4 spacing (0.3) with the via3 pads' extra width
+    for net, w, _ in m4_wires:
+        for n, b in outer.items():
+            if has_cap[n] and touch(w, b):
+                raise ValueError(f"metal4 wire of {net} crosses group {n}, which holds a MIM cap")
+    for i, (na, a, ga) in enumerate(m4_wires):
+        for nb, b, gb in m4_wires[i + 1:]:
+            if na != nb and touch((a[0] - sp, a[1] - sp, a[2] + sp, a[3] + sp), b):
+                raise WireClash(f"metal4 wires of {na} ({ga}) and {nb} ({gb}) too close", gb)
     for net in trunk_nets:
         x, ys = trunk_x[net], trunk_y[net]
         h = R["trunk_w"] // 2
@@ -603,7 +666,18 @@ def generate(cell: str, netlist: Path, place: dict, out: Path, overrides: dict |
     for t in tlist:
         t.cellname = names[t.cellname]
         t.mag = read_mag(out / f"{t.cellname}.mag")
-    art = plan(ports, devs, place, types, inst_types)
+    # two `beside` groups on one shelf (a chain) may put metal4 wires at clashing heights: lift the
+    # later group in grid steps until they clear (deterministic: first lift that works)
+    lift: dict[str, int] = {}
+    while True:
+        try:
+            art = plan(ports, devs, place, types, inst_types, lift)
+            break
+        except WireClash as clash:
+            lift[clash.group] = lift.get(clash.group, 0) + LIFT_STEP
+            if lift[clash.group] > LIFT_MAX:
+                raise ValueError(f"{clash} even with group {clash.group} lifted {LIFT_MAX * GRID:g} um: "
+                                 "put fewer groups on one shelf") from None
     fmt = lambda b: " ".join(um(v) for v in b)
     (out / "cell.tcl").write_text(e.get_template("layout/cell.tcl.j2").render(
         cell=cell, uses=[(c, n, um(x), um(y)) for c, n, x, y in art.uses],
@@ -616,7 +690,7 @@ def generate(cell: str, netlist: Path, place: dict, out: Path, overrides: dict |
                 area_um2=(art.bbox[2] - art.bbox[0]) * (art.bbox[3] - art.bbox[1]) * GRID * GRID,
                 routes={n: {"tracks": [[v * GRID for v in b] for b in r["tracks"]],
                             "trunk": [v * GRID for v in r["trunk"]] if r["trunk"] else None,
-                            **({"bridges": [[v * GRID for v in b] for b in r["bridges"]]} if r.get("bridges") else {})}
+                            **({k: [[v * GRID for v in b] for b in r[k]] for k in ("bridges", "m4") if r.get(k)})}
                         for n, r in art.routes.items()},
                 groups=[dict(g, ring=[v * GRID for v in g["ring"]]) for g in art.groups])
     (out / "layout.json").write_text(json.dumps(info, indent=1, sort_keys=True))
@@ -668,11 +742,18 @@ A = dict(
 
 def _assign_rows(ends: list[dict]) -> None:
     """Give each endpoint a y inside its trunk span, all at least wire_pitch apart (earliest-end
-    first: the greedy interval choice that succeeds whenever any choice does on a line)."""
+    first: the greedy interval choice that succeeds whenever any choice does on a line), and outside
+    the endpoint's `blocked` y intervals (metal4 wires inside its cell)."""
     last = None
     for e in sorted(ends, key=lambda e: (e["span"][1], e["span"][0])):
         lo, hi = e["span"][0] + A["end_margin"], e["span"][1] - A["end_margin"]
         y = lo if last is None else max(lo, last + A["wire_pitch"])
+        moved = True
+        while moved:  # step over every blocked interval y falls into
+            moved = False
+            for b1, b2 in e.get("blocked", ()):
+                if b1 < y < b2:
+                    y, moved = b2, True
         if y > hi:
             raise RuntimeError(f"no room for a wire to {e['inst']}.{e['pin']} on its trunk {e['span']}")
         e["y"] = y
@@ -717,6 +798,12 @@ def assemble(cell: str, schematic: Path, subdirs: dict[str, Path], order: list[s
             t = infos[sub]["routes"][pin]["trunk"]
             tb = [iu(v) for v in t]
             e = dict(inst=x.name, pin=pin, net=net, x=(tb[0] + tb[2]) // 2 + dx, span=(tb[1] + dy, tb[3] + dy))
+            # the cell's own metal4 wires (from its `beside` groups) that reach left of this trunk:
+            # the wire here must pass them at metal4 spacing, pads included
+            clear = A["wire_w"] // 2 + R["via_ext"] + iu(0.30) + iu(0.05)
+            e["blocked"] = sorted((iu(w[1]) + dy - clear, iu(w[3]) + dy + clear)
+                                  for r in infos[sub]["routes"].values() for w in r.get("m4", ())
+                                  if iu(w[0]) + dx <= e["x"] + clear)
             ends.append(e)
             nets.setdefault(net, []).append(e)
     missing = [p for p in ports if p not in nets]
