@@ -63,9 +63,9 @@ def _lkey(l: float) -> str:
 
 
 def lengths(spec: dict) -> list[float]:
-    """design.l and design.l_bias plus the comparison lengths, each once, ascending."""
+    """design.l, design.l_bias, design.l_mirror plus the comparison lengths, each once, ascending."""
     d = spec["design"]
-    return sorted({float(d["l"]), float(d["l_bias"]), *COMPARE_L})
+    return sorted({float(d["l"]), float(d["l_bias"]), float(d.get("l_mirror", d["l"])), *COMPARE_L})
 
 
 def device_list(spec: dict) -> list[dict]:

@@ -198,7 +198,11 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     cl = spec["load"]["cl"]
     L, LB = float(d["l"]), float(d["l_bias"])
     vs = d["vdsat"]
+    # the NMOS mirror M4/M5 may be longer than the signal length: its Vt mismatch, referred to the input
+    # by gm4/gm1 (about 1.2), dominates the offset sigma (design-log, session 2)
+    LM = float(d.get("l_mirror", L))
     n, p, nb = devdata(dev, "n", L), devdata(dev, "p", L), devdata(dev, "n", LB)
+    nm = devdata(dev, "n", LM)
     kpn = lambda vov, x=n: _interp(x["kp_vov"], vov)
     kpp = lambda vov: _interp(p["kp_vov"], vov)
     gmid_n = lambda vov: _interp(n["gm_id"], vov)
@@ -223,7 +227,10 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     # 3. W/L from the chosen Vdsat: (W/L) = 2 I / (KP Vdsat^2), KP read at that overdrive
     wl_unit = D.wl_from_vdsat(i_unit, kpp(vs["tail"]), vs["tail"])
     wl1 = D.wl_from_vdsat(i1, kpp(vs["input"]), vs["input"])
-    wl4 = D.wl_from_vdsat(i1, kpn(vs["mirror"]), vs["mirror"])
+    # a longer mirror keeps Vgs4 = Vth(L) + Vdsat_mirror (the ICMR low end and M6's gate stay put):
+    # its overdrive rises by Vth(L) - Vth(LM), which also lowers gm4 and so its input-referred mismatch
+    vov4 = vs["mirror"] + n["vth"] - nm["vth"]
+    wl4 = D.wl_from_vdsat(i1, kpn(vov4, nm), vov4)
     # M6 has the same Vgs as M4 (n5 sits at Vgs4: no systematic offset) but its own length L6, so its
     # overdrive is Vgs4 - Vth(L6):  vov6 = Vth(L) + Vdsat_mirror - Vth(L6),  (W/L)6 = 2 I6/(KP(L6) vov6^2)
     n6 = devdata(dev, "n", L6)
@@ -231,11 +238,11 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     wl6 = D.wl_from_vdsat(i_out, _interp(n6["kp_vov"], vov6), vov6)
     gm1 = i1 * gmid_p(vs["input"])
     gm6 = i_out * _interp(n6["gm_id"], vov6)
-    gm4 = i1 * gmid_n(vs["mirror"])
-    h.update(wl1=wl1, wl4=wl4, wl6=wl6, wl_unit=wl_unit, gm1=gm1, gm6=gm6, gm4=gm4)
+    gm4 = i1 * _interp(nm["gm_id"], vov4)
+    h.update(vov4=vov4, wl1=wl1, wl4=wl4, wl6=wl6, wl_unit=wl_unit, gm1=gm1, gm6=gm6, gm4=gm4)
 
     # 4. gain from the gm and output-resistance product (lambda from the op points)
-    h["a0"] = D.dc_gain(gm1, gm6, D.ro(p["lambda"], i1), D.ro(n["lambda"], i1),
+    h["a0"] = D.dc_gain(gm1, gm6, D.ro(p["lambda"], i1), D.ro(nm["lambda"], i1),
                         D.ro(n6["lambda"], i_out), D.ro(p["lambda"], i_out))
     h["vov6"] = vov6
     h["a0_db"] = 20 * math.log10(h["a0"])
@@ -244,9 +251,9 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     h["icmr"] = D.icmr(vdd, 0.0, n["vth"], vs["mirror"], p["vth"], vs["tail"], vs["input"])
     h["out_range"] = D.output_range(vdd, 0.0, vs["mirror"], vs["tail"])
     # 5. mirror pole gm4/C4 > sqrt(3) wT, C4 = gate caps of M4, M5 + drain caps at node 4
-    c4 = 2 * wl4 * L * (n["cgg_per_um"] + n["cdb_per_um"]) + wl1 * L * (p["cgd_per_um"] + p["cdb_per_um"])
+    c4 = 2 * wl4 * LM * (nm["cgg_per_um"] + nm["cdb_per_um"]) + wl1 * L * (p["cgd_per_um"] + p["cdb_per_um"])
     h.update(c4=c4, mirror_pole_ok=D.mirror_pole_ok(gm4, c4, d["gbw_design"]),
-             wl4_min=D.min_wl4(kpn(vs["mirror"]), i1, c4, d["gbw_design"]),
+             wl4_min=D.min_wl4(kpn(vov4, nm), i1, c4, d["gbw_design"]),
              mirror_pole_hz=gm4 / c4 / (2 * math.pi))
     # 6. Rz: the LHP zero cancels the real output pole. D.rz_miller puts the zero at gm6/CL, which
     # holds only for C1 << Cc; here C1 (M6's gate) is about 0.6 Cc, and the real pole is lower:
@@ -254,7 +261,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     # Zero of D.miller_tf: |z| = 1/(Cc (Rz - 1/gm6)); |z| = |p2|  =>  Rz = 1/gm6 + 1/(Cc |p2|).
     # (design-log 2026-12-17: Rz swept 0.5..2.8 x rz_miller at three corners, PM peaked near 1.8 x;
     # this relation gives 1.66 x.)
-    c1 = wl6 * L6 * n6["cgg_per_um"] + wl4 * L * n["cdb_per_um"] + wl1 * L * p["cdb_per_um"]
+    c1 = wl6 * L6 * n6["cgg_per_um"] + wl4 * LM * nm["cdb_per_um"] + wl1 * L * p["cdb_per_um"]
     h["c1"] = c1
     cl_eff = cl + wl6 * L6 * n6["cdb_per_um"] + m7 * max(wl_unit * L, UNIT_P_MIN_W) * p["cdb_per_um"]
     p2 = D.miller_p2(gm6, c1, cl_eff, cc)
@@ -265,8 +272,9 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     dv: dict = {}
     # fingers in fours: the pair is laid out as a 2x2 common centroid (ABBA over BAAB)
     dv["M1"] = dv["M2"] = mos(wl1 * L, L, nf=4 * max(1, math.ceil(wl1 * L / FINGER_MAX / 4)))
-    dv["M4"] = dv["M5"] = mos(wl4 * L, L)
-    dv["M6"] = mos(wl6 * L6, L6)
+    dv["M4"] = dv["M5"] = mos(wl4 * LM, LM)
+    # M6 likewise in fours: the layouts split it over four units
+    dv["M6"] = mos(wl6 * L6, L6, nf=4 * max(1, math.ceil(wl6 * L6 / FINGER_MAX / 4)))
     unit = mos(max(wl_unit * L, UNIT_P_MIN_W), L)
     dv["M3"] = {**unit, "m": m3}
     dv["M7"] = {**unit, "m": m7}
@@ -304,7 +312,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
         dv["M8"] = {**mos(wl8 * L, L), "model": NMOS_LVT}
         dv["MB5"] = dict(unit)
         dv["MB6"] = {**mos(D.wl_from_vdsat(i_unit, kpn(vov8), vov8) * L, L), "model": NMOS_LVT}
-        dv["MB7"] = mos(wl4 * L * i_unit / i1, L)
+        dv["MB7"] = mos(wl4 * LM * i_unit / i1, LM)
         # The square-law Rz misses the lvt device's own KP and its moderate inversion: one tt op of the
         # whole cell reads M8's channel conductance and scales W8 (Rz ~ 1/W8 in deep triode).
         w8, cal8 = calibrate_m8(spec, dv, h["rz"])
@@ -312,7 +320,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
         h.update(cal8)
     elif topo == "c":
         # cascodes as the mirror; MB9 at twice the overdrive puts vcn one Vdsat above Vgs
-        dv["M4C"] = dv["M5C"] = dict(dv["M4"])
+        dv["M4C"] = dv["M5C"] = mos(wl4 * L, L)
         vov9 = 2 * vs["mirror"] + 0.05
         dv["MB8"] = dict(unit)
         dv["MB9"] = mos(D.wl_from_vdsat(i_unit, kpn(vov9), vov9) * L, L)

@@ -26,6 +26,7 @@ TOPOLOGIES = {"a", "b", "c"}
 SWITCHES = {"bootstrap", "tgate"}
 DESIGN_KEYS = {"nmos", "pmos", "l", "l_bias", "power_budget", "bias_fraction", "vdsat",
                "gbw_design", "cc_over_cl", "vcm"}
+OPTIONAL_DESIGN_KEYS = {"l_mirror"}   # defaults to design.l
 
 
 class SpecError(ValueError):
@@ -148,11 +149,13 @@ def validate(s) -> dict:
         raise SpecError(f"spec: hold.cycles: expected an odd integer below npts/2 (coherent), got {m!r}")
 
     d = s["design"]
-    _keys(d, DESIGN_KEYS, "design")
+    _keys(d, DESIGN_KEYS | OPTIONAL_DESIGN_KEYS, "design")
     for k in sorted(DESIGN_KEYS):
         _need(d, k, "design")
     for k in ("l", "l_bias", "power_budget", "bias_fraction", "gbw_design", "cc_over_cl", "vcm"):
         _num(d[k], f"design.{k}", positive=True)
+    if "l_mirror" in d:
+        _num(d["l_mirror"], "design.l_mirror", positive=True)
     if d["l"] < 0.15:
         raise SpecError(f"spec: design.l: {d['l']} um below the 1.8 V devices' 0.15 um")
     if not isinstance(d["vdsat"], dict):

@@ -127,12 +127,13 @@ design:
   pmos: sky130_fd_pr__pfet_01v8_lvt     # low-Vth PMOS: the standard one leaves no ICMR at 1.8 V
   l: 1.0                 # um, signal devices: the lvt PMOS has lambda 0.33/V at 0.5 um, 0.12/V at 1 um
   l_bias: 1.0            # um, bias devices
-  power_budget: 0.81e-3  # W at 1.8 V -> 450 uA at tt: the bias current rises 1.36x at fs/125 C/1.98 V (design-log)
+  l_mirror: 1.25         # um, NMOS mirror M4/M5: its mismatch dominated the offset sigma at 1.0 (design-log, session 2)
+  power_budget: 0.775e-3 # W at 1.8 V: worst corner (fs/125 C/1.98 V) 1.35x the tt current; m3 = 6 bias units (design-log, session 2)
   bias_fraction: 0.1     # bias branch current / total
   vdsat:                 # overdrives; M6 takes the mirror's (same Vgs: no systematic offset),
     input: 0.10          # V, input pair, moderate inversion: gm/Id and ICMR
     mirror: 0.12         # V, M4/M5 (ICMR low end = Vthn + this - |Vthp|; sets M6 overdrive: output low end)
     tail: 0.10           # V, M3 and every PMOS current source (ICMR high end, output high end)
   gbw_design: 1.3e+8    # Hz, design target above the limit for corner margin
-  cc_over_cl: 0.3
+  cc_over_cl: 0.32       # PM margin for the 6-unit tail (design-log, session 2)
   vcm: 0.70              # V, hold-path common mode

@@ -1,0 +1,139 @@
+# FullrateHoldStudy specification: the one input of the study.
+# `brief:` is the user's figure, never edited. `limit:` is the figure checked; it may differ from
+# `brief:` only where `revised:` gives the milestone-1 engineering reason (reports/milestone-1.md).
+# After milestone 1 the limits are fixed.
+version: 1
+seed: 20261216
+montecarlo:
+  samples: 64            # full study; the short form (make check) uses short_samples
+  short_samples: 24
+supply:
+  vdd: 1.8               # V, nominal
+load:
+  cl: 2.0e-12            # F, the brief's op-amp load
+corners:
+  process: [tt, ss, ff, sf, fs]
+  temp: [-40, 27, 125]   # C
+  vdd: [1.62, 1.8, 1.98] # V (1.8 V +/- 10 %)
+  short:                 # the short form CI runs: typical and two extremes
+    - {process: tt, temp: 27, vdd: 1.8}
+    - {process: ss, temp: 125, vdd: 1.62}
+    - {process: ff, temp: -40, vdd: 1.98}
+table:
+  dc_gain:
+    name: DC open-loop gain
+    brief: 60
+    limit: 60
+    unit: dB
+    direction: min
+    bench: loopgain
+    blocks: [opamp]
+  gbw:
+    name: Unity-gain frequency of the loop gain
+    brief: 100
+    limit: 100
+    unit: MHz
+    direction: min
+    bench: loopgain
+    blocks: [opamp]
+  pm:
+    name: Phase margin, unity-gain buffer, 2 pF
+    brief: 60
+    limit: 60
+    unit: deg
+    direction: min
+    bench: loopgain
+    blocks: [opamp]
+  out_range:
+    name: Linear output range (open-loop gain above half its peak)
+    brief: 1.0
+    limit: 1.0
+    unit: V
+    direction: min
+    bench: outrange
+    blocks: [opamp]
+  slew:
+    name: Slew rate, 10-90 %, slower edge
+    brief: 50
+    limit: 50
+    unit: V/us
+    direction: min
+    bench: step
+    blocks: [opamp]
+  settle:
+    name: 0.1 % settling of a 0.5 V step, unity gain, 2 pF
+    brief: 20
+    limit: 20
+    unit: ns
+    direction: max
+    bench: step
+    blocks: [opamp]
+  offset_sigma:
+    name: Input offset, mismatch sigma
+    brief: 2
+    limit: 2
+    unit: mV
+    direction: max
+    bench: offset_mc
+    blocks: [opamp]
+  i_amp:
+    name: Amplifier supply current (amplifier and bias)
+    brief: 600
+    limit: 600
+    unit: uA
+    direction: max
+    bench: op
+    blocks: [opamp]
+  area:
+    name: Area
+    brief: 0.015
+    limit: 0.015
+    unit: mm2
+    direction: max
+    bench: area
+    blocks: [opamp]
+  sndr:
+    name: Hold-path SNDR, 50 MS/s, 0.8 Vpp near-Nyquist tone, coherent 64-point FFT
+    brief: 54
+    limit: 54
+    unit: dB
+    direction: min
+    bench: holdfft
+    blocks: [th]
+topologies:
+  a:
+    name: Miller, res_high_po nulling resistor
+    rz: res_high_po
+  b:
+    name: Miller, tracking triode-NMOS nulling resistor
+    rz: tracking_nmos
+  c:
+    name: Indirect compensation through a cascode node
+    rz: none
+switches:
+  bootstrap:
+    name: Bootstrapped NMOS switch
+  tgate:
+    name: Transmission gate
+hold:
+  ch: 1.0e-12            # F, cap_mim_m3_1
+  fs: 5.0e+7             # Hz
+  npts: 64
+  amplitude_vpp: 0.8
+  cycles: 31             # odd and prime to 64: fin = 31/64 * fs = 24.22 MHz
+design:
+  # the designer's choices; everything else follows from the coded hand analysis
+  nmos: sky130_fd_pr__nfet_01v8
+  pmos: sky130_fd_pr__pfet_01v8_lvt     # low-Vth PMOS: the standard one leaves no ICMR at 1.8 V
+  l: 1.0                 # um, signal devices: the lvt PMOS has lambda 0.33/V at 0.5 um, 0.12/V at 1 um
+  l_bias: 1.0            # um, bias devices
+  l_mirror: long        # a word where a length belongs
+  power_budget: 0.775e-3 # W at 1.8 V: worst corner (fs/125 C/1.98 V) 1.35x the tt current; m3 = 6 bias units (design-log, session 2)
+  bias_fraction: 0.1     # bias branch current / total
+  vdsat:                 # overdrives; M6 takes the mirror's (same Vgs: no systematic offset),
+    input: 0.10          # V, input pair, moderate inversion: gm/Id and ICMR
+    mirror: 0.12         # V, M4/M5 (ICMR low end = Vthn + this - |Vthp|; sets M6 overdrive: output low end)
+    tail: 0.10           # V, M3 and every PMOS current source (ICMR high end, output high end)
+  gbw_design: 1.3e+8    # Hz, design target above the limit for corner margin
+  cc_over_cl: 0.32       # PM margin for the 6-unit tail (design-log, session 2)
+  vcm: 0.70              # V, hold-path common mode
