@@ -321,7 +321,8 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     elif topo == "c":
         # cascodes as the mirror; MB9 at twice the overdrive puts vcn one Vdsat above Vgs
         dv["M4C"] = dv["M5C"] = mos(wl4 * L, L)
-        vov9 = 2 * vs["mirror"] + 0.05
+        # M4's Vds = Vgs(MB9) - Vgs(M4C): one Vdsat of M4 plus M4C's body effect (Vsb = Vds4) and margin
+        vov9 = vov4 + vs["mirror"] + 0.15
         dv["MB8"] = dict(unit)
         dv["MB9"] = mos(D.wl_from_vdsat(i_unit, kpn(vov9), vov9) * L, L)
         gmc = gm4

@@ -121,3 +121,64 @@ Time box ran out before this was resolved, the layout (MC1/MC2 in layout/opamp_c
 `fullrate op` was not run: the changes were reverted; the diff is kept outside the repo
 (/tmp/topo_c_option2.patch). Next steps to try: stiffer vcn/vbn for the cascode (or feed MC1 from its own
 diode), or option 3 (Rz in series with Cc).
+
+## Session 2 (2026-12-16): corner failures traced to the input window; current, offset, area fixed
+Method: a quick driver ran the project benches (op, loopgain, step, outrange; offset MC 64 at tt) at all
+45 corners for each variant; counts below are failing (row, corner) pairs of opamp_b, offset and area
+excluded. Start (committed spec of session 1): 16 (gain 4, GBW 4, out range 1, slew 1, settle 5, current 1).
+
+### 8. Where the corner failures come from: the PMOS-input window moves with |Vth| of the lvt PMOS
+ngspice op of opamp_b at vcm 0.70 V (M1 = input device, M3 = tail, M4 = mirror diode):
+| corner | Vth M1 | Vsg M1 | Vsd M1 / Vdsat | Vsd M3 / Vdsat | ICMR (icmr bench) |
+|---|---|---|---|---|---|
+| tt/27/1.8 | 0.474 | 0.574 | 0.565 / 0.130 | 0.526 / 0.131 | 0.279 .. 1.149 |
+| fs/125/1.62 | 0.133 | 0.311 | 0.287 / 0.198 | 0.609 / 0.192 | 0.636 .. 1.168 |
+| fs/125/1.98 | 0.133 | 0.324 | 0.289 / 0.207 | 0.957 / 0.197 | 0.644 .. 1.521 |
+| sf/-40/1.62 | 0.751 | 0.787 | 0.806 / 0.078 | 0.133 / 0.086 | 0.035 .. 0.783 |
+| ss/-40/1.62 | 0.690 | 0.741 | 0.710 / 0.085 | 0.179 / 0.092 | 0.106 .. 0.827 |
+The lvt PMOS threshold spans 0.13 V (fs/125) to 0.75 V (sf/-40) (reports/devices.md: 0.130 / 0.750 at L = 1).
+The window's span, VDD - Vsd3,sat - Vgs4 - Vsd1,sat (about 0.85 V at 1.62 V), does not depend on |Vth|;
+its position does, by that 0.62 V. Intersection of the windows at fs/125 and sf/-40/1.62: 0.64 .. 0.78 V.
+- DC gain at fs/125 (53.6 dB, all three supplies): M1 at Vsd 0.29 V for Vdsat 0.20 V, gds1 24.8 uS vs
+  6.8 uS at tt; the gain falls before the ICMR bench calls the device out of saturation.
+- Settling at fs/125 (falling edge to 0.45 V) and at the cold 1.62 V corners (rising edge to 0.95 V):
+  the step bench's 0.5 V step about vcm (0.45 .. 0.95 V) leaves the window at every corner that fails
+  (step_in_icmr = 0 there); ss/27/1.62 with icmr_hi 0.896 V still settles in 18.9 ns.
+- Slew and GBW at sf/-40/1.62: tail at Vsd 0.13 V for 0.086 V Vdsat; the bias current there is 60 % of tt.
+Tried: every NMOS lvt (sky130_fd_pr__nfet_01v8_lvt, so Vgs4 falls): ICMR low end at fs/125 0.64 -> 0.54 V,
+but gain only 53.6 -> 57.0 dB there, -2.6 dB at tt (lower ro), and the calibrated bias drew 13 % more
+(i_amp 500.7 uA tt, 709.8 fs/125/1.98): not kept. vcm 0.60 with it: fs/125 gain 50 dB. No vcm fits
+0.45 .. 0.95 V at both fs/125 and sf/-40/1.62 with this input stage; a wider window needs another input
+stage (complementary pair, or a level-shifted mirror) or the 3.3 V option: left for a later issue.
+These rows stay red and are named in the note.
+
+### 9. Current at fs/125/1.98: power_budget 0.81 -> 0.775 mW
+The worst-corner current is 1.35-1.41 x tt (beta multiplier). At 0.775 mW the unit is 14.35 uA and the
+tail rounds to m3 = 6 units (was 5), M7 to 20 units (was 22): i_amp worst 621.7 -> 575.0 uA (fs/125/1.98).
+The bigger tail gave GBW margin (worst 91.4 -> 112.1 MHz) but PM fell to 55.6 deg (fs/-40/1.62).
+
+### 10. Cc/CL 0.30 -> 0.32 (PM for the 6-unit tail)
+Swept 0.25 / 0.26 / 0.27 / 0.28 / 0.32 at seven corners: 0.25-0.28 lose PM at ss/125/1.62 (56-61 deg);
+0.32 at 45 corners: PM worst 63.3 deg, GBW worst 102.1 MHz, slew worst 51.4 V/us, current 575 uA:
+failing pairs 16 -> 11 (gain 3, out range 1, settle 7: all of section 8).
+gbw_design 1.2e8 (m3 = 5 at 0.775 mW) was worse: 19 (GBW fails at nine 1.62 V / hot corners).
+Tail Vdsat 0.09 / 0.08: no fewer failing pairs (gain at ff/125 and slew at sf/-40/1.62 trade in).
+
+### 11. Offset: the NMOS mirror is lengthened (spec design.l_mirror = 1.25 um)
+Pelgrom split from 64-sample MC at tt: sigma 2.10 mV (L4 = 1) vs 1.72 mV (L4 = 2, same Vgs4) gives
+pair ~1.6 mV, mirror ~1.3 mV (referred by gm4/gm1). A longer mirror at the same Vdsat lowered Vgs4
+(Vth falls with L in this kit), so M6 (Vgs6 = Vgs4 at L = 0.5) doubled in width and PM fell 10 deg;
+the sizing now keeps Vgs4 = Vth(L) + Vdsat_mirror: the mirror's overdrive rises by Vth(L) - Vth(L4)
+(0.146 V at 1.5 um), which also lowers gm4. MC (64, tt): L4 1.0 / 1.25 / 1.5 -> 1.95 / 1.81 / 1.71 mV;
+GBW cost at sf/-40/1.62 (mirror pole 351 -> 208 MHz at 1.5 um): 102 / 99 / 95 MHz. Chosen 1.25.
+
+### 12. Junction areas in the netlists; post-layout phase margin
+Pre-layout decks had no AD/AS/PD/PS: the models then add no drain/source junction capacitance. The
+cell template now writes them as the layout draws fingers (0.29 um diffusion, inner ones shared); LVS
+still matches with properties. Effect at tt: PM 66.9 -> 64.4 deg, worst of 45 59.3 deg (fs/-40/1.62).
+The extracted opamp_b (layout of this sizing) is still ~6 deg lower at tt (58.3 vs 64.4, GBW 104.5 vs
+114 MHz, slew 67 vs 84 V/us). Removing the extracted capacitors node by node: n4 +1.8 deg, tail (the
+pair's n-well, 108 fF to substrate) +1.7, n5 +1.2, out +0.9; resistances change nothing. No single
+node: the margin must come from p2 (gm6/C1), which the current limit (575 of 600 uA) leaves little
+room for. Rz swept x0.7 .. x1.5 (W8): the sized Rz is the PM optimum at tt and ss/125 (x0.85: 63.3,
+x1.15: 63.1 deg at tt). Mirror Vdsat 0.14 / 0.15 (smaller M6): PM +1.5 deg at tt, worse at fs/-40/1.62.
