@@ -41,6 +41,9 @@ Set `FULLRATE_JOBS` to limit parallel simulations (default: all cores); `FULLRAT
 at all 45 corners with the full Monte Carlo, the hold path with opamp_b as buffer, the post-layout
 short form of all three op-amps, and writes `reports/figures/`, `reports/baseline.csv` and the
 datasheet. Each run leaves a record in `build/runs/` for `make compare`.
+It exits non-zero when a deck fails to run or a signed-off block misses a row; at the committed
+sizing two post-layout output-range decks of opamp_c (unstable, phase margin below 0) time out, so
+`make run` ends with exit 1 after writing every report (reports/design-log.md, session 2).
 
 Generated output goes to `build/` (ignored); short reports to `reports/`. GDS, waveforms and
 extraction output are never committed.
