@@ -175,7 +175,7 @@ GBW cost at sf/-40/1.62 (mirror pole 351 -> 208 MHz at 1.5 um): 102 / 99 / 95 MH
 ### 12. Junction areas in the netlists; post-layout phase margin
 Pre-layout decks had no AD/AS/PD/PS: the models then add no drain/source junction capacitance. The
 cell template now writes them as the layout draws fingers (0.29 um diffusion, inner ones shared); LVS
-still matches with properties. Effect at tt: PM 66.9 -> 64.4 deg, worst of 45 59.3 deg (fs/-40/1.62).
+still matches with properties. Effect (opamp_b, same sizes with and without): PM 66.3 -> 64.4 deg at tt, 61.2 -> 59.3 deg at fs/-40/1.62 (the worst of 45).
 The extracted opamp_b (layout of this sizing) is still ~6 deg lower at tt (58.3 vs 64.4, GBW 104.5 vs
 114 MHz, slew 67 vs 84 V/us). Removing the extracted capacitors node by node: n4 +1.8 deg, tail (the
 pair's n-well, 108 fF to substrate) +1.7, n5 +1.2, out +0.9; resistances change nothing. No single
