@@ -205,7 +205,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     nm = devdata(dev, "n", LM)
     kpn = lambda vov, x=n: _interp(x["kp_vov"], vov)
     kpp = lambda vov: _interp(p["kp_vov"], vov)
-    gmid_n = lambda vov: _interp(n["gm_id"], vov)
+    gmid_n = lambda vov, x=n: _interp(x["gm_id"], vov)
     gmid_p = lambda vov: _interp(p["gm_id"], vov)
     h: dict = {}
 
@@ -238,7 +238,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     wl6 = D.wl_from_vdsat(i_out, _interp(n6["kp_vov"], vov6), vov6)
     gm1 = i1 * gmid_p(vs["input"])
     gm6 = i_out * _interp(n6["gm_id"], vov6)
-    gm4 = i1 * _interp(nm["gm_id"], vov4)
+    gm4 = i1 * gmid_n(vov4, nm)
     h.update(vov4=vov4, wl1=wl1, wl4=wl4, wl6=wl6, wl_unit=wl_unit, gm1=gm1, gm6=gm6, gm4=gm4)
 
     # 4. gain from the gm and output-resistance product (lambda from the op points)

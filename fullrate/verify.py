@@ -65,18 +65,23 @@ def drc_klayout(d: Path, cell: str) -> dict:
 
 
 # ---------------------------------------------------------------- LVS
-def extract_lvs(d: Path, cell: str) -> Path:
-    s = _tcl(d, "ext_lvs.tcl", f"""load {cell} -silent
+def _extract_for_lvs(d: Path, cell: str, tag: str, out: str, hierarchy: bool) -> Path:
+    """Magic LVS extraction of cell into d/out (ext files in d/tag); hierarchy keeps subcells as subcircuits."""
+    s = _tcl(d, f"{tag}.tcl", f"""load {cell} -silent
 select top cell
-extract path ext_lvs
+extract path {tag}
 extract all
 ext2spice lvs
-ext2spice hierarchy off
+ext2spice hierarchy {'on' if hierarchy else 'off'}
 ext2spice subcircuit top on
-ext2spice -p ext_lvs -o {cell}_ext.spice {cell}""")
-    (d / "ext_lvs").mkdir(exist_ok=True)
-    run_magic(s, d, d / "ext_lvs.log")
-    return d / f"{cell}_ext.spice"
+ext2spice -p {tag} -o {out} {cell}""")
+    (d / tag).mkdir(exist_ok=True)
+    run_magic(s, d, d / f"{tag}.log")
+    return d / out
+
+
+def extract_lvs(d: Path, cell: str) -> Path:
+    return _extract_for_lvs(d, cell, "ext_lvs", f"{cell}_ext.spice", hierarchy=False)
 
 
 _FIXED_RES = re.compile(r"\b(sky130_fd_pr__res_x?high_po)_(\d)p(\d\d)\b")
@@ -327,17 +332,7 @@ def lvs_hier(d: Path, cell: str, schematic: Path, subcells: list[str]) -> dict:
     each subcell's definition is replaced by its own flat LVS extraction (from the same .mag, dummies
     dropped as in lvs()), so netgen compares th_*/opamp_* cell by cell and then the top, which
     connects them. A subcircuit pin list that differs between the two extractions is an error."""
-    s = _tcl(d, "ext_hier.tcl", f"""load {cell} -silent
-select top cell
-extract path ext_hier
-extract all
-ext2spice lvs
-ext2spice hierarchy on
-ext2spice subcircuit top on
-ext2spice -p ext_hier -o {cell}_hier.spice {cell}""")
-    (d / "ext_hier").mkdir(exist_ok=True)
-    run_magic(s, d, d / "ext_hier.log")
-    hier = _blocks((d / f"{cell}_hier.spice").read_text())
+    hier = _blocks(_extract_for_lvs(d, cell, "ext_hier", f"{cell}_hier.spice", hierarchy=True).read_text())
     if cell not in hier:
         return {"ok": False, "error": f"no subckt {cell} in the hierarchical extraction"}
     sch = Path(schematic).read_text()
