@@ -6,6 +6,7 @@ is reported as failed with its name: never dropped, never counted as a pass.
 """
 from __future__ import annotations
 
+import functools
 import os
 import re
 import shutil
@@ -16,9 +17,17 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import BUILD, ROOT
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "spinit"
+COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+KIT_LIB = COMBINED / "sky130.lib.spice"     # the kit's own library (the exactness test's reference)
+LIB = KIT_LIB                               # kept for the device report's provenance line
+SPINIT = COMBINED / "spinit"
+MODEL_TEMPLATE = ROOT / "models" / "sky130_continuous.lib.j2"
+MODEL_LIB = BUILD / "models" / "sky130_continuous.lib"
+# the corner sections the study uses: process corners, their mismatch twins, global process MC
+SECTIONS = [c for p in ("tt", "ss", "ff", "sf", "fs") for c in (p, f"{p}_mm")] + ["mc"]
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 
 _RES = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)
@@ -35,12 +44,51 @@ def require(tool: str) -> str:
     return path
 
 
+def kit_sections(kit_lib: Path = KIT_LIB, drop: str = "") -> list[dict]:
+    """The kit's corner sections, read from its own library, keeping only the `continuous/` includes.
+
+    The rest of each section (corners/<c>.spice, specialised cells, rescap, parameters/ for mc) holds
+    the legacy discrete models, which no device of this study instantiates. `drop` removes one include
+    (the exactness test's planted fault)."""
+    text = kit_lib.read_text()
+    out = []
+    for name in SECTIONS:
+        m = re.search(rf"(?ms)^\.lib {name}\s*$(.*?)^\.endl {name}\b", text)
+        if not m:
+            raise ToolMissing(f"tool missing: section '{name}' not found in the SKY130 library {kit_lib}")
+        body = m.group(1)
+        par = dict(re.findall(r"(?m)^\.param (MC_MM_SWITCH|MC_PR_SWITCH)=(\d)", body))
+        files = [f for f in re.findall(r"(?m)^\.include (continuous/\S+)", body) if not (drop and drop in f)]
+        out.append(dict(name=name, mm=par["MC_MM_SWITCH"], pr=par["MC_PR_SWITCH"], files=files))
+    return out
+
+
+@functools.lru_cache(maxsize=None)
+def _model_text(drop: str = "") -> str:
+    if not KIT_LIB.exists():
+        raise ToolMissing(f"tool missing: SKY130 model library {KIT_LIB} (set PDK_ROOT)")
+    import jinja2
+    return jinja2.Template(MODEL_TEMPLATE.read_text(), keep_trailing_newline=True).render(
+        kit=str(COMBINED), sections=kit_sections(drop=drop))
+
+
+def model_lib(dest: Path = MODEL_LIB, drop: str = "") -> Path:
+    """Render the project's model entry point (build/models/), pointing into the kit where it lies."""
+    text = _model_text(drop)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    if not dest.exists() or dest.read_text() != text:
+        tmp = dest.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(text)
+        tmp.replace(dest)      # atomic: parallel steps never read half a file
+    return dest
+
+
 def lib_line(process: str, mismatch: bool = False) -> str:
-    """The kit's corner section; `_mm` sections add per-instance mismatch (MC_MM_SWITCH)."""
-    if not LIB.exists():
-        raise ToolMissing(f"tool missing: SKY130 model library {LIB} (set PDK_ROOT)")
+    """Our corner section; `_mm` sections add per-instance mismatch (MC_MM_SWITCH)."""
     sec = f"{process}_mm" if mismatch else process
-    return f".lib {LIB} {sec}"
+    if sec not in SECTIONS:
+        raise ToolMissing(f"tool missing: model section '{sec}' (study sections: {' '.join(SECTIONS)})")
+    return f".lib {model_lib()} {sec}"
 
 
 def prepare_dir(d: Path) -> Path:
