@@ -4,7 +4,7 @@ VENV    := .venv
 VPY     := $(VENV)/bin/python
 SPEC    ?= spec/frontend.yaml
 
-.PHONY: run test check design op milestone devices layout datasheet compare clean venv
+.PHONY: run test check quick unmet release bench design op milestone devices layout frontend datasheet compare clean venv
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -21,6 +21,19 @@ test: venv
 
 check: venv
 	$(VPY) -m fullrate check $(SPEC)
+
+# the central block at tt only, every row beside its limit (seconds: for sizing iterations)
+quick: venv
+	$(VPY) -m fullrate quick $(SPEC)
+
+# the list of figures not yet met (reports/unmet.yaml, written by `make run`) and the release line
+unmet: venv
+	$(VPY) -m fullrate unmet $(SPEC)
+
+# tag the published baseline and datasheet; refused while reports/unmet.yaml holds a row
+release: venv
+	$(VPY) -m fullrate release $(SPEC)
+	git tag -a "release-$$(date +%Y%m%d)" -m "FullrateHoldStudy release: reports/baseline.csv, reports/datasheet.md"
 
 devices design op milestone layout frontend: venv
 	$(VPY) -m fullrate $@ $(SPEC)

@@ -10,16 +10,26 @@ from .sim import ToolMissing
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="fullrate")
-    ap.add_argument("step", choices=["check-spec", "devices", "design", "op", "milestone", "check", "layout", "frontend", "run"])
+    ap.add_argument("step", choices=["check-spec", "devices", "design", "op", "milestone", "check", "quick", "layout", "frontend", "run", "unmet", "release"])
     ap.add_argument("spec_file", nargs="?", default=str(specmod.DEFAULT))
     ap.add_argument("--topologies", default=None,
                     help="layout: which op-amps (default: the central block in CI, all in run)")
     a = ap.parse_args(argv)
     try:
         s = specmod.load(a.spec_file)
+        if a.step not in ("unmet", "release"):
+            from . import sim
+            sim.check_kit()
+            sim.check_tools()
         if a.step == "check-spec":
-            print(f"spec ok: {a.spec_file} ({len(s['table'])} rows, {len(specmod.all_corners(s))} corners, seed {s['seed']})")
+            print(f"spec ok: {a.spec_file} ({len(s['table'])} rows, {len(specmod.all_corners(s))} corners, seed {s['seed']}); "
+                  f"kit {sim.PDK_ROOT / 'sky130A'}; tools ngspice 45, magic 8.3, klayout 0.30, netgen, openvaf")
             return 0
+        if a.step in ("unmet", "release"):
+            from . import unmet
+            listed = unmet.load()
+            print("\n".join(unmet.lines(listed) + [unmet.release_line(listed)]))
+            return 1 if (listed and a.step == "release") else 0
         from . import flow
         return flow.run_step(a.step, s, a.topologies)
     except (specmod.SpecError, ToolMissing) as e:

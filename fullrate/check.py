@@ -161,7 +161,7 @@ def measure(spec: dict, netlists: dict[str, Path], areas: dict[str, float | None
 
 
 def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict], mc_samples: int,
-        outdir: Path, label: str, buffer_topo: str = "b") -> int:
+        outdir: Path, label: str, buffer_topo: str = "b", hold: bool = True) -> int:
     t0 = time.time()
     from .postlayout import layout_area
     areas, area_src = {}, {}
@@ -180,12 +180,13 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         write_tables(spec, block, rows[block], meas[block], outdir / "figures",
                      f"{spec['topologies'][topo]['name']} ({label})")
         all_rows += rows[block]
-    print(f"[fullrate] {label}: hold path, both switches, buffer opamp_{buffer_topo}", file=sys.stderr, flush=True)
-    hrows, hfailed, _raw = hold_rows(spec, corners, buffer_topo, netlists[buffer_topo])
-    write_hold_tables(spec, hrows, outdir / "figures", label)
-    failed += hfailed
     cmp_text = comparison(spec, all_rows)
-    all_rows += hrows
+    if hold:
+        print(f"[fullrate] {label}: hold path, both switches, buffer opamp_{buffer_topo}", file=sys.stderr, flush=True)
+        hrows, hfailed, _raw = hold_rows(spec, corners, buffer_topo, netlists[buffer_topo])
+        write_hold_tables(spec, hrows, outdir / "figures", label)
+        failed += hfailed
+        all_rows += hrows
     (outdir / "figures" / "comparison.md").write_text(f"# Three topologies side by side ({label})\n\n{provenance(spec)}\n\n"
                                                        + cmp_text + "\n")
     return finish(spec, all_rows, failed, label, time.time() - t0, summary_file=True)
@@ -199,43 +200,103 @@ def expected_rows(spec: dict, blocks: list[str], corners: list[str]) -> set:
     return out
 
 
+# every row held against the table in this process, for the list of figures not yet met
+# (`make run` regenerates reports/unmet.yaml from them at its end; see fullrate/unmet.py)
+SEEN: list[dict] = []
+REGENERATE = False     # True in `make run`: the list is rewritten from this run, not held against
+
+
+def colour_on() -> bool:
+    """Colour only on a terminal and never under CI."""
+    import os
+    return sys.stdout.isatty() and os.environ.get("CI", "").lower() != "true"
+
+
+def _c(text: str, ok: bool) -> str:
+    return f"{GREEN if ok else RED}{text}{OFF}" if colour_on() else text
+
+
+def _order(rows: list[dict]) -> list[dict]:
+    from .spec import corner_key
+    figs = list(dict.fromkeys(list(OPAMP_ROWS) + [r["figure"] for r in rows]))
+    return sorted(rows, key=lambda r: (r["block"], figs.index(r["figure"]), corner_key(r["corner"])))
+
+
+def block_summary(rows: list[dict]) -> list[str]:
+    """One screen per block: rows met at every corner, each row's worst corner and margin, plots."""
+    L = []
+    for b in sorted({r["block"] for r in rows}):
+        rs = [r for r in rows if r["block"] == b]
+        figs = list(dict.fromkeys(r["figure"] for r in _order(rs)))
+        met = [f for f in figs if all(r["pass"] for r in rs if r["figure"] == f)]
+        ncorn = len({r["corner"] for r in rs})
+        L.append(_c(f"{b}: {len(met)}/{len(figs)} rows met at every corner ({ncorn} corners)", len(met) == len(figs)))
+        for f in figs:
+            fr = [r for r in rs if r["figure"] == f]
+            w = min(fr, key=lambda r: (r["margin"] is not None, r["margin"] or 0))
+            op = ">=" if w["direction"] == "min" else "<="
+            bad = sum(not r["pass"] for r in fr)
+            L.append(f"  {f:13} worst {_fmt(w['value'], w['unit']):>8} {w['unit']:5} at {w['corner']:15} "
+                     f"limit {op}{w['limit']} margin {_fmt(w['margin'], w['unit'])}"
+                     + (_c(f"  FAIL at {bad}/{len(fr)}", False) if bad else ""))
+        base = b.split("-")[0]
+        L.append(f"  tables: reports/figures/{b}.md; plots: reports/datasheet/{base}_*.png")
+    return L
+
+
 def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, seconds: float,
            summary_file: bool = False) -> int:
-    """Print the table and decide the exit status."""
+    """Print the table, hold it against the list of figures not yet met, decide the exit status.
+
+    Non-zero when a deck failed, the table lost a row, a signed-off block misses a row, a failing row
+    is not on reports/unmet.yaml (new miss) or a listed corner now passes (stale list)."""
+    from . import unmet
+    SEEN.extend(rows)
+    rows = _order(rows)
     signed = set(signoff_blocks())
-    print(f"\n{label}: every figure beside its limit and the brief's figure")
-    print(f"{'block':9} {'corner':16} {'figure':13} {'value':>9} {'limit':>9} {'brief':>9} result")
+    print(f"\n{label}: every figure beside its limit and the brief's figure ('= limit': the brief's figure is the limit)")
+    print(f"{'block':16} {'corner':15} {'figure':13} {'value':>9} {'unit':5} {'limit':>9} {'brief':>9} result")
     for r in rows:
-        colour = GREEN if r["pass"] else RED
         op = ">=" if r["direction"] == "min" else "<="
-        print(f"{r['block']:9} {r['corner']:16} {r['figure']:13} {_fmt(r['value'], r['unit']):>9} "
-              f"{op + str(r['limit']):>9} {op + str(r['brief']):>9} {colour}{'PASS' if r['pass'] else 'FAIL'}{OFF}"
+        brief = "= limit" if r["brief"] == r["limit"] else op + str(r["brief"])
+        print(f"{r['block']:16} {r['corner']:15} {r['figure']:13} {_fmt(r['value'], r['unit']):>9} {r['unit']:5} "
+              f"{op + str(r['limit']):>9} {brief:>9} {_c('PASS' if r['pass'] else 'FAIL', r['pass'])}"
               f"{'' if r['ran'] else ' deck ' + r['deck'] + ': ' + r['error']}")
     blocks = sorted({r["block"] for r in rows})
     corners = sorted({r["corner"] for r in rows})
     lost = expected_rows(spec, blocks, corners) - {(r["block"], r["corner"], r["figure"]) for r in rows}
     status = 0
     print("")
+    for line in block_summary(rows):
+        print(line)
+    print("")
     for b in blocks:
-        rs = [r for r in rows if r["block"] == b]
-        n_fail = sum(not r["pass"] for r in rs)
-        tag = "signed off" if b in signed else "in design"
-        colour = GREEN if not n_fail else RED
-        print(f"{colour}{b}: {len(rs) - n_fail}/{len(rs)} rows pass{OFF} ({tag})")
+        n_fail = sum(not r["pass"] for r in rows if r["block"] == b)
         if b in signed and n_fail:
-            print(f"{RED}FAIL: {b} is listed in reports/signoff.yaml and misses {n_fail} rows{OFF}")
+            print(_c(f"FAIL: {b} is listed in reports/signoff.yaml and misses {n_fail} rows", False))
             status = 1
     for d in failed_decks:
-        print(f"{RED}FAIL: deck did not run to the end: {d}{OFF}")
+        print(_c(f"FAIL: deck did not run to the end: {d}", False))
         status = 1
     for b, c, f in sorted(lost):
-        print(f"{RED}FAIL: the table lost a row: {b} {c} {f}{OFF}")
+        print(_c(f"FAIL: the table lost a row: {b} {c} {f}", False))
+        status = 1
+    new, stale = unmet.compare(rows, unmet.load())
+    for r in new:
+        print(_c(f"{'newly failing' if REGENERATE else 'FAIL: new miss, not on reports/unmet.yaml'}: "
+                 f"{r['block']} {r['figure']} at {r['corner']}: {_fmt(r['value'], r['unit'])} {r['unit']}", False))
+    for b, f, c in stale:
+        print(_c(f"{'newly met' if REGENERATE else 'FAIL: stale entry in reports/unmet.yaml, now met'}: {b} {f} at {c}",
+                 True if REGENERATE else False))
+    if (new or stale) and not REGENERATE:
         status = 1
     print(f"{label}: {len(rows)} rows in {seconds:.0f} s; exit {status}")
     summary = [f"{label}: " + ", ".join(
         f"{b} {sum(r['pass'] for r in rows if r['block'] == b)}/{sum(r['block'] == b for r in rows)} rows pass"
         + (" (signed off)" if b in signed else "") for b in blocks)
-        + (f"; {len(failed_decks)} decks failed" if failed_decks else "") + f"; {seconds:.0f} s"]
+        + (f"; {len(failed_decks)} decks failed" if failed_decks else "")
+        + (f"; {len(new)} new misses, {len(stale)} stale list entries" if (new or stale) and not REGENERATE else "")
+        + f"; {seconds:.0f} s"]
     if summary_file:
         d = BUILD / "summary"
         d.mkdir(parents=True, exist_ok=True)

@@ -35,6 +35,8 @@ def run_step(step: str, spec: dict, topologies: str | None = None) -> int:
     sizes, paths = design(spec)
     if step == "check":
         return short_check(spec, sizes, paths)
+    if step == "quick":
+        return quick(spec, sizes, paths)
     if step == "layout":
         return layout_and_post(spec, sizes, paths, list(topologies or CENTRAL))
     if step == "frontend":
@@ -58,14 +60,19 @@ def run_step(step: str, spec: dict, topologies: str | None = None) -> int:
     if step == "milestone":
         return 0
     # layouts first, so the 45-corner table's area rows are the layouts' bounding boxes
-    from . import postlayout
+    from . import check, postlayout, unmet
+    check.REGENERATE = True      # this run rewrites the list of figures not yet met
     topos = list(topologies or "abc")
     lay = postlayout.layout(spec, paths, topos)
     st = full_run(spec, sizes, paths)
     st = postlayout.post_check(spec, sizes, paths, lay, topos) or st
+    listed = unmet.write(check.SEEN)
+    log(f"list of figures not yet met: {unmet.UNMET} ({len(listed)} rows)")
     from . import datasheet
     log(f"datasheet: {datasheet.write(spec)}")
-    return st
+    print("\n".join(unmet.lines(listed) + [unmet.release_line(listed)]))
+    # non-zero while a row is not met: the study's answer is "not signed off", and scripts must see it
+    return st or (1 if listed else 0)
 
 
 def layout_and_post(spec: dict, sizes: dict, paths: dict, topos: list[str]) -> int:
@@ -83,6 +90,15 @@ def short_check(spec: dict, sizes: dict, paths: dict) -> int:
                    CENTRAL)
     check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
     return st
+
+
+def quick(spec: dict, sizes: dict, paths: dict) -> int:
+    """make quick: the central block at the nominal corner only, every row beside its limit (seconds)."""
+    from . import check
+    from .spec import all_corners, corner_key, corner_name
+    tt = min(all_corners(spec), key=lambda c: corner_key(corner_name(c)))
+    return check.run(spec, {CENTRAL: paths[CENTRAL]}, sizes, [tt], spec["montecarlo"]["short_samples"],
+                     BUILD / "quick", "quick (tt)", CENTRAL, hold=False)
 
 
 def full_run(spec: dict, sizes: dict, paths: dict) -> int:

@@ -31,6 +31,8 @@ def layout(spec: dict, paths: dict[str, Path], topos: list[str]) -> dict[str, di
         out[t] = st
         # which netlist this layout is of: the spec check takes its area only for identical bytes
         (Path(st["dir"]) / "netlist.sha256").write_text(_sha(paths[t]))
+        if st.get("area_um2"):
+            _record_area(cell, st["area_um2"], _sha(paths[t]))
         d = Path(st["dir"])
         for ext in ("lef", "png"):
             f = d / f"{cell}.{ext}"
@@ -48,15 +50,37 @@ def _sha(path: Path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+AREAS = REPORTS / "layout" / "areas.yaml"
+
+
+def _record_area(cell: str, area_um2: float, sha: str) -> None:
+    """reports/layout/areas.yaml: each layout's bounding box with the sha256 of the netlist it was
+    built and LVS-checked against, so a run without a fresh layout (make check on a clean clone)
+    still takes the area of the layout of exactly this netlist."""
+    import yaml
+    data = (yaml.safe_load(AREAS.read_text()) if AREAS.exists() else None) or {}
+    data[cell] = {"area_um2": area_um2, "netlist_sha256": sha}
+    AREAS.parent.mkdir(parents=True, exist_ok=True)
+    AREAS.write_text("# layout bounding boxes and the netlist each was built from (fullrate/postlayout.py)\n"
+                     + yaml.safe_dump(data, sort_keys=True))
+
+
 def layout_area(cell: str, netlist: Path) -> float | None:
-    """mm2 of the layout's bounding box when build/layout/<cell> is a layout of exactly this netlist."""
+    """mm2 of the layout's bounding box when build/layout/<cell> (or the recorded layout in
+    reports/layout/areas.yaml) is a layout of exactly this netlist; None otherwise."""
     d = BUILD / "layout" / cell
+    sha = _sha(netlist)
     try:
-        if (d / "netlist.sha256").read_text().strip() != _sha(netlist):
-            return None
-        return json.loads((d / "status.json").read_text())["area_um2"] * 1e-6
+        if (d / "netlist.sha256").read_text().strip() == sha:
+            return json.loads((d / "status.json").read_text())["area_um2"] * 1e-6
     except (OSError, KeyError, ValueError):
+        pass
+    import yaml
+    try:
+        rec = (yaml.safe_load(AREAS.read_text()) or {}).get(cell) or {}
+    except OSError:
         return None
+    return rec["area_um2"] * 1e-6 if rec.get("netlist_sha256") == sha else None
 
 
 def write_layout_report(spec: dict, st: dict[str, dict]) -> None:
@@ -146,7 +170,7 @@ def post_check(spec: dict, sizes: dict, paths: dict[str, Path], st: dict[str, di
     status = check.finish(spec, rows_all, failed + failed_pre, "post-layout", time.time() - t0, summary_file=True)
     bad_layout = [t for t in topos if not st[t]["ok"]]
     for t in bad_layout:
-        print(f"{check.RED}FAIL: opamp_{t} layout is not clean (DRC/LVS/guard rings){check.OFF}")
+        print(check._c(f"FAIL: opamp_{t} layout is not clean (DRC/LVS/guard rings)", False))
     return 1 if (status or bad_layout or missing) else 0
 
 

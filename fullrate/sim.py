@@ -37,6 +37,44 @@ class ToolMissing(RuntimeError):
     pass
 
 
+# tools whose major version the decks and scripts were written against: (command, probe, pattern, major)
+TOOL_VERSIONS = {
+    "ngspice": ([NGSPICE, "-v"], r"ngspice-(\d+)", "45"),
+    "magic": (["magic", "--version"], r"^(\d+\.\d+)", "8.3"),
+    "klayout": (["klayout", "-v"], r"KLayout (\d+\.\d+)", "0.30"),
+}
+OTHER_TOOLS = ("netgen", "openvaf")
+
+
+def check_kit() -> None:
+    """One line naming what is wrong with the kit (raised as ToolMissing: exit 2)."""
+    kit = PDK_ROOT / "sky130A"
+    if not kit.is_dir():
+        raise ToolMissing(f"kit missing: {kit} does not exist (set PDK_ROOT to the folder holding sky130A)")
+    if not COMBINED.is_dir():
+        raise ToolMissing(f"kit incomplete: {COMBINED} does not exist (the study needs libs.tech/combined)")
+    for f in (KIT_LIB, SPINIT):
+        if not f.is_file():
+            raise ToolMissing(f"kit incomplete: {f} does not exist")
+
+
+def check_tools(names=None) -> None:
+    """Each tool on PATH, and at the major version the flow was written for (one line, exit 2)."""
+    for name in names or list(TOOL_VERSIONS) + list(OTHER_TOOLS):
+        require(TOOL_VERSIONS[name][0][0] if name in TOOL_VERSIONS else name)
+        if name not in TOOL_VERSIONS:
+            continue
+        cmd, pat, want = TOOL_VERSIONS[name]
+        try:
+            p = subprocess.run(cmd, capture_output=True, text=True, timeout=30, stdin=subprocess.DEVNULL)
+        except (OSError, subprocess.TimeoutExpired) as e:
+            raise ToolMissing(f"tool unusable: {name} ({' '.join(cmd)}): {e}") from None
+        m = re.search(pat, p.stdout + p.stderr, re.M)
+        got = m.group(1) if m else "unknown"
+        if got != want:
+            raise ToolMissing(f"tool version: {name} is {got}, the flow needs {want} ({shutil.which(cmd[0])})")
+
+
 def require(tool: str) -> str:
     path = shutil.which(tool)
     if not path:

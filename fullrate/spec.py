@@ -174,12 +174,19 @@ def load(path: str | Path = DEFAULT) -> dict:
         text = p.read_text()
     except OSError as e:
         raise SpecError(f"spec: {p}: cannot read ({e.strerror})") from None
+    if not text.strip():
+        raise SpecError(f"spec: {p}: empty")
     try:
         data = yaml.safe_load(text)
     except yaml.YAMLError as e:
         mark = getattr(e, "problem_mark", None)
-        where = f"line {mark.line + 1}" if mark else "?"
-        raise SpecError(f"spec: {p.name}: malformed YAML at {where}") from None
+        where = f"line {mark.line + 1}, column {mark.column + 1}" if mark else "?"
+        what = getattr(e, "problem", None) or "syntax error"
+        ctx = getattr(e, "context_mark", None)
+        if ctx is not None and mark is not None and ctx.line != mark.line:
+            # an unclosed bracket or quote is found lines later: name the line where it was opened
+            what += f" ({getattr(e, 'context', None) or 'construct'} opened at line {ctx.line + 1})"
+        raise SpecError(f"spec: {p.name}: malformed YAML at {where}: {what}") from None
     s = validate(data)
     s["_hash"] = hashlib.sha256(text.encode()).hexdigest()[:16]
     s["_path"] = str(p)
@@ -200,3 +207,21 @@ def short_corners(s: dict) -> list[dict]:
 def corner_name(c: dict) -> str:
     t = int(c["temp"])
     return f"{c['process']}_{'m' if t < 0 else ''}{abs(t)}C_{c['vdd']:.2f}V".replace(".", "p")
+
+
+PROCESS_ORDER = ("tt", "ss", "ff", "sf", "fs")
+
+
+def corner_key(name: str) -> tuple:
+    """One corner order everywhere: the nominal corner (tt, 27 C, 1.8 V) first, then by process
+    (tt ss ff sf fs), temperature, supply. Unknown names sort last, by name."""
+    import re
+    m = re.fullmatch(r"([a-z]{2})_(m?)(\d+)C_(\d+)p(\d+)V", name)
+    if not m:
+        return (2, 0, 0.0, 0.0, name)
+    p, neg, t, vi, vf = m.groups()
+    temp = -float(t) if neg else float(t)
+    vdd = float(f"{vi}.{vf}")
+    nominal = p == "tt" and temp == 27 and abs(vdd - 1.8) < 1e-9
+    pi = PROCESS_ORDER.index(p) if p in PROCESS_ORDER else len(PROCESS_ORDER)
+    return (0 if nominal else 1, pi, temp, vdd, name)

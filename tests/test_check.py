@@ -1,12 +1,19 @@
 """The table check: passes, fails, failed decks, lost rows and the sign-off list (planted cases)."""
 import pytest
 
-from fullrate import check, spec
+from fullrate import check, spec, unmet
 
 
 @pytest.fixture(scope="module")
 def s():
     return spec.load()
+
+
+@pytest.fixture(autouse=True)
+def empty_list(tmp_path, monkeypatch):
+    """Each test holds its rows against its own list of figures not yet met (empty unless written)."""
+    monkeypatch.setattr(unmet, "UNMET", tmp_path / "unmet.yaml")
+    monkeypatch.setattr(check, "REGENERATE", False)
 
 
 def measured(corner="tt_27C_1p80V", **over):
@@ -36,9 +43,11 @@ def test_planted_pm_miss_fails_signed_block_only(s, monkeypatch):
     rows = check.table_rows(s, "opamp_a", measured(pm=45.0), 0.005)
     assert [r["figure"] for r in rows if not r["pass"]] == ["pm"]
     monkeypatch.setattr(check, "signoff_blocks", lambda: [])
-    assert check.finish(s, rows, [], "t", 0) == 0          # in design: printed red, CI stays green
+    assert check.finish(s, rows, [], "t", 0) == 1          # not on the list of figures not yet met: a new miss
+    unmet.write(rows)
+    assert check.finish(s, rows, [], "t", 0) == 0          # in design and listed: printed red, CI stays green
     monkeypatch.setattr(check, "signoff_blocks", lambda: ["opamp_a"])
-    assert check.finish(s, rows, [], "t", 0) == 1
+    assert check.finish(s, rows, [], "t", 0) == 1          # a signed-off block may not miss a row at all
 
 
 def test_failed_deck_is_a_fail_row_and_fails_ci(s, monkeypatch):
