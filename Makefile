@@ -4,7 +4,7 @@ VENV    := .venv
 VPY     := $(VENV)/bin/python
 SPEC    ?= spec/frontend.yaml
 
-.PHONY: run test check quick unmet release bench design op milestone devices layout frontend datasheet compare clean venv
+.PHONY: run test check quick unmet release bench design op milestone devices layout frontend frontend-nominal datasheet compare clean venv
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -29,6 +29,14 @@ quick: venv
 # the list of figures not yet met (reports/unmet.yaml, written by `make run`) and the release line
 unmet: venv
 	$(VPY) -m fullrate unmet $(SPEC)
+
+# CI's form of `make frontend`: front ends laid out and extracted, post-layout hold-path FFT at tt only
+frontend-nominal: venv
+	$(VPY) -m fullrate frontend --nominal $(SPEC)
+
+# the study's time beside raw ngspice on the same decks (reports/benchmark.md); not a test
+bench: venv
+	$(VPY) -m fullrate.benchmark
 
 # tag the published baseline and datasheet; refused while reports/unmet.yaml holds a row
 release: venv
