@@ -14,6 +14,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("spec_file", nargs="?", default=str(specmod.DEFAULT))
     ap.add_argument("--topologies", default=None,
                     help="layout: which op-amps (default: the central block in CI, all in run)")
+    ap.add_argument("--nominal", action="store_true",
+                    help="frontend: the post-layout hold-path FFT at the nominal corner only (CI)")
     a = ap.parse_args(argv)
     try:
         s = specmod.load(a.spec_file)
@@ -31,7 +33,7 @@ def main(argv: list[str] | None = None) -> int:
             print("\n".join(unmet.lines(listed) + [unmet.release_line(listed)]))
             return 1 if (listed and a.step == "release") else 0
         from . import flow
-        return flow.run_step(a.step, s, a.topologies)
+        return flow.run_step(a.step, s, a.topologies, a.nominal)
     except (specmod.SpecError, ToolMissing) as e:
         print(str(e), file=sys.stderr)
         return 2

@@ -25,7 +25,7 @@ def design(spec: dict) -> tuple[dict, dict]:
 CENTRAL = "b"   # the front end's buffer: the brief's circuit under study (tracking-MOS Rz)
 
 
-def run_step(step: str, spec: dict, topologies: str | None = None) -> int:
+def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool = False) -> int:
     if step in ("devices", "run", "milestone"):
         log("device characterisation at every process/temperature corner")
         devices.write_report(devices.characterise(spec), design=spec["design"], spec=spec)
@@ -43,8 +43,11 @@ def run_step(step: str, spec: dict, topologies: str | None = None) -> int:
         # the track-and-hold cells and the assembled front ends: layout, DRC, LVS, extraction and the
         # hold-path FFT on the extracted front end (about 20 min a deck: not in CI)
         from . import postlayout
-        postlayout.hold_post(spec)
-        return 0
+        from .spec import all_corners, corner_key, corner_name, short_corners
+        corners = short_corners(spec)
+        if nominal:      # CI: the nominal corner only
+            corners = [min(all_corners(spec), key=lambda c: corner_key(corner_name(c)))]
+        return postlayout.hold_post(spec, corners=corners)["exit"]
     log("netlists: " + " ".join(str(p.relative_to(BUILD.parent)) for p in paths.values()))
     if step == "design":
         return 0

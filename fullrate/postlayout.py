@@ -308,5 +308,21 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
                      f"{'—' if d is None else f'{d:+.1f}'} | {row['limit']} | {row['brief']} | {'PASS' if ok else 'FAIL'} | {post['seconds']} |")
         L += ["", "Times (s): " + ", ".join(f"{k} {v}" for k, v in s["times_s"].items()) + f"; fft batch {times['fft']}"]
         (REPORTS / "figures" / f"th_{sw}-post.md").write_text("\n".join(L) + "\n")
+    # the post-layout SNDR rows, held against the table and the list of figures not yet met
+    rows, failed = [], []
+    for sw in switches:
+        for c in corners:
+            cn = corner_name(c)
+            post = res.get((sw, cn, "post"), {"sndr": None, "error": "no extracted netlist", "deck": f"frontend_{sw}"})
+            ok, margin = check.judge(row, post["sndr"])
+            if post["sndr"] is None:
+                failed.append(post["deck"])
+            rows.append({"block": f"th_{sw}-post", "corner": cn, "figure": "sndr", "name": row["name"],
+                         "unit": row["unit"], "value": post["sndr"], "limit": row["limit"], "brief": row["brief"],
+                         "direction": row["direction"], "margin": margin, "pass": ok, "deck": post["deck"],
+                         "ran": post["sndr"] is not None, "error": post.get("error") or ""})
+        if not st[sw].get("ok", True):
+            failed.append(f"frontend_{sw} layout (DRC/LVS/guard rings)")
     log(f"hold_post: {time.time() - t0:.0f} s")
-    return {"status": st, "sndr": res, "times": times}
+    status = check.finish(spec, rows, failed, "hold path post-layout", time.time() - t0, summary_file=True)
+    return {"status": st, "sndr": res, "times": times, "exit": status}
