@@ -264,8 +264,63 @@ def test_step7_tracking_wl8(seed):
     assert d.rz_triode(KPN, seed["wl8"], VDSAT4) == approx(seed["rz"], rel=1e-9)
 
 
-def test_startup_seed():
-    s = d.startup_sizing(5.05, 1 / 50)
-    assert s == {"wl15": 5.05, "wl16": 5.05, "wl17": 0.02, "wl18": 0.02}
-    # a weak PMOS of W/L 1/50 at 0.3 V overdrive passes only 43 nA (KP 48 uA/V^2)
-    assert d.startup_weak_wl(43.2e-9, KPP, 0.3) == approx(1 / 50)
+def _chain_current(wl15: float, wl17: float, wl18: float) -> float:
+    """Standing current of the seed's start-up chain, solved forward (not through the design functions):
+    three diode-connected PMOS M15, M17, M18 in series across VDD, each at |Vgs| = |VTP| + sqrt(2 I/(KP W/L)),
+    body effect ignored as in the report. Bisection on I."""
+    def excess(i):
+        return sum(VTP + math.sqrt(2 * i / (KPP * wl)) for wl in (wl15, wl17, wl18)) - (VDD - VSS)
+    lo, hi = 0.0, 1e-2
+    assert excess(lo) < 0 < excess(hi)
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if excess(mid) < 0 else (lo, mid)
+    return lo
+
+
+def check_startup(seed):
+    """The report's start-up (M15 = M16 = (W/L)9, M17 = M18 = 1/50, L = 50 um) must (1) be built by
+    startup_sizing from those choices, (2) give a weak-device W/L that startup_weak_wl reproduces from the
+    chain's own current and overdrive, solved forward here, (3) draw a standing current negligible against
+    the bias (below 1 % of I_D9: the report's "little effect on the op amp"), (4) inject when the bias is
+    off (vb1 at VDD: M16 sees |Vgs| = |Vgs15| > |VTP|, M16 mirrors M15 1:1) and (5) turn M16 off once the
+    bias runs (vb1 = VDD - |Vgs12| at I_D9, M12 = M9: |Vgs16| = |Vgs15| - |Vgs12| < |VTP|)."""
+    s = d.startup_sizing(seed["wl9"], 1 / 50)
+    assert s["wl15"] == approx(seed["wl9"]) and s["wl16"] == approx(seed["wl9"])
+    assert s["wl17"] == approx(1 / 50) and s["wl18"] == approx(1 / 50)
+    i_chain = _chain_current(s["wl15"], s["wl17"], s["wl18"])
+    vov17 = math.sqrt(2 * i_chain / (KPP * s["wl17"]))
+    assert VTP * 3 + vov17 * 2 < VDD                       # the chain conducts at all
+    assert d.startup_weak_wl(i_chain, KPP, vov17) == approx(s["wl17"], rel=1e-6)
+    assert i_chain < seed["id9"] / 100, (i_chain, seed["id9"])
+    vsg15 = VTP + math.sqrt(2 * i_chain / (KPP * s["wl15"]))
+    i16_off = KPP / 2 * s["wl16"] * (vsg15 - VTP) ** 2   # bias off: vb1 = VDD
+    assert vsg15 > VTP and i16_off == approx(i_chain, rel=1e-6)
+    vsg12 = VTP + math.sqrt(2 * seed["id9"] / (KPP * seed["wl9"]))
+    assert vsg15 - vsg12 < VTP
+    return s, i_chain
+
+
+def test_startup_seed(seed):
+    s, i_chain = check_startup(seed)
+    # the seed's weak chain at 3.3 V: 147 nA (0.5 % of I_D9), 0.553 V overdrive on M17/M18
+    assert i_chain == approx(146.6e-9)
+
+
+# each wrong start-up relation must make check_startup fail
+STARTUP_FAULTS = {
+    "weak W/L = I/(KP Vov^2)": ("startup_weak_wl", lambda i, kp, v: i / (kp * v * v)),
+    "weak W/L = 2 I/(KP Vov)": ("startup_weak_wl", lambda i, kp, v: 2 * i / (kp * v)),
+    "weak chain sized as the mirror": ("startup_sizing",
+                                       lambda m, w: {"wl15": m, "wl16": m, "wl17": m, "wl18": m}),
+    "injector M16 sized weak": ("startup_sizing",
+                                lambda m, w: {"wl15": m, "wl16": w, "wl17": w, "wl18": w}),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(STARTUP_FAULTS))
+def test_planted_fault_fails_startup(fault, seed, monkeypatch):
+    attr, wrong = STARTUP_FAULTS[fault]
+    monkeypatch.setattr(d, attr, wrong)
+    with pytest.raises(AssertionError):
+        check_startup(seed)
