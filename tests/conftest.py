@@ -9,3 +9,20 @@ def sized():
     """The spec and the track-and-hold sizes from the hand relations and tt device data (ngspice)."""
     s = spec.load()
     return s, th.size_switches(s)
+
+
+@pytest.fixture(scope="session")
+def fresh_netlists(tmp_path_factory):
+    """The op-amp netlists the current spec generates, made here by fullrate.flow.design into a fresh
+    folder (never build/netlists leftovers): {topo: path}. Device data and the sizing calibrations come
+    from their hash-keyed caches under build/ (recomputed when the spec or a deck changes)."""
+    from fullrate import flow
+    out = tmp_path_factory.mktemp("design")
+    old = flow.BUILD
+    flow.BUILD = out
+    try:
+        _, paths = flow.design(spec.load())
+    finally:
+        flow.BUILD = old
+    assert all(p.is_relative_to(out) for p in paths.values()), paths
+    return paths

@@ -1,9 +1,14 @@
 """The op-amp benches: loop gain against the open-loop cross-check, a planted Cc fault caught by the
 phase margin, a failing deck reported as FAIL rows naming it, and a reproducible Monte Carlo.
 
-All decks at tt/27 C/1.8 V on tests/cases/opamp_b_cc3.spice (a frozen opamp_b with Cc = 3 x 0.6 pF so that
-its phase margin is above 60 deg); they run once, in parallel, in a module fixture (~15 s on 2 cores).
+All decks at tt/27 C/1.8 V on the opamp_b the current spec generates (conftest `fresh_netlists`: flow.design
+into a fresh folder); they run once, in parallel, in a module fixture (~20 s on 2 cores).
+
+Loop gain (Tian, loop closed) against the open loop (1 MH / 1 F break): both see the same amplifier and the
+same 2 pF load. The one circuit difference is that in the loop `out` also drives M1's gate (inn), which the
+open loop holds at AC ground. The tolerances follow from that difference (see `crosscheck_bounds`).
 """
+import json
 import math
 import re
 import shutil
@@ -12,19 +17,15 @@ from pathlib import Path
 import pytest
 
 from fullrate import benches as B
-from fullrate import sim
+from fullrate import devices, sim, sizing
 from fullrate import spec as S
 
-CASES = Path(__file__).resolve().parent / "cases"
-CASE = CASES / "opamp_b_cc3.spice"
 TT = {"process": "tt", "temp": 27.0, "vdd": 1.8}
 CN = S.corner_name(TT)
-
-# loop gain (Tian) against the inductor-broken open loop: both see the same amplifier, but the open loop
-# has inn at AC ground (no M1 gate load or feedthrough on the output), so GBW differs by several percent
-GBW_TOL = 0.15        # relative
-PM_TOL = 5.0          # deg
-DC_TOL = 0.5          # dB
+L_BREAK = 1e6          # H, benches/openloop.spice.j2
+F_DC = 1.0             # Hz, where both decks read the DC gain
+LUMP_PM = 1.0          # deg, allowance for lumping every non-dominant pole and zero into one pole
+LUMP_GBW = 0.01        # relative, the same allowance on the crossing
 
 
 def cut_cc(src: Path, out: Path, factor: int = 3) -> Path:
@@ -48,9 +49,15 @@ def _jobs(spec, netlist, outdir, benches, tag, mc=None):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def case(fresh_netlists):
+    return fresh_netlists["b"]
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory, case):
     if not shutil.which(sim.NGSPICE):
         pytest.skip("tool missing: ngspice")
+    CASE = case
     spec = S.load()
     d = tmp_path_factory.mktemp("benches")
     fault = cut_cc(CASE, d / "opamp_b_cc_third.spice")
@@ -83,23 +90,93 @@ def _val(rows, fig):
     return r[0]
 
 
-def test_loopgain_sane_and_matches_openloop(runs):
-    _, rows = runs["good"]
+def crosscheck_bounds(case: Path, ol: dict) -> dict:
+    """Bounds on loop gain - open loop, from the circuit difference (the load M1's gate puts on `out`).
+
+    Extra load: at most M1's whole gate capacitance Cgg1 = W1 cgg(L1) (tt device data), with no credit for
+    the tail following inn (an upper bound). Lumped model of the open loop as measured: a dominant pole far
+    below fT and one non-dominant pole p2 giving its phase margin, fT/p2 = tan(90 - PM_ol). p2 is an
+    output pole, p2 ~ 1/C_out, so the loop's p2' >= p2 CL/(CL + Cgg1). Hence
+      PM:  0 >= PM_lg - PM_ol >= -(atan(x (1 + r)) - atan(x)),   x = fT/p2, r = Cgg1/CL
+      GBW: 1 >= fT'/fT >= g,  |T| = 1 with p2': g sqrt(1 + (g x (1 + r))^2) = sqrt(1 + x^2)
+    The lower bounds are already conservative (all of Cgg1; the lower fT' that eases the phase is ignored);
+    LUMP_PM / LUMP_GBW go on the side the lumped model puts at zero. DC: the open loop's only difference at 1 Hz is the break
+    inductor (2 pi 1 Hz 1 MH = 6.3 MOhm) across `out`, whose resistance is at most 1/(I_out (lambda6 +
+    lambda7)) with lambda taken 2x the device data: |dc_gain_diff| <= 20 log10(1 + r_out / Z_L)."""
+    spec = S.load()
+    sz = json.loads((case.parent / "sizes.json").read_text())["b"]
+    dv, h = sz["devices"], sz["hand"]
+    dev = devices.characterise(spec, only_tt=True, quiet=True)
+    p1 = sizing.devdata(dev, "p", float(dv["M1"]["l"]))
+    cgg1 = dv["M1"]["w"] * dv["M1"]["m"] * p1["cgg_per_um"]
+    cl = spec["load"]["cl"]
+    r = cgg1 / cl
+    x = math.tan(math.radians(90.0 - ol["pm"]))
+    dpm = math.degrees(math.atan(x * (1 + r)) - math.atan(x))
+    # crossing with p2' = p2/(1 + r): g sqrt(1 + (g x (1 + r))^2) = sqrt(1 + x^2)
+    lo, hi = 0.0, 1.0
+    for _ in range(100):
+        g = (lo + hi) / 2
+        lo, hi = (g, hi) if g * math.sqrt(1 + (g * x * (1 + r)) ** 2) < math.sqrt(1 + x * x) else (lo, g)
+    lam = 2 * (sizing.devdata(dev, "n", float(dv["M6"]["l"]))["lambda"]
+               + sizing.devdata(dev, "p", float(dv["M7"]["l"]))["lambda"])
+    r_out = 1.0 / (h["i_out"] * lam)
+    ddc = 20 * math.log10(1 + r_out / (2 * math.pi * F_DC * L_BREAK))
+    return {"cgg1": cgg1, "r": r, "pm_lo": -dpm, "pm_hi": LUMP_PM,
+            "gbw_lo": lo - 1, "gbw_hi": LUMP_GBW, "dc": ddc}
+
+
+def check_crosscheck(rows, case):
+    """Loop gain measured, open loop measured, and their differences inside crosscheck_bounds."""
     for fig in ("dc_gain", "gbw", "pm", "ol_dc_gain", "ol_gbw", "ol_pm"):
         assert _val(rows, fig)["ok"], _val(rows, fig)
-    gbw, pm, a0 = (_val(rows, f)["value"] for f in ("gbw", "pm", "dc_gain"))
-    assert 20 < gbw < 1000 and 30 < pm < 110 and 40 < a0 < 120
-    assert abs(_val(rows, "gbw_diff")["value"]) < GBW_TOL * gbw
-    assert abs(_val(rows, "pm_diff")["value"]) < PM_TOL
-    assert abs(_val(rows, "dc_gain_diff")["value"]) < DC_TOL
+    ol = {f: _val(rows, "ol_" + f)["value"] for f in ("dc_gain", "gbw", "pm")}
+    b = crosscheck_bounds(case, ol)
+    print(b)
+    rel = _val(rows, "gbw_diff")["value"] / ol["gbw"]
+    assert b["gbw_lo"] <= rel <= b["gbw_hi"], (rel, b)
+    assert b["pm_lo"] <= _val(rows, "pm_diff")["value"] <= b["pm_hi"], b
+    assert abs(_val(rows, "dc_gain_diff")["value"]) <= b["dc"], b
+    return b
 
 
-def test_cc_cut_to_a_third_lowers_pm_below_60(runs):
-    good = _val(runs["good"][1], "pm")["value"]
-    fault = _val(runs["fault"][1], "pm")["value"]
-    assert good >= 60, "the case netlist must start above the limit for the fault test to mean anything"
-    assert fault < 60
-    assert _val(runs["fault"][1], "pm")["deck"] == f"opamp_b {CN} loopgain"
+def test_loopgain_meets_table_and_matches_openloop(runs, case):
+    """The generated opamp_b meets its loop-gain rows at tt, and both methods agree within the bounds."""
+    _, rows = runs["good"]
+    spec = S.load()
+    for fig in ("dc_gain", "gbw", "pm"):
+        assert _val(rows, fig)["value"] >= spec["table"][fig]["limit"], (fig, _val(rows, fig))
+    check_crosscheck(rows, case)
+
+
+def test_crosscheck_catches_a_changed_load(runs, case, tmp_path):
+    """Planted: the open loop's figures taken from the Cc/3 fault run (a different circuit): the cross-check
+    must fail, so it compares the two methods and not two copies of one number."""
+    good, fault = runs["good"][1], runs["fault"][1]
+    mixed = [r for r in good if not r["figure"].startswith("ol_") and not r["figure"].endswith("_diff")]
+    for f in ("dc_gain", "gbw", "pm"):
+        lv = _val(good, f)["value"]
+        fv = _val(fault, "ol_" + f)["value"]
+        mixed.append(dict(_val(fault, "ol_" + f)))
+        mixed.append(dict(_val(good, f + "_diff"), value=lv - fv))
+    with pytest.raises(AssertionError):
+        check_crosscheck(mixed, case)
+
+
+def test_cc_cut_to_a_third_is_caught(runs):
+    """Cc/3: the GBW rises and the phase margin falls below the limit, by at least the lumped-model
+    estimate: p2 does not rise when Cc shrinks, so PM_fault <= 90 - atan(fT_fault / p2_good)."""
+    spec = S.load()
+    lim = spec["table"]["pm"]["limit"]
+    good, fault = runs["good"][1], runs["fault"][1]
+    pm_g, pm_f = _val(good, "pm")["value"], _val(fault, "pm")["value"]
+    f_g, f_f = _val(good, "gbw")["value"], _val(fault, "gbw")["value"]
+    assert pm_g >= lim, "the generated netlist must start above the limit for the fault test to mean anything"
+    assert f_f > f_g
+    x_good = math.tan(math.radians(90 - pm_g))
+    assert pm_f <= 90 - math.degrees(math.atan(x_good * f_f / f_g)), (pm_g, pm_f, f_g, f_f)
+    assert pm_f < lim
+    assert _val(fault, "pm")["deck"] == f"opamp_b {CN} loopgain"
 
 
 def test_failed_deck_gives_fail_rows_naming_it(runs):
@@ -147,7 +224,8 @@ def test_sigma_ci_chi_square():
     assert math.isclose(lo / s, 0.7776, rel_tol=1e-3) and math.isclose(hi / s, 1.4030, rel_tol=1e-3)
 
 
-def test_without_startup_copy(tmp_path):
+def test_without_startup_copy(tmp_path, case):
+    CASE = case
     out = B.without_startup(CASE, "b", tmp_path / "nosu.spice")
     text = out.read_text()
     assert not re.search(r"(?im)^xms3\s", text) and re.search(r"(?im)^xms1\s", text)
