@@ -1,8 +1,9 @@
 """Run-to-run comparison (fullrate/compare.py).
 
-(1) the short form run twice with the same seed (opamp_b from tests/cases/opamp_b_cc3.spice, tt only,
-loopgain + offset benches, 8 Monte Carlo samples) gives records that compare clean;
-(2) the planted fault, Cc cut to a third, is reported with the figures it moved (gbw, pm);
+(1) the short form run twice with the same seed (the opamp_b the current spec generates, conftest
+`fresh_netlists`; tt only, loopgain + offset benches, 8 Monte Carlo samples) gives records that compare clean;
+(2) the planted fault, Cc cut to a third, is reported with the figures it moved (gbw up, pm down, pm from
+PASS to FAIL) and nothing else: figures Cc cannot reach (offset sigma, dc gain) stay put;
 (3) provenance differences, tolerance edges and bad input, on hand-written records (no simulator).
 The three simulated records run in one module fixture (~4 decks each).
 """
@@ -18,19 +19,22 @@ import yaml
 from fullrate import check, compare as C, sim
 from fullrate import spec as S
 
-CASE = Path(__file__).resolve().parent / "cases" / "opamp_b_cc3.spice"
 TT = {"process": "tt", "temp": 27.0, "vdd": 1.8}
 BENCHES = ["loopgain", "offset"]
 MC = 8
 
 
 def cut_cc(src: Path, out: Path, factor: int = 3) -> Path:
-    """Cc to a third: XCC's multiplier divided (the frozen case has m=3)."""
+    """Cc to a third: XCC's multiplier divided when it can be, else its width (area, so C, / factor)."""
     text = src.read_text()
     line = re.search(r"(?im)^XCC\s.*$", text).group(0)
     m = int(re.search(r"\bm=(\d+)", line).group(1))
-    assert m % factor == 0, line
-    new = re.sub(r"\bm=\d+", f"m={m // factor}", line)
+    if m % factor == 0:
+        new = re.sub(r"\bm=\d+", f"m={m // factor}", line)
+    else:
+        w = float(re.search(r"\bw=([\d.eE+-]+)", line).group(1))
+        new = re.sub(r"\bw=[\d.eE+-]+", f"w={w / factor:.4g}", line)
+    assert new != line
     out.write_text(text.replace(line, new))
     return out
 
@@ -44,9 +48,10 @@ def _measure(spec, netlist: Path, outdir: Path, label: str) -> Path:
 
 
 @pytest.fixture(scope="module")
-def records(tmp_path_factory):
+def records(tmp_path_factory, fresh_netlists):
     if not shutil.which(sim.NGSPICE):
         pytest.skip("tool missing: ngspice")
+    CASE = fresh_netlists["b"]
     spec = S.load()
     d = tmp_path_factory.mktemp("compare")
     runs = d / "build" / "runs"
@@ -79,9 +84,16 @@ def test_same_inputs_compare_clean(records, capsys):
 
 
 def test_changed_cc_is_reported_with_the_figures_it_moved(records, capsys):
-    d = C.compare(C.load(records["first"]), C.load(records["cc_third"]))
-    moved = {k[2] for k, *_ in d.moved}
-    assert {"gbw", "pm"} <= moved, C.report(d)
+    a, b = C.load(records["first"]), C.load(records["cc_third"])
+    d = C.compare(a, b)
+    moved = {k[2]: (va, vb) for k, _, va, vb, _ in d.moved}
+    assert {"gbw", "pm"} <= set(moved), C.report(d)
+    # the direction Cc sets: GBW ~ gm1/Cc rises, the phase margin falls (below the limit: PASS -> FAIL)
+    assert moved["gbw"][1] > moved["gbw"][0] and moved["pm"][1] < moved["pm"][0], moved
+    flipped = {k[2]: (pa, pb) for k, pa, pb, *_ in d.flipped}
+    assert "pm" in flipped and flipped["pm"][1] != flipped["pm"][0], C.report(d)
+    # Cc does not reach the DC gain or the mismatch offset: a compare that flags everything would fail here
+    assert "dc_gain" not in moved and "offset_sigma" not in moved, C.report(d)
     assert all(k[:2] == ("opamp_b", "tt_27C_1p80V") for k, *_ in d.moved)
     assert not d.only_a and not d.only_b
     assert C.main([str(records["first"]), str(records["cc_third"])]) == 0
