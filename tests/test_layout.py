@@ -1,5 +1,6 @@
-"""Whole-flow builds: the OTA fixture with extraction and views, and the central op-amp when the
-lead's netlist exists. Every check in the returned status must pass."""
+"""Whole-flow builds: the OTA fixture with extraction and views, and the central op-amp from the netlist
+the current spec generates (conftest `fresh_netlists`, made inside the test run; build/netlists is never
+read). Every check in the returned status must pass."""
 import shutil
 
 import pytest
@@ -53,13 +54,13 @@ def test_body_must_match_ring(tmp_path):
 
 
 @pytest.mark.parametrize("cell", ["opamp_b"])
-def test_central_opamp_layout(cell, tmp_path):
-    # the netlist of the current spec (generated here when no earlier step made it); the area is a
-    # row of the spec table, judged by the check, not here
-    net = BUILD / "netlists" / f"{cell}.spice"
-    if not net.exists():
-        from fullrate import flow, spec
-        flow.design(spec.load())
+def test_central_opamp_layout(cell, fresh_netlists, tmp_path):
+    # the netlist of the current spec, generated in this run; the area is a row of the spec table, judged
+    # by the check, not here
+    from fullrate import spec
+    net = fresh_netlists[cell.removeprefix("opamp_")]
+    assert not net.resolve().is_relative_to((BUILD / "netlists").resolve())
+    assert f"spec {spec.load()['_hash']}," in net.read_text()       # rendered from today's spec/frontend.yaml
     st = layout.build_cell(cell, net, out=tmp_path / cell)
     _assert_clean(st)
     assert st["area_um2"] > 0
