@@ -4,23 +4,69 @@ from pathlib import Path
 
 import pytest
 
-from fullrate import ROOT, trackhold as th
+from fullrate import ROOT, sim, trackhold as th
+from fullrate.netlist import render
 
 
 
-def test_sizes_follow_relations(sized):
+N_LEAD = 4            # clock periods before the read: the bootstrap capacitor charges from zero
+DV = 0.01             # V across the switch in track: small against the swing, large against reltol
+ALPHA = 0.9           # Cb/(Cb + Cpar) that size_switches sizes the bootstrap capacitor for (bootstrap_cap)
+
+
+def simulate_cells(spec, sz, d: Path) -> dict:
+    """The rendered cells in ngspice (tests/cases/th_ron.spice.j2, tt/27 C): per input level of the hold
+    swing the bootstrapped switch's Ron and gate drive in track, the transmission gate's Ron, and the
+    bootstrap cell's hold capacitance. Independent of the sizing arithmetic: whole cells, real clocks."""
+    d = sim.prepare_dir(d)
+    vdd = spec["supply"]["vdd"]
+    T, clk, clkb, _ = th._timing(spec, vdd, complement=False)
+    vcm, a = spec["design"]["vcm"], spec["hold"]["amplitude_vpp"] / 2
+    levels = [vcm - a + 2 * a * k / 4 for k in range(5)]
+    ctx = dict(lib_line=sim.lib_line("tt"), temp=27.0, vdd=vdd, clk=clk, clkb=clkb, period=T,
+               boot_path=str(th.render_cell("bootstrap", sz["bootstrap"], d / "th_bootstrap.spice")),
+               tgate_path=str(th.render_cell("tgate", sz["tgate"], d / "th_tgate.spice")),
+               levels=levels, dv=DV, n_lead=N_LEAD, t_probe=N_LEAD * T + clk["pw"] - 0.2e-9, vcm=vcm,
+               ramp_v=0.1, ramp_t=4e-9, ramp_t0=2 * T + clkb["td"] + 1e-9)
+    render("tests/cases/th_ron.spice.j2", d / "th_ron.spice", **ctx)
+    r = sim.run_one(sim.Job("th_ron", d / "th_ron.spice", 300))
+    assert r.ok, r.error
+    v = r.values
+    return {"levels": levels, "vdd": vdd,
+            "ron_boot": [v[f"ron_boot_{k}"] for k in range(5)], "ron_tgate": [v[f"ron_tgate_{k}"] for k in range(5)],
+            "vgs_boot": [v[f"vgs_boot_{k}"] for k in range(5)], "c_hold": v["c_hold"]}
+
+
+def check_sized_cells(spec, sz, m):
+    """What the sizing promises, held against the simulated cells:
+    - the boosted gate drive stays at or above ALPHA VDD over the swing (the drive at which the switch's
+      Ron*W data was taken, and the Cb/(Cb + Cpar) the bootstrap capacitor was sized for);
+    - the switch's worst simulated Ron is within its bound (settling and linearity, ron_max);
+    - the transmission gate's worst Ron is within 10 % of the bootstrapped switch's (the comparison of the
+      two switches is at equal worst-case Ron) and within the bound too;
+    - the hold capacitance is the spec's Ch, from 0.2 % below (the MIM unit side is rounded to 0.01 um:
+      < 0.1 % on a 20-30 um side) to 0.2 % plus the open switch's drain above (size_switches' own 1 fF per
+      um of device width for drain capacitance)."""
+    b = sz["bootstrap"]
+    rb, rt, vg = m["ron_boot"], m["ron_tgate"], m["vgs_boot"]
+    assert min(vg) >= ALPHA * m["vdd"], (vg, ALPHA)
+    ch = spec["hold"]["ch"]
+    assert 0.998 * ch <= m["c_hold"] <= 1.002 * ch + b["wsw"] * 1e-15, (m["c_hold"], ch, b["wsw"])
+    assert max(rt) == pytest.approx(max(rb), rel=0.1), (rt, rb)
+    assert max(rt) <= b["ron_bounds"]["ron_max"], (rt, b["ron_bounds"])
+    assert max(rb) <= b["ron_bounds"]["ron_max"], (rb, b["ron_bounds"])
+
+
+@pytest.fixture(scope="module")
+def simulated(sized, tmp_path_factory):
     s, sz = sized
-    b, t = sz["bootstrap"], sz["tgate"]
-    assert b["ron"] <= b["ron_bounds"]["ron_max"] * 1.0001
-    # boost at least 0.9 VDD by the charge-sharing relation
-    assert b["cb"] / (b["cb"] + b["c_par"]) == pytest.approx(0.9, rel=1e-6)
-    # transmission gate of comparable worst-case Ron (within 10 %)
-    assert t["ron"] == pytest.approx(b["ron"], rel=0.1)
-    # MIM units below the ~30 um maximum side, totalling Ch within 1 %
-    dev = th.characterize()
-    for side, m, c in ((b["ch_w"], b["ch_m"], s["hold"]["ch"]), (b["cb_w"], b["cb_m"], b["cb"])):
-        assert side <= 30
-        assert m * dev["mim_ca"] * (side + dev["mim_dw"]) ** 2 == pytest.approx(c, rel=0.01)
+    return simulate_cells(s, sz, tmp_path_factory.mktemp("th_ron"))
+
+
+def test_sized_cells_meet_their_bounds_in_simulation(sized, simulated):
+    s, sz = sized
+    print(simulated)
+    check_sized_cells(s, sz, simulated)
 
 
 def test_cells_only_kit_devices(sized, tmp_path):
