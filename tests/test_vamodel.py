@@ -1,11 +1,12 @@
 """The Verilog-A op-amp model (models/opamp.va) and its fit (fullrate/vamodel.py).
 
 Fast: the model compiles with OpenVAF and has no event-driven constructs (a planted `transition` is caught);
-the fit reads every parameter from a measured-figures dict (change a figure, the parameter follows; drop
-one, it refuses); the two-pole solution meets |T| = 1 and the phase margin at the GBW.
-Slow (one module fixture, ~1.5 min on 8 cores): the benches on tests/cases/opamp_b_cc3.spice and on its
-fitted model at tt agree within the stated tolerance for gain, GBW, PM and slew; a writer given a GBW
-1.5x the measured one makes the GBW row FAIL.
+a made-up measured-figures dict, fitted, compiled and run through the project's own benches (loopgain,
+outrange, offset, op, noise) on the model, comes back within vamodel.TOL (the fit, the model equations and
+the wrapper are all on the path; nothing is read back from the parameter dict); dropping a figure is refused.
+Slow (one module fixture): the benches on the opamp_b the current spec generates (conftest
+`fresh_netlists`) and on its fitted model at tt agree within the stated tolerance for gain, GBW, PM and
+slew; a writer given a GBW 1.5x the measured one makes the GBW row FAIL.
 """
 import cmath
 import math
@@ -17,8 +18,6 @@ import pytest
 from fullrate import sim
 from fullrate import spec as S
 from fullrate import vamodel as V
-
-CASE = Path(__file__).resolve().parent / "cases" / "opamp_b_cc3.spice"
 
 # a measured-figures dict in the table's units, as benches.collect gives them (values made up, plausible)
 MEAS = {"dc_gain": 66.0, "gbw": 120.0, "pm": 62.0, "slew_rise": 80.0, "slew_fall": 90.0, "out_lo": 0.3,
@@ -51,24 +50,49 @@ def _loop(p, f):
     return p["a0"] / ((1 + s / (2 * math.pi * p["fp1"])) * (1 + s / (2 * math.pi * p["fp2"])))
 
 
-def test_fit_reads_the_measured_dict():
-    p = V.fit(MEAS, vcm=0.7)
-    assert p["a0"] == pytest.approx(10 ** (66 / 20))
+FIT_BENCHES = ["loopgain", "outrange", "offset", "op", "noise"]
+# figures the fast test sends through the model: all the fit targets except the slew edges, whose bench
+# value (10-90 %) sits below the limit current by design and which refine_slew corrects by step runs (the
+# slow test holds them); noise_10M is fitted too (three-spot noise fit)
+FIT_FIGS = ["dc_gain", "gbw", "pm", "out_lo", "out_hi", "offset_sys", "i_amp", "noise_1k", "noise_1M", "noise_10M"]
+
+
+def fitted_model_figures(meas, d):
+    need("openvaf")
+    need(sim.NGSPICE)
+    spec = S.load()
+    osdi = V.compile_model(d / "opamp.osdi")
+    p = V.fit(meas, vcm=spec["design"]["vcm"])
+    w = V.write_wrapper("b", p, d / "opamp_b_va.spice")
+    vals, errs = V.measure(spec, {"b": w}, d / "model", osdi, FIT_BENCHES)["b"]
+    return p, vals, errs
+
+
+def check_model_reproduces(meas, vals):
+    rows = {r["figure"]: r for r in V.compare(meas, vals, FIT_FIGS)}
+    bad = {f: (r["trans"], r["model"], r["err"]) for f, r in rows.items() if not r["pass"]}
+    assert not bad, bad
+
+
+def test_fit_reads_the_measured_dict(tmp_path):
+    """MEAS -> fit -> OpenVAF -> the benches on the model -> MEAS again, within TOL."""
+    p, vals, errs = fitted_model_figures(MEAS, tmp_path)
+    print({f: vals.get(f) for f in FIT_FIGS})
+    check_model_reproduces(MEAS, vals)
+    # the two-pole solution itself: |T| = 1 and the phase margin at the GBW (a property, solved numerically)
     t = _loop(p, 120e6)
     assert abs(t) == pytest.approx(1.0, rel=1e-6)
     assert 180 + math.degrees(cmath.phase(t)) == pytest.approx(62.0, abs=1e-4)
-    assert p["sr_rise"] == pytest.approx(80e6) and p["sr_fall"] == pytest.approx(90e6)
-    assert (p["out_lo"], p["out_hi"], p["iq"]) == (0.3, 1.4, pytest.approx(550e-6))
-    assert p["vos"] == pytest.approx(0.2e-3) and p["vzero"] == pytest.approx(0.7002)
-    # the noise fit goes through all three spots
-    for f, n in ((1e3, 300.0), (1e6, 25.0), (1e7, 18.0)):
-        assert math.sqrt(p["en2"] + p["kf"] / f ** p["af"]) * 1e9 == pytest.approx(n, rel=1e-6)
-    # another measurement, other parameters: nothing is typed in
-    q = V.fit(dict(MEAS, gbw=60.0, i_amp=400.0), vcm=0.7)
-    assert q["fp1"] < p["fp1"] and q["iq"] == pytest.approx(400e-6)
-    assert abs(_loop(q, 60e6)) == pytest.approx(1.0, rel=1e-6)
     with pytest.raises(V.FitError, match="gbw"):
         V.fit({k: v for k, v in MEAS.items() if k != "gbw"}, vcm=0.7)
+
+
+def test_fit_of_another_measurement(tmp_path):
+    """Another dict (lower GBW and PM, other noise, offset, swing) comes back as well: nothing typed in."""
+    other = dict(MEAS, dc_gain=72.0, gbw=60.0, pm=48.0, out_lo=0.25, out_hi=1.5, offset_sys=-0.4,
+                 i_amp=400.0, noise_1k=500.0, noise_1M=30.0, noise_10M=20.0)
+    _, vals, _ = fitted_model_figures(other, tmp_path)
+    check_model_reproduces(other, vals)
 
 
 def test_wrapper_names(tmp_path):
@@ -85,9 +109,10 @@ def test_compare_flags_a_miss():
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, fresh_netlists):
     need("openvaf")
     need(sim.NGSPICE)
+    CASE = fresh_netlists["b"]
     spec = S.load()
     d = tmp_path_factory.mktemp("vamodel")
     good = V.run(spec, {"b": CASE}, d / "good", report=d / "good.md", log=lambda s: None)
