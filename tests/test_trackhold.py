@@ -1,4 +1,5 @@
-"""Track-and-hold: sizing relations, rendering, and the planted bootstrap-capacitor fault."""
+"""Track-and-hold: the sized cells simulated against what the sizing promises (Ron, gate drive, hold
+capacitance), rendering, and the planted bootstrap-capacitor fault."""
 import math
 from pathlib import Path
 
