@@ -161,12 +161,14 @@ def measure(spec: dict, netlists: dict[str, Path], areas: dict[str, float | None
 
 
 def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict], mc_samples: int,
-        outdir: Path, label: str, buffer_topo: str = "b", hold: bool = True) -> int:
+        outdir: Path, label: str, buffer_topo: str = "b", hold: bool = True,
+        layout_areas: dict | None = None) -> int:
+    """layout_areas: {topology: mm2 of the layout of exactly this netlist, or None} from the layout
+    step (the caller's: check runs before layout in the data flow and does not import it)."""
     t0 = time.time()
-    from .postlayout import layout_area
     areas, area_src = {}, {}
     for t in netlists:     # the layout's bounding box when it exists for this netlist, else the estimate
-        la = layout_area(f"opamp_{t}", netlists[t])
+        la = (layout_areas or {}).get(t)
         areas[t] = la if la is not None else area_estimate(sizes[t]["devices"])
         area_src[t] = "layout bounding box" if la is not None else "pre-layout estimate"
     rows, meas, failed = measure(spec, netlists, areas, corners, mc_samples, outdir, label)

@@ -236,14 +236,14 @@ def _spacing_ops(verify, info: dict) -> tuple[str, str]:
 
 
 def layout_faults(clean_nl: Path, todo: list[str], out: dict) -> None:
-    """Build opamp_b once (layout.build_cell), plant each fault on a copy (verify.plant_fault) and run
+    """Build opamp_b once (verify.build_cell), plant each fault on a copy (verify.plant_fault) and run
     the check that must catch it. Fills out[name] with a verdict."""
     from . import layout, verify
     place = ROOT / "layout" / f"{CELL}.yaml"
     t = time.time()
     log(f"layout: building {CELL} (clean) from {clean_nl} into {OUT / 'layout_clean'}")
     try:
-        st = layout.build_cell(CELL, clean_nl, place, out=OUT / "layout_clean", pex=False)
+        st = verify.build_cell(CELL, clean_nl, place, out=OUT / "layout_clean", pex=False)
     except Exception as e:  # no clean layout: no layout fault can be shown caught
         for name in todo:
             out[name] = _verdict(name, "layout", None, None, None, None,
@@ -275,7 +275,7 @@ def layout_faults(clean_nl: Path, todo: list[str], out: dict) -> None:
     def missized():
         m1 = next(ln for ln in clean_nl.read_text().splitlines() if re.match(r"(?i)^XM1\s", ln))
         w = _param(m1, "w")
-        s = layout.build_cell(CELL, clean_nl, place, out=OUT / "layout_m1_layout", pex=False,
+        s = verify.build_cell(CELL, clean_nl, place, out=OUT / "layout_m1_layout", pex=False,
                               overrides={"XM1": {"w": w * M1_LAYOUT_SCALE}})
         r = s["lvs"]
         fault_ok = not (r.get("property_errors") and not r.get("ok"))

@@ -90,7 +90,7 @@ def short_check(spec: dict, sizes: dict, paths: dict) -> int:
     from .spec import short_corners
     out = BUILD / "check"
     st = check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["short_samples"], out, "short form",
-                   CENTRAL)
+                   CENTRAL, layout_areas=layout_areas(paths))
     check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
     return st
 
@@ -101,7 +101,14 @@ def quick(spec: dict, sizes: dict, paths: dict) -> int:
     from .spec import all_corners, corner_key, corner_name
     tt = min(all_corners(spec), key=lambda c: corner_key(corner_name(c)))
     return check.run(spec, {CENTRAL: paths[CENTRAL]}, sizes, [tt], spec["montecarlo"]["short_samples"],
-                     BUILD / "quick", "quick (tt)", CENTRAL, hold=False)
+                     BUILD / "quick", "quick (tt)", CENTRAL, hold=False,
+                     layout_areas=layout_areas({CENTRAL: paths[CENTRAL]}))
+
+
+def layout_areas(paths: dict) -> dict:
+    """Area of the layout of exactly each netlist (build/layout or reports/layout/areas.yaml), or None."""
+    from .postlayout import layout_area
+    return {t: layout_area(f"opamp_{t}", p) for t, p in paths.items()}
 
 
 def full_run(spec: dict, sizes: dict, paths: dict) -> int:
@@ -111,7 +118,7 @@ def full_run(spec: dict, sizes: dict, paths: dict) -> int:
     from .spec import all_corners
     out = BUILD / "full"
     st = check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners",
-                   CENTRAL)
+                   CENTRAL, layout_areas=layout_areas(paths))
     dest = REPORTS / "figures"
     dest.mkdir(parents=True, exist_ok=True)
     for f in (out / "figures").iterdir():

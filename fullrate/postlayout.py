@@ -20,7 +20,7 @@ def log(msg: str) -> None:
 
 def layout(spec: dict, paths: dict[str, Path], topos: list[str]) -> dict[str, dict]:
     """Build, verify and extract each topology; LEF and PNG views copied to reports/layout/."""
-    from .layout import build_cell
+    from .verify import build_cell
     out = {}
     dest = REPORTS / "layout"
     dest.mkdir(parents=True, exist_ok=True)
@@ -193,12 +193,12 @@ Vtap inp out 0
 def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] | None = None,
               build: bool = True, quiet: bool = False) -> dict:
     """Front ends (th_<sw> + the central op-amp as unity-gain buffer) laid out, verified and
-    extracted (layout.build_frontend), then the hold-path FFT at the short-form corners on the
+    extracted (verify.build_frontend), then the hold-path FFT at the short-form corners on the
     extracted front end beside the same bench on the schematic netlists, one batch. The kT/C noise
     source is sized by the schematic's .noise run for both columns (same na per switch and corner).
     Writes reports/figures/th_<sw>-post.md and LEF/PNG views to reports/layout/."""
     import re
-    from . import layout as lay
+    from . import layout as lay, verify
     from . import sim
     from . import trackhold as th
     from .spec import corner_name
@@ -215,7 +215,7 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
         sfile = BUILD / "layout" / cell / "status.json"
         if build or not sfile.exists():
             log(f"layout {cell}: th_{sw} and the op-amp built and verified, then the assembly")
-            st[sw] = lay.build_frontend(sw, spec=spec)
+            st[sw] = verify.build_frontend(sw, spec=spec)
         else:
             st[sw] = json.loads(sfile.read_text())
         times[f"layout_{sw}"] = round(time.time() - t, 1)

@@ -5,14 +5,19 @@ that fails to run, or a report that cannot be read, is a failure, never a pass.
 """
 from __future__ import annotations
 
+import argparse
+import json
 import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from pathlib import Path
 
-from .layout import MAGICRC, PDK_ROOT, run_magic
+from . import BUILD, ROOT
+from .layout import (PDK_ROOT, assemble, frontend_netlists, generate, load_placement, placement_path,
+                     run_magic)
 
 KLAYOUT_DRC = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
 NETGEN_SETUP = PDK_ROOT / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
@@ -394,3 +399,88 @@ def verify_assembly(cell: str, d: Path, schematic: Path, subcells: list[str], pe
         step("pex", globals()["pex"], d, cell)
     st["ok"] = all(st[k]["ok"] for k in ("drc_magic", "drc_klayout", "lvs", "lef")) and (not pex or st["pex"]["ok"])
     return st
+
+
+# ---------------------------------------------------------------- generate + verify (one cell, one assembly)
+# Here, not in layout.py: layout generates, verify checks what was generated (data flows one way).
+def build_cell(cell: str, netlist_path, place_path=None, out=None, overrides=None,
+               pex: bool = True) -> dict:
+    """Generate, then DRC (Magic + KLayout), LVS (netgen), extraction, LEF, PNG. Returns a status dict."""
+    out = Path(out).resolve() if out else BUILD / "layout" / cell  # tools run with cwd=out
+    if out.exists():
+        shutil.rmtree(out)
+    place = load_placement(place_path or placement_path(cell))
+    st: dict = {"cell": cell, "dir": str(out), "times_s": {}}
+    t = time.time()
+    info = generate(cell, Path(netlist_path), place, out, overrides)
+    st["times_s"]["generate"] = round(time.time() - t, 1)
+    st["area_um2"] = round(info["area_um2"], 1)
+    st.update(verify_all(cell, out, Path(netlist_path), pex=pex, times=st["times_s"]))
+    (out / "status.json").write_text(json.dumps(st, indent=1, sort_keys=True))
+    return st
+
+
+def build_frontend(switch: str, out=None, pex: bool = True, spec: dict | None = None) -> dict:
+    """Both cells built and verified on their own (DRC, LVS, guard rings, extraction), then the
+    assembly: DRC on both decks, hierarchical LVS, extraction, LEF, PNG. Returns a status dict."""
+    cell = f"frontend_{switch}"
+    out = Path(out).resolve() if out else BUILD / "layout" / cell
+    if out.exists():
+        shutil.rmtree(out)
+    t = time.time()
+    nl = frontend_netlists(switch, out / "netlists", spec)
+    place = nl["place"]
+    st: dict = {"cell": cell, "dir": str(out), "times_s": {}, "cells": {},
+                "netlists": {k: str(v) for k, v in nl.items() if k != "place"}}
+    subdirs = {}
+    for c in place["cells"]:
+        name = c["cell"]
+        net = nl["th"] if name.startswith("th_") else nl["opamp"]
+        pp = Path(c["place"]) if c.get("place") else placement_path(name)
+        s = build_cell(name, net, pp if pp.is_absolute() else ROOT / pp, out=out / "cells" / name, pex=pex)
+        st["cells"][name] = s
+        subdirs[name] = Path(s["dir"])
+    st["times_s"]["cells"] = round(time.time() - t, 1)
+    t = time.time()
+    top = out / "top"
+    info = assemble(cell, nl["frontend"], subdirs, [c["cell"] for c in place["cells"]], top)
+    st["times_s"]["assemble"] = round(time.time() - t, 1)
+    st["area_um2"] = round(info["area_um2"], 1)
+    st["top_dir"] = str(top)
+    st.update(verify_assembly(cell, top, nl["frontend"], list(subdirs), pex=pex, times=st["times_s"]))
+    st["ok"] = st["ok"] and all(s["ok"] for s in st["cells"].values())
+    (out / "status.json").write_text(json.dumps(st, indent=1, sort_keys=True, default=str))
+    return st
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--netlist", help="schematic netlist (default build/netlists/<cell>.spice)")
+    ap.add_argument("--place", help="placement YAML (default layout/<cell>.yaml)")
+    ap.add_argument("--out")
+    ap.add_argument("--no-pex", action="store_true")
+    a = ap.parse_args(argv)
+    if a.cell.startswith("frontend_"):  # an assembly: cells and netlists come from its placement
+        st = build_frontend(a.cell[len("frontend_"):], a.out, pex=not a.no_pex)
+        for name, s in st["cells"].items():
+            print(f"{name:14s} area {s.get('area_um2')} DRC {s['drc_magic']['count']}/{s['drc_klayout']['count']} "
+                  f"LVS {'match' if s['lvs'].get('ok') else 'FAIL'} rings {'pass' if s['guardring'].get('ok') else 'FAIL'}")
+        for k in ("area_um2", "drc_magic", "drc_klayout", "lvs", "pex", "lef", "png"):
+            if k in st:
+                print(f"{k:12s} {st[k]}")
+        print("times_s     ", st["times_s"])
+        print("STATUS", "PASS" if st["ok"] else "FAIL")
+        return 0 if st["ok"] else 1
+    net = a.netlist or BUILD / "netlists" / f"{a.cell}.spice"
+    st = build_cell(a.cell, net, a.place, a.out, pex=not a.no_pex)
+    for k in ("area_um2", "drc_magic", "drc_klayout", "lvs", "guardring", "pex", "lef", "png"):
+        if k in st:
+            print(f"{k:12s} {st[k]}")
+    print("times_s     ", st["times_s"])
+    print("STATUS", "PASS" if st["ok"] else "FAIL")
+    return 0 if st["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from fullrate import BUILD, ROOT, layout
+from fullrate import BUILD, ROOT, layout, verify
 
 CASES = ROOT / "tests" / "cases"
 TOOLS = all(shutil.which(t) for t in ("magic", "netgen", "klayout"))
@@ -24,7 +24,7 @@ def _assert_clean(st):
 
 
 def test_ota5t_full_flow():
-    st = layout.build_cell("ota5t", CASES / "ota5t.spice", CASES / "ota5t.place.yaml",
+    st = verify.build_cell("ota5t", CASES / "ota5t.spice", CASES / "ota5t.place.yaml",
                            out=BUILD / "tests" / "layout_ota5t")
     _assert_clean(st)
     assert st["png"]["ok"]
@@ -61,6 +61,6 @@ def test_central_opamp_layout(cell, fresh_netlists, tmp_path):
     net = fresh_netlists[cell.removeprefix("opamp_")]
     assert not net.resolve().is_relative_to((BUILD / "netlists").resolve())
     assert f"spec {spec.load()['_hash']}," in net.read_text()       # rendered from today's spec/frontend.yaml
-    st = layout.build_cell(cell, net, out=tmp_path / cell)
+    st = verify.build_cell(cell, net, out=tmp_path / cell)
     _assert_clean(st)
     assert st["area_um2"] > 0

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from fullrate import BUILD, ROOT
-from fullrate import layout, verify
+from fullrate import verify
 
 CASES = ROOT / "tests" / "cases"
 NET = CASES / "ota5t.spice"
@@ -20,7 +20,7 @@ pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netg
 
 @pytest.fixture(scope="module")
 def clean():
-    st = layout.build_cell("ota5t", NET, PLACE, out=WORK / "clean", pex=False)
+    st = verify.build_cell("ota5t", NET, PLACE, out=WORK / "clean", pex=False)
     return st
 
 
@@ -63,7 +63,7 @@ def test_net_open_fails_lvs(clean, info):
 
 def test_missized_device_fails_lvs_on_properties():
     # M1 drawn 25 % wider in the layout only; the schematic is untouched
-    st = layout.build_cell("ota5t", NET, PLACE, out=WORK / "missized", pex=False,
+    st = verify.build_cell("ota5t", NET, PLACE, out=WORK / "missized", pex=False,
                            overrides={"XM1": {"w": 10.0}})
     r = st["lvs"]
     assert r["property_errors"] and not r["ok"], r

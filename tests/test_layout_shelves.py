@@ -20,7 +20,7 @@ pytestmark = pytest.mark.skipif(not TOOLS, reason="Magic, netgen and KLayout are
 
 @pytest.fixture(scope="module")
 def clean():
-    st = layout.build_cell("shelf3", NET, PLACE, out=WORK / "clean", pex=False)
+    st = verify.build_cell("shelf3", NET, PLACE, out=WORK / "clean", pex=False)
     return st, json.loads((Path(st["dir"]) / "layout.json").read_text())
 
 

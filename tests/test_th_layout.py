@@ -25,7 +25,7 @@ def netlist():
 
 @pytest.fixture(scope="module")
 def clean(netlist):
-    return layout.build_cell("th_tgate", netlist, out=WORK / "clean", pex=False)
+    return verify.build_cell("th_tgate", netlist, out=WORK / "clean", pex=False)
 
 
 def test_th_tgate_clean(clean):
@@ -56,7 +56,7 @@ def test_mim_unit_above_kit_maximum_refused():
 def test_frontend_tgate_assembly_lvs_and_open_feedback():
     """The assembled front end (th_tgate + op-amp as subcells) is DRC- and hierarchically LVS-clean;
     cutting the metal4 wire that feeds out back to the op-amp's inn makes the hierarchical LVS fail."""
-    st = layout.build_frontend("tgate", out=WORK / "fe", pex=False)
+    st = verify.build_frontend("tgate", out=WORK / "fe", pex=False)
     assert st["drc_magic"]["count"] == 0 and st["drc_klayout"]["count"] == 0, st
     assert st["lvs"]["ok"], st["lvs"]
     assert {"th_tgate", "opamp_b", "frontend_tgate"} <= set(st["lvs"]["cells_compared"])
