@@ -2,7 +2,7 @@
 * {{ 'buffer: ' ~ buffer ~ ' (unity gain, inn = out)' if buffer else 'SWITCH-ONLY CASE: no buffer, samples read directly at vhold' }}
 {{ lib_line }}
 .include {{ cell_path }}
-{% if buffer %}
+{% if buffer and buffer_path != cell_path %}
 .include {{ buffer_path }}
 {% endif %}
 .temp {{ temp|n }}

@@ -69,6 +69,8 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     lay = postlayout.layout(spec, paths, topos)
     st = full_run(spec, sizes, paths)
     st = postlayout.post_check(spec, sizes, paths, lay, topos) or st
+    # the front ends (switch + central op-amp) laid out, extracted, hold-path FFT at the short corners
+    st = postlayout.hold_post(spec)["exit"] or st
     listed = unmet.write(check.SEEN)
     log(f"list of figures not yet met: {unmet.UNMET} ({len(listed)} rows)")
     from . import datasheet

@@ -33,8 +33,13 @@ SWITCHES = ("bootstrap", "tgate")
 CELL = {"bootstrap": "th_bootstrap", "tgate": "th_tgate"}
 RATING = 1.8          # V, the 1.8 V devices' rating (nominal supply of the device family)
 N_LEAD = 5            # settling lead-in, clock periods (bootstrap cap charges from zero)
-NT_NOISE = 91.7313e-12    # s, trnoise update interval (sinc^4 shaping accounted for in the sizing);
-                      # not a multiple of the clock edge times: coinciding breakpoints stall the step
+NT_NOISE = 917.313e-12   # s, trnoise update interval (sinc^4 shaping accounted for in the sizing);
+                      # not a multiple of the clock edge times: coinciding breakpoints stall the step.
+                      # Every NT is a breakpoint: at 91.7 ps the noise alone set 1.8x the time points.
+                      # Held samples 20 ns apart stay independent and the sizing keeps the sampled rms.
+MAXSTEP = 250e-12     # s, transient step ceiling; reltol 1e-4 (LTE) sets the step below it. Measured at
+                      # tt: switch-only 72.118 -> 72.133 dB, buffered 38.944 -> 38.818 dB against 25 ps,
+                      # 2.6x faster (reports/design-log.md); reltol 1e-3 instead moved switch-only 1.3 dB
 
 # ---------------------------------------------------------------------------------------------
 # device characterisation (ngspice operating points; numbers are not typed in by hand)
@@ -352,7 +357,7 @@ def fft_job(spec: dict, sizes: dict, switch: str, corner: dict, tag: str = "", b
                vpp=vpp, cycles=h["cycles"], npts=h["npts"], vcm=spec["design"]["vcm"], fin=fin,
                noise_na=noise_na, noise_nt=NT_NOISE, seed=spec["seed"] if seed is None else seed,
                cload=spec["load"]["cl"], sample_times=times, devices=devs,
-               rel_from=T, tstep=10e-12, tstop=times[-1] + 0.2e-9, maxstep=25e-12,
+               rel_from=T, tstep=10e-12, tstop=times[-1] + 0.2e-9, maxstep=MAXSTEP,
                probe_gate=(switch == "bootstrap" and cell_file is None),
                probe_times=[(N_LEAD + k) * T + clk["pw"] - 0.2e-9 for k in range(8)])
     deck = d / f"{name}.spice"
