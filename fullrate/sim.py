@@ -45,10 +45,12 @@ def require(tool: str) -> str:
 
 
 def kit_sections(kit_lib: Path = KIT_LIB, drop: str = "") -> list[dict]:
-    """The kit's corner sections, read from its own library, keeping only the `continuous/` includes.
+    """The kit's corner sections, read from its own library, without the `corners/` includes.
 
-    The rest of each section (corners/<c>.spice, specialised cells, rescap, parameters/ for mc) holds
-    the legacy discrete models, which no device of this study instantiates. `drop` removes one include
+    `corners/<c>.spice` and `corners/<c>/specialized_cells.spice` load the legacy discrete device models
+    (several MB), which no device of this study instantiates; they are nearly all of a deck's load time.
+    Everything else stays: the `continuous/` models, and the small `rescap/` and `parameters/` files
+    (the fixed-width res_high_po_* wrappers that Magic's extraction names). `drop` removes one include
     (the exactness test's planted fault)."""
     text = kit_lib.read_text()
     out = []
@@ -58,7 +60,8 @@ def kit_sections(kit_lib: Path = KIT_LIB, drop: str = "") -> list[dict]:
             raise ToolMissing(f"tool missing: section '{name}' not found in the SKY130 library {kit_lib}")
         body = m.group(1)
         par = dict(re.findall(r"(?m)^\.param (MC_MM_SWITCH|MC_PR_SWITCH)=(\d)", body))
-        files = [f for f in re.findall(r"(?m)^\.include (continuous/\S+)", body) if not (drop and drop in f)]
+        incs = [f.strip('"') for f in re.findall(r"(?m)^\.include (\S+)", body)]
+        files = [f for f in incs if not f.startswith("corners/") and not (drop and drop in f)]
         out.append(dict(name=name, mm=par["MC_MM_SWITCH"], pr=par["MC_PR_SWITCH"], files=files))
     return out
 
@@ -162,9 +165,13 @@ def workers() -> int:
         return max(1, os.cpu_count() or 1)
 
 
+RAN: list[Job] = []     # every job run in this process (the benchmark re-runs the same decks raw)
+
+
 def run_all(jobs: list[Job], quiet: bool = False) -> dict[str, Result]:
     """Run every job on all cores; print `[done/total] label` as each one finishes."""
     require(NGSPICE)
+    RAN.extend(jobs)
     out: dict[str, Result] = {}
     total = len(jobs)
     with ThreadPoolExecutor(max_workers=workers()) as ex:

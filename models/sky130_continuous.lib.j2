@@ -1,7 +1,7 @@
-* FullrateHoldStudy model entry point: the kit's corner sections reduced to the `continuous/` files our
-* devices use (nfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt, res_high_po, cap_mim_m3_1, junction diodes).
-* The kit's combined/sky130.lib.spice sections also load the legacy discrete models (corners/<c>.spice,
-* specialised cells, rescap), which cost about 5 s per deck and define nothing this study instantiates.
+* FullrateHoldStudy model entry point: the kit's corner sections without their `corners/` includes.
+* Those load the legacy discrete models (corners/<c>.spice, specialised cells), which cost about 5 s per
+* deck and define nothing this study instantiates (nfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt, res_high_po
+* and its fixed-width wrappers, cap_mim_m3_1, junction diodes all come from continuous/ and rescap/).
 * Every include points into the kit where it lies ({{ kit }}); nothing is copied.
 * Rendered by fullrate/sim.py; tests/test_models.py holds it equal to the kit's own library.
 {% for s in sections %}
