@@ -1,0 +1,413 @@
+"""Differential bottom-plate sampler: sizing, cells, benches and measurements.
+
+Cell (cells/sampler_diff.spice.j2, clock logic cells/sampler_clkgen.spice.j2): per side an input switch
+(bootstrapped NMOS, th_bootstrap's loop and sizes; or the transmission gate, th_tgate's sizes) from
+vin<s> to the MIM bottom plate a<s>, the 1 pF MIM whose top plate out<s> is the sampled node, a
+bottom-plate switch out<s> -> vcm on ph1e and a hold switch a<s> -> vcm on ph2. The phases come from
+one clock through a cross-coupled NOR pair: ph1e falls first (the sampling instant, at the fixed vcm),
+then ph1 (input switch), then ph2 rises.
+
+Entry points
+  size_sampler(spec)                 -> sizes of both variants (hand relations + ngspice device data)
+  render_cell(sw, p, out)            -> the sampler netlist (sampler_diff_bs or sampler_diff_tg)
+  noise_job / fft_job / cm_job       -> decks (sim.Job)
+  run_study(spec, sizes, corners)    -> per (switch, corner): SNDR..., device ratings, phase order
+  cm_study(...)                      -> common-mode step rejection over a mismatch Monte Carlo
+  ktc_static(...)                    -> held-sample std against .noise and 2kT/C (differential)
+  python -m fullrate.sampler [--all] -> build/sampler/study.json and reports/figures/sampler_*.md
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import BUILD, REPORTS
+from . import sim
+from . import trackhold as th
+from .netlist import render
+from .spec import all_corners, corner_name, load, short_corners
+
+SDIR = BUILD / "sampler"
+SWITCHES = ("bootstrap", "tgate")
+CELL = {"bootstrap": "sampler_diff_bs", "tgate": "sampler_diff_tg"}
+PINS = ["vinp", "vinn", "outp", "outn", "vcm", "clk", "vdd", "vss"]
+N_LEAD = 4            # clock periods before the first FFT sample (bootstrap caps charge from zero)
+T_READ = 0.3e-9       # s, samples read this long before the clock's rising edge (end of hold)
+CM_STEP = 0.1         # V, input common-mode step of the rejection bench
+RATING = th.RATING
+# trnoise update interval: T/NT = 4.618 (golden-ratio fraction), so NT <= T/2 (each held sample comes from
+# its own pair of noise points: samples independent) and the sampling instant falls at evenly spread
+# positions between the points. The sizing (trackhold.ktc_from_noise) integrates the sinc^4 shaping,
+# so NA is right for any NT; the static check below confirms the held std against .noise. The single-
+# ended study's 91.7 ps puts 17 000 breakpoints in a deck; this one puts 320 (decks 4x faster).
+NT_SAMPLER = 20e-9 / 4.618
+
+
+# ---------------------------------------------------------------------------------------------
+# sizing
+# ---------------------------------------------------------------------------------------------
+_S2_DECK = """* sampler: Ron*W of the bottom-plate switch (NMOS, source at vcm, gate at VDD)
+{lib}
+.temp {temp}
+vcm s 0 {vcm}
+vg g 0 {vdd}
+vd d s 0.01
+xm d g s 0 sky130_fd_pr__nfet_01v8 w=10 l={l}
+.control
+op
+let rw = 0.01*10/abs(i(vd))
+echo "RESULT rw $&rw"
+echo "RESULT done 1"
+.endc
+.end
+"""
+
+
+def characterize_s2(corner: dict, vcm: float, l: float = 0.15) -> float:
+    """Ron*W (Ohm*um) of an NMOS with its source at vcm and gate at VDD, from an ngspice op point."""
+    text = _S2_DECK.format(lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
+                           vcm=vcm, l=l)
+    d = sim.prepare_dir(SDIR / "char")
+    key = th._digest(text)
+    cache = d / f"s2_{key}.json"
+    if cache.exists():
+        return json.loads(cache.read_text())["rw"]
+    deck = d / f"s2_{key}.spice"
+    deck.write_text(text)
+    r = sim.run_all([sim.Job(f"s2_{key}", deck, label="sampler S2 characterisation")], quiet=True)
+    res = next(iter(r.values()))
+    if not res.ok:
+        raise RuntimeError(f"S2 characterisation failed: {res.error} (log {res.log})")
+    cache.write_text(json.dumps({"rw": res.values["rw"]}))
+    return res.values["rw"]
+
+
+def size_clkgen(ln: float = 0.15, lp: float = 0.35) -> dict:
+    """Inverter and NOR widths (um). Loads: ph1e drives both bottom-plate switches and the ph1b
+    inverter; ph1b the transmission gates' PMOS (2 x 195.5 um in the rival); ph1 the bootstrap loops'
+    clock inputs (2 x 35 um) or the gates' NMOS (2 x 75.5 um); ph2 the Cb discharge and hold switches.
+    Each stage about 3-4x its input's load (taper); PMOS twice the NMOS (lvt PMOS at L = 0.35)."""
+    return dict(ln=ln, lp=lp, w0n=1.0, w0p=2.0, wnor_n=1.0, wnor_p=4.0, w1n=1.0, w1p=2.0,
+                wen=8.0, wep=16.0, wbn=12.0, wbp=24.0, w1on=12.0, w1op=24.0, w2n=4.0, w2p=8.0)
+
+
+def size_sampler(spec: dict) -> dict:
+    """Input switch and hold capacitor from the single-ended study's relations (trackhold); the
+    bottom-plate switch S2 with the input switch's Ron (its Vgs = VDD - vcm is fixed, so its Ron adds
+    only a linear delay); the hold switch S3 for settling of the a-node (tens of fF) in half a period."""
+    sw = th.size_switches(spec)
+    vcm = spec["design"]["vcm"]
+    tt = {"process": "tt", "temp": 27.0, "vdd": spec["supply"]["vdd"]}
+    rw2 = characterize_s2(tt, vcm)
+    ron1 = sw["bootstrap"]["ron"]
+    w2 = math.ceil(rw2 / ron1 * 2) / 2
+    boot = sw["bootstrap"]
+    return dict(boot=boot, tg=sw["tgate"], ch_m=boot["ch_m"], ch_w=boot["ch_w"], w2=w2, l2=0.15, w3=4.0,
+                ron2=rw2 / w2, ron1=ron1, ck=size_clkgen(boot["ln"], boot["lp"]), vcm=vcm)
+
+
+def render_cell(sw: str, p: dict, out: Path) -> Path:
+    render("cells/sampler_diff.spice.j2", out=out, p=p, sw=sw, cell=CELL[sw])
+    return out
+
+
+def render_clkgen(p: dict, out: Path) -> Path:
+    render("cells/sampler_clkgen.spice.j2", out=out, q=p["ck"])
+    return out
+
+
+def render_faulted(sw: str, p: dict, fault: str, out: Path) -> Path:
+    """Planted faults, written under build/ only:
+    ch_n_small: the n side's hold capacitor 5 % small (area), breaking the halves' symmetry;
+    cb_small:   both bootstrap capacitors at a tenth (as the single-ended study's fault)."""
+    q = json.loads(json.dumps(p))
+    if fault == "ch_n_small":
+        q["ch_w_n"] = round(p["ch_w"] * math.sqrt(0.95), 2)
+    elif fault == "cb_small":
+        q["boot"]["cb_w"] = round(p["boot"]["cb_w"] * math.sqrt(0.1), 2)
+    else:
+        raise ValueError(f"unknown fault {fault}")
+    return render_cell(sw, q, out)
+
+
+# ---------------------------------------------------------------------------------------------
+# decks
+# ---------------------------------------------------------------------------------------------
+def _clock(spec: dict) -> dict:
+    T = 1.0 / spec["hold"]["fs"]
+    tr = 0.1e-9
+    return dict(period=T, tr=tr, pw=T / 2 - tr)
+
+
+def _base_ctx(spec: dict, corner: dict, cell: str, cell_path: Path, mismatch: bool = False) -> dict:
+    return dict(cell=cell, corner=corner_name(corner), lib_line=sim.lib_line(corner["process"], mismatch),
+                cell_path=str(Path(cell_path).resolve()), temp=corner["temp"], vdd=corner["vdd"],
+                vcm=spec["design"]["vcm"], vcm_in=spec["design"]["vcm"], reltol=1e-4, **_clock(spec))
+
+
+def fft_job(spec: dict, sizes: dict, sw: str, corner: dict, tag: str = "", noise_na: float = 0.0,
+            npts: int | None = None, vpp: float | None = None, cell_file: Path | None = None,
+            seed: int | None = None, timeout: float = 900.0) -> tuple[sim.Job, dict]:
+    h = spec["hold"]
+    n = npts or h["npts"]
+    cname = corner_name(corner)
+    name = f"sd_{sw}_{cname}{('_' + tag) if tag else ''}"
+    d = sim.prepare_dir(SDIR / name)
+    cell_path = cell_file or render_cell(sw, sizes, d / f"{CELL[sw]}.spice")
+    ctx = _base_ctx(spec, corner, CELL[sw], cell_path)
+    T = ctx["period"]
+    times = [(N_LEAD + k + 1) * T - T_READ for k in range(n)]
+    devs = th.cell_devices(Path(cell_path).read_text(), PINS, PINS)
+    ctx.update(pwl_cm=False, vpp=h["amplitude_vpp"] if vpp is None else vpp, cycles=h["cycles"], npts=h["npts"],
+               fin=h["cycles"] / h["npts"] * h["fs"], noise_na=noise_na, noise_nt=NT_SAMPLER,
+               seed=spec["seed"] if seed is None else seed, mc_samples=0, sample_times=times, devices=devs,
+               rel_from=T, tstep=10e-12, tstop=times[-1] + 0.1e-9, maxstep=100e-12,
+               probe=True, t_probe=N_LEAD * T)
+    deck = d / f"{name}.spice"
+    render("benches/sampler_fft.spice.j2", out=deck, **ctx)
+    return sim.Job(name, deck, timeout=timeout, label=f"{CELL[sw]} {cname} fft{(' ' + tag) if tag else ''}"), ctx
+
+
+def cm_job(spec: dict, sizes: dict, sw: str, corner: dict, mc_samples: int, tag: str = "",
+           cell_file: Path | None = None, vdiff: float = 0.0, cm_step: float = CM_STEP,
+           mismatch: bool = True) -> tuple[sim.Job, dict]:
+    """Input common-mode step (vdiff differential held constant) with per-instance mismatch: held
+    differential and common-mode output before (end of hold 2) and after (end of hold 4) the step,
+    for mc_samples mismatch draws (seeds seed+1..seed+N)."""
+    cname = corner_name(corner)
+    name = f"sdcm_{sw}_{cname}{('_' + tag) if tag else ''}"
+    d = sim.prepare_dir(SDIR / name)
+    cell_path = cell_file or render_cell(sw, sizes, d / f"{CELL[sw]}.spice")
+    ctx = _base_ctx(spec, corner, CELL[sw], cell_path, mismatch=mismatch)
+    T = ctx["period"]
+    ctx.update(pwl_cm=True, vdiff=vdiff, cm_step=cm_step, t_step=3 * T + 0.5e-9, t_before=3 * T - T_READ,
+               t_after=5 * T - T_READ, noise_na=0.0, seed=spec["seed"], mc_samples=mc_samples,
+               tstep=10e-12, tstop=5 * T, maxstep=25e-12)
+    deck = d / f"{name}.spice"
+    render("benches/sampler_fft.spice.j2", out=deck, **ctx)
+    return sim.Job(name, deck, timeout=600.0, label=f"{CELL[sw]} {cname} cm step{(' ' + tag) if tag else ''}"), ctx
+
+
+def noise_job(spec: dict, sizes: dict, sw: str, corner: dict) -> sim.Job:
+    cname = corner_name(corner)
+    name = f"sdktc_{sw}_{cname}"
+    d = sim.prepare_dir(SDIR / name)
+    ctx = dict(cell=CELL[sw], sw=sw, p=sizes, lib_line=sim.lib_line(corner["process"]), temp=corner["temp"],
+               vdd=corner["vdd"], vcm=spec["design"]["vcm"],
+               boost=th.boost_of({"bootstrap": sizes["boot"]}, corner["vdd"]), data=str(d / "noise.dat"))
+    deck = d / f"{name}.spice"
+    render("benches/sampler_ktc.spice.j2", out=deck, **ctx)
+    return sim.Job(name, deck, label=f"{CELL[sw]} {cname} .noise")
+
+
+# ---------------------------------------------------------------------------------------------
+# measurements
+# ---------------------------------------------------------------------------------------------
+def ktc_snr_db(vpp_diff: float, c: float, temp_c: float) -> float:
+    """SNR bound of a differential sampler from kT/C alone: two capacitors, each kT/C."""
+    return 10 * math.log10((vpp_diff / (2 * math.sqrt(2))) ** 2 / (2 * th.K_B * (temp_c + 273.15) / c))
+
+
+def phases_ok(v: dict) -> bool | None:
+    """ph1e falls before ph1, and ph2 rises after ph1 has fallen."""
+    t = [v.get(k) for k in ("t_ph1e", "t_ph1", "t_ph2")]
+    if any(x is None or not math.isfinite(x) for x in t):
+        return None
+    return t[0] < t[1] < t[2]
+
+
+def noise_amplitudes(spec: dict, sizes: dict, corners: list[dict], switches, quiet: bool) -> dict:
+    jobs = {(s, corner_name(c)): (noise_job(spec, sizes, s, c), c) for s in switches for c in corners}
+    rr = sim.run_all([j for j, _ in jobs.values()], quiet=quiet)
+    out = {}
+    for k, (j, c) in jobs.items():
+        r = rr[j.name]
+        if not r.ok:
+            raise RuntimeError(f"{j.name}: {r.error}")
+        out[k] = th.ktc_from_noise(r, c["temp"], nt=NT_SAMPLER)
+    return out
+
+
+def run_study(spec: dict, sizes: dict, corners: list[dict], switches=SWITCHES, noise: bool = True,
+              quiet: bool = False) -> dict:
+    nz = noise_amplitudes(spec, sizes, corners, switches, quiet) if noise else {}
+    jobs = {}
+    for s in switches:
+        for c in corners:
+            na = nz[(s, corner_name(c))]["na"] if noise else 0.0
+            jobs[(s, corner_name(c))] = (fft_job(spec, sizes, s, c, noise_na=na)[0], c)
+    rr = sim.run_all([j for j, _ in jobs.values()], quiet=quiet)
+    n = spec["hold"]["npts"]
+    res = {}
+    for k, (j, c) in jobs.items():
+        r = rr[j.name]
+        row = {"corner": c, "ok": r.ok, "error": r.error, "seconds": r.seconds,
+               "noise": nz.get(k), "deck": j.name}
+        if r.ok:
+            try:
+                x = th.samples_of(r, n)
+            except RuntimeError as e:
+                row.update(ok=False, error=str(e)[:160])
+                res[k] = row
+                continue
+            row.update(th.fft_metrics(x, spec["hold"]["cycles"]))
+            row["rel"] = th.reliability_of(r)
+            row["phases"] = {q: r.values.get(q) for q in ("t_ph1e", "t_ph1", "t_ph2")}
+            row["phase_order"] = phases_ok(r.values)
+        res[k] = row
+    return res
+
+
+def cm_metrics(values: dict, n: int, step: float = CM_STEP) -> dict:
+    """Rejection = step / |change of the held differential voltage|, worst over the samples (dB)."""
+    dd = np.array([values[f"db{k}"] - values[f"da{k}"] for k in range(n)])
+    dc = np.array([values[f"cb{k}"] - values[f"ca{k}"] for k in range(n)])
+    if not (np.all(np.isfinite(dd)) and np.all(np.isfinite(dc))):
+        raise RuntimeError("common-mode bench: missing samples")
+    worst = float(np.max(np.abs(dd)))
+    return {"cmrr": 20 * math.log10(step / max(worst, 1e-15)), "dvd_worst": worst,
+            "dvd_sigma": float(dd.std(ddof=1)) if n > 1 else 0.0, "cm_gain": float(np.mean(dc)) / step, "n": n}
+
+
+def cm_study(spec: dict, sizes: dict, corners: list[dict], mc_samples: int, switches=SWITCHES,
+             quiet: bool = False, cell_files: dict | None = None, tag: str = "") -> dict:
+    jobs = {(s, corner_name(c)): cm_job(spec, sizes, s, c, mc_samples, tag=tag,
+                                        cell_file=(cell_files or {}).get(s))[0]
+            for s in switches for c in corners}
+    rr = sim.run_all(list(jobs.values()), quiet=quiet)
+    out = {}
+    for k, j in jobs.items():
+        r = rr[j.name]
+        if not r.ok:
+            out[k] = {"ok": False, "error": r.error, "deck": j.name}
+            continue
+        try:
+            out[k] = {"ok": True, "deck": j.name, **cm_metrics(r.values, mc_samples)}
+        except RuntimeError as e:
+            out[k] = {"ok": False, "error": str(e), "deck": j.name}
+    return out
+
+
+KTC_TOL_NOISE = th.KTC_TOL_NOISE
+KTC_TOL_KTC = th.KTC_TOL_KTC
+
+
+def ktc_static(spec: dict, sizes: dict, sw: str = "bootstrap", corner: dict | None = None,
+               noise: bool = True, n: int = 256, quiet: bool = True) -> dict:
+    """DC input (0 V differential), n held samples with both trnoise sources sized from .noise
+    (noise=False removes them: the planted fault). The held differential std, divided by the cell's
+    DC gain (from a noiseless 0.1 V differential run), is held against sqrt(2) x the .noise figure and
+    sqrt(2 kT/C)."""
+    corner = corner or {"process": "tt", "temp": 27.0, "vdd": spec["supply"]["vdd"]}
+    nz = noise_amplitudes(spec, sizes, [corner], [sw], quiet)[(sw, corner_name(corner))]
+    j, _ = fft_job(spec, sizes, sw, corner, tag=f"static_{'on' if noise else 'off'}",
+                   noise_na=nz["na"] if noise else 0.0, npts=n, vpp=0.0)
+    g, _ = cm_job(spec, sizes, sw, corner, 1, tag="gain", vdiff=0.1, cm_step=0.0, mismatch=False)
+    rr = sim.run_all([j, g], quiet=quiet)
+    for x in (j, g):
+        if not rr[x.name].ok:
+            raise RuntimeError(f"{x.name}: {rr[x.name].error}")
+    gain = -rr[g.name].values["da0"] / 0.1
+    x = th.samples_of(rr[j.name], n)
+    out = th.ktc_verdict(float(x.std(ddof=1)) / gain, math.sqrt(2) * nz["v_out"], math.sqrt(2) * nz["v_ktc_1p"])
+    out.update(na=nz["na"], n=n, switch=sw, gain=gain)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# reports
+# ---------------------------------------------------------------------------------------------
+def _rows_for(spec: dict, res: dict, cm: dict, sw: str) -> list[tuple]:
+    return sorted((cn, r) for (s, cn), r in res.items() if s == sw)
+
+
+def write_report(spec: dict, sizes: dict, res: dict, cm: dict, label: str, out_dir: Path | None = None) -> list[Path]:
+    out_dir = out_dir or (SDIR / "figures")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    tab = spec["table"]
+    h = spec["hold"]
+    paths = []
+    for sw in SWITCHES:
+        rows = _rows_for(spec, res, cm, sw)
+        if not rows:
+            continue
+        L = [f"# {CELL[sw]}: differential bottom-plate sampler, {spec['switches'][sw]['name'].lower()} ({label})", "",
+             f"fs = {h['fs']/1e6:g} MS/s, fin = {h['cycles']}/{h['npts']} fs, {h['amplitude_vpp']} Vpp differential "
+             f"({h['amplitude_vpp']/2:g} Vpp a side) at {spec['design']['vcm']} V, coherent {h['npts']}-point FFT of "
+             "v(outp) - v(outn) read 0.3 ns before each clock edge, kT/C trnoise in series with each input. "
+             "Generated by `python -m fullrate.sampler`.", "",
+             "| corner | SNDR dB | limit | brief | pass | SFDR dB | THD dB | ENOB | 2kT/C bound dB | phases | worst device V (rating 1.8) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for cn, r in rows:
+            kb = ktc_snr_db(h["amplitude_vpp"], h["ch"], r["corner"]["temp"])
+            if not r["ok"]:
+                L.append(f"| {cn} | FAILED ({r['error']}) | {tab['sndr']['limit']} | {tab['sndr']['brief']} | FAIL | | | | {kb:.1f} | | |")
+                continue
+            w = max(max(e["gs"], e["gd"], e["ds"]) for e in r["rel"].values())
+            L.append(f"| {cn} | {r['sndr']:.1f} | {tab['sndr']['limit']} | {tab['sndr']['brief']} | "
+                     f"{'pass' if r['sndr'] >= tab['sndr']['limit'] else 'FAIL'} | {r['sfdr']:.1f} | {r['thd']:.1f} | "
+                     f"{r['enob']:.2f} | {kb:.1f} | {'ok' if r['phase_order'] else 'WRONG ORDER'} | {w:.3f} |")
+        cms = sorted((cn, r) for (s, cn), r in cm.items() if s == sw)
+        if cms:
+            L += ["", f"## Input common-mode step ({CM_STEP} V), mismatch Monte Carlo", "",
+                  "| corner | samples | rejection dB (worst) | worst dVdiff uV | sigma uV | output CM / input CM |",
+                  "|---|---|---|---|---|---|"]
+            for cn, r in cms:
+                if not r["ok"]:
+                    L.append(f"| {cn} | | FAILED ({r['error']}) | | | |")
+                else:
+                    L.append(f"| {cn} | {r['n']} | {r['cmrr']:.1f} | {r['dvd_worst']*1e6:.1f} | "
+                             f"{r['dvd_sigma']*1e6:.1f} | {r['cm_gain']:.3f} |")
+        f = out_dir / f"{CELL[sw]}.md"
+        f.write_text("\n".join(L) + "\n")
+        paths.append(f)
+    return paths
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="Differential bottom-plate sampler study")
+    ap.add_argument("--all", action="store_true", help="all 45 corners (default: the short form)")
+    ap.add_argument("--switch", choices=SWITCHES, action="append")
+    ap.add_argument("--mc", type=int, default=None, help="Monte Carlo samples of the CM bench")
+    ap.add_argument("--no-cm", action="store_true")
+    a = ap.parse_args(argv)
+    spec = load()
+    sizes = size_sampler(spec)
+    sw = tuple(a.switch or SWITCHES)
+    corners = all_corners(spec) if a.all else short_corners(spec)
+    t0 = time.time()
+    res = run_study(spec, sizes, corners, sw)
+    mc = a.mc if a.mc is not None else spec["montecarlo"]["short_samples"]
+    cm = {} if a.no_cm else cm_study(spec, sizes, corners, mc, sw)
+    label = f"{len(corners)} corners"
+    SDIR.mkdir(parents=True, exist_ok=True)
+    (SDIR / "study.json").write_text(json.dumps(
+        {"label": label, "sizes": sizes, "seconds": time.time() - t0,
+         "fft": {f"{s}|{c}": {k: v for k, v in r.items() if k != "bins"} for (s, c), r in res.items()},
+         "cm": {f"{s}|{c}": r for (s, c), r in cm.items()}}, indent=1, default=str))
+    for p in write_report(spec, sizes, res, cm, label):
+        print(p)
+    bad = 0
+    for (s, cn), r in sorted(res.items()):
+        if r["ok"]:
+            print(f"{s:9s} {cn:16s} SNDR {r['sndr']:6.2f} (limit {spec['table']['sndr']['limit']}) "
+                  f"SFDR {r['sfdr']:6.2f} THD {r['thd']:7.2f} phases {r['phase_order']} {r['seconds']:.0f}s")
+            bad += r["sndr"] < spec["table"]["sndr"]["limit"]
+        else:
+            print(f"{s:9s} {cn:16s} FAILED {r['error']}")
+            bad += 1
+    for (s, cn), r in sorted(cm.items()):
+        print(f"{s:9s} {cn:16s} CM step: " + (f"rejection {r['cmrr']:.1f} dB, worst {r['dvd_worst']*1e6:.1f} uV"
+                                              if r["ok"] else f"FAILED {r['error']}"))
+    print(f"{time.time() - t0:.0f} s")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
