@@ -370,6 +370,8 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
         group_chans = []
         insts = []
         strips = []
+        # placement `unit_gap` (um): a wider gap between the units of this group (side-by-side MIM caps)
+        ugap = max(R["unit_gap"], iu(g["unit_gap"])) if g.get("unit_gap") else R["unit_gap"]
         for ri, row in enumerate(g["rows"]):
             types = [inst_types[(g["name"], ri, ci)] for ci in range(len(row))]
             nbot = set()
@@ -414,8 +416,8 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
                     if role == "g":  # the generator leaves finger gates apart: strap them
                         art.paint("metal1", *pbox)
                     (top if side == "top" else bot)["pins"].append((net, pbox, "m4" if kind == "cap" else "m1"))
-                x = ox + bx[2] + R["unit_gap"]
-            row_boxes.append((x0, row_y + ylo, x - R["unit_gap"], row_y + yhi))
+                x = ox + bx[2] + ugap
+            row_boxes.append((x0, row_y + ylo, x - ugap, row_y + yhi))
             for ch in (bot, top):
                 ch["track_y"] = {n: ch["y_edge"] + ch["dir"] * (ch["gap"] + i * R["track_pitch"] + R["track_w"] // 2)
                                  for i, n in enumerate(ch["nets"])}

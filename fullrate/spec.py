@@ -13,12 +13,15 @@ DEFAULT = ROOT / "spec" / "frontend.yaml"
 PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
 UNITS = {"dB", "MHz", "deg", "V", "V/us", "ns", "mV", "uA", "mm2"}
 DIRECTIONS = {"min", "max"}
-BENCHES = {"loopgain", "outrange", "step", "offset_mc", "op", "area", "holdfft"}
+BENCHES = {"loopgain", "outrange", "step", "offset_mc", "op", "area", "holdfft", "sampler_fft", "sampler_cm"}
 # every row of the brief's starting table must be present
 REQUIRED_ROWS = {
     "dc_gain": "dB", "gbw": "MHz", "pm": "deg", "out_range": "V", "slew": "V/us",
     "settle": "ns", "offset_sigma": "mV", "i_amp": "uA", "area": "mm2", "sndr": "dB",
 }
+# rows added after the brief's table (block `sampler`, the next release): the brief gives no figure for
+# some of them (`brief: null`); those must carry their written reason in `revised:`
+ADDED_ROWS = {"sd_sndr": "dB", "sd_cm_rej": "dB", "sd_overstress": "V"}
 TOP_KEYS = {"version", "seed", "montecarlo", "supply", "load", "corners", "table", "topologies",
             "switches", "hold", "design"}
 ROW_KEYS = {"name", "brief", "limit", "unit", "direction", "bench", "blocks", "revised"}
@@ -113,17 +116,22 @@ def validate(s) -> dict:
             raise SpecError(f"spec: table.{rid}: missing row (every row of the brief's table stays)")
     for rid, row in table.items():
         w = f"table.{rid}"
-        if rid not in REQUIRED_ROWS:
+        if rid not in REQUIRED_ROWS and rid not in ADDED_ROWS:
             raise SpecError(f"spec: {w}: unknown row")
         _keys(row, ROW_KEYS, w)
         for k in ("name", "brief", "limit", "unit", "direction", "bench", "blocks"):
             _need(row, k, w)
-        _num(row["brief"], f"{w}.brief")
+        if row["brief"] is None and rid in ADDED_ROWS:
+            if not row.get("revised"):
+                raise SpecError(f"spec: {w}.revised: a row the brief does not give needs its written reason")
+        else:
+            _num(row["brief"], f"{w}.brief")
         _num(row["limit"], f"{w}.limit")
         if row["unit"] not in UNITS:
             raise SpecError(f"spec: {w}.unit: unknown unit {row['unit']!r}")
-        if row["unit"] != REQUIRED_ROWS[rid]:
-            raise SpecError(f"spec: {w}.unit: {row['unit']!r} but this row is in {REQUIRED_ROWS[rid]!r}")
+        want = REQUIRED_ROWS.get(rid) or ADDED_ROWS[rid]
+        if row["unit"] != want:
+            raise SpecError(f"spec: {w}.unit: {row['unit']!r} but this row is in {want!r}")
         if row["direction"] not in DIRECTIONS:
             raise SpecError(f"spec: {w}.direction: expected min or max, got {row['direction']!r}")
         if row["bench"] not in BENCHES:
