@@ -100,6 +100,41 @@ table:
     direction: min
     bench: holdfft
     blocks: [th]
+  # block `sampler`: the next release's differential bottom-plate sampler (cells/sampler_diff.spice.j2,
+  # fullrate/sampler.py). Rows the brief gives no figure for have `brief: null` and their reason.
+  sd_sndr:
+    name: Differential sampler SNDR, 50 MS/s, 0.8 Vpp differential near-Nyquist tone, coherent 64-point FFT
+    brief: 54
+    limit: 54
+    unit: dB
+    direction: min
+    bench: sampler_fft
+    blocks: [sampler]
+  sd_cm_rej:
+    name: Rejection of a 0.1 V input common-mode step in the held differential voltage, worst mismatch sample
+    brief: null
+    limit: 45
+    unit: dB
+    direction: min
+    bench: sampler_cm
+    blocks: [sampler]
+    revised: >-
+      Added row (the brief gives no figure). A 0.8 Vpp differential tone is 0.283 V rms; at the 54 dB
+      SNDR limit the noise and distortion total 0.566 mV rms. A 0.1 V input common-mode step may move
+      the held differential voltage by no more than that: 20 log10(0.1 / 0.566e-3) = 44.9 -> 45 dB.
+  sd_overstress:
+    name: Worst |Vgs|, |Vgd| or |Vds| of any sampler device after the first clock period
+    brief: null
+    limit: 1.98
+    unit: V
+    direction: max
+    bench: sampler_fft
+    blocks: [sampler]
+    revised: >-
+      Added row (the brief gives no figure). The study's own supply range ends at 1.98 V (1.8 V + 10 %),
+      the most the 1.8 V devices are run at; no terminal pair over the channel may exceed it. Gate to
+      bulk of the bootstrapped switches is not held to it (the inverted channel shields the oxide from
+      the bulk in track; the gate sees Vgs), as in the single-ended study.
 topologies:
   a:
     name: Miller, res_high_po nulling resistor
