@@ -124,13 +124,27 @@ def render_clkgen(p: dict, out: Path) -> Path:
 
 def render_faulted(sw: str, p: dict, fault: str, out: Path) -> Path:
     """Planted faults, written under build/ only:
-    ch_n_small: the n side's hold capacitor 5 % small (area), breaking the halves' symmetry;
+    ch_n_half:  the n side's hold capacitor at half its area (a lost MIM unit), breaking the symmetry;
+    phase_swap: the clock logic's early and late taps exchanged (the bottom-plate switches open last);
     cb_small:   both bootstrap capacitors at a tenth (as the single-ended study's fault)."""
     q = json.loads(json.dumps(p))
-    if fault == "ch_n_small":
-        q["ch_w_n"] = round(p["ch_w"] * math.sqrt(0.95), 2)
+    if fault == "ch_n_half":
+        q["ch_w_n"] = round(p["ch_w"] * math.sqrt(0.5), 2)
     elif fault == "cb_small":
         q["boot"]["cb_w"] = round(p["boot"]["cb_w"] * math.sqrt(0.1), 2)
+    elif fault == "phase_swap":
+        import re
+        render_cell(sw, q, out)
+        # only the clock logic's own devices: its ph1e and ph1 outputs change places at the cell's
+        # nets (the switches keep their names), so the bottom-plate switches get the late tap
+        lines = []
+        for ln in out.read_text().splitlines(keepends=True):
+            if ln.startswith("Xck"):
+                ln = re.sub(r"\bph1e\b", "PH1TMP", ln)
+                ln = re.sub(r"\bph1\b", "ph1e", ln).replace("PH1TMP", "ph1")
+            lines.append(ln)
+        out.write_text("".join(lines))
+        return out
     else:
         raise ValueError(f"unknown fault {fault}")
     return render_cell(sw, q, out)
@@ -153,7 +167,9 @@ def _base_ctx(spec: dict, corner: dict, cell: str, cell_path: Path, mismatch: bo
 
 def fft_job(spec: dict, sizes: dict, sw: str, corner: dict, tag: str = "", noise_na: float = 0.0,
             npts: int | None = None, vpp: float | None = None, cell_file: Path | None = None,
-            seed: int | None = None, timeout: float = 900.0) -> tuple[sim.Job, dict]:
+            seed: int | None = None, timeout: float = 900.0, extracted: bool = False) -> tuple[sim.Job, dict]:
+    """extracted=True: cell_file is an extracted netlist (same subcircuit and pins); its devices sit in
+    generated subcells, so the device-rating and phase probes (schematic node names) are left out."""
     h = spec["hold"]
     n = npts or h["npts"]
     cname = corner_name(corner)
@@ -163,12 +179,12 @@ def fft_job(spec: dict, sizes: dict, sw: str, corner: dict, tag: str = "", noise
     ctx = _base_ctx(spec, corner, CELL[sw], cell_path)
     T = ctx["period"]
     times = [(N_LEAD + k + 1) * T - T_READ for k in range(n)]
-    devs = th.cell_devices(Path(cell_path).read_text(), PINS, PINS)
+    devs = [] if extracted else th.cell_devices(Path(cell_path).read_text(), PINS, PINS)
     ctx.update(pwl_cm=False, vpp=h["amplitude_vpp"] if vpp is None else vpp, cycles=h["cycles"], npts=h["npts"],
                fin=h["cycles"] / h["npts"] * h["fs"], noise_na=noise_na, noise_nt=NT_SAMPLER,
                seed=spec["seed"] if seed is None else seed, mc_samples=0, sample_times=times, devices=devs,
                rel_from=T, tstep=10e-12, tstop=times[-1] + 0.1e-9, maxstep=100e-12,
-               probe=True, t_probe=N_LEAD * T)
+               probe=not extracted, t_probe=N_LEAD * T)
     deck = d / f"{name}.spice"
     render("benches/sampler_fft.spice.j2", out=deck, **ctx)
     return sim.Job(name, deck, timeout=timeout, label=f"{CELL[sw]} {cname} fft{(' ' + tag) if tag else ''}"), ctx
@@ -370,43 +386,273 @@ def write_report(spec: dict, sizes: dict, res: dict, cm: dict, label: str, out_d
     return paths
 
 
+BLOCK_ROWS = ("sd_sndr", "sd_cm_rej", "sd_overstress")
+
+
+def overstress(rel: dict) -> tuple[float, str]:
+    """Worst |Vgs|, |Vgd|, |Vds| over the devices (gate-to-bulk excluded, see the spec row) and its device."""
+    w = max(((max(e["gs"], e["gd"], e["ds"]), d) for d, e in rel.items()), default=(float("nan"), ""))
+    return w
+
+
+def table_rows(spec: dict, res: dict, cm: dict, post: dict | None = None) -> list[dict]:
+    """One row per (switch block, corner, figure) joined with the spec table; a deck that failed is a
+    FAIL row naming it. post: {(sw, corner): sndr} adds post-layout SNDR rows (figure sd_sndr_post)."""
+    from .check import judge
+    tab = spec["table"]
+    rows = []
+
+    def add(block, cn, fig, value, deck, err="", note=""):
+        row = tab["sd_sndr" if fig == "sd_sndr_post" else fig]
+        ok, margin = judge(row, value)
+        rows.append({"block": block, "corner": cn, "figure": fig, "name": row["name"] + (" (post-layout)" if fig == "sd_sndr_post" else ""),
+                     "unit": row["unit"], "value": value, "limit": row["limit"], "brief": row["brief"],
+                     "direction": row["direction"], "margin": margin, "pass": ok, "deck": deck, "error": err,
+                     "note": note})
+    for (sw, cn), r in sorted(res.items()):
+        b = CELL[sw]
+        add(b, cn, "sd_sndr", r.get("sndr") if r["ok"] else None, r["deck"], r.get("error", ""))
+        if r["ok"]:
+            w, dev = overstress(r["rel"])
+            if r.get("phase_order") is False:
+                dev += "; PHASE ORDER WRONG"
+            add(b, cn, "sd_overstress", w, r["deck"], note=dev)
+        else:
+            add(b, cn, "sd_overstress", None, r["deck"], r.get("error", ""))
+    for (sw, cn), r in sorted(cm.items()):
+        add(CELL[sw], cn, "sd_cm_rej", r.get("cmrr") if r["ok"] else None, r["deck"], r.get("error", ""),
+            note=f"{r['n']} mismatch samples" if r["ok"] else "")
+    for (sw, cn), r in sorted((post or {}).items()):
+        add(CELL[sw], cn, "sd_sndr_post", r.get("sndr"), r.get("deck", ""), r.get("error", ""))
+    return rows
+
+
+def _f(v, unit=""):
+    if v is None or (isinstance(v, float) and not math.isfinite(v)):
+        return "—"
+    return f"{v:.3f}" if unit == "V" else f"{v:.1f}"
+
+
+def _brief(b):
+    return "none (added row)" if b is None else str(b)
+
+
+def write_csv(rows: list[dict], out_dir: Path) -> list[Path]:
+    import csv
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for block in sorted({r["block"] for r in rows}):
+        p = out_dir / f"{block}.csv"
+        with open(p, "w", newline="") as f:
+            w = csv.writer(f)
+            w.writerow(["block", "corner", "figure", "unit", "value", "limit", "brief", "direction", "margin", "pass", "deck"])
+            for r in rows:
+                if r["block"] != block:
+                    continue
+                w.writerow([block, r["corner"], r["figure"], r["unit"], "" if r["value"] is None else f"{r['value']:.6g}",
+                            r["limit"], "" if r["brief"] is None else r["brief"], r["direction"],
+                            "" if r["margin"] is None else f"{r['margin']:.6g}", "PASS" if r["pass"] else "FAIL", r["deck"]])
+        paths.append(p)
+    return paths
+
+
+def summary_lines(spec: dict, rows: list[dict]) -> list[str]:
+    """Per block and figure: worst / typ over the corners run, beside limit and brief; then the list of
+    figures not yet met, each with its measured reason (worst corner and value)."""
+    L = ["| block | figure | corners | worst | at corner | typ (tt 27 C 1.8 V) | limit | brief | result |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    unmet = []
+    tt = corner_name({"process": "tt", "temp": 27.0, "vdd": 1.8})
+    for block in [CELL[s] for s in SWITCHES]:
+        for fig in BLOCK_ROWS + ("sd_sndr_post",):
+            rs = [r for r in rows if r["block"] == block and r["figure"] == fig]
+            if not rs:
+                continue
+            w = min(rs, key=lambda r: (r["margin"] is not None, r["margin"] if r["margin"] is not None else 0))
+            typ = next((r for r in rs if r["corner"] == tt), None)
+            op = ">=" if w["direction"] == "min" else "<="
+            nfail = sum(not r["pass"] for r in rs)
+            L.append(f"| {block} | {w['name']} | {len(rs)} | {_f(w['value'], w['unit'])} {w['unit']} | {w['corner']} | "
+                     f"{_f(typ['value'], typ['unit']) if typ else '—'} | {op} {w['limit']} | {op} {_brief(w['brief'])} | "
+                     f"{'pass' if nfail == 0 else f'**FAIL** at {nfail}/{len(rs)}'} |")
+            if nfail:
+                why = w["error"] or (f"{_f(w['value'], w['unit'])} {w['unit']} at {w['corner']}" +
+                                     (f" ({w['note']})" if w.get("note") else ""))
+                unmet.append(f"- {block}, {w['name']}: {nfail}/{len(rs)} corners miss {op} {w['limit']} {w['unit']}; "
+                             f"worst {why}.")
+    L += ["", "### Figures not yet met (sampler block)", ""] + (unmet or ["- none at the corners run"])
+    return L
+
+
+def layout_cells(spec: dict, sizes: dict, switches=SWITCHES, build: bool = True, quiet: bool = False) -> dict:
+    """Layout of each sampler cell from its schematic (build/netlists/), DRC (Magic, KLayout), netgen LVS
+    with properties, guard rings, LEF, PNG and R+C extraction (layout.build_cell). LEF and PNG copied to
+    reports/layout/. Returns {sw: status}."""
+    import shutil
+    from . import layout as lay
+    st = {}
+    dest = REPORTS / "layout"
+    dest.mkdir(parents=True, exist_ok=True)
+    for sw in switches:
+        cell = CELL[sw]
+        net = render_cell(sw, sizes, BUILD / "netlists" / f"{cell}.spice")
+        sfile = BUILD / "layout" / cell / "status.json"
+        if build or not sfile.exists():
+            if not quiet:
+                print(f"[fullrate] layout {cell}", file=sys.stderr, flush=True)
+            st[sw] = lay.build_cell(cell, net, pex=True)
+        else:
+            st[sw] = json.loads(sfile.read_text())
+        st[sw]["schematic"] = str(net)
+        for ext in ("lef", "png"):
+            f = Path(st[sw]["dir"]) / f"{cell}.{ext}"
+            if f.exists():
+                shutil.copy(f, dest / f.name)
+    return st
+
+
+def post_study(spec: dict, sizes: dict, corners: list[dict], lay_st: dict, switches=SWITCHES,
+               quiet: bool = False) -> dict:
+    """FFT of the extracted cell (R and C) at the given corners beside the schematic in the same batch,
+    both with the trnoise amplitude from the schematic's .noise (same na per switch and corner)."""
+    nz = noise_amplitudes(spec, sizes, corners, switches, quiet)
+    jobs = {}
+    for sw in switches:
+        pex = lay_st.get(sw, {}).get("pex", {}).get("netlist")
+        for c in corners:
+            cn = corner_name(c)
+            na = nz[(sw, cn)]["na"]
+            jobs[(sw, cn, "pre")] = fft_job(spec, sizes, sw, c, tag="pre", noise_na=na)[0]
+            if pex:
+                jobs[(sw, cn, "post")] = fft_job(spec, sizes, sw, c, tag="post", noise_na=na, cell_file=Path(pex),
+                                                 extracted=True, timeout=3600)[0]
+    rr = sim.run_all(list(jobs.values()), quiet=quiet)
+    out: dict = {}
+    for sw in switches:
+        for c in corners:
+            cn = corner_name(c)
+            e = {}
+            for kind in ("pre", "post"):
+                j = jobs.get((sw, cn, kind))
+                if j is None:
+                    e[kind], e[kind + "_error"] = None, "no extracted netlist"
+                    continue
+                r = rr[j.name]
+                v, err = None, r.error
+                if r.ok:
+                    try:
+                        v = th.fft_metrics(th.samples_of(r, spec["hold"]["npts"]), spec["hold"]["cycles"])["sndr"]
+                    except RuntimeError as ex:
+                        err = str(ex)[:160]
+                e[kind], e[kind + "_error"], e[kind + "_deck"], e[kind + "_s"] = v, err, j.name, round(r.seconds)
+            out[(sw, cn)] = {"sndr": e["post"], "pre": e["pre"], "error": e["post_error"],
+                             "deck": e.get("post_deck", ""), "seconds": e.get("post_s")}
+    return out
+
+
+def layout_lines(lay_st: dict) -> list[str]:
+    L = ["| cell | area um2 | Magic DRC | KLayout DRC | LVS (netgen, properties) | guard rings | extraction |",
+         "|---|---|---|---|---|---|---|"]
+    for sw, s in lay_st.items():
+        L.append(f"| {CELL[sw]} | {s.get('area_um2')} | {s['drc_magic'].get('count')} | {s['drc_klayout'].get('count')} | "
+                 f"{'match' if s['lvs'].get('ok') else 'FAIL'}"
+                 f"{'' if not s['lvs'].get('property_errors') else ', property errors'} | "
+                 f"{'pass' if s['guardring'].get('ok') else 'FAIL'} | "
+                 f"{'%d C, %d R' % (s['pex']['caps'], s['pex']['resistors']) if s.get('pex', {}).get('ok') else 'FAIL'} |")
+    return L
+
+
+def report_text(spec: dict, sizes: dict, label: str, rows: list[dict], lay_st: dict, post: dict,
+                ktc: list[dict]) -> str:
+    from .provenance import block as provenance
+    h = spec["hold"]
+    L = [f"# Differential bottom-plate sampler ({label})", "", provenance(spec), "",
+         f"{h['amplitude_vpp']} Vpp differential tone ({h['amplitude_vpp'] / 2:g} Vpp a side) at {h['cycles']}/{h['npts']} x "
+         f"{h['fs'] / 1e6:g} MS/s, input and output common mode {spec['design']['vcm']} V, coherent {h['npts']}-point FFT of "
+         "v(outp) - v(outn) read 0.3 ns before each clock edge; kT/C trnoise in series with each input, sized from "
+         ".noise of one side's track network. One clock in; phases made in the cell. Generated by "
+         "`python -m fullrate.sampler`.", "",
+         f"Sizes: input switch as th_bootstrap (W {sizes['boot']['wsw']} um) / th_tgate "
+         f"(Wn {sizes['tg']['wn']}, Wp {sizes['tg']['wp']} um); bottom-plate switch W {sizes['w2']} um (Ron "
+         f"{sizes['ron2']:.1f} Ohm at tt, the input switch's {sizes['ron1']:.1f}); hold switch W {sizes['w3']} um; "
+         f"Ch {sizes['ch_m']} x {sizes['ch_w']} um MIM a side.", "",
+         "## Rows of the sampler block", ""]
+    L += summary_lines(spec, rows)
+    if ktc:
+        L += ["", "## kT/C: held-sample std against .noise (static case, tt 27 C)", "",
+              "| cell | samples | std / gain uV | sqrt(2) x .noise uV | ratio | sqrt(2kT/C) uV | ratio | verdict |",
+              "|---|---|---|---|---|---|---|---|"]
+        for k in ktc:
+            L.append(f"| {CELL[k['switch']]} | {k['n']} | {k['std'] * 1e6:.1f} | {k['v_noise'] * 1e6:.1f} | {k['ratio_noise']:.3f} | "
+                     f"{k['v_ktc'] * 1e6:.1f} | {k['ratio_ktc']:.3f} | {k['verdict']} |")
+    if lay_st:
+        L += ["", "## Layout", ""] + layout_lines(lay_st)
+    if post:
+        L += ["", "## Post-layout SNDR (extracted R and C)", "",
+              "| cell | corner | pre-layout dB | post-layout dB | post - pre | limit | brief | post deck s |", "|---|---|---|---|---|---|---|---|"]
+        for (sw, cn), e in sorted(post.items()):
+            d = e["sndr"] - e["pre"] if e["sndr"] is not None and e["pre"] is not None else None
+            L.append(f"| {CELL[sw]} | {cn} | {_f(e['pre'])} | {_f(e['sndr'])}{'' if e['sndr'] is not None else ' (' + e['error'] + ')'} | "
+                     f"{'—' if d is None else f'{d:+.1f}'} | {spec['table']['sd_sndr']['limit']} | {spec['table']['sd_sndr']['brief']} | {e['seconds']} |")
+    L += ["", "Per-corner detail: `build/sampler/figures/sampler_diff_*.md`; CSV beside them."]
+    return "\n".join(L) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Differential bottom-plate sampler study")
     ap.add_argument("--all", action="store_true", help="all 45 corners (default: the short form)")
     ap.add_argument("--switch", choices=SWITCHES, action="append")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo samples of the CM bench")
-    ap.add_argument("--no-cm", action="store_true")
+    ap.add_argument("--post", action="store_true", help="layout, DRC, LVS, extraction and post-layout FFT at the short corners")
+    ap.add_argument("--ktc", action="store_true", help="the static kT/C check at tt")
+    ap.add_argument("--report-only", action="store_true", help="rewrite the reports from build/sampler/*.json")
     a = ap.parse_args(argv)
     spec = load()
     sizes = size_sampler(spec)
     sw = tuple(a.switch or SWITCHES)
-    corners = all_corners(spec) if a.all else short_corners(spec)
     t0 = time.time()
-    res = run_study(spec, sizes, corners, sw)
-    mc = a.mc if a.mc is not None else spec["montecarlo"]["short_samples"]
-    cm = {} if a.no_cm else cm_study(spec, sizes, corners, mc, sw)
-    label = f"{len(corners)} corners"
-    SDIR.mkdir(parents=True, exist_ok=True)
-    (SDIR / "study.json").write_text(json.dumps(
-        {"label": label, "sizes": sizes, "seconds": time.time() - t0,
-         "fft": {f"{s}|{c}": {k: v for k, v in r.items() if k != "bins"} for (s, c), r in res.items()},
-         "cm": {f"{s}|{c}": r for (s, c), r in cm.items()}}, indent=1, default=str))
-    for p in write_report(spec, sizes, res, cm, label):
-        print(p)
-    bad = 0
-    for (s, cn), r in sorted(res.items()):
-        if r["ok"]:
-            print(f"{s:9s} {cn:16s} SNDR {r['sndr']:6.2f} (limit {spec['table']['sndr']['limit']}) "
-                  f"SFDR {r['sfdr']:6.2f} THD {r['thd']:7.2f} phases {r['phase_order']} {r['seconds']:.0f}s")
-            bad += r["sndr"] < spec["table"]["sndr"]["limit"]
-        else:
-            print(f"{s:9s} {cn:16s} FAILED {r['error']}")
-            bad += 1
-    for (s, cn), r in sorted(cm.items()):
-        print(f"{s:9s} {cn:16s} CM step: " + (f"rejection {r['cmrr']:.1f} dB, worst {r['dvd_worst']*1e6:.1f} uV"
-                                              if r["ok"] else f"FAILED {r['error']}"))
-    print(f"{time.time() - t0:.0f} s")
-    return 1 if bad else 0
+    if a.report_only:
+        d = json.loads((SDIR / "study.json").read_text())
+        res = {tuple(k.split("|")): v for k, v in d["fft"].items()}
+        cm = {tuple(k.split("|")): v for k, v in d["cm"].items()}
+        label = d["label"]
+    else:
+        corners = all_corners(spec) if a.all else short_corners(spec)
+        res = run_study(spec, sizes, corners, sw)
+        mc = a.mc if a.mc is not None else spec["montecarlo"]["short_samples"]
+        cm = cm_study(spec, sizes, corners, mc, sw)
+        label = f"{len(corners)} corners"
+        SDIR.mkdir(parents=True, exist_ok=True)
+        (SDIR / "study.json").write_text(json.dumps(
+            {"label": label, "sizes": sizes, "seconds": time.time() - t0,
+             "fft": {f"{s}|{c}": {k: v for k, v in r.items() if k != "bins"} for (s, c), r in res.items()},
+             "cm": {f"{s}|{c}": r for (s, c), r in cm.items()}}, indent=1, default=str))
+    lay_st, post = {}, {}
+    pfile = SDIR / "post.json"
+    if a.post:
+        lay_st = layout_cells(spec, sizes, sw)
+        post = post_study(spec, sizes, short_corners(spec), lay_st, sw)
+        pfile.write_text(json.dumps({"layout": lay_st, "post": {f"{s}|{c}": v for (s, c), v in post.items()}},
+                                    indent=1, default=str))
+    elif pfile.exists():
+        d = json.loads(pfile.read_text())
+        lay_st = d["layout"]
+        post = {tuple(k.split("|")): v for k, v in d["post"].items()}
+    ktc = []
+    kfile = SDIR / "ktc.json"
+    if a.ktc:
+        ktc = [ktc_static(spec, sizes, s) for s in sw]
+        kfile.write_text(json.dumps(ktc, indent=1))
+    elif kfile.exists():
+        ktc = json.loads(kfile.read_text())
+    rows = table_rows(spec, res, cm, post)
+    write_report(spec, sizes, res, cm, label)
+    write_csv(rows, SDIR / "figures")
+    text = report_text(spec, sizes, label, rows, lay_st, post, ktc)
+    (SDIR / "figures" / "sampler.md").write_text(text)
+    print(text)
+    print(f"{time.time() - t0:.0f} s", file=sys.stderr)
+    return 1 if any(not r["pass"] for r in rows) else 0
 
 
 if __name__ == "__main__":
