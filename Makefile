@@ -40,3 +40,11 @@ compare: venv
 .PHONY: faults
 faults: venv
 	$(VPY) -m fullrate.faults $(FAULTS_ARGS) $(SPEC)
+
+# the differential bottom-plate sampler: 45-corner FFT, CM-step Monte Carlo, kT/C static check (daily);
+# sampler-post: layout, DRC, LVS, extraction and the post-layout FFT at the short-form corners
+.PHONY: sampler sampler-post
+sampler: venv
+	$(VPY) -m fullrate.sampler --all --ktc
+sampler-post: venv
+	$(VPY) -m fullrate.sampler --report-only --post

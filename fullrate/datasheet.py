@@ -752,6 +752,8 @@ def build(spec: dict, figdir: Path | None | str = "auto", out: Path | None = Non
     for b in OPAMPS:
         L += opamp_section(spec, b, figdir, tt, post_dir, made)
     L += th_text
+    from . import sampler   # the next release's differential sampler (build/sampler/, `make sampler`)
+    L += sampler.datasheet_lines(spec, read_th_study(th_study))
     L += hand_section(spec, figdir, tt, sizes_path)
     text = "\n".join(L) + "\n"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -155,7 +155,7 @@ def render_faulted(sw: str, p: dict, fault: str, out: Path) -> Path:
 # ---------------------------------------------------------------------------------------------
 def _clock(spec: dict) -> dict:
     T = 1.0 / spec["hold"]["fs"]
-    tr = 0.1e-9
+    tr = 0.2e-9       # the single-ended bench's clock edges (trackhold._timing)
     return dict(period=T, tr=tr, pw=T / 2 - tr)
 
 
@@ -598,11 +598,58 @@ def report_text(spec: dict, sizes: dict, label: str, rows: list[dict], lay_st: d
     return "\n".join(L) + "\n"
 
 
+def datasheet_lines(spec: dict, single_ended: dict | None = None) -> list[str]:
+    """The datasheet's sampler section from build/sampler/*.json: rows beside limits and the brief,
+    the list of figures not yet met, layout status, and the comparison with the single-ended paths
+    (single_ended: {switch: [{corner, ok, sndr}]} of the switch-only study, datasheet.read_th_study)."""
+    L = ["## Differential bottom-plate sampler (block `sampler`: sampler_diff_bs, rival sampler_diff_tg)", ""]
+    f = SDIR / "study.json"
+    if not f.exists():
+        return L + ["**No results**: `build/sampler/study.json` is missing (run `make sampler`). Every row of the "
+                    "block is therefore not met.", ""]
+    d = json.loads(f.read_text())
+    res = {tuple(k.split("|")): v for k, v in d["fft"].items()}
+    cm = {tuple(k.split("|")): v for k, v in d["cm"].items()}
+    pf, kf = SDIR / "post.json", SDIR / "ktc.json"
+    pd = json.loads(pf.read_text()) if pf.exists() else {"layout": {}, "post": {}}
+    post = {tuple(k.split("|")): v for k, v in pd["post"].items()}
+    rows = table_rows(spec, res, cm, post)
+    L += [f"Pins: `.subckt sampler_diff_bs {' '.join(PINS)}` (clk high = track; outp/outn the sampled nodes; "
+          f"vcm the fixed common-mode reference of the bottom-plate switches). Results: {d['label']}.", ""]
+    L += summary_lines(spec, rows)
+    if pd["layout"]:
+        L += ["", "Layout (DRC, LVS, extraction):", ""] + layout_lines(pd["layout"])
+    if kf.exists():
+        for k in json.loads(kf.read_text()):
+            L += ["", f"kT/C static check ({CELL[k['switch']]}, tt): held std {k['std'] * 1e6:.1f} uV against "
+                  f"{k['v_noise'] * 1e6:.1f} uV from .noise (ratio {k['ratio_noise']:.3f}) and {k['v_ktc'] * 1e6:.1f} uV "
+                  f"from 2kT/C: {k['verdict']}."]
+    if single_ended:
+        L += ["", "Against the single-ended switch-only paths (same table row value, worst over the corners run):", "",
+              "| path | corners | worst SNDR dB | at | typ dB | limit | brief |", "|---|---|---|---|---|---|---|"]
+        tt = corner_name({"process": "tt", "temp": 27.0, "vdd": 1.8})
+        cand = []
+        for sw, rs in sorted(single_ended.items()):
+            cand.append((f"th_{sw} (single-ended, 0.8 Vpp)", [(r["corner"], r["sndr"] if r["ok"] else None) for r in rs]))
+        for sw in SWITCHES:
+            cand.append((f"{CELL[sw]} (differential)", [(cn, r.get("sndr") if r["ok"] else None)
+                                                          for (s, cn), r in res.items() if s == sw]))
+        for name, vs in cand:
+            if not vs:
+                continue
+            w = min(vs, key=lambda x: (x[1] is not None, x[1] if x[1] is not None else 0))
+            typ = dict(vs).get(tt)
+            L.append(f"| {name} | {len(vs)} | {_f(w[1])} | {w[0]} | {_f(typ)} | >= {spec['table']['sndr']['limit']} | "
+                     f">= {spec['table']['sndr']['brief']} |")
+    return L + [""]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Differential bottom-plate sampler study")
     ap.add_argument("--all", action="store_true", help="all 45 corners (default: the short form)")
     ap.add_argument("--switch", choices=SWITCHES, action="append")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo samples of the CM bench")
+    ap.add_argument("--cm-all", action="store_true", help="the CM-step Monte Carlo at every corner run")
     ap.add_argument("--post", action="store_true", help="layout, DRC, LVS, extraction and post-layout FFT at the short corners")
     ap.add_argument("--ktc", action="store_true", help="the static kT/C check at tt")
     ap.add_argument("--report-only", action="store_true", help="rewrite the reports from build/sampler/*.json")
@@ -612,6 +659,9 @@ def main(argv=None) -> int:
     sw = tuple(a.switch or SWITCHES)
     t0 = time.time()
     if a.report_only:
+        if not (SDIR / "study.json").exists():
+            print("sampler: build/sampler/study.json missing: run `make sampler` first", file=sys.stderr)
+            return 2
         d = json.loads((SDIR / "study.json").read_text())
         res = {tuple(k.split("|")): v for k, v in d["fft"].items()}
         cm = {tuple(k.split("|")): v for k, v in d["cm"].items()}
@@ -620,7 +670,9 @@ def main(argv=None) -> int:
         corners = all_corners(spec) if a.all else short_corners(spec)
         res = run_study(spec, sizes, corners, sw)
         mc = a.mc if a.mc is not None else spec["montecarlo"]["short_samples"]
-        cm = cm_study(spec, sizes, corners, mc, sw)
+        # the mismatch Monte Carlo of the CM step runs at the short-form corners (as the op-amps' offset
+        # MC runs at its one corner): 24 transients a deck; --cm-all takes every corner run
+        cm = cm_study(spec, sizes, corners if a.cm_all else short_corners(spec), mc, sw)
         label = f"{len(corners)} corners"
         SDIR.mkdir(parents=True, exist_ok=True)
         (SDIR / "study.json").write_text(json.dumps(
