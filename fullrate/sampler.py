@@ -472,8 +472,8 @@ def summary_lines(spec: dict, rows: list[dict]) -> list[str]:
             typ = next((r for r in rs if r["corner"] == tt), None)
             op = ">=" if w["direction"] == "min" else "<="
             nfail = sum(not r["pass"] for r in rs)
-            L.append(f"| {block} | {w['name']} | {len(rs)} | {_f(w['value'], w['unit'])} {w['unit']} | {w['corner']} | "
-                     f"{_f(typ['value'], typ['unit']) if typ else '—'} | {op} {w['limit']} | {op} {_brief(w['brief'])} | "
+            L.append(f"| {block} | {w['name'].replace('|', chr(92) + '|')} | {len(rs)} | {_f(w['value'], w['unit'])} {w['unit']} | {w['corner']} | "
+                     f"{_f(typ['value'], typ['unit']) if typ else '—'} | {op} {w['limit']} | {(op + ' ') if w['brief'] is not None else ''}{_brief(w['brief'])} | "
                      f"{'pass' if nfail == 0 else f'**FAIL** at {nfail}/{len(rs)}'} |")
             if nfail:
                 why = w["error"] or (f"{_f(w['value'], w['unit'])} {w['unit']} at {w['corner']}" +
