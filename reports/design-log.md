@@ -182,3 +182,63 @@ pair's n-well, 108 fF to substrate) +1.7, n5 +1.2, out +0.9; resistances change 
 node: the margin must come from p2 (gm6/C1), which the current limit (575 of 600 uA) leaves little
 room for. Rz swept x0.7 .. x1.5 (W8): the sized Rz is the PM optimum at tt and ss/125 (x0.85: 63.3,
 x1.15: 63.1 deg at tt). Mirror Vdsat 0.14 / 0.15 (smaller M6): PM +1.5 deg at tt, worse at fs/-40/1.62.
+
+## Session 3 (2026-12-16): differential bottom-plate sampler (next release, first part)
+
+### 13. Cell, clock phases, benches (cells/sampler_diff.spice.j2, cells/sampler_clkgen.spice.j2, fullrate/sampler.py)
+Per side: input switch vin -> a (th_bootstrap's loop with its sizes from trackhold.size_switches, pins
+mapped clk -> ph1, clkb -> ph2; rival: th_tgate's Wn 75.5 / Wp 195.5 um), 1 pF MIM with its bottom plate
+(metal3) on a and its top plate (capm, least parasitic) on the output node, bottom-plate switch
+out -> vcm on ph1e, hold switch a -> vcm on ph2 (held out = vcm - g (vin - vcm), g = Ch/(Ch + Cpar)).
+Bottom-plate switch sized to the input switch's Ron (its Vgs = VDD - vcm is fixed, so it adds only a
+linear delay): Ron*W from an ngspice op point (tt) -> W 48.5 um, Ron 42.7 Ohm. Clock logic: one clock,
+cross-coupled NOR pair with inverter chains (22 kit devices, no ideal element): ph1e falls 3 gates after
+clk, ph1 5 gates, ph2 rises 8 gates; the phase order is measured in every FFT deck (right at 45/45
+corners for both cells) and a planted exchange of the early and late taps fails it (tests/test_sampler.py).
+Bench: the single-ended bench's clock edges (0.2 ns) and 64 coherent samples of v(outp) - v(outn) read
+0.3 ns before each clock edge. With 0.1 ns clock edges the TG cell's logic overshot VDD by 0.17 V.
+Speed: trnoise step NT = T/4.618 (4.33 ns) instead of 91.7 ps: 320 breakpoints a deck instead of
+17 000 (deck 100 -> 25 s alone at tt); NA is still sized by trackhold.ktc_from_noise (sinc^4 integral),
+NT <= T/2 keeps held samples independent. Static check (256 samples, tt, bootstrap/tgate): held std /
+gain against sqrt(2) x .noise 0.975 / 0.996 (run of 08:20; trnoise is not repeatable), against
+sqrt(2kT/C) 0.891 / 0.912; with the sources removed the check FAILS. Measured at tt without noise:
+SNDR 96.9 dB (bootstrap), 70.3 dB (tgate): the bottom-plate instant removes the bootstrapped switch's
+turn-off error; the TG's own Ron variation (Wp/Wn from the single-ended sizing) now limits it.
+
+### 14. Results (45 corners pre-layout, kT/C on; limits from spec rows sd_*)
+SNDR, 64-point FFT of the differential held voltage, 45 corners (limit >= 54, brief 54):
+sampler_diff_bs 68.7 (ff/125/1.62) .. 74.3 dB, tt 72.4; sampler_diff_tg 46.5 (sf/-40/1.62), 49.0
+(ss/-40/1.62), then 54.6 (fs/-40/1.62) .. 72.7 dB, tt 68.2: the TG misses at 2/45, both cold 1.62 V
+with the slow NMOS, where its worst-case Ron (sized for the single-ended 0.8 Vpp swing) rises. Beside
+the committed single-ended switch-only figures (reports/figures/th_*.md): th_bootstrap worst 63.7 dB
+(fs/125/1.62), tt 69.0; th_tgate worst 25.4 dB, tt 27.3. Phase order right at 45/45 for both cells.
+kT/C bound of the differential pair (2kT/C, 0.8 Vpp differential): 69.9 dB at 27 C, 68.6 dB at 125 C;
+the bootstrapped cell sits within 1-2 dB of it, i.e. it is noise-limited, not distortion-limited.
+CM step (0.1 V, 24 mismatch samples, short-form corners; limit >= 45 dB): bs 92.5 .. 95.2 dB,
+tg 81.8 .. 85.8 dB; output CM follows the input CM with gain -0.98 (passive: no CM regulation). A planted
+half-area hold capacitor on one side gives 34.4 dB (tests/test_sampler.py).
+Device overstress (limit <= 1.98 V, gate-bulk of the boosted devices excluded): RED. bs 2.227 V worst
+(fs/-40/1.98), 30/45 corners over (every 1.8 and 1.98 V corner), tt 2.032 V: Vds of the bootstrap
+loop's clock inverter NMOS mi2n, i.e. node x overshoots VDD when g rises at the start of track (coupling
+through the 40 um md1). The single-ended th_bootstrap has the same overshoot (1.949 V at tt,
+reports/figures/th_bootstrap.md). Tried (6 samples, not kept, time box): mi2p 20 -> 40 um removes the x
+overshoot at tt (worst 2.030 -> 1.976 V, then mpg/mnp2 g-p at VDD + 0.19 V at fs/-40), so the row would
+stay red at the 1.98 V corners; the loop needs a slower g rise or a clamp. tg 2.124 V worst, 15/45
+(every 1.98 V corner): the clock logic's nodes (ckb2n, ck0n, NOR) ring above VDD by up to 0.14 V.
+
+### 15. Layout, extraction, post-layout (layout/sampler_diff_{bs,tg}.yaml)
+Flat cells from the existing generator (kit device generators, tap rings); every row lists the p half
+left to right and the n half in reverse, so twins sit at equal distance from the centre line (order
+mirrored, device geometry not flipped). Side-by-side MIM units needed more than the 0.7 um unit gap
+(capm/via3 spacing: 12 Magic, 266 KLayout errors): placement key `unit_gap` (fullrate/layout.py, used
+only where a group sets it) 4 um. The TG PMOS shared a ring with the logic PMOS and broke LU.3 (10
+errors): own ring. Both cells: Magic DRC 0, KLayout DRC 0 (feol, beol, offgrid), netgen LVS match with
+properties, guard rings pass, LEF pins 8/8. Area (bounding box): bs 26 921 um2, tg 11 303 um2.
+Post-layout FFT (Magic R+C extraction, 680 C / 220 R for bs), same trnoise amplitude as the schematic:
+bs tt 70.1 (pre 72.0), ss/125/1.62 69.6 (70.3), ff/-40/1.98 74.3 (74.0); tg 67.7 (67.7), 65.7 (67.8),
+73.5 (71.3) dB. Differences are within the FFT's noise spread (trnoise is not repeatable). Post decks
+take 5-13 min each: the post-layout run is `make sampler-post`, not the daily `make sampler`.
+Cost of `make sampler` measured here (3 parallel decks, machine shared): 90 FFT decks 25-110 s each;
+the CM Monte Carlo at all 45 corners took 180 s a deck and was cut to the short-form corners.
+The sampler schematic, like th_bootstrap, carries no AD/AS/PD/PS (section 12): junction capacitance
+appears only post-layout.
