@@ -215,7 +215,7 @@ the committed single-ended switch-only figures (reports/figures/th_*.md): th_boo
 kT/C bound of the differential pair (2kT/C, 0.8 Vpp differential): 69.9 dB at 27 C, 68.6 dB at 125 C;
 the bootstrapped cell sits at or up to 2.5 dB above it: .noise of the kit MOS gives 0.91 of kT/C (static
 check) and a 64-point noise estimate spreads about +-0.8 dB. Over the 45 corners the FFT's noise (harmonic
-bins left out) is 0.95 +- 0.08 of the .noise prediction and THD is -73 .. -78 dB: noise-limited.
+bins left out) is 0.95 +- 0.08 of the .noise prediction and THD is -74 .. -82 dB: noise-limited.
 CM step (0.1 V, 24 mismatch samples, short-form corners; limit >= 45 dB): bs 92.5 .. 95.2 dB,
 tg 81.8 .. 85.8 dB; output CM follows the input CM with gain -0.98 (passive: no CM regulation). A planted
 half-area hold capacitor on one side gives 34.4 dB (tests/test_sampler.py).
