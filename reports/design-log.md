@@ -225,7 +225,9 @@ loop's clock inverter NMOS mi2n, i.e. node x overshoots VDD when g rises at the 
 through the 40 um md1). The single-ended th_bootstrap has the same overshoot (1.949 V at tt,
 reports/figures/th_bootstrap.md). Tried (6 samples, not kept, time box): mi2p 20 -> 40 um removes the x
 overshoot at tt (worst 2.030 -> 1.976 V, then mpg/mnp2 g-p at VDD + 0.19 V at fs/-40), so the row would
-stay red at the 1.98 V corners; the loop needs a slower g rise or a clamp. tg 2.124 V worst, 15/45
+stay red at the 1.98 V corners. With mnp1/mnp2 1 -> 4 um as well (p follows b faster) the worst moves to
+the t node (mpt Vgd, mpg Vds 2.20 V at fs/-40/1.98, 2.22 V at tt/27/1.98): no gain. The loop needs a
+slower g rise or a clamp on t/x; left for the next issue. tg 2.124 V worst, 15/45
 (every 1.98 V corner): the clock logic's nodes (ckb2n, ck0n, NOR) ring above VDD by up to 0.14 V.
 
 ### 15. Layout, extraction, post-layout (layout/sampler_diff_{bs,tg}.yaml)
