@@ -443,3 +443,71 @@ def settle_time(v_step: float, sr: float, wt: float, tol: float = 1e-3) -> float
     v_lin = sr / wt
     t_slew = max(0.0, v_step / sr - 1.0 / wt)
     return t_slew + math.log(min(v_step, v_lin) / (tol * v_step)) / wt
+
+
+# ---------------------------------------------------------------- indirect compensation (c): session 3
+# Measured on opamp_c (design-log section 13): with gmc ~ gm1 the loop magnitude flattens between the
+# cascode-node zero gmc/(Cc+CA) and the complex p2/p3 pair, on a shelf of height about wT/wc; when the
+# shelf sits near 0 dB the loop crosses 0 dB over an octave and the crossing lands among the parasitic
+# poles. The relations below size the cascode node against wT instead of against the real-pole bound.
+
+
+def indirect_shelf_ratio(gm1: float, gmc: float, cc: float, ca: float) -> float:
+    """wc/wT of the (c) model, wc = gmc/(Cc+CA) (the LHP zero, D.indirect_zero) and wT = gm1/Cc:
+        wc/wT = gmc Cc / (gm1 (Cc + CA)).
+    Between wc and the p2/p3 pair the loop gain is flat at about wT/wc (num ~ s/wc, 1/s integrator):
+    the shelf lies 20 log10(wc/wT) dB below 0 dB. Both gm carry the same branch current i1, so the
+    ratio is set by gm/Id of the cascode over that of the input pair, not by the current."""
+    return gmc * cc / (gm1 * (cc + ca))
+
+
+def indirect_gmc_for_shelf(gm1: float, cc: float, ca: float, k: float) -> float:
+    """Cascode gm that puts the shelf k times above wT:  gmc = k gm1 (Cc + CA)/Cc."""
+    return k * gm1 * (cc + ca) / cc
+
+
+def indirect_shelf_db(gm1: float, gmc: float, cc: float, ca: float) -> float:
+    """Height of the loop-gain shelf (dB, negative = below 0 dB):  -20 log10(wc/wT)."""
+    return -20.0 * math.log10(indirect_shelf_ratio(gm1, gmc, cc, ca))
+
+
+def indirect_q_wn(gm6: float, gmc: float, c1: float, ca: float, cc: float, cl: float) -> tuple[float, float]:
+    """Quality factor and natural frequency (rad/s) of the p2/p3 pair (D.indirect_hf_quadratic):
+        wn = sqrt(a1/a3) = sqrt(gm6 gmc Cc / (C1 X)),  Q = sqrt(a1 a3)/a2 = sqrt(gm6 Cc X/(C1 gmc))/(CL+Cc),
+        X = CL CA + CL Cc + CA Cc.  Q <= 0.5 is the real-pole condition (D.indirect_gmc_real_poles);
+    Q falls as gmc rises and as gm6/C1 falls, wn rises with both gmc and gm6/C1."""
+    a3, a2, a1 = indirect_hf_quadratic(gm6, gmc, c1, ca, cc, cl)
+    return math.sqrt(a1 * a3) / a2, math.sqrt(a1 / a3)
+
+
+def indirect_vcn_cap(cgs_c: float, k: float) -> float:
+    """Capacitance on the cascode-gate bias node vcn: C_vcn = k (Cgs4C + Cgs5C). The node's own
+    conductance gm9 is small (a 14 uA diode): above gm9/(2 pi Cgs) the gate follows the cascode source
+    through Cgs and the cascode's effective transconductance falls to gmc C_vcn/(C_vcn + Cgs)."""
+    return k * cgs_c
+
+
+def indirect_bias_node(gm9: float, cgs_c: float, cvcn: float) -> dict:
+    """The cascode-gate bias node vcn (conductance gm9, capacitance cvcn + cgs_c):
+        hf_fraction = cvcn / (cvcn + cgs_c)   fraction of gmc left at high frequency,
+        f_corner    = gm9 / (2 pi (cvcn + cgs_c))   below it vcn is held by gm9,
+        tau         = (cvcn + cgs_c) / gm9    recovery time constant after a disturbance,
+        coupling    = cgs_c / (cvcn + cgs_c)  step on vcn per volt step on the cascode source (slewing).
+    Settling needs coupling * dV(nc) * gds5/gm1 (the error it refers to the input) below the settling
+    band, or tau far below the settling time; a stiff node (large cvcn) gives the first."""
+    ctot = cvcn + cgs_c
+    return {"hf_fraction": cvcn / ctot, "f_corner": gm9 / (2.0 * math.pi * ctot), "tau": ctot / gm9,
+            "coupling": cgs_c / ctot}
+
+
+def zero_db_crossings(freq, mag_db) -> list[float]:
+    """Every frequency where a sampled loop magnitude crosses 0 dB (linear interpolation in log f).
+    More than one crossing means the phase margin at any single one of them describes the loop badly."""
+    f = np.asarray(freq, dtype=float)
+    m = np.asarray(mag_db, dtype=float)
+    out = []
+    for i in range(len(m) - 1):
+        if (m[i] > 0) != (m[i + 1] > 0):
+            x0, x1 = math.log10(f[i]), math.log10(f[i + 1])
+            out.append(10 ** (x0 + (x1 - x0) * (0 - m[i]) / (m[i + 1] - m[i])))
+    return out

@@ -319,16 +319,8 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
         dv["M8"] = {**mos(w8, L), "model": NMOS_LVT}
         h.update(cal8)
     elif topo == "c":
-        # cascodes as the mirror; MB9 at twice the overdrive puts vcn one Vdsat above Vgs
-        dv["M4C"] = dv["M5C"] = mos(wl4 * L, L)
-        # M4's Vds = Vgs(MB9) - Vgs(M4C): one Vdsat of M4 plus M4C's body effect (Vsb = Vds4) and margin
-        vov9 = vov4 + vs["mirror"] + 0.15
-        dv["MB8"] = dict(unit)
-        dv["MB9"] = mos(D.wl_from_vdsat(i_unit, kpn(vov9), vov9) * L, L)
-        gmc = gm4
-        ca = wl4 * L * (n["cgs_per_um"] + 2 * n["cdb_per_um"])
-        h.update(gmc=gmc, ca=ca, gmc_min=D.indirect_gmc_min(gm1, cc, ca, cl),
-                 pm_hand=D.indirect_pm_estimate(gm1, gm6, gmc, c1, ca, cc, cl))
+        # indirect compensation: its own first stage, mirror, M6 and Cc (size_c, spec design.c)
+        size_c(spec, dev, dv, h)
     if topo in "ab":
         g1 = i1 * (p["lambda"] + n["lambda"])
         g2 = i_out * (p["lambda"] + n6["lambda"])
@@ -340,3 +332,155 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
         except ValueError:
             h["pm_hand"] = float("nan")
     return {"devices": dv, "hand": h}
+
+
+# ---------------------------------------------------------------- topology (c): indirect compensation
+_WSWEEP_DECK = """* width sweep: diode-connected {model}, L = {l} um, each at Id = {i} A (one op, every width at once)
+{lib}
+.temp {temp}
+vdd vdd 0 {vdd}
+{devices}
+.control
+op
+{reads}
+echo "RESULT done 1"
+.endc
+.end
+"""
+WSWEEP = [round(0.5 * 1.25 ** k, 3) for k in range(26)]     # 0.5 .. 132 um
+
+
+def wsweep(spec: dict, model: str, l: float, i: float, sign: int = 1) -> dict:
+    """ngspice op of one diode-connected device per width in WSWEEP at drain current i, at the first short
+    corner: {w: [...], vgs, vth, gm, cgg} (vgs, vth as magnitudes). Used by size_c to pick widths for a
+    target overdrive, gm/Id or Vgs at lengths the device table does not hold (and in weak inversion,
+    where the square-law table does not apply). Cached under build/sizing by a hash of the deck."""
+    from . import sim
+    c = spec["corners"]["short"][0]
+    devs, reads = [], []
+    for k, w in enumerate(WSWEEP):
+        if sign > 0:
+            devs.append(f"XM{k} d{k} d{k} 0 0 {model} w={w} l={l} nf=1 m=1\nI{k} vdd d{k} {i}")
+        else:
+            devs.append(f"XM{k} d{k} d{k} vdd vdd {model} w={w} l={l} nf=1 m=1\nI{k} d{k} 0 {i}")
+        for q in ("vgs", "vth", "gm", "cgg"):
+            reads.append(f"let x=@m.xm{k}.m{model}[{q}]\necho \"RESULT {q}_{k} $&x\"")
+    deck = _WSWEEP_DECK.format(model=model, l=l, i=i, lib=sim.lib_line(c["process"]), temp=c["temp"],
+                               vdd=c["vdd"], devices="\n".join(devs), reads="\n".join(reads))
+    key = hashlib.sha256(deck.encode()).hexdigest()[:16]
+    wd = sim.prepare_dir(BUILD / "sizing")
+    cache = wd / f"wsweep_{key}.json"
+    if cache.exists():
+        return json.loads(cache.read_text())
+    (wd / f"wsweep_{key}.spice").write_text(deck)
+    r = sim.run_one(sim.Job(f"wsweep_{key}", wd / f"wsweep_{key}.spice", 120))
+    if not r.ok:
+        raise RuntimeError(f"width sweep deck failed: {r.error}")
+    out = {"w": WSWEEP}
+    for q in ("vgs", "vth", "gm", "cgg"):
+        out[q] = [abs(r.values[f"{q}_{k}"]) for k in range(len(WSWEEP))]
+    cache.write_text(json.dumps(out))
+    return out
+
+
+def _w_for(sw: dict, y: list[float], target: float) -> float:
+    """Width at which the monotonic quantity y(w) equals target (interpolated in log w)."""
+    import numpy as np
+    x = np.log(sw["w"])
+    y = np.asarray(y)
+    order = np.argsort(y)
+    if not (y.min() <= target <= y.max()):
+        raise ValueError(f"target {target:.4g} outside the swept range {y.min():.4g} .. {y.max():.4g}")
+    return float(np.exp(np.interp(target, y[order], x[order])))
+
+
+def _at(sw: dict, y: list[float], w: float) -> float:
+    import numpy as np
+    return float(np.interp(math.log(w), np.log(sw["w"]), y))
+
+
+def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
+    """Topology (c), indirect compensation through the NMOS cascode (cells/opamp_c.spice.j2): resizes the
+    first stage, the cascoded mirror, M6 and Cc in dv from spec design.c and the relations of design.py
+    (design-log section 13). Currents (tail, M7, bias unit) are the shared ones already in h.
+
+    1. Input pair at Vsg - |Vth| = vdsat_input (width sweep); gm1 read there.
+    2. Cc = gm1 / (2 pi gbw_design)  (D.indirect_gbw).
+    3. Cascode M4C/M5C at l_cascode: gmc = D.indirect_gmc_for_shelf(gm1, Cc, CA, k_shelf), CA from the
+       cascode's own gate capacitance plus M5's drain (iterated: CA depends on the width chosen);
+       width from an ngspice width sweep for gm/Id = gmc/i1.
+    4. Mirror M4/M5 at l_mirror and vdsat_mirror (width sweep, Vgs - Vth = vdsat_mirror).
+    5. M6 at l6 with Vgs6 = Vgs4 (n5 sits at n4: no systematic offset), width sweep at i_out.
+    6. vcn held by a MOS capacitor MCV: C = D.indirect_vcn_cap(Cgs4C + Cgs5C, k_vcn) at l_vcn.
+    """
+    d, dc = spec["design"], spec["design"]["c"]
+    nmos, L = d["nmos"], float(d["l"])
+    i1, i_out, cl = h["i_d1"], h["i_out"], spec["load"]["cl"]
+    p = devdata(dev, "p", L)
+    n1 = devdata(dev, "n", 1.0)
+    # 1. input pair
+    # (width sweep like the rest: the table's square-law KP overstates gm1 by ~20 % at 0.18 V)
+    swp = wsweep(spec, d["pmos"], L, i1, sign=-1)
+    w1 = _w_for(swp, [g - t for g, t in zip(swp["vgs"], swp["vth"])], dc["vdsat_input"])
+    wl1 = w1 / L
+    gm1 = _at(swp, swp["gm"], w1)
+    # 2. Cc
+    cc = D.cc_from_gbw(gm1, dc["gbw_design"])
+    # 4. mirror (before the cascode: its drain capacitance is part of CA)
+    lm = float(dc["l_mirror"])
+    swm = wsweep(spec, nmos, lm, i1)
+    vov = [g - t for g, t in zip(swm["vgs"], swm["vth"])]
+    w4 = _w_for(swm, vov, dc["vdsat_mirror"])
+    vgs4 = _at(swm, swm["vgs"], w4)
+    gm4 = _at(swm, swm["gm"], w4)
+    # 3. cascode: gm/Id target, CA = Cgg(cascode) + drain junction of M5 (cdb per um from the table)
+    lc = float(dc["l_cascode"])
+    swc = wsweep(spec, nmos, lc, i1)
+    gmid = [g / i1 for g in swc["gm"]]
+    ca = 0.0
+    for _ in range(6):
+        gmc = D.indirect_gmc_for_shelf(gm1, cc, ca, dc["k_shelf"])
+        wc = _w_for(swc, gmid, gmc / i1)
+        ca = _at(swc, swc["cgg"], wc) + (w4 + wc) * n1["cdb_per_um"]
+    cgs_c = 2 * _at(swc, swc["cgg"], wc)
+    # 5. M6: same Vgs as the mirror at its own current
+    l6 = float(dc["l6"])
+    sw6 = wsweep(spec, nmos, l6, i_out)
+    w6 = _w_for(sw6, sw6["vgs"], vgs4)
+    gm6 = _at(sw6, sw6["gm"], w6)
+    c1 = _at(sw6, sw6["cgg"], w6) + wl1 * L * p["cdb_per_um"] + wc * n1["cdb_per_um"]
+    # 6. cascode-gate bias capacitor: gate area from the table's gate capacitance per um2 (L = 1 um)
+    cvcn = D.indirect_vcn_cap(cgs_c, dc["k_vcn"])
+    cox = n1["cgg_per_um"] / 1.0
+    lv = float(dc["l_vcn"])
+    wv = cvcn / (cox * lv)
+
+    dv["M1"] = dv["M2"] = mos(wl1 * L, L, nf=4 * max(1, math.ceil(wl1 * L / FINGER_MAX / 4)))
+    dv["M4"] = dv["M5"] = mos(w4, lm)
+    dv["M4C"] = dv["M5C"] = mos(wc, lc)
+    dv["M6"] = mos(w6, l6, nf=4 * max(1, math.ceil(w6 / FINGER_MAX / 4)))
+    dv["CC"] = mim(cc)
+    dv["MCV"] = mos(wv, lv)
+    # cascode bias as before: MB9 at twice the overdrive puts vcn one Vdsat above Vgs
+    nb = devdata(dev, "n", float(d["l_bias"]))
+    vov9 = h["vov4"] + d["vdsat"]["mirror"] + 0.15
+    dv["MB8"] = dict(dv["M3"], m=1)
+    dv["MB9"] = mos(D.wl_from_vdsat(h["i_unit"], _interp(nb["kp_vov"], vov9), vov9) * L, L)
+    q, wn = D.indirect_q_wn(gm6, gmc, c1, ca, cc, cl)
+    g1 = i1 * (p["lambda"] + n1["lambda"]) / 10     # cascoded first stage: output conductance ~ M2's
+    g2 = i_out * (p["lambda"] + n1["lambda"])
+    num, den = D.indirect_tf(gm1, gm6, gmc, g1, g2, c1, ca, cc, cl)
+    try:
+        _, pm = D.unity_gain_pm(num, den)
+    except ValueError:
+        pm = float("nan")
+    h.update(c_gm1=gm1, c_cc=cc, c_gmc=gmc, c_gmid_cascode=gmc / i1, c_ca=ca, c_gm4=gm4, c_vgs4=vgs4,
+             c_gm6=gm6, c_c1=c1, c_cgs_cascode=cgs_c, c_cvcn=cvcn, c_q=q, c_fn=wn / (2 * math.pi),
+             c_shelf_ratio=D.indirect_shelf_ratio(gm1, gmc, cc, ca),
+             c_real_pole_gmc=D.indirect_gmc_real_poles(gm6, c1, ca, cc, cl),
+             c_gbw=D.indirect_gbw(gm1, cc) / (2 * math.pi), c_pm_model=pm,
+             c_slew=D.slew(h["i_tail"], cc, i_out, cl)["sr"])
+    # the keys every topology reports (milestone, datasheet): (c)'s own values
+    h.update(gmc=gmc, ca=ca, gmc_min=D.indirect_gmc_for_shelf(gm1, cc, ca, dc["k_shelf"]), pm_hand=pm,
+             gbw=D.indirect_gbw(gm1, cc) / (2 * math.pi), slew=D.slew(h["i_tail"], cc, i_out, cl),
+             gm1=gm1, cc=cc)

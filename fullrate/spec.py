@@ -26,7 +26,9 @@ TOPOLOGIES = {"a", "b", "c"}
 SWITCHES = {"bootstrap", "tgate"}
 DESIGN_KEYS = {"nmos", "pmos", "l", "l_bias", "power_budget", "bias_fraction", "vdsat",
                "gbw_design", "cc_over_cl", "vcm"}
-OPTIONAL_DESIGN_KEYS = {"l_mirror"}   # defaults to design.l
+OPTIONAL_DESIGN_KEYS = {"l_mirror", "c"}   # l_mirror defaults to design.l; c: topology (c) only
+# design.c: the choices of the indirect-compensated variant (fullrate/sizing.py size_c)
+C_KEYS = {"vdsat_input", "vdsat_mirror", "l_mirror", "l_cascode", "k_shelf", "l6", "gbw_design", "k_vcn", "l_vcn"}
 
 
 class SpecError(ValueError):
@@ -156,6 +158,12 @@ def validate(s) -> dict:
         _num(d[k], f"design.{k}", positive=True)
     if "l_mirror" in d:
         _num(d["l_mirror"], "design.l_mirror", positive=True)
+    if "c" in d:
+        if not isinstance(d["c"], dict):
+            raise SpecError("spec: design.c: expected a mapping")
+        _keys(d["c"], C_KEYS, "design.c")
+        for k in sorted(C_KEYS):
+            _num(_need(d["c"], k, "design.c"), f"design.c.{k}", positive=True)
     if d["l"] < 0.15:
         raise SpecError(f"spec: design.l: {d['l']} um below the 1.8 V devices' 0.15 um")
     if not isinstance(d["vdsat"], dict):
