@@ -2,7 +2,10 @@
     stays closed and biased; a 0 V probe source vi (driver side x = op-amp output, load side fb = inn)
     and a shunt current source ii into x are each given ac 1 in turn. With V = v(x), I = i(vi):
         T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2))
-    exact for a bilateral loop (checked against a unilateral break on a behavioural amplifier). -#}
+    exact for a bilateral loop (checked against a unilateral break on a behavioural amplifier).
+    PM is read at the first 0 dB crossing; the deck also prints the last crossing (ugf_last, pm_last) and
+    the number of 0 dB crossings up to 10 GHz (n_cross): fullrate/benches.py fails the PM row when
+    n_cross > 1, since a loop that hovers about 0 dB has no single phase margin. -#}
 * loopgain (Tian's method) {{ label }}
 {{ lib }}
 .temp {{ temp|n }}
@@ -35,6 +38,37 @@ meas ac ugf when tdb=0 fall=1
 meas ac phu find tph when tdb=0 fall=1
 meas ac gmv find tdb when tph=-180 cross=1
 meas ac phmin min tph
+let ugl = 1e99
+let phl = 1e99
+meas ac ugl when tdb=0 cross=last
+meas ac phl find tph when tdb=0 cross=last
+* every 0 dB crossing of the sampled magnitude
+let ncross = 0
+let npts = length(tdb)
+let k = 1
+while k < npts
+let ta = tdb[k-1]
+let tb = tdb[k]
+if ta > 0
+if tb <= 0
+let ncross = ncross + 1
+end
+else
+if tb > 0
+let ncross = ncross + 1
+end
+end
+let k = k + 1
+end
+echo "RESULT n_cross $&ncross"
+if ugl < 1e98
+let r = ugl/1e6
+echo "RESULT ugf_last $&r"
+end
+if phl < 1e98
+let r = 180 + phl
+echo "RESULT pm_last $&r"
+end
 if a0 < 1e98
 echo "RESULT dc_gain $&a0"
 end

@@ -57,6 +57,9 @@ FIGURES = {
     "gbw": ("loopgain", "gbw"),                  # MHz
     "pm": ("loopgain", "pm"),                    # deg
     "gain_margin": ("loopgain", "gain_margin"),  # dB (inf when the phase never reaches -180 deg)
+    "ugf_last": ("loopgain", "ugf_last"),        # MHz, last 0 dB crossing (gbw is the first)
+    "pm_last": ("loopgain", "pm_last"),          # deg, at the last crossing
+    "n_cross": ("loopgain", "n_cross"),          # 0 dB crossings up to 10 GHz; pm fails when > 1
     "out_range": ("outrange", "out_range"),      # V
     "out_lo": ("outrange", "out_lo"),
     "out_hi": ("outrange", "out_hi"),
@@ -227,6 +230,16 @@ def collect(spec: dict, topo: str, results: dict[str, sim.Result]) -> list[dict]
             if bench not in decks:
                 continue
             v, deck, err = get(bench, key)
+            if fig == "pm" and v is not None:
+                # a loop that crosses 0 dB more than once has no single phase margin: the row fails
+                nc, _, e2 = get(bench, "n_cross")
+                if nc is None:
+                    v, err = None, f"PM {v:.1f} deg not trusted: 0 dB crossing count missing ({e2})"
+                elif nc > 1:
+                    f1, _, _ = get(bench, "gbw")
+                    f2, _, _ = get(bench, "ugf_last")
+                    v, err = None, (f"loop crosses 0 dB {int(nc)} times (first {f1 or float('nan'):.1f} MHz, "
+                                    f"last {f2 or float('nan'):.1f} MHz); PM {v:.1f} deg at the first")
             if fig == "gain_margin" and v is None and not err.startswith("deck failed"):
                 # no -180 deg crossing up to 10 GHz: unbounded gain margin, if the phase was measured
                 ph, _, e2 = get(bench, "phase_min")

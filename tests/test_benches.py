@@ -156,3 +156,39 @@ def test_without_startup_copy(tmp_path):
     bad.write_text(re.sub(r"(?im)^xms3\s.*$", "", CASE.read_text()))
     with pytest.raises(ValueError):
         B.without_startup(bad, "b", tmp_path / "x.spice")
+
+
+def test_pm_row_fails_when_the_loop_crosses_0db_more_than_once(tmp_path):
+    """Planted: tests/cases/loop_double_crossing.spice crosses 0 dB three times (a resonant peak above
+    0 dB past the first crossing). Its PM at the first crossing is large, so only the crossing count can
+    fail it: the PM row must be FAIL naming the crossings; the frozen opamp_b case crosses once and passes."""
+    if not shutil.which(sim.NGSPICE):
+        pytest.skip("tool missing: ngspice")
+    from fullrate import check
+    spec = S.load()
+    out = {}
+    for tag, nl in (("double", CASES / "loop_double_crossing.spice"), ("single", CASE)):
+        js = B.build_jobs(spec, "b", nl, [TT], tmp_path / tag, None, ["loopgain"])
+        js = [j for j in js if j.name.endswith(" loopgain")]
+        res = sim.run_all(js, quiet=True)
+        out[tag] = B.collect(spec, "b", res)
+    d = out["double"]
+    assert _val(d, "n_cross")["value"] == 3
+    assert _val(d, "ugf_last")["value"] > 1.5 * _val(d, "gbw")["value"]
+    pm = _val(d, "pm")
+    assert pm["value"] is None and pm["ok"] is False and "crosses 0 dB 3 times" in pm["error"]
+    rows = {r["figure"]: r for r in check.table_rows(spec, "opamp_x", d, 0.001)}
+    assert rows["pm"]["pass"] is False
+    s = out["single"]
+    assert _val(s, "n_cross")["value"] == 1
+    assert _val(s, "pm")["ok"] and _val(s, "pm")["value"] > 60
+    assert abs(_val(s, "ugf_last")["value"] - _val(s, "gbw")["value"]) < 1e-6 * _val(s, "gbw")["value"]
+    rows = {r["figure"]: r for r in check.table_rows(spec, "opamp_x", s, 0.001)}
+    assert rows["pm"]["pass"] is True
+
+
+def test_zero_db_crossings_counts_every_crossing():
+    from fullrate import design as D
+    f = [1e6, 1e7, 1e8, 2e8, 3e8, 1e9]
+    assert len(D.zero_db_crossings(f, [40, 20, -1, 2, -3, -20])) == 3
+    assert len(D.zero_db_crossings(f, [40, 20, 3, -1, -3, -20])) == 1
