@@ -411,6 +411,33 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
     return L + [""], cmp
 
 
+def compensation_table(spec: dict, figdir: Path, per: dict, sizes_path: Path | None = None) -> list[str]:
+    """What each compensation buys: GBW per mA at typ, the PM spread over the corners run, the worst
+    settling, the area and the compensation capacitor (from the sizing, build/netlists/sizes.json)."""
+    sizes_path = sizes_path or BUILD / "netlists" / "sizes.json"
+    sizes = json.loads(sizes_path.read_text()) if sizes_path.exists() else {}
+    tt = corner_name(TT)
+    L = ["What the compensation buys (typ = tt 27 C 1.8 V; spread = max - min over the corners run):", "",
+         "| op-amp | GBW/I typ MHz/mA | PM min .. max deg (spread) | settle worst ns | area mm2 | Cc pF |",
+         "|---|---|---|---|---|---|"]
+    for b in OPAMPS:
+        rows = read_rows(figdir / f"{b}.csv")
+        if not rows:
+            continue
+        val = lambda fig: next((r["value"] for r in rows if r["figure"] == fig and r["corner"] == tt), None)
+        g, i = val("gbw"), val("i_amp")
+        pms = [r["value"] for r in rows if r["figure"] == "pm" and r["value"] is not None]
+        st = per.get((b, "settle"))
+        ar = per.get((b, "area"))
+        cc = sizes.get(b[-1], {}).get("devices", {}).get("CC", {}).get("c")
+        L.append(f"| {b} | {fmt(g / i * 1e3) if g and i else 'n/a'} | "
+                 + (f"{fmt(min(pms))} .. {fmt(max(pms))} ({fmt(max(pms) - min(pms))})" if pms else "n/a") + " | "
+                 + (fmt(st["max"]) if st and st["max"] is not None else "n/a") + " | "
+                 + (fmt(ar["max"], "mm2") if ar and ar["max"] is not None else "n/a") + " | "
+                 + (f"{cc * 1e12:.2f}" if cc else "n/a") + " |")
+    return L + [""]
+
+
 def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict) -> list[str]:
     L = ["## Comparison: three compensation schemes, two switches", ""]
     cands: dict = {}
@@ -451,6 +478,7 @@ def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict) -> list[st
               + ("" if len(cands) == 3 else f" Only {', '.join(bl)} had results."),
               "The ranking uses the pre-layout rows over the corners run; post-layout rows (where a block was laid "
               "out) are in the block's section and are not part of the ranking, since not every op-amp has them.", ""]
+        L += compensation_table(spec, figdir, per)
     if not th_cmp:
         L += ["**No hold-path results**: the switches cannot be compared.", ""]
     else:

@@ -229,3 +229,56 @@ def test_indirect_planted_fault(fault, monkeypatch):
     with pytest.raises(AssertionError):
         check_indirect_numbers()
         check_indirect_against_model()
+
+
+# ------------------------------------------------------------------ indirect (c), session 3
+# Sized opamp_c at tt (build/netlists/sizes.json, hand keys c_*), rounded: gm1 0.40 mS, gm6 4.9 mS,
+# gmc 0.78 mS, C1 0.25 pF, CA 0.065 pF, Cc 0.40 pF, CL 2 pF.
+S3 = dict(gm1=0.40e-3, gm6=4.9e-3, gmc=0.78e-3, c1=0.25e-12, ca=0.065e-12, cc=0.40e-12, cl=2e-12)
+
+
+def test_indirect_shelf_ratio_numbers():
+    s = S3
+    # wc/wT = 0.78 * 0.40 / (0.40 * 0.465) = 1.677; the shelf 20 log10(1.677) = 4.49 dB below 0 dB
+    assert d.indirect_shelf_ratio(s["gm1"], s["gmc"], s["cc"], s["ca"]) == approx(1.6774, rel=1e-4)
+    assert d.indirect_shelf_db(s["gm1"], s["gmc"], s["cc"], s["ca"]) == pytest.approx(-4.493, abs=1e-3)
+    g = d.indirect_gmc_for_shelf(s["gm1"], s["cc"], s["ca"], 1.6774)
+    assert g == approx(s["gmc"], rel=1e-4)
+
+
+def test_indirect_shelf_against_model():
+    """The exact model's magnitude above the zero wc tends to wT/wc once the p2/p3 pair is far away
+    (C1 -> 0 pushes wn up): within 0.2 dB at 10 wc. With the sized C1 the pair (Q 1.3) sits only 1.5x
+    above wc and lifts the magnitude there above the shelf: the relation is the asymptote, not the loop."""
+    s = S3
+    shelf = d.indirect_shelf_db(s["gm1"], s["gmc"], s["cc"], s["ca"])
+    wc = s["gmc"] / (s["cc"] + s["ca"])
+    num, den = d.indirect_tf(s["gm1"], s["gm6"], s["gmc"], 1e-7, 1e-5, 1e-18, s["ca"], s["cc"], s["cl"])
+    w = 10 * wc
+    mag = 20 * math.log10(abs(np.polyval(num, 1j * w) / np.polyval(den, 1j * w)))
+    assert mag == pytest.approx(shelf, abs=0.2)
+    num, den = d.indirect_tf(s["gm1"], s["gm6"], s["gmc"], 1e-7, 1e-5, s["c1"], s["ca"], s["cc"], s["cl"])
+    q, wn = d.indirect_q_wn(s["gm6"], s["gmc"], s["c1"], s["ca"], s["cc"], s["cl"])
+    assert 1.0 < q < 1.6 and 1.2 * wc < wn < 2 * wc
+    w = math.sqrt(wc * wn)
+    assert 20 * math.log10(abs(np.polyval(num, 1j * w) / np.polyval(den, 1j * w))) > shelf + 3
+
+
+def test_indirect_q_wn_against_roots():
+    s = S3
+    q, wn = d.indirect_q_wn(s["gm6"], s["gmc"], s["c1"], s["ca"], s["cc"], s["cl"])
+    r = d.indirect_nondominant_poles(s["gm6"], s["gmc"], s["c1"], s["ca"], s["cc"], s["cl"])
+    assert abs(r[0]) == approx(wn, rel=1e-9)                    # complex pair: |p| = wn
+    assert -r[0].real == approx(wn / (2 * q), rel=1e-9)         # Re p = -wn/(2Q)
+    # Q = 0.5 exactly at the real-pole bound
+    gr = d.indirect_gmc_real_poles(s["gm6"], s["c1"], s["ca"], s["cc"], s["cl"])
+    assert d.indirect_q_wn(s["gm6"], gr, s["c1"], s["ca"], s["cc"], s["cl"])[0] == approx(0.5)
+
+
+def test_indirect_bias_node():
+    b = d.indirect_bias_node(60e-6, 0.09e-12, 0.9e-12)
+    assert b["hf_fraction"] == approx(0.9 / 0.99)
+    assert b["coupling"] == approx(0.09 / 0.99)
+    assert b["tau"] == approx(0.99e-12 / 60e-6)
+    assert b["f_corner"] == approx(60e-6 / (2 * math.pi * 0.99e-12))
+    assert d.indirect_vcn_cap(0.09e-12, 10) == approx(0.9e-12)
