@@ -182,3 +182,79 @@ pair's n-well, 108 fF to substrate) +1.7, n5 +1.2, out +0.9; resistances change 
 node: the margin must come from p2 (gm6/C1), which the current limit (575 of 600 uA) leaves little
 room for. Rz swept x0.7 .. x1.5 (W8): the sized Rz is the PM optimum at tt and ss/125 (x0.85: 63.3,
 x1.15: 63.1 deg at tt). Mirror Vdsat 0.14 / 0.15 (smaller M6): PM +1.5 deg at tt, worse at fs/-40/1.62.
+
+## Session 3 (2026-12-16): topology (c) made stable (issue 16)
+Method: quick decks (project benches op, loopgain, step, icmr; offset MC at tt) on hand-edited netlists,
+then the sizing coded (fullrate/sizing.py size_c, spec `design.c`), then all 45 corners with the 64-sample
+MC (fullrate.check.measure), layout, DRC, LVS, extraction and post-layout at the short corners.
+Figures as tt / ss125 1.62 / ff-40 1.98 unless named.
+
+### 13. Why (c) hovered at 0 dB: the loop-gain shelf, not only the complex pair
+Measured loop of the old sizing (gm1 0.46 mS, gmc = gm(M5C) 0.49 mS, Cc 0.64 pF): |T| flat within 1 dB of
+0 dB from 100 to 200 MHz, then a notch. Relation (D.indirect_shelf_ratio, new): above the cascode-node
+zero wc = gmc/(Cc+CA) the model's loop gain tends to wT/wc, and wc/wT = gmc Cc/(gm1 (Cc+CA)). Both gm
+carry the same current i1, so the ratio is (gm/Id of the cascode)/(gm/Id of the input pair) x Cc/(Cc+CA):
+with both near gm/Id 12 the shelf sits at 0 dB whatever the current. The old fix (extra cascode current
+from vbn/vbp sources) raised the ratio but injected bias-node disturbances into n5.
+Steps, each measured (quick decks, ad/as not yet matched to the new widths):
+| change | PM deg | GM dB | GBW MHz | settle ns | offset sigma mV (24 MC) |
+|---|---|---|---|---|---|
+| old sizing | -8.7 / -9.4 / 2.6 | -1.0 | 214 | no settling | 1.58 |
+| tail 9 units, cascode W 60 L 1 (gmc 1.0 mS) | 44.1 / 38.5 / 51.1 | 3.6 | 189 | 75 / 61 / 63 | - |
+| + input pair W/4 (gm/Id 6.8, ratio 2.9), Cc 0.48 pF | 56.2 / 51.8 / 57.7 | 6.1 | 128 | 34 / 56 / 29 | 2.70 |
+| + cascode L 0.35 um (CA down) | 58.7 / 55.3 / 59.8 | 7.5 | 122 | 27 / 37 / 23 | - |
+| M6 L 0.5 -> 0.35 (C1 down, p2 up) | 65.4 / 62.6 | 9.5 | 115 | 16.9 / 23.5 | - |
+| + vcn held by a MOS cap (ideal 100 pF first: GM +2.6 dB, settle 25.7 -> 18.6) | 66.2 / 64.1 / 66.7 | 11.8 | 113 | 12.4 / 18.1 / 11.6 | 3.33 |
+Dead ends, measured: M6 L = 1 (C1 x4): PM 31.6; input pair L = 2 at the same W/L: PM 56 -> 38 (its larger
+drain/gate capacitance at n5); symmetric extra cascode current from vbp (MX1/MX2 into n4/n5): PM 60 but
+offset 3.8 mV and gain 61.9 dB (MX2's ro on n5); mirror at Vov 0.27 V: the ICMR low end rose (out 33 mV
+off at the 0.45 V step level, ss125). Offset: pair (15.6 um2) 2.65 mV, mirror (gm4/gm1 = 2) 2.0 mV
+(split from four MC runs); fixed by the mirror at L = 2 um (offset of a mirror referred to the input goes
+as sqrt(I)/L at any overdrive) and a larger pair at a lower overdrive.
+
+### 14. The coded sizing of (c) (spec design.c; fullrate/sizing.py size_c)
+1. Input pair at Vsg - |Vth| = 0.15 V (width from an ngspice width sweep, fullrate.sizing.wsweep: the table's
+   square-law KP overstated gm1 by ~20 % at this overdrive); gm1 read there.
+2. Cc = gm1 / (2 pi gbw_design), gbw_design 160 MHz (measured GBW at tt 117 MHz: i1 in the circuit is
+   38.6 uA, not 43.1, since M3 sits at Vsd 0.5 V; gm1 0.396 vs 0.445 mS).
+3. Cascode M4C/M5C at L 0.35 um: gmc = D.indirect_gmc_for_shelf(gm1, Cc, CA, k = 1.5), CA = its Cgg + drain
+   junctions (iterated); width from the sweep at gm/Id = gmc/i1 (17.0). k = 1.7 at 0.15 V overdrive asks
+   gm/Id 26, beyond weak inversion at this L (22 max): 1.5 is the reachable choice; 0.18 V overdrive with
+   k = 1.7 met it but cost 0.03 V of ICMR and 0.3 mV of offset (section 15).
+4. Mirror M4/M5 at L 2 um and Vgs - Vth 0.18 V; 5. M6 at L 0.35 um with Vgs6 = Vgs4 (no systematic
+   offset; L6 0.25: -2.4 dB gain at ff/125; 0.5: PM 65 -> 57); 6. vcn MOS capacitor MCV =
+   D.indirect_vcn_cap(Cgs4C + Cgs5C, k 10) = 0.53 pF (14.8 x 6 um). D.indirect_bias_node: coupling of nc
+   steps into vcn 0.09 (was ~1 above 95 MHz: 1/gm9 = 16.7 kOhm against ~0.1 pF), tau 9 ns.
+Relations against simulation (tt, this sizing): measured gm1 0.396 mS, gmc 0.667 mS -> wc/wT 1.53 by
+D.indirect_shelf_ratio with the measured gm (the sizing's k 1.5). The measured loop flattens at -9 .. -10 dB
+(250 - 400 MHz), 6 dB below the relation's -3.7 dB: the node-A capacitance in the circuit is larger than
+the hand CA (43 fF; M5's drain and the MIM bottom plate), and the measured loop shows no peak where the
+three-node model (D.indirect_q_wn: Q 1.76 at 507 MHz) puts one: the model's PM, 43 deg, is 22 deg below the
+measured 65 deg. The relations fix the direction and the ratio to size; the width sweep and the loop bench
+set the numbers.
+
+### 15. Result, 45 corners, 64-sample MC (pre-layout), limits in brackets, (b) beside it (committed full run)
+| row | c worst (corner) | c corners failing | b worst, failing |
+|---|---|---|---|
+| DC gain dB [>= 60] | 51.6 (fs/125/1.98) | 6: fs/125 x3 (51.6-51.9), ff/125 x3 (59.3-59.5) | 54.3, 3 (fs/125) |
+| GBW MHz [>= 100] | 94.6 (sf/-40/1.62) | 1 | 98.3, 1 (same corner) |
+| PM deg [>= 60] | 63.5 (ss/125/1.98) | 0; every corner crosses 0 dB once (n_cross = 1) | 59.3, 1 |
+| out range V [>= 1] | 0.975 (fs/125/1.62) | 1 | 0.986, 1 (same corner) |
+| slew V/us [>= 50] | 75.9 (sf/-40/1.62) | 0 | 50.7, 0 |
+| settle ns [<= 20] | 127.2 (sf/-40/1.62) | 9, all rising edges with the 0.95 V step top at or above icmr_hi | 51.1, 7 |
+| offset sigma mV [<= 2] | 1.979 (95 %: 1.685 .. 2.396) | 0 | 1.81 |
+| I uA [<= 600] | 574.9 (fs/125/1.98) | 0 | 575.0 |
+| area mm2 [<= 0.015] | 0.01483 (layout bounding box) | 0 | 0.0125 |
+Settling failures are the input window of section 8 made narrower: the input pair's overdrive (0.15 V
+against 0.10 V in a/b, the price of gmc/gm1) lowers icmr_hi by about 0.05 V; each of the nine failing corners (ff/-40/1.62, sf/125/1.62, sf/27/1.62,
+sf/-40/1.62, sf/-40/1.8, ss/27/1.62, ss/-40/1.62, tt/27/1.62, tt/-40/1.62) has icmr_hi 0.749 .. 0.937 V,
+below the step's 0.95 V top, and fails on the rising edge only (falling edges 12.6 - 13.9 ns). Where the step
+stays inside the window c settles in 11 - 20 ns (tt 16.1). The gain rows at ff/125 miss by 0.5 - 0.7 dB
+(M6 at 0.35 um; 0.5 um gives +0.8 dB but PM 57). fs/125 gain and out range are the window (section 8).
+Offset passes with no margin to speak of (the 95 % interval straddles 2 mV).
+
+What indirect compensation buys here (tt, datasheet comparison table; a/b from the committed full run):
+GBW per mA 288 (c) vs 291 (a), 280 (b) MHz/mA; PM spread over 45 corners 4.5 deg (63.5 .. 67.9) vs 6.7 (a),
+10.8 (b); Cc 0.44 pF vs 0.64 pF; slew worst 75.9 vs 51.7 / 50.7 V/us (smaller Cc); area 0.0148 vs 0.0116 /
+0.0125 mm2 (cascodes, vcn capacitor, a longer mirror); settling where the window holds 11 - 20 ns, like a/b,
+but the narrower input window fails two more corners.
