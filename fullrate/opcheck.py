@@ -9,7 +9,8 @@ from . import BUILD, REPORTS, sim
 from .netlist import render
 
 # designed regions; every device not listed is meant to be in saturation
-DESIGNED = {"M8": "triode", "MS2": "triode", "MS3": "off"}
+DESIGNED = {"M8": "triode", "MS2": "triode", "MS3": "off",
+            "MCV": "triode"}   # MCV (opamp_c): MOS capacitor, gate on vcn, Vds = 0 (inverted channel)
 _DEV = re.compile(r"^X(\w+) \S+ \S+ \S+ \S+ (sky130_fd_pr__[nfp]fet\w+)", re.M)
 
 
