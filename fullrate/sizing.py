@@ -420,9 +420,9 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
     n1 = devdata(dev, "n", 1.0)
     # 1. input pair
     # (width sweep like the rest: the table's square-law KP overstates gm1 by ~20 % at 0.18 V)
-    swp = wsweep(spec, d["pmos"], L, i1, sign=-1)
+    L1 = float(dc["l_input"])
+    swp = wsweep(spec, d["pmos"], L1, i1, sign=-1)
     w1 = _w_for(swp, [g - t for g, t in zip(swp["vgs"], swp["vth"])], dc["vdsat_input"])
-    wl1 = w1 / L
     gm1 = _at(swp, swp["gm"], w1)
     # 2. Cc
     cc = D.cc_from_gbw(gm1, dc["gbw_design"])
@@ -448,14 +448,14 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
     sw6 = wsweep(spec, nmos, l6, i_out)
     w6 = _w_for(sw6, sw6["vgs"], vgs4)
     gm6 = _at(sw6, sw6["gm"], w6)
-    c1 = _at(sw6, sw6["cgg"], w6) + wl1 * L * p["cdb_per_um"] + wc * n1["cdb_per_um"]
+    c1 = _at(sw6, sw6["cgg"], w6) + w1 * p["cdb_per_um"] + wc * n1["cdb_per_um"]
     # 6. cascode-gate bias capacitor: gate area from the table's gate capacitance per um2 (L = 1 um)
     cvcn = D.indirect_vcn_cap(cgs_c, dc["k_vcn"])
     cox = n1["cgg_per_um"] / 1.0
     lv = float(dc["l_vcn"])
     wv = cvcn / (cox * lv)
 
-    dv["M1"] = dv["M2"] = mos(wl1 * L, L, nf=4 * max(1, math.ceil(wl1 * L / FINGER_MAX / 4)))
+    dv["M1"] = dv["M2"] = mos(w1, L1, nf=4 * max(1, math.ceil(w1 / FINGER_MAX / 4)))
     dv["M4"] = dv["M5"] = mos(w4, lm)
     dv["M4C"] = dv["M5C"] = mos(wc, lc)
     dv["M6"] = mos(w6, l6, nf=4 * max(1, math.ceil(w6 / FINGER_MAX / 4)))

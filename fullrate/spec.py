@@ -28,7 +28,7 @@ DESIGN_KEYS = {"nmos", "pmos", "l", "l_bias", "power_budget", "bias_fraction", "
                "gbw_design", "cc_over_cl", "vcm"}
 OPTIONAL_DESIGN_KEYS = {"l_mirror", "c"}   # l_mirror defaults to design.l; c: topology (c) only
 # design.c: the choices of the indirect-compensated variant (fullrate/sizing.py size_c)
-C_KEYS = {"vdsat_input", "vdsat_mirror", "l_mirror", "l_cascode", "k_shelf", "l6", "gbw_design", "k_vcn", "l_vcn"}
+C_KEYS = {"vdsat_input", "l_input", "vdsat_mirror", "l_mirror", "l_cascode", "k_shelf", "l6", "gbw_design", "k_vcn", "l_vcn"}
 
 
 class SpecError(ValueError):

@@ -139,11 +139,12 @@ design:
   vcm: 0.70              # V, hold-path common mode
   c:                     # topology (c) only (indirect compensation; design-log section 13)
     vdsat_input: 0.15    # V, input pair: gm1/i1 low enough that the cascode gm can reach k_shelf gm1
+    l_input: 1.25        # um, input pair: its Vt mismatch dominated the offset at 1 um (design-log 16)
     vdsat_mirror: 0.18   # V, M4/M5: lower gm4 (offset referred by gm4/gm1) at the same Vgs headroom
-    l_mirror: 2.0        # um, M4/M5: mismatch referred to the input falls as sqrt(I)/L at any Vov
+    l_mirror: 1.5        # um, M4/M5: referred mismatch ~ sqrt(I)/L, but the mirror pole sets PM (design-log 16)
     l_cascode: 0.35      # um, M4C/M5C: short, so that the node-A capacitance CA stays below Cc/4
     k_shelf: 1.5         # cascode-node frequency gmc/(Cc+CA) over wT = gm1/Cc (D.indirect_gmc_for_shelf)
     l6: 0.35             # um, M6: C1 sets the damping of the p2/p3 pair (D.indirect_q_wn)
-    gbw_design: 1.6e+8   # Hz, Cc = gm1/wT with the simulated gm1
+    gbw_design: 1.4e+8   # Hz, Cc = gm1/wT with the swept gm1 (measured GBW ~0.85 of it at tt)
     k_vcn: 10            # cascode-gate bias cap over the cascodes' gate capacitance (D.indirect_vcn_cap)
     l_vcn: 6.0           # um, MOS capacitor length
