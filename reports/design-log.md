@@ -258,3 +258,16 @@ GBW per mA 288 (c) vs 291 (a), 280 (b) MHz/mA; PM spread over 45 corners 4.5 deg
 10.8 (b); Cc 0.44 pF vs 0.64 pF; slew worst 75.9 vs 51.7 / 50.7 V/us (smaller Cc); area 0.0148 vs 0.0116 /
 0.0125 mm2 (cascodes, vcn capacitor, a longer mirror); settling where the window holds 11 - 20 ns, like a/b,
 but the narrower input window fails two more corners.
+
+### 16. Post-layout: the v15 sizing lost 10 deg; the mirror length traded for it
+Extracted opamp_c of the section-15 sizing (layout 14828 um2, DRC 0/0, LVS match with properties) at tt:
+PM 55.5 deg (pre 65.1), GBW 116.4 MHz, gain margin 15.1 dB, one 0 dB crossing. Removing the extracted
+capacitors node by node (loop gain, tt): tail (the pair's n-well, 141 fF) +4.0 deg, n5 (38 fF) +2.2,
+out +1.4, n4 +1.2, vcn +0.1, nc -0.3. The tail node costs (c) more than (b) (+1.7 deg in section 12): its
+common-mode current reaches n5 through the mirror, and the L = 2 um mirror (chosen for offset) is slow.
+Measured trade (pre-layout, tt): mirror L 2 -> 1.5 um: PM 65.1 -> 68.0, GBW 117 -> 132 MHz; with Cc up to
+the same GBW (0.49 pF): PM 72.7, offset 1.98 -> 2.09 mV (64 MC). Offset split from these two runs: pair
+1.83 mV, mirror 0.76 mV at L 2; so the pair went to L 1.25 um at the same overdrive (spec design.c.l_input):
+PM 67.9 / 66.2, GBW 117.8 / 111.0, offset 1.79 mV, gain +2.7 dB (69.4 at tt). Coded as l_input 1.25,
+l_mirror 1.5, gbw_design 1.4e8; the sizing gives PM 69.1 / 67.3 (ss125 1.62) / 66.7 (ff125 1.98), GBW 117.7 /
+111.0 / 115.0 MHz, offset 1.753 mV, gain at ff/125/1.98 59.93 dB; layout 13537 um2, DRC 0/0, LVS match.
