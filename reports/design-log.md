@@ -271,3 +271,15 @@ the same GBW (0.49 pF): PM 72.7, offset 1.98 -> 2.09 mV (64 MC). Offset split fr
 PM 67.9 / 66.2, GBW 117.8 / 111.0, offset 1.79 mV, gain +2.7 dB (69.4 at tt). Coded as l_input 1.25,
 l_mirror 1.5, gbw_design 1.4e8; the sizing gives PM 69.1 / 67.3 (ss125 1.62) / 66.7 (ff125 1.98), GBW 117.7 /
 111.0 / 115.0 MHz, offset 1.753 mV, gain at ff/125/1.98 59.93 dB; layout 13537 um2, DRC 0/0, LVS match.
+Extracted, this sizing at tt: PM 59.1 deg (pre 69.1), GBW 116.8 MHz, gain margin 9.2 dB, gain 68.9 dB,
+slew 87.2 V/us, settle 23.3 ns (pre 16.4): still about 10 deg lost.
+Two further trades measured (pre-layout tt / ss125 1.62, and with the extracted capacitances of tail,
+n5, n4, out, nc added as capacitors: a proxy that read PM 61.9 where the extraction gave 59.1, and
+settling 16.8 where it gave 23.3, so it is optimistic):
+- mirror L 1.25 um, gbw_design 1.35e8: PM 72.9 / 71.1, settle 18.4 / 19.8, gain margin 9.1 dB, offset
+  1.87 mV; proxy PM 65.5 / 63.3, settle 19.8 / 20.9: the shelf rises to -6.5 dB and the loop rings near
+  400 MHz, so settling gets worse while PM gets better.
+- plus input overdrive 0.18 V, k_shelf 1.7: PM 72.7 / 71.3, settle 15.8 / 17.1; proxy PM 65.0, settle
+  16.8 / 17.4; but offset 2.12 mV (64 MC) and icmr_hi at tt/1.62 0.896 V (0.927 V before).
+Kept: section 16's sizing (mirror 1.5 um): the only one of the three that meets offset and settles within
+the limit pre-layout with margin; its post-layout PM misses by about 1 deg (section 17).
