@@ -283,3 +283,40 @@ settling 16.8 where it gave 23.3, so it is optimistic):
   16.8 / 17.4; but offset 2.12 mV (64 MC) and icmr_hi at tt/1.62 0.896 V (0.927 V before).
 Kept: section 16's sizing (mirror 1.5 um): the only one of the three that meets offset and settles within
 the limit pre-layout with margin; its post-layout PM misses by about 1 deg (section 17).
+
+### 17. Result of the kept sizing (commit of section 16): 45 corners, 64-sample MC, and after extraction
+Pre-layout, 45 corners (limits in brackets; b = committed full run of opamp_b, failing corners):
+| row | c worst (corner) | c failing corners | b |
+|---|---|---|---|
+| DC gain dB [>= 60] | 50.8 (fs/125/1.98) | 4: fs/125 x3 (50.8 - 51.2), ff/125/1.98 59.93 | 3 |
+| GBW MHz [>= 100] | 95.1 (sf/-40/1.62) | 3: + fs/125/1.62 96.9, fs/125/1.8 99.4 | 1 |
+| PM deg [>= 60] | 66.5 (tt/125/1.98), max 73.9 | 0; n_cross = 1 at all 45; gain margin >= 10.1 dB | 1 |
+| out range V [>= 1] | 0.955 (fs/125/1.62) | 2: + ff/125/1.62 0.991 | 1 |
+| slew V/us [>= 50] | 74.4 (sf/-40/1.62) | 0 | 0 |
+| settle ns [<= 20] | 87.4 (sf/-40/1.62) | 5: sf/27/1.62 24.7, sf/-40/1.62 87.4, ss/27/1.62 20.8, ss/-40/1.62 57.9, tt/-40/1.62 23.0 | 7 |
+| offset sigma mV [<= 2] | 1.753 (95 %: 1.493 .. 2.123), tt | 0 | 0 |
+| I uA [<= 600] | 574.9 (fs/125/1.98) | 0 | 0 |
+| area mm2 [<= 0.015] | 0.0135 (layout, 13537 um2) | 0 | 0 |
+All five settling failures are rising edges with icmr_hi 0.745 .. 0.86 V below the step top 0.95 V
+(step_in_icmr = 0); the fs/125 gain, GBW and out-range rows sit at the window's low end (icmr_lo 0.652 V at
+fs/125/1.62, above the 0.45 V step bottom), as for (a)/(b) in section 8.
+Layout: DRC 0 (Magic) / 0 (KLayout, feol beol offgrid), netgen LVS "match uniquely" with properties,
+guard rings present on every group, extraction done.
+Post-layout (extracted R and C), short corners tt / ss125 1.62 / ff-40 1.98, pre-layout in brackets:
+PM 59.1 (69.1) / 57.0 (67.3) / 60.1 (70.1) deg, FAIL at tt and ss125; GBW 116.8 / 109.9 / 125.6 MHz; gain
+68.9 / 66.5 / 69.7 dB; gain margin 9.2 / 8.6 / 9.8 dB, one 0 dB crossing each; slew 87.2 / 94.3 / 82.5 V/us;
+settle 23.3 (16.4) / 24.8 (17.2) / 22.2 (15.7) ns, FAIL at all three; out range 1.27 / 1.02 / 1.51 V;
+offset sigma (24 MC) 2.22 mV (pre, same 24 samples: 1.58), FAIL; current 407 / 453 / 380 uA.
+(b) for scale: post PM 58.3 / 54.6 / 60.1 deg, settle 19.6 / 20.0 / 19.2 ns, offset 1.94 mV.
+Red and why: post-layout PM and settling lose ~10 deg and ~7 ns to the extracted capacitances (section 16:
+tail n-well 4 deg, n5 2, out 1.4, n4 1.2); pre-layout settling at the cold 1.62 V corners, gain/GBW/out
+range at fs/125 and gain at ff/125/1.98 (0.07 dB) are the input window. opamp_c is not added to
+reports/signoff.yaml.
+
+What indirect compensation buys here (pre-layout, datasheet table; a, b from the committed full run):
+GBW per mA at tt 289 MHz/mA (a 291, b 280); PM 66.5 .. 73.9 deg over 45 corners, spread 7.4 (a 6.7, b 10.8),
+and no corner below 60 (a 62.4, b 59.3); Cc 0.51 pF (a, b 0.64 pF); slew worst 74.4 V/us (a 51.7, b 50.7);
+settling worst 87 ns (a 55, b 51), 5 failing corners (b 7); area 0.0135 mm2 (a 0.0116, b 0.0125): cascodes,
+a longer input pair, the vcn capacitor. Price: the input pair must run at a lower gm/Id than the cascode
+(gmc >= 1.5 gm1 for the shelf), which narrows the input window, and the extra nodes (nc, vcn, the slow
+mirror) cost it as much phase after extraction as (b) loses.
