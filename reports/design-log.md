@@ -233,7 +233,7 @@ three-node model (D.indirect_q_wn: Q 1.76 at 507 MHz) puts one: the model's PM, 
 measured 65 deg. The relations fix the direction and the ratio to size; the width sweep and the loop bench
 set the numbers.
 
-### 15. Result, 45 corners, 64-sample MC (pre-layout), limits in brackets, (b) beside it (committed full run)
+### 15. Intermediate result (sizing of section 14, superseded by 16 - 17): 45 corners, 64-sample MC, pre-layout
 | row | c worst (corner) | c corners failing | b worst, failing |
 |---|---|---|---|
 | DC gain dB [>= 60] | 51.6 (fs/125/1.98) | 6: fs/125 x3 (51.6-51.9), ff/125 x3 (59.3-59.5) | 54.3, 3 (fs/125) |
