@@ -197,7 +197,12 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
 def expected_rows(spec: dict, blocks: list[str], corners: list[str]) -> set:
     out = set()
     for b in blocks:
-        figs = ["sndr"] if b.startswith("th_") else [f for f in OPAMP_ROWS if f != "offset_sigma"]
+        if b.startswith("opamp_"):
+            figs = [f for f in OPAMP_ROWS if f != "offset_sigma"]
+        elif b.startswith("th_"):
+            figs = ["sndr"]
+        else:       # other blocks (the sampler) bring their own rows; a failed deck is a FAIL row there
+            figs = []
         out |= {(b, c, f) for c in corners for f in figs}
     return out
 
@@ -242,7 +247,10 @@ def block_summary(rows: list[dict]) -> list[str]:
                      f"limit {op}{w['limit']} margin {_fmt(w['margin'], w['unit'])}"
                      + (_c(f"  FAIL at {bad}/{len(fr)}", False) if bad else ""))
         base = b.split("-")[0]
-        L.append(f"  tables: reports/figures/{b}.md; plots: reports/datasheet/{base}_*.png")
+        if base.startswith("sampler"):
+            L.append("  tables: reports/figures/sampler.md; datasheet: reports/datasheet.md (sampler section)")
+        else:
+            L.append(f"  tables: reports/figures/{b}.md; plots: reports/datasheet/{base}_*.png")
     return L
 
 
@@ -260,7 +268,8 @@ def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, se
     print(f"{'block':16} {'corner':15} {'figure':13} {'value':>9} {'unit':5} {'limit':>9} {'brief':>9} result")
     for r in rows:
         op = ">=" if r["direction"] == "min" else "<="
-        brief = "= limit" if r["brief"] == r["limit"] else op + str(r["brief"])
+        brief = ("= limit" if r["brief"] == r["limit"] else
+                 "none" if r["brief"] is None else op + str(r["brief"]))   # none: a row the brief has no figure for
         print(f"{r['block']:16} {r['corner']:15} {r['figure']:13} {_fmt(r['value'], r['unit']):>9} {r['unit']:5} "
               f"{op + str(r['limit']):>9} {brief:>9} {_c('PASS' if r['pass'] else 'FAIL', r['pass'])}"
               f"{'' if r['ran'] else ' deck ' + r['deck'] + ': ' + r['error']}")

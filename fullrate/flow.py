@@ -93,8 +93,19 @@ def short_check(spec: dict, sizes: dict, paths: dict) -> int:
     out = BUILD / "check"
     st = check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["short_samples"], out, "short form",
                    CENTRAL, layout_areas=layout_areas(paths))
+    st = sampler_check(spec, short_corners(spec), None, "sampler (short form)") or st
     check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
     return st
+
+
+def sampler_check(spec: dict, corners: list[dict], post_corners, label: str) -> int:
+    """The differential bottom-plate sampler (next release, first part) held to its rows."""
+    import time
+    from . import check, sampler
+    t0 = time.time()
+    log(f"{label}: differential sampler, {len(corners)} corners")
+    rows, failed = sampler.study(spec, corners, post_corners, label)
+    return check.finish(spec, rows, failed, label, time.time() - t0, summary_file=True)
 
 
 def quick(spec: dict, sizes: dict, paths: dict) -> int:
@@ -121,6 +132,7 @@ def full_run(spec: dict, sizes: dict, paths: dict) -> int:
     out = BUILD / "full"
     st = check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners",
                    CENTRAL, layout_areas=layout_areas(paths))
+    st = sampler_check(spec, all_corners(spec), short_corners(spec), "sampler (45 corners, post-layout at 3)") or st
     dest = REPORTS / "figures"
     dest.mkdir(parents=True, exist_ok=True)
     for f in (out / "figures").iterdir():

@@ -408,7 +408,7 @@ def table_rows(spec: dict, res: dict, cm: dict, post: dict | None = None) -> lis
         rows.append({"block": block, "corner": cn, "figure": fig, "name": row["name"] + (" (post-layout)" if fig == "sd_sndr_post" else ""),
                      "unit": row["unit"], "value": value, "limit": row["limit"], "brief": row["brief"],
                      "direction": row["direction"], "margin": margin, "pass": ok, "deck": deck, "error": err,
-                     "note": note})
+                     "note": note, "ran": value is not None})
     for (sw, cn), r in sorted(res.items()):
         b = CELL[sw]
         add(b, cn, "sd_sndr", r.get("sndr") if r["ok"] else None, r["deck"], r.get("error", ""))
@@ -486,10 +486,10 @@ def summary_lines(spec: dict, rows: list[dict]) -> list[str]:
 
 def layout_cells(spec: dict, sizes: dict, switches=SWITCHES, build: bool = True, quiet: bool = False) -> dict:
     """Layout of each sampler cell from its schematic (build/netlists/), DRC (Magic, KLayout), netgen LVS
-    with properties, guard rings, LEF, PNG and R+C extraction (layout.build_cell). LEF and PNG copied to
+    with properties, guard rings, LEF, PNG and R+C extraction (verify.build_cell). LEF and PNG copied to
     reports/layout/. Returns {sw: status}."""
     import shutil
-    from . import layout as lay
+    from . import verify
     st = {}
     dest = REPORTS / "layout"
     dest.mkdir(parents=True, exist_ok=True)
@@ -500,7 +500,7 @@ def layout_cells(spec: dict, sizes: dict, switches=SWITCHES, build: bool = True,
         if build or not sfile.exists():
             if not quiet:
                 print(f"[fullrate] layout {cell}", file=sys.stderr, flush=True)
-            st[sw] = lay.build_cell(cell, net, pex=True)
+            st[sw] = verify.build_cell(cell, net, pex=True)
         else:
             st[sw] = json.loads(sfile.read_text())
         st[sw]["schematic"] = str(net)
@@ -642,6 +642,36 @@ def datasheet_lines(spec: dict, single_ended: dict | None = None) -> list[str]:
             L.append(f"| {name} | {len(vs)} | {_f(w[1])} | {w[0]} | {_f(typ)} | >= {spec['table']['sndr']['limit']} | "
                      f">= {spec['table']['sndr']['brief']} |")
     return L + [""]
+
+
+def study(spec: dict, corners: list[dict], post_corners: list[dict] | None = None, label: str = "") -> tuple[list[dict], list[str]]:
+    """The flow's entry: FFT (and device rating, clock-phase order) at `corners`, the CM-step Monte Carlo
+    and the static kT/C check at the short-form corners, and with post_corners the layouts and the
+    post-layout FFT there. Writes build/sampler/ and reports/figures/sampler.md; returns (table rows
+    for check.finish, failed deck names)."""
+    import shutil
+    sizes = size_sampler(spec)
+    res = run_study(spec, sizes, corners)
+    cm = cm_study(spec, sizes, short_corners(spec), spec["montecarlo"]["short_samples"])
+    lay_st, post = {}, {}
+    if post_corners:
+        lay_st = layout_cells(spec, sizes)
+        post = post_study(spec, sizes, post_corners, lay_st)
+    ktc = [ktc_static(spec, sizes, s) for s in SWITCHES]
+    rows = table_rows(spec, res, cm, post)
+    label = label or f"{len(corners)} corners"
+    write_report(spec, sizes, res, cm, label)
+    write_csv(rows, SDIR / "figures")
+    text = report_text(spec, sizes, label, rows, lay_st, post, ktc)
+    (SDIR / "figures" / "sampler.md").write_text(text)
+    (REPORTS / "figures").mkdir(parents=True, exist_ok=True)
+    shutil.copy(SDIR / "figures" / "sampler.md", REPORTS / "figures" / "sampler.md")
+    failed = sorted({r["deck"] for r in rows if not r["ran"] and r["deck"]})
+    failed += [f"kT/C static check {k.get('switch', '')}: {k.get('verdict')}" for k in ktc if k.get("verdict") != "PASS"]
+    for st in lay_st.values():
+        if not st.get("ok"):
+            failed.append(f"layout {st.get('cell')} (DRC/LVS/guard rings)")
+    return rows, failed
 
 
 def main(argv=None) -> int:

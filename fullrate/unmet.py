@@ -119,7 +119,8 @@ def lines(listed: list[dict]) -> list[str]:
     out = []
     for e in listed:
         op = ">=" if e["direction"] == "min" else "<="
-        brief = "= limit" if e["brief"] == e["limit"] else f"brief {op} {e['brief']}"
+        brief = ("= limit" if e["brief"] == e["limit"] else
+                 "the brief gives no figure" if e["brief"] is None else f"brief {op} {e['brief']}")
         worst = "not measured" if e["worst"] is None else f"{e['worst']} {e['unit']}"
         out.append(f"unmet {e['block']:15} {e['row']:13} worst {worst} at {e['worst_corner']} "
                    f"(limit {op} {e['limit']} {e['unit']}, {brief}); fails {e['failing']}"
