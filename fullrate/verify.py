@@ -152,15 +152,9 @@ def lvs(d: Path, cell: str, schematic: Path) -> dict:
 
 
 # ---------------------------------------------------------------- extraction with parasitics
-def pex(d: Path, cell: str, resistance: bool = True, flat: bool = False) -> dict:
-    """Coupling capacitance (and wire resistance via extresist) into build/.../<cell>_pex.spice.
-
-    flat: one flat netlist, capacitance only (`ext2spice hierarchy off`; parallel capacitors between the
-    same two nets summed by ext2spice), for long transients of an assembly (the hold-path FFT): the
-    hierarchical R+C netlist of a front end repeats every unit cell's inner coupling capacitors and
-    wire resistors, about 20 min of ngspice per FFT deck. Devices stay unmerged (`merge none`): Magic's
-    merge drops the multiplier of parallel MIM units."""
-    pd = d / ("pex_flat" if flat else "pex")
+def pex(d: Path, cell: str, resistance: bool = True) -> dict:
+    """Coupling capacitance (and wire resistance via extresist) into build/.../<cell>_pex.spice."""
+    pd = d / "pex"
     pd.mkdir(exist_ok=True)
     for f in d.glob("*.mag"):
         shutil.copy(f, pd / f.name)
@@ -169,7 +163,7 @@ extract all
 extresist tolerance 10
 extresist all
 ext2spice extresist on
-""" if resistance and not flat else "extract all\n"
+""" if resistance else "extract all\n"
     s = _tcl(pd, "pex.tcl", f"""load {cell} -silent
 select top cell
 extract do capacitance
@@ -178,7 +172,7 @@ extract do adjust
 {res}ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
-{"ext2spice hierarchy off" + chr(10) + "ext2spice merge none" + chr(10) if flat else ""}ext2spice subcircuit top on
+ext2spice subcircuit top on
 ext2spice -o {cell}_pex.spice {cell}""")
     run_magic(s, pd, pd / "pex.log")
     out = pd / f"{cell}_pex.spice"
