@@ -384,3 +384,37 @@ settling worst 87 ns (a 55, b 51), 5 failing corners (b 7); area 0.0135 mm2 (a 0
 a longer input pair, the vcn capacitor. Price: the input pair must run at a lower gm/Id than the cascode
 (gmc >= 1.5 gm1 for the shelf), which narrows the input window, and the extra nodes (nc, vcn, the slow
 mirror) cost it as much phase after extraction as (b) loses.
+
+## Session 3 (2026-12-16): speed of the study (issue 13)
+
+### 18. Model entry point (build/models/sky130_continuous.lib)
+The kit's `combined/sky130.lib.spice` corner sections include `corners/<c>.spice` and
+`corners/<c>/specialized_cells.spice`: the legacy discrete models (several MB) that no device here uses.
+`fullrate/sim.py` renders the project's entry point from the kit's own sections (read at run time, so a
+kit update is followed), keeping every include except `corners/` — the `rescap/` and `parameters/`
+files stay because Magic's extraction names the fixed-width `res_high_po_*` wrappers they define (the
+first version kept only `continuous/` and every post-layout deck with R_B failed: unknown subckt).
+A device deck's load: 5.4 s -> 0.1 s. Short form (`make check`, 8 cores, quiet machine): 160 s -> 74 s;
+op-amp figure CSVs byte-identical, hold-path SNDR within 0.02 dB (trnoise). `tests/test_models.py` holds
+every bench kind, an `_mm` deck and device decks at ss/ff/sf/fs/mc equal to the kit's library, and fails
+with a planted dropped include (models_capacitors, res_typical__cap_typical, parameters_fet_).
+
+### 19. Hold-path FFT decks: where the time goes (post-layout front end, tt, bootstrap)
+ngspice `rusage` on the extracted front end: device load (BSIM4 evaluation) is 60 % of the transient
+time, factor 7 %, truncation 11 %. Time points: 8152 in the first 100 ns (12 ps average) with the bench's
+25 ps max step and a trnoise step of 91.7 ps (every trnoise step is a breakpoint); without trnoise 2773
+points per 60 ns (21.6 ps, so the max step bound). The extracted R count did not matter (R below 10 ohm
+shorted: same time); KLU instead of Sparse: 1.0-1.4x. reltol 1e-4 -> 1e-3 moved the switch-only SNDR by
+-1.3 dB: kept 1e-4. Changes kept (every hold deck, pre- and post-layout): max step 25 -> 250 ps, trnoise
+step 91.7 ps -> 0.917 ns (the .noise sizing integrates the sinc^4 shape at the new step; held samples 20 ns
+apart stay independent). Measured, noiseless, tt:
+| deck | old settings | new settings |
+|---|---|---|
+| switch only, schematic | 72.118 dB | 72.133 dB |
+| buffered by opamp_b, schematic | 38.944 dB | 38.818 dB |
+| extracted front end (hierarchical R+C) | 32.164 dB, 984 s CPU | 32.112 dB (-0.05), 308 s CPU |
+(CPU seconds on a machine loaded about 3x; the same deck's wall time on a quiet machine is in
+reports/benchmark.md and the README.) Tried and not kept: a flat capacitance-only extraction of the
+assembly (`ext2spice hierarchy off`): 4x faster again but 31.64 dB (-0.5 dB), and a flat R+C one 31.20 dB
+(-1.0 dB); Magic's `ext2spice merge` on the flat netlist (341 -> 34 MOS) gave a broken hold (0.4 dB SNDR,
+a netgen-equivalent netlist whose MIM units are merged into single squares): not used.
