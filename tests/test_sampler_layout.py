@@ -24,7 +24,7 @@ def netlist():
 
 @pytest.fixture(scope="module")
 def clean(netlist):
-    return layout.build_cell(CELL, netlist, out=WORK / "clean", pex=False)
+    return verify.build_cell(CELL, netlist, out=WORK / "clean", pex=False)
 
 
 def test_clean(clean):
@@ -63,7 +63,7 @@ def test_mim_row_without_gap_fails_drc(netlist):
     f = out.parent / "nogap.yaml"
     import yaml
     f.write_text(yaml.safe_dump(place))
-    st = layout.build_cell(CELL, netlist, place_path=f, out=out, pex=False)
+    st = verify.build_cell(CELL, netlist, place_path=f, out=out, pex=False)
     assert st["drc_magic"]["count"] > 0 and st["drc_klayout"]["count"] > 0, (st["drc_magic"], st["drc_klayout"])
 
 
