@@ -56,7 +56,7 @@ def case(fresh_netlists):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory, case):
     if not shutil.which(sim.NGSPICE):
-        pytest.skip("tool missing: ngspice")
+        pytest.fail("tool missing: ngspice")
     CASE = case
     spec = S.load()
     d = tmp_path_factory.mktemp("benches")
@@ -240,12 +240,11 @@ def test_pm_row_fails_when_the_loop_crosses_0db_more_than_once(tmp_path):
     """Planted: tests/cases/loop_double_crossing.spice crosses 0 dB three times (a resonant peak above
     0 dB past the first crossing). Its PM at the first crossing is large, so only the crossing count can
     fail it: the PM row must be FAIL naming the crossings; the frozen opamp_b case crosses once and passes."""
-    if not shutil.which(sim.NGSPICE):
-        pytest.skip("tool missing: ngspice")
     from fullrate import check
+    cases = Path(__file__).resolve().parent / "cases"
     spec = S.load()
     out = {}
-    for tag, nl in (("double", CASES / "loop_double_crossing.spice"), ("single", CASE)):
+    for tag, nl in (("double", cases / "loop_double_crossing.spice"), ("single", cases / "opamp_b_cc3.spice")):
         js = B.build_jobs(spec, "b", nl, [TT], tmp_path / tag, None, ["loopgain"])
         js = [j for j in js if j.name.endswith(" loopgain")]
         res = sim.run_all(js, quiet=True)

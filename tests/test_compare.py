@@ -50,7 +50,7 @@ def _measure(spec, netlist: Path, outdir: Path, label: str) -> Path:
 @pytest.fixture(scope="module")
 def records(tmp_path_factory, fresh_netlists):
     if not shutil.which(sim.NGSPICE):
-        pytest.skip("tool missing: ngspice")
+        pytest.fail("tool missing: ngspice")
     CASE = fresh_netlists["b"]
     spec = S.load()
     d = tmp_path_factory.mktemp("compare")

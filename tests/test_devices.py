@@ -6,8 +6,6 @@ import pytest
 
 from fullrate import ROOT, devices, sim
 
-pytestmark = pytest.mark.skipif(shutil.which(sim.NGSPICE) is None or not sim.LIB.exists(),
-                                reason="ngspice or SKY130 library missing")
 
 SPEC = devices.load_spec()
 LS = [devices._lkey(l) for l in devices.lengths(SPEC)]

@@ -54,7 +54,7 @@ def test_verdict_needs_fail_on_fault_and_pass_on_clean():
 @pytest.fixture(scope="module")
 def verdicts(tmp_path_factory):
     if not shutil.which(sim.NGSPICE):
-        pytest.skip("tool missing: ngspice")
+        pytest.fail("tool missing: ngspice")
     out = tmp_path_factory.mktemp("faults")
     mp = pytest.MonkeyPatch()
     mp.setattr(F, "OUT", out)            # every copy and deck under the test's folder

@@ -11,7 +11,6 @@ from fullrate import BUILD, ROOT, guardring, layout, verify
 CASES = ROOT / "tests" / "cases"
 WORK = BUILD / "tests" / "guardring"
 
-pytestmark = pytest.mark.skipif(not shutil.which("magic"), reason="Magic is needed")
 
 
 @pytest.fixture(scope="module")

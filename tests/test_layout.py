@@ -9,7 +9,6 @@ from fullrate import BUILD, ROOT, layout, verify
 
 CASES = ROOT / "tests" / "cases"
 TOOLS = all(shutil.which(t) for t in ("magic", "netgen", "klayout"))
-pytestmark = pytest.mark.skipif(not TOOLS, reason="Magic, netgen and KLayout are needed")
 
 
 def _assert_clean(st):

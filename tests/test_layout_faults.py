@@ -14,8 +14,6 @@ NET = CASES / "ota5t.spice"
 PLACE = CASES / "ota5t.place.yaml"
 WORK = BUILD / "tests" / "layout_faults"
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-                                reason="Magic, netgen and KLayout are needed")
 
 
 @pytest.fixture(scope="module")

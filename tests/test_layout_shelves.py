@@ -15,7 +15,6 @@ PLACE = CASES / "shelf3.place.yaml"
 WORK = BUILD / "tests" / "layout_shelves"
 
 TOOLS = all(shutil.which(t) for t in ("magic", "netgen", "klayout"))
-pytestmark = pytest.mark.skipif(not TOOLS, reason="Magic, netgen and KLayout are needed")
 
 
 @pytest.fixture(scope="module")

@@ -13,8 +13,6 @@ from fullrate.spec import load
 
 WORK = BUILD / "tests" / "th_layout"
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout", "ngspice")),
-                                reason="Magic, netgen, KLayout and ngspice are needed")
 
 
 @pytest.fixture(scope="module")

@@ -27,7 +27,7 @@ MEAS = {"dc_gain": 66.0, "gbw": 120.0, "pm": 62.0, "slew_rise": 80.0, "slew_fall
 
 def need(tool):
     if not shutil.which(tool):
-        pytest.skip(f"tool missing: {tool}")
+        pytest.fail(f"tool missing: {tool}")
 
 
 def test_model_compiles(tmp_path):
