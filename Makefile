@@ -40,3 +40,16 @@ compare: venv
 .PHONY: faults
 faults: venv
 	$(VPY) -m fullrate.faults $(FAULTS_ARGS) $(SPEC)
+
+# hold-path error budget (noiseless diagnostic decks, short form + worst corners): reports/holdpath-budget.md
+# HOLD_BUFFER selects the op-amp (default: the flow's central block)
+.PHONY: holdpath
+holdpath: venv
+	$(VPY) -m fullrate design $(SPEC)
+	$(VPY) -m fullrate.holdpath $(if $(HOLD_BUFFER),--buffer $(HOLD_BUFFER)) $(SPEC)
+
+# flip-around hold (th_flip + the op-amp in its loop): pre-layout FFT over 45 corners (FLIP_ARGS e.g. --opamp opamp_a)
+.PHONY: flip
+flip: venv
+	$(VPY) -m fullrate design $(SPEC)
+	$(VPY) -m fullrate.flip --all $(FLIP_ARGS) $(SPEC)

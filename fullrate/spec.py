@@ -24,6 +24,7 @@ TOP_KEYS = {"version", "seed", "montecarlo", "supply", "load", "corners", "table
 ROW_KEYS = {"name", "brief", "limit", "unit", "direction", "bench", "blocks", "revised"}
 TOPOLOGIES = {"a", "b", "c"}
 SWITCHES = {"bootstrap", "tgate"}
+OPTIONAL_SWITCHES = {"flip"}     # hold arrangements beyond the brief's two switches (fullrate/flip.py)
 DESIGN_KEYS = {"nmos", "pmos", "l", "l_bias", "power_budget", "bias_fraction", "vdsat",
                "gbw_design", "cc_over_cl", "vcm"}
 OPTIONAL_DESIGN_KEYS = {"l_mirror"}   # defaults to design.l
@@ -134,7 +135,7 @@ def validate(s) -> dict:
     _keys(s["topologies"], TOPOLOGIES, "topologies")
     for t in sorted(TOPOLOGIES):
         _need(s["topologies"], t, "topologies")
-    _keys(s["switches"], SWITCHES, "switches")
+    _keys(s["switches"], SWITCHES | OPTIONAL_SWITCHES, "switches")
     for t in sorted(SWITCHES):
         _need(s["switches"], t, "switches")
 

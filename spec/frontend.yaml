@@ -115,6 +115,9 @@ switches:
     name: Bootstrapped NMOS switch
   tgate:
     name: Transmission gate
+  flip:                  # the brief's next-release hold (fullrate/flip.py), held to the same sndr row
+    name: Flip-around hold (bootstrapped input switch, bottom-plate sampling, op-amp in the loop)
+    vref: 0.70           # V, op-amp input common mode: inside opamp_b's ICMR at all 45 corners (0.64..0.78 V common window, reports/figures/opamp_b.md)
 hold:
   ch: 1.0e-12            # F, cap_mim_m3_1
   fs: 5.0e+7             # Hz

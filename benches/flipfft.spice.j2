@@ -1,0 +1,41 @@
+* flipfft: flip-around track-and-hold FFT bench ({{ cell }}), corner {{ corner }}. Ideal sources only here.
+{{ lib_line }}
+.include {{ cell_path }}
+.temp {{ temp|n }}
+.options reltol={{ reltol|n }} method=gear
+Vdd vdd 0 {{ vdd|n }}
+Vss vss 0 0
+* op-amp input common mode (the fixed potential of the virtual ground)
+Vref vref 0 {{ vref|n }}
+* clk high = track; clke = track, falling {{ (adv*1e9)|n }} ns earlier (bottom-plate sampling edge); clkb high = hold
+Vclk clk 0 PULSE(0 {{ vdd|n }} {{ clk.td|n(6) }} {{ clk.tr|n }} {{ clk.tr|n }} {{ clk.pw|n(6) }} {{ period|n(8) }})
+Vclke clke 0 PULSE(0 {{ vdd|n }} {{ clk.td|n(6) }} {{ clk.tr|n }} {{ clk.tr|n }} {{ (clk.pw - adv)|n(6) }} {{ period|n(8) }})
+Vclkb clkb 0 PULSE({{ clkb.v0|n }} {{ clkb.v1|n }} {{ clkb.td|n(6) }} {{ clk.tr|n }} {{ clk.tr|n }} {{ clkb.pw|n(6) }} {{ period|n(8) }})
+* input: {{ vpp|n }} Vpp at fin = {{ cycles }}/{{ npts }} * fs, common mode {{ vcm|n }} V
+Vsig ins 0 SIN({{ vcm|n }} {{ (vpp/2)|n }} {{ fin|n(10) }} 0 0 0)
+{% if noise_na > 0 %}
+* kT/C: white noise in series with the input, rms sized from .noise of the sampling network (trackhold.py)
+Vnoise vin ins DC 0 TRNOISE({{ noise_na|n }} {{ noise_nt|n(8) }} 0 0)
+{% else %}
+Vnoise vin ins DC 0
+{% endif %}
+Xdut vin out vref clk clke clkb vdd vss {{ cell }}
+Cload out 0 {{ cload|n }}
+.control
+tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
+{% for r in reads %}
+* read instant {{ r.label }}: {{ (r.dt*1e9)|n }} ns before the end of hold
+{% for t in r.times %}
+meas tran o{{ r.label }}_{{ loop.index0 }} find v(out) at={{ t|n(10) }}
+echo "RESULT o{{ r.label }}_{{ loop.index0 }} $&o{{ r.label }}_{{ loop.index0 }}"
+{% endfor %}
+{% endfor %}
+{% if probe %}
+* op-amp recovery: worst |v(out) slope| in the hold phases (slew demand)
+let dvo = abs(deriv(v(out)))
+meas tran dvmax max dvo from={{ rel_from|n(8) }}
+echo "RESULT dvdt_max $&dvmax"
+{% endif %}
+echo "RESULT done 1"
+.endc
+.end

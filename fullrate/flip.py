@@ -1,0 +1,217 @@
+"""Flip-around track-and-hold (the brief's next-release hold): bootstrapped input switch, the 1 pF
+cap_mim_m3_1 flipped around the op-amp, bottom-plate sampling.
+
+  sizes(spec)                       -> th_flip sizes (switch sizes from trackhold.size_switches)
+  netlists(spec, opamp, out)        -> th_flip.spice, frontend_flip.spice (op-amp netlist inlined)
+  fft_job(...)                      -> one benches/flipfft.spice.j2 deck
+  run(spec, corners, ...)           -> per-corner SNDR (kT/C trnoise sized as for th_bootstrap)
+  python -m fullrate.flip [--all] [--opamp opamp_b] [--opamp-path F] [--layout] [--post]
+
+The op-amp is a parameter (default: the flow's central block, build/netlists/opamp_<CENTRAL>.spice).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import BUILD, REPORTS, ROOT, sim
+from . import trackhold as th
+from .netlist import render
+from .spec import all_corners, corner_name, load, short_corners
+
+FDIR = BUILD / "flip"
+ADV = 0.4e-9          # s, clke falls this much before clk (bottom-plate edge first)
+READS = (("a", 0.0), ("b", 3e-9), ("c", 6e-9))
+PINS = ["vin", "out", "vref", "clk", "clke", "clkb", "vdd", "vss"]
+
+
+def sizes(spec: dict, sw: dict | None = None) -> dict:
+    """Bootstrapped switch and hold capacitor exactly as th_bootstrap; the two transmission gates:
+    S2 (reset, at the fixed-potential node: its Ron only sets the reset settling, tau = Ron*C) and
+    S3 (flip, inside the hold loop: Ron*C = 1 pF x ~0.3 kOhm = 0.3 ns, far above the loop's 1/(2 pi GBW)
+    of about 1.5 ns in frequency)."""
+    sw = sw or th.size_switches(spec)
+    p = dict(sw["bootstrap"])
+    f = dict(ln=0.15, lp=0.35, w2n=4.0, w2p=8.0, w3n=10.0, w3p=20.0, wivn=2.0, wivp=4.0,
+             vref=float(spec["switches"].get("flip", {}).get("vref", spec["design"]["vcm"])))
+    return {"p": p, "f": f}
+
+
+def netlists(spec: dict, opamp: str, opamp_path: Path, out: Path, sz: dict | None = None) -> dict[str, Path]:
+    sz = sz or sizes(spec)
+    out.mkdir(parents=True, exist_ok=True)
+    thp = out / "th_flip.spice"
+    render("cells/th_flip.spice.j2", out=thp, p=sz["p"], f=sz["f"])
+    fe = out / "frontend_flip.spice"
+    render("cells/frontend_flip.spice.j2", out=fe, opamp=opamp, th_text=thp.read_text(),
+           opamp_text=Path(opamp_path).read_text())
+    return {"th": thp, "opamp": Path(opamp_path), "frontend": fe}
+
+
+def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_flip", tag: str = "",
+            noise_na: float = 0.0, vref: float | None = None, vpp: float | None = None,
+            timeout: float = 1800.0, probe: bool = True) -> sim.Job:
+    h = spec["hold"]
+    cn = corner_name(corner)
+    name = f"flip_{cn}{('_' + tag) if tag else ''}"
+    d = sim.prepare_dir(FDIR / name)
+    T, clk, clkb, toff = th._timing(spec, corner["vdd"], complement=False)
+    n = h["npts"]
+    rd = [{"label": lab, "dt": dt, "times": [(th.N_LEAD + k) * T + toff - dt for k in range(n)]}
+          for lab, dt in READS]
+    ctx = dict(cell=cell, corner=cn, lib_line=sim.lib_line(corner["process"]), cell_path=str(Path(cell_path).resolve()),
+               temp=corner["temp"], vdd=corner["vdd"], reltol=1e-4, fs=h["fs"], period=T, clk=clk, clkb=clkb,
+               adv=ADV, vref=sizes(spec)["f"]["vref"] if vref is None else vref,
+               vpp=h["amplitude_vpp"] if vpp is None else vpp, vcm=spec["design"]["vcm"], cycles=h["cycles"],
+               npts=n, fin=h["cycles"] / n * h["fs"], noise_na=noise_na, noise_nt=th.NT_NOISE,
+               cload=spec["load"]["cl"], reads=rd, tstep=10e-12, rel_from=th.N_LEAD * T,
+               tstop=(th.N_LEAD + n - 1) * T + toff + 0.2e-9, maxstep=25e-12, probe=probe)
+    deck = d / f"{name}.spice"
+    render("benches/flipfft.spice.j2", out=deck, **ctx)
+    return sim.Job(name, deck, timeout=timeout, label=f"{cell} {cn} flipfft{(' ' + tag) if tag else ''}")
+
+
+def noise_na(spec: dict, corners: list[dict], quiet: bool = True) -> dict:
+    """trnoise rms per corner from the .noise run of the bootstrapped sampling network (the same
+    switch and 1 pF as th_bootstrap): the sampled kT/C. The op-amp's own noise is not added (as in
+    the buffered hold-path study)."""
+    sw = th.size_switches(spec)
+    jobs = {corner_name(c): (th.noise_job(spec, sw, "bootstrap", c), c) for c in corners}
+    rr = sim.run_all([j for j, _ in jobs.values()], quiet=quiet)
+    out = {}
+    for cn, (j, c) in jobs.items():
+        r = rr[j.name]
+        if not r.ok:
+            raise RuntimeError(f"{j.name}: {r.error}")
+        out[cn] = th.ktc_from_noise(r, c["temp"])["na"]
+    return out
+
+
+def evaluate(spec: dict, r: sim.Result) -> dict:
+    n, cyc = spec["hold"]["npts"], spec["hold"]["cycles"]
+    row = {"ok": r.ok, "error": r.error, "seconds": round(r.seconds, 1)}
+    if not r.ok:
+        return row
+    for lab, _ in READS:
+        x = np.array([r.values.get(f"o{lab}_{k}", float("nan")) for k in range(n)])
+        if not np.all(np.isfinite(x)):
+            row.update(ok=False, error=f"{int(np.sum(~np.isfinite(x)))} of {n} samples missing")
+            return row
+        m = th.fft_metrics(x, cyc)
+        row[f"sndr_{lab}"] = m["sndr"]
+        if lab == "a":
+            row.update(sfdr=m["sfdr"], thd=m["thd"], enob=m["enob"], amp=m["amp"])
+    row["dvdt_max"] = r.values.get("dvdt_max")
+    return row
+
+
+def run(spec: dict, corners: list[dict], fe_path: Path, noise: bool = True, tag: str = "",
+        quiet: bool = False) -> dict:
+    na = noise_na(spec, corners) if noise else {}
+    jobs = {corner_name(c): fft_job(spec, c, fe_path, tag=tag, noise_na=na.get(corner_name(c), 0.0)) for c in corners}
+    rr = sim.run_all(list(jobs.values()), quiet=quiet)
+    out = {}
+    for c in corners:
+        cn = corner_name(c)
+        out[cn] = evaluate(spec, rr[jobs[cn].name])
+        out[cn]["corner"] = c
+        out[cn]["na"] = na.get(cn, 0.0)
+    return out
+
+
+def _f(v, fmt=".1f") -> str:
+    return "FAILED" if v is None else format(v, fmt)
+
+
+def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note: str = "",
+                 post: dict | None = None) -> Path:
+    row = spec["table"]["sndr"]
+    lim, brief = row["limit"], row["brief"]
+    h = spec["hold"]
+    sz = sizes(spec)
+    T, clk, clkb, toff = th._timing(spec, 1.8, complement=False)
+    hs = clkb["td"] + clk["tr"]
+    L = [f"# {title}", "", "Generated by `python -m fullrate.flip` (`make flip`); do not edit by hand.", "",
+         f"Block `frontend_flip` = `th_flip` (cells/th_flip.spice.j2: bootstrapped input switch as th_bootstrap, "
+         f"{h['ch'] * 1e12:g} pF cap_mim_m3_1 flipped around the op-amp, bottom-plate sampling by the reset gate at the "
+         f"virtual ground, clke falling {ADV * 1e9:g} ns before clk) + **{opamp}** (inp = vref = {sz['f']['vref']:g} V). "
+         f"{h['fs'] / 1e6:g} MS/s, {h['amplitude_vpp']} Vpp at {spec['design']['vcm']} V, tone at {h['cycles']}/{h['npts']} fs, "
+         f"coherent {h['npts']}-point FFT, {spec['load']['cl'] * 1e12:g} pF load on out, kT/C trnoise sized by "
+         "the .noise run of the same bootstrapped sampling network (op-amp noise not added). "
+         f"Read instants: a = the study's ({(toff - hs) * 1e9:.1f} ns into hold), "
+         + ", ".join(f"{lab} = {dt * 1e9:g} ns earlier" for lab, dt in READS[1:]) + ".", ""]
+    if note:
+        L += [note, ""]
+    hdr = "| corner | SNDR dB (read a) | limit dB | brief dB | pass | SFDR dB | THD dB | SNDR read b dB | SNDR read c dB | max dv/dt out V/us |"
+    if post:
+        hdr = "| corner | SNDR pre dB | SNDR post dB | limit dB | brief dB | pass (post) | SFDR post dB | THD post dB |"
+    L += [hdr, "|" + "---|" * (hdr.count("|") - 1)]
+    npass = 0
+    for cn in sorted(res):
+        r = res[cn]
+        if post:
+            q = post.get(cn, {})
+            ok = q.get("ok") and q.get("sndr_a", -1) >= lim
+            npass += bool(ok)
+            L.append(f"| {cn} | {_f(r.get('sndr_a'))} | {_f(q.get('sndr_a')) if q.get('ok') else 'FAILED ' + str(q.get('error', ''))} "
+                     f"| {lim} | {brief} | {'pass' if ok else 'FAIL'} | {_f(q.get('sfdr'))} | {_f(q.get('thd'))} |")
+            continue
+        if not r["ok"]:
+            L.append(f"| {cn} | FAILED ({r['error']}) | {lim} | {brief} | FAIL | | | | | |")
+            continue
+        ok = r["sndr_a"] >= lim
+        npass += ok
+        dv = r.get("dvdt_max")
+        L.append(f"| {cn} | {r['sndr_a']:.1f} | {lim} | {brief} | {'pass' if ok else 'FAIL'} | {r['sfdr']:.1f} | "
+                 f"{r['thd']:.1f} | {r['sndr_b']:.1f} | {r['sndr_c']:.1f} | {_f(dv * 1e-6 if dv else None, '.0f')} |")
+    L += ["", f"**{npass} of {len(res)} corners meet {lim} dB.**"]
+    fails = sorted((res[c].get("sndr_a") or -1, c) for c in res)
+    if fails:
+        L.append(f"Worst corner: {fails[0][1]} at {_f(fails[0][0] if fails[0][0] != -1 else None)} dB.")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(L) + "\n")
+    return out
+
+
+def default_opamp_path(opamp: str) -> Path:
+    p = BUILD / "netlists" / f"{opamp}.spice"
+    if not p.exists():
+        from . import flow
+        flow.design(load())
+    return p
+
+
+def main(argv=None) -> int:
+    from .flow import CENTRAL
+    ap = argparse.ArgumentParser(description="Flip-around track-and-hold")
+    ap.add_argument("--opamp", default=f"opamp_{CENTRAL}")
+    ap.add_argument("--opamp-path", default=None)
+    ap.add_argument("--all", action="store_true", help="all 45 corners (default: short form)")
+    ap.add_argument("--out", default=None)
+    ap.add_argument("spec_file", nargs="?", default=None)
+    a = ap.parse_args(argv)
+    spec = load(a.spec_file) if a.spec_file else load()
+    op = Path(a.opamp_path) if a.opamp_path else default_opamp_path(a.opamp)
+    nl = netlists(spec, a.opamp, op, FDIR / "netlists")
+    corners = all_corners(spec) if a.all else short_corners(spec)
+    t0 = time.time()
+    res = run(spec, corners, nl["frontend"])
+    FDIR.mkdir(parents=True, exist_ok=True)
+    (FDIR / f"pre_{'all' if a.all else 'short'}.json").write_text(json.dumps(res, indent=1, default=str))
+    out = Path(a.out) if a.out else REPORTS / f"holdpath-flip{'' if a.all else '-short'}.md"
+    write_report(spec, res, a.opamp, out, f"Flip-around hold, pre-layout, {len(corners)} corners",
+                 note=f"Run time {time.time() - t0:.0f} s.")
+    print(f"flip: {out}", file=sys.stderr)
+    lim = spec["table"]["sndr"]["limit"]
+    return 0 if all(r["ok"] and r["sndr_a"] >= lim for r in res.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
