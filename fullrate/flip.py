@@ -44,6 +44,44 @@ def sizes(spec: dict, sw: dict | None = None) -> dict:
     return {"p": p, "f": f}
 
 
+def ideal_elements(text: str) -> list[str]:
+    """Element lines inside .subckt blocks that are not kit-device instances (X... sky130_fd_pr__ or an
+    instance of another subckt of the same file): ideal R, C, L, sources, switches. A block has none."""
+    subs = set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
+    bad, inside = [], False
+    for line in text.splitlines():
+        l = line.strip()
+        if not l or l[0] in "*+":
+            continue
+        low = l.lower()
+        if low.startswith(".subckt"):
+            inside = True
+            continue
+        if low.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or l.startswith("."):
+            continue
+        toks = l.split()
+        if toks[0][0] in "Xx" and any(t.startswith("sky130_fd_pr__") or t in subs for t in toks[1:]):
+            continue
+        bad.append(l)
+    return bad
+
+
+def clock_order(spec: dict, vdd: float = 1.8, adv: float = ADV) -> dict:
+    """Edge times (s, 50 % points) of the bench clocks in one period: the bottom-plate edge (clke falling)
+    must come before the input switch opens (clk falling), and hold (clkb rising) after it."""
+    T, clk, clkb, _ = th._timing(spec, vdd, complement=False)
+    tr = clk["tr"]
+    clke_fall = clk["td"] + tr + clk["pw"] - adv + tr / 2
+    clk_fall = clk["td"] + tr + clk["pw"] + tr / 2
+    clkb_rise = clkb["td"] + tr / 2
+    clkb_fall = clkb["td"] + tr + clkb["pw"] + tr / 2
+    ok = clke_fall + tr <= clk_fall - tr / 2 and clk_fall + tr / 2 <= clkb_rise - tr / 2 and clkb_fall < T
+    return {"clke_fall": clke_fall, "clk_fall": clk_fall, "clkb_rise": clkb_rise, "clkb_fall": clkb_fall, "ok": ok}
+
+
 def netlists(spec: dict, opamp: str, opamp_path: Path, out: Path, sz: dict | None = None) -> dict[str, Path]:
     sz = sz or sizes(spec)
     out.mkdir(parents=True, exist_ok=True)
@@ -180,6 +218,60 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
     return out
 
 
+# ---------------------------------------------------------------------------------------------
+# layout: th_flip and the op-amp built and verified on their own, then the assembly (as the front ends)
+# ---------------------------------------------------------------------------------------------
+def build_layout(spec: dict, opamp: str, opamp_path: Path, out: Path | None = None, pex: bool = True) -> dict:
+    from . import layout as lay
+    from . import verify
+    import yaml
+    out = Path(out).resolve() if out else BUILD / "layout" / "frontend_flip"
+    if out.exists():
+        shutil.rmtree(out)
+    nl = netlists(spec, opamp, opamp_path, out / "netlists")
+    place = yaml.safe_load((ROOT / "layout" / "frontend_flip.yaml").read_text())
+    order = [opamp if c["cell"] == "OPAMP" else c["cell"] for c in place["cells"]]
+    st: dict = {"cell": "frontend_flip", "dir": str(out), "times_s": {}, "cells": {}, "opamp": opamp,
+                "netlists": {k: str(v) for k, v in nl.items()}}
+    t = time.time()
+    subdirs = {}
+    for c, name in zip(place["cells"], order):
+        net = nl["th"] if name == "th_flip" else nl["opamp"]
+        pp = ROOT / c["place"] if c.get("place") else lay.placement_path(name)
+        s = lay.build_cell(name, net, pp, out=out / "cells" / name, pex=pex)
+        st["cells"][name] = s
+        subdirs[name] = Path(s["dir"])
+    st["times_s"]["cells"] = round(time.time() - t, 1)
+    t = time.time()
+    top = out / "top"
+    info = lay.assemble("frontend_flip", nl["frontend"], subdirs, order, top)
+    st["times_s"]["assemble"] = round(time.time() - t, 1)
+    st["area_um2"] = round(info["area_um2"], 1)
+    st["top_dir"] = str(top)
+    st.update(verify.verify_assembly("frontend_flip", top, nl["frontend"], list(subdirs), pex=pex, times=st["times_s"]))
+    st["ok"] = st["ok"] and all(s["ok"] for s in st["cells"].values())
+    (out / "status.json").write_text(json.dumps(st, indent=1, sort_keys=True, default=str))
+    return st
+
+
+def post_adapter(pex: Path, out: Path) -> Path:
+    """A bench adapter (not a cell): flip_post with the bench's pin order around the extracted
+    frontend_flip, whatever port order the extraction wrote."""
+    text = Path(pex).read_text()
+    m = re.search(r"(?im)^\.subckt\s+frontend_flip\s+(.*)$", text)
+    if not m:
+        raise RuntimeError(f"{pex}: no .subckt frontend_flip")
+    ports = m.group(1).split()
+    missing = [p for p in PINS if p not in ports]
+    if missing or len(ports) != len(PINS):
+        raise RuntimeError(f"{pex}: extracted ports {ports} do not match {PINS}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("* bench adapter, not a cell: extracted frontend_flip in the flipfft bench's pin order\n"
+                   f".include {Path(pex).resolve()}\n.subckt flip_post {' '.join(PINS)}\n"
+                   f"Xpex {' '.join(ports)} frontend_flip\n.ends flip_post\n")
+    return out
+
+
 def default_opamp_path(opamp: str) -> Path:
     p = BUILD / "netlists" / f"{opamp}.spice"
     if not p.exists():
@@ -195,10 +287,14 @@ def main(argv=None) -> int:
     ap.add_argument("--opamp-path", default=None)
     ap.add_argument("--all", action="store_true", help="all 45 corners (default: short form)")
     ap.add_argument("--out", default=None)
+    ap.add_argument("--layout", action="store_true", help="layout, DRC, LVS, extraction and the post-layout FFT")
+    ap.add_argument("--post-corners", choices=["short", "all"], default="short")
     ap.add_argument("spec_file", nargs="?", default=None)
     a = ap.parse_args(argv)
     spec = load(a.spec_file) if a.spec_file else load()
     op = Path(a.opamp_path) if a.opamp_path else default_opamp_path(a.opamp)
+    if a.layout:
+        return layout_main(spec, a.opamp, op, all_corners(spec) if a.post_corners == "all" else short_corners(spec))
     nl = netlists(spec, a.opamp, op, FDIR / "netlists")
     corners = all_corners(spec) if a.all else short_corners(spec)
     t0 = time.time()
@@ -211,6 +307,46 @@ def main(argv=None) -> int:
     print(f"flip: {out}", file=sys.stderr)
     lim = spec["table"]["sndr"]["limit"]
     return 0 if all(r["ok"] and r["sndr_a"] >= lim for r in res.values()) else 1
+
+
+def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict]) -> int:
+    t0 = time.time()
+    st = build_layout(spec, opamp, op)
+    dest = REPORTS / "layout"
+    dest.mkdir(parents=True, exist_ok=True)
+    for d, name in ((Path(st["cells"]["th_flip"]["dir"]), "th_flip"), (Path(st["top_dir"]), "frontend_flip")):
+        for ext in ("lef", "png"):
+            f = d / f"{name}.{ext}"
+            if f.exists():
+                shutil.copy(f, dest / f.name)
+    L = []
+    for name, s in list(st["cells"].items()) + [("frontend_flip", st)]:
+        L.append(f"| {name} | {s.get('area_um2')} | {s['drc_magic']['count']} | {s['drc_klayout']['count']} | "
+                 f"{'match' if s['lvs'].get('ok') else 'FAIL'} | "
+                 f"{('pass' if s['guardring'].get('ok') else 'FAIL') if 'guardring' in s else '(in cells)'} | "
+                 f"{'ok' if s.get('pex', {}).get('ok') else 'FAIL'} |")
+    pex = st.get("pex", {}).get("netlist")
+    res_pre = run(spec, corners, Path(st["netlists"]["frontend"]), tag="pre")
+    res_post = {}
+    if pex:
+        ad = post_adapter(Path(pex), FDIR / "post" / "flip_post.spice")
+        na = noise_na(spec, corners)
+        jobs = {corner_name(c): fft_job(spec, c, ad, cell="flip_post", tag="post", noise_na=na[corner_name(c)],
+                                        timeout=3600) for c in corners}
+        rr = sim.run_all(list(jobs.values()))
+        res_post = {cn: evaluate(spec, rr[j.name]) for cn, j in jobs.items()}
+    note = ("Layout (Magic, the kit's generators; th_flip and the op-amp built and verified on their own, then "
+            "assembled): | cell | area um2 | DRC Magic | DRC KLayout | LVS (netgen, properties) | guard rings | extraction |\n"
+            "|---|---|---|---|---|---|---|\n" + "\n".join(L) +
+            f"\n\nPost-layout: the extracted frontend_flip (Magic R and C extraction of the assembly) in the same "
+            f"flipfft bench through a pin-order adapter; pre-layout: the very netlists the layout was checked against. "
+            f"Layout status: **{'clean' if st['ok'] else 'NOT CLEAN'}**. Run time {time.time() - t0:.0f} s.")
+    (FDIR / "post.json").write_text(json.dumps({"pre": res_pre, "post": res_post, "layout_ok": st["ok"]},
+                                                indent=1, default=str))
+    write_report(spec, res_pre, opamp, REPORTS / "holdpath-flip-post.md",
+                 f"Flip-around hold after layout, {len(corners)} corners", note=note, post=res_post)
+    lim = spec["table"]["sndr"]["limit"]
+    return 0 if st["ok"] and res_post and all(r["ok"] and r["sndr_a"] >= lim for r in res_post.values()) else 1
 
 
 if __name__ == "__main__":

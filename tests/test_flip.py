@@ -1,0 +1,91 @@
+"""Flip-around hold: the cell holds only kit devices, the sampling order is bottom-plate first, the
+post-layout adapter maps ports by name, and (slow) the bench reaches the switch's own figure with a fast
+op-amp model."""
+from pathlib import Path
+
+import pytest
+
+from fullrate import ROOT, flip, sim
+from fullrate.netlist import render
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def spec_sizes():
+    from fullrate import spec
+    s = spec.load()
+    return s, flip.sizes(s)
+
+
+def test_cell_only_kit_devices(spec_sizes, tmp_path):
+    s, sz = spec_sizes
+    op = tmp_path / "opamp_x.spice"
+    op.write_text(".subckt opamp_x inp inn out vdd vss\nXm out inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends opamp_x\n")
+    nl = flip.netlists(s, "opamp_x", op, tmp_path)
+    for k in ("th", "frontend"):
+        text = nl[k].read_text()
+        assert "sky130_fd_pr__cap_mim_m3_1" in text
+        assert flip.ideal_elements(text) == [], k
+    # the four switches and the MIM between a and x are all there
+    th_text = nl["th"].read_text()
+    for dev in ("Xmsw a g vin", "Xch0 x a", "Xs2n x clke out", "Xs2p x cken out", "Xs3n a clkb out", "Xs3p a ckbn out"):
+        assert dev in th_text, dev
+
+
+def test_ideal_element_is_caught(spec_sizes, tmp_path):
+    """Planted fault: an ideal capacitor and a VCVS inside the block are reported."""
+    s, sz = spec_sizes
+    text = render("cells/th_flip.spice.j2", p=sz["p"], f=sz["f"])
+    bad = text.replace(".ends th_flip", "Cpar x vss 10f\nEfix out 0 a 0 1\n.ends th_flip")
+    assert flip.ideal_elements(bad) == ["Cpar x vss 10f", "Efix out 0 a 0 1"]
+
+
+def test_netlist_deterministic(spec_sizes, tmp_path):
+    s, _ = spec_sizes
+    op = ROOT / "tests" / "cases" / "flip_pex_ports.spice"
+    a = flip.netlists(s, "frontend_flip", op, tmp_path / "a")
+    b = flip.netlists(s, "frontend_flip", op, tmp_path / "b")
+    assert a["th"].read_bytes() == b["th"].read_bytes()
+
+
+def test_clock_order_bottom_plate_first(spec_sizes):
+    s, _ = spec_sizes
+    c = flip.clock_order(s)
+    assert c["ok"] and c["clke_fall"] < c["clk_fall"] < c["clkb_rise"]
+    # planted faults: no advance (top-plate sampling), and the reset opening after the switch
+    assert not flip.clock_order(s, adv=0.0)["ok"]
+    assert not flip.clock_order(s, adv=-0.4e-9)["ok"]
+
+
+def test_post_adapter_maps_by_name(tmp_path):
+    ad = flip.post_adapter(CASES / "flip_pex_ports.spice", tmp_path / "ad.spice").read_text()
+    assert ".subckt flip_post vin out vref clk clke clkb vdd vss" in ad
+    assert "Xpex vdd vss clk clkb clke vref vin out frontend_flip" in ad
+    # planted fault: a lost port is refused
+    bad = tmp_path / "bad.spice"
+    bad.write_text((CASES / "flip_pex_ports.spice").read_text().replace(" vref", ""))
+    with pytest.raises(RuntimeError):
+        flip.post_adapter(bad, tmp_path / "ad2.spice")
+
+
+@pytest.mark.slow
+def test_fast_model_reaches_switch_figure(spec_sizes):
+    """With a 1 GHz, 1000 V/us op-amp model (diagnostic) the flip-around bench reads the sampled value
+    (>= 65 dB, noiseless; the switch alone gives 72 dB); with a 50 MHz, 50 V/us model it must fall
+    below the 54 dB limit: the bench sees the op-amp's recovery."""
+    s, _ = spec_sizes
+    c = {"process": "tt", "temp": 27.0, "vdd": 1.8}
+    jobs = {}
+    for g, sr in ((1e9, 1e9), (50e6, 50e6)):
+        nm = f"opamp_ideal_{int(g / 1e6)}_{int(sr / 1e6)}"
+        p = flip.FDIR / "test" / f"{nm}.spice"
+        render("benches/opamp_ideal.spice.j2", out=p, name=nm, gbw=g, sr=sr, a0=1e4)
+        nl = flip.netlists(s, nm, p, flip.FDIR / "test" / nm)
+        jobs[g] = flip.fft_job(s, c, nl["frontend"], tag=f"test_{nm}", probe=False)
+    rr = sim.run_all(list(jobs.values()), quiet=True)
+    fast = flip.evaluate(s, rr[jobs[1e9].name])
+    slow = flip.evaluate(s, rr[jobs[50e6].name])
+    print(fast["sndr_a"], slow["sndr_a"])
+    assert fast["sndr_a"] >= 65
+    assert slow["sndr_a"] < s["table"]["sndr"]["limit"]

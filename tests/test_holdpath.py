@@ -1,0 +1,81 @@
+"""Hold-path error budget: decks, case list, the added-error arithmetic, and (slow) that the iso/real
+pair separates kickback from the follower's own error."""
+import math
+
+import pytest
+
+from fullrate import holdpath as hp, sim, trackhold as th
+from fullrate.netlist import render
+from fullrate.spec import corner_name
+
+
+@pytest.fixture(scope="module")
+def setup():
+    from fullrate import spec
+    s = spec.load()
+    return s, th.size_switches(s)
+
+
+def _buf(tmp_path):
+    p = tmp_path / "opamp_m.spice"
+    render("benches/opamp_ideal.spice.j2", out=p, name="opamp_m", gbw=1e9, sr=1e9, a0=1e4)
+    return p
+
+
+def test_modes_wire_the_buffer_differently(setup, tmp_path):
+    s, sz = setup
+    c = {"process": "tt", "temp": 27.0, "vdd": 1.8}
+    iso = hp.budget_job(s, sz, c, "iso", "opamp_m", _buf(tmp_path), 0.8, 0.7).deck.read_text()
+    real = hp.budget_job(s, sz, c, "real", "opamp_m", _buf(tmp_path), 0.8, 0.7).deck.read_text()
+    assert "Ecopy vcopy 0 vhold 0 1" in iso and "Xbuf vcopy out out vdd vss opamp_m" in iso
+    assert "\nEcopy" not in real and "Xbuf vhold out out vdd vss opamp_m" in real
+    assert not any("TRNOISE" in l.upper() for l in (iso + real).splitlines() if not l.startswith("*"))
+    # every read instant has its 64 samples of both nodes, inside the hold phase
+    T, clk, clkb, toff = th._timing(s, 1.8, complement=False)
+    for lab, dt in hp.READS:
+        assert iso.count(f"meas tran h{lab}_") == s["hold"]["npts"] == iso.count(f"meas tran o{lab}_")
+        assert clkb["td"] + clk["tr"] < toff - dt <= toff
+
+
+def test_cases_cover_sweeps(setup):
+    s, _ = setup
+    cs = hp.cases(s)
+    names = {corner_name(c) for c, _, _ in cs}
+    assert {"tt_27C_1p80V", "sf_m40C_1p62V", "fs_125C_1p62V"} <= names
+    for n in names:
+        amps = {a for c, a, v in cs if corner_name(c) == n and v == s["design"]["vcm"]}
+        vcms = {v for c, a, v in cs if corner_name(c) == n and a == s["hold"]["amplitude_vpp"]}
+        assert amps == set(hp.AMPS) and len(vcms) == len(hp.VCM_OFFS)
+    assert len(cs) == len(set((corner_name(c), a, v) for c, a, v in cs))
+
+
+def test_added_error_arithmetic():
+    # two equal errors: the total is 3.01 dB below each
+    tot = -10 * math.log10(2 * 10 ** (-6.0))
+    assert float(hp.loss(60.0, tot)) == pytest.approx(60.0, abs=0.05)
+    assert hp.loss(60.0, 60.0).startswith(">")
+    assert hp.loss(None, 50.0) == "-"
+    # planted fault: a stage that improves the figure cannot be reported as adding error
+    assert hp.loss(50.0, 55.0).startswith(">")
+
+
+def test_sndr_refuses_missing_samples():
+    with pytest.raises(RuntimeError):
+        hp.sndr_of({"ha_0": 0.1}, "ha", 64, 31)
+
+
+@pytest.mark.slow
+def test_kickback_is_separated(setup, tmp_path):
+    """opamp_b's input pair on the floating node must cost > 10 dB at the hold node (real against iso);
+    a buffer model without input capacitance (planted: no kickback) must leave it within 0.5 dB."""
+    s, sz = setup
+    from fullrate import flow
+    c = {"process": "tt", "temp": 27.0, "vdd": 1.8}
+    ob = hp.default_buffer_path("opamp_b")
+    jobs = {(b, m): hp.budget_job(s, sz, c, m, b, p, 0.8, 0.7, reads=hp.READS[:1])
+            for b, p in (("opamp_b", ob), ("opamp_m", _buf(tmp_path))) for m in ("iso", "real")}
+    rr = sim.run_all(list(jobs.values()), quiet=True)
+    v = {k: hp.sndr_of(rr[j.name].values, "ha", 64, 31) for k, j in jobs.items()}
+    print(v)
+    assert v[("opamp_b", "iso")] - v[("opamp_b", "real")] > 10
+    assert abs(v[("opamp_m", "iso")] - v[("opamp_m", "real")]) < 0.5
