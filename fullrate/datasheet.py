@@ -749,6 +749,8 @@ def build(spec: dict, figdir: Path | None | str = "auto", out: Path | None = Non
           "*pre* = pre-layout result over all corners run, *post* = post-layout (extracted) where it ran.", ""]
     th_text, th_cmp = th_sections(spec, figdir, tt, post_dir, th_study)
     L += comparison_section(spec, figdir, th_cmp)
+    from . import holdpath   # the flip-around column, the hold-path error budget and its red rows
+    L += holdpath.datasheet_section(spec, th_cmp)
     for b in OPAMPS:
         L += opamp_section(spec, b, figdir, tt, post_dir, made)
     L += th_text

@@ -63,6 +63,12 @@ def run_step(step: str, spec: dict, topologies: str | None = None) -> int:
     lay = postlayout.layout(spec, paths, topos)
     st = full_run(spec, sizes, paths)
     st = postlayout.post_check(spec, sizes, paths, lay, topos) or st
+    # hold-path error budget and the flip-around hold with the central op-amp (reports/holdpath-*.md)
+    from . import flip, holdpath
+    args = [spec["_path"]] if spec.get("_path") else []
+    holdpath.main(args)
+    st = flip.main(["--all"] + args) or st
+    st = flip.main(["--layout"] + args) or st
     from . import datasheet
     log(f"datasheet: {datasheet.write(spec)}")
     return st
