@@ -296,7 +296,7 @@ def main(argv=None) -> int:
     spec = load(a.spec_file) if a.spec_file else load()
     op = Path(a.opamp_path) if a.opamp_path else default_opamp_path(a.opamp)
     if a.need:
-        cs = [c for c in short_corners(spec) if c["process"] == "tt"] + [{"process": "fs", "temp": 125.0, "vdd": 1.62}]
+        cs = [c for c in short_corners(spec) if c["process"] == "tt"]
         res = need_sweep(spec, cs)
         (FDIR / "need.json").write_text(json.dumps({"|".join(map(str, k)): v for k, v in res.items()}, indent=1, default=str))
         print(f"flip: {write_need(spec, res, REPORTS / 'holdpath-flip-need.md')}", file=sys.stderr)

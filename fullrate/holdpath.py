@@ -131,6 +131,14 @@ def loss(a, b) -> str:
     return "> " + f"{a:.0f}" if inv <= 0 else f"{-10 * np.log10(inv):.1f}"
 
 
+def _num(txt: str):
+    """The number of a loss() cell; '> x' (no added error measurable) counts as x."""
+    try:
+        return float(txt.lstrip("> "))
+    except ValueError:
+        return None
+
+
 def write_report(spec: dict, rows: list[dict], buffer: str, buffer_path: Path, out: Path) -> Path:
     row = spec["table"]["sndr"]
     lim, brief = row["limit"], row["brief"]
@@ -166,6 +174,15 @@ def write_report(spec: dict, rows: list[dict], buffer: str, buffer_path: Path, o
         L.append(f"| {r['corner']} | {_f(r['i_a'])} | {_f(r['ii_a'])} | {_f(r['iii_a'])} | {lim} | {brief} | "
                  f"{'pass' if ok else 'FAIL'} | {_f(r['hold_a'])} | {loss(r['i_a'], r['ii_a'])} | "
                  f"{loss(r['i_a'], r['hold_a'])} |")
+    L += ["", "Dominant term at each corner (the added error with the lower SNDR-equivalent):", ""]
+    for r in base:
+        w, k = _num(loss(r["i_a"], r["ii_a"])), _num(loss(r["i_a"], r["hold_a"]))
+        if w is None or k is None:
+            L.append(f"- {r['corner']}: not decided (a deck failed)")
+            continue
+        dom = "the follower's window and dynamics" if w < k else "kickback onto the hold node"
+        L.append(f"- {r['corner']}: {dom} ({min(w, k):.1f} dB against {max(w, k):.1f} dB for the other); "
+                 f"real path {_f(r['iii_a'])} dB against the limit {lim} dB (brief {brief} dB).")
     L += ["", "## 2. Read-instant sweep (same decks)", "",
           "| corner | term | " + " | ".join(f"read {lab} dB" for lab, _ in READS) + " |",
           "|---|---|" + "---|" * len(READS)]
@@ -178,7 +195,7 @@ def write_report(spec: dict, rows: list[dict], buffer: str, buffer_path: Path, o
         other = "vcm" if key == "vpp" else "vpp"
         ref = vcm0 if key == "vpp" else vpp0
         L += ["", f"## {title}", "", f"| corner | {key} | (i) dB | (ii) dB | (iii) dB | hold node dB |", "|---|---|---|---|---|---|"]
-        for r in rows:
+        for r in sorted(rows, key=lambda r: (r["corner"] != rows[0]["corner"], [corner_name(c) for c in corners(spec)].index(r["corner"]), r[key])):
             if abs(r[other] - ref) < 1e-9 and any(abs(r[key] - v) < 1e-9 for v in vals):
                 L.append(f"| {r['corner']} | {r[key]:g} | {_f(r['i_a'])} | {_f(r['ii_a'])} | {_f(r['iii_a'])} | {_f(r['hold_a'])} |")
     errs = [(r["corner"], r["vpp"], r["vcm"], e) for r in rows for e in r["errors"]]
@@ -395,11 +412,16 @@ def main(argv=None) -> int:
     ap.add_argument("--buffer", default=f"opamp_{CENTRAL}", help="subckt name of the unity-gain buffer")
     ap.add_argument("--buffer-path", default=None, help="netlist file (default build/netlists/<buffer>.spice)")
     ap.add_argument("--out", default=str(REPORTS / "holdpath-budget.md"))
+    ap.add_argument("--report-only", action="store_true", help="rewrite the report from build/holdpath/budget.json")
     ap.add_argument("--sizing", action="store_true", help="item 2: sizing variants of the buffer (reports/holdpath-sizing.md)")
     ap.add_argument("spec_file", nargs="?", default=None)
     a = ap.parse_args(argv)
     spec = load(a.spec_file) if a.spec_file else load()
     bp = Path(a.buffer_path) if a.buffer_path else default_buffer_path(a.buffer)
+    if a.report_only:
+        rows = json.loads((HPDIR / "budget.json").read_text())
+        print(f"holdpath: {write_report(spec, rows, a.buffer, bp, Path(a.out))}", file=sys.stderr)
+        return 0
     if a.sizing:
         rows = sizing_study(spec, a.buffer, bp)
         HPDIR.mkdir(parents=True, exist_ok=True)
