@@ -53,3 +53,9 @@ holdpath: venv
 flip: venv
 	$(VPY) -m fullrate design $(SPEC)
 	$(VPY) -m fullrate.flip --all $(FLIP_ARGS) $(SPEC)
+
+# flip-around hold: layout, DRC (Magic + KLayout), LVS, extraction, post-layout FFT at the short-form corners
+.PHONY: flip-layout
+flip-layout: venv
+	$(VPY) -m fullrate design $(SPEC)
+	$(VPY) -m fullrate.flip --layout $(FLIP_ARGS) $(SPEC)

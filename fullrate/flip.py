@@ -289,6 +289,7 @@ def main(argv=None) -> int:
     ap.add_argument("--all", action="store_true", help="all 45 corners (default: short form)")
     ap.add_argument("--out", default=None)
     ap.add_argument("--layout", action="store_true", help="layout, DRC, LVS, extraction and the post-layout FFT")
+    ap.add_argument("--reuse-layout", action="store_true", help="with --layout: reuse build/layout/frontend_flip")
     ap.add_argument("--need", action="store_true", help="GBW x slew sweep of an op-amp model in the same bench")
     ap.add_argument("--post-corners", choices=["short", "all"], default="short")
     ap.add_argument("spec_file", nargs="?", default=None)
@@ -302,7 +303,8 @@ def main(argv=None) -> int:
         print(f"flip: {write_need(spec, res, REPORTS / 'holdpath-flip-need.md')}", file=sys.stderr)
         return 0
     if a.layout:
-        return layout_main(spec, a.opamp, op, all_corners(spec) if a.post_corners == "all" else short_corners(spec))
+        return layout_main(spec, a.opamp, op, all_corners(spec) if a.post_corners == "all" else short_corners(spec),
+                           reuse=a.reuse_layout)
     nl = netlists(spec, a.opamp, op, FDIR / "netlists")
     corners = all_corners(spec) if a.all else short_corners(spec)
     t0 = time.time()
@@ -317,6 +319,7 @@ def main(argv=None) -> int:
     return 0 if all(r["ok"] and r["sndr_a"] >= lim for r in res.values()) else 1
 
 
+POST_TIMEOUT = 4 * 3600.0   # s: the extracted front end (R and C) is ~50x the schematic deck's run time
 NEED_GBW = (100e6, 200e6, 400e6)       # Hz
 NEED_SR = (50e6, 100e6, 200e6, 400e6)   # V/s
 
@@ -361,9 +364,13 @@ def write_need(spec: dict, res: dict, out: Path, reached: dict | None = None) ->
     return out
 
 
-def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict]) -> int:
+def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict], reuse: bool = False) -> int:
     t0 = time.time()
-    st = build_layout(spec, opamp, op)
+    sfile = BUILD / "layout" / "frontend_flip" / "status.json"
+    if reuse and sfile.exists() and json.loads(sfile.read_text()).get("opamp") == opamp:
+        st = json.loads(sfile.read_text())      # the layout built and verified by an earlier --layout run
+    else:
+        st = build_layout(spec, opamp, op)
     dest = REPORTS / "layout"
     dest.mkdir(parents=True, exist_ok=True)
     for d, name in ((Path(st["cells"]["th_flip"]["dir"]), "th_flip"), (Path(st["top_dir"]), "frontend_flip")):
@@ -384,7 +391,7 @@ def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict]) -> int:
         ad = post_adapter(Path(pex), FDIR / "post" / "flip_post.spice")
         na = noise_na(spec, corners)
         jobs = {corner_name(c): fft_job(spec, c, ad, cell="flip_post", tag="post", noise_na=na[corner_name(c)],
-                                        timeout=3600) for c in corners}
+                                        timeout=POST_TIMEOUT) for c in corners}
         rr = sim.run_all(list(jobs.values()))
         res_post = {cn: evaluate(spec, rr[j.name]) for cn, j in jobs.items()}
     note = ("Layout (Magic, the kit's generators; th_flip and the op-amp built and verified on their own, then "

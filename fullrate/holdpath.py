@@ -254,7 +254,8 @@ def sizing_study(spec: dict, buffer: str, buffer_path: Path, quiet: bool = False
         nl.write_text(variant(Path(buffer_path).read_text(), ws, l, tail))
         jobs = {}
         for c in SIZING_CORNERS:
-            for o in VCM_OFFS:
+            # the common-mode sweep where the window is narrow (1.62 V); tt at the spec's vcm only
+            for o in (VCM_OFFS if c["vdd"] < spec["supply"]["vdd"] else (0.0,)):
                 j = budget_job(spec, sizes, c, "real", buffer, nl, spec["hold"]["amplitude_vpp"], round(vcm0 + o, 3),
                                reads=READS[:1])
                 j = sim.Job(f"{name}_{j.name}", j.deck, j.timeout, f"{name} {j.label}")
