@@ -303,16 +303,47 @@ def write_sizing(spec: dict, rows: list[dict], buffer: str, out: Path) -> Path:
         L.append(f"| {r['variant']} | {r['corner']} | {r['vcm']:g} | {f(r['sndr'])} | {lim} | {t['sndr']['brief']} | "
                  f"{'pass' if ok else 'FAIL'} | {f(r['hold'])} | {f(r['icmr_lo'], '.3f')}..{f(r['icmr_hi'], '.3f')} | "
                  f"{f(r['gbw'])} | {f(r['pm'])} | {f(r['dc_gain'])} | {f(r['slew'])} | {f(r['offset_sigma'], '.2f')} |")
-    best = {}
-    for r in rows:
-        if r["sndr"] is None:
-            continue
-        k = (r["variant"], r["vcm"])
-        best[k] = min(best.get(k, 1e9), r["sndr"])
-    if best:
-        (v, vcm), w = max(best.items(), key=lambda kv: kv[1])
-        L += ["", f"Best variant and common mode by the worst of the {len(SIZING_CORNERS)} corners: **{v}, vcm {vcm:g} V: "
-              f"{w:.1f} dB** (limit {lim} dB)."]
+    vpp = spec["hold"]["amplitude_vpp"]
+    L += ["", "## What limits each variant", "",
+          "Per corner the best of the common modes run (an upper bound on what centring can do: one design has one "
+          f"common mode); the ICMR width from the icmr bench against the {vpp} Vpp signal; the op-amp rows it misses "
+          "at these corners.", "",
+          "| variant | " + " | ".join(f"{corner_name(c)}: best SNDR dB @ vcm" for c in SIZING_CORNERS) +
+          " | worst of these dB | limit dB | ICMR width at the 1.62 V corners V | op-amp rows missed |",
+          "|---|" + "---|" * (len(SIZING_CORNERS) + 4)]
+    lim_rows = {"gbw": ("min", t["gbw"]["limit"]), "pm": ("min", t["pm"]["limit"]), "dc_gain": ("min", t["dc_gain"]["limit"]),
+                "slew": ("min", t["slew"]["limit"]), "offset_sigma": ("max", t["offset_sigma"]["limit"])}
+    verdict = []
+    for name, *_ in VARIANTS:
+        vr = [r for r in rows if r["variant"] == name]
+        per = []
+        for c in SIZING_CORNERS:
+            cr = [r for r in vr if r["corner"] == corner_name(c) and r["sndr"] is not None]
+            b = max(cr, key=lambda r: r["sndr"]) if cr else None
+            per.append((corner_name(c), b))
+        worst = min(per, key=lambda cb: cb[1]["sndr"] if cb[1] else -1e9)
+        widths = []
+        for c in SIZING_CORNERS:
+            r0 = next((r for r in vr if r["corner"] == corner_name(c)), None)
+            if c["vdd"] < spec["supply"]["vdd"] and r0:
+                wdt = (r0["icmr_hi"] - r0["icmr_lo"]) if r0["icmr_lo"] is not None and r0["icmr_hi"] is not None else None
+                widths.append(f"{corner_name(c)}: {f(wdt, '.2f')}" + ("" if wdt is None else (" (< signal)" if wdt < vpp else "")))
+        missed = sorted({f"{k} {f(r[k], '.1f')} at {'tt (Monte Carlo)' if k == 'offset_sigma' else r['corner']}"
+                         for r in vr for k, (d, lv) in lim_rows.items()
+                         if r[k] is not None and ((r[k] < lv) if d == "min" else (r[k] > lv))})
+        wv = worst[1]["sndr"] if worst[1] else None
+        L.append(f"| {name} | " + " | ".join(f"{f(b['sndr'])} @ {b['vcm']:g}" if b else "-" for _, b in per) +
+                 f" | {f(wv)} at {worst[0]} | {lim} | {'; '.join(widths)} | {', '.join(missed) or 'none'} |")
+        verdict.append((wv if wv is not None else -1e9, name, worst[0], worst[1]))
+    if verdict:
+        wv, name, cn, r = max(verdict)
+        L += ["", f"Best variant by its worst corner (common mode chosen per corner, the optimistic bound): **{name}: "
+              f"{wv:.1f} dB at {cn}** against the limit {lim} dB (brief {t['sndr']['brief']} dB)."]
+        if wv < lim and r is not None:
+            term = ("kickback at the hold node" if r["hold"] is not None and r["hold"] < lim else
+                    "the follower's input window and dynamics (the hold node itself is above the limit there)")
+            L.append(f"At that corner the hold node in the real path reads {f(r['hold'])} dB, so the missing term is "
+                     f"{term}.")
     out.write_text("\n".join(L) + "\n")
     return out
 
@@ -419,12 +450,13 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     spec = load(a.spec_file) if a.spec_file else load()
     bp = Path(a.buffer_path) if a.buffer_path else default_buffer_path(a.buffer)
-    if a.report_only:
+    if a.report_only and not a.sizing:
         rows = json.loads((HPDIR / "budget.json").read_text())
         print(f"holdpath: {write_report(spec, rows, a.buffer, bp, Path(a.out))}", file=sys.stderr)
         return 0
     if a.sizing:
-        rows = sizing_study(spec, a.buffer, bp)
+        rows = (json.loads((HPDIR / "sizing.json").read_text()) if a.report_only and (HPDIR / "sizing.json").exists()
+                else sizing_study(spec, a.buffer, bp))
         HPDIR.mkdir(parents=True, exist_ok=True)
         (HPDIR / "sizing.json").write_text(json.dumps(rows, indent=1))
         print(f"holdpath: {write_sizing(spec, rows, a.buffer, REPORTS / 'holdpath-sizing.md')}", file=sys.stderr)
