@@ -112,3 +112,18 @@ def test_datasheet_section_lists_red_rows(setup, tmp_path):
     (tmp_path / "flip" / "pre_all.json").write_text(json.dumps(flip))
     text = "\n".join(hp.datasheet_section(s, {}, build=tmp_path))
     assert len([l for l in text.splitlines() if l.startswith("- **FAIL**")]) == 3
+
+
+def test_variant_scales_only_the_pair_and_tail():
+    text = ("XM3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.15 l=1 nf=7 m=6 ad=5.162 as=5.162 pd=37.92 ps=37.92\n"
+            "XM1 n4 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=93.6 l=1 nf=20 m=1 ad=13.57 as=14.93 pd=99.4 ps=109.3\n"
+            "XM2 n5 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=93.6 l=1 nf=20 m=1 ad=13.57 as=14.93 pd=99.4 ps=109.3\n"
+            "XM4 n4 n4 vss vss sky130_fd_pr__nfet_01v8 w=19 l=1.25 nf=4 m=1\n")
+    v = hp.variant(text, 0.25, 0.5, 1.5).splitlines()
+    assert v[1] == "XM1 n4 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=23.4 l=0.5 nf=5 m=1 ad=3.393 as=3.732 pd=24.85 ps=27.32"
+    assert v[2].startswith("XM2 n5 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=23.4 l=0.5 nf=5 ")
+    assert " m=9 " in v[0] and v[3] == text.splitlines()[3]
+    assert hp.variant(text) == text
+    # planted fault: a netlist without the pair is refused, not silently left as built
+    with pytest.raises(ValueError):
+        hp.variant(text.replace("XM2 ", "XQ2 "), 0.5)
