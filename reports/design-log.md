@@ -182,3 +182,48 @@ pair's n-well, 108 fF to substrate) +1.7, n5 +1.2, out +0.9; resistances change 
 node: the margin must come from p2 (gm6/C1), which the current limit (575 of 600 uA) leaves little
 room for. Rz swept x0.7 .. x1.5 (W8): the sized Rz is the PM optimum at tt and ss/125 (x0.85: 63.3,
 x1.15: 63.1 deg at tt). Mirror Vdsat 0.14 / 0.15 (smaller M6): PM +1.5 deg at tt, worse at fs/-40/1.62.
+
+## Hold path: error budget, best follower, flip-around hold (issue 17)
+
+### 13. The error budget, reproducible (`make holdpath`, reports/holdpath-budget.md)
+New bench benches/holdbudget.spice.j2 (noiseless; an ideal VCVS copy of the hold node in the "iso" deck,
+diagnostic only): (i) switch + 1 pF at the hold node, (ii) opamp_b from the isolated copy, (iii) the real
+path, and the hold node in the real path; read instants 9.4 / 6.4 / 3.4 ns into hold in the same decks;
+0.4 / 0.6 / 0.8 Vpp and vcm 0.6 / 0.7 / 0.8 V as extra decks. 5 corners (short form + sf/-40/1.62,
+fs/125/1.62), 50 decks, 18 CPU-min (about 2.5 min on 8 free cores). At 0.8 Vpp, vcm 0.70 (limit 54 dB,
+brief 54 dB), (i)/(ii)/(iii): tt 72.1/59.6/38.9, sf/-40/1.62 72.4/23.4/22.2, fs/125/1.62 64.9/27.8/25.1:
+the independent study's figures reproduced to 0.1 dB. Kickback dominates at the short-form corners (hold
+node 38.0-41.2 dB), the window at the two 1.62 V extremes (the follower alone 23.4 and 27.8 dB). The old
+reports/holdpath-diagnosis.md (scripts never committed) and its figure are removed.
+
+### 14. The best follower of this topology (`python -m fullrate.holdpath --sizing`, reports/holdpath-sizing.md)
+Input pair W x1, x1/2, x1/4, x1/4 at L = 0.5, tail x1.5, each with the project's loopgain/step/icmr benches
+at the three corners and a 24-sample offset MC; real path at vcm 0.6/0.7/0.8 at the 1.62 V corners.
+Even with the common mode chosen per corner (a bound: a design has one), the best variant (W/4, L = 0.5)
+reaches 37.0 dB at fs/125/1.62 (hold node there 55.8 dB: the missing term is the follower's window and
+dynamics) and already misses offset (3.64 mV, limit 2), gain (48.6 dB, limit 60) and GBW (70 MHz, limit
+100). The icmr bench's window at 1.62 V is narrower than the 0.8 Vpp signal for every variant (as built:
+0.75 V at sf/-40, 0.53 V at fs/125), and the two windows (0.03..0.78 V, 0.63..1.16 V) share only
+0.63..0.78 V, so no common mode keeps the signal inside both. Finding: a unity-gain PMOS-input follower
+of this topology cannot meet the 54 dB row at 1.62 V; the window term makes it impossible at
+sf/-40/1.62 and fs/125/1.62.
+
+### 15. Flip-around hold (cells/th_flip.spice.j2, frontend_flip, `make flip`, `make flip-layout`)
+Bootstrapped input switch (th_bootstrap's circuit and sizes), the 1 pF cap_mim_m3_1 from a (bottom plate)
+to the virtual ground x (top plate), reset gate S2 (x-out, transmission gate, opamp in unity gain during
+track, offset auto-zeroed), flip gate S3 (a-out). clke falls 0.4 ns before clk: the sampling instant is
+set at x, a fixed potential. vref = 0.70 V (spec switches.flip.vref), inside opamp_b's ICMR at all 45
+corners (common window 0.64..0.78 V). Cell layout: DRC 0/0 (Magic/KLayout), LVS unique match with
+properties, guard rings pass, 7727 um2; frontend_flip with opamp_b: DRC 0/0, hierarchical LVS match,
+extracted, 30747 um2.
+With opamp_b the flip-around hold reaches 12.2 (ss/-40/1.62) to 31.5 dB (ff/125/1.8) pre-layout (limit 54,
+brief 54): 0 of 45 corners. At tt 28.4 dB at the read instant, 23.8 dB 3 ns earlier, 17.7 dB 6 ns earlier:
+the op-amp is still recovering at the end of hold. Waveform at tt/27/1.62: x swings 0.43..0.97 V at the
+start of hold (charge sharing when S3 closes), out of the pair's input window, and x is 50 mV off vref at
+the sampling edge (the op-amp must also pull the output back from the last held value during track).
+Same bench with a single-pole, slew-limited model (reports/holdpath-flip-need.md, tt, noiseless):
+100 MHz/50 V/us 37.0 dB, 100 MHz/100 V/us 56.8, 200/200 63.7, 400/400 68.9: the loop needs >= 100 V/us
+at >= 100 MHz with no input capacitance and an ideal output; opamp_b has 114 MHz and 84 V/us at tt,
+98 MHz and 51 V/us at sf/-40/1.62 (its own table) plus 0.3 pF of pair capacitance on x.
+Tried and not kept: x tied to vref by a second gate (S4, 20/40 um) during track: 23.4 dB at tt/1.8
+(was 28.4), 25.9 at tt/1.62 (was 16.9); the op-amp leaves track saturated (3.4 ns read: 2 dB).
