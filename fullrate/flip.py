@@ -188,7 +188,7 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
          + ", ".join(f"{lab} = {dt * 1e9:g} ns earlier" for lab, dt in READS[1:]) + ".", ""]
     if note:
         L += [note, ""]
-    hdr = "| corner | SNDR dB (read a) | limit dB | brief dB | pass | SFDR dB | THD dB | SNDR read b dB | SNDR read c dB | max dv/dt out V/us |"
+    hdr = "| corner | SNDR dB (read a) | limit dB | brief dB | pass | SFDR dB | THD dB | SNDR read b dB | SNDR read c dB | max abs(dv/dt) at out, switch edges included, V/us |"
     if post:
         hdr = "| corner | SNDR pre dB | SNDR post dB | limit dB | brief dB | pass (post) | SFDR post dB | THD post dB |"
     L += [hdr, "|" + "---|" * (hdr.count("|") - 1)]
@@ -289,6 +289,7 @@ def main(argv=None) -> int:
     ap.add_argument("--all", action="store_true", help="all 45 corners (default: short form)")
     ap.add_argument("--out", default=None)
     ap.add_argument("--layout", action="store_true", help="layout, DRC, LVS, extraction and the post-layout FFT")
+    ap.add_argument("--report-only", action="store_true", help="rewrite reports/holdpath-flip.md from build/flip/pre_all.json")
     ap.add_argument("--reuse-layout", action="store_true", help="with --layout: reuse build/layout/frontend_flip")
     ap.add_argument("--need", action="store_true", help="GBW x slew sweep of an op-amp model in the same bench")
     ap.add_argument("--post-corners", choices=["short", "all"], default="short")
@@ -305,6 +306,10 @@ def main(argv=None) -> int:
     if a.layout:
         return layout_main(spec, a.opamp, op, all_corners(spec) if a.post_corners == "all" else short_corners(spec),
                            reuse=a.reuse_layout)
+    if a.report_only:
+        res = json.loads((FDIR / "pre_all.json").read_text())
+        write_report(spec, res, a.opamp, REPORTS / "holdpath-flip.md", f"Flip-around hold, pre-layout, {len(res)} corners")
+        return 0
     nl = netlists(spec, a.opamp, op, FDIR / "netlists")
     corners = all_corners(spec) if a.all else short_corners(spec)
     t0 = time.time()
