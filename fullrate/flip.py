@@ -214,6 +214,11 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
     fails = sorted((res[c].get("sndr_a") or -1, c) for c in res)
     if fails:
         L.append(f"Worst corner: {fails[0][1]} at {_f(fails[0][0] if fails[0][0] != -1 else None)} dB.")
+    rec = [c for c, r in res.items() if r.get("ok") and r.get("sndr_c") is not None and r["sndr_a"] > r["sndr_c"] + 3]
+    if not post and res:
+        L.append(f"Measured reason: at {len(rec)} of {len(res)} corners the SNDR still rises by more than 3 dB from read c "
+                 "(6 ns earlier) to read a, i.e. the op-amp has not recovered from the flip within the hold phase; "
+                 "reports/holdpath-flip-need.md gives the GBW and slew an op-amp model needs in this loop.")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     return out

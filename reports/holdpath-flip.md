@@ -54,3 +54,4 @@ Block `frontend_flip` = `th_flip` (cells/th_flip.spice.j2: bootstrapped input sw
 
 **0 of 45 corners meet 54 dB.**
 Worst corner: ss_m40C_1p62V at 12.2 dB.
+Measured reason: at 42 of 45 corners the SNDR still rises by more than 3 dB from read c (6 ns earlier) to read a, i.e. the op-amp has not recovered from the flip within the hold phase; reports/holdpath-flip-need.md gives the GBW and slew an op-amp model needs in this loop.
