@@ -389,7 +389,7 @@ def datasheet_section(spec: dict, th_cmp: dict | None = None, build: Path | None
             if pp:
                 k, v = min(pp.items(), key=lambda kv: kv[1]["sndr_a"])
                 pw = f"{v['sndr_a']:.1f} at {k} ({len(pp)} corners, layout {'clean' if post.get('layout_ok') else 'NOT CLEAN'})"
-        op = next(iter(pre.values())).get("opamp", "?")
+        op = next(iter(pre.values())).get("opamp") or "op-amp not recorded"
         L.append(f"| frontend_flip (flip-around, {op}) | "
                  f"{len(passing)}/{len(pre)} | {worst[1]['sndr_a']:.1f} | {worst[0]} | {lim} | {brief} | {pw} |"
                  if worst else f"| frontend_flip | 0/{len(pre)} (no deck ran) | - | - | {lim} | {brief} | {pw} |")
@@ -397,9 +397,12 @@ def datasheet_section(spec: dict, th_cmp: dict | None = None, build: Path | None
             if not v.get("ok"):
                 red.append(f"- **FAIL** flip-around hold, {k}: deck failed ({v.get('error')})")
             elif v["sndr_a"] < lim:
+                c = v.get("sndr_c")
+                why = (f"the op-amp is still recovering at the end of hold (6 ns earlier: {c:.1f} dB; "
+                       "reports/holdpath-flip-need.md gives the GBW and slew it needs)" if c is not None and v["sndr_a"] > c + 3
+                       else f"settled error, not recovery (6 ns earlier: {_f(c)} dB): see reports/holdpath-flip.md")
                 red.append(f"- **FAIL** flip-around hold SNDR at {k}: {v['sndr_a']:.1f} dB against >= {lim} (brief {brief}); "
-                           f"measured reason: op-amp recovery within the hold phase (same bench, 3 ns earlier read "
-                           f"{v['sndr_b']:.1f} dB; reports/holdpath-flip-need.md gives the GBW and slew it needs)")
+                           f"measured reason: {why}")
     else:
         L.append(f"| frontend_flip (flip-around) | not run (`make flip`) | - | - | {lim} | {brief} | - |")
         red.append("- **NOT MEASURED** flip-around hold SNDR: no run under build/flip (`make flip`)")

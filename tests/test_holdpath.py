@@ -98,13 +98,13 @@ def test_datasheet_section_lists_red_rows(setup, tmp_path):
     (tmp_path / "flip").mkdir()
     (tmp_path / "holdpath" / "budget.json").write_text(json.dumps(
         [_budget_row("tt_27C_1p80V", 72.1, 59.6, 38.9, 39.5), _budget_row("ff_m40C_1p98V", 72.0, 70.0, 60.0, 70.5)]))
-    flip = {"tt_27C_1p80V": {"ok": True, "sndr_a": 28.4, "sndr_b": 23.8, "opamp": "opamp_b"},
-            "ff_m40C_1p98V": {"ok": True, "sndr_a": 58.0, "sndr_b": 50.0, "opamp": "opamp_b"}}
+    flip = {"tt_27C_1p80V": {"ok": True, "sndr_a": 28.4, "sndr_b": 23.8, "sndr_c": 17.7, "opamp": "opamp_b"},
+            "ff_m40C_1p98V": {"ok": True, "sndr_a": 58.0, "sndr_b": 50.0, "sndr_c": 40.0, "opamp": "opamp_b"}}
     (tmp_path / "flip" / "pre_all.json").write_text(json.dumps(flip))
     text = "\n".join(hp.datasheet_section(s, {}, build=tmp_path))
     red = [l for l in text.splitlines() if l.startswith("- **FAIL**")]
     assert len(red) == 2, red
-    assert any("flip-around hold SNDR at tt_27C_1p80V: 28.4 dB" in l for l in red)
+    assert any("flip-around hold SNDR at tt_27C_1p80V: 28.4 dB" in l and "still recovering" in l for l in red)
     assert any("buffered hold path" in l and "tt_27C_1p80V: 38.9" in l and "kickback" in l and "follower alone" not in l for l in red)
     assert "| frontend_flip (flip-around, opamp_b) | 1/2 | 28.4 | tt_27C_1p80V | 54 | 54 |" in text
     # planted fault: a passing corner made failing must add a red row
