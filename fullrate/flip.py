@@ -210,10 +210,11 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
         dv = r.get("dvdt_max")
         L.append(f"| {cn} | {r['sndr_a']:.1f} | {lim} | {brief} | {'pass' if ok else 'FAIL'} | {r['sfdr']:.1f} | "
                  f"{r['thd']:.1f} | {r['sndr_b']:.1f} | {r['sndr_c']:.1f} | {_f(dv * 1e-6 if dv else None, '.0f')} |")
-    L += ["", f"**{npass} of {len(res)} corners meet {lim} dB.**"]
-    fails = sorted((res[c].get("sndr_a") or -1, c) for c in res)
+    L += ["", f"**{npass} of {len(res)} corners meet {lim} dB{' after layout' if post else ''}.**"]
+    src = post if post else res
+    fails = sorted(((src[c].get("sndr_a") if src[c].get("ok") else None) or -1, c) for c in src)
     if fails:
-        L.append(f"Worst corner: {fails[0][1]} at {_f(fails[0][0] if fails[0][0] != -1 else None)} dB.")
+        L.append(f"Worst corner{' (post-layout)' if post else ''}: {fails[0][1]} at {_f(fails[0][0] if fails[0][0] != -1 else None)} dB.")
     rec = [c for c, r in res.items() if r.get("ok") and r.get("sndr_c") is not None and r["sndr_a"] > r["sndr_c"] + 3]
     if not post and res:
         L.append(f"Measured reason: at {len(rec)} of {len(res)} corners the SNDR still rises by more than 3 dB from read c "
@@ -308,6 +309,9 @@ def main(argv=None) -> int:
         (FDIR / "need.json").write_text(json.dumps({"|".join(map(str, k)): v for k, v in res.items()}, indent=1, default=str))
         print(f"flip: {write_need(spec, res, REPORTS / 'holdpath-flip-need.md')}", file=sys.stderr)
         return 0
+    if a.report_only and a.layout:
+        print(f"flip: {write_post(spec)}", file=sys.stderr)
+        return 0
     if a.layout:
         return layout_main(spec, a.opamp, op, all_corners(spec) if a.post_corners == "all" else short_corners(spec),
                            reuse=a.reuse_layout)
@@ -374,6 +378,28 @@ def write_need(spec: dict, res: dict, out: Path, reached: dict | None = None) ->
     return out
 
 
+def write_post(spec: dict) -> Path:
+    """reports/holdpath-flip-post.md from build/layout/frontend_flip/status.json and build/flip/post.json."""
+    st = json.loads((BUILD / "layout" / "frontend_flip" / "status.json").read_text())
+    d = json.loads((FDIR / "post.json").read_text())
+    L = []
+    for name, c in list(st["cells"].items()) + [("frontend_flip", st)]:
+        L.append(f"| {name} | {c.get('area_um2')} | {c['drc_magic']['count']} | {c['drc_klayout']['count']} | "
+                 f"{'match' if c['lvs'].get('ok') else 'FAIL'} | "
+                 f"{('pass' if c['guardring'].get('ok') else 'FAIL') if 'guardring' in c else '(in cells)'} | "
+                 f"{'ok' if c.get('pex', {}).get('ok') else 'FAIL'} |")
+    note = ("Layout (Magic, the kit's generators; th_flip and the op-amp built and verified on their own, then "
+            "assembled):\n\n| cell | area um2 | DRC Magic | DRC KLayout | LVS (netgen, properties) | guard rings | extraction |\n"
+            "|---|---|---|---|---|---|---|\n" + "\n".join(L) +
+            "\n\nPost-layout: the extracted frontend_flip (Magic R and C extraction of the assembly) in the same "
+            "flipfft bench through a pin-order adapter (build/flip/post/flip_post.spice); pre-layout: the very netlists "
+            f"the layout was checked against. Layout status: **{'clean' if st['ok'] else 'NOT CLEAN'}**. "
+            "Wall time per deck (shared machine): pre " + ", ".join(f"{v.get('seconds')} s" for v in d["pre"].values()) +
+            "; post " + ", ".join(f"{v.get('seconds')} s" for v in d["post"].values()) + ".")
+    return write_report(spec, d["pre"], d.get("opamp", st.get("opamp", "?")), REPORTS / "holdpath-flip-post.md",
+                        f"Flip-around hold after layout, {len(d['pre'])} corners", note=note, post=d["post"])
+
+
 def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict], reuse: bool = False) -> int:
     t0 = time.time()
     sfile = BUILD / "layout" / "frontend_flip" / "status.json"
@@ -388,12 +414,6 @@ def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict], reuse: bo
             f = d / f"{name}.{ext}"
             if f.exists():
                 shutil.copy(f, dest / f.name)
-    L = []
-    for name, s in list(st["cells"].items()) + [("frontend_flip", st)]:
-        L.append(f"| {name} | {s.get('area_um2')} | {s['drc_magic']['count']} | {s['drc_klayout']['count']} | "
-                 f"{'match' if s['lvs'].get('ok') else 'FAIL'} | "
-                 f"{('pass' if s['guardring'].get('ok') else 'FAIL') if 'guardring' in s else '(in cells)'} | "
-                 f"{'ok' if s.get('pex', {}).get('ok') else 'FAIL'} |")
     pex = st.get("pex", {}).get("netlist")
     res_pre = run(spec, corners, Path(st["netlists"]["frontend"]), tag="pre", opamp=opamp)
     res_post = {}
@@ -404,16 +424,10 @@ def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict], reuse: bo
                                         timeout=POST_TIMEOUT) for c in corners}
         rr = sim.run_all(list(jobs.values()))
         res_post = {cn: evaluate(spec, rr[j.name]) for cn, j in jobs.items()}
-    note = ("Layout (Magic, the kit's generators; th_flip and the op-amp built and verified on their own, then "
-            "assembled): | cell | area um2 | DRC Magic | DRC KLayout | LVS (netgen, properties) | guard rings | extraction |\n"
-            "|---|---|---|---|---|---|---|\n" + "\n".join(L) +
-            f"\n\nPost-layout: the extracted frontend_flip (Magic R and C extraction of the assembly) in the same "
-            f"flipfft bench through a pin-order adapter; pre-layout: the very netlists the layout was checked against. "
-            f"Layout status: **{'clean' if st['ok'] else 'NOT CLEAN'}**. Run time {time.time() - t0:.0f} s.")
-    (FDIR / "post.json").write_text(json.dumps({"pre": res_pre, "post": res_post, "layout_ok": st["ok"]},
-                                                indent=1, default=str))
-    write_report(spec, res_pre, opamp, REPORTS / "holdpath-flip-post.md",
-                 f"Flip-around hold after layout, {len(corners)} corners", note=note, post=res_post)
+    (FDIR / "post.json").write_text(json.dumps({"pre": res_pre, "post": res_post, "layout_ok": st["ok"],
+                                                "opamp": opamp, "seconds": round(time.time() - t0)},
+                                               indent=1, default=str))
+    write_post(spec)
     lim = spec["table"]["sndr"]["limit"]
     return 0 if st["ok"] and res_post and all(r["ok"] and r["sndr_a"] >= lim for r in res_post.values()) else 1
 
