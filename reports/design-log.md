@@ -227,3 +227,14 @@ at >= 100 MHz with no input capacitance and an ideal output; opamp_b has 114 MHz
 98 MHz and 51 V/us at sf/-40/1.62 (its own table) plus 0.3 pF of pair capacitance on x.
 Tried and not kept: x tied to vref by a second gate (S4, 20/40 um) during track: 23.4 dB at tt/1.8
 (was 28.4), 25.9 at tt/1.62 (was 16.9); the op-amp leaves track saturated (3.4 ns read: 2 dB).
+After layout (reports/holdpath-flip-post.md; extracted R and C of frontend_flip, same bench), pre -> post:
+tt 28.4 -> 23.4, ss/125/1.62 17.0 -> 13.8, ff/-40/1.98 28.1 -> 20.6 dB (limit 54, brief 54). A post deck
+took about 3400 s wall on the shared machine (the schematic deck about 230 s).
+
+### 16. Where it lands in the flow
+`make holdpath` (budget), `make flip` (45 corners), `make flip-layout`, `python -m fullrate.holdpath
+--sizing`, `python -m fullrate.flip --need`; `make run` calls the first three after the op-amp
+post-layout check (cost: about 45 + 3 schematic decks and 3 extracted decks). The op-amp is a parameter
+(`--opamp`, `--buffer`, default opamp_<flow.CENTRAL>). The datasheet gains a hold-path section: the flip
+column beside the buffered paths, the budget table and one red row per corner that misses 54 dB, each
+with its measured reason.
