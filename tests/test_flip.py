@@ -89,3 +89,18 @@ def test_fast_model_reaches_switch_figure(spec_sizes):
     print(fast["sndr_a"], slow["sndr_a"])
     assert fast["sndr_a"] >= 65
     assert slow["sndr_a"] < s["table"]["sndr"]["limit"]
+
+
+def test_spec_flip_entry_optional_and_unknown_refused():
+    import copy
+    from fullrate import spec
+    s = spec.load()
+    assert s["switches"]["flip"]["vref"] == pytest.approx(0.70)
+    t = copy.deepcopy(s)
+    for k in [k for k in t if k.startswith("_")]:
+        t.pop(k)
+    del t["switches"]["flip"]
+    spec.validate(t)                      # optional: the brief's two switches suffice
+    t["switches"]["bogus"] = {"name": "x"}
+    with pytest.raises(spec.SpecError):
+        spec.validate(t)
