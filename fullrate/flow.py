@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import BUILD, REPORTS, devices, netlist, opcheck, provenance, sizing
+from . import BUILD, CENTRAL, REPORTS, devices, netlist, opcheck, provenance, sizing
 
 
 def log(msg: str) -> None:
@@ -22,7 +22,6 @@ def design(spec: dict) -> tuple[dict, dict]:
     return sizes, paths
 
 
-CENTRAL = "b"   # the front end's buffer: the brief's circuit under study (tracking-MOS Rz)
 
 
 def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool = False) -> int:
@@ -71,6 +70,11 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     st = postlayout.post_check(spec, sizes, paths, lay, topos) or st
     # the front ends (switch + central op-amp) laid out, extracted, hold-path FFT at the short corners
     st = postlayout.hold_post(spec)["exit"] or st
+    # hold-path error budget (diagnostic, no rows) and the flip-around hold with the central op-amp
+    from . import holdpath
+    args = [spec["_path"]] if spec.get("_path") else []
+    holdpath.main(args)
+    st = flip_check(spec, args) or st
     listed = unmet.write(check.SEEN)
     log(f"list of figures not yet met: {unmet.UNMET} ({len(listed)} rows)")
     from . import datasheet
@@ -96,6 +100,25 @@ def short_check(spec: dict, sizes: dict, paths: dict) -> int:
     st = sampler_check(spec, short_corners(spec), None, "sampler (short form)") or st
     check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
     return st
+
+
+def flip_check(spec: dict, args: list[str]) -> int:
+    """The flip-around hold (next release): 45 corners pre-layout, then layout, DRC, LVS, extraction and
+    the post-layout FFT at the short corners; rows th_flip and th_flip-post held to the SNDR row."""
+    import json
+    import time
+    from . import check, flip
+    t0 = time.time()
+    flip.main(["--all"] + args)
+    flip.main(["--layout"] + args)
+    rows, failed = [], []
+    pre = json.loads((flip.FDIR / "pre_all.json").read_text())
+    post = json.loads((flip.FDIR / "post.json").read_text())
+    rows += flip.table_rows(spec, pre, "th_flip") + flip.table_rows(spec, post.get("post") or {}, "th_flip-post")
+    if not post.get("layout_ok"):
+        failed.append("frontend_flip layout (DRC/LVS)")
+    return check.finish(spec, rows, failed + [r["deck"] for r in rows if not r["ran"]],
+                        "flip-around hold", time.time() - t0, summary_file=True)
 
 
 def sampler_check(spec: dict, corners: list[dict], post_corners, label: str) -> int:
