@@ -35,6 +35,7 @@ from pathlib import Path
 from . import BUILD, ROOT, benches, sim
 from . import spec as specmod
 from .check import judge
+from .trackhold import CB_FAULT_SCALE as CB_SCALE   # trackhold's own fault: Cb leaving Vgs = VDD/3
 
 OUT = BUILD / "faults"
 TOPO = "b"                      # the central block (flow.CENTRAL)
@@ -44,7 +45,6 @@ TT = {"process": "tt", "temp": 27.0, "vdd": 1.8}
 CC_CUT = 3                      # the brief: Cc cut to a third
 M1_SCALE = 1.5                  # input device M1 mis-sized in the netlist copy
 M1_LAYOUT_SCALE = 1.25          # layout-only mis-size: far outside netgen's 1 % tolerance
-CB_SCALE = 0.1                  # the bootstrap capacitor shrunk to a tenth (trackhold's own fault)
 # |systematic offset| bound: the table's offset budget (offset_sigma <= 2 mV). A systematic offset as
 # large as the whole allowed random sigma would double the 1-sigma error of the buffer, so a clean
 # design must sit well inside it; a 50 % input-device mismatch gives tens of mV (~Vov/2 * dW/W).

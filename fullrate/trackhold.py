@@ -37,6 +37,14 @@ NT_NOISE = 917.313e-12   # s, trnoise update interval (sinc^4 shaping accounted 
                       # not a multiple of the clock edge times: coinciding breakpoints stall the step.
                       # Every NT is a breakpoint: at 91.7 ps the noise alone set 1.8x the time points.
                       # Held samples 20 ns apart stay independent and the sizing keeps the sampled rms.
+BOOST = 0.9           # Vgs of the bootstrapped switch as a fraction of VDD: Cb/(Cb + Cpar) (bootstrap_cap);
+                      # Ron*W is characterised at this drive, not at VDD (the cell reaches 0.92-0.93 VDD:
+                      # sized at VDD the switch missed its Ron bound, 46.6 vs 43.3 ohm, in simulation)
+# The brief's planted fault "bootstrap capacitor shrunk": Cb scaled so that the charge sharing leaves
+# Vgs = VDD/3 (about the switch's threshold): a bootstrap that no longer bootstraps. Cb/10 leaves
+# 0.47 VDD, which the correctly sized switch survives at 57 dB (its margin, not a missed fault).
+CB_FAULT_BOOST = 1 / 3
+CB_FAULT_SCALE = (CB_FAULT_BOOST / (1 - CB_FAULT_BOOST)) / (BOOST / (1 - BOOST))
 MAXSTEP = 250e-12     # s, transient step ceiling; reltol 1e-4 (LTE) sets the step below it. Measured at
                       # tt: switch-only 72.118 -> 72.133 dB, buffered 38.944 -> 38.818 dB against 25 ps,
                       # 2.6x faster (reports/design-log.md); reltol 1e-3 instead moved switch-only 1.3 dB
@@ -48,8 +56,8 @@ _CHAR_DECK = """* trackhold device characterisation: triode Ron per um and Cgg a
 {lib}
 .temp {temp}
 vs s 0 0.3
-* bootstrapped NMOS: Vgs = VDD whatever the input
-vgb gb s {vdd}
+* bootstrapped NMOS: Vgs = BOOST x VDD whatever the input (the drive the bootstrap capacitor delivers)
+vgb gb s {vboost}
 vdb db s 0.01
 xnb db gb s 0 sky130_fd_pr__nfet_01v8 w=10 l={ln}
 * transmission gate devices: gates at VDD and 0
@@ -89,7 +97,7 @@ def _char_deck(corner: dict, ln: float, lp: float) -> str:
                  f'echo "RESULT rw_boot_{i} $&rb"', f'echo "RESULT rw_n_{i} $&rn"',
                  f'echo "RESULT rw_p_{i} $&rp"', f'echo "RESULT cgg_{i} $&cg"']
     return _CHAR_DECK.format(lib=sim.lib_line(corner["process"]), temp=corner["temp"],
-                             vdd=corner["vdd"], ln=ln, lp=lp, loop="\n".join(loop))
+                             vdd=corner["vdd"], vboost=BOOST * corner["vdd"], ln=ln, lp=lp, loop="\n".join(loop))
 
 
 def characterize(corner: dict | None = None, ln: float = 0.15, lp: float = 0.35) -> dict:
@@ -166,7 +174,7 @@ def nmos_wl_for_ron(ron: float, rw: float, l: float) -> float:
     return rw / ron
 
 
-def bootstrap_cap(c_par: float, vdd: float = 1.8, alpha: float = 0.9) -> float:
+def bootstrap_cap(c_par: float, vdd: float = 1.8, alpha: float = BOOST) -> float:
     """Cb so that the boosted gate reaches alpha*VDD above vin: alpha = Cb/(Cb + Cpar)
     (design.bootstrap_cap when present)."""
     d = _design()
@@ -256,7 +264,7 @@ def render_cell(switch: str, p: dict, out: Path) -> Path:
     return out
 
 
-def render_faulted_bootstrap(p: dict, scale: float = 0.1, out: Path | None = None) -> Path:
+def render_faulted_bootstrap(p: dict, scale: float = CB_FAULT_SCALE, out: Path | None = None) -> Path:
     """Planted fault: the bootstrap capacitor scaled by `scale` (unit side shrunk, same count).
     Written under build/ only; the template in cells/ is never touched."""
     q = dict(p)
@@ -436,7 +444,7 @@ def ktc_static(spec: dict, sizes: dict, switch: str = "bootstrap", corner: dict 
     return out
 
 
-def cb_fault_sndr(spec: dict, sizes: dict, scale: float = 0.1, corner: dict | None = None,
+def cb_fault_sndr(spec: dict, sizes: dict, scale: float = CB_FAULT_SCALE, corner: dict | None = None,
                   quiet: bool = True) -> dict:
     """SNDR of the bootstrapped switch (switch only, kT/C trnoise on as in the study) with the
     nominal and the scaled Cb."""

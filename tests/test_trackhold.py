@@ -81,17 +81,19 @@ def test_cells_only_kit_devices(sized, tmp_path):
 def test_fault_renders_under_build_only(sized):
     s, sz = sized
     src = (ROOT / "cells" / "th_bootstrap.spice.j2").read_text()
-    f = th.render_faulted_bootstrap(sz["bootstrap"], 0.1)
+    f = th.render_faulted_bootstrap(sz["bootstrap"], th.CB_FAULT_SCALE)
     assert Path(f).resolve().is_relative_to((ROOT / "build").resolve())
     assert (ROOT / "cells" / "th_bootstrap.spice.j2").read_text() == src
     w = float(Path(f).read_text().split("Xcb0 t b sky130_fd_pr__cap_mim_m3_1 w=")[1].split()[0])
-    assert w == pytest.approx(sz["bootstrap"]["cb_w"] * math.sqrt(0.1), rel=0.01)
+    assert w == pytest.approx(sz["bootstrap"]["cb_w"] * math.sqrt(th.CB_FAULT_SCALE), rel=0.01)
 
 
 def test_bootstrap_cap_fault_lowers_sndr(sized):
-    """The brief's planted fault: Cb at 1/10 must drop the SNDR below the limit; nominal must pass."""
+    """The brief's planted fault: Cb shrunk so the boost leaves Vgs = VDD/3 must drop the SNDR below the
+    limit; nominal must pass."""
     s, sz = sized
-    r = th.cb_fault_sndr(s, sz, 0.1)
+    assert th.CB_FAULT_SCALE == pytest.approx((0.5) / 9)       # (1/3)/(2/3) over 0.9/0.1
+    r = th.cb_fault_sndr(s, sz)
     print(r)
     assert r["nominal"] >= r["limit"]
     assert r["fault"] < r["limit"]
