@@ -79,7 +79,10 @@ def write(spec: dict, sizes: dict, evals: list[dict] | None = None) -> None:
          "engineering reason; after this milestone the table is fixed.", "",
          "| row | unit | brief | hand (a) | hand (b) | hand (c) | limit | decision |",
          "|---|---|---|---|---|---|---|---|"]
-    for rid, row in t.items():
+    from .spec import REQUIRED_ROWS
+    brief_rows = [rid for rid in t if rid in REQUIRED_ROWS]   # the brief's table; later blocks' rows carry
+    for rid in brief_rows:                                      # their own written reasons in the spec
+        row = t[rid]
         dec = f"revised: {row['revised']}" if row.get("revised") else "kept"
         cells = [f(hf[k][rid], row["unit"]) for k in ("a", "b", "c")]
         op = ">=" if row["direction"] == "min" else "<="
@@ -105,8 +108,12 @@ def write(spec: dict, sizes: dict, evals: list[dict] | None = None) -> None:
         "sndr": f"kT/C with 1 pF bounds SNR at {ktc27:.1f} dB (27 C) and {ktc125:.1f} dB (125 C), far above "
                 "54 dB; the buffer's input range is the real threat (below). Kept.",
     }
-    for rid in t:
+    for rid in brief_rows:
         L.append(f"- **{rid}**: {reasons[rid]}")
+    later = [rid for rid in t if rid not in REQUIRED_ROWS]
+    if later:
+        L += ["", "Rows added after this milestone (not in the brief's table; each with its reason in the spec): "
+              + ", ".join(later) + "."]
     L += ["", "## The buffer's input range against the 0.8 Vpp hold signal", "",
           f"Hand ICMR of the PMOS-input unity-gain buffer: low = Vthn + Vdsat4 - |Vthp|, high = VDD - "
           f"Vdsat3 - Vdsat1 - |Vthp| (input pair in its own well, no body effect). At tt 27 C 1.8 V: "
