@@ -16,7 +16,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="layout: which op-amps (default: the central block in CI, all in run)")
     ap.add_argument("--nominal", action="store_true",
                     help="frontend: the post-layout hold-path FFT at the nominal corner only (CI)")
-    a = ap.parse_args(argv)
+    a = ap.parse_intermixed_args(argv)
     try:
         s = specmod.load(a.spec_file)
         if a.step not in ("unmet", "release"):

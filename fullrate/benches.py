@@ -133,7 +133,7 @@ def _ctx(spec: dict, topo: str, netlist: Path, corner: dict, label: str) -> dict
 
 
 def build_jobs(spec: dict, topo: str, netlist: Path, corners: list[dict], outdir: Path,
-               mc_samples: int | None, benches: list[str] | None = None) -> list[sim.Job]:
+               mc_samples: int | None, benches: list[str] | None = None, timeout_scale: float = 1.0) -> list[sim.Job]:
     """One deck per corner x bench (benches defaults to BENCH_NAMES; 'openloop' at tt/27 C/1.8 V and
     'offset_mc' at the MC corner are added when that corner is in the list)."""
     benches = list(BENCH_NAMES if benches is None else benches)
@@ -171,7 +171,7 @@ def build_jobs(spec: dict, topo: str, netlist: Path, corners: list[dict], outdir
                 ctx["netlist_nosu"] = str(nosu.resolve())
             deck = d / f"{b}.spice"
             render(f"benches/{tmpl}.spice.j2", deck, **ctx)
-            jobs.append(sim.Job(name=name, deck=deck, timeout=timeout, label=name))
+            jobs.append(sim.Job(name=name, deck=deck, timeout=timeout * timeout_scale, label=name))
     return jobs
 
 

@@ -134,7 +134,10 @@ def post_check(spec: dict, sizes: dict, paths: dict[str, Path], st: dict[str, di
     # the table's rows only: start-up edits the schematic's start-up device (a schematic-level
     # check) and icmr/psrr/noise carry no limit; their DC sweeps on the R-C netlist take minutes
     names = ["op", "loopgain", "step", "outrange", "offset"]
-    post, _m, failed = check.measure(spec, pex, areas, corners, spec["montecarlo"]["short_samples"], out / "post", "post-layout", names)
+    # extracted decks run several times longer than the schematic's (a 2-core CI machine: outrange at
+    # ss/125/1.62 passed 300 s): their timeout is scaled, a deck that still times out fails by name
+    post, _m, failed = check.measure(spec, pex, areas, corners, spec["montecarlo"]["short_samples"], out / "post",
+                                     "post-layout", names, timeout_scale=4.0)
     # pre-layout values: the short form's table when it ran on these same netlists, else run it
     pre, failed_pre = {}, []
     todo = {}
