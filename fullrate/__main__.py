@@ -31,7 +31,7 @@ def main(argv: list[str] | None = None) -> int:
             from . import unmet
             listed = unmet.load()
             print("\n".join(unmet.lines(listed) + [unmet.release_line(listed)]))
-            return 1 if (listed and a.step == "release") else 0
+            return 1 if (a.step == "release" and not unmet.release_allowed()) else 0
         from . import flow
         return flow.run_step(a.step, s, a.topologies, a.nominal)
     except (specmod.SpecError, ToolMissing) as e:

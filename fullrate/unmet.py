@@ -128,5 +128,11 @@ def lines(listed: list[dict]) -> list[str]:
     return out
 
 
-def release_line(listed: list[dict]) -> str:
+def release_line(listed: list[dict], path: Path | None = None) -> str:
+    if not Path(path or UNMET).exists():
+        return "release blocked: no list of figures not yet met (reports/unmet.yaml): run make run"
     return f"release blocked: {len(listed)} rows not met" if listed else "release allowed: every row met"
+
+
+def release_allowed(path: Path | None = None) -> bool:
+    return Path(path or UNMET).exists() and not load(path)

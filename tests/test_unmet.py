@@ -85,9 +85,15 @@ def test_unmeasured_row_is_listed_with_its_deck(listfile):
 def test_release_refused_while_the_list_holds_a_row():
     # the committed list: release must refuse exactly when it is not empty
     listed = unmet.load()
+    assert unmet.UNMET.exists(), "reports/unmet.yaml is written by make run and committed"
     p = subprocess.run([sys.executable, "-m", "fullrate", "release"], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == (1 if listed else 0)
     assert ("release blocked: %d rows not met" % len(listed) if listed else "release allowed") in p.stdout
+
+
+def test_missing_list_blocks_release(listfile):
+    assert not listfile.exists()
+    assert not unmet.release_allowed() and "no list" in unmet.release_line([])
 
 
 def test_no_colour_under_ci(monkeypatch, capsys, rows, listfile):
