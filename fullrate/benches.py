@@ -117,12 +117,20 @@ def without_startup(netlist: Path, topo: str, out: Path) -> Path:
     return out
 
 
+def bench_vcm(spec: dict) -> float:
+    """The op-amp benches' input common mode: design.vcm_bench when given (one value for every corner,
+    chosen from the input window over all corners; reason in spec/frontend.yaml), else design.vcm."""
+    d = spec["design"]
+    return float(d.get("vcm_bench", d["vcm"]))
+
+
 def _ctx(spec: dict, topo: str, netlist: Path, corner: dict, label: str) -> dict:
     d = spec["design"]
+    vcm = bench_vcm(spec)
     return dict(label=label, lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
                 netlist=str(Path(netlist).resolve()), subckt=f"opamp_{topo}", cl=spec["load"]["cl"],
-                vcm=d["vcm"], nmos=d["nmos"], pmos=d["pmos"], seed=spec["seed"], mc_samples=0,
-                lo=d["vcm"] - STEP / 2, hi=d["vcm"] + STEP / 2, step=STEP, settle_tol=SETTLE_TOL,
+                vcm=vcm, nmos=d["nmos"], pmos=d["pmos"], seed=spec["seed"], mc_samples=0,
+                lo=vcm - STEP / 2, hi=vcm + STEP / 2, step=STEP, settle_tol=SETTLE_TOL,
                 fine_points=OUTR_POINTS, icmr_err=ICMR_ERR,
                 fmax=NOISE_FMAX, ppd=NOISE_PPD,
                 noise_spots=[(k, f, round(NOISE_PPD * math.log10(f))) for k, f in NOISE_SPOTS],
@@ -221,7 +229,7 @@ def collect(spec: dict, topo: str, results: dict[str, sim.Result]) -> list[dict]
                     lo, dk, e1 = get("icmr", "icmr_lo")
                     hi, _, e2 = get("icmr", "icmr_hi")
                     v = None if lo is None or hi is None else float(
-                        lo <= spec["design"]["vcm"] - STEP / 2 and spec["design"]["vcm"] + STEP / 2 <= hi)
+                        lo <= bench_vcm(spec) - STEP / 2 and bench_vcm(spec) + STEP / 2 <= hi)
                     rows.append(_row(topo, cn, fig, v, dk, v is not None, e1 or e2))
                 continue
             if bench not in decks:

@@ -63,9 +63,15 @@ def _lkey(l: float) -> str:
 
 
 def lengths(spec: dict) -> list[float]:
-    """design.l, design.l_bias, design.l_mirror plus the comparison lengths, each once, ascending."""
-    d = spec["design"]
-    return sorted({float(d["l"]), float(d["l_bias"]), float(d.get("l_mirror", d["l"])), *COMPARE_L})
+    """design.l, design.l_bias, design.l_mirror (and l_source, l_input, l_m6 where given, also under design.ab)
+    plus the comparison lengths, each once, ascending."""
+    from .spec import design_for
+    out = set(COMPARE_L)
+    for d in (spec["design"], design_for(spec, "a")):
+        out |= {float(d["l"]), float(d["l_bias"]), float(d.get("l_mirror", d["l"])),
+                float(d.get("l_source", d["l"])), float(d.get("l_input", d["l"])),
+                *[float(d[k]) for k in ("l_m6",) if k in d]}
+    return sorted(out)
 
 
 def device_list(spec: dict) -> list[dict]:

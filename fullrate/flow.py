@@ -93,6 +93,10 @@ def full_run(spec: dict, sizes: dict, paths: dict) -> int:
     out = BUILD / "full"
     st = check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners",
                    CENTRAL)
+    # Monte Carlo over the table (issue 15): tt and each row's worst corner of the table just written
+    from . import montecarlo
+    tables = {t: out / "figures" / f"opamp_{t}.csv" for t in paths if (out / "figures" / f"opamp_{t}.csv").exists()}
+    st = montecarlo.run(spec, paths, tables, out)[0] or st
     dest = REPORTS / "figures"
     dest.mkdir(parents=True, exist_ok=True)
     for f in (out / "figures").iterdir():

@@ -24,6 +24,7 @@ MIM_DW = 0.15          # um, sw_cap_mim_dw
 MIM_MAX = 30.0         # um, largest side of one MIM unit we draw
 FINGER_MAX = 5.0       # um, widest finger: keeps gate resistance and layout aspect sane
 UNIT_P_MIN_W = 1.0
+SOURCE_FINGER_MAX = 9.0   # um, PMOS current-source unit fingers of (a), (b) at design.l_source
 # M6 length (structural choice, design-log 2026-12-17): M6's gate is most of C1, the first-stage output
 # node. C1 sets both the Rz*C1 pole of (a)/(b) (Rz = (1+CL/Cc)/gm6 is about 1 kOhm, C1 about 0.6 pF at
 # L = 1 um: a pole near 270 MHz) and, in (c), p2 = gm6 Cc/(C1 (CL+Cc)). Gate area scales as (W/L) L^2,
@@ -117,7 +118,9 @@ def calibrate_rb(spec: dict, b1: dict, unit: dict, rb_hand: float, i_target: flo
     c = spec["corners"]["short"][0]
     d = spec["design"]
     l0 = res_high_po(rb_hand)["l"]
-    ls = [_round(l0 * f) for f in (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35, 1.5)]
+    # 0.7 .. 3 x the hand length: a target outside the swept range is an error, never a clamp (a lower
+    # bias overdrive needs about 2 x the hand length; np.interp would silently hold the last point)
+    ls = [_round(l0 * f) for f in (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35, 1.5, 1.75, 2.0, 2.5, 3.0)]
     sweep = "\n".join(f"alterparam rbl={l}\nreset\nop\nlet r=@m.xmb1.m{d['nmos']}[id]\n"
                        f"echo \"RESULT i_{k} $&r\"" for k, l in enumerate(ls))
     deck = _BIAS_DECK.format(lib=sim.lib_line(c["process"]), temp=c["temp"], vdd=c["vdd"], l0=ls[0],
@@ -138,6 +141,9 @@ def calibrate_rb(spec: dict, b1: dict, unit: dict, rb_hand: float, i_target: flo
     import numpy as np
     x, y = np.log(ls), np.log(np.abs(cur))
     order = np.argsort(y)
+    if not y.min() <= math.log(i_target) <= y.max():
+        raise RuntimeError(f"R_B calibration: {i_target * 1e6:.2f} uA outside the swept "
+                           f"{math.exp(y.min()) * 1e6:.2f} .. {math.exp(y.max()) * 1e6:.2f} uA")
     l_cal = float(np.exp(np.interp(math.log(i_target), y[order], x[order])))
     rb = (RES_HEAD / (RES_W + 0.1558) + RES_RSH * (l_cal + 0.247) / RES_W)
     return rb, {"rb_cal_l": ls, "rb_cal_i": cur, "rb_cal_len": l_cal}
@@ -173,7 +179,9 @@ def calibrate_m8(spec: dict, dv: dict, rz_target: float) -> tuple[float, dict]:
     wd = sim.prepare_dir(BUILD / "sizing")
     text = render("cells/opamp_b.spice.j2", None, dev=dv, nmos=d["nmos"], pmos=d["pmos"], title="cal",
                   spec_hash="cal", seed=0)
-    key = hashlib.sha256((text + str(c) + str(d["vcm"])).encode()).hexdigest()[:16]
+    from .benches import bench_vcm
+    vcm = bench_vcm(spec)     # the op-amp's own operating common mode (the benches')
+    key = hashlib.sha256((text + str(c) + str(vcm)).encode()).hexdigest()[:16]
     cache = wd / f"m8cal_{key}.json"
     if cache.exists():
         gds = json.loads(cache.read_text())
@@ -182,7 +190,7 @@ def calibrate_m8(spec: dict, dv: dict, rz_target: float) -> tuple[float, dict]:
         nl.write_text(text)
         deck = wd / f"m8cal_{key}.spice"
         deck.write_text(_M8_DECK.format(lib=sim.lib_line(c["process"]), temp=c["temp"], vdd=c["vdd"],
-                                        vcm=d["vcm"], netlist=nl.name, model=NMOS_LVT))
+                                        vcm=vcm, netlist=nl.name, model=NMOS_LVT))
         r = sim.run_one(sim.Job(f"m8cal_{key}", deck, 120))
         if not r.ok or "gds" not in r.values:
             raise RuntimeError(f"M8 calibration deck failed: {r.error}")
@@ -192,8 +200,29 @@ def calibrate_m8(spec: dict, dv: dict, rz_target: float) -> tuple[float, dict]:
     return w8, {"m8_w_hand": dv["M8"]["w"], "m8_rz_hand_sim": 1.0 / gds, "m8_w_cal": w8}
 
 
-def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
+def stage_model(spec: dict, topo: str) -> str:
+    """NMOS model of the mirror M4/M5, the second stage M6 (and MB7, which tracks M4) of (a) and (b):
+    design.nmos_stage when given (sky130_fd_pr__nfet_01v8_lvt: lower Vgs4, so the input window's low end
+    and the first-stage output sit lower; design-log, issue 15). (c) keeps design.nmos."""
+    from .spec import design_for
+    d = design_for(spec, topo)
+    return d.get("nmos_stage", d["nmos"]) if topo in "ab" else d["nmos"]
+
+
+def stage_devices(spec: dict, dev: dict, model: str) -> dict:
+    """Device data (tt 27 C) for the stage NMOS: the spec's own table when it is design.nmos, else the
+    same characterisation deck run with design.nmos = model (cached apart under build/sizing)."""
     d = spec["design"]
+    if model == d["nmos"]:
+        return dev
+    from . import devices
+    s2 = {**spec, "design": {**d, "nmos": model}}
+    return devices.characterise(s2, only_tt=True, quiet=True, build=BUILD / "sizing" / f"devices_{model}")
+
+
+def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
+    from .spec import design_for
+    d = design_for(spec, topo)      # design.ab's keys replace design's for (a), (b) (issue 15)
     vdd = spec["supply"]["vdd"]
     cl = spec["load"]["cl"]
     L, LB = float(d["l"]), float(d["l_bias"])
@@ -201,8 +230,19 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     # the NMOS mirror M4/M5 may be longer than the signal length: its Vt mismatch, referred to the input
     # by gm4/gm1 (about 1.2), dominates the offset sigma (design-log, session 2)
     LM = float(d.get("l_mirror", L))
-    n, p, nb = devdata(dev, "n", L), devdata(dev, "p", L), devdata(dev, "n", LB)
-    nm = devdata(dev, "n", LM)
+    nmos_st = stage_model(spec, topo)
+    dst = stage_devices(spec, dev, nmos_st)
+    # n: the stage NMOS (M4, M5, M6, MB7; M8 and MB6 when the stage is lvt too); nb: the bias NMOS
+    # p: the input pair, at design.l_input for (a), (b) (gate area: offset and first-stage gds at the
+    # hot fast-PMOS corner against input capacitance and kickback; design-log, issue 15)
+    LI = float(d.get("l_input", L)) if topo in "ab" else L
+    n, p, nb = devdata(dst, "n", L), devdata(dev, "p", LI), devdata(dev, "n", LB)
+    nm = devdata(dst, "n", LM)
+    # PMOS current sources (M3, M7, MB3..MB5; MB8 of c) at design.l_source for (a), (b): the lvt PMOS has
+    # lambda 0.12/V at L = 1 um; the beta multiplier's MB3:MB4 ratio and M3 near its edge at 1.62 V then
+    # gave the bias current +20 % and the tail a further drop from 1.62 to 1.98 V (design-log, issue 15)
+    LS = float(d.get("l_source", L)) if topo in "ab" else L
+    ps = devdata(dev, "p", LS)
     kpn = lambda vov, x=n: _interp(x["kp_vov"], vov)
     kpp = lambda vov: _interp(p["kp_vov"], vov)
     gmid_n = lambda vov, x=n: _interp(x["gm_id"], vov)
@@ -225,7 +265,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     h.update(i_total=i_total, i_unit=i_unit, i_tail=i_tail, i_out=i_out, i_d1=i1, cc=cc, gm1_target=gm1)
 
     # 3. W/L from the chosen Vdsat: (W/L) = 2 I / (KP Vdsat^2), KP read at that overdrive
-    wl_unit = D.wl_from_vdsat(i_unit, kpp(vs["tail"]), vs["tail"])
+    wl_unit = D.wl_from_vdsat(i_unit, _interp(ps["kp_vov"], vs["tail"]), vs["tail"])
     wl1 = D.wl_from_vdsat(i1, kpp(vs["input"]), vs["input"])
     # a longer mirror keeps Vgs4 = Vth(L) + Vdsat_mirror (the ICMR low end and M6's gate stay put):
     # its overdrive rises by Vth(L) - Vth(LM), which also lowers gm4 and so its input-referred mismatch
@@ -233,7 +273,10 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     wl4 = D.wl_from_vdsat(i1, kpn(vov4, nm), vov4)
     # M6 has the same Vgs as M4 (n5 sits at Vgs4: no systematic offset) but its own length L6, so its
     # overdrive is Vgs4 - Vth(L6):  vov6 = Vth(L) + Vdsat_mirror - Vth(L6),  (W/L)6 = 2 I6/(KP(L6) vov6^2)
-    n6 = devdata(dev, "n", L6)
+    # (a), (b): design.l_m6 when given (with the low-Vth stage NMOS, Vth(0.5 um) is 32 mV above Vth(1 um),
+    # which at a low mirror overdrive leaves M6 in weak inversion and very wide; design-log, issue 15)
+    l6 = float(d.get("l_m6", L6)) if topo in "ab" else L6
+    n6 = devdata(dst, "n", l6)
     vov6 = n["vth"] + vs["mirror"] - n6["vth"]
     wl6 = D.wl_from_vdsat(i_out, _interp(n6["kp_vov"], vov6), vov6)
     gm1 = i1 * gmid_p(vs["input"])
@@ -243,7 +286,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
 
     # 4. gain from the gm and output-resistance product (lambda from the op points)
     h["a0"] = D.dc_gain(gm1, gm6, D.ro(p["lambda"], i1), D.ro(nm["lambda"], i1),
-                        D.ro(n6["lambda"], i_out), D.ro(p["lambda"], i_out))
+                        D.ro(n6["lambda"], i_out), D.ro(ps["lambda"], i_out))
     h["vov6"] = vov6
     h["a0_db"] = 20 * math.log10(h["a0"])
     h["gbw"] = gm1 / (2 * math.pi * cc)
@@ -251,7 +294,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     h["icmr"] = D.icmr(vdd, 0.0, n["vth"], vs["mirror"], p["vth"], vs["tail"], vs["input"])
     h["out_range"] = D.output_range(vdd, 0.0, vs["mirror"], vs["tail"])
     # 5. mirror pole gm4/C4 > sqrt(3) wT, C4 = gate caps of M4, M5 + drain caps at node 4
-    c4 = 2 * wl4 * LM * (nm["cgg_per_um"] + nm["cdb_per_um"]) + wl1 * L * (p["cgd_per_um"] + p["cdb_per_um"])
+    c4 = 2 * wl4 * LM * (nm["cgg_per_um"] + nm["cdb_per_um"]) + wl1 * LI * (p["cgd_per_um"] + p["cdb_per_um"])
     h.update(c4=c4, mirror_pole_ok=D.mirror_pole_ok(gm4, c4, d["gbw_design"]),
              wl4_min=D.min_wl4(kpn(vov4, nm), i1, c4, d["gbw_design"]),
              mirror_pole_hz=gm4 / c4 / (2 * math.pi))
@@ -261,29 +304,41 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     # Zero of D.miller_tf: |z| = 1/(Cc (Rz - 1/gm6)); |z| = |p2|  =>  Rz = 1/gm6 + 1/(Cc |p2|).
     # (design-log 2026-12-17: Rz swept 0.5..2.8 x rz_miller at three corners, PM peaked near 1.8 x;
     # this relation gives 1.66 x.)
-    c1 = wl6 * L6 * n6["cgg_per_um"] + wl4 * LM * nm["cdb_per_um"] + wl1 * L * p["cdb_per_um"]
+    c1 = wl6 * l6 * n6["cgg_per_um"] + wl4 * LM * nm["cdb_per_um"] + wl1 * LI * p["cdb_per_um"]
     h["c1"] = c1
-    cl_eff = cl + wl6 * L6 * n6["cdb_per_um"] + m7 * max(wl_unit * L, UNIT_P_MIN_W) * p["cdb_per_um"]
+    cl_eff = cl + wl6 * l6 * n6["cdb_per_um"] + m7 * max(wl_unit * LS, UNIT_P_MIN_W) * ps["cdb_per_um"]
     p2 = D.miller_p2(gm6, c1, cl_eff, cc)
     h["rz_miller"] = D.rz_miller(gm6, cl, cc)
     h["rz"] = 1.0 / gm6 + 1.0 / (cc * p2)
     h["p2_hz"] = p2 / (2 * math.pi)
 
     dv: dict = {}
+    stm = {} if nmos_st == d["nmos"] else {"model": nmos_st}
     # fingers in fours: the pair is laid out as a 2x2 common centroid (ABBA over BAAB)
-    dv["M1"] = dv["M2"] = mos(wl1 * L, L, nf=4 * max(1, math.ceil(wl1 * L / FINGER_MAX / 4)))
-    dv["M4"] = dv["M5"] = mos(wl4 * LM, LM)
+    dv["M1"] = mos(wl1 * LI, LI, nf=4 * max(1, math.ceil(wl1 * LI / FINGER_MAX / 4)))
+    if topo in "ab" and d.get("pair_nwell", "tail") == "vdd":
+        # n-well on VDD (design.pair_nwell): Vsb = VDD - V(tail) raises |Vth1| most where the tail sits
+        # low (fast PMOS, hot), which shrinks the window's slide over corners (design-log, issue 15)
+        dv["M1"]["bulk"] = "vdd"
+    dv["M2"] = dv["M1"]
+    dv["M4"] = dv["M5"] = {**mos(wl4 * LM, LM), **stm}
     # M6 likewise in fours: the layouts split it over four units
-    dv["M6"] = mos(wl6 * L6, L6, nf=4 * max(1, math.ceil(wl6 * L6 / FINGER_MAX / 4)))
-    unit = mos(max(wl_unit * L, UNIT_P_MIN_W), L)
+    dv["M6"] = {**mos(wl6 * l6, l6, nf=4 * max(1, math.ceil(wl6 * l6 / FINGER_MAX / 4))), **stm}
+    w_unit = max(wl_unit * LS, UNIT_P_MIN_W)
+    # (a), (b) with design.l_source: fingers up to SOURCE_FINGER_MAX, so the 27..29 source units (most of
+    # the cell) stay within the area row at the longer length (design-log, issue 15)
+    unit = mos(w_unit, LS, nf=max(1, math.ceil(w_unit / SOURCE_FINGER_MAX - 1e-9))) if LS != L else mos(w_unit, LS)
     dv["M3"] = {**unit, "m": m3}
     dv["M7"] = {**unit, "m": m7}
     dv["MB3"] = dv["MB4"] = dict(unit)
     dv["CC"] = mim(cc)
 
     # 7. beta multiplier: diode MB1 at the mirror Vdsat and L_bias, K = 4, RB from the relation
-    wlb1 = D.wl_from_vdsat(i_unit, kpn(vs["mirror"], nb), vs["mirror"])
-    rb = D.beta_multiplier_rb(i_unit, kpn(vs["mirror"], nb), wlb1, 4 * wlb1)
+    # (design.vdsat.bias, default the mirror's: the bias diode's overdrive is its own choice once the
+    # mirror is a low-Vth device at moderate inversion)
+    vovb = vs.get("bias", vs["mirror"])
+    wlb1 = D.wl_from_vdsat(i_unit, kpn(vovb, nb), vovb)
+    rb = D.beta_multiplier_rb(i_unit, kpn(vovb, nb), wlb1, 4 * wlb1)
     h.update(wl_b1=wlb1, rb_hand=rb)
     dv["MB1"] = mos(wlb1 * LB, LB)
     dv["MB2"] = {**dv["MB1"], "m": 4}
@@ -300,7 +355,12 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
         dv["RZ"] = res_high_po(h["rz"])
     elif topo == "b":
         # M8 overdrive = that of MB6 (Vgs8 = vb2 - V(n5) = Vgs(MB6) when MB7 matches M4's density)
-        vov8 = vs["mirror"]
+        # design.vdsat.rz (default the mirror's): while the loop slews, the whole tail current flows
+        # through Cc and so through M8, whose channel saturates at Vds ~ Vov8 and then passes at most
+        # about gds8 Vov8 / 2 = Vov8 / (2 Rz): at sf/-40 C/1.62 V (Vov8 0.06 V) that was 16 uA of a 45 uA
+        # tail, the internal slew (and the settling) of (b) fell behind (a)'s. At a fixed Rz the limit
+        # rises in proportion to Vov8 (design-log, issue 15).
+        vov8 = vs.get("rz", vs["mirror"])
         # Rz = 1/(KPn (W/L)8 Vov8) (D.rz_triode) set to the Rz of step 6 (same relation as
         # D.tracking_wl8, with the exact p2 instead of gm6/CL)
         wl8 = 1.0 / (kpn(vov8) * h["rz"] * vov8)
@@ -312,7 +372,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
         dv["M8"] = {**mos(wl8 * L, L), "model": NMOS_LVT}
         dv["MB5"] = dict(unit)
         dv["MB6"] = {**mos(D.wl_from_vdsat(i_unit, kpn(vov8), vov8) * L, L), "model": NMOS_LVT}
-        dv["MB7"] = mos(wl4 * LM * i_unit / i1, LM)
+        dv["MB7"] = {**mos(wl4 * LM * i_unit / i1, LM), **stm}
         # The square-law Rz misses the lvt device's own KP and its moderate inversion: one tt op of the
         # whole cell reads M8's channel conductance and scales W8 (Rz ~ 1/W8 in deep triode).
         w8, cal8 = calibrate_m8(spec, dv, h["rz"])
@@ -331,7 +391,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
                  pm_hand=D.indirect_pm_estimate(gm1, gm6, gmc, c1, ca, cc, cl))
     if topo in "ab":
         g1 = i1 * (p["lambda"] + n["lambda"])
-        g2 = i_out * (p["lambda"] + n6["lambda"])
+        g2 = i_out * (ps["lambda"] + n6["lambda"])
         rz = h["rz"]
         num, den = D.miller_tf(gm1, gm6, g1, g2, c1, cc, cl, rz)
         try:

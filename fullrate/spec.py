@@ -26,7 +26,8 @@ TOPOLOGIES = {"a", "b", "c"}
 SWITCHES = {"bootstrap", "tgate"}
 DESIGN_KEYS = {"nmos", "pmos", "l", "l_bias", "power_budget", "bias_fraction", "vdsat",
                "gbw_design", "cc_over_cl", "vcm"}
-OPTIONAL_DESIGN_KEYS = {"l_mirror"}   # defaults to design.l
+# l_mirror, l_source, l_input default to design.l, l_m6 to sizing.L6 (0.5 um); nmos_stage to design.nmos; pair_nwell to "tail"; vcm_bench to design.vcm
+OPTIONAL_DESIGN_KEYS = {"l_mirror", "l_source", "l_input", "l_m6", "nmos_stage", "pair_nwell", "vcm_bench"}
 
 
 class SpecError(ValueError):
@@ -149,23 +150,57 @@ def validate(s) -> dict:
         raise SpecError(f"spec: hold.cycles: expected an odd integer below npts/2 (coherent), got {m!r}")
 
     d = s["design"]
-    _keys(d, DESIGN_KEYS | OPTIONAL_DESIGN_KEYS, "design")
+    _keys(d, DESIGN_KEYS | OPTIONAL_DESIGN_KEYS | {"ab"}, "design")
+    if "ab" in d:
+        # (a), (b) overrides (issue 15): any design key but the models of the bias devices, checked as a
+        # whole design once merged
+        if not isinstance(d["ab"], dict):
+            raise SpecError("spec: design.ab: expected a mapping")
+        _keys(d["ab"], (DESIGN_KEYS | OPTIONAL_DESIGN_KEYS) - {"nmos", "pmos", "vcm", "vcm_bench"}, "design.ab")
+        _check_design(s, design_for(s, "a"), "design.ab")
+    _check_design(s, d, "design")
+    return s
+
+
+def design_for(s: dict, topo: str) -> dict:
+    """The design keys of one topology: design, with design.ab's keys replacing them for (a) and (b)."""
+    d = {k: v for k, v in s["design"].items() if k != "ab"}
+    if topo in ("a", "b") and "ab" in s["design"]:
+        ab = s["design"]["ab"]
+        d.update({k: v for k, v in ab.items() if k != "vdsat"})
+        if "vdsat" in ab:
+            d["vdsat"] = {**d["vdsat"], **ab["vdsat"]}
+    return d
+
+
+def _check_design(s: dict, d: dict, where: str) -> None:
     for k in sorted(DESIGN_KEYS):
-        _need(d, k, "design")
+        _need(d, k, where)
     for k in ("l", "l_bias", "power_budget", "bias_fraction", "gbw_design", "cc_over_cl", "vcm"):
         _num(d[k], f"design.{k}", positive=True)
-    if "l_mirror" in d:
-        _num(d["l_mirror"], "design.l_mirror", positive=True)
+    for k in ("l_mirror", "l_source", "l_input", "l_m6"):
+        if k in d:
+            _num(d[k], f"design.{k}", positive=True)
+    if "vcm_bench" in d:
+        v = _num(d["vcm_bench"], "design.vcm_bench", positive=True)
+        if v >= min(s["corners"]["vdd"]):
+            raise SpecError(f"spec: design.vcm_bench: {v} V at or above the lowest supply")
+    if "pair_nwell" in d and d["pair_nwell"] not in ("vdd", "tail"):
+        raise SpecError(f"spec: design.pair_nwell: expected vdd or tail, got {d['pair_nwell']!r}")
+    if "nmos_stage" in d and not (isinstance(d["nmos_stage"], str) and d["nmos_stage"].startswith("sky130_fd_pr__nfet")):
+        raise SpecError(f"spec: design.nmos_stage: expected a sky130 NMOS model name, got {d['nmos_stage']!r}")
     if d["l"] < 0.15:
         raise SpecError(f"spec: design.l: {d['l']} um below the 1.8 V devices' 0.15 um")
     if not isinstance(d["vdsat"], dict):
         raise SpecError("spec: design.vdsat: expected a mapping")
-    _keys(d["vdsat"], {"input", "mirror", "tail"}, "design.vdsat")
+    _keys(d["vdsat"], {"input", "mirror", "tail", "bias", "rz"}, "design.vdsat")     # bias, rz: optional
     for k in ("input", "mirror", "tail"):
         v = _num(_need(d["vdsat"], k, "design.vdsat"), f"design.vdsat.{k}", positive=True)
         if v > 0.6:
             raise SpecError(f"spec: design.vdsat.{k}: {v} V leaves no headroom at 1.8 V")
-    return s
+    for k in ("bias", "rz"):
+        if k in d["vdsat"]:
+            _num(d["vdsat"][k], f"design.vdsat.{k}", positive=True)
 
 
 def load(path: str | Path = DEFAULT) -> dict:

@@ -137,3 +137,20 @@ design:
   gbw_design: 1.3e+8    # Hz, design target above the limit for corner margin
   cc_over_cl: 0.32       # PM margin for the 6-unit tail (design-log, session 2)
   vcm: 0.70              # V, hold-path common mode
+  vcm_bench: 0.60        # V, op-amp benches' common mode, one value for every corner: the 45-corner windows of
+                         # (a), (b) at 1.62 V are 0.37..1.12 V (fs/125) and 0.01..0.75 V (sf/-40); 0.60 V keeps
+                         # M1 saturated enough for the gain row at fs/125 and the 0.5 V step's top near the
+                         # sf/-40 window (design-log 15); the hold path keeps vcm
+  ab:                    # (a), (b) only (issue 15; (c) keeps the keys above): each key replaces the one above
+    pair_nwell: vdd      # input pair's n-well on VDD: body effect shrinks the input window's slide (design-log 13)
+    nmos_stage: sky130_fd_pr__nfet_01v8_lvt   # mirror M4/M5, M6, MB7: lower Vgs4, window low end (design-log 14)
+    l_mirror: 1.5        # um, the mirror's mismatch is half the offset sigma (design-log 19)
+    l_source: 1.25       # um, PMOS current sources M3, M7, MB3..MB5: lambda 0.12/V at 1 um made the bias current
+                         # +15 % over the supply range and cost gain at fs/125 (design-log 16)
+    cc_over_cl: 0.28     # with gbw_design: 5 tail units, 21 output units (design-log 19)
+    vdsat:
+      input: 0.09        # V, pair area for the offset row against the PM the pair's gate costs (design-log 19)
+      bias: 0.12         # V, beta-multiplier diode MB1, apart from the mirror's (design-log 17)
+      mirror: 0.12
+      tail: 0.10
+      rz: 0.20           # V, (b) M8 and MB6: M8 passes ~Vov8/(2 Rz) while the loop slews (design-log 18)

@@ -182,3 +182,73 @@ pair's n-well, 108 fF to substrate) +1.7, n5 +1.2, out +0.9; resistances change 
 node: the margin must come from p2 (gm6/C1), which the current limit (575 of 600 uA) leaves little
 room for. Rz swept x0.7 .. x1.5 (W8): the sized Rz is the PM optimum at tt and ss/125 (x0.85: 63.3,
 x1.15: 63.1 deg at tt). Mirror Vdsat 0.14 / 0.15 (smaller M6): PM +1.5 deg at tt, worse at fs/-40/1.62.
+
+## Issue 15: re-sizing (a) and (b) for all 45 corners, Monte Carlo over the table
+
+Method: a quick driver (build/exp, not committed) sized from a spec variant, rendered the netlists and ran
+the project benches (op, loopgain, step, outrange, icmr; offset MC 24 or 64 samples at tt) at the corners
+that failed: tt/27/1.8, fs/125/1.62, fs/125/1.98, sf/-40/1.62, fs/-40/1.62, ss/125/1.62, ss/-40/1.62,
+sf/27/1.62, tt/-40/1.62. Figures are (a) / (b) unless one is named. Start (committed session-2 spec,
+bench common mode 0.70 V): (a) fails 10 of those cells, (b) 10 (gain 54.5 dB fs/125, GBW 88 MHz and
+settling 55 ns sf/-40/1.62, out range 0.986 V fs/125/1.62, PM 59.3 deg (b) fs/-40/1.62).
+
+### 13. Input pair's n-well on VDD (design.pair_nwell: vdd; cells/opamp.spice.j2 bulk of M1/M2)
+Relation: D.icmr with |Vthp| raised by the body effect, gamma (sqrt(2phi + Vsb) - sqrt(2phi)), Vsb =
+VDD - V(tail); the tail sits lowest (largest Vsb) where the PMOS is fast and hot, so the slide shrinks.
+Measured (icmr bench, 1.62 V): low end fs/125 0.633 -> 0.482 V, sf/-40 0.034 -> 0.009 V; high end
+fs/125 1.164 -> 1.120, sf/-40 0.780 -> 0.759 V. Vth(M1) fs/125 0.133 -> 0.251 V. Effect (same sizes,
+vcm 0.70): fs/125 gain 54.5 -> 61.7 dB, settle 24.3 -> 13.2 ns (a). (c) keeps the well on the tail.
+The layouts' pair ring is now vdd (layout/opamp_a.yaml, opamp_b.yaml): the well's capacitance leaves
+the tail node.
+
+### 14. Low-Vth NMOS mirror, M6 and MB7 (design.nmos_stage: sky130_fd_pr__nfet_01v8_lvt)
+Relation: ICMR low end = Vgs4 - |Vthp|; Vgs4 = Vth(L) + Vdsat_mirror with the lvt Vth (0.483 vs 0.587 V
+at tt, L = 1 um; reports from sizing.stage_devices, the device deck run with the lvt model). Effect
+(with 13): low end fs/125/1.62 0.482 -> 0.369 V; gain at -40 C 66.4 -> 63.4 dB (lvt lambda 0.09 vs
+0.056 /V at 1 um). Cost: offset. Kit Avt (models_global.spice): nfet_01v8 3.36, nfet_01v8_lvt 5.46,
+pfet_01v8_lvt 10.9 mV um; 64-sample MC at tt: 1.81 -> 2.05 mV (mirror L 1.25 um).
+
+### 15. Bench common mode, one value (design.vcm_bench: 0.60 V; benches.bench_vcm)
+The hold path keeps design.vcm 0.70 V; the op-amp benches (and M8's calibration op point) use
+vcm_bench. Windows over all corners at 1.62 V after 13/14 (icmr bench): fs/125 0.37 .. 1.12 V,
+sf/-40 0.01 .. 0.75 V; the 0.5 V step needs vcm +- 0.25 V. The DC gain at fs/125/1.62 falls fast below
+0.6 V (M1's gds 18.9 uS at Vsd 0.36 V, 13.7 at 0.43, 10.4 at 0.51: 57.6 dB at 0.55 V, 59.6 at 0.60,
+(same sizes)); the step's top end leaves the window at sf/-40/1.62 above ~0.55 V (tail at 1.59 V,
+M3 in triode, settling 19.5 / 23.7 ns at 0.60). 0.60 V is the value where the gain row holds and the
+cold settling is recovered by 16, 18.
+
+### 16. PMOS current sources at L = 1.25 um (design.l_source; sizing unit at its own KP, lambda)
+Relation: lambda of the lvt PMOS 0.117 /V at 1 um; the bias current rose 15 % from 1.62 to 1.98 V at
+tt (MB3:MB4 ratio 1.07 -> 1.13 with their drains at VDD - Vgs(MB1) and Vsg), and M3 near its edge at
+1.62 V lost tail current. Measured L = 1 / 1.25 / 1.5 / 2 (sizes from the relation, vcm 0.60):
+fs/125/1.62 gain 59.6 / 60.6 / 61.4 / 62.2 dB, sf/-40/1.62 GBW 96 / 105 / 113 / 122 MHz. L = 1.5 and 2
+do not fit the area row (layout 16.1k / 22.3k um2 > 15k); 1.25 with fingers up to 9 um
+(sizing.SOURCE_FINGER_MAX) gives 12.6k (a) / 13.5k (b) um2.
+Also measured, not kept: a long-L beta multiplier (MB1..MB4 at 4 um): supply spread at tt 15 -> 9 %,
+but the current at sf/-40/1.62 fell (281 uA vs 296) while fs/125/1.98 rose: corner spread 1.84 -> 1.90.
+
+### 17. R_B calibration range (sizing.calibrate_rb)
+The sweep of R_B lengths stopped at 1.5 x the hand length and np.interp held the last point: with the
+bias diode at a lower overdrive the calibrated current was 13 % high with no error. The sweep now runs
+0.7 .. 3 x and a target outside it raises. Bias-diode overdrive is its own key (design.vdsat.bias,
+0.12 V, the old value) so the mirror's overdrive can move without moving the bias current.
+
+### 18. (b): M8 overdrive (design.vdsat.rz: 0.20 V)
+While the loop slews, the tail current flows through Cc and so through M8; M8's channel saturates at
+Vds ~ Vov8 and passes about Vov8 / (2 Rz). At sf/-40/1.62 Vov8 was 0.062 V (ngspice op): ~16 uA of a
+45 uA tail; (b) settled in 20.4 ns where (a) took 12.7 ns. Vov8 is now its own overdrive (MB6 at 0.20 V,
+M8 narrower for the same Rz): 20.4 -> 18.9 ns (vcm 0.575), PM +0.8 deg at tt. 0.28 V: 18.2 ns but
+fs/125/1.62 PM 61.9 deg. A fixed 1975 Ohm resistor in M8's place settles in 17.3 ns; the rest of the
+gap to (a) is the larger Rz at cold (triode Rz tracks 1/gm6, which rises at -40 C).
+
+### 19. Offset against phase margin: the pair's and the mirror's area
+Pelgrom with the kit's Avt reproduces the MC: sigma^2 = 2 (10.9^2 / (W1 L1) + (gm4/gm1)^2 5.46^2 /
+(W4 L4)) + ~0.14 mV^2 (other devices); (a) at W1 = 93.6 um: pair 1.36, mirror 1.49 mV (MC split by
+4x-area variants). The 2 mV row with the upper end of its 95 % interval at 64 samples needs sigma <=
+1.65 mV, i.e. W1 L1 ~ 200 um2 with W4 L4 ~ 40 um2. Measured (64-sample MC, tt; PM at tt / worst):
+W1 78 um (vdsat.input 0.10, Cc/CL 0.28, 5 tail units): 2.26 mV, 68.5 / 65.0 deg (a);
+W1 93 um, mirror L 1.5 (vdsat.input 0.09): 1.94 mV, 63.9 / 59.9 deg (a), 62.6 / 58.0 deg (b);
+W1 115 um, mirror L 1.5, Cc/CL 0.30: 1.80 mV, 64.1 / 59.5 deg (a);
+W1 146 um (vdsat.input 0.07): 1.84 mV, 59.6 / 51.9 deg (a).
+The pair's gate hangs on the output in the buffer (Cgs/2 to the moving tail, Cgb to the VDD well):
+each doubling of W1 L1 cost 6..9 deg. Kickback onto the hold node grows with the same gate area.
