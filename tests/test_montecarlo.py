@@ -101,3 +101,15 @@ def test_new_design_keys_validated(sp):
         with pytest.raises(S.SpecError) as e:
             S.validate(bad)
         assert msg in str(e.value) and "\n" not in str(e.value)
+
+
+def test_report_lists_every_row_with_limit(sp, tmp_path):
+    rows = M.judge_rows(sp, "a", _data({"dc_gain": [59.0 + 0.01 * i for i in range(64)]}), {})
+    M.write(sp, "a", rows, tmp_path, 64, 1.0)
+    md = (tmp_path / "opamp_a-mc.md").read_text()
+    with open(tmp_path / "opamp_a-mc.csv") as f:
+        got = list(csv.DictReader(f))
+    assert len(got) == len(rows) == 6
+    gain = next(r for r in got if r["figure"] == "dc_gain")
+    assert gain["pass"] == "FAIL" and float(gain["limit"]) == 60
+    assert "| tt_27C_1p80V | mm | tt | dc_gain | dB |" in md and ">= 60" in md

@@ -252,3 +252,56 @@ W1 115 um, mirror L 1.5, Cc/CL 0.30: 1.80 mV, 64.1 / 59.5 deg (a);
 W1 146 um (vdsat.input 0.07): 1.84 mV, 59.6 / 51.9 deg (a).
 The pair's gate hangs on the output in the buffer (Cgs/2 to the moving tail, Cgb to the VDD well):
 each doubling of W1 L1 cost 6..9 deg. Kickback onto the hold node grows with the same gate area.
+
+### 20. Post-layout (layouts of this sizing; `python -m fullrate layout --topologies ab`)
+DRC 0 in Magic and KLayout, netgen LVS match, guard rings pass for both; area 13348 um2 (a), 14293 um2
+(b) (limit 15000: the 1.25 um sources at 9 um fingers, design-log 16). Extracted, short form (pre / post):
+| corner | (a) PM deg | (b) PM deg | (b) GBW MHz | (b) slew V/us | (b) settle ns |
+|---|---|---|---|---|---|
+| tt/27/1.8 | 63.9 / 58.4 | 62.6 / 57.3 | 125.3 / 111.9 | 79.9 / 67.9 | 14.7 / 18.4 |
+| ss/125/1.62 | 59.9 / 54.7 | 58.0 / 53.0 | 124.5 / 110.2 | 89.3 / 76.4 | 14.9 / 18.4 |
+| ff/-40/1.98 | (pass) | 64.4 / 59.0 | 136.8 / 122.0 | 74.0 / 62.2 | 14.2 / 18.1 |
+The layout costs 5.0 .. 5.5 deg of PM, 11 % of GBW and 15 % of slew. Node by node (extracted b of a
+1.5 um-source trial layout, PM at tt with one node's extracted capacitors removed, 64.3 pre / 58.95 post):
+n4 +1.8 deg (25 fF, 9 fF of it to n5), n5 +1.6 (32 fF), out +1.0 (181 fF, the 21 M7 units' track),
+tail +0.45 (42 fF; the pair's well no longer on it), ncc, vbp < 0.2 deg. With every extracted
+capacitor removed the GBW stays 6 % and the PM 1.4 deg below pre-layout (device geometry of the
+extracted units; resistances change nothing). Not done: routing n4/n5 apart and short (layout code),
+and a pre-layout PM target of 66 deg at the worst corner, which the offset row (19) does not leave.
+
+### 21. Monte Carlo over the table (fullrate/montecarlo.py) at this sizing
+The decks (benches/mc_loopgain, mc_step) were checked against the plain benches: with no reseeding they
+print the loopgain/step figures to the last digit (tt: 63.97 dB, 123.8 MHz, 68.13 deg, 83.77 V/us,
+13.36 ns) and the offset samples of benches/offset at the same seeds (-3.357, -0.144, -0.772 mV).
+Run here (64 samples, `_mm` sections, loop-gain figures and offset only; the step and `mc` parts and
+the 45-corner worst-corner plan were not run for lack of time): mean / sigma / 3-sigma value
+| corner | row | (a) | (b) | limit |
+|---|---|---|---|---|
+| tt/27/1.8 | dc_gain dB | 65.24 / 0.02 / 65.18 | same | >= 60 |
+| tt/27/1.8 | gbw MHz | 124.3 / 5.8 / 106.8 | 125.1 / 4.4 / 111.8 | >= 100 |
+| tt/27/1.8 | pm deg | 63.9 / 0.49 / 62.4 | 62.6 / 0.58 / 60.8 | >= 60 |
+| fs/125/1.62 | dc_gain dB | 60.99 / 0.12 / 60.63 | same | >= 60 |
+| fs/125/1.62 | pm deg | 61.7 / 0.32 / 60.7 | 59.3 / 0.56 / **57.6** | >= 60 |
+| ss/125/1.62 | gbw MHz | 114.0 / 4.3 / 101.0 | 124.4 / 4.2 / 111.9 | >= 100 |
+| ss/125/1.62 | pm deg | 59.9 / 0.38 / **58.8** | 58.0 / 0.60 / **56.2** | >= 60 |
+| tt/27/1.8 | offset sigma mV | 1.94, 95 % interval up to **2.35** | same | <= 2 |
+GBW's sigma (4-6 %) comes mostly from Rz's mismatch moving the zero near the crossing.
+
+### 22. Result at the committed spec: 45 corners, pre-layout (op, loopgain, step, outrange; offset 64-sample MC)
+Worst corner of each row, (a) / (b), limit in brackets:
+| row | (a) | (b) |
+|---|---|---|
+| DC gain dB [>= 60] | 61.00 fs/125/1.62 | 61.00 fs/125/1.62 |
+| GBW MHz [>= 100] | 101.8 sf/-40/1.62 | 105.9 sf/-40/1.62 |
+| PM deg [>= 60] | **59.72** ss/125/1.98 (3 corners red: ss/125, 0.14..0.28 deg) | **57.96** ss/125/1.62 (14 corners red, all at 125 C) |
+| out range V [>= 1] | 1.036 fs/125/1.62 | 1.036 fs/125/1.62 |
+| slew V/us [>= 50] | 56.0 sf/-40/1.62 | 54.4 sf/-40/1.62 |
+| settle ns [<= 20] | 18.0 sf/-40/1.62 | 19.4 sf/-40/1.62 |
+| offset sigma mV [<= 2] | 1.94 (tt) | 1.94 (tt) |
+| I uA [<= 600] | 533 fs/125/1.98 | 551 fs/125/1.98 |
+| area mm2 [<= 0.015] | 0.0133 (layout) | 0.0143 (layout) |
+From 10 / 10 failing cells at the nine probe corners (bench common mode 0.70 V) to 3 (a) / 14 (b) of
+361 rows, all PM at 125 C. The PM, offset and GBW rows pull against each other through the pair's
+area (19) and the GBW/slew at sf/-40/1.62 through the tail current; tried at the end and worse: power
+0.80 mW (more current raises the crossing: PM (b) ss/125/1.62 57.2 deg), mirror overdrive 0.14 V (PM
+passes, gain fs/125/1.62 58.8 dB). Not signed off: reports/signoff.yaml unchanged.
