@@ -155,6 +155,14 @@ def full_run(spec: dict, sizes: dict, paths: dict) -> int:
     out = BUILD / "full"
     st = check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners",
                    CENTRAL, layout_areas=layout_areas(paths))
+    # Monte Carlo over the table (issue 15): tt and each row's worst corner of the table just written
+    from . import montecarlo
+    tables = {t: out / "figures" / f"opamp_{t}.csv" for t in paths if (out / "figures" / f"opamp_{t}.csv").exists()}
+    mst, mrows = montecarlo.run(spec, paths, tables, out)
+    st = mst or st
+    rows = [r for b in mrows.values() for r in montecarlo.table_rows(spec, b)]
+    if rows:
+        st = check.finish(spec, rows, [], "Monte Carlo over the table (3 sigma)", 0.0, summary_file=True) or st
     st = sampler_check(spec, all_corners(spec), short_corners(spec), "sampler (45 corners, post-layout at 3)") or st
     dest = REPORTS / "figures"
     dest.mkdir(parents=True, exist_ok=True)
