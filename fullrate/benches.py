@@ -120,16 +120,18 @@ def without_startup(netlist: Path, topo: str, out: Path) -> Path:
     return out
 
 
-def bench_vcm(spec: dict) -> float:
-    """The op-amp benches' input common mode: design.vcm_bench when given (one value for every corner,
-    chosen from the input window over all corners; reason in spec/frontend.yaml), else design.vcm."""
+def bench_vcm(spec: dict, topo: str | None = None) -> float:
+    """The op-amp benches' input common mode, one value for every corner (never per corner): design.c's
+    vcm_bench for (c) when given, else design.vcm_bench, else design.vcm (reasons in spec/frontend.yaml)."""
     d = spec["design"]
+    if topo == "c" and "vcm_bench" in (d.get("c") or {}):
+        return float(d["c"]["vcm_bench"])
     return float(d.get("vcm_bench", d["vcm"]))
 
 
 def _ctx(spec: dict, topo: str, netlist: Path, corner: dict, label: str) -> dict:
     d = spec["design"]
-    vcm = bench_vcm(spec)
+    vcm = bench_vcm(spec, topo)
     return dict(label=label, lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
                 netlist=str(Path(netlist).resolve()), subckt=f"opamp_{topo}", cl=spec["load"]["cl"],
                 vcm=vcm, nmos=d["nmos"], pmos=d["pmos"], seed=spec["seed"], mc_samples=0,
@@ -232,7 +234,7 @@ def collect(spec: dict, topo: str, results: dict[str, sim.Result]) -> list[dict]
                     lo, dk, e1 = get("icmr", "icmr_lo")
                     hi, _, e2 = get("icmr", "icmr_hi")
                     v = None if lo is None or hi is None else float(
-                        lo <= bench_vcm(spec) - STEP / 2 and bench_vcm(spec) + STEP / 2 <= hi)
+                        lo <= bench_vcm(spec, topo) - STEP / 2 and bench_vcm(spec, topo) + STEP / 2 <= hi)
                     rows.append(_row(topo, cn, fig, v, dk, v is not None, e1 or e2))
                 continue
             if bench not in decks:

@@ -151,7 +151,7 @@ def full_run(spec: dict, sizes: dict, paths: dict) -> int:
     """make run: all 45 corners, full Monte Carlo; tables committed under reports/figures/."""
     import shutil
     from . import check
-    from .spec import all_corners
+    from .spec import all_corners, short_corners
     out = BUILD / "full"
     st = check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners",
                    CENTRAL, layout_areas=layout_areas(paths))

@@ -204,9 +204,13 @@ def _check_design(s: dict, d: dict, where: str) -> None:
     if "c" in d:
         if not isinstance(d["c"], dict):
             raise SpecError("spec: design.c: expected a mapping")
-        _keys(d["c"], C_KEYS, "design.c")
+        _keys(d["c"], C_KEYS | {"vcm_bench"}, "design.c")
         for k in sorted(C_KEYS):
             _num(_need(d["c"], k, "design.c"), f"design.c.{k}", positive=True)
+        if "vcm_bench" in d["c"]:
+            v = _num(d["c"]["vcm_bench"], "design.c.vcm_bench", positive=True)
+            if v >= min(s["corners"]["vdd"]):
+                raise SpecError(f"spec: design.c.vcm_bench: {v} V at or above the lowest supply")
     if d["l"] < 0.15:
         raise SpecError(f"spec: design.l: {d['l']} um below the 1.8 V devices' 0.15 um")
     if not isinstance(d["vdsat"], dict):

@@ -186,6 +186,9 @@ design:
     gbw_design: 1.4e+8   # Hz, Cc = gm1/wT with the swept gm1 (measured GBW ~0.85 of it at tt)
     k_vcn: 10            # cascode-gate bias cap over the cascodes' gate capacitance (D.indirect_vcn_cap)
     l_vcn: 6.0           # um, MOS capacitor length
+    vcm_bench: 0.70      # V, (c)'s benches' common mode, one value for every corner: its pair at 0.15 V overdrive
+                         # and the cascoded mirror put its window higher than (a)/(b)'s. 45 corners: 24 failing
+                         # (row, corner) pairs at the shared 0.60 V (gain 40 dB at fs/125) against 14 at 0.70 V
   vcm_bench: 0.60        # V, op-amp benches' common mode, one value for every corner: the 45-corner windows of
                          # (a), (b) at 1.62 V are 0.37..1.12 V (fs/125) and 0.01..0.75 V (sf/-40); 0.60 V keeps
                          # M1 saturated enough for the gain row at fs/125 and the 0.5 V step's top near the
