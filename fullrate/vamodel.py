@@ -315,13 +315,14 @@ def run(spec: dict, nets: dict[str, Path], outdir: Path, report: Path | None = N
     if trans is None:
         trans = measure(spec, nets, outdir / "trans")
         log(f"transistor benches: {time.time() - t0:.1f} s")
-    vcm = spec["design"]["vcm"]
+    # the model's zero point is the benches' own common mode (the transistor figures were measured there)
+    from .benches import bench_vcm
     params, target = {}, {}
     for t in nets:
         m = dict(trans[t][0])
         m.update((override or {}).get(t, {}))
         target[t] = m
-        params[t] = fit(m, vcm)
+        params[t] = fit(m, bench_vcm(spec, t))
     t1 = time.time()
     hist = refine_slew(spec, params, target, osdi, outdir / "slew")
     log(f"slew refinement: {time.time() - t1:.1f} s")

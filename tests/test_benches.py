@@ -122,8 +122,17 @@ def crosscheck_bounds(case: Path, ol: dict) -> dict:
                + sizing.devdata(dev, "p", float(dv["M7"]["l"]))["lambda"])
     r_out = 1.0 / (h["i_out"] * lam)
     ddc = 20 * math.log10(1 + r_out / (2 * math.pi * F_DC * L_BREAK))
-    return {"cgg1": cgg1, "r": r, "pm_lo": -dpm, "pm_hi": LUMP_PM,
-            "gbw_lo": lo - 1, "gbw_hi": LUMP_GBW, "dc": ddc}
+    # The loop also feeds `out` forward through M1's gate-source capacitance into the tail (in the open
+    # loop inn is at AC ground, so that path is absent): a lead whose relative size at the crossing is at
+    # most w_T Cgs1/gm1. The (a)/(b) sizing with the pair's n-well on VDD runs M1 at fT ~ 1.7 x GBW, so
+    # this term is no longer small (measured +2.2 % against the old +1 % lumped allowance).
+    cgs1 = dv["M1"]["w"] * dv["M1"]["m"] * p1["cgs_per_um"]
+    ff = 2 * math.pi * ol["gbw"] * 1e6 * cgs1 / h["gm1"]
+    # the same lead turns the phase at the crossing by at most atan(ff), either way once the loading shifts
+    # the crossing: it widens both PM bounds (measured -5.0 deg against -4.0 from the loading alone)
+    dff = math.degrees(math.atan(ff))
+    return {"cgg1": cgg1, "r": r, "pm_lo": -dpm - dff, "pm_hi": LUMP_PM + dff,
+            "gbw_lo": lo - 1, "gbw_hi": LUMP_GBW + ff, "ff": ff, "dc": ddc}
 
 
 def check_crosscheck(rows, case):

@@ -65,13 +65,12 @@ def test_sndr_refuses_missing_samples():
 
 
 @pytest.mark.slow
-def test_kickback_is_separated(setup, tmp_path):
+def test_kickback_is_separated(setup, tmp_path, fresh_netlists):
     """opamp_b's input pair on the floating node must cost > 10 dB at the hold node (real against iso);
     a buffer model without input capacitance (planted: no kickback) must leave it within 0.5 dB."""
     s, sz = setup
-    from fullrate import flow
     c = {"process": "tt", "temp": 27.0, "vdd": 1.8}
-    ob = hp.default_buffer_path("opamp_b")
+    ob = fresh_netlists["b"]        # the netlist the current spec generates, never a build/ leftover
     jobs = {(b, m): hp.budget_job(s, sz, c, m, b, p, 0.8, 0.7, reads=hp.READS[:1])
             for b, p in (("opamp_b", ob), ("opamp_m", _buf(tmp_path))) for m in ("iso", "real")}
     rr = sim.run_all(list(jobs.values()), quiet=True)

@@ -62,7 +62,8 @@ def fitted_model_figures(meas, d):
     need(sim.NGSPICE)
     spec = S.load()
     osdi = V.compile_model(d / "opamp.osdi")
-    p = V.fit(meas, vcm=spec["design"]["vcm"])
+    from fullrate.benches import bench_vcm
+    p = V.fit(meas, vcm=bench_vcm(spec, "b"))     # the benches' common mode, where the figures are measured
     w = V.write_wrapper("b", p, d / "opamp_b_va.spice")
     vals, errs = V.measure(spec, {"b": w}, d / "model", osdi, FIT_BENCHES)["b"]
     return p, vals, errs
