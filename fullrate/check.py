@@ -194,16 +194,21 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
     return finish(spec, all_rows, failed, label, time.time() - t0, summary_file=True)
 
 
-def expected_rows(spec: dict, blocks: list[str], corners: list[str]) -> set:
+def expected_rows(spec: dict, blocks: list[str], corners) -> set:
+    """corners: one list for every block, or {block: its corners} (a block run at fewer corners, e.g.
+    post-layout beside a 45-corner pre-layout block in one table)."""
     out = set()
     for b in blocks:
-        if b.startswith("opamp_"):
+        cs = corners[b] if isinstance(corners, dict) else corners
+        if b.endswith("-mc"):     # Monte Carlo rows: the figures and corners its plan chose
+            figs = []
+        elif b.startswith("opamp_"):
             figs = [f for f in OPAMP_ROWS if f != "offset_sigma"]
         elif b.startswith("th_"):
             figs = ["sndr"]
         else:       # other blocks (the sampler) bring their own rows; a failed deck is a FAIL row there
             figs = []
-        out |= {(b, c, f) for c in corners for f in figs}
+        out |= {(b, c, f) for c in cs for f in figs}
     return out
 
 
@@ -275,7 +280,8 @@ def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, se
               f"{'' if r['ran'] else ' deck ' + r['deck'] + ': ' + r['error']}")
     blocks = sorted({r["block"] for r in rows})
     corners = sorted({r["corner"] for r in rows})
-    lost = expected_rows(spec, blocks, corners) - {(r["block"], r["corner"], r["figure"]) for r in rows}
+    per_block = {b: sorted({r["corner"] for r in rows if r["block"] == b}) for b in blocks}
+    lost = expected_rows(spec, blocks, per_block) - {(r["block"], r["corner"], r["figure"]) for r in rows}
     status = 0
     print("")
     for line in block_summary(rows):
