@@ -16,81 +16,81 @@ Added-error columns: the SNDR-equivalent of the error a stage adds, 1/SNDR_added
 
 | corner | (i) switch+cap dB | (ii) follower, isolated dB | (iii) real path dB | limit dB | brief dB | pass | hold node, real dB | added by window+dynamics dB | added by kickback at hold node dB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1p80V | 72.1 | 59.6 | 38.9 | 54 | 54 | FAIL | 39.5 | 59.9 | 39.5 |
-| ss_125C_1p62V | 65.9 | 56.7 | 40.8 | 54 | 54 | FAIL | 41.2 | 57.3 | 41.2 |
-| ff_m40C_1p98V | 77.6 | 59.2 | 37.6 | 54 | 54 | FAIL | 38.0 | 59.2 | 38.0 |
-| sf_m40C_1p62V | 72.4 | 23.4 | 22.2 | 54 | 54 | FAIL | 38.7 | 23.4 | 38.7 |
-| fs_125C_1p62V | 64.9 | 27.8 | 25.1 | 54 | 54 | FAIL | 31.6 | 27.8 | 31.6 |
+| tt_27C_1p80V | 73.9 | 65.7 | 44.8 | 54 | 54 | FAIL | 45.5 | 66.4 | 45.5 |
+| ss_125C_1p62V | 67.9 | 55.8 | 47.0 | 54 | 54 | FAIL | 49.0 | 56.0 | 49.1 |
+| ff_m40C_1p98V | 78.5 | 72.3 | 45.6 | 54 | 54 | FAIL | 45.9 | 73.5 | 45.9 |
+| sf_m40C_1p62V | 74.1 | 23.0 | 22.5 | 54 | 54 | FAIL | 48.6 | 23.0 | 48.6 |
+| fs_125C_1p62V | 67.1 | 58.0 | 46.3 | 54 | 54 | FAIL | 47.4 | 58.6 | 47.4 |
 
 Dominant term at each corner (the added error with the lower SNDR-equivalent):
 
-- tt_27C_1p80V: kickback onto the hold node (39.5 dB against 59.9 dB for the other); real path 38.9 dB against the limit 54 dB (brief 54 dB).
-- ss_125C_1p62V: kickback onto the hold node (41.2 dB against 57.3 dB for the other); real path 40.8 dB against the limit 54 dB (brief 54 dB).
-- ff_m40C_1p98V: kickback onto the hold node (38.0 dB against 59.2 dB for the other); real path 37.6 dB against the limit 54 dB (brief 54 dB).
-- sf_m40C_1p62V: the follower's window and dynamics (23.4 dB against 38.7 dB for the other); real path 22.2 dB against the limit 54 dB (brief 54 dB).
-- fs_125C_1p62V: the follower's window and dynamics (27.8 dB against 31.6 dB for the other); real path 25.1 dB against the limit 54 dB (brief 54 dB).
+- tt_27C_1p80V: kickback onto the hold node (45.5 dB against 66.4 dB for the other); real path 44.8 dB against the limit 54 dB (brief 54 dB).
+- ss_125C_1p62V: kickback onto the hold node (49.1 dB against 56.0 dB for the other); real path 47.0 dB against the limit 54 dB (brief 54 dB).
+- ff_m40C_1p98V: kickback onto the hold node (45.9 dB against 73.5 dB for the other); real path 45.6 dB against the limit 54 dB (brief 54 dB).
+- sf_m40C_1p62V: the follower's window and dynamics (23.0 dB against 48.6 dB for the other); real path 22.5 dB against the limit 54 dB (brief 54 dB).
+- fs_125C_1p62V: kickback onto the hold node (47.4 dB against 58.6 dB for the other); real path 46.3 dB against the limit 54 dB (brief 54 dB).
 
 ## 2. Read-instant sweep (same decks)
 
 | corner | term | read a dB | read b dB | read c dB |
 |---|---|---|---|---|
-| tt_27C_1p80V | (i) switch + cap at the hold node (ideal buffer) | 72.1 | 72.1 | 72.1 |
-| tt_27C_1p80V | (ii) follower from an isolated copy (window + dynamics) | 59.6 | 56.0 | 32.0 |
-| tt_27C_1p80V | (iii) real path (buffer output) | 38.9 | 39.0 | 28.7 |
-| tt_27C_1p80V | (hold) hold node in the real path (kickback) | 39.5 | 39.5 | 37.7 |
-| ss_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 65.9 | 66.0 | 66.0 |
-| ss_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 56.7 | 44.6 | 24.4 |
-| ss_125C_1p62V | (iii) real path (buffer output) | 40.8 | 36.3 | 23.3 |
-| ss_125C_1p62V | (hold) hold node in the real path (kickback) | 41.2 | 41.1 | 39.4 |
-| ff_m40C_1p98V | (i) switch + cap at the hold node (ideal buffer) | 77.6 | 77.6 | 77.6 |
-| ff_m40C_1p98V | (ii) follower from an isolated copy (window + dynamics) | 59.2 | 56.7 | 34.4 |
-| ff_m40C_1p98V | (iii) real path (buffer output) | 37.6 | 37.3 | 29.8 |
-| ff_m40C_1p98V | (hold) hold node in the real path (kickback) | 38.0 | 38.0 | 36.7 |
-| sf_m40C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 72.4 | 72.4 | 72.4 |
-| sf_m40C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 23.4 | 21.3 | 18.0 |
-| sf_m40C_1p62V | (iii) real path (buffer output) | 22.2 | 20.3 | 17.3 |
-| sf_m40C_1p62V | (hold) hold node in the real path (kickback) | 38.7 | 38.8 | 38.8 |
-| fs_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 64.9 | 64.9 | 64.9 |
-| fs_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 27.8 | 24.4 | 16.3 |
-| fs_125C_1p62V | (iii) real path (buffer output) | 25.1 | 22.7 | 15.2 |
-| fs_125C_1p62V | (hold) hold node in the real path (kickback) | 31.6 | 31.7 | 30.2 |
+| tt_27C_1p80V | (i) switch + cap at the hold node (ideal buffer) | 73.9 | 73.9 | 73.9 |
+| tt_27C_1p80V | (ii) follower from an isolated copy (window + dynamics) | 65.7 | 56.2 | 34.1 |
+| tt_27C_1p80V | (iii) real path (buffer output) | 44.8 | 46.5 | 32.1 |
+| tt_27C_1p80V | (hold) hold node in the real path (kickback) | 45.5 | 45.6 | 44.1 |
+| ss_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 67.9 | 67.9 | 67.9 |
+| ss_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 55.8 | 48.4 | 30.9 |
+| ss_125C_1p62V | (iii) real path (buffer output) | 47.0 | 51.5 | 29.9 |
+| ss_125C_1p62V | (hold) hold node in the real path (kickback) | 49.0 | 49.4 | 47.0 |
+| ff_m40C_1p98V | (i) switch + cap at the hold node (ideal buffer) | 78.5 | 78.5 | 78.5 |
+| ff_m40C_1p98V | (ii) follower from an isolated copy (window + dynamics) | 72.3 | 60.8 | 33.3 |
+| ff_m40C_1p98V | (iii) real path (buffer output) | 45.6 | 46.3 | 31.7 |
+| ff_m40C_1p98V | (hold) hold node in the real path (kickback) | 45.9 | 45.9 | 44.6 |
+| sf_m40C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 74.1 | 74.1 | 74.1 |
+| sf_m40C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 23.0 | 20.9 | 17.1 |
+| sf_m40C_1p62V | (iii) real path (buffer output) | 22.5 | 20.5 | 16.9 |
+| sf_m40C_1p62V | (hold) hold node in the real path (kickback) | 48.6 | 48.6 | 48.3 |
+| fs_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 67.1 | 67.1 | 67.1 |
+| fs_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 58.0 | 48.1 | 41.7 |
+| fs_125C_1p62V | (iii) real path (buffer output) | 46.3 | 45.6 | 39.4 |
+| fs_125C_1p62V | (hold) hold node in the real path (kickback) | 47.4 | 47.6 | 46.9 |
 
 ## 3. Amplitude sweep (vcm 0.7 V, read a)
 
 | corner | vpp | (i) dB | (ii) dB | (iii) dB | hold node dB |
 |---|---|---|---|---|---|
-| tt_27C_1p80V | 0.4 | 77.9 | 78.0 | 49.5 | 49.4 |
-| tt_27C_1p80V | 0.6 | 74.8 | 73.4 | 40.9 | 40.8 |
-| tt_27C_1p80V | 0.8 | 72.1 | 59.6 | 38.9 | 39.5 |
-| ss_125C_1p62V | 0.4 | 72.0 | 73.7 | 49.3 | 49.2 |
-| ss_125C_1p62V | 0.6 | 68.5 | 65.5 | 39.9 | 40.0 |
-| ss_125C_1p62V | 0.8 | 65.9 | 56.7 | 40.8 | 41.2 |
-| ff_m40C_1p98V | 0.4 | 83.0 | 81.6 | 51.1 | 51.0 |
-| ff_m40C_1p98V | 0.6 | 80.4 | 71.4 | 42.6 | 42.5 |
-| ff_m40C_1p98V | 0.8 | 77.6 | 59.2 | 37.6 | 38.0 |
-| sf_m40C_1p62V | 0.4 | 78.3 | 46.0 | 43.1 | 45.4 |
-| sf_m40C_1p62V | 0.6 | 74.8 | 37.7 | 34.7 | 40.5 |
-| sf_m40C_1p62V | 0.8 | 72.4 | 23.4 | 22.2 | 38.7 |
-| fs_125C_1p62V | 0.4 | 71.0 | 41.9 | 38.8 | 43.2 |
-| fs_125C_1p62V | 0.6 | 67.4 | 37.3 | 29.3 | 32.0 |
-| fs_125C_1p62V | 0.8 | 64.9 | 27.8 | 25.1 | 31.6 |
+| tt_27C_1p80V | 0.4 | 79.0 | 77.3 | 62.6 | 62.3 |
+| tt_27C_1p80V | 0.6 | 76.7 | 74.4 | 52.8 | 52.6 |
+| tt_27C_1p80V | 0.8 | 73.9 | 65.7 | 44.8 | 45.5 |
+| ss_125C_1p62V | 0.4 | 74.0 | 72.9 | 64.1 | 62.6 |
+| ss_125C_1p62V | 0.6 | 70.4 | 69.1 | 50.4 | 50.4 |
+| ss_125C_1p62V | 0.8 | 67.9 | 55.8 | 47.0 | 49.0 |
+| ff_m40C_1p98V | 0.4 | 81.6 | 80.8 | 64.1 | 64.0 |
+| ff_m40C_1p98V | 0.6 | 80.6 | 78.4 | 56.4 | 56.3 |
+| ff_m40C_1p98V | 0.8 | 78.5 | 72.3 | 45.6 | 45.9 |
+| sf_m40C_1p62V | 0.4 | 80.1 | 50.6 | 48.5 | 54.8 |
+| sf_m40C_1p62V | 0.6 | 76.5 | 39.6 | 38.4 | 50.2 |
+| sf_m40C_1p62V | 0.8 | 74.1 | 23.0 | 22.5 | 48.6 |
+| fs_125C_1p62V | 0.4 | 73.0 | 65.2 | 65.0 | 64.7 |
+| fs_125C_1p62V | 0.6 | 69.5 | 60.5 | 48.2 | 48.5 |
+| fs_125C_1p62V | 0.8 | 67.1 | 58.0 | 46.3 | 47.4 |
 
 ## 4. Common-mode sweep (0.8 Vpp, read a)
 
 | corner | vcm | (i) dB | (ii) dB | (iii) dB | hold node dB |
 |---|---|---|---|---|---|
-| tt_27C_1p80V | 0.6 | 71.8 | 44.1 | 36.7 | 39.1 |
-| tt_27C_1p80V | 0.7 | 72.1 | 59.6 | 38.9 | 39.5 |
-| tt_27C_1p80V | 0.8 | 72.4 | 65.0 | 40.3 | 40.5 |
-| ss_125C_1p62V | 0.6 | 65.9 | 37.7 | 33.1 | 37.2 |
-| ss_125C_1p62V | 0.7 | 65.9 | 56.7 | 40.8 | 41.2 |
-| ss_125C_1p62V | 0.8 | 66.0 | 39.3 | 34.7 | 41.6 |
-| ff_m40C_1p98V | 0.6 | 77.6 | 43.5 | 36.5 | 39.0 |
-| ff_m40C_1p98V | 0.7 | 77.6 | 59.2 | 37.6 | 38.0 |
-| ff_m40C_1p98V | 0.8 | 78.1 | 67.0 | 36.9 | 37.2 |
-| sf_m40C_1p62V | 0.6 | 72.2 | 37.1 | 35.4 | 41.7 |
-| sf_m40C_1p62V | 0.7 | 72.4 | 23.4 | 22.2 | 38.7 |
-| sf_m40C_1p62V | 0.8 | 72.7 | 16.5 | 15.8 | 35.9 |
-| fs_125C_1p62V | 0.6 | 65.0 | 20.6 | 19.3 | 29.1 |
-| fs_125C_1p62V | 0.7 | 64.9 | 27.8 | 25.1 | 31.6 |
-| fs_125C_1p62V | 0.8 | 64.8 | 40.0 | 32.1 | 35.2 |
+| tt_27C_1p80V | 0.6 | 73.6 | 68.5 | 45.5 | 45.9 |
+| tt_27C_1p80V | 0.7 | 73.9 | 65.7 | 44.8 | 45.5 |
+| tt_27C_1p80V | 0.8 | 74.1 | 63.5 | 45.5 | 46.2 |
+| ss_125C_1p62V | 0.6 | 67.8 | 60.0 | 46.8 | 48.3 |
+| ss_125C_1p62V | 0.7 | 67.9 | 55.8 | 47.0 | 49.0 |
+| ss_125C_1p62V | 0.8 | 67.9 | 55.4 | 46.2 | 48.4 |
+| ff_m40C_1p98V | 0.6 | 78.0 | 72.7 | 46.2 | 46.4 |
+| ff_m40C_1p98V | 0.7 | 78.5 | 72.3 | 45.6 | 45.9 |
+| ff_m40C_1p98V | 0.8 | 78.9 | 70.1 | 45.1 | 45.5 |
+| sf_m40C_1p62V | 0.6 | 73.8 | 38.7 | 37.5 | 50.3 |
+| sf_m40C_1p62V | 0.7 | 74.1 | 23.0 | 22.5 | 48.6 |
+| sf_m40C_1p62V | 0.8 | 74.2 | 15.9 | 15.6 | 47.1 |
+| fs_125C_1p62V | 0.6 | 67.2 | 40.4 | 38.8 | 45.2 |
+| fs_125C_1p62V | 0.7 | 67.1 | 58.0 | 46.3 | 47.4 |
+| fs_125C_1p62V | 0.8 | 67.0 | 61.5 | 48.3 | 49.0 |

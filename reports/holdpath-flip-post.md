@@ -8,17 +8,17 @@ Layout (Magic, the kit's generators; th_flip and the op-amp built and verified o
 
 | cell | area um2 | DRC Magic | DRC KLayout | LVS (netgen, properties) | guard rings | extraction |
 |---|---|---|---|---|---|---|
-| opamp_b | 12468.8 | 0 | 0 | match | pass | ok |
-| th_flip | 7727.4 | 0 | 0 | match | pass | ok |
-| frontend_flip | 30746.6 | 0 | 0 | match | (in cells) | ok |
+| opamp_b | 14292.9 | 0 | 0 | match | pass | ok |
+| th_flip | 8468.5 | 0 | 0 | match | pass | ok |
+| frontend_flip | 33744.5 | 0 | 0 | match | (in cells) | ok |
 
-Post-layout: the extracted frontend_flip (Magic R and C extraction of the assembly) in the same flipfft bench through a pin-order adapter (build/flip/post/flip_post.spice); pre-layout: the very netlists the layout was checked against. Layout status: **clean**. Wall time per deck (shared machine): pre 232.3 s, 235.6 s, 240.0 s; post 3415.5 s, 3460.8 s, 3432.6 s.
+Post-layout: the extracted frontend_flip (Magic R and C extraction of the assembly) in the same flipfft bench through a pin-order adapter (build/flip/post/flip_post.spice); pre-layout: the very netlists the layout was checked against. Layout status: **clean**. Wall time per deck (shared machine): pre 14.1 s, 13.7 s, 16.8 s; post 346.7 s, 332.2 s, 405.8 s.
 
 | corner | SNDR pre dB | SNDR post dB | limit dB | brief dB | pass (post) | SFDR post dB | THD post dB |
 |---|---|---|---|---|---|---|---|
-| ff_m40C_1p98V | 28.1 | 20.6 | 54 | 54 | FAIL | 21.9 | -20.6 |
-| ss_125C_1p62V | 17.0 | 13.8 | 54 | 54 | FAIL | 18.3 | -15.2 |
-| tt_27C_1p80V | 28.4 | 23.4 | 54 | 54 | FAIL | 24.5 | -23.4 |
+| ff_m40C_1p98V | 32.0 | 25.6 | 54 | 54 | FAIL | 26.4 | -25.6 |
+| ss_125C_1p62V | 16.8 | 15.1 | 54 | 54 | FAIL | 18.6 | -16.2 |
+| tt_27C_1p80V | 30.9 | 25.6 | 54 | 54 | FAIL | 26.9 | -25.6 |
 
 **0 of 3 corners meet 54 dB after layout.**
-Worst corner (post-layout): ss_125C_1p62V at 13.8 dB.
+Worst corner (post-layout): ss_125C_1p62V at 15.1 dB.
