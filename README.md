@@ -6,6 +6,33 @@ specification: three compensation variants of a two-stage Miller op-amp ((a) res
 track-and-hold with a bootstrapped NMOS switch against a plain transmission gate, held to one table
 over 45 corners and Monte Carlo, before and after extraction.
 
+## Where the study stands
+
+No block is signed off (`reports/signoff.yaml` is empty): `reports/unmet.yaml` lists 34 (block, row)
+pairs not yet met at the committed sizing (full run of 2026-12-16). In short, worst value against the
+limit (the brief's figure equals the limit for every row):
+
+- **opamp_a**: 8 of 9 rows met at all 45 corners; PM 59.7 deg at ss/125 (3 corners). Extraction costs about
+  5 deg of PM (54.7 at ss/125/1.62). The Monte Carlo 3-sigma misses PM, GBW, slew and settling at the
+  worst corners, and offset sigma's 95 % upper bound (2.46 mV against 2).
+- **opamp_b** (the central block): 8 of 9 rows; PM 58.0 deg at 125 C (14 corners). After extraction the PM
+  is 53.0 deg at ss/125/1.62. It has the same Monte Carlo misses as (a).
+- **opamp_c**: stable at every corner (PM 66.5 deg worst), 5 of 9 rows. Gain misses at fs/125 (50.8 dB),
+  GBW at sf/-40/1.62 (95 MHz), output range at fs/125/1.62, and settling where the step leaves the input
+  window (87 ns). After extraction: PM, settling and offset.
+- **Hold path** (bootstrap switch buffered by opamp_b): fails at all 45 corners, 22.5 dB worst, 44.9 dB at
+  tt. The transmission gate does the same, 21.6 dB worst. The error budget
+  (`reports/holdpath-budget.md`, `make holdpath`) names the terms: input-pair kickback at tt, ss and ff,
+  and the follower's input window at 1.62 V.
+- **Flip-around hold** with opamp_b: fails at all 45 corners, 12-31 dB. The op-amp has not recovered
+  within the hold phase (`reports/holdpath-flip*.md`).
+- **Differential bottom-plate sampler**: the bootstrapped version meets SNDR at all 45 corners
+  (68.6 dB worst) and after extraction (67.2 dB worst). Its device-rating row fails at 30 corners (2.21 V
+  against 1.98 V). The transmission-gate version misses SNDR at 2 corners (47.6 dB).
+
+Datasheet: `reports/datasheet.md`; every table: `reports/figures/`; layouts: `reports/layout.md`,
+`reports/layout/`; the reasons behind each sizing: `reports/design-log.md`.
+
 ## Two commands on a fresh machine
 
 ```
@@ -13,15 +40,78 @@ make run     # the full study at the default spec (creates .venv, installs requi
 make test    # the tests (same set-up, then pytest)
 ```
 
-Both need Python 3.11 (`python3`), ngspice 45, Magic 8.3, netgen, KLayout 0.30 and OpenVAF on the
-PATH and the kit at `$PDK_ROOT/sky130A` (default `/opt/pdk`). The Python packages are pinned in
-`requirements.txt` (jinja2, numpy, scipy, pandas, matplotlib, pytest, PyYAML: all served by PyPI).
-Other targets: `make check` (the short form CI runs: tt and two extreme corners, the hold path, and
-a fixed-seed Monte Carlo; exits non-zero when a block listed in `reports/signoff.yaml` misses a row,
-a bench fails to run or the table loses a row), `make layout` (the central block opamp_b: layout,
-DRC in Magic and KLayout, netgen LVS, guard rings, extraction, post-layout short form), `make faults`
-(planted faults that the checks must catch), `make compare [A=.. B=..]` (run-to-run differences;
-`A=reports/baseline.csv` compares against the published full run), `make datasheet`.
+Measured on a clean clone (times include creating the venv):
+
+| command | 8 cores | 2 cores |
+|---|---|---|
+| `make run` | 59 min 53 s (a 2-core CI dry run ran beside it for its first 40 min) | not measured (about 4x the CPU: several hours) |
+| `make test` (216 tests) | 608 s (beside `make layout` and `make frontend-nominal`) | 893 s (`taskset` to 2 cores, beside `make run`) |
+| `make check` | 269 s | 574 s (beside `make run`) |
+| `make quick` | 10 s | 21 s (loaded machine) |
+| `bash .ci/run` | not measured | 2355 s (2 cores, beside `make run`) |
+
+What `make run` spends its hour on: the 45-corner op-amp decks (1221, about 8 min), the Monte Carlo over
+the table (120 decks of 16 samples), the sampler at 45 corners with its extracted FFT, the post-layout
+short form of three op-amps, and the extracted front ends' and flip-around hold's FFTs (R+C netlists,
+2.5-6 min a deck). `reports/benchmark.md` (`make bench`) sets the study's time beside raw ngspice on the
+same decks.
+
+`make run` exits non-zero while the list of figures not yet met (`reports/unmet.yaml`) holds a row:
+the study's answer is then "not signed off", and a script that runs it must see that. It writes every
+report first (figures, layouts, post-layout tables, the list, the datasheet). It also exits non-zero
+when a deck fails to run (named in the output, never dropped).
+
+## The list of figures not yet met
+
+`reports/unmet.yaml` holds one entry per (block, row) that fails somewhere in the full study: every
+corner where it fails, the worst value beside the limit and the brief's figure, and a reason read from
+the measurements (a designer's `cause:` line survives regeneration). `make run` rewrites it from its
+results; nobody edits its figures. Every other run is held against it: `make check` (and so CI) fails
+on a failing row that is not listed (a new miss or a regression) and on a listed corner that now passes
+(a stale list hides progress until `make run` regenerates it). `make unmet` prints it, one line per
+row, ending in `release blocked: N rows not met`; CI prints the same at the end of its summary.
+`make release` (tags the baseline and datasheet) refuses while the list holds a row.
+
+## Installing the tools on a fresh Debian machine
+
+The flow needs Python 3.11 (`python3`, with `venv`), ngspice 45, Magic 8.3, netgen, KLayout 0.30 and
+OpenVAF on the PATH, and the SKY130 kit at `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+`python -m fullrate check-spec` checks the kit and each tool's major version and names what is wrong
+in one line (exit 2).
+
+| tool | how | note |
+|---|---|---|
+| Python packages | `make` creates `.venv` and installs `requirements.txt` from PyPI | jinja2, numpy, scipy, pandas, matplotlib, pytest, PyYAML |
+| KLayout 0.30 | `apt-get install klayout` (Debian 13 serves 0.30.x) | the kit's DRC deck runs in batch (`klayout -b`) |
+| netgen | `apt-get install netgen-lvs` serves 1.5.133; this study ran with 1.5.321 built from source (opencircuitdesign) | the kit's `sky130A_setup.tcl` is read by both |
+| ngspice 45 | built from source (Debian 13 serves 44.2, refused by the version check: the decks use ngspice 45 behaviour) | `./configure --with-x=no --enable-osdi && make && make install`; no `-march=native` |
+| Magic 8.3 | built from source (not served by Debian 13) | `./configure && make && make install` |
+| OpenVAF | OpenVAF-reloaded built from source with cargo (not on PyPI or Debian) | any `openvaf` on the PATH that compiles `models/opamp.va` |
+| SKY130 kit | open_pdks `sky130A` (for example with the `ciel` or `volare` PyPI tools) | set `PDK_ROOT`; nothing of the kit is copied into this repository |
+
+## Run-to-run noise of the hold-path SNDR
+
+The hold-path FFT adds kT/C noise through an ngspice `TRNOISE` source sized from `.noise`. ngspice 45
+does not repeat `TRNOISE` between runs even with `setseed`, so a hold-path SNDR moves by up to about
+0.06 dB from one run to the next with nothing changed. `make compare` holds dB figures to an absolute
+0.1 dB band (`fullrate/compare.py` TOLERANCES), so this noise does not flag; a move beyond 0.1 dB does.
+Every op-amp figure is deterministic (netlists byte-identical for the same spec and seed; the Monte
+Carlo uses fixed seeds).
+
+## Other targets
+
+| target | what |
+|---|---|
+| `make check` | the short form CI runs: tt and two extreme corners, the hold path, a fixed-seed Monte Carlo; held against the table and `reports/unmet.yaml` |
+| `make quick` | the central block at tt only, every row beside its limit (seconds; for sizing iterations) |
+| `make layout` | the central block opamp_b: layout, DRC in Magic and KLayout, netgen LVS, guard rings, extraction, post-layout short form |
+| `make frontend` / `make frontend-nominal` | both front ends (switch + buffer) laid out, verified and extracted; post-layout hold-path FFT at the short-form corners / at tt only (CI) |
+| `make faults` | planted faults that the checks must catch |
+| `make bench` | the study's time beside raw ngspice on the same decks (`reports/benchmark.md`); not a test |
+| `make compare [A=.. B=..]` | run-to-run differences; `A=reports/baseline.csv` compares against the published full run |
+| `make unmet`, `make release` | the list of figures not yet met; tag a release (refused while the list holds a row) |
+| `make datasheet` | `reports/datasheet.md` from the last results |
+| `make holdpath`, `make flip`, `make flip-layout`, `make sampler`, `make sampler-post` | the hold-path error budget; the flip-around hold (45 corners; layout and post-layout); the differential sampler (45 corners; layout and post-layout) |
 
 ## Flow
 
@@ -30,20 +120,21 @@ points, `reports/devices.md`) -> `fullrate/design.py` (the coded hand relations)
 `fullrate/sizing.py` (sizes) -> `cells/*.spice.j2` (netlists in `build/netlists/`, byte-identical
 for the same spec and seed) -> `fullrate/opcheck.py` (tt region table, `reports/op.md`) ->
 `fullrate/milestone.py` (`reports/milestone-1.md`, the limit review) -> benches (`benches/*.spice.j2`,
-`fullrate/benches.py`) -> check against the table -> layout (`layout/`, Magic Tcl) -> DRC / LVS /
-extraction -> re-simulation.
+`fullrate/benches.py`) -> `fullrate/check.py` (every figure against the table, `fullrate/unmet.py`) ->
+layout (`layout/`, `fullrate/layout.py`, Magic Tcl) -> `fullrate/verify.py` (DRC / LVS / extraction)
+-> `fullrate/postlayout.py` (re-simulation). A later step imports an earlier one, never the reverse
+(`tests/test_imports.py`).
 
-Steps one at a time: `.venv/bin/python -m fullrate {check-spec|devices|design|op|milestone|run} [spec.yaml]`.
-A malformed spec, an unknown corner or a missing tool gives one error line naming it (exit 2).
+Every deck loads the kit's models through one project entry point, `build/models/sky130_continuous.lib`,
+rendered from the kit's own `combined/sky130.lib.spice` sections without their `corners/` includes (the
+legacy discrete models no device here uses): about 0.1 s instead of 5 s per deck, with RESULT values
+identical to the kit's library (`tests/test_models.py`, which also fails on a planted dropped include).
+
+Steps one at a time: `.venv/bin/python -m fullrate {check-spec|devices|design|op|milestone|check|quick|layout|frontend|run|unmet|release} [spec.yaml]`.
+A malformed spec (the YAML line is named), an empty spec, an unknown corner, a missing or incomplete kit,
+or a missing tool or one of the wrong major version gives one error line naming it (exit 2).
 Set `FULLRATE_JOBS` to limit parallel simulations (default: all cores); `FULLRATE_BUILD` moves `build/`.
-
-`make run` builds all three layouts first (so the area rows are bounding boxes), runs every bench
-at all 45 corners with the full Monte Carlo, the hold path with opamp_b as buffer, the post-layout
-short form of all three op-amps, and writes `reports/figures/`, `reports/baseline.csv` and the
-datasheet. Each run leaves a record in `build/runs/` for `make compare`.
-It exits non-zero when a deck fails to run or a signed-off block misses a row; at the committed
-sizing two post-layout output-range decks of opamp_c (unstable, phase margin below 0) time out, so
-`make run` ends with exit 1 after writing every report (reports/design-log.md, session 2).
+Output is coloured only on a terminal and never under `CI=true`.
 
 Generated output goes to `build/` (ignored); short reports to `reports/`. GDS, waveforms and
 extraction output are never committed.
