@@ -47,7 +47,7 @@ Measured on a clean clone (times include creating the venv):
 | `make run` | 59 min 53 s (a 2-core CI dry run ran beside it for its first 40 min) | not measured (about 4x the CPU: several hours) |
 | `make test` (216 tests) | 608 s (beside `make layout` and `make frontend-nominal`) | 893 s (`taskset` to 2 cores, beside `make run`) |
 | `make check` | 269 s | 574 s (beside `make run`) |
-| `make quick` | 10 s | 21 s (loaded machine) |
+| `make quick` | 10 s (21 s on the loaded machine) | not measured |
 | `bash .ci/run` | not measured | 2355 s (2 cores, beside `make run`) |
 
 What `make run` spends its hour on: the 45-corner op-amp decks (1221, about 8 min), the Monte Carlo over
