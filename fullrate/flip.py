@@ -296,10 +296,8 @@ def post_adapter(pex: Path, out: Path) -> Path:
 
 
 def default_opamp_path(opamp: str) -> Path:
-    p = BUILD / "netlists" / f"{opamp}.spice"
-    if not p.exists():   # rendered by the flow's design step (make design; make run does it first)
-        raise FileNotFoundError(f"{p}: no op-amp netlist; run `make design` first")
-    return p
+    from .holdpath import default_buffer_path     # one lookup of the flow's rendered op-amp netlist
+    return default_buffer_path(opamp)
 
 
 def main(argv=None) -> int:
