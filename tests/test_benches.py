@@ -29,17 +29,11 @@ LUMP_GBW = 0.01        # relative, the same allowance on the crossing
 
 
 def cut_cc(src: Path, out: Path, factor: int = 3) -> Path:
-    """The planted fault: Cc cut to 1/factor (m divided when it can be, else w)."""
-    text = src.read_text()
-    line = re.search(r"(?im)^XCC\s.*$", text).group(0)
-    m = int(re.search(r"\bm=(\d+)", line).group(1))
-    if m % factor == 0:
-        new = re.sub(r"\bm=\d+", f"m={m // factor}", line)
-    else:
-        w = float(re.search(r"\bw=([\d.eE+-]+)", line).group(1))
-        new = re.sub(r"\bw=[\d.eE+-]+", f"w={w / factor:.4g}", line)
-    assert new != line
-    out.write_text(text.replace(line, new))
+    """The planted fault: Cc cut to 1/factor, by the faults module's own edit (m when whole, else w)."""
+    from fullrate.faults import scale_cc
+    text, _how = scale_cc(src.read_text(), 1 / factor)
+    assert text != src.read_text()
+    out.write_text(text)
     return out
 
 
