@@ -73,19 +73,7 @@ def characterize_s2(corner: dict, vcm: float, l: float = 0.15) -> float:
     """Ron*W (Ohm*um) of an NMOS with its source at vcm and gate at VDD, from an ngspice op point."""
     text = _S2_DECK.format(lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
                            vcm=vcm, l=l)
-    d = sim.prepare_dir(SDIR / "char")
-    key = th._digest(text)
-    cache = d / f"s2_{key}.json"
-    if cache.exists():
-        return json.loads(cache.read_text())["rw"]
-    deck = d / f"s2_{key}.spice"
-    deck.write_text(text)
-    r = sim.run_all([sim.Job(f"s2_{key}", deck, label="sampler S2 characterisation")], quiet=True)
-    res = next(iter(r.values()))
-    if not res.ok:
-        raise RuntimeError(f"S2 characterisation failed: {res.error} (log {res.log})")
-    cache.write_text(json.dumps({"rw": res.values["rw"]}))
-    return res.values["rw"]
+    return th.cached_op(text, SDIR / "char", "s2", "sampler S2 characterisation", lambda v: {"rw": v["rw"]})["rw"]
 
 
 def size_clkgen(ln: float = 0.15, lp: float = 0.35) -> dict:

@@ -104,19 +104,30 @@ def characterize(corner: dict | None = None, ln: float = 0.15, lp: float = 0.35)
     """Ron*W (Ohm*um) over the hold swing, NMOS Cgg per um and MIM capacitance model, from ngspice.
     Cached under build/th/char keyed by the deck text."""
     corner = corner or {"process": "tt", "temp": 27.0, "vdd": 1.8}
-    text = _char_deck(corner, ln, lp)
-    d = sim.prepare_dir(THDIR / "char")
+    return cached_op(_char_deck(corner, ln, lp), THDIR / "char", "dev", "th device characterisation",
+                     lambda v: _device_data(v, corner, ln, lp))
+
+
+def cached_op(text: str, folder: Path, prefix: str, label: str, derive) -> dict:
+    """Run one characterisation deck once: derive(RESULT values) is cached in folder/<prefix>_<hash of
+    the deck>.json, so a changed deck (kit, corner, sizes) runs again. A failed deck raises, naming it."""
+    d = sim.prepare_dir(folder)
     key = _digest(text)
-    cache = d / f"dev_{key}.json"
+    cache = d / f"{prefix}_{key}.json"
     if cache.exists():
         return json.loads(cache.read_text())
-    deck = d / f"char_{key}.spice"
+    deck = d / f"{prefix}_char_{key}.spice"
     deck.write_text(text)
-    r = sim.run_all([sim.Job(f"char_{key}", deck, label="th device characterisation")], quiet=True)
+    r = sim.run_all([sim.Job(f"{prefix}_{key}", deck, label=label)], quiet=True)
     res = next(iter(r.values()))
     if not res.ok:
-        raise RuntimeError(f"characterisation failed: {res.error} (log {res.log})")
-    v = res.values
+        raise RuntimeError(f"{label} failed: {res.error} (log {res.log})")
+    out = derive(res.values)
+    cache.write_text(json.dumps(out, indent=1))
+    return out
+
+
+def _device_data(v: dict, corner: dict, ln: float, lp: float) -> dict:
     c10, c20 = v["cmim10"], v["cmim20"]
     # C = ca*(w+dw)^2 for square units: sqrt(C) is linear in w
     s10, s20 = math.sqrt(c10), math.sqrt(c20)
@@ -130,7 +141,6 @@ def characterize(corner: dict | None = None, ln: float = 0.15, lp: float = 0.35)
         "mim_ca": sca ** 2,             # F/um2
         "mim_dw": s10 / sca - 10.0,     # um, edge correction
     }
-    cache.write_text(json.dumps(dev, indent=1))
     return dev
 
 
