@@ -72,7 +72,8 @@ def main() -> int:
     t0 = time.time()
     flow.short_check(spec, sizes, paths)
     t_study = time.time() - t0
-    decks = [(j.deck, j.timeout) for j in sim.RAN]
+    # each deck once (a deck two stages asked for at once ran once)
+    decks = list(dict.fromkeys((j.deck, j.timeout) for j in sim.RAN))
     rows = [("study (render, run, parse, check, tables)", "project", n, t_study, [])]
     print(f"[bench] {len(decks)} decks; raw ngspice, project models, {n} in parallel", file=sys.stderr, flush=True)
     w, per, bad = run_raw(decks, n)

@@ -171,7 +171,13 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         la = (layout_areas or {}).get(t)
         areas[t] = la if la is not None else area_estimate(sizes[t]["devices"])
         area_src[t] = "layout bounding box" if la is not None else "pre-layout estimate"
-    rows, meas, failed = measure(spec, netlists, areas, corners, mc_samples, outdir, label)
+    def hold_stage():
+        print(f"[fullrate] {label}: hold path, both switches, buffer opamp_{buffer_topo}", file=sys.stderr, flush=True)
+        return hold_rows(spec, corners, buffer_topo, netlists[buffer_topo])
+    # the op-amp benches and the hold-path FFT side by side on the shared workers
+    res = sim.side_by_side(lambda: measure(spec, netlists, areas, corners, mc_samples, outdir, label),
+                           *([hold_stage] if hold else []))
+    rows, meas, failed = res[0]
     for t in netlists:
         for r in rows[f"opamp_{t}"]:
             if r["figure"] == "area":
@@ -184,8 +190,7 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         all_rows += rows[block]
     cmp_text = comparison(spec, all_rows)
     if hold:
-        print(f"[fullrate] {label}: hold path, both switches, buffer opamp_{buffer_topo}", file=sys.stderr, flush=True)
-        hrows, hfailed, _raw = hold_rows(spec, corners, buffer_topo, netlists[buffer_topo])
+        hrows, hfailed, _raw = res[1]
         write_hold_tables(spec, hrows, outdir / "figures", label)
         failed += hfailed
         all_rows += hrows
@@ -266,16 +271,18 @@ def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, se
     Non-zero when a deck failed, the table lost a row, a signed-off block misses a row, a failing row
     is not on reports/unmet.yaml (new miss) or a listed corner now passes (stale list)."""
     from . import unmet
+    text: list[str] = []     # printed in one piece: stages of `make run` finish side by side
+    out = text.append
     SEEN.extend(rows)
     rows = _order(rows)
     signed = set(signoff_blocks())
-    print(f"\n{label}: every figure beside its limit and the brief's figure ('= limit': the brief's figure is the limit)")
-    print(f"{'block':16} {'corner':15} {'figure':13} {'value':>9} {'unit':5} {'limit':>9} {'brief':>9} result")
+    out(f"\n{label}: every figure beside its limit and the brief's figure ('= limit': the brief's figure is the limit)")
+    out(f"{'block':16} {'corner':15} {'figure':13} {'value':>9} {'unit':5} {'limit':>9} {'brief':>9} result")
     for r in rows:
         op = ">=" if r["direction"] == "min" else "<="
         brief = ("= limit" if r["brief"] == r["limit"] else
                  "none" if r["brief"] is None else op + str(r["brief"]))   # none: a row the brief has no figure for
-        print(f"{r['block']:16} {r['corner']:15} {r['figure']:13} {_fmt(r['value'], r['unit']):>9} {r['unit']:5} "
+        out(f"{r['block']:16} {r['corner']:15} {r['figure']:13} {_fmt(r['value'], r['unit']):>9} {r['unit']:5} "
               f"{op + str(r['limit']):>9} {brief:>9} {_c('PASS' if r['pass'] else 'FAIL', r['pass'])}"
               f"{'' if r['ran'] else ' deck ' + r['deck'] + ': ' + r['error']}")
     blocks = sorted({r["block"] for r in rows})
@@ -283,31 +290,32 @@ def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, se
     per_block = {b: sorted({r["corner"] for r in rows if r["block"] == b}) for b in blocks}
     lost = expected_rows(spec, blocks, per_block) - {(r["block"], r["corner"], r["figure"]) for r in rows}
     status = 0
-    print("")
+    out("")
     for line in block_summary(rows):
-        print(line)
-    print("")
+        out(line)
+    out("")
     for b in blocks:
         n_fail = sum(not r["pass"] for r in rows if r["block"] == b)
         if b in signed and n_fail:
-            print(_c(f"FAIL: {b} is listed in reports/signoff.yaml and misses {n_fail} rows", False))
+            out(_c(f"FAIL: {b} is listed in reports/signoff.yaml and misses {n_fail} rows", False))
             status = 1
     for d in failed_decks:
-        print(_c(f"FAIL: deck did not run to the end: {d}", False))
+        out(_c(f"FAIL: deck did not run to the end: {d}", False))
         status = 1
     for b, c, f in sorted(lost):
-        print(_c(f"FAIL: the table lost a row: {b} {c} {f}", False))
+        out(_c(f"FAIL: the table lost a row: {b} {c} {f}", False))
         status = 1
     new, stale = unmet.compare(rows, unmet.load())
     for r in new:
-        print(_c(f"{'newly failing' if REGENERATE else 'FAIL: new miss, not on reports/unmet.yaml'}: "
+        out(_c(f"{'newly failing' if REGENERATE else 'FAIL: new miss, not on reports/unmet.yaml'}: "
                  f"{r['block']} {r['figure']} at {r['corner']}: {_fmt(r['value'], r['unit'])} {r['unit']}", False))
     for b, f, c in stale:
-        print(_c(f"{'newly met' if REGENERATE else 'FAIL: stale entry in reports/unmet.yaml, now met'}: {b} {f} at {c}",
+        out(_c(f"{'newly met' if REGENERATE else 'FAIL: stale entry in reports/unmet.yaml, now met'}: {b} {f} at {c}",
                  True if REGENERATE else False))
     if (new or stale) and not REGENERATE:
         status = 1
-    print(f"{label}: {len(rows)} rows in {seconds:.0f} s; exit {status}")
+    out(f"{label}: {len(rows)} rows in {seconds:.0f} s; exit {status}")
+    sim.say("\n".join(text))
     summary = [f"{label}: " + ", ".join(
         f"{b} {sum(r['pass'] for r in rows if r['block'] == b)}/{sum(r['block'] == b for r in rows)} rows pass"
         + (" (signed off)" if b in signed else "") for b in blocks)

@@ -61,20 +61,34 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     log(f"milestone report: {REPORTS / 'milestone-1.md'}")
     if step == "milestone":
         return 0
-    # layouts first, so the 45-corner table's area rows are the layouts' bounding boxes
-    from . import check, postlayout, unmet
+    # three independent stages side by side on the shared ngspice workers (sim.side_by_side):
+    # the op-amps (layouts first, so the 45-corner table's area rows are the layouts' bounding boxes;
+    # then the 45 corners and Monte Carlo beside the post-layout table), the front ends and the
+    # hold path, and the differential sampler
+    from . import check, holdpath, postlayout, sim, unmet
+    from .spec import all_corners, short_corners
     check.REGENERATE = True      # this run rewrites the list of figures not yet met
     topos = list(topologies or "abc")
-    lay = postlayout.layout(spec, paths, topos)
-    st = full_run(spec, sizes, paths)
-    st = postlayout.post_check(spec, sizes, paths, lay, topos) or st
-    # the front ends (switch + central op-amp) laid out, extracted, hold-path FFT at the short corners
-    st = postlayout.hold_post(spec)["exit"] or st
-    # hold-path error budget (diagnostic, no rows) and the flip-around hold with the central op-amp
-    from . import holdpath
     args = [spec["_path"]] if spec.get("_path") else []
-    holdpath.main(args)
-    st = flip_check(spec, args) or st
+
+    def opamps() -> int:
+        lay = postlayout.layout(spec, paths, topos)
+        a, b = sim.side_by_side(lambda: full_run(spec, sizes, paths),
+                                lambda: postlayout.post_check(spec, sizes, paths, lay, topos))
+        return a or b
+
+    def hold_path() -> int:
+        # the front ends (switch + central op-amp) laid out, extracted, hold-path FFT at the short corners;
+        # the hold-path error budget (diagnostic, no rows); the flip-around hold with the central op-amp
+        st = postlayout.hold_post(spec)["exit"]
+        holdpath.main(args)
+        return flip_check(spec, args) or st
+
+    def sampler() -> int:
+        return sampler_check(spec, all_corners(spec), short_corners(spec), "sampler (45 corners, post-layout at 3)")
+
+    st = max(sim.side_by_side(opamps, hold_path, sampler))
+    publish(spec)
     listed = unmet.write(check.SEEN)
     log(f"list of figures not yet met: {unmet.UNMET} ({len(listed)} rows)")
     from . import datasheet
@@ -92,12 +106,13 @@ def layout_and_post(spec: dict, sizes: dict, paths: dict, topos: list[str]) -> i
 
 def short_check(spec: dict, sizes: dict, paths: dict) -> int:
     """make check: the spec's short corners plus the fixed-seed Monte Carlo (short sample count)."""
-    from . import check
+    from . import check, sim
     from .spec import short_corners
     out = BUILD / "check"
-    st = check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["short_samples"], out, "short form",
-                   CENTRAL, layout_areas=layout_areas(paths))
-    st = sampler_check(spec, short_corners(spec), None, "sampler (short form)") or st
+    st = max(sim.side_by_side(
+        lambda: check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["short_samples"], out,
+                          "short form", CENTRAL, layout_areas=layout_areas(paths)),
+        lambda: sampler_check(spec, short_corners(spec), None, "sampler (short form)")))
     check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
     return st
 
@@ -148,10 +163,9 @@ def layout_areas(paths: dict) -> dict:
 
 
 def full_run(spec: dict, sizes: dict, paths: dict) -> int:
-    """make run: all 45 corners, full Monte Carlo; tables committed under reports/figures/."""
-    import shutil
+    """make run's op-amp part: all 45 corners (with the hold path), then the Monte Carlo over the table."""
     from . import check
-    from .spec import all_corners, short_corners
+    from .spec import all_corners
     out = BUILD / "full"
     st = check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners",
                    CENTRAL, layout_areas=layout_areas(paths))
@@ -163,7 +177,14 @@ def full_run(spec: dict, sizes: dict, paths: dict) -> int:
     rows = [r for b in mrows.values() for r in montecarlo.table_rows(spec, b)]
     if rows:
         st = check.finish(spec, rows, [], "Monte Carlo over the table (3 sigma)", 0.0, summary_file=True) or st
-    st = sampler_check(spec, all_corners(spec), short_corners(spec), "sampler (45 corners, post-layout at 3)") or st
+    return st
+
+
+def publish(spec: dict) -> None:
+    """The 45-corner tables to reports/figures/ and the published baseline (after every stage ended)."""
+    import shutil
+    from . import check
+    out = BUILD / "full"
     dest = REPORTS / "figures"
     dest.mkdir(parents=True, exist_ok=True)
     for f in (out / "figures").iterdir():
@@ -173,4 +194,3 @@ def full_run(spec: dict, sizes: dict, paths: dict) -> int:
     shutil.copy(rec / "figures.csv", REPORTS / "baseline.csv")
     shutil.copy(rec / "provenance.yaml", REPORTS / "baseline.provenance.yaml")
     log(f"figures: {dest}; baseline: {REPORTS / 'baseline.csv'}")
-    return st

@@ -1,6 +1,8 @@
 """Render circuits and benches from jinja2 templates. Deterministic: no dates, no dict-order surprises."""
 from __future__ import annotations
 
+import os
+import threading
 from pathlib import Path
 
 import jinja2
@@ -26,9 +28,23 @@ def render(template: str, out: Path | None = None, **ctx) -> str:
     """template is a path relative to the repository, e.g. 'cells/opamp_b.spice.j2'."""
     text = env().get_template(template).render(**ctx)
     if out is not None:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
+        write_if_changed(out, text)
     return text
+
+
+def write_if_changed(out: Path, text: str) -> None:
+    """Write a deck or netlist only when its text changed, by rename: stages running side by side
+    may render the same file while ngspice reads it, and must never see it half-written."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        if out.read_text() == text:
+            return
+    except OSError:
+        pass
+    tmp = out.with_name(f".{out.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, out)
 
 
 

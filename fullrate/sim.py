@@ -13,7 +13,11 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+import heapq
+import itertools
+import json
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -206,19 +210,117 @@ def workers() -> int:
 RAN: list[Job] = []     # every job run in this process (the benchmark re-runs the same decks raw)
 
 
+class _Scheduler:
+    """One set of ngspice workers for the whole process. Stages that run at the same time (the
+    flow runs independent stages in threads) share the cores instead of each leaving them idle
+    behind its slowest deck; queued decks start longest-expected first (seconds of the same deck
+    name in the last run, build/timings.json), so the long post-layout decks do not end a run
+    alone. The order changes nothing but wall time: every deck is independent."""
+
+    def __init__(self) -> None:
+        self.cv = threading.Condition()
+        self.heap: list = []
+        self.seq = itertools.count()
+        self.live = 0
+        self.times: dict[str, float] | None = None
+        self.inflight: dict[str, tuple[Path, str, Future]] = {}   # name -> (deck, its text, future)
+
+    def known(self) -> dict[str, float]:
+        if self.times is None:
+            try:
+                self.times = json.loads(TIMINGS.read_text())
+            except (OSError, ValueError):
+                self.times = {}
+        return self.times
+
+    def expected(self, name: str) -> float:
+        return self.known().get(name, float("inf"))     # unknown: first, in submission order
+
+    def submit(self, job: Job) -> Future:
+        """A deck already queued or running under the same name and text (two stages sizing the
+        same kT/C source, say) is run once and both callers get its result."""
+        text = job.deck.read_text() if job.deck.exists() else ""
+        fut: Future = Future()
+        with self.cv:
+            same = self.inflight.get(job.name)
+            if same:
+                if same[0] == job.deck and same[1] == text:
+                    return same[2]
+                raise RuntimeError(f"two different decks named {job.name} at once ({same[0]}, {job.deck})")
+            self.inflight[job.name] = (job.deck, text, fut)
+            heapq.heappush(self.heap, (-self.expected(job.name), next(self.seq), job, fut))
+            while self.live < workers():
+                self.live += 1
+                threading.Thread(target=self._work, daemon=True).start()
+            self.cv.notify()
+        return fut
+
+    def _work(self) -> None:
+        while True:
+            with self.cv:
+                while not self.heap:
+                    if not self.cv.wait(timeout=5.0) and not self.heap:
+                        self.live -= 1          # idle: end (a later submit starts workers again)
+                        return
+                if self.live > workers():       # FULLRATE_JOBS lowered since: shed this worker
+                    self.live -= 1
+                    return
+                _, _, job, fut = heapq.heappop(self.heap)
+            if not fut.set_running_or_notify_cancel():
+                continue
+            try:
+                r = run_one(job)
+            except BaseException as e:      # ToolMissing and the like reach the caller
+                with self.cv:
+                    self.inflight.pop(job.name, None)
+                fut.set_exception(e)
+                continue
+            with self.cv:
+                self.known()[job.name] = round(r.seconds, 2)
+                self.inflight.pop(job.name, None)
+            fut.set_result(r)
+
+    def save(self) -> None:
+        with self.cv:
+            if self.times:
+                TIMINGS.parent.mkdir(parents=True, exist_ok=True)
+                TIMINGS.write_text(json.dumps(self.times, sort_keys=True))
+
+
+TIMINGS = BUILD / "timings.json"
+_SCHED = _Scheduler()
+_PRINT = threading.Lock()
+
+
+def say(text: str, file=None) -> None:
+    """Print a block of lines in one piece (stages running side by side do not interleave)."""
+    with _PRINT:
+        print(text, file=file or sys.stdout, flush=True)
+
+
 def run_all(jobs: list[Job], quiet: bool = False) -> dict[str, Result]:
-    """Run every job on all cores; print `[done/total] label` as each one finishes."""
+    """Run every job on the shared workers; print `[done/total] label` as each one finishes."""
     require(NGSPICE)
     RAN.extend(jobs)
     out: dict[str, Result] = {}
     total = len(jobs)
-    with ThreadPoolExecutor(max_workers=workers()) as ex:
-        futs = {ex.submit(run_one, j): j for j in jobs}
-        for i, f in enumerate(as_completed(futs), 1):
-            j = futs[f]
-            r = f.result()
-            out[j.name] = r
-            if not quiet:
-                st = "ok" if r.ok else f"FAILED ({r.error})"
-                print(f"  [{i}/{total}] {j.label or j.name}: {st} {r.seconds:.1f}s", file=sys.stderr, flush=True)
+    futs = {_SCHED.submit(j): j for j in jobs}
+    for i, f in enumerate(as_completed(futs), 1):
+        j = futs[f]
+        r = f.result()
+        out[j.name] = r
+        if not quiet:
+            st = "ok" if r.ok else f"FAILED ({r.error})"
+            say(f"  [{i}/{total}] {j.label or j.name}: {st} {r.seconds:.1f}s", file=sys.stderr)
+    _SCHED.save()
     return out
+
+
+def side_by_side(*stages):
+    """Run independent stages (callables) in threads at once; their decks share the workers above.
+    Returns their results in order; an exception in one is raised after all have ended."""
+    if len(stages) == 1:
+        return [stages[0]()]
+    with ThreadPoolExecutor(max_workers=len(stages)) as ex:
+        futs = [ex.submit(s) for s in stages]
+        return [f.result() for f in futs]

@@ -24,7 +24,7 @@ import numpy as np
 
 from . import BUILD, REPORTS, ROOT
 from . import sim
-from .netlist import render
+from .netlist import render, write_if_changed
 from .spec import all_corners, corner_name, load, short_corners
 
 K_B = 1.380649e-23
@@ -117,13 +117,13 @@ def cached_op(text: str, folder: Path, prefix: str, label: str, derive) -> dict:
     if cache.exists():
         return json.loads(cache.read_text())
     deck = d / f"{prefix}_char_{key}.spice"
-    deck.write_text(text)
+    write_if_changed(deck, text)      # stages side by side may ask for the same deck at once
     r = sim.run_all([sim.Job(f"{prefix}_{key}", deck, label=label)], quiet=True)
     res = next(iter(r.values()))
     if not res.ok:
         raise RuntimeError(f"{label} failed: {res.error} (log {res.log})")
     out = derive(res.values)
-    cache.write_text(json.dumps(out, indent=1))
+    write_if_changed(cache, json.dumps(out, indent=1))
     return out
 
 

@@ -1,0 +1,138 @@
+"""The shared ngspice workers (fullrate.sim): stages run side by side never run more decks at once
+than the worker count, the same deck asked for twice at once runs once, two different decks under
+one name are refused, and queued decks start longest-expected first. Each check fails on a planted
+fault. The decks are real ngspice decks that note their start and end instants."""
+from __future__ import annotations
+
+import json
+import threading
+
+import pytest
+
+from fullrate import sim
+
+SLEEP = 0.6
+
+
+def deck(d, name, stamp, extra=""):
+    note = stamp.with_suffix(".sh")
+    note.write_text(f'echo "$1 $2 $(date +%s.%N)" >> {stamp}\n')
+    p = d / f"{name}.spice"
+    p.write_text(f"* {name}{extra}\n.control\nshell sh {note} start {name}\nshell sleep {SLEEP}\n"
+                 f"shell sh {note} end {name}\necho \"RESULT done 1\"\n.endc\n.end\n")
+    return sim.Job(name, p, timeout=60)
+
+
+def peak_overlap(stamp):
+    ev = []
+    for ln in stamp.read_text().split("\n"):
+        if ln:
+            kind, _name, t = ln.split()
+            ev.append((float(t), 1 if kind == "start" else -1))
+    live = peak = 0
+    for _t, d in sorted(ev, key=lambda e: (e[0], e[1])):
+        live += d
+        peak = max(peak, live)
+    return peak
+
+
+def starts(stamp):
+    return [ln.split()[1] for ln in stamp.read_text().split("\n") if ln.startswith("start")]
+
+
+@pytest.fixture
+def fresh(monkeypatch, tmp_path):
+    """A scheduler of its own, 2 workers, timings in tmp."""
+    monkeypatch.setenv("FULLRATE_JOBS", "2")
+    monkeypatch.setattr(sim, "TIMINGS", tmp_path / "timings.json")
+    s = sim._Scheduler()
+    monkeypatch.setattr(sim, "_SCHED", s)
+    return s
+
+
+def two_stages(tmp_path):
+    stamp = tmp_path / "stamp.txt"
+    a = [deck(tmp_path, f"a{i}", stamp) for i in range(3)]
+    b = [deck(tmp_path, f"b{i}", stamp) for i in range(3)]
+    ra, rb = sim.side_by_side(lambda: sim.run_all(a, quiet=True), lambda: sim.run_all(b, quiet=True))
+    assert all(r.ok for r in list(ra.values()) + list(rb.values()))
+    return stamp
+
+
+def test_stages_side_by_side_share_the_workers(fresh, tmp_path):
+    stamp = two_stages(tmp_path)
+    assert peak_overlap(stamp) == 2        # both workers used, never more
+
+
+def test_planted_per_stage_pools_are_caught(fresh, tmp_path, monkeypatch):
+    # planted fault: each stage's run_all gets workers of its own (the old per-call pool)
+    monkeypatch.setattr(sim._Scheduler, "submit", lambda self, job: _own_pool(job))
+    stamp = two_stages(tmp_path)
+    assert peak_overlap(stamp) > 2
+
+
+_POOLS = threading.local()
+
+
+def _own_pool(job):
+    from concurrent.futures import ThreadPoolExecutor
+    if not hasattr(_POOLS, "ex"):
+        _POOLS.ex = ThreadPoolExecutor(max_workers=2)
+    return _POOLS.ex.submit(sim.run_one, job)
+
+
+def test_same_deck_at_once_runs_once(fresh, tmp_path):
+    stamp = tmp_path / "stamp.txt"
+    j = deck(tmp_path, "k0", stamp)
+    r1, r2 = sim.side_by_side(lambda: sim.run_all([j], quiet=True), lambda: sim.run_all([j], quiet=True))
+    assert r1["k0"].ok and r2["k0"].ok
+    assert starts(stamp) == ["k0"]
+
+
+def test_planted_no_dedupe_is_caught(fresh, tmp_path, monkeypatch):
+    stamp = tmp_path / "stamp.txt"
+    j = deck(tmp_path, "k0", stamp)
+    monkeypatch.setattr(fresh, "inflight", _Forgetful())     # planted: the in-flight table forgets
+    sim.side_by_side(lambda: sim.run_all([j], quiet=True), lambda: sim.run_all([j], quiet=True))
+    assert starts(stamp) != ["k0"]
+
+
+class _Forgetful(dict):
+    def __setitem__(self, k, v):
+        pass
+
+
+def test_two_different_decks_one_name_refused(fresh, tmp_path):
+    stamp = tmp_path / "stamp.txt"
+    (tmp_path / "x").mkdir()
+    j1 = deck(tmp_path / "x", "n", stamp)
+    j2 = deck(tmp_path, "n", stamp, extra=" other")
+    hold = deck(tmp_path, "h0", stamp), deck(tmp_path, "h1", stamp)     # keep both workers busy
+    f0 = [fresh.submit(h) for h in hold]
+    fresh.submit(j1)
+    with pytest.raises(RuntimeError, match="two different decks named n"):
+        fresh.submit(j2)
+    for f in f0:
+        f.result()
+
+
+def order_of_four(sched, tmp_path, monkeypatch):
+    stamp = tmp_path / "stamp.txt"
+    sim.TIMINGS.write_text(json.dumps({"s0": 1.0, "s1": 9.0, "s2": 5.0, "s3": 7.0}))
+    jobs = [deck(tmp_path, f"s{i}", stamp) for i in range(4)]
+    monkeypatch.setenv("FULLRATE_JOBS", "1")     # one worker: the start order is the queue order
+    f = sched.submit(deck(tmp_path, "first", stamp))    # holds the worker while the four are queued
+    res = sim.run_all(jobs, quiet=True)
+    f.result()
+    assert all(r.ok for r in res.values())
+    return starts(stamp)
+
+
+def test_longest_expected_first(fresh, tmp_path, monkeypatch):
+    assert order_of_four(fresh, tmp_path, monkeypatch) == ["first", "s1", "s3", "s2", "s0"]
+    assert json.loads(sim.TIMINGS.read_text())["s1"] == pytest.approx(SLEEP, abs=0.5)
+
+
+def test_planted_no_timings_is_caught(fresh, tmp_path, monkeypatch):
+    monkeypatch.setattr(sim._Scheduler, "expected", lambda self, name: 0.0)   # planted: order ignored
+    assert order_of_four(fresh, tmp_path, monkeypatch) != ["first", "s1", "s3", "s2", "s0"]
