@@ -183,11 +183,16 @@ ext2spice -o {cell}_pex.spice {cell}""")
     # positive cthresh would also drop the negative ground terms of the hierarchical adjustment).
     # A 0 F capacitor is no element; in ngspice it still slows every matrix load (extracted op-amp:
     # outrange DC sweep 60 s -> 10 s, step transient 104 s -> 77 s, figures unchanged), so it goes.
-    t, nzero = re.subn(r"(?m)^C\S*[ \t]+\S+[ \t]+\S+[ \t]+0[ \t]*\n(?!\+)", "", t)
+    t, nzero = drop_zero_caps(t)
     out.write_text(t)
     ncap = len(re.findall(r"^C\S*\s", t, re.M))
     nres = len(re.findall(r"^R\S*\s", t, re.M))
     return {"ok": ncap > 0, "netlist": str(out), "caps": ncap, "resistors": nres, "zero_caps_dropped": nzero}
+
+
+def drop_zero_caps(text: str) -> tuple[str, int]:
+    """The netlist without its exactly-0 F capacitor lines (a line continued by '+' is kept)."""
+    return re.subn(r"(?m)^C\S*[ \t]+\S+[ \t]+\S+[ \t]+0[ \t]*\n(?!\+)", "", text)
 
 
 # ---------------------------------------------------------------- views

@@ -63,3 +63,14 @@ def test_central_opamp_layout(cell, fresh_netlists, tmp_path):
     st = verify.build_cell(cell, net, out=tmp_path / cell)
     _assert_clean(st)
     assert st["area_um2"] > 0
+
+
+def test_zero_caps_dropped_and_nothing_else():
+    """Extraction's exactly-0 F capacitors go; negative adjustment terms, small and continued ones stay."""
+    from fullrate.verify import drop_zero_caps
+    text = ("C1 a b 0\nC2 a vss -3.2201f\nC3 a b 0.0619f\nC4 a b 0.0\nC5 a b 0\n+ 1f\nC6 x y 10\n"
+            "R1 a b 0\nC7 n1 n2 0\n")
+    out, n = drop_zero_caps(text)
+    kept = [ln.split()[0] for ln in out.splitlines() if ln[:1] == "C"]
+    assert n == 2 and kept == ["C2", "C3", "C4", "C5", "C6"]
+    assert "R1 a b 0" in out
