@@ -14,7 +14,7 @@ Xmsw a g vin 0 sky130_fd_pr__nfet_01v8 w={{ p.boot.wsw|n }} l={{ p.boot.lsw|n }}
 Vgn gn 0 DC {{ vdd|n }}
 Vgp gp 0 DC 0
 Vb vb 0 DC {{ vdd|n }}
-Xmn a gn vin 0 sky130_fd_pr__nfet_01v8 w={{ p.tg.wn|n }} l={{ p.tg.ln|n }}
+Xmn a gn vin 0 sky130_fd_pr__{{ p.tg.nmodel }} w={{ p.tg.wn|n }} l={{ p.tg.ln|n }}
 Xmp a gp vin vb sky130_fd_pr__pfet_01v8_lvt w={{ p.tg.wp|n }} l={{ p.tg.lp|n }}
 {% endif %}
 {% for i in range(p.ch_m) %}

@@ -2,7 +2,8 @@
     (sampler_diff_tg, the rival). Sizes from fullrate/sampler.py::size_sampler: the input switch is the
     single-ended study's (fullrate/trackhold.py::size_switches), the bootstrap loop is th_bootstrap's
     (cells/th_bootstrap.spice.j2) with its pins mapped vin -> vin<s>, vhold -> a<s>, clk -> ph1,
-    clkb -> ph2 and its internal nodes suffixed by the side. Only kit devices. -#}
+    clkb -> ph2 and its internal nodes suffixed by the side (mi1p narrower than th_bootstrap's: see
+    size_sampler). Only kit devices. -#}
 {% import "cells/sampler_clkgen.spice.j2" as ck %}
 {% macro bootstrap(s, b) %}
 * --- side {{ s }}: bootstrapped input switch (th_bootstrap's loop), vin{{ s }} -> a{{ s }}
@@ -24,8 +25,9 @@ Xmi2n{{ s }} x{{ s }} ckn{{ s }} vss vss sky130_fd_pr__nfet_01v8 w={{ b.wi2n|n }
 Xmi2p{{ s }} x{{ s }} ckn{{ s }} vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ b.wi2p|n }} l={{ b.lp|n }}
 {% endmacro %}
 {% macro tgate(s, t) %}
-* --- side {{ s }}: transmission-gate input switch (th_tgate's devices), vin{{ s }} -> a{{ s }}
-Xmn{{ s }} a{{ s }} ph1 vin{{ s }} vss sky130_fd_pr__nfet_01v8 w={{ t.wn|n }} l={{ t.ln|n }}
+* --- side {{ s }}: transmission-gate input switch, vin{{ s }} -> a{{ s }} (low-Vt NMOS and wider PMOS than
+*     th_tgate: the cold, low-supply corners leave a conduction gap near the top of the swing)
+Xmn{{ s }} a{{ s }} ph1 vin{{ s }} vss sky130_fd_pr__{{ t.nmodel }} w={{ t.wn|n }} l={{ t.ln|n }}
 Xmp{{ s }} a{{ s }} ph1b vin{{ s }} vdd sky130_fd_pr__pfet_01v8_lvt w={{ t.wp|n }} l={{ t.lp|n }}
 {% endmacro %}
 {% macro side(s) %}
@@ -49,7 +51,7 @@ Xms3{{ s }} a{{ s }} ph2 vcm vss sky130_fd_pr__nfet_01v8 w={{ p.w3|n }} l={{ p.l
 * from clk (high = track). Outputs outp/outn are the sampled (MIM top-plate) nodes; the differential
 * held voltage is -(vinp - vinn) at the sampling instant times Ch/(Ch + Cpar). Halves mirror (p/n).
 .subckt {{ cell }} vinp vinn outp outn vcm clk vdd vss
-{{ ck.devices(p.ck) -}}
+{{ ck.devices(p.ck[sw]) -}}
 {{ side('p') -}}
 {{ side('n') -}}
 .ends {{ cell }}

@@ -1,7 +1,8 @@
 """Differential bottom-plate sampler: sizing, cells, benches and measurements.
 
 Cell (cells/sampler_diff.spice.j2, clock logic cells/sampler_clkgen.spice.j2): per side an input switch
-(bootstrapped NMOS, th_bootstrap's loop and sizes; or the transmission gate, th_tgate's sizes) from
+(bootstrapped NMOS, th_bootstrap's loop and sizes but a narrower mi1p; or a transmission gate with
+low-Vt NMOS and twice th_tgate's PMOS width, see TG_NMODEL) from
 vin<s> to the MIM bottom plate a<s>, the 1 pF MIM whose top plate out<s> is the sampled node, a
 bottom-plate switch out<s> -> vcm on ph1e and a hold switch a<s> -> vcm on ph2. The phases come from
 one clock through a cross-coupled NOR pair: ph1e falls first (the sampling instant, at the fixed vcm),
@@ -76,13 +77,33 @@ def characterize_s2(corner: dict, vcm: float, l: float = 0.15) -> float:
     return th.cached_op(text, SDIR / "char", "s2", "sampler S2 characterisation", lambda v: {"rw": v["rw"]})["rw"]
 
 
-def size_clkgen(ln: float = 0.15, lp: float = 0.35) -> dict:
+def size_clkgen(sw: str, ln: float = 0.15, lp: float = 0.35) -> dict:
     """Inverter and NOR widths (um). Loads: ph1e drives both bottom-plate switches and the ph1b
-    inverter; ph1b the transmission gates' PMOS (2 x 195.5 um in the rival); ph1 the bootstrap loops'
-    clock inputs (2 x 35 um) or the gates' NMOS (2 x 75.5 um); ph2 the Cb discharge and hold switches.
-    Each stage about 3-4x its input's load (taper); PMOS twice the NMOS (lvt PMOS at L = 0.35)."""
+    inverter; ph1b the transmission gates' PMOS; ph1 the bootstrap loops' clock inputs or the gates'
+    NMOS; ph2 the Cb discharge and hold switches. Each stage about 3-4x its input's load (taper); PMOS
+    twice the NMOS (lvt PMOS at L = 0.35).
+    Bootstrap cell: the ph1 driver (cka4) at 3/6 um, not 12/24. Its load there is only the loops' clock
+    inverters and mpp/mnp1 (about 90 um of gate); at 12/24 its edges were so fast that their coupling
+    through Cgd lifted p above VDD at the start of track (mpg |Vgd| = VDD + 0.14 V) and ph1 itself
+    overshot by 0.13 V. ph1 is not the sampling instant (ph1e is), so its slower edge costs nothing."""
+    w1o = (3.0, 6.0) if sw == "bootstrap" else (12.0, 24.0)
     return dict(ln=ln, lp=lp, w0n=1.0, w0p=2.0, wnor_n=1.0, wnor_p=4.0, w1n=1.0, w1p=2.0,
-                wen=8.0, wep=16.0, wbn=12.0, wbp=24.0, w1on=12.0, w1op=24.0, w2n=4.0, w2p=8.0)
+                wen=8.0, wep=16.0, wbn=12.0, wbp=24.0, w1on=w1o[0], w1op=w1o[1], w2n=4.0, w2p=8.0)
+
+
+# Transmission gate of the sampler: low-Vt NMOS, PMOS twice th_tgate's. With th_tgate's devices the
+# on-resistance at sf/-40 C/1.62 V rises from 14 Ohm (vin 0.5 V) to 185 Ohm (vin 0.85 V): with the
+# body effect at 0.8 V, Vth(n) + |Vth(p)| is about VDD, so neither device conducts near the top of
+# the 0.5-0.9 V swing (ngspice op points, design-log Session 4); the signal-dependent track-mode lag
+# Ron*Ch*dv/dt then limits SNDR (THD -47.7 dB). nfet_01v8_lvt closes the gap from below, the wider
+# PMOS from above (x2: ss/-40/1.62 58.8 dB; x2.6 gave 61.8 but cost 3 dB at fs/-40/1.62).
+TG_NMODEL = "nfet_01v8_lvt"
+TG_WP_SCALE = 2.0
+# Bootstrap loop clock inverter mi1 (ph1 -> ckn): PMOS at the NMOS width (th_bootstrap: twice). ckn's
+# rise at the start of hold couples through mi2's Cgd (2 x 26.5 um) into x, which mi2p holds at VDD:
+# x overshot VDD by 0.22 V (mi2n |Vds| 2.03 V at tt/27/1.8). A slower ckn rise leaves mi2p time to
+# hold x; ckn's fall (start of track, x must rise before g does) keeps the full-width NMOS.
+BOOT_WI1P_SCALE = 0.5
 
 
 def size_sampler(spec: dict) -> dict:
@@ -95,9 +116,13 @@ def size_sampler(spec: dict) -> dict:
     rw2 = characterize_s2(tt, vcm)
     ron1 = sw["bootstrap"]["ron"]
     w2 = math.ceil(rw2 / ron1 * 2) / 2
-    boot = sw["bootstrap"]
-    return dict(boot=boot, tg=sw["tgate"], ch_m=boot["ch_m"], ch_w=boot["ch_w"], w2=w2, l2=0.15, w3=4.0,
-                ron2=rw2 / w2, ron1=ron1, ck=size_clkgen(boot["ln"], boot["lp"]), vcm=vcm)
+    boot = dict(sw["bootstrap"])
+    boot["wi1p"] = boot["wi1p"] * BOOT_WI1P_SCALE
+    tg = dict(sw["tgate"], nmodel=TG_NMODEL)
+    tg["wp"] = tg["wp"] * TG_WP_SCALE
+    return dict(boot=boot, tg=tg, ch_m=boot["ch_m"], ch_w=boot["ch_w"], w2=w2, l2=0.15, w3=4.0,
+                ron2=rw2 / w2, ron1=ron1, ck={s: size_clkgen(s, boot["ln"], boot["lp"]) for s in SWITCHES},
+                vcm=vcm)
 
 
 def render_cell(sw: str, p: dict, out: Path) -> Path:
@@ -105,8 +130,8 @@ def render_cell(sw: str, p: dict, out: Path) -> Path:
     return out
 
 
-def render_clkgen(p: dict, out: Path) -> Path:
-    render("cells/sampler_clkgen.spice.j2", out=out, q=p["ck"])
+def render_clkgen(p: dict, out: Path, sw: str = "bootstrap") -> Path:
+    render("cells/sampler_clkgen.spice.j2", out=out, q=p["ck"][sw])
     return out
 
 

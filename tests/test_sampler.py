@@ -34,7 +34,7 @@ def test_cell_kit_devices_only_and_deterministic(sz, sw, tmp_path):
     assert a == b
     lines = _subckt_lines(a, sd.CELL[sw])
     assert lines and all(ln.startswith("X") for ln in lines), "an element other than a kit device in the cell"
-    assert all(re.search(r"sky130_fd_pr__(nfet_01v8|pfet_01v8_lvt|cap_mim_m3_1)\b", ln) for ln in lines)
+    assert all(re.search(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8_lvt|cap_mim_m3_1)\b", ln) for ln in lines)
     # the two halves are the same devices with the side letter exchanged
     side = lambda c: sorted(re.sub(r"\b(\w*?)" + c + r"\b", r"\1#", ln) for ln in lines
                             if not ln.startswith("Xck") and re.match(r"X\w+" + c + " ", ln))
