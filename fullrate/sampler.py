@@ -104,6 +104,11 @@ TG_WP_SCALE = 2.0
 # x overshot VDD by 0.22 V (mi2n |Vds| 2.03 V at tt/27/1.8). A slower ckn rise leaves mi2p time to
 # hold x; ckn's fall (start of track, x must rise before g does) keeps the full-width NMOS.
 BOOT_WI1P_SCALE = 0.5
+# Hold switch S3 (a -> vcm on ph2), um. 4 um settled the a-node in the schematic, but post-layout (device
+# junctions and wiring on a, the TG's 466 um PMOS the largest) it settled with tau about 2 ns at
+# ss/-40/1.62 (Ron 2.7 kOhm there): a residue of the sample at the read instant, THD -43 dB post-layout
+# against -58.8 dB pre-layout (design-log Session 4). 16 um: tau about 0.5 ns, > 16 tau in the hold half.
+W3 = 16.0
 
 
 def size_sampler(spec: dict) -> dict:
@@ -120,7 +125,7 @@ def size_sampler(spec: dict) -> dict:
     boot["wi1p"] = boot["wi1p"] * BOOT_WI1P_SCALE
     tg = dict(sw["tgate"], nmodel=TG_NMODEL)
     tg["wp"] = tg["wp"] * TG_WP_SCALE
-    return dict(boot=boot, tg=tg, ch_m=boot["ch_m"], ch_w=boot["ch_w"], w2=w2, l2=0.15, w3=4.0,
+    return dict(boot=boot, tg=tg, ch_m=boot["ch_m"], ch_w=boot["ch_w"], w2=w2, l2=0.15, w3=W3,
                 ron2=rw2 / w2, ron1=ron1, ck={s: size_clkgen(s, boot["ln"], boot["lp"]) for s in SWITCHES},
                 vcm=vcm)
 
