@@ -597,3 +597,111 @@ From 10 / 10 failing cells at the nine probe corners (bench common mode 0.70 V) 
 area (19) and the GBW/slew at sf/-40/1.62 through the tail current; tried at the end and worse: power
 0.80 mW (more current raises the crossing: PM (b) ss/125/1.62 57.2 deg), mirror overdrive 0.14 V (PM
 passes, gain fs/125/1.62 58.8 dB). Not signed off: reports/signoff.yaml unchanged.
+
+## Session 4 (2026-12-16): differential sampler, device overstress and the TG's cold low-supply corner
+
+Starting point (committed `make sampler`, 45 corners, kT/C on; rows in spec/frontend.yaml): sampler_diff_bs
+sd_overstress 2.213 V at tt/-40/1.98 (limit <= 1.98, 30/45 red: every 1.8 V and 1.98 V corner, tt/27/1.8
+2.018 V); sampler_diff_tg sd_overstress 2.120 V at fs/-40/1.98 (15/45, every 1.98 V corner) and sd_sndr
+47.6 dB at sf/-40/1.62 (limit >= 54, brief 54; 2/45 with ss/-40/1.62). Measurements below: waveforms of
+every device node written from the FFT deck (noise off, 8 or 64 samples) and the worst |Vgs|, |Vgd|, |Vds|
+located in time; then the full study.
+
+### S4.1 Where the overstress comes from (measured)
+Every excursion past 1.98 V is a node pushed over VDD (or a floating node under ground) by the
+gate-drain coupling of a fast clock edge, not a steady level:
+- sampler_diff_bs, tt/-40/1.98: x (mi2n Vds) 2.207 V at 0.53 T, start of hold. ph1 falls, mi1 makes ckn
+  rise in ~50 ps, and ckn couples through mi2's Cgd (2 x 26.5 um, the PMOS in triode carries half its
+  channel charge to the drain) into x, which only mi2p holds at VDD: x peaks at VDD + 0.21 V before mi2n
+  pulls it down. Next: p - g (mpg |Vgd|, mnp2 |Vgd|) 2.120 V at 0.03 T, start of track: in hold p = VDD
+  and g = 0 by design, and the rising ph1 (driven by 12/24 um, itself 0.13 V over VDD) couples through
+  mpp/mnp1 into p before mnp1 pulls p down. ckn (mi2's gate) 2.114 V the same way.
+- sampler_diff_tg, fs/-40/1.98: clock-logic nodes: ck_b1 (ckb1's output, ckb2's gate) 2.121 V when the
+  NOR output ck_nb rises in 30 ps (ckb1 is 1/2 um, its load 4/8 um of gate); ph2 2.100 V; the NOR pull-up
+  stack midpoint ckna_m dips 0.11 V under ground while ph2 is high (xcknapb |Vgs|).
+
+### S4.2 Fix in the bootstrap cell (fullrate/sampler.py size_clkgen, BOOT_WI1P_SCALE)
+- ph1 driver (cka4) 12/24 -> 3/6 um in the bootstrap cell (the TG cell keeps 12/24: ph1 drives its
+  2 x 90 um NMOS). Its load here is the two loops' mi1 and mpp/mnp1 (about 90 um of gate); the slower
+  ph1 edge no longer lifts p. ph1 is not the sampling instant (ph1e is).
+- mi1p (ckn's pull-up) at mi1n's width, 26.5 -> 13.25 um: ckn rises more slowly at the start of hold
+  and mi2p holds x. ckn's fall at the start of track (x must rise before g) keeps the full NMOS.
+Iterations (noise off, worst device V; tt/27/1.8 | fs/-40/1.98): committed 2.018 | 2.227;
+mi1p 13.25 alone 1.988 (p-g) | 2.185; mi1p 6 2.026 | 2.226 (faster ph1, p-g worse); cka4 6/12 + mi1p
+13.25 1.942 | 2.135; cka4 3/6 + mi1p 13.25 (kept) 1.916 | 2.099 (then x and the NOR midpoint, 0.12 V).
+SNDR unchanged (noise off, 64 points): tt 93.8 -> 95.9, ff/125/1.62 89.5 -> 90.3, ss/125/1.62 90.4 ->
+89.1 dB.
+Tried and not kept: x without its pull-up mi2p (Abo-Gray's cascode source only pulled down): at the start
+of track md1 (gate VDD) then conducts g into x until x reaches VDD - Vth, the charge comes from Cb and
+bb falls to -0.59 V (mnp1 |Vgs| 2.39 V, mpp |Vds| 2.30 V at tt/27/1.8): worse. mi1n narrower (6, 3,
+1.5 um): the same mechanism through a late x rise (mnp1 |Vgs| 2.28..2.61 V).
+
+### S4.3 The TG at sf/-40/1.62 and ss/-40/1.62 (TG_NMODEL, TG_WP_SCALE)
+Mechanism: on-resistance of th_tgate's devices (Wn 90, Wp 233 um) against vin at 1 mV Vds (ngspice dc,
+bulk at the rails): sf/-40/1.62 14 Ohm (0.5 V), 45 (0.7 V), 155 (0.8 V), 185 Ohm (0.85 V), 137 (0.9 V); at
+ss/-40/1.62 it peaks at 222 Ohm (0.8 V); tt/27/1.8 stays 14..35 Ohm. With the body effect at 0.8 V the
+NMOS's Vth plus the lvt PMOS's |Vth| (0.75 V at sf/-40 before body effect) is about VDD: a conduction
+gap near the top of the 0.5-0.9 V swing. The track-mode lag Ron*Ch*dv/dt then varies with the signal:
+THD -47.7 dB (noise off), the SNDR is all distortion. Not the common mode (0.7 V is the spec's design
+vcm, shared with the op-amp; the bench keeps it).
+Fix: NMOS nfet_01v8_lvt (lower Vth closes the gap from below: sf Ron max 68 Ohm) and the PMOS at twice
+th_tgate's width, 466 um (closes it from above). SNDR, noise off, 64 points (sf/-40/1.62 | ss/-40/1.62):
+committed 47.7 | 50.2; lvt 59.9 | 52.1; lvt Wn 135 Wp 350 62.4 | 54.3; Wn 180 Wp 466 (standard NMOS)
+52.0 | 55.2; lvt Wn 135 Wp 466 63.0 | 56.7; lvt Wn 180 Wp 466 64.0 | 55.8; lvt Wn 90 Wp 600 63.2 | 61.8
+(but fs/-40/1.62 71.5 -> 68.7 against Wp 466); lvt Wn 90 Wp 466 (kept): ss/-40/1.62 58.8, fs/-40/1.62
+71.5, tt 95.7 dB. Layout: PMOS 40 fingers of 11.65 um (ten per unit).
+
+### S4.4 Result, 45 corners pre-layout, kT/C on (`make sampler`, FULLRATE_JOBS=2, 1141 s; with S4.6)
+| cell | row | before (worst, corner, failing) | after | limit | brief |
+|---|---|---|---|---|---|
+| sampler_diff_bs | sd_sndr dB | 68.6 ss/125/1.8, 0/45 | 68.3 ff/125/1.62, 0/45 (tt 71.1) | >= 54 | 54 |
+| sampler_diff_bs | sd_overstress V | 2.213 tt/-40/1.98, 30/45 | **2.106** ss/-40/1.98, **15/45** (every 1.98 V corner); 1.8 V corners <= 1.933, 1.62 V <= 1.773, tt 1.917 | <= 1.98 | none |
+| sampler_diff_bs | sd_cm_rej dB | 91.7 | 93.9 tt/27/1.8 | >= 45 | none |
+| sampler_diff_tg | sd_sndr dB | 47.6 sf/-40/1.62, 2/45 | 58.5 ss/-40/1.62, 0/45 (tt 71.8) | >= 54 | 54 |
+| sampler_diff_tg | sd_overstress V | 2.120 fs/-40/1.98, 15/45 | **2.118** fs/-40/1.98, **15/45** (every 1.98 V corner); 1.8 V corners <= 1.936, 1.62 V <= 1.759, tt 1.922 | <= 1.98 | none |
+| sampler_diff_tg | sd_cm_rej dB | 81.9 | 89.0 ff/-40/1.98 | >= 45 | none |
+Phase order right at 45/45 for both cells. kT/C static check (256 samples, tt): held std / sqrt(2) x
+.noise 0.962 (bs) / 0.962 (tg), against sqrt(2kT/C) 0.878 / 0.879: PASS.
+The worst device at the 1.98 V corners is x of the bootstrap loop (mi2n |Vds|, 0.10..0.13 V over) or
+the clock logic (ck_b1 0.12..0.14 V over VDD, the NOR stack midpoint 0.10..0.12 V under ground).
+
+### S4.5 Why sd_overstress stays red at the 1.98 V corners (told plainly, limit unchanged)
+At these corners the supply equals the limit, so any node that overshoots VDD by any amount fails the
+row. A static CMOS inverter whose input rises while its output is high always overshoots: the input's
+Cgd current can only return to VDD through the output PMOS once the node is above VDD, and the NMOS
+conducts only after the input passes Vth. Measured with a plain fanout-4 inverter chain (1/2, 4/8,
+16/32, 64/128 um, nfet_01v8 L 0.15, pfet_01v8_lvt L 0.35, with junction areas) at fs/-40/1.98: the
+stage outputs overshoot VDD by 62 / 58 / 68 mV with a 0.2 ns input edge, 15 / 31 / 54 mV at 1 ns and
+5 / 19 / 41 mV at 3 ns (the inner stages make their own edges). So no clocked CMOS sampler meets
+"<= 1.98 V" at a 1.98 V supply with this definition; the rows stay in reports/unmet.yaml at the 15
+corners with supply 1.98 V (0.10..0.14 V over). Whether the definition should exclude transient
+excursions of a node past its own rail, or the rating be held at a supply-relative figure, is a change
+of the row and needs the owner's written engineering reason; it is not made here.
+
+### S4.6 Post-layout: the hold switch S3 (W3 in fullrate/sampler.py), 4 -> 16 um
+The TG cell's post-layout FFT at its worst pre-layout corner, ss/-40/1.62 (not one of the three short
+corners; run beside them with the same trnoise amplitude): 43.3 dB against 58.3 pre-layout (limit 54),
+sf/-40/1.62 60.9 against 61.6. Noise off: 43.2 dB, THD -43.2 dB. Located by editing the extracted
+netlist (diagnosis only, noise off): extracted resistors shorted 43.1 dB, supply resistors shorted 43.3,
+all top-level extracted capacitors removed 56.6; removing only those on the a nodes 50.9, on out 48.1,
+on the inputs 45.1 (the capacitance adds up, no single coupling); TG junction areas added to the
+schematic 58.3 (not the cause). Waveforms: after ph2 rises, a settles to vcm with tau about 2 ns
+post-layout (0.4 ns in the schematic); S3 at 4 um has 2.7 kOhm at ss/-40/1.62 (ngspice op, source at
+vcm, gate at VDD), so the sample's residue on a at the read instant, through the nonlinear junctions on
+a, is the distortion. Four S3 in parallel in the extracted netlist: 56.1 dB. Kept: S3 16 um in both
+cells (4 fingers of 4 um; both layouts DRC 0 Magic / 0 KLayout, LVS match with properties, guard rings
+pass). Re-extracted, noise off: sampler_diff_tg ss/-40/1.62 56.7 dB post (58.8 pre), THD -56.9 dB;
+sampler_diff_bs ss/125/1.62 71.4 post (90.7 pre).
+`make sampler-post` (3 short corners, kT/C on, same trnoise amplitude pre and post; layouts Magic DRC 0,
+KLayout DRC 0, LVS match with properties, guard rings pass; bs 29 275 um2 721 C / 220 R, tg 13 536 um2
+449 C / 148 R), post-layout SNDR (pre) against >= 54 dB, brief 54: sampler_diff_bs tt 70.1 (70.4),
+ss/125/1.62 68.1 (70.1), ff/-40/1.98 72.8 (74.1); sampler_diff_tg tt 72.3 (71.8), ss/125/1.62 66.5
+(69.3), ff/-40/1.98 72.8 (73.1). The TG at its worst corners, post-layout beside pre (post_study at those
+corners): ss/-40/1.62 55.8 (58.4) dB, sf/-40/1.62 60.8 (61.6) dB: met, 1.8 dB margin post-layout.
+The post-layout decks carry no device-rating probes (extracted device names), so sd_overstress is a
+schematic figure only.
+Tests run: tests/test_sampler.py (10 passed; the kit-device check now also admits nfet_01v8_lvt, the
+TG's NMOS), tests/test_sampler_layout.py (4 passed).
+For the list of figures not yet met (reports/unmet.yaml, regenerated by the full run): sampler_diff_tg
+sd_sndr no longer fails; sampler_diff_bs sd_overstress fails at the 15 corners with supply 1.98 V only
+(the 15 at 1.8 V now pass); sampler_diff_tg sd_overstress unchanged in its corners (15, all 1.98 V).
