@@ -32,7 +32,7 @@ Xdut vinp vinn outp outn vcm clk vdd vss {{ cell }}
 .control
 {% if mc_samples %}
 * mismatch Monte Carlo: sample k redraws every instance with setseed seed+1+k, mc_source
-{% for k in range(mc_samples) %}
+{% for k in range(mc_first, mc_first + mc_samples) %}
 setseed {{ seed + 1 + k }}
 mc_source
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}

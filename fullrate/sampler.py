@@ -201,7 +201,7 @@ def fft_job(spec: dict, sizes: dict, sw: str, corner: dict, tag: str = "", noise
     devs = [] if extracted else th.cell_devices(Path(cell_path).read_text(), PINS, PINS)
     ctx.update(pwl_cm=False, vpp=h["amplitude_vpp"] if vpp is None else vpp, cycles=h["cycles"], npts=h["npts"],
                fin=h["cycles"] / h["npts"] * h["fs"], noise_na=noise_na, noise_nt=NT_SAMPLER,
-               seed=spec["seed"] if seed is None else seed, mc_samples=0, sample_times=times, devices=devs,
+               seed=spec["seed"] if seed is None else seed, mc_samples=0, mc_first=0, sample_times=times, devices=devs,
                rel_from=T, tstep=10e-12, tstop=times[-1] + 0.1e-9, maxstep=100e-12,
                probe=not extracted, t_probe=N_LEAD * T)
     deck = d / f"{name}.spice"
@@ -211,18 +211,19 @@ def fft_job(spec: dict, sizes: dict, sw: str, corner: dict, tag: str = "", noise
 
 def cm_job(spec: dict, sizes: dict, sw: str, corner: dict, mc_samples: int, tag: str = "",
            cell_file: Path | None = None, vdiff: float = 0.0, cm_step: float = CM_STEP,
-           mismatch: bool = True) -> tuple[sim.Job, dict]:
+           mismatch: bool = True, first: int = 0) -> tuple[sim.Job, dict]:
     """Input common-mode step (vdiff differential held constant) with per-instance mismatch: held
     differential and common-mode output before (end of hold 2) and after (end of hold 4) the step,
-    for mc_samples mismatch draws (seeds seed+1..seed+N)."""
+    for mc_samples mismatch draws (seeds seed+1+first .. seed+first+N: every sample seeds itself, so a
+    run split in chunks gives the same samples)."""
     cname = corner_name(corner)
-    name = f"sdcm_{sw}_{cname}{('_' + tag) if tag else ''}"
+    name = f"sdcm_{sw}_{cname}{('_' + tag) if tag else ''}{f'_k{first}' if first else ''}"
     d = sim.prepare_dir(SDIR / name)
     cell_path = cell_file or render_cell(sw, sizes, d / f"{CELL[sw]}.spice")
     ctx = _base_ctx(spec, corner, CELL[sw], cell_path, mismatch=mismatch)
     T = ctx["period"]
     ctx.update(pwl_cm=True, vdiff=vdiff, cm_step=cm_step, t_step=3 * T + 0.5e-9, t_before=3 * T - T_READ,
-               t_after=5 * T - T_READ, noise_na=0.0, seed=spec["seed"], mc_samples=mc_samples,
+               t_after=5 * T - T_READ, noise_na=0.0, seed=spec["seed"], mc_samples=mc_samples, mc_first=first,
                tstep=10e-12, tstop=5 * T, maxstep=25e-12)
     deck = d / f"{name}.spice"
     render("benches/sampler_fft.spice.j2", out=deck, **ctx)
@@ -301,8 +302,9 @@ def run_study(spec: dict, sizes: dict, corners: list[dict], switches=SWITCHES, n
 
 def cm_metrics(values: dict, n: int, step: float = CM_STEP) -> dict:
     """Rejection = step / |change of the held differential voltage|, worst over the samples (dB)."""
-    dd = np.array([values[f"db{k}"] - values[f"da{k}"] for k in range(n)])
-    dc = np.array([values[f"cb{k}"] - values[f"ca{k}"] for k in range(n)])
+    g = lambda key: values.get(key, float("nan"))      # a sample no deck printed is missing, not skipped
+    dd = np.array([g(f"db{k}") - g(f"da{k}") for k in range(n)])
+    dc = np.array([g(f"cb{k}") - g(f"ca{k}") for k in range(n)])
     if not (np.all(np.isfinite(dd)) and np.all(np.isfinite(dc))):
         raise RuntimeError("common-mode bench: missing samples")
     worst = float(np.max(np.abs(dd)))
@@ -310,22 +312,30 @@ def cm_metrics(values: dict, n: int, step: float = CM_STEP) -> dict:
             "dvd_sigma": float(dd.std(ddof=1)) if n > 1 else 0.0, "cm_gain": float(np.mean(dc)) / step, "n": n}
 
 
+CM_CHUNK = 8     # samples per CM-step deck: the chunks of one corner run on the workers side by side
+
+
 def cm_study(spec: dict, sizes: dict, corners: list[dict], mc_samples: int, switches=SWITCHES,
              quiet: bool = False, cell_files: dict | None = None, tag: str = "") -> dict:
-    jobs = {(s, corner_name(c)): cm_job(spec, sizes, s, c, mc_samples, tag=tag,
-                                        cell_file=(cell_files or {}).get(s))[0]
-            for s in switches for c in corners}
+    jobs = {(s, corner_name(c), k0): cm_job(spec, sizes, s, c, min(CM_CHUNK, mc_samples - k0), tag=tag,
+                                            cell_file=(cell_files or {}).get(s), first=k0)[0]
+            for s in switches for c in corners for k0 in range(0, mc_samples, CM_CHUNK)}
     rr = sim.run_all(list(jobs.values()), quiet=quiet)
     out = {}
-    for k, j in jobs.items():
-        r = rr[j.name]
-        if not r.ok:
-            out[k] = {"ok": False, "error": r.error, "deck": j.name}
-            continue
-        try:
-            out[k] = {"ok": True, "deck": j.name, **cm_metrics(r.values, mc_samples)}
-        except RuntimeError as e:
-            out[k] = {"ok": False, "error": str(e), "deck": j.name}
+    for s in switches:
+        for c in corners:
+            k = (s, corner_name(c))
+            parts = [(j, rr[j.name]) for (s2, cn, _k0), j in jobs.items() if (s2, cn) == k]
+            bad = [(j, r) for j, r in parts if not r.ok]
+            deck = parts[0][0].name
+            if bad:
+                out[k] = {"ok": False, "error": bad[0][1].error, "deck": bad[0][0].name}
+                continue
+            values = {n: v for _j, r in parts for n, v in r.values.items()}
+            try:
+                out[k] = {"ok": True, "deck": deck, **cm_metrics(values, mc_samples)}
+            except RuntimeError as e:
+                out[k] = {"ok": False, "error": str(e), "deck": deck}
     return out
 
 
@@ -670,13 +680,18 @@ def study(spec: dict, corners: list[dict], post_corners: list[dict] | None = Non
     for check.finish, failed deck names)."""
     import shutil
     sizes = size_sampler(spec)
-    res = run_study(spec, sizes, corners)
-    cm = cm_study(spec, sizes, short_corners(spec), spec["montecarlo"]["short_samples"])
-    lay_st, post = {}, {}
-    if post_corners:
-        lay_st = layout_cells(spec, sizes)
-        post = post_study(spec, sizes, post_corners, lay_st)
-    ktc = [ktc_static(spec, sizes, s) for s in SWITCHES]
+
+    def layout_post():
+        if not post_corners:
+            return {}, {}
+        lay = layout_cells(spec, sizes)
+        return lay, post_study(spec, sizes, post_corners, lay)
+    # independent parts side by side on the shared workers (a deck two of them share runs once)
+    res, cm, (lay_st, post), ktc = sim.side_by_side(
+        lambda: run_study(spec, sizes, corners),
+        lambda: cm_study(spec, sizes, short_corners(spec), spec["montecarlo"]["short_samples"]),
+        layout_post,
+        lambda: [ktc_static(spec, sizes, s) for s in SWITCHES])
     rows = table_rows(spec, res, cm, post)
     label = label or f"{len(corners)} corners"
     write_report(spec, sizes, res, cm, label)

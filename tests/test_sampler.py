@@ -134,3 +134,20 @@ def test_static_ktc(sz, noise, expect):
     r = sd.ktc_static(s, p, "bootstrap", noise=noise)
     assert r["verdict"] == expect, r
     assert 0.9 < r["gain"] < 1.0
+
+
+def test_cm_chunks_give_the_same_samples(sz, monkeypatch):
+    """The CM-step Monte Carlo split into decks of CM_CHUNK samples reproduces one deck of all of them
+    (each sample seeds itself); planted: chunks that restart the seeds are caught."""
+    s, p = sz
+    run = lambda tag: sd.cm_study(s, p, [TT], 8, ("tgate",), quiet=True, tag=tag)[("tgate", "tt_27C_1p80V")]
+    monkeypatch.setattr(sd, "CM_CHUNK", 8)
+    whole = run("chunk8")
+    monkeypatch.setattr(sd, "CM_CHUNK", 3)
+    parts = run("chunk3")
+    assert whole["ok"] and parts["ok"]
+    assert parts["dvd_worst"] == whole["dvd_worst"] and parts["dvd_sigma"] == whole["dvd_sigma"]
+    real = sd.cm_job
+    monkeypatch.setattr(sd, "cm_job", lambda *a, first=0, **k: real(*a, first=0, **{**k, "tag": k["tag"] + f"p{first}"}))
+    planted = run("chunk3p")
+    assert not planted["ok"] and "missing samples" in planted["error"]
