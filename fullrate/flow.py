@@ -80,9 +80,9 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     def hold_path() -> int:
         # the front ends (switch + central op-amp) laid out, extracted, hold-path FFT at the short corners;
         # the hold-path error budget (diagnostic, no rows); the flip-around hold with the central op-amp
-        st = postlayout.hold_post(spec)["exit"]
-        holdpath.main(args)
-        return flip_check(spec, args) or st
+        a, _b, c = sim.side_by_side(lambda: postlayout.hold_post(spec)["exit"], lambda: holdpath.main(args),
+                                    lambda: flip_check(spec, args))
+        return a or c
 
     def sampler() -> int:
         return sampler_check(spec, all_corners(spec), short_corners(spec), "sampler (45 corners, post-layout at 3)")
