@@ -309,7 +309,18 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     cl_eff = cl + wl6 * l6 * n6["cdb_per_um"] + m7 * max(wl_unit * LS, UNIT_P_MIN_W) * ps["cdb_per_um"]
     p2 = D.miller_p2(gm6, c1, cl_eff, cc)
     h["rz_miller"] = D.rz_miller(gm6, cl, cc)
-    h["rz"] = 1.0 / gm6 + 1.0 / (cc * p2)
+    h["rz_cancel"] = 1.0 / gm6 + 1.0 / (cc * p2)
+    # (a), (b): Rz = k_rz x the cancelling value (design.k_rz for the res_high_po Rz of (a),
+    # design.k_rz_track for (b)'s triode M8; default 1). With M6 at L = 0.35 um the measured PM at the hot
+    # corners peaks above the relation's Rz, and the zero moved below p2 lifts the loop gain near the
+    # crossing (GBW at the cold corner) while Cc/CL buys the phase back (design-log, issue 15 session 4)
+    k_rz = 1.0
+    if topo == "a":
+        k_rz = float(d.get("k_rz", 1.0))
+    elif topo == "b":
+        k_rz = float(d.get("k_rz_track", d.get("k_rz", 1.0)))
+    h["k_rz"] = k_rz
+    h["rz"] = k_rz * h["rz_cancel"]
     h["p2_hz"] = p2 / (2 * math.pi)
 
     dv: dict = {}
@@ -331,6 +342,19 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     dv["M3"] = {**unit, "m": m3}
     dv["M7"] = {**unit, "m": m7}
     dv["MB3"] = dv["MB4"] = dict(unit)
+    # (a), (b): the beta multiplier's PMOS mirror MB3/MB4 at design.l_bias_mirror, same W/L (same Vov):
+    # its Vt mismatch sets the bias current's sigma (sigma(I)/I ~ gm/Id sigma(dVt) times the cell's gain
+    # from the MB3:MB4 ratio to I), and the tail, output and Rz-tracking currents all copy that current:
+    # the GBW and slew sigma under mismatch (design-log, issue 15 session 4). Area x (LBM/LS)^2.
+    # W at LBM from an ngspice width sweep so that |Vgs| at i_unit equals the unit's at LS: M3, M7 (and
+    # MB5) then copy i_unit 1:1 (a same-W/L scaling gave them +15 %: Vth and lambda depend on L).
+    LBM = float(d.get("l_bias_mirror", LS)) if topo in "ab" else LS
+    if LBM != LS:
+        swu = wsweep(spec, d["pmos"], LS, i_unit, sign=-1)
+        swb = wsweep(spec, d["pmos"], LBM, i_unit, sign=-1)
+        wb = _w_for(swb, swb["vgs"], _at(swu, swu["vgs"], unit["w"]))
+        h.update(vsg_unit=_at(swu, swu["vgs"], unit["w"]), w_bias_mirror=wb)
+        dv["MB3"] = dv["MB4"] = mos(wb, LBM, nf=max(1, math.ceil(wb / SOURCE_FINGER_MAX - 1e-9)))
     dv["CC"] = mim(cc)
 
     # 7. beta multiplier: diode MB1 at the mirror Vdsat and L_bias, K = 4, RB from the relation
@@ -342,7 +366,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     h.update(wl_b1=wlb1, rb_hand=rb)
     dv["MB1"] = mos(wlb1 * LB, LB)
     dv["MB2"] = {**dv["MB1"], "m": 4}
-    rb, cal = calibrate_rb(spec, dv["MB1"], unit, rb, i_unit)
+    rb, cal = calibrate_rb(spec, dv["MB1"], dv["MB3"], rb, i_unit)
     h.update(cal)
     h["rb"] = rb
     dv["RB"] = res_high_po(rb)

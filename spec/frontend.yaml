@@ -199,7 +199,13 @@ design:
     l_mirror: 1.5        # um, the mirror's mismatch is half the offset sigma (design-log 19)
     l_source: 1.25       # um, PMOS current sources M3, M7, MB3..MB5: lambda 0.12/V at 1 um made the bias current
                          # +15 % over the supply range and cost gain at fs/125 (design-log 16)
-    cc_over_cl: 0.28     # with gbw_design: 5 tail units, 21 output units (design-log 19)
+    l_bias_mirror: 2.5   # um, beta-multiplier PMOS MB3/MB4 (W for the unit's Vsg): their Vt mismatch made 2/3 of
+                         # the bias current's 6.8 % sigma, hence of the GBW and slew sigma (design-log 23)
+    l_m6: 0.35           # um, M6: its gate is most of C1 at n5; 0.5 -> 0.35 um +5..7 deg PM at 125 C (design-log 24)
+    power_budget: 0.82e-3  # W at 1.8 V: GBW, slew at sf/-40/1.62 under mismatch; worst current 555 uA (design-log 26)
+    cc_over_cl: 0.42     # with k_rz: PM at 125 C with layout margin against GBW at sf/-40 (design-log 25)
+    k_rz: 1.377          # (a) Rz over the p2-cancelling value (design-log 25)
+    k_rz_track: 1.2      # (b) M8's Rz over the same value (design-log 25)
     vdsat:
       input: 0.09        # V, pair area for the offset row against the PM the pair's gate costs (design-log 19)
       bias: 0.12         # V, beta-multiplier diode MB1, apart from the mirror's (design-log 17)
