@@ -62,6 +62,7 @@ R = dict(
     ring_gap=iu(0.70),   # content to ring inner edge
     group_gap=iu(3.00),  # ring outer edge to next ring (covers nwell spacing)
     trunk_gap=iu(1.50),  # ring outer edge to first trunk
+    trunk_sep=iu(1.00),  # between two trunks sharing a column (metal3 0.3 um space, with margin)
     m4_w=iu(0.60),
     capm11=iu(1.34 + 0.10),  # mimcap to unrelated metal3 (capm.11) plus margin
 )
@@ -473,11 +474,34 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
             chans_of[n] = chans_of.get(n, 0) + 1
     ring_nets = {g["net"] for g in art.groups}
     trunk_nets = sorted(n for n in chans_of if chans_of[n] > 1 or n in pins or n in ring_nets)
+    # placement `trunk_order`: these nets' trunks first (nearest the cell: the shortest tracks), in this
+    # order, the rest alphabetical; a quiet net listed between two high-impedance nodes keeps their
+    # trunks from running side by side over the cell's height (opamp_a/b: n5, vss, n4)
+    first = [n for n in place.get("trunk_order", []) if n in trunk_nets]
+    trunk_nets = first + [n for n in trunk_nets if n not in first]
     missing = [p for p in pins if p not in chans_of]
     if missing:
         raise RuntimeError(f"ports without any device pin: {missing}")
     x_left = art.bbox[0] - R["trunk_gap"]
-    trunk_x = {n: x_left - i * R["trunk_pitch"] - R["trunk_w"] // 2 for i, n in enumerate(trunk_nets)}
+    # trunk columns: a net takes the column nearest the cell whose trunks it does not overlap in y (its
+    # trunk spans its tracks' y, at least 2 um; metal3 spacing and the via pads kept apart by trunk_sep),
+    # so nets confined to different shelves share a column and the trunk band stays narrow (area row)
+    span: dict[str, list[int]] = {n: [] for n in trunk_nets}
+    for ch in channels:
+        for n in {p[0] for p in ch["pins"]}:
+            if n in span:
+                span[n].append(ch["track_y"][n])
+    cols: list[list[tuple[int, int]]] = []
+    trunk_x = {}
+    for n in trunk_nets:
+        y1 = min(span[n]) - R["via2"] // 2
+        y2 = max(max(span[n]) + R["via2"] // 2, y1 + iu(2.0))
+        lo, hi = y1 - R["trunk_sep"], y2 + R["trunk_sep"]
+        k = next((i for i, c in enumerate(cols) if all(hi <= a or lo >= b for a, b in c)), len(cols))
+        if k == len(cols):
+            cols.append([])
+        cols[k].append((y1, y2))
+        trunk_x[n] = x_left - k * R["trunk_pitch"] - R["trunk_w"] // 2
     trunk_y: dict[str, list[int]] = {n: [] for n in trunk_nets}
     m4_wires: list = []  # (net, box, group) of the metal4 wires from `beside` groups to their trunks
 
