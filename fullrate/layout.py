@@ -483,9 +483,11 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
     if missing:
         raise RuntimeError(f"ports without any device pin: {missing}")
     x_left = art.bbox[0] - R["trunk_gap"]
-    # trunk columns: a net takes the column nearest the cell whose trunks it does not overlap in y (its
-    # trunk spans its tracks' y, at least 2 um; metal3 spacing and the via pads kept apart by trunk_sep),
-    # so nets confined to different shelves share a column and the trunk band stays narrow (area row)
+    # trunk columns: one per net; with placement `share_trunks: true`, a net takes the column nearest the
+    # cell whose trunks it does not overlap in y (its trunk spans its tracks' y, at least 2 um; trunk_sep
+    # keeps metal3 spacing with the via pads), so nets confined to different shelves share a column and
+    # the trunk band stays narrow (opamp_a/b: the area row)
+    share = bool(place.get("share_trunks"))
     span: dict[str, list[int]] = {n: [] for n in trunk_nets}
     for ch in channels:
         for n in {p[0] for p in ch["pins"]}:
@@ -497,7 +499,8 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
         y1 = min(span[n]) - R["via2"] // 2
         y2 = max(max(span[n]) + R["via2"] // 2, y1 + iu(2.0))
         lo, hi = y1 - R["trunk_sep"], y2 + R["trunk_sep"]
-        k = next((i for i, c in enumerate(cols) if all(hi <= a or lo >= b for a, b in c)), len(cols))
+        k = next((i for i, c in enumerate(cols) if all(hi <= a or lo >= b for a, b in c)), len(cols)) \
+            if share else len(cols)
         if k == len(cols):
             cols.append([])
         cols[k].append((y1, y2))

@@ -80,3 +80,60 @@ def test_metal4_over_mim_refused(tmp_path):
         [dict(g, beside="cap") if g["name"] == "gb" else g for g in p["groups"][1:3]]
     with pytest.raises(ValueError, match="MIM cap"):  # gb's wires would cross the cap group
         layout.generate("shelf3", NET, p, tmp_path)
+
+
+def _columns(info):
+    """{trunk x: [(y1, y2), ...]} from a layout.json."""
+    cols: dict = {}
+    for r in info["routes"].values():
+        t = r.get("trunk")
+        if t:
+            cols.setdefault(round(t[0], 3), []).append((t[1], t[3]))
+    return cols
+
+
+def _shared(tmp_path, name):
+    """shelf3 with placement share_trunks: true, built and checked (no extraction)."""
+    import yaml
+    p = layout.load_placement(PLACE)
+    p["share_trunks"] = True
+    f = tmp_path / "shared.place.yaml"
+    f.write_text(yaml.safe_dump(p))
+    st = verify.build_cell("shelf3", NET, f, out=tmp_path / name, pex=False)
+    return st, json.loads((Path(st["dir"]) / "layout.json").read_text())
+
+
+def test_trunks_share_columns_apart_in_y(clean, tmp_path):
+    """share_trunks: nets whose trunks do not overlap in y share a column (narrower trunk band); within a
+    column the trunks keep trunk_sep apart, and the cell stays DRC and LVS clean. Without the key (the
+    clean fixture) every net has its own column."""
+    assert all(len(v) == 1 for v in _columns(clean[1]).values())
+    st, info = _shared(tmp_path, "shared")
+    cols = _columns(info)
+    assert any(len(v) > 1 for v in cols.values()), cols
+    assert len(cols) < len(_columns(clean[1]))
+    sep = layout.R["trunk_sep"] / 1000 - 1e-6
+    for v in cols.values():
+        v = sorted(v)
+        for (a1, a2), (b1, b2) in zip(v, v[1:]):
+            assert b1 - a2 >= sep, (v, sep)
+    assert st["drc_magic"]["count"] == 0 and st["drc_klayout"]["count"] == 0, st
+    assert st["lvs"]["match_uniquely"], st["lvs"]
+
+
+def test_trunk_overlap_in_one_column_fails_lvs(tmp_path, monkeypatch):
+    """Planted fault: a negative trunk_sep puts every trunk in one column, overlapping: the shorted
+    nets fail LVS (so the shared layout's match is not vacuous)."""
+    monkeypatch.setitem(layout.R, "trunk_sep", -layout.iu(1000.0))
+    st, info = _shared(tmp_path, "short")
+    assert len(_columns(info)) == 1
+    assert not st["lvs"]["ok"], st["lvs"]
+
+
+def test_trunk_order_puts_net_nearest(tmp_path):
+    """placement trunk_order: the listed net's trunk is the one nearest the cell (largest x)."""
+    p = layout.load_placement(PLACE)
+    p["trunk_order"] = ["vss"]
+    info = layout.generate("shelf3", NET, p, tmp_path / "gen")
+    xs = {n: r["trunk"][0] for n, r in info["routes"].items() if r.get("trunk")}
+    assert max(xs, key=xs.get) == "vss", xs

@@ -597,3 +597,90 @@ From 10 / 10 failing cells at the nine probe corners (bench common mode 0.70 V) 
 area (19) and the GBW/slew at sf/-40/1.62 through the tail current; tried at the end and worse: power
 0.80 mW (more current raises the crossing: PM (b) ss/125/1.62 57.2 deg), mirror overdrive 0.14 V (PM
 passes, gain fs/125/1.62 58.8 dB). Not signed off: reports/signoff.yaml unchanged.
+
+### Session 4: the bias current's mismatch, M6's length, Rz against Cc/CL, and the layouts' area (23-27)
+Method as in 13-22: a driver under build/exp (not committed) sized a spec variant, rendered (a), (b) and ran
+op, loopgain, step, outrange at tt/27/1.8, ss/125/1.62, ss/125/1.98, fs/125/1.62, fs/125/1.98,
+sf/-40/1.62, fs/-40/1.62, with the Monte Carlo decks of fullrate/montecarlo.py (32 samples, `_mm`) at
+sf/-40/1.62 and ss/125/1.62 where stated. Start: the committed spec of 22 (figures there).
+
+### 23. Source of the GBW and slew sigma: the beta multiplier's PMOS mirror (design.l_bias_mirror: 2.5 um)
+An op-point Monte Carlo (64 samples, sf_mm/-40 C/1.62 V, one `op` per sample reading the devices'
+currents) of the committed (a): bias current I(MB1) sigma 6.75 %, tail I(M3) 5.94 %, I(M7) 5.78 %,
+gm1 5.08 %, tail/bias ratio only 2.51 %. So the GBW sigma (6.2 % there) and the slew sigma (6.0 %) follow
+the bias current itself, not Rz (21 named Rz's mismatch; Rz does move the GBW, see 25, but its
+resistor's mismatch is small). Attribution by 4x-area variants (W and L x2, same W/L) of one pair of
+devices at a time, bias-current sigma: MB1/MB2 6.14 %, RB 6.67 %, MB3/MB4 4.67 %: in variance, MB3/MB4
+give 5.6 % (the PMOS mirror's Vt mismatch, gm/Id about 15 /V at 0.10 V overdrive, times the cell's gain
+from the MB3:MB4 ratio to I), MB1/MB2 3.2 %, RB none.
+Relation kept in sizing.size_opamp: MB3/MB4 at design.l_bias_mirror (2.5 um, 4x the gate area) with W
+from an ngspice width sweep (sizing.wsweep) such that |Vgs| at the unit current equals the 1.25 um
+unit's, so M3, M7, MB5 still copy the unit 1:1 (a plain same-W/L scaling gave them +15 % current: Vth
+and lambda depend on L). Measured (op MC, same 64 seeds): bias 6.75 -> 4.60 %, tail 5.94 -> 4.61 %,
+gm1 5.08 -> 3.89 %. The longer mirror also has less lambda: the corner spread of the supply current fell
+(fs/125/1.98 533 -> 525 uA, sf/-40/1.62 296 -> 319 uA at the same tt current, +4 %).
+
+### 24. M6 at L = 0.35 um (design.l_m6: 0.35)
+Relation: C1 (n5) is mostly M6's gate, (W/L)6 L6^2 Cox at the same Vgs: 0.5 -> 0.35 um takes C1 down by
+about 1.4x; the n5 pole (Rz with C1) and p2 move up. Measured (a) at 22's other keys: PM ss/125/1.62
+59.86 -> 64.50, ss/125/1.98 59.72 -> 65.41, fs/125/1.98 60.79 -> 66.77 deg; (b) ss/125/1.98
+57.96 -> 64.02 deg; cost: DC gain fs/125/1.62 61.00 -> 60.53 dB (limit 60), GBW sf/-40/1.62
+101.8 -> 99.8 MHz. 0.42 um gave 62.5 deg. Shorter is not possible in this flow: the device
+characterisation runs both models at every length and the lvt PMOS has no bin below 0.35 um.
+Other PM levers measured at the same point (a, loop gain only): mirror L 1.0 +5.3 deg but the offset's
+mirror term x1.5; mirror L 2.0 -3.0 deg; pair width x0.5 +10 deg but GBW -19 % and the offset;
+Cc/CL 0.35 +2.4 deg, GBW -5 %.
+
+### 25. Rz above the cancelling value, bought back with Cc/CL (design.k_rz 1.377, k_rz_track 1.2; cc_over_cl 0.42)
+With M6 at 0.35 um the relation Rz = 1/gm6 + 1/(Cc |p2|) (zero on the computed p2) no longer sits at
+the measured optimum. Rz sweep on (a) (RZ length x, Cc/CL 0.26; GBW sf/-40/1.62, PM worst of ss/125):
+x0.85 112.5 MHz / 59.96 deg, x1.0 117.3 / 61.62, x1.15 123.4 / 62.51, x1.3 131.1 / 61.46, x1.5
+144.6 / 57.1, x1.8 172.6 / 45.5. A zero moved below p2 lifts the loop gain near the crossing (GBW up
+at every corner), and a larger Cc then trades that GBW back for phase: (Cc/CL, Rz x) = (0.30, 1.2):
+GBW min 130.8 MHz, PM min 61.1; (0.32, 1.3): 125.4, 64.5; (0.36, 1.4): 136.5, 61.6; (0.40, 1.5):
+123.5, 67.7; with the mirror back at 1.5 um and 0.82 mW (26): (0.42, 1.5): 123.4 MHz, 68.6 deg;
+(0.44, 1.6): 144.8 MHz, 61.0 deg and settling 20.0 ns at sf/-40 (the doublet). Kept (0.42, 1.5 x the
+length) = design.k_rz 1.377 x the relation's Rz (1537 Ohm): Rz is now k_rz (1/gm6 + 1/(Cc |p2|)) in
+sizing.size_opamp. Cc/CL 0.42 also sets 7 tail units (the pair's gm1 target rises with Cc): W1
+93 -> 138 um at 0.09 V, the offset's pair term falls and gm4/gm1 with it (offset sigma 1.94 -> 1.38 mV).
+(b): the triode M8 tracks 1/gm6, so its Rz moves with the corner differently; its own factor,
+design.k_rz_track (M8's W from the tt calibration at k x Rz): 1.0: PM 63.45 deg, settle sf/-40 25.2 ns;
+1.2: 66.07 deg, 19.52 ns; 1.3: 63.89, 19.76 (with vdsat.rz 0.20; 0.28 was not better: 63.72 deg at
+fs/125/1.62). Kept 1.2.
+(b)'s rising step at sf/-40/1.62 stays the slowest edge (19.3 ns, a: 15.75): the step's top (0.85 V)
+is above that corner's input window (0.76 V, 15) and M3 leaves saturation; while slewing M8 limits
+the current into Cc (18).
+
+### 26. Power 0.775 -> 0.82 mW (design.ab.power_budget)
+Relation: slew and gm1 follow the tail current, the current row the worst corner (fs/125/1.98, 1.27x
+tt after 23). Measured at 25's point (Cc/CL 0.40): (a) GBW sf/-40/1.62 117.7 -> 124.9 MHz, slew
+59.0 -> 62.0 V/us, settle 18.1 -> 17.2 ns, worst current 524 -> 555 uA (limit 600); (b) 573 uA.
+
+### 27. Layouts of this sizing (layout/opamp_a.yaml, opamp_b.yaml, fullrate/layout.py)
+First placement (22's rows with MB3/MB4 interleaved as a sixth pmos row): 17085 (a) / 18155 (b) um2,
+over the 15000 um2 row: the MB row (L = 2.5 um) set the pmos group's width and MS1 stuck out beside the
+pair. Changes, area (a) / (b):
+- pmos group 7 units wide: M3 x7; MB3/MB4 as two units each, cross-coupled over two rows beside M7
+  units (common centroid of the bias mirror); M7 x19 (and MB5 for b); MS1 in the pair's vdd ring (same
+  body): 14456 / 15434 um2.
+- trunk columns shared (layout.plan): a net takes the column nearest the cell whose trunks it does not
+  overlap in y (trunk_sep 1.0 um between two trunks in one column), so the bias nets of the nmos shelf
+  and the pair's nets share columns: 14035 / 14779 um2. Test: tests/test_layout_shelves.py (shared
+  columns in the clean cell with LVS match; planted fault: a negative trunk_sep puts every trunk in one
+  column, LVS fails).
+- placement `trunk_order: [n5, vss, n4]`: n5 and n4 nearest the cell with vss between them (20's 9 fF
+  of n4 to n5). Measured effect on PM after extraction: (a) ss/125/1.62 62.57 -> 62.68 deg, i.e. the
+  trunk adjacency was not where the ~6 deg goes in this sizing; not pursued further.
+Both: DRC 0 in Magic and KLayout, netgen LVS unique match with properties, guard rings pass. KLayout
+with the kit deck's floating_met check on (`-rd floating_met=1`, run by hand on the flow's GDS, not in
+fullrate/verify.py): 0 items on both; the same run on a copy with one unconnected met2 rectangle added
+reports 1 item (m2.x), so the check was active.
+Post-layout (`python -m fullrate layout --topologies ab`), pre / post:
+| corner | (a) PM deg | (a) GBW MHz | (b) PM deg | (b) GBW MHz | limit |
+|---|---|---|---|---|---|
+| tt/27/1.8 | 72.7 / 66.1 | 149.4 / 135.8 | 70.3 / 64.6 | 133.3 / 121.6 | PM >= 60, GBW >= 100 |
+| ss/125/1.62 | 68.7 / 62.7 | 128.0 / 116.2 | 66.7 / 60.9 | 130.2 / 117.9 | |
+| ff/-40/1.98 | - / 65.9 | - / 172.6 | - / 65.7 | - / 134.9 | |
+Post-layout, every row at the three corners: (a) 9/9 (gain 63.9 dB, out range 1.10 V, slew 69.1 V/us,
+settle 16.7 ns, current 476 uA, area 0.0140 mm2), (b) 9/9 (PM 60.9 deg at ss/125/1.62, the thinnest
+margin, 0.87 deg; settle 17.9 ns; area 0.0148 mm2). The layout still costs 5.8..6.6 deg of PM.
