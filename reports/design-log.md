@@ -684,3 +684,45 @@ Post-layout (`python -m fullrate layout --topologies ab`), pre / post:
 Post-layout, every row at the three corners: (a) 9/9 (gain 63.9 dB, out range 1.10 V, slew 69.1 V/us,
 settle 16.7 ns, current 476 uA, area 0.0140 mm2), (b) 9/9 (PM 60.9 deg at ss/125/1.62, the thinnest
 margin, 0.87 deg; settle 17.9 ns; area 0.0148 mm2). The layout still costs 5.8..6.6 deg of PM.
+
+### 28. Result at this spec: 45 corners, Monte Carlo over the table, post-layout
+45 corners, pre-layout (check.run for (a), (b), all benches, offset 64-sample MC at tt): no FAIL row,
+(a) 9/9 and (b) 9/9 at every corner. Worst corner of each row, (a) / (b):
+| row | (a) | (b) |
+|---|---|---|
+| DC gain dB [>= 60] | 60.58 fs/125/1.62 | 60.58 fs/125/1.62 |
+| GBW MHz [>= 100] | 123.4 sf/-40/1.62 | 113.9 sf/-40/1.62 |
+| PM deg [>= 60] | 68.64 ss/125/1.98 | 66.65 ss/125/1.62 |
+| out range V [>= 1] | 1.061 fs/125/1.62 | 1.061 fs/125/1.62 |
+| slew V/us [>= 50] | 60.2 sf/-40/1.62 | 57.4 sf/-40/1.62 |
+| settle ns [<= 20] | 15.7 sf/-40/1.62 | 19.3 sf/-40/1.62 |
+| offset sigma mV [<= 2] | 1.59 (tt, 64 samples) | 1.59 |
+| I uA [<= 600] | 554.5 fs/125/1.98 | 572.9 fs/125/1.98 |
+| area mm2 [<= 0.015] | 0.0140 (layout) | 0.0148 (layout) |
+Monte Carlo over the table (fullrate/montecarlo.py on that table: 64 samples, `_mm`, tt and each row's
+worst corner), mean / sigma / 3-sigma value, limit in brackets; rows not shown pass with margin:
+| corner | row | (a) | (b) |
+|---|---|---|---|
+| tt/27/1.8 | gbw MHz [>= 100] | 148.9 / 6.42 / 129.7 | 132.7 / 3.94 / 120.9 |
+| tt/27/1.8 | pm deg [>= 60] | 72.74 / 0.60 / 70.94 | 70.31 / 0.57 / 68.62 |
+| tt/27/1.8 | offset sigma mV, 95 % upper [<= 2] | 1.59, 1.926 | 1.59, 1.926 |
+| sf/-40/1.62 | gbw MHz | 123.0 / 6.30 / 104.1 | 113.3 / 4.31 / 100.4 |
+| sf/-40/1.62 | slew V/us [>= 50] | 59.92 / 2.35 / 52.86 | 57.2 / 2.13 / 50.81 |
+| sf/-40/1.62 | settle ns [<= 20] | 15.47 / 1.81 / **20.89** | 19.32 / 0.53 / **20.91** |
+| sf/-40/1.62 | offset sigma mV, 95 % upper | 1.659, **2.009** | 1.659, **2.009** |
+| ss/125 (a 1.98, b 1.62) | pm deg | 68.68 / 0.52 / 67.12 | 66.70 / 0.42 / 65.43 |
+| fs/125/1.62 | dc_gain dB [>= 60] | 60.58 / 0.065 / 60.39 | same |
+From 22: GBW 3-sigma (a) 83.2 -> 104.1 MHz, slew 45.95 -> 52.86 V/us, PM 58.33 -> 67.12 deg, offset
+upper bound 2.35..2.46 -> 1.87..2.01 mV. Post-layout at tt, ss/125/1.62, ff/-40/1.98: every row met
+(27).
+Still red (not signed off), with the measurements that bound them:
+- settle 3-sigma at sf/-40/1.62, (a) 20.89 and (b) 20.91 ns. (a): the 64 samples spread evenly from
+  11.9 to 18.3 ns (the last exit from the 0.1 % band moves from one ringing peak to the next), mean 15.5;
+  (b): mean 19.3 ns on the rising edge. At that corner the step's top (vcm_bench + 0.25 = 0.85 V) lies
+  above the input window (0.76 V), so M3 leaves saturation on the rising edge. vcm_bench 0.57 V takes
+  (b) to 17.65 ns and (a) to 14.16 ns but the DC gain at fs/125/1.62 to 59.5 dB (limit 60); with the
+  mirror overdrive at 0.11 V and vcm_bench 0.58 the gain holds (60.84 dB) and (b) settles in 17.86 ns,
+  but (b)'s PM at ss/125/1.62 falls to 64.7 deg, below the ~66 deg that the layout's 5.8 deg needs.
+- offset sigma at sf/-40/1.62: 1.659 mV, 95 % upper end 2.009 mV against 2 (tt 1.926, pass). The mirror
+  at 1.6 um (l_mirror) gives 1.61 mV (upper end about 1.95) but (b)'s GBW 3-sigma there 99.3 MHz
+  (limit 100) and (a)'s settle 3-sigma 21.8 ns: not kept.
