@@ -51,12 +51,14 @@ foreach {{why boxes}} [drc listall why] {{ puts "DRCWHY [llength $boxes] $why" }
 
 
 def drc_klayout(d: Path, cell: str) -> dict:
-    """The kit's KLayout deck with front end, back end and off-grid checks."""
+    """The kit's KLayout deck with front end, back end, off-grid and floating-metal checks (metal not
+    connected to any device: an antenna and a charge trap the other decks do not see)."""
     gds, rdb = d / f"{cell}.gds", d / f"{cell}_klayout.lyrdb"
     if rdb.exists():
         rdb.unlink()
     r = subprocess.run(["klayout", "-b", "-r", str(KLAYOUT_DRC), "-rd", f"input={gds}", "-rd", f"report={rdb}",
-                        "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"topcell={cell}"],
+                        "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
+                        "-rd", f"topcell={cell}"],
                        capture_output=True, text=True, cwd=d, timeout=1800)
     (d / "klayout_drc.log").write_text(r.stdout + r.stderr)
     if not rdb.exists():
@@ -268,6 +270,7 @@ def fault_ops(info: dict, kind: str, a: str | None = None, b: str | None = None)
     open:    a 0.4 um gap cut in the metal2 track that joins net a's first channel to its trunk
     spacing: a metal2 shape of net a pushed to 0.07 um of net b's track (minimum is 0.14 um)
     cap_open: a 0.4 um cut in the metal4 stub joining a MIM cap plate of net a to its via (plate floats)
+    floating: a metal2 island 2 um above the cell's bounding box, touching nothing (floating metal)
     """
     r = info["routes"]
     if kind == "short":
@@ -281,6 +284,9 @@ def fault_ops(info: dict, kind: str, a: str | None = None, b: str | None = None)
         ops.append(f"box values {_box((min(xa, xb) - 0.3, y - 0.3, max(xa, xb) + 0.3, y + 0.3))}\npaint metal4")
         ops.append(f"box values {_box((xb - 0.3, min(y, yb) - 0.3, xb + 0.3, max(y, yb) + 0.3))}\npaint metal4")
         return "\n".join(ops[2:] + ops[:2])  # contacts after metal
+    if kind == "floating":
+        x1, _y1, _x2, y2 = info["bbox_um"]
+        return f"box values {_box((x1 + 1.0, y2 + 2.0, x1 + 3.0, y2 + 2.4))}\npaint metal2"
     if kind == "open":
         t = r[a]["tracks"][0]
         x = t[0] + 1.5

@@ -74,3 +74,11 @@ def test_spacing_cut_fails_drc_in_both_decks(clean, info):
     assert m["count"] > 0 and any("Metal2 spacing" in w for w in m["rules"]), m
     assert k["count"] > 0 and "m2.2" in k["rules"], k
     assert verify.lvs(d, "ota5t", NET)["ok"]  # the shape touches only its own net
+
+
+def test_floating_metal_fails_klayout_drc(clean, info):
+    # a metal2 island that touches no net: Magic's DRC and LVS accept it, the kit's floating_met check not
+    d = _faulty(clean, info, "floating", verify.fault_ops(info, "floating"))
+    k = verify.drc_klayout(d, "ota5t")
+    assert k["count"] > 0 and not k["ok"], k
+    assert verify.drc_magic(d, "ota5t")["ok"]
