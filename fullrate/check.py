@@ -134,6 +134,11 @@ def comparison(spec: dict, rows: list[dict]) -> str:
     return "\n".join(L)
 
 
+def signed_off(block: str, signed) -> bool:
+    """A signed-off block's post-layout ("-post") and Monte Carlo ("-mc") tables are held as it is."""
+    return block.split("-")[0] in signed
+
+
 def signoff_blocks() -> list[str]:
     if not SIGNOFF.exists():
         return []
@@ -296,7 +301,7 @@ def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, se
     out("")
     for b in blocks:
         n_fail = sum(not r["pass"] for r in rows if r["block"] == b)
-        if b in signed and n_fail:
+        if signed_off(b, signed) and n_fail:
             out(_c(f"FAIL: {b} is listed in reports/signoff.yaml and misses {n_fail} rows", False))
             status = 1
     for d in failed_decks:
@@ -318,7 +323,7 @@ def finish(spec: dict, rows: list[dict], failed_decks: list[str], label: str, se
     sim.say("\n".join(text))
     summary = [f"{label}: " + ", ".join(
         f"{b} {sum(r['pass'] for r in rows if r['block'] == b)}/{sum(r['block'] == b for r in rows)} rows pass"
-        + (" (signed off)" if b in signed else "") for b in blocks)
+        + (" (signed off)" if signed_off(b, signed) else "") for b in blocks)
         + (f"; {len(failed_decks)} decks failed" if failed_decks else "")
         + (f"; {len(new)} new misses, {len(stale)} stale list entries" if (new or stale) and not REGENERATE else "")
         + f"; {seconds:.0f} s"]

@@ -68,3 +68,15 @@ def test_mc_without_variation_is_not_a_pass(s):
     rows = check.table_rows(s, "opamp_a", measured(offset_sigma=3e-16), 0.005)
     r = next(r for r in rows if r["figure"] == "offset_sigma")
     assert not r["pass"] and "no variation" in r["error"]
+
+
+def test_signed_block_post_layout_and_mc_tables_held_too(s, monkeypatch):
+    """A post-layout or Monte Carlo miss of a signed-off block fails even when listed as not met."""
+    monkeypatch.setattr(check, "signoff_blocks", lambda: ["opamp_a"])
+    for suffix in ("-post", "-mc"):
+        rows = [dict(r, block=f"opamp_a{suffix}") for r in check.table_rows(s, "opamp_a", measured(pm=45.0), 0.005)
+                if r["figure"] == "pm"]
+        unmet.write(rows)
+        assert check.finish(s, rows, [], "t", 0) == 1
+    monkeypatch.setattr(check, "signoff_blocks", lambda: ["opamp_b"])     # another block signed: listed miss passes
+    assert check.finish(s, rows, [], "t", 0) == 0
