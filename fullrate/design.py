@@ -500,6 +500,17 @@ def indirect_bias_node(gm9: float, cgs_c: float, cvcn: float) -> dict:
             "coupling": cgs_c / ctot}
 
 
+def pair_vsd(vcm: float, vsg1: float, vgs4: float) -> float:
+    """Source-drain voltage of the input device M1 in the buffer at common mode vcm, its drain on the
+    mirror diode (Vgs4; in (c)'s wide-swing cascoded mirror n4 also sits at Vgs4):
+        Vsd1 = vcm + Vsg1 - Vgs4.
+    Where the PMOS is fast and hot, Vsg1 is smallest and Vsd1 with it: the pair's ro and so the first
+    stage's gain collapse there first (the DC gain row at fs/125 C). Raising Vsg1 (n-well on VDD, body
+    effect), lowering Vgs4 (low-Vth or lower-overdrive mirror) or raising vcm all raise it; vcm is bounded
+    above by the window's top at the cold slow-PMOS corner, VDD - Vsd3 - Vsg1."""
+    return vcm + vsg1 - vgs4
+
+
 def zero_db_crossings(freq, mag_db) -> list[float]:
     """Every frequency where a sampled loop magnitude crosses 0 dB (linear interpolation in log f).
     More than one crossing means the phase margin at any single one of them describes the loop badly."""

@@ -24,6 +24,7 @@ MIM_DW = 0.15          # um, sw_cap_mim_dw
 MIM_MAX = 30.0         # um, largest side of one MIM unit we draw
 FINGER_MAX = 5.0       # um, widest finger: keeps gate resistance and layout aspect sane
 UNIT_P_MIN_W = 1.0
+MCV_FINGER_MAX = 15.0    # um, the (c) vcn MOS capacitor's fingers (size_c)
 SOURCE_FINGER_MAX = 9.0   # um, PMOS current-source unit fingers of (a), (b) at design.l_source
 # M6 length (structural choice, design-log 2026-12-17): M6's gate is most of C1, the first-stage output
 # node. C1 sets both the Rz*C1 pole of (a)/(b) (Rz = (1+CL/Cc)/gm6 is about 1 kOhm, C1 about 0.6 pF at
@@ -407,7 +408,7 @@ echo "RESULT done 1"
 .endc
 .end
 """
-WSWEEP = [round(0.5 * 1.25 ** k, 3) for k in range(26)]     # 0.5 .. 132 um
+WSWEEP = [round(0.5 * 1.25 ** k, 3) for k in range(30)]     # 0.5 .. 323 um
 
 
 def wsweep(spec: dict, model: str, l: float, i: float, sign: int = 1) -> dict:
@@ -475,6 +476,10 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
     """
     d, dc = spec["design"], spec["design"]["c"]
     nmos, L = d["nmos"], float(d["l"])
+    # design.c.nmos_stage: the mirror M4/M5 and M6 (a lower Vgs4 lowers the input window's low end,
+    # Vgs4 - |Vthp|); the cascodes, their bias MB9 and MCV stay design.nmos
+    nst = dc.get("nmos_stage", nmos)
+    stm = {} if nst == nmos else {"model": nst}
     i1, i_out, cl = h["i_d1"], h["i_out"], spec["load"]["cl"]
     p = devdata(dev, "p", L)
     n1 = devdata(dev, "n", 1.0)
@@ -484,11 +489,12 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
     swp = wsweep(spec, d["pmos"], L1, i1, sign=-1)
     w1 = _w_for(swp, [g - t for g, t in zip(swp["vgs"], swp["vth"])], dc["vdsat_input"])
     gm1 = _at(swp, swp["gm"], w1)
+    vsg1 = _at(swp, swp["vgs"], w1)
     # 2. Cc
     cc = D.cc_from_gbw(gm1, dc["gbw_design"])
     # 4. mirror (before the cascode: its drain capacitance is part of CA)
     lm = float(dc["l_mirror"])
-    swm = wsweep(spec, nmos, lm, i1)
+    swm = wsweep(spec, nst, lm, i1)
     vov = [g - t for g, t in zip(swm["vgs"], swm["vth"])]
     w4 = _w_for(swm, vov, dc["vdsat_mirror"])
     vgs4 = _at(swm, swm["vgs"], w4)
@@ -505,7 +511,7 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
     cgs_c = 2 * _at(swc, swc["cgg"], wc)
     # 5. M6: same Vgs as the mirror at its own current
     l6 = float(dc["l6"])
-    sw6 = wsweep(spec, nmos, l6, i_out)
+    sw6 = wsweep(spec, nst, l6, i_out)
     w6 = _w_for(sw6, sw6["vgs"], vgs4)
     gm6 = _at(sw6, sw6["gm"], w6)
     c1 = _at(sw6, sw6["cgg"], w6) + w1 * p["cdb_per_um"] + wc * n1["cdb_per_um"]
@@ -516,11 +522,31 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
     wv = cvcn / (cox * lv)
 
     dv["M1"] = dv["M2"] = mos(w1, L1, nf=4 * max(1, math.ceil(w1 / FINGER_MAX / 4)))
-    dv["M4"] = dv["M5"] = mos(w4, lm)
+    if dc.get("pair_nwell", "tail") == "vdd":
+        # n-well on VDD: Vsb = VDD - V(tail) raises |Vth1| most where the tail sits lowest (fast PMOS,
+        # hot), which lifts the tail and M1's Vsd there (gain and window low end at fs/125)
+        dv["M1"] = dv["M2"] = {**dv["M1"], "bulk": "vdd"}
+    dv["M4"] = dv["M5"] = {**mos(w4, lm), **stm}
     dv["M4C"] = dv["M5C"] = mos(wc, lc)
-    dv["M6"] = mos(w6, l6, nf=4 * max(1, math.ceil(w6 / FINGER_MAX / 4)))
+    dv["M6"] = {**mos(w6, l6, nf=4 * max(1, math.ceil(w6 / FINGER_MAX / 4))), **stm}
+    if "l_source" in dc:
+        # PMOS current sources (M3, M7, MB3, MB4, MB8) at their own length: lambda of the lvt PMOS
+        # 0.12/V at 1 um moved the bias current with the supply and starved the tail at 1.62 V
+        ls = float(dc["l_source"])
+        ps = devdata(dev, "p", ls)
+        w_unit = max(D.wl_from_vdsat(h["i_unit"], _interp(ps["kp_vov"], d["vdsat"]["tail"]),
+                                     d["vdsat"]["tail"]) * ls, UNIT_P_MIN_W)
+        unit = mos(w_unit, ls, nf=max(1, math.ceil(w_unit / SOURCE_FINGER_MAX - 1e-9)))
+        dv["M3"] = {**unit, "m": dv["M3"]["m"]}
+        dv["M7"] = {**unit, "m": dv["M7"]["m"]}
+        dv["MB3"] = dv["MB4"] = dict(unit)
+        rb, cal = calibrate_rb(spec, dv["MB1"], unit, h["rb_hand"], h["i_unit"])
+        dv["RB"] = res_high_po(rb)
+        h.update({f"c_{k}": v for k, v in cal.items()}, c_rb=rb)
     dv["CC"] = mim(cc)
-    dv["MCV"] = mos(wv, lv)
+    # MOS capacitor in fingers up to MCV_FINGER_MAX: at L = l_vcn the finger pitch is the length, so
+    # 5 um fingers made it the widest unit of its row (layout area)
+    dv["MCV"] = mos(wv, lv, nf=max(1, math.ceil(wv / MCV_FINGER_MAX - 1e-9)))
     # cascode bias as before: MB9 at twice the overdrive puts vcn one Vdsat above Vgs
     nb = devdata(dev, "n", float(d["l_bias"]))
     vov9 = h["vov4"] + d["vdsat"]["mirror"] + 0.15
@@ -539,7 +565,9 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
              c_shelf_ratio=D.indirect_shelf_ratio(gm1, gmc, cc, ca),
              c_real_pole_gmc=D.indirect_gmc_real_poles(gm6, c1, ca, cc, cl),
              c_gbw=D.indirect_gbw(gm1, cc) / (2 * math.pi), c_pm_model=pm,
-             c_slew=D.slew(h["i_tail"], cc, i_out, cl)["sr"])
+             c_slew=D.slew(h["i_tail"], cc, i_out, cl)["sr"],
+             # M1's Vsd at the benches' common mode (tt, bulk at source): the fs/125 gain's margin
+             c_vsg1=vsg1, c_pair_vsd=D.pair_vsd(float(dc.get("vcm_bench", d["vcm"])), vsg1, vgs4))
     # the keys every topology reports (milestone, datasheet): (c)'s own values
     h.update(gmc=gmc, ca=ca, gmc_min=D.indirect_gmc_for_shelf(gm1, cc, ca, dc["k_shelf"]), pm_hand=pm,
              gbw=D.indirect_gbw(gm1, cc) / (2 * math.pi), slew=D.slew(h["i_tail"], cc, i_out, cl),

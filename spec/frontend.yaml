@@ -175,20 +175,23 @@ design:
   gbw_design: 1.3e+8    # Hz, design target above the limit for corner margin
   cc_over_cl: 0.32       # PM margin for the 6-unit tail (design-log, session 2)
   vcm: 0.70              # V, hold-path common mode
-  c:                     # topology (c) only (indirect compensation; design-log section 13)
-    vdsat_input: 0.15    # V, input pair: gm1/i1 low enough that the cascode gm can reach k_shelf gm1
+  c:                     # topology (c) only (indirect compensation; design-log section 13, session 4)
+    vdsat_input: 0.12    # V, input pair: gm1/i1 low enough that the cascode gm can reach k_shelf gm1; 0.15 -> 0.12 for
+                         # the window's top at sf/-40 and the pair's area (offset) (design-log session 4)
     l_input: 1.25        # um, input pair: its Vt mismatch dominated the offset at 1 um (design-log 16)
-    vdsat_mirror: 0.18   # V, M4/M5: lower gm4 (offset referred by gm4/gm1) at the same Vgs headroom
+    vdsat_mirror: 0.14   # V, M4/M5 (lvt): Vgs4 sets the window's low end (fs/125 gain), gm4 the referred offset;
+                         # 0.18 -> 0.14 (0.12 cost 8 deg PM: M4/M5 and M6 wider) (design-log session 4)
     l_mirror: 1.5        # um, M4/M5: referred mismatch ~ sqrt(I)/L, but the mirror pole sets PM (design-log 16)
     l_cascode: 0.35      # um, M4C/M5C: short, so that the node-A capacitance CA stays below Cc/4
     k_shelf: 1.5         # cascode-node frequency gmc/(Cc+CA) over wT = gm1/Cc (D.indirect_gmc_for_shelf)
-    l6: 0.35             # um, M6: C1 sets the damping of the p2/p3 pair (D.indirect_q_wn)
-    gbw_design: 1.4e+8   # Hz, Cc = gm1/wT with the swept gm1 (measured GBW ~0.85 of it at tt)
+    l6: 0.3              # um, M6 (lvt): C1 sets the damping of the p2/p3 pair (D.indirect_q_wn); 0.35 -> 0.3 (session 4)
+    gbw_design: 1.35e+8  # Hz, Cc = gm1/wT with the swept gm1; 1.4e8 -> 1.35e8: phase for the extraction (session 4)
     k_vcn: 10            # cascode-gate bias cap over the cascodes' gate capacitance (D.indirect_vcn_cap)
     l_vcn: 6.0           # um, MOS capacitor length
-    vcm_bench: 0.70      # V, (c)'s benches' common mode, one value for every corner: its pair at 0.15 V overdrive
-                         # and the cascoded mirror put its window higher than (a)/(b)'s. 45 corners: 24 failing
-                         # (row, corner) pairs at the shared 0.60 V (gain 40 dB at fs/125) against 14 at 0.70 V
+    pair_nwell: vdd      # input pair's n-well on VDD: as (a)/(b) (design-log issue 15, 13): fs/125 gain +9 dB
+    nmos_stage: sky130_fd_pr__nfet_01v8_lvt   # M4/M5, M6: lower Vgs4, the window's low end (design-log session 4)
+    vcm_bench: 0.57      # V, (c)'s benches' common mode, one value for every corner: fs/125/1.62 gain falls
+                         # ~3.4 dB per -50 mV, the cold 1.62 V rising step needs it low (design-log session 4)
   vcm_bench: 0.60        # V, op-amp benches' common mode, one value for every corner: the 45-corner windows of
                          # (a), (b) at 1.62 V are 0.37..1.12 V (fs/125) and 0.01..0.75 V (sf/-40); 0.60 V keeps
                          # M1 saturated enough for the gain row at fs/125 and the 0.5 V step's top near the

@@ -282,3 +282,11 @@ def test_indirect_bias_node():
     assert b["tau"] == approx(0.99e-12 / 60e-6)
     assert b["f_corner"] == approx(60e-6 / (2 * math.pi * 0.99e-12))
     assert d.indirect_vcn_cap(0.09e-12, 10) == approx(0.9e-12)
+
+
+def test_pair_vsd():
+    # Vsd1 = vcm + Vsg1 - Vgs4; each raises or lowers it one for one
+    assert d.pair_vsd(0.57, 0.55, 0.60) == approx(0.52)
+    assert d.pair_vsd(0.57 + 0.05, 0.55, 0.60) - d.pair_vsd(0.57, 0.55, 0.60) == approx(0.05)
+    assert d.pair_vsd(0.57, 0.55, 0.60 - 0.1) - d.pair_vsd(0.57, 0.55, 0.60) == approx(0.1)
+    assert d.pair_vsd(0.57, 0.55 + 0.1, 0.60) - d.pair_vsd(0.57, 0.55, 0.60) == approx(0.1)
