@@ -549,7 +549,10 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
     dv["MCV"] = mos(wv, lv, nf=max(1, math.ceil(wv / MCV_FINGER_MAX - 1e-9)))
     # cascode bias as before: MB9 at twice the overdrive puts vcn one Vdsat above Vgs
     nb = devdata(dev, "n", float(d["l_bias"]))
-    vov9 = h["vov4"] + d["vdsat"]["mirror"] + 0.15
+    # design.c.vov_vcn: MB9's overdrive directly. nc = Vgs9 - Vgs(M5C) ~ Vov9 - Vov(M5C) (same device type,
+    # so it tracks over corners); nc must keep M5 saturated, and every mV above that is taken from M5C's
+    # Vds, which collapses when n5 falls to turn M6 off during a rising slew (design-log session 4)
+    vov9 = float(dc.get("vov_vcn", h["vov4"] + d["vdsat"]["mirror"] + 0.15))
     dv["MB8"] = dict(dv["M3"], m=1)
     dv["MB9"] = mos(D.wl_from_vdsat(h["i_unit"], _interp(nb["kp_vov"], vov9), vov9) * L, L)
     q, wn = D.indirect_q_wn(gm6, gmc, c1, ca, cc, cl)

@@ -36,7 +36,7 @@ OPTIONAL_DESIGN_KEYS = {"l_mirror", "l_source", "l_input", "l_m6", "nmos_stage",
 # design.c: the choices of the indirect-compensated variant (fullrate/sizing.py size_c)
 C_KEYS = {"vdsat_input", "l_input", "vdsat_mirror", "l_mirror", "l_cascode", "k_shelf", "l6", "gbw_design", "k_vcn", "l_vcn"}
 # design.c, optional: bench common mode, the pair's n-well, the stage NMOS model, the PMOS sources' length
-C_OPTIONAL = {"vcm_bench", "pair_nwell", "nmos_stage", "l_source"}
+C_OPTIONAL = {"vcm_bench", "pair_nwell", "nmos_stage", "l_source", "vov_vcn"}
 
 
 class SpecError(ValueError):
@@ -209,8 +209,9 @@ def _check_design(s: dict, d: dict, where: str) -> None:
         _keys(d["c"], C_KEYS | C_OPTIONAL, "design.c")
         for k in sorted(C_KEYS):
             _num(_need(d["c"], k, "design.c"), f"design.c.{k}", positive=True)
-        if "l_source" in d["c"]:
-            _num(d["c"]["l_source"], "design.c.l_source", positive=True)
+        for k in ("l_source", "vov_vcn"):
+            if k in d["c"]:
+                _num(d["c"][k], f"design.c.{k}", positive=True)
         if "pair_nwell" in d["c"] and d["c"]["pair_nwell"] not in ("vdd", "tail"):
             raise SpecError(f"spec: design.c.pair_nwell: expected vdd or tail, got {d['c']['pair_nwell']!r}")
         ns = d["c"].get("nmos_stage", "sky130_fd_pr__nfet")

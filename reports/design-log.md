@@ -385,6 +385,128 @@ a longer input pair, the vcn capacitor. Price: the input pair must run at a lowe
 (gmc >= 1.5 gm1 for the shelf), which narrows the input window, and the extra nodes (nc, vcn, the slow
 mirror) cost it as much phase after extraction as (b) loses.
 
+## Session 4 (2026-12-16): topology (c) over the input window (issue 16, continued)
+Method: a driver (build/exp, not committed) sized (c) from a spec variant (fullrate.sizing.size_c), rendered
+the netlist and ran the project benches (op, loopgain, step, outrange, icmr; offset MC at tt) at the probe
+corners tt/27/1.8, fs/125/1.62, fs/125/1.98, sf/-40/1.62, ss/125/1.62, ff/-40/1.98 (ss/-40/1.62, tt/-40/1.62,
+ff/125/1.98 where named). Then the kept spec through fullrate.check.run (c only, 45 corners, all benches,
+64-sample offset MC), fullrate.montecarlo (64 samples at the table's worst corners), layout, DRC, LVS,
+extraction and the post-layout short form (fullrate.postlayout.post_check). Limits unchanged.
+
+### 18. Where the failing corners come from (measured at the section-17 sizing)
+fs/125 (fast hot lvt PMOS, |Vth1| 0.13 V with its well on the tail) and sf/-40 (|Vth1| 0.75 V) are the two ends
+of the input window, as for (a)/(b) in Issue-15 section 13. Relation (new, D.pair_vsd): M1's source-drain
+voltage at the benches' common mode is Vsd1 = vcm + Vsg1 - Vgs4 (the wide-swing cascoded mirror holds n4 at
+Vgs4 like a plain diode); where Vsg1 is smallest (fs/125) the pair's ro and the first-stage gain collapse
+first: gain 50.8 - 51.2 dB at fs/125 against 69 at tt. The window's top VDD - Vsd3 - Vsg1 is lowest at
+sf/-40/1.62 (icmr_hi 0.745 V): with vcm 0.70 the step's top (0.95 V) drove the tail to 1.599 V of 1.62 V (M3
+at Vsd 21 mV, deep triode) and the rising edge took 87 ns. The step waveform at sf/-40/1.62 (vcm 0.60,
+later sizing): out overshoots by 0.2 V at 30 ns, then creeps while vcn/vbp recover. The sizing's hand value
+of the relation at tt (vcm 0.57, bulk at source): Vsg1 0.589, Vgs4 0.606, Vsd1 0.554 V.
+
+### 19. Steps, each measured at the probe corners (figures as fs/125/1.62 gain, fs/125/1.98 gain, sf/-40/1.62 GBW, min PM over the probe corners, fs/125/1.62 out range, sf/-40/1.62 settle; limits 60 dB, 100 MHz, 60 deg, 1.0 V, 20 ns)
+| step (spec design.c key) | gain dB | gain dB | GBW MHz | PM deg | out V | settle ns |
+|---|---|---|---|---|---|---|
+| section-17 sizing, vcm 0.70 | 51.2 | 50.8 | 95.1 | 67.3 | 0.955 | 87.4 |
+| A pair_nwell: vdd | 60.2 | 63.1 | 95.7 | 66.0 | 0.968 | 84.0 |
+| B + nmos_stage: nfet_01v8_lvt (M4/M5, M6) | 63.3 | 65.1 | 96.7 | 67.2 | 0.977 | 87.6 |
+| C + l_source 1.25 (M3, M7, MB3/4/8) | 64.3 | 66.0 | 107.1 | 66.7 | 0.993 | 101.3 |
+| C at vcm_bench 0.60 | 59.4 | 62.3 | 124.7 | 67.2 | 0.983 | 29.2 |
+| C at vcm_bench 0.55 | 56.0 | 59.5 | 128.9 | 67.3 | 0.975 | 21.5 |
+| C, vcm 0.55, vdsat_input 0.12 (G2) | 55.7 | - | 127.9 | 64.4 | 0.972 | 24.7 |
+| C, vcm 0.55, vdsat_mirror 0.12 (G1) | 63.2 | - | 118.4 | 59.5 | 1.067 | 23.9 |
+| both (G) | 63.2 | 65.7 | 118.1 | 56.8 | 1.066 | 21.0 |
+| vdsat_mirror 0.15, l6 0.25 (J) | 59.4 | - | 121.7 | 64.8 | 1.048 | 21.5 |
+| J + gbw_design 1.25e8 (N) | 59.4 | - | 109.0 | 69.6 | 1.048 | 24.4 |
+| vdsat_mirror 0.14, l6 0.30, gbw 1.25e8 (O) | 61.0 | - | 108.7 | 67.7 | 1.044 | 25.4 |
+| O at vcm 0.50 | 57.6 | - | 110.9 | - | 1.036 | 23.6 |
+| O without l_source (Q) | 60.8 | - | 100.1 | 67.9 | 1.033 | 26.8 |
+| Q + gbw_design 1.35e8 (R, kept, then vcm 0.57) | 60.8 | - | 107.9 | 64.4 | 1.033 | 23.7 |
+What each did and why:
+- pair_nwell vdd (Vsb = VDD - V(tail) raises |Vth1| most at fs/125, so Vsd1 rises there; D.pair_vsd): fs/125
+  gain +9 / +12 dB, low end of the window fs/125/1.62 0.652 -> 0.516 V. The tail node loses the well's
+  capacitance (post-layout, section 16: the tail well was the largest single cost, 4 deg).
+- lvt mirror and M6 (Vgs4 0.741 -> 0.646 V at tt, the sizing's sweep; D.pair_vsd: Vsd1 +0.1 V): fs/125 gain
+  +3 dB, window low end 0.516 -> 0.426 V. M6 keeps Vgs6 = Vgs4 (no systematic offset) in the same model.
+- vcm_bench: Vsd1 moves one for one with vcm (D.pair_vsd): fs/125/1.62 gain ~3.4 dB per 50 mV; the cold
+  1.62 V rising edge wants it low. 0.57 V: the gain row keeps 1.3 dB (its MC 3-sigma 0.8 dB).
+- vdsat_input 0.15 -> 0.12 (wider pair, gmc at k_shelf 1.5 follows gm1): window top +0.03 V, offset 1.73 ->
+  1.49 mV (32 MC; pair area up), PM -3 deg. vdsat_mirror 0.18 -> 0.14 (Vgs4 -0.04 V): gain +2.5 dB, out
+  range +0.06 V (M6 overdrive down), PM -5 deg (0.12: -8 deg; M4/M5 and M6 wider, the mirror pole and C1).
+- l6 0.35 -> 0.30 (C1 down, D.indirect_q_wn) recovers part of that PM; 0.25 cost 1.6 dB at fs/125 and 0.5 made
+  PM 60 at ss/125 (D: 0.35 -> 0.5 = -6 deg).
+- gbw_design 1.4e8 -> 1.35e8 (Cc 0.59 pF, D.cc_from_gbw): PM for the extraction (post-layout loses ~6 deg).
+- l_source 1.25 (as (a)/(b), Issue-15 section 16): GBW at sf/-40/1.62 +8 MHz, but the layout grew to 18.6 -
+  20.0k um2 (> 15k) at 42.5 um source units: not kept (design.c has no l_source in the committed spec; the
+  key stays for a later layout with narrower units).
+Dead ends, measured: l_input 1.5 (PM 54.8 at fs/125, -10 deg: the pair's gate on the output); vdsat_input
+0.10 (the cascode's gm/Id target beyond the sweep at k_shelf 1.5); design.c.vov_vcn (MB9's overdrive, new
+key, default the old formula 0.41 V): 0.30 V: sf/-40/1.62 settle 24.3, ss/-40/1.62 22.0 ns (24.5 before),
+PM -0.7 deg; 0.22 V: PM -4 deg, settling worse (M5 near its edge); mirror l 2.0 um: offset 1.52 mV (64
+MC, 95 % upper 1.84: passes) but PM 60.5 at fs/125/1.98 and GBW 93 MHz at sf/-40/1.62 (the mirror pole).
+
+### 20. Cold settling: the cascode that carries Cc drops out during the rising slew
+Step waveform, tt/27/1.8 and sf/-40/1.62 (kept sizing, rising edge): while the output slews up, n5 falls to
+turn M6 off (0.33 V at tt) and Cc pushes nc up (0.29 -> 0.31 V at tt, 0.21 -> 0.31 V at sf/-40): M5C's Vds
+falls from 0.31 V to 15 mV (tt) and 66 mV (sf/-40), so the compensation path through the cascode opens for
+the slewing part of the edge, and the loop closes again with the output 0.07 - 0.10 V past its final value
+(overshoot 102 mV at tt, 69 - 86 mV at sf/-40) and rings at ~250 MHz (the p2/p3 pair, D.indirect_q_wn:
+fn ~ 500 MHz). At tt it is damped in 15.9 ns; at -40 C with 1.62 V (slew 70 V/us, tail current 297 uA of 415 at
+tt) in 21 - 25 ns. The window is not the whole cause: vcm 0.50 (step top 0.75 V, inside the cold window)
+still took 23.6 ns. MB9's overdrive (vcn, so nc) moves it by < 2.5 ns (section 19). Not fixed here:
+keeping M5C saturated during the slew needs a clamp or a split of the Cc current (circuit change), or more
+output current at -40 C (the budget's 600 uA is met with 19 uA to spare at fs/125/1.98).
+
+### 21. Result of the kept sizing: 45 corners, 64-sample MC, layout, after extraction
+Spec design.c: vdsat_input 0.12, l_input 1.25, vdsat_mirror 0.14, l_mirror 1.5, l_cascode 0.35, k_shelf 1.5,
+l6 0.30, gbw_design 1.35e8, k_vcn 10, l_vcn 6, pair_nwell vdd, nmos_stage nfet_01v8_lvt, vcm_bench 0.57.
+Sizes: M1/M2 104.9/1.25 (24 fingers), M4/M5 lvt 20.3/1.5, M4C/M5C 30.3/0.35, M6 lvt 77.1/0.30, Cc 0.59 pF
+(17 x 17 um MIM), MCV 28.6/6 (2 fingers, sizing.MCV_FINGER_MAX), sources as before (L 1 um).
+Pre-layout, 45 corners (limits in brackets; previous = section 17):
+| row | worst (corner) | failing corners | previous |
+|---|---|---|---|
+| DC gain dB [>= 60] | 61.3 (fs/125/1.62) | 0 | 50.8, 4 |
+| GBW MHz [>= 100] | 107.2 (sf/-40/1.62) | 0 | 95.1, 3 |
+| PM deg [>= 60] | 64.1 (fs/125/1.98), max 74.4; n_cross 1 everywhere | 0 | 66.5, 0 |
+| out range V [>= 1] | 1.034 (fs/125/1.62) | 0 | 0.955, 2 |
+| slew V/us [>= 50] | 70.8 (sf/-40/1.62) | 0 | 74.4, 0 |
+| settle ns [<= 20] | 24.5 (ss/-40/1.62) | 4: ss/-40/1.62 24.5, sf/-40/1.62 24.2, sf/-40/1.8 21.1, ss/-40/1.8 20.7 | 87.4, 5 |
+| offset sigma mV [<= 2] | 1.733 (64 MC, 95 %: 1.476 .. 2.098) | 0 (table row) | 1.753 |
+| I uA [<= 600] | 580.7 (fs/125/1.98) | 0 | 574.9 |
+| area mm2 [<= 0.015] | 0.0137 (layout, 13727 um2) | 0 | 0.0135 |
+Monte Carlo over the table (64 samples, `_mm`; 3-sigma value against the limit): dc_gain 60.8 dB at
+fs/125/1.62 (pass; was 49.9), PM 62.7 deg at fs/125/1.98 (pass), slew 57.8 V/us (pass), gbw 91.1 MHz at
+sf/-40/1.62 and 96.1 at ss/-40/1.62 (FAIL; mean 107.3 / 112.2, sigma 5.4 MHz: 5 % at -40 C/1.62 V against
+3.4 % at tt), settle 31.8 ns at sf/-40/1.62 and 29.6 at ss/-40/1.62 (FAIL), offset sigma 95 % upper bound
+2.04 .. 2.17 mV at the five MC corners (FAIL; needs sigma <= ~1.65 at 64 samples).
+Layout (layout/opamp_c.yaml repacked: nbias | mirror+M6 | passives on one shelf, pair + MS1, one pmos group
+8 units a row; pair ring on vdd): 13727 um2, Magic DRC 0, KLayout DRC 0 (feol, beol, offgrid), netgen LVS
+match, guard rings pass. The first packing of these sizes was 18618 um2.
+Post-layout (extracted R and C), tt / ss125 1.62 / ff-40 1.98, pre-layout in brackets:
+PM 63.0 (69.2) / 59.1 (65.4) / 65.4 (71.9) deg: FAIL at ss125 by 0.9 deg (the loss is 6.3 - 6.5 deg, was 10);
+GBW 120.1 / 111.2 / 135.3 MHz; gain 69.2 / 67.9 / 69.6 dB; slew 82.6 / 87.9 / 78.0 V/us; out range 1.33 / 1.08 /
+1.56 V; settle 24.7 (15.9) / 26.4 (14.5) / 23.5 (15.3) ns: FAIL at all three; offset sigma (24 MC) 2.04 mV
+(pre, 24 samples: 1.60): FAIL; current 414 / 461 / 387 uA; area 0.0137 mm2.
+The post-layout offset is a 24-sample estimate of a different set of random draws (the extracted netlist has
+one instance per finger, each with its own `_mm` draw): its 95 % interval at 24 samples spans about
+0.78 .. 1.40 x the estimate, so 2.04 and the 64-sample pre-layout 1.73 are consistent; the kit's Pelgrom
+term (sqrt(l w mult) per instance) gives the same sigma for 24 fingers as for one 24-finger device.
+Red and why (all measured above): settling at -40 C/1.62 - 1.8 V (section 20, the cascode's Vds in the
+rising slew), its MC tail, GBW's MC tail at -40 C/1.62 V (the beta multiplier's current is 297 uA at
+sf/-40/1.62, the lowest of the 45; l_source 1.25 would add 8 MHz but not fit the area row), offset (pair
+and lvt mirror; mirror L 2 passes offset but costs PM and GBW), post-layout PM at ss125 (0.9 deg) and
+post-layout settling (+9 - 12 ns; the same slewing overshoot with the extracted n5/nc capacitances).
+opamp_c is not added to reports/signoff.yaml.
+
+What indirect compensation buys here (pre-layout, datasheet comparison table; a, b from the committed full
+run of Issue 15): GBW per mA at tt 303 MHz/mA (a 309, b 302); PM 64.1 .. 74.4 deg over 45 corners, spread
+10.2 deg (a 59.7 .. 66.9, 7.2; b 58.0 .. 66.8, 8.8), and no corner below 64 where (a) has 3 and (b) 14 below 60;
+Cc 0.59 pF (a, b 0.56 pF, Cc/CL 0.28: the indirect scheme no longer saves Cc at this gm1); slew worst 70.8 V/us (a 56.0, b 54.4); settling worst 24.5 ns with
+4 failing corners (a 18.0, b 19.4, none failing); area 0.0137 mm2 (a 0.0133, b 0.0143). So the indirect scheme
+buys phase margin over the corners (the worst corner's PM is 4 - 6 deg above (a)/(b) at the same GBW per mA)
+and slew (70.8 against 54 - 56 V/us worst, mostly because (c) keeps 6 tail units where (a)/(b) went to 5 at Cc/CL 0.28); it pays in large-signal settling at the cold low-supply corners,
+because the cascode that carries the compensation current leaves saturation while the output slews.
+
 ## Session 3 (2026-12-16): speed of the study (issue 13)
 
 ### 18. Model entry point (build/models/sky130_continuous.lib)
