@@ -183,7 +183,8 @@ design:
                          # 0.18 -> 0.14 (0.12 cost 8 deg PM: M4/M5 and M6 wider) (design-log session 4)
     l_mirror: 1.5        # um, M4/M5: referred mismatch ~ sqrt(I)/L, but the mirror pole sets PM (design-log 16)
     l_cascode: 0.35      # um, M4C/M5C: short, so that the node-A capacitance CA stays below Cc/4
-    k_shelf: 1.5         # cascode-node frequency gmc/(Cc+CA) over wT = gm1/Cc (D.indirect_gmc_for_shelf)
+    k_shelf: 1.4         # cascode-node frequency gmc/(Cc+CA) over wT = gm1/Cc (D.indirect_gmc_for_shelf); 1.5 -> 1.4:
+                         # smaller cascode (CA), PM +1.8 deg; 1.3 lowers the shelf and slows settling (session 4)
     l6: 0.3              # um, M6 (lvt): C1 sets the damping of the p2/p3 pair (D.indirect_q_wn); 0.35 -> 0.3 (session 4)
     gbw_design: 1.35e+8  # Hz, Cc = gm1/wT with the swept gm1; 1.4e8 -> 1.35e8: phase for the extraction (session 4)
     k_vcn: 10            # cascode-gate bias cap over the cascodes' gate capacitance (D.indirect_vcn_cap)

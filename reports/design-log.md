@@ -421,7 +421,8 @@ of the relation at tt (vcm 0.57, bulk at source): Vsg1 0.589, Vgs4 0.606, Vsd1 0
 | vdsat_mirror 0.14, l6 0.30, gbw 1.25e8 (O) | 61.0 | - | 108.7 | 67.7 | 1.044 | 25.4 |
 | O at vcm 0.50 | 57.6 | - | 110.9 | - | 1.036 | 23.6 |
 | O without l_source (Q) | 60.8 | - | 100.1 | 67.9 | 1.033 | 26.8 |
-| Q + gbw_design 1.35e8 (R, kept, then vcm 0.57) | 60.8 | - | 107.9 | 64.4 | 1.033 | 23.7 |
+| Q + gbw_design 1.35e8 (R, then vcm 0.57; 45 corners: PM 64.1 worst, settle 4 red) | 60.8 | - | 107.9 | 64.4 | 1.033 | 23.7 |
+| R, vcm 0.57, k_shelf 1.5 -> 1.4 (kept) | 61.3 | 63.9 | 107.4 | 66.1 | - | 23.9 |
 What each did and why:
 - pair_nwell vdd (Vsb = VDD - V(tail) raises |Vth1| most at fs/125, so Vsd1 rises there; D.pair_vsd): fs/125
   gain +9 / +12 dB, low end of the window fs/125/1.62 0.652 -> 0.516 V. The tail node loses the well's
@@ -436,6 +437,13 @@ What each did and why:
 - l6 0.35 -> 0.30 (C1 down, D.indirect_q_wn) recovers part of that PM; 0.25 cost 1.6 dB at fs/125 and 0.5 made
   PM 60 at ss/125 (D: 0.35 -> 0.5 = -6 deg).
 - gbw_design 1.4e8 -> 1.35e8 (Cc 0.59 pF, D.cc_from_gbw): PM for the extraction (post-layout loses ~6 deg).
+- k_shelf 1.5 -> 1.4 (D.indirect_gmc_for_shelf: gmc 8 % lower, cascode 30.3 -> 24 um, CA down): PM +1.8 ..
+  +2.1 deg at every probe corner, GBW unchanged, gain margin 8.0 -> 7.4 dB at 125 C, settling unchanged
+  (tt 16.0 ns). 1.3: PM +3 deg but tt settling 16.0 -> 18.5 ns (the shelf nearer 0 dB, section 13); 1.6: the
+  cascode's gm/Id target (21.4) lies beyond the width sweep at L 0.35 um.
+- Measured at the section-21 full run with k_shelf 1.5 (before this step): 45 corners PM 64.1 worst, settle
+  4/45 red (24.5 ns ss/-40/1.62); MC 3-sigma PM 62.7; post-layout PM 63.0 / 59.1 / 65.4 deg (tt / ss125 /
+  ff-40), settle 24.7 / 26.4 / 23.5 ns, offset (24 MC) 2.04 mV.
 - l_source 1.25 (as (a)/(b), Issue-15 section 16): GBW at sf/-40/1.62 +8 MHz, but the layout grew to 18.6 -
   20.0k um2 (> 15k) at 42.5 um source units: not kept (design.c has no l_source in the committed spec; the
   key stays for a later layout with narrower units).
@@ -446,7 +454,7 @@ PM -0.7 deg; 0.22 V: PM -4 deg, settling worse (M5 near its edge); mirror l 2.0 
 MC, 95 % upper 1.84: passes) but PM 60.5 at fs/125/1.98 and GBW 93 MHz at sf/-40/1.62 (the mirror pole).
 
 ### 20. Cold settling: the cascode that carries Cc drops out during the rising slew
-Step waveform, tt/27/1.8 and sf/-40/1.62 (kept sizing, rising edge): while the output slews up, n5 falls to
+Step waveform, tt/27/1.8 (section-21 sizing at k_shelf 1.5) and sf/-40/1.62 (variant P), rising edge: while the output slews up, n5 falls to
 turn M6 off (0.33 V at tt) and Cc pushes nc up (0.29 -> 0.31 V at tt, 0.21 -> 0.31 V at sf/-40): M5C's Vds
 falls from 0.31 V to 15 mV (tt) and 66 mV (sf/-40), so the compensation path through the cascode opens for
 the slewing part of the edge, and the loop closes again with the output 0.07 - 0.10 V past its final value
@@ -458,53 +466,58 @@ keeping M5C saturated during the slew needs a clamp or a split of the Cc current
 output current at -40 C (the budget's 600 uA is met with 19 uA to spare at fs/125/1.98).
 
 ### 21. Result of the kept sizing: 45 corners, 64-sample MC, layout, after extraction
-Spec design.c: vdsat_input 0.12, l_input 1.25, vdsat_mirror 0.14, l_mirror 1.5, l_cascode 0.35, k_shelf 1.5,
+Spec design.c: vdsat_input 0.12, l_input 1.25, vdsat_mirror 0.14, l_mirror 1.5, l_cascode 0.35, k_shelf 1.4,
 l6 0.30, gbw_design 1.35e8, k_vcn 10, l_vcn 6, pair_nwell vdd, nmos_stage nfet_01v8_lvt, vcm_bench 0.57.
-Sizes: M1/M2 104.9/1.25 (24 fingers), M4/M5 lvt 20.3/1.5, M4C/M5C 30.3/0.35, M6 lvt 77.1/0.30, Cc 0.59 pF
-(17 x 17 um MIM), MCV 28.6/6 (2 fingers, sizing.MCV_FINGER_MAX), sources as before (L 1 um).
-Pre-layout, 45 corners (limits in brackets; previous = section 17):
+Sizes: M1/M2 104.9/1.25 (24 fingers), M4/M5 lvt 20.3/1.5, M6 lvt 77.1/0.30, Cc 0.59 pF (17 x 17 um MIM),
+MCV in 2 fingers of L 6 um (sizing.MCV_FINGER_MAX), PMOS sources as before (L 1 um, 6 tail + 20 output units).
+Pre-layout, 45 corners, every bench (fullrate.check.run, c only; limits in brackets; previous = section 17):
 | row | worst (corner) | failing corners | previous |
 |---|---|---|---|
 | DC gain dB [>= 60] | 61.3 (fs/125/1.62) | 0 | 50.8, 4 |
-| GBW MHz [>= 100] | 107.2 (sf/-40/1.62) | 0 | 95.1, 3 |
-| PM deg [>= 60] | 64.1 (fs/125/1.98), max 74.4; n_cross 1 everywhere | 0 | 66.5, 0 |
+| GBW MHz [>= 100] | 107.4 (sf/-40/1.62) | 0 | 95.1, 3 |
+| PM deg [>= 60] | 66.1 (fs/125/1.62), max 75.3; one 0 dB crossing at all 45, gain margin >= 7.4 dB | 0 | 66.5, 0 |
 | out range V [>= 1] | 1.034 (fs/125/1.62) | 0 | 0.955, 2 |
-| slew V/us [>= 50] | 70.8 (sf/-40/1.62) | 0 | 74.4, 0 |
-| settle ns [<= 20] | 24.5 (ss/-40/1.62) | 4: ss/-40/1.62 24.5, sf/-40/1.62 24.2, sf/-40/1.8 21.1, ss/-40/1.8 20.7 | 87.4, 5 |
-| offset sigma mV [<= 2] | 1.733 (64 MC, 95 %: 1.476 .. 2.098) | 0 (table row) | 1.753 |
+| slew V/us [>= 50] | 70.9 (sf/-40/1.62) | 0 | 74.4, 0 |
+| settle ns [<= 20] | 23.9 (sf/-40/1.62) | 4: sf/-40/1.62 23.9, ss/-40/1.62 22.7, sf/-40/1.8 21.1, ss/-40/1.8 20.7 | 87.4, 5 |
+| offset sigma mV [<= 2] | 1.727 (64 MC, 95 %: 1.471 .. 2.092) | 0 (table row) | 1.753 |
 | I uA [<= 600] | 580.7 (fs/125/1.98) | 0 | 574.9 |
-| area mm2 [<= 0.015] | 0.0137 (layout, 13727 um2) | 0 | 0.0135 |
-Monte Carlo over the table (64 samples, `_mm`; 3-sigma value against the limit): dc_gain 60.8 dB at
-fs/125/1.62 (pass; was 49.9), PM 62.7 deg at fs/125/1.98 (pass), slew 57.8 V/us (pass), gbw 91.1 MHz at
-sf/-40/1.62 and 96.1 at ss/-40/1.62 (FAIL; mean 107.3 / 112.2, sigma 5.4 MHz: 5 % at -40 C/1.62 V against
-3.4 % at tt), settle 31.8 ns at sf/-40/1.62 and 29.6 at ss/-40/1.62 (FAIL), offset sigma 95 % upper bound
-2.04 .. 2.17 mV at the five MC corners (FAIL; needs sigma <= ~1.65 at 64 samples).
-Layout (layout/opamp_c.yaml repacked: nbias | mirror+M6 | passives on one shelf, pair + MS1, one pmos group
-8 units a row; pair ring on vdd): 13727 um2, Magic DRC 0, KLayout DRC 0 (feol, beol, offgrid), netgen LVS
-match, guard rings pass. The first packing of these sizes was 18618 um2.
+| area mm2 [<= 0.015] | 0.0137 (layout, 13665 um2) | 0 | 0.0135 |
+Monte Carlo over the table (fullrate.montecarlo, 64 samples, `_mm`; mean - 3 sigma or mean + 3 sigma against the
+limit): dc_gain 60.78 dB at fs/125/1.62 (pass; was 49.9), PM 64.95 deg at fs/125/1.62 (pass), slew 57.8 V/us
+(pass), tt settle 19.2 ns (pass), GBW 91.2 MHz at sf/-40/1.62 (FAIL: mean 107.5, sigma 5.4 MHz, 5 % at
+-40 C/1.62 V against 3.4 % at tt), settle 28.6 ns at sf/-40/1.62 (FAIL), offset sigma 95 % upper bound 2.09 ..
+2.17 mV at the three MC corners (FAIL; sigma 1.73 - 1.79, needs <= ~1.65 at 64 samples).
+Layout (layout/opamp_c.yaml repacked: mirror+M6 | nbias | passives on one shelf, pair + MS1, one pmos group
+8 units a row; pair ring on vdd): 13665 um2, Magic DRC 0, KLayout DRC 0 (feol, beol, offgrid), netgen LVS
+match, guard rings pass. Two packings on the way: 18618 um2 (the old shelves with these sizes) and, with
+nbias left of the mirror, two metal4 tracks 0.2 um apart (met4.2, 10 Magic / 5 KLayout errors): the router
+put two m4 trunks on neighbouring tracks there; swapping the two groups cleared it (not a waiver).
 Post-layout (extracted R and C), tt / ss125 1.62 / ff-40 1.98, pre-layout in brackets:
-PM 63.0 (69.2) / 59.1 (65.4) / 65.4 (71.9) deg: FAIL at ss125 by 0.9 deg (the loss is 6.3 - 6.5 deg, was 10);
-GBW 120.1 / 111.2 / 135.3 MHz; gain 69.2 / 67.9 / 69.6 dB; slew 82.6 / 87.9 / 78.0 V/us; out range 1.33 / 1.08 /
-1.56 V; settle 24.7 (15.9) / 26.4 (14.5) / 23.5 (15.3) ns: FAIL at all three; offset sigma (24 MC) 2.04 mV
-(pre, 24 samples: 1.60): FAIL; current 414 / 461 / 387 uA; area 0.0137 mm2.
-The post-layout offset is a 24-sample estimate of a different set of random draws (the extracted netlist has
-one instance per finger, each with its own `_mm` draw): its 95 % interval at 24 samples spans about
-0.78 .. 1.40 x the estimate, so 2.04 and the 64-sample pre-layout 1.73 are consistent; the kit's Pelgrom
-term (sqrt(l w mult) per instance) gives the same sigma for 24 fingers as for one 24-finger device.
-Red and why (all measured above): settling at -40 C/1.62 - 1.8 V (section 20, the cascode's Vds in the
-rising slew), its MC tail, GBW's MC tail at -40 C/1.62 V (the beta multiplier's current is 297 uA at
-sf/-40/1.62, the lowest of the 45; l_source 1.25 would add 8 MHz but not fit the area row), offset (pair
-and lvt mirror; mirror L 2 passes offset but costs PM and GBW), post-layout PM at ss125 (0.9 deg) and
-post-layout settling (+9 - 12 ns; the same slewing overshoot with the extracted n5/nc capacitances).
-opamp_c is not added to reports/signoff.yaml.
+PM 64.8 (70.6) / 61.1 (67.2) / 67.1 (73.1) deg: PASS (the loss is 5.8 - 6.1 deg, was 10); GBW 121.6 / 113.0 /
+136.7 MHz; gain 69.2 / 67.9 / 69.6 dB; slew 83.0 / 89.3 / 78.4 V/us; out range 1.33 / 1.08 V and, at ff-40 1.98,
+the extracted outrange deck timed out (1200 s; the machine was shared; the same deck gave 1.56 V on the
+k_shelf 1.5 extraction an hour earlier): a failed deck, counted FAIL; settle 23.7 (16.0) / 25.5 (17.0) /
+22.4 (15.4) ns: FAIL at all three; offset sigma (24 MC) 1.98 mV (pre, same 24 seeds: 1.60): pass by 0.02 on
+24 samples; current 414 / 461 / 387 uA; area 0.0137 mm2.
+The post-layout offset is a 24-sample estimate of other random draws (the extracted netlist has one instance
+per finger, each with its own `_mm` draw; the kit's Pelgrom term 1/sqrt(l w mult) per instance gives the
+same sigma for 24 fingers as for one 24-finger device): at 24 samples its 95 % interval spans about 0.78 ..
+1.40 x the estimate, so 1.98 (2.04 at k_shelf 1.5) and the 64-sample pre-layout 1.73 are consistent.
+Red and why (all measured above): settling at -40 C with 1.62 and 1.8 V and its MC tail (section 20: the
+cascode that carries Cc leaves saturation during the rising slew); post-layout settling at the three short
+corners (+7 - 9 ns over pre-layout: the same slewing overshoot with the extracted n5/nc capacitances);
+GBW's MC tail at -40 C/1.62 V (the beta multiplier gives 297 uA there, the lowest of the 45; l_source 1.25
+adds 8 MHz but not inside the area row); offset's 64-sample upper bound (pair and low-Vth mirror; mirror
+L 2 passes offset but costs 4 deg PM and 14 % GBW). opamp_c is not added to reports/signoff.yaml.
 
 What indirect compensation buys here (pre-layout, datasheet comparison table; a, b from the committed full
-run of Issue 15): GBW per mA at tt 303 MHz/mA (a 309, b 302); PM 64.1 .. 74.4 deg over 45 corners, spread
-10.2 deg (a 59.7 .. 66.9, 7.2; b 58.0 .. 66.8, 8.8), and no corner below 64 where (a) has 3 and (b) 14 below 60;
-Cc 0.59 pF (a, b 0.56 pF, Cc/CL 0.28: the indirect scheme no longer saves Cc at this gm1); slew worst 70.8 V/us (a 56.0, b 54.4); settling worst 24.5 ns with
-4 failing corners (a 18.0, b 19.4, none failing); area 0.0137 mm2 (a 0.0133, b 0.0143). So the indirect scheme
-buys phase margin over the corners (the worst corner's PM is 4 - 6 deg above (a)/(b) at the same GBW per mA)
-and slew (70.8 against 54 - 56 V/us worst, mostly because (c) keeps 6 tail units where (a)/(b) went to 5 at Cc/CL 0.28); it pays in large-signal settling at the cold low-supply corners,
+run of Issue 15): GBW per mA at tt 304 MHz/mA (a 309, b 302); PM 66.1 .. 75.3 deg over 45 corners, spread
+9.2 deg (a 59.7 .. 66.9, 7.2; b 58.0 .. 66.8, 8.8), and no corner below 66 where (a) has 3 and (b) 14 below 60;
+Cc 0.59 pF (a, b 0.56 pF, Cc/CL 0.28: the indirect scheme no longer saves Cc at this gm1); slew worst 70.9 V/us (a 56.0, b 54.4); settling worst 23.9 ns with
+4 failing corners (a 18.0, b 19.4, none failing); area 0.0137 mm2 (a 0.0133, b 0.0143); post-layout PM loss
+5.8 - 6.1 deg (a 5.0 - 5.5, b 5.3 - 5.6). So the indirect scheme
+buys phase margin over the corners (the worst corner's PM is 6 - 8 deg above (a)/(b) at the same GBW per mA)
+and slew (70.9 against 54 - 56 V/us worst, mostly because (c) keeps 6 tail units where (a)/(b) went to 5 at Cc/CL 0.28); it pays in large-signal settling at the cold low-supply corners,
 because the cascode that carries the compensation current leaves saturation while the output slews.
 
 ## Session 3 (2026-12-16): speed of the study (issue 13)
