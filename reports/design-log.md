@@ -597,3 +597,88 @@ From 10 / 10 failing cells at the nine probe corners (bench common mode 0.70 V) 
 area (19) and the GBW/slew at sf/-40/1.62 through the tail current; tried at the end and worse: power
 0.80 mW (more current raises the crossing: PM (b) ss/125/1.62 57.2 deg), mirror overdrive 0.14 V (PM
 passes, gain fs/125/1.62 58.8 dB). Not signed off: reports/signoff.yaml unchanged.
+
+## Session 4: hold path (kickback mechanism, flip-around hold repaired)
+
+Benches as in sections 13-15 of "Hold path" (noiseless budget decks unless named; 50 MS/s, 0.8 Vpp, tone
+31/64 fs, 64-point coherent FFT, read instant a = 9.4 ns into hold, 2 pF load); limit 54 dB, brief 54 dB.
+Corners: tt/27/1.8, ss/125/1.62, ff/-40/1.98 (short form), sf/-40/1.62, fs/125/1.62.
+
+### 1. The kickback term of the buffered path is the follower's tracking error at the sampling edge
+Hypothesis: in track opamp_b follows the hold node (24 MHz, up to 61 V/us) with a differential input
+Vd ~ slope / (2 pi GBW); the pair's gate charge at the sampling edge holds that state, and when the buffer
+settles in hold the difference returns onto the floating 1 pF node, nonlinearly because Vd is a large
+fraction of the pair's overdrive. Measured (real-path budget deck with probes at the sampling edge, tt):
+- Vd = v(vhold) - v(out) 0.1 ns before the switch opens: -110 .. +113 mV at 31/64 fs; -8 .. +8 mV at 3/64 fs
+  (same amplitude, 10x lower slope).
+- Hold-node SNDR (kickback term): 45.4 dB at 31/64 fs, **78.2 dB at 3/64 fs** (switch + cap alone 73.9):
+  the term needs the slope; the static input load does not make it.
+- The kick (hold node at the read instant minus the hold node 0.35 ns after the edge, 64 samples): 3.94 mV
+  rms; a cubic in the held value leaves 3.70 mV, a cubic in (held value, Vd) leaves 0.12 mV. The kick is a
+  function of the follower's state at the edge, as the hypothesis says.
+Also measured: opamp_b's small-signal input capacitance as a follower (1 MHz, 2 pF load) is 128 fF at
+0.3 V rising to 166 fF at 1.1 V (tt; ss/125/1.62: 133 -> 206 fF; fs/125/1.62: 194 fF at 0.3 V, 133 at
+0.6 V; sf/-40/1.62: 142 -> 187 fF at 0.9 V): the tail node reaching VDD (top) and the pair leaving
+saturation (bottom) make it nonlinear at both ends of the swing.
+
+### 2. Tried on the buffered path, not kept: isolate and reset the buffer input in track
+Transmission gate hold node -> buffer input in hold, a second one buffer input -> vcm (0.70 V) in track
+(2/4 um; exp deck only). The buffer is static at the sampling edge (no Vd), and charge conservation leaves
+only its settled input charge Q(V). Hold-node SNDR at tt 45.5 -> 47.8 dB, and the same 48.0 dB at 3/64 fs:
+the dynamic term is gone, replaced by the static one, integral of (Cin(V) - linear) over the step from vcm,
+about 4 fC on 1 pF. Buffer output, read a (limit 54): tt 44.8 -> 46.4, ss/125/1.62 47.0 -> 45.0, ff/-40/1.98
+45.6 -> 47.6, sf/-40/1.62 22.5 -> 23.5, fs/125/1.62 46.3 -> 45.0 dB; read b (3 ns earlier) falls to 28-34 dB
+because the follower now slews from vcm in hold. Hold-node common mode (budget section 4) moves the real
+path by <= 1 dB, and the window term at sf/-40/1.62 (follower alone 23 dB) is not touched by either.
+Conclusion: with opamp_b as a unity-gain follower on the hold node both the dynamic (tracking) and the
+static (Cin(V)) charge of its input pair land on the 1 pF at about -46..-48 dB, and the window term makes
+sf/-40/1.62 and fs/125/1.62 fail regardless: no change in the hold path's own circuit around a follower
+reaches 54 dB. The flip-around arrangement removes all three (the op-amp inputs stay at vref), so the
+work went there (3, 4). The buffered front ends (cells/th_bootstrap, th_tgate, frontend_*) are unchanged.
+
+### 3. Why th_flip sat at 12 dB: x was not held at vref in track (circuit defect, measured)
+Waveform of the old cell at ss/-40/1.62 (noiseless): during track x wandered 0.45 .. 1.2 V instead of
+sitting at vref = 0.70 V, and at the sampling edge it was 0.58 V with the signal's slope on it. Two causes:
+(a) in track the sampling current C dvin/dt (up to 61 uA) flowed into the op-amp output through S2, so x
+carried the op-amp's closed-loop output error at 24 MHz, a function of the slope, and that error is what
+the bottom-plate edge sampled; (b) S2 was a transmission gate at 0.70 V on a 1.62 V supply: at -40 C both
+halves sit near threshold (Vgs 0.92 V for the NMOS, Vsg 0.70 V for the low-Vth PMOS), so the reset loop
+hardly closed. Not a bench defect: the bench's clocks and read instants are as documented.
+Change (cells/th_flip.spice.j2, frontend_flip, fullrate/flip.py sizes, layout/th_flip.yaml):
+- S4: x -> vref during clke (the bottom-plate edge at a fixed node; the sampling current goes into the
+  vref pin, not the op-amp);
+- S2: op-amp reset on its own input node (inn -> opo during clk), S5: x -> inn in hold: the op-amp is
+  static at the sampling edge, its input gate charge carries no signal;
+- S2, S4, S5 low-Vth NMOS 10/0.15 um (the node sits at 0.70 V at all corners);
+- S7: op-amp output -> load pin in hold, S6: load pin precharged from vin in track (transmission gates
+  20/40 and 10/20 um): in hold the op-amp no longer charges the 2 pF from vref.
+Steps measured (noiseless, read a, limit 54): old cell tt 30.8, ss/125/1.62 16.8, ff/-40/1.98 31.8,
+sf/-40/1.62 12.2, fs/125/1.62 23.1, ss/-40/1.62 11.9 dB;
+S4 + split reset with transmission gates: tt 39.2, ss/-40/1.62 25.1 (x still off vref at -40 C);
+the same with low-Vth NMOS gates: 42.5 / 29.8; plus S6/S7 (the kept cell): tt 42.9, ss/125/1.62 41.3,
+ff/-40/1.98 43.5, sf/-40/1.62 45.0, fs/125/1.62 42.1, ss/-40/1.62 46.3 dB.
+Larger S6/S7 (20/40, 40/80): tt 39.6, ss/-40/1.62 45.6 (not kept).
+With the new cell the bench reads the switch's own figure when the op-amp is fast: ideal 1 GHz / 1000 V/us
+model 74.2 dB (tests/test_flip.py, slow test; switch alone 73.9), 50 MHz / 50 V/us model -8.3 dB.
+45 corners with kT/C (`make flip`, reports/holdpath-flip.md): worst 11.95 -> **41.7 dB** (ff/-40/1.8), best
+49.7 (sf/-40/1.8, fs/125/1.98); 0 of 45 corners meet 54 dB (was 0 of 45).
+
+### 4. What limits the repaired flip-around hold: the op-amp's settling in each half period
+- The same cell at 25 MS/s (tone again 31/64 fs, so half the slope and twice the time): tt 80.7 dB,
+  sf/-40/1.62 71.9 dB: no static error is left; the term is time.
+- Reads 3 ns and 6 ns before the read instant: 36.9 and 21.9 dB at tt: the output is still settling at
+  the read instant at every corner (45 of 45 rise by more than 3 dB from read c to read a).
+- The op-amp output returns to vref in track and moves to the sample in hold: two steps of up to 0.4 V per
+  period, each needing Cc to be recharged by the tail current (opamp_b slew 54..84 V/us).
+- Tried, not kept (same cell, noiseless; vref / signal common mode, tt, ss/125/1.62, ff/-40/1.98,
+  sf/-40/1.62, fs/125/1.62, ss/-40/1.62): 0.70/0.70 (kept) 43.1 41.5 43.7 45.1 42.3 46.4; 0.60/0.60 43.7
+  44.2 46.1 38.8 44.1 42.3; 0.60/0.70 40.9 42.5 40.0 36.2 42.8 39.3; 0.55/0.60 42.5 44.3 44.0 35.1 43.7 39.1;
+  0.55/0.70 40.3 42.6 38.9 31.8 41.3 35.2 dB. Lower values help the hot corners a little and cost the cold
+  1.62 V ones more (the worst corner falls): vref stays 0.70 V. Track pulse 4.1 .. 8.1 ns instead of 9.1 (a longer hold):
+  not monotonic, e.g. 6.1 ns gives tt 55.1, ff/-40/1.98 59.1 but ss/125/1.62 44.6 and sf/-40/1.62 39.6 dB
+  (the op-amp's reset in track then does not finish): the 50 % clock stays.
+After layout (`python -m fullrate.flip --layout`, reports/holdpath-flip-post.md): th_flip 7727 -> 9787 um2,
+frontend_flip 30747 -> 35897 um2; DRC 0/0 (Magic/KLayout) and netgen LVS match for th_flip, opamp_b and the
+assembly, guard rings pass. SNDR pre -> post with kT/C (limit 54, brief 54): tt 43.2 -> 38.9 (old cell
+28.4 -> 23.4), ss/125/1.62 41.7 -> 40.5 (17.0 -> 13.8), ff/-40/1.98 43.9 -> 35.7 dB (28.1 -> 20.6). A post
+deck took 430-470 s wall (the old one about 3400 s).
