@@ -6,6 +6,9 @@
 Bin 0 n1 I='imax*tanh(gm*(v(inp)-v(inn))/imax)'
 C1 n1 0 {c1}
 R1 n1 0 {ro}
+* output state held inside the supplies (a real output stage cannot leave them): without it the slow
+* models wound up to ~3 V during the start-up and never recovered, which read as a failed bench
+Bclamp 0 n1 I='1e-2*(max(-v(n1),0) - max(v(n1)-v(vdd),0))'
 * output referenced to the input common mode so that the model sits at mid-range at zero input
 Eout out 0 n1 0 1
 .ends {{ name }}

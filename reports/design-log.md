@@ -682,3 +682,13 @@ frontend_flip 30747 -> 35897 um2; DRC 0/0 (Magic/KLayout) and netgen LVS match f
 assembly, guard rings pass. SNDR pre -> post with kT/C (limit 54, brief 54): tt 43.2 -> 38.9 (old cell
 28.4 -> 23.4), ss/125/1.62 41.7 -> 40.5 (17.0 -> 13.8), ff/-40/1.98 43.9 -> 35.7 dB (28.1 -> 20.6). A post
 deck took 430-470 s wall (the old one about 3400 s).
+What an op-amp needs in the repaired loop (`python -m fullrate.flip --need`, reports/holdpath-flip-need.md,
+tt, noiseless): 100 MHz / 100 V/us 55.0 dB (old cell 56.8), 200 / 100 72.7 (old 64.5), 400 / 400 74.0 (old
+68.9): with >= 200 MHz and >= 100 V/us the bench now reads the switch's own figure (73.9 dB). opamp_b has
+114-125 MHz and 54-84 V/us over the short corners (Issue 15 section 22), hence 41.7 dB worst.
+Bench fix on the way (benches/opamp_ideal.spice.j2, diagnostic model only): its output state had no bound,
+and the 50 V/us models wound up to about 3 V in the start-up and never recovered in the 5 lead-in periods
+(first samples 3.1 and 2.4 V, SNDR -7 dB): the tt 50 V/us column read -7.2 / -6.8 / -6.5 dB for that
+reason, not for the loop's recovery. The state is now held inside the supplies (a B-source clamp): 32.9 /
+42.2 / 57.0 dB. The slow test's planted slow model (50 MHz / 50 V/us) still fails the 54 dB row (28.1 dB,
+was -8.3) and the fast one still passes (74.1 dB); the holdpath test's 1 GHz model is unchanged (73.9 dB).
