@@ -609,13 +609,21 @@ Hypothesis: in track opamp_b follows the hold node (24 MHz, up to 61 V/us) with 
 Vd ~ slope / (2 pi GBW); the pair's gate charge at the sampling edge holds that state, and when the buffer
 settles in hold the difference returns onto the floating 1 pF node, nonlinearly because Vd is a large
 fraction of the pair's overdrive. Measured (real-path budget deck with probes at the sampling edge, tt):
-- Vd = v(vhold) - v(out) 0.1 ns before the switch opens: -110 .. +113 mV at 31/64 fs; -8 .. +8 mV at 3/64 fs
-  (same amplitude, 10x lower slope).
-- Hold-node SNDR (kickback term): 45.4 dB at 31/64 fs, **78.2 dB at 3/64 fs** (switch + cap alone 73.9):
-  the term needs the slope; the static input load does not make it.
-- The kick (hold node at the read instant minus the hold node 0.35 ns after the edge, 64 samples): 3.94 mV
-  rms; a cubic in the held value leaves 3.70 mV, a cubic in (held value, Vd) leaves 0.12 mV. The kick is a
-  function of the follower's state at the edge, as the hypothesis says.
+- Vd = v(vhold) - v(out) 0.1 ns before the switch opens, and the hold-node SNDR (the kickback term; the
+  switch is the design's, sized for 31/64 fs, in both decks; limit 54 dB):
+
+| corner | Vd at 31/64 fs mV | hold node 31/64 fs dB | Vd at 3/64 fs mV | hold node 3/64 fs dB | kick rms mV | left by a cubic in the held value mV | left by a cubic in (held value, Vd) mV |
+|---|---|---|---|---|---|---|---|
+| tt/27/1.8 | -109 .. +121 | 45.5 | -8 .. +8 | 72.7 | 4.00 | 3.69 | 0.12 |
+| ss/125/1.62 | -128 .. +105 | 49.0 | -8 .. +8 | 62.5 | 4.99 | 4.90 | 0.23 |
+| ff/-40/1.98 | -102 .. +163 | 45.9 | -8 .. +7 | 79.8 | 3.03 | 2.52 | 0.09 |
+| sf/-40/1.62 | -132 .. +328 | 48.6 | -71 .. +63 | 66.6 | 2.00 | 1.89 | 0.16 |
+| fs/125/1.62 | -119 .. +99 | 47.4 | -8 .. +8 | 59.8 | 5.84 | 5.73 | 0.21 |
+
+  (kick = hold node at the read instant minus the hold node 0.35 ns after the edge, 64 samples, 31/64 fs).
+  At 10x lower slope the term is 13-34 dB smaller; the kick is a function of the follower's state at the
+  edge (Vd), not of the held value alone, as the hypothesis says. (sf/-40/1.62: the signal leaves the
+  window, so Vd is large even at 3/64 fs.)
 Also measured: opamp_b's small-signal input capacitance as a follower (1 MHz, 2 pF load) is 128 fF at
 0.3 V rising to 166 fF at 1.1 V (tt; ss/125/1.62: 133 -> 206 fF; fs/125/1.62: 194 fF at 0.3 V, 133 at
 0.6 V; sf/-40/1.62: 142 -> 187 fF at 0.9 V): the tail node reaching VDD (top) and the pair leaving
@@ -624,7 +632,7 @@ saturation (bottom) make it nonlinear at both ends of the swing.
 ### 2. Tried on the buffered path, not kept: isolate and reset the buffer input in track
 Transmission gate hold node -> buffer input in hold, a second one buffer input -> vcm (0.70 V) in track
 (2/4 um; exp deck only). The buffer is static at the sampling edge (no Vd), and charge conservation leaves
-only its settled input charge Q(V). Hold-node SNDR at tt 45.5 -> 47.8 dB, and the same 48.0 dB at 3/64 fs:
+only its settled input charge Q(V). Hold-node SNDR at tt 45.5 -> 47.8 dB, and the same 47.8 dB at 3/64 fs:
 the dynamic term is gone, replaced by the static one, integral of (Cin(V) - linear) over the step from vcm,
 about 4 fC on 1 pF. Buffer output, read a (limit 54): tt 44.8 -> 46.4, ss/125/1.62 47.0 -> 45.0, ff/-40/1.98
 45.6 -> 47.6, sf/-40/1.62 22.5 -> 23.5, fs/125/1.62 46.3 -> 45.0 dB; read b (3 ns earlier) falls to 28-34 dB
