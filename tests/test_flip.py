@@ -113,3 +113,44 @@ def test_spec_flip_entry_optional_and_unknown_refused():
     t["switches"]["bogus"] = {"name": "x"}
     with pytest.raises(spec.SpecError):
         spec.validate(t)
+
+
+def _x_at_edge_deck(s, c, fe, tag):
+    """The flipfft deck (noiseless) plus v(x) 50 ps before clke starts to fall, every period."""
+    from fullrate import trackhold as th
+    j = flip.fft_job(s, c, fe, tag=tag, probe=False)
+    T, clk, _, _ = th._timing(s, c["vdd"], complement=False)
+    t_edge = clk["td"] + clk["tr"] + clk["pw"] - flip.ADV - 50e-12
+    lines = []
+    for k in range(s["hold"]["npts"]):
+        lines += [f"meas tran x{k} find v(xdut.xth.x) at={(th.N_LEAD + k) * T + t_edge:.10g}",
+                  f'echo "RESULT x{k} $&x{k}"']
+    text = j.deck.read_text().replace('echo "RESULT done 1"', "\n".join(lines) + '\necho "RESULT done 1"')
+    j.deck.write_text(text)
+    return j
+
+
+@pytest.mark.slow
+def test_x_held_at_vref_in_track(spec_sizes, fresh_netlists, tmp_path):
+    """The bottom-plate edge samples x: with opamp_b at the cold, low-supply corner x must sit at vref
+    within 30 mV over the 64 edges (measured 20 mV: S4's Ron times C dvin/dt, linear in the slope, i.e. a
+    delay, not distortion). The old cell (x reset through the op-amp by a transmission gate) left it
+    0.44 .. 1.24 V; planted fault: S4 never closes (0.83 V)."""
+    s, sz = spec_sizes
+    c = {"process": "ss", "temp": -40.0, "vdd": 1.62}
+    nl = flip.netlists(s, "opamp_b", fresh_netlists["b"], tmp_path / "ok")
+    bad = tmp_path / "bad" / "frontend_flip.spice"
+    bad.parent.mkdir()
+    text = nl["frontend"].read_text()
+    assert "Xs4 x clke vref" in text
+    bad.write_text(text.replace("Xs4 x clke vref", "Xs4 x vss vref"))
+    jobs = {k: _x_at_edge_deck(s, c, p, f"test_x_{k}") for k, p in (("ok", nl["frontend"]), ("bad", bad))}
+    rr = sim.run_all(list(jobs.values()), quiet=True)
+    dev = {}
+    for k, j in jobs.items():
+        assert rr[j.name].ok, rr[j.name].error
+        x = [rr[j.name].values[f"x{i}"] for i in range(s["hold"]["npts"])]
+        dev[k] = max(abs(v - sz["f"]["vref"]) for v in x)
+    print(dev)
+    assert dev["ok"] < 0.030
+    assert dev["bad"] > 0.050

@@ -608,7 +608,7 @@ Corners: tt/27/1.8, ss/125/1.62, ff/-40/1.98 (short form), sf/-40/1.62, fs/125/1
 Hypothesis: in track opamp_b follows the hold node (24 MHz, up to 61 V/us) with a differential input
 Vd ~ slope / (2 pi GBW); the pair's gate charge at the sampling edge holds that state, and when the buffer
 settles in hold the difference returns onto the floating 1 pF node, nonlinearly because Vd is a large
-fraction of the pair's overdrive. Measured (real-path budget deck with probes at the sampling edge, tt):
+fraction of the pair's overdrive. Measured (real-path budget deck with probes at the sampling edge):
 - Vd = v(vhold) - v(out) 0.1 ns before the switch opens, and the hold-node SNDR (the kickback term; the
   switch is the design's, sized for 31/64 fs, in both decks; limit 54 dB):
 
@@ -621,7 +621,7 @@ fraction of the pair's overdrive. Measured (real-path budget deck with probes at
 | fs/125/1.62 | -119 .. +99 | 47.4 | -8 .. +8 | 59.8 | 5.84 | 5.73 | 0.21 |
 
   (kick = hold node at the read instant minus the hold node 0.35 ns after the edge, 64 samples, 31/64 fs).
-  At 10x lower slope the term is 13-34 dB smaller; the kick is a function of the follower's state at the
+  At 10x lower slope the term is 12-34 dB smaller; the kick is a function of the follower's state at the
   edge (Vd), not of the held value alone, as the hypothesis says. (sf/-40/1.62: the signal leaves the
   window, so Vd is large even at 3/64 fs.)
 Also measured: opamp_b's small-signal input capacitance as a follower (1 MHz, 2 pF load) is 128 fF at
@@ -646,7 +646,8 @@ work went there (3, 4). The buffered front ends (cells/th_bootstrap, th_tgate, f
 
 ### 3. Why th_flip sat at 12 dB: x was not held at vref in track (circuit defect, measured)
 Waveform of the old cell at ss/-40/1.62 (noiseless): during track x wandered 0.45 .. 1.2 V instead of
-sitting at vref = 0.70 V, and at the sampling edge it was 0.58 V with the signal's slope on it. Two causes:
+sitting at vref = 0.70 V; at the 64 sampling edges (50 ps before clke falls) x read 0.44 .. 1.24 V
+(tt/27/1.8: 0.67 .. 0.74 V), with the signal's slope on it. Two causes:
 (a) in track the sampling current C dvin/dt (up to 61 uA) flowed into the op-amp output through S2, so x
 carried the op-amp's closed-loop output error at 24 MHz, a function of the slope, and that error is what
 the bottom-plate edge sampled; (b) S2 was a transmission gate at 0.70 V on a 1.62 V supply: at -40 C both
@@ -666,6 +667,9 @@ S4 + split reset with transmission gates: tt 39.2, ss/-40/1.62 25.1 (x still off
 the same with low-Vth NMOS gates: 42.5 / 29.8; plus S6/S7 (the kept cell): tt 42.9, ss/125/1.62 41.3,
 ff/-40/1.98 43.5, sf/-40/1.62 45.0, fs/125/1.62 42.1, ss/-40/1.62 46.3 dB.
 Larger S6/S7 (20/40, 40/80): tt 39.6, ss/-40/1.62 45.6 (not kept).
+New check (tests/test_flip.py, slow): with opamp_b at ss/-40/1.62 x at the 64 edges stays within 20 mV
+of vref (S4's Ron times C dvin/dt, linear in the slope; limit of the check 30 mV); planted fault S4 never
+closing: 0.83 V, caught; the old cell: 0.44 .. 1.24 V.
 With the new cell the bench reads the switch's own figure when the op-amp is fast: ideal 1 GHz / 1000 V/us
 model 74.2 dB (tests/test_flip.py, slow test; switch alone 73.9), 50 MHz / 50 V/us model -8.3 dB.
 45 corners with kT/C (`make flip`, reports/holdpath-flip.md): worst 11.95 -> **41.7 dB** (ff/-40/1.8), best
