@@ -704,3 +704,16 @@ and the 50 V/us models wound up to about 3 V in the start-up and never recovered
 reason, not for the loop's recovery. The state is now held inside the supplies (a B-source clamp): 32.9 /
 42.2 / 57.0 dB. The slow test's planted slow model (50 MHz / 50 V/us) still fails the 54 dB row (28.1 dB,
 was -8.3) and the fast one still passes (74.1 dB); the holdpath test's 1 GHz model is unchanged (73.9 dB).
+
+### 5. Where the sndr rows stand (limit 54 dB, brief 54 dB)
+| block | before (worst, corners met) | after | why still red |
+|---|---|---|---|
+| th_bootstrap (buffered, pre-layout) | 22.5 dB, 0/45 | unchanged (cell not changed) | follower's tracking kickback 45-49 dB (1), window at sf/-40/1.62 and fs/125/1.62 (budget) |
+| th_tgate | 21.6 dB, 0/45 | unchanged | same follower on the hold node |
+| th_flip (pre-layout, kT/C) | 11.95 dB, 0/45 | 41.7 dB (ff/-40/1.8), 0/45 | op-amp settling in each half period (4): needs >= 200 MHz and >= 100 V/us in this loop |
+| th_flip-post (short corners) | 13.8 dB (ss/125/1.62) | 35.7 dB (ff/-40/1.98) | as above, plus the extracted op-amp's lower GBW and slew (Issue 15, 20) |
+Files: cells/th_flip.spice.j2, cells/frontend_flip.spice.j2, fullrate/flip.py (sizes, report text),
+layout/th_flip.yaml, benches/opamp_ideal.spice.j2 (diagnostic model bound), tests/test_flip.py;
+reports/holdpath-flip.md, holdpath-flip-post.md, holdpath-flip-need.md, reports/layout/th_flip.*,
+frontend_flip.* regenerated. reports/holdpath-budget.md is unchanged in content (the buffered path and
+its bench are untouched; the 5-corner base decks above reproduce its (iii) column to 0.1 dB).
