@@ -705,6 +705,12 @@ reason, not for the loop's recovery. The state is now held inside the supplies (
 42.2 / 57.0 dB. The slow test's planted slow model (50 MHz / 50 V/us) still fails the 54 dB row (28.1 dB,
 was -8.3) and the fast one still passes (74.1 dB); the holdpath test's 1 GHz model is unchanged (73.9 dB).
 
+- Gate sizes and phases around the kept cell (noiseless, read a, tt / ss/125/1.62 / ff/-40/1.98 /
+  sf/-40/1.62 / fs/125/1.62; kept cell 42.9 / 41.3 / 43.5 / 45.0 / 42.1 dB): S2, S4, S5 at 20 um 43.3 / 43.3
+  / 43.9 / 44.2 / 44.7; S3 at 20/40 um 43.0 / 41.7 / 42.7 / 44.0 / 42.1; S7 with its own 4/8 um inverter
+  42.9 / 41.2 / 43.5 / 45.1 / 42.0; S2 opened with clke 43.3 / 41.5 / 44.3 / 45.2 / 41.8 dB. At most 2 dB,
+  none near 54: not kept (the wider gates cost area and their layout for about 1 dB at the worst corner).
+
 ### 5. Where the sndr rows stand (limit 54 dB, brief 54 dB)
 | block | before (worst, corners met) | after | why still red |
 |---|---|---|---|
