@@ -1,19 +1,20 @@
 * th_flip: flip-around track-and-hold network, bottom-plate sampled. Only kit devices.
-* The op-amp is not in this cell: frontend_flip places it (inp = vref, inn = inn, out = opo).
-* Track (clk high): bootstrapped NMOS msw (the th_bootstrap circuit, same sizes) puts vin on the
-*   bottom plate a of the 1 pF MIM; the top plate x is held at vref by S4 (clke high), so the
-*   sampling current C dvin/dt (61 uA at 24 MHz, 0.8 Vpp) flows into the vref pin, not into the
-*   op-amp. The op-amp is reset on its own input node: S2 (inn-opo, clk) keeps it in unity gain at
-*   vref + offset, static whatever vin does (its input charge carries no signal at the sampling edge).
-*   The load pin out is precharged from vin by S6 (clk), so that in hold the op-amp does not charge it.
+* The op-amp is not in this cell: frontend_flip places it (inp = inp, inn = inn, out = opo).
+* Track (clke high): bootstrapped NMOS msw (the th_bootstrap circuit, same sizes) puts vin on the
+*   bottom plate a of the 1 pF MIM; the top plate x is held at vref by S4, so the sampling current
+*   C dvin/dt (61 uA at 24 MHz, 0.8 Vpp) flows into the vref pin, not into the op-amp. The op-amp runs
+*   as a unity-gain follower of vin (S9: vin -> inp, S2: inn -> opo), so that its output and its Miller
+*   capacitor already sit near the sample when hold starts. The load pin out is precharged from vin by S6.
 * Sampling instant: clke falls first. S4 opens at a fixed-potential node (x), so its charge is
-*   signal-independent; msw opens after it and the charge on x no longer changes.
+*   signal-independent; msw opens after it and the charge on x no longer changes. At the same edge the
+*   op-amp's inputs leave the signal: S10 puts inp on vref and, while neither clke nor clkb is high,
+*   S8 puts inn on vref (the follower's input charge is reset before inn meets x; opo floats, near vin).
 * Hold (clkb high, non-overlapping with clk): S5 joins x to inn, S3 connects a to opo and S7 opo to
-*   out; the op-amp forces x back to vref + offset, so out = the sampled vin + offset.
-* Gates at the vref node (S2, S4, S5) are low-Vth NMOS: a transmission gate at 0.7 V on a 1.62 V supply
-*   barely conducts at -40 C (both halves near threshold), which is what left x off vref in track before.
+*   out; the op-amp forces x back to vref + offset, so out = the sampled vin + offset, starting close.
+* Gates at the vref node (S2, S4, S5, S8, S10) are low-Vth NMOS: a transmission gate at 0.7 V on a 1.62 V
+*   supply barely conducts at -40 C (both halves near threshold).
 * Sizes from fullrate/trackhold.py::size_switches (bootstrap) and fullrate/flip.py.
-.subckt th_flip vin inn opo out vref clk clke clkb vdd vss
+.subckt th_flip vin inp inn opo out vref clk clke clkb vdd vss
 * ---- bootstrapped input switch S1 (as th_bootstrap: t/b = Cb plates, g = switch gate) ----
 Xmsw a g vin vss sky130_fd_pr__nfet_01v8 w={{ p.wsw|n }} l={{ p.lsw|n }}
 {% for i in range(p.cb_m) %}
@@ -37,8 +38,20 @@ Xch{{ i }} x a sky130_fd_pr__cap_mim_m3_1 w={{ p.ch_w|n }} l={{ p.ch_w|n }}
 {% endfor %}
 * ---- S4: x to vref while clke is high (the bottom-plate edge at a fixed potential) ----
 Xs4 x clke vref vss {{ f.nlvt }} w={{ f.w4|n }} l={{ f.ln|n }}
-* ---- S2: op-amp reset in track (inn to opo, unity gain at vref + offset) ----
-Xs2 inn clk opo vss {{ f.nlvt }} w={{ f.w2|n }} l={{ f.ln|n }}
+* ---- S2 + S9: op-amp as a unity-gain follower of vin while clke is high (inn to opo, vin to inp) ----
+Xs2 inn clke opo vss {{ f.nlvt }} w={{ f.w2|n }} l={{ f.ln|n }}
+Xs9n vin clke inp vss sky130_fd_pr__nfet_01v8 w={{ f.w9n|n }} l={{ f.ln|n }}
+Xs9p vin ckne inp vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.w9p|n }} l={{ f.lp|n }}
+* ---- S10: inp to vref while clke is low; S8: inn to vref while clke and clkb are both low ----
+Xs10 inp ckne vref vss {{ f.nlvt }} w={{ f.w10|n }} l={{ f.ln|n }}
+Xs8 inn nov vref vss {{ f.nlvt }} w={{ f.w8|n }} l={{ f.ln|n }}
+* nov = NOR(clke, clkb); ckne = not clke
+Xno1p norm clke vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.wivp|n }} l={{ f.lp|n }}
+Xno2p nov clkb norm vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.wivp|n }} l={{ f.lp|n }}
+Xno1n nov clke vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
+Xno2n nov clkb vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
+Xie1n ckne clke vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
+Xie1p ckne clke vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.wivp|n }} l={{ f.lp|n }}
 * ---- S5: x to the op-amp input in hold ----
 Xs5 x clkb inn vss {{ f.nlvt }} w={{ f.w5|n }} l={{ f.ln|n }}
 * ---- S3: flip gate a-opo (transmission gate), on while clkb is high ----
@@ -49,9 +62,8 @@ Xs7n opo clkb out vss sky130_fd_pr__nfet_01v8 w={{ f.w7n|n }} l={{ f.ln|n }}
 Xs7p opo ckbn out vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.w7p|n }} l={{ f.lp|n }}
 Xib1n ckbn clkb vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
 Xib1p ckbn clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.wivp|n }} l={{ f.lp|n }}
-* ---- S6: load pin precharged from vin in track (transmission gate; its accuracy does not matter) ----
+* ---- S6: load pin precharged from vin in track (transmission gate; its accuracy does not matter;
+* ckn is the bootstrap's own clock inverter) ----
 Xs6n vin clk out vss sky130_fd_pr__nfet_01v8 w={{ f.w6n|n }} l={{ f.ln|n }}
 Xs6p vin ckn out vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.w6p|n }} l={{ f.lp|n }}
-Xic1n ckn clk vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
-Xic1p ckn clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.wivp|n }} l={{ f.lp|n }}
 .ends th_flip
