@@ -9,7 +9,7 @@
 *   signal-independent; msw opens after it and the charge on x no longer changes. At the same edge the
 *   op-amp's inputs leave the signal: S10 puts inp on vref and, while neither clke nor clkb is high,
 *   S8 puts inn on vref (the follower's input charge is reset before inn meets x; opo floats, near vin).
-* Hold (clkb high, non-overlapping with clk): S5 joins x to inn, S3 connects a to opo and S7 opo to
+* Hold (clkb high, non-overlapping with clk): S5 joins x to inn (once S8 is open), S3 connects a to opo and S7 opo to
 *   out; the op-amp forces x back to vref + offset, so out = the sampled vin + offset, starting close.
 * Gates at the vref node (S2, S4, S5, S8, S10) are low-Vth NMOS: a transmission gate at 0.7 V on a 1.62 V
 *   supply barely conducts at -40 C (both halves near threshold).
@@ -52,8 +52,14 @@ Xno1n nov clke vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
 Xno2n nov clkb vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
 Xie1n ckne clke vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
 Xie1p ckne clke vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.wivp|n }} l={{ f.lp|n }}
-* ---- S5: x to the op-amp input in hold ----
-Xs5 x clkb inn vss {{ f.nlvt }} w={{ f.w5|n }} l={{ f.ln|n }}
+* ---- S5: x to the op-amp input in hold, break-before-make against S8: s5g = NOR(ckbn, nov), high only
+* once clkb is high and S8 has opened (with S5 on clkb, S8 and S5 overlapped by the NOR's delay and tied x
+* to vref while S3 drove a: 57.8 dB with an ideal fast op-amp, 73.7 dB break-before-make) ----
+Xs5 x s5g inn vss {{ f.nlvt }} w={{ f.w5|n }} l={{ f.ln|n }}
+Xn5p1 n5m ckbn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.wivp|n }} l={{ f.lp|n }}
+Xn5p2 s5g nov n5m vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.wivp|n }} l={{ f.lp|n }}
+Xn5n1 s5g ckbn vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
+Xn5n2 s5g nov vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
 * ---- S3: flip gate a-opo (transmission gate), on while clkb is high ----
 Xs3n a clkb opo vss sky130_fd_pr__nfet_01v8 w={{ f.w3n|n }} l={{ f.ln|n }}
 Xs3p a ckbn opo vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.w3p|n }} l={{ f.lp|n }}

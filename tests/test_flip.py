@@ -29,12 +29,13 @@ def test_cell_only_kit_devices(spec_sizes, tmp_path):
         assert flip.ideal_elements(text) == [], k
     # the switches and the MIM between a and x are all there: x held at vref by S4 in track (not by the
     # op-amp), the op-amp a follower of vin in track (S9, S2), its inputs on vref from the sampling edge
-    # (S10, S8 on the NOR of clke and clkb), inn joined to x in hold (S5), the flip gate S3, the load gate
+    # (S10, S8 on the NOR of clke and clkb), inn joined to x in hold (S5, only once S8 is open: its gate is
+    # the NOR of not-clkb and S8's gate), the flip gate S3, the load gate
     # S7 and the load precharge S6
     th_text = nl["th"].read_text()
     for dev in ("Xmsw a g vin", "Xch0 x a", "Xs4 x clke vref", "Xs2 inn clke opo", "Xs9n vin clke inp",
                 "Xs9p vin ckne inp", "Xs10 inp ckne vref", "Xs8 inn nov vref", "Xno1n nov clke vss",
-                "Xno2n nov clkb vss", "Xs5 x clkb inn", "Xs3n a clkb opo", "Xs3p a ckbn opo",
+                "Xno2n nov clkb vss", "Xs5 x s5g inn", "Xn5n1 s5g ckbn vss", "Xn5n2 s5g nov vss", "Xs3n a clkb opo", "Xs3p a ckbn opo",
                 "Xs7n opo clkb out", "Xs7p opo ckbn out", "Xs6n vin clk out", "Xs6p vin ckn out"):
         assert dev in th_text, dev
     # the gates at the vref node are low-Vth NMOS (a transmission gate there barely conducts at 1.62 V, -40 C)
