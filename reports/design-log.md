@@ -672,7 +672,7 @@ of vref (S4's Ron times C dvin/dt, linear in the slope; limit of the check 30 mV
 closing: 0.83 V, caught; the old cell: 0.44 .. 1.24 V.
 With the new cell the bench reads the switch's own figure when the op-amp is fast: ideal 1 GHz / 1000 V/us
 model 74.2 dB (tests/test_flip.py, slow test; switch alone 73.9), 50 MHz / 50 V/us model -8.3 dB.
-45 corners with kT/C (`make flip`, reports/holdpath-flip.md): worst 11.95 -> **41.7 dB** (ff/-40/1.8), best
+45 corners with kT/C (`make flip`, this intermediate cell): worst 11.95 -> **41.7 dB** (ff/-40/1.8), best
 49.7 (sf/-40/1.8, fs/125/1.98); 0 of 45 corners meet 54 dB (was 0 of 45).
 
 ### 4. What limits the repaired flip-around hold: the op-amp's settling in each half period
@@ -689,7 +689,7 @@ model 74.2 dB (tests/test_flip.py, slow test; switch alone 73.9), 50 MHz / 50 V/
   1.62 V ones more (the worst corner falls): vref stays 0.70 V. Track pulse 4.1 .. 8.1 ns instead of 9.1 (a longer hold):
   not monotonic, e.g. 6.1 ns gives tt 55.1, ff/-40/1.98 59.1 but ss/125/1.62 44.6 and sf/-40/1.62 39.6 dB
   (the op-amp's reset in track then does not finish): the 50 % clock stays.
-After layout (`python -m fullrate.flip --layout`, reports/holdpath-flip-post.md): th_flip 7727 -> 9787 um2,
+After layout of this intermediate cell (superseded by 5; `python -m fullrate.flip --layout`): th_flip 7727 -> 9787 um2,
 frontend_flip 30747 -> 35897 um2; DRC 0/0 (Magic/KLayout) and netgen LVS match for th_flip, opamp_b and the
 assembly, guard rings pass. SNDR pre -> post with kT/C (limit 54, brief 54): tt 43.2 -> 38.9 (old cell
 28.4 -> 23.4), ss/125/1.62 41.7 -> 40.5 (17.0 -> 13.8), ff/-40/1.98 43.9 -> 35.7 dB (28.1 -> 20.6). A post
@@ -711,13 +711,50 @@ was -8.3) and the fast one still passes (74.1 dB); the holdpath test's 1 GHz mod
   42.9 / 41.2 / 43.5 / 45.1 / 42.0; S2 opened with clke 43.3 / 41.5 / 44.3 / 45.2 / 41.8 dB. At most 2 dB,
   none near 54: not kept (the wider gates cost area and their layout for about 1 dB at the worst corner).
 
-### 5. Where the sndr rows stand (limit 54 dB, brief 54 dB)
+### 5. The op-amp follows vin in track, its inputs reset to vref at the sampling edge (kept)
+Relation: what (4) leaves is the op-amp's output and its Miller capacitor travelling vref -> sample in
+every hold (and back in track). If the op-amp follows vin in track (inp = vin by S9, inn = opo by S2),
+opo and Cc already sit near the sample when hold starts, and the hold phase only corrects the follower's
+tracking error. The follower's input charge carries the signal (that is the buffered path's kickback, 1),
+so it must not reach x: from the clke edge S10 puts inp on vref and S8 (on the NOR of clke and clkb, the
+0.9 ns between the sampling edge and hold) puts inn on vref, with opo floating near the sample; only then
+S5 joins inn to x. S2/S9 run on clke so that the follower stops at the sampling edge. S6 now uses the
+bootstrap's own clock inverter (its extra inverter of (3) removed).
+Measured (noiseless, read a, limit 54; tt / ss/125/1.62 / ff/-40/1.98 / sf/-40/1.62 / fs/125/1.62):
+cell of (3) 42.9 / 41.3 / 43.5 / 45.0 / 42.1 dB; follower with S2/S9/S8 on clk (0.4 ns reset window)
+65.2 / 49.1 / 54.9 / 51.1 / 44.5; the same at 20 um 59.0 / 52.2 / 53.9 / 50.5 / 48.9; on clke (0.9 ns
+window, kept) 60.1 / 53.6 / 57.4 / 49.5 / 48.9 (ss/-40/1.62 48.3); on clke at 20 um 57.3 / 55.4 / 55.6 /
+49.2 / 50.2 (not kept: 0.3 dB at the worst corner for the area).
+45 corners with kT/C (`make flip`, before the break-before-make fix below): worst 41.7 -> 48.3 dB
+(ss/-40/1.62); 41 of 45 corners met 54 dB (was 0). Still red: ss/-40/1.62 48.3, fs/125/1.62 48.8, sf/-40/1.62 49.6,
+ss/125/1.62 53.4 dB: all at 1.62 V, where the follower in track leaves opamp_b's input window (top
+0.75 V at sf/-40, bottom 0.37 V at fs/125; the 0.3..1.1 V signal does not fit either) and the tracking
+error the hold phase must correct is large (read b, 3 ns earlier: 32 dB at sf/-40/1.62, 44 at fs/125/1.62).
+(Layout of that cell: th_flip 12321 um2, frontend_flip 39694 um2, DRC 0/0, LVS match; post-layout tt
+55.5, ss/125/1.62 41.2, ff/-40/1.98 53.2 dB.)
+
+Break-before-make (found by the fast-model test, tests/test_flip.py): with S5 on clkb, S8 (on the NOR of
+clke and clkb) opened one gate delay after S5 closed, so for that moment x was tied to vref while S3
+already drove a: the ideal 1 GHz / 1000 V/us model read 57.8 dB instead of the switch's 73.9. S5's gate
+is now the NOR of not-clkb and S8's gate (4 devices): ideal model 73.7 dB. With opamp_b (noiseless, read
+a; tt / ss/125/1.62 / ff/-40/1.98 / sf/-40/1.62 / fs/125/1.62 / ss/-40/1.62): 60.1 / 53.6 / 57.4 / 49.5 /
+48.9 / 48.3 -> 66.7 / 52.4 / 71.8 / 48.8 / 48.3 / 47.5 dB (the weak corners lose 0.6-1.2 dB: the overlap
+had pulled x toward vref, which there happened to help; kept because the defect is one).
+45 corners with kT/C (`make flip`, reports/holdpath-flip.md), the kept cell: worst **47.5 dB**
+(ss/-40/1.62), **40 of 45 corners meet 54 dB**; red: ss/-40/1.62 47.5, fs/125/1.62 48.3, sf/-40/1.62 48.9,
+ss/125/1.62 52.3, fs/27/1.62 53.8 dB (all at 1.62 V); tt/27/1.8 66.1, ff/-40/1.98 70.7 dB.
+Layout: th_flip 12943 um2 (DRC 0/0 Magic/KLayout, netgen LVS match, guard rings pass), frontend_flip 40321
+um2 (DRC 0/0, LVS match, extracted).
+Tried, not kept: signal common mode 0.65 V (vref 0.70) at sf/-40/1.62, fs/125/1.62, ss/-40/1.62,
+ss/125/1.62: 49.2 / 47.9 / 48.7 / 52.9 dB against 49.5 / 48.9 / 48.3 / 53.6 (before the fix above): no gain.
+
+### 6. Where the sndr rows stand (limit 54 dB, brief 54 dB)
 | block | before (worst, corners met) | after | why still red |
 |---|---|---|---|
 | th_bootstrap (buffered, pre-layout) | 22.5 dB, 0/45 | unchanged (cell not changed) | follower's tracking kickback 45-49 dB (1), window at sf/-40/1.62 and fs/125/1.62 (budget) |
 | th_tgate | 21.6 dB, 0/45 | unchanged | same follower on the hold node |
-| th_flip (pre-layout, kT/C) | 11.95 dB, 0/45 | 41.7 dB (ff/-40/1.8), 0/45 | op-amp settling in each half period (4): needs >= 200 MHz and >= 100 V/us in this loop |
-| th_flip-post (short corners) | 13.8 dB (ss/125/1.62) | 35.7 dB (ff/-40/1.98) | as above, plus the extracted op-amp's lower GBW and slew (Issue 15, 20) |
+| th_flip (pre-layout, kT/C) | 11.95 dB, 0/45 | 47.5 dB (ss/-40/1.62), 40/45 pass | the follower-in-track leaves opamp_b's input window at the 1.62 V extremes (5) |
+| th_flip-post (short corners) | 13.8 dB (ss/125/1.62) | POSTROW |
 Files: cells/th_flip.spice.j2, cells/frontend_flip.spice.j2, fullrate/flip.py (sizes, report text),
 layout/th_flip.yaml, benches/opamp_ideal.spice.j2 (diagnostic model bound), tests/test_flip.py;
 reports/holdpath-flip.md, holdpath-flip-post.md, holdpath-flip-need.md, reports/layout/th_flip.*,
