@@ -748,14 +748,22 @@ um2 (DRC 0/0, LVS match, extracted).
 Tried, not kept: signal common mode 0.65 V (vref 0.70) at sf/-40/1.62, fs/125/1.62, ss/-40/1.62,
 ss/125/1.62: 49.2 / 47.9 / 48.7 / 52.9 dB against 49.5 / 48.9 / 48.3 / 53.6 (before the fix above): no gain.
 
+After layout (`python -m fullrate.flip --layout`, reports/holdpath-flip-post.md, kT/C): pre -> post
+tt 67.3 -> 51.8, ss/125/1.62 52.2 -> 33.4, ff/-40/1.98 71.2 -> 53.2 dB (limit 54, brief 54; old cell
+post 23.4 / 13.8 / 20.6). Post decks 430-510 s wall.
+What an op-amp needs in the kept loop (`--need`, tt, noiseless, reports/holdpath-flip-need.md): 100 MHz /
+100 V/us 72.7 dB, 200 / 50 57.1, 400 / 50 74.1; 100 / 50 40.8 dB: a 100 V/us op-amp at 100 MHz now reaches
+the switch's figure (the intermediate cell of (3) needed 200 MHz).
+
 ### 6. Where the sndr rows stand (limit 54 dB, brief 54 dB)
 | block | before (worst, corners met) | after | why still red |
 |---|---|---|---|
 | th_bootstrap (buffered, pre-layout) | 22.5 dB, 0/45 | unchanged (cell not changed) | follower's tracking kickback 45-49 dB (1), window at sf/-40/1.62 and fs/125/1.62 (budget) |
 | th_tgate | 21.6 dB, 0/45 | unchanged | same follower on the hold node |
+| post-layout buffered front ends (bootstrap / tgate) | 41.9 / 25.6 dB | unchanged, not re-run (cells not changed) | as above |
 | th_flip (pre-layout, kT/C) | 11.95 dB, 0/45 | 47.5 dB (ss/-40/1.62), 40/45 pass | the follower-in-track leaves opamp_b's input window at the 1.62 V extremes (5) |
-| th_flip-post (short corners) | 13.8 dB (ss/125/1.62) | POSTROW |
-Files: cells/th_flip.spice.j2, cells/frontend_flip.spice.j2, fullrate/flip.py (sizes, report text),
+| th_flip-post (short corners, kT/C) | 13.8 dB (ss/125/1.62), tt 23.4, ff/-40/1.98 20.6 | tt 51.8, ss/125/1.62 33.4, ff/-40/1.98 53.2 dB, 0/3 | extraction costs 15-19 dB (pre 67.3 / 52.2 / 71.2): the extracted opamp_b is slower (Issue 15 section 20: GBW -11 %, slew -15 %, PM -5 deg) and the extracted th_flip adds capacitance on inn/x/opo; not analysed node by node for lack of time |
+Files: cells/th_flip.spice.j2 (S2..S10, two NOR gates), cells/frontend_flip.spice.j2, fullrate/flip.py (sizes, report text),
 layout/th_flip.yaml, benches/opamp_ideal.spice.j2 (diagnostic model bound), tests/test_flip.py;
 reports/holdpath-flip.md, holdpath-flip-post.md, holdpath-flip-need.md, reports/layout/th_flip.*,
 frontend_flip.* regenerated. reports/holdpath-budget.md is unchanged in content (the buffered path and
