@@ -27,10 +27,22 @@ def test_cell_only_kit_devices(spec_sizes, tmp_path):
         text = nl[k].read_text()
         assert "sky130_fd_pr__cap_mim_m3_1" in text
         assert flip.ideal_elements(text) == [], k
-    # the four switches and the MIM between a and x are all there
+    # the switches and the MIM between a and x are all there: x held at vref by S4 in track (not by the
+    # op-amp), the op-amp a follower of vin in track (S9, S2), its inputs on vref from the sampling edge
+    # (S10, S8 on the NOR of clke and clkb), inn joined to x in hold (S5, only once S8 is open: its gate is
+    # the NOR of not-clkb and S8's gate), the flip gate S3, the load gate
+    # S7 and the load precharge S6
     th_text = nl["th"].read_text()
-    for dev in ("Xmsw a g vin", "Xch0 x a", "Xs2n x clke out", "Xs2p x cken out", "Xs3n a clkb out", "Xs3p a ckbn out"):
+    for dev in ("Xmsw a g vin", "Xch0 x a", "Xs4 x clke vref", "Xs2 inn clke opo", "Xs9n vin clke inp",
+                "Xs9p vin ckne inp", "Xs10 inp ckne vref", "Xs8 inn nov vref", "Xno1n nov clke vss",
+                "Xno2n nov clkb vss", "Xs5 x s5g inn", "Xn5n1 s5g ckbn vss", "Xn5n2 s5g nov vss", "Xs3n a clkb opo", "Xs3p a ckbn opo",
+                "Xs7n opo clkb out", "Xs7p opo ckbn out", "Xs6n vin clk out", "Xs6p vin ckn out"):
         assert dev in th_text, dev
+    # the gates at the vref node are low-Vth NMOS (a transmission gate there barely conducts at 1.62 V, -40 C)
+    for g in ("Xs4", "Xs2", "Xs5", "Xs8", "Xs10"):
+        assert any(l.startswith(g + " ") and "nfet_01v8_lvt" in l for l in th_text.splitlines()), g
+    fe = nl["frontend"].read_text()
+    assert "Xop inp inn opo vdd vss opamp_x" in fe and "Xth vin inp inn opo out vref clk clke clkb vdd vss th_flip" in fe
 
 
 def test_ideal_element_is_caught(spec_sizes, tmp_path):
@@ -104,3 +116,44 @@ def test_spec_flip_entry_optional_and_unknown_refused():
     t["switches"]["bogus"] = {"name": "x"}
     with pytest.raises(spec.SpecError):
         spec.validate(t)
+
+
+def _x_at_edge_deck(s, c, fe, tag):
+    """The flipfft deck (noiseless) plus v(x) 50 ps before clke starts to fall, every period."""
+    from fullrate import trackhold as th
+    j = flip.fft_job(s, c, fe, tag=tag, probe=False)
+    T, clk, _, _ = th._timing(s, c["vdd"], complement=False)
+    t_edge = clk["td"] + clk["tr"] + clk["pw"] - flip.ADV - 50e-12
+    lines = []
+    for k in range(s["hold"]["npts"]):
+        lines += [f"meas tran x{k} find v(xdut.xth.x) at={(th.N_LEAD + k) * T + t_edge:.10g}",
+                  f'echo "RESULT x{k} $&x{k}"']
+    text = j.deck.read_text().replace('echo "RESULT done 1"', "\n".join(lines) + '\necho "RESULT done 1"')
+    j.deck.write_text(text)
+    return j
+
+
+@pytest.mark.slow
+def test_x_held_at_vref_in_track(spec_sizes, fresh_netlists, tmp_path):
+    """The bottom-plate edge samples x: with opamp_b at the cold, low-supply corner x must sit at vref
+    within 30 mV over the 64 edges (measured 20 mV: S4's Ron times C dvin/dt, linear in the slope, i.e. a
+    delay, not distortion). The old cell (x reset through the op-amp by a transmission gate) left it
+    0.44 .. 1.24 V; planted fault: S4 never closes (0.83 V)."""
+    s, sz = spec_sizes
+    c = {"process": "ss", "temp": -40.0, "vdd": 1.62}
+    nl = flip.netlists(s, "opamp_b", fresh_netlists["b"], tmp_path / "ok")
+    bad = tmp_path / "bad" / "frontend_flip.spice"
+    bad.parent.mkdir()
+    text = nl["frontend"].read_text()
+    assert "Xs4 x clke vref" in text
+    bad.write_text(text.replace("Xs4 x clke vref", "Xs4 x vss vref"))
+    jobs = {k: _x_at_edge_deck(s, c, p, f"test_x_{k}") for k, p in (("ok", nl["frontend"]), ("bad", bad))}
+    rr = sim.run_all(list(jobs.values()), quiet=True)
+    dev = {}
+    for k, j in jobs.items():
+        assert rr[j.name].ok, rr[j.name].error
+        x = [rr[j.name].values[f"x{i}"] for i in range(s["hold"]["npts"])]
+        dev[k] = max(abs(v - sz["f"]["vref"]) for v in x)
+    print(dev)
+    assert dev["ok"] < 0.030
+    assert dev["bad"] > 0.050
