@@ -223,7 +223,7 @@ class _Scheduler:
         self.seq = itertools.count()
         self.live = 0
         self.times: dict[str, float] | None = None
-        self.inflight: dict[str, tuple[Path, str, Future]] = {}   # name -> (deck, its text, future)
+        self.inflight: dict[str, tuple[Path, str, Future]] = {}   # deck path -> (deck, its text, future)
 
     def known(self) -> dict[str, float]:
         if self.times is None:
@@ -237,17 +237,19 @@ class _Scheduler:
         return self.known().get(name, float("inf"))     # unknown: first, in submission order
 
     def submit(self, job: Job) -> Future:
-        """A deck already queued or running under the same name and text (two stages sizing the
-        same kT/C source, say) is run once and both callers get its result."""
+        """A deck file already queued or running with the same text (two stages sizing the same kT/C
+        source, say) is run once and both callers get its result; the same file with another text at
+        once is refused (one would overwrite the other's log)."""
+        key = str(job.deck.resolve())
         text = job.deck.read_text() if job.deck.exists() else ""
         fut: Future = Future()
         with self.cv:
-            same = self.inflight.get(job.name)
+            same = self.inflight.get(key)
             if same:
-                if same[0] == job.deck and same[1] == text:
+                if same[1] == text:
                     return same[2]
-                raise RuntimeError(f"two different decks named {job.name} at once ({same[0]}, {job.deck})")
-            self.inflight[job.name] = (job.deck, text, fut)
+                raise RuntimeError(f"deck {job.deck} asked for twice at once with different text ({job.name})")
+            self.inflight[key] = (job.deck, text, fut)
             heapq.heappush(self.heap, (-self.expected(job.name), next(self.seq), job, fut))
             while self.live < workers():
                 self.live += 1
@@ -272,12 +274,12 @@ class _Scheduler:
                 r = run_one(job)
             except BaseException as e:      # ToolMissing and the like reach the caller
                 with self.cv:
-                    self.inflight.pop(job.name, None)
+                    self.inflight.pop(str(job.deck.resolve()), None)
                 fut.set_exception(e)
                 continue
             with self.cv:
                 self.known()[job.name] = round(r.seconds, 2)
-                self.inflight.pop(job.name, None)
+                self.inflight.pop(str(job.deck.resolve()), None)
             fut.set_result(r)
 
     def save(self) -> None:

@@ -46,10 +46,13 @@ def test_kp_and_square_law(tt):
 
 
 def test_lambda_falls_with_length(tt):
+    # lambda ~ 1/L: the sanity ceiling is lambda * L < 0.5 um/V (1 /V at 0.5 um, as first written when
+    # 0.5 um was the shortest length; M6 at 0.35 um now measures 1.13 /V, within 1.43)
     for t in "np":
         short, long_ = tt[f"{t}_L{L}"], tt[f"{t}_L{LB}"]
-        assert 0 < long_["lambda"] < short["lambda"] < 1.0
-        assert 0 < long_["lambda_2pt"] < short["lambda_2pt"] < 1.0
+        for k in ("lambda", "lambda_2pt"):
+            assert 0 < long_[k] < short[k]
+            assert short[k] * short["l"] * 1e6 < 0.5 and long_[k] * long_["l"] * 1e6 < 0.5
 
 
 def test_capacitances(tt):

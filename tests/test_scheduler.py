@@ -102,18 +102,24 @@ class _Forgetful(dict):
         pass
 
 
-def test_two_different_decks_one_name_refused(fresh, tmp_path):
+def test_one_deck_file_with_two_texts_at_once_refused(fresh, tmp_path):
     stamp = tmp_path / "stamp.txt"
-    (tmp_path / "x").mkdir()
-    j1 = deck(tmp_path / "x", "n", stamp)
-    j2 = deck(tmp_path, "n", stamp, extra=" other")
     hold = deck(tmp_path, "h0", stamp), deck(tmp_path, "h1", stamp)     # keep both workers busy
     f0 = [fresh.submit(h) for h in hold]
-    fresh.submit(j1)
-    with pytest.raises(RuntimeError, match="two different decks named n"):
-        fresh.submit(j2)
+    fresh.submit(deck(tmp_path, "n", stamp))
+    with pytest.raises(RuntimeError, match="asked for twice at once with different text"):
+        fresh.submit(deck(tmp_path, "n", stamp, extra=" other"))     # the same file rewritten
     for f in f0:
         f.result()
+
+
+def test_same_name_in_two_folders_runs_twice(fresh, tmp_path):
+    """Deck names repeat across folders (two check runs side by side): each file runs."""
+    stamp = tmp_path / "stamp.txt"
+    (tmp_path / "x").mkdir()
+    a, b = deck(tmp_path, "k0", stamp), deck(tmp_path / "x", "k0", stamp)
+    ra, rb = sim.side_by_side(lambda: sim.run_all([a], quiet=True), lambda: sim.run_all([b], quiet=True))
+    assert ra["k0"].ok and rb["k0"].ok and starts(stamp) == ["k0", "k0"]
 
 
 def order_of_four(sched, tmp_path, monkeypatch):
