@@ -122,8 +122,11 @@ def without_startup(netlist: Path, topo: str, out: Path) -> Path:
 
 def bench_vcm(spec: dict, topo: str | None = None) -> float:
     """The op-amp benches' input common mode, one value for every corner (never per corner): design.c's
-    vcm_bench for (c) when given, else design.vcm_bench, else design.vcm (reasons in spec/frontend.yaml)."""
+    vcm_bench for (c) when given, design.a's (design.b's) for (a) ((b)) when given, else design.vcm_bench,
+    else design.vcm (reasons in spec/frontend.yaml)."""
     d = spec["design"]
+    if topo in ("a", "b") and "vcm_bench" in (d.get(topo) or {}):
+        return float(d[topo]["vcm_bench"])
     if topo == "c" and "vcm_bench" in (d.get("c") or {}):
         return float(d["c"]["vcm_bench"])
     return float(d.get("vcm_bench", d["vcm"]))

@@ -63,11 +63,11 @@ def _lkey(l: float) -> str:
 
 
 def lengths(spec: dict) -> list[float]:
-    """design.l, design.l_bias, design.l_mirror (and l_source, l_input, l_m6 where given, also under design.ab)
+    """design.l, design.l_bias, design.l_mirror (and l_source, l_input, l_m6 where given, also under design.ab, design.a, design.b)
     plus the comparison lengths, each once, ascending."""
     from .spec import design_for
     out = set(COMPARE_L)
-    for d in (spec["design"], design_for(spec, "a")):
+    for d in (spec["design"], design_for(spec, "a"), design_for(spec, "b")):
         out |= {float(d["l"]), float(d["l_bias"]), float(d.get("l_mirror", d["l"])),
                 float(d.get("l_source", d["l"])), float(d.get("l_input", d["l"])),
                 *[float(d[k]) for k in ("l_m6",) if k in d]}

@@ -164,7 +164,14 @@ def validate(s) -> dict:
         raise SpecError(f"spec: hold.cycles: expected an odd integer below npts/2 (coherent), got {m!r}")
 
     d = s["design"]
-    _keys(d, DESIGN_KEYS | OPTIONAL_DESIGN_KEYS | {"ab"}, "design")
+    _keys(d, DESIGN_KEYS | OPTIONAL_DESIGN_KEYS | {"ab", "a", "b"}, "design")
+    for t in ("a", "b"):
+        # one topology's own keys over design.ab's (design-log 29: the shared keys that close (a)'s Monte
+        # Carlo rows take (b)'s post-layout PM); vcm_bench allowed, one value for every corner
+        if t in d:
+            if not isinstance(d[t], dict):
+                raise SpecError(f"spec: design.{t}: expected a mapping")
+            _keys(d[t], (DESIGN_KEYS | OPTIONAL_DESIGN_KEYS) - {"nmos", "pmos", "vcm", "c"}, f"design.{t}")
     if "ab" in d:
         # (a), (b) overrides (issue 15): any design key but the models of the bias devices, checked as a
         # whole design once merged
@@ -172,18 +179,23 @@ def validate(s) -> dict:
             raise SpecError("spec: design.ab: expected a mapping")
         _keys(d["ab"], (DESIGN_KEYS | OPTIONAL_DESIGN_KEYS) - {"nmos", "pmos", "vcm", "vcm_bench", "c"}, "design.ab")
         _check_design(s, design_for(s, "a"), "design.ab")
+    for t in ("a", "b"):
+        if t in d:
+            _check_design(s, design_for(s, t), f"design.{t}")
     _check_design(s, d, "design")
     return s
 
 
 def design_for(s: dict, topo: str) -> dict:
-    """The design keys of one topology: design, with design.ab's keys replacing them for (a) and (b)."""
-    d = {k: v for k, v in s["design"].items() if k != "ab"}
-    if topo in ("a", "b") and "ab" in s["design"]:
-        ab = s["design"]["ab"]
-        d.update({k: v for k, v in ab.items() if k != "vdsat"})
-        if "vdsat" in ab:
-            d["vdsat"] = {**d["vdsat"], **ab["vdsat"]}
+    """The design keys of one topology: design, with design.ab's keys replacing them for (a) and (b), and
+    design.a's (design.b's) replacing those for (a) ((b))."""
+    d = {k: v for k, v in s["design"].items() if k not in ("ab", "a", "b")}
+    for part in (("ab", topo) if topo in ("a", "b") else ()):
+        over = s["design"].get(part)
+        if over:
+            d.update({k: v for k, v in over.items() if k != "vdsat"})
+            if "vdsat" in over:
+                d["vdsat"] = {**d["vdsat"], **over["vdsat"]}
     return d
 
 

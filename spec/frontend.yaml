@@ -212,3 +212,9 @@ design:
       mirror: 0.12
       tail: 0.10
       rz: 0.20           # V, (b) M8 and MB6: M8 passes ~Vov8/(2 Rz) while the loop slews (design-log 18)
+  a:                     # (a) only, over design.ab (design-log 29; (b) keeps design.ab: these cost it 2.4 deg PM)
+    vcm_bench: 0.58      # V, one value for every corner: near the centre (0.565 V) of the part common to the 1.62 V
+                         # windows (0.37..1.12 V fs/125, 0.01..0.76 V sf/-40), so the 0.5 V step overhangs both
+                         # ends alike; the rising edge at sf/-40 settles (design-log 29)
+    l_input: 1.05        # um, pair at the same W/L: pair mismatch 1/L^2, M1's gds (gain at fs/125 at 0.58 V)
+    l_mirror: 1.6        # um, mirror term and gds4; Vgs4 held by the relation (design-log 29)

@@ -103,6 +103,31 @@ def test_new_design_keys_validated(sp):
         assert msg in str(e.value) and "\n" not in str(e.value)
 
 
+
+def test_one_topology_keys_apply_to_it_alone(sp):
+    """design.a replaces design.ab's keys for (a) only; (b) and (c) keep theirs (design-log 29)."""
+    from fullrate.benches import bench_vcm
+    raw = {k: v for k, v in sp.items() if not k.startswith("_")}
+    s = copy.deepcopy(raw)
+    s["design"]["a"] = {"vcm_bench": 0.55, "l_input": 1.2, "vdsat": {"input": 0.08}}
+    S.validate(s)
+    da, db = S.design_for(s, "a"), S.design_for(s, "b")
+    assert da["l_input"] == 1.2 and da["vdsat"]["input"] == 0.08 and da["vdsat"]["tail"] == db["vdsat"]["tail"]
+    assert db.get("l_input") == S.design_for(raw, "b").get("l_input") and db["vdsat"] == S.design_for(raw, "b")["vdsat"]
+    assert bench_vcm(s, "a") == 0.55 and bench_vcm(s, "b") == bench_vcm(raw, "b")
+    assert "a" not in S.design_for(s, "c") and "a" not in da
+    # planted faults: a bad value, a key (a) cannot own, a non-mapping
+    for over, msg in (({"vcm_bench": 1.7}, "design.vcm_bench"), ({"c": {}}, "design.a"), ({"l_input": -1}, "design.l_input")):
+        bad = copy.deepcopy(raw)
+        bad["design"]["a"] = over
+        with pytest.raises(S.SpecError) as e:
+            S.validate(bad)
+        assert msg in str(e.value)
+    bad = copy.deepcopy(raw)
+    bad["design"]["b"] = 3
+    with pytest.raises(S.SpecError):
+        S.validate(bad)
+
 def test_report_lists_every_row_with_limit(sp, tmp_path):
     rows = M.judge_rows(sp, "a", _data({"dc_gain": [59.0 + 0.01 * i for i in range(64)]}), {})
     M.write(sp, "a", rows, tmp_path, 64, 1.0)

@@ -727,6 +727,75 @@ Still red (not signed off), with the measurements that bound them:
   at 1.6 um (l_mirror) gives 1.61 mV (upper end about 1.95) but (b)'s GBW 3-sigma there 99.3 MHz
   (limit 100) and (a)'s settle 3-sigma 21.8 ns: not kept.
 
+### 29. The two Monte Carlo rows at sf/-40/1.62: pair length, mirror length, bench common mode (not kept)
+Method as in 23-28 (spec variant -> sizing.size_opamp -> netlists -> benches at ss/125/1.62, ss/125/1.98,
+fs/125/1.62, sf/-40/1.62 (tt and fs/-40/1.62 in the first runs), and the Monte Carlo decks of
+fullrate/montecarlo.py at sf/-40/1.62, 64 samples, `_mm`, same seeds as 28). Start: the committed spec of
+28. Rows: offset 95 % upper end <= 2 mV needs sigma <= 1.652 mV (x 1.2105 at 63 degrees of freedom);
+settle mean + 3 sigma <= 20 ns. Both edges of (a) were read per sample: the slow edge is the rising one
+in every sample (fall 11.9 .. 12.2 ns, rise 13.5 .. 18.5 ns), as for (b) (28).
+Relations tried:
+- Pair length design.ab.l_input (same W/L, so gm1 and the overdrive hold): the pair's Pelgrom term
+  falls as 1/(W1 L1) = 1/L1^2, and M1's gds (the gain at fs/125/1.62, 15) falls with L1. From 1.0 ->
+  1.1 um the offset variance fell 2.75 -> 2.43 mV^2, i.e. the pair term is ~1.8 of the 2.75 mV^2 at
+  sf/-40 (19's split has moved to the pair since 25 lowered gm4/gm1).
+- Bench common mode design.vcm_bench (one value for every corner): the windows at 1.62 V are
+  0.37 .. 1.12 V (fs/125) and 0.01 .. 0.76 V (sf/-40); their common part 0.37 .. 0.76 V is narrower
+  than the 0.5 V step, and its centre is 0.565 V: at 0.57 .. 0.58 V the step overhangs both ends by
+  about the same (0.06 / 0.07 V at 0.58) instead of 0.09 V at the sf/-40 top (0.60).
+- Mirror length l_mirror 1.5 -> 1.6 (overdrive from Vgs4 held, 8): the mirror term and its gds.
+Measured (pre-layout, worst of the probe corners; MC at sf/-40/1.62 as mean / sigma / 3-sigma value),
+(a) / (b); limits: gain >= 60 dB, PM >= 60 deg (post-layout costs 5.8 .. 6.0 deg at ss/125/1.62, 27),
+GBW and slew 3-sigma >= 100 MHz, 50 V/us, settle 3-sigma <= 20 ns, offset sigma <= 1.652 mV:
+| variant | gain fs/125/1.62 | PM worst (a) / (b) | MC GBW 3s (b) | MC settle 3s (a) / (b) | offset sigma |
+|---|---|---|---|---|---|
+| committed (28) | 60.58 | 68.64 / 66.65 | 100.4 | **20.89 / 20.91** | **1.659** |
+| k_rz 1.25 (a only) | 60.58 | 68.03 / - | - | **20.76** / - | **1.659** |
+| l_input 1.02 | 60.63 | 67.78 / 65.80 | **99.7** | **21.21 / 20.89** | 1.646 |
+| l_input 1.10 | 61.42 | 64.39 / 62.74 | 101.3 | **22.25 / 21.28** | 1.557 |
+| vcm 0.57, l_input 1.05 | **59.84** | 66.65 / 64.71 | 102.1 | 19.36 / 19.37 | 1.605 |
+| vcm 0.57, l_input 1.05, l_m6 0.38 | **59.86** | 65.28 / 63.53 | 102.4 | 19.57 / 19.47 | 1.605 |
+| vcm 0.57, l_input 1.05, l_mirror 1.6 | **59.92** | 66.16 / 64.12 | 101.0 | 19.37 / 19.85 | 1.560 |
+| vcm 0.58, l_input 1.05 | 60.23 | 66.65 / 64.69 | 101.6 | **20.01** / 19.77 | 1.606 |
+| vcm 0.58, l_input 1.08 | 60.54 | 65.45 / 63.53 | 102.1 | **20.28** / 19.72 | 1.573 |
+| vcm 0.585, l_input 1.08 | 60.72 | 65.45 / 63.53 | 101.8 | **20.65** / 19.96 | 1.574 |
+| vcm 0.58, l_input 1.05, l_mirror 1.6 | 60.32 | 66.14 / 64.10 | 100.5 | 19.85 / **21.01** | 1.561 |
+(a)'s settle 3-sigma moves by +-0.5 ns between neighbouring variants: its samples' last exit from the
+0.1 % band hops between ringing peaks of the rising edge (28), so the 3-sigma value is not monotonic in
+the common mode. MC slew 3-sigma stayed >= 50.7 V/us and MC PM >= 67.7 deg in every variant.
+Post-layout of the last row (`python -m fullrate layout --topologies ab`, spec variant not committed):
+DRC 0 Magic and KLayout, LVS match, area 14001.5 (a) / 14757.4 (b) um2 (<= 15000); short form: (a) 9/9,
+PM 63.9 / 60.2 / 64.0 deg at tt / ss/125/1.62 / ff/-40/1.98 (margin 0.25 deg), GBW worst 115.0 MHz,
+settle 17.0 ns, offset 1.24 mV, current 477.5 uA; (b) 8/9: **PM 58.5 deg at ss/125/1.62** (60; tt 62.3,
+ff/-40/1.98 63.7). The same layout run at vcm_bench 0.58 with the committed sizes gave PM 62.7 (a) /
+60.9 (b) at ss/125/1.62, as 27: the common mode costs no PM, the pair's and mirror's gate area does
+(~0.4 deg per 1 % of pair length for (b), 19).
+Outcome: every variant that closes both rows for (a) takes ~2.5 deg from (b)'s PM (post-layout 58.5
+deg at the last row), and the one that keeps (b)'s PM (l_input 1.02) puts (b)'s GBW 3-sigma at 99.7 MHz
+and leaves settling red. So the last row is kept for (a) alone (30); (b) keeps the committed sizing and
+its two red Monte Carlo rows (28).
+
+### 30. design.a: (a)'s own keys over design.ab (spec design.a: vcm_bench 0.58, l_input 1.05, l_mirror 1.6)
+fullrate/spec.py design_for: design.a's keys replace design.ab's for (a) only (design.b likewise, unused);
+benches.bench_vcm takes design.a.vcm_bench for (a); devices.lengths characterises the lengths of both.
+(b)'s netlist is unchanged but for the spec hash in its header; (a)'s is the last row of 29 (same text
+but the header). Test: tests/test_montecarlo.py test_one_topology_keys_apply_to_it_alone (keys reach
+(a) only; planted faults: vcm_bench 1.7 V, a key (a) cannot own, a negative length, a non-mapping).
+Why 0.58 V holds for every corner: it is within 0.015 V of the centre of the part common to all 1.62 V
+input windows (29); the gain row at fs/125/1.62 (the window's low end) keeps 0.32 dB through the longer
+pair (M1's gds) and mirror.
+Confirmed for (a) (FULLRATE_JOBS=3):
+45 corners pre-layout (check.run, every bench, 361 rows in 339 s): 9/9 at every corner; worst: DC gain
+60.32 dB fs/125/1.62 (>= 60), GBW 123.1 MHz sf/-40/1.62 (>= 100), PM 66.14 deg ss/125/1.62 (>= 60), out
+range 1.059 V fs/125/1.62 (>= 1), slew 60.5 V/us sf/-40/1.62 (>= 50), settle 16.0 ns sf/-40/1.62 (<= 20),
+offset sigma 1.50 mV tt (<= 2), current 555.5 uA fs/125/1.98 (<= 600), area 0.0140 mm2 (<= 0.015).
+Monte Carlo over that table (fullrate/montecarlo.py, 64 samples; 24/24 rows; 3-sigma value, or the 95 %
+upper end for offset), tt / ss/125/1.62 / sf/-40/1.62 / fs/125/1.62:
+DC gain 64.9 / 64.3 / 64.3 / 60.1 dB (>= 60); GBW 128.4 / 113.9 / 104.0 / 119.5 MHz (>= 100); PM 68.6 /
+65.0 / 72.4 / 66.7 deg (>= 60); slew 74.7 / 79.4 / 53.2 / 87.9 V/us (>= 50); settle 14.8 / 15.2 / 19.9 /
+16.5 ns (<= 20); offset 1.81 / 1.78 / 1.89 / 1.81 mV (<= 2). Thinnest: gain 60.09 dB at fs/125/1.62
+(0.09 dB) and settle 19.85 ns at sf/-40/1.62 (0.15 ns).
+
 ## Session 4 (2026-12-16): differential sampler, device overstress and the TG's cold low-supply corner
 
 Starting point (committed `make sampler`, 45 corners, kT/C on; rows in spec/frontend.yaml): sampler_diff_bs
