@@ -795,6 +795,13 @@ DC gain 64.9 / 64.3 / 64.3 / 60.1 dB (>= 60); GBW 128.4 / 113.9 / 104.0 / 119.5 
 65.0 / 72.4 / 66.7 deg (>= 60); slew 74.7 / 79.4 / 53.2 / 87.9 V/us (>= 50); settle 14.8 / 15.2 / 19.9 /
 16.5 ns (<= 20); offset 1.81 / 1.78 / 1.89 / 1.81 mV (<= 2). Thinnest: gain 60.09 dB at fs/125/1.62
 (0.09 dB) and settle 19.85 ns at sf/-40/1.62 (0.15 ns).
+Layouts (`python -m fullrate layout --topologies ab`): (a) DRC 0 Magic and KLayout, LVS match, guard rings
+pass, area 14001.5 um2 (<= 15000; was 14035.2); (b) rebuilt unchanged (14779.4 um2, DRC 0/0, LVS match).
+Post-layout short form, (a) 9/9: PM 63.9 / 60.2 / 64.0 deg at tt / ss/125/1.62 / ff/-40/1.98 (>= 60; the
+thinnest margin, 0.25 deg), GBW worst 115.0 MHz (>= 100), slew 68.8 V/us (>= 50), settle 17.0 ns (<= 20),
+gain 64.3 dB, out range 1.10 V, offset 1.24 mV, current 477.5 uA, area 0.0140 mm2. (b) 9/9 as 27 (PM 60.9
+deg at ss/125/1.62). (a) meets every row at 45 corners, in the Monte Carlo over the table and after
+extraction; (b) keeps settle 3-sigma 20.91 ns and offset upper end 2.009 mV at sf/-40/1.62 (28).
 
 ## Session 4 (2026-12-16): differential sampler, device overstress and the TG's cold low-supply corner
 
