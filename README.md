@@ -127,8 +127,15 @@ layout (`layout/`, `fullrate/layout.py`, Magic Tcl) -> `fullrate/verify.py` (DRC
 
 Every deck loads the kit's models through one project entry point, `build/models/sky130_continuous.lib`,
 rendered from the kit's own `combined/sky130.lib.spice` sections without their `corners/` includes (the
-legacy discrete models no device here uses): about 0.1 s instead of 5 s per deck, with RESULT values
-identical to the kit's library (`tests/test_models.py`, which also fails on a planted dropped include).
+legacy discrete models no device here uses): netlist loading about 1.0 s instead of 5.9 s per deck
+(measured on a loaded machine), with RESULT values identical to the kit's library
+(`tests/test_models.py`, which also fails on a planted dropped include).
+
+One set of ngspice workers serves the whole process (`fullrate/sim.py`): the stages of `make run`
+(op-amps: layouts, 45 corners, Monte Carlo, post-layout; front ends and hold path; sampler) and of
+`make check` (op-amps with the hold path; sampler) run side by side in threads and share the cores,
+and queued decks start longest-expected first (each deck's seconds in the last run,
+`build/timings.json`). A deck file two stages ask for at once runs once (`tests/test_scheduler.py`).
 
 Steps one at a time: `.venv/bin/python -m fullrate {check-spec|devices|design|op|milestone|check|quick|layout|frontend|run|unmet|release} [spec.yaml]`.
 A malformed spec (the YAML line is named), an empty spec, an unknown corner, a missing or incomplete kit,
