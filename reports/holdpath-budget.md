@@ -16,81 +16,81 @@ Added-error columns: the SNDR-equivalent of the error a stage adds, 1/SNDR_added
 
 | corner | (i) switch+cap dB | (ii) follower, isolated dB | (iii) real path dB | limit dB | brief dB | pass | hold node, real dB | added by window+dynamics dB | added by kickback at hold node dB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1p80V | 73.9 | 65.7 | 44.8 | 54 | 54 | FAIL | 45.5 | 66.4 | 45.5 |
-| ss_125C_1p62V | 67.9 | 55.8 | 47.0 | 54 | 54 | FAIL | 49.0 | 56.0 | 49.1 |
-| ff_m40C_1p98V | 78.5 | 72.3 | 45.6 | 54 | 54 | FAIL | 45.9 | 73.5 | 45.9 |
-| sf_m40C_1p62V | 74.1 | 23.0 | 22.5 | 54 | 54 | FAIL | 48.6 | 23.0 | 48.6 |
-| fs_125C_1p62V | 67.1 | 58.0 | 46.3 | 54 | 54 | FAIL | 47.4 | 58.6 | 47.4 |
+| tt_27C_1p80V | 73.9 | 67.0 | 41.0 | 54 | 54 | FAIL | 41.4 | 68.0 | 41.4 |
+| ss_125C_1p62V | 67.9 | 56.7 | 41.7 | 54 | 54 | FAIL | 42.9 | 57.0 | 42.9 |
+| ff_m40C_1p98V | 78.7 | 75.0 | 42.6 | 54 | 54 | FAIL | 42.7 | 77.4 | 42.7 |
+| sf_m40C_1p62V | 74.1 | 24.8 | 23.9 | 54 | 54 | FAIL | 46.1 | 24.8 | 46.2 |
+| fs_125C_1p62V | 67.0 | 49.4 | 40.2 | 54 | 54 | FAIL | 41.1 | 49.5 | 41.1 |
 
 Dominant term at each corner (the added error with the lower SNDR-equivalent):
 
-- tt_27C_1p80V: kickback onto the hold node (45.5 dB against 66.4 dB for the other); real path 44.8 dB against the limit 54 dB (brief 54 dB).
-- ss_125C_1p62V: kickback onto the hold node (49.1 dB against 56.0 dB for the other); real path 47.0 dB against the limit 54 dB (brief 54 dB).
-- ff_m40C_1p98V: kickback onto the hold node (45.9 dB against 73.5 dB for the other); real path 45.6 dB against the limit 54 dB (brief 54 dB).
-- sf_m40C_1p62V: the follower's window and dynamics (23.0 dB against 48.6 dB for the other); real path 22.5 dB against the limit 54 dB (brief 54 dB).
-- fs_125C_1p62V: kickback onto the hold node (47.4 dB against 58.6 dB for the other); real path 46.3 dB against the limit 54 dB (brief 54 dB).
+- tt_27C_1p80V: kickback onto the hold node (41.4 dB against 68.0 dB for the other); real path 41.0 dB against the limit 54 dB (brief 54 dB).
+- ss_125C_1p62V: kickback onto the hold node (42.9 dB against 57.0 dB for the other); real path 41.7 dB against the limit 54 dB (brief 54 dB).
+- ff_m40C_1p98V: kickback onto the hold node (42.7 dB against 77.4 dB for the other); real path 42.6 dB against the limit 54 dB (brief 54 dB).
+- sf_m40C_1p62V: the follower's window and dynamics (24.8 dB against 46.2 dB for the other); real path 23.9 dB against the limit 54 dB (brief 54 dB).
+- fs_125C_1p62V: kickback onto the hold node (41.1 dB against 49.5 dB for the other); real path 40.2 dB against the limit 54 dB (brief 54 dB).
 
 ## 2. Read-instant sweep (same decks)
 
 | corner | term | read a dB | read b dB | read c dB |
 |---|---|---|---|---|
 | tt_27C_1p80V | (i) switch + cap at the hold node (ideal buffer) | 73.9 | 73.9 | 73.9 |
-| tt_27C_1p80V | (ii) follower from an isolated copy (window + dynamics) | 65.7 | 56.2 | 34.1 |
-| tt_27C_1p80V | (iii) real path (buffer output) | 44.8 | 46.5 | 32.1 |
-| tt_27C_1p80V | (hold) hold node in the real path (kickback) | 45.5 | 45.6 | 44.1 |
+| tt_27C_1p80V | (ii) follower from an isolated copy (window + dynamics) | 67.0 | 58.5 | 30.0 |
+| tt_27C_1p80V | (iii) real path (buffer output) | 41.0 | 39.9 | 27.5 |
+| tt_27C_1p80V | (hold) hold node in the real path (kickback) | 41.4 | 41.3 | 39.5 |
 | ss_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 67.9 | 67.9 | 67.9 |
-| ss_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 55.8 | 48.4 | 30.9 |
-| ss_125C_1p62V | (iii) real path (buffer output) | 47.0 | 51.5 | 29.9 |
-| ss_125C_1p62V | (hold) hold node in the real path (kickback) | 49.0 | 49.4 | 47.0 |
-| ff_m40C_1p98V | (i) switch + cap at the hold node (ideal buffer) | 78.5 | 78.5 | 78.5 |
-| ff_m40C_1p98V | (ii) follower from an isolated copy (window + dynamics) | 72.3 | 60.8 | 33.3 |
-| ff_m40C_1p98V | (iii) real path (buffer output) | 45.6 | 46.3 | 31.7 |
-| ff_m40C_1p98V | (hold) hold node in the real path (kickback) | 45.9 | 45.9 | 44.6 |
+| ss_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 56.7 | 48.1 | 24.6 |
+| ss_125C_1p62V | (iii) real path (buffer output) | 41.7 | 37.3 | 23.6 |
+| ss_125C_1p62V | (hold) hold node in the real path (kickback) | 42.9 | 42.6 | 40.6 |
+| ff_m40C_1p98V | (i) switch + cap at the hold node (ideal buffer) | 78.7 | 78.7 | 78.7 |
+| ff_m40C_1p98V | (ii) follower from an isolated copy (window + dynamics) | 75.0 | 62.4 | 33.6 |
+| ff_m40C_1p98V | (iii) real path (buffer output) | 42.6 | 41.7 | 30.5 |
+| ff_m40C_1p98V | (hold) hold node in the real path (kickback) | 42.7 | 42.7 | 41.2 |
 | sf_m40C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 74.1 | 74.1 | 74.1 |
-| sf_m40C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 23.0 | 20.9 | 17.1 |
-| sf_m40C_1p62V | (iii) real path (buffer output) | 22.5 | 20.5 | 16.9 |
-| sf_m40C_1p62V | (hold) hold node in the real path (kickback) | 48.6 | 48.6 | 48.3 |
-| fs_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 67.1 | 67.1 | 67.1 |
-| fs_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 58.0 | 48.1 | 41.7 |
-| fs_125C_1p62V | (iii) real path (buffer output) | 46.3 | 45.6 | 39.4 |
-| fs_125C_1p62V | (hold) hold node in the real path (kickback) | 47.4 | 47.6 | 46.9 |
+| sf_m40C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 24.8 | 22.7 | 19.1 |
+| sf_m40C_1p62V | (iii) real path (buffer output) | 23.9 | 22.0 | 18.6 |
+| sf_m40C_1p62V | (hold) hold node in the real path (kickback) | 46.1 | 46.1 | 46.1 |
+| fs_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 67.0 | 67.1 | 67.1 |
+| fs_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 49.4 | 48.4 | 34.4 |
+| fs_125C_1p62V | (iii) real path (buffer output) | 40.2 | 38.6 | 30.4 |
+| fs_125C_1p62V | (hold) hold node in the real path (kickback) | 41.1 | 40.9 | 39.7 |
 
 ## 3. Amplitude sweep (vcm 0.7 V, read a)
 
 | corner | vpp | (i) dB | (ii) dB | (iii) dB | hold node dB |
 |---|---|---|---|---|---|
-| tt_27C_1p80V | 0.4 | 79.0 | 77.3 | 62.6 | 62.3 |
-| tt_27C_1p80V | 0.6 | 76.7 | 74.4 | 52.8 | 52.6 |
-| tt_27C_1p80V | 0.8 | 73.9 | 65.7 | 44.8 | 45.5 |
-| ss_125C_1p62V | 0.4 | 74.0 | 72.9 | 64.1 | 62.6 |
-| ss_125C_1p62V | 0.6 | 70.4 | 69.1 | 50.4 | 50.4 |
-| ss_125C_1p62V | 0.8 | 67.9 | 55.8 | 47.0 | 49.0 |
-| ff_m40C_1p98V | 0.4 | 81.6 | 80.8 | 64.1 | 64.0 |
-| ff_m40C_1p98V | 0.6 | 80.6 | 78.4 | 56.4 | 56.3 |
-| ff_m40C_1p98V | 0.8 | 78.5 | 72.3 | 45.6 | 45.9 |
-| sf_m40C_1p62V | 0.4 | 80.1 | 50.6 | 48.5 | 54.8 |
-| sf_m40C_1p62V | 0.6 | 76.5 | 39.6 | 38.4 | 50.2 |
-| sf_m40C_1p62V | 0.8 | 74.1 | 23.0 | 22.5 | 48.6 |
-| fs_125C_1p62V | 0.4 | 73.0 | 65.2 | 65.0 | 64.7 |
-| fs_125C_1p62V | 0.6 | 69.5 | 60.5 | 48.2 | 48.5 |
-| fs_125C_1p62V | 0.8 | 67.1 | 58.0 | 46.3 | 47.4 |
+| tt_27C_1p80V | 0.4 | 78.6 | 79.8 | 59.7 | 59.7 |
+| tt_27C_1p80V | 0.6 | 76.5 | 75.1 | 47.1 | 46.9 |
+| tt_27C_1p80V | 0.8 | 73.9 | 67.0 | 41.0 | 41.4 |
+| ss_125C_1p62V | 0.4 | 74.0 | 72.5 | 58.9 | 58.1 |
+| ss_125C_1p62V | 0.6 | 70.4 | 65.9 | 46.1 | 45.5 |
+| ss_125C_1p62V | 0.8 | 67.9 | 56.7 | 41.7 | 42.9 |
+| ff_m40C_1p98V | 0.4 | 83.4 | 83.4 | 63.8 | 63.8 |
+| ff_m40C_1p98V | 0.6 | 81.2 | 80.1 | 49.3 | 49.2 |
+| ff_m40C_1p98V | 0.8 | 78.7 | 75.0 | 42.6 | 42.7 |
+| sf_m40C_1p62V | 0.4 | 80.3 | 50.7 | 48.0 | 52.2 |
+| sf_m40C_1p62V | 0.6 | 76.5 | 36.4 | 36.4 | 47.6 |
+| sf_m40C_1p62V | 0.8 | 74.1 | 24.8 | 23.9 | 46.1 |
+| fs_125C_1p62V | 0.4 | 73.1 | 63.1 | 56.6 | 58.7 |
+| fs_125C_1p62V | 0.6 | 69.5 | 55.2 | 40.7 | 41.3 |
+| fs_125C_1p62V | 0.8 | 67.0 | 49.4 | 40.2 | 41.1 |
 
 ## 4. Common-mode sweep (0.8 Vpp, read a)
 
 | corner | vcm | (i) dB | (ii) dB | (iii) dB | hold node dB |
 |---|---|---|---|---|---|
-| tt_27C_1p80V | 0.6 | 73.6 | 68.5 | 45.5 | 45.9 |
-| tt_27C_1p80V | 0.7 | 73.9 | 65.7 | 44.8 | 45.5 |
-| tt_27C_1p80V | 0.8 | 74.1 | 63.5 | 45.5 | 46.2 |
-| ss_125C_1p62V | 0.6 | 67.8 | 60.0 | 46.8 | 48.3 |
-| ss_125C_1p62V | 0.7 | 67.9 | 55.8 | 47.0 | 49.0 |
-| ss_125C_1p62V | 0.8 | 67.9 | 55.4 | 46.2 | 48.4 |
-| ff_m40C_1p98V | 0.6 | 78.0 | 72.7 | 46.2 | 46.4 |
-| ff_m40C_1p98V | 0.7 | 78.5 | 72.3 | 45.6 | 45.9 |
-| ff_m40C_1p98V | 0.8 | 78.9 | 70.1 | 45.1 | 45.5 |
-| sf_m40C_1p62V | 0.6 | 73.8 | 38.7 | 37.5 | 50.3 |
-| sf_m40C_1p62V | 0.7 | 74.1 | 23.0 | 22.5 | 48.6 |
-| sf_m40C_1p62V | 0.8 | 74.2 | 15.9 | 15.6 | 47.1 |
-| fs_125C_1p62V | 0.6 | 67.2 | 40.4 | 38.8 | 45.2 |
-| fs_125C_1p62V | 0.7 | 67.1 | 58.0 | 46.3 | 47.4 |
-| fs_125C_1p62V | 0.8 | 67.0 | 61.5 | 48.3 | 49.0 |
+| tt_27C_1p80V | 0.6 | 73.6 | 69.1 | 41.3 | 41.6 |
+| tt_27C_1p80V | 0.7 | 73.9 | 67.0 | 41.0 | 41.4 |
+| tt_27C_1p80V | 0.8 | 73.9 | 63.1 | 41.8 | 42.5 |
+| ss_125C_1p62V | 0.6 | 67.8 | 60.8 | 40.6 | 41.5 |
+| ss_125C_1p62V | 0.7 | 67.9 | 56.7 | 41.7 | 42.9 |
+| ss_125C_1p62V | 0.8 | 67.9 | 42.3 | 35.9 | 44.0 |
+| ff_m40C_1p98V | 0.6 | 77.8 | 72.9 | 43.1 | 43.3 |
+| ff_m40C_1p98V | 0.7 | 78.7 | 75.0 | 42.6 | 42.7 |
+| ff_m40C_1p98V | 0.8 | 79.3 | 74.2 | 42.1 | 42.3 |
+| sf_m40C_1p62V | 0.6 | 73.8 | 35.0 | 35.3 | 48.1 |
+| sf_m40C_1p62V | 0.7 | 74.1 | 24.8 | 23.9 | 46.1 |
+| sf_m40C_1p62V | 0.8 | 74.2 | 16.6 | 16.2 | 44.7 |
+| fs_125C_1p62V | 0.6 | 67.2 | 45.3 | 37.2 | 39.2 |
+| fs_125C_1p62V | 0.7 | 67.0 | 49.4 | 40.2 | 41.1 |
+| fs_125C_1p62V | 0.8 | 66.9 | 57.2 | 41.6 | 42.2 |

@@ -1,40 +1,40 @@
 # opamp_a: Monte Carlo over the table
 
-> provenance: git 1712f1d72b0d (dirty tree); spec 49e5a43d11ef7f4b; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git 377e2d33143d (dirty tree); spec 1ce2b293aee0431f; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
-64 samples per corner, seeds 20261217 .. 20261280 (`setseed` + `mc_source`); mismatch from the kit's `_mm` section of each corner's process; global process from the kit's `mc` section at tt/27 C/1.8 V (shown, not judged: the 45 corners bound it). Benches: benches/mc_loopgain.spice.j2, benches/mc_step.spice.j2 (the loopgain, step and offset benches with a loop over samples). A row passes when mean - 3 sigma (min rows) or mean + 3 sigma (max rows) meets the limit; the offset row when the upper end of the 95 % chi-square interval of its sigma does. Run time 353 s.
+64 samples per corner, seeds 20261217 .. 20261280 (`setseed` + `mc_source`); mismatch from the kit's `_mm` section of each corner's process; global process from the kit's `mc` section at tt/27 C/1.8 V (shown, not judged: the 45 corners bound it). Benches: benches/mc_loopgain.spice.j2, benches/mc_step.spice.j2 (the loopgain, step and offset benches with a loop over samples). A row passes when mean - 3 sigma (min rows) or mean + 3 sigma (max rows) meets the limit; the offset row when the upper end of the 95 % chi-square interval of its sigma does. Run time 600 s.
 
-Mismatch: 16/24 rows pass.
+Mismatch: 24/24 rows pass.
 
 | corner | section | why | figure | unit | mean | sigma | worst sample | 3-sigma value | limit | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1p80V | mm | tt | dc_gain | dB | 65.24 | 0.02164 | 65.19 | 65.18 | >= 60 | PASS |
-| tt_27C_1p80V | mm | tt | gbw | MHz | 124.3 | 5.812 | 112.1 | 106.8 | >= 100 | PASS |
-| tt_27C_1p80V | mm | tt | pm | deg | 63.92 | 0.4917 | 62.66 | 62.44 | >= 60 | PASS |
-| tt_27C_1p80V | mm | tt | slew | V/us | 83.42 | 3.731 | 75.59 | 72.23 | >= 50 | PASS |
-| tt_27C_1p80V | mm | tt | settle | ns | 13.34 | 0.4741 | 14.15 | 14.76 | <= 20 | PASS |
-| tt_27C_1p80V | mm | tt | offset_sigma | mV | -0.3002 | 1.939 (1.652 .. 2.349) | 6.235 | sigma hi95 2.349 | <= 2 | FAIL |
-| tt_27C_1p80V | mc | tt | dc_gain | dB | 65.24 | 0.03129 | 65.17 | 65.15 | >= 60 | (PASS) |
-| tt_27C_1p80V | mc | tt | gbw | MHz | 124 | 1.141 | 121.8 | 120.6 | >= 100 | (PASS) |
-| tt_27C_1p80V | mc | tt | pm | deg | 63.9 | 0.1951 | 63.35 | 63.32 | >= 60 | (PASS) |
-| tt_27C_1p80V | mc | tt | slew | V/us | 83.3 | 0.7384 | 81.73 | 81.09 | >= 50 | (PASS) |
-| tt_27C_1p80V | mc | tt | settle | ns | 13.43 | 0.09636 | 13.67 | 13.72 | <= 20 | (PASS) |
-| tt_27C_1p80V | mc | tt | offset_sigma | mV | -0.1518 | 0.6235 (0.5311 .. 0.7552) | 1.485 | sigma hi95 0.7552 | <= 2 | (PASS) |
-| fs_125C_1p62V | mm | worst dc_gain | dc_gain | dB | 60.99 | 0.1198 | 60.7 | 60.63 | >= 60 | PASS |
-| fs_125C_1p62V | mm | worst dc_gain | gbw | MHz | 117.4 | 3.705 | 109.3 | 106.3 | >= 100 | PASS |
-| fs_125C_1p62V | mm | worst dc_gain | pm | deg | 61.68 | 0.3205 | 60.87 | 60.72 | >= 60 | PASS |
-| fs_125C_1p62V | mm | worst dc_gain | slew | V/us | 104.4 | 3.517 | 97.25 | 93.88 | >= 50 | PASS |
-| fs_125C_1p62V | mm | worst dc_gain | settle | ns | 13.25 | 0.3822 | 13.99 | 14.4 | <= 20 | PASS |
-| fs_125C_1p62V | mm | worst dc_gain | offset_sigma | mV | -0.7216 | 1.926 (1.64 .. 2.332) | 6.576 | sigma hi95 2.332 | <= 2 | FAIL |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | dc_gain | dB | 64.74 | 0.08295 | 64.55 | 64.49 | >= 60 | PASS |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | gbw | MHz | 102.1 | 6.28 | 89.42 | 83.24 | >= 100 | FAIL |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | pm | deg | 66.87 | 0.5936 | 65.52 | 65.09 | >= 60 | PASS |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | slew | V/us | 56.02 | 3.358 | 48.93 | 45.95 | >= 50 | FAIL |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | settle | ns | 17.96 | 0.9193 | 19.96 | 20.72 | <= 20 | FAIL |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | offset_sigma | mV | -0.06483 | 2.031 (1.73 .. 2.46) | 6.263 | sigma hi95 2.46 | <= 2 | FAIL |
-| ss_125C_1p98V | mm | worst pm | dc_gain | dB | 64.99 | 0.02971 | 64.91 | 64.9 | >= 60 | PASS |
-| ss_125C_1p98V | mm | worst pm | gbw | MHz | 130.9 | 5.014 | 120 | 115.8 | >= 100 | PASS |
-| ss_125C_1p98V | mm | worst pm | pm | deg | 59.74 | 0.4687 | 58.35 | 58.33 | >= 60 | FAIL |
-| ss_125C_1p98V | mm | worst pm | slew | V/us | 103.6 | 3.91 | 95.29 | 91.87 | >= 50 | PASS |
-| ss_125C_1p98V | mm | worst pm | settle | ns | 12.68 | 0.4164 | 13.5 | 13.93 | <= 20 | PASS |
-| ss_125C_1p98V | mm | worst pm | offset_sigma | mV | -0.5482 | 1.874 (1.596 .. 2.27) | 6.343 | sigma hi95 2.27 | <= 2 | FAIL |
+| tt_27C_1p80V | mm | tt | dc_gain | dB | 64.93 | 0.02366 | 64.87 | 64.86 | >= 60 | PASS |
+| tt_27C_1p80V | mm | tt | gbw | MHz | 146.9 | 6.172 | 132.9 | 128.4 | >= 100 | PASS |
+| tt_27C_1p80V | mm | tt | pm | deg | 70.4 | 0.598 | 68.46 | 68.6 | >= 60 | PASS |
+| tt_27C_1p80V | mm | tt | slew | V/us | 82.2 | 2.494 | 77.38 | 74.71 | >= 50 | PASS |
+| tt_27C_1p80V | mm | tt | settle | ns | 13.03 | 0.5837 | 14.5 | 14.78 | <= 20 | PASS |
+| tt_27C_1p80V | mm | tt | offset_sigma | mV | -0.4247 | 1.495 (1.274 .. 1.811) | 4.997 | sigma hi95 1.811 | <= 2 | PASS |
+| tt_27C_1p80V | mc | tt | dc_gain | dB | 64.93 | 0.03686 | 64.82 | 64.82 | >= 60 | (PASS) |
+| tt_27C_1p80V | mc | tt | gbw | MHz | 147.2 | 1.309 | 144.9 | 143.3 | >= 100 | (PASS) |
+| tt_27C_1p80V | mc | tt | pm | deg | 70.37 | 0.1878 | 69.88 | 69.81 | >= 60 | (PASS) |
+| tt_27C_1p80V | mc | tt | slew | V/us | 82.34 | 0.5492 | 81.2 | 80.69 | >= 50 | (PASS) |
+| tt_27C_1p80V | mc | tt | settle | ns | 12.98 | 0.1337 | 13.28 | 13.38 | <= 20 | (PASS) |
+| tt_27C_1p80V | mc | tt | offset_sigma | mV | -0.3365 | 0.5711 (0.4864 .. 0.6917) | 1.621 | sigma hi95 0.6917 | <= 2 | (PASS) |
+| fs_125C_1p62V | mm | worst dc_gain | dc_gain | dB | 60.32 | 0.07691 | 60.14 | 60.09 | >= 60 | PASS |
+| fs_125C_1p62V | mm | worst dc_gain | gbw | MHz | 131 | 3.82 | 121.9 | 119.5 | >= 100 | PASS |
+| fs_125C_1p62V | mm | worst dc_gain | pm | deg | 67.73 | 0.3484 | 66.69 | 66.69 | >= 60 | PASS |
+| fs_125C_1p62V | mm | worst dc_gain | slew | V/us | 94.76 | 2.281 | 90.44 | 87.92 | >= 50 | PASS |
+| fs_125C_1p62V | mm | worst dc_gain | settle | ns | 15.58 | 0.2919 | 16.14 | 16.45 | <= 20 | PASS |
+| fs_125C_1p62V | mm | worst dc_gain | offset_sigma | mV | -1.015 | 1.491 (1.27 .. 1.806) | 5.557 | sigma hi95 1.806 | <= 2 | PASS |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | dc_gain | dB | 64.5 | 0.06161 | 64.37 | 64.32 | >= 60 | PASS |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | gbw | MHz | 122.6 | 6.226 | 109 | 104 | >= 100 | PASS |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | pm | deg | 74.09 | 0.5585 | 72.62 | 72.41 | >= 60 | PASS |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | slew | V/us | 60.17 | 2.34 | 55.57 | 53.15 | >= 50 | PASS |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | settle | ns | 15.56 | 1.429 | 17.38 | 19.85 | <= 20 | PASS |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | offset_sigma | mV | -0.2078 | 1.561 (1.33 .. 1.891) | 4.967 | sigma hi95 1.891 | <= 2 | PASS |
+| ss_125C_1p62V | mm | worst pm | dc_gain | dB | 64.31 | 0.01149 | 64.29 | 64.28 | >= 60 | PASS |
+| ss_125C_1p62V | mm | worst pm | gbw | MHz | 126.2 | 4.098 | 116.6 | 113.9 | >= 100 | PASS |
+| ss_125C_1p62V | mm | worst pm | pm | deg | 66.16 | 0.394 | 65.08 | 64.98 | >= 60 | PASS |
+| ss_125C_1p62V | mm | worst pm | slew | V/us | 86.36 | 2.31 | 81.9 | 79.43 | >= 50 | PASS |
+| ss_125C_1p62V | mm | worst pm | settle | ns | 14.13 | 0.3699 | 14.84 | 15.24 | <= 20 | PASS |
+| ss_125C_1p62V | mm | worst pm | offset_sigma | mV | -0.635 | 1.474 (1.255 .. 1.785) | 5.163 | sigma hi95 1.785 | <= 2 | PASS |

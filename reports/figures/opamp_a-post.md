@@ -1,33 +1,33 @@
 # opamp_a: pre-layout against post-layout (extracted R and C), short-form corners
 
-> provenance: git 1712f1d72b0d (dirty tree); spec 49e5a43d11ef7f4b; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git 377e2d33143d (dirty tree); spec 1ce2b293aee0431f; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
-Area is the layout's bounding box: 0.0133 mm2.
+Area is the layout's bounding box: 0.0140 mm2.
 
 | corner | figure | unit | pre-layout | post-layout | limit | brief | post result |
 |---|---|---|---|---|---|---|---|
-| ff_m40C_1p98V | dc_gain | dB | 65.6 | 65.6 | 60 | 60 | PASS |
-| ss_125C_1p62V | dc_gain | dB | 64.6 | 64.6 | 60 | 60 | PASS |
-| tt_27C_1p80V | dc_gain | dB | 65.2 | 65.2 | 60 | 60 | PASS |
-| ff_m40C_1p98V | gbw | MHz | 143.9 | 128.8 | 100 | 100 | PASS |
-| ss_125C_1p62V | gbw | MHz | 113.8 | 101.9 | 100 | 100 | PASS |
-| tt_27C_1p80V | gbw | MHz | 124.1 | 111.4 | 100 | 100 | PASS |
-| ff_m40C_1p98V | pm | deg | 66.1 | 60.2 | 60 | 60 | PASS |
-| ss_125C_1p62V | pm | deg | 59.9 | 54.7 | 60 | 60 | FAIL |
-| tt_27C_1p80V | pm | deg | 63.9 | 58.4 | 60 | 60 | FAIL |
+| ff_m40C_1p98V | dc_gain | dB | 65.2 | 65.2 | 60 | 60 | PASS |
+| ss_125C_1p62V | dc_gain | dB | 64.3 | 64.3 | 60 | 60 | PASS |
+| tt_27C_1p80V | dc_gain | dB | 64.9 | 64.9 | 60 | 60 | PASS |
+| ff_m40C_1p98V | gbw | MHz | 188.8 | 169.9 | 100 | 100 | PASS |
+| ss_125C_1p62V | gbw | MHz | 126.5 | 115.0 | 100 | 100 | PASS |
+| tt_27C_1p80V | gbw | MHz | 147.4 | 134.1 | 100 | 100 | PASS |
+| ff_m40C_1p98V | pm | deg | 71.1 | 64.0 | 60 | 60 | PASS |
+| ss_125C_1p62V | pm | deg | 66.1 | 60.2 | 60 | 60 | PASS |
+| tt_27C_1p80V | pm | deg | 70.3 | 63.9 | 60 | 60 | PASS |
 | ff_m40C_1p98V | out_range | V | 1.57 | 1.57 | 1.0 | 1.0 | PASS |
-| ss_125C_1p62V | out_range | V | 1.07 | 1.07 | 1.0 | 1.0 | PASS |
-| tt_27C_1p80V | out_range | V | 1.33 | 1.33 | 1.0 | 1.0 | PASS |
-| ff_m40C_1p98V | slew | V/us | 77.9 | 64.6 | 50 | 50 | PASS |
-| ss_125C_1p62V | slew | V/us | 91.9 | 78.3 | 50 | 50 | PASS |
-| tt_27C_1p80V | slew | V/us | 83.4 | 70.2 | 50 | 50 | PASS |
-| ff_m40C_1p98V | settle | ns | 12.7 | 16.6 | 20 | 20 | PASS |
-| ss_125C_1p62V | settle | ns | 14.4 | 18.6 | 20 | 20 | PASS |
-| tt_27C_1p80V | settle | ns | 13.4 | 17.4 | 20 | 20 | PASS |
-| tt_27C_1p80V | offset_sigma | mV | 1.77 | 1.92 | 2 | 2 | PASS |
-| ff_m40C_1p98V | i_amp | uA | 368.6 | 368.8 | 600 | 600 | PASS |
-| ss_125C_1p62V | i_amp | uA | 451.4 | 451.2 | 600 | 600 | PASS |
-| tt_27C_1p80V | i_amp | uA | 401.3 | 401.3 | 600 | 600 | PASS |
-| ff_m40C_1p98V | area | mm2 | 0.0133 | 0.0133 | 0.015 | 0.015 | PASS |
-| ss_125C_1p62V | area | mm2 | 0.0133 | 0.0133 | 0.015 | 0.015 | PASS |
-| tt_27C_1p80V | area | mm2 | 0.0133 | 0.0133 | 0.015 | 0.015 | PASS |
+| ss_125C_1p62V | out_range | V | 1.1 | 1.1 | 1.0 | 1.0 | PASS |
+| tt_27C_1p80V | out_range | V | 1.35 | 1.35 | 1.0 | 1.0 | PASS |
+| ff_m40C_1p98V | slew | V/us | 81.0 | 68.8 | 50 | 50 | PASS |
+| ss_125C_1p62V | slew | V/us | 86.5 | 74.7 | 50 | 50 | PASS |
+| tt_27C_1p80V | slew | V/us | 82.4 | 70.6 | 50 | 50 | PASS |
+| ff_m40C_1p98V | settle | ns | 11.6 | 14.5 | 20 | 20 | PASS |
+| ss_125C_1p62V | settle | ns | 14.1 | 17.0 | 20 | 20 | PASS |
+| tt_27C_1p80V | settle | ns | 13.0 | 15.8 | 20 | 20 | PASS |
+| tt_27C_1p80V | offset_sigma | mV | 1.36 | 1.24 | 2 | 2 | PASS |
+| ff_m40C_1p98V | i_amp | uA | 418.4 | 418.5 | 600 | 600 | PASS |
+| ss_125C_1p62V | i_amp | uA | 477.4 | 477.5 | 600 | 600 | PASS |
+| tt_27C_1p80V | i_amp | uA | 439.0 | 439.0 | 600 | 600 | PASS |
+| ff_m40C_1p98V | area | mm2 | 0.0140 | 0.0140 | 0.015 | 0.015 | PASS |
+| ss_125C_1p62V | area | mm2 | 0.0140 | 0.0140 | 0.015 | 0.015 | PASS |
+| tt_27C_1p80V | area | mm2 | 0.0140 | 0.0140 | 0.015 | 0.015 | PASS |

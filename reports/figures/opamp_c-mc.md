@@ -1,40 +1,34 @@
 # opamp_c: Monte Carlo over the table
 
-> provenance: git 1712f1d72b0d (dirty tree); spec 49e5a43d11ef7f4b; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git 377e2d33143d (dirty tree); spec 1ce2b293aee0431f; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
-64 samples per corner, seeds 20261217 .. 20261280 (`setseed` + `mc_source`); mismatch from the kit's `_mm` section of each corner's process; global process from the kit's `mc` section at tt/27 C/1.8 V (shown, not judged: the 45 corners bound it). Benches: benches/mc_loopgain.spice.j2, benches/mc_step.spice.j2 (the loopgain, step and offset benches with a loop over samples). A row passes when mean - 3 sigma (min rows) or mean + 3 sigma (max rows) meets the limit; the offset row when the upper end of the 95 % chi-square interval of its sigma does. Run time 353 s.
+64 samples per corner, seeds 20261217 .. 20261280 (`setseed` + `mc_source`); mismatch from the kit's `_mm` section of each corner's process; global process from the kit's `mc` section at tt/27 C/1.8 V (shown, not judged: the 45 corners bound it). Benches: benches/mc_loopgain.spice.j2, benches/mc_step.spice.j2 (the loopgain, step and offset benches with a loop over samples). A row passes when mean - 3 sigma (min rows) or mean + 3 sigma (max rows) meets the limit; the offset row when the upper end of the 95 % chi-square interval of its sigma does. Run time 600 s.
 
-Mismatch: 16/24 rows pass.
+Mismatch: 13/18 rows pass.
 
 | corner | section | why | figure | unit | mean | sigma | worst sample | 3-sigma value | limit | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1p80V | mm | tt | dc_gain | dB | 68.87 | 0.07378 | 68.69 | 68.65 | >= 60 | PASS |
-| tt_27C_1p80V | mm | tt | gbw | MHz | 117.8 | 3.721 | 109.7 | 106.7 | >= 100 | PASS |
-| tt_27C_1p80V | mm | tt | pm | deg | 69.17 | 0.4804 | 67.78 | 67.73 | >= 60 | PASS |
-| tt_27C_1p80V | mm | tt | slew | V/us | 100.9 | 5.091 | 90.42 | 85.61 | >= 50 | PASS |
-| tt_27C_1p80V | mm | tt | settle | ns | 16.32 | 0.6207 | 17.62 | 18.18 | <= 20 | PASS |
-| tt_27C_1p80V | mm | tt | offset_sigma | mV | -0.2145 | 1.753 (1.493 .. 2.123) | 5.205 | sigma hi95 2.123 | <= 2 | FAIL |
-| tt_27C_1p80V | mc | tt | dc_gain | dB | 68.89 | 0.05975 | 68.76 | 68.71 | >= 60 | (PASS) |
-| tt_27C_1p80V | mc | tt | gbw | MHz | 117.7 | 0.9592 | 115.9 | 114.8 | >= 100 | (PASS) |
-| tt_27C_1p80V | mc | tt | pm | deg | 69.12 | 0.1821 | 68.67 | 68.58 | >= 60 | (PASS) |
-| tt_27C_1p80V | mc | tt | slew | V/us | 100 | 1.285 | 96.77 | 96.18 | >= 50 | (PASS) |
-| tt_27C_1p80V | mc | tt | settle | ns | 16.37 | 0.1603 | 16.75 | 16.85 | <= 20 | (PASS) |
-| tt_27C_1p80V | mc | tt | offset_sigma | mV | -0.002677 | 0.6135 (0.5226 .. 0.7431) | 1.529 | sigma hi95 0.7431 | <= 2 | (PASS) |
-| fs_125C_1p98V | mm | worst dc_gain | dc_gain | dB | 50.77 | 0.2928 | 50.12 | 49.89 | >= 60 | FAIL |
-| fs_125C_1p98V | mm | worst dc_gain | gbw | MHz | 101.7 | 1.458 | 98.4 | 97.28 | >= 100 | FAIL |
-| fs_125C_1p98V | mm | worst dc_gain | pm | deg | 68.95 | 0.1692 | 68.38 | 68.44 | >= 60 | PASS |
-| fs_125C_1p98V | mm | worst dc_gain | slew | V/us | 93.8 | 1.741 | 90.09 | 88.58 | >= 50 | PASS |
-| fs_125C_1p98V | mm | worst dc_gain | settle | ns | 17.58 | 0.373 | 18.45 | 18.7 | <= 20 | PASS |
-| fs_125C_1p98V | mm | worst dc_gain | offset_sigma | mV | -1.342 | 1.793 (1.527 .. 2.171) | 6.609 | sigma hi95 2.171 | <= 2 | FAIL |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | dc_gain | dB | 69.79 | 0.03754 | 69.7 | 69.68 | >= 60 | PASS |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | gbw | MHz | 95.1 | 3.65 | 87.03 | 84.15 | >= 100 | FAIL |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | pm | deg | 74 | 0.7318 | 71.91 | 71.81 | >= 60 | PASS |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | slew | V/us | 75.32 | 5.312 | 64.4 | 59.39 | >= 50 | PASS |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | settle | ns | 86.65 | 6.123 | 107 | 105 | <= 20 | FAIL |
-| sf_m40C_1p62V | mm | worst gbw/slew/settle | offset_sigma | mV | 0.0466 | 1.807 (1.539 .. 2.189) | 5.141 | sigma hi95 2.189 | <= 2 | FAIL |
-| tt_125C_1p98V | mm | worst pm | dc_gain | dB | 63.82 | 0.202 | 63.33 | 63.21 | >= 60 | PASS |
-| tt_125C_1p98V | mm | worst pm | gbw | MHz | 118.6 | 2.66 | 112.6 | 110.6 | >= 100 | PASS |
-| tt_125C_1p98V | mm | worst pm | pm | deg | 66.58 | 0.3315 | 65.6 | 65.58 | >= 60 | PASS |
-| tt_125C_1p98V | mm | worst pm | slew | V/us | 123.5 | 4.836 | 113.5 | 109 | >= 50 | PASS |
-| tt_125C_1p98V | mm | worst pm | settle | ns | 15 | 0.4419 | 15.91 | 16.32 | <= 20 | PASS |
-| tt_125C_1p98V | mm | worst pm | offset_sigma | mV | -0.4915 | 1.712 (1.458 .. 2.073) | 5.42 | sigma hi95 2.073 | <= 2 | FAIL |
+| tt_27C_1p80V | mm | tt | dc_gain | dB | 69.17 | 0.02412 | 69.11 | 69.1 | >= 60 | PASS |
+| tt_27C_1p80V | mm | tt | gbw | MHz | 126.1 | 4.296 | 116.7 | 113.2 | >= 100 | PASS |
+| tt_27C_1p80V | mm | tt | pm | deg | 70.71 | 0.5987 | 69.58 | 68.91 | >= 60 | PASS |
+| tt_27C_1p80V | mm | tt | slew | V/us | 96.5 | 4.556 | 87.6 | 82.83 | >= 50 | PASS |
+| tt_27C_1p80V | mm | tt | settle | ns | 16.28 | 0.9806 | 19.18 | 19.22 | <= 20 | PASS |
+| tt_27C_1p80V | mm | tt | offset_sigma | mV | -0.2231 | 1.727 (1.471 .. 2.092) | 5.412 | sigma hi95 2.092 | <= 2 | FAIL |
+| tt_27C_1p80V | mc | tt | dc_gain | dB | 69.17 | 0.0484 | 69.03 | 69.03 | >= 60 | (PASS) |
+| tt_27C_1p80V | mc | tt | gbw | MHz | 126 | 1.053 | 123.9 | 122.8 | >= 100 | (PASS) |
+| tt_27C_1p80V | mc | tt | pm | deg | 70.66 | 0.1813 | 70.23 | 70.11 | >= 60 | (PASS) |
+| tt_27C_1p80V | mc | tt | slew | V/us | 95.75 | 1.114 | 92.99 | 92.41 | >= 50 | (PASS) |
+| tt_27C_1p80V | mc | tt | settle | ns | 16.03 | 0.1593 | 16.43 | 16.51 | <= 20 | (PASS) |
+| tt_27C_1p80V | mc | tt | offset_sigma | mV | -0.09046 | 0.5328 (0.4539 .. 0.6453) | 1.344 | sigma hi95 0.6453 | <= 2 | (PASS) |
+| fs_125C_1p62V | mm | worst dc_gain/pm | dc_gain | dB | 61.27 | 0.1644 | 60.88 | 60.78 | >= 60 | PASS |
+| fs_125C_1p62V | mm | worst dc_gain/pm | gbw | MHz | 119.9 | 2.446 | 114.4 | 112.6 | >= 100 | PASS |
+| fs_125C_1p62V | mm | worst dc_gain/pm | pm | deg | 66.16 | 0.4036 | 65.41 | 64.95 | >= 60 | PASS |
+| fs_125C_1p62V | mm | worst dc_gain/pm | slew | V/us | 114.7 | 3.738 | 107.3 | 103.5 | >= 50 | PASS |
+| fs_125C_1p62V | mm | worst dc_gain/pm | settle | ns | 15.17 | 0.3925 | 16.06 | 16.35 | <= 20 | PASS |
+| fs_125C_1p62V | mm | worst dc_gain/pm | offset_sigma | mV | -0.3687 | 1.73 (1.473 .. 2.095) | 5.538 | sigma hi95 2.095 | <= 2 | FAIL |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | dc_gain | dB | 69.02 | 0.09676 | 68.8 | 68.73 | >= 60 | PASS |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | gbw | MHz | 107.5 | 5.42 | 95.76 | 91.22 | >= 100 | FAIL |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | pm | deg | 75.36 | 0.8052 | 73.85 | 72.95 | >= 60 | PASS |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | slew | V/us | 71.71 | 4.629 | 62.62 | 57.83 | >= 50 | PASS |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | settle | ns | 24.39 | 1.408 | 27.96 | 28.61 | <= 20 | FAIL |
+| sf_m40C_1p62V | mm | worst gbw/slew/settle | offset_sigma | mV | -0.1521 | 1.788 (1.523 .. 2.166) | 5.519 | sigma hi95 2.166 | <= 2 | FAIL |
