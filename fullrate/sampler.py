@@ -239,7 +239,7 @@ def noise_job(spec: dict, sizes: dict, sw: str, corner: dict) -> sim.Job:
                boost=th.boost_of({"bootstrap": sizes["boot"]}, corner["vdd"]), data=str(d / "noise.dat"))
     deck = d / f"{name}.spice"
     render("benches/sampler_ktc.spice.j2", out=deck, **ctx)
-    return sim.Job(name, deck, label=f"{CELL[sw]} {cname} .noise")
+    return sim.Job(name, deck, label=f"{CELL[sw]} {cname} .noise", gates=True)
 
 
 # ---------------------------------------------------------------------------------------------

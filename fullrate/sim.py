@@ -152,6 +152,7 @@ class Job:
     deck: Path
     timeout: float = 300.0
     label: str = ""         # e.g. "opamp_a tt_27C_1p80V loopgain"
+    gates: bool = False     # other decks wait on its result (a .noise sizing deck): start it first
 
 
 @dataclass
@@ -250,7 +251,9 @@ class _Scheduler:
                     return same[2]
                 raise RuntimeError(f"deck {job.deck} asked for twice at once with different text ({job.name})")
             self.inflight[key] = (job.deck, text, fut)
-            heapq.heappush(self.heap, (-self.expected(job.name), next(self.seq), job, fut))
+            # a gating deck starts before every queued one: the decks it feeds must not wait behind
+            # the queue (a second-long .noise deck held back leaves its FFT decks to end the run)
+            heapq.heappush(self.heap, (not job.gates, -self.expected(job.name), next(self.seq), job, fut))
             while self.live < workers():
                 self.live += 1
                 threading.Thread(target=self._work, daemon=True).start()
@@ -267,7 +270,7 @@ class _Scheduler:
                 if self.live > workers():       # FULLRATE_JOBS lowered since: shed this worker
                     self.live -= 1
                     return
-                _, _, job, fut = heapq.heappop(self.heap)
+                *_, job, fut = heapq.heappop(self.heap)
             if not fut.set_running_or_notify_cancel():
                 continue
             try:

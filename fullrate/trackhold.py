@@ -394,7 +394,7 @@ def noise_job(spec: dict, sizes: dict, switch: str, corner: dict) -> sim.Job:
                boost=boost_of(sizes, corner["vdd"]), data=str(d / "noise.dat"))
     deck = d / f"{name}.spice"
     render("benches/ktc_noise.spice.j2", out=deck, **ctx)
-    return sim.Job(name, deck, label=f"{CELL[switch]} {cname} .noise")
+    return sim.Job(name, deck, label=f"{CELL[switch]} {cname} .noise", gates=True)
 
 
 def boost_of(sizes: dict, vdd: float) -> float:

@@ -142,3 +142,40 @@ def test_longest_expected_first(fresh, tmp_path, monkeypatch):
 def test_planted_no_timings_is_caught(fresh, tmp_path, monkeypatch):
     monkeypatch.setattr(sim._Scheduler, "expected", lambda self, name: 0.0)   # planted: order ignored
     assert order_of_four(fresh, tmp_path, monkeypatch) != ["first", "s1", "s3", "s2", "s0"]
+
+
+def order_with_gate(sched, tmp_path, monkeypatch):
+    """Three long queued decks and one short deck that gates others (a .noise sizing deck)."""
+    stamp = tmp_path / "stamp.txt"
+    sim.TIMINGS.write_text(json.dumps({"g0": 0.5, "l0": 9.0, "l1": 8.0, "l2": 7.0}))
+    jobs = [deck(tmp_path, f"l{i}", stamp) for i in range(3)]
+    gate = deck(tmp_path, "g0", stamp)
+    gate.gates = True
+    monkeypatch.setenv("FULLRATE_JOBS", "1")
+    f = sched.submit(deck(tmp_path, "first", stamp))
+    res = sim.run_all(jobs + [gate], quiet=True)
+    f.result()
+    assert all(r.ok for r in res.values())
+    return starts(stamp)
+
+
+def test_gating_deck_starts_before_the_queue(fresh, tmp_path, monkeypatch):
+    assert order_with_gate(fresh, tmp_path, monkeypatch) == ["first", "g0", "l0", "l1", "l2"]
+
+
+def test_planted_gate_ignored_is_caught(fresh, tmp_path, monkeypatch):
+    # planted: the gate flag is dropped on submit (the old longest-first order alone)
+    real = sim._Scheduler.submit
+
+    def drop_gate(self, job):
+        job.gates = False
+        return real(self, job)
+    monkeypatch.setattr(sim._Scheduler, "submit", drop_gate)
+    assert order_with_gate(fresh, tmp_path, monkeypatch) == ["first", "l0", "l1", "l2", "g0"]
+
+
+def test_noise_sizing_decks_are_gates():
+    import inspect
+    from fullrate import sampler, trackhold
+    for mod in (trackhold, sampler):
+        assert "gates=True" in inspect.getsource(mod.noise_job)
