@@ -166,13 +166,16 @@ def full_run(spec: dict, sizes: dict, paths: dict) -> int:
     """make run's op-amp part: all 45 corners (with the hold path), then the Monte Carlo over the table."""
     from . import check
     from .spec import all_corners
+    from . import montecarlo, sim
     out = BUILD / "full"
-    st = check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners",
-                   CENTRAL, layout_areas=layout_areas(paths))
-    # Monte Carlo over the table (issue 15): tt and each row's worst corner of the table just written
-    from . import montecarlo
+    # Monte Carlo over the table (issue 15): tt beside the 45 corners (it needs no table), then each
+    # row's worst corner of the table just written
+    st, tt = sim.side_by_side(
+        lambda: check.run(spec, paths, sizes, all_corners(spec), spec["montecarlo"]["samples"], out, "45 corners",
+                          CENTRAL, layout_areas=layout_areas(paths)),
+        lambda: montecarlo.run_tt(spec, paths, out))
     tables = {t: out / "figures" / f"opamp_{t}.csv" for t in paths if (out / "figures" / f"opamp_{t}.csv").exists()}
-    mst, mrows = montecarlo.run(spec, paths, tables, out)
+    mst, mrows = montecarlo.run(spec, paths, tables, out, done=tt)
     st = mst or st
     rows = [r for b in mrows.values() for r in montecarlo.table_rows(spec, b)]
     if rows:

@@ -244,23 +244,39 @@ def write(spec: dict, topo: str, rows: list[dict], outdir: Path, n: int, seconds
     (outdir / f"{b}-mc.md").write_text("\n".join(L) + "\n")
 
 
+def run_tt(spec: dict, netlists: dict[str, Path], outdir: Path, n: int | None = None,
+           topologies: str = TOPOLOGIES) -> dict:
+    """The tt part of the plan, which needs no 45-corner table: the full study runs it beside the 45
+    corners (`run(..., done=...)` then runs only the worst corners), so the Monte Carlo does not wait
+    whole behind them. Same decks, same seeds: the figures do not depend on when a deck ran."""
+    n = int(n or spec["montecarlo"]["samples"])
+    jobs = []
+    for t in (t for t in topologies if t in netlists):
+        jobs += build_jobs(spec, t, netlists[t], plan(spec, {}), n, outdir / "decks")
+    print(f"[fullrate] Monte Carlo at tt: {len(jobs)} decks ({n} samples, chunks of {CHUNK})", file=sys.stderr, flush=True)
+    return sim.run_all(jobs)
+
+
 def run(spec: dict, netlists: dict[str, Path], tables: dict[str, Path], outdir: Path, n: int | None = None,
-        topologies: str = TOPOLOGIES) -> tuple[int, dict]:
+        topologies: str = TOPOLOGIES, done: dict | None = None) -> tuple[int, dict]:
     """Monte Carlo of every topology in `topologies` found in netlists; tables: {topo: 45-corner csv}.
+    done: results of decks already run (run_tt), by deck name; a deck that failed there runs again.
     Returns (status, {block: rows}); status 1 when a deck failed or a block in reports/signoff.yaml
     misses a mismatch row."""
     from .check import signoff_blocks
     t0 = time.time()
     n = int(n or spec["montecarlo"]["samples"])
     topos = [t for t in topologies if t in netlists]
+    done = {k: r for k, r in (done or {}).items() if r.ok}
     jobs, todo = [], {}
     for t in topos:
         worst = worst_corners(spec, tables[t])
         todo[t] = (plan(spec, worst), worst)
         jobs += build_jobs(spec, t, netlists[t], todo[t][0], n, outdir / "decks")
-    print(f"[fullrate] Monte Carlo over the table: {len(jobs)} decks ({n} samples, chunks of {CHUNK}), "
-          f"{sim.workers()} in parallel", file=sys.stderr, flush=True)
-    res = sim.run_all(jobs)
+    jobs = [j for j in jobs if j.name not in done]
+    print(f"[fullrate] Monte Carlo over the table: {len(jobs)} decks ({n} samples, chunks of {CHUNK}; "
+          f"{len(done)} run before), {sim.workers()} in parallel", file=sys.stderr, flush=True)
+    res = {**done, **sim.run_all(jobs)}
     status, out = 0, {}
     signed = set(signoff_blocks())
     for t in topos:

@@ -138,3 +138,45 @@ def test_report_lists_every_row_with_limit(sp, tmp_path):
     gain = next(r for r in got if r["figure"] == "dc_gain")
     assert gain["pass"] == "FAIL" and float(gain["limit"]) == 60
     assert "| tt_27C_1p80V | mm | tt | dc_gain | dB |" in md and ">= 60" in md
+
+
+def _table(p):
+    with open(p, "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["block", "corner", "figure", "unit", "value", "limit", "brief", "direction", "margin", "pass", "deck"])
+        w.writerow(["opamp_a", "fs_125C_1p62V", "dc_gain", "dB", "60.5", 60, 60, "min", "0.5", "PASS", ""])
+    return p
+
+
+def test_tt_run_early_is_not_run_again(sp, tmp_path, monkeypatch):
+    """make run runs the tt decks beside the 45 corners (run_tt); run() then submits only the worst
+    corners' decks, re-runs a tt deck that failed there, and judges tt from the earlier results."""
+    from fullrate import sim
+    submitted = []
+
+    def fake_run_all(jobs, quiet=False):
+        submitted.append([j.name for j in jobs])
+        return {j.name: sim.Result(j.name, True, {"done": 1.0}) for j in jobs}
+    monkeypatch.setattr(sim, "run_all", fake_run_all)
+    nl = {"a": tmp_path / "opamp_a.spice"}
+    nl["a"].write_text("* netlist\n")
+    tt = M.run_tt(sp, nl, tmp_path, n=16, topologies="a")
+    assert all(" tt_27C_1p80V " in k for k in tt) and len(tt) == 4      # mm and mc, two benches, one chunk
+    bad = sorted(tt)[0]
+    tt[bad] = sim.Result(bad, False, error="planted failure")
+    M.run(sp, nl, {"a": _table(tmp_path / "t.csv")}, tmp_path, n=16, topologies="a", done=tt)
+    again = submitted[-1]
+    assert bad in again and not any(" tt_27C_1p80V " in k for k in again if k != bad)
+    assert any(" fs_125C_1p62V " in k for k in again)
+
+
+def test_planted_done_ignored_is_caught(sp, tmp_path, monkeypatch):
+    from fullrate import sim
+    submitted = []
+    monkeypatch.setattr(sim, "run_all", lambda jobs, quiet=False: submitted.append([j.name for j in jobs]) or
+                        {j.name: sim.Result(j.name, True, {"done": 1.0}) for j in jobs})
+    nl = {"a": tmp_path / "opamp_a.spice"}
+    nl["a"].write_text("* netlist\n")
+    tt = M.run_tt(sp, nl, tmp_path, n=16, topologies="a")
+    M.run(sp, nl, {"a": _table(tmp_path / "t.csv")}, tmp_path, n=16, topologies="a", done=None)  # planted: dropped
+    assert any(" tt_27C_1p80V " in k for k in submitted[-1])      # the tt decks ran twice: the check sees it
