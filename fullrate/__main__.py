@@ -32,8 +32,12 @@ def main(argv: list[str] | None = None) -> int:
             listed = unmet.load()
             print("\n".join(unmet.lines(listed) + [unmet.release_line(listed)]))
             return 1 if (a.step == "release" and not unmet.release_allowed()) else 0
-        from . import flow
-        return flow.run_step(a.step, s, a.topologies, a.nominal)
+        import time
+        from . import flow, sim
+        t0 = time.time()
+        st = flow.run_step(a.step, s, a.topologies, a.nominal)
+        flow.log(f"{a.step}: {sim.load_line(time.time() - t0)}")
+        return st
     except (specmod.SpecError, ToolMissing) as e:
         print(str(e), file=sys.stderr)
         return 2

@@ -691,7 +691,7 @@ def study(spec: dict, corners: list[dict], post_corners: list[dict] | None = Non
         lambda: run_study(spec, sizes, corners),
         lambda: cm_study(spec, sizes, short_corners(spec), spec["montecarlo"]["short_samples"]),
         layout_post,
-        lambda: [ktc_static(spec, sizes, s) for s in SWITCHES])
+        lambda: sim.side_by_side(*[(lambda s=s: ktc_static(spec, sizes, s)) for s in SWITCHES]))
     rows = table_rows(spec, res, cm, post)
     label = label or f"{len(corners)} corners"
     write_report(spec, sizes, res, cm, label)

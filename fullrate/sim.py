@@ -225,6 +225,7 @@ class _Scheduler:
         self.live = 0
         self.times: dict[str, float] | None = None
         self.inflight: dict[str, tuple[Path, str, Future]] = {}   # deck path -> (deck, its text, future)
+        self.ran, self.busy = 0, 0.0    # decks run and their summed wall seconds (the run's floor / workers)
 
     def known(self) -> dict[str, float]:
         if self.times is None:
@@ -282,6 +283,8 @@ class _Scheduler:
                 continue
             with self.cv:
                 self.known()[job.name] = round(r.seconds, 2)
+                self.ran += 1
+                self.busy += r.seconds
                 self.inflight.pop(str(job.deck.resolve()), None)
             fut.set_result(r)
 
@@ -319,6 +322,17 @@ def run_all(jobs: list[Job], quiet: bool = False) -> dict[str, Result]:
             say(f"  [{i}/{total}] {j.label or j.name}: {st} {r.seconds:.1f}s", file=sys.stderr)
     _SCHED.save()
     return out
+
+
+def load_line(wall: float) -> str:
+    """How close a run came to its floor: the summed deck seconds spread over the workers is the least
+    wall time any orchestration of the same decks could take on them."""
+    n, busy, w = _SCHED.ran, _SCHED.busy, workers()
+    if not n or wall <= 0:
+        return "no decks run"
+    floor = busy / w
+    return (f"{n} decks, {busy:.0f} deck-seconds on {w} workers: floor {floor:.0f} s, wall {wall:.0f} s "
+            f"({wall / floor:.2f}x the floor)")
 
 
 def side_by_side(*stages):

@@ -179,3 +179,22 @@ def test_noise_sizing_decks_are_gates():
     from fullrate import sampler, trackhold
     for mod in (trackhold, sampler):
         assert "gates=True" in inspect.getsource(mod.noise_job)
+
+
+def _floor_case(tmp_path):
+    stamp = tmp_path / "stamp.txt"
+    res = sim.run_all([deck(tmp_path, f"f{i}", stamp) for i in range(4)], quiet=True)
+    busy = sum(r.seconds for r in res.values())
+    return f"4 decks, {busy:.0f} deck-seconds on 2 workers: floor {busy / 2:.0f} s, wall 10 s ({10 / (busy / 2):.2f}x the floor)"
+
+
+def test_load_line_floor(fresh, tmp_path):
+    """The floor is the summed deck seconds over the workers: 4 decks of ~SLEEP s on 2 workers."""
+    want = _floor_case(tmp_path)
+    assert sim.load_line(10.0) == want
+
+
+def test_planted_floor_over_one_worker_is_caught(fresh, tmp_path, monkeypatch):
+    want = _floor_case(tmp_path)
+    monkeypatch.setattr(sim, "workers", lambda: 1)     # planted: the floor taken over one worker
+    assert sim.load_line(10.0) != want
