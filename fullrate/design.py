@@ -500,6 +500,19 @@ def indirect_bias_node(gm9: float, cgs_c: float, cvcn: float) -> dict:
             "coupling": cgs_c / ctot}
 
 
+def indirect_slew_sink(cc: float, cl: float, i_out: float, i_sink: float) -> float:
+    """(c) large-signal condition for the cascode that carries Cc (design-log 20, 22). On a rising output
+    step the pair switches fully, n5 falls and turns M6 off, and the output rises on M7's current alone,
+    SR = I_out/(CL + Cc). Cc then pushes Icc = Cc SR = Cc I_out/(CL + Cc) into the cascode's source nc.
+    KCL at nc: I(M5C) = I_sink - Icc, with I_sink what nc's sinks draw (M5 alone: i1 once the pair is back
+    near balance at the end of the slew). When Icc reaches I_sink the cascode M5C cuts off, n5 is left to
+    M2's current alone, the loop through Cc is open and the output overshoots until n5 has recovered.
+    Returns the extra sink current at nc (A) the condition asks for, Ix = Cc I_out/(CL + Cc) - i_sink
+    (<= 0: none needed). A keeper Ix at nc needs the same Ix fed into n5, or M5C's DC current would not
+    balance M2's."""
+    return cc * i_out / (cl + cc) - i_sink
+
+
 def pair_vsd(vcm: float, vsg1: float, vgs4: float) -> float:
     """Source-drain voltage of the input device M1 in the buffer at common mode vcm, its drain on the
     mirror diode (Vgs4; in (c)'s wide-swing cascoded mirror n4 also sits at Vgs4):

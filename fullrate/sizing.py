@@ -26,6 +26,7 @@ FINGER_MAX = 5.0       # um, widest finger: keeps gate resistance and layout asp
 UNIT_P_MIN_W = 1.0
 MCV_FINGER_MAX = 15.0    # um, the (c) vcn MOS capacitor's fingers (size_c)
 SOURCE_FINGER_MAX = 9.0   # um, PMOS current-source unit fingers of (a), (b) at design.l_source
+KEEPER_FINGER_MAX = 10.0  # um, fingers of (c)'s slew-keeper source MKP (size_c; layout/opamp_c.yaml)
 # M6 length (structural choice, design-log 2026-12-17): M6's gate is most of C1, the first-stage output
 # node. C1 sets both the Rz*C1 pole of (a)/(b) (Rz = (1+CL/Cc)/gm6 is about 1 kOhm, C1 about 0.6 pF at
 # L = 1 um: a pole near 270 MHz) and, in (c), p2 = gm6 Cc/(C1 (CL+Cc)). Gate area scales as (W/L) L^2,
@@ -224,6 +225,10 @@ def stage_devices(spec: dict, dev: dict, model: str) -> dict:
 def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     from .spec import design_for
     d = design_for(spec, topo)      # design.ab's keys replace design's for (a), (b) (issue 15)
+    if topo == "c" and "power_budget" in (spec["design"].get("c") or {}):
+        # (c)'s own budget: its long bias mirror (design.c.l_bias_mirror) and slew keeper move the corner
+        # spread of the current and add a leg (design-log 23)
+        d = {**d, "power_budget": float(spec["design"]["c"]["power_budget"])}
     vdd = spec["supply"]["vdd"]
     cl = spec["load"]["cl"]
     L, LB = float(d["l"]), float(d["l_bias"])
@@ -497,6 +502,9 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
     4. Mirror M4/M5 at l_mirror and vdsat_mirror (width sweep, Vgs - Vth = vdsat_mirror).
     5. M6 at l6 with Vgs6 = Vgs4 (n5 sits at n4: no systematic offset), width sweep at i_out.
     6. vcn held by a MOS capacitor MCV: C = D.indirect_vcn_cap(Cgs4C + Cgs5C, k_vcn) at l_vcn.
+    3a (design.c.k_slew): slew keeper Ix = k_slew D.indirect_slew_sink(Cc, CL, I_out, i1), MKN at nc and MKP
+       into n5; the cascode is then sized at i1 + Ix (M4C at M5C's current density).
+    design.c.l_bias_mirror: MB3/MB4 at that length (width sweep for the unit's Vsg), R_B recalibrated.
     """
     d, dc = spec["design"], spec["design"]["c"]
     nmos, L = d["nmos"], float(d["l"])
@@ -523,16 +531,28 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
     w4 = _w_for(swm, vov, dc["vdsat_mirror"])
     vgs4 = _at(swm, swm["vgs"], w4)
     gm4 = _at(swm, swm["gm"], w4)
-    # 3. cascode: gm/Id target, CA = Cgg(cascode) + drain junction of M5 (cdb per um from the table)
+    # 3a. slew keeper (design.c.k_slew; D.indirect_slew_sink, design-log 22): on a rising slew Cc pushes
+    # Cc I_out/(CL + Cc) into nc; once that exceeds what M5 sinks (i1 at the end of the slew) the cascode
+    # M5C cuts off and the loop through Cc opens. MKN sinks Ix more at nc and MKP feeds the same Ix into n5,
+    # so M5C carries i1 + Ix. Both copy the beta multiplier (MKN of MB1, MKP of MB4, below); a difference of
+    # the two currents reaches n5 as an offset dIx/gm1. k_slew < 1: the measured knee (design-log 22).
+    ix = 0.0
+    if dc.get("k_slew"):
+        ix = max(0.0, float(dc["k_slew"]) * D.indirect_slew_sink(cc, cl, i_out, i1))
+    # 3. cascode: gm/Id target, CA = Cgg(cascode) + drain junction of M5 (cdb per um from the table);
+    # M5C at its own current i1 + Ix, M4C at i1 with the same current density (same Vgs: n4s = nc, so M4
+    # and M5 see the same Vds and the mirror keeps its ratio)
     lc = float(dc["l_cascode"])
-    swc = wsweep(spec, nmos, lc, i1)
-    gmid = [g / i1 for g in swc["gm"]]
+    ic = i1 + ix
+    swc = wsweep(spec, nmos, lc, ic)
+    gmid = [g / ic for g in swc["gm"]]
     ca = 0.0
     for _ in range(6):
         gmc = D.indirect_gmc_for_shelf(gm1, cc, ca, dc["k_shelf"])
-        wc = _w_for(swc, gmid, gmc / i1)
+        wc = _w_for(swc, gmid, gmc / ic)
         ca = _at(swc, swc["cgg"], wc) + (w4 + wc) * n1["cdb_per_um"]
-    cgs_c = 2 * _at(swc, swc["cgg"], wc)
+    wc4 = wc * i1 / ic
+    cgs_c = _at(swc, swc["cgg"], wc) * (1 + i1 / ic)
     # 5. M6: same Vgs as the mirror at its own current
     l6 = float(dc["l6"])
     sw6 = wsweep(spec, nst, l6, i_out)
@@ -551,7 +571,8 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
         # hot), which lifts the tail and M1's Vsd there (gain and window low end at fs/125)
         dv["M1"] = dv["M2"] = {**dv["M1"], "bulk": "vdd"}
     dv["M4"] = dv["M5"] = {**mos(w4, lm), **stm}
-    dv["M4C"] = dv["M5C"] = mos(wc, lc)
+    dv["M5C"] = mos(wc, lc)
+    dv["M4C"] = mos(wc4, lc) if ix > 0 else dv["M5C"]
     dv["M6"] = {**mos(w6, l6, nf=4 * max(1, math.ceil(w6 / FINGER_MAX / 4))), **stm}
     if "l_source" in dc:
         # PMOS current sources (M3, M7, MB3, MB4, MB8) at their own length: lambda of the lvt PMOS
@@ -567,6 +588,29 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
         rb, cal = calibrate_rb(spec, dv["MB1"], unit, h["rb_hand"], h["i_unit"])
         dv["RB"] = res_high_po(rb)
         h.update({f"c_{k}": v for k, v in cal.items()}, c_rb=rb)
+    unit = {k: v for k, v in dv["M3"].items() if k != "m"}
+    if "l_bias_mirror" in dc:
+        # the beta multiplier's PMOS mirror MB3/MB4 at its own length, W for the unit's Vsg (as size_opamp
+        # for (a), (b), design-log issue 15, 23): its Vt mismatch sets the bias current's sigma, which every
+        # current copies: the GBW and slew sigma under mismatch
+        lbm = float(dc["l_bias_mirror"])
+        swu = wsweep(spec, d["pmos"], unit["l"], h["i_unit"], sign=-1)
+        swb = wsweep(spec, d["pmos"], lbm, h["i_unit"], sign=-1)
+        wb = _w_for(swb, swb["vgs"], _at(swu, swu["vgs"], unit["w"]))
+        dv["MB3"] = dv["MB4"] = mos(wb, lbm, nf=max(1, math.ceil(wb / SOURCE_FINGER_MAX - 1e-9)))
+        rb, cal = calibrate_rb(spec, dv["MB1"], dv["MB3"], h["rb_hand"], h["i_unit"])
+        dv["RB"] = res_high_po(rb)
+        h.update({f"c_{k}": v for k, v in cal.items()}, c_rb=rb, c_w_bias_mirror=wb)
+    if ix > 0:
+        # exact-ratio copies at the length of their reference (a copy across lengths moved 25 % between tt
+        # and sf/-40, measured: design-log 22): MKN = (Ix/i_unit) x MB1 (vbn), MKP = (Ix/i_unit) x MB4 (vbp)
+        r = ix / h["i_unit"]
+        b1, b4 = dv["MB1"], dv["MB4"]
+        dv["MKN"] = mos(r * b1["w"], b1["l"], nf=max(1, math.ceil(r * b1["w"] / FINGER_MAX - 1e-9)))
+        # MKP in fours of fingers up to KEEPER_FINGER_MAX: the layout puts it in two 4-finger units stacked
+        # beside the pair, in the ~17 um the pair leaves below the pmos group's width (area row)
+        dv["MKP"] = mos(r * b4["w"], b4["l"], nf=4 * max(1, math.ceil(r * b4["w"] / KEEPER_FINGER_MAX / 4 - 1e-9)))
+        h.update(c_ix=ix, c_ix_units=r, c_icc_slew=cc * i_out / (cl + cc))
     dv["CC"] = mim(cc)
     # MOS capacitor in fingers up to MCV_FINGER_MAX: at L = l_vcn the finger pitch is the length, so
     # 5 um fingers made it the widest unit of its row (layout area)

@@ -176,8 +176,8 @@ design:
   cc_over_cl: 0.32       # PM margin for the 6-unit tail (design-log, session 2)
   vcm: 0.70              # V, hold-path common mode
   c:                     # topology (c) only (indirect compensation; design-log section 13, session 4)
-    vdsat_input: 0.12    # V, input pair: gm1/i1 low enough that the cascode gm can reach k_shelf gm1; 0.15 -> 0.12 for
-                         # the window's top at sf/-40 and the pair's area (offset) (design-log session 4)
+    vdsat_input: 0.10    # V, input pair: gm1/i1 low enough that the cascode gm can reach k_shelf gm1 (the keeper's Ix
+                         # in the cascode makes 0.10 reachable); 0.12 -> 0.10: the pair's area (offset) (design-log 24)
     l_input: 1.25        # um, input pair: its Vt mismatch dominated the offset at 1 um (design-log 16)
     vdsat_mirror: 0.14   # V, M4/M5 (lvt): Vgs4 sets the window's low end (fs/125 gain), gm4 the referred offset;
                          # 0.18 -> 0.14 (0.12 cost 8 deg PM: M4/M5 and M6 wider) (design-log session 4)
@@ -186,11 +186,18 @@ design:
     k_shelf: 1.4         # cascode-node frequency gmc/(Cc+CA) over wT = gm1/Cc (D.indirect_gmc_for_shelf); 1.5 -> 1.4:
                          # smaller cascode (CA), PM +1.8 deg; 1.3 lowers the shelf and slows settling (session 4)
     l6: 0.3              # um, M6 (lvt): C1 sets the damping of the p2/p3 pair (D.indirect_q_wn); 0.35 -> 0.3 (session 4)
-    gbw_design: 1.35e+8  # Hz, Cc = gm1/wT with the swept gm1; 1.4e8 -> 1.35e8: phase for the extraction (session 4)
+    gbw_design: 1.15e+8  # Hz, Cc = gm1/wT with the swept gm1; 1.35e8 -> 1.15e8: the long bias mirror lifts the measured
+                         # GBW 8-17 % over the design value at every corner; phase for the extraction (design-log 23, 25)
     k_vcn: 10            # cascode-gate bias cap over the cascodes' gate capacitance (D.indirect_vcn_cap)
     l_vcn: 6.0           # um, MOS capacitor length
     pair_nwell: vdd      # input pair's n-well on VDD: as (a)/(b) (design-log issue 15, 13): fs/125 gain +9 dB
     nmos_stage: sky130_fd_pr__nfet_01v8_lvt   # M4/M5, M6: lower Vgs4, the window's low end (design-log session 4)
+    k_slew: 0.4          # slew keeper Ix = k_slew (Cc I_out/(CL+Cc) - i1) (D.indirect_slew_sink): M5C stays on while Cc
+                         # pushes Cc SR into nc on a rising slew; cold settling 20.7-23.9 -> <= 16.6 ns (design-log 22)
+    l_bias_mirror: 2.5   # um, beta-multiplier PMOS MB3/MB4 (and the keeper's MKP, same length): bias-current sigma
+                         # (GBW, slew) and the corner spread of the current, as (a), (b) (design-log 23)
+    power_budget: 0.73e-3  # W at 1.8 V: the long bias mirror's copies run 13 % above i_unit and the keeper adds a leg;
+                         # worst corner fs/125/1.98 588 uA (design-log 23)
     vcm_bench: 0.57      # V, (c)'s benches' common mode, one value for every corner: fs/125/1.62 gain falls
                          # ~3.4 dB per -50 mV, the cold 1.62 V rising step needs it low (design-log session 4)
   vcm_bench: 0.60        # V, op-amp benches' common mode, one value for every corner: the 45-corner windows of

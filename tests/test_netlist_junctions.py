@@ -19,7 +19,7 @@ def _check(text: str) -> list[str]:
 def _sizes():
     unit = {"w": 10.0, "l": 1.0, "nf": 4, "m": 1}
     names = ["MB1", "MB2", "MB3", "MB4", "MS1", "MS2", "MS3", "M1", "M2", "M3", "M4", "M5", "M6", "M7",
-             "MB5", "MB6", "MB7", "M8", "M4C", "M5C", "MB8", "MB9", "MCV"]
+             "MB5", "MB6", "MB7", "M8", "M4C", "M5C", "MB8", "MB9", "MCV", "MKP", "MKN"]
     dv = {n: dict(unit) for n in names}
     dv["RB"] = dv["RZ"] = {"w": 1.41, "l": 10.0, "m": 1}
     dv["CC"] = {"w": 10.0, "l": 10.0, "m": 1, "c": 2e-13}

@@ -520,6 +520,152 @@ buys phase margin over the corners (the worst corner's PM is 6 - 8 deg above (a)
 and slew (70.9 against 54 - 56 V/us worst, mostly because (c) keeps 6 tail units where (a)/(b) went to 5 at Cc/CL 0.28); it pays in large-signal settling at the cold low-supply corners,
 because the cascode that carries the compensation current leaves saturation while the output slews.
 
+## Session 5 (2026-12-16): topology (c), the slewing cascode, the bias current's spread, layout (issue 16, continued)
+Method: the driver of session 4 (build/exp, not committed: spec variant -> fullrate.sizing.size_c -> netlist ->
+project benches op, loopgain, step, outrange, offset, with the 64-sample offset MC at tt) at the probe corners
+tt/27/1.8, sf/-40/1.62, ss/-40/1.62, sf/-40/1.8, fs/125/1.62, fs/125/1.98, ss/125/1.62, ff/-40/1.98; step
+decks of the same netlists with extra lines for the ideal-source experiments (never in the cell); then the kept
+spec through fullrate.check.run (c only, 45 corners, every bench, 64-sample offset MC),
+fullrate.montecarlo.run on that table (64 samples) and `python -m fullrate layout --topologies c` (layout, DRC,
+LVS, guard rings, extraction, post-layout short form), all with FULLRATE_JOBS=3. Start: the section-21 spec
+(figures there). (a), (b): netlists unchanged but for the header (python -m fullrate design, diff).
+
+### 22. The slew keeper: a sink at nc and a source into n5 (design.c.k_slew; D.indirect_slew_sink)
+Measured first (section-21 sizing, sf/-40/1.62, rising edge; internal node currents from the step deck): the
+cascode does not only drop to triode (section 20), it cuts off. At 29-30 ns M5C carries 0.17-0.21 uA with
+Vds 0.27 V, while Cc carries Cc dV/dt = 0.59 pF x ~65 V/us = 38 uA into nc and M5 sinks only 11 uA (the tail
+in triode at the step's top); nc rises 0.18 -> 0.335 V, n5 is then charged by M2 alone, M6 is driven to 334 uA
+(quiescent 200) and the output overshoots by 107 mV and rings.
+Relation (new, D.indirect_slew_sink): with M6 off the output rises at SR = I_out/(CL + Cc), Cc pushes
+Icc = Cc I_out/(CL + Cc) into nc, and KCL at nc gives I(M5C) = I_sink - Icc: the cascode stays on while the
+sink at nc exceeds Icc. At the end of the slew M5 sinks i1, so the extra sink needed is
+Ix = Cc I_out/(CL + Cc) - i1, fed into n5 as well (else M5C's DC current would not balance M2's). Section-21
+hand values (tt): Icc 65.3 uA, i1 43.1 uA -> Ix 22.2 uA. The ratio Icc/i1 = (gm/Id of the pair) SR/wT does not
+change with the current or with a ratioed first stage (Cc follows gm1), so a keeper, a lower pair gm/Id, a
+lower external slew or a higher wT are the only levers.
+Against simulation:
+- Ideal keeper (current sources at nc and into n5, experiment only), rising settle at sf/-40/1.62 / tt for
+  Ix 0, 5, 10, 15, 20, 30 uA: 23.9 / 16.0, 18.0 / 15.4, 16.5 / 13.0, 13.6 / 12.7, 12.9 / 12.5, 14.2 / 12.3 ns:
+  the knee lies at 13-15 uA, below the relation's 22 uA because the measured 10-90 % slew is 16 % below
+  I_out/(CL+Cc) (M7's current falls as the output rises), see the test below.
+- tests/test_opamp_c_keeper.py (kept sizing, sf/-40/1.62, rising 0.5 V step): Cc x (10-90 % slope) over M5's
+  quiescent current 1.44 against the relation's Icc/i1 1.72 (within the test's 35 %); M5C's least current
+  during the slew 4.0 uA with the keeper, 0.076 uA without it (the planted fault: the same cell with MKN/MKP
+  removed fails the check).
+Realisation: MKN (NMOS, gate vbn) sinks Ix at nc, MKP (PMOS, gate vbp) feeds Ix into n5; M5C is sized at its own
+current i1 + Ix (gm/Id target gmc/(i1 + Ix)) and M4C at the same current density, so that n4s = nc and M4, M5
+see the same Vds. First version, not kept: MKN and MKP at L = 3 um with widths from the width sweep (matched
+Vgs/Vsg at tt): at sf/-40/1.62 MKP gave 6.4 uA against MKN's 8.5 uA (a copy across lengths moved 25 % between
+corners), an offset shift of 10 mV. Kept: exact-ratio copies at the references' own lengths, MKN = (Ix/i_unit)
+x MB1 (L 1 um), MKP = (Ix/i_unit) x MB4 (L = design.c.l_bias_mirror, section 23). k_slew (Ix over the relation's
+value), with section 23's bias mirror (at 0.775 mW, gbw_design 1.35e8): 0.4: settle sf/-40/1.62 20.1 -> 14.9 ns, systematic offset -0.85 mV; 0.6:
+14.7 ns, -2.0 mV (MB3/MB4's Vsd differ by 3 % and MKN sits at nc's low Vds: the two copies differ by a few %
+of Ix). Kept k_slew 0.4 (Ix 11.7 uA at tt by the hand values, 0.86 bias units). Offset split
+(4x-area variants, 64-sample MC at tt): MKN/MKP add no measurable variance.
+Not kept, measured: a split Cc (a part of it to n5 directly, the Miller path keeps the loop closed when M5C is
+off): 80 fF added to the 0.59 pF: sf/-40 settle 18.1 ns but PM -4 deg at 125 C and GBW -12 % (94.3 MHz at
+sf/-40/1.62); 80 fF taken from Cc: PM 56.4 deg at 125 C. Bench common mode 0.50 V (step inside the cold
+window): 22.3 ns, so the window is not the cause. MB9's overdrive (section 19): < 2.5 ns.
+
+### 23. The bias current: long beta-multiplier mirror, (c)'s own power budget, gbw_design
+design.c.l_bias_mirror 2.5 um (as design.ab, issue-15 section 23; sizing.size_c with the width sweep for the
+unit's Vsg, R_B recalibrated; MKP copies MB4 at this length). Measured alone (0.775 mW): GBW at sf/-40/1.62
+107.4 -> 134.7 MHz, but every current +23 % (tt 414 -> 510 uA, fs/125/1.98 620 uA > 600): the unit's copies at
+L = 1 um carry 16.3 uA against MB1's 14.35 uA at tt (the sweep matched Vsg at the unit current in a diode, the
+copies sit at other Vsd). The corner spread shrinks: GBW at sf/-40/1.62 per uA at fs/125/1.98 0.217 against
+0.185 MHz/uA. So (c) gets its own budget, design.c.power_budget 0.73 mW (sizing.size_opamp takes it for (c)
+only): worst current 590 uA (fs/125/1.98) with the keeper. Cc follows the designed gm1 (Cc = gm1/wT), the measured
+GBW sits 8-17 % above gbw_design at every corner; gbw_design 1.35e8 -> 1.25e8 -> 1.15e8 bought +3 deg each
+(worst PM 66.8 -> 69.9 at the probe corners) for the extraction (section 25).
+
+### 24. Offset: the pair at 0.10 V (design.c.vdsat_input), and why the 64-sample row stays open
+vdsat_input 0.12 -> 0.10: the pair 104.9 -> 126 um (L 1.25), offset sigma 1.955 -> 1.827 mV (64 MC, tt, same
+seeds), PM -1.2 deg; the cascode's gm/Id target, gmc/(i1 + Ix) = 18.1, is now inside the width sweep (at
+i1 alone it was not: section 19). Split of the variance at the kept sizing (4x-area variants of one pair of
+devices at a time, 64-sample MC at tt): total 3.34 mV^2, pair 1.43, mirror M4/M5 1.54, cascodes 0.03,
+keeper 0, rest ~0.34. The row (95 % upper end <= 2 mV at 64 samples) needs sigma <= 1.65 mV, i.e. 2.72 mV^2.
+Measured variants (sizing of section 23 at gbw_design 1.2e8 unless named; worst PM and GBW at the probe
+corners):
+| variant | offset sigma (95 % upper) mV | worst PM deg | worst GBW MHz |
+|---|---|---|---|
+| l_mirror 1.5, vdsat_input 0.10 (gbw 1.25e8) | 1.827 (2.21) | 66.8 | 119.8 |
+| l_mirror 1.75 | 1.727 (2.09) | 66.4 | 108.6 |
+| l_mirror 1.75, vdsat_input 0.09 | 1.666 (2.02) | 65.6 | 109.5 |
+| l_mirror 2.0 | 1.649 (2.00) | 64.9 | 101.7 |
+| kept: l_mirror 1.5, vdsat_input 0.10, gbw 1.15e8 | 1.854 (2.25) | 69.9 | 111.2 |
+Each step that closes offset takes 1 - 4 deg of PM (the pair's gate on the output, the mirror pole at n4) and
+the GBW at fs/125/1.62 towards 100 MHz, while the extraction takes 8 deg (section 25): within the 600 uA budget
+(the worst corner is at 590 uA) no variant met offset, PM after extraction and GBW together. Kept the PM and
+GBW; the offset Monte Carlo row stays red (section 26).
+
+### 25. Layout of this sizing (layout/opamp_c.yaml; sizing.KEEPER_FINGER_MAX)
+The section-21 packing with the new devices (MB3/MB4 86 um at L 2.5, MKP 74 um at L 2.5, MKN): 16067 um2
+(MS1 beside the pair stuck out 8.5 um right of the pmos group). Steps, area each (every one DRC 0 in Magic and
+KLayout, LVS match): MS1 inside the pair's vdd ring (as opamp_a) 15680; `share_trunks: true` (as opamp_a)
+15089; MKP out of the pmos rows into a vdd-ring group of its own beside the pair, so that n5 no longer runs up
+to the pmos group (M7 takes MKP's places) 14923; with MKP in an even number of fingers (5-finger units, at the
+kept gbw_design) 15134, as two stacked 4-finger units (MKP nf in fours of fingers up to 10 um,
+sizing.KEEPER_FINGER_MAX) 15098 (the larger Cc's MIM now sets the right edge); the beta multiplier's NMOS row
+without its two end dummies (MB1 centred between its four MB2 units) 14778 um2, kept. The end dummies of that
+row are the only ones given up: the models carry no layout-dependent stress, so what that costs in the bias
+current's matching is not measured here; it is a known weakening of the layout, taken for the area row.
+Post-layout PM of the k_slew 0.4, gbw_design 1.25e8 sizing with MKP in the pmos group (n5 routed there): 62.5 /
+58.7 / 64.8 deg at tt / ss125 1.62 / ff-40 1.98 (pre 70.7 / 67.1 / 73.1, 8.2 - 8.4 deg lost, section 21 lost
+5.8 - 6.1), settle 19.3 / 21.8 / 17.1 ns; that set gbw_design 1.15e8 (section 23) and the keeper group.
+Post-layout settling at ss/125/1.62, extracted netlist (rising edge): n5 falls to 0.363 V against nc 0.33 V (M5C
+at 33 mV, triode, but conducting: the keeper), then the output overshoots by 105 mV as in section 20. Measured
+on copies of the extracted netlist: MKN and MKP 1.5x / 2x wider (more keeper current): 22.2 / 22.7 ns (21.9);
+MB9 1.5x, 2x, 2.5x, 3x wider (nc lower by its overdrive): 21.4, 20.0, 23.0, 29.4 ns: no monotonic lever; the
+extracted n5 and nc capacitances slow n5's return from nc to Vgs6 at the hot slow corner, where nc sits highest
+(vcn 1.155 V; MB9 at its overdrive of ~0.41 V rises most with temperature).
+Where the extraction's PM goes (loop gain at ss/125/1.62 on copies of the extracted netlist with one net's
+extracted capacitors removed; 62.4 deg with all): n5 (56 fF: 21 to vdd, 13 to the tail, 11 to n4) +3.3 deg,
+n4 (33 fF) +2.0, out (170 fF) +1.5, tail (49 fF) +1.2, vcn, nc, inn < 0.3. `trunk_order: [n5, vss, n4]` (as
+opamp_a): +0.3 deg, settle unchanged (21.8 ns): not kept.
+
+### 26. Result at the kept spec (design.c: vdsat_input 0.10, gbw_design 1.15e8, k_slew 0.4, l_bias_mirror 2.5, power_budget 0.73e-3; the rest as section 21)
+Sizes: M1/M2 126/1.25 (28 fingers), M4/M5 lvt 19.08/1.5, M4C 7.22/0.35, M5C 9.30/0.35, M6 lvt 72.64/0.30, Cc 0.695 pF
+(18.5 x 18.5 um MIM), MB3/MB4 86.2/2.5, MKP 74.48/2.5 (8 fingers), MKN 4.79/1.0, R_B recalibrated (24.0 um),
+PMOS units 29.34/1.0 (6 tail, 20 output, MB8); Ix 11.7 uA at tt (hand), i_unit 13.5 uA.
+Pre-layout, 45 corners (fullrate.check.run, c only, every bench, 64-sample offset MC; limits in brackets;
+previous = section 21):
+| row | worst (corner) | failing corners | previous |
+|---|---|---|---|
+| DC gain dB [>= 60] | 60.38 (fs/125/1.62) | 0 | 61.3 |
+| GBW MHz [>= 100] | 111.2 (fs/125/1.62) | 0 | 107.4 (sf/-40/1.62) |
+| PM deg [>= 60] | 69.5 (ff/125/1.62), one 0 dB crossing at all 45 | 0 | 66.1 |
+| out range V [>= 1] | 1.028 (fs/125/1.62) | 0 | 1.034 |
+| slew V/us [>= 50] | 86.9 (sf/-40/1.62) | 0 | 70.9 |
+| settle ns [<= 20] | 17.5 (fs/125/1.62); the four old red corners sf/-40/1.62 14.9, ss/-40/1.62 16.5, sf/-40/1.8 15.6, ss/-40/1.8 16.8 | 0 | 23.9, 4 red |
+| offset sigma mV [<= 2] | 1.85 (tt, 64 MC) | 0 (table row) | 1.73 |
+| I uA [<= 600] | 590.4 (fs/125/1.98) | 0 | 580.7 |
+| area mm2 [<= 0.015] | 0.01478 (layout, 14778 um2) | 0 | 0.0137 |
+(The single-topology table's own area row used the pre-layout estimate, 0.0244; the full flow puts the layout's
+bounding box there.)
+Monte Carlo over that table (fullrate.montecarlo.run, 64 samples, `_mm`; 3-sigma value, or the 95 % upper end
+of sigma for offset), corners picked by the table: tt / fs/125/1.62 (gain, GBW, settle) / ff/125/1.62 (PM) /
+sf/-40/1.62 (slew): DC gain 67.82 / 60.01 / 64.33 / 67.57 dB; GBW 118.0 / 105.9 / 108.2 / 104.9 MHz (was 91.2 at
+sf/-40/1.62); PM 72.5 / 69.1 / 68.6 / 75.1 deg; slew 98.6 / 103.5 / 104.7 / 76.1 V/us; settle 17.4 / 18.4 / 16.0 /
+18.1 ns (was 28.6); offset sigma 1.854 / 1.919 / 1.872 / 1.925 mV, upper ends 2.245 / 2.324 / 2.267 / 2.332 mV:
+FAIL (limit 2). 25/30 rows of the mismatch section pass; the 5 red ones are offset.
+Layout: 14778.3 um2 (<= 15000), Magic DRC 0, KLayout DRC 0 (feol, beol, offgrid), netgen LVS match, guard rings
+pass, extraction done.
+Post-layout short form (extracted R and C), tt / ss125 1.62 / ff-40 1.98, pre-layout in brackets: PM 66.0 (73.6)
+/ 62.4 (70.3) / 68.1 (75.8) deg; GBW 122.5 / 109.0 / 143.4 MHz; gain 67.9 / 66.5 / 68.5 dB; out range 1.31 /
+1.07 / 1.54 V; slew 95.4 / 96.2 / 94.9 V/us; settle 19.3 (16.4) / **21.9** (16.2) / 17.1 (14.8) ns; offset sigma
+(24 MC) 1.50 mV; current 484 / 513 / 474 uA; area 0.0148 mm2: 8/9 rows, settle at ss/125/1.62 FAIL (section 21:
+23.7 / 25.5 / 22.4 ns, all three red).
+Red, measured reason and best reachable figure:
+- offset, Monte Carlo 95 % upper end 2.25 - 2.33 mV (sigma 1.85 - 1.93): the pair and the mirror share the
+  variance about equally (section 24); the variants that bring the upper end to 2.00 mV (mirror at 2 um) take
+  PM to 64.9 deg pre-layout (about 57 after the 8 deg the extraction takes) and GBW to 101.7 MHz, and the 600 uA
+  budget (590 uA used) leaves no current for a larger pair at the same gm/Id. Best reachable here: 1.649 mV
+  (upper 1.997) at those PM and GBW figures, not kept.
+- post-layout settling at ss/125/1.62, 21.9 ns (pre 16.2): the rising edge's large-signal overshoot with the
+  extracted n5/nc capacitances (section 25); keeper current and the vcn bias measured without a consistent
+  effect; the extraction costs 7.6 - 7.9 deg of PM (section 21: 5.8 - 6.1), mostly at n5 and n4 (section 25).
+opamp_c is not added to reports/signoff.yaml.
+
 ## Session 3 (2026-12-16): speed of the study (issue 13)
 
 ### 18. Model entry point (build/models/sky130_continuous.lib)
