@@ -622,6 +622,10 @@ Where the extraction's PM goes (loop gain at ss/125/1.62 on copies of the extrac
 extracted capacitors removed; 62.4 deg with all): n5 (56 fF: 21 to vdd, 13 to the tail, 11 to n4) +3.3 deg,
 n4 (33 fF) +2.0, out (170 fF) +1.5, tail (49 fF) +1.2, vcn, nc, inn < 0.3. `trunk_order: [n5, vss, n4]` (as
 opamp_a): +0.3 deg, settle unchanged (21.8 ns): not kept.
+A clamp on n5 (experiment on the extracted netlist only: an NMOS from vdd, gate on vcn, source on n5, so that
+n5 cannot fall far below vcn - Vth while M6 is off): nfet_01v8 1/0.5 um does not engage (21.9 ns); the low-Vth
+nfet 1/0.5 um 21.6 ns; 4/0.5 um 18.5 ns at ss/125/1.62 but it leaks into n5 in the quiescent state there (the
+systematic offset moves by -2.1 mV, GBW -3 %), and that leak rides on Vth over corners and mismatch: not kept.
 
 ### 26. Result at the kept spec (design.c: vdsat_input 0.10, gbw_design 1.15e8, k_slew 0.4, l_bias_mirror 2.5, power_budget 0.73e-3; the rest as section 21)
 Sizes: M1/M2 126/1.25 (28 fingers), M4/M5 lvt 19.08/1.5, M4C 7.22/0.35, M5C 9.30/0.35, M6 lvt 72.64/0.30, Cc 0.695 pF
@@ -665,6 +669,22 @@ Red, measured reason and best reachable figure:
   extracted n5/nc capacitances (section 25); keeper current and the vcn bias measured without a consistent
   effect; the extraction costs 7.6 - 7.9 deg of PM (section 21: 5.8 - 6.1), mostly at n5 and n4 (section 25).
 opamp_c is not added to reports/signoff.yaml.
+
+### 27. The coded relations of (c) against the kept sizing (hand values of size_c, build/netlists/sizes.json c_*)
+- Pole/zero with finite cascode gm (D.indirect_zero, D.indirect_q_wn): gmc 0.73 mS (M5C at i1 + Ix), CA 30 fF,
+  Cc 0.695 pF: the cascode-node zero at 161 MHz over wT 115 MHz (k_shelf 1.4); the p2/p3 pair at fn 506 MHz,
+  Q 2.37. Measured: loop GBW at tt 127.3 MHz (10.7 % above the design value, section 23); after the rising slew
+  the output's error crosses zero 0.7 - 2.7 ns apart (sf/-40/1.62 pre-layout, ss/125/1.62 extracted), i.e. a
+  ringing of roughly 200 - 400 MHz and no single clean mode, below the model's fn: the hand CA and C1 leave out
+  node capacitance (section 25: n5 56 fF, n4 33 fF extracted).
+- Real-pole condition (D.indirect_gmc_real_poles): 16.4 mS against gmc 0.73 mS, so the pair is complex by
+  design; the three-node model's PM (D.indirect_tf, 31.5 deg) stays far below the measured 69.5 - 77 deg, as in
+  section 14: the relations give the direction and the ratios to size, the loop bench the numbers.
+- Bias node (D.indirect_bias_node, gm9 = 2 i_unit/Vov9 = 67 uS, Cvcn 0.30 pF, Cgs 30 fF): coupling 0.091, tau
+  5.0 ns, corner 32 MHz. Measured on the rising step at sf/-40/1.62: nc moves +99 mV and vcn +1.4 mV (0.014),
+  then -3.6 mV when nc falls back by 0.1 V (0.036): within the relation's bound; vcn's few mV reach the output
+  only through the cascode's gds and are not where the settling time goes (section 25).
+- Slew condition (D.indirect_slew_sink): section 22, and tests/test_opamp_c_keeper.py against the step deck.
 
 ## Session 3 (2026-12-16): speed of the study (issue 13)
 
