@@ -626,6 +626,10 @@ A clamp on n5 (experiment on the extracted netlist only: an NMOS from vdd, gate 
 n5 cannot fall far below vcn - Vth while M6 is off): nfet_01v8 1/0.5 um does not engage (21.9 ns); the low-Vth
 nfet 1/0.5 um 21.6 ns; 4/0.5 um 18.5 ns at ss/125/1.62 but it leaks into n5 in the quiescent state there (the
 systematic offset moves by -2.1 mV, GBW -3 %), and that leak rides on Vth over corners and mismatch: not kept.
+Two sizings tried through layout and extraction (same placement; post-layout loop gain and step at ss/125/1.62
+and tt): k_shelf 1.6 (more cascode gm, lower Q by D.indirect_q_wn): PM 60.9 / 64.5 deg, settle 23.5 / 19.2 ns,
+worse; design.c.vov_vcn 0.30 V (nc lower, MB9 at a lower overdrive): settle 18.2 / 16.5 ns but PM 57.6 / 60.7
+deg after extraction and, pre-layout, DC gain 59.77 dB at fs/125/1.62 (limit 60): not kept.
 
 ### 26. Result at the kept spec (design.c: vdsat_input 0.10, gbw_design 1.15e8, k_slew 0.4, l_bias_mirror 2.5, power_budget 0.73e-3; the rest as section 21)
 Sizes: M1/M2 126/1.25 (28 fingers), M4/M5 lvt 19.08/1.5, M4C 7.22/0.35, M5C 9.30/0.35, M6 lvt 72.64/0.30, Cc 0.695 pF
