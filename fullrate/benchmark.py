@@ -106,9 +106,13 @@ def main() -> int:
         L.append(f"| {what} | {models} | {wk_} | {wall:.1f} | {med} | {fails.get((what, models), 0)} |")
     if not serial:
         L += ["", "Serial passes not run (`--parallel-only`): the serial ratios below are not measured."]
+    floor = sum(per) / n        # no orchestration of these decks on n workers can end sooner
     L += ["", "## Ratios", "",
           f"- study / raw ngspice on the same decks, parallel: **{t_study / w:.3f}** "
           f"(overhead {100 * (t_study / w - 1):+.1f} %; target <= +5 %)",
+          f"- floor of these decks on {n} workers (summed raw per-deck seconds / workers): {floor:.1f} s; "
+          f"study / floor **{t_study / floor:.3f}**, raw parallel / floor **{w / floor:.3f}** (the raw pass "
+          f"knows no order between decks; the study's .noise sizing must end before its FFT decks start)",
           f"- raw with the kit's full library / raw with the project's entry point, parallel: **{wk / w:.2f}**; "
           f"serial: **{wks / ws:.2f}**" if serial else
           f"- raw with the kit's full library / raw with the project's entry point, parallel: **{wk / w:.2f}**",

@@ -1,7 +1,15 @@
 """Shared fixtures."""
-import pytest
+import os
+from pathlib import Path
 
-from fullrate import spec, trackhold as th
+# pytest-xdist: each worker process builds into a folder of its own (set before fullrate is imported),
+# so two workers never rewrite the same netlist, layout or deck at once
+if os.environ.get("PYTEST_XDIST_WORKER") and "FULLRATE_BUILD" not in os.environ:
+    os.environ["FULLRATE_BUILD"] = str(Path(__file__).resolve().parent.parent / "build" / "test" / os.environ["PYTEST_XDIST_WORKER"])
+
+import pytest  # noqa: E402
+
+from fullrate import spec, trackhold as th  # noqa: E402
 
 
 @pytest.fixture(scope="module")

@@ -54,6 +54,8 @@ def test_mim_unit_above_kit_maximum_refused():
 def test_frontend_tgate_assembly_lvs_and_open_feedback():
     """The assembled front end (th_tgate + op-amp as subcells) is DRC- and hierarchically LVS-clean;
     cutting the metal4 wire that feeds out back to the op-amp's inn makes the hierarchical LVS fail."""
+    from fullrate import flow
+    flow.design(load())      # the op-amp netlist the front end instantiates (build/netlists), as `make` writes it
     st = verify.build_frontend("tgate", out=WORK / "fe", pex=False)
     assert st["drc_magic"]["count"] == 0 and st["drc_klayout"]["count"] == 0, st
     assert st["lvs"]["ok"], st["lvs"]
