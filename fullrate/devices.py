@@ -70,7 +70,7 @@ def lengths(spec: dict) -> list[float]:
     for d in (spec["design"], design_for(spec, "a"), design_for(spec, "b")):
         out |= {float(d["l"]), float(d["l_bias"]), float(d.get("l_mirror", d["l"])),
                 float(d.get("l_source", d["l"])), float(d.get("l_input", d["l"])),
-                *[float(d[k]) for k in ("l_m6",) if k in d]}
+                *[float(d[k]) for k in ("l_m6", "l_rz") if k in d]}
     return sorted(out)
 
 

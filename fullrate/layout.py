@@ -324,6 +324,16 @@ def load_placement(path: Path) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
 
+def track_nets(nets, place: dict) -> list[str]:
+    """A channel's tracks, nearest the row first: alphabetical; with placement `track_order`, a channel
+    holding two or more of the listed nets takes those first, in the listed order (a quiet net listed
+    between two high-impedance nodes keeps their tracks from running side by side: opamp_b n4, n5)."""
+    order = [n for n in place.get("track_order", []) if n in nets]
+    if len(order) < 2:
+        return sorted(nets)
+    return order + sorted(n for n in nets if n not in order)
+
+
 class WireClash(ValueError):
     """Metal4 wires of two `beside` groups on one shelf would touch; .group is the later group."""
     def __init__(self, msg: str, group: str):
@@ -384,7 +394,7 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
             # MIM cap rows: the metal3 jogs and via2 pads of the cap's own tracks must keep capm.11
             # (1.34 um from the mimcap to unrelated metal3); widen the top channel's gap if needed
             top_gap = R["chan_gap"]
-            nts = sorted(ntop)
+            nts = track_nets(ntop, place)
             for ut, dev in types:
                 if _kind(ut.model) != "cap" or "mimcap" not in ut.mag.rects:
                     continue
@@ -398,8 +408,8 @@ def plan(pins: list[str], devs: list[Device], place: dict, units: dict[str, Unit
             top_h = top_gap + len(ntop) * R["track_pitch"] + iu(0.6)
             row_y = cy + bot_h - ylo  # unit origin y
             # bottom channel tracks: ordered nearest first
-            bot = dict(y_edge=row_y + ylo, dir=-1, nets=sorted(nbot), pins=[], gap=R["chan_gap"])
-            top = dict(y_edge=row_y + yhi, dir=+1, nets=sorted(ntop), pins=[], gap=top_gap)
+            bot = dict(y_edge=row_y + ylo, dir=-1, nets=track_nets(nbot, place), pins=[], gap=R["chan_gap"])
+            top = dict(y_edge=row_y + yhi, dir=+1, nets=track_nets(ntop, place), pins=[], gap=top_gap)
             x = x0
             for ci, (ut, dev) in enumerate(types):
                 bx = ut.mag.bbox()

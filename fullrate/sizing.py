@@ -181,7 +181,7 @@ def calibrate_m8(spec: dict, dv: dict, rz_target: float) -> tuple[float, dict]:
     text = render("cells/opamp_b.spice.j2", None, dev=dv, nmos=d["nmos"], pmos=d["pmos"], title="cal",
                   spec_hash="cal", seed=0)
     from .benches import bench_vcm
-    vcm = bench_vcm(spec)     # the op-amp's own operating common mode (the benches')
+    vcm = bench_vcm(spec, "b")     # (b)'s own operating common mode (its benches', design.b.vcm_bench)
     key = hashlib.sha256((text + str(c) + str(vcm)).encode()).hexdigest()[:16]
     cache = wd / f"m8cal_{key}.json"
     if cache.exists():
@@ -327,7 +327,11 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     dv: dict = {}
     stm = {} if nmos_st == d["nmos"] else {"model": nmos_st}
     # fingers in fours: the pair is laid out as a 2x2 common centroid (ABBA over BAAB)
-    dv["M1"] = mos(wl1 * LI, LI, nf=4 * max(1, math.ceil(wl1 * LI / FINGER_MAX / 4)))
+    # design.w_finger_input ((a), (b); default FINGER_MAX): the pair's widest finger. Fewer, wider fingers
+    # make the pair's units narrower, so the n4/n5/tail tracks along its rows are shorter and its cells
+    # hold fewer drain-gate and drain-source edges (extracted capacitance at n4, n5; design-log 31)
+    fmax1 = float(d.get("w_finger_input", FINGER_MAX)) if topo in "ab" else FINGER_MAX
+    dv["M1"] = mos(wl1 * LI, LI, nf=4 * max(1, math.ceil(wl1 * LI / fmax1 / 4)))
     if topo in "ab" and d.get("pair_nwell", "tail") == "vdd":
         # n-well on VDD (design.pair_nwell): Vsb = VDD - V(tail) raises |Vth1| most where the tail sits
         # low (fast PMOS, hot), which shrinks the window's slide over corners (design-log, issue 15)
@@ -386,22 +390,27 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
         # tail, the internal slew (and the settling) of (b) fell behind (a)'s. At a fixed Rz the limit
         # rises in proportion to Vov8 (design-log, issue 15).
         vov8 = vs.get("rz", vs["mirror"])
+        # design.l_rz (default design.l): length of M8 and of MB6, its tracking diode (same L, so the same
+        # Vth and Vov8 = Vov(MB6)). At a given Rz, (W/L)8 is fixed and M8's gate area goes as L8^2: the
+        # triode channel puts about W8 L8 Cox / 2 on n5 (to vb2), part of C1 with M6's gate (design-log 31)
+        L8 = float(d.get("l_rz", L))
+        n8 = devdata(dst, "n", L8)
         # Rz = 1/(KPn (W/L)8 Vov8) (D.rz_triode) set to the Rz of step 6 (same relation as
         # D.tracking_wl8, with the exact p2 instead of gm6/CL)
-        wl8 = 1.0 / (kpn(vov8) * h["rz"] * vov8)
-        h.update(wl8=wl8, rz_track=D.rz_triode(kpn(vov8), wl8, vov8))
+        wl8 = 1.0 / (kpn(vov8, n8) * h["rz"] * vov8)
+        h.update(wl8=wl8, rz_track=D.rz_triode(kpn(vov8, n8), wl8, vov8))
         # M8 and MB6 are the kit's low-Vth NMOS (matched pair, both with Vsb about Vgs4): the stack
         # vb2 = Vgs(MB7) + Vgs(MB6) was about 1.62 V with nfet_01v8 (body effect at Vsb 0.75 V), which
         # left MB5 no headroom at VDD = 1.62 V; the lvt pair takes about 0.15 V off vb2 at every corner
         # (ngspice op, design-log 2026-12-17). Tracking holds: Vov8 = Vov(MB6) and both follow Vov6.
-        dv["M8"] = {**mos(wl8 * L, L), "model": NMOS_LVT}
+        dv["M8"] = {**mos(wl8 * L8, L8), "model": NMOS_LVT}
         dv["MB5"] = dict(unit)
-        dv["MB6"] = {**mos(D.wl_from_vdsat(i_unit, kpn(vov8), vov8) * L, L), "model": NMOS_LVT}
+        dv["MB6"] = {**mos(D.wl_from_vdsat(i_unit, kpn(vov8, n8), vov8) * L8, L8), "model": NMOS_LVT}
         dv["MB7"] = {**mos(wl4 * LM * i_unit / i1, LM), **stm}
         # The square-law Rz misses the lvt device's own KP and its moderate inversion: one tt op of the
         # whole cell reads M8's channel conductance and scales W8 (Rz ~ 1/W8 in deep triode).
         w8, cal8 = calibrate_m8(spec, dv, h["rz"])
-        dv["M8"] = {**mos(w8, L), "model": NMOS_LVT}
+        dv["M8"] = {**mos(w8, L8), "model": NMOS_LVT}
         h.update(cal8)
     elif topo == "c":
         # indirect compensation: its own first stage, mirror, M6 and Cc (size_c, spec design.c)

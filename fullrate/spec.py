@@ -31,9 +31,10 @@ OPTIONAL_SWITCHES = {"flip"}     # hold arrangements beyond the brief's two swit
 DESIGN_KEYS = {"nmos", "pmos", "l", "l_bias", "power_budget", "bias_fraction", "vdsat",
                "gbw_design", "cc_over_cl", "vcm"}
 # l_mirror, l_source, l_input default to design.l, l_m6 to sizing.L6 (0.5 um); nmos_stage to design.nmos;
+# l_rz ((b)'s M8 and MB6) to design.l; w_finger_input (the pair's widest finger, (a), (b)) to sizing.FINGER_MAX;
 # l_bias_mirror (MB3/MB4 of (a), (b)) to l_source; k_rz (a), k_rz_track (b): Rz over the p2-cancelling value, 1;
 # pair_nwell to "tail"; vcm_bench to design.vcm; c: topology (c) only
-OPTIONAL_DESIGN_KEYS = {"l_mirror", "l_source", "l_input", "l_m6", "l_bias_mirror", "k_rz", "k_rz_track",
+OPTIONAL_DESIGN_KEYS = {"l_mirror", "l_source", "l_input", "l_m6", "l_rz", "w_finger_input", "l_bias_mirror", "k_rz", "k_rz_track",
                         "nmos_stage", "pair_nwell", "vcm_bench", "c"}
 # design.c: the choices of the indirect-compensated variant (fullrate/sizing.py size_c)
 C_KEYS = {"vdsat_input", "l_input", "vdsat_mirror", "l_mirror", "l_cascode", "k_shelf", "l6", "gbw_design", "k_vcn", "l_vcn"}
@@ -206,7 +207,7 @@ def _check_design(s: dict, d: dict, where: str) -> None:
         _need(d, k, where)
     for k in ("l", "l_bias", "power_budget", "bias_fraction", "gbw_design", "cc_over_cl", "vcm"):
         _num(d[k], f"design.{k}", positive=True)
-    for k in ("l_mirror", "l_source", "l_input", "l_m6", "l_bias_mirror", "k_rz", "k_rz_track"):
+    for k in ("l_mirror", "l_source", "l_input", "l_m6", "l_rz", "w_finger_input", "l_bias_mirror", "k_rz", "k_rz_track"):
         if k in d:
             _num(d[k], f"design.{k}", positive=True)
     if "vcm_bench" in d:

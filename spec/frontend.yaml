@@ -216,9 +216,21 @@ design:
       mirror: 0.12
       tail: 0.10
       rz: 0.20           # V, (b) M8 and MB6: M8 passes ~Vov8/(2 Rz) while the loop slews (design-log 18)
-  a:                     # (a) only, over design.ab (design-log 29; (b) keeps design.ab: these cost it 2.4 deg PM)
+  a:                     # (a) only, over design.ab (design-log 29; these cost (b) 2.4 deg PM: design.b below)
     vcm_bench: 0.58      # V, one value for every corner: near the centre (0.565 V) of the part common to the 1.62 V
                          # windows (0.37..1.12 V fs/125, 0.01..0.76 V sf/-40), so the 0.5 V step overhangs both
                          # ends alike; the rising edge at sf/-40 settles (design-log 29)
     l_input: 1.05        # um, pair at the same W/L: pair mismatch 1/L^2, M1's gds (gain at fs/125 at 0.58 V)
     l_mirror: 1.6        # um, mirror term and gds4; Vgs4 held by the relation (design-log 29)
+  b:                     # (b) only, over design.ab (design-log 31-34; (a)'s keys cost (b) 2.4 deg PM after layout)
+    vcm_bench: 0.56      # V, one value for every corner: the 0.5 V step's top (0.81 V) nearer the sf/-40/1.62 window
+                         # (0.76 V), rising edge settles; the gain row at fs/125/1.62 keeps 1.4 dB with the 10 um
+                         # pair fingers (design-log 33)
+    l_mirror: 1.6        # um, mirror term of the offset sigma at sf/-40/1.62 (design-log 29, 33)
+    l_rz: 0.5            # um, M8 and its tracking diode MB6: at the same Rz the triode channel's W L Cox / 2 on n5
+                         # falls as L^2 (C1); +1.0 deg PM after layout, GBW at sf/-40 +2 MHz (design-log 31)
+    w_finger_input: 10   # um, the pair's widest finger: 16 fingers of 8.6 um instead of 28 of 4.9 um; shorter
+                         # n4/n5/tail tracks and fewer drain edges (layout), and the lvt PMOS's W >= 7 um bin
+                         # (gain +1.7 dB at fs/125/1.62) (design-log 32)
+    k_rz_track: 1.25     # M8's Rz over the p2-cancelling value: the PM that 31, 32 gave back spent on GBW at
+                         # sf/-40/1.62 under mismatch (design-log 33)

@@ -137,3 +137,38 @@ def test_trunk_order_puts_net_nearest(tmp_path):
     info = layout.generate("shelf3", NET, p, tmp_path / "gen")
     xs = {n: r["trunk"][0] for n, r in info["routes"].items() if r.get("trunk")}
     assert max(xs, key=xs.get) == "vss", xs
+
+
+def test_track_nets_order():
+    """placement track_order: a channel holding two or more listed nets takes them first, in the listed order;
+    a channel with fewer keeps the alphabetical order (the bias rows of opamp_b are not reshuffled)."""
+    place = {"track_order": ["n5", "tail", "vss", "n4"]}
+    assert layout.track_nets({"n4", "n5", "tail"}, place) == ["n5", "tail", "n4"]
+    assert layout.track_nets({"n4", "n5", "ncc", "vss"}, place) == ["n5", "vss", "n4", "ncc"]
+    assert layout.track_nets({"vbp", "vss", "nrb"}, place) == ["nrb", "vbp", "vss"]
+    assert layout.track_nets({"b", "a"}, {}) == ["a", "b"]
+
+
+def _lowest_track_y(info, net):
+    """y of the net's lowest metal2 track ending within group ga (ga's bottom channel)."""
+    x2 = _ring(info, "ga")[2]
+    return min(t[1] for t in info["routes"][net]["tracks"] if t[2] <= x2)
+
+
+def test_track_order_moves_a_track_nearest_the_row(tmp_path):
+    """ga's bottom channel holds a (XA's drain) and vss: alphabetically a is nearest the row (the higher
+    track, the channel runs downwards); with track_order [vss, a] vss is, and the cell stays DRC and LVS
+    clean."""
+    import yaml
+    layout.generate("shelf3", NET, layout.load_placement(PLACE), tmp_path / "base")
+    base = json.loads((tmp_path / "base" / "layout.json").read_text())
+    assert _lowest_track_y(base, "a") > _lowest_track_y(base, "vss")
+    p = layout.load_placement(PLACE)
+    p["track_order"] = ["vss", "a"]
+    f = tmp_path / "ordered.place.yaml"
+    f.write_text(yaml.safe_dump(p))
+    st = verify.build_cell("shelf3", NET, f, out=tmp_path / "ordered", pex=False)
+    info = json.loads((Path(st["dir"]) / "layout.json").read_text())
+    assert _lowest_track_y(info, "a") < _lowest_track_y(info, "vss")
+    assert st["drc_magic"]["count"] == 0 and st["drc_klayout"]["count"] == 0, st
+    assert st["lvs"]["match_uniquely"] and not st["lvs"]["property_errors"], st["lvs"]
