@@ -328,8 +328,8 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
     stm = {} if nmos_st == d["nmos"] else {"model": nmos_st}
     # fingers in fours: the pair is laid out as a 2x2 common centroid (ABBA over BAAB)
     # design.w_finger_input ((a), (b); default FINGER_MAX): the pair's widest finger. Fewer, wider fingers
-    # make the pair's units narrower, so the n4/n5/tail tracks along its rows are shorter and its cells
-    # hold fewer drain-gate and drain-source edges (extracted capacitance at n4, n5; design-log 31)
+    # make the pair's units narrower, so the n4/n5/tail tracks along its rows are shorter (extracted
+    # capacitance at n4, n5, tail); the kit model's gain also rises with the finger width (design-log 32)
     fmax1 = float(d.get("w_finger_input", FINGER_MAX)) if topo in "ab" else FINGER_MAX
     dv["M1"] = mos(wl1 * LI, LI, nf=4 * max(1, math.ceil(wl1 * LI / fmax1 / 4)))
     if topo in "ab" and d.get("pair_nwell", "tail") == "vdd":

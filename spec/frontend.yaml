@@ -229,8 +229,8 @@ design:
     l_mirror: 1.6        # um, mirror term of the offset sigma at sf/-40/1.62 (design-log 29, 33)
     l_rz: 0.5            # um, M8 and its tracking diode MB6: at the same Rz the triode channel's W L Cox / 2 on n5
                          # falls as L^2 (C1); +1.0 deg PM after layout, GBW at sf/-40 +2 MHz (design-log 31)
-    w_finger_input: 10   # um, the pair's widest finger: 16 fingers of 8.6 um instead of 28 of 4.9 um; shorter
-                         # n4/n5/tail tracks and fewer drain edges (layout), and the lvt PMOS's W >= 7 um bin
-                         # (gain +1.7 dB at fs/125/1.62) (design-log 32)
+    w_finger_input: 10   # um, the pair's widest finger: 16 fingers of 8.6 um instead of 28 of 4.9 um; half-width
+                         # units, shorter n4/n5/tail tracks (layout); the kit model's gain also rises with the
+                         # finger width (+2.2 dB at fs/125/1.62) (design-log 32)
     k_rz_track: 1.25     # M8's Rz over the p2-cancelling value: the PM that 31, 32 gave back spent on GBW at
                          # sf/-40/1.62 under mismatch (design-log 33)

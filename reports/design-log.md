@@ -938,6 +938,127 @@ gain 64.3 dB, out range 1.10 V, offset 1.24 mV, current 477.5 uA, area 0.0140 mm
 deg at ss/125/1.62). (a) meets every row at 45 corners, in the Monte Carlo over the table and after
 extraction; (b) keeps settle 3-sigma 20.91 ns and offset upper end 2.009 mV at sf/-40/1.62 (28).
 
+### Session 5: (b)'s own keys, M8's length and (b)'s layout (issue 15, 31-34)
+Method as in 23-29: a driver under build/exp (not committed) wrote a spec variant with a design.b block, sized (b)
+with sizing.size_opamp, rendered the netlist and ran the project benches (op, loopgain, step, outrange) at
+tt/27/1.8, ss/125/1.62, ss/125/1.98, fs/125/1.62, fs/125/1.98, sf/-40/1.62, fs/-40/1.62, the Monte Carlo decks
+of fullrate/montecarlo.py (64 samples, `_mm`, the seeds of 28) at sf/-40/1.62, and the layout
+(verify.build_cell: DRC, LVS, extraction) with the loop gain of the extracted netlist at ss/125/1.62 and tt.
+Start: (a)'s keys for (b) (vcm_bench 0.58, l_input 1.05, l_mirror 1.6): pre-layout PM 64.09 deg at
+ss/125/1.62, post-layout 58.46 deg (29: 58.5). Rows to close at sf/-40/1.62: settle mean + 3 sigma <= 20 ns,
+offset sigma <= 1.652 mV (95 % upper end <= 2 mV); the post-layout PM >= 60 deg at ss/125/1.62 is what
+(a)'s keys broke.
+Where the layout's PM goes (extracted netlist of that start, top-level wiring capacitors of one net removed,
+PM at ss/125/1.62, 58.46 deg with all): n5 +1.49 deg (36.4 fF of wiring), n4 +1.24 (30.5 fF), out +0.95
+(177 fF), tail +0.57, ncc +0.32; the n4-n5 coupling alone (7.5 fF) +0.64; n5-tail (10.6 fF) +0.02.
+
+### 31. M8 at L = 0.5 um (design.b.l_rz; sizing.size_opamp, MB6 at the same length)
+Relation: at a given Rz the triode M8 has a fixed W/L (Rz = 1/(KP (W/L)8 Vov8)), so its gate area goes as L8^2;
+in deep triode the channel charge splits between source and drain, about W8 L8 Cox / 2 on each side. The n5
+side is part of C1 beside M6's gate, and C1 sets p2 and the n5 pole (24). MB6, M8's tracking diode, takes the
+same length so Vth and Vov8 = Vov(MB6) still track (25). Measured (ngspice op at ss/125/1.62, vcm 0.58):
+M8 Cgd (n5 side) 48.4 -> 11.2 fF, Cgs 42.1 -> 9.6 fF for L8 1.0 -> 0.5 um (W8 14.07 -> 6.76 um), beside
+M6's Cgg 144.5 fF. Effect ((a)'s keys, k_rz_track 1.2, layout of 32's track order):
+| L8 um | PM pre ss/125/1.62 deg | PM post ss/125/1.62 | GBW pre sf/-40/1.62 MHz |
+|---|---|---|---|
+| 1.0 | 64.10 | 58.94 | 113.9 |
+| 0.5 | 65.17 | 59.95 | 116.0 |
+| 0.35 | 65.15 | 59.88 | 117.4 |
+Kept 0.5 (0.35 gives no more PM). Also in sizing.calibrate_m8: M8's W is calibrated at (b)'s own bench common
+mode (benches.bench_vcm(spec, "b"), design.b.vcm_bench) instead of design.vcm_bench, which (b) no longer uses.
+
+### 32. (b)'s layout: track order, the pair's finger width, the bias row beside the pair
+- Track order in a channel (layout/opamp_b.yaml `track_order: [n5, tail, vss, n4, ncc]`, fullrate/layout.py
+  track_nets): tracks were alphabetical, so n4 and n5 ran side by side along both pair rows and the mirror row.
+  A channel with two or more listed nets now takes them in that order (others keep alphabetical: the bias
+  rows are unchanged). n5 nearest the row: its stubs cross no other track. Post-layout PM at ss/125/1.62
+  ((a)'s keys, L8 1 um): alphabetical 58.46, [n4, tail, vss, n5] 58.54 (also with M8 next to M5: 58.54),
+  [n5, tail, vss, n4] 58.93 deg. Extracted n4-n5 coupling 7.52 -> 1.88 fF, n5 wiring 36.4 -> 31.4 fF; n4's rose
+  30.5 -> 39.1 fF (its track now beside the vdd ring and tap strips) but costs less. Tests:
+  tests/test_layout_shelves.py (track_nets; a reordered channel of the shelf test cell, DRC and LVS clean).
+- The pair's finger width (design.b.w_finger_input 10 um, sizing: M1/M2 fingers up to it, in fours): 16
+  fingers of 8.6 um instead of 28..32 of 4.6..4.9 um. The pair's units are half as wide, so are the n4, n5
+  and tail tracks along its two rows; the gate-drain and drain-source capacitance inside the kit cells stays
+  (it scales with the total width). The kit model's gain also rises with the finger width (narrow-width
+  dependence of the lvt PMOS; bins at 3-5, 5-7 and >= 7 um); not traced further, measured at the kept keys
+  (vcm 0.56, L8 0.5, k_rz_track 1.25, l_input 1.0), pre-layout:
+  | fingers x um | gain fs/125/1.62 dB | PM ss/125/1.62 deg | GBW sf/-40/1.62 MHz |
+  |---|---|---|---|
+  | 28 x 4.94 | 59.17 | 66.88 | 120.1 |
+  | 24 x 5.76 | 60.18 | 67.09 | 121.1 |
+  | 20 x 6.92 | 61.30 | 67.27 | 122.0 |
+  | 16 x 8.64 | 61.36 | 67.30 | 122.0 |
+  The offset sigma does not move (Pelgrom on the total area: 1.612 / 1.613 mV at sf/-40/1.62).
+- Area: the narrow pair left its shelf half empty and the taller fingers cost 15510 um2 (> 15000). The bias row
+  (beta multiplier, start-up, MB6/MB7) is now its own vss-ringed group `bias` beside the pair (two rows), so
+  the nmos shelf loses a row: 14381 um2 ((a)'s keys); passives beside the pair instead gave 15968 um2 (the
+  trunk band widened). The bias nets reach their trunks by metal4 over the pair (quiet nets, crossings only).
+Post-layout PM at ss/125/1.62 ((a)'s keys, L8 0.5, k_rz_track 1.2): 59.95 (track order only) -> 60.49 (16
+fingers) -> 60.39 deg (bias group beside the pair). Extracted wiring of the kept layout against the start:
+n5 36.4 -> 27.4 fF, n4 30.5 -> 32.4, tail 49.6 -> 35.4, n4-n5 7.52 -> 1.44 fF.
+
+### 33. design.b: common mode, pair length, mirror and Rz on the recovered phase (spec design.b)
+With 31 and 32 the gain row at fs/125/1.62 no longer needs the longer pair at a low common mode (l_input 1.05
+of (a) cost (b) 1.8 deg after layout: 58.93 deg at 1.05 against 60.74 at 1.0, track order of 32, L8 1 um), and
+the PM recovered is spent on Rz (GBW at sf/-40/1.62 under mismatch) and on the cold rising edge (common mode).
+Measured (kept layout, 16 pair fingers, L8 0.5, l_input 1.0, l_mirror 1.6 unless named; MC at sf/-40/1.62,
+3-sigma values; offset sigma with its 95 % upper end):
+| variant | gain fs/125/1.62 dB | PM pre worst deg | PM post ss/125/1.62 | MC GBW 3s MHz | MC settle 3s ns | offset sigma (upper) mV |
+|---|---|---|---|---|---|---|
+| (a)'s keys, L8 0.5, k 1.15, 32 fingers, track order only | 60.32 | 65.22 | 60.14 | **99.15** | **21.51** | 1.561 (1.891) |
+| vcm 0.58, k 1.2 | 62.02 | 67.63 | 62.32 | 101.6 | 19.91 | 1.613 (1.953) |
+| vcm 0.57, k 1.25 | 61.70 | 67.31 | 61.92 | 103.5 | 19.20 | 1.611 (1.951) |
+| vcm 0.57, k 1.3 | 61.70 | 66.23 | 61.18 | 104.8 | 19.36 | 1.611 (1.951) |
+| **vcm 0.56, k 1.25 (kept)** | 61.36 | 67.30 | 61.90 | 104.0 | 18.82 | 1.610 (1.950) |
+| vcm 0.57, k 1.25, l_mirror 1.7 | 61.77 | 67.04 | 61.63 | 102.2 | **20.12** | 1.572 (1.904) |
+| kept + l_input 1.02 | 61.50 | 66.50 | 61.12 | 104.2 | 18.82 | 1.586 (1.921) |
+| kept + l_m6 0.40 | 61.46 | 64.83 | **59.65** | - | - | - |
+The first row (32 fingers, l_input 1.05) shows why Rz alone did not do it: k_rz_track 1.15 gives the PM
+(60.14 deg) but the GBW's and the settling's 3-sigma fail at sf/-40/1.62 (settle sigma 1.22 ns: the last
+exit from the band hops between ringing peaks). The k_rz_track sweep at that point (post PM / pre GBW
+sf/-40): 1.1 60.14 / 111.4, 1.15 60.14 / 113.5, 1.2 59.95 / 116.0, 1.25 59.47 / 118.8. Not kept either:
+Cc/CL 0.44 for (b) (8 tail units, the pair wider: PM 59.9 deg pre-layout at ss/125/1.62). l_mirror 1.7
+trades the settling's spread for offset margin. l_input 1.02 buys 0.03 mV of offset margin for 0.8 deg of
+post-layout PM (its MC sigma at ss/125/1.62 is 0.56 deg): the phase is the scarcer. M6 stays at 0.35 um (the
+flow's shortest, 24): 0.40 um costs 2.5 deg pre-layout and puts the post-layout PM under the row. Kept design.b: vcm_bench 0.56, l_mirror 1.6, l_rz 0.5,
+w_finger_input 10, k_rz_track 1.25 (l_input stays design.ab's 1.0). The offset row keeps 0.05 mV of margin
+(upper end 1.950 mV at sf/-40/1.62), the thinnest of (b)'s rows.
+Tests: tests/test_design_b.py (design.b's l_rz and w_finger_input reach (b)'s sizing only: M8 and MB6 at
+l_rz, the pair's fingers within w_finger_input; (a)'s devices unchanged; planted faults: negative l_rz, zero
+finger width).
+
+### 34. Result for (b) at design.b: 45 corners, Monte Carlo over the table, layout, post-layout
+45 corners, pre-layout (check.run on (b), every bench, offset 64-sample MC at tt; 361 rows in 358 s,
+FULLRATE_JOBS=3): 9/9 at every corner. Worst corner of each row, limit in brackets (was, 28):
+DC gain 61.36 dB fs/125/1.62 [>= 60] (60.58); GBW 121.9 MHz sf/27/1.62 [>= 100] (113.9 sf/-40/1.62); PM 67.30
+deg ss/125/1.62 [>= 60] (66.65); out range 1.061 V fs/125/1.62 [>= 1] (1.061); slew 58.8 V/us sf/-40/1.62
+[>= 50] (57.4); settle 17.1 ns sf/-40/1.62 [<= 20] (19.3); offset sigma 1.55 mV tt [<= 2] (1.59); current 574.4
+uA fs/125/1.98 [<= 600] (572.9); area 0.0143 mm2 [<= 0.015] (0.0148).
+Monte Carlo over that table (fullrate/montecarlo.py, 64 samples, `_mm`, tt and each row's worst corner:
+fs/125/1.62 gain, sf/27/1.62 GBW, ss/125/1.62 PM, sf/-40/1.62 slew and settle): 30/30 rows pass. 3-sigma
+values (offset: 95 % upper end of sigma), tt / fs/125/1.62 / sf/27/1.62 / ss/125/1.62 / sf/-40/1.62:
+DC gain 65.03 / 61.16 / 64.66 / 64.50 / 64.47 dB (>= 60); GBW 123.5 / 133.1 / 107.8 / 122.9 / 104.0 MHz
+(>= 100); PM 69.13 / 65.26 / 69.29 / 65.66 / 70.20 deg (>= 60); slew 72.4 / 86.4 / 63.0 / 77.5 / 52.0 V/us
+(>= 50); settle 15.08 / 16.74 / 17.04 / 17.05 / 18.82 ns (<= 20); offset 1.874 / 1.857 / 1.920 / 1.856 /
+1.950 mV (<= 2; sigma 1.547 / 1.533 / 1.585 / 1.533 / 1.610). The two rows of 28 at sf/-40/1.62: settle
+20.91 -> 18.82 ns, offset upper end 2.009 -> 1.950 mV. Thinnest: offset at sf/-40/1.62 (0.050 mV), slew
+3-sigma there (2.0 V/us), settle (1.18 ns).
+Layouts (`python -m fullrate layout --topologies ab`): (b) DRC 0 in Magic and KLayout, netgen LVS unique
+match, guard rings pass, area 14278.7 um2 (<= 15000; was 14779.4); (a) rebuilt unchanged (14001.5 um2, DRC 0/0,
+LVS match). Post-layout short form, (b) 9/9: PM 65.8 / 61.9 / 66.8 deg at tt / ss/125/1.62 / ff/-40/1.98
+(>= 60; 28: 64.6 / 60.9 / 65.7), GBW worst 126.3 MHz, slew 66.3 V/us, settle 16.9 ns, gain 64.5 dB, out range
+1.10 V, offset 1.63 mV (24 samples), current 492.4 uA, area 0.0143 mm2. (a) 9/9 as 30 (PM 63.9 / 60.2 / 64.0
+deg). (a)'s and (c)'s netlists are byte-identical to before but for the spec hash in their header.
+Input window of (b) over the 45 corners (icmr bench): common part 0.356 .. 0.738 V (was 0.373 .. 0.760 V; the
+top at sf/-40/1.62). The hold path's common mode and the flip-around hold's vref (0.70 V) stay inside it, 38 mV
+below its top (was 60 mV).
+Hold path with (b) as the buffer (check.hold_rows, pre-layout, short corners; the new and the previous
+netlist in one session, same decks): th_bootstrap 42.5 / 43.5 / 43.8 dB (was 40.9 / 41.7 / 42.5), th_tgate
+27.1 / 29.0 / 25.2 dB (was 26.9 / 29.4 / 25.1) at tt / ss/125/1.62 / ff/-40/1.98, limit 54: red before and
+after (the hold path's own open rows), no loss from (b)'s change beyond run-to-run kT/C noise.
+Still open for (b): nothing in the table; the offset row's margin (0.05 mV on the 95 % upper end at
+sf/-40/1.62) is the thinnest.
+
 ## Session 4 (2026-12-16): differential sampler, device overstress and the TG's cold low-supply corner
 
 Starting point (committed `make sampler`, 45 corners, kT/C on; rows in spec/frontend.yaml): sampler_diff_bs
