@@ -63,7 +63,7 @@ def _lkey(l: float) -> str:
 
 
 def lengths(spec: dict) -> list[float]:
-    """design.l, design.l_bias, design.l_mirror (and l_source, l_input, l_m6 where given, also under design.ab, design.a, design.b)
+    """design.l, design.l_bias, design.l_mirror (and l_source, l_input, l_m6, l_rz where given, also under design.ab, design.a, design.b)
     plus the comparison lengths, each once, ascending."""
     from .spec import design_for
     out = set(COMPARE_L)
