@@ -16,8 +16,9 @@ $(VENV)/.installed: requirements.txt
 run: venv
 	$(VPY) -m fullrate run $(SPEC)
 
+# one pytest process per core (pytest-xdist; each builds into build/test/<worker>), a file's tests together
 test: venv
-	$(VPY) -m pytest -q
+	$(VPY) -m pytest -q -n $$(nproc) --dist loadfile --durations=15
 
 check: venv
 	$(VPY) -m fullrate check $(SPEC)
