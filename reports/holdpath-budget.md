@@ -16,81 +16,81 @@ Added-error columns: the SNDR-equivalent of the error a stage adds, 1/SNDR_added
 
 | corner | (i) switch+cap dB | (ii) follower, isolated dB | (iii) real path dB | limit dB | brief dB | pass | hold node, real dB | added by window+dynamics dB | added by kickback at hold node dB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1p80V | 73.9 | 67.0 | 41.0 | 54 | 54 | FAIL | 41.4 | 68.0 | 41.4 |
-| ss_125C_1p62V | 67.9 | 56.7 | 41.7 | 54 | 54 | FAIL | 42.9 | 57.0 | 42.9 |
-| ff_m40C_1p98V | 78.7 | 75.0 | 42.6 | 54 | 54 | FAIL | 42.7 | 77.4 | 42.7 |
-| sf_m40C_1p62V | 74.1 | 24.8 | 23.9 | 54 | 54 | FAIL | 46.1 | 24.8 | 46.2 |
-| fs_125C_1p62V | 67.0 | 49.4 | 40.2 | 54 | 54 | FAIL | 41.1 | 49.5 | 41.1 |
+| tt_27C_1p80V | 73.8 | 68.7 | 42.5 | 54 | 54 | FAIL | 42.9 | 70.4 | 42.9 |
+| ss_125C_1p62V | 67.8 | 57.0 | 43.5 | 54 | 54 | FAIL | 45.0 | 57.4 | 45.0 |
+| ff_m40C_1p98V | 79.0 | 75.9 | 43.9 | 54 | 54 | FAIL | 44.0 | 78.8 | 44.0 |
+| sf_m40C_1p62V | 74.0 | 23.2 | 22.5 | 54 | 54 | FAIL | 47.0 | 23.2 | 47.0 |
+| fs_125C_1p62V | 67.0 | 50.2 | 41.8 | 54 | 54 | FAIL | 43.1 | 50.3 | 43.1 |
 
 Dominant term at each corner (the added error with the lower SNDR-equivalent):
 
-- tt_27C_1p80V: kickback onto the hold node (41.4 dB against 68.0 dB for the other); real path 41.0 dB against the limit 54 dB (brief 54 dB).
-- ss_125C_1p62V: kickback onto the hold node (42.9 dB against 57.0 dB for the other); real path 41.7 dB against the limit 54 dB (brief 54 dB).
-- ff_m40C_1p98V: kickback onto the hold node (42.7 dB against 77.4 dB for the other); real path 42.6 dB against the limit 54 dB (brief 54 dB).
-- sf_m40C_1p62V: the follower's window and dynamics (24.8 dB against 46.2 dB for the other); real path 23.9 dB against the limit 54 dB (brief 54 dB).
-- fs_125C_1p62V: kickback onto the hold node (41.1 dB against 49.5 dB for the other); real path 40.2 dB against the limit 54 dB (brief 54 dB).
+- tt_27C_1p80V: kickback onto the hold node (42.9 dB against 70.4 dB for the other); real path 42.5 dB against the limit 54 dB (brief 54 dB).
+- ss_125C_1p62V: kickback onto the hold node (45.0 dB against 57.4 dB for the other); real path 43.5 dB against the limit 54 dB (brief 54 dB).
+- ff_m40C_1p98V: kickback onto the hold node (44.0 dB against 78.8 dB for the other); real path 43.9 dB against the limit 54 dB (brief 54 dB).
+- sf_m40C_1p62V: the follower's window and dynamics (23.2 dB against 47.0 dB for the other); real path 22.5 dB against the limit 54 dB (brief 54 dB).
+- fs_125C_1p62V: kickback onto the hold node (43.1 dB against 50.3 dB for the other); real path 41.8 dB against the limit 54 dB (brief 54 dB).
 
 ## 2. Read-instant sweep (same decks)
 
 | corner | term | read a dB | read b dB | read c dB |
 |---|---|---|---|---|
-| tt_27C_1p80V | (i) switch + cap at the hold node (ideal buffer) | 73.9 | 73.9 | 73.9 |
-| tt_27C_1p80V | (ii) follower from an isolated copy (window + dynamics) | 67.0 | 58.5 | 30.0 |
-| tt_27C_1p80V | (iii) real path (buffer output) | 41.0 | 39.9 | 27.5 |
-| tt_27C_1p80V | (hold) hold node in the real path (kickback) | 41.4 | 41.3 | 39.5 |
-| ss_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 67.9 | 67.9 | 67.9 |
-| ss_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 56.7 | 48.1 | 24.6 |
-| ss_125C_1p62V | (iii) real path (buffer output) | 41.7 | 37.3 | 23.6 |
-| ss_125C_1p62V | (hold) hold node in the real path (kickback) | 42.9 | 42.6 | 40.6 |
-| ff_m40C_1p98V | (i) switch + cap at the hold node (ideal buffer) | 78.7 | 78.7 | 78.7 |
-| ff_m40C_1p98V | (ii) follower from an isolated copy (window + dynamics) | 75.0 | 62.4 | 33.6 |
-| ff_m40C_1p98V | (iii) real path (buffer output) | 42.6 | 41.7 | 30.5 |
-| ff_m40C_1p98V | (hold) hold node in the real path (kickback) | 42.7 | 42.7 | 41.2 |
-| sf_m40C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 74.1 | 74.1 | 74.1 |
-| sf_m40C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 24.8 | 22.7 | 19.1 |
-| sf_m40C_1p62V | (iii) real path (buffer output) | 23.9 | 22.0 | 18.6 |
-| sf_m40C_1p62V | (hold) hold node in the real path (kickback) | 46.1 | 46.1 | 46.1 |
-| fs_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 67.0 | 67.1 | 67.1 |
-| fs_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 49.4 | 48.4 | 34.4 |
-| fs_125C_1p62V | (iii) real path (buffer output) | 40.2 | 38.6 | 30.4 |
-| fs_125C_1p62V | (hold) hold node in the real path (kickback) | 41.1 | 40.9 | 39.7 |
+| tt_27C_1p80V | (i) switch + cap at the hold node (ideal buffer) | 73.8 | 73.8 | 73.8 |
+| tt_27C_1p80V | (ii) follower from an isolated copy (window + dynamics) | 68.7 | 55.4 | 31.8 |
+| tt_27C_1p80V | (iii) real path (buffer output) | 42.5 | 40.9 | 29.0 |
+| tt_27C_1p80V | (hold) hold node in the real path (kickback) | 42.9 | 42.8 | 41.2 |
+| ss_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 67.8 | 67.9 | 67.9 |
+| ss_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 57.0 | 44.6 | 24.8 |
+| ss_125C_1p62V | (iii) real path (buffer output) | 43.5 | 37.3 | 23.8 |
+| ss_125C_1p62V | (hold) hold node in the real path (kickback) | 45.0 | 44.6 | 42.7 |
+| ff_m40C_1p98V | (i) switch + cap at the hold node (ideal buffer) | 79.0 | 79.0 | 79.0 |
+| ff_m40C_1p98V | (ii) follower from an isolated copy (window + dynamics) | 75.9 | 60.1 | 37.3 |
+| ff_m40C_1p98V | (iii) real path (buffer output) | 43.9 | 42.6 | 33.3 |
+| ff_m40C_1p98V | (hold) hold node in the real path (kickback) | 44.0 | 43.9 | 42.8 |
+| sf_m40C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 74.0 | 74.0 | 74.0 |
+| sf_m40C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 23.2 | 21.5 | 18.7 |
+| sf_m40C_1p62V | (iii) real path (buffer output) | 22.5 | 20.9 | 18.3 |
+| sf_m40C_1p62V | (hold) hold node in the real path (kickback) | 47.0 | 47.0 | 47.0 |
+| fs_125C_1p62V | (i) switch + cap at the hold node (ideal buffer) | 67.0 | 67.0 | 67.0 |
+| fs_125C_1p62V | (ii) follower from an isolated copy (window + dynamics) | 50.2 | 49.1 | 38.3 |
+| fs_125C_1p62V | (iii) real path (buffer output) | 41.8 | 40.3 | 34.7 |
+| fs_125C_1p62V | (hold) hold node in the real path (kickback) | 43.1 | 42.9 | 42.6 |
 
 ## 3. Amplitude sweep (vcm 0.7 V, read a)
 
 | corner | vpp | (i) dB | (ii) dB | (iii) dB | hold node dB |
 |---|---|---|---|---|---|
-| tt_27C_1p80V | 0.4 | 78.6 | 79.8 | 59.7 | 59.7 |
-| tt_27C_1p80V | 0.6 | 76.5 | 75.1 | 47.1 | 46.9 |
-| tt_27C_1p80V | 0.8 | 73.9 | 67.0 | 41.0 | 41.4 |
-| ss_125C_1p62V | 0.4 | 74.0 | 72.5 | 58.9 | 58.1 |
-| ss_125C_1p62V | 0.6 | 70.4 | 65.9 | 46.1 | 45.5 |
-| ss_125C_1p62V | 0.8 | 67.9 | 56.7 | 41.7 | 42.9 |
-| ff_m40C_1p98V | 0.4 | 83.4 | 83.4 | 63.8 | 63.8 |
-| ff_m40C_1p98V | 0.6 | 81.2 | 80.1 | 49.3 | 49.2 |
-| ff_m40C_1p98V | 0.8 | 78.7 | 75.0 | 42.6 | 42.7 |
-| sf_m40C_1p62V | 0.4 | 80.3 | 50.7 | 48.0 | 52.2 |
-| sf_m40C_1p62V | 0.6 | 76.5 | 36.4 | 36.4 | 47.6 |
-| sf_m40C_1p62V | 0.8 | 74.1 | 24.8 | 23.9 | 46.1 |
-| fs_125C_1p62V | 0.4 | 73.1 | 63.1 | 56.6 | 58.7 |
-| fs_125C_1p62V | 0.6 | 69.5 | 55.2 | 40.7 | 41.3 |
-| fs_125C_1p62V | 0.8 | 67.0 | 49.4 | 40.2 | 41.1 |
+| tt_27C_1p80V | 0.4 | 79.1 | 80.1 | 64.2 | 64.1 |
+| tt_27C_1p80V | 0.6 | 76.6 | 75.6 | 48.1 | 47.9 |
+| tt_27C_1p80V | 0.8 | 73.8 | 68.7 | 42.5 | 42.9 |
+| ss_125C_1p62V | 0.4 | 73.9 | 72.5 | 65.8 | 64.4 |
+| ss_125C_1p62V | 0.6 | 70.5 | 65.0 | 48.2 | 47.2 |
+| ss_125C_1p62V | 0.8 | 67.8 | 57.0 | 43.5 | 45.0 |
+| ff_m40C_1p98V | 0.4 | 82.8 | 82.7 | 67.3 | 67.4 |
+| ff_m40C_1p98V | 0.6 | 80.6 | 79.8 | 50.1 | 50.1 |
+| ff_m40C_1p98V | 0.8 | 79.0 | 75.9 | 43.9 | 44.0 |
+| sf_m40C_1p62V | 0.4 | 80.1 | 47.7 | 46.0 | 52.3 |
+| sf_m40C_1p62V | 0.6 | 76.5 | 37.7 | 36.2 | 48.3 |
+| sf_m40C_1p62V | 0.8 | 74.0 | 23.2 | 22.5 | 47.0 |
+| fs_125C_1p62V | 0.4 | 73.0 | 66.0 | 58.2 | 59.9 |
+| fs_125C_1p62V | 0.6 | 69.5 | 57.5 | 43.3 | 43.8 |
+| fs_125C_1p62V | 0.8 | 67.0 | 50.2 | 41.8 | 43.1 |
 
 ## 4. Common-mode sweep (0.8 Vpp, read a)
 
 | corner | vcm | (i) dB | (ii) dB | (iii) dB | hold node dB |
 |---|---|---|---|---|---|
-| tt_27C_1p80V | 0.6 | 73.6 | 69.1 | 41.3 | 41.6 |
-| tt_27C_1p80V | 0.7 | 73.9 | 67.0 | 41.0 | 41.4 |
-| tt_27C_1p80V | 0.8 | 73.9 | 63.1 | 41.8 | 42.5 |
-| ss_125C_1p62V | 0.6 | 67.8 | 60.8 | 40.6 | 41.5 |
-| ss_125C_1p62V | 0.7 | 67.9 | 56.7 | 41.7 | 42.9 |
-| ss_125C_1p62V | 0.8 | 67.9 | 42.3 | 35.9 | 44.0 |
-| ff_m40C_1p98V | 0.6 | 77.8 | 72.9 | 43.1 | 43.3 |
-| ff_m40C_1p98V | 0.7 | 78.7 | 75.0 | 42.6 | 42.7 |
-| ff_m40C_1p98V | 0.8 | 79.3 | 74.2 | 42.1 | 42.3 |
-| sf_m40C_1p62V | 0.6 | 73.8 | 35.0 | 35.3 | 48.1 |
-| sf_m40C_1p62V | 0.7 | 74.1 | 24.8 | 23.9 | 46.1 |
-| sf_m40C_1p62V | 0.8 | 74.2 | 16.6 | 16.2 | 44.7 |
-| fs_125C_1p62V | 0.6 | 67.2 | 45.3 | 37.2 | 39.2 |
-| fs_125C_1p62V | 0.7 | 67.0 | 49.4 | 40.2 | 41.1 |
-| fs_125C_1p62V | 0.8 | 66.9 | 57.2 | 41.6 | 42.2 |
+| tt_27C_1p80V | 0.6 | 73.5 | 70.0 | 42.7 | 43.0 |
+| tt_27C_1p80V | 0.7 | 73.8 | 68.7 | 42.5 | 42.9 |
+| tt_27C_1p80V | 0.8 | 73.9 | 64.5 | 43.6 | 44.3 |
+| ss_125C_1p62V | 0.6 | 67.8 | 61.4 | 42.5 | 43.4 |
+| ss_125C_1p62V | 0.7 | 67.8 | 57.0 | 43.5 | 45.0 |
+| ss_125C_1p62V | 0.8 | 67.9 | 37.4 | 33.7 | 45.4 |
+| ff_m40C_1p98V | 0.6 | 77.9 | 73.8 | 44.4 | 44.6 |
+| ff_m40C_1p98V | 0.7 | 79.0 | 75.9 | 43.9 | 44.0 |
+| ff_m40C_1p98V | 0.8 | 78.9 | 76.0 | 43.4 | 43.6 |
+| sf_m40C_1p62V | 0.6 | 73.9 | 37.1 | 36.6 | 49.0 |
+| sf_m40C_1p62V | 0.7 | 74.0 | 23.2 | 22.5 | 47.0 |
+| sf_m40C_1p62V | 0.8 | 74.2 | 15.9 | 15.5 | 45.8 |
+| fs_125C_1p62V | 0.6 | 67.2 | 47.0 | 39.2 | 41.3 |
+| fs_125C_1p62V | 0.7 | 67.0 | 50.2 | 41.8 | 43.1 |
+| fs_125C_1p62V | 0.8 | 67.0 | 59.1 | 43.6 | 44.2 |

@@ -1,20 +1,20 @@
 # Milestone 1: the limit review
 
-> provenance: git 377e2d33143d (dirty tree); spec 1ce2b293aee0431f; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git 5056709285c8 (dirty tree); spec 94307f16a721094a; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
 Each row of the brief's starting table, the coded hand analysis's prediction for each topology (tt 27 C device data from ngspice, `fullrate/design.py` + `fullrate/sizing.py`), and the limit. A limit differs from the brief only where the spec's `revised:` gives the engineering reason; after this milestone the table is fixed.
 
 | row | unit | brief | hand (a) | hand (b) | hand (c) | limit | decision |
 |---|---|---|---|---|---|---|---|
-| DC open-loop gain | dB | >= 60 | 72.4 | 72.0 | 73.7 | >= 60 | kept |
-| Unity-gain frequency of the loop gain | MHz | >= 100 | 124.1 | 123.5 | 135.0 | >= 100 | kept |
-| Phase margin, unity-gain buffer, 2 pF | deg | >= 60 | 97.5 | 96.5 | 33.7 | >= 60 | kept |
+| DC open-loop gain | dB | >= 60 | 72.4 | 72.1 | 73.7 | >= 60 | kept |
+| Unity-gain frequency of the loop gain | MHz | >= 100 | 124.1 | 123.5 | 115.0 | >= 100 | kept |
+| Phase margin, unity-gain buffer, 2 pF | deg | >= 60 | 97.5 | 97.3 | 31.5 | >= 60 | kept |
 | Linear output range (open-loop gain above half its peak) | V | >= 1.0 | 1.58 | 1.58 | 1.58 | >= 1.0 | kept |
-| Slew rate, 10-90 %, slower edge | V/us | >= 50 | 101.6 | 101.6 | 110.9 | >= 50 | kept |
-| 0.1 % settling of a 0.5 V step, unity gain, 2 pF | ns | <= 20 | 10.8 | 10.8 | 9.89 | <= 20 | kept |
+| Slew rate, 10-90 %, slower edge | V/us | >= 50 | 101.6 | 101.6 | 100.3 | >= 50 | kept |
+| 0.1 % settling of a 0.5 V step, unity gain, 2 pF | ns | <= 20 | 10.8 | 10.8 | 11.4 | <= 20 | kept |
 | Input offset, mismatch sigma | mV | <= 2 | — | — | — | <= 2 | kept |
-| Amplifier supply current (amplifier and bias) | uA | <= 600 | 455.6 | 455.6 | 430.6 | <= 600 | kept |
-| Area | mm2 | <= 0.015 | 0.0311 | 0.0315 | 0.0181 | <= 0.015 | kept |
+| Amplifier supply current (amplifier and bias) | uA | <= 600 | 455.6 | 455.6 | 405.6 | <= 600 | kept |
+| Area | mm2 | <= 0.015 | 0.0311 | 0.0315 | 0.0244 | <= 0.015 | kept |
 | Hold-path SNDR, 50 MS/s, 0.8 Vpp near-Nyquist tone, coherent 64-point FFT | dB | >= 54 | — | — | — | >= 54 | kept |
 
 ## Reasons, one line each
@@ -74,5 +74,5 @@ The hold signal spans 0.30 .. 1.10 V (vcm 0.7 V, 0.8 Vpp). It does NOT fit the h
 ## tt operating point against the hand currents
 
 - opamp_a: supply 432.6 uA; input device M1 50.5 uA vs hand 53.1 (-5 %); second stage M6 300.6 uA vs hand 288.5 (+4 %); tail M3 100.9 uA vs hand 106.3 (-5 %); bias leg MB1 15.2 uA vs hand 15.2 (-0 %)
-- opamp_b: supply 446.8 uA; input device M1 50.5 uA vs hand 53.1 (-5 %); second stage M6 300.6 uA vs hand 288.5 (+4 %); tail M3 100.9 uA vs hand 106.3 (-5 %); bias leg MB1 15.2 uA vs hand 15.2 (-0 %)
-- opamp_c: supply 406.0 uA; input device M1 38.1 uA vs hand 43.1 (-12 %); second stage M6 287.8 uA vs hand 287.0 (+0 %); tail M3 76.1 uA vs hand 86.1 (-12 %); bias leg MB1 14.3 uA vs hand 14.4 (-0 %)
+- opamp_b: supply 446.5 uA; input device M1 50.4 uA vs hand 53.1 (-5 %); second stage M6 300.6 uA vs hand 288.5 (+4 %); tail M3 100.7 uA vs hand 106.3 (-5 %); bias leg MB1 15.2 uA vs hand 15.2 (-0 %)
+- opamp_c: supply 475.1 uA; input device M1 44.3 uA vs hand 40.6 (+9 %); second stage M6 331.8 uA vs hand 270.4 (+23 %); tail M3 88.2 uA vs hand 81.1 (+9 %); bias leg MB1 13.5 uA vs hand 13.5 (-0 %)
