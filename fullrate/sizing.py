@@ -589,6 +589,19 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
         dv["RB"] = res_high_po(rb)
         h.update({f"c_{k}": v for k, v in cal.items()}, c_rb=rb)
     unit = {k: v for k, v in dv["M3"].items() if k != "m"}
+    if "l_bias_nmos" in dc:
+        # the beta multiplier's NMOS MB1/MB2 at their own length, same W/L (R_B recalibrated below); MKN, a copy
+        # of MB1, follows it. Measured: MB1/MB2/MKN at 4x area took 0.36 mV^2 of the offset variance, MKN alone
+        # none (design-log 29)
+        lbn = float(dc["l_bias_nmos"])
+        b1 = dv["MB1"]
+        wbn = b1["w"] * lbn / b1["l"]
+        dv["MB1"] = mos(wbn, lbn, nf=max(b1.get("nf") or 1, math.ceil(wbn / FINGER_MAX - 1e-9)))
+        dv["MB2"] = {**dv["MB1"], "m": dv["MB2"].get("m", 4)}
+        if "l_bias_mirror" not in dc:
+            rb, cal = calibrate_rb(spec, dv["MB1"], dv["MB3"], h["rb_hand"], h["i_unit"])
+            dv["RB"] = res_high_po(rb)
+            h.update({f"c_{k}": v for k, v in cal.items()}, c_rb=rb)
     if "l_bias_mirror" in dc:
         # the beta multiplier's PMOS mirror MB3/MB4 at its own length, W for the unit's Vsg (as size_opamp
         # for (a), (b), design-log issue 15, 23): its Vt mismatch sets the bias current's sigma, which every

@@ -39,7 +39,7 @@ OPTIONAL_DESIGN_KEYS = {"l_mirror", "l_source", "l_input", "l_m6", "l_bias_mirro
 C_KEYS = {"vdsat_input", "l_input", "vdsat_mirror", "l_mirror", "l_cascode", "k_shelf", "l6", "gbw_design", "k_vcn", "l_vcn"}
 # design.c, optional: bench common mode, the pair's n-well, the stage NMOS model, the PMOS sources' length
 C_OPTIONAL = {"vcm_bench", "pair_nwell", "nmos_stage", "l_source", "vov_vcn", "k_slew", "l_bias_mirror",
-              "power_budget"}
+              "power_budget", "l_bias_nmos"}
 
 
 class SpecError(ValueError):
@@ -224,7 +224,7 @@ def _check_design(s: dict, d: dict, where: str) -> None:
         _keys(d["c"], C_KEYS | C_OPTIONAL, "design.c")
         for k in sorted(C_KEYS):
             _num(_need(d["c"], k, "design.c"), f"design.c.{k}", positive=True)
-        for k in ("l_source", "vov_vcn", "k_slew", "l_bias_mirror", "power_budget"):
+        for k in ("l_source", "vov_vcn", "k_slew", "l_bias_mirror", "power_budget", "l_bias_nmos"):
             if k in d["c"]:
                 _num(d["c"][k], f"design.c.{k}", positive=True)
         if "pair_nwell" in d["c"] and d["c"]["pair_nwell"] not in ("vdd", "tail"):

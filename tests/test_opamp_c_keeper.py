@@ -114,7 +114,8 @@ def test_cell_has_keeper_nets(sized, tmp_path):
 
 def test_spec_rejects_bad_keeper_keys():
     raw = {k: v for k, v in S.load().items() if not k.startswith("_")}
-    for key, val in (("k_slew", -0.4), ("l_bias_mirror", 0), ("power_budget", "x")):
+    for key, val in (("k_slew", -0.4), ("l_bias_mirror", 0), ("power_budget", "x"), ("l_bias_nmos", -2.0),
+                     ("l_bias_nmos", "long")):
         bad = copy.deepcopy(raw)
         bad["design"]["c"][key] = val
         with pytest.raises(S.SpecError) as e:
@@ -202,3 +203,57 @@ def test_keeper_holds_cascode_in_simulation(sized, tmp_path):
     assert v0["i5c_min"] < 0.2 * v["i5c_min"]
     with pytest.raises(AssertionError):
         check_slew_against_sim(s, bad, v0)
+
+
+# ------------------------------------------------------------------ the beta multiplier's NMOS length
+# design.c.l_bias_nmos (design-log 29): MB1/MB2 at that length with the W/L the sizing gives at design.l_bias,
+# MB2 four units of MB1, and MKN (the keeper's sink) still an exact-ratio copy of MB1 at MB1's length.
+def check_bias_nmos(s, sz, sz_ref):
+    dv, ref = sz["devices"], sz_ref["devices"]
+    lbn = float(s["design"]["c"]["l_bias_nmos"])
+    assert dv["MB1"]["l"] == lbn and ref["MB1"]["l"] == float(s["design"]["l_bias"])
+    assert dv["MB1"]["w"] / dv["MB1"]["l"] == approx(ref["MB1"]["w"] / ref["MB1"]["l"], rel=0.01)
+    assert {k: v for k, v in dv["MB2"].items() if k != "m"} == {k: v for k, v in dv["MB1"].items() if k != "m"}
+    assert dv["MB2"]["m"] == ref["MB2"]["m"] == 4
+    assert dv["MKN"]["l"] == dv["MB1"]["l"]
+    assert dv["MKN"]["w"] / dv["MB1"]["w"] == approx(ref["MKN"]["w"] / ref["MB1"]["w"], rel=0.03)
+
+
+@pytest.fixture(scope="module")
+def sized_bias_nmos(sized):
+    s, dev, sz = sized
+    s2 = copy.deepcopy(s)
+    s2["design"]["c"]["l_bias_nmos"] = 2.0
+    s0 = copy.deepcopy(s)
+    s0["design"]["c"].pop("l_bias_nmos", None)
+    return s2, sizing.size_opamp(s2, dev, "c"), sizing.size_opamp(s0, dev, "c")
+
+
+def test_bias_nmos_length(sized_bias_nmos, tmp_path):
+    s, sz, ref = sized_bias_nmos
+    check_bias_nmos(s, sz, ref)
+    text = render_c(s, sz, tmp_path / "c.spice")
+    for name in ("MB1", "MB2", "MKN"):
+        assert re.search(rf"^X{name} .* l=2 ", text, re.M), name
+
+
+def test_bias_nmos_length_planted_faults(sized_bias_nmos):
+    s, sz, ref = sized_bias_nmos
+    # MKN left at the old length (a copy across lengths: design-log 22) is caught
+    bad = copy.deepcopy(sz)
+    bad["devices"]["MKN"]["l"] = ref["devices"]["MKN"]["l"]
+    with pytest.raises(AssertionError):
+        check_bias_nmos(s, bad, ref)
+    # MB1 lengthened at the same W (the W/L, so the bias current's relation, changed) is caught
+    bad = copy.deepcopy(sz)
+    bad["devices"]["MB1"]["w"] = ref["devices"]["MB1"]["w"]
+    with pytest.raises(AssertionError):
+        check_bias_nmos(s, bad, ref)
+    # MB2 not following MB1 is caught
+    bad = copy.deepcopy(sz)
+    bad["devices"]["MB2"] = dict(ref["devices"]["MB2"])
+    with pytest.raises(AssertionError):
+        check_bias_nmos(s, bad, ref)
+    # the sizing without the key leaves MB1 at design.l_bias: the check fails on it
+    with pytest.raises(AssertionError):
+        check_bias_nmos(s, ref, ref)

@@ -690,6 +690,113 @@ opamp_c is not added to reports/signoff.yaml.
   only through the cascode's gds and are not where the settling time goes (section 25).
 - Slew condition (D.indirect_slew_sink): section 22, and tests/test_opamp_c_keeper.py against the step deck.
 
+### 28. Offset levers one at a time (measured; the committed spec of section 26 is the reference)
+Method: the session-4/5 driver (build/exp, not committed: spec variant -> fullrate.sizing.size_c -> netlist -> project
+benches op, loopgain, step, outrange, offset with the 64-sample `_mm` offset MC at tt) at tt/27/1.8, fs/125/1.62,
+fs/125/1.98, sf/-40/1.62, ss/125/1.62, ff/-40/1.98, ff/125/1.62, FULLRATE_JOBS=3; for the candidates, the
+mc_loopgain decks of fullrate/montecarlo.py (64 samples, `_mm`, the table's seeds) at the four corners that
+section 26's Monte Carlo used (tt, fs/125/1.62, ff/125/1.62, sf/-40/1.62). The reference reproduces section 26
+exactly (offset sigma 1.854 / 1.919 / 1.872 / 1.925 mV, GBW 3-sigma 105.87 MHz at fs/125/1.62 and 104.89 at
+sf/-40/1.62). The row needs the 95 % upper end <= 2 mV at every MC corner, i.e. sigma <= 1.652 mV there; the
+corners spread the sigma by up to +4 % over tt (sf/-40/1.62 highest), so tt has to reach about 1.59 mV.
+Figures: offset sigma at tt (64 MC), worst PM and GBW of the probe corners, PM at ss/125/1.62 (the corner where
+extraction leaves the least, section 26), DC gain and out range at fs/125/1.62 (limits 60 dB, 1.0 V):
+| variant (design.c keys) | offset mV | PM worst / ss125 deg | GBW worst MHz | gain dB | out V |
+|---|---|---|---|---|---|
+| committed (section 26) | 1.854 | 69.5 / 70.4 | 111.2 | 60.38 | 1.028 |
+| vdsat_mirror 0.14 -> 0.16 | 1.853 | 71.1 / 72.0 | 111.0 | **58.03** | **0.996** |
+| l_input 1.25 -> 1.4 (same W/L) | 1.760 | 64.8 / 65.8 | 113.3 | 61.54 | 1.027 |
+| vdsat_input 0.09, l_input 1.35 | 1.714 | 65.4 / 66.3 | 114.3 | 61.32 | 1.028 |
+| l_mirror 1.75, vdsat_input 0.09 | 1.667 | 67.0 / 67.8 | 105.8 | 60.94 | 1.034 |
+| l_mirror 1.75, vdsat_mirror 0.16 | 1.747 | 69.3 / 70.2 | 105.2 | **58.74** | 1.003 |
+| l_mirror 2.0, vdsat_mirror 0.18, vcm_bench 0.60 | 1.673 | 68.5 / 69.6 | 100.3 | **58.26** | **0.983** |
+| l_mirror 1.85, vdsat_mirror 0.16, vdsat_input 0.09, vcm_bench 0.60 (b1) | 1.645 | 67.9 / 68.8 | 104.6 | 60.62 | 1.009 |
+| l_mirror 2.0, vdsat_mirror 0.16, vdsat_input 0.09, vcm_bench 0.60, gbw_design 1.25e8 (b2) | 1.584 | 64.1 / 64.9 | 108.3 | 60.98 | 1.012 |
+| l_mirror 1.75, vdsat_mirror 0.15, vdsat_input 0.09, l_input 1.3, vcm_bench 0.59 (b3) | 1.641 | 66.3 / 67.3 | 107.0 | 61.32 | 1.023 |
+What each says:
+- The mirror's overdrive does not move the offset (1.854 -> 1.853 mV at 0.16 V): the referred mirror term is
+  sigma(Vt4) gm4/gm1 with sigma(Vt4) ~ Vov/(L sqrt(2I/KP)) and gm4 ~ 2I/Vov, so ~ sqrt(I KP)/L at any overdrive
+  (section 13's relation, now measured at the same length). It buys PM (+1.6 deg: M4/M5 and M6 narrower, M6 72.6
+  -> 52.1 um) and costs the window's low end (gain -2.35 dB at fs/125/1.62 by D.pair_vsd, Vgs4 up) and M6's
+  headroom (out range -0.032 V). vcm_bench 0.60 takes back only part of the gain at 0.18 V.
+- Only area moves it: the pair at 1/(W1 L1), the mirror at 1/L4 (at fixed current). The pair's length is the
+  dearest in PM (4.6 deg for 0.09 mV, its gate on the output as section 19); the mirror's length costs GBW
+  (2 - 4 % per 0.1 um: 1.5 -> 1.75 um took 5.2 % here at 0.16 V, 9.3 % in section 24; its pole gm4/C4 falls as
+  Vov/L^2) more than PM.
+- Monte Carlo at the four corners (mc_loopgain, 64 samples): b1 offset upper ends 1.992 / 2.032 / 1.988 /
+  **2.102** mV (tt / fs125 / ff125 / sf-40) and GBW 3-sigma **99.7** (fs/125/1.62) and **97.0** MHz (sf/-40/1.62);
+  b2 offset 1.919 / 1.961 / 1.923 / **2.019** mV, GBW 3-sigma 103.2 / 100.2 MHz, PM 64.9 deg pre-layout at
+  ss/125/1.62 (about 57 after section 26's 7.6 - 7.9 deg of extraction); b3 offset **2.088** at sf/-40, GBW
+  **99.0**. b2 laid out (`python -m fullrate layout build/exp/b2/spec.yaml --topologies c`, same placement):
+  DRC 0 Magic and KLayout, LVS match, but **15783.6 um2** (> 15000). None kept.
+
+### 29. The rest of the variance: the beta multiplier's NMOS, and the tail's share of the current
+Section 24's split left ~0.34 mV^2 beside the pair and the mirror. Measured on copies of the netlists (experiment,
+R_B not recalibrated, so the bias current moved): MB1, MB2 and MKN at 2 x W and 2 x L (4 x area, same W/L):
+offset 1.854 -> 1.754 mV at tt (1.783 / 1.742 / 1.831 at fs125 / ff125 / sf-40), i.e. 0.36 mV^2; MKN alone at
+4 x area: 1.880 (no gain), so the share sits with MB1/MB2 (5.54 x 1 um units). The path is not isolated here:
+MKN copies MB1 through vbn (exact-ratio copy, section 22) and a difference of MKN's and MKP's currents reaches
+n5 as dIx/gm1, but enlarging MKN alone should then have taken part of it, and did not; MB1 and MB2 were not
+split. New optional key design.c.l_bias_nmos (fullrate/sizing.py size_c; spec validation;
+tests/test_opamp_c_keeper.py test_bias_nmos_length, planted faults: MKN left at the old length,
+MB1 lengthened at the same W, MB2 not following MB1, the sizing without the key; and a bad value rejected):
+MB1/MB2 at that length with the W/L of design.l_bias, MKN following MB1, R_B recalibrated. Sized (not copied)
+at 2.0 um: offset 1.747 mV, systematic offset -0.81 -> +0.06 mV, PM unchanged (+-0.2 deg), GBW +2 MHz at
+fs/125/1.62, but the current at fs/125/1.98 590 -> **607 uA** (> 600; tt unchanged at 483 uA: the corner spread grew, cause not isolated), so
+power_budget had to come down: at 0.715 mW the smaller unit current rounds the tail to 7 units and the output
+to 19 (size_opamp: 2 i1/i_unit = 6.49; the total of 26 units stays), i1 +14 %: the pair is 144 um wide at
+vdsat_input 0.10 and the mirror's referred term falls as 1/sqrt(i1). Measured (n2p: l_bias_nmos 2.0,
+power_budget 0.715e-3): offset 1.612 mV at tt, worst current 594.3 uA, PM +0.2 .. +1.1 deg, GBW worst 113.4 MHz,
+slew worst 77.3 V/us (19 output units, Cc 0.795 pF against 0.695), sf/-40/1.62 settle 18.6 ns (14.9); Monte
+Carlo: offset upper end **2.037** at sf/-40/1.62 and DC gain 3-sigma **59.93 dB** at fs/125/1.62. With l_mirror 1.6 and
+vcm_bench 0.58 (n3) the loop-gain and offset rows pass at the four corners:
+| n3 (l_bias_nmos 2.0, power_budget 0.715e-3, l_mirror 1.6, vcm_bench 0.58) | tt | fs/125/1.62 | ff/125/1.62 | sf/-40/1.62 |
+|---|---|---|---|---|
+| offset sigma mV (95 % upper end) [<= 2] | 1.566 (1.897) | 1.590 (1.926) | 1.560 (1.890) | 1.636 (1.982) |
+| DC gain 3-sigma dB [>= 60] | 68.25 | 60.77 | 64.91 | 67.97 |
+| GBW 3-sigma MHz [>= 100] | 116.4 | 106.8 | 108.9 | 101.9 |
+| PM 3-sigma deg [>= 60] | 72.4 | 68.5 | 68.2 | 75.2 |
+Probe corners pre-layout: PM worst 69.1 (ff/125/1.62), 69.8 at ss/125/1.62 (committed 70.4), GBW worst 111.0,
+gain 61.08 dB and out range 1.026 V at fs/125/1.62, slew worst 77.0 V/us, settle worst 18.8 ns (sf/-40/1.62),
+current worst 593.7 uA.
+n3 through the full checks (build/exp driver calling fullrate.check.run on (c) alone, 45 corners, every bench, 64-sample
+offset MC, then fullrate.montecarlo.run on that table, 64 samples; FULLRATE_JOBS=3): 45 corners, every row but area
+passes:
+DC gain 61.08 dB (fs/125/1.62), GBW 111.0 MHz (fs/125/1.62), PM 69.08 deg (ff/125/1.62), out range 1.026 V
+(fs/125/1.62), slew 77.0 V/us (sf/-40/1.62), settle 18.82 ns (sf/-40/1.62; committed 17.5 at fs/125/1.62), offset
+sigma 1.566 mV, current 593.7 uA (fs/125/1.98); the table's area row took the pre-layout estimate (0.026 mm2,
+FAIL; the layout below).
+Monte Carlo over that table: 23/24 mismatch rows pass; offset upper ends 1.897 / 1.926 / 1.890 / 1.982 mV (tt /
+fs/125/1.62 / ff/125/1.62 / sf/-40/1.62), GBW 3-sigma >= 101.9 MHz, PM >= 68.2 deg, slew >= 69.5 V/us, gain >=
+60.77 dB, settle 17.5 / 18.1 / 16.9 ns but **20.41 ns** at sf/-40/1.62 (mean 18.78, sigma 0.54; committed 18.1):
+the 19-unit output stage and the larger Cc (0.795 pF) slow the cold rising edge (slew 77 against 87 V/us).
+Layout (`python -m fullrate layout --topologies c`, the committed placement with the 7 tail units in the first
+pmos row): DRC 0 Magic and KLayout, LVS match, guard rings pass, but **18776.9 um2** (> 15000): bounding box
+-16.7 .. 98.85 x 0 .. 162.5 um against -16.7 .. 73.92 x 0 .. 163.08. Group by group (layout.json): the nbias
+row 20.2 -> 41.6 um wide (MB1/MB2 at L 2 um in 3 fingers, MKN at L 2), the mirror 24.2 -> 28.9 um (L 1.6), the
+pair 56.6 -> 62.8 um (32 fingers), and the bottom shelf (mirror | nbias | passives with the 19.8 um MIM) sets the
+width. The pair with its keeper (80.6 um) alone is wider than the 75.4 um the section-26 box leaves right of the
+trunks (the pmos group, 75.0 um, is unchanged), so even with MB1/MB2 folded into tall fingers the box is at least
+(79.07 + 16.7) x 162.5 = 15560 um2 at this height (from the group widths; not laid out).
+Not kept: the area row would fail, and the Monte Carlo settle row at sf/-40/1.62 with it. The key
+design.c.l_bias_nmos stays in the code, unset in the spec: the netlists of (a), (b), (c) at the committed spec are
+byte-identical to those of the commit before (python -m fullrate design, diff).
+
+### 30. Where the two rows stand (kept: the committed sizing of section 26)
+- Offset, Monte Carlo 95 % upper end: 2.245 - 2.332 mV (sigma 1.854 - 1.925), red. Reached in the circuit
+  (section 29, n3: upper ends 1.897 - 1.982 mV, 45 corners all rows pass, PM 0.5 deg below the committed one at
+  ss/125/1.62) only by moving a bias unit from the output stage to the tail, which costs the Monte Carlo settle
+  row at sf/-40/1.62 (20.41 ns), and by area the 15000 um2 row does not hold with the present packing (18777 um2
+  laid out): the pair (+14 %), the mirror length and the bias NMOS length. At the committed current split
+  (section 28) the variants that come near the row either miss GBW's 3-sigma at sf/-40/1.62 (b1 97.0, b3 99.0
+  MHz) or lose 5.5 deg of PM pre-layout and still miss offset there (b2: 2.019 mV, and 15784 um2 laid out).
+  Not measured here: where n3's extra area could come from at this height (the pair's shelf alone passes
+  15000 um2), and an output stage that keeps its 20th unit for the cold settle row.
+- Post-layout settling at ss/125/1.62: 21.9 ns (section 26), red. Not worked on in this session: no layout or
+  extraction change was measured; n3's pre-layout settling at ss/125/1.62 is 16.15 ns (committed 16.14), its
+  extraction was stopped unfinished (the machine was shared with the full study), so its post-layout settling is
+  not known.
+
 ## Session 3 (2026-12-16): speed of the study (issue 13)
 
 ### 18. Model entry point (build/models/sky130_continuous.lib)
