@@ -673,11 +673,12 @@ def datasheet_lines(spec: dict, single_ended: dict | None = None) -> list[str]:
     return L + [""]
 
 
-def study(spec: dict, corners: list[dict], post_corners: list[dict] | None = None, label: str = "") -> tuple[list[dict], list[str]]:
+def study(spec: dict, corners: list[dict], post_corners: list[dict] | None = None, label: str = "",
+          publish: bool = False) -> tuple[list[dict], list[str]]:
     """The flow's entry: FFT (and device rating, clock-phase order) at `corners`, the CM-step Monte Carlo
     and the static kT/C check at the short-form corners, and with post_corners the layouts and the
-    post-layout FFT there. Writes build/sampler/ and reports/figures/sampler.md; returns (table rows
-    for check.finish, failed deck names)."""
+    post-layout FFT there. Writes build/sampler/; returns (table rows
+    for check.finish, failed deck names); publish: also to reports/figures/sampler.md."""
     import shutil
     sizes = size_sampler(spec)
 
@@ -698,8 +699,9 @@ def study(spec: dict, corners: list[dict], post_corners: list[dict] | None = Non
     write_csv(rows, SDIR / "figures")
     text = report_text(spec, sizes, label, rows, lay_st, post, ktc)
     (SDIR / "figures" / "sampler.md").write_text(text)
-    (REPORTS / "figures").mkdir(parents=True, exist_ok=True)
-    shutil.copy(SDIR / "figures" / "sampler.md", REPORTS / "figures" / "sampler.md")
+    if publish:     # the full study's report only: the short form (make check) leaves it as published
+        (REPORTS / "figures").mkdir(parents=True, exist_ok=True)
+        shutil.copy(SDIR / "figures" / "sampler.md", REPORTS / "figures" / "sampler.md")
     failed = sorted({r["deck"] for r in rows if not r["ran"] and r["deck"]})
     failed += [f"kT/C static check {k.get('switch', '')}: {k.get('verdict')}" for k in ktc if k.get("verdict") != "PASS"]
     for st in lay_st.values():

@@ -151,3 +151,37 @@ def test_cm_chunks_give_the_same_samples(sz, monkeypatch):
     monkeypatch.setattr(sd, "cm_job", lambda *a, first=0, **k: real(*a, first=0, **{**k, "tag": k["tag"] + f"p{first}"}))
     planted = run("chunk3p")
     assert not planted["ok"] and "missing samples" in planted["error"]
+
+
+def _stub_study(monkeypatch, tmp_path):
+    """sampler.study with its simulations stubbed: only where its report lands is under test."""
+    from fullrate import sampler as SM
+    monkeypatch.setattr(SM, "REPORTS", tmp_path / "reports")
+    monkeypatch.setattr(SM, "SDIR", tmp_path / "build")
+    (tmp_path / "build" / "figures").mkdir(parents=True)
+    monkeypatch.setattr(SM, "size_sampler", lambda spec: {})
+    monkeypatch.setattr(SM, "run_study", lambda *a, **k: {})
+    monkeypatch.setattr(SM, "cm_study", lambda *a, **k: {})
+    monkeypatch.setattr(SM, "ktc_static", lambda *a, **k: {"verdict": "PASS"})
+    monkeypatch.setattr(SM, "table_rows", lambda *a, **k: [])
+    monkeypatch.setattr(SM, "write_report", lambda *a, **k: [])
+    monkeypatch.setattr(SM, "write_csv", lambda *a, **k: None)
+    monkeypatch.setattr(SM, "report_text", lambda *a, **k: "report\n")
+    return SM, tmp_path / "reports" / "figures" / "sampler.md"
+
+
+def test_short_form_leaves_the_published_report(monkeypatch, tmp_path):
+    """make check (short form) must not overwrite the full study's reports/figures/sampler.md."""
+    SM, pub = _stub_study(monkeypatch, tmp_path)
+    SM.study({"montecarlo": {"short_samples": 2}, "corners": {"short": []}}, [], None, "short form")
+    assert not pub.exists()
+    SM.study({"montecarlo": {"short_samples": 2}, "corners": {"short": []}}, [], None, "45 corners", publish=True)
+    assert pub.read_text() == "report\n"
+
+
+def test_planted_publish_always_is_caught(monkeypatch, tmp_path):
+    SM, pub = _stub_study(monkeypatch, tmp_path)
+    real = SM.study
+    monkeypatch.setattr(SM, "study", lambda *a, **k: real(*a, **{**k, "publish": True}))   # planted
+    SM.study({"montecarlo": {"short_samples": 2}, "corners": {"short": []}}, [], None, "short form")
+    assert pub.exists()       # the first test's `not pub.exists()` would fail
