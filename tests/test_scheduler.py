@@ -153,6 +153,12 @@ def order_with_gate(sched, tmp_path, monkeypatch):
     gate.gates = True
     monkeypatch.setenv("FULLRATE_JOBS", "1")
     f = sched.submit(deck(tmp_path, "first", stamp))
+    import time
+    t0 = time.time()
+    # the worker holds "first" before the others are queued (else the gate may overtake it in the heap)
+    while not (stamp.exists() and "first" in starts(stamp)):
+        assert time.time() - t0 < 30
+        time.sleep(0.02)
     res = sim.run_all(jobs + [gate], quiet=True)
     f.result()
     assert all(r.ok for r in res.values())
