@@ -69,9 +69,11 @@ def main() -> int:
     print(f"[bench] short form as the study runs it ({n} workers)", file=sys.stderr, flush=True)
     sizes, paths = flow.design(spec)          # netlists first: not part of either side's time
     sim.RAN.clear()
+    busy0 = sim._SCHED.busy
     t0 = time.time()
     flow.short_check(spec, sizes, paths)
     t_study = time.time() - t0
+    own_floor = (sim._SCHED.busy - busy0) / n    # the study's decks as they ran in the study, over the workers
     # each deck once (a deck two stages asked for at once ran once)
     decks = list(dict.fromkeys((j.deck, j.timeout) for j in sim.RAN))
     rows = [("study (render, run, parse, check, tables)", "project", n, t_study, [])]
@@ -110,6 +112,10 @@ def main() -> int:
     L += ["", "## Ratios", "",
           f"- study / raw ngspice on the same decks, parallel: **{t_study / w:.3f}** "
           f"(overhead {100 * (t_study / w - 1):+.1f} %; target <= +5 %)",
+          f"- the study against its own floor (its decks' seconds as they ran in the study, over the workers: "
+          f"{own_floor:.1f} s): **{t_study / own_floor:.3f}**, i.e. orchestration, dependencies and tail "
+          f"{100 * (t_study / own_floor - 1):+.1f} % (measured under the same load as the study itself; the "
+          f"ratios against the raw passes also carry any change of the machine's load between passes)",
           f"- floor of these decks on {n} workers (summed raw per-deck seconds / workers): {floor:.1f} s; "
           f"study / floor **{t_study / floor:.3f}**, raw parallel / floor **{w / floor:.3f}** (the raw pass "
           f"knows no order between decks; the study's .noise sizing must end before its FFT decks start)",
