@@ -8,27 +8,28 @@ over 45 corners and Monte Carlo, before and after extraction.
 
 ## Where the study stands
 
-No block is signed off (`reports/signoff.yaml` is empty): `reports/unmet.yaml` lists 34 (block, row)
-pairs not yet met at the committed sizing (full run of 2026-12-16). In short, worst value against the
-limit (the brief's figure equals the limit for every row):
+Two op-amps are signed off (`reports/signoff.yaml`): **opamp_a** and **opamp_b** meet all nine rows at all
+45 corners, in the Monte Carlo over the table (64 samples, 3-sigma values; offset on the upper end of its
+95 % interval) and after extraction (tt, ss/125/1.62, ff/-40/1.98), with layouts clean in Magic and
+KLayout DRC and matched by netgen. CI fails if either regresses. `reports/unmet.yaml` lists 10 (block,
+row) pairs not yet met (full run of 2026-12-16). Worst value against the limit (the brief's figure equals
+the limit for every row but the sampler's added rows):
 
-- **opamp_a**: 8 of 9 rows met at all 45 corners; PM 59.7 deg at ss/125 (3 corners). Extraction costs about
-  5 deg of PM (54.7 at ss/125/1.62). The Monte Carlo 3-sigma misses PM, GBW, slew and settling at the
-  worst corners, and offset sigma's 95 % upper bound (2.46 mV against 2).
-- **opamp_b** (the central block): 8 of 9 rows; PM 58.0 deg at 125 C (14 corners). After extraction the PM
-  is 53.0 deg at ss/125/1.62. It has the same Monte Carlo misses as (a).
-- **opamp_c**: stable at every corner (PM 66.5 deg worst), 5 of 9 rows. Gain misses at fs/125 (50.8 dB),
-  GBW at sf/-40/1.62 (95 MHz), output range at fs/125/1.62, and settling where the step leaves the input
-  window (87 ns). After extraction: PM, settling and offset.
-- **Hold path** (bootstrap switch buffered by opamp_b): fails at all 45 corners, 22.5 dB worst, 44.9 dB at
-  tt. The transmission gate does the same, 21.6 dB worst. The error budget
-  (`reports/holdpath-budget.md`, `make holdpath`) names the terms: input-pair kickback at tt, ss and ff,
-  and the follower's input window at 1.62 V.
-- **Flip-around hold** with opamp_b: fails at all 45 corners, 12-31 dB. The op-amp has not recovered
-  within the hold phase (`reports/holdpath-flip*.md`).
-- **Differential bottom-plate sampler**: the bootstrapped version meets SNDR at all 45 corners
-  (68.6 dB worst) and after extraction (67.2 dB worst). Its device-rating row fails at 30 corners (2.21 V
-  against 1.98 V). The transmission-gate version misses SNDR at 2 corners (47.6 dB).
+- **opamp_a** (signed off): thinnest margins DC gain 60.3 dB at fs/125/1.62 (>= 60), post-layout PM
+  60.2 deg at ss/125/1.62 (>= 60), Monte Carlo settling 19.85 ns at sf/-40/1.62 (<= 20).
+- **opamp_b** (signed off, the central block): post-layout PM 61.9 deg at ss/125/1.62; Monte Carlo offset
+  upper end 1.95 mV at sf/-40/1.62 (<= 2), settling 18.8 ns.
+- **opamp_c**: 9/9 rows at all 45 corners and every Monte Carlo row but one: offset sigma's 95 % upper
+  end 2.33 mV (<= 2; sigma 1.85 mV). After extraction settling at ss/125/1.62 is 21.9 ns (<= 20).
+- **Hold path** (bootstrap switch buffered by opamp_b, the table's row): fails at all 45 corners, 42.6 dB
+  at tt, 22.5 dB worst (sf/-40/1.62); the transmission gate 27.1 at tt, 21.7 worst. The error budget
+  (`reports/holdpath-budget.md`) names the terms: the follower's charge kicked back onto the 1 pF node
+  (tt, ss, ff) and its input window at the 1.62 V extremes.
+- **Flip-around hold** with opamp_b: 38 of 45 corners meet 54 dB, 44.0 dB worst (fs/125/1.62: the op-amp
+  follows vin in track and leaves its input window at 1.62 V); after extraction 55.4 dB at tt, 53.2 at
+  ff/-40/1.98, 28.8 at ss/125/1.62.
+- **Differential bottom-plate sampler**: both cells meet SNDR at all 45 corners; the device-rating row
+  (an added row, <= 1.98 V) fails at the 15 corners with a 1.98 V supply (2.11 / 2.12 V).
 
 Datasheet: `reports/datasheet.md`; every table: `reports/figures/`; layouts: `reports/layout.md`,
 `reports/layout/`; the reasons behind each sizing: `reports/design-log.md`.
@@ -81,7 +82,7 @@ in one line (exit 2).
 
 | tool | how | note |
 |---|---|---|
-| Python packages | `make` creates `.venv` and installs `requirements.txt` from PyPI | jinja2, numpy, scipy, pandas, matplotlib, pytest, PyYAML |
+| Python packages | `make` creates `.venv` and installs `requirements.txt` from PyPI | jinja2, numpy, scipy, pandas, matplotlib, pytest, PyYAML; pytest-xdist runs the tests one process per core |
 | KLayout 0.30 | `apt-get install klayout` (Debian 13 serves 0.30.x) | the kit's DRC deck runs in batch (`klayout -b`) |
 | netgen | `apt-get install netgen-lvs` serves 1.5.133; this study ran with 1.5.321 built from source (opencircuitdesign) | the kit's `sky130A_setup.tcl` is read by both |
 | ngspice 45 | built from source (Debian 13 serves 44.2, refused by the version check: the decks use ngspice 45 behaviour) | `./configure --with-x=no --enable-osdi && make && make install`; no `-march=native` |
