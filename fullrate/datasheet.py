@@ -266,8 +266,11 @@ def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir
         L.append(f"| {t['name']} | {u} | {fmt(s['min'], u)} | {fmt(s['typ'], u)} | {fmt(s['max'], u)} | {w['corner']} | "
                  f"{mc} | {_op(t['direction'])} {t['limit']} | {_op(t['direction'])} {t['brief']} | "
                  f"{fmt(w['margin'], u)} | {pcol} | {res} | {pres} |")
-    L += ["", "MC sigma: only the input offset has a mismatch bench (kit `_mm` sections at tt 27 C 1.8 V); "
-          "the other rows are corner results only. Area before layout is the device-area estimate."]
+    L += ["", "MC sigma: the offset row's sigma at tt 27 C 1.8 V (kit `_mm` sections); the other rows under "
+          "mismatch are in the Monte Carlo table below. Area before layout is the device-area estimate."]
+    mc_rows, mc_fails = mc_table(block, figdir / f"{block}-mc.csv" if figdir else None)
+    L += mc_rows
+    fails += mc_fails
     if not post:
         L += ["", f"Post-layout: no `{_rel(post_dir / (block + '-post.md'))}` (this op-amp was not laid out and "
                   "re-simulated), so the post columns say *not run*."]
@@ -287,6 +290,40 @@ def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir
     lay = REPORTS / "layout" / f"{block}.png"
     L += [f"Layout: [{block}.png](layout/{block}.png)" if lay.exists() else "Layout: no picture (not laid out).", ""]
     return L
+
+
+def mc_table(block: str, csv_path: Path | None) -> tuple[list[str], list[str]]:
+    """The Monte Carlo over the table (fullrate/montecarlo.py): mean, sigma, worst sample and the judged
+    value beside the limit, per corner; (lines, red-row lines). Global-process (`mc`) rows are shown in
+    brackets, not judged, as in the Monte Carlo report."""
+    if csv_path is None or not csv_path.exists():
+        return ["", f"Monte Carlo over the table: not run in this build (`make run` runs it)."], []
+    with open(csv_path) as f:
+        rows = list(csv.DictReader(f))
+    num = lambda v: float(v) if v not in ("", None) else None
+    L = ["", f"Monte Carlo over the table (`reports/figures/{block}-mc.md`: kit `_mm` mismatch at tt and at each row's worst "
+         "corner; a row passes on its 3-sigma value, the offset row on the upper end of its sigma's 95 % interval):", "",
+         "| corner | why | figure | unit | mean | sigma | worst sample | judged value | limit | result |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    bad = []
+    for r in rows:
+        u = r["unit"]
+        off = r["figure"] == "offset_sigma"
+        judged = num(r["sigma_hi95"]) if off else num(r["three_sigma"])
+        # judged again from the value, not from the csv's own flag (as the corner rows above)
+        ok, _m = check.judge({"limit": float(r["limit"]), "direction": r["direction"]}, judged)
+        res = ("PASS" if ok else "FAIL") if r["section"] == "mm" else f"({'PASS' if ok else 'FAIL'})"
+        what = "sigma hi95 " if off else "3-sigma "
+        L.append(f"| {r['corner']}{' (mc)' if r['section'] == 'mc' else ''} | {r['why']} | {r['figure']} | {u} | "
+                 f"{fmt(num(r['mean']), u)} | {fmt(num(r['sigma']), u)} | {fmt(num(r['worst']), u)} | "
+                 f"{what}{fmt(judged, u)} | {_op(r['direction'])} {r['limit']} | {'**FAIL**' if res == 'FAIL' else res} |")
+        if r["section"] == "mm" and not ok:
+            bad.append(f"- **FAIL** {block} Monte Carlo `{r['figure']}` at {r['corner']}: {what}"
+                       f"{fmt(judged, u)} {u} against {_op(r['direction'])} {r['limit']} ({r['n']}-sample mean "
+                       f"{fmt(num(r['mean']), u)}, sigma {fmt(num(r['sigma']), u)})" if not off else
+                       f"- **FAIL** {block} Monte Carlo `offset_sigma` at {r['corner']}: sigma {fmt(num(r['sigma']), u)} {u}, "
+                       f"upper end of its 95 % interval {fmt(judged, u)} {u} against {_op(r['direction'])} {r['limit']}")
+    return L, bad
 
 
 def plot_links(block: str, plots: dict) -> list[str]:

@@ -152,3 +152,40 @@ def test_one_block_missing(tmp_path, spec):
     fe = section(text, "Front end")
     assert "th_tgate.csv` missing" in fe and "**FAIL** front end (tgate): no results" in fe
     assert "Only opamp_a, opamp_c had results" in section(text, "Comparison")
+
+
+MC_HEADER = ["block", "corner", "section", "why", "figure", "unit", "n", "missing", "mean", "sigma", "min", "max",
+             "worst", "three_sigma", "sigma_hi95", "limit", "direction", "pass"]
+
+
+def write_mc(d, block, settle_3s, offset_hi95, flag="PASS"):
+    with open(d / f"{block}-mc.csv", "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(MC_HEADER)
+        w.writerow([block, "sf_m40C_1p62V", "mm", "worst settle", "settle", "ns", 64, 0, 17, 1, 15, 19, 19,
+                    settle_3s, "", 20, "max", flag])
+        w.writerow([block, "sf_m40C_1p62V", "mm", "worst settle", "offset_sigma", "mV", 64, 0, -0.2, 1.6, -5, 5, 5,
+                    "", offset_hi95, 2, "max", flag])
+        w.writerow([block, "tt_27C_1p80V", "mc", "tt", "settle", "ns", 64, 0, 13, 0.1, 12.8, 13.3, 13.3,
+                    25.0, "", 20, "max", "FAIL"])     # global process: shown, never judged
+
+
+def test_monte_carlo_table_and_red_rows(tmp_path, spec):
+    """The op-amp section shows the Monte Carlo over the table; a 3-sigma or offset-bound miss is a red
+    row even where the csv's own flag says PASS; the global-process rows are not judged."""
+    d = synthetic(tmp_path, spec)
+    write_mc(d, "opamp_b", settle_3s=20.9, offset_hi95=2.01)          # planted: both over their limits
+    b = section(build(tmp_path, spec, d), "opamp_b")
+    assert "| sf_m40C_1p62V | worst settle | settle | ns | 17.0 | 1 | 19.0 | 3-sigma 20.9 | <= 20 | **FAIL** |" in b
+    assert "**FAIL** opamp_b Monte Carlo `settle` at sf_m40C_1p62V" in b
+    assert "**FAIL** opamp_b Monte Carlo `offset_sigma` at sf_m40C_1p62V: sigma 1.6 mV, upper end of its 95 % interval 2.01" in b
+    assert "opamp_b Monte Carlo `settle` at tt_27C_1p80V" not in b
+    write_mc(d, "opamp_b", settle_3s=18.8, offset_hi95=1.95)          # the same without the plant
+    clean = section(build(tmp_path, spec, d), "opamp_b")
+    assert "Monte Carlo over the table" in clean and "Monte Carlo `" not in clean
+    assert "**Red rows**: none" in clean
+
+
+def test_monte_carlo_missing_is_stated(tmp_path, spec):
+    a = section(build(tmp_path, spec, synthetic(tmp_path, spec)), "opamp_a")
+    assert "Monte Carlo over the table: not run in this build" in a
