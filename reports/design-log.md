@@ -831,6 +831,39 @@ assembly (`ext2spice hierarchy off`): 4x faster again but 31.64 dB (-0.5 dB), an
 (-1.0 dB); Magic's `ext2spice merge` on the flat netlist (341 -> 34 MOS) gave a broken hold (0.4 dB SNDR,
 a netgen-equivalent netlist whose MIM units are merged into single squares): not used.
 
+### 20. Session 5: where the study's time goes, and what changed (issue 13)
+Every flow step now ends with its floor (fullrate/sim.py load_line): the summed seconds of the decks it
+ran over the workers, which no orchestration of the same decks on those workers can beat, beside the wall
+time. Measured on this machine (8 cores; other engineers' simulations beside it, load 8-14):
+| run | decks | deck-seconds | floor on 8 workers | wall | CPU (user, `time`) |
+|---|---|---|---|---|---|
+| `make run` at the session's start (377e2d3; no floor line yet) | — | — | — | 2318 s (38.6 min) | 150 min |
+| `make run` after the changes below (with (b)'s and (c)'s new sizings) | 2056 | 15 486 | 1 936 s | 1 957 s (32.6 min), 1.01x the floor | 185 min |
+So the orchestration of `make run` is within 1 % of its floor: its 32 minutes are the decks' own
+simulation time. Where the deck-seconds go (names in build/timings.json, one run): op-amp benches at 45
+corners and the short-form pre/post decks 20 %, the sampler (45-corner FFT, CM-step Monte Carlo, kT/C,
+extracted FFT) 25 %, the Monte Carlo over the table (3 op-amps, 64 samples, 4-5 corners) 19 %, the hold
+path and the flip-around hold (schematic and extracted FFTs) 31 %, the hold-path budget 3 %. The three
+extracted flip-around decks take 650-750 s each, longer than the whole 5-minute target.
+Changes (figures unchanged: the same decks run, only when):
+- A deck that gates others (the .noise sizing of the hold path and the sampler) starts before every queued
+  deck (`Job.gates`); before, the longest-first order put these 1-s decks last, behind the 45-corner batch,
+  and their FFT decks ran as a tail (tests/test_scheduler.py, planted dropped flag).
+- The Monte Carlo's tt decks (no 45-corner table needed) run beside the 45 corners; only the worst
+  corners' decks wait for the table (montecarlo.run_tt; tests/test_montecarlo.py, planted double run).
+- The sampler's two kT/C static checks run side by side.
+- The tests run one pytest-xdist process per core (`make test`), each building into build/test/<worker>:
+  on 2 cores 847 s -> 303 s (CI dry runs, `taskset` to 2 cores). One hidden dependency surfaced (the
+  front-end LVS test read build/netlists written by an earlier test) and was fixed in the test.
+- The short form no longer overwrites the full run's reports/figures/sampler.md.
+CI dry run on a clean clone pinned to 2 cores: 1560 s -> 916 s (tests 303, make check 251, central layout
+and post-layout 145, front ends 178, faults 39). Not reached (issue 13's targets): `make run` <= 5 min on 8
+cores needs the deck-seconds cut about 6.5x (the floor is 32 min); `make check` <= 2 min on 2 cores: its
+own floor is about 4 min (the op-amp short form about 84 s, the sampler's short form 241 s, whose CM-step
+Monte Carlo and 256-sample kT/C decks are ~420 deck-seconds); CI <= 15 min on 2 cores: 15.3 min. Reaching
+them means simulating less (fewer corners or samples, shorter FFT decks), which the table's rules do not
+allow without an engineering reason.
+
 ## Hold path: error budget, best follower, flip-around hold (issue 17)
 
 ### 13. The error budget, reproducible (`make holdpath`, reports/holdpath-budget.md)
