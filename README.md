@@ -41,21 +41,24 @@ make run     # the full study at the default spec (creates .venv, installs requi
 make test    # the tests (same set-up, then pytest)
 ```
 
-Measured on a clean clone (times include creating the venv):
+Measured on this machine on 2026-12-16, with other engineers' simulations beside each run (load 8-14 on
+8 cores); the 2-core figures come from CI dry runs on a clean clone pinned with `taskset` to 2 cores
+(times include creating the venv there):
 
 | command | 8 cores | 2 cores |
 |---|---|---|
-| `make run` | 59 min 53 s (a 2-core CI dry run ran beside it for its first 40 min) | not measured (about 4x the CPU: several hours) |
-| `make test` (216 tests) | 608 s (beside `make layout` and `make frontend-nominal`) | 893 s (`taskset` to 2 cores, beside `make run`) |
-| `make check` | 269 s | 574 s (beside `make run`) |
-| `make quick` | 10 s (21 s on the loaded machine) | not measured |
-| `bash .ci/run` | not measured | 2355 s (2 cores, beside `make run`) |
+| `make run` | 32 min 38 s (1.01x its deck floor of 1936 s) | not measured: its 15 500 deck-seconds put its floor near 2 h 10 min |
+| `make test` (259 tests, one pytest-xdist process per core) | 3 min 32 s | 303 s |
+| `make check` | 128 s (the benchmark's study pass, 4 workers) | 251 s |
+| `make quick` | 5 s | not measured |
+| `bash .ci/run` | not measured | 916 s (15.3 min) |
 
-What `make run` spends its hour on: the 45-corner op-amp decks (1221, about 8 min), the Monte Carlo over
-the table (120 decks of 16 samples), the sampler at 45 corners with its extracted FFT, the post-layout
-short form of three op-amps, and the extracted front ends' and flip-around hold's FFTs (R+C netlists,
-2.5-6 min a deck). `reports/benchmark.md` (`make bench`) sets the study's time beside raw ngspice on the
-same decks.
+What `make run` spends its half hour on (deck-seconds of one run): op-amp benches at 45 corners and the
+short-form pre/post-layout decks 20 %, the differential sampler 25 %, the Monte Carlo over the table 19 %,
+the hold path and the flip-around hold 31 % (the three extracted flip-around decks take 650-750 s each).
+Every flow step ends with a line giving its decks' summed seconds, the floor they set on the workers and
+the wall time (`fullrate/sim.py` load_line); `reports/benchmark.md` (`make bench`) sets the study's time
+beside raw ngspice on the same decks.
 
 `make run` exits non-zero while the list of figures not yet met (`reports/unmet.yaml`) holds a row:
 the study's answer is then "not signed off", and a script that runs it must see that. It writes every
