@@ -574,7 +574,10 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
     lv = float(dc["l_vcn"])
     wv = cvcn / (cox * lv)
 
-    dv["M1"] = dv["M2"] = mos(w1, L1, nf=4 * max(1, math.ceil(w1 / FINGER_MAX / 4)))
+    # design.c.w_finger_input (default FINGER_MAX): the pair's widest finger, in fours as (a), (b): narrower
+    # units, shorter n4/n5/tail tracks along the pair's rows (the first-stage wiring, design-log 33c)
+    fmax1 = float(dc.get("w_finger_input", FINGER_MAX))
+    dv["M1"] = dv["M2"] = mos(w1, L1, nf=4 * max(1, math.ceil(w1 / fmax1 / 4)))
     if dc.get("pair_nwell", "tail") == "vdd":
         # n-well on VDD: Vsb = VDD - V(tail) raises |Vth1| most where the tail sits lowest (fast PMOS,
         # hot), which lifts the tail and M1's Vsd there (gain and window low end at fs/125)
@@ -629,8 +632,8 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
         r = ix / h["i_unit"]
         b1, b4 = dv["MB1"], dv["MB4"]
         dv["MKN"] = mos(r * b1["w"], b1["l"], nf=max(1, math.ceil(r * b1["w"] / FINGER_MAX - 1e-9)))
-        # MKP in fours of fingers up to KEEPER_FINGER_MAX: the layout puts it in two 4-finger units stacked
-        # beside the pair, in the ~17 um the pair leaves below the pmos group's width (area row)
+        # MKP in fours of fingers up to KEEPER_FINGER_MAX: the layout puts it beside the pair (one 8-finger unit
+        # since design-log 33c: one n5 channel), in the width the pair leaves below the pmos group's (area row)
         dv["MKP"] = mos(r * b4["w"], b4["l"], nf=4 * max(1, math.ceil(r * b4["w"] / KEEPER_FINGER_MAX / 4 - 1e-9)))
         h.update(c_ix=ix, c_ix_units=r, c_icc_slew=cc * i_out / (cl + cc))
     dv["CC"] = mim(cc)

@@ -38,9 +38,10 @@ OPTIONAL_DESIGN_KEYS = {"l_mirror", "l_source", "l_input", "l_m6", "l_rz", "w_fi
                         "nmos_stage", "pair_nwell", "vcm_bench", "c"}
 # design.c: the choices of the indirect-compensated variant (fullrate/sizing.py size_c)
 C_KEYS = {"vdsat_input", "l_input", "vdsat_mirror", "l_mirror", "l_cascode", "k_shelf", "l6", "gbw_design", "k_vcn", "l_vcn"}
-# design.c, optional: bench common mode, the pair's n-well, the stage NMOS model, the PMOS sources' length
+# design.c, optional: bench common mode, the pair's n-well, the stage NMOS model, the PMOS sources' length;
+# w_finger_input, the pair's widest finger (default sizing.FINGER_MAX)
 C_OPTIONAL = {"vcm_bench", "pair_nwell", "nmos_stage", "l_source", "vov_vcn", "k_slew", "l_bias_mirror",
-              "power_budget", "l_bias_nmos"}
+              "power_budget", "l_bias_nmos", "w_finger_input"}
 
 
 class SpecError(ValueError):
@@ -225,7 +226,7 @@ def _check_design(s: dict, d: dict, where: str) -> None:
         _keys(d["c"], C_KEYS | C_OPTIONAL, "design.c")
         for k in sorted(C_KEYS):
             _num(_need(d["c"], k, "design.c"), f"design.c.{k}", positive=True)
-        for k in ("l_source", "vov_vcn", "k_slew", "l_bias_mirror", "power_budget", "l_bias_nmos"):
+        for k in ("l_source", "vov_vcn", "k_slew", "l_bias_mirror", "power_budget", "l_bias_nmos", "w_finger_input"):
             if k in d["c"]:
                 _num(d["c"][k], f"design.c.{k}", positive=True)
         if "pair_nwell" in d["c"] and d["c"]["pair_nwell"] not in ("vdd", "tail"):

@@ -198,6 +198,9 @@ design:
                          # (GBW, slew) and the corner spread of the current, as (a), (b) (design-log 23)
     power_budget: 0.73e-3  # W at 1.8 V: the long bias mirror's copies run 13 % above i_unit and the keeper adds a leg;
                          # worst corner fs/125/1.98 588 uA (design-log 23)
+    w_finger_input: 10   # um, the pair's widest finger: 16 fingers of 7.9 um instead of 28 of 4.5 um; half-width units,
+                         # shorter n5/n4/tail tracks (extracted 51/38/46 -> 35/30/32 fF with layout/opamp_c.yaml),
+                         # post-layout PM at ss/125/1.62 62.4 -> 65.5 deg; fs/125/1.62 gain +2.4 dB (design-log 33c)
     vcm_bench: 0.57      # V, (c)'s benches' common mode, one value for every corner: fs/125/1.62 gain falls
                          # ~3.4 dB per -50 mV, the cold 1.62 V rising step needs it low (design-log session 4)
   vcm_bench: 0.60        # V, op-amp benches' common mode, one value for every corner: the 45-corner windows of

@@ -257,3 +257,65 @@ def test_bias_nmos_length_planted_faults(sized_bias_nmos):
     # the sizing without the key leaves MB1 at design.l_bias: the check fails on it
     with pytest.raises(AssertionError):
         check_bias_nmos(s, ref, ref)
+
+
+def check_pair_fingers(s, sz, ref):
+    """design.c.w_finger_input (design-log 33c): M1/M2 in fours of fingers no wider than the key, wider than
+    the default FINGER_MAX (the key acts), the pair's total W and L as without the key (same gm/Id, offset
+    area); every other device of (c) unchanged."""
+    wmax = float(s["design"]["c"]["w_finger_input"])
+    m1, r1 = sz["devices"]["M1"], ref["devices"]["M1"]
+    assert sz["devices"]["M2"] == m1
+    assert m1["nf"] % 4 == 0 and m1["w"] / m1["nf"] <= wmax + 1e-9
+    assert m1["w"] / m1["nf"] > sizing.FINGER_MAX
+    assert m1["w"] == approx(r1["w"], rel=2e-3) and m1["l"] == r1["l"]
+    for k, v in ref["devices"].items():
+        if k not in ("M1", "M2"):
+            assert sz["devices"][k] == v, k
+
+
+@pytest.fixture(scope="module")
+def sized_pair_fingers():
+    s = S.load()
+    assert "w_finger_input" in s["design"]["c"]      # the committed spec carries it
+    dev = devices.characterise(s, only_tt=True, quiet=True)
+    raw = {k: v for k, v in s.items() if not k.startswith("_")}
+    nok = copy.deepcopy(raw)
+    nok["design"]["c"].pop("w_finger_input")
+    nok = S.validate(nok)
+    return s, sizing.size_opamp(s, dev, "c"), sizing.size_opamp(nok, dev, "c")
+
+
+def test_pair_finger_width_c(sized_pair_fingers):
+    check_pair_fingers(*sized_pair_fingers)
+
+
+def test_pair_finger_width_c_planted_faults(sized_pair_fingers):
+    s, sz, ref = sized_pair_fingers
+    # the sizing without the key (28 fingers of 4.5 um) is caught
+    with pytest.raises(AssertionError):
+        check_pair_fingers(s, ref, ref)
+    # fingers wider than the key are caught
+    bad = copy.deepcopy(sz)
+    bad["devices"]["M1"]["nf"] = 8
+    with pytest.raises(AssertionError):
+        check_pair_fingers(s, bad, ref)
+    # a finger count out of fours (the 2x2 common centroid) is caught
+    bad = copy.deepcopy(sz)
+    bad["devices"]["M1"]["nf"] = 18
+    bad["devices"]["M2"] = bad["devices"]["M1"]
+    with pytest.raises(AssertionError):
+        check_pair_fingers(s, bad, ref)
+    # a key that also moved another device is caught
+    bad = copy.deepcopy(sz)
+    bad["devices"]["M6"] = dict(bad["devices"]["M6"], nf=bad["devices"]["M6"]["nf"] * 2)
+    with pytest.raises(AssertionError):
+        check_pair_fingers(s, bad, ref)
+    # a zero or negative finger width is refused by the spec check
+    raw = {k: v for k, v in s.items() if not k.startswith("_")}
+    for v in (0, -10):
+        b = copy.deepcopy(raw)
+        b["design"]["c"]["w_finger_input"] = v
+        with pytest.raises(S.SpecError) as e:
+            S.validate(b)
+        assert "design.c.w_finger_input" in str(e.value)

@@ -797,6 +797,127 @@ byte-identical to those of the commit before (python -m fullrate design, diff).
   extraction was stopped unfinished (the machine was shared with the full study), so its post-layout settling is
   not known.
 
+### Session 5, continued: (c)'s post-layout settling at ss/125/1.62 (issue 16, 31c-34c)
+Method: the extracted netlist of `python -m fullrate layout --topologies c` (R and C); copies of it with the top-level
+(wiring) capacitors of one net, one net pair or a group of nets removed, or with one experimental element added
+(never in the cell); the project's loopgain and step benches on each copy through fullrate.check.measure at
+ss/125/1.62 (or the three short corners), FULLRATE_JOBS=4; rising-edge waveforms of the same step deck (80-120 ns,
+v(out) and the internal nodes) for the shape of the error. Extracted net names mapped to the schematic's through the
+unit instances' pins (drivers under build/exp, not committed). Start: the committed layout (section 26), PM 62.44 deg,
+settle 21.88 ns at ss/125/1.62 (reproduced).
+
+### 31c. Where the settling time goes: a slow tail after the ringing, and the first-stage wiring
+The error band is 0.5 mV (0.1 % of the 0.5 V step). Rising edge at ss/125/1.62, error v(out) - v(final) at 36 / 40 /
+44 / 50 ns (step at 20 ns): pre-layout -0.66 / -0.10 / -0.09 / -0.03 mV, extracted -0.39 / -0.63 / -0.43 / -0.18 mV.
+The ringing is over by ~38 ns in both; after the extraction a slow tail of ~0.6 mV (decaying over ~10 ns) crosses
+the band at 41.9 ns. The bias nodes move 4x more than pre-layout and recover over ~40 ns (beta multiplier): at
+40 ns vbp +2.93 mV (pre +0.71), vbn -3.07 (-0.74), vcn -5.66 (-1.49), nrb -1.58 (-0.38).
+Cause of the bias kick, measured: the extracted out-vbp capacitance is 41.3 fF, 9.4 fF of wiring and ~32 fF inside
+M7's kit cells (gate poly to drain contact stripe, 0.27 fF per finger edge, 6 drain edges x 20 units; tail-vbp 11.9
+fF the same way in M3). Pre-layout netlist plus 32 / 41 fF from out to vbp: vbp +2.24 / +2.67 mV at 40 ns, error at
+40 ns -0.24 / -0.31 mV (pre -0.10). Which copy of vbp carries it to the output (pre-layout + 41 fF, one gate at a
+time on an ideal source at its operating value): MB8 (vcn's source) fixed: -0.05 mV; MKP fixed: -1.30; MKN fixed:
++0.52. The two keeper halves' kicks nearly cancel; vcn (MB8 -> MB9 diode, Vov9 ~0.41 V) carries the rest.
+Extracted capacitors removed from a copy of the committed layout's netlist, ss/125/1.62 (PM deg / settle ns; with
+all: 62.44 / 21.88):
+| removed (top-level wiring) | PM | settle |
+|---|---|---|
+| n5 (56 fF) | 65.77 | 22.55 |
+| n4 (33 fF) | 64.39 | 21.65 |
+| tail (49 fF) | 63.60 | 21.08 |
+| out (170 fF) | 63.94 | 20.92 |
+| nc / n4s | 62.21 / 62.42 | 21.53 / 21.83 |
+| vbp / vbn / vcn / nrb / su | 62.71 / 62.85 / 62.70 / 62.55 / 62.47 | 21.48 / 21.93 / 21.37 / 21.64 / 21.82 |
+| n4-n5 pair / n5-tail pair / out-vbp pair | 63.83 / 62.52 / 62.62 | 21.62 / 21.54 / 21.58 |
+| every signal-to-bias pair (out, nc, n5, n4, n4s, tail, inp, inn to vbp, vbn, nrb, su, vcn) | 63.46 | 20.90 |
+| those bias pairs, n4-n5 and n5-tail together | 64.77 | 20.69 |
+On the layout of 32c (track order): every top-level capacitor removed (device cells' own kept) 68.0 / 18.54; every
+extracted capacitor removed (R only) 70.1 / 16.31 (pre-layout 16.1); the first-stage group (n5, n4, nc, n4s, tail)
+66.88 / 19.68; the bias group (vbp, vbn, vcn, nrb, su) 64.29 / 20.75; inp/inn 64.12 / 21.26; out 65.16 / 20.53; M7's
+cell-internal out-vbp coupling (1.6 fF per unit) 64.48 / 20.64. So the 5.4 ns the extraction adds is spread: ~3 ns
+from the wiring (the first stage's the largest share, then out, then the bias nets), ~2 ns from the device cells.
+n5 alone is not a settling lever: removing its wiring buys 3.3 deg of PM and lengthens the settling (the tail is
+crossed on a later ringing peak), as the keeper-current and MB9 experiments of section 25 were not monotonic.
+
+### 32c. Layout-only levers (netlist of section 26; every one DRC 0 Magic and KLayout, LVS match, 14778.3 um2 unless named)
+| variant | n5 / n4 / tail fF | PM ss125 deg | settle ss125 ns |
+|---|---|---|---|
+| committed (alphabetical tracks) | 56.3 / 32.6 / 49.1 | 62.44 | 21.88 |
+| t1 `track_order: [n5, tail, vss, n4, nc, n4s]` (as (b)) | 51.0 / 39.2 / 45.5 | 63.09 | 21.71 |
+| t3 `track_order: [n5, tail, out, vdd, vss, n4, vcn]` | 50.9 / 37.7 / 45.9 | 63.88 | 21.53 |
+| t5 `track_order: [vcn, out, vdd]` (pair channels alphabetical) | 56.3 / 32.6 / 52.8 | 62.70 | 21.74 |
+| t2: MKP inside the pair's rows (no keeper group) | 39.5 / 42.4 / 53.2 | - | - (15813 um2: MKP's 9.3 um fingers make the pair's rows taller) |
+t3 puts n5 nearest the pair's rows and vdd between tail and n4, vdd between tail and vcn under the M3 row and between
+out and vbn/vbp under the M7 rows: n4-n5 10.8 -> 4.5 fF, vcn-tail 3.9 -> 0, out-vbn 6.0 -> 0, vcn-vbp 9.6 -> 5.5. Full
+post-layout short form of t3 (`python -m fullrate layout --topologies c`): PM 67.4 / 63.9 / 69.5 deg (tt / ss125 /
+ff-40; committed 66.0 / 62.4 / 68.1), settle 19.0 / 21.5 / 17.0 ns (19.3 / 21.9 / 17.1), GBW 122.0 / 108.6 / 143.0 MHz
+(122.5 / 109.0 / 143.4), slew 95.3 / 96.2 / 94.8 V/us (95.4 / 96.2 / 94.9), the rest unchanged: better PM and
+settling, 0.4 MHz less GBW (the coupling it removes lifted the loop gain near the crossing). Kept in 33c.
+Not kept, measured: the kit generator's diffusion contact coverage (`diffcov` 50 and 25 on M7 and M3 units, a
+placement-key experiment in fullrate/layout.py, reverted): gate-to-contact coupling per finger edge 0.277 -> 0.274 fF,
+the coupling sits on the li/metal1 stripe's full height, not the contacts. A PMOS MOS capacitor on vbp (experiment in
+the extracted netlist, 20 x 10 / 40 x 10 um, ~1.5 / 3 pF): 21.36 / 21.21 ns (t3 21.53), area for no pass. An extra
+MOS capacitor on vcn (1x / 2x MCV): 22.26 / 22.01 ns (the tail is spread, not smaller).
+
+### 33c. The pair's finger width for (c) (design.c.w_finger_input 10; sizing.size_c), MS1 and MKP beside the pair
+As (b) (section 32): the pair's fingers up to 10 um in fours, 16 fingers of 7.88 um instead of 28 of 4.5 um (W 126.1
+against 126.0 um, L 1.25 um; no other device of (c) moves: tests/test_opamp_c_keeper.py test_pair_finger_width_c,
+planted faults: the sizing without the key, fingers wider than the key, a count out of fours, another device moved,
+a zero or negative key). The pair's units are half as wide, so are the n4, n5 and tail tracks along its rows. With
+section 26's placement and t3's track order the pair's shelf grew 6.7 um: 15390.9 um2 (> 15000). Then:
+- the start-up pull-up MS1 (L 20 um, body vdd) out of a third row inside the pair's ring into the keeper group
+  beside the pair (vdd ring), which the narrower pair leaves room for: 14997.6 um2; PM / settle at ss/125/1.62
+  65.11 deg / 20.99 ns; tt 68.62 / 18.56, ff/-40/1.98 70.63 / 16.62; GBW 126.9 / 113.1 / 148.8 MHz;
+- MKP as one 8-finger unit instead of two stacked 4-finger units (one n5 channel, one metal4 bridge over the pair;
+  the keeper group is then lower than the pair): **14672.3 um2** (box -16.7 .. 73.92 x 0 .. 161.91 um; committed
+  14778.3), kept. Extracted wiring against t3: n5 50.9 -> 35.3 fF, n4 37.7 -> 29.8, tail 45.9 -> 31.7, nc 29.7
+  (unchanged), out 173.8 -> 172.5. Loop gain and step (PM deg / settle ns / GBW MHz): tt 68.99 / 18.35 / 126.7,
+  ss/125/1.62 65.50 / 20.76 / 113.0, ff/-40/1.98 71.00 / 16.45 / 148.7.
+Also tried: track order [vcn, n5, out, vdd, tail, vss, n4] (vdd between n5 and tail on the pair's rows) on the
+14997.6 um2 layout: 64.31 deg / 21.10 ns at ss/125/1.62 (65.11 / 20.99), not kept.
+Capacitors removed from the 14997.6 um2 layout's extracted netlist at ss/125/1.62 (PM / settle; with all 65.11 /
+20.99): n5 67.50 / 21.89, n4 65.97 / 20.96, tail 65.74 / 20.66, nc 64.72 / 20.64, out 66.43 / 19.99, the first-stage
+group 67.71 / 19.39. What is left is spread again: no single net's wiring takes the row under 20 ns with margin;
+out's ~173 fF (105 fF to vss, 43 to vdd: its trunk spans the cell from M6 and Cc at the bottom to M7 at the top) is
+the largest single share, and the bias kick through M7's own cells (31c) is not a wiring term.
+
+### 34c. Result at design.c.w_finger_input 10 with the placement of 33c (kept)
+45 corners, pre-layout (fullrate.check.run on (c) alone, every bench, 64-sample offset MC; 361 rows in 343 s,
+FULLRATE_JOBS=4): 9/9 at every corner. Worst corner of each row, limit in brackets (section 26 in parentheses):
+DC gain 62.73 dB fs/125/1.62 [>= 60] (60.38: the wider fingers' kit-model gain, as (b) in 32); GBW 116.4 MHz
+sf/125/1.62 [>= 100] (111.2); PM 70.48 deg ff/125/1.62 [>= 60] (69.5); out range 1.031 V fs/125/1.62 [>= 1]
+(1.028); slew 86.6 V/us sf/-40/1.62 [>= 50] (86.9); settle 17.18 ns fs/125/1.62 [<= 20] (17.5); offset sigma 1.828
+mV tt [<= 2] (1.854); current 590.3 uA fs/125/1.98 [<= 600] (590.4); area: the layout's 0.01467 mm2 [<= 0.015]
+(the driver's table row took the 14997.6 um2 box of the intermediate layout, 0.0150, also a pass).
+Monte Carlo over that table (fullrate.montecarlo.run, 64 samples, `_mm`; the plan picked tt, fs/125/1.62 (gain,
+settle), sf/125/1.62 (GBW), ff/125/1.62 (PM), sf/-40/1.62 (slew)); 3-sigma values: DC gain 68.04 / 62.41 / 66.99 /
+65.59 / 67.53 dB; GBW 121.0 / 110.9 / 109.1 / 111.8 / 106.5 MHz; PM 73.44 / 69.90 / 70.00 / 69.53 / 75.75 deg; slew
+98.8 / 106.1 / 99.3 / 105.1 / 70.1 V/us; settle 17.24 / 18.01 / 16.77 / 15.79 / 18.03 ns: 25/25 pass. Offset sigma
+1.828 / 1.867 / 1.850 / 1.837 / 1.906 mV, 95 % upper ends 2.214 / 2.262 / 2.241 / 2.225 / 2.309 mV: FAIL (limit 2;
+section 26: 2.245 - 2.332), the open row of sections 24-30, unchanged in kind.
+Layout (`python -m fullrate layout --topologies c`): 14672.3 um2 (<= 15000; was 14778.3), Magic DRC 0, KLayout DRC 0
+(feol, beol, offgrid), netgen LVS match, guard rings pass, extraction done.
+Post-layout short form, tt / ss/125/1.62 / ff/-40/1.98 (section 26 in parentheses): PM 69.0 / 65.5 / 71.0 deg (66.0 /
+62.4 / 68.1); GBW 126.7 / 113.0 / 148.7 MHz (122.5 / 109.0 / 143.4); gain 68.1 / 67.1 / 68.7 dB (67.9 / 66.5 / 68.5);
+out range 1.31 / 1.07 / 1.54 V (same); slew 95.8 / 96.8 / 95.4 V/us (95.4 / 96.2 / 94.9); settle 18.4 / **20.8** /
+16.5 ns (19.3 / 21.9 / 17.1); current 483.9 / 512.7 / 473.7 uA (484.1 / 513.0 / 473.8); area 0.0147 mm2 (0.0148);
+offset sigma (24 samples) 1.70 mV (1.50). The offset figure is the one that reads worse; the same offset MC on both
+extracted netlists at 64 samples: 1.635 mV (this layout) against 1.671 mV (section 26's), and pre-layout at 64
+samples 1.828 against 1.854: the 24-sample draw differs because the extracted pair is other instances (16 finger
+devices a side instead of 28, each drawn on its own), not a worse offset. 8/9 rows; settle at ss/125/1.62 FAIL, 0.76 ns over.
+(a) and (b): netlists byte-identical but for the spec hash in the header (python -m fullrate design, diff); no
+change to fullrate/layout.py.
+Still red, measured reason: the post-layout settling at ss/125/1.62 (20.8 ns against 20). The rising edge's error
+after the ringing is a slow tail of ~0.5 mV that comes from the bias network (31c): the output's step couples into
+vbp through M7's own cells (~32 fF, 1.6 fF per unit, the gate-to-drain-stripe fringe of the kit device at W 29.3 um
+x 20 units) and the wiring (9 fF), and vcn (MB8 -> MB9) carries the disturbance to the output. The wiring that is
+left costs ~2 ns spread over out, the first-stage nets and the bias nets (strips of 31c, 33c), none alone enough.
+Levers not taken here, for a next step: vcn from a source that does not follow vbp's transient (measured: MB8's
+gate on an ideal copy of vbp removes the tail pre-layout, -0.31 -> -0.05 mV at 40 ns), a lower vov_vcn (section 25:
+18.2 ns post-layout at 0.30 V but gain 59.77 dB at fs/125/1.62 then; the wider pair now gives 2.35 dB more gain
+there, so 0.30 - 0.35 V may now hold the gain row: not measured), and out's trunk (its 173 fF, 19.99 ns with it
+removed).
+
 ## Session 3 (2026-12-16): speed of the study (issue 13)
 
 ### 18. Model entry point (build/models/sky130_continuous.lib)
