@@ -918,6 +918,14 @@ gate on an ideal copy of vbp removes the tail pre-layout, -0.31 -> -0.05 mV at 4
 there, so 0.30 - 0.35 V may now hold the gain row: not measured), and out's trunk (its 173 fF, 19.99 ns with it
 removed).
 
+### 35c. vov_vcn on the kept layout (screening, not kept)
+design.c.vov_vcn (MB9's overdrive; default vov4 + vdsat_mirror + 0.15 = 0.426 V) at 0.30 and 0.33 V with w_finger_input
+10, the placement of 33c (MB9 1.12 / 0.95 um wide; 14672.3 um2, DRC 0 / 0, LVS match), extracted loop gain and step
+(PM deg / settle ns at tt, ss/125/1.62, ff/-40/1.98): 0.30: 63.86 / 18.34, 60.85 / 20.43, 65.50 / 15.61; 0.33: 66.68 /
+18.49, 63.63 / 20.62, 68.50 / 16.65 (kept 0.426: 69.0 / 18.4, 65.5 / 20.8, 71.0 / 16.5). A lower vcn shortens the tail
+of 31c by ~0.3 ns at ss/125/1.62 for 2 - 5 deg of PM: not the lever that closes the row; not run through the 45
+corners.
+
 ## Session 3 (2026-12-16): speed of the study (issue 13)
 
 ### 18. Model entry point (build/models/sky130_continuous.lib)
