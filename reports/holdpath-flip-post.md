@@ -12,13 +12,13 @@ Layout (Magic, the kit's generators; th_flip and the op-amp built and verified o
 | th_flip | 12943.3 | 0 | 0 | match | pass | ok |
 | frontend_flip | 39791.2 | 0 | 0 | match | (in cells) | ok |
 
-Post-layout: the extracted frontend_flip (Magic R and C extraction of the assembly) in the same flipfft bench through a pin-order adapter (build/flip/post/flip_post.spice); pre-layout: the very netlists the layout was checked against. Layout status: **clean**. Wall time per deck (shared machine): pre 20.7 s, 18.9 s, 21.2 s; post 217.8 s, 193.6 s, 238.6 s.
+Post-layout: the extracted frontend_flip (Magic R and C extraction of the assembly) in the same flipfft bench through a pin-order adapter (build/flip/post/flip_post.spice); pre-layout: the very netlists the layout was checked against. Layout status: **clean**. Wall time per deck (shared machine): pre 12.3 s, 12.4 s, 13.5 s; post 172.1 s, 155.9 s, 188.6 s.
 
 | corner | SNDR pre dB | SNDR post dB | limit dB | brief dB | pass (post) | SFDR post dB | THD post dB |
 |---|---|---|---|---|---|---|---|
-| ff_m40C_1p98V | 68.0 | 53.2 | 54 | 54 | FAIL | 54.0 | -53.2 |
-| ss_125C_1p62V | 47.7 | 28.8 | 54 | 54 | FAIL | 30.8 | -28.8 |
-| tt_27C_1p80V | 67.2 | 55.4 | 54 | 54 | pass | 57.4 | -55.4 |
+| ff_m40C_1p98V | 68.1 | 53.1 | 54 | 54 | FAIL | 54.0 | -53.1 |
+| ss_125C_1p62V | 47.7 | 28.8 | 54 | 54 | FAIL | 30.9 | -28.8 |
+| tt_27C_1p80V | 66.9 | 55.5 | 54 | 54 | pass | 57.5 | -55.6 |
 
 **1 of 3 corners meet 54 dB after layout.**
 Worst corner (post-layout): ss_125C_1p62V at 28.8 dB.

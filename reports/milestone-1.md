@@ -1,6 +1,6 @@
 # Milestone 1: the limit review
 
-> provenance: git 5056709285c8 (dirty tree); spec 94307f16a721094a; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git 7d49d079fc97 (dirty tree); spec 48f90c87d870e0be; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
 Each row of the brief's starting table, the coded hand analysis's prediction for each topology (tt 27 C device data from ngspice, `fullrate/design.py` + `fullrate/sizing.py`), and the limit. A limit differs from the brief only where the spec's `revised:` gives the engineering reason; after this milestone the table is fixed.
 
@@ -75,4 +75,4 @@ The hold signal spans 0.30 .. 1.10 V (vcm 0.7 V, 0.8 Vpp). It does NOT fit the h
 
 - opamp_a: supply 432.6 uA; input device M1 50.5 uA vs hand 53.1 (-5 %); second stage M6 300.6 uA vs hand 288.5 (+4 %); tail M3 100.9 uA vs hand 106.3 (-5 %); bias leg MB1 15.2 uA vs hand 15.2 (-0 %)
 - opamp_b: supply 446.5 uA; input device M1 50.4 uA vs hand 53.1 (-5 %); second stage M6 300.6 uA vs hand 288.5 (+4 %); tail M3 100.7 uA vs hand 106.3 (-5 %); bias leg MB1 15.2 uA vs hand 15.2 (-0 %)
-- opamp_c: supply 475.1 uA; input device M1 44.3 uA vs hand 40.6 (+9 %); second stage M6 331.8 uA vs hand 270.4 (+23 %); tail M3 88.2 uA vs hand 81.1 (+9 %); bias leg MB1 13.5 uA vs hand 13.5 (-0 %)
+- opamp_c: supply 474.9 uA; input device M1 44.2 uA vs hand 40.6 (+9 %); second stage M6 331.8 uA vs hand 270.4 (+23 %); tail M3 88.0 uA vs hand 81.1 (+8 %); bias leg MB1 13.5 uA vs hand 13.5 (-0 %)

@@ -1,6 +1,6 @@
 # Operating point at tt, 27 C, 1.8 V (unity-gain follower, vcm = 0.7 V)
 
-> provenance: git 5056709285c8 (dirty tree); spec 94307f16a721094a; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git 7d49d079fc97 (dirty tree); spec 48f90c87d870e0be; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
 Region: off = more than 50 mV below Vth; triode = |Vds| < model Vdsat; else sat.
 
@@ -66,13 +66,13 @@ Supply current (amplifier and bias): 446.5 uA
 
 ## opamp_c: all devices as designed
 
-Supply current (amplifier and bias): 475.1 uA
+Supply current (amplifier and bias): 474.9 uA
 
 | branch | simulated uA | hand uA | error |
 |---|---|---|---|
-| input device M1 | 44.32 | 40.56 | +9.3 % |
+| input device M1 | 44.22 | 40.56 | +9.0 % |
 | second stage M6 | 331.83 | 270.37 | +22.7 % |
-| tail M3 | 88.16 | 81.11 | +8.7 % |
+| tail M3 | 87.96 | 81.11 | +8.4 % |
 | bias leg MB1 | 13.51 | 13.52 | -0.0 % |
 
 | device | Id uA | Vgs | Vds | Vth | Vdsat | gm uS | region | designed |
@@ -84,13 +84,13 @@ Supply current (amplifier and bias): 475.1 uA
 | MS1 | 1.13 | 1.799 | 1.742 | 0.422 | 1.061 | 1.6 | sat | sat |
 | MS2 | 1.13 | 0.717 | 0.056 | 0.615 | 0.136 | 10.7 | triode | triode |
 | MS3 | 0.00 | -0.662 | 0.508 | 0.758 | 0.046 | 0.0 | off | off |
-| M3 | 88.16 | 0.574 | 0.440 | 0.444 | 0.139 | 992.8 | sat | sat |
-| M1 | 44.32 | 0.660 | 0.736 | 0.560 | 0.125 | 555.3 | sat | sat |
-| M2 | 43.84 | 0.660 | 0.737 | 0.560 | 0.125 | 550.9 | sat | sat |
-| M4 | 44.32 | 0.623 | 0.247 | 0.467 | 0.146 | 486.1 | sat | sat |
-| M5 | 44.39 | 0.623 | 0.253 | 0.467 | 0.146 | 487.3 | sat | sat |
-| M4C | 44.32 | 0.814 | 0.375 | 0.703 | 0.122 | 584.7 | sat | sat |
-| M5C | 55.60 | 0.808 | 0.369 | 0.701 | 0.119 | 744.2 | sat | sat |
+| M3 | 87.96 | 0.574 | 0.431 | 0.444 | 0.139 | 990.8 | sat | sat |
+| M1 | 44.22 | 0.670 | 0.746 | 0.583 | 0.127 | 573.2 | sat | sat |
+| M2 | 43.74 | 0.669 | 0.746 | 0.583 | 0.127 | 568.5 | sat | sat |
+| M4 | 44.22 | 0.623 | 0.247 | 0.467 | 0.146 | 485.5 | sat | sat |
+| M5 | 44.28 | 0.623 | 0.253 | 0.467 | 0.146 | 486.7 | sat | sat |
+| M4C | 44.22 | 0.813 | 0.375 | 0.703 | 0.122 | 583.8 | sat | sat |
+| M5C | 55.50 | 0.808 | 0.368 | 0.701 | 0.119 | 743.3 | sat | sat |
 | MB8 | 15.61 | 0.574 | 0.738 | 0.444 | 0.139 | 173.1 | sat | sat |
 | MB9 | 15.61 | 1.060 | 1.058 | 0.603 | 0.361 | 61.0 | sat | sat |
 | MCV | 0.00 | 1.061 | 0.000 | 0.529 | 0.442 | 0.0 | triode | triode |
