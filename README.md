@@ -20,7 +20,7 @@ the limit for every row but the sampler's added rows):
 - **opamp_b** (signed off, the central block): post-layout PM 61.9 deg at ss/125/1.62; Monte Carlo offset
   upper end 1.95 mV at sf/-40/1.62 (<= 2), settling 18.8 ns.
 - **opamp_c**: 9/9 rows at all 45 corners and every Monte Carlo row but one: offset sigma's 95 % upper
-  end 2.33 mV (<= 2; sigma 1.85 mV). After extraction settling at ss/125/1.62 is 21.9 ns (<= 20).
+  end 2.31 mV (<= 2; sigma 1.83 mV). After extraction settling at ss/125/1.62 is 20.8 ns (<= 20).
 - **Hold path** (bootstrap switch buffered by opamp_b, the table's row): fails at all 45 corners, 42.6 dB
   at tt, 22.5 dB worst (sf/-40/1.62); the transmission gate 27.1 at tt, 21.7 worst. The error budget
   (`reports/holdpath-budget.md`) names the terms: the follower's charge kicked back onto the 1 pF node
@@ -41,19 +41,19 @@ make run     # the full study at the default spec (creates .venv, installs requi
 make test    # the tests (same set-up, then pytest)
 ```
 
-Measured on this machine on 2026-12-16, with other engineers' simulations beside each run (load 8-14 on
-8 cores); the 2-core figures come from CI dry runs on a clean clone pinned with `taskset` to 2 cores
+Measured on this machine on 2026-12-16 (8 cores; `make run` alone on it, the others with other engineers'
+simulations beside them, load 8-14); the 2-core figures come from CI dry runs on a clean clone pinned with `taskset` to 2 cores
 (times include creating the venv there):
 
 | command | 8 cores | 2 cores |
 |---|---|---|
-| `make run` | 32 min 38 s (1.01x its deck floor of 1936 s) | not measured: its 15 500 deck-seconds put its floor near 2 h 10 min |
+| `make run` | 20 min 16 s (1.01x its deck floor of 1198 s) | not measured: its 9 600 deck-seconds put its floor near 80 min |
 | `make test` (259 tests, one pytest-xdist process per core) | 3 min 32 s | 303 s |
 | `make check` | 128 s (the benchmark's study pass, 4 workers) | 251 s |
 | `make quick` | 5 s | not measured |
 | `bash .ci/run` | not measured | 916 s (15.3 min) |
 
-What `make run` spends its half hour on (deck-seconds of one run): op-amp benches at 45 corners and the
+What `make run` spends its 20 minutes on (deck-seconds of one run): op-amp benches at 45 corners and the
 short-form pre/post-layout decks 20 %, the differential sampler 25 %, the Monte Carlo over the table 19 %,
 the hold path and the flip-around hold 31 % (the three extracted flip-around decks take 650-750 s each).
 Every flow step ends with a line giving its decks' summed seconds, the floor they set on the workers and

@@ -968,8 +968,9 @@ time. Measured on this machine (8 cores; other engineers' simulations beside it,
 |---|---|---|---|---|---|
 | `make run` at the session's start (377e2d3; no floor line yet) | — | — | — | 2318 s (38.6 min) | 150 min |
 | `make run` after the changes below (with (b)'s and (c)'s new sizings) | 2056 | 15 486 | 1 936 s | 1 957 s (32.6 min), 1.01x the floor | 185 min |
-So the orchestration of `make run` is within 1 % of its floor: its 32 minutes are the decks' own
-simulation time. Where the deck-seconds go (names in build/timings.json, one run): op-amp benches at 45
+| the same, alone on the machine (end of session, (c)'s layout of design-log 33c) | 2060 | 9 586 | 1 198 s | 1 216 s (20.3 min), 1.01x the floor | 157 min |
+So the orchestration of `make run` is within 1 % of its floor: its 20-30 minutes are the decks' own
+simulation time (the same decks take 1.6x the seconds with other simulations beside them). Where the deck-seconds go (names in build/timings.json, one run): op-amp benches at 45
 corners and the short-form pre/post decks 20 %, the sampler (45-corner FFT, CM-step Monte Carlo, kT/C,
 extracted FFT) 25 %, the Monte Carlo over the table (3 op-amps, 64 samples, 4-5 corners) 19 %, the hold
 path and the flip-around hold (schematic and extracted FFTs) 31 %, the hold-path budget 3 %. The three
@@ -987,7 +988,7 @@ Changes (figures unchanged: the same decks run, only when):
 - The short form no longer overwrites the full run's reports/figures/sampler.md.
 CI dry run on a clean clone pinned to 2 cores: 1560 s -> 916 s (tests 303, make check 251, central layout
 and post-layout 145, front ends 178, faults 39). Not reached (issue 13's targets): `make run` <= 5 min on 8
-cores needs the deck-seconds cut about 6.5x (the floor is 32 min); `make check` <= 2 min on 2 cores: its
+cores needs the deck-seconds cut about 4x (the floor is 20 min alone on the machine); `make check` <= 2 min on 2 cores: its
 own floor is about 4 min (the op-amp short form about 84 s, the sampler's short form 241 s, whose CM-step
 Monte Carlo and 256-sample kT/C decks are ~420 deck-seconds); CI <= 15 min on 2 cores: 15.3 min. Reaching
 them means simulating less (fewer corners or samples, shorter FFT decks), which the table's rules do not
