@@ -26,7 +26,7 @@ the limit for every row but the sampler's added rows):
   (`reports/holdpath-budget.md`) names the terms: the follower's charge kicked back onto the 1 pF node
   (tt, ss, ff) and its input window at the 1.62 V extremes.
 - **Flip-around hold** with opamp_b: 38 of 45 corners meet 54 dB, 44.0 dB worst (fs/125/1.62: the op-amp
-  follows vin in track and leaves its input window at 1.62 V); after extraction 55.4 dB at tt, 53.2 at
+  follows vin in track and leaves its input window at 1.62 V); after extraction 55.5 dB at tt, 53.1 at
   ff/-40/1.98, 28.8 at ss/125/1.62.
 - **Differential bottom-plate sampler**: both cells meet SNDR at all 45 corners; the device-rating row
   (an added row, <= 1.98 V) fails at the 15 corners with a 1.98 V supply (2.11 / 2.12 V).
