@@ -48,10 +48,10 @@ simulations beside them, load 8-14); the 2-core figures come from CI dry runs on
 | command | 8 cores | 2 cores |
 |---|---|---|
 | `make run` | 20 min 16 s (1.01x its deck floor of 1198 s) | not measured: its 9 600 deck-seconds put its floor near 80 min |
-| `make test` (259 tests, one pytest-xdist process per core) | 3 min 32 s | 303 s |
-| `make check` | 128 s (the benchmark's study pass, 4 workers) | 251 s |
+| `make test` (263 tests, one pytest-xdist process per core) | 3 min 32 s (252 tests, before the last merges) | 315 s |
+| `make check` | 128 s (the benchmark's study pass, 4 workers) | 222 s |
 | `make quick` | 5 s | not measured |
-| `bash .ci/run` | not measured | 916 s (15.3 min) |
+| `bash .ci/run` | not measured | 812 s (13.5 min; 916 s with other simulations beside it) |
 
 What `make run` spends its 20 minutes on (deck-seconds of one run): op-amp benches at 45 corners and the
 short-form pre/post-layout decks 20 %, the differential sampler 25 %, the Monte Carlo over the table 19 %,
