@@ -86,7 +86,7 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
 
     def sampler() -> int:
         return sampler_check(spec, all_corners(spec), short_corners(spec), "sampler (45 corners, post-layout at 3)",
-                             publish=True)
+                             to_reports=True)
 
     st = max(sim.side_by_side(opamps, hold_path, sampler))
     publish(spec)
@@ -137,13 +137,13 @@ def flip_check(spec: dict, args: list[str]) -> int:
                         "flip-around hold", time.time() - t0, summary_file=True)
 
 
-def sampler_check(spec: dict, corners: list[dict], post_corners, label: str, publish: bool = False) -> int:
+def sampler_check(spec: dict, corners: list[dict], post_corners, label: str, to_reports: bool = False) -> int:
     """The differential bottom-plate sampler (next release, first part) held to its rows."""
     import time
     from . import check, sampler
     t0 = time.time()
     log(f"{label}: differential sampler, {len(corners)} corners")
-    rows, failed = sampler.study(spec, corners, post_corners, label, publish=publish)
+    rows, failed = sampler.study(spec, corners, post_corners, label, publish=to_reports)
     return check.finish(spec, rows, failed, label, time.time() - t0, summary_file=True)
 
 
