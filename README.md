@@ -49,7 +49,7 @@ simulations beside them, load 8-14); the 2-core figures come from CI dry runs on
 |---|---|---|
 | `make run` | 20 min 16 s (1.01x its deck floor of 1198 s) | not measured: its 9 600 deck-seconds put its floor near 80 min |
 | `make test` (263 tests, one pytest-xdist process per core) | 3 min 32 s (252 tests, before the last merges) | 315 s |
-| `make check` | 128 s (the benchmark's study pass, 4 workers) | 222 s |
+| `make check` | 52 s (1.02x its floor: 403 deck-seconds) | 222 s (floor 202 s) |
 | `make quick` | 5 s | not measured |
 | `bash .ci/run` | not measured | 812 s (13.5 min; 916 s with other simulations beside it) |
 
