@@ -988,11 +988,12 @@ Changes (figures unchanged: the same decks run, only when):
 - The short form no longer overwrites the full run's reports/figures/sampler.md.
 CI dry run on a clean clone pinned to 2 cores: 1560 s -> 916 s with other simulations beside it (tests 303,
 make check 251, central layout and post-layout 145, front ends 178, faults 39), 812 s at the end of the
-session on a quieter machine (tests 315, make check 222, layout 116, front ends 134, faults 25). Not reached (issue 13's targets): `make run` <= 5 min on 8
+session (tests 315, make check 222, layout 116, front ends 134, faults 25) and 922 s in the last dry run
+(tests 326, make check 254): the run-to-run spread on this machine is about 15 %. Not reached (issue 13's targets): `make run` <= 5 min on 8
 cores needs the deck-seconds cut about 4x (the floor is 20 min alone on the machine); `make check` <= 2 min on 2 cores: its
 own floor is about 3.5 min (the op-amp short form about 84 s, the sampler's short form 212-241 s, whose
-CM-step Monte Carlo and 256-sample kT/C decks are ~420 deck-seconds). CI <= 15 min on 2 cores is met on a
-quiet machine (13.5 min) and missed by 16 s on a loaded one. Reaching
+CM-step Monte Carlo and 256-sample kT/C decks are ~420 deck-seconds). CI <= 15 min on 2 cores sits on the
+line: 13.5 to 15.4 min in three dry runs. Reaching
 them means simulating less (fewer corners or samples, shorter FFT decks), which the table's rules do not
 allow without an engineering reason.
 
