@@ -597,9 +597,8 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
         dv["M3"] = {**unit, "m": dv["M3"]["m"]}
         dv["M7"] = {**unit, "m": dv["M7"]["m"]}
         dv["MB3"] = dv["MB4"] = dict(unit)
-        rb, cal = calibrate_rb(spec, dv["MB1"], unit, h["rb_hand"], h["i_unit"])
-        dv["RB"] = res_high_po(rb)
-        h.update({f"c_{k}": v for k, v in cal.items()}, c_rb=rb)
+    # R_B is recalibrated once below, after every change of the beta multiplier's devices (MB1, MB3)
+    recal = any(k in dc for k in ("l_source", "l_bias_nmos", "l_bias_mirror"))
     unit = {k: v for k, v in dv["M3"].items() if k != "m"}
     if "l_bias_nmos" in dc:
         # the beta multiplier's NMOS MB1/MB2 at their own length, same W/L (R_B recalibrated below); MKN, a copy
@@ -610,10 +609,6 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
         wbn = b1["w"] * lbn / b1["l"]
         dv["MB1"] = mos(wbn, lbn, nf=max(b1.get("nf") or 1, math.ceil(wbn / FINGER_MAX - 1e-9)))
         dv["MB2"] = {**dv["MB1"], "m": dv["MB2"].get("m", 4)}
-        if "l_bias_mirror" not in dc:
-            rb, cal = calibrate_rb(spec, dv["MB1"], dv["MB3"], h["rb_hand"], h["i_unit"])
-            dv["RB"] = res_high_po(rb)
-            h.update({f"c_{k}": v for k, v in cal.items()}, c_rb=rb)
     if "l_bias_mirror" in dc:
         # the beta multiplier's PMOS mirror MB3/MB4 at its own length, W for the unit's Vsg (as size_opamp
         # for (a), (b), design-log issue 15, 23): its Vt mismatch sets the bias current's sigma, which every
@@ -623,9 +618,11 @@ def size_c(spec: dict, dev: dict, dv: dict, h: dict) -> None:
         swb = wsweep(spec, d["pmos"], lbm, h["i_unit"], sign=-1)
         wb = _w_for(swb, swb["vgs"], _at(swu, swu["vgs"], unit["w"]))
         dv["MB3"] = dv["MB4"] = mos(wb, lbm, nf=max(1, math.ceil(wb / SOURCE_FINGER_MAX - 1e-9)))
+        h.update(c_w_bias_mirror=wb)
+    if recal:
         rb, cal = calibrate_rb(spec, dv["MB1"], dv["MB3"], h["rb_hand"], h["i_unit"])
         dv["RB"] = res_high_po(rb)
-        h.update({f"c_{k}": v for k, v in cal.items()}, c_rb=rb, c_w_bias_mirror=wb)
+        h.update({f"c_{k}": v for k, v in cal.items()}, c_rb=rb)
     if ix > 0:
         # exact-ratio copies at the length of their reference (a copy across lengths moved 25 % between tt
         # and sf/-40, measured: design-log 22): MKN = (Ix/i_unit) x MB1 (vbn), MKP = (Ix/i_unit) x MB4 (vbp)
