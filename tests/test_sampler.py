@@ -185,3 +185,11 @@ def test_planted_publish_always_is_caught(monkeypatch, tmp_path):
     monkeypatch.setattr(SM, "study", lambda *a, **k: real(*a, **{**k, "publish": True}))   # planted
     SM.study({"montecarlo": {"short_samples": 2}, "corners": {"short": []}}, [], None, "short form")
     assert pub.exists()       # the first test's `not pub.exists()` would fail
+
+
+def test_noise_sizing_deck_gates_the_queue(sz):
+    """The .noise deck that sizes the FFT decks' trnoise starts before queued decks (sim.Job.gates);
+    its FFT deck does not."""
+    s, sizes = sz
+    assert sd.noise_job(s, sizes, "bootstrap", TT).gates
+    assert not sd.fft_job(s, sizes, "bootstrap", TT, tag="gatecheck")[0].gates

@@ -180,11 +180,6 @@ def test_planted_gate_ignored_is_caught(fresh, tmp_path, monkeypatch):
     assert order_with_gate(fresh, tmp_path, monkeypatch) == ["first", "l0", "l1", "l2", "g0"]
 
 
-def test_noise_sizing_decks_are_gates():
-    import inspect
-    from fullrate import sampler, trackhold
-    for mod in (trackhold, sampler):
-        assert "gates=True" in inspect.getsource(mod.noise_job)
 
 
 def _floor_case(tmp_path):

@@ -97,3 +97,12 @@ def test_bootstrap_cap_fault_lowers_sndr(sized):
     print(r)
     assert r["nominal"] >= r["limit"]
     assert r["fault"] < r["limit"]
+
+
+def test_noise_sizing_deck_gates_the_queue(sized):
+    """The .noise deck that sizes the hold path's trnoise starts before queued decks (sim.Job.gates);
+    its FFT deck does not."""
+    s, sz = sized
+    tt = {"process": "tt", "temp": 27.0, "vdd": 1.8}
+    assert th.noise_job(s, sz, "bootstrap", tt).gates
+    assert not th.fft_job(s, sz, "bootstrap", tt, tag="gatecheck")[0].gates
