@@ -317,12 +317,16 @@ def mc_table(block: str, csv_path: Path | None) -> tuple[list[str], list[str]]:
         L.append(f"| {r['corner']}{' (mc)' if r['section'] == 'mc' else ''} | {r['why']} | {r['figure']} | {u} | "
                  f"{fmt(num(r['mean']), u)} | {fmt(num(r['sigma']), u)} | {fmt(num(r['worst']), u)} | "
                  f"{what}{fmt(judged, u)} | {_op(r['direction'])} {r['limit']} | {'**FAIL**' if res == 'FAIL' else res} |")
-        if r["section"] == "mm" and not ok:
-            bad.append(f"- **FAIL** {block} Monte Carlo `{r['figure']}` at {r['corner']}: {what}"
-                       f"{fmt(judged, u)} {u} against {_op(r['direction'])} {r['limit']} ({r['n']}-sample mean "
-                       f"{fmt(num(r['mean']), u)}, sigma {fmt(num(r['sigma']), u)})" if not off else
-                       f"- **FAIL** {block} Monte Carlo `offset_sigma` at {r['corner']}: sigma {fmt(num(r['sigma']), u)} {u}, "
-                       f"upper end of its 95 % interval {fmt(judged, u)} {u} against {_op(r['direction'])} {r['limit']}")
+        if r["section"] != "mm" or ok:
+            continue
+        head = f"- **FAIL** {block} Monte Carlo `{r['figure']}` at {r['corner']}: "
+        lim = f"against {_op(r['direction'])} {r['limit']}"
+        if off:
+            bad.append(head + f"sigma {fmt(num(r['sigma']), u)} {u}, upper end of its 95 % interval "
+                       f"{fmt(judged, u)} {u} {lim}")
+        else:
+            bad.append(head + f"{what}{fmt(judged, u)} {u} {lim} ({r['n']}-sample mean "
+                       f"{fmt(num(r['mean']), u)}, sigma {fmt(num(r['sigma']), u)})")
     return L, bad
 
 
