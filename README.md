@@ -51,7 +51,7 @@ simulations beside them, load 8-14); the 2-core figures come from CI dry runs on
 | `make test` (263 tests, one pytest-xdist process per core) | 3 min 32 s (252 tests, before the last merges) | 315 s |
 | `make check` | 52 s (1.02x its floor: 403 deck-seconds) | 222 s (floor 202 s) |
 | `make quick` | 5 s | not measured |
-| `bash .ci/run` | not measured | 812-922 s (13.5-15.4 min) in three dry runs at the session's end |
+| `bash .ci/run` | not measured | 812-938 s (13.5-15.6 min) in four dry runs at the session's end |
 
 What `make run` spends its 20 minutes on (deck-seconds of one run): op-amp benches at 45 corners and the
 short-form pre/post-layout decks 20 %, the differential sampler 25 %, the Monte Carlo over the table 19 %,

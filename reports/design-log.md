@@ -993,7 +993,7 @@ session (tests 315, make check 222, layout 116, front ends 134, faults 25) and 9
 cores needs the deck-seconds cut about 4x (the floor is 20 min alone on the machine); `make check` <= 2 min on 2 cores: its
 own floor is about 3.5 min (the op-amp short form about 84 s, the sampler's short form 212-241 s, whose
 CM-step Monte Carlo and 256-sample kT/C decks are ~420 deck-seconds). CI <= 15 min on 2 cores sits on the
-line: 13.5 to 15.4 min in three dry runs. Reaching
+line: 13.5 to 15.6 min in four dry runs. Reaching
 them means simulating less (fewer corners or samples, shorter FFT decks), which the table's rules do not
 allow without an engineering reason.
 
