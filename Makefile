@@ -1,5 +1,5 @@
 # FullrateHoldStudy flow. `make run` = the full study at the default spec; `make test` = the tests.
-PY      ?= python3
+PY      ?= python3.11
 VENV    := .venv
 VPY     := $(VENV)/bin/python
 SPEC    ?= spec/frontend.yaml

@@ -25,7 +25,7 @@ def main(argv: list[str] | None = None) -> int:
             sim.check_tools()
         if a.step == "check-spec":
             print(f"spec ok: {a.spec_file} ({len(s['table'])} rows, {len(specmod.all_corners(s))} corners, seed {s['seed']}); "
-                  f"kit {sim.PDK_ROOT / 'sky130A'}; tools ngspice 45, magic 8.3, klayout 0.30, netgen, openvaf")
+                  f"kit {sim.PDK_ROOT / 'sky130A'}; tools ngspice 45, magic 8.3, klayout 0.30, netgen 1.5, openvaf")
             return 0
         if a.step in ("unmet", "release"):
             from . import unmet

@@ -46,8 +46,9 @@ TOOL_VERSIONS = {
     "ngspice": ([NGSPICE, "-v"], r"ngspice-(\d+)", "45"),
     "magic": (["magic", "--version"], r"^(\d+\.\d+)", "8.3"),
     "klayout": (["klayout", "-v"], r"KLayout (\d+\.\d+)", "0.30"),
+    "netgen": (["netgen", "-batch", "quit"], r"Netgen (\d+\.\d+)", "1.5"),
 }
-OTHER_TOOLS = ("netgen", "openvaf")
+OTHER_TOOLS = ("openvaf",)   # OpenVAF-reloaded prints no version: the tests compile models/opamp.va with it
 
 
 def check_kit() -> None:

@@ -78,19 +78,23 @@ row, ending in `release blocked: N rows not met`; CI prints the same at the end 
 
 ## Installing the tools on a fresh Debian machine
 
-The flow needs Python 3.11 (`python3`, with `venv`), ngspice 45, Magic 8.3, netgen, KLayout 0.30 and
-OpenVAF on the PATH, and the SKY130 kit at `$PDK_ROOT/sky130A` (default `/opt/pdk`).
-`python -m fullrate check-spec` checks the kit and each tool's major version and names what is wrong
-in one line (exit 2).
+The flow needs Python 3.11 (with `venv`), ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and OpenVAF on
+the PATH, and the SKY130 kit at `$PDK_ROOT/sky130A` (default `/opt/pdk`). `bash .ci/setup` (CI's first step,
+run by `.ci/run` under an empty HOME of its own) installs each Debian package below when it is absent, stops
+with one line naming a tool Debian does not serve, checks Python 3.11, creates `.venv`, and runs
+`python -m fullrate check-spec`, which checks the kit and each tool's major version and names what is wrong
+in one line (exit 2). `tests/test_ci_setup.py` holds this table and `.ci/setup` to the same packages and tools.
 
 | tool | how | note |
 |---|---|---|
+| make, git | `apt-get install make`, `apt-get install git` | |
+| Python 3.11 | `apt-get install python3.11`, `apt-get install python3.11-venv` | CI uses `/usr/bin/python3.11`; `make` takes `PY=...` for another 3.11 |
 | Python packages | `make` creates `.venv` and installs `requirements.txt` from PyPI | jinja2, numpy, scipy, pandas, matplotlib, pytest, PyYAML; pytest-xdist runs the tests one process per core |
 | KLayout 0.30 | `apt-get install klayout` (Debian 13 serves 0.30.x) | the kit's DRC deck runs in batch (`klayout -b`) |
-| netgen | `apt-get install netgen-lvs` serves 1.5.133; this study ran with 1.5.321 built from source (opencircuitdesign) | the kit's `sky130A_setup.tcl` is read by both |
+| netgen 1.5 | `apt-get install netgen-lvs` (serves 1.5.133); this study ran with 1.5.321 built from source (opencircuitdesign) | the kit's `sky130A_setup.tcl` is read by both |
 | ngspice 45 | built from source (Debian 13 serves 44.2, refused by the version check: the decks use ngspice 45 behaviour) | `./configure --with-x=no --enable-osdi && make && make install`; no `-march=native` |
 | Magic 8.3 | built from source (not served by Debian 13) | `./configure && make && make install` |
-| OpenVAF | OpenVAF-reloaded built from source with cargo (not on PyPI or Debian) | any `openvaf` on the PATH that compiles `models/opamp.va` |
+| OpenVAF | built from source: OpenVAF-reloaded with cargo (not on PyPI or Debian) | any `openvaf` on the PATH that compiles `models/opamp.va` |
 | SKY130 kit | open_pdks `sky130A` (for example with the `ciel` or `volare` PyPI tools) | set `PDK_ROOT`; nothing of the kit is copied into this repository |
 
 ## Run-to-run noise of the hold-path SNDR
