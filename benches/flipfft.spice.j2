@@ -7,10 +7,8 @@ Vdd vdd 0 {{ vdd|n }}
 Vss vss 0 0
 * op-amp input common mode (the fixed potential of the virtual ground)
 Vref vref 0 {{ vref|n }}
-* clk high = track; clke = track, falling {{ (adv*1e9)|n }} ns earlier (bottom-plate sampling edge); clkb high = hold
+* one clock pin: clk high = track ({{ (clk.pw*1e9)|n }} ns of {{ (period*1e9)|n }} ns); the cell makes its phases from it
 Vclk clk 0 PULSE(0 {{ vdd|n }} {{ clk.td|n(6) }} {{ clk.tr|n }} {{ clk.tr|n }} {{ clk.pw|n(6) }} {{ period|n(8) }})
-Vclke clke 0 PULSE(0 {{ vdd|n }} {{ clk.td|n(6) }} {{ clk.tr|n }} {{ clk.tr|n }} {{ (clk.pw - adv)|n(6) }} {{ period|n(8) }})
-Vclkb clkb 0 PULSE({{ clkb.v0|n }} {{ clkb.v1|n }} {{ clkb.td|n(6) }} {{ clk.tr|n }} {{ clk.tr|n }} {{ clkb.pw|n(6) }} {{ period|n(8) }})
 * input: {{ vpp|n }} Vpp at fin = {{ cycles }}/{{ npts }} * fs, common mode {{ vcm|n }} V
 Vsig ins 0 SIN({{ vcm|n }} {{ (vpp/2)|n }} {{ fin|n(10) }} 0 0 0)
 {% if noise_na > 0 %}
@@ -19,7 +17,7 @@ Vnoise vin ins DC 0 TRNOISE({{ noise_na|n }} {{ noise_nt|n(8) }} 0 0)
 {% else %}
 Vnoise vin ins DC 0
 {% endif %}
-Xdut vin out vref clk clke clkb vdd vss {{ cell }}
+Xdut vin out vref clk vdd vss {{ cell }}
 Cload out 0 {{ cload|n }}
 .control
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
@@ -35,6 +33,13 @@ echo "RESULT o{{ r.label }}_{{ loop.index0 }} $&o{{ r.label }}_{{ loop.index0 }}
 let dvo = abs(deriv(v(out)))
 meas tran dvmax max dvo from={{ rel_from|n(8) }}
 echo "RESULT dvdt_max $&dvmax"
+{% endif %}
+{% if phase_probes %}
+* clock phases made by the cell, 50 % crossings around period {{ (rel_from/period)|int }} (the phase gate)
+{% for p in phase_probes %}
+meas tran t_{{ p.key }} when v({{ p.node }})={{ (vdd/2)|n }} {{ p.edge }}=1 td={{ p.td|n(10) }}
+echo "RESULT t_{{ p.key }} $&t_{{ p.key }}"
+{% endfor %}
 {% endif %}
 echo "RESULT done 1"
 .endc

@@ -4,7 +4,7 @@
 * frontend_flip: th_flip + {{ opamp }} (inp, inn, out = opo from th_flip). Only kit devices.
 {{ th_text }}
 {{ opamp_text }}
-.subckt frontend_flip vin out vref clk clke clkb vdd vss
-Xth vin inp inn opo out vref clk clke clkb vdd vss th_flip
+.subckt frontend_flip vin out vref clk vdd vss
+Xth vin inp inn opo out vref clk vdd vss th_flip
 Xop inp inn opo vdd vss {{ opamp }}
 .ends frontend_flip

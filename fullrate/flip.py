@@ -8,6 +8,8 @@ cap_mim_m3_1 flipped around the op-amp, bottom-plate sampling.
   python -m fullrate.flip [--all] [--opamp opamp_b] [--opamp-path F] [--layout] [--post]
 
 The op-amp is a parameter (default: the flow's central block, build/netlists/opamp_<CENTRAL>.spice).
+The bench drives one clock pin (high = track, spec switches.flip.track); the cell makes its phases
+(cells/flip_clkgen.spice.j2) and every FFT deck measures their order, a gate of the corner's row.
 """
 from __future__ import annotations
 
@@ -27,9 +29,57 @@ from .netlist import render
 from .spec import all_corners, corner_name, load, short_corners
 
 FDIR = BUILD / "flip"
-ADV = 0.4e-9          # s, clke falls this much before clk (bottom-plate edge first)
+TR = 0.2e-9           # s, the bench clock's edges (as trackhold._timing)
+READ_BEFORE = 0.1e-9  # s, read instant a: this long before the clock pin starts to rise (hold ends after it)
 READS = (("a", 0.0), ("b", 3e-9), ("c", 6e-9))
-PINS = ["vin", "out", "vref", "clk", "clke", "clkb", "vdd", "vss"]
+PINS = ["vin", "out", "vref", "clk", "vdd", "vss"]
+FLIP_KEYS = {"name", "vref", "track", "hold_delay", "load_delay", "gap_min", "post_corners"}
+K_RC = 0.8            # an RC node falling from VDD crosses the next inverter's switching point (~0.45 VDD) after
+                      # ~0.8 RC (measured 0.70-0.88 over 8 corners for R2 C2, design-log issue 24)
+R_W = 0.35            # um, res_high_po width of the delay resistors (the kit's narrowest: most ohms per um)
+
+
+def flip_keys(spec: dict) -> dict:
+    """The flip-around hold's own spec keys (switches.flip), checked; one line naming the field."""
+    from .spec import SpecError, check_corner
+    f = spec["switches"].get("flip")
+    if not isinstance(f, dict):
+        raise SpecError("spec: switches.flip: missing (the flip-around hold needs its timing and vref)")
+    for k in f:
+        if k not in FLIP_KEYS:
+            raise SpecError(f"spec: switches.flip.{k}: unknown key (known: {' '.join(sorted(FLIP_KEYS))})")
+    out = {}
+    T = 1.0 / spec["hold"]["fs"]
+    bounds = {"vref": (0.2, 1.2), "track": (1e-9, T / 2), "hold_delay": (0.0, 3e-9), "load_delay": (0.5e-9, 8e-9),
+              "gap_min": (0.0, 0.5e-9)}
+    for k, (lo, hi) in bounds.items():
+        v = f.get(k)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not lo <= v <= hi:
+            raise SpecError(f"spec: switches.flip.{k}: expected a number in [{lo:g}, {hi:g}], got {v!r}")
+        out[k] = float(v)
+    pc = f.get("post_corners")
+    if not isinstance(pc, list) or not pc:
+        raise SpecError("spec: switches.flip.post_corners: expected a non-empty list of corners")
+    out["post_corners"] = [check_corner(c, f"switches.flip.post_corners[{i}]") for i, c in enumerate(pc)]
+    return out
+
+
+def size_clkgen(spec: dict, ln: float = 0.15, lp: float = 0.35) -> dict:
+    """Inverter and NOR widths (um) of cells/flip_clkgen.spice.j2 and its two RC delays. Drivers about
+    3-4x their load's input (taper), PMOS twice the NMOS: clke (S4, S2, S9n, the NOR and inverters: ~40 um
+    of NMOS gate) 8/16; ck1 (the bootstrap loop's clock inverter 13/27 um, S6n 40 um, S6's inverter) 8/16;
+    ckbn/ckln (S3p 20, S7p 40 um PMOS gate) 4/8, clkb/clkl 8/16. Delays: R (res_high_po 0.35 um, the model
+    equation of sizing.res_high_po) into one MIM unit, crossing the next inverter's switching point after
+    K_RC x R x C (measured at each corner by the FFT decks' phase probes)."""
+    from .sizing import res_high_po
+    fk = flip_keys(spec)
+    q = dict(ln=ln, lp=lp, w0n=1.0, w0p=2.0, wnor_n=1.0, wnor_p=4.0, w1n=2.0, w1p=4.0, wen=8.0, wep=16.0,
+             w5n=3.0, w5p=6.0, w6n=8.0, w6p=16.0, w3n=4.0, w3p=8.0, w4n=8.0, w4p=16.0, wr2=2.0)
+    for i, key, c_w in ((1, "hold_delay", 7.0), (2, "load_delay", 14.0)):
+        c = 2.06e-15 * c_w ** 2                       # F: 10 x 10 um gave 206 fF (shared/notes/toolchain.md)
+        r = res_high_po(fk[key] / (K_RC * c), w=R_W)
+        q.update({f"r{i}_w": R_W, f"r{i}_l": r["l"], f"c{i}_w": c_w})
+    return q
 
 
 def sizes(spec: dict, sw: dict | None = None) -> dict:
@@ -37,16 +87,27 @@ def sizes(spec: dict, sw: dict | None = None) -> dict:
     S9 (the op-amp as a follower of vin in track), S10 and S8 (its inputs to vref from the sampling edge),
     S5 (x to the op-amp input) and S3 (flip, inside the hold loop:
     Ron*C = 1 pF x ~0.3 kOhm = 0.3 ns, far above the loop's 1/(2 pi GBW) of about 1.5 ns in frequency),
-    S7 (op-amp output to the load pin, in the loop) and S6 (load precharge from vin in track)."""
+    S7 (op-amp output to the load pin, in the loop, joining load_delay into hold) and S6 (load precharge from
+    vin in track, 4x the first cell's: the load starts hold near the sample, design-log issue 24);
+    the clock generator from size_clkgen."""
     sw = sw or th.size_switches(spec)
     p = dict(sw["bootstrap"])
+    fk = flip_keys(spec)
     # S2/S4/S5/S8/S10 (low-Vth NMOS at the vref node), S9 vin -> inp, S3/S7 in the hold loop, S6 the load
     # precharge (design-log, session 4: 10 um lvt gates hold x at vref at ss/-40/1.62; 20 um measured)
     f = dict(ln=0.15, lp=0.35, nlvt="sky130_fd_pr__nfet_01v8_lvt", w2=10.0, w4=10.0, w5=10.0, w8=10.0,
-             w10=10.0, w9n=10.0, w9p=20.0, w3n=10.0, w3p=20.0, w6n=10.0, w6p=20.0, w7n=20.0, w7p=40.0,
-             wivn=2.0, wivp=4.0,
-             vref=float(spec["switches"].get("flip", {}).get("vref", spec["design"]["vcm"])))
-    return {"p": p, "f": f}
+             w10=10.0, w9n=10.0, w9p=20.0, w3n=10.0, w3p=20.0, w6n=40.0, w6p=80.0, w7n=20.0, w7p=40.0,
+             wivn=2.0, wivp=4.0, wi6n=8.0, wi6p=16.0, vref=fk["vref"])
+    return {"p": p, "f": f, "q": size_clkgen(spec, p["ln"], p["lp"])}
+
+
+def timing(spec: dict) -> dict:
+    """The bench clock (one pin, high = track for switches.flip.track) and the read instants: sample k is
+    read READ_BEFORE before the clock pin of period N_LEAD + k + 1 starts to rise (the cell ends hold a few
+    gate delays after that edge; the phase gate checks it at every corner)."""
+    fk = flip_keys(spec)
+    T = 1.0 / spec["hold"]["fs"]
+    return {"T": T, "clk": {"td": 0.0, "tr": TR, "pw": fk["track"]}, "toff": T - READ_BEFORE}
 
 
 def ideal_elements(text: str) -> list[str]:
@@ -74,24 +135,69 @@ def ideal_elements(text: str) -> list[str]:
     return bad
 
 
-def clock_order(spec: dict, vdd: float = 1.8, adv: float = ADV) -> dict:
-    """Edge times (s, 50 % points) of the bench clocks in one period: the bottom-plate edge (clke falling)
-    must come before the input switch opens (clk falling), and hold (clkb rising) after it."""
-    T, clk, clkb, _ = th._timing(spec, vdd, complement=False)
-    tr = clk["tr"]
-    clke_fall = clk["td"] + tr + clk["pw"] - adv + tr / 2
-    clk_fall = clk["td"] + tr + clk["pw"] + tr / 2
-    clkb_rise = clkb["td"] + tr / 2
-    clkb_fall = clkb["td"] + tr + clkb["pw"] + tr / 2
-    ok = clke_fall + tr <= clk_fall - tr / 2 and clk_fall + tr / 2 <= clkb_rise - tr / 2 and clkb_fall < T
-    return {"clke_fall": clke_fall, "clk_fall": clk_fall, "clkb_rise": clkb_rise, "clkb_fall": clkb_fall, "ok": ok}
+# The phase gate: (earlier event, later event, why). Times are 50 % crossings measured in every FFT deck at
+# period N_LEAD (events of the hold that ends at its start carry the suffix _prev); each later event must
+# come at least switches.flip.gap_min after the earlier one, or the corner's row fails.
+PHASE_ORDER = (
+    ("clke_f", "ck1_f", "bottom-plate edge (S4 opens) before the input switch opens"),
+    ("ck1_f", "clkb_r", "input switch open before hold (S3 flips a onto opo)"),
+    ("nov_f", "s5g_r", "S8 (inn to vref) open before S5 joins x to inn"),
+    ("clkb_r", "clkl_r", "hold before the load joins (S7)"),
+    ("clkl_r", "read", "load joined before the read instant"),
+    ("read_prev", "clkb_f", "read instant inside hold"),
+    ("read_prev", "clkl_f", "read instant before the load leaves"),
+    ("clkb_f", "clke_r", "hold ends (S3, S5 open) before track starts (S4, S2 close)"),
+    ("clkl_f", "ck1_r", "S7 open before S6 precharges the load"),
+)
+PHASE_PROBES = (("clke_f", "clke", "fall", 1), ("ck1_f", "ck1", "fall", 1), ("clkb_r", "clkb", "rise", 1),
+                ("nov_f", "nov", "fall", 1), ("s5g_r", "s5g", "rise", 1), ("clkl_r", "clkl", "rise", 1),
+                ("clkb_f", "clkb", "fall", 0), ("clkl_f", "clkl", "fall", 0), ("clke_r", "clke", "rise", 0),
+                ("ck1_r", "ck1", "rise", 0))
+
+
+def phase_check(t: dict, gap_min: float) -> dict:
+    """Judge measured phase times t (s) against PHASE_ORDER: {'ok', 'violations', 'gaps'}; a missing time is
+    a violation (the phase never switched)."""
+    bad, gaps = [], {}
+    for a, b, why in PHASE_ORDER:
+        ta, tb = t.get(a), t.get(b)
+        if ta is None or tb is None or not (np.isfinite(ta) and np.isfinite(tb)):
+            bad.append(f"{a}/{b} not measured ({why})")
+            continue
+        gaps[f"{a}->{b}"] = tb - ta
+        if tb - ta < gap_min:
+            bad.append(f"{b} {(tb - ta) * 1e12:.0f} ps after {a} (>= {gap_min * 1e12:.0f}): {why}")
+    return {"ok": not bad, "violations": bad, "gaps": gaps}
+
+
+GAP_COLS = ("edge to input switch", "edge to hold", "hold to S7", "hold")
+
+
+def phase_gaps(pt: dict) -> dict:
+    """The report's phase figures (ns) from phase_times: sampling edge (clke falling) to the input switch's
+    phase (ck1 falling) and to hold (clkb rising), hold to the load join (clkl rising), the hold's length."""
+    def d(a, b, per=0.0):
+        return (pt[b] + per - pt[a]) * 1e9 if pt.get(a) is not None and pt.get(b) is not None else None
+    T = (pt["read"] - pt["read_prev"]) if pt.get("read") is not None else 0.0
+    return {"edge to input switch": d("clke_f", "ck1_f"), "edge to hold": d("clke_f", "clkb_r"),
+            "hold to S7": d("clkb_r", "clkl_r"), "hold": d("clkb_r", "clkb_f", T)}
+
+
+def phase_times(spec: dict, values: dict) -> dict:
+    """Phase times of one deck relative to the start of period N_LEAD (s), with the read instants of that
+    period (read) and of the one before (read_prev, whose hold ends at the start of period N_LEAD)."""
+    tm = timing(spec)
+    t0 = th.N_LEAD * tm["T"]
+    out = {k: values.get(f"t_{k}") - t0 if values.get(f"t_{k}") is not None else None for k, *_ in PHASE_PROBES}
+    out["read"], out["read_prev"] = tm["toff"], tm["toff"] - tm["T"]
+    return out
 
 
 def netlists(spec: dict, opamp: str, opamp_path: Path, out: Path, sz: dict | None = None) -> dict[str, Path]:
     sz = sz or sizes(spec)
     out.mkdir(parents=True, exist_ok=True)
     thp = out / "th_flip.spice"
-    render("cells/th_flip.spice.j2", out=thp, p=sz["p"], f=sz["f"])
+    render("cells/th_flip.spice.j2", out=thp, p=sz["p"], f=sz["f"], q=sz["q"])
     fe = out / "frontend_flip.spice"
     render("cells/frontend_flip.spice.j2", out=fe, opamp=opamp, th_text=thp.read_text(),
            opamp_text=Path(opamp_path).read_text())
@@ -100,21 +206,27 @@ def netlists(spec: dict, opamp: str, opamp_path: Path, out: Path, sz: dict | Non
 
 def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_flip", tag: str = "",
             noise_na: float = 0.0, vref: float | None = None, vpp: float | None = None,
-            timeout: float = 1800.0, probe: bool = True) -> sim.Job:
+            timeout: float = 1800.0, probe: bool = True, phases: bool = True) -> sim.Job:
+    """phases=False for an extracted cell (its nets sit in generated subcells: no schematic node names)."""
     h = spec["hold"]
     cn = corner_name(corner)
     name = f"flip_{cn}{('_' + tag) if tag else ''}"
     d = sim.prepare_dir(FDIR / name)
-    T, clk, clkb, toff = th._timing(spec, corner["vdd"], complement=False)
+    tm = timing(spec)
+    T, toff = tm["T"], tm["toff"]
     n = h["npts"]
     rd = [{"label": lab, "dt": dt, "times": [(th.N_LEAD + k) * T + toff - dt for k in range(n)]}
           for lab, dt in READS]
+    t0 = th.N_LEAD * T
+    # late events (the sampling edge and hold) searched from mid-track, the others from the period's start
+    pr = [{"key": k, "node": f"xdut.xth.{nd}", "edge": e, "td": t0 + (tm["clk"]["pw"] / 2 if late else 0.0)}
+          for k, nd, e, late in PHASE_PROBES] if phases else []
     ctx = dict(cell=cell, corner=cn, lib_line=sim.lib_line(corner["process"]), cell_path=str(Path(cell_path).resolve()),
-               temp=corner["temp"], vdd=corner["vdd"], reltol=1e-4, fs=h["fs"], period=T, clk=clk, clkb=clkb,
-               adv=ADV, vref=sizes(spec)["f"]["vref"] if vref is None else vref,
+               temp=corner["temp"], vdd=corner["vdd"], reltol=1e-4, fs=h["fs"], period=T, clk=tm["clk"],
+               vref=sizes(spec)["f"]["vref"] if vref is None else vref,
                vpp=h["amplitude_vpp"] if vpp is None else vpp, vcm=spec["design"]["vcm"], cycles=h["cycles"],
                npts=n, fin=h["cycles"] / n * h["fs"], noise_na=noise_na, noise_nt=th.NT_NOISE,
-               cload=spec["load"]["cl"], reads=rd, tstep=10e-12, rel_from=th.N_LEAD * T,
+               cload=spec["load"]["cl"], reads=rd, tstep=10e-12, rel_from=th.N_LEAD * T, phase_probes=pr,
                tstop=(th.N_LEAD + n - 1) * T + toff + 0.2e-9, maxstep=th.MAXSTEP, probe=probe)
     deck = d / f"{name}.spice"
     render("benches/flipfft.spice.j2", out=deck, **ctx)
@@ -152,6 +264,10 @@ def evaluate(spec: dict, r: sim.Result) -> dict:
         if lab == "a":
             row.update(sfdr=m["sfdr"], thd=m["thd"], enob=m["enob"], amp=m["amp"])
     row["dvdt_max"] = r.values.get("dvdt_max")
+    if any(k.startswith("t_") for k in r.values):
+        pt = phase_times(spec, r.values)
+        pc = phase_check(pt, flip_keys(spec)["gap_min"])
+        row.update(phases=pt, phase_ok=pc["ok"], phase_violations=pc["violations"])
     return row
 
 
@@ -179,10 +295,14 @@ def table_rows(spec: dict, res: dict, block: str) -> list[dict]:
     for cn, r in res.items():
         v = r.get("sndr_a") if r.get("ok") else None
         ok, margin = judge(row, v)
+        err = r.get("error") or ""
+        if r.get("phase_ok") is False:       # the phase gate fails the row whatever the SNDR
+            ok = False
+            err = ("PHASE ORDER: " + "; ".join(r.get("phase_violations", [])) + (f"; {err}" if err else ""))
         out.append({"block": block, "corner": cn, "figure": "sndr", "name": row["name"], "unit": row["unit"],
                     "value": v, "limit": row["limit"], "brief": row["brief"], "direction": row["direction"],
                     "margin": margin, "pass": ok, "deck": f"flip_{cn}", "ran": v is not None,
-                    "error": r.get("error") or ""})
+                    "error": err})
     return out
 
 
@@ -196,22 +316,27 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
     lim, brief = row["limit"], row["brief"]
     h = spec["hold"]
     sz = sizes(spec)
-    T, clk, clkb, toff = th._timing(spec, 1.8, complement=False)
-    hs = clkb["td"] + clk["tr"]
+    fk = flip_keys(spec)
+    tm = timing(spec)
+    T = tm["T"]
     L = [f"# {title}", "", "Generated by `python -m fullrate.flip` (`make flip`); do not edit by hand.", "",
          f"Block `frontend_flip` = `th_flip` (cells/th_flip.spice.j2: bootstrapped input switch as th_bootstrap, "
          f"{h['ch'] * 1e12:g} pF cap_mim_m3_1 flipped around the op-amp, bottom-plate sampling by the gate S4 holding x at "
-         f"vref in track, clke falling {ADV * 1e9:g} ns before clk; the op-amp follows vin in track and its inputs "
-         f"are put on vref from the sampling edge; load pin precharged from vin in track) + **{opamp}** "
-         f"(vref = {sz['f']['vref']:g} V). "
+         f"vref in track (clke falls first, the input switch's phase after it); the op-amp follows vin in track and "
+         f"its inputs are put on vref from the sampling edge; load pin precharged from vin in track, joined to the loop "
+         f"load_delay into hold) + **{opamp}** (vref = {sz['f']['vref']:g} V). One clock pin, high for "
+         f"{fk['track'] * 1e9:g} ns of {T * 1e9:g} ns (track); the cell makes its phases from it "
+         "(cells/flip_clkgen.spice.j2). "
          f"{h['fs'] / 1e6:g} MS/s, {h['amplitude_vpp']} Vpp at {spec['design']['vcm']} V, tone at {h['cycles']}/{h['npts']} fs, "
          f"coherent {h['npts']}-point FFT, {spec['load']['cl'] * 1e12:g} pF load on out, kT/C trnoise sized by "
          "the .noise run of the same bootstrapped sampling network (op-amp noise not added). "
-         f"Read instants: a = the study's ({(toff - hs) * 1e9:.1f} ns into hold), "
+         f"Read instants: a = {READ_BEFORE * 1e9:g} ns before the clock pin rises (the cell's hold ends after it; "
+         "checked by the phase gate), "
          + ", ".join(f"{lab} = {dt * 1e9:g} ns earlier" for lab, dt in READS[1:]) + ".", ""]
     if note:
         L += [note, ""]
-    hdr = "| corner | SNDR dB (read a) | limit dB | brief dB | pass | SFDR dB | THD dB | SNDR read b dB | SNDR read c dB | max abs(dv/dt) at out, switch edges included, V/us |"
+    hdr = ("| corner | SNDR dB (read a) | limit dB | brief dB | pass | SFDR dB | THD dB | SNDR read b dB | SNDR read c dB | "
+           "phases | edge to input switch ns | edge to hold ns | hold to S7 ns | hold ns |")
     if post:
         hdr = "| corner | SNDR pre dB | SNDR post dB | limit dB | brief dB | pass (post) | SFDR post dB | THD post dB |"
     L += [hdr, "|" + "---|" * (hdr.count("|") - 1)]
@@ -228,16 +353,26 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
         if not r["ok"]:
             L.append(f"| {cn} | FAILED ({r['error']}) | {lim} | {brief} | FAIL | | | | | |")
             continue
-        ok = r["sndr_a"] >= lim
+        ok = r["sndr_a"] >= lim and r.get("phase_ok") is not False
         npass += ok
-        dv = r.get("dvdt_max")
+        g = phase_gaps(r.get("phases") or {})
+        ph = {True: "in order", False: "WRONG: " + "; ".join(r.get("phase_violations", [])), None: "not measured"}[r.get("phase_ok")]
         L.append(f"| {cn} | {r['sndr_a']:.1f} | {lim} | {brief} | {'pass' if ok else 'FAIL'} | {r['sfdr']:.1f} | "
-                 f"{r['thd']:.1f} | {r['sndr_b']:.1f} | {r['sndr_c']:.1f} | {_f(dv * 1e-6 if dv else None, '.0f')} |")
+                 f"{r['thd']:.1f} | {r['sndr_b']:.1f} | {r['sndr_c']:.1f} | {ph} | "
+                 + " | ".join(_f(g.get(k), ".2f") for k in GAP_COLS) + " |")
     L += ["", f"**{npass} of {len(res)} corners meet {lim} dB{' after layout' if post else ''}.**"]
     src = post if post else res
     fails = sorted(((src[c].get("sndr_a") if src[c].get("ok") else None) or -1, c) for c in src)
     if fails:
         L.append(f"Worst corner{' (post-layout)' if post else ''}: {fails[0][1]} at {_f(fails[0][0] if fails[0][0] != -1 else None)} dB.")
+    if not post:
+        spread = {k: [phase_gaps(r.get("phases") or {}).get(k) for r in res.values()] for k in GAP_COLS}
+        spread = {k: [v for v in vs if v is not None] for k, vs in spread.items()}
+        if all(spread.values()):
+            L.append("Clock phases made in the cell (kit devices), spread over these corners: " + ", ".join(
+                f"{k} {min(v):.2f}..{max(v):.2f} ns" for k, v in spread.items()) + f"; phase gate (flip.PHASE_ORDER, "
+                f"each gap >= {flip_keys(spec)['gap_min'] * 1e12:.0f} ps): "
+                f"{sum(r.get('phase_ok') is True for r in res.values())} of {len(res)} corners in order.")
     rec = [c for c, r in res.items() if r.get("ok") and r.get("sndr_c") is not None and r["sndr_a"] > r["sndr_c"] + 3]
     if not post and res:
         L.append(f"Measured reason: at {len(rec)} of {len(res)} corners the SNDR still rises by more than 3 dB from read c "
@@ -302,6 +437,12 @@ def post_adapter(pex: Path, out: Path) -> Path:
     return out
 
 
+def post_corners(spec: dict) -> list[dict]:
+    """The flip-around hold's post-layout corners (switches.flip.post_corners): the short form and the 1.62 V
+    corners that are thin after extraction."""
+    return flip_keys(spec)["post_corners"]
+
+
 def default_opamp_path(opamp: str) -> Path:
     from .holdpath import default_buffer_path     # one lookup of the flow's rendered op-amp netlist
     return default_buffer_path(opamp)
@@ -318,7 +459,8 @@ def main(argv=None) -> int:
     ap.add_argument("--report-only", action="store_true", help="rewrite reports/holdpath-flip.md from build/flip/pre_all.json")
     ap.add_argument("--reuse-layout", action="store_true", help="with --layout: reuse build/layout/frontend_flip")
     ap.add_argument("--need", action="store_true", help="GBW x slew sweep of an op-amp model in the same bench")
-    ap.add_argument("--post-corners", choices=["short", "all"], default="short")
+    ap.add_argument("--post-corners", choices=["spec", "short", "all"], default="spec",
+                    help="post-layout corners: switches.flip.post_corners (default), the short form, or all 45")
     ap.add_argument("spec_file", nargs="?", default=None)
     a = ap.parse_args(argv)
     spec = load(a.spec_file) if a.spec_file else load()
@@ -333,8 +475,8 @@ def main(argv=None) -> int:
         print(f"flip: {write_post(spec)}", file=sys.stderr)
         return 0
     if a.layout:
-        return layout_main(spec, a.opamp, op, all_corners(spec) if a.post_corners == "all" else short_corners(spec),
-                           reuse=a.reuse_layout)
+        pc = {"all": all_corners, "short": short_corners, "spec": post_corners}[a.post_corners](spec)
+        return layout_main(spec, a.opamp, op, pc, reuse=a.reuse_layout)
     if a.report_only:
         res = json.loads((FDIR / "pre_all.json").read_text())
         write_report(spec, res, a.opamp, REPORTS / "holdpath-flip.md", f"Flip-around hold, pre-layout, {len(res)} corners")
@@ -441,7 +583,7 @@ def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict], reuse: bo
         ad = post_adapter(Path(pex), FDIR / "post" / "flip_post.spice")
         na = noise_na(spec, corners)
         jobs = {corner_name(c): fft_job(spec, c, ad, cell="flip_post", tag="post", noise_na=na[corner_name(c)],
-                                        timeout=POST_TIMEOUT) for c in corners}
+                                        timeout=POST_TIMEOUT, phases=False) for c in corners}
         rr = sim.run_all(list(jobs.values()))
         res_post = {cn: evaluate(spec, rr[j.name]) for cn, j in jobs.items()}
     (FDIR / "post.json").write_text(json.dumps({"pre": res_pre, "post": res_post, "layout_ok": st["ok"],

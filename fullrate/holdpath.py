@@ -381,7 +381,7 @@ def datasheet_section(spec: dict, th_cmp: dict | None = None, build: Path | None
                  f"{r['corner']} | {lim} | {brief} | (switch section) |")
     if pre:
         ok = {k: v for k, v in pre.items() if v.get("ok")}
-        passing = sorted(k for k, v in ok.items() if v["sndr_a"] >= lim)
+        passing = sorted(k for k, v in ok.items() if v["sndr_a"] >= lim and v.get("phase_ok") is not False)
         worst = min(ok.items(), key=lambda kv: kv[1]["sndr_a"]) if ok else None
         pw = "not run"
         if post and post.get("post"):
@@ -396,6 +396,9 @@ def datasheet_section(spec: dict, th_cmp: dict | None = None, build: Path | None
         for k, v in sorted(pre.items()):
             if not v.get("ok"):
                 red.append(f"- **FAIL** flip-around hold, {k}: deck failed ({v.get('error')})")
+            elif v.get("phase_ok") is False:     # the cell's clock phases out of order: the row fails (flip.PHASE_ORDER)
+                red.append(f"- **FAIL** flip-around hold at {k}: clock phases out of order ("
+                           + "; ".join(v.get("phase_violations") or []) + f"); SNDR {v['sndr_a']:.1f} dB")
             elif v["sndr_a"] < lim:
                 c = v.get("sndr_c")
                 why = (f"the op-amp is still recovering at the end of hold (6 ns earlier: {c:.1f} dB; "

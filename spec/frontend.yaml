@@ -152,7 +152,26 @@ switches:
     name: Transmission gate
   flip:                  # the brief's next-release hold (fullrate/flip.py), held to the same sndr row
     name: Flip-around hold (bootstrapped input switch, bottom-plate sampling, op-amp in the loop)
-    vref: 0.70           # V, op-amp input common mode: inside opamp_b's ICMR at all 45 corners (0.64..0.78 V common window, reports/figures/opamp_b.md)
+    # timing and vref of this hold only (the buffered paths th_bootstrap/th_tgate keep trackhold._timing's 50 %
+    # clock). The brief fixes 50 MS/s, the tone, the 64-point FFT and the 2 pF load; the duty cycle is a design
+    # choice. Reasons measured with fullrate/flip.py and benches/flipfft.spice.j2 (design-log, issue 24).
+    vref: 0.55           # V, op-amp input common mode; 0.70 -> 0.55 with the short track: the 1.62 V corners'
+                         # worst term moves from the follower's window to the frozen input charge (issue 24, 1)
+    track: 5.1e-9        # s, high time of the one clock pin = track; hold is the rest of the 20 ns less the
+                         # cell's delays (~13 ns): the op-amp needs the hold far more than the sampler needs track
+    hold_delay: 0.7e-9   # s, RC delay (R1 into C1 in the cell's clock generator) added before hold starts (with the
+                         # gates ~1.5 ns from the sampling edge at tt): inn stays on vref (S8) while the input
+                         # pair's tail settles from the track-to-hold step
+    load_delay: 4.0e-9   # s, RC delay (R2 x C2) from hold to S7: the op-amp slews its own node first, the
+                         # 2 pF (precharged from vin by S6) joins the loop later
+    gap_min: 50.0e-12    # s, least separation of two ordered clock phases (the phase gate, flip.PHASE_ORDER)
+    post_corners:        # post-layout FFT corners: the short form and the 1.62 V corners thin after layout
+      - {process: tt, temp: 27, vdd: 1.8}
+      - {process: ss, temp: 125, vdd: 1.62}
+      - {process: ff, temp: -40, vdd: 1.98}
+      - {process: sf, temp: -40, vdd: 1.62}
+      - {process: ss, temp: -40, vdd: 1.62}
+      - {process: sf, temp: 125, vdd: 1.62}
 hold:
   ch: 1.0e-12            # F, cap_mim_m3_1
   fs: 5.0e+7             # Hz

@@ -111,6 +111,12 @@ def test_datasheet_section_lists_red_rows(setup, tmp_path):
     (tmp_path / "flip" / "pre_all.json").write_text(json.dumps(flip))
     text = "\n".join(hp.datasheet_section(s, {}, build=tmp_path))
     assert len([l for l in text.splitlines() if l.startswith("- **FAIL**")]) == 3
+    # a corner above the limit whose clock phases are out of order (flip.PHASE_ORDER) is red too
+    flip["ff_m40C_1p98V"].update(sndr_a=60.0, phase_ok=False, phase_violations=["ck1_f 10 ps after clke_f (>= 50): x"])
+    (tmp_path / "flip" / "pre_all.json").write_text(json.dumps(flip))
+    text = "\n".join(hp.datasheet_section(s, {}, build=tmp_path))
+    assert any("clock phases out of order" in l and "ff_m40C_1p98V" in l for l in text.splitlines() if l.startswith("- **FAIL**"))
+    assert "| frontend_flip (flip-around, opamp_b) | 0/2 |" in text
 
 
 def test_variant_scales_only_the_pair_and_tail():
