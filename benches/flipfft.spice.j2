@@ -34,6 +34,13 @@ let dvo = abs(deriv(v(out)))
 meas tran dvmax max dvo from={{ rel_from|n(8) }}
 echo "RESULT dvdt_max $&dvmax"
 {% endif %}
+{% if budget_meas %}
+* error budget: node voltages when the charge on C is frozen (hold phase at 10 %) and at the read instants
+{% for m in budget_meas %}
+meas tran {{ m.name }} {{ m.spec }}
+echo "RESULT {{ m.name }} $&{{ m.name }}"
+{% endfor %}
+{% endif %}
 {% if phase_probes %}
 * clock phases made by the cell, 50 % crossings around period {{ (rel_from/period)|int }} (the phase gate)
 {% for p in phase_probes %}

@@ -206,8 +206,9 @@ def netlists(spec: dict, opamp: str, opamp_path: Path, out: Path, sz: dict | Non
 
 def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_flip", tag: str = "",
             noise_na: float = 0.0, vref: float | None = None, vpp: float | None = None,
-            timeout: float = 1800.0, probe: bool = True, phases: bool = True) -> sim.Job:
-    """phases=False for an extracted cell (its nets sit in generated subcells: no schematic node names)."""
+            timeout: float = 1800.0, probe: bool = True, phases: bool = True, budget_nodes: dict | None = None) -> sim.Job:
+    """phases=False for an extracted cell (its nets sit in generated subcells: no schematic node names).
+    budget_nodes {x, a, clkb: vector names}: add the error-budget probes (budget_meas)."""
     h = spec["hold"]
     cn = corner_name(corner)
     name = f"flip_{cn}{('_' + tag) if tag else ''}"
@@ -227,10 +228,121 @@ def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_fli
                vpp=h["amplitude_vpp"] if vpp is None else vpp, vcm=spec["design"]["vcm"], cycles=h["cycles"],
                npts=n, fin=h["cycles"] / n * h["fs"], noise_na=noise_na, noise_nt=th.NT_NOISE,
                cload=spec["load"]["cl"], reads=rd, tstep=10e-12, rel_from=th.N_LEAD * T, phase_probes=pr,
+               budget_meas=budget_meas(spec, corner, budget_nodes, rd) if budget_nodes else [],
                tstop=(th.N_LEAD + n - 1) * T + toff + 0.2e-9, maxstep=th.MAXSTEP, probe=probe)
     deck = d / f"{name}.spice"
     render("benches/flipfft.spice.j2", out=deck, **ctx)
     return sim.Job(name, deck, timeout=timeout, label=f"{cell} {cn} flipfft{(' ' + tag) if tag else ''}")
+
+
+# ---------------------------------------------------------------------------------------------
+# error budget (method of reports/holdpath-budget.md: SNDR of each stage's output in the same deck, the
+# added error of a stage as 1/SNDR_added = 1/SNDR_out - 1/SNDR_in). By charge conservation on x:
+#   out(read) = s + q + x(read) + l, with s = a - x when the hold phase starts (the charge sampled on C,
+#   frozen: the input switch and the bottom-plate edge have opened), q = (a - x)(read) - s (charge moved onto
+#   C in hold: the input pair's frozen gate charge and S5's injection), x(read) (the op-amp's input not yet
+#   back at its settled value: hold settling) and l = out - a (S7 and the load).
+# ---------------------------------------------------------------------------------------------
+BUDGET_TERMS = (("s", "sampled charge (switch, bottom-plate edge, sampling instant)"),
+                ("sq", "+ charge moved onto C in hold (frozen input-pair charge, S5)"),
+                ("a", "+ op-amp input at the read (hold settling): a at the read"),
+                ("out", "+ S7 and the load: out at the read"))
+
+
+def budget_meas(spec: dict, corner: dict, nodes: dict, reads: list[dict]) -> list[dict]:
+    """meas lines: x and a when clkb crosses 10 % of VDD rising (S3, S5 still open) in each sampled period,
+    and x, a at every read instant."""
+    n = spec["hold"]["npts"]
+    out = []
+    vth = 0.1 * corner["vdd"]
+    for k in range(n):
+        for nd in ("x", "a"):
+            out.append({"name": f"bs{nd}_{k}", "spec": f"find v({nodes[nd]}) when v({nodes['clkb']})={vth:.4g} "
+                                                        f"rise={th.N_LEAD + k + 1}"})
+    for r in reads:
+        for k, t in enumerate(r["times"]):
+            for nd in ("x", "a"):
+                out.append({"name": f"br{nd}{r['label']}_{k}", "spec": f"find v({nodes[nd]}) at={t:.10g}"})
+    return out
+
+
+def budget_eval(spec: dict, values: dict) -> dict:
+    """SNDR of each cumulative term at each read instant and the added error of each step (dB)."""
+    n, cyc = spec["hold"]["npts"], spec["hold"]["cycles"]
+
+    def arr(fmt):
+        return np.array([values.get(fmt.format(k), float("nan")) for k in range(n)])
+
+    def sndr(x):
+        return th.fft_metrics(x, cyc)["sndr"] if np.all(np.isfinite(x)) else None
+    s = arr("bsa_{}") - arr("bsx_{}")
+    out = {"s": sndr(s)}
+    for lab, _ in READS:
+        ar, xr, o = arr(f"bra{lab}_{{}}"), arr(f"brx{lab}_{{}}"), arr(f"o{lab}_{{}}")
+        out[f"sq_{lab}"] = sndr(ar - xr)
+        out[f"a_{lab}"] = sndr(ar)
+        out[f"out_{lab}"] = sndr(o)
+        prev = out["s"]
+        for key in ("sq", "a", "out"):
+            cur = out[f"{key}_{lab}"]
+            out[f"add_{key}_{lab}"] = added_db(cur, prev)
+            prev = cur
+    return out
+
+
+def added_db(out_db: float | None, in_db: float | None) -> float | None:
+    """SNDR-equivalent of the error a stage adds: 1/S_added = 1/S_out - 1/S_in (powers); None when the
+    stage adds nothing measurable (S_out >= S_in)."""
+    if out_db is None or in_db is None:
+        return None
+    d = 10 ** (-out_db / 10) - 10 ** (-in_db / 10)
+    return -10 * np.log10(d) if d > 0 else None
+
+
+def budget_nodes_schematic() -> dict:
+    return {"x": "xdut.xth.x", "a": "xdut.xth.a", "clkb": "xdut.xth.clkb"}
+
+
+def budget_nodes_extracted(pex: Path, out: Path) -> tuple[Path, dict]:
+    """A copy of the extracted frontend_flip whose th_flip nets x, a and clkb carry those names at the top
+    (found through the devices that touch them: Xch0's plates, Xs3n's gate), for the budget probes. The
+    circuit is unchanged (a rename of three nets)."""
+    text = Path(pex).read_text()
+    m = re.search(r"(?ims)^\.subckt\s+th_flip\b(.*?)^\.ends", text)
+    if not m:
+        raise RuntimeError(f"{pex}: no .subckt th_flip")
+    body = re.sub(r"\n\+", " ", m.group(1))
+    units = {}
+    for um_ in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", re.sub(r"\n\+", " ", text)):
+        dev = re.search(r"(?m)^X0\s+(.*)$", um_.group(3))
+        if dev:
+            units[um_.group(1)] = (um_.group(2).split(), dev.group(1).split())
+
+    def net_of(devname: str, term: int) -> str:
+        for line in body.splitlines():
+            tok = line.split()
+            if tok and re.match(rf"X\w*?_{devname}_\d+_\d+$", tok[0]):
+                ports, x0 = units[tok[-1]]
+                return tok[1:-1][ports.index(x0[term])]
+        raise RuntimeError(f"{pex}: no extracted instance of {devname}")
+    nets = {"x": net_of("Xch0", 0), "a": net_of("Xch0", 1), "clkb": net_of("Xs3n", 1)}
+    head = body.splitlines()[0].split()
+    top = re.search(r"(?ims)^\.subckt\s+frontend_flip\b.*?^\.ends", text)
+    inst = re.search(r"(?im)^(X\S*th_flip)\s", re.sub(r"\n\+", " ", top.group(0)))
+    ftext = top.group(0)
+    names = {}
+    for k, nname in nets.items():
+        if nname in ("vin", "out", "vref", "clk", "vdd", "vss"):
+            raise RuntimeError(f"{pex}: {k} extracted as pin {nname}")
+        if nname not in head:
+            raise RuntimeError(f"{pex}: th_flip net {nname} ({k}) is not a port of the extracted th_flip")
+        outer = f"{inst.group(1)[1:]}/{nname}"
+        new = f"fb_{k}"
+        ftext = re.sub(rf"(?<=\s){re.escape(outer)}(?=\s|$)", new, ftext)
+        names[k] = f"xdut.xpex.{new}"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text.replace(top.group(0), ftext))
+    return out, names
 
 
 def noise_na(spec: dict, corners: list[dict], quiet: bool = True) -> dict:
@@ -461,10 +573,27 @@ def main(argv=None) -> int:
     ap.add_argument("--need", action="store_true", help="GBW x slew sweep of an op-amp model in the same bench")
     ap.add_argument("--post-corners", choices=["spec", "short", "all"], default="spec",
                     help="post-layout corners: switches.flip.post_corners (default), the short form, or all 45")
+    ap.add_argument("--budget", default=None, metavar="CORNER",
+                    help="error budget at one corner (process/temp/vdd, e.g. ss/125/1.62): schematic and extracted")
     ap.add_argument("spec_file", nargs="?", default=None)
     a = ap.parse_args(argv)
     spec = load(a.spec_file) if a.spec_file else load()
     op = Path(a.opamp_path) if a.opamp_path else default_opamp_path(a.opamp)
+    if a.budget:
+        from .spec import SpecError, check_corner
+        try:
+            p, tc, v = a.budget.split("/")
+            c = check_corner({"process": p, "temp": float(tc), "vdd": float(v)}, "--budget")
+        except ValueError:
+            raise SpecError(f"--budget: expected process/temp/vdd, got {a.budget!r}") from None
+        nl = netlists(spec, a.opamp, op, FDIR / "netlists")
+        pex = BUILD / "layout" / "frontend_flip" / "top" / "pex" / "frontend_flip_pex.spice"
+        rows = [budget_run(spec, c, nl["frontend"], post=False)]
+        if pex.exists():
+            rows.append(budget_run(spec, c, pex, post=True))
+        (FDIR / f"budget_{corner_name(c)}.json").write_text(json.dumps(rows, indent=1, default=str))
+        print(f"flip: {write_budget(spec, rows, REPORTS / 'holdpath-flip-budget.md')}", file=sys.stderr)
+        return 0
     if a.need:
         cs = [c for c in short_corners(spec) if c["process"] == "tt"]
         res = need_sweep(spec, cs)
@@ -493,6 +622,59 @@ def main(argv=None) -> int:
     print(f"flip: {out}", file=sys.stderr)
     lim = spec["table"]["sndr"]["limit"]
     return 0 if all(r["ok"] and r["sndr_a"] >= lim for r in res.values()) else 1
+
+
+def budget_run(spec: dict, corner: dict, fe_path: Path, post: bool, quiet: bool = False) -> dict:
+    """The error budget at one corner (noiseless, as reports/holdpath-budget.md): the schematic frontend_flip,
+    or (post) the extracted one through the pin adapter with x, a and clkb named."""
+    cn = corner_name(corner)
+    if post:
+        named, nodes = budget_nodes_extracted(fe_path, FDIR / "budget" / "frontend_flip_pex_named.spice")
+        cell = post_adapter(named, FDIR / "budget" / "flip_post.spice")
+        j = fft_job(spec, corner, cell, cell="flip_post", tag="budget_post", timeout=POST_TIMEOUT, phases=False,
+                    budget_nodes=nodes)
+    else:
+        j = fft_job(spec, corner, fe_path, tag="budget_pre", budget_nodes=budget_nodes_schematic())
+    r = sim.run_all([j], quiet=quiet)[j.name]
+    row = evaluate(spec, r)
+    row.update(corner=cn, post=post)
+    if r.ok:
+        row["budget"] = budget_eval(spec, r.values)
+    return row
+
+
+def write_budget(spec: dict, rows: list[dict], out: Path) -> Path:
+    lim, brief = spec["table"]["sndr"]["limit"], spec["table"]["sndr"]["brief"]
+    L = ["# Flip-around hold: error budget", "",
+         "Generated by `python -m fullrate.flip --budget CORNER` (noiseless flipfft decks with node probes; method of "
+         "reports/holdpath-budget.md). By charge conservation on the virtual-ground node x: out(read) = s + q + x(read) "
+         "+ l, with s = a - x when the hold phase starts (clkb at 10 % of VDD: the charge sampled on C, the input switch "
+         "and the bottom-plate edge open), q = (a - x)(read) - s (charge moved onto C in hold: the input pair's frozen "
+         "gate charge, S5's injection), x(read) (the op-amp's input not yet settled: hold settling) and l = out - a "
+         "(S7 and the load). Each column is the SNDR of the running sum; the added error of a step is its "
+         "SNDR-equivalent, 1/S_added = 1/S_out - 1/S_in ('-': adds nothing measurable). Extracted decks: the nets "
+         "x, a, clkb found through Xch0's plates and Xs3n's gate and renamed (budget_nodes_extracted). "
+         f"Limit {lim} dB, brief {brief} dB.", "",
+         "| corner | netlist | read | s dB | s+q dB | a (s+q+x) dB | out dB | limit dB | brief dB | added by q dB | added by x (hold settling) dB | added by l (S7, load) dB | dominant added term |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        b = r.get("budget")
+        if not b:
+            L.append(f"| {r['corner']} | {'extracted' if r['post'] else 'schematic'} | - | FAILED ({r.get('error')}) | | | | {lim} | {brief} | | | | |")
+            continue
+        for lab, dt in READS:
+            adds = {"charge moved onto C (frozen input charge)": b[f"add_sq_{lab}"], "hold settling (x at the read)": b[f"add_a_{lab}"],
+                    "S7 and the load": b[f"add_out_{lab}"]}
+            worst = min(((v, k) for k, v in adds.items() if v is not None), default=(None, "-"))
+            dom = worst[1]
+            if worst[0] is None or (b["s"] is not None and b["s"] < worst[0]):
+                dom = "sampled charge (s)"
+            L.append(f"| {r['corner']} | {'extracted' if r['post'] else 'schematic'} | {lab} ({dt * 1e9:g} ns earlier) | "
+                     f"{_f(b['s'])} | {_f(b[f'sq_{lab}'])} | {_f(b[f'a_{lab}'])} | {_f(b[f'out_{lab}'])} | {lim} | {brief} | "
+                     f"{_f(b[f'add_sq_{lab}'])} | {_f(b[f'add_a_{lab}'])} | {_f(b[f'add_out_{lab}'])} | {dom} |")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(L) + "\n")
+    return out
 
 
 POST_TIMEOUT = 4 * 3600.0   # s: the extracted front end (R and C) is ~50x the schematic deck's run time

@@ -284,3 +284,52 @@ def test_phase_gate_catches_late_load(spec_sizes, fresh_netlists, tmp_path):
     assert ev["ok"]["phase_ok"] is True
     assert ev["bad"]["phase_ok"] is False
     assert any("clkl_r" in v for v in ev["bad"]["phase_violations"])
+
+
+def test_budget_nodes_found_in_extracted_netlist(tmp_path):
+    """x and a are Xch0's plates (top plate x), clkb is S3n's gate, whatever port order the unit subcells
+    have; they are renamed at the top only (the R network's subnodes keep theirs). Planted fault: no
+    extracted Xch0 is refused."""
+    out, nodes = flip.budget_nodes_extracted(CASES / "flip_pex_budget.spice", tmp_path / "named.spice")
+    assert nodes == {"x": "xdut.xpex.fb_x", "a": "xdut.xpex.fb_a", "clkb": "xdut.xpex.fb_clkb"}
+    text = out.read_text()
+    assert "Xxth_flip vin inp inn opo out vref clk vdd vss fb_clkb fb_a\n+ fb_x th_flip" in text
+    assert "C1 fb_x vss 0.5f" in text and "R1 fb_a xth_flip/m1_91_23084#.n1 2.0" in text
+    bad = tmp_path / "bad.spice"
+    bad.write_text((CASES / "flip_pex_budget.spice").read_text().replace("Xhold_Xch0_0_0", "Xhold_Xcb0_0_0"))
+    with pytest.raises(RuntimeError, match="Xch0"):
+        flip.budget_nodes_extracted(bad, tmp_path / "named2.spice")
+
+
+def test_budget_terms_recover_planted_errors(spec_sizes):
+    """Synthetic node voltages with a known error in one term at a time: the step that carries it is the
+    one whose added error equals it (within 0.5 dB), the others add nothing; the terms are cumulative, so
+    a swapped sign or a missing term shows."""
+    import numpy as np
+    s, _ = spec_sizes
+    n, cyc = s["hold"]["npts"], s["hold"]["cycles"]
+    k = np.arange(n)
+    sig = 0.4 * np.sin(2 * np.pi * cyc * k / n + 0.3)
+    err = 0.4e-3 * np.sin(3 * 2 * np.pi * cyc * k / n)       # -60 dB against the signal
+    want = 20 * np.log10(0.4 / 0.4e-3)
+    for term in ("sq", "a", "out"):
+        v = {}
+        x0 = 0.55
+        q = err if term == "sq" else 0 * err
+        xr = x0 + (err if term == "a" else 0 * err)
+        for i in range(n):
+            v[f"bsx_{i}"], v[f"bsa_{i}"] = x0, x0 + sig[i]
+            for lab, _ in flip.READS:
+                v[f"brx{lab}_{i}"] = xr[i]
+                v[f"bra{lab}_{i}"] = xr[i] + sig[i] + q[i]
+                v[f"o{lab}_{i}"] = v[f"bra{lab}_{i}"] + (err[i] if term == "out" else 0.0)
+        b = flip.budget_eval(s, v)
+        assert b["s"] > 200                                     # the sampled charge is exact here
+        for t2 in ("sq", "a", "out"):
+            got = b[f"add_{t2}_a"]
+            if t2 == term:
+                assert got == pytest.approx(want, abs=0.5), (term, b)
+            else:
+                assert got is None or got > want + 20, (term, t2, b)
+    assert flip.added_db(60.0, 60.0) is None
+    assert flip.added_db(57.0, 60.0) == pytest.approx(60.0, abs=0.05)
