@@ -487,9 +487,14 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
                 f"{sum(r.get('phase_ok') is True for r in res.values())} of {len(res)} corners in order.")
     rec = [c for c, r in res.items() if r.get("ok") and r.get("sndr_c") is not None and r["sndr_a"] > r["sndr_c"] + 3]
     if not post and res:
-        L.append(f"Measured reason: at {len(rec)} of {len(res)} corners the SNDR still rises by more than 3 dB from read c "
-                 "(6 ns earlier) to read a, i.e. the op-amp has not recovered from the flip within the hold phase; "
-                 "reports/holdpath-flip-need.md gives the GBW and slew an op-amp model needs in this loop.")
+        tight = [(min(pc["gaps"].values()), min(pc["gaps"], key=pc["gaps"].get), c) for c, r in res.items()
+                 if r.get("phases") and (pc := phase_check(r["phases"], flip_keys(spec)["gap_min"]))["gaps"]]
+        if tight:
+            g, pair, c = min(tight)
+            L.append(f"Tightest phase gap: {g * 1e12:.0f} ps ({pair}) at {c} (gate >= {flip_keys(spec)['gap_min'] * 1e12:.0f} ps).")
+        L.append(f"At {len(rec)} of {len(res)} corners the SNDR still rises by more than 3 dB from read c (6 ns earlier) to "
+                 "read a: the op-amp settles through the hold phase and the margin sits at its end "
+                 "(reports/holdpath-flip-need.md gives the GBW and slew an op-amp model needs in this loop).")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     return out
