@@ -84,7 +84,7 @@ flip: venv
 	$(VPY) -m fullrate design $(SPEC)
 	$(VPY) -m fullrate.flip --all $(FLIP_ARGS) $(SPEC)
 
-# flip-around hold: layout, DRC (Magic + KLayout), LVS, extraction, post-layout FFT at the short-form corners
+# flip-around hold: layout, DRC (Magic + KLayout), LVS, extraction, post-layout FFT at spec switches.flip.post_corners
 .PHONY: flip-layout
 flip-layout: venv
 	$(VPY) -m fullrate design $(SPEC)

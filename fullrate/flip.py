@@ -206,8 +206,10 @@ def netlists(spec: dict, opamp: str, opamp_path: Path, out: Path, sz: dict | Non
 
 def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_flip", tag: str = "",
             noise_na: float = 0.0, vref: float | None = None, vpp: float | None = None,
-            timeout: float = 1800.0, probe: bool = True, phases: bool = True, budget_nodes: dict | None = None) -> sim.Job:
-    """phases=False for an extracted cell (its nets sit in generated subcells: no schematic node names).
+            timeout: float = 1800.0, probe: bool = True, phases: bool = True, budget_nodes: dict | None = None,
+            phase_nodes: dict | None = None) -> sim.Job:
+    """phases=False: no phase probes (an extracted cell without phase_nodes: its nets have no schematic names).
+    phase_nodes {clke, ck1, clkb, nov, s5g, clkl: vector names} for an extracted cell (budget_nodes_extracted).
     budget_nodes {x, a, clkb: vector names}: add the error-budget probes (budget_meas)."""
     h = spec["hold"]
     cn = corner_name(corner)
@@ -220,7 +222,8 @@ def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_fli
           for lab, dt in READS]
     t0 = th.N_LEAD * T
     # late events (the sampling edge and hold) searched from mid-track, the others from the period's start
-    pr = [{"key": k, "node": f"xdut.xth.{nd}", "edge": e, "td": t0 + (tm["clk"]["pw"] / 2 if late else 0.0)}
+    pnode = phase_nodes or {nd: f"xdut.xth.{nd}" for _, nd, *_ in PHASE_PROBES}
+    pr = [{"key": k, "node": pnode[nd], "edge": e, "td": t0 + (tm["clk"]["pw"] / 2 if late else 0.0)}
           for k, nd, e, late in PHASE_PROBES] if phases else []
     ctx = dict(cell=cell, corner=cn, lib_line=sim.lib_line(corner["process"]), cell_path=str(Path(cell_path).resolve()),
                temp=corner["temp"], vdd=corner["vdd"], reltol=1e-4, fs=h["fs"], period=T, clk=tm["clk"],
@@ -303,10 +306,16 @@ def budget_nodes_schematic() -> dict:
     return {"x": "xdut.xth.x", "a": "xdut.xth.a", "clkb": "xdut.xth.clkb"}
 
 
+# extracted nets probed: (name, schematic device, terminal: 0 d / c0, 1 g / c1); x and a are Xch0's plates
+EXTRACTED_PROBES = (("x", "Xch0", 0), ("a", "Xch0", 1), ("clkb", "Xs3n", 1), ("clke", "Xs4", 1), ("ck1", "Xs6n", 1),
+                    ("clkl", "Xs7n", 1), ("nov", "Xs8", 1), ("s5g", "Xs5", 1))
+
+
 def budget_nodes_extracted(pex: Path, out: Path) -> tuple[Path, dict]:
-    """A copy of the extracted frontend_flip whose th_flip nets x, a and clkb carry those names at the top
-    (found through the devices that touch them: Xch0's plates, Xs3n's gate), for the budget probes. The
-    circuit is unchanged (a rename of three nets)."""
+    """A copy of the extracted frontend_flip with ngspice vector names for th_flip's nets x, a and the clock
+    phases (found through the devices that touch them, EXTRACTED_PROBES, whatever port order Magic gave the
+    unit cells). A net that the extraction made a port of th_flip is renamed fb_<name> at the top (its name
+    there holds a '/'); an internal one is probed inside the instance. The circuit is unchanged."""
     text = Path(pex).read_text()
     m = re.search(r"(?ims)^\.subckt\s+th_flip\b(.*?)^\.ends", text)
     if not m:
@@ -325,21 +334,21 @@ def budget_nodes_extracted(pex: Path, out: Path) -> tuple[Path, dict]:
                 ports, x0 = units[tok[-1]]
                 return tok[1:-1][ports.index(x0[term])]
         raise RuntimeError(f"{pex}: no extracted instance of {devname}")
-    nets = {"x": net_of("Xch0", 0), "a": net_of("Xch0", 1), "clkb": net_of("Xs3n", 1)}
     head = body.splitlines()[0].split()
     top = re.search(r"(?ims)^\.subckt\s+frontend_flip\b.*?^\.ends", text)
-    inst = re.search(r"(?im)^(X\S*th_flip)\s", re.sub(r"\n\+", " ", top.group(0)))
+    inst = re.search(r"(?im)^(X\S*th_flip)\s", re.sub(r"\n\+", " ", top.group(0))).group(1)
     ftext = top.group(0)
     names = {}
-    for k, nname in nets.items():
+    for k, dev, term in EXTRACTED_PROBES:
+        nname = net_of(dev, term)
         if nname in ("vin", "out", "vref", "clk", "vdd", "vss"):
             raise RuntimeError(f"{pex}: {k} extracted as pin {nname}")
-        if nname not in head:
-            raise RuntimeError(f"{pex}: th_flip net {nname} ({k}) is not a port of the extracted th_flip")
-        outer = f"{inst.group(1)[1:]}/{nname}"
-        new = f"fb_{k}"
-        ftext = re.sub(rf"(?<=\s){re.escape(outer)}(?=\s|$)", new, ftext)
-        names[k] = f"xdut.xpex.{new}"
+        if nname in head:
+            outer = f"{inst[1:]}/{nname}"
+            ftext = re.sub(rf"(?<=\s){re.escape(outer)}(?=\s|$)", f"fb_{k}", ftext)
+            names[k] = f"xdut.xpex.fb_{k}"
+        else:
+            names[k] = f"xdut.xpex.{inst.lower()}.{nname.lower()}"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text.replace(top.group(0), ftext))
     return out, names
@@ -636,8 +645,8 @@ def budget_run(spec: dict, corner: dict, fe_path: Path, post: bool, quiet: bool 
     if post:
         named, nodes = budget_nodes_extracted(fe_path, FDIR / "budget" / "frontend_flip_pex_named.spice")
         cell = post_adapter(named, FDIR / "budget" / "flip_post.spice")
-        j = fft_job(spec, corner, cell, cell="flip_post", tag="budget_post", timeout=POST_TIMEOUT, phases=False,
-                    budget_nodes=nodes)
+        j = fft_job(spec, corner, cell, cell="flip_post", tag="budget_post", timeout=POST_TIMEOUT,
+                    budget_nodes=nodes, phase_nodes=nodes)
     else:
         j = fft_job(spec, corner, fe_path, tag="budget_pre", budget_nodes=budget_nodes_schematic())
     r = sim.run_all([j], quiet=quiet)[j.name]

@@ -120,7 +120,8 @@ def short_check(spec: dict, sizes: dict, paths: dict) -> int:
 
 def flip_check(spec: dict, args: list[str]) -> int:
     """The flip-around hold (next release): 45 corners pre-layout, then layout, DRC, LVS, extraction and
-    the post-layout FFT at the short corners; rows th_flip and th_flip-post held to the SNDR row."""
+    the post-layout FFT at the spec's switches.flip.post_corners; rows th_flip and th_flip-post held to the SNDR
+    row (th_flip's rows also to the cell's clock-phase order, flip.PHASE_ORDER)."""
     import json
     import time
     from . import check, flip

@@ -287,11 +287,14 @@ def test_phase_gate_catches_late_load(spec_sizes, fresh_netlists, tmp_path):
 
 
 def test_budget_nodes_found_in_extracted_netlist(tmp_path):
-    """x and a are Xch0's plates (top plate x), clkb is S3n's gate, whatever port order the unit subcells
-    have; they are renamed at the top only (the R network's subnodes keep theirs). Planted fault: no
-    extracted Xch0 is refused."""
+    """x and a are Xch0's plates (top plate x), the phases the gates of S3n, S4, S6n, S7n, S8, S5, whatever
+    port order the unit subcells have; th_flip's ports are renamed at the top only (the R network's subnodes
+    keep theirs), its internal nets probed inside the instance. Planted fault: no extracted Xch0 is refused."""
     out, nodes = flip.budget_nodes_extracted(CASES / "flip_pex_budget.spice", tmp_path / "named.spice")
-    assert nodes == {"x": "xdut.xpex.fb_x", "a": "xdut.xpex.fb_a", "clkb": "xdut.xpex.fb_clkb"}
+    assert nodes == {"x": "xdut.xpex.fb_x", "a": "xdut.xpex.fb_a", "clkb": "xdut.xpex.fb_clkb",
+                     "clke": "xdut.xpex.xxth_flip.m1_44_38406#", "ck1": "xdut.xpex.xxth_flip.m1_44_35412#",
+                     "clkl": "xdut.xpex.xxth_flip.m1_5_5#", "nov": "xdut.xpex.xxth_flip.m1_6_6#",
+                     "s5g": "xdut.xpex.xxth_flip.m1_1188_38406#"}
     text = out.read_text()
     assert "Xxth_flip vin inp inn opo out vref clk vdd vss fb_clkb fb_a\n+ fb_x th_flip" in text
     assert "C1 fb_x vss 0.5f" in text and "R1 fb_a xth_flip/m1_91_23084#.n1 2.0" in text

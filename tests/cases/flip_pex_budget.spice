@@ -10,6 +10,11 @@ X0 c1_n2367_n2221# m3_n2407_n2261# sky130_fd_pr__cap_mim_m3_1 l=22.21 w=22.21
 + m1_91_36432#
 Xnsw_Xs3n_2_0 m1_44_32058# opo m1_91_23084# vss sky130_fd_pr__nfet_01v8_7235D9
 Xhold_Xch0_0_0 m1_91_36432# vss m1_91_23084# sky130_fd_pr__cap_mim_m3_1_XM7A6Z
+Xnsw_Xs4_4_0 m1_44_38406# vref m1_91_36432# vss sky130_fd_pr__nfet_01v8_7235D9
+Xnsw_Xs6n_3_0 m1_44_35412# vin out vss sky130_fd_pr__nfet_01v8_7235D9
+Xnsw_Xs7n_2_2 m1_5_5# opo out vss sky130_fd_pr__nfet_01v8_7235D9
+Xnsw_Xs8_4_6 m1_6_6# vref inn vss sky130_fd_pr__nfet_01v8_7235D9
+Xnsw_Xs5_4_4 m1_1188_38406# inn m1_91_36432# vss sky130_fd_pr__nfet_01v8_7235D9
 .ends
 .subckt frontend_flip vin out vref clk vdd vss
 Xxth_flip vin inp inn opo out vref clk vdd vss xth_flip/m1_44_32058# xth_flip/m1_91_23084#
