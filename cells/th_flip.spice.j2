@@ -67,10 +67,10 @@ Xn5n1 s5g ckbn vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
 Xn5n2 s5g novd vss vss sky130_fd_pr__nfet_01v8 w={{ f.wivn|n }} l={{ f.ln|n }}
 * novd: nov through two inverters, so that S5 closes two gate delays after S8 has opened (36 ps at
 * ff/-40/1.98 with nov itself, below the phase gate's gap_min)
-Xnd1n novb nov vss vss sky130_fd_pr__nfet_01v8 w=1 l={{ f.ln|n }}
-Xnd1p novb nov vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l={{ f.lp|n }}
-Xnd2n novd novb vss vss sky130_fd_pr__nfet_01v8 w=1 l={{ f.ln|n }}
-Xnd2p novd novb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l={{ f.lp|n }}
+Xnd1n novb nov vss vss sky130_fd_pr__nfet_01v8 w={{ f.wnd|n }} l={{ f.ln|n }}
+Xnd1p novb nov vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ (2 * f.wnd)|n }} l={{ f.lp|n }}
+Xnd2n novd novb vss vss sky130_fd_pr__nfet_01v8 w={{ f.wnd|n }} l={{ f.ln|n }}
+Xnd2p novd novb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={{ (2 * f.wnd)|n }} l={{ f.lp|n }}
 * ---- S3: flip gate a-opo (transmission gate), on while clkb is high ----
 Xs3n a clkb opo vss sky130_fd_pr__nfet_01v8 w={{ f.w3n|n }} l={{ f.ln|n }}
 Xs3p a ckbn opo vdd sky130_fd_pr__pfet_01v8_lvt w={{ f.w3p|n }} l={{ f.lp|n }}

@@ -37,6 +37,7 @@ FLIP_KEYS = {"name", "vref", "track", "hold_delay", "load_delay", "gap_min", "po
 K_RC = 0.8            # an RC node falling from VDD crosses the next inverter's switching point (~0.45 VDD) after
                       # ~0.8 RC (measured 0.70-0.88 over 8 corners for R2 C2, design-log issue 24)
 R_W = 0.35            # um, res_high_po width of the delay resistors (the kit's narrowest: most ohms per um)
+C_WIRE = 70e-15       # F, wiring on an RC node of the laid-out cell (extracted 71-72 fF on ck_r1, ck_r2)
 
 
 def flip_keys(spec: dict) -> dict:
@@ -65,18 +66,20 @@ def flip_keys(spec: dict) -> dict:
 
 
 def size_clkgen(spec: dict, ln: float = 0.15, lp: float = 0.35) -> dict:
-    """Inverter and NOR widths (um) of cells/flip_clkgen.spice.j2 and its two RC delays. Drivers about
-    3-4x their load's input (taper), PMOS twice the NMOS: clke (S4, S2, S9n, the NOR and inverters: ~40 um
-    of NMOS gate) 8/16; ck1 (the bootstrap loop's clock inverter 13/27 um, S6n 40 um, S6's inverter) 8/16;
-    ckbn/ckln (S3p 20, S7p 40 um PMOS gate) 4/8, clkb/clkl 8/16. Delays: R (res_high_po 0.35 um, the model
-    equation of sizing.res_high_po) into one MIM unit, crossing the next inverter's switching point after
-    K_RC x R x C (measured at each corner by the FFT decks' phase probes)."""
+    """Inverter and NOR widths (um) of cells/flip_clkgen.spice.j2 and its two RC delays. Every net of the cell
+    runs through the trunk channel: extracted, each clock net carries 40-120 fF of wiring (C_WIRE), so no gate
+    is below 2/4 um (NOR 2/8) and the drivers are 3-4x their load's input, PMOS twice the NMOS: clke (S4, S2,
+    S9n, the NOR and inverters) 8/16; ck1 (the bootstrap loop's clock inverter 13/27 um, S6n 40 um, S6's
+    inverter) 8/16; ckbn/ckln (S3p 20, S7p 40 um PMOS gate) 4/8, clkb/clkl 8/16 (design-log issue 24, 5: with
+    1/2 um gates the extracted hold started 5.1 ns after the sampling edge instead of 1.6). Delays: R
+    (res_high_po 0.35 um, the model equation of sizing.res_high_po) into one MIM unit plus C_WIRE, crossing
+    the next inverter's switching point after K_RC x R x C (measured at each corner by the phase probes)."""
     from .sizing import res_high_po
     fk = flip_keys(spec)
-    q = dict(ln=ln, lp=lp, w0n=1.0, w0p=2.0, wnor_n=1.0, wnor_p=4.0, w1n=2.0, w1p=4.0, wen=8.0, wep=16.0,
-             w5n=3.0, w5p=6.0, w6n=8.0, w6p=16.0, w3n=4.0, w3p=8.0, w4n=8.0, w4p=16.0, wr2=2.0)
-    for i, key, c_w in ((1, "hold_delay", 7.0), (2, "load_delay", 14.0)):
-        c = 2.06e-15 * c_w ** 2                       # F: 10 x 10 um gave 206 fF (shared/notes/toolchain.md)
+    q = dict(ln=ln, lp=lp, w0n=2.0, w0p=4.0, wnor_n=2.0, wnor_p=8.0, w1n=4.0, w1p=8.0, wen=8.0, wep=16.0,
+             w5n=4.0, w5p=8.0, w6n=8.0, w6p=16.0, w3n=4.0, w3p=8.0, w4n=8.0, w4p=16.0, wr2=2.0)
+    for i, key, c_w in ((1, "hold_delay", 14.0), (2, "load_delay", 14.0)):
+        c = 2.06e-15 * c_w ** 2 + C_WIRE              # F: 10 x 10 um gave 206 fF (shared/notes/toolchain.md)
         r = res_high_po(fk[key] / (K_RC * c), w=R_W)
         q.update({f"r{i}_w": R_W, f"r{i}_l": r["l"], f"c{i}_w": c_w})
     return q
@@ -97,7 +100,7 @@ def sizes(spec: dict, sw: dict | None = None) -> dict:
     # precharge (design-log, session 4: 10 um lvt gates hold x at vref at ss/-40/1.62; 20 um measured)
     f = dict(ln=0.15, lp=0.35, nlvt="sky130_fd_pr__nfet_01v8_lvt", w2=10.0, w4=10.0, w5=10.0, w8=10.0,
              w10=10.0, w9n=10.0, w9p=20.0, w3n=10.0, w3p=20.0, w6n=40.0, w6p=80.0, w7n=20.0, w7p=40.0,
-             wivn=2.0, wivp=4.0, wi6n=8.0, wi6p=16.0, vref=fk["vref"])
+             wivn=4.0, wivp=8.0, wnd=2.0, wi6n=8.0, wi6p=16.0, vref=fk["vref"])
     return {"p": p, "f": f, "q": size_clkgen(spec, p["ln"], p["lp"])}
 
 

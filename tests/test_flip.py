@@ -63,7 +63,8 @@ def test_cell_only_kit_devices(spec_sizes, tmp_path):
 
 def test_delays_sized_from_spec(spec_sizes):
     """R1/R2 follow the spec's hold_delay/load_delay through K_RC x R x C (the model equation of
-    res_high_po at 0.35 um, one MIM unit each): doubling load_delay doubles R2's resistance."""
+    res_high_po at 0.35 um; C = one MIM unit plus the measured wiring C_WIRE): doubling load_delay doubles
+    R2's resistance."""
     from fullrate import sizing
     s, sz = spec_sizes
     q = sz["q"]
@@ -72,7 +73,7 @@ def test_delays_sized_from_spec(spec_sizes):
     def ohms(l):
         return sizing.RES_HEAD / (flip.R_W + 0.1558) + sizing.RES_RSH * (l + 0.247) / flip.R_W
     for i, key in ((1, "hold_delay"), (2, "load_delay")):
-        c = 2.06e-15 * q[f"c{i}_w"] ** 2
+        c = 2.06e-15 * q[f"c{i}_w"] ** 2 + flip.C_WIRE
         assert flip.K_RC * ohms(q[f"r{i}_l"]) * c == pytest.approx(fk[key], rel=0.01), key
     t = copy.deepcopy(s)
     t["switches"]["flip"]["load_delay"] = 2 * fk["load_delay"]
