@@ -68,17 +68,17 @@ def flip_keys(spec: dict) -> dict:
 def size_clkgen(spec: dict, ln: float = 0.15, lp: float = 0.35) -> dict:
     """Inverter and NOR widths (um) of cells/flip_clkgen.spice.j2 and its two RC delays. Every net of the cell
     runs through the trunk channel: extracted, each clock net carries 40-120 fF of wiring (C_WIRE), so no gate
-    is below 2/4 um (NOR 2/8) and the drivers are 3-4x their load's input, PMOS twice the NMOS: clke (S4, S2,
-    S9n, the NOR and inverters) 8/16; ck1 (the bootstrap loop's clock inverter 13/27 um, S6n 40 um, S6's
-    inverter) 8/16; ckbn/ckln (S3p 20, S7p 40 um PMOS gate) 4/8, clkb/clkl 8/16 (design-log issue 24, 5: with
-    1/2 um gates the extracted hold started 5.1 ns after the sampling edge instead of 1.6). Delays: R
+    is below 4/8 um (NOR 4/16), PMOS twice the NMOS: clke (S4, S2, S9n, the NOR and inverters) 12/24; ck1 (the
+    bootstrap loop's clock inverter 13/27 um, S6n 40 um, S6's inverter) 12/24; ckbn/ckln (S3p 20, S7p 40 um
+    PMOS gate) 8/16, clkb/clkl 16/32 (design-log issue 24, 5-6: with 1/2 um gates the extracted hold started
+    5.1 ns after the sampling edge instead of 1.6, with 2/4 um 3.3 ns). Delays: R
     (res_high_po 0.35 um, the model equation of sizing.res_high_po) into one MIM unit plus C_WIRE, crossing
     the next inverter's switching point after K_RC x R x C (measured at each corner by the phase probes)."""
     from .sizing import res_high_po
     fk = flip_keys(spec)
-    q = dict(ln=ln, lp=lp, w0n=2.0, w0p=4.0, wnor_n=2.0, wnor_p=8.0, w1n=4.0, w1p=8.0, wen=8.0, wep=16.0,
-             w5n=4.0, w5p=8.0, w6n=8.0, w6p=16.0, w3n=4.0, w3p=8.0, w4n=8.0, w4p=16.0, wr2=2.0)
-    for i, key, c_w in ((1, "hold_delay", 14.0), (2, "load_delay", 14.0)):
+    q = dict(ln=ln, lp=lp, w0n=4.0, w0p=8.0, wnor_n=4.0, wnor_p=16.0, w1n=8.0, w1p=16.0, wen=12.0, wep=24.0,
+             w5n=8.0, w5p=16.0, w6n=12.0, w6p=24.0, w3n=8.0, w3p=16.0, w4n=16.0, w4p=32.0, wr2=4.0)
+    for i, key, c_w in ((1, "hold_delay", 7.0), (2, "load_delay", 14.0)):
         c = 2.06e-15 * c_w ** 2 + C_WIRE              # F: 10 x 10 um gave 206 fF (shared/notes/toolchain.md)
         r = res_high_po(fk[key] / (K_RC * c), w=R_W)
         q.update({f"r{i}_w": R_W, f"r{i}_l": r["l"], f"c{i}_w": c_w})
@@ -462,17 +462,21 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
     hdr = ("| corner | SNDR dB (read a) | limit dB | brief dB | pass | SFDR dB | THD dB | SNDR read b dB | SNDR read c dB | "
            "phases | edge to input switch ns | edge to hold ns | hold to S7 ns | hold ns |")
     if post:
-        hdr = "| corner | SNDR pre dB | SNDR post dB | limit dB | brief dB | pass (post) | SFDR post dB | THD post dB |"
+        hdr = ("| corner | SNDR pre dB | SNDR post dB | limit dB | brief dB | pass (post) | SFDR post dB | THD post dB | "
+               "phases post | edge to hold pre / post ns | hold to S7 pre / post ns | hold pre / post ns |")
     L += [hdr, "|" + "---|" * (hdr.count("|") - 1)]
     npass = 0
     for cn in sorted(res):
         r = res[cn]
         if post:
             q = post.get(cn, {})
-            ok = q.get("ok") and q.get("sndr_a", -1) >= lim
+            ok = q.get("ok") and q.get("sndr_a", -1) >= lim and q.get("phase_ok") is not False
             npass += bool(ok)
+            gp, gq = phase_gaps(r.get("phases") or {}), phase_gaps(q.get("phases") or {})
+            ph = {True: "in order", False: "WRONG: " + "; ".join(q.get("phase_violations", [])), None: "not measured"}[q.get("phase_ok")]
             L.append(f"| {cn} | {_f(r.get('sndr_a'))} | {_f(q.get('sndr_a')) if q.get('ok') else 'FAILED ' + str(q.get('error', ''))} "
-                     f"| {lim} | {brief} | {'pass' if ok else 'FAIL'} | {_f(q.get('sfdr'))} | {_f(q.get('thd'))} |")
+                     f"| {lim} | {brief} | {'pass' if ok else 'FAIL'} | {_f(q.get('sfdr'))} | {_f(q.get('thd'))} | {ph} | "
+                     + " | ".join(f"{_f(gp.get(k), '.2f')} / {_f(gq.get(k), '.2f')}" for k in GAP_COLS[1:]) + " |")
             continue
         if not r["ok"]:
             L.append(f"| {cn} | FAILED ({r['error']}) | {lim} | {brief} | FAIL | | | | | |")
@@ -776,15 +780,22 @@ def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict], reuse: bo
             if f.exists():
                 shutil.copy(f, dest / f.name)
     pex = st.get("pex", {}).get("netlist")
-    res_pre = run(spec, corners, Path(st["netlists"]["frontend"]), tag="pre", opamp=opamp)
-    res_post = {}
+    # pre- and post-layout decks in one queue (the extracted ones, several minutes each, start first); the
+    # extracted decks probe the cell's phases through the nets of the gates they drive (phase gate after layout)
+    na = noise_na(spec, corners)
+    jobs = {("pre", corner_name(c)): fft_job(spec, c, Path(st["netlists"]["frontend"]), tag="pre",
+                                             noise_na=na[corner_name(c)]) for c in corners}
     if pex:
-        ad = post_adapter(Path(pex), FDIR / "post" / "flip_post.spice")
-        na = noise_na(spec, corners)
-        jobs = {corner_name(c): fft_job(spec, c, ad, cell="flip_post", tag="post", noise_na=na[corner_name(c)],
-                                        timeout=POST_TIMEOUT, phases=False) for c in corners}
-        rr = sim.run_all(list(jobs.values()))
-        res_post = {cn: evaluate(spec, rr[j.name]) for cn, j in jobs.items()}
+        named, nodes = budget_nodes_extracted(Path(pex), FDIR / "post" / "frontend_flip_pex_named.spice")
+        ad = post_adapter(named, FDIR / "post" / "flip_post.spice")
+        jobs.update({("post", corner_name(c)): fft_job(spec, c, ad, cell="flip_post", tag="post", noise_na=na[corner_name(c)],
+                                                       timeout=POST_TIMEOUT, phase_nodes=nodes) for c in corners})
+    rr = sim.run_all(list(jobs.values()))
+    res_pre, res_post = {}, {}
+    for (kind, cn), j in jobs.items():
+        (res_pre if kind == "pre" else res_post)[cn] = evaluate(spec, rr[j.name])
+    for cn, r in res_pre.items():
+        r.update(na=na.get(cn, 0.0), opamp=opamp)
     (FDIR / "post.json").write_text(json.dumps({"pre": res_pre, "post": res_post, "layout_ok": st["ok"],
                                                 "opamp": opamp, "seconds": round(time.time() - t0)},
                                                indent=1, default=str))

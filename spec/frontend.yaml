@@ -159,11 +159,13 @@ switches:
                          # worst term moves from the follower's window to the frozen input charge (issue 24, 1)
     track: 5.1e-9        # s, high time of the one clock pin = track; hold is the rest of the 20 ns less the
                          # cell's delays (~13 ns): the op-amp needs the hold far more than the sampler needs track
-    hold_delay: 0.7e-9   # s, RC delay (R1 into C1 in the cell's clock generator) added before hold starts (with the
-                         # gates ~1.5 ns from the sampling edge at tt): inn stays on vref (S8) while the input
-                         # pair's tail settles from the track-to-hold step
-    load_delay: 4.0e-9   # s, RC delay (R2 x C2) from hold to S7: the op-amp slews its own node first, the
-                         # 2 pF (precharged from vin by S6) joins the loop later
+    hold_delay: 0.2e-9   # s, RC delay (R1 into C1 + wiring in the cell's clock generator) added before hold starts:
+                         # inn stays on vref (S8) while the input pair's tail settles from the track-to-hold step.
+                         # The gates and their wiring already give 0.9 ns (schematic) to ~2.5 ns (extracted):
+                         # 0.7 ns left the extracted hold 3.3 ns after the sampling edge (design-log issue 24, 6)
+    load_delay: 3.0e-9   # s, RC delay (R2 into C2 + wiring) from hold to S7: the op-amp slews its own node first,
+                         # the 2 pF (precharged from vin by S6) joins the loop later; 4 ns put S7 5.5 ns into the
+                         # extracted hold (design-log issue 24, 6)
     gap_min: 50.0e-12    # s, least separation of two ordered clock phases (the phase gate, flip.PHASE_ORDER)
     post_corners:        # post-layout FFT corners: the short form and the 1.62 V corners thin after layout
       - {process: tt, temp: 27, vdd: 1.8}
