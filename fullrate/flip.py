@@ -570,7 +570,7 @@ def post_adapter(pex: Path, out: Path) -> Path:
     return out
 
 
-def post_corners(spec: dict) -> list[dict]:
+def flip_post_corners(spec: dict) -> list[dict]:
     """The flip-around hold's post-layout corners (switches.flip.post_corners): the short form and the 1.62 V
     corners that are thin after extraction."""
     return flip_keys(spec)["post_corners"]
@@ -625,7 +625,7 @@ def main(argv=None) -> int:
         print(f"flip: {write_post(spec)}", file=sys.stderr)
         return 0
     if a.layout:
-        pc = {"all": all_corners, "short": short_corners, "spec": post_corners}[a.post_corners](spec)
+        pc = {"all": all_corners, "short": short_corners, "spec": flip_post_corners}[a.post_corners](spec)
         return layout_main(spec, a.opamp, op, pc, reuse=a.reuse_layout)
     if a.report_only:
         res = json.loads((FDIR / "pre_all.json").read_text())

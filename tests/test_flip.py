@@ -157,7 +157,7 @@ def test_flip_spec_keys_checked_and_post_corners(spec_sizes):
         assert fk[k] == pytest.approx(float(raw[k])), k
     assert sz["f"]["vref"] == pytest.approx(raw["vref"])
     assert flip.timing(s)["clk"]["pw"] == pytest.approx(raw["track"])
-    names = [spec.corner_name(c) for c in flip.post_corners(s)]
+    names = [spec.corner_name(c) for c in flip.flip_post_corners(s)]
     assert names == [spec.corner_name(spec.check_corner(c, "x")) for c in raw["post_corners"]]
     for c in spec.short_corners(s):
         assert spec.corner_name(c) in names

@@ -9,19 +9,19 @@ Layout (Magic, the kit's generators; th_flip and the op-amp built and verified o
 | cell | area um2 | DRC Magic | DRC KLayout | LVS (netgen, properties) | guard rings | extraction |
 |---|---|---|---|---|---|---|
 | opamp_b | 14278.7 | 0 | 0 | match | pass | ok |
-| th_flip | 37418.3 | 0 | 0 | match | pass | ok |
-| frontend_flip | 59756.5 | 0 | 0 | match | (in cells) | ok |
+| th_flip | 42414.0 | 0 | 0 | match | pass | ok |
+| frontend_flip | 66622.3 | 0 | 0 | match | (in cells) | ok |
 
-Post-layout: the extracted frontend_flip (Magic R and C extraction of the assembly) in the same flipfft bench through a pin-order adapter (build/flip/post/flip_post.spice); pre-layout: the very netlists the layout was checked against. Layout status: **clean**. Wall time per deck (shared machine): pre 91.0 s, 79.3 s, 89.2 s, 71.1 s, 67.6 s, 56.8 s; post 499.2 s, 428.0 s, 556.4 s, 466.7 s, 467.0 s, 409.7 s.
+Post-layout: the extracted frontend_flip (Magic R and C extraction of the assembly) in the same flipfft bench through a pin-order adapter (build/flip/post/flip_post.spice); pre-layout: the very netlists the layout was checked against. Layout status: **clean**. Wall time per deck (shared machine): pre 45.4 s, 41.2 s, 49.8 s, 47.9 s, 49.6 s, 45.2 s; post 545.2 s, 471.4 s, 577.2 s, 608.1 s, 514.2 s, 477.5 s.
 
-| corner | SNDR pre dB | SNDR post dB | limit dB | brief dB | pass (post) | SFDR post dB | THD post dB |
-|---|---|---|---|---|---|---|---|
-| ff_m40C_1p98V | 74.7 | 49.9 | 54 | 54 | FAIL | 52.3 | -49.9 |
-| sf_125C_1p62V | 66.0 | 41.6 | 54 | 54 | FAIL | 42.6 | -41.6 |
-| sf_m40C_1p62V | 65.1 | 33.2 | 54 | 54 | FAIL | 36.7 | -33.3 |
-| ss_125C_1p62V | 64.5 | 40.8 | 54 | 54 | FAIL | 42.5 | -40.8 |
-| ss_m40C_1p62V | 62.8 | 33.0 | 54 | 54 | FAIL | 36.4 | -33.2 |
-| tt_27C_1p80V | 72.2 | 44.2 | 54 | 54 | FAIL | 47.4 | -44.2 |
+| corner | SNDR pre dB | SNDR post dB | limit dB | brief dB | pass (post) | SFDR post dB | THD post dB | phases post | edge to hold pre / post ns | hold to S7 pre / post ns | hold pre / post ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_m40C_1p98V | 60.2 | 60.1 | 54 | 54 | pass | 61.9 | -60.1 | in order | 0.56 / 1.09 | 2.92 / 3.88 | 14.22 / 13.75 |
+| sf_125C_1p62V | 58.0 | 49.9 | 54 | 54 | FAIL | 50.6 | -49.9 | in order | 0.93 / 1.90 | 3.17 / 4.44 | 13.94 / 13.09 |
+| sf_m40C_1p62V | 64.7 | 49.9 | 54 | 54 | FAIL | 52.2 | -50.1 | in order | 0.80 / 1.74 | 3.02 / 4.37 | 14.02 / 13.19 |
+| ss_125C_1p62V | 61.4 | 49.5 | 54 | 54 | FAIL | 50.3 | -49.5 | in order | 0.98 / 2.05 | 2.87 / 4.13 | 13.92 / 13.00 |
+| ss_m40C_1p62V | 66.1 | 49.9 | 54 | 54 | FAIL | 52.8 | -50.1 | in order | 0.83 / 1.82 | 2.76 / 4.09 | 14.02 / 13.16 |
+| tt_27C_1p80V | 59.5 | 59.6 | 54 | 54 | pass | 62.9 | -59.7 | in order | 0.73 / 1.48 | 2.84 / 3.92 | 14.10 / 13.45 |
 
-**0 of 6 corners meet 54 dB after layout.**
-Worst corner (post-layout): ss_m40C_1p62V at 33.0 dB.
+**2 of 6 corners meet 54 dB after layout.**
+Worst corner (post-layout): ss_125C_1p62V at 49.5 dB.
