@@ -674,7 +674,7 @@ def write_budget(spec: dict, rows: list[dict], out: Path) -> Path:
          "gate charge, S5's injection), x(read) (the op-amp's input not yet settled: hold settling) and l = out - a "
          "(S7 and the load). Each column is the SNDR of the running sum; the added error of a step is its "
          "SNDR-equivalent, 1/S_added = 1/S_out - 1/S_in ('-': adds nothing measurable). Extracted decks: the nets "
-         "x, a, clkb found through Xch0's plates and Xs3n's gate and renamed (budget_nodes_extracted). "
+         "x, a and the clock phases found through the devices that touch them (flip.EXTRACTED_PROBES). "
          f"Limit {lim} dB, brief {brief} dB.", "",
          "| corner | netlist | read | s dB | s+q dB | a (s+q+x) dB | out dB | limit dB | brief dB | added by q dB | added by x (hold settling) dB | added by l (S7, load) dB | dominant added term |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -692,7 +692,13 @@ def write_budget(spec: dict, rows: list[dict], out: Path) -> Path:
                 dom = "sampled charge (s)"
             L.append(f"| {r['corner']} | {'extracted' if r['post'] else 'schematic'} | {lab} ({dt * 1e9:g} ns earlier) | "
                      f"{_f(b['s'])} | {_f(b[f'sq_{lab}'])} | {_f(b[f'a_{lab}'])} | {_f(b[f'out_{lab}'])} | {lim} | {brief} | "
-                     f"{_f(b[f'add_sq_{lab}'])} | {_f(b[f'add_a_{lab}'])} | {_f(b[f'add_out_{lab}'])} | {dom} |")
+                     + " | ".join("-" if b[f"add_{k}_{lab}"] is None else f"{b[f'add_{k}_{lab}']:.1f}" for k in ("sq", "a", "out"))
+                     + f" | {dom} |")
+    L += ["", "Phases in these decks: " + "; ".join(
+        f"{r['corner']} {'extracted' if r['post'] else 'schematic'}: "
+        + ({True: 'in order', False: 'WRONG', None: 'not measured'}[r.get('phase_ok')]) + ", "
+        + ", ".join(f"{k} {v:.2f} ns" for k, v in phase_gaps(r.get("phases") or {}).items() if v is not None)
+        for r in rows) + "."]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     return out

@@ -25,9 +25,11 @@ the limit for every row but the sampler's added rows):
   at tt, 22.5 dB worst (sf/-40/1.62); the transmission gate 27.1 at tt, 21.7 worst. The error budget
   (`reports/holdpath-budget.md`) names the terms: the follower's charge kicked back onto the 1 pF node
   (tt, ss, ff) and its input window at the 1.62 V extremes.
-- **Flip-around hold** with opamp_b: 38 of 45 corners meet 54 dB, 44.0 dB worst (fs/125/1.62: the op-amp
-  follows vin in track and leaves its input window at 1.62 V); after extraction 55.5 dB at tt, 53.1 at
-  ff/-40/1.98, 28.8 at ss/125/1.62.
+- **Flip-around hold** with opamp_b (one clock pin, high 5.1 ns of 20 ns; the cell makes its phases from kit
+  devices, their order a gate of every row): 45 of 45 corners meet 54 dB before layout, 57.7 dB worst
+  (ff/27/1.62); after extraction 2 of the spec's 6 post-layout corners: tt 59.6, ff/-40/1.98 60.1, and 49.5
+  (ss/125/1.62) to 49.9 dB at the four 1.62 V corners (`reports/holdpath-flip-post.md`, budget in
+  `reports/holdpath-flip-budget.md`).
 - **Differential bottom-plate sampler**: both cells meet SNDR at all 45 corners; the device-rating row
   (an added row, <= 1.98 V) fails at the 15 corners with a 1.98 V supply (2.11 / 2.12 V).
 
@@ -55,7 +57,8 @@ simulations beside them, load 8-14); the 2-core figures come from CI dry runs on
 
 What `make run` spends its 20 minutes on (deck-seconds of one run): op-amp benches at 45 corners and the
 short-form pre/post-layout decks 20 %, the differential sampler 25 %, the Monte Carlo over the table 19 %,
-the hold path and the flip-around hold 31 % (the three extracted flip-around decks take 650-750 s each).
+the hold path and the flip-around hold 31 % (the extracted flip-around decks took 650-750 s each; since issue 24
+the flip runs six of them, at its own post-layout corners, 470-610 s each on a loaded machine; not timed in a full run).
 Every flow step ends with a line giving its decks' summed seconds, the floor they set on the workers and
 the wall time (`fullrate/sim.py` load_line); `reports/benchmark.md` (`make bench`) sets the study's time
 beside raw ngspice on the same decks.

@@ -1780,3 +1780,151 @@ layout/th_flip.yaml, benches/opamp_ideal.spice.j2 (diagnostic model bound), test
 reports/holdpath-flip.md, holdpath-flip-post.md, holdpath-flip-need.md, reports/layout/th_flip.*,
 frontend_flip.* regenerated. reports/holdpath-budget.md is unchanged in content (the buffered path and
 its bench are untouched; the 5-corner base decks above reproduce its (iii) column to 0.1 dB).
+
+## Issue 24: the flip-around hold's timing and vref from the spec, its clock phases from one pin
+
+Benches: `fullrate/flip.py` and `benches/flipfft.spice.j2` (50 MS/s, 0.8 Vpp at 0.7 V, tone 31/64 fs, coherent
+64-point FFT, 2 pF load, kT/C trnoise sized by the .noise run of the sampling network, opamp_b unchanged);
+limit 54 dB, brief 54 dB. Figures are SNDR at read a unless named, in the corner order fs/125/1.62 /
+ss/125/1.62 / sf/125/1.62 / sf/-40/1.62 / ss/-40/1.62 / fs/27/1.62 / tt/27/1.8 / ff/-40/1.98 (the corners
+that failed or were thin before). Step 1 used the old cell with ideal bench clocks (an experiment deck
+edited from the project's own, build/exp, not committed); from step 2 on the cell makes its own phases.
+
+### 1. The independent study's levers, measured with the project's deck (ideal bench clocks)
+| attempt | what changed | SNDR dB (corner order above) | worst |
+|---|---|---|---|
+| e0 | the committed cell: 50 % clock (track 9.1 ns, hold 9.5 ns), vref 0.70 | 44.0 / 47.7 / 60.3 / 49.2 / 49.2 / 48.6 / 67.2 / 68.3 | 44.0 (fs/125/1.62) |
+| e1 | track 5.1 ns, hold 13.5 ns (clkb still 0.3 ns after clk), vref 0.55 | 58.6 / 58.5 / 56.6 / 58.0 / 66.0 / 62.3 / 62.9 / 68.2 | 56.6 (sf/125/1.62) |
+| e3 | e1 + hold 0.5 ns later (S8 holds inn on vref longer) + S7 on a phase 4 ns into hold + S6 4x (40/80 um) | 63.7 / 65.4 / 67.6 / 62.6 / 63.7 / 68.2 / 72.0 / 75.8 | 62.6 (sf/-40/1.62) |
+
+e0 reproduces the list's 44.0 dB; e1 the study's 56.2 dB at sf/125/1.62 (56.6 here) and e3 its 62.3 dB at
+sf/-40/1.62 (62.6 here): both confirmed. e1's read b (3 ns earlier) is above its read a at tt (70.2 against
+62.9) and sf/125/1.62 (64.9 / 56.6): with the 2 pF joined for the whole hold the output drifts late in the
+hold; e3 removes that (the load joins later, precharged). The intermediate "hold 0.5 ns later alone" deck
+was not re-run once the cell's template had changed (its effect is in e3 and in the sensitivity of 4).
+
+### 2. The phases from one clock pin, kit devices only (cells/flip_clkgen.spice.j2, inlined in th_flip)
+The bench now drives one pin, clk (high = track, switches.flip.track = 5.1 ns of 20 ns; the duty cycle is a
+design choice, the brief fixes only fs). The cell makes, as the sampler's clock generator does, with a
+cross-coupled NOR pair:
+- clke (S4, S2, S9: the bottom-plate edge) = clk through NOR(not clk, clkb) and two inverters: track starts
+  only after hold has ended;
+- ck1 (the bootstrap loop's clock and S6) = clke four inverters later: the input switch opens after the
+  bottom-plate edge;
+- clkb/ckbn (S3, S5, Cb recharge) = NOR(clk, ck1) ANDed with its copy delayed by R1 (res_high_po 0.35 um)
+  into C1 (MIM 7 x 7 um), switches.flip.hold_delay: hold rises after the input switch opened plus the RC,
+  falls at once when clk rises;
+- clkl/ckln (S7) = clkb ANDed with its copy delayed by R2 into C2 (MIM 14 x 14 um), load_delay; a PMOS resets C2
+  in track;
+- s5g = NOR(ckbn, nov delayed by two inverters): S5 closes two gate delays after S8 opened.
+R = load_delay / (K_RC C) from the model equation of res_high_po (fullrate/sizing.py); K_RC = 0.8 measured.
+Attempts (same 8 corners):
+| attempt | what changed | SNDR dB | phases |
+|---|---|---|---|
+| c1 | first generator (K_RC 0.8, C2 10 x 10 um), tt only | tt 71.6 | hold 1.57 ns after the edge; S7 only 2.28 ns into hold (target 4): C2 does not recharge to VDD in the short track, so its RC starts part-way |
+| c2 | K_RC 0.5 fitted to c1 (the wrong cause), hold_delay 0.45 ns, C2 14 x 14 um | 63.9 / 65.3 / 68.9 / 55.1 / 58.3 / 66.7 / 70.8 / 74.6 | S7 0.28 ns (fs/125) .. 2.5 ns into hold; S8-S5 gap 36 ps at ff/-40/1.98 (gate failed: >= 50 ps) |
+| c3 | PMOS reset of C2; s5g from nov through two inverters | 62.8 / 58.1 / 57.1 / 56.6 / 58.2 / 66.5 / 68.7 / 74.1 | S7 5.3-7.0 ns into hold (K_RC = 0.77 measured once C2 starts at VDD): too late, as the study found |
+| c4 (kept) | K_RC 0.8, hold_delay 0.7 ns (RC 0.875 ns), load_delay 4 ns | 63.5 / 65.2 / 65.4 / 65.2 / 62.8 / 66.8 / 72.4 / 73.4 | S7 3.5-4.6 ns into hold, all in order |
+The kept cell matches e3 within 2.6 dB at every corner (worst 62.8 against 62.6 dB), with the hold 1.5 ns
+after the sampling edge at tt (e3: 1.4 ns) and the input switch 0.25 ns after it (e3: 0.4 ns).
+
+Phase gate (flip.PHASE_ORDER, measured in every FFT deck at period N_LEAD, 50 % crossings): bottom-plate
+edge before the input switch opens; the input switch open before hold; S8 open before S5 closes; hold
+before S7; S7 before the read instant; the read inside hold and before S7 opens; hold ended before track
+starts; S7 open before S6 closes. Each later event at least switches.flip.gap_min = 50 ps after the
+earlier one, or the corner's row FAILS whatever its SNDR (flip.table_rows; datasheet red row in
+holdpath.datasheet_section). Tests: every pair just past (gap_min - 1 ps: fails) and just inside (+1 ps:
+passes), a phase that never switches, the row failing with a passing SNDR, and (slow) a planted R2 ten times
+longer caught on the real cell.
+
+### 3. 45 corners pre-layout with kT/C (`python -m fullrate.flip --all`, reports/holdpath-flip.md)
+**45 of 45 corners meet 54 dB; worst 63.0 dB at ss/-40/1.62** (was 38/45, 44.0 dB at fs/125/1.62); next
+fs/125/1.62 63.4, ss/125/1.62 64.2, sf/125/1.62 65.2, sf/-40/1.62 65.5; tt 71.3, ff/-40/1.98 73.9 dB. Phases
+in order at 45/45: sampling edge to input switch 0.18..0.37 ns, edge to hold 1.25..1.82 ns, hold to S7
+3.40..4.83 ns, hold 13.00..13.54 ns (the RC delays spread +-17 %, the gate chains about 1.5x); tightest gap 93
+ps (S8 open to S5 closing, ff/-40/1.98). Read c (6 ns earlier) is 3 dB or more below read a at every corner:
+the op-amp settles through the hold and the margin sits at its end, as the study said. Cross-check: the
+ideal-clock bench e3 (an independent clock source) gives the same figures within 2.6 dB at the 8 corners.
+
+### 4. Layout and post-layout, first cell (c4 sizes; `python -m fullrate.flip --layout`)
+th_flip with the clock generator (layout/th_flip.yaml: its NMOS in the vss ring, PMOS in the vdd ring, R1/R2
+and C1/C2 in their own shelves) 37418 um2 (was 12943), frontend_flip 59757 um2; DRC 0 in Magic and KLayout,
+netgen LVS unique match with properties, guard rings pass, extracted (R and C). Post-layout FFT with kT/C at
+the spec's post corners (switches.flip.post_corners), pre -> post: tt 72.2 -> 44.2, ss/125/1.62 64.5 -> 40.8,
+ff/-40/1.98 74.7 -> 49.9, sf/-40/1.62 65.1 -> 33.2, ss/-40/1.62 62.8 -> 33.0, sf/125/1.62 66.0 -> 41.6 dB:
+0 of 6 (reports/holdpath-flip-post.md of that run).
+Where it went (ss/-40/1.62, the worst; kT/C on unless said):
+- split: extracted th_flip with the schematic opamp_b 33.9 dB, schematic th_flip with the extracted
+  opamp_b 62.9 dB: the loss is th_flip's layout, not the op-amp's;
+- budget (noiseless, `--budget`, reports/holdpath-flip-budget.md method): schematic s 70.5, s+q 71.8, a 62.9,
+  out 63.3 dB (hold settling the largest added term, 63.5 dB); extracted s 64.9, s+q 41.3, a 31.7, out 33.0 dB:
+  charge moved onto C in hold 41.3 dB and hold settling 32.2 dB;
+- phases measured in the extracted deck (the same gates' nets, EXTRACTED_PROBES): sampling edge to input
+  switch 1.00 ns (schematic 0.29), edge to hold 5.06 ns (1.62), hold to S7 7.28 ns (3.93), hold 10.0 ns
+  (13.2): the order held, but the hold started 3.4 ns late and was 3.2 ns shorter, so the op-amp had 10 ns
+  instead of 13 and S8 held inn on vref while opo floated for 5 ns;
+- cause: every net of the cell runs through the trunk channel of a 450 um tall cell; extracted, the clock
+  generator's nets carry 47-117 fF of wiring each (ck_nb 47, ck_nbn 76, ck_r1 71 fF, clkb 117 fF), driven
+  by 1/2 um gates and a 1/4 um NOR: each stage several hundred ps at 1.62 V, -40 C, and ck_r1's wiring added
+  70 % to C1.
+
+### 5. The clock generator sized for its wiring, first step: 2/4 um gates (not kept)
+No gate below 2/4 um (NORs 2/8), the cell's own NORs and inverters (nov, s5g, ckne) 4/8, C1 one 14 x 14 um
+MIM unit, and R1, R2 from K_RC R (C + C_WIRE) with C_WIRE = 70 fF (the extracted wiring on ck_r1, ck_r2).
+Pre-layout (c5, 8 corners): 64.4 / 66.0 / 69.8 / 61.2 / 62.4 / 67.8 / 72.3 / 73.9 dB, phases in order.
+Extracted (noise on), ss/-40/1.62 / tt / sf/125/1.62: 38.1 / 50.5 / 48.4 dB (were 33.0 / 44.2 / 41.6); edge to
+hold 3.29 / 2.67 / 3.38 ns, hold to S7 5.51 / 5.15 / 5.90 ns, hold 11.95 / 12.42 / 11.88 ns (pre 1.45, 3.4, 14.0).
+Budget at ss/-40/1.62 after layout: s 64.0, s+q 48.7, a 39.4, out 38.1 dB; added: q 48.8, hold settling
+39.9, S7 and load 44.0 dB: still the late, short hold.
+
+### 6. Gates 4/8 um minimum, hold_delay 0.2 ns, load_delay 3 ns (kept)
+Gates of the generator 4/8 um (NORs 4/16, clke/ck1 drivers 12/24, clkb/clkl 16/32), C1 back to 7 x 7 um
+(R1 0.59 um), and the two RC targets cut so that the extracted phases land where the schematic ones of c4
+were: hold_delay 0.7 -> 0.2 ns, load_delay 4 -> 3 ns (spec; the reasons are written there). th_flip 42414
+um2, frontend_flip 66622 um2, DRC 0/0, LVS match.
+| c6 | SNDR dB | edge to hold ns | hold to S7 ns | hold ns |
+|---|---|---|---|---|
+| pre-layout, 8 corners (order above) | 60.5 / 60.9 / 57.9 / 64.8 / 66.0 / 60.6 / 59.1 / 60.1 | 0.56-0.98 | 2.52-3.17 | 13.9-14.2 |
+| extracted ss/-40/1.62, tt, sf/125/1.62 | 50.1 / 58.9 / 49.9 | 1.82 / 1.48 / 1.90 | 4.09 / 3.92 / 4.44 | 13.16 / 13.45 / 13.09 |
+The extracted phases now match what e3 and c4 had before layout; post-layout ss/-40/1.62 38.1 -> 50.1, tt
+50.5 -> 58.9, sf/125/1.62 48.4 -> 49.9 dB. Pre-layout the worst of the 8 falls from 61.2 to 57.9 dB (the
+schematic's hold now starts only 0.6-1.0 ns after the edge, e1's timing: the hot corners' frozen charge).
+The schematic and the layout cannot both sit at the study's timing with one RC target while the wiring adds
+~1 ns of gate delay: the layout's timing was chosen (it is the one that is built).
+Budget after layout (noiseless): ss/-40/1.62 s 64.4, s+q 56.9, a 51.3, out 50.1 dB, added: q (frozen input
+charge, S5) 57.7, hold settling 52.7, S7 and load 56.1 dB; sf/125/1.62 s 65.2, s+q 55.1, a 52.0, out 49.9,
+added q 55.6, settling 55.0, load 53.9 dB; tt s 66.2, s+q 58.2, a 60.7, out 58.9, added q 58.9, load 63.6 dB.
+
+### 7. Result of the kept cell (c6 sizes; reports/holdpath-flip.md, holdpath-flip-post.md)
+Pre-layout, 45 corners, kT/C (`python -m fullrate.flip --all`): **45 of 45 meet 54 dB, worst 57.7 dB at
+ff/27/1.62** (then sf/125/1.62 58.2, ff/-40/1.62 58.2; tt 59.3, ff/-40/1.98 60.0, ss/-40/1.62 65.4 dB); phases
+in order at 45/45: edge to input switch 0.14..0.27 ns, edge to hold 0.56..0.98 ns, hold to S7 2.44..3.30 ns,
+hold 13.92..14.22 ns; tightest gap 81 ps (S8 open to S5 closing, ff/-40/1.98; gate 50 ps).
+Post-layout (`python -m fullrate.flip --layout`, the spec's six corners, kT/C), pre -> post: tt 59.5 -> 59.6,
+ff/-40/1.98 60.2 -> 60.1 (pass), ss/125/1.62 61.4 -> **49.5**, sf/125/1.62 58.0 -> 49.9, sf/-40/1.62 64.7 -> 49.9,
+ss/-40/1.62 66.1 -> 49.9 dB (FAIL): **2 of 6** (was 1 of 3 at 28.8 dB worst). Phases in order after layout
+at all six (edge to hold 1.09..2.05 ns, hold to S7 3.88..4.44 ns, hold 13.0..13.75 ns).
+Error budget at the worst post-layout corner, ss/125/1.62 (`python -m fullrate.flip --budget ss/125/1.62`,
+noiseless, reports/holdpath-flip-budget.md; same method as reports/holdpath-budget.md: SNDR of each running
+sum in the same deck, added error 1/S_added = 1/S_out - 1/S_in), read a:
+| netlist | s (sampled charge) | s+q | a = s+q+x | out | added by q (frozen input charge, S5) | added by x (hold settling) | added by l (S7, load) |
+|---|---|---|---|---|---|---|---|
+| schematic | 66.4 | 60.6 | 61.3 | 61.1 | 61.9 | - | 76.6 |
+| extracted | 62.2 | 55.5 | 51.5 | 49.4 | 56.5 | 53.8 | 53.5 |
+After layout no single term dominates: hold settling (53.8 dB) and S7 with the load (53.5 dB) each alone sit at
+the limit, the charge moved onto C in hold adds 56.5 dB, and the sampled charge itself (the sampling instant
+and the switch: 62.2 dB, 66.4 before layout) is the smallest loss. 3 and 6 ns earlier the extracted hold
+settling term is 44.8 and 36.4 dB: the op-amp is still settling at the read instant. Cross-check: the
+noiseless budget deck's out, 49.4 dB, against the kT/C FFT deck of the same netlist, 49.5 dB; its phases
+(extracted: edge to hold 2.05 ns, hold to S7 4.13 ns, hold 13.0 ns) against the post FFT deck's (2.05, 4.13,
+13.00 ns). The post-layout rows stay on reports/unmet.yaml (th_flip-post, 4 of 6, worst 49.5 dB) with this
+cause; th_flip (pre-layout) leaves the list (45/45).
+
+### 8. What is left for part 2 (issue 25)
+- The four 1.62 V post-layout corners (49.5-49.9 dB): three terms of ~54 dB each, so one lever will not do;
+  the op-amp gets about 1 ns less hold after layout (13.0 against 13.9 ns) and S7 joins 1.3 ns later.
+- th_flip's layout is 42414 um2 (the first cell 12943): every net runs through one trunk channel of a tall
+  narrow cell; a placement that keeps the clock generator's nets local (its own group beside the switches)
+  would cut both area and the wiring that shifts the extracted phases (see 4-6).
+- Not re-run with the kept cell: the ideal-clock step "hold 0.5 ns later alone" (1), and single-key
+  sensitivities of the kept cell (vref, track, hold_delay, load_delay one at a time).
