@@ -1824,8 +1824,8 @@ Attempts (same 8 corners):
 | c1 | first generator (K_RC 0.8, C2 10 x 10 um), tt only | tt 71.6 | hold 1.57 ns after the edge; S7 only 2.28 ns into hold (target 4): C2 does not recharge to VDD in the short track, so its RC starts part-way |
 | c2 | K_RC 0.5 fitted to c1 (the wrong cause), hold_delay 0.45 ns, C2 14 x 14 um | 63.9 / 65.3 / 68.9 / 55.1 / 58.3 / 66.7 / 70.8 / 74.6 | S7 0.28 ns (fs/125) .. 2.5 ns into hold; S8-S5 gap 36 ps at ff/-40/1.98 (gate failed: >= 50 ps) |
 | c3 | PMOS reset of C2; s5g from nov through two inverters | 62.8 / 58.1 / 57.1 / 56.6 / 58.2 / 66.5 / 68.7 / 74.1 | S7 5.3-7.0 ns into hold (K_RC = 0.77 measured once C2 starts at VDD): too late, as the study found |
-| c4 (kept) | K_RC 0.8, hold_delay 0.7 ns (RC 0.875 ns), load_delay 4 ns | 63.5 / 65.2 / 65.4 / 65.2 / 62.8 / 66.8 / 72.4 / 73.4 | S7 3.5-4.6 ns into hold, all in order |
-The kept cell matches e3 within 2.6 dB at every corner (worst 62.8 against 62.6 dB), with the hold 1.5 ns
+| c4 (kept until its layout, 4) | K_RC 0.8, hold_delay 0.7 ns (RC 0.875 ns), load_delay 4 ns | 63.5 / 65.2 / 65.4 / 65.2 / 62.8 / 66.8 / 72.4 / 73.4 | S7 3.5-4.6 ns into hold, all in order |
+c4 matches e3 within 2.6 dB at every corner (worst 62.8 against 62.6 dB), with the hold 1.5 ns
 after the sampling edge at tt (e3: 1.4 ns) and the input switch 0.25 ns after it (e3: 0.4 ns).
 
 Phase gate (flip.PHASE_ORDER, measured in every FFT deck at period N_LEAD, 50 % crossings): bottom-plate
@@ -1837,7 +1837,7 @@ holdpath.datasheet_section). Tests: every pair just past (gap_min - 1 ps: fails)
 passes), a phase that never switches, the row failing with a passing SNDR, and (slow) a planted R2 ten times
 longer caught on the real cell.
 
-### 3. 45 corners pre-layout with kT/C (`python -m fullrate.flip --all`, reports/holdpath-flip.md)
+### 3. 45 corners pre-layout with kT/C, cell c4 (superseded after layout by 6; result of the kept cell in 7)
 **45 of 45 corners meet 54 dB; worst 63.0 dB at ss/-40/1.62** (was 38/45, 44.0 dB at fs/125/1.62); next
 fs/125/1.62 63.4, ss/125/1.62 64.2, sf/125/1.62 65.2, sf/-40/1.62 65.5; tt 71.3, ff/-40/1.98 73.9 dB. Phases
 in order at 45/45: sampling edge to input switch 0.18..0.37 ns, edge to hold 1.25..1.82 ns, hold to S7
