@@ -16,6 +16,9 @@ def main(argv: list[str] | None = None) -> int:
                     help="layout: which op-amps (default: the central block in CI, all in run)")
     ap.add_argument("--nominal", action="store_true",
                     help="frontend: the post-layout hold-path FFT at the nominal corner only (CI)")
+    ap.add_argument("--refresh", action="store_true",
+                    help="unmet: rewrite the list's not-built entries from the spec and fullrate/faults.py "
+                         "(measured entries stay as the last full run wrote them)")
     a = ap.parse_intermixed_args(argv)
     try:
         s = specmod.load(a.spec_file)
@@ -29,8 +32,12 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if a.step in ("unmet", "release"):
             from . import unmet
+            if a.refresh and a.step == "unmet":
+                from . import faults
+                unmet.refresh(unmet.not_built(s, faults.missing_brief_faults()))
             listed = unmet.load()
             print("\n".join(unmet.lines(listed) + [unmet.release_line(listed)]))
+            # make release: the git tag line runs only after this exits 0
             return 1 if (a.step == "release" and not unmet.release_allowed()) else 0
         import time
         from . import flow, sim

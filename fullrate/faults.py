@@ -53,6 +53,24 @@ OFFSET_ROW = "offset_sigma"
 SIM_FAULTS = ["cc_third", "m1_wide", "cb_small"]
 LAYOUT_FAULTS = ["gate_short", "net_short", "net_open", "m1_layout", "spacing"]
 ALL = SIM_FAULTS + LAYOUT_FAULTS
+# the planted faults the brief names, in its words, and the faults above that plant them; a brief fault
+# without all of its faults in ALL is on reports/unmet.yaml as `not built` (unmet.not_built)
+BRIEF_FAULTS = {
+    "Cc cut to a third (PM)": ("cc_third",),
+    "the bootstrap capacitor shrunk (SNDR)": ("cb_small",),
+    "one input device mis-sized (offset)": ("m1_wide",),
+    "a gate short (LVS)": ("gate_short",),
+    "a spacing cut (DRC)": ("spacing",),
+    "a key device mis-sized": ("m1_wide", "m1_layout"),      # CI's list: the spec check and LVS catch it
+    "a net shorted or opened in the layout": ("net_short", "net_open"),
+}
+
+
+def missing_brief_faults(planted: list[str] | None = None) -> dict[str, list[str]]:
+    """{the brief's words: [faults not planted]} for each brief fault this module does not plant whole."""
+    planted = ALL if planted is None else planted
+    miss = {w: [f for f in fs if f not in planted] for w, fs in BRIEF_FAULTS.items()}
+    return {w: fs for w, fs in miss.items() if fs}
 
 
 def log(msg: str) -> None:

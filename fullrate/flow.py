@@ -90,7 +90,8 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
 
     st = max(sim.side_by_side(opamps, hold_path, sampler))
     publish(spec)
-    listed = unmet.write(check.SEEN)
+    from . import faults
+    listed = unmet.write(check.SEEN, unbuilt=unmet.not_built(spec, faults.missing_brief_faults()))
     log(f"list of figures not yet met: {unmet.UNMET} ({len(listed)} rows)")
     from . import datasheet
     log(f"datasheet: {datasheet.write(spec)}")

@@ -24,6 +24,15 @@ REQUIRED_ROWS = {
 ADDED_ROWS = {"sd_sndr": "dB", "sd_cm_rej": "dB", "sd_overstress": "V"}
 TOP_KEYS = {"version", "seed", "montecarlo", "supply", "load", "corners", "table", "topologies",
             "switches", "hold", "design"}
+OPTIONAL_TOP_KEYS = {"supply_options"}
+# a supply option (the brief's 3.3 V thick-oxide option): its own supply, corners and devices, the table
+# blocks it would be held to and the layout views it would need; `built: false` puts every one of them on
+# reports/unmet.yaml as `not built` (fullrate/unmet.py not_built)
+OPTION_KEYS = {"name", "built", "vdd", "corners", "devices", "blocks", "views"}
+OPTION_DEVICE_KEYS = {"nmos", "pmos", "l_min"}
+OPTION_VIEWS = ("layout", "drc", "lvs", "post_layout")
+OPTION_VDD = (2.0, 5.5)          # V: above the 1.8 V devices' range, at most the 5 V oxide's +10 %
+THICK_OXIDE_L_MIN = 0.5          # um, sky130_fd_pr__{n,p}fet_g5v0d10v5
 ROW_KEYS = {"name", "brief", "limit", "unit", "direction", "bench", "blocks", "revised"}
 TOPOLOGIES = {"a", "b", "c"}
 SWITCHES = {"bootstrap", "tgate"}
@@ -89,7 +98,7 @@ def check_corner(c: dict, where: str) -> dict:
 def validate(s) -> dict:
     if not isinstance(s, dict):
         raise SpecError("spec: top level: expected a mapping")
-    _keys(s, TOP_KEYS, "spec")
+    _keys(s, TOP_KEYS | OPTIONAL_TOP_KEYS, "spec")
     for k in sorted(TOP_KEYS):
         _need(s, k, "spec")
     if not isinstance(s["seed"], int) or isinstance(s["seed"], bool) or s["seed"] < 0:
@@ -151,6 +160,12 @@ def validate(s) -> dict:
         if row["limit"] != row["brief"] and not row.get("revised"):
             raise SpecError(f"spec: {w}.revised: limit differs from the brief without a written reason")
 
+    if "supply_options" in s:
+        if not isinstance(s["supply_options"], dict) or not s["supply_options"]:
+            raise SpecError("spec: supply_options: expected a mapping of named options")
+        for name, o in s["supply_options"].items():
+            check_option(s, o, f"supply_options.{name}")
+
     _keys(s["topologies"], TOPOLOGIES, "topologies")
     for t in sorted(TOPOLOGIES):
         _need(s["topologies"], t, "topologies")
@@ -189,6 +204,60 @@ def validate(s) -> dict:
             _check_design(s, design_for(s, t), f"design.{t}")
     _check_design(s, d, "design")
     return s
+
+
+def check_option(s: dict, o: dict, where: str) -> None:
+    """A supply option: every key known, numbers in the option's own bounds (not the 1.8 V corners')."""
+    _keys(o, OPTION_KEYS, where)
+    for k in sorted(OPTION_KEYS):
+        _need(o, k, where)
+    if not isinstance(o["name"], str) or not o["name"].strip():
+        raise SpecError(f"spec: {where}.name: expected a text")
+    if not isinstance(o["built"], bool):
+        raise SpecError(f"spec: {where}.built: expected true or false, got {o['built']!r}")
+    lo, hi = OPTION_VDD
+    vdd = _num(o["vdd"], f"{where}.vdd", positive=True)
+    if not lo < vdd <= hi:
+        raise SpecError(f"spec: {where}.vdd: {vdd} V outside the option's {lo}..{hi} V")
+    _keys(o["corners"], {"vdd"}, f"{where}.corners")     # process and temperature: the study's corners
+    vs = _need(o["corners"], "vdd", f"{where}.corners")
+    if not isinstance(vs, list) or not vs:
+        raise SpecError(f"spec: {where}.corners.vdd: expected a non-empty list")
+    for i, v in enumerate(vs):
+        v = _num(v, f"{where}.corners.vdd[{i}]", positive=True)
+        if not lo < v <= hi:
+            raise SpecError(f"spec: {where}.corners.vdd[{i}]: {v} V outside the option's {lo}..{hi} V")
+    if vdd not in vs:
+        raise SpecError(f"spec: {where}.corners.vdd: the nominal {vdd} V is not among them")
+    dv = o["devices"]
+    _keys(dv, OPTION_DEVICE_KEYS, f"{where}.devices")
+    for k, kind in (("nmos", "nfet"), ("pmos", "pfet")):
+        m = _need(dv, k, f"{where}.devices")
+        if not (isinstance(m, str) and m.startswith(f"sky130_fd_pr__{kind}_")):
+            raise SpecError(f"spec: {where}.devices.{k}: expected a sky130 {kind} model name, got {m!r}")
+    lmin = _num(_need(dv, "l_min", f"{where}.devices"), f"{where}.devices.l_min", positive=True)
+    if "g5v0d10v5" in dv["nmos"] + dv["pmos"] and lmin < THICK_OXIDE_L_MIN:
+        raise SpecError(f"spec: {where}.devices.l_min: {lmin} um below the thick-oxide devices' {THICK_OXIDE_L_MIN} um")
+    groups = {g for row in s["table"].values() for g in (row.get("blocks") or [])}
+    bl = o["blocks"]
+    if not isinstance(bl, list) or not bl:
+        raise SpecError(f"spec: {where}.blocks: expected a non-empty list of table blocks")
+    for i, b in enumerate(bl):
+        if b not in groups:
+            raise SpecError(f"spec: {where}.blocks[{i}]: unknown block {b!r} (table blocks: {' '.join(sorted(groups))})")
+    vw = o["views"]
+    if not isinstance(vw, list):
+        raise SpecError(f"spec: {where}.views: expected a list")
+    for i, v in enumerate(vw):
+        if v not in OPTION_VIEWS:
+            raise SpecError(f"spec: {where}.views[{i}]: unknown view {v!r} (known: {' '.join(OPTION_VIEWS)})")
+
+
+def option_corners(s: dict, name: str) -> list[dict]:
+    """A supply option's corners: the study's processes and temperatures at the option's supplies."""
+    c = s["corners"]
+    return [{"process": p, "temp": float(t), "vdd": float(v)}
+            for p in c["process"] for t in c["temp"] for v in s["supply_options"][name]["corners"]["vdd"]]
 
 
 def design_for(s: dict, topo: str) -> dict:

@@ -19,6 +19,19 @@ corners:
     - {process: tt, temp: 27, vdd: 1.8}
     - {process: ss, temp: 125, vdd: 1.62}
     - {process: ff, temp: -40, vdd: 1.98}
+supply_options:         # the brief's next release: described, not yet built (fullrate/spec.py check_option)
+  hv33:
+    name: 3.3 V thick-oxide option
+    built: false         # every row, block and view below is on reports/unmet.yaml as `not built` until true
+    vdd: 3.3             # V, nominal
+    corners:
+      vdd: [2.97, 3.3, 3.63]   # V (3.3 V +/- 10 %); process and temperature as the study's: 45 corners
+    devices:
+      nmos: sky130_fd_pr__nfet_g5v0d10v5
+      pmos: sky130_fd_pr__pfet_g5v0d10v5
+      l_min: 0.5         # um, the thick-oxide devices' shortest channel
+    blocks: [opamp, th]  # held to the table's op-amp rows (gain ... area) and the hold path's SNDR row
+    views: [layout, drc, lvs, post_layout]   # per block: Magic layout, DRC (Magic and KLayout), netgen LVS, extraction
 table:
   dc_gain:
     name: DC open-loop gain
