@@ -27,7 +27,8 @@ check: venv
 quick: venv
 	$(VPY) -m fullrate quick $(SPEC)
 
-# the list of figures not yet met (reports/unmet.yaml, written by `make run`) and the release line
+# the list of figures not yet met and of what is not built (reports/unmet.yaml, written by `make run`)
+# and the release line
 unmet: venv
 	$(VPY) -m fullrate unmet $(SPEC)
 
@@ -39,7 +40,8 @@ frontend-nominal: venv
 bench: venv
 	$(VPY) -m fullrate.benchmark
 
-# tag the published baseline and datasheet; refused while reports/unmet.yaml holds a row
+# tag the published baseline and datasheet; refused (exit 1: the tag line never runs) while reports/unmet.yaml
+# holds an entry that is not a valid out-of-reach row (fullrate/unmet.py release_allowed)
 release: venv
 	$(VPY) -m fullrate release $(SPEC)
 	git tag -a "release-$$(date +%Y%m%d)" -m "FullrateHoldStudy release: reports/baseline.csv, reports/datasheet.md"

@@ -12,8 +12,9 @@ Two op-amps are signed off (`reports/signoff.yaml`): **opamp_a** and **opamp_b**
 45 corners, in the Monte Carlo over the table (64 samples, 3-sigma values; offset on the upper end of its
 95 % interval) and after extraction (tt, ss/125/1.62, ff/-40/1.98), with layouts clean in Magic and
 KLayout DRC and matched by netgen. CI fails if either regresses. `reports/unmet.yaml` lists 10 (block,
-row) pairs not yet met (full run of 2026-12-16). Worst value against the limit (the brief's figure equals
-the limit for every row but the sampler's added rows):
+row) pairs not yet met (full run of 2026-12-16) and 18 entries not built: the brief's 3.3 V thick-oxide
+option (described in the spec, `supply_options.hv33`, not built). Worst value against the limit (the
+brief's figure equals the limit for every row but the sampler's added rows):
 
 - **opamp_a** (signed off): thinnest margins DC gain 60.3 dB at fs/125/1.62 (>= 60), post-layout PM
   60.2 deg at ss/125/1.62 (>= 60), Monte Carlo settling 19.85 ns at sf/-40/1.62 (<= 20).
@@ -60,21 +61,61 @@ Every flow step ends with a line giving its decks' summed seconds, the floor the
 the wall time (`fullrate/sim.py` load_line); `reports/benchmark.md` (`make bench`) sets the study's time
 beside raw ngspice on the same decks.
 
-`make run` exits non-zero while the list of figures not yet met (`reports/unmet.yaml`) holds a row:
+`make run` exits non-zero while the list of figures not yet met (`reports/unmet.yaml`) holds a row
+(a not-built entry or a row shown out of reach included):
 the study's answer is then "not signed off", and a script that runs it must see that. It writes every
 report first (figures, layouts, post-layout tables, the list, the datasheet). It also exits non-zero
 when a deck fails to run (named in the output, never dropped).
 
 ## The list of figures not yet met
 
-`reports/unmet.yaml` holds one entry per (block, row) that fails somewhere in the full study: every
-corner where it fails, the worst value beside the limit and the brief's figure, and a reason read from
-the measurements (a designer's `cause:` line survives regeneration). `make run` rewrites it from its
-results; nobody edits its figures. Every other run is held against it: `make check` (and so CI) fails
-on a failing row that is not listed (a new miss or a regression) and on a listed corner that now passes
-(a stale list hides progress until `make run` regenerates it). `make unmet` prints it, one line per
-row, ending in `release blocked: N rows not met`; CI prints the same at the end of its summary.
-`make release` (tags the baseline and datasheet) refuses while the list holds a row.
+`reports/unmet.yaml` is the one list of what the brief asks for and the study does not yet deliver; it
+is empty only when every row, cell and fault of the brief is built and met. Every entry has `block`,
+`row`, `kind`, `name` and `reason`; the file's header gives the fields of each kind.
+
+- `kind: measured`: one entry per (block, row) that fails somewhere in the full study: every corner
+  where it fails, the worst value beside the limit and the brief's figure, and a reason read from the
+  measurements. `make run` rewrites these from its results; nobody edits their figures. Every other
+  run is held against them: `make check` (and so CI) fails on a failing row that is not listed (a new
+  miss or a regression) and on a listed corner that now passes (a stale list hides progress until
+  `make run` regenerates it).
+- `kind: not built`: derived, never typed in. From the spec: a supply option with `built: false`
+  (`supply_options` in `spec/frontend.yaml`: its supply and corner supplies, devices, the table blocks
+  it is held to and the layout views it needs) gives one entry per table row of each of its blocks and
+  one per view; today the 3.3 V thick-oxide option: the nine op-amp rows (gain, GBW, PM, output range,
+  slew, settling, offset, current, area) and the hold path's SNDR, at 45 corners (2.97 / 3.3 / 3.63 V),
+  with `nfet_g5v0d10v5` / `pfet_g5v0d10v5` at L >= 0.5 um, and the layout, DRC, LVS and post-layout
+  views of the op-amp and the hold path. From the code: each planted fault the brief names
+  (`fullrate/faults.py` BRIEF_FAULTS, in the brief's words) that `make faults` does not plant. A run
+  that measures a not-built row makes its entry stale (a failing one is a new miss).
+- `out_of_reach:` on a measured entry: a row that analysis and three recorded attempts show out of
+  reach: `analysis` (the measured reason), `best` (the best figure reached, still past the limit) and
+  `attempts`, each `{change, figure, log}` with `log` the start of one heading of
+  `reports/design-log.md`. It stays on the list and is printed as unmet, marked OUT OF REACH with its
+  best figure. An incomplete record (fewer than three attempts, no analysis, a log reference that is
+  not one heading of the design log, a best figure that meets the limit) counts as a plain unmet row,
+  and the printout says why. No row is marked out of reach today.
+
+`cause:` (a designer's diagnosis) and `out_of_reach:` are the only hand-written fields; both survive
+regeneration. `make unmet` prints the list, one line per entry (not-built ones marked NOT BUILT), ending
+in `release blocked: N rows not met (B not built, K shown out of reach ...)`; CI prints the same at the
+end of its summary. `python -m fullrate unmet --refresh` rewrites only the not-built entries after a
+spec change (the measured ones stay as the last full run wrote them); a test fails while the committed
+list differs from what the spec and `fullrate/faults.py` derive. `make release` (tags the baseline and
+datasheet) refuses (exit 1, so make never reaches its `git tag` line) while the list holds an entry
+that is not a valid out-of-reach row; it is allowed on an empty list or one whose every entry is.
+
+What the brief names and the study builds (checked line by line; none of it is on the list): the three
+op-amps and both switches sized, laid out and extracted (`reports/layout/`); figures per topology and
+corner (`reports/figures/`); every bench the brief names (`fullrate/benches.py`: loop gain, PSRR, CMRR,
+.noise, slew and settling, ICMR, output range, start-up; the hold-path FFT; kT/C from `.noise`,
+`tests/test_ktc.py`); guard-ring check (`fullrate/guardring.py`); LEF (`reports/layout/*.lef`); the
+Verilog-A model compiled by OpenVAF (`models/opamp.va`, `fullrate/vamodel.py`, `reports/vamodel.md`); the
+datasheet; the milestone review (`reports/milestone-1.md`); the differential bottom-plate sampler and the
+flip-around hold of the next release; the planted faults (Cc cut to a third, bootstrap capacitor
+shrunk, an input device mis-sized in the netlist and in the layout, gate short, net shorted, net opened,
+spacing cut; `make faults`). The brief's memory pattern test does not apply: the study has no memory.
+The brief names no xschem schematics (the netlists are SPICE from jinja2 templates).
 
 ## Installing the tools on a fresh Debian machine
 
@@ -113,7 +154,7 @@ Carlo uses fixed seeds).
 | `make faults` | planted faults that the checks must catch |
 | `make bench` | the study's time beside raw ngspice on the same decks (`reports/benchmark.md`); not a test |
 | `make compare [A=.. B=..]` | run-to-run differences; `A=reports/baseline.csv` compares against the published full run |
-| `make unmet`, `make release` | the list of figures not yet met; tag a release (refused while the list holds a row) |
+| `make unmet`, `make release` | the list of figures not yet met and of what is not built; tag a release (refused while the list holds an entry that is not a valid out-of-reach row) |
 | `make datasheet` | `reports/datasheet.md` from the last results |
 | `make holdpath`, `make flip`, `make flip-layout`, `make sampler`, `make sampler-post` | the hold-path error budget; the flip-around hold (45 corners; layout and post-layout); the differential sampler (45 corners; layout and post-layout) |
 
