@@ -90,14 +90,20 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
 
     st = max(sim.side_by_side(opamps, hold_path, sampler))
     publish(spec)
-    from . import faults
-    listed = unmet.write(check.SEEN, unbuilt=unmet.not_built(spec, faults.missing_brief_faults()))
+    listed = write_unmet(spec, check.SEEN)
     log(f"list of figures not yet met: {unmet.UNMET} ({len(listed)} rows)")
     from . import datasheet
     log(f"datasheet: {datasheet.write(spec)}")
     print("\n".join(unmet.lines(listed) + [unmet.release_line(listed)]))
     # non-zero while a row is not met: the study's answer is "not signed off", and scripts must see it
     return st or (1 if listed else 0)
+
+
+def write_unmet(spec: dict, rows: list[dict]) -> list[dict]:
+    """reports/unmet.yaml from a full run's rows, with what the spec and fullrate/faults.py say is not
+    built; the list's `cause` and `out_of_reach` records are kept."""
+    from . import faults, unmet
+    return unmet.write(rows, unbuilt=unmet.not_built(spec, faults.missing_brief_faults()))
 
 
 def layout_and_post(spec: dict, sizes: dict, paths: dict, topos: list[str]) -> int:

@@ -190,6 +190,18 @@ def test_out_of_reach_and_cause_survive_regeneration(lst):
     assert [e["kind"] for e in es].count("not built") == len(unmet.not_built(s))
 
 
+def test_make_runs_writer_keeps_not_built_entries_and_records(lst):
+    """flow.write_unmet, the call `make run` ends with: measured rows, the derived not-built entries, and
+    the designer's records of the list it replaces."""
+    from fullrate import flow
+    s = specmod.load()
+    lst([{**oor(), "cause": "pair Vt mismatch"}])
+    es = flow.write_unmet(s, _rows(2.25))
+    assert es == unmet.load()
+    assert es[0]["out_of_reach"] == record() and es[0]["cause"] == "pair Vt mismatch"
+    assert es[1:] == unmet.not_built(s, faults.missing_brief_faults()) and len(es) == 19
+
+
 def test_not_built_entries_survive_regeneration_and_keep_their_cause(lst):
     s = specmod.load()
     nb = unmet.not_built(s)
