@@ -28,8 +28,9 @@ MEASURED, NOT_BUILT = "measured", "not built"
 ATTEMPTS = 3             # recorded attempts an out-of-reach row needs (the project's rules)
 _HEADER = """\
 # Figures not yet met, and what the brief asks for that is not yet built. It is empty only when every
-# row, cell and fault of the brief is built and met. Written by `make run` (fullrate/unmet.py); every
-# entry has a block, row, kind, name and reason; by kind:
+# row, cell and fault of the brief is built and met. Written by `make run` (fullrate/unmet.py;
+# `python -m fullrate unmet --refresh` rewrites only the not-built entries). Every entry has a block,
+# row, kind, name and reason; by kind:
 #   kind: measured   a (block, row) that fails at some corner of the full study: unit, limit, brief,
 #                    direction, worst (null: not measured), worst_corner, failing (n/m corners), corners.
 #                    `make check` and CI fail on a failing row not listed (new miss) and on a listed
@@ -37,7 +38,8 @@ _HEADER = """\
 #   kind: not built  derived from the spec (a supply option with `built: false`: one entry per table row
 #                    of each of its blocks, with unit, limit, brief, direction, and one per layout view)
 #                    and from the brief's planted faults missing in fullrate/faults.py; option (the spec's
-#                    option name or null), corners_to_run (count). A run that measures such a row is stale.
+#                    option name or null), corners_to_run (count). A run that measures such a row fails the
+#                    check (failing: new miss; passing: stale) until the list is regenerated.
 # Edit only `cause` (a designer's diagnosis) and `out_of_reach`; both survive regeneration.
 # out_of_reach (measured entries only): {analysis: the measured reason, best: the best figure reached,
 # attempts: [{change, figure, log: a heading of reports/design-log.md}, ...] (at least 3)}.
