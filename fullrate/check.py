@@ -18,18 +18,21 @@ import yaml
 from . import BUILD, REPORTS, benches, sim
 from .milestone import area_estimate
 from .provenance import block as provenance, record
-from .spec import corner_name
+from .spec import corner_name, margin
 
 SIGNOFF = REPORTS / "signoff.yaml"
 RED, GREEN, OFF = "\033[31m", "\033[32m", "\033[0m"
 OPAMP_ROWS = [r for r in ("dc_gain", "gbw", "pm", "out_range", "slew", "settle", "offset_sigma", "i_amp", "area")]
+# the measured figure the offset row is judged on: the upper end of the sigma's 95 % interval, as in the
+# Monte Carlo over the table (montecarlo.judge_rows); the sample sigma is shown beside it
+OFFSET_JUDGED = "offset_sigma_hi95"
 
 
 def judge(row: dict, value: float | None) -> tuple[bool, float | None]:
-    """(pass, margin): margin is value - limit for a min row, limit - value for a max row."""
-    if value is None or (isinstance(value, float) and math.isnan(value)):
+    """(pass, margin): margin is value - limit for a min row, limit - value for a max row (spec.margin)."""
+    m = margin(row, value)
+    if m is None:
         return False, None
-    m = value - row["limit"] if row["direction"] == "min" else row["limit"] - value
     return m >= 0, m
 
 
@@ -45,9 +48,12 @@ def table_rows(spec: dict, block: str, measured: list[dict], area_mm2: float | N
             if rid == "area":
                 m = {"value": area_mm2, "deck": "area", "ok": area_mm2 is not None, "error": ""}
             elif rid == "offset_sigma":
-                m = by.get((cn, rid))
-                if m is None:
+                # one definition with the Monte Carlo over the table: the row holds the upper end of the
+                # sigma's 95 % chi-square interval (benches.sigma_ci), the stricter reading of few samples
+                if (cn, rid) not in by and (cn, OFFSET_JUDGED) not in by:
                     continue          # Monte Carlo runs at its one corner only
+                m = by.get((cn, OFFSET_JUDGED)) or {**by[(cn, rid)], "value": None, "ok": False,
+                                                     "error": "no 95 % upper end of the offset sigma"}
                 if m["value"] is not None and m["value"] < 1e-6:
                     # identical samples: the mismatch was never redrawn; that is a broken bench, not a pass
                     m = {**m, "value": None, "ok": False, "error": "Monte Carlo samples show no variation"}
@@ -99,7 +105,7 @@ def write_tables(spec: dict, block: str, rows: list[dict], extra: list[dict], ou
     if mc.get("offset_sigma") is not None:
         L += ["", f"Monte Carlo (kit `_mm` sections, seed {spec['seed']}): sigma {mc['offset_sigma']:.3f} mV over "
               f"{int(mc.get('mc_n', 0))} samples, 95 % interval {mc.get('offset_sigma_lo95', float('nan')):.3f} .. "
-              f"{mc.get('offset_sigma_hi95', float('nan')):.3f} mV."]
+              f"{mc.get('offset_sigma_hi95', float('nan')):.3f} mV; the offset row holds the upper end."]
     L += ["", "## Every corner", "", "| corner | figure | value | limit | brief | margin | result | deck |",
           "|---|---|---|---|---|---|---|---|"]
     for r in rows:

@@ -267,7 +267,9 @@ def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir
                  f"{mc} | {_op(t['direction'])} {t['limit']} | {_op(t['direction'])} {t['brief']} | "
                  f"{fmt(w['margin'], u)} | {pcol} | {res} | {pres} |")
     L += ["", "MC sigma: the offset row's sigma at tt 27 C 1.8 V (kit `_mm` sections); the other rows under "
-          "mismatch are in the Monte Carlo table below. Area before layout is the device-area estimate."]
+          "mismatch are in the Monte Carlo table below. The offset row is judged everywhere (corner table, short "
+          "form, post-layout, Monte Carlo) on the upper end of its sigma's 95 % chi-square interval, the stricter "
+          "reading, and its value columns give that upper end. Area before layout is the device-area estimate."]
     mc_rows, mc_fails = mc_table(block, figdir / f"{block}-mc.csv" if figdir else None)
     L += mc_rows
     fails += mc_fails

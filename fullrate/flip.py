@@ -24,7 +24,7 @@ import numpy as np
 from . import BUILD, REPORTS, ROOT, sim
 from . import trackhold as th
 from .netlist import render
-from .spec import all_corners, corner_name, load, short_corners
+from .spec import all_corners, corner_name, load, meets, short_corners
 
 FDIR = BUILD / "flip"
 ADV = 0.4e-9          # s, clke falls this much before clk (bottom-plate edge first)
@@ -220,7 +220,7 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
         r = res[cn]
         if post:
             q = post.get(cn, {})
-            ok = q.get("ok") and q.get("sndr_a", -1) >= lim
+            ok = bool(q.get("ok")) and meets(row, q.get("sndr_a"))
             npass += bool(ok)
             L.append(f"| {cn} | {_f(r.get('sndr_a'))} | {_f(q.get('sndr_a')) if q.get('ok') else 'FAILED ' + str(q.get('error', ''))} "
                      f"| {lim} | {brief} | {'pass' if ok else 'FAIL'} | {_f(q.get('sfdr'))} | {_f(q.get('thd'))} |")
@@ -228,7 +228,7 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
         if not r["ok"]:
             L.append(f"| {cn} | FAILED ({r['error']}) | {lim} | {brief} | FAIL | | | | | |")
             continue
-        ok = r["sndr_a"] >= lim
+        ok = meets(row, r["sndr_a"])
         npass += ok
         dv = r.get("dvdt_max")
         L.append(f"| {cn} | {r['sndr_a']:.1f} | {lim} | {brief} | {'pass' if ok else 'FAIL'} | {r['sfdr']:.1f} | "
@@ -349,8 +349,7 @@ def main(argv=None) -> int:
     write_report(spec, res, a.opamp, out, f"Flip-around hold, pre-layout, {len(corners)} corners",
                  note=f"Run time {time.time() - t0:.0f} s.")
     print(f"flip: {out}", file=sys.stderr)
-    lim = spec["table"]["sndr"]["limit"]
-    return 0 if all(r["ok"] and r["sndr_a"] >= lim for r in res.values()) else 1
+    return 0 if all(r["pass"] for r in table_rows(spec, res, "th_flip")) else 1
 
 
 POST_TIMEOUT = 4 * 3600.0   # s: the extracted front end (R and C) is ~50x the schematic deck's run time
@@ -389,7 +388,7 @@ def write_need(spec: dict, res: dict, out: Path, reached: dict | None = None) ->
             for sr in NEED_SR:
                 r = res.get((cn, g, sr))
                 v = r.get("sndr_a") if r and r["ok"] else None
-                cells.append("FAILED" if v is None else f"{v:.1f}{' (pass)' if v >= lim else ''}")
+                cells.append("FAILED" if v is None else f"{v:.1f}{' (pass)' if meets(spec['table']['sndr'], v) else ''}")
             L.append(f"| {g / 1e6:g} | " + " | ".join(cells) + " |")
         L.append("")
     if reached:
@@ -448,8 +447,7 @@ def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict], reuse: bo
                                                 "opamp": opamp, "seconds": round(time.time() - t0)},
                                                indent=1, default=str))
     write_post(spec)
-    lim = spec["table"]["sndr"]["limit"]
-    return 0 if st["ok"] and res_post and all(r["ok"] and r["sndr_a"] >= lim for r in res_post.values()) else 1
+    return 0 if st["ok"] and res_post and all(r["pass"] for r in table_rows(spec, res_post, "th_flip-post")) else 1
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ import numpy as np
 from . import BUILD, REPORTS, sim
 from . import trackhold as th
 from .netlist import render
-from .spec import corner_name, load, short_corners
+from .spec import corner_name, load, meets, short_corners
 
 HPDIR = BUILD / "holdpath"
 # the worst corners of the buffered path in the 45-corner study (reports/figures, session 2) and of
@@ -170,7 +170,7 @@ def write_report(spec: dict, rows: list[dict], buffer: str, buffer_path: Path, o
           "hold node, real dB | added by window+dynamics dB | added by kickback at hold node dB |",
           "|---|---|---|---|---|---|---|---|---|---|"]
     for r in base:
-        ok = r["iii_a"] is not None and r["iii_a"] >= lim
+        ok = meets(row, r["iii_a"])
         L.append(f"| {r['corner']} | {_f(r['i_a'])} | {_f(r['ii_a'])} | {_f(r['iii_a'])} | {lim} | {brief} | "
                  f"{'pass' if ok else 'FAIL'} | {_f(r['hold_a'])} | {loss(r['i_a'], r['ii_a'])} | "
                  f"{loss(r['i_a'], r['hold_a'])} |")
@@ -276,7 +276,8 @@ def sizing_study(spec: dict, buffer: str, buffer_path: Path, quiet: bool = False
                     pass
             rows.append({"variant": name, "corner": cn, "vcm": vcm, "sndr": sn, "hold": hold,
                          **{f: opv.get((cn, f)) for f in ("icmr_lo", "icmr_hi", "gbw", "pm", "dc_gain", "slew")},
-                         "offset_sigma": opv.get((corner_name(benches.MC_CORNER), "offset_sigma"))})
+                         # the offset row's judged figure: the upper end of the sigma's 95 % interval (check.OFFSET_JUDGED)
+                         "offset_sigma": opv.get((corner_name(benches.MC_CORNER), "offset_sigma_hi95"))})
     return rows
 
 
@@ -293,13 +294,13 @@ def write_sizing(spec: dict, rows: list[dict], buffer: str, out: Path) -> Path:
         L.append(f"| {name} | {ws:g} | {'as built' if l is None else l} | {'as built' if tail is None else f'x{tail:g}'} |")
     L += ["", f"| variant | corner | vcm V | SNDR (iii) dB | limit dB | brief dB | pass | hold node dB | ICMR V | "
           f"GBW MHz (limit {t['gbw']['limit']}) | PM deg (limit {t['pm']['limit']}) | DC gain dB (limit {t['dc_gain']['limit']}) | "
-          f"slew V/us (limit {t['slew']['limit']}) | offset sigma mV, tt (limit {t['offset_sigma']['limit']}) |",
+          f"slew V/us (limit {t['slew']['limit']}) | offset sigma 95 % upper end mV, tt (limit {t['offset_sigma']['limit']}) |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
 
     def f(v, fmt=".1f"):
         return "-" if v is None else format(v, fmt)
     for r in rows:
-        ok = r["sndr"] is not None and r["sndr"] >= lim
+        ok = meets(t["sndr"], r["sndr"])
         L.append(f"| {r['variant']} | {r['corner']} | {r['vcm']:g} | {f(r['sndr'])} | {lim} | {t['sndr']['brief']} | "
                  f"{'pass' if ok else 'FAIL'} | {f(r['hold'])} | {f(r['icmr_lo'], '.3f')}..{f(r['icmr_hi'], '.3f')} | "
                  f"{f(r['gbw'])} | {f(r['pm'])} | {f(r['dc_gain'])} | {f(r['slew'])} | {f(r['offset_sigma'], '.2f')} |")
@@ -311,8 +312,7 @@ def write_sizing(spec: dict, rows: list[dict], buffer: str, out: Path) -> Path:
           "| variant | " + " | ".join(f"{corner_name(c)}: best SNDR dB @ vcm" for c in SIZING_CORNERS) +
           " | worst of these dB | limit dB | ICMR width at the 1.62 V corners V | op-amp rows missed |",
           "|---|" + "---|" * (len(SIZING_CORNERS) + 4)]
-    lim_rows = {"gbw": ("min", t["gbw"]["limit"]), "pm": ("min", t["pm"]["limit"]), "dc_gain": ("min", t["dc_gain"]["limit"]),
-                "slew": ("min", t["slew"]["limit"]), "offset_sigma": ("max", t["offset_sigma"]["limit"])}
+    lim_rows = ("gbw", "pm", "dc_gain", "slew", "offset_sigma")      # limits and directions from the table
     verdict = []
     for name, *_ in VARIANTS:
         vr = [r for r in rows if r["variant"] == name]
@@ -329,8 +329,7 @@ def write_sizing(spec: dict, rows: list[dict], buffer: str, out: Path) -> Path:
                 wdt = (r0["icmr_hi"] - r0["icmr_lo"]) if r0["icmr_lo"] is not None and r0["icmr_hi"] is not None else None
                 widths.append(f"{corner_name(c)}: {f(wdt, '.2f')}" + ("" if wdt is None else (" (< signal)" if wdt < vpp else "")))
         missed = sorted({f"{k} {f(r[k], '.1f')} at {'tt (Monte Carlo)' if k == 'offset_sigma' else r['corner']}"
-                         for r in vr for k, (d, lv) in lim_rows.items()
-                         if r[k] is not None and ((r[k] < lv) if d == "min" else (r[k] > lv))})
+                         for r in vr for k in lim_rows if r[k] is not None and not meets(t[k], r[k])})
         wv = worst[1]["sndr"] if worst[1] else None
         L.append(f"| {name} | " + " | ".join(f"{f(b['sndr'])} @ {b['vcm']:g}" if b else "-" for _, b in per) +
                  f" | {f(wv)} at {worst[0]} | {lim} | {'; '.join(widths)} | {', '.join(missed) or 'none'} |")

@@ -32,7 +32,7 @@ from pathlib import Path
 from . import BUILD, REPORTS, benches, sim
 from .netlist import render
 from .provenance import block as provenance
-from .spec import all_corners, corner_name
+from .spec import all_corners, corner_name, margin, meets
 
 ROWS = ["dc_gain", "gbw", "pm", "slew", "settle"]     # the table rows measured per sample
 OFFSET_ROW = "offset_sigma"
@@ -155,7 +155,7 @@ def judge_rows(spec: dict, topo: str, data: dict, worst: dict[str, str]) -> list
             if "sigma" in st:
                 r["worst"] = st["min"] if d == "min" else st["max"]
                 r["three_sigma"] = st["mean"] - 3 * st["sigma"] if d == "min" else st["mean"] + 3 * st["sigma"]
-                ok = r["three_sigma"] >= lim["limit"] if d == "min" else r["three_sigma"] <= lim["limit"]
+                ok = meets(lim, r["three_sigma"])
                 r["pass"] = bool(ok and st["missing"] == 0)
             else:
                 r["pass"] = False
@@ -172,7 +172,7 @@ def judge_rows(spec: dict, topo: str, data: dict, worst: dict[str, str]) -> list
             mean, s, lo, hi = benches.sigma_ci(good)
             r.update(mean=mean, sigma=s, sigma_lo95=lo, sigma_hi95=hi, min=min(good), max=max(good),
                      worst=max(abs(x) for x in good), three_sigma=hi)
-            r["pass"] = bool(hi <= lim["limit"] and r["missing"] == 0)
+            r["pass"] = bool(meets(lim, hi) and r["missing"] == 0)
         else:
             r["pass"] = False
         if r["missing"]:
@@ -189,7 +189,7 @@ def table_rows(spec: dict, rows: list[dict]) -> list[dict]:
         if r["section"] != "mm":
             continue
         v = r.get("three_sigma")
-        m = None if v is None else (v - r["limit"] if r["direction"] == "min" else r["limit"] - v)
+        m = margin(r, v)
         out.append({"block": f"{r['block']}-mc", "corner": r["corner"], "figure": r["figure"], "name": r["figure"],
                     "unit": r["unit"], "value": v, "limit": r["limit"], "brief": spec["table"][r["figure"]]["brief"],
                     "direction": r["direction"], "margin": m, "pass": r["pass"], "deck": f"{r['block']} mc {r['corner']}",

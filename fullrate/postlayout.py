@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import BUILD, REPORTS, benches, check
 from .provenance import block as provenance
-from .spec import short_corners
+from .spec import meets, short_corners
 
 
 def log(msg: str) -> None:
@@ -307,7 +307,7 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
             pre, post = res[(sw, cn, "pre")], res.get((sw, cn, "post"), {"sndr": None, "error": "no extracted netlist", "seconds": 0})
             f = lambda x: "—" if x is None else f"{x:.1f}"
             d = (post["sndr"] - pre["sndr"]) if (pre["sndr"] is not None and post["sndr"] is not None) else None
-            ok = post["sndr"] is not None and post["sndr"] >= row["limit"]
+            ok = meets(row, post["sndr"])
             L.append(f"| {cn} | {f(pre['sndr'])}{'' if pre['sndr'] is not None else ' (' + pre['error'] + ')'} | "
                      f"{f(post['sndr'])}{'' if post['sndr'] is not None else ' (' + post['error'] + ')'} | "
                      f"{'—' if d is None else f'{d:+.1f}'} | {row['limit']} | {row['brief']} | {'PASS' if ok else 'FAIL'} | {post['seconds']} |")

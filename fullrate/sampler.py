@@ -32,7 +32,7 @@ from . import BUILD, REPORTS
 from . import sim
 from . import trackhold as th
 from .netlist import render
-from .spec import all_corners, corner_name, load, short_corners
+from .spec import all_corners, corner_name, load, meets, short_corners
 
 SDIR = BUILD / "sampler"
 SWITCHES = ("bootstrap", "tgate")
@@ -396,7 +396,7 @@ def write_report(spec: dict, sizes: dict, res: dict, cm: dict, label: str, out_d
                 continue
             w = max(max(e["gs"], e["gd"], e["ds"]) for e in r["rel"].values())
             L.append(f"| {cn} | {r['sndr']:.1f} | {tab['sndr']['limit']} | {tab['sndr']['brief']} | "
-                     f"{'pass' if r['sndr'] >= tab['sndr']['limit'] else 'FAIL'} | {r['sfdr']:.1f} | {r['thd']:.1f} | "
+                     f"{'pass' if meets(tab['sndr'], r['sndr']) else 'FAIL'} | {r['sfdr']:.1f} | {r['thd']:.1f} | "
                      f"{r['enob']:.2f} | {kb:.1f} | {'ok' if r['phase_order'] else 'WRONG ORDER'} | {w:.3f} |")
         cms = sorted((cn, r) for (s, cn), r in cm.items() if s == sw)
         if cms:

@@ -2,11 +2,13 @@
 from __future__ import annotations
 
 import hashlib
+import math
 from pathlib import Path
 
 import yaml
 
 from . import ROOT
+from .brief import short_problems
 
 DEFAULT = ROOT / "spec" / "frontend.yaml"
 
@@ -22,6 +24,9 @@ REQUIRED_ROWS = {
 # rows added after the brief's table (block `sampler`, the next release): the brief gives no figure for
 # some of them (`brief: null`); those must carry their written reason in `revised:`
 ADDED_ROWS = {"sd_sndr": "dB", "sd_cm_rej": "dB", "sd_overstress": "V"}
+# CI's short form: the typical corner and at least this many extreme corners (the brief's "at typical and
+# at least two extreme corners"; tests/test_brief.py holds it against the brief's text)
+SHORT_EXTREMES = 2
 TOP_KEYS = {"version", "seed", "montecarlo", "supply", "load", "corners", "table", "topologies",
             "switches", "hold", "design"}
 ROW_KEYS = {"name", "brief", "limit", "unit", "direction", "bench", "blocks", "revised"}
@@ -86,6 +91,20 @@ def check_corner(c: dict, where: str) -> dict:
     return {"process": p, "temp": t, "vdd": v}
 
 
+def margin(row: dict, value) -> float | None:
+    """How far a value is inside a table row's limit: value - limit for a `min` row, limit - value for a
+    `max` row (negative: outside); None for a missing or NaN value. The one definition of a row's
+    direction (fullrate/check.py judge and every report's pass/FAIL use it)."""
+    if value is None or isinstance(value, bool) or (isinstance(value, float) and math.isnan(value)):
+        return None
+    return value - row["limit"] if row["direction"] == "min" else row["limit"] - value
+
+
+def meets(row: dict, value) -> bool:
+    m = margin(row, value)
+    return m is not None and m >= 0
+
+
 def validate(s) -> dict:
     if not isinstance(s, dict):
         raise SpecError("spec: top level: expected a mapping")
@@ -119,6 +138,11 @@ def validate(s) -> dict:
         raise SpecError("spec: corners.short: expected a non-empty list")
     for i, c in enumerate(short):
         check_corner(c, f"corners.short[{i}]")
+    # the brief's short form: "at typical and at least two extreme corners", each a corner of the list
+    lists = {"process": co["process"], "temp": co["temp"], "vdd": co["vdd"], "nominal_vdd": s["supply"]["vdd"]}
+    bad = short_problems(short, lists, SHORT_EXTREMES)
+    if bad:
+        raise SpecError(f"spec: {bad[0]}")
 
     table = s["table"]
     if not isinstance(table, dict):
@@ -150,6 +174,11 @@ def validate(s) -> dict:
             raise SpecError(f"spec: {w}.bench: unknown bench {row['bench']!r}")
         if row["limit"] != row["brief"] and not row.get("revised"):
             raise SpecError(f"spec: {w}.revised: limit differs from the brief without a written reason")
+        if row["brief"] is not None and margin(row, row["brief"]) > 0:
+            # a limit may be made stricter than the brief's figure, never eased, whatever `revised:` says
+            op = ">=" if row["direction"] == "min" else "<="
+            raise SpecError(f"spec: {w}.limit: {row['limit']} eases the brief's {op} {row['brief']} "
+                            f"(a limit may only be stricter{'; revised: cannot ease it' if row.get('revised') else ''})")
 
     _keys(s["topologies"], TOPOLOGIES, "topologies")
     for t in sorted(TOPOLOGIES):

@@ -25,7 +25,7 @@ import numpy as np
 from . import BUILD, REPORTS, ROOT
 from . import sim
 from .netlist import render, write_if_changed
-from .spec import all_corners, corner_name, load, short_corners
+from .spec import all_corners, corner_name, load, meets, short_corners
 
 K_B = 1.380649e-23
 THDIR = BUILD / "th"
@@ -600,7 +600,7 @@ def write_reports(spec: dict, sizes: dict, res: dict, buffer: str | None, out_di
             if not r["ok"]:
                 L.append(f"| {cn} | FAILED ({r['error']}) | {row['limit']} | {row['brief']} | FAIL | | | | {kb:.1f} |")
                 continue
-            ok = r["sndr"] >= row["limit"]
+            ok = meets(row, r["sndr"])
             L.append(f"| {cn} | {r['sndr']:.1f} | {row['limit']} | {row['brief']} | {'pass' if ok else 'FAIL'} "
                      f"| {r['sfdr']:.1f} | {r['thd']:.1f} | {r['enob']:.2f} | {kb:.1f} |")
         if s == "bootstrap":

@@ -18,8 +18,10 @@ def empty_list(tmp_path, monkeypatch):
 
 def measured(corner="tt_27C_1p80V", **over):
     vals = {"dc_gain": 70.0, "gbw": 120.0, "pm": 65.0, "out_range": 1.2, "slew": 80.0, "settle": 15.0,
-            "offset_sigma": 1.0, "i_amp": 500.0}
+            "offset_sigma": 1.0, "offset_sigma_hi95": 1.4, "i_amp": 500.0}
     vals.update(over)
+    if "offset_sigma" in over and "offset_sigma_hi95" not in over:     # the row is judged on the upper end
+        vals["offset_sigma_hi95"] = None if over["offset_sigma"] is None else 1.4 * over["offset_sigma"]
     return [{"topology": "a", "corner": corner, "figure": f, "value": v, "deck": f"opamp_a {corner} x",
              "ok": v is not None, "error": "" if v is not None else "deck failed: planted"} for f, v in vals.items()]
 
