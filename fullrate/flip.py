@@ -24,7 +24,7 @@ import numpy as np
 from . import BUILD, REPORTS, ROOT, sim
 from . import trackhold as th
 from .netlist import render
-from .spec import all_corners, corner_name, load, meets, short_corners
+from .spec import all_corners, corner_name, load, meets, post_corners, short_corners
 
 FDIR = BUILD / "flip"
 ADV = 0.4e-9          # s, clke falls this much before clk (bottom-plate edge first)
@@ -333,7 +333,7 @@ def main(argv=None) -> int:
         print(f"flip: {write_post(spec)}", file=sys.stderr)
         return 0
     if a.layout:
-        return layout_main(spec, a.opamp, op, all_corners(spec) if a.post_corners == "all" else short_corners(spec),
+        return layout_main(spec, a.opamp, op, all_corners(spec) if a.post_corners == "all" else post_corners(spec),
                            reuse=a.reuse_layout)
     if a.report_only:
         res = json.loads((FDIR / "pre_all.json").read_text())

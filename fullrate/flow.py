@@ -42,8 +42,8 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
         # the track-and-hold cells and the assembled front ends: layout, DRC, LVS, extraction and the
         # hold-path FFT on the extracted front end (about 20 min a deck: not in CI)
         from . import postlayout
-        from .spec import all_corners, corner_key, corner_name, short_corners
-        corners = short_corners(spec)
+        from .spec import all_corners, corner_key, corner_name, post_corners
+        corners = post_corners(spec)
         if nominal:      # CI: the nominal corner only
             corners = [min(all_corners(spec), key=lambda c: corner_key(corner_name(c)))]
         return postlayout.hold_post(spec, corners=corners)["exit"]
@@ -66,7 +66,7 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     # then the 45 corners and Monte Carlo beside the post-layout table), the front ends and the
     # hold path, and the differential sampler
     from . import check, holdpath, postlayout, sim, unmet
-    from .spec import all_corners, short_corners
+    from .spec import all_corners, post_corners
     check.REGENERATE = True      # this run rewrites the list of figures not yet met
     topos = list(topologies or "abc")
     args = [spec["_path"]] if spec.get("_path") else []
@@ -85,7 +85,7 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
         return a or c
 
     def sampler() -> int:
-        return sampler_check(spec, all_corners(spec), short_corners(spec), "sampler (45 corners, post-layout at 3)",
+        return sampler_check(spec, all_corners(spec), post_corners(spec), "sampler (45 corners, post-layout at 3)",
                              to_reports=True)
 
     st = max(sim.side_by_side(opamps, hold_path, sampler))

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import BUILD, REPORTS, benches, check
 from .provenance import block as provenance
-from .spec import meets, short_corners
+from .spec import meets, post_corners
 
 
 def log(msg: str) -> None:
@@ -124,7 +124,7 @@ def post_check(spec: dict, sizes: dict, paths: dict[str, Path], st: dict[str, di
     """Short-form benches on the extracted netlists (R and C); pre-layout values from the same
     benches on the schematic netlist are run alongside so the two columns come from one run."""
     t0 = time.time()
-    corners = short_corners(spec)
+    corners = post_corners(spec)
     pex = {t: Path(st[t]["pex"]["netlist"]) for t in topos if st[t].get("pex", {}).get("ok")}
     missing = [t for t in topos if t not in pex]
     for t in missing:
@@ -206,7 +206,7 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
     from . import trackhold as th
     from .spec import corner_name
     t0 = time.time()
-    corners = corners or short_corners(spec)
+    corners = corners or post_corners(spec)
     sizes = th.size_switches(spec)
     row = spec["table"]["sndr"]
     st, times = {}, {}

@@ -32,7 +32,7 @@ from . import BUILD, REPORTS
 from . import sim
 from . import trackhold as th
 from .netlist import render
-from .spec import all_corners, corner_name, load, meets, short_corners
+from .spec import all_corners, corner_name, load, meets, post_corners, short_corners
 
 SDIR = BUILD / "sampler"
 SWITCHES = ("bootstrap", "tgate")
@@ -749,7 +749,7 @@ def main(argv=None) -> int:
     pfile = SDIR / "post.json"
     if a.post:
         lay_st = layout_cells(spec, sizes, sw)
-        post = post_study(spec, sizes, short_corners(spec), lay_st, sw)
+        post = post_study(spec, sizes, post_corners(spec), lay_st, sw)
         pfile.write_text(json.dumps({"layout": lay_st, "post": {f"{s}|{c}": v for (s, c), v in post.items()}},
                                     indent=1, default=str))
     elif pfile.exists():

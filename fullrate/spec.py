@@ -317,6 +317,21 @@ def short_corners(s: dict) -> list[dict]:
     return [check_corner(c, "corners.short") for c in s["corners"]["short"]]
 
 
+# The post-layout corners and the extraction each is simulated on: one R+C extraction of the layout (Magic:
+# coupling capacitance and extresist wire resistance, its nominal parasitics; verify.pex) paired with each
+# device corner of the short form. Magic has no parasitic corners, so the one extraction serves every
+# device corner. Every post-layout step (op-amps, front ends, flip-around hold, sampler) runs these pairs.
+EXTRACTION = "rc"
+
+
+def post_layout_pairs(s: dict) -> list[tuple[dict, str]]:
+    return [(c, EXTRACTION) for c in short_corners(s)]
+
+
+def post_corners(s: dict) -> list[dict]:
+    return [c for c, _ in post_layout_pairs(s)]
+
+
 def corner_name(c: dict) -> str:
     t = int(c["temp"])
     return f"{c['process']}_{'m' if t < 0 else ''}{abs(t)}C_{c['vdd']:.2f}V".replace(".", "p")
