@@ -117,7 +117,7 @@ PLANTS = [
 
 
 def _planted(tmp_path, change):
-    raw = yaml.safe_load(open(spec.DEFAULT))
+    raw = yaml.safe_load(spec.DEFAULT.read_text())
     s = copy.deepcopy(raw)
     change(s)
     p = tmp_path / "planted.yaml"

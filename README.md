@@ -147,5 +147,12 @@ or a missing tool or one of the wrong major version gives one error line naming 
 Set `FULLRATE_JOBS` to limit parallel simulations (default: all cores); `FULLRATE_BUILD` moves `build/`.
 Output is coloured only on a terminal and never under `CI=true`.
 
+The spec is held against the user's brief, read from `$FULLRATE_SHARED/reference/brief.txt` (default: the
+folder `shared/` beside the clone): `fullrate/brief.py` parses its table, corner list and bench conditions and
+`tests/test_brief.py` fails (never skips) when the brief is missing or a `brief:` figure, sign, corner or
+bench condition of the spec disagrees with it; `spec.validate` refuses a limit eased past its `brief:` figure
+whatever `revised:` says. The offset row is judged everywhere (corner tables, short form, post-layout, Monte
+Carlo) on the upper end of the sigma's 95 % chi-square interval.
+
 Generated output goes to `build/` (ignored); short reports to `reports/`. GDS, waveforms and
 extraction output are never committed.
