@@ -319,22 +319,25 @@ def _sampler_pass(s, rid, v):
     return r
 
 
-def _hold_pass(s, rid, v, monkeypatch=None):
-    import pytest as _pt
-    mp = _pt.MonkeyPatch()
-    try:
+def _hold_pass(s, rid, v):
+    with pytest.MonkeyPatch.context() as mp:
         mp.setattr(th, "size_switches", lambda spec_: {})
         mp.setattr(th, "run_study", lambda spec_, sizes, corners, **k: {
             (sw, "tt_27C_1p80V"): {"ok": True, "sndr": v} for sw in th.SWITCHES})
         rows, _f, _r = check.hold_rows(s, [TT], "b", "x.spice")
-    finally:
-        mp.undo()
+    return rows[0]
+
+
+def _hold_post_pass(s, rid, v):
+    res = {("bootstrap", "tt_27C_1p80V", "post"): {"sndr": v, "deck": "d", "error": ""}}
+    rows, _f = postlayout.hold_post_rows(s, res, ["bootstrap"], [TT], {"bootstrap": {"ok": True}})
     return rows[0]
 
 
 CHECKERS = ([("check.table_rows", _opamp_pass, r) for r in check.OPAMP_ROWS]
             + [("montecarlo.judge_rows", _mc_pass, r) for r in montecarlo.ROWS + [montecarlo.OFFSET_ROW]]
-            + [("flip.table_rows", _flip_pass, "sndr"), ("check.hold_rows", _hold_pass, "sndr")]
+            + [("flip.table_rows", _flip_pass, "sndr"), ("check.hold_rows", _hold_pass, "sndr"),
+               ("postlayout.hold_post_rows", _hold_post_pass, "sndr")]
             + [("sampler.table_rows", _sampler_pass, r) for r in sampler.BLOCK_ROWS])
 
 
