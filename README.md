@@ -18,9 +18,11 @@ the limit for every row but the sampler's added rows):
 - **opamp_a** (signed off): thinnest margins DC gain 60.3 dB at fs/125/1.62 (>= 60), post-layout PM
   60.2 deg at ss/125/1.62 (>= 60), Monte Carlo settling 19.85 ns at sf/-40/1.62 (<= 20).
 - **opamp_b** (signed off, the central block): post-layout PM 61.9 deg at ss/125/1.62; Monte Carlo offset
-  upper end 1.95 mV at sf/-40/1.62 (<= 2), settling 18.8 ns.
-- **opamp_c**: 9/9 rows at all 45 corners and every Monte Carlo row but one: offset sigma's 95 % upper
-  end 2.31 mV (<= 2; sigma 1.83 mV). After extraction settling at ss/125/1.62 is 20.8 ns (<= 20).
+  upper end 1.95 mV at sf/-40/1.62 (<= 2), settling 18.8 ns. Since the offset row holds the upper end
+  everywhere, its post-layout short form (24 samples at tt) gives 2.29 mV (sigma 1.63 mV; the schematic's
+  24 samples 1.96 mV): the signed-off block misses that row and `make layout` fails (on the list).
+- **opamp_c**: 8/9 rows at all 45 corners and every Monte Carlo row but one: offset sigma's 95 % upper
+  end 2.31 mV (<= 2; sigma 1.83 mV); at tt 2.21 mV in the corner table (64 samples). After extraction settling at ss/125/1.62 is 20.8 ns (<= 20).
 - **Hold path** (bootstrap switch buffered by opamp_b, the table's row): fails at all 45 corners, 42.6 dB
   at tt, 22.5 dB worst (sf/-40/1.62); the transmission gate 27.1 at tt, 21.7 worst. The error budget
   (`reports/holdpath-budget.md`) names the terms: the follower's charge kicked back onto the 1 pF node
