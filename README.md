@@ -11,8 +11,8 @@ over 45 corners and Monte Carlo, before and after extraction.
 Two op-amps are signed off (`reports/signoff.yaml`): **opamp_a** and **opamp_b** meet all nine rows at all
 45 corners, in the Monte Carlo over the table (64 samples, 3-sigma values; offset on the upper end of its
 95 % interval) and after extraction (tt, ss/125/1.62, ff/-40/1.98), with layouts clean in Magic and
-KLayout DRC and matched by netgen. CI fails if either regresses. `reports/unmet.yaml` lists 10 (block,
-row) pairs not yet met (full run of 2026-12-16). Worst value against the limit (the brief's figure equals
+KLayout DRC and matched by netgen. CI fails if either regresses. `reports/unmet.yaml` lists 12 (block,
+row) pairs not yet met (full run of 2026-12-16; two added when the offset row took its upper end). Worst value against the limit (the brief's figure equals
 the limit for every row but the sampler's added rows):
 
 - **opamp_a** (signed off): thinnest margins DC gain 60.3 dB at fs/125/1.62 (>= 60), post-layout PM
