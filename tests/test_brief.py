@@ -25,6 +25,14 @@ def project():
     return spec.load()
 
 
+def test_brief_is_found():
+    """The brief beside the clone (or at $FULLRATE_SHARED): a missing one fails here with its one line."""
+    try:
+        brief.read()
+    except brief.BriefError as e:
+        pytest.fail(str(e), pytrace=False)
+
+
 def test_brief_table_parsed_whole(text):
     rows = brief.table(text)
     assert set(rows) == set(spec.REQUIRED_ROWS)
