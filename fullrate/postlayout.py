@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import BUILD, REPORTS, benches, check
 from .provenance import block as provenance
-from .spec import short_corners
+from .spec import corner_name, meets, post_corners
 
 
 def log(msg: str) -> None:
@@ -129,7 +129,7 @@ def post_check(spec: dict, sizes: dict, paths: dict[str, Path], st: dict[str, di
     """Short-form benches on the extracted netlists (R and C); pre-layout values from the same
     benches on the schematic netlist are run alongside so the two columns come from one run."""
     t0 = time.time()
-    corners = short_corners(spec)
+    corners = post_corners(spec)
     pex = {t: Path(st[t]["pex"]["netlist"]) for t in topos if st[t].get("pex", {}).get("ok")}
     missing = [t for t in topos if t not in pex]
     for t in missing:
@@ -211,7 +211,7 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
     from . import trackhold as th
     from .spec import corner_name
     t0 = time.time()
-    corners = corners or short_corners(spec)
+    corners = corners or post_corners(spec)
     sizes = th.size_switches(spec)
     row = spec["table"]["sndr"]
     st, times = {}, {}
@@ -312,13 +312,22 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
             pre, post = res[(sw, cn, "pre")], res.get((sw, cn, "post"), {"sndr": None, "error": "no extracted netlist", "seconds": 0})
             f = lambda x: "—" if x is None else f"{x:.1f}"
             d = (post["sndr"] - pre["sndr"]) if (pre["sndr"] is not None and post["sndr"] is not None) else None
-            ok = post["sndr"] is not None and post["sndr"] >= row["limit"]
+            ok = meets(row, post["sndr"])
             L.append(f"| {cn} | {f(pre['sndr'])}{'' if pre['sndr'] is not None else ' (' + pre['error'] + ')'} | "
                      f"{f(post['sndr'])}{'' if post['sndr'] is not None else ' (' + post['error'] + ')'} | "
                      f"{'—' if d is None else f'{d:+.1f}'} | {row['limit']} | {row['brief']} | {'PASS' if ok else 'FAIL'} | {post['seconds']} |")
         L += ["", "Times (s): " + ", ".join(f"{k} {v}" for k, v in s["times_s"].items()) + f"; fft batch {times['fft']}"]
         (REPORTS / "figures" / f"th_{sw}-post.md").write_text("\n".join(L) + "\n")
-    # the post-layout SNDR rows, held against the table and the list of figures not yet met
+    rows, failed = hold_post_rows(spec, res, switches, corners, st)
+    log(f"hold_post: {time.time() - t0:.0f} s")
+    status = check.finish(spec, rows, failed, "hold path post-layout", time.time() - t0, summary_file=True)
+    return {"status": st, "sndr": res, "times": times, "exit": status}
+
+
+def hold_post_rows(spec: dict, res: dict, switches, corners: list[dict], st: dict) -> tuple[list[dict], list[str]]:
+    """The post-layout SNDR rows, held against the table's row and the list of figures not yet met;
+    (rows, failed deck or layout names). res: {(switch, corner name, "post"): {sndr, deck, error}}."""
+    row = spec["table"]["sndr"]
     rows, failed = [], []
     for sw in switches:
         for c in corners:
@@ -333,6 +342,4 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
                          "ran": post["sndr"] is not None, "error": post.get("error") or ""})
         if not st[sw].get("ok", True):
             failed.append(f"frontend_{sw} layout (DRC/LVS/guard rings)")
-    log(f"hold_post: {time.time() - t0:.0f} s")
-    status = check.finish(spec, rows, failed, "hold path post-layout", time.time() - t0, summary_file=True)
-    return {"status": st, "sndr": res, "times": times, "exit": status}
+    return rows, failed

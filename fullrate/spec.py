@@ -2,11 +2,13 @@
 from __future__ import annotations
 
 import hashlib
+import math
 from pathlib import Path
 
 import yaml
 
 from . import ROOT
+from .brief import short_problems
 
 DEFAULT = ROOT / "spec" / "frontend.yaml"
 
@@ -22,6 +24,9 @@ REQUIRED_ROWS = {
 # rows added after the brief's table (block `sampler`, the next release): the brief gives no figure for
 # some of them (`brief: null`); those must carry their written reason in `revised:`
 ADDED_ROWS = {"sd_sndr": "dB", "sd_cm_rej": "dB", "sd_overstress": "V"}
+# CI's short form: the typical corner and at least this many extreme corners (the brief's "at typical and
+# at least two extreme corners"; tests/test_brief.py holds it against the brief's text)
+SHORT_EXTREMES = 2
 TOP_KEYS = {"version", "seed", "montecarlo", "supply", "load", "corners", "table", "topologies",
             "switches", "hold", "design"}
 OPTIONAL_TOP_KEYS = {"supply_options"}
@@ -95,6 +100,20 @@ def check_corner(c: dict, where: str) -> dict:
     return {"process": p, "temp": t, "vdd": v}
 
 
+def margin(row: dict, value) -> float | None:
+    """How far a value is inside a table row's limit: value - limit for a `min` row, limit - value for a
+    `max` row (negative: outside); None for a missing or NaN value. The one definition of a row's
+    direction (fullrate/check.py judge and every report's pass/FAIL use it)."""
+    if value is None or isinstance(value, bool) or (isinstance(value, float) and math.isnan(value)):
+        return None
+    return value - row["limit"] if row["direction"] == "min" else row["limit"] - value
+
+
+def meets(row: dict, value) -> bool:
+    m = margin(row, value)
+    return m is not None and m >= 0
+
+
 def validate(s) -> dict:
     if not isinstance(s, dict):
         raise SpecError("spec: top level: expected a mapping")
@@ -128,6 +147,11 @@ def validate(s) -> dict:
         raise SpecError("spec: corners.short: expected a non-empty list")
     for i, c in enumerate(short):
         check_corner(c, f"corners.short[{i}]")
+    # the brief's short form: "at typical and at least two extreme corners", each a corner of the list
+    lists = {"process": co["process"], "temp": co["temp"], "vdd": co["vdd"], "nominal_vdd": s["supply"]["vdd"]}
+    bad = short_problems(short, lists, SHORT_EXTREMES)
+    if bad:
+        raise SpecError(f"spec: {bad[0]}")
 
     table = s["table"]
     if not isinstance(table, dict):
@@ -159,6 +183,11 @@ def validate(s) -> dict:
             raise SpecError(f"spec: {w}.bench: unknown bench {row['bench']!r}")
         if row["limit"] != row["brief"] and not row.get("revised"):
             raise SpecError(f"spec: {w}.revised: limit differs from the brief without a written reason")
+        if row["brief"] is not None and margin(row, row["brief"]) > 0:
+            # a limit may be made stricter than the brief's figure, never eased, whatever `revised:` says
+            op = ">=" if row["direction"] == "min" else "<="
+            raise SpecError(f"spec: {w}.limit: {row['limit']} eases the brief's {op} {row['brief']} "
+                            f"(a limit may only be stricter{'; revised: cannot ease it' if row.get('revised') else ''})")
 
     if "supply_options" in s:
         if not isinstance(s["supply_options"], dict) or not s["supply_options"]:
@@ -355,6 +384,21 @@ def all_corners(s: dict) -> list[dict]:
 
 def short_corners(s: dict) -> list[dict]:
     return [check_corner(c, "corners.short") for c in s["corners"]["short"]]
+
+
+# The post-layout corners and the extraction each is simulated on: one R+C extraction of the layout (Magic:
+# coupling capacitance and extresist wire resistance, its nominal parasitics; verify.pex) paired with each
+# device corner of the short form. Magic has no parasitic corners, so the one extraction serves every
+# device corner. Every post-layout step (op-amps, front ends, flip-around hold, sampler) runs these pairs.
+EXTRACTION = "rc"
+
+
+def post_layout_pairs(s: dict) -> list[tuple[dict, str]]:
+    return [(c, EXTRACTION) for c in short_corners(s)]
+
+
+def post_corners(s: dict) -> list[dict]:
+    return [c for c, _ in post_layout_pairs(s)]
 
 
 def corner_name(c: dict) -> str:

@@ -11,17 +11,20 @@ over 45 corners and Monte Carlo, before and after extraction.
 Two op-amps are signed off (`reports/signoff.yaml`): **opamp_a** and **opamp_b** meet all nine rows at all
 45 corners, in the Monte Carlo over the table (64 samples, 3-sigma values; offset on the upper end of its
 95 % interval) and after extraction (tt, ss/125/1.62, ff/-40/1.98), with layouts clean in Magic and
-KLayout DRC and matched by netgen. CI fails if either regresses. `reports/unmet.yaml` lists 10 (block,
-row) pairs not yet met (full run of 2026-12-16) and 18 entries not built: the brief's 3.3 V thick-oxide
-option (described in the spec, `supply_options.hv33`, not built). Worst value against the limit (the
-brief's figure equals the limit for every row but the sampler's added rows):
+KLayout DRC and matched by netgen. CI fails if either regresses. `reports/unmet.yaml` lists 12 (block,
+row) pairs not yet met (full run of 2026-12-16; two added when the offset row took its upper end) and 18
+entries not built: the brief's 3.3 V thick-oxide option (described in the spec, `supply_options.hv33`, not
+built). Worst value against the limit (the brief's figure equals the limit for every row but the sampler's
+added rows):
 
 - **opamp_a** (signed off): thinnest margins DC gain 60.3 dB at fs/125/1.62 (>= 60), post-layout PM
   60.2 deg at ss/125/1.62 (>= 60), Monte Carlo settling 19.85 ns at sf/-40/1.62 (<= 20).
 - **opamp_b** (signed off, the central block): post-layout PM 61.9 deg at ss/125/1.62; Monte Carlo offset
-  upper end 1.95 mV at sf/-40/1.62 (<= 2), settling 18.8 ns.
-- **opamp_c**: 9/9 rows at all 45 corners and every Monte Carlo row but one: offset sigma's 95 % upper
-  end 2.31 mV (<= 2; sigma 1.83 mV). After extraction settling at ss/125/1.62 is 20.8 ns (<= 20).
+  upper end 1.95 mV at sf/-40/1.62 (<= 2), settling 18.8 ns. Since the offset row holds the upper end
+  everywhere, its post-layout short form (24 samples at tt) gives 2.29 mV (sigma 1.63 mV; the schematic's
+  24 samples 1.96 mV): the signed-off block misses that row and `make layout` fails (on the list).
+- **opamp_c**: 8/9 rows at all 45 corners and every Monte Carlo row but one: offset sigma's 95 % upper
+  end 2.31 mV (<= 2; sigma 1.83 mV); at tt 2.21 mV in the corner table (64 samples). After extraction settling at ss/125/1.62 is 20.8 ns (<= 20).
 - **Hold path** (bootstrap switch buffered by opamp_b, the table's row): fails at all 45 corners, 42.6 dB
   at tt, 22.5 dB worst (sf/-40/1.62); the transmission gate 27.1 at tt, 21.7 worst. The error budget
   (`reports/holdpath-budget.md`) names the terms: the follower's charge kicked back onto the 1 pF node
@@ -191,6 +194,13 @@ A malformed spec (the YAML line is named), an empty spec, an unknown corner, a m
 or a missing tool or one of the wrong major version gives one error line naming it (exit 2).
 Set `FULLRATE_JOBS` to limit parallel simulations (default: all cores); `FULLRATE_BUILD` moves `build/`.
 Output is coloured only on a terminal and never under `CI=true`.
+
+The spec is held against the user's brief, read from `$FULLRATE_SHARED/reference/brief.txt` (default: the
+folder `shared/` beside the clone): `fullrate/brief.py` parses its table, corner list and bench conditions and
+`tests/test_brief.py` fails (never skips) when the brief is missing or a `brief:` figure, sign, corner or
+bench condition of the spec disagrees with it; `spec.validate` refuses a limit eased past its `brief:` figure
+whatever `revised:` says. The offset row is judged everywhere (corner tables, short form, post-layout, Monte
+Carlo) on the upper end of the sigma's 95 % chi-square interval.
 
 Generated output goes to `build/` (ignored); short reports to `reports/`. GDS, waveforms and
 extraction output are never committed.
