@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import BUILD, REPORTS, benches, check
 from .provenance import block as provenance
-from .spec import short_corners
+from .spec import corner_name, short_corners
 
 
 def log(msg: str) -> None:
@@ -204,7 +204,6 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
     from . import layout as lay, verify
     from . import sim
     from . import trackhold as th
-    from .spec import corner_name
     t0 = time.time()
     corners = corners or short_corners(spec)
     sizes = th.size_switches(spec)
@@ -313,7 +312,17 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
                      f"{'—' if d is None else f'{d:+.1f}'} | {row['limit']} | {row['brief']} | {'PASS' if ok else 'FAIL'} | {post['seconds']} |")
         L += ["", "Times (s): " + ", ".join(f"{k} {v}" for k, v in s["times_s"].items()) + f"; fft batch {times['fft']}"]
         (REPORTS / "figures" / f"th_{sw}-post.md").write_text("\n".join(L) + "\n")
-    # the post-layout SNDR rows, held against the table and the list of figures not yet met
+    rows, failed = post_rows(spec, res, st, switches, corners)
+    log(f"hold_post: {time.time() - t0:.0f} s")
+    status = check.finish(spec, rows, failed, "hold path post-layout", time.time() - t0, summary_file=True)
+    return {"status": st, "sndr": res, "times": times, "exit": status}
+
+
+def post_rows(spec: dict, res: dict, st: dict, switches, corners: list[dict]) -> tuple[list[dict], list[str]]:
+    """The post-layout SNDR rows (block th_<sw>-post), held against the table and the list of figures
+    not yet met, and the failed decks and layouts: res {(sw, corner, "post"): {"sndr", "error", "deck"}},
+    st {sw: layout status}."""
+    row = spec["table"]["sndr"]
     rows, failed = [], []
     for sw in switches:
         for c in corners:
@@ -328,6 +337,4 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
                          "ran": post["sndr"] is not None, "error": post.get("error") or ""})
         if not st[sw].get("ok", True):
             failed.append(f"frontend_{sw} layout (DRC/LVS/guard rings)")
-    log(f"hold_post: {time.time() - t0:.0f} s")
-    status = check.finish(spec, rows, failed, "hold path post-layout", time.time() - t0, summary_file=True)
-    return {"status": st, "sndr": res, "times": times, "exit": status}
+    return rows, failed

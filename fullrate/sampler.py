@@ -396,7 +396,7 @@ def write_report(spec: dict, sizes: dict, res: dict, cm: dict, label: str, out_d
                 continue
             w = max(max(e["gs"], e["gd"], e["ds"]) for e in r["rel"].values())
             L.append(f"| {cn} | {r['sndr']:.1f} | {tab['sndr']['limit']} | {tab['sndr']['brief']} | "
-                     f"{'pass' if r['sndr'] >= tab['sndr']['limit'] else 'FAIL'} | {r['sfdr']:.1f} | {r['thd']:.1f} | "
+                     f"{'pass' if r['sndr'] >= tab['sndr']['limit'] and r['phase_order'] else 'FAIL'} | {r['sfdr']:.1f} | {r['thd']:.1f} | "
                      f"{r['enob']:.2f} | {kb:.1f} | {'ok' if r['phase_order'] else 'WRONG ORDER'} | {w:.3f} |")
         cms = sorted((cn, r) for (s, cn), r in cm.items() if s == sw)
         if cms:
@@ -431,20 +431,26 @@ def table_rows(spec: dict, res: dict, cm: dict, post: dict | None = None) -> lis
     tab = spec["table"]
     rows = []
 
-    def add(block, cn, fig, value, deck, err="", note=""):
+    def add(block, cn, fig, value, deck, err="", note="", broken=""):
+        """broken: why the figure is not that of a working cell although measured; the row FAILS."""
         row = tab["sd_sndr" if fig == "sd_sndr_post" else fig]
         ok, margin = judge(row, value)
+        if broken:
+            ok, err = False, broken
         rows.append({"block": block, "corner": cn, "figure": fig, "name": row["name"] + (" (post-layout)" if fig == "sd_sndr_post" else ""),
                      "unit": row["unit"], "value": value, "limit": row["limit"], "brief": row["brief"],
                      "direction": row["direction"], "margin": margin, "pass": ok, "deck": deck, "error": err,
                      "note": note, "ran": value is not None})
     for (sw, cn), r in sorted(res.items()):
         b = CELL[sw]
-        add(b, cn, "sd_sndr", r.get("sndr") if r["ok"] else None, r["deck"], r.get("error", ""))
+        # the SNDR of a cell whose phases run out of order (or were not measured) is not that of a
+        # bottom-plate sampler: its SNDR row fails, whatever the FFT gave
+        order = r.get("phase_order") if r["ok"] else True
+        broken = "" if order else ("clock phases out of order (ph1e, ph1 falling, ph2 rising): " if order is False
+                                   else "clock phase order not measured: ") + str(r.get("phases"))
+        add(b, cn, "sd_sndr", r.get("sndr") if r["ok"] else None, r["deck"], r.get("error", ""), broken=broken)
         if r["ok"]:
             w, dev = overstress(r["rel"])
-            if r.get("phase_order") is False:
-                dev += "; PHASE ORDER WRONG"
             add(b, cn, "sd_overstress", w, r["deck"], note=dev)
         else:
             add(b, cn, "sd_overstress", None, r["deck"], r.get("error", ""))
