@@ -138,19 +138,27 @@ def lvs(d: Path, cell: str, schematic: Path) -> dict:
     lay = d / f"{cell}_lvs.spice"
     sch = Path(schematic).read_text()
     ndummy = drop_dummies(raw, lay, generic_res=bool(re.search(r"sky130_fd_pr__res_x?high_po\s", sch)))
+    txt = run_netgen(d, lay, schematic, cell)
+    if txt is None:
+        return {"ok": False, "error": "netgen wrote no report"}
+    res = parse_netgen(txt)
+    res["dummies_removed"] = ndummy
+    return res
+
+
+def run_netgen(d: Path, lay: Path, schematic: Path, cell: str) -> str | None:
+    """netgen's comparison of cell in two netlists with the kit's setup (its W/L tolerances); the
+    report (d/lvs.out) followed by netgen's output, or None when netgen wrote no report."""
     shutil.copy(NETGEN_SETUP, d / "sky130A_setup.tcl")  # writable copy under build/, never in the repo
-    setup = d / "sky130A_setup.tcl"
     rpt = d / "lvs.out"
     if rpt.exists():  # netgen appends to an existing report
         rpt.unlink()
-    r = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{Path(schematic).resolve()} {cell}",
-                        str(setup), str(rpt)], capture_output=True, text=True, cwd=d, timeout=900)
+    r = subprocess.run(["netgen", "-batch", "lvs", f"{Path(lay).resolve()} {cell}", f"{Path(schematic).resolve()} {cell}",
+                        str(d / "sky130A_setup.tcl"), str(rpt)], capture_output=True, text=True, cwd=d, timeout=900)
     (d / "lvs.log").write_text(r.stdout + r.stderr)
     if not rpt.exists():
-        return {"ok": False, "error": "netgen wrote no report"}
-    res = parse_netgen(rpt.read_text() + "\n" + r.stdout)
-    res["dummies_removed"] = ndummy
-    return res
+        return None
+    return rpt.read_text() + "\n" + r.stdout
 
 
 # ---------------------------------------------------------------- extraction with parasitics
@@ -378,16 +386,9 @@ def lvs_hier(d: Path, cell: str, schematic: Path, subcells: list[str]) -> dict:
     lay = d / f"{cell}_lvs.spice"
     lay.write_text("* hierarchical layout netlist: flat subcell extractions + the extracted top\n"
                    + "\n".join(parts + [hier[cell][1]]) + "\n")
-    shutil.copy(NETGEN_SETUP, d / "sky130A_setup.tcl")
-    rpt = d / "lvs.out"
-    if rpt.exists():
-        rpt.unlink()
-    r = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{Path(schematic).resolve()} {cell}",
-                        str(d / "sky130A_setup.tcl"), str(rpt)], capture_output=True, text=True, cwd=d, timeout=900)
-    (d / "lvs.log").write_text(r.stdout + r.stderr)
-    if not rpt.exists():
+    txt = run_netgen(d, lay, schematic, cell)
+    if txt is None:
         return {"ok": False, "error": "netgen wrote no report"}
-    txt = rpt.read_text() + "\n" + r.stdout
     res = parse_netgen(txt)
     # one "match" verdict per compared cell: subcells first, the top last
     res["cells_compared"] = re.findall(r"^Subcircuit summary:|^Contents of circuit 1:\s+Circuit: '(\S+)'", txt, re.M)
