@@ -4,7 +4,8 @@
     loop over samples is new. Sample k redraws every random model parameter of the section in `lib`
     (`_mm`: per-instance mismatch; `mc`: global process) with `setseed seed+1+k` + `mc_source`, the
     seeding of benches/offset.spice.j2, so the same seed gives the same samples. A sample whose measurement
-    fails prints nothing for that key (the Python side counts it as a missing sample). -#}
+    fails prints nothing for that key (the Python side counts it as a missing sample). Each sample also
+    prints its number of 0 dB crossings (n_cross_k): PM is read at the first one. -#}
 * Monte Carlo loopgain + offset, samples {{ k0 }}..{{ k0 + n - 1 }} {{ label }}
 {{ lib }}
 .temp {{ temp|n }}
@@ -55,6 +56,13 @@ if phu < 1e98
 let r = 180 + phu
 echo "RESULT pm_{{ k }} $&r"
 end
+* every 0 dB crossing of the sampled magnitude, counted as benches/loopgain.spice.j2 counts them (a sign
+* change of tdb > 0 between neighbours; vector form: the interpreted loop cost 80 ms a sample): a sample
+* whose loop crosses more than once has no single phase margin (fullrate/montecarlo.py fails its PM)
+let tpos = tdb gt 0
+let tlen = length(tpos)
+let ncross = floor(mean(abs(tpos[1,tlen-1] - tpos[0,tlen-2])) * (tlen - 1) + 0.5)
+echo "RESULT n_cross_{{ k }} $&ncross"
 {% endfor %}
 echo "RESULT mc_k0 {{ k0 }}"
 echo "RESULT mc_n {{ n }}"

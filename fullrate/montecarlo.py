@@ -39,7 +39,7 @@ OFFSET_ROW = "offset_sigma"
 CHUNK = 16                      # samples per deck
 TOPOLOGIES = "abc"              # every op-amp of the table: the same mismatch rules for (a), (b), (c)
 TT = {"process": "tt", "temp": 27.0, "vdd": 1.8}
-BENCH_KEYS = {"mc_loopgain": ["dc_gain", "gbw", "pm", "offset"], "mc_step": ["slew", "settle"]}
+BENCH_KEYS = {"mc_loopgain": ["dc_gain", "gbw", "pm", "offset", "n_cross"], "mc_step": ["slew", "settle"]}
 
 
 def _corner_of(name: str, spec: dict) -> dict:
@@ -148,7 +148,12 @@ def judge_rows(spec: dict, topo: str, data: dict, worst: dict[str, str]) -> list
         tag = "tt" if cn == corner_name(TT) else "worst " + "/".join(why.get(cn, []))
         for fig in ROWS:
             lim = t[fig]
-            st = stats(vals[fig])
+            xs, multi = vals[fig], 0
+            if fig == "pm":     # a sample whose loop crosses 0 dB more than once (or uncounted) has no PM
+                bad = [k for k, nc in enumerate(vals.get("n_cross") or [None] * len(xs)) if nc != 1]
+                multi = sum(xs[k] is not None for k in bad)
+                xs = [None if k in bad else x for k, x in enumerate(xs)]
+            st = stats(xs)
             d = lim["direction"]
             r = {"block": f"opamp_{topo}", "corner": cn, "section": section, "why": tag, "figure": fig,
                  "unit": lim["unit"], "limit": lim["limit"], "direction": d, **st}
@@ -161,6 +166,9 @@ def judge_rows(spec: dict, topo: str, data: dict, worst: dict[str, str]) -> list
                 r["pass"] = False
             if st.get("missing"):
                 r["error"] = f"{st['missing']} of {len(vals[fig])} samples missing"
+                if multi:
+                    r["error"] += (f" ({multi} cross 0 dB more than once or were not counted, "
+                                   f"PM {min(x for x in vals[fig] if x is not None):.1f} deg or more at the first)")
             rows.append(r)
         # offset: sigma and its 95 % interval (the row's limit applies to the upper end)
         good = [x for x in vals["offset"] if x is not None]

@@ -157,6 +157,7 @@ def mc_samples(spec: dict, n: int, target: dict | None = None, offset_hi95: floa
         a = 0.01 * row["limit"]
         s = a * math.sqrt(n / (n - 1))                   # sample sigma of +/- a about the mean
         out[fig] = spread(want + 3 * s if row["direction"] == "min" else want - 3 * s, a, n)
+    out["n_cross"] = [1.0] * n                           # one 0 dB crossing per sample
     hi_unit = benches.sigma_ci(spread(0.0, 1.0, n))[3]
     out["offset"] = spread(0.0, (offset_hi95 or 0.5 * spec["table"]["offset_sigma"]["limit"]) / hi_unit, n)
     return out
@@ -382,3 +383,20 @@ def test_spec_numeric_bound_at_its_edge(sp, path, inside, past, field):
 def test_every_table_row_has_an_edge_case(sp):
     """A row added to the table without an edge case here fails."""
     assert set(sp["table"]) <= set(EDGE), sorted(set(sp["table"]) - set(EDGE))
+
+
+# ------------------------------------------------------------------------------------------------
+# Monte Carlo PM: a sample whose loop crosses 0 dB more than once has no phase margin
+# ------------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("n_cross,passes", [(1.0, True), (3.0, False), (None, False)],
+                         ids=["one_crossing", "three_crossings", "not_counted"])
+def test_mc_pm_row_needs_one_crossing_in_every_sample(sp, n_cross, passes):
+    n = sp["montecarlo"]["samples"]
+    s = mc_samples(sp, n)
+    s["n_cross"][5] = n_cross if n_cross is not None else float("nan")     # one sample of 64
+    rows = mc_rows(sp, s, n)
+    pm = next(r for r in rows if r["figure"] == "pm")
+    assert pm["pass"] is passes, pm
+    if not passes:
+        assert f"1 of {n} samples missing" in pm["error"] and "cross 0 dB more than once" in pm["error"]
+    assert all(r["pass"] for r in rows if r["figure"] != "pm")

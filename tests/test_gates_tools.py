@@ -106,3 +106,27 @@ def test_guard_ring_slit_of_0p01um_fails(ota, group):
     bad = verify.plant_fault(d, WORK / f"ring_slit_{group}", "ota5t", ops)
     r = guardring.check_dir(bad, "ota5t")
     assert not r["groups"][group]["ok"] and "no closed" in r["groups"][group]["error"], r
+
+
+def test_mc_pm_fails_a_loop_that_crosses_0db_three_times(tmp_path):
+    """The Monte Carlo loop-gain deck on tests/cases/loop_double_crossing.spice (its PM at the first
+    crossing is large): every sample counts three crossings and the PM row FAILS naming them; the frozen
+    opamp_b netlist counts one crossing in every sample and keeps every PM sample."""
+    from fullrate import montecarlo as M, sim, spec as S
+    sp = S.load()
+    n = 2
+    out = {}
+    for tag, nl in (("double", CASES / "loop_double_crossing.spice"), ("single", CASES / "opamp_b_cc3.spice")):
+        todo = [(M.TT, "mm")]
+        jobs = [j for j in M.build_jobs(sp, "b", nl, todo, n, tmp_path / tag) if " mc_loopgain " in j.name]
+        res = sim.run_all(jobs, quiet=True)
+        assert all(r.ok for r in res.values()), res
+        data = M.collect(sp, "b", todo, n, res)
+        out[tag] = (data[(S.corner_name(M.TT), "mm")], {r["figure"]: r for r in M.judge_rows(sp, "b", data, {})})
+    vals, rows = out["double"]
+    assert vals["n_cross"] == [3.0] * n
+    assert min(vals["pm"]) > sp["table"]["pm"]["limit"]          # only the crossing count can fail it
+    assert not rows["pm"]["pass"] and "cross 0 dB more than once" in rows["pm"]["error"], rows["pm"]
+    vals, rows = out["single"]
+    assert vals["n_cross"] == [1.0] * n and None not in vals["pm"]
+    assert "error" not in rows["pm"], rows["pm"]

@@ -23,6 +23,7 @@ def _data(vals: dict, n: int = 64) -> dict:
     for k in ("dc_gain", "gbw", "pm", "slew", "settle", "offset"):
         v = vals.get(k, 1.0)
         out[k] = list(v) if isinstance(v, list) else [v + 0.01 * ((i % 7) - 3) for i in range(n)]
+    out["n_cross"] = list(vals.get("n_cross", [1.0] * n))     # one 0 dB crossing per sample
     return {("tt_27C_1p80V", "mm"): out, "_failed": []}
 
 
