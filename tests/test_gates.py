@@ -64,14 +64,14 @@ def _e(v: float) -> str:
 DECKS = {"loopgain": ["dc_gain", "gbw", "pm"], "outrange": ["out_range"], "step": ["slew", "settle"], "op": ["i_amp"]}
 
 
-def opamp_decks(spec: dict, values: dict, offset_scale: float = 1.0) -> dict:
+def opamp_decks(spec: dict, values: dict, offset_scale: float = 1.0, n_cross: str = "1") -> dict:
     """The decks of one corner of topology a, printing `values` (figure -> value), the offset Monte
-    Carlo printing short_samples samples of +/- offset_scale mV."""
+    Carlo printing short_samples samples of +/- offset_scale mV, the loop gain n_cross 0 dB crossings."""
     text = {}
     for bench, figs in DECKS.items():
         t = "\n".join(f"RESULT {benches.FIGURES[f][1]} {_e(values[f])}" for f in figs)
-        if bench == "loopgain":
-            t += "\nRESULT n_cross 1"
+        if bench == "loopgain" and n_cross:
+            t += f"\nRESULT n_cross {n_cross}"
         text[benches.job_name("a", CORNER, bench)] = t
     n = spec["montecarlo"]["short_samples"]
     text[benches.job_name("a", CORNER, benches.MC_BENCH)] = f"RESULT mc_samples {n}\n" + "\n".join(
@@ -113,6 +113,21 @@ def test_opamp_table_row_at_its_edge(sp, figure, side):
     assert all(r["pass"] for r in rows if r["figure"] != figure)
     # the exit status of make check: a miss not on the list of figures not yet met fails it
     assert check.finish(sp, rows, [], "edge", 0.0) == (1 if side == "past" else 0)
+
+
+@pytest.mark.parametrize("n_cross,passes", [("1", True), ("2", False), ("", False)],
+                         ids=["one_crossing", "two_crossings", "not_counted"])
+def test_opamp_pm_row_needs_one_crossing(sp, n_cross, passes):
+    """The PM just inside its limit passes only when the loop crosses 0 dB once; two crossings, or a
+    count the deck did not print, fail it by name."""
+    vals = {f: easy(sp["table"][f]) for f in check.OPAMP_ROWS if f not in ("offset_sigma", "area")}
+    vals["pm"] = edge(sp["table"]["pm"], EDGE["pm"], "inside")
+    rows = check.table_rows(sp, "opamp_a", benches.collect(sp, "a", opamp_decks(sp, vals, n_cross=n_cross)),
+                            easy(sp["table"]["area"]))
+    pm = next(r for r in rows if r["figure"] == "pm")
+    assert pm["pass"] is passes, pm
+    if not passes:
+        assert "crosses 0 dB 2 times" in pm["error"] if n_cross else "crossing count missing" in pm["error"]
 
 
 def test_opamp_row_just_past_fails_a_signed_off_block_even_when_listed(sp, monkeypatch):
