@@ -61,7 +61,11 @@ def _e(v: float) -> str:
 # ------------------------------------------------------------------------------------------------
 # the 45-corner table (make check, make run): RESULT lines -> collect -> table_rows -> finish
 # ------------------------------------------------------------------------------------------------
-DECKS = {"loopgain": ["dc_gain", "gbw", "pm"], "outrange": ["out_range"], "step": ["slew", "settle"], "op": ["i_amp"]}
+# bench -> the table's figures it prints (benches.FIGURES; offset_sigma comes from the offset Monte Carlo)
+DECKS: dict[str, list[str]] = {}
+for _f in check.OPAMP_ROWS:
+    if _f in benches.FIGURES:
+        DECKS.setdefault(benches.FIGURES[_f][0], []).append(_f)
 
 
 def opamp_decks(spec: dict, values: dict, offset_scale: float = 1.0, n_cross: str = "1") -> dict:
@@ -79,7 +83,12 @@ def opamp_decks(spec: dict, values: dict, offset_scale: float = 1.0, n_cross: st
     return results(text)
 
 
-def table(spec: dict, values: dict, area: float, offset_scale: float = 1.0) -> dict:
+def easy_values(spec: dict) -> dict:
+    """Every figure the benches print, far inside its limit."""
+    return {f: easy(spec["table"][f]) for f in check.OPAMP_ROWS if f not in ("offset_sigma", "area")}
+
+
+def table(spec: dict, values: dict, area: float, offset_scale: float = 1.0) -> tuple[list, dict]:
     rows = check.table_rows(spec, "opamp_a", benches.collect(spec, "a", opamp_decks(spec, values, offset_scale)), area)
     return rows, {r["figure"]: r for r in rows}
 
@@ -87,7 +96,7 @@ def table(spec: dict, values: dict, area: float, offset_scale: float = 1.0) -> d
 def offset_scale_for(spec: dict, target: float) -> float:
     """The sample scale at which the offset row's judged figure is `target`, whichever figure of the
     samples the table judges (sigma or an end of its interval: each is proportional to the scale)."""
-    vals = {f: easy(spec["table"][f]) for f in check.OPAMP_ROWS if f not in ("offset_sigma", "area")}
+    vals = easy_values(spec)
     _, by = table(spec, vals, easy(spec["table"]["area"]), 1.0)
     return target / by["offset_sigma"]["value"]
 
@@ -96,7 +105,7 @@ def offset_scale_for(spec: dict, target: float) -> float:
 @pytest.mark.parametrize("figure", check.OPAMP_ROWS)
 def test_opamp_table_row_at_its_edge(sp, figure, side):
     row = sp["table"][figure]
-    vals = {f: easy(sp["table"][f]) for f in check.OPAMP_ROWS if f not in ("offset_sigma", "area")}
+    vals = easy_values(sp)
     area = easy(sp["table"]["area"])
     scale = offset_scale_for(sp, easy(sp["table"]["offset_sigma"]))
     v = edge(row, EDGE[figure], side)
@@ -120,7 +129,7 @@ def test_opamp_table_row_at_its_edge(sp, figure, side):
 def test_opamp_pm_row_needs_one_crossing(sp, n_cross, passes):
     """The PM just inside its limit passes only when the loop crosses 0 dB once; two crossings, or a
     count the deck did not print, fail it by name."""
-    vals = {f: easy(sp["table"][f]) for f in check.OPAMP_ROWS if f not in ("offset_sigma", "area")}
+    vals = easy_values(sp)
     vals["pm"] = edge(sp["table"]["pm"], EDGE["pm"], "inside")
     rows = check.table_rows(sp, "opamp_a", benches.collect(sp, "a", opamp_decks(sp, vals, n_cross=n_cross)),
                             easy(sp["table"]["area"]))
@@ -132,7 +141,7 @@ def test_opamp_pm_row_needs_one_crossing(sp, n_cross, passes):
 
 def test_opamp_row_just_past_fails_a_signed_off_block_even_when_listed(sp, monkeypatch):
     """A listed miss keeps CI green only for a block in design; a signed-off block fails at 0.01 dB."""
-    vals = {f: easy(sp["table"][f]) for f in check.OPAMP_ROWS if f not in ("offset_sigma", "area")}
+    vals = easy_values(sp)
     vals["dc_gain"] = edge(sp["table"]["dc_gain"], EDGE["dc_gain"], "past")
     rows, _ = table(sp, vals, easy(sp["table"]["area"]), offset_scale_for(sp, 1.0))
     unmet.write(rows)
