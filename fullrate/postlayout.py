@@ -209,7 +209,6 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
     from . import layout as lay, verify
     from . import sim
     from . import trackhold as th
-    from .spec import corner_name
     t0 = time.time()
     corners = corners or post_corners(spec)
     sizes = th.size_switches(spec)
