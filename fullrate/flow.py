@@ -118,7 +118,7 @@ def short_check(spec: dict, sizes: dict, paths: dict) -> int:
     from .spec import short_corners
     out = BUILD / "check"
     st = max(sim.side_by_side(
-        lambda: check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["short_samples"], out,
+        lambda: check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["samples"], out,
                           "short form", CENTRAL, layout_areas=layout_areas(paths)),
         lambda: sampler_check(spec, short_corners(spec), None, "sampler (short form)")))
     check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
@@ -159,7 +159,7 @@ def quick(spec: dict, sizes: dict, paths: dict) -> int:
     from . import check
     from .spec import all_corners, corner_key, corner_name
     tt = min(all_corners(spec), key=lambda c: corner_key(corner_name(c)))
-    return check.run(spec, {CENTRAL: paths[CENTRAL]}, sizes, [tt], spec["montecarlo"]["short_samples"],
+    return check.run(spec, {CENTRAL: paths[CENTRAL]}, sizes, [tt], spec["montecarlo"]["samples"],
                      BUILD / "quick", "quick (tt)", CENTRAL, hold=False,
                      layout_areas=layout_areas({CENTRAL: paths[CENTRAL]}))
 

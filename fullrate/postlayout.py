@@ -141,7 +141,7 @@ def post_check(spec: dict, sizes: dict, paths: dict[str, Path], st: dict[str, di
     names = ["op", "loopgain", "step", "outrange", "offset"]
     # extracted decks run several times longer than the schematic's (a 2-core CI machine: outrange at
     # ss/125/1.62 passed 300 s): their timeout is scaled, a deck that still times out fails by name
-    post, _m, failed = check.measure(spec, pex, areas, corners, spec["montecarlo"]["short_samples"], out / "post",
+    post, _m, failed = check.measure(spec, pex, areas, corners, spec["montecarlo"]["samples"], out / "post",
                                      "post-layout", names, timeout_scale=4.0)
     # pre-layout values: the short form's table when it ran on these same netlists, else run it
     pre, failed_pre = {}, []
@@ -155,7 +155,7 @@ def post_check(spec: dict, sizes: dict, paths: dict[str, Path], st: dict[str, di
         else:
             todo[t] = paths[t]
     if todo:
-        p2, _m2, failed_pre = check.measure(spec, todo, areas, corners, spec["montecarlo"]["short_samples"],
+        p2, _m2, failed_pre = check.measure(spec, todo, areas, corners, spec["montecarlo"]["samples"],
                                             out / "pre", "pre-layout", names)
         pre.update(p2)
     dest = REPORTS / "figures"

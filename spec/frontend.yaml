@@ -5,8 +5,10 @@
 version: 1
 seed: 20261216
 montecarlo:
-  samples: 64            # full study; the short form (make check) uses short_samples
-  short_samples: 24
+  samples: 64            # the Monte Carlo over the table, and the offset row's Monte Carlo in every run (make run,
+                         # make check, make layout): the row is judged on the upper end of the sigma's 95 % interval,
+                         # 1.21 sigma at 64 samples but 1.40 sigma at 24, so one definition needs one count
+  short_samples: 24      # the short form's other Monte Carlo (the sampler's common-mode step)
 supply:
   vdd: 1.8               # V, nominal
 load:

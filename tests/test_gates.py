@@ -70,14 +70,14 @@ for _f in check.OPAMP_ROWS:
 
 def opamp_decks(spec: dict, values: dict, offset_scale: float = 1.0, n_cross: str = "1") -> dict:
     """The decks of one corner of topology a, printing `values` (figure -> value), the offset Monte
-    Carlo printing short_samples samples of +/- offset_scale mV, the loop gain n_cross 0 dB crossings."""
+    Carlo printing montecarlo.samples samples of +/- offset_scale mV, the loop gain n_cross 0 dB crossings."""
     text = {}
     for bench, figs in DECKS.items():
         t = "\n".join(f"RESULT {benches.FIGURES[f][1]} {_e(values[f])}" for f in figs)
         if bench == "loopgain" and n_cross:
             t += f"\nRESULT n_cross {n_cross}"
         text[benches.job_name("a", CORNER, bench)] = t
-    n = spec["montecarlo"]["short_samples"]
+    n = spec["montecarlo"]["samples"]
     text[benches.job_name("a", CORNER, benches.MC_BENCH)] = f"RESULT mc_samples {n}\n" + "\n".join(
         f"RESULT os_{i} {_e(offset_scale * (1 if i % 2 else -1))}" for i in range(n))
     return results(text)
@@ -363,14 +363,30 @@ def _set(d, path, v):
     d[last] = v
 
 
+def _set_on_list(d, path, v):
+    """_set, keeping the short-form corners on the corner lists (spec.validate refuses one that is not): a
+    list value moves the short corners that used it; a short corner's value moves the list value it used."""
+    c = d["corners"]
+    if path[:2] in (("corners", "temp"), ("corners", "vdd")):
+        old = c[path[1]][path[2]]
+        for sc in c["short"]:
+            if sc[path[1]] == old:
+                sc[path[1]] = v
+    elif path[:2] == ("corners", "short"):
+        key = path[3]
+        lst = c[key]
+        lst[lst.index(c["short"][path[2]][key])] = v
+    _set(d, path, v)
+
+
 BOUNDS = [
     # (path, just inside, just past, field named in the error)
     (("corners", "temp", 0), -55, -55.01, "corners.temp[0]"),
     (("corners", "temp", 2), 150, 150.01, "corners.temp[2]"),
     (("corners", "vdd", 0), 1.4, 1.39, "corners.vdd[0]"),
     (("corners", "vdd", 2), 2.0, 2.01, "corners.vdd[2]"),
-    (("corners", "short", 1, "temp"), 150, 150.01, "corners.short[1].temp"),
-    (("corners", "short", 2, "vdd"), 2.0, 2.01, "corners.short[2].vdd"),
+    (("corners", "short", 1, "temp"), 150, 150.01, "corners.short[1]"),
+    (("corners", "short", 2, "vdd"), 2.0, 2.01, "corners.short[2]"),
     (("montecarlo", "samples"), 8, 7, "montecarlo.samples"),
     (("montecarlo", "short_samples"), 8, 7, "montecarlo.short_samples"),
     (("design", "l"), 0.15, 0.149, "design.l"),
@@ -390,12 +406,12 @@ BOUNDS = [
 def test_spec_numeric_bound_at_its_edge(sp, path, inside, past, field):
     raw = {k: v for k, v in sp.items() if not k.startswith("_")}
     ok = copy.deepcopy(raw)
-    _set(ok, path, inside)
+    _set_on_list(ok, path, inside)
     if path[:2] == ("hold", "npts"):
         ok["hold"]["cycles"] = 7                   # odd, below 16/2: the npts bound alone is at stake
     S.validate(ok)
     bad = copy.deepcopy(ok)
-    _set(bad, path, past)
+    _set_on_list(bad, path, past) if path[:2] != ("corners", "short") else _set(bad, path, past)
     with pytest.raises(S.SpecError) as e:
         S.validate(bad)
     assert field in str(e.value) and "\n" not in str(e.value)

@@ -178,7 +178,7 @@ def test_full_run_uses_the_45_corners_and_the_full_sample_count(s, monkeypatch, 
     assert len(seen["mc_n"]) == 2 and set(seen["mc_n"]) == {s["montecarlo"]["samples"]}    # tt, then worst corners
 
 
-def test_short_form_uses_the_spec_short_corners_and_short_samples(s, monkeypatch):
+def test_short_form_uses_the_spec_short_corners_and_the_offset_rows_samples(s, monkeypatch):
     seen = {}
 
     def fake_run(spec_, paths, sizes, corners, mc_samples, *a, **k):
@@ -194,7 +194,8 @@ def test_short_form_uses_the_spec_short_corners_and_short_samples(s, monkeypatch
     monkeypatch.setattr(flow, "layout_areas", lambda paths: {})
     flow.short_check(s, {}, {})
     assert _keys(seen["opamps"]) == _keys(s["corners"]["short"]) == _keys(seen["sampler"])
-    assert seen["samples"] == s["montecarlo"]["short_samples"]
+    # the offset row's Monte Carlo has one count in every run: its 95 % upper end depends on it
+    assert seen["samples"] == s["montecarlo"]["samples"]
     lists = {**brief.corners(brief.read())}
     assert brief.short_problems(seen["opamps"], lists, brief.short_form(brief.read())["extremes"]) == []
 
@@ -290,6 +291,7 @@ def _mc_pass(s, rid, v):
     n = 24
     base = [(-1) ** k * (1 + 0.1 * (k % 3)) for k in range(n)]
     data = {k: [1.0] * n for k in montecarlo.ROWS}
+    data["n_cross"] = [1.0] * n          # one 0 dB crossing per sample: the PM is defined
     data["offset"] = [0.5 * x for x in base]
     if rid == "offset_sigma":
         hi = benches.sigma_ci(base)[3]
@@ -313,6 +315,7 @@ def _flip_pass(s, rid, v):
 
 def _sampler_pass(s, rid, v):
     res = {("bootstrap", "tt_27C_1p80V"): {"ok": True, "sndr": v if rid == "sd_sndr" else 60.0, "deck": "d",
+                                           "phase_order": True,
                                            "rel": {"m1": {"gs": v if rid == "sd_overstress" else 1.5, "gd": 0.1, "ds": 0.1}}}}
     cm = {("bootstrap", "tt_27C_1p80V"): {"ok": True, "cmrr": v if rid == "sd_cm_rej" else 60.0, "deck": "d", "n": 4}}
     (r,) = [r for r in sampler.table_rows(s, res, cm) if r["figure"] == rid]

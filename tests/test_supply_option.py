@@ -95,6 +95,7 @@ def test_nominal_supply_must_be_one_of_the_option_corners(s):
 @pytest.mark.parametrize("v,ok", [(2.0, True), (2.01, False), (3.3, False)])
 def test_the_studys_own_corners_keep_their_bound(s, v, ok):
     s["corners"]["vdd"] = [1.62, 1.8, v]
+    s["corners"]["short"][2]["vdd"] = v          # the short form's corners stay on the list
     if ok:
         spec.validate(s)
     else:
