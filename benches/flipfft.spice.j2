@@ -1,5 +1,6 @@
 * flipfft: flip-around track-and-hold FFT bench ({{ cell }}), corner {{ corner }}. Ideal sources only here.
 {{ lib_line }}
+{{ counts }}
 .include {{ cell_path }}
 .temp {{ temp|n }}
 .options reltol={{ reltol|n }} method=gear
@@ -22,7 +23,11 @@ Vnoise vin ins DC 0
 Xdut vin out vref clk clke clkb vdd vss {{ cell }}
 Cload out 0 {{ cload|n }}
 .control
+* count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
+stop after {{ budget }}
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 {% for r in reads %}
 * read instant {{ r.label }}: {{ (r.dt*1e9)|n }} ns before the end of hold
 {% for t in r.times %}

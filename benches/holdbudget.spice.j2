@@ -6,6 +6,7 @@
 *            kickback of the buffer's input onto the floating node.
 * Noiseless (no trnoise): the figures are repeatable to the solver's tolerance.
 {{ lib_line }}
+{{ counts }}
 .include {{ cell_path }}
 .include {{ buffer_path }}
 .temp {{ temp|n }}
@@ -26,7 +27,11 @@ Xbuf vhold out out vdd vss {{ buffer }}
 {% endif %}
 Cload out 0 {{ cload|n }}
 .control
+* count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
+stop after {{ budget }}
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 {% for r in reads %}
 * read instant {{ r.label }}: {{ (r.dt*1e9)|n }} ns before the end of hold
 {% for t in r.times %}

@@ -1,6 +1,7 @@
 * holdfft: track-and-hold FFT bench ({{ cell }}), corner {{ corner }}. Ideal sources only here.
 * {{ 'buffer: ' ~ buffer ~ ' (unity gain, inn = out)' if buffer else 'SWITCH-ONLY CASE: no buffer, samples read directly at vhold' }}
 {{ lib_line }}
+{{ counts }}
 .include {{ cell_path }}
 {% if buffer and buffer_path != cell_path %}
 .include {{ buffer_path }}
@@ -26,9 +27,13 @@ Xbuf vhold out out vdd vss {{ buffer }}
 Cload out 0 {{ cload|n }}
 {% endif %}
 .control
+* count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
+stop after {{ budget }}
 * setseed: seen NOT to make TRNOISE repeatable in ngspice 45 (nor rndseed); noise checks are statistical
 setseed {{ seed }}
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 {% for t in sample_times %}
 meas tran s{{ loop.index0 }} find v({{ 'out' if buffer else 'vhold' }}) at={{ t|n(10) }}
 {% endfor %}

@@ -6,6 +6,7 @@
     vcm). A missing crossing (range reaching the sweep end, or vcm itself outside) prints no value. -#}
 * icmr {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 {{ vdd|n }}

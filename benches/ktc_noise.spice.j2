@@ -1,6 +1,7 @@
 * ktc_noise: .noise of the sampling network of {{ switch }} in track (switch as sized + MIM hold cap).
 * Gates held at their track voltages by ideal sources; the bootstrapped gate rides on the input.
 {{ lib_line }}
+{{ counts }}
 .temp {{ temp|n }}
 Vin vin 0 DC {{ vcm|n }} AC 1
 {% if switch == 'bootstrap' %}

@@ -8,6 +8,7 @@
     n_cross > 1, since a loop that hovers about 0 dB has no single phase margin. -#}
 * loopgain (Tian's method) {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 {{ vdd|n }}

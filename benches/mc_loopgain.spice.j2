@@ -7,6 +7,7 @@
     fails prints nothing for that key (the Python side counts it as a missing sample). -#}
 * Monte Carlo loopgain + offset, samples {{ k0 }}..{{ k0 + n - 1 }} {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 {{ vdd|n }}

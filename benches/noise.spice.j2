@@ -3,6 +3,7 @@
     sees it). Spot values in nV/rtHz; the integral over 1 Hz .. {{ fmax|n }} Hz (the hold-path band) in uVrms. -#}
 * noise {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 {{ vdd|n }}

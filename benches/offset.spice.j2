@@ -5,6 +5,7 @@
     unseeded): the seeds are seed+1 .. seed+N. The same seed gives the same samples. -#}
 * offset {{ "Monte Carlo, %d samples" % mc_samples if mc_samples else "systematic" }} {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 {{ vdd|n }}

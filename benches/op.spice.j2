@@ -4,6 +4,7 @@
     the extra bias branches of b and c). -#}
 * op (supply currents) {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 {{ vdd|n }}

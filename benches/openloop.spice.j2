@@ -3,6 +3,7 @@
     A(f) = v(out)/v(inp) with inn at AC ground and the 2 pF load on out. -#}
 * openloop (inductor loop break) {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 {{ vdd|n }}

@@ -1,6 +1,7 @@
 * Operating point of {{ cell }} at {{ corner_label }}: region of every transistor, branch currents
 * unity-gain follower at vcm = {{ vcm }} V; ideal sources live only in this bench
 {{ lib }}
+{{ counts }}
 .include {{ netlist }}
 .temp {{ temp }}
 vdd vdd 0 {{ vdd }}

@@ -6,6 +6,7 @@
     out crosses 3 % .. 97 % of its own swing; the fine sweep covers that span +- 25 % in {{ fine_points }} steps. 2 pF load (no DC effect). -#}
 * outrange {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14

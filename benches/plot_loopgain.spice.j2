@@ -2,6 +2,7 @@
     method as in benches/loopgain.spice.j2; writes frequency, |T| dB and phase deg to loopgain.txt. -#}
 * plot_loopgain {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 {{ vdd|n }}

@@ -2,6 +2,7 @@
     noise bench), 1 Hz .. {{ fmax|n }} Hz; writes frequency and inoise (V/rtHz) to noise.txt. -#}
 * plot_noise {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 {{ vdd|n }}

@@ -3,6 +3,7 @@
     d vout / d vid to outrange.txt. -#}
 * plot_outrange {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14

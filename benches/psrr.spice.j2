@@ -6,6 +6,7 @@
     Adm from vid (inp only), Acm from vcmsrc (inp and, through 1 F, inn together); cmrr = 20 log |Adm/Acm|. -#}
 * psrr and cmrr {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 dc {{ vdd|n }} ac 0

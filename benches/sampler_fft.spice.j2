@@ -2,6 +2,7 @@
 * One clock in (clk, high = track); the cell makes its own phases. Held differential voltage
 * v(outp) - v(outn) read near the end of each hold phase.
 {{ lib_line }}
+{{ counts }}
 .include {{ cell_path }}
 .temp {{ temp|n }}
 .options reltol={{ reltol|n }} method=gear
@@ -30,12 +31,16 @@ Vnn vinn insn DC 0
 {% endif %}
 Xdut vinp vinn outp outn vcm clk vdd vss {{ cell }}
 .control
+* count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
+stop after {{ budget }}
 {% if mc_samples %}
 * mismatch Monte Carlo: sample k redraws every instance with setseed seed+1+k, mc_source
 {% for k in range(mc_first, mc_first + mc_samples) %}
 setseed {{ seed + 1 + k }}
 mc_source
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 let vdo = v(outp) - v(outn)
 let vco = (v(outp) + v(outn))/2
 meas tran da{{ k }} find vdo at={{ t_before|n(10) }}
@@ -53,6 +58,8 @@ echo "RESULT mc_samples {{ mc_samples }}"
 * setseed does NOT make TRNOISE repeatable in ngspice 45; noise checks are statistical
 setseed {{ seed }}
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 let vdo = v(outp) - v(outn)
 {% for t in sample_times %}
 meas tran s{{ loop.index0 }} find vdo at={{ t|n(10) }}

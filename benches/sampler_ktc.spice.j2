@@ -3,6 +3,7 @@
 * the bottom-plate switch freezes. Gates held at their track voltages by ideal sources (bench only);
 * the bootstrapped gate rides on the input.
 {{ lib_line }}
+{{ counts }}
 .temp {{ temp|n }}
 Vin vin 0 DC {{ vcm|n }} AC 1
 Vcm vcm 0 DC {{ vcm|n }}

@@ -11,6 +11,7 @@
     means the zero-current state is a DC solution without MS3. -#}
 * startup {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 .include {{ netlist_nosu }}
@@ -26,6 +27,8 @@ clo outo 0 {{ cl|n }}
 .save v(out) v(outo) i(vdd) i(vddo) v(xdut.vbn) v(xoff.vbn)
 .save @m.xdut.xmb1.{{ n }}[id] @m.xoff.xmb1.{{ n }}[id] @m.xdut.xms3.{{ n }}[id] @m.xdut.xms2.{{ n }}[id]
 .control
+* count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
+stop after {{ startup_budget }}
 op
 let iop = abs(@m.xdut.xmb1.{{ n }}[id])
 let r = iop*1e6
@@ -37,7 +40,9 @@ echo "RESULT i_ms3_op $&r"
 * MS2's current is the start-up's standing draw (MS1's current through MS2 once running)
 let r = abs(@m.xdut.xms2.{{ n }}[id])*1e6
 echo "RESULT i_su_standing_op $&r"
-tran 100n {{ tstop|n }} 0 200n
+tran 100n {{ tstop|n }} 0 {{ startup_maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 let ib = abs(@m.xdut.xmb1.{{ n }}[id])
 let io = abs(@m.xoff.xmb1.{{ n }}[id])
 let is3 = abs(@m.xdut.xms3.{{ n }}[id])

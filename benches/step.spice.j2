@@ -8,17 +8,22 @@
     `slew` is the slower edge's (the smaller), `settle` the slower edge's (the larger). -#}
 * step {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
 vdd vdd 0 {{ vdd|n }}
 vss vss 0 0
-{% set t1 = 20e-9 %}{% set t2 = 520e-9 %}{% set tend = 1020e-9 %}{% set tr = 50e-12 %}
+{% set t1 = 20e-9 %}{% set t2 = 520e-9 %}{% set tr = 50e-12 %}
 vin inp 0 pwl(0 {{ lo|n }} {{ t1|n }} {{ lo|n }} {{ (t1+tr)|n }} {{ hi|n }} {{ t2|n }} {{ hi|n }} {{ (t2+tr)|n }} {{ lo|n }})
 xdut inp out out vdd vss {{ subckt }}
 cl out 0 {{ cl|n }}
 .control
-tran 20p {{ tend|n }} 0 50p
+* count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
+stop after {{ step_budget }}
+tran 20p {{ tend|n }} 0 {{ step_maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 let band = {{ (settle_tol * step)|n }}
 let slew_rise = 1e99
 let slew_fall = 1e99

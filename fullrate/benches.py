@@ -46,6 +46,12 @@ NOISE_SPOTS = [("noise_1k", 1e3), ("noise_1M", 1e6), ("noise_10M", 1e7)]
 ICMR_ERR = 0.010             # V: |out - in| allowed in the follower for the ICMR
 STARTUP_RAMP = 100e-6       # s, supply ramp 0 -> VDD
 STARTUP_STOP = 150e-6
+STARTUP_MAXSTEP = 200e-9    # s, the start-up transient's maximum step
+STEP_TEND = 1020e-9         # s, the step bench's transient: two 500 ns edge windows after 20 ns
+STEP_MAXSTEP = 50e-12       # s, its maximum step
+# the transient benches (template -> tstop, maximum step): each stops after sim.tran_budget timepoints
+TRAN = {"step": (STEP_TEND, STEP_MAXSTEP), "mc_step": (STEP_TEND, STEP_MAXSTEP), "plot_step": (STEP_TEND, STEP_MAXSTEP),
+        "startup": (STARTUP_STOP, STARTUP_MAXSTEP), "plot_startup": (STARTUP_STOP, STARTUP_MAXSTEP)}
 STARTUP_TOL = 0.10           # start-up passes when the bias is within 10 % of its op value
 OUTR_POINTS = 1500           # fine-sweep points over the output's transition
 STEP = 0.5                   # V
@@ -132,6 +138,11 @@ def bench_vcm(spec: dict, topo: str | None = None) -> float:
     return float(d.get("vcm_bench", d["vcm"]))
 
 
+def budget(template: str) -> int | None:
+    """Timepoint budget of a bench template's transient (None: the bench has none)."""
+    return sim.tran_budget(*TRAN[template]) if template in TRAN else None
+
+
 def _ctx(spec: dict, topo: str, netlist: Path, corner: dict, label: str) -> dict:
     d = spec["design"]
     vcm = bench_vcm(spec, topo)
@@ -142,11 +153,13 @@ def _ctx(spec: dict, topo: str, netlist: Path, corner: dict, label: str) -> dict
                 fine_points=OUTR_POINTS, icmr_err=ICMR_ERR,
                 fmax=NOISE_FMAX, ppd=NOISE_PPD,
                 noise_spots=[(k, f, round(NOISE_PPD * math.log10(f))) for k, f in NOISE_SPOTS],
-                startup_tol=STARTUP_TOL, tramp=STARTUP_RAMP, tstop=STARTUP_STOP)
+                startup_tol=STARTUP_TOL, tramp=STARTUP_RAMP, tstop=STARTUP_STOP, startup_maxstep=STARTUP_MAXSTEP,
+                tend=STEP_TEND, step_maxstep=STEP_MAXSTEP, step_budget=budget("step"),
+                startup_budget=budget("startup"))
 
 
 def build_jobs(spec: dict, topo: str, netlist: Path, corners: list[dict], outdir: Path,
-               mc_samples: int | None, benches: list[str] | None = None, timeout_scale: float = 1.0) -> list[sim.Job]:
+               mc_samples: int | None, benches: list[str] | None = None) -> list[sim.Job]:
     """One deck per corner x bench (benches defaults to BENCH_NAMES; 'openloop' at tt/27 C/1.8 V and
     'offset_mc' at the MC corner are added when that corner is in the list)."""
     benches = list(BENCH_NAMES if benches is None else benches)
@@ -173,18 +186,16 @@ def build_jobs(spec: dict, topo: str, netlist: Path, corners: list[dict], outdir
             name = job_name(topo, cn, b)
             ctx = _ctx(spec, topo, netlist, c, name)
             tmpl = b
-            timeout = 300.0
             if b == MC_BENCH:
                 tmpl = "offset"
                 ctx.update(lib=sim.lib_line(c["process"], mismatch=True), mc_samples=int(mc_samples))
-                timeout = 300.0 + 2.0 * mc_samples
             if b == "startup":
                 if nosu is None:
                     nosu = without_startup(netlist, topo, Path(outdir) / f"opamp_{topo}" / "opamp_nosu.spice")
                 ctx["netlist_nosu"] = str(nosu.resolve())
             deck = d / f"{b}.spice"
             render(f"benches/{tmpl}.spice.j2", deck, **ctx)
-            jobs.append(sim.Job(name=name, deck=deck, timeout=timeout * timeout_scale, label=name))
+            jobs.append(sim.Job(name=name, deck=deck, budget=budget(tmpl), label=name))
     return jobs
 
 

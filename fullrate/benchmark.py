@@ -22,31 +22,30 @@ from . import BUILD, REPORTS, sim
 from .provenance import block as provenance
 
 
-def _raw(deck: Path, timeout: float) -> tuple[float, bool]:
+def _raw(deck: Path) -> tuple[float, bool]:
+    """Wall seconds of one plain `ngspice -b` call (measured, never limited: the deck's own counts bound
+    it) and whether it finished."""
     t0 = time.time()
-    try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                           timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"}, stdin=subprocess.DEVNULL)
-        ok = "RESULT done 1" in p.stdout
-    except subprocess.TimeoutExpired:
-        ok = False
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                       env={**os.environ, "OMP_NUM_THREADS": "1"}, stdin=subprocess.DEVNULL)
+    ok = "RESULT done 1" in p.stdout and "simulation interrupted" not in p.stdout
     return time.time() - t0, ok
 
 
-def run_raw(decks: list[tuple[Path, float]], parallel: int) -> tuple[float, list[float], int]:
+def run_raw(decks: list[Path], parallel: int) -> tuple[float, list[float], int]:
     """(wall s, per-deck s, decks that did not finish) for plain ngspice -b calls."""
     t0 = time.time()
     with ThreadPoolExecutor(max_workers=parallel) as ex:
-        out = list(ex.map(lambda d: _raw(*d), decks))
+        out = list(ex.map(_raw, decks))
     return time.time() - t0, [s for s, _ in out], sum(not ok for _, ok in out)
 
 
-def kit_copies(decks: list[tuple[Path, float]], dest: Path) -> list[tuple[Path, float]]:
+def kit_copies(decks: list[Path], dest: Path) -> list[Path]:
     """The same decks with the project's model entry point replaced by the kit's own library (same
     section), each in its own folder beside a copy of its .spiceinit; every include is absolute."""
     out = []
     ours = re.escape(str(sim.model_lib()))
-    for i, (d, to) in enumerate(decks):
+    for i, d in enumerate(decks):
         text = d.read_text()
         new, n = re.subn(rf"(?m)^\.lib {ours} (\S+)", lambda m: f".lib {sim.KIT_LIB} {m.group(1)}", text)
         if n != 1:
@@ -58,7 +57,7 @@ def kit_copies(decks: list[tuple[Path, float]], dest: Path) -> list[tuple[Path, 
         k.mkdir(parents=True, exist_ok=True)
         shutil.copy(d.parent / ".spiceinit", k / ".spiceinit")
         (k / d.name).write_text(new)
-        out.append((k / d.name, to))
+        out.append(k / d.name)
     return out
 
 
@@ -75,7 +74,7 @@ def main() -> int:
     t_study = time.time() - t0
     own_floor = (sim._SCHED.busy - busy0) / n    # the study's decks as they ran in the study, over the workers
     # each deck once (a deck two stages asked for at once ran once)
-    decks = list(dict.fromkeys((j.deck, j.timeout) for j in sim.RAN))
+    decks = list(dict.fromkeys(j.deck for j in sim.RAN))
     rows = [("study (render, run, parse, check, tables)", "project", n, t_study, [])]
     print(f"[bench] {len(decks)} decks; raw ngspice, project models, {n} in parallel", file=sys.stderr, flush=True)
     w, per, bad = run_raw(decks, n)

@@ -147,13 +147,13 @@ def signoff_blocks() -> list[str]:
 
 
 def measure(spec: dict, netlists: dict[str, Path], areas: dict[str, float | None], corners: list[dict],
-            mc_samples: int, outdir: Path, label: str, bench_names: list[str] | None = None,
-            timeout_scale: float = 1.0) -> tuple[dict, dict, list[str]]:
+            mc_samples: int, outdir: Path, label: str,
+            bench_names: list[str] | None = None) -> tuple[dict, dict, list[str]]:
     """Run every bench of every topology at every corner in parallel; returns
     ({block: table rows}, {block: all measured rows}, [failed deck names])."""
     jobs = []
     for topo, nl in netlists.items():
-        jobs += benches.build_jobs(spec, topo, nl, corners, outdir / "decks", mc_samples, bench_names, timeout_scale)
+        jobs += benches.build_jobs(spec, topo, nl, corners, outdir / "decks", mc_samples, bench_names)
     print(f"[fullrate] {label}: {len(jobs)} decks, {len(netlists)} topologies x {len(corners)} corners, "
           f"{sim.workers()} in parallel", file=sys.stderr, flush=True)
     results = sim.run_all(jobs)

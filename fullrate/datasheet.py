@@ -643,7 +643,7 @@ def run_plot_decks(spec: dict, figdir: Path | None, outdir: Path) -> dict:
             deck = d / f"plot_{p}.spice"
             render(f"benches/plot_{p}.spice.j2", deck, **ctx)
             name = f"datasheet {b} {p}"
-            jobs.append(sim.Job(name=name, deck=deck, timeout=300.0, label=name))
+            jobs.append(sim.Job(name=name, deck=deck, budget=benches.budget(f"plot_{p}"), label=name))
             where[name] = (b, p, d)
     res = sim.run_all(jobs)
     return {(where[n][0], where[n][1]): (r, where[n][2]) for n, r in res.items()}

@@ -179,7 +179,7 @@ def characterise(spec: dict, force: bool = False, corners: list | None = None, o
     jobs = []
     for p, t in cl:
         deck = _deck(spec, p, t, outdir, template)
-        jobs.append(sim.Job(name=deck.stem, deck=deck, timeout=120, label=f"devsweep {corner_key(p, t)}"))
+        jobs.append(sim.Job(name=deck.stem, deck=deck, label=f"devsweep {corner_key(p, t)}"))
     res = sim.run_all(jobs, quiet=quiet)
     bad = [f"deck {j.name}: {res[j.name].error} (log {res[j.name].log})" for j in jobs if not res[j.name].ok]
     if bad:

@@ -144,7 +144,7 @@ def opamp_jobs(spec: dict, variants: dict) -> list[sim.Job]:
         for j in benches.build_jobs(spec, TOPO, nl, [TT], OUT / "decks" / tag, None, bn):
             if j.name.endswith(" " + benches.CROSSCHECK):
                 continue        # the open-loop cross-check is tests/test_benches.py's business
-            jobs.append(sim.Job(name=f"{tag}|{j.name}", deck=j.deck, timeout=j.timeout, label=f"{tag}: {j.label}"))
+            jobs.append(sim.Job(name=f"{tag}|{j.name}", deck=j.deck, budget=j.budget, label=f"{tag}: {j.label}"))
     return jobs
 
 

@@ -100,7 +100,7 @@ def netlists(spec: dict, opamp: str, opamp_path: Path, out: Path, sz: dict | Non
 
 def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_flip", tag: str = "",
             noise_na: float = 0.0, vref: float | None = None, vpp: float | None = None,
-            timeout: float = 1800.0, probe: bool = True) -> sim.Job:
+            probe: bool = True) -> sim.Job:
     h = spec["hold"]
     cn = corner_name(corner)
     name = f"flip_{cn}{('_' + tag) if tag else ''}"
@@ -116,9 +116,10 @@ def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_fli
                npts=n, fin=h["cycles"] / n * h["fs"], noise_na=noise_na, noise_nt=th.NT_NOISE,
                cload=spec["load"]["cl"], reads=rd, tstep=10e-12, rel_from=th.N_LEAD * T,
                tstop=(th.N_LEAD + n - 1) * T + toff + 0.2e-9, maxstep=th.MAXSTEP, probe=probe)
+    ctx["budget"] = sim.tran_budget(ctx["tstop"], ctx["maxstep"])
     deck = d / f"{name}.spice"
     render("benches/flipfft.spice.j2", out=deck, **ctx)
-    return sim.Job(name, deck, timeout=timeout, label=f"{cell} {cn} flipfft{(' ' + tag) if tag else ''}")
+    return sim.Job(name, deck, budget=ctx["budget"], label=f"{cell} {cn} flipfft{(' ' + tag) if tag else ''}")
 
 
 def noise_na(spec: dict, corners: list[dict], quiet: bool = True) -> dict:
@@ -353,7 +354,6 @@ def main(argv=None) -> int:
     return 0 if all(r["ok"] and r["sndr_a"] >= lim for r in res.values()) else 1
 
 
-POST_TIMEOUT = 4 * 3600.0   # s: the extracted front end (R and C) is ~50x the schematic deck's run time
 NEED_GBW = (100e6, 200e6, 400e6)       # Hz
 NEED_SR = (50e6, 100e6, 200e6, 400e6)   # V/s
 
@@ -440,8 +440,8 @@ def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict], reuse: bo
     if pex:
         ad = post_adapter(Path(pex), FDIR / "post" / "flip_post.spice")
         na = noise_na(spec, corners)
-        jobs = {corner_name(c): fft_job(spec, c, ad, cell="flip_post", tag="post", noise_na=na[corner_name(c)],
-                                        timeout=POST_TIMEOUT) for c in corners}
+        jobs = {corner_name(c): fft_job(spec, c, ad, cell="flip_post", tag="post", noise_na=na[corner_name(c)])
+                for c in corners}
         rr = sim.run_all(list(jobs.values()))
         res_post = {cn: evaluate(spec, rr[j.name]) for cn, j in jobs.items()}
     (FDIR / "post.json").write_text(json.dumps({"pre": res_pre, "post": res_post, "layout_ok": st["ok"],

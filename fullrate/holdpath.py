@@ -64,9 +64,10 @@ def budget_job(spec: dict, sizes: dict, corner: dict, mode: str, buffer: str, bu
                clkb=clkb, vpp=vpp, vcm=vcm, cycles=h["cycles"], npts=n, fin=h["cycles"] / n * h["fs"],
                cload=spec["load"]["cl"], reads=rd, tstep=10e-12,
                tstop=(th.N_LEAD + n - 1) * T + toff + 0.2e-9, maxstep=th.MAXSTEP)
+    ctx["budget"] = sim.tran_budget(ctx["tstop"], ctx["maxstep"])
     deck = d / f"{name}.spice"
     render("benches/holdbudget.spice.j2", out=deck, **ctx)
-    return sim.Job(name, deck, timeout=900, label=f"holdbudget {buffer} {cn} {mode} {vpp:g}Vpp vcm {vcm:g}")
+    return sim.Job(name, deck, budget=ctx["budget"], label=f"holdbudget {buffer} {cn} {mode} {vpp:g}Vpp vcm {vcm:g}")
 
 
 def cases(spec: dict) -> list[tuple[dict, float, float]]:
@@ -258,7 +259,7 @@ def sizing_study(spec: dict, buffer: str, buffer_path: Path, quiet: bool = False
             for o in (VCM_OFFS if c["vdd"] < spec["supply"]["vdd"] else (0.0,)):
                 j = budget_job(spec, sizes, c, "real", buffer, nl, spec["hold"]["amplitude_vpp"], round(vcm0 + o, 3),
                                reads=READS[:1])
-                j = sim.Job(f"{name}_{j.name}", j.deck, j.timeout, f"{name} {j.label}")
+                j = sim.Job(f"{name}_{j.name}", j.deck, j.budget, f"{name} {j.label}")
                 jobs[(corner_name(c), round(vcm0 + o, 3))] = j
         bj = benches.build_jobs(spec, topo, nl, list(SIZING_CORNERS), d / "benches",
                                 spec["montecarlo"]["short_samples"], benches=SIZING_BENCHES)

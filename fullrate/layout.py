@@ -644,9 +644,10 @@ def _ring(art: Art, ro, tap: str):
 
 
 # ---------------------------------------------------------------- Magic runs
-def run_magic(script: Path, cwd: Path, log: Path, timeout: int = 900) -> str:
+def run_magic(script: Path, cwd: Path, log: Path) -> str:
+    """Magic in batch, without a wall-clock limit: it is deterministic, so a hang is a bug to report."""
     r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name],
-                       cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+                       cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log.write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         raise RuntimeError(f"magic failed on {script} (see {log})")

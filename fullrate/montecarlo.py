@@ -100,9 +100,8 @@ def build_jobs(spec: dict, topo: str, netlist: Path, todo: list[tuple[dict, str]
                 ctx.update(lib=lib, k0=k0, n=m, mc=True)
                 deck = d / f"{bench}_{k0}.spice"
                 render(f"benches/{bench}.spice.j2", deck, **ctx)
-                # a step sample takes up to ~20 s on a loaded machine
-                jobs.append(sim.Job(name=name, deck=deck, timeout=120.0 + (40.0 if bench == "mc_step" else 8.0) * m,
-                                    label=name))
+                # the sample count bounds the deck; each step sample's transient has its own budget
+                jobs.append(sim.Job(name=name, deck=deck, budget=benches.budget(bench), label=name))
     return jobs
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import ROOT
+from . import ROOT, sim
 
 
 def _fmt(x, digits: int = 4) -> str:
@@ -21,6 +21,7 @@ def env() -> jinja2.Environment:
     e = jinja2.Environment(loader=jinja2.FileSystemLoader(str(ROOT)), undefined=jinja2.StrictUndefined,
                            keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     e.filters["n"] = _fmt
+    e.globals["counts"] = sim.COUNTS      # every deck states its DC / operating-point iteration counts
     return e
 
 

@@ -34,7 +34,7 @@ def jobs(spec: dict, netlists: dict[str, Path], outdir: Path) -> list[sim.Job]:
         render("benches/opregion.spice.j2", deck, cell=f"opamp_{topo}", netlist=nl.resolve(),
                lib=sim.lib_line("tt"), temp=27, vdd=spec["supply"]["vdd"], vcm=spec["design"]["vcm"],
                cl=spec["load"]["cl"], corner_label="tt 27 C 1.8 V", devices=transistors(nl))
-        out.append(Job(f"op_{topo}", deck, 120, f"opamp_{topo} tt_27C_1p80V op"))
+        out.append(Job(f"op_{topo}", deck, label=f"opamp_{topo} tt_27C_1p80V op"))
     return out
 
 

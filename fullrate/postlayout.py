@@ -134,10 +134,10 @@ def post_check(spec: dict, sizes: dict, paths: dict[str, Path], st: dict[str, di
     # the table's rows only: start-up edits the schematic's start-up device (a schematic-level
     # check) and icmr/psrr/noise carry no limit; their DC sweeps on the R-C netlist take minutes
     names = ["op", "loopgain", "step", "outrange", "offset"]
-    # extracted decks run several times longer than the schematic's (a 2-core CI machine: outrange at
-    # ss/125/1.62 passed 300 s): their timeout is scaled, a deck that still times out fails by name
+    # extracted decks run several times longer than the schematic's but take the same counts (timepoints,
+    # iterations): the same budgets hold them, however long a loaded machine takes
     post, _m, failed = check.measure(spec, pex, areas, corners, spec["montecarlo"]["short_samples"], out / "post",
-                                     "post-layout", names, timeout_scale=4.0)
+                                     "post-layout", names)
     # pre-layout values: the short form's table when it ran on these same netlists, else run it
     pre, failed_pre = {}, []
     todo = {}
@@ -260,11 +260,11 @@ def hold_post(spec: dict, switches=("bootstrap", "tgate"), corners: list[dict] |
             k = (sw, corner_name(c))
             # pre-layout: the very schematic netlists the layout was built and LVS-checked against
             jp, _ = th.fft_job(spec, sizes, sw, c, tag=f"pre_{buf}", buffer=buf, cell_file=Path(s["netlists"]["th"]),
-                               buffer_path=str(Path(s["netlists"]["opamp"]).resolve()), noise_na=na[k], timeout=1800)
+                               buffer_path=str(Path(s["netlists"]["opamp"]).resolve()), noise_na=na[k])
             jobs[(sw, k[1], "pre")] = jp
             if adapter:
                 jq, _ = th.fft_job(spec, sizes, sw, c, tag="post_frontend", buffer="fe_tap",
-                                   buffer_path=str(adapter), cell_file=adapter, noise_na=na[k], timeout=3600)
+                                   buffer_path=str(adapter), cell_file=adapter, noise_na=na[k])
                 jobs[(sw, k[1], "post")] = jq
     rr = sim.run_all(list(jobs.values()), quiet=quiet)
     times["fft"] = round(time.time() - t, 1)

@@ -11,9 +11,9 @@ from .sim import PDK_ROOT
 
 def _out(cmd: list[str]) -> str:
     try:
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=30, cwd=ROOT, stdin=subprocess.DEVNULL)
+        p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, stdin=subprocess.DEVNULL)
         return (p.stdout + p.stderr).strip()
-    except (OSError, subprocess.TimeoutExpired):
+    except OSError:
         return "not found"
 
 

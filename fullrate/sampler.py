@@ -55,6 +55,7 @@ NT_SAMPLER = 20e-9 / 4.618
 # ---------------------------------------------------------------------------------------------
 _S2_DECK = """* sampler: Ron*W of the bottom-plate switch (NMOS, source at vcm, gate at VDD)
 {lib}
+{counts}
 .temp {temp}
 vcm s 0 {vcm}
 vg g 0 {vdd}
@@ -72,7 +73,7 @@ echo "RESULT done 1"
 
 def characterize_s2(corner: dict, vcm: float, l: float = 0.15) -> float:
     """Ron*W (Ohm*um) of an NMOS with its source at vcm and gate at VDD, from an ngspice op point."""
-    text = _S2_DECK.format(lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
+    text = _S2_DECK.format(counts=sim.COUNTS, lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
                            vcm=vcm, l=l)
     return th.cached_op(text, SDIR / "char", "s2", "sampler S2 characterisation", lambda v: {"rw": v["rw"]})["rw"]
 
@@ -186,7 +187,7 @@ def _base_ctx(spec: dict, corner: dict, cell: str, cell_path: Path, mismatch: bo
 
 def fft_job(spec: dict, sizes: dict, sw: str, corner: dict, tag: str = "", noise_na: float = 0.0,
             npts: int | None = None, vpp: float | None = None, cell_file: Path | None = None,
-            seed: int | None = None, timeout: float = 900.0, extracted: bool = False) -> tuple[sim.Job, dict]:
+            seed: int | None = None, extracted: bool = False) -> tuple[sim.Job, dict]:
     """extracted=True: cell_file is an extracted netlist (same subcircuit and pins); its devices sit in
     generated subcells, so the device-rating and phase probes (schematic node names) are left out."""
     h = spec["hold"]
@@ -204,9 +205,10 @@ def fft_job(spec: dict, sizes: dict, sw: str, corner: dict, tag: str = "", noise
                seed=spec["seed"] if seed is None else seed, mc_samples=0, mc_first=0, sample_times=times, devices=devs,
                rel_from=T, tstep=10e-12, tstop=times[-1] + 0.1e-9, maxstep=100e-12,
                probe=not extracted, t_probe=N_LEAD * T)
+    ctx["budget"] = sim.tran_budget(ctx["tstop"], ctx["maxstep"])
     deck = d / f"{name}.spice"
     render("benches/sampler_fft.spice.j2", out=deck, **ctx)
-    return sim.Job(name, deck, timeout=timeout, label=f"{CELL[sw]} {cname} fft{(' ' + tag) if tag else ''}"), ctx
+    return sim.Job(name, deck, budget=ctx["budget"], label=f"{CELL[sw]} {cname} fft{(' ' + tag) if tag else ''}"), ctx
 
 
 def cm_job(spec: dict, sizes: dict, sw: str, corner: dict, mc_samples: int, tag: str = "",
@@ -225,9 +227,10 @@ def cm_job(spec: dict, sizes: dict, sw: str, corner: dict, mc_samples: int, tag:
     ctx.update(pwl_cm=True, vdiff=vdiff, cm_step=cm_step, t_step=3 * T + 0.5e-9, t_before=3 * T - T_READ,
                t_after=5 * T - T_READ, noise_na=0.0, seed=spec["seed"], mc_samples=mc_samples, mc_first=first,
                tstep=10e-12, tstop=5 * T, maxstep=25e-12)
+    ctx["budget"] = sim.tran_budget(ctx["tstop"], ctx["maxstep"])
     deck = d / f"{name}.spice"
     render("benches/sampler_fft.spice.j2", out=deck, **ctx)
-    return sim.Job(name, deck, timeout=600.0, label=f"{CELL[sw]} {cname} cm step{(' ' + tag) if tag else ''}"), ctx
+    return sim.Job(name, deck, budget=ctx["budget"], label=f"{CELL[sw]} {cname} cm step{(' ' + tag) if tag else ''}"), ctx
 
 
 def noise_job(spec: dict, sizes: dict, sw: str, corner: dict) -> sim.Job:
@@ -554,7 +557,7 @@ def post_study(spec: dict, sizes: dict, corners: list[dict], lay_st: dict, switc
             jobs[(sw, cn, "pre")] = fft_job(spec, sizes, sw, c, tag="pre", noise_na=na)[0]
             if pex:
                 jobs[(sw, cn, "post")] = fft_job(spec, sizes, sw, c, tag="post", noise_na=na, cell_file=Path(pex),
-                                                 extracted=True, timeout=3600)[0]
+                                                 extracted=True)[0]
     rr = sim.run_all(list(jobs.values()), quiet=quiet)
     out: dict = {}
     for sw in switches:

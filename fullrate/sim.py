@@ -1,12 +1,18 @@
-"""Run ngspice decks in parallel, one thread each, with a timeout and a progress line.
+"""Run ngspice decks in parallel, one thread each, bounded by counts, with a progress line.
 
 A deck writes its results with `echo`/`print` lines of the form `RESULT name value` to stdout;
-`parse_results` collects them. A deck that fails, times out or does not print `RESULT done 1`
-is reported as failed with its name: never dropped, never counted as a pass.
+`parse_results` collects them. A deck that fails, reaches its timepoint budget or does not print
+`RESULT done 1` is reported as failed with its name: never dropped, never counted as a pass.
+
+Limits are counts, never seconds, so that a loaded or slow machine gives the same answer as an idle
+one: every transient stops after a timepoint budget (`stop after N`, tran_budget), every DC and
+operating point is held to ngspice's iteration counts (COUNTS), Monte Carlo and sweeps to their
+sample and point counts. ngspice itself runs without a wall-clock limit: a hang is a bug to report.
 """
 from __future__ import annotations
 
 import functools
+import math
 import os
 import re
 import shutil
@@ -35,6 +41,26 @@ SECTIONS = [c for p in ("tt", "ss", "ff", "sf", "fs") for c in (p, f"{p}_mm")] +
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 
 _RES = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)
+
+# Iteration counts of every DC and operating-point solution, stated in every deck (`{{ counts }}` in the
+# templates): ngspice 45's own values (its `option` command prints them), so that stating them moves
+# no figure. itl1: Newton iterations of an operating point; itl2: per point of a DC sweep; itl4: per
+# transient timepoint; gminsteps=1 / srcsteps=1: ngspice's stepping when the plain solve fails.
+COUNTS = ".options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1"
+# Transient budget: TRAN_FACTOR x the timepoints the maximum step alone forces (tstop / maxstep). The
+# decks take 1.0x that floor (op-amp step and start-up) to 4.5x (hold-path FFT with its buffer: the
+# clock edges and every kT/C noise step are breakpoints, each followed by short steps); measured on
+# every bench of the short form and the front-end, flip-around and sampler decks. A deck that
+# reaches the budget has run away (a stalled solver), never merely run on a slow machine.
+TRAN_FACTOR = 10
+_TRAN = re.compile(r"(?m)^[ \t]*tran[ \t]")
+_STOP = re.compile(r"(?m)^[ \t]*stop[ \t]+after[ \t]+(\d+)")
+_POINTS = re.compile(r"(?m)^RESULT[ \t]+tran_points[ \t]+(\d+)")
+
+
+def tran_budget(tstop: float, maxstep: float) -> int:
+    """Timepoint budget of a transient to tstop with this maximum step (`stop after N` in its deck)."""
+    return math.ceil(TRAN_FACTOR * tstop / maxstep)
 
 
 class ToolMissing(RuntimeError):
@@ -70,8 +96,8 @@ def check_tools(names=None) -> None:
             continue
         cmd, pat, want = TOOL_VERSIONS[name]
         try:
-            p = subprocess.run(cmd, capture_output=True, text=True, timeout=30, stdin=subprocess.DEVNULL)
-        except (OSError, subprocess.TimeoutExpired) as e:
+            p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        except OSError as e:
             raise ToolMissing(f"tool unusable: {name} ({' '.join(cmd)}): {e}") from None
         m = re.search(pat, p.stdout + p.stderr, re.M)
         got = m.group(1) if m else "unknown"
@@ -150,7 +176,7 @@ def prepare_dir(d: Path) -> Path:
 class Job:
     name: str               # unique deck name (shown in progress and in failures)
     deck: Path
-    timeout: float = 300.0
+    budget: int | None = None   # timepoints of each transient (`stop after N`, tran_budget); None: no transient
     label: str = ""         # e.g. "opamp_a tt_27C_1p80V loopgain"
     gates: bool = False     # other decks wait on its result (a .noise sizing deck): start it first
 
@@ -175,24 +201,38 @@ def parse_results(text: str) -> dict:
     return out
 
 
+def budget_error(job: Job, deck_text: str, out_text: str) -> str:
+    """Why a deck broke its count bounds ("" when it kept them): a transient without the job's budget
+    in its deck, one that did not report its timepoints, or one that reached the budget (ngspice's
+    `stop after` interrupts it; the script goes on, so the RESULT lines alone cannot tell)."""
+    if not _TRAN.search(deck_text):
+        return ""
+    stops = {int(n) for n in _STOP.findall(deck_text)}
+    if job.budget is None or stops != {job.budget}:
+        return f"transient without its timepoint budget (job {job.budget}, deck stop after {sorted(stops)})"
+    points = [int(n) for n in _POINTS.findall(out_text)]
+    if not points:
+        return f"no 'RESULT tran_points' (timepoint budget {job.budget})"
+    if max(points) >= job.budget or "simulation interrupted" in out_text:
+        return f"timepoint budget reached: {max(points)} of {job.budget} timepoints"
+    return ""
+
+
 def run_one(job: Job) -> Result:
     t0 = time.time()
     log = job.deck.with_suffix(".log")
+    deck_text = job.deck.read_text() if job.deck.exists() else ""
     try:
         p = subprocess.run([NGSPICE, "-b", job.deck.name], cwd=job.deck.parent,
-                           capture_output=True, text=True, timeout=job.timeout,
-                           env={**os.environ, "OMP_NUM_THREADS": "1"})
+                           capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
         text = p.stdout + "\n" + p.stderr
-    except subprocess.TimeoutExpired as e:
-        log.write_text(str(e.stdout or ""))
-        return Result(job.name, False, error=f"timeout after {job.timeout:.0f} s", seconds=time.time() - t0, log=log)
     except FileNotFoundError:
         raise ToolMissing("tool missing: ngspice is not on PATH") from None
     log.write_text(text)
     vals = parse_results(text)
-    ok = vals.get("done") == 1.0
-    err = ""
-    if not ok:
+    err = budget_error(job, deck_text, text)
+    ok = vals.get("done") == 1.0 and not err
+    if not ok and not err:
         m = re.search(r"(?im)^.*(error|singular|timestep too small|no convergence).*$", text)
         err = (m.group(0).strip() if m else f"no 'RESULT done 1' (exit {p.returncode})")[:160]
     return Result(job.name, ok, vals, err, time.time() - t0, log)
@@ -208,7 +248,8 @@ def workers() -> int:
         return max(1, os.cpu_count() or 1)
 
 
-RAN: list[Job] = []     # every job run in this process (the benchmark re-runs the same decks raw)
+RAN: list[Job] = []
+IDLE_WAIT = 5.0     # s a worker with an empty queue waits for more before it ends (no deck is ever cut short)     # every job run in this process (the benchmark re-runs the same decks raw)
 
 
 class _Scheduler:
@@ -265,7 +306,7 @@ class _Scheduler:
         while True:
             with self.cv:
                 while not self.heap:
-                    if not self.cv.wait(timeout=5.0) and not self.heap:
+                    if not self.cv.wait(IDLE_WAIT) and not self.heap:
                         self.live -= 1          # idle: end (a later submit starts workers again)
                         return
                 if self.live > workers():       # FULLRATE_JOBS lowered since: shed this worker

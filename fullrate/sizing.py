@@ -88,6 +88,7 @@ def devdata(dev: dict, key: str, l: float, corner: str = "tt_27") -> dict:
 
 _BIAS_DECK = """* beta-multiplier calibration: MB1..MB4, RB and start-up exactly as in cells/opamp.spice.j2
 {lib}
+{counts}
 .temp {temp}
 .param rbl={l0}
 vdd vdd 0 {vdd}
@@ -125,8 +126,8 @@ def calibrate_rb(spec: dict, b1: dict, unit: dict, rb_hand: float, i_target: flo
     ls = [_round(l0 * f) for f in (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35, 1.5, 1.75, 2.0, 2.5, 3.0)]
     sweep = "\n".join(f"alterparam rbl={l}\nreset\nop\nlet r=@m.xmb1.m{d['nmos']}[id]\n"
                        f"echo \"RESULT i_{k} $&r\"" for k, l in enumerate(ls))
-    deck = _BIAS_DECK.format(lib=sim.lib_line(c["process"]), temp=c["temp"], vdd=c["vdd"], l0=ls[0],
-                             nmos=d["nmos"], pmos=d["pmos"], b1=b1, u=unit, rw=RES_W, lb=float(d["l_bias"]),
+    deck = _BIAS_DECK.format(counts=sim.COUNTS, lib=sim.lib_line(c["process"]), temp=c["temp"], vdd=c["vdd"],
+                             l0=ls[0], nmos=d["nmos"], pmos=d["pmos"], b1=b1, u=unit, rw=RES_W, lb=float(d["l_bias"]),
                              sweep=sweep)
     key = hashlib.sha256(deck.encode()).hexdigest()[:16]
     wd = sim.prepare_dir(BUILD / "sizing")
@@ -135,7 +136,7 @@ def calibrate_rb(spec: dict, b1: dict, unit: dict, rb_hand: float, i_target: flo
         cur = json.loads(cache.read_text())
     else:
         (wd / f"rbcal_{key}.spice").write_text(deck)
-        r = sim.run_one(sim.Job(f"rbcal_{key}", wd / f"rbcal_{key}.spice", 120))
+        r = sim.run_one(sim.Job(f"rbcal_{key}", wd / f"rbcal_{key}.spice"))
         if not r.ok:
             raise RuntimeError(f"R_B calibration deck failed: {r.error}")
         cur = [r.values[f"i_{k}"] for k in range(len(ls))]
@@ -155,6 +156,7 @@ NMOS_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 
 _M8_DECK = """* M8 calibration: opamp_b as a unity-gain buffer at vcm, M8's channel conductance at Vds = 0
 {lib}
+{counts}
 .temp {temp}
 .include {netlist}
 vdd vdd 0 {vdd}
@@ -191,9 +193,9 @@ def calibrate_m8(spec: dict, dv: dict, rz_target: float) -> tuple[float, dict]:
         nl = wd / f"m8cal_{key}_opamp_b.spice"
         nl.write_text(text)
         deck = wd / f"m8cal_{key}.spice"
-        deck.write_text(_M8_DECK.format(lib=sim.lib_line(c["process"]), temp=c["temp"], vdd=c["vdd"],
-                                        vcm=vcm, netlist=nl.name, model=NMOS_LVT))
-        r = sim.run_one(sim.Job(f"m8cal_{key}", deck, 120))
+        deck.write_text(_M8_DECK.format(counts=sim.COUNTS, lib=sim.lib_line(c["process"]), temp=c["temp"],
+                                        vdd=c["vdd"], vcm=vcm, netlist=nl.name, model=NMOS_LVT))
+        r = sim.run_one(sim.Job(f"m8cal_{key}", deck))
         if not r.ok or "gds" not in r.values:
             raise RuntimeError(f"M8 calibration deck failed: {r.error}")
         gds = r.values["gds"]
@@ -436,6 +438,7 @@ def size_opamp(spec: dict, dev: dict, topo: str) -> dict:
 # ---------------------------------------------------------------- topology (c): indirect compensation
 _WSWEEP_DECK = """* width sweep: diode-connected {model}, L = {l} um, each at Id = {i} A (one op, every width at once)
 {lib}
+{counts}
 .temp {temp}
 vdd vdd 0 {vdd}
 {devices}
@@ -464,15 +467,15 @@ def wsweep(spec: dict, model: str, l: float, i: float, sign: int = 1) -> dict:
             devs.append(f"XM{k} d{k} d{k} vdd vdd {model} w={w} l={l} nf=1 m=1\nI{k} d{k} 0 {i}")
         for q in ("vgs", "vth", "gm", "cgg"):
             reads.append(f"let x=@m.xm{k}.m{model}[{q}]\necho \"RESULT {q}_{k} $&x\"")
-    deck = _WSWEEP_DECK.format(model=model, l=l, i=i, lib=sim.lib_line(c["process"]), temp=c["temp"],
-                               vdd=c["vdd"], devices="\n".join(devs), reads="\n".join(reads))
+    deck = _WSWEEP_DECK.format(model=model, l=l, i=i, counts=sim.COUNTS, lib=sim.lib_line(c["process"]),
+                               temp=c["temp"], vdd=c["vdd"], devices="\n".join(devs), reads="\n".join(reads))
     key = hashlib.sha256(deck.encode()).hexdigest()[:16]
     wd = sim.prepare_dir(BUILD / "sizing")
     cache = wd / f"wsweep_{key}.json"
     if cache.exists():
         return json.loads(cache.read_text())
     (wd / f"wsweep_{key}.spice").write_text(deck)
-    r = sim.run_one(sim.Job(f"wsweep_{key}", wd / f"wsweep_{key}.spice", 120))
+    r = sim.run_one(sim.Job(f"wsweep_{key}", wd / f"wsweep_{key}.spice"))
     if not r.ok:
         raise RuntimeError(f"width sweep deck failed: {r.error}")
     out = {"w": WSWEEP}

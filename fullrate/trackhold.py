@@ -54,6 +54,7 @@ MAXSTEP = 250e-12     # s, transient step ceiling; reltol 1e-4 (LTE) sets the st
 # ---------------------------------------------------------------------------------------------
 _CHAR_DECK = """* trackhold device characterisation: triode Ron per um and Cgg at the hold swing
 {lib}
+{counts}
 .temp {temp}
 vs s 0 0.3
 * bootstrapped NMOS: Vgs = BOOST x VDD whatever the input (the drive the bootstrap capacitor delivers)
@@ -96,7 +97,7 @@ def _char_deck(corner: dict, ln: float, lp: float) -> str:
                  f"let cg = @m.xnb.msky130_fd_pr__nfet_01v8[cgg]/10",
                  f'echo "RESULT rw_boot_{i} $&rb"', f'echo "RESULT rw_n_{i} $&rn"',
                  f'echo "RESULT rw_p_{i} $&rp"', f'echo "RESULT cgg_{i} $&cg"']
-    return _CHAR_DECK.format(lib=sim.lib_line(corner["process"]), temp=corner["temp"],
+    return _CHAR_DECK.format(counts=sim.COUNTS, lib=sim.lib_line(corner["process"]), temp=corner["temp"],
                              vdd=corner["vdd"], vboost=BOOST * corner["vdd"], ln=ln, lp=lp, loop="\n".join(loop))
 
 
@@ -351,7 +352,7 @@ def _timing(spec: dict, vdd: float, complement: bool, nov: float = 0.3e-9, tr: f
 def fft_job(spec: dict, sizes: dict, switch: str, corner: dict, tag: str = "", buffer: str | None = None,
             buffer_path: str | None = None, noise_na: float = 0.0, npts: int | None = None,
             vpp: float | None = None, cell_file: Path | None = None, seed: int | None = None,
-            timeout: float = 600.0, cycles: int | None = None) -> tuple[sim.Job, dict]:
+            cycles: int | None = None) -> tuple[sim.Job, dict]:
     h = dict(spec["hold"])
     if cycles is not None:
         h["cycles"] = cycles
@@ -378,9 +379,10 @@ def fft_job(spec: dict, sizes: dict, switch: str, corner: dict, tag: str = "", b
                rel_from=T, tstep=10e-12, tstop=times[-1] + 0.2e-9, maxstep=MAXSTEP,
                probe_gate=(switch == "bootstrap" and cell_file is None),
                probe_times=[(N_LEAD + k) * T + clk["pw"] - 0.2e-9 for k in range(8)])
+    ctx["budget"] = sim.tran_budget(ctx["tstop"], ctx["maxstep"])
     deck = d / f"{name}.spice"
     render("benches/holdfft.spice.j2", out=deck, **ctx)
-    return sim.Job(name, deck, timeout=timeout, label=f"{CELL[switch]} {cname} holdfft{(' ' + tag) if tag else ''}"), ctx
+    return sim.Job(name, deck, budget=ctx["budget"], label=f"{CELL[switch]} {cname} holdfft{(' ' + tag) if tag else ''}"), ctx
 
 
 def noise_job(spec: dict, sizes: dict, switch: str, corner: dict) -> sim.Job:

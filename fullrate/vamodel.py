@@ -160,7 +160,7 @@ def compile_model(out: Path | None = None, va: Path = VA) -> Path:
     out = Path(out or BUILD / "models" / "opamp.osdi")
     out.parent.mkdir(parents=True, exist_ok=True)
     exe = sim.require("openvaf")
-    p = subprocess.run([exe, str(va), "-o", str(out)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run([exe, str(va), "-o", str(out)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if p.returncode != 0 or not out.exists():
         raise RuntimeError(f"openvaf failed on {va}: {(p.stdout + p.stderr).strip()[-400:]}")
     return out

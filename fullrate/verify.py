@@ -59,7 +59,7 @@ def drc_klayout(d: Path, cell: str) -> dict:
     r = subprocess.run(["klayout", "-b", "-r", str(KLAYOUT_DRC), "-rd", f"input={gds}", "-rd", f"report={rdb}",
                         "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
                         "-rd", f"topcell={cell}"],
-                       capture_output=True, text=True, cwd=d, timeout=1800)
+                       capture_output=True, text=True, cwd=d, stdin=subprocess.DEVNULL)
     (d / "klayout_drc.log").write_text(r.stdout + r.stderr)
     if not rdb.exists():
         return {"ok": False, "count": None, "error": f"no report (rc {r.returncode})"}
@@ -144,7 +144,7 @@ def lvs(d: Path, cell: str, schematic: Path) -> dict:
     if rpt.exists():  # netgen appends to an existing report
         rpt.unlink()
     r = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{Path(schematic).resolve()} {cell}",
-                        str(setup), str(rpt)], capture_output=True, text=True, cwd=d, timeout=900)
+                        str(setup), str(rpt)], capture_output=True, text=True, cwd=d, stdin=subprocess.DEVNULL)
     (d / "lvs.log").write_text(r.stdout + r.stderr)
     if not rpt.exists():
         return {"ok": False, "error": "netgen wrote no report"}
@@ -217,7 +217,7 @@ lv.set_config("background-color", "#ffffff")
 lv.zoom_fit()
 lv.save_image({str(out)!r}, {size}, {size})
 """)
-    r = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, timeout=300)
+    r = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     return {"ok": out.exists(), "path": str(out), **({} if out.exists() else {"error": r.stderr[-300:]})}
 
 
@@ -383,7 +383,8 @@ def lvs_hier(d: Path, cell: str, schematic: Path, subcells: list[str]) -> dict:
     if rpt.exists():
         rpt.unlink()
     r = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{Path(schematic).resolve()} {cell}",
-                        str(d / "sky130A_setup.tcl"), str(rpt)], capture_output=True, text=True, cwd=d, timeout=900)
+                        str(d / "sky130A_setup.tcl"), str(rpt)], capture_output=True, text=True, cwd=d,
+                       stdin=subprocess.DEVNULL)
     (d / "lvs.log").write_text(r.stdout + r.stderr)
     if not rpt.exists():
         return {"ok": False, "error": "netgen wrote no report"}

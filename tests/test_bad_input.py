@@ -17,7 +17,7 @@ def _run(args, **env):
 
 
 @pytest.mark.parametrize("case, env, expect", [
-    ("missing kit", {"PDK_ROOT": str(CASES / "no_such_kit")}, "kit missing"),
+    ("missing kit", {"PDK_ROOT": str(CASES / "nokit")}, "kit missing"),
     ("kit without combined", {"PDK_ROOT": str(CASES / "kit_without_combined")}, "libs.tech/combined does not exist"),
     ("wrong ngspice", {"PATH": f"{CASES / 'fake_tools'}:{os.environ['PATH']}"}, "ngspice is 44, the flow needs 45"),
 ])
@@ -42,7 +42,7 @@ def test_wrong_magic_version():
 
 def test_a_study_step_checks_the_kit_too():
     # not only check-spec: any step that simulates stops at once with the same line
-    rc, err, _ = _run(["design"], PDK_ROOT=str(CASES / "no_such_kit"))
+    rc, err, _ = _run(["design"], PDK_ROOT=str(CASES / "nokit"))
     assert rc == 2 and err.startswith("kit missing") and "\n" not in err, err
 
 

@@ -69,7 +69,7 @@ def runs(tmp_path_factory, case):
     flat = []
     for tag, js in groups.items():
         for j in js:
-            flat.append(sim.Job(name=f"{tag}|{j.name}", deck=j.deck, timeout=j.timeout, label=f"{tag} {j.label}"))
+            flat.append(sim.Job(name=f"{tag}|{j.name}", deck=j.deck, budget=j.budget, label=f"{tag} {j.label}"))
     res = sim.run_all(flat, quiet=True)
     out = {}
     for tag in groups:

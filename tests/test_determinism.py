@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def _netlist_hashes(build: Path, spec: Path) -> dict:
     env = {**__import__("os").environ, "FULLRATE_BUILD": str(build), "PYTHONHASHSEED": "random"}
     p = subprocess.run([sys.executable, "-m", "fullrate", "design", str(spec)], cwd=ROOT, env=env,
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stderr[-2000:]
     files = sorted((build / "netlists").glob("*.spice"))
     assert [f.name for f in files] == ["opamp_a.spice", "opamp_b.spice", "opamp_c.spice"]

@@ -41,7 +41,8 @@ echo "RESULT done 1"
 
 
 def _run(decks):
-    jobs = [sim.Job(f"{d.parent.name}/{d.stem}", d, timeout=300) for d, _ in decks]
+    """decks: [(deck, its transient's timepoint budget or None)]"""
+    jobs = [sim.Job(f"{d.parent.name}/{d.stem}", d, budget) for d, budget in decks]
     res = sim.run_all(jobs, quiet=True)
     return {j.name: res[j.name] for j in jobs}
 
@@ -52,17 +53,17 @@ def decks():
     _sizes, paths = flow.design(spec)
     tt = {"process": "tt", "temp": 27.0, "vdd": 1.8}
     jobs = B.build_jobs(spec, "a", paths["a"], [tt], OUT / "ours", mc_samples=4)
-    out = [(j.deck, j.timeout) for j in jobs]
+    out = [(j.deck, j.budget) for j in jobs]
     for sec in ("ss", "ff", "sf", "fs", "mc"):
         d = sim.prepare_dir(OUT / "ours" / f"dev_{sec}") / f"dev_{sec}.spice"
         d.write_text(DEVICE_DECK.format(sec=sec, lib=f".lib {sim.model_lib()} {sec}"))
-        out.append((d, 300.0))
+        out.append((d, None))
     return out
 
 
 @pytest.fixture(scope="module")
 def kit_results(decks):
-    return _run(kit_copies(decks, OUT / "kit"))
+    return _run(list(zip(kit_copies([d for d, _ in decks], OUT / "kit"), [b for _, b in decks])))
 
 
 def _compare(ours: dict, kit: dict) -> list[str]:

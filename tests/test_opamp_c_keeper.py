@@ -131,6 +131,7 @@ def test_spec_rejects_bad_keeper_keys():
 # slew against the keeper's Ix at that corner.
 _DECK = """* keeper check: rising step, unity gain, {cl} F
 {lib}
+{counts}
 .temp -40
 .include {netlist}
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13
@@ -140,8 +141,11 @@ vin inp 0 pwl(0 {lo} 5n {lo} 5.05n {hi})
 xdut inp out out vdd vss opamp_c
 cl out 0 {cl}
 .control
+stop after {budget}
 save v(out) @m.xdut.xm5c.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 20p 40n 0 20p
+tran 20p {tstop} 0 {maxstep}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 let i5c = @m.xdut.xm5c.msky130_fd_pr__nfet_01v8[id]
 let i5 = @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran t10 when v(out)={v10} rise=1
@@ -168,9 +172,12 @@ def _slew_run(s, sz, d):
     render_c(s, sz, nl)
     vcm = bench_vcm(s, "c")
     deck = d / "keeper.spice"
-    deck.write_text(_DECK.format(cl=s["load"]["cl"], lib=sim.lib_line("sf"), netlist=nl.name,
-                                 lo=vcm - 0.25, hi=vcm + 0.25, v10=vcm - 0.2, v90=vcm + 0.2))
-    r = sim.run_one(sim.Job("keeper", deck, 300))
+    tstop, maxstep = 40e-9, 20e-12
+    budget = sim.tran_budget(tstop, maxstep)
+    deck.write_text(_DECK.format(cl=s["load"]["cl"], lib=sim.lib_line("sf"), counts=sim.COUNTS, netlist=nl.name,
+                                 lo=vcm - 0.25, hi=vcm + 0.25, v10=vcm - 0.2, v90=vcm + 0.2,
+                                 tstop=tstop, maxstep=maxstep, budget=budget))
+    r = sim.run_one(sim.Job("keeper", deck, budget))
     assert r.ok, r.error
     return r.values
 

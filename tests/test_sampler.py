@@ -83,7 +83,7 @@ def test_rows_judge_and_name_failures():
     rel_bad = {"xa": {"gs": 1.8, "gd": 2.1, "ds": 1.8, "gb": 2.6}}
     res = {("bootstrap", "tt"): {"ok": True, "sndr": 60.0, "rel": rel_ok, "deck": "d1", "phase_order": True},
            ("bootstrap", "ss"): {"ok": True, "sndr": 50.0, "rel": rel_bad, "deck": "d2", "phase_order": True},
-           ("tgate", "tt"): {"ok": False, "error": "timeout", "deck": "d3"}}
+           ("tgate", "tt"): {"ok": False, "error": "timepoint budget reached: 8400 of 8400 timepoints", "deck": "d3"}}
     cm = {("bootstrap", "tt"): {"ok": True, "cmrr": 60.0, "n": 8, "deck": "c1"},
           ("bootstrap", "ss"): {"ok": True, "cmrr": 40.0, "n": 8, "deck": "c2"}}
     rows = sd.table_rows(s, res, cm)
@@ -94,7 +94,7 @@ def test_rows_judge_and_name_failures():
     assert not get("tt", "sd_sndr", "sampler_diff_tg")["pass"]
     text = "\n".join(sd.summary_lines(s, rows))
     unmet = text.split("Figures not yet met")[1]
-    assert "2.100 V at ss" in unmet and "50.0 dB at ss" in unmet and "timeout" in unmet
+    assert "2.100 V at ss" in unmet and "50.0 dB at ss" in unmet and "8400 of 8400 timepoints" in unmet
     assert "none (added row)" in text
 
 

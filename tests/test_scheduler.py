@@ -1,7 +1,9 @@
 """The shared ngspice workers (fullrate.sim): stages run side by side never run more decks at once
 than the worker count, the same deck asked for twice at once runs once, two different decks under
 one name are refused, and queued decks start longest-expected first. Each check fails on a planted
-fault. The decks are real ngspice decks that note their start and end instants."""
+fault. The decks are real ngspice decks that note their start and end instants; ordering and overlap
+are read from those recorded events, never held against a wall-clock limit (a loaded machine would
+trip one)."""
 from __future__ import annotations
 
 import json
@@ -20,7 +22,7 @@ def deck(d, name, stamp, extra=""):
     p = d / f"{name}.spice"
     p.write_text(f"* {name}{extra}\n.control\nshell sh {note} start {name}\nshell sleep {SLEEP}\n"
                  f"shell sh {note} end {name}\necho \"RESULT done 1\"\n.endc\n.end\n")
-    return sim.Job(name, p, timeout=60)
+    return sim.Job(name, p)
 
 
 def peak_overlap(stamp):
@@ -131,17 +133,20 @@ def order_of_four(sched, tmp_path, monkeypatch):
     res = sim.run_all(jobs, quiet=True)
     f.result()
     assert all(r.ok for r in res.values())
-    return starts(stamp)
+    return starts(stamp), res
 
 
 def test_longest_expected_first(fresh, tmp_path, monkeypatch):
-    assert order_of_four(fresh, tmp_path, monkeypatch) == ["first", "s1", "s3", "s2", "s0"]
-    assert json.loads(sim.TIMINGS.read_text())["s1"] == pytest.approx(SLEEP, abs=0.5)
+    order, res = order_of_four(fresh, tmp_path, monkeypatch)
+    assert order == ["first", "s1", "s3", "s2", "s0"]
+    # the next run's order comes from this run's own measurements: each deck's seconds as it ran
+    saved = json.loads(sim.TIMINGS.read_text())
+    assert {k: saved[k] for k in res} == {k: round(r.seconds, 2) for k, r in res.items()}
 
 
 def test_planted_no_timings_is_caught(fresh, tmp_path, monkeypatch):
     monkeypatch.setattr(sim._Scheduler, "expected", lambda self, name: 0.0)   # planted: order ignored
-    assert order_of_four(fresh, tmp_path, monkeypatch) != ["first", "s1", "s3", "s2", "s0"]
+    assert order_of_four(fresh, tmp_path, monkeypatch)[0] != ["first", "s1", "s3", "s2", "s0"]
 
 
 def order_with_gate(sched, tmp_path, monkeypatch):
@@ -152,13 +157,18 @@ def order_with_gate(sched, tmp_path, monkeypatch):
     gate = deck(tmp_path, "g0", stamp)
     gate.gates = True
     monkeypatch.setenv("FULLRATE_JOBS", "1")
+    # the worker holds "first" before the others are queued (else the gate may overtake it in the heap):
+    # wait for the event of its start, not for a time
+    started = threading.Event()
+    real = sim.run_one
+
+    def run_one(job):
+        if job.name == "first":
+            started.set()
+        return real(job)
+    monkeypatch.setattr(sim, "run_one", run_one)
     f = sched.submit(deck(tmp_path, "first", stamp))
-    import time
-    t0 = time.time()
-    # the worker holds "first" before the others are queued (else the gate may overtake it in the heap)
-    while not (stamp.exists() and "first" in starts(stamp)):
-        assert time.time() - t0 < 30
-        time.sleep(0.02)
+    started.wait()
     res = sim.run_all(jobs + [gate], quiet=True)
     f.result()
     assert all(r.ok for r in res.values())

@@ -28,9 +28,11 @@ def simulate_cells(spec, sz, d: Path) -> dict:
                boot_path=str(th.render_cell("bootstrap", sz["bootstrap"], d / "th_bootstrap.spice")),
                tgate_path=str(th.render_cell("tgate", sz["tgate"], d / "th_tgate.spice")),
                levels=levels, dv=DV, n_lead=N_LEAD, t_probe=N_LEAD * T + clk["pw"] - 0.2e-9, vcm=vcm,
-               ramp_v=0.1, ramp_t=4e-9, ramp_t0=2 * T + clkb["td"] + 1e-9)
+               ramp_v=0.1, ramp_t=4e-9, ramp_t0=2 * T + clkb["td"] + 1e-9, maxstep=25e-12)
+    ctx["tstop"] = max(ctx["t_probe"], ctx["ramp_t0"] + ctx["ramp_t"])
+    ctx["budget"] = sim.tran_budget(ctx["tstop"], ctx["maxstep"])
     render("tests/cases/th_ron.spice.j2", d / "th_ron.spice", **ctx)
-    r = sim.run_one(sim.Job("th_ron", d / "th_ron.spice", 300))
+    r = sim.run_one(sim.Job("th_ron", d / "th_ron.spice", ctx["budget"]))
     assert r.ok, r.error
     v = r.values
     return {"levels": levels, "vdd": vdd,

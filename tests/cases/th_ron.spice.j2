@@ -10,6 +10,7 @@
 *              {{ (ramp_t*1e9)|n }} ns inside a hold phase: C = |i| / (dv/dt), the hold capacitor plus the
 *              open switch's drain overlap.
 {{ lib_line }}
+{{ counts }}
 .include {{ boot_path }}
 .include {{ tgate_path }}
 .temp {{ temp|n }}
@@ -30,7 +31,11 @@ Vcin cin 0 {{ vcm|n }}
 Vch ch 0 PWL(0 {{ vcm|n }} {{ ramp_t0|n(8) }} {{ vcm|n }} {{ (ramp_t0 + ramp_t)|n(8) }} {{ (vcm + ramp_v)|n }})
 Xc cin ch clk clkb vdd 0 th_bootstrap
 .control
-tran 10p {{ [t_probe, ramp_t0 + ramp_t]|max|n(8) }} 0 25p
+* count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
+stop after {{ budget }}
+tran 10p {{ tstop|n(8) }} 0 {{ maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 {% for v in levels %}
 meas tran ib{{ loop.index0 }} find i(vhb{{ loop.index0 }}) at={{ t_probe|n(10) }}
 meas tran it{{ loop.index0 }} find i(vht{{ loop.index0 }}) at={{ t_probe|n(10) }}
