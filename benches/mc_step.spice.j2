@@ -24,7 +24,7 @@ destroy all
 setseed {{ seed + 1 + k }}
 mc_source
 {% endif %}
-tran 20p {{ tend|n }} 0 {{ step_maxstep|n }}
+tran 20p {{ tend|n }} 0 {{ step_maxstep|si }}
 let tran_points = length(time)
 echo "RESULT tran_points $&tran_points"
 let band = {{ (settle_tol * step)|n }}

@@ -17,7 +17,7 @@ cl out 0 {{ cl|n }}
 stop after {{ startup_budget }}
 set wr_singlescale
 set wr_vecnames
-tran 100n {{ tstop|n }} 0 {{ startup_maxstep|n }}
+tran 100n {{ tstop|n }} 0 {{ startup_maxstep|si }}
 let tran_points = length(time)
 echo "RESULT tran_points $&tran_points"
 let vsup = v(vdd)

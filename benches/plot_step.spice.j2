@@ -16,7 +16,7 @@ cl out 0 {{ cl|n }}
 stop after {{ step_budget }}
 set wr_singlescale
 set wr_vecnames
-tran 20p {{ tend|n }} 0 {{ step_maxstep|n }}
+tran 20p {{ tend|n }} 0 {{ step_maxstep|si }}
 let tran_points = length(time)
 echo "RESULT tran_points $&tran_points"
 let vin = v(inp)

@@ -40,7 +40,7 @@ echo "RESULT i_ms3_op $&r"
 * MS2's current is the start-up's standing draw (MS1's current through MS2 once running)
 let r = abs(@m.xdut.xms2.{{ n }}[id])*1e6
 echo "RESULT i_su_standing_op $&r"
-tran 100n {{ tstop|n }} 0 {{ startup_maxstep|n }}
+tran 100n {{ tstop|n }} 0 {{ startup_maxstep|si }}
 let tran_points = length(time)
 echo "RESULT tran_points $&tran_points"
 let ib = abs(@m.xdut.xmb1.{{ n }}[id])

@@ -21,7 +21,7 @@ cl out 0 {{ cl|n }}
 .control
 * count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
 stop after {{ step_budget }}
-tran 20p {{ tend|n }} 0 {{ step_maxstep|n }}
+tran 20p {{ tend|n }} 0 {{ step_maxstep|si }}
 let tran_points = length(time)
 echo "RESULT tran_points $&tran_points"
 let band = {{ (settle_tol * step)|n }}

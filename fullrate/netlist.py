@@ -17,10 +17,21 @@ def _fmt(x, digits: int = 4) -> str:
     return f"{float(x):.{digits}g}"
 
 
+def _si(x: float) -> str:
+    """A time or value with a SPICE scale suffix (50p, 200n): ngspice reads 50p as 50 x 1e-12, which is
+    not the same double as 5e-11, and a step ceiling one unit in the last place apart moves the
+    timepoints. Decks keep the suffixed form their figures were taken with."""
+    for suffix, m in (("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3)):
+        if abs(x) < m * 999.5:
+            return f"{x / m:.6g}{suffix}"
+    return _fmt(x)
+
+
 def env() -> jinja2.Environment:
     e = jinja2.Environment(loader=jinja2.FileSystemLoader(str(ROOT)), undefined=jinja2.StrictUndefined,
                            keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     e.filters["n"] = _fmt
+    e.filters["si"] = _si
     e.globals["counts"] = sim.COUNTS      # every deck states its DC / operating-point iteration counts
     return e
 

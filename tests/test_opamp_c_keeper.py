@@ -143,7 +143,7 @@ cl out 0 {cl}
 .control
 stop after {budget}
 save v(out) @m.xdut.xm5c.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 20p {tstop} 0 {maxstep}
+tran 20p 40n 0 20p
 let tran_points = length(time)
 echo "RESULT tran_points $&tran_points"
 let i5c = @m.xdut.xm5c.msky130_fd_pr__nfet_01v8[id]
@@ -172,11 +172,9 @@ def _slew_run(s, sz, d):
     render_c(s, sz, nl)
     vcm = bench_vcm(s, "c")
     deck = d / "keeper.spice"
-    tstop, maxstep = 40e-9, 20e-12
-    budget = sim.tran_budget(tstop, maxstep)
+    budget = sim.tran_budget(40e-9, 20e-12)     # the deck's tran: 40 ns at a 20 ps maximum step
     deck.write_text(_DECK.format(cl=s["load"]["cl"], lib=sim.lib_line("sf"), counts=sim.COUNTS, netlist=nl.name,
-                                 lo=vcm - 0.25, hi=vcm + 0.25, v10=vcm - 0.2, v90=vcm + 0.2,
-                                 tstop=tstop, maxstep=maxstep, budget=budget))
+                                 lo=vcm - 0.25, hi=vcm + 0.25, v10=vcm - 0.2, v90=vcm + 0.2, budget=budget))
     r = sim.run_one(sim.Job("keeper", deck, budget))
     assert r.ok, r.error
     return r.values

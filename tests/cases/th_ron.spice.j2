@@ -33,7 +33,7 @@ Xc cin ch clk clkb vdd 0 th_bootstrap
 .control
 * count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
 stop after {{ budget }}
-tran 10p {{ tstop|n(8) }} 0 {{ maxstep|n }}
+tran 10p {{ tstop|n(8) }} 0 {{ maxstep|si }}
 let tran_points = length(time)
 echo "RESULT tran_points $&tran_points"
 {% for v in levels %}
