@@ -48,11 +48,12 @@ _RES = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)
 # transient timepoint; gminsteps=1 / srcsteps=1: ngspice's stepping when the plain solve fails.
 COUNTS = ".options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1"
 # Transient budget: TRAN_FACTOR x the timepoints the maximum step alone forces (tstop / maxstep). The
-# decks take 1.0x that floor (op-amp step and start-up) to 4.5x (hold-path FFT with its buffer: the
-# clock edges and every kT/C noise step are breakpoints, each followed by short steps); measured on
-# every bench of the short form and the front-end, flip-around and sampler decks. A deck that
-# reaches the budget has run away (a stalled solver), never merely run on a slow machine.
-TRAN_FACTOR = 10
+# decks take 1.0x that floor (op-amp step and start-up) to 5.6x (flip-around FFT: the clock edges and
+# every kT/C noise step are breakpoints, each followed by short steps). Measured on every deck of the
+# short form (op-amps, hold path, sampler), the flip-around FFT at five corners, and at tt the
+# extracted front ends (3.8x), flip-around (4.6x) and sampler (2.3x). 20 leaves 3.6x over the most a
+# deck took: a deck that reaches the budget has run away, never merely run on a slow machine.
+TRAN_FACTOR = 20
 _TRAN = re.compile(r"(?m)^[ \t]*tran[ \t]")
 _STOP = re.compile(r"(?m)^[ \t]*stop[ \t]+after[ \t]+(\d+)")
 _POINTS = re.compile(r"(?m)^RESULT[ \t]+tran_points[ \t]+(\d+)")
