@@ -8,6 +8,7 @@
     prints its number of 0 dB crossings (n_cross_k): PM is read at the first one. -#}
 * Monte Carlo loopgain + offset, samples {{ k0 }}..{{ k0 + n - 1 }} {{ label }}
 {{ lib }}
+{{ counts }}
 .temp {{ temp|n }}
 .include {{ netlist }}
 vdd vdd 0 {{ vdd|n }}
