@@ -72,6 +72,31 @@ def _fmt(v, unit=""):
     return f"{v:.3g}" if abs(v) < 10 else f"{v:.1f}"
 
 
+def _brief(op: str, brief) -> str:
+    return "the brief gives no figure" if brief is None else f"brief {op} {brief:g}"
+
+
+def red_line(what: str, rows: list[dict], unit: str, detail: str = "", note=None) -> list[str]:
+    """The red row of one (block, row): how many of the corners run fail, the worst value and its corner
+    beside the limit and the brief's figure; the per-corner detail stays in `detail` (a file).
+    rows: {corner, value, margin, pass, limit, brief, direction[, deck]}; note(worst row) -> extra text."""
+    bad = [r for r in rows if not r["pass"]]
+    if not bad:
+        return []
+    w = min(bad, key=lambda r: (r["margin"] is not None, r["margin"] if r["margin"] is not None else 0))
+    op = ">=" if w["direction"] == "min" else "<="
+    worst = "no value" if w["value"] is None else f"{_fmt(w['value'], unit)} {unit}"
+    line = (f"- **FAIL** {what}: {len(bad)}/{len(rows)} corners fail; worst {worst} at {w['corner']} against "
+            f"{op} {w['limit']:g} {unit} ({_brief(op, w['brief'])})"
+            + ("" if w["margin"] is None else f", margin {_fmt(w['margin'], unit)}"))
+    nov = [r for r in bad if r["value"] is None]
+    if nov:
+        line += f"; {len(nov)} corner(s) gave no value (deck {nov[0].get('deck', '?')}" + \
+                (f": {nov[0]['error']}" if nov[0].get("error") else "") + ")"
+    extra = note(w) if note else ""
+    return [line + (f"; {extra}" if extra else "") + (f"; per corner: `{detail}`" if detail else "")]
+
+
 def write_tables(spec: dict, block: str, rows: list[dict], extra: list[dict], outdir: Path, title: str) -> None:
     outdir.mkdir(parents=True, exist_ok=True)
     with open(outdir / f"{block}.csv", "w", newline="") as f:

@@ -22,7 +22,7 @@ import sys
 from pathlib import Path
 
 from . import BUILD, REPORTS, ROOT, check
-from .spec import all_corners, corner_name
+from .spec import all_corners, corner_key, corner_name
 
 OPAMPS = ["opamp_a", "opamp_b", "opamp_c"]
 SWITCHES = ["bootstrap", "tgate"]
@@ -112,6 +112,35 @@ def read_th_post(path: Path) -> list[dict]:
             for c in _md_rows(path, 8)]
 
 
+def hold_timing(spec: dict, switch: str) -> str:
+    """The clock and the sampling instants of the hold-path decks (trackhold._timing, as fft_job renders them)."""
+    from . import trackhold as th
+    T, clk, clkb, toff = th._timing(spec, spec["supply"]["vdd"], complement=(switch == "tgate"))
+    track = clk["pw"] + 2 * clk["tr"]
+    hold = ("clkb its exact complement" if switch == "tgate" else
+            f"clkb high {clkb['pw'] * 1e9:.2f} ns from {clkb['td'] * 1e9:.2f} ns ({(clkb['td'] - track) * 1e9:.2f} ns "
+            "non-overlap)")
+    return (f"period {T * 1e9:g} ns, clk high (track) {clk['pw'] * 1e9:.2f} ns plus {clk['tr'] * 1e9:g} ns edges, {hold}; "
+            f"each sample read {toff * 1e9:.2f} ns into its period, after a {th.N_LEAD}-period lead-in")
+
+
+def hold_conditions(spec: dict, switch: str) -> str:
+    h = spec["hold"]
+    fin = h["cycles"] / h["npts"] * h["fs"]
+    return (f"{h['ch'] * 1e12:g} pF hold capacitor, {h['fs'] / 1e6:g} MS/s, {h['amplitude_vpp']:g} Vpp tone at "
+            f"{h['cycles']}/{h['npts']} fs = {fin / 1e6:.3f} MHz, common mode {spec['design']['vcm']:g} V, "
+            f"{h['npts']}-point coherent FFT, kT/C noise on; timing: {hold_timing(spec, switch)}")
+
+
+def study_label(path: Path) -> str:
+    """Which run wrote a study file (its `_label` / `label`), for the section that reads it."""
+    try:
+        d = json.loads(Path(path).read_text())
+    except (OSError, ValueError):
+        return "no run"
+    return d.get("_label") or d.get("label") or "a run that did not name itself"
+
+
 def read_th_study(path: Path) -> dict:
     """build/th/study.json -> {switch: [{corner, ok, sndr, sfdr, thd, enob, error}]}."""
     if not path.exists():
@@ -119,11 +148,31 @@ def read_th_study(path: Path) -> dict:
     d = json.loads(path.read_text())
     out: dict = {}
     for k, v in d.items():
+        if "|" not in k:       # `_label`: which run wrote it
+            continue
         sw, cn = k.split("|")
         ok = v.get("ok") in (True, "True")
         out.setdefault(sw, []).append({"corner": cn, "ok": ok, "error": v.get("error", ""),
                                        **{m: _f(v.get(m)) if ok else None for m in ("sndr", "sfdr", "thd", "enob")}})
     return out
+
+
+def judged_post(r: dict, t: dict) -> dict:
+    """A post-layout table row with the table row's limit, brief and direction, and its margin."""
+    ok, m = check.judge(t, r["value"])
+    return {**r, "limit": t["limit"], "brief": t["brief"], "direction": t["direction"], "margin": m,
+            "pass": r["pass"] and ok}
+
+
+def opamp_conditions(spec: dict, topo: str, corners, tt: str) -> str:
+    """The conditions the op-amp benches ran at, from the values the decks are rendered with
+    (benches._ctx: the topology's bench common mode, the load, the step)."""
+    from . import benches
+    vcm, st = benches.bench_vcm(spec, topo), benches.STEP
+    return (f"**Operating conditions** (as the benches ran): unity-gain buffer, {spec['load']['cl'] * 1e12:g} pF load, "
+            f"bench common mode {vcm:g} V (the spec's `vcm_bench` for opamp_{topo}; the hold path runs at "
+            f"{spec['design']['vcm']:g} V), step {vcm - st / 2:g} -> {vcm + st / 2:g} V ({st:g} V), settling band "
+            f"+-{benches.SETTLE_TOL * 100:g} % of the step; corners run: {corners_text(spec, corners)}; typ = {tt}.")
 
 
 def mc_line(md: Path) -> str | None:
@@ -208,16 +257,28 @@ def winner(cands: dict[str, list[dict]]) -> tuple[str | None, list[tuple], str]:
     return best[0], rank, why
 
 
-def _fail_lines(block: str, rows: list[dict], unit_of: dict, what: str = "") -> list[str]:
-    out = []
-    for r in rows:
-        u = unit_of.get(r["figure"], r.get("unit", ""))
-        v = "no value" if r["value"] is None else f"{fmt(r['value'], u)} {u}"
-        why = "" if r["value"] is not None else f" (deck {r.get('deck', '?')} gave no result)"
-        out.append(f"- **FAIL** {block}{what} `{r['figure']}` at {r['corner']}: {v}{why} against "
-                   f"{_op(r['direction'])} {r['limit']:g} {u} (brief {_op(r['direction'])} {r['brief']:g})"
-                   + ("" if r["margin"] is None else f", margin {fmt(r['margin'], u)}"))
-    return out
+red_line = check.red_line     # one red-row format for every section (hold paths too)
+
+
+def ordered(corners) -> list[str]:
+    """Corner names in the spec's one order (spec.corner_key: tt 27 C 1.8 V first, then tt ss ff sf fs)."""
+    return sorted(set(corners), key=corner_key)
+
+
+def corners_text(spec: dict, corners) -> str:
+    """'N (names in the spec's order)', or the whole set named by its axes when every corner ran."""
+    cs = ordered(corners)
+    full = ordered(corner_name(c) for c in all_corners(spec))
+    if cs == full:
+        c = spec["corners"]
+        return (f"{len(cs)}, every corner of the spec (process {', '.join(c['process'])} x "
+                f"{', '.join(str(t) for t in c['temp'])} C x {', '.join(str(v) for v in c['vdd'])} V)")
+    return f"{len(cs)} ({', '.join(cs)})"
+
+
+def slug(title: str) -> str:
+    """The anchor a markdown renderer gives a heading (lower case, punctuation dropped, spaces to '-')."""
+    return re.sub(r"[^\w\- ]", "", title.strip().lower()).replace(" ", "-")
 
 
 # --------------------------------------------------------------------------------------- sections
@@ -232,11 +293,9 @@ def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir
         L += [f"**No results for {block}**: `{_rel(figdir / (block + '.csv')) if figdir else 'build/*/figures'}` "
               "is missing. Run `make check` or `make run`; no figure of this block is shown.", ""]
         return L
-    corners = sorted({r["corner"] for r in rows})
-    L += [f"**Operating conditions**: unity-gain buffer, {spec['load']['cl'] * 1e12:g} pF load, common mode "
-          f"{spec['design']['vcm']} V; corners run: {len(corners)} ({', '.join(corners)}); typ = {tt}.", ""]
+    L += [opamp_conditions(spec, topo, [r["corner"] for r in rows], tt), ""]
     post = read_post(post_dir / f"{block}-post.md")
-    unit_of = {f: spec["table"][f]["unit"] for f in OPAMP_ROWS}
+    detail = _rel(figdir / f"{block}.md")
     L += ["| figure | unit | min | typ | max | worst corner | MC sigma | limit | brief | worst margin | "
           "post-layout min / typ / max | pre result | post result |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     fails, post_fails = [], []
@@ -250,15 +309,15 @@ def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir
                      f"{_op(t['direction'])} {t['brief']} | — | — | **FAIL (no row)** | — |")
             fails.append(f"- **FAIL** {block} `{fig}`: no row in the results table")
             continue
-        fails += _fail_lines(block, s["fails"], unit_of)
+        fails += red_line(f"{block} `{fig}`", rs, u, detail)
         mc = "—"
         if fig == "offset_sigma":
             mc = mc_line(figdir / f"{block}.md") or fmt(s["typ"], u)
         pr = [r for r in post if r["figure"] == fig]
         if pr:
-            pcol, pres, pbad = post_cells(pr, tt, u)
-            post_fails += [f"- **FAIL** {block} post-layout `{fig}` at {r['corner']}: {fmt(r['value'], u)} {u} "
-                           f"against {_op(t['direction'])} {t['limit']}" for r in pbad]
+            pcol, pres, _pbad = post_cells(pr, tt, u)
+            post_fails += red_line(f"{block} post-layout `{fig}`", [judged_post(r, t) for r in pr], u,
+                                   _rel(post_dir / f"{block}-post.md"))
         else:
             pcol, pres = "not run", "—"
         w = s["worst"]
@@ -268,7 +327,7 @@ def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir
                  f"{fmt(w['margin'], u)} | {pcol} | {res} | {pres} |")
     L += ["", "MC sigma: the offset row's sigma at tt 27 C 1.8 V (kit `_mm` sections); the other rows under "
           "mismatch are in the Monte Carlo table below. Area before layout is the device-area estimate."]
-    mc_rows, mc_fails = mc_table(block, figdir / f"{block}-mc.csv" if figdir else None)
+    mc_rows, mc_fails = mc_table(block, figdir / f"{block}-mc.csv" if figdir else None, spec["table"])
     L += mc_rows
     fails += mc_fails
     if not post:
@@ -292,7 +351,7 @@ def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir
     return L
 
 
-def mc_table(block: str, csv_path: Path | None) -> tuple[list[str], list[str]]:
+def mc_table(block: str, csv_path: Path | None, table: dict | None = None) -> tuple[list[str], list[str]]:
     """The Monte Carlo over the table (fullrate/montecarlo.py): mean, sigma, worst sample and the judged
     value beside the limit, per corner; (lines, red-row lines). Global-process (`mc`) rows are shown in
     brackets, not judged, as in the Monte Carlo report."""
@@ -301,11 +360,14 @@ def mc_table(block: str, csv_path: Path | None) -> tuple[list[str], list[str]]:
     with open(csv_path) as f:
         rows = list(csv.DictReader(f))
     num = lambda v: float(v) if v not in ("", None) else None
-    L = ["", f"Monte Carlo over the table (`reports/figures/{block}-mc.md`: kit `_mm` mismatch at tt and at each row's worst "
-         "corner; a row passes on its 3-sigma value, the offset row on the upper end of its sigma's 95 % interval):", "",
+    ns = sorted({int(r["n"]) for r in rows if r.get("n") not in ("", None)})
+    n_txt = "/".join(str(n) for n in ns) or "no"
+    L = ["", f"Monte Carlo over the table (`{_rel(csv_path.parent / (block + '-mc.md'))}`: {n_txt} samples per corner, kit `_mm` mismatch "
+         "at tt and at each row's worst corner; a row passes on its 3-sigma value, the offset row on the upper end of "
+         "its sigma's 95 % interval):", "",
          "| corner | why | figure | unit | mean | sigma | worst sample | judged value | limit | result |",
          "|---|---|---|---|---|---|---|---|---|---|"]
-    bad = []
+    judged_rows: dict = {}
     for r in rows:
         u = r["unit"]
         off = r["figure"] == "offset_sigma"
@@ -317,16 +379,19 @@ def mc_table(block: str, csv_path: Path | None) -> tuple[list[str], list[str]]:
         L.append(f"| {r['corner']}{' (mc)' if r['section'] == 'mc' else ''} | {r['why']} | {r['figure']} | {u} | "
                  f"{fmt(num(r['mean']), u)} | {fmt(num(r['sigma']), u)} | {fmt(num(r['worst']), u)} | "
                  f"{what}{fmt(judged, u)} | {_op(r['direction'])} {r['limit']} | {'**FAIL**' if res == 'FAIL' else res} |")
-        if r["section"] != "mm" or ok:
-            continue
-        head = f"- **FAIL** {block} Monte Carlo `{r['figure']}` at {r['corner']}: "
-        lim = f"against {_op(r['direction'])} {r['limit']}"
-        if off:
-            bad.append(head + f"sigma {fmt(num(r['sigma']), u)} {u}, upper end of its 95 % interval "
-                       f"{fmt(judged, u)} {u} {lim}")
-        else:
-            bad.append(head + f"{what}{fmt(judged, u)} {u} {lim} ({r['n']}-sample mean "
-                       f"{fmt(num(r['mean']), u)}, sigma {fmt(num(r['sigma']), u)})")
+        if r["section"] == "mm":      # the judged (mismatch) rows; the global-process ones are shown only
+            judged_rows.setdefault(r["figure"], []).append(
+                {"corner": r["corner"], "value": judged, "pass": ok, "limit": float(r["limit"]),
+                 "brief": (table or {}).get(r["figure"], {}).get("brief"),
+                 "direction": r["direction"], "margin": _m, "unit": u, "sigma": num(r["sigma"]), "mean": num(r["mean"]),
+                 "n": r["n"]})
+    bad = []
+    for fig, rs in judged_rows.items():
+        off = fig == "offset_sigma"
+        what = ("upper end of sigma's 95 % interval" if off else "3-sigma value")
+        note = (lambda w: f"sigma there {fmt(w['sigma'], w['unit'])} {w['unit']}") if off else \
+               (lambda w: f"{w['n']}-sample mean {fmt(w['mean'], w['unit'])}, sigma {fmt(w['sigma'], w['unit'])}")
+        bad += red_line(f"{block} Monte Carlo `{fig}` ({what})", rs, rs[0]["unit"], _rel(csv_path.parent / f"{block}-mc.md"), note)
     return L, bad
 
 
@@ -351,33 +416,28 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
     """Switch-only sections (th_bootstrap, th_tgate) and the front end; returns text and comparison rows."""
     row = spec["table"]["sndr"]
     study = read_th_study(th_study)
-    buf_note = {}
     cmp: dict = {}
     L = []
     for sw in SWITCHES:
         cell = f"th_{sw}"
-        rep = post_dir / f"{cell}.md"
-        m = re.search(r"Buffer: \*\*(.*?)\*\*", rep.read_text()) if rep.exists() else None
-        buf_note[sw] = m.group(1) if m else "not stated"
         L += [f"## {cell}: {spec['switches'][sw]['name']} (switch only)", ""]
         p = pins(cell)
         L += ["**Pins** (`.subckt " + cell + " " + " ".join(p) + "`): " +
               "; ".join(f"`{x}` {PINS.get(x, '')}" for x in p), ""]
-        h = spec["hold"]
-        L += [f"**Operating conditions**: {h['ch'] * 1e12:g} pF hold capacitor, {h['fs'] / 1e6:g} MS/s, "
-              f"{h['amplitude_vpp']} Vpp tone at {h['cycles']}/{h['npts']} fs, common mode {spec['design']['vcm']} V, "
-              f"kT/C noise on; buffer: {buf_note[sw]} (from `{_rel(rep)}`).", ""]
+        L += [f"**Operating conditions** (as the decks ran): {hold_conditions(spec, sw)}; no buffer: the samples "
+              "are read at `vhold`.", ""]
         rs = study.get(sw, [])
         if not rs:
             L += [f"**No results for {cell} alone**: `{_rel(th_study)}` is missing or has no {sw} rows "
-                  "(`python -m fullrate.trackhold --all` writes it).", ""]
+                  "(`make check` and `make run` write it; so does `python -m fullrate.trackhold --all`).", ""]
         else:
             srows = [{"corner": r["corner"], "figure": "sndr", "value": r["sndr"], "limit": row["limit"],
                       "brief": row["brief"], "direction": "min", "deck": f"{cell} {r['corner']}",
                       "margin": None if r["sndr"] is None else r["sndr"] - row["limit"],
                       "pass": r["sndr"] is not None and r["sndr"] >= row["limit"]} for r in rs]
             s = summary(srows, tt)
-            L += [f"Corners run: {s['n']} (from `{_rel(th_study)}`).", "",
+            L += [f"Corners run: {corners_text(spec, [r['corner'] for r in rs])} (from `{_rel(th_study)}`, "
+                  f"written by {study_label(th_study)}).", "",
                   "| figure | unit | min | typ | max | worst corner | limit | brief | worst margin | result |",
                   "|---|---|---|---|---|---|---|---|---|---|"]
             L.append(f"| {row['name']} | dB | {fmt(s['min'])} | {fmt(s['typ'])} | {fmt(s['max'])} | {s['worst']['corner']} | "
@@ -391,8 +451,8 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
             L += ["", "MC sigma: no mismatch run of the hold path. Post-layout of the switch alone: see the front end "
                   "(the switch is extracted as part of it).", ""]
             L += ["**Red rows**:" if s["fails"] else "**Red rows**: none at any corner run."]
-            L += _fail_lines(cell, s["fails"], {"sndr": "dB"}, " (switch only)") + [""]
-            cmp.setdefault(sw, []).append({"figure": "sndr, switch only", "all_pass": s["all_pass"], "n_fail": len(s["fails"]),
+            L += red_line(f"{cell} (switch only) `sndr`", srows, "dB", _rel(figdir / f"{cell}.md") if figdir else "") + [""]
+            cmp.setdefault(sw, []).append({"figure": "sndr, switch only", "all_pass": s["all_pass"], "n_fail": len(s["fails"]), "n": s["n"],
                                            "margin": s["worst"]["margin"], "limit": row["limit"],
                                            "worst": s["worst"]["value"], "corner": s["worst"]["corner"]})
         spec_png = post_dir / f"{cell}_spectrum_tt.png"
@@ -423,23 +483,28 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
             continue
         any_rows = True
         s = summary(rs, tt)
+        fails += red_line(f"front end ({sw}) `sndr`", rs, "dB", _rel(figdir / f"{cell}-buffered.md"))
         if post:
             pcol, pres, pb = post_cells(post, tt)
-            fails += [f"- **FAIL** front end ({sw}) post-layout SNDR at {r['corner']}: {fmt(r['value'])} dB against "
-                      f">= {row['limit']}" for r in pb]
+            fails += red_line(f"front end ({sw}) post-layout `sndr`", [judged_post(r, row) for r in post], "dB",
+                              _rel(post_dir / f"{cell}-post.md"))
         else:
             pcol, pres = "not run", "—"
         tab.append(f"| {sw} | {fmt(s['min'])} | {fmt(s['typ'])} | {fmt(s['max'])} | {s['worst']['corner']} | "
                    f">= {row['limit']} | >= {row['brief']} | {fmt(s['worst']['margin'])} | {pcol} | "
                    f"{'PASS' if s['all_pass'] else '**FAIL** %d/%d' % (len(s['fails']), s['n'])} | {pres} |")
-        fails += _fail_lines(f"front end ({sw})", s["fails"], {"sndr": "dB"})
         cmp.setdefault(sw, []).append({"figure": "sndr, front end (opamp_b buffer)", "all_pass": s["all_pass"], "n_fail": len(s["fails"]),
+                                       "n": s["n"], "post": None if not post else
+                                       (len(post), len(pb), min((r["value"] for r in post if r["value"] is not None), default=None),
+                                        min(post, key=lambda r: r["value"] if r["value"] is not None else -1e9)["corner"]),
                                        "margin": s["worst"]["margin"], "limit": row["limit"],
                                        "worst": s["worst"]["value"], "corner": s["worst"]["corner"]})
     if any_rows:
-        corners = sorted({r["corner"] for sw in SWITCHES for r in (read_rows(figdir / f"th_{sw}.csv") if figdir else [])})
-        L += [f"**Operating conditions**: as the switch sections, the held voltage read through opamp_b (unity gain, "
-              f"{spec['load']['cl'] * 1e12:g} pF); corners run: {', '.join(corners)}.", "", row["name"] + " (dB):", ""]
+        corners = {r["corner"] for sw in SWITCHES for r in (read_rows(figdir / f"th_{sw}.csv") if figdir else [])}
+        L += [f"**Operating conditions** (as the decks ran): {hold_conditions(spec, 'bootstrap')} (transmission gate: "
+              f"{hold_timing(spec, 'tgate')}); the held voltage read at the output of opamp_b (unity gain, "
+              f"{spec['load']['cl'] * 1e12:g} pF load); corners run: {corners_text(spec, corners)}.", "",
+              row["name"] + " (dB):", ""]
         L += tab + [""]
     else:
         L += ["**No front-end results**: neither `th_bootstrap.csv` nor `th_tgate.csv` is in the figures directory "
@@ -479,7 +544,8 @@ def compensation_table(spec: dict, figdir: Path, per: dict, sizes_path: Path | N
     return L + [""]
 
 
-def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict) -> list[str]:
+def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict, flip_dir: Path | None = None) -> list[str]:
+    flip_dir = flip_dir or BUILD / "flip"
     L = ["## Comparison: three compensation schemes, two switches", ""]
     cands: dict = {}
     per: dict = {}
@@ -515,8 +581,14 @@ def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict) -> list[st
         w, rank, why = winner(cands)
         L += ["", "| op-amp | rows met at every corner | tightest row | its margin / limit |", "|---|---|---|---|"]
         L += [f"| {n} | {s[0]}/{s[2]} | {s[3]} | {100 * s[1]:+.1f} % |" for n, s in rank]
-        L += ["", f"**Op-amp winner: {w}** ({spec['topologies'][w[-1]]['name']}): {why}."
-              + ("" if len(cands) == 3 else f" Only {', '.join(bl)} had results."),
+        best = dict(rank)[w]
+        if best[0] == best[2]:      # the leader meets every row at every corner run
+            head = f"**Op-amp winner: {w}** ({spec['topologies'][w[-1]]['name']}): {why}."
+        else:
+            head = (f"**No op-amp meets every row at every corner run**; closest: {w} "
+                    f"({spec['topologies'][w[-1]]['name']}), {best[0]}/{best[2]} rows met, {best[4]} (row, corner) "
+                    f"pairs failing: {why}.")
+        L += ["", head + ("" if len(cands) == 3 else f" Only {', '.join(bl)} had results."),
               "The ranking uses the pre-layout rows over the corners run; post-layout rows (where a block was laid "
               "out) are in the block's section and are not part of the ranking, since not every op-amp has them.", ""]
         L += compensation_table(spec, figdir, per)
@@ -539,7 +611,152 @@ def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict) -> list[st
         full = {s: th_cmp[s] + [{"figure": f, "all_pass": False, "margin": None, "limit": 1.0}
                                 for f in figs if f not in {x["figure"] for x in th_cmp[s]}] for s in sws}
         w, rank, why = winner({f"th_{s}": v for s, v in full.items()})
-        L += ["", f"**Switch winner: {w}** ({spec['switches'][w[3:]]['name']}): {why}.", ""]
+        best = dict(rank)[w]
+        if best[0] == best[2]:
+            L += ["", f"**Switch winner: {w}** ({spec['switches'][w[3:]]['name']}): {why}.", ""]
+        else:
+            t = spec["table"]["sndr"]
+            def said(sw):
+                return "; ".join(f"{r['figure']}: " + ("meets it" if r["all_pass"] else
+                                 f"worst {fmt(r['worst'])} dB at {r['corner']}, {r['n_fail']}/{r.get('n', '?')} corners fail")
+                                 for r in th_cmp[sw])
+            L += ["", f"**No switch meets {t['limit']:g} dB on every row at every corner run** (limit >= {t['limit']:g}, "
+                      f"brief >= {t['brief']:g}); closest: {w} ({said(w[3:])})"
+                  + "".join(f"; then th_{s} ({said(s)})" for s in sws if f"th_{s}" != w) + ".", ""]
+    L += hold_answer_lines(spec, th_cmp, flip_dir)
+    return L
+
+
+def flip_results(flip_dir: Path) -> tuple[dict | None, dict | None]:
+    """The flip-around hold's pre-layout (45 corners, else the short form) and post-layout results."""
+    ld = lambda f: json.loads(f.read_text()) if f.exists() else None
+    return ld(flip_dir / "pre_all.json") or ld(flip_dir / "pre_short.json"), ld(flip_dir / "post.json")
+
+
+def hold_paths(spec: dict, th_cmp: dict, flip_dir: Path) -> list[dict]:
+    """Every hold path judged on the brief's SNDR row: {name, n, n_fail, worst, corner, post}; post is
+    None (not laid out) or (n, n_fail, worst, corner)."""
+    lim = spec["table"]["sndr"]["limit"]
+    out = []
+    for sw in SWITCHES:
+        r = next((x for x in th_cmp.get(sw, []) if x["figure"].startswith("sndr, front end")), None)
+        if r:
+            out.append({"name": f"th_{sw} + opamp_b buffer", "n": r.get("n"), "n_fail": r["n_fail"], "worst": r["worst"],
+                        "corner": r["corner"], "post": r.get("post")})
+    pre, post = flip_results(flip_dir)
+    if pre:
+        vals = [(k, v.get("sndr_a") if v.get("ok") else None) for k, v in pre.items()]
+        k, v = min(vals, key=lambda kv: (kv[1] is not None, kv[1] if kv[1] is not None else 0))
+        pp = None
+        if post and post.get("post"):
+            pv = [(k2, v2.get("sndr_a") if v2.get("ok") else None) for k2, v2 in post["post"].items()]
+            k2, v2 = min(pv, key=lambda kv: (kv[1] is not None, kv[1] if kv[1] is not None else 0))
+            pp = (len(pv), sum(x is None or x < lim for _, x in pv) + (0 if post.get("layout_ok") else 1), v2, k2)
+        op = next(iter(pre.values())).get("opamp") or "op-amp not recorded"
+        out.append({"name": f"frontend_flip (flip-around, {op})", "n": len(vals),
+                    "n_fail": sum(x is None or x < lim for _, x in vals), "worst": v, "corner": k, "post": pp})
+    return out
+
+
+def hold_answer(spec: dict, th_cmp: dict, flip_dir: Path) -> str:
+    """Which hold path answers the brief's SNDR row (every corner run, and after extraction where it was
+    laid out), or, when none does, that none does and which comes closest."""
+    t = spec["table"]["sndr"]
+    paths = hold_paths(spec, th_cmp, flip_dir)
+    if not paths:
+        return f"no hold path has results for the SNDR row (>= {t['limit']:g} dB)"
+    ok = [p for p in paths if p["n_fail"] == 0 and (p["post"] is None or p["post"][1] == 0)]
+    post_txt = lambda p: ("" if p["post"] is None else
+                          f"; after extraction worst {fmt(p['post'][2])} dB at {p['post'][3]}, {p['post'][1]}/{p['post'][0]} fail")
+    if ok:
+        return (f"answered by {', '.join(p['name'] for p in ok)} (>= {t['limit']:g} dB at all "
+                f"{ok[0]['n']} corners run{post_txt(ok[0])})")
+    best = min(paths, key=lambda p: (p["n_fail"] / max(p["n"] or 1, 1), -(p["worst"] if p["worst"] is not None else -1e9)))
+    return (f"none meets {t['limit']:g} dB (brief {t['brief']:g}) at every corner; closest: {best['name']}, "
+            f"{best['n'] - best['n_fail']}/{best['n']} corners meet it, worst {fmt(best['worst'])} dB at {best['corner']}"
+            f"{post_txt(best)}")
+
+
+def hold_answer_lines(spec: dict, th_cmp: dict, flip_dir: Path) -> list[str]:
+    return [f"**The brief's SNDR row** ({spec['table']['sndr']['name']}): {hold_answer(spec, th_cmp, flip_dir)}. "
+            "The hold paths side by side are in the next section.", ""]
+
+
+def not_built(e: dict) -> bool:
+    """An entry of reports/unmet.yaml for an item not built (not a measured row): a `status` (or `state`)
+    saying "not built", or `built: false`."""
+    st = str(e.get("status", e.get("state", ""))).lower().replace("_", " ").replace("-", " ")
+    return "not built" in st or e.get("built") is False or e.get("not_built") is True
+
+
+def section_for(block: str, titles: list[str]) -> str | None:
+    """The datasheet heading where an entry's block is shown (opamp_c-mc -> opamp_c's section; the
+    buffered switches' table row -> the front end; th_flip -> the hold paths; sampler_* -> the sampler)."""
+    base = str(block).split("-")[0]
+    if base.startswith("opamp_"):
+        key = base + ":"
+    elif base in ("th_bootstrap", "th_tgate", "frontend_bootstrap", "frontend_tgate"):
+        key = "Front end"
+    elif base in ("th_flip", "frontend_flip"):
+        key = "Hold paths compared"
+    elif base.startswith("sampler"):
+        key = "Differential bottom-plate sampler"
+    else:
+        key = base
+    return next((t for t in titles if t.startswith(key)), None)
+
+
+def _link(text: str, title: str | None) -> str:
+    return f"[{text}](#{slug(title)})" if title else text
+
+
+def headline(spec: dict, titles: list[str], answer: str, unmet_path: Path, signoff_path: Path, short: bool) -> list[str]:
+    """The top of the datasheet: the blocks signed off, the entries of the list of figures not yet met
+    (rows not met, items not built), and the brief's hold-path row; each with a link to its section."""
+    import yaml
+    from . import unmet
+    try:
+        signed = list((yaml.safe_load(signoff_path.read_text()) or {}).get("blocks") or []) if signoff_path.exists() else []
+    except yaml.YAMLError as e:
+        signed, bad = [], f" (unreadable: {e})"
+    else:
+        bad = "" if signoff_path.exists() else " (missing)"
+    entries = unmet.load(unmet_path)
+    nb = [e for e in entries if not_built(e)]
+    rows = [e for e in entries if not not_built(e)]
+    L = ["## Headline", ""]
+    L.append(f"- **Signed off** (`{_rel(signoff_path)}`{bad}): " +
+             (", ".join(_link(f"**{b}**", section_for(b, titles)) for b in signed) if signed else "no block") +
+             ". A block is signed off after a full run shows every row met at every corner, in the Monte Carlo and "
+             "after extraction.")
+    others = []
+    for e in rows:
+        base = str(e["block"]).split("-")[0]
+        if base not in signed and base not in others:
+            others.append(base)
+    if others:
+        L.append("- **Not signed off** (rows not met): " + ", ".join(_link(b, section_for(b, titles)) for b in others) + ".")
+    src = f"`{_rel(unmet_path)}`" + (" (the full study's list, `make run`; this datasheet shows the short form)" if short else "")
+    if not unmet_path.exists():
+        L.append(f"- **Not met**: no list {src}: run `make run`.")
+    else:
+        L.append(f"- **{len(entries)} entries in {src}**: {len(rows)} rows not met, {len(nb)} items not built"
+                 + (" (release blocked)." if entries else " (release allowed)."))
+        for e in rows:
+            op = ">=" if e.get("direction") == "min" else "<="
+            brief = "the brief gives no figure" if e.get("brief") is None else f"brief {op} {e['brief']}"
+            worst = "not measured" if e.get("worst") is None else f"{e['worst']} {e.get('unit', '')}"
+            L.append(f"  - {_link(str(e['block']), section_for(e['block'], titles))} `{e.get('row', '?')}`: fails "
+                     f"{e.get('failing', '?')} corners, worst {worst} at {e.get('worst_corner', '?')} (limit {op} "
+                     f"{e.get('limit')} {e.get('unit', '')}, {brief})"
+                     + (f"; out of reach: {e['out_of_reach']}" if e.get("out_of_reach") else "") + ".")
+        if nb:
+            L.append("- **Not built**: " + "; ".join(
+                f"{_link(str(e.get('block', '?')), section_for(e.get('block', ''), titles))} `{e.get('row', e.get('item', '?'))}`"
+                + (f" ({e['name']})" if e.get("name") and e.get("name") != e.get("row") else "") for e in nb) + ".")
+        else:
+            L.append("- **Not built**: no item of the list is marked not built.")
+    L += [f"- **The brief's SNDR row**: {answer}; see {_link('the hold paths compared', section_for('th_flip', titles))}.", ""]
     return L
 
 
@@ -785,7 +1002,8 @@ def benches_settle_band() -> float:
 # ------------------------------------------------------------------------------------------ build
 def build(spec: dict, figdir: Path | None | str = "auto", out: Path | None = None, png_dir: Path | None = None,
           post_dir: Path | None = None, th_study: Path | None = None, sizes_path: Path | None = None,
-          plots: bool = True, sim_dir: Path | None = None) -> str:
+          plots: bool = True, sim_dir: Path | None = None, flip_dir: Path | None = None,
+          unmet_path: Path | None = None, signoff_path: Path | None = None, sampler_dir: Path | None = None) -> str:
     """Write the datasheet and return its text. figdir 'auto' picks build/full, else build/check."""
     from .provenance import block as provenance
     if figdir == "auto":
@@ -798,12 +1016,16 @@ def build(spec: dict, figdir: Path | None | str = "auto", out: Path | None = Non
     post_dir = post_dir or REPORTS / "figures"
     th_study = th_study or BUILD / "th" / "study.json"
     sizes_path = sizes_path or BUILD / "netlists" / "sizes.json"
+    flip_dir = flip_dir or BUILD / "flip"
+    unmet_path = unmet_path or REPORTS / "unmet.yaml"
+    signoff_path = signoff_path or REPORTS / "signoff.yaml"
     tt = corner_name(TT)
     made: dict = {}
     if plots and figdir is not None:
         made = make_plots(spec, figdir, png_dir, sim_dir or BUILD / "datasheet")
-    L = ["# FullrateHoldStudy datasheet", "", provenance(spec), "",
-         f"Generated by `fullrate.datasheet` (`make datasheet`). Results from {src}.", ""]
+    top = ["# FullrateHoldStudy datasheet", "", provenance(spec), "",
+           f"Generated by `fullrate.datasheet` (`make datasheet`). Results from {src}.", ""]
+    L = []
     if figdir is None:
         L += ["**No results**: no figures table was found, so every block below states that it has none. "
               "Run `make check` (short form) or `make run` (45 corners) first.", ""]
@@ -811,25 +1033,47 @@ def build(spec: dict, figdir: Path | None | str = "auto", out: Path | None = Non
     L += ["## Operating conditions (the spec)", "",
           f"Process {', '.join(c['process'])}; temperature {', '.join(str(t) for t in c['temp'])} C; supply "
           f"{', '.join(str(v) for v in c['vdd'])} V: {len(all_corners(spec))} corners in the full run; the short "
-          f"form runs " + ", ".join(corner_name(x) for x in c["short"]) + ". typ = tt 27 C 1.8 V. Load "
+          f"form runs " + ", ".join(ordered(corner_name(x) for x in c["short"])) + ". typ = tt 27 C 1.8 V. Load "
           f"{spec['load']['cl'] * 1e12:g} pF; Monte Carlo {spec['montecarlo']['samples']} samples (short form "
           f"{spec['montecarlo']['short_samples']}), seed {spec['seed']}.", "",
           "Every row: min / typ / max over the corners that ran, beside the checked limit and the brief's figure; "
           "*pre* = pre-layout result over all corners run, *post* = post-layout (extracted) where it ran.", ""]
     th_text, th_cmp = th_sections(spec, figdir, tt, post_dir, th_study)
-    L += comparison_section(spec, figdir, th_cmp)
+    L += comparison_section(spec, figdir, th_cmp, flip_dir)
     from . import holdpath   # the flip-around column, the hold-path error budget and its red rows
-    L += holdpath.datasheet_section(spec, th_cmp)
+    L += holdpath.datasheet_section(spec, th_cmp, flip_dir.parent)
     for b in OPAMPS:
         L += opamp_section(spec, b, figdir, tt, post_dir, made)
     L += th_text
     from . import sampler   # the next release's differential sampler (build/sampler/, `make sampler`)
-    L += sampler.datasheet_lines(spec, read_th_study(th_study))
+    L += sampler.datasheet_lines(spec, read_th_study(th_study), sampler_dir)
     L += hand_section(spec, figdir, tt, sizes_path)
+    titles = [x[3:] for x in L if x.startswith("## ")]
+    short = figdir is not None and figdir.parent.name == "check"
+    L = top + headline(spec, titles, hold_answer(spec, th_cmp, flip_dir), unmet_path, signoff_path, short) + L
     text = "\n".join(L) + "\n"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return text
+
+
+SECTIONS = ["Headline", "Comparison", "Hold paths compared", "opamp_a", "opamp_b", "opamp_c", "th_bootstrap",
+            "th_tgate", "Front end", "Differential bottom-plate sampler", "The hand analysis"]
+HOLES = ("**No results", "**No op-amp results", "**No hold-path results", "**No front-end results",
+         "**No sizing record", "no results", "NOT MEASURED")
+
+
+def holes(text: str) -> list[str]:
+    """What a reader would find empty: a section missing, or a line saying a block has no results."""
+    titles = [x[3:] for x in text.splitlines() if x.startswith("## ")]
+    out = [f"section missing: {t}" for t in SECTIONS if not any(x.startswith(t) for x in titles)]
+    cur = "top"
+    for line in text.splitlines():
+        if line.startswith("## "):
+            cur = line[3:]
+        elif any(h in line for h in HOLES):
+            out.append(f"{cur}: {line[:160]}")
+    return out
 
 
 def write(spec: dict, plots: bool = True) -> Path:

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import BUILD, CENTRAL, REPORTS, devices, netlist, opcheck, provenance, sizing
+from .spec import corner_name
 
 
 def log(msg: str) -> None:
@@ -80,9 +81,10 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     def hold_path() -> int:
         # the front ends (switch + central op-amp) laid out, extracted, hold-path FFT at the short corners;
         # the hold-path error budget (diagnostic, no rows); the flip-around hold with the central op-amp
-        a, _b, c = sim.side_by_side(lambda: postlayout.hold_post(spec)["exit"], lambda: holdpath.main(args),
-                                    lambda: flip_check(spec, args))
-        return a or c
+        a, _b, c, d = sim.side_by_side(lambda: postlayout.hold_post(spec)["exit"], lambda: holdpath.main(args),
+                                       lambda: flip_check(spec, args),
+                                       lambda: switch_only(spec, all_corners(spec), "45 corners (`make run`)", BUILD / "full"))
+        return a or c or d
 
     def sampler() -> int:
         return sampler_check(spec, all_corners(spec), short_corners(spec), "sampler (45 corners, post-layout at 3)",
@@ -113,9 +115,31 @@ def short_check(spec: dict, sizes: dict, paths: dict) -> int:
     st = max(sim.side_by_side(
         lambda: check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["short_samples"], out,
                           "short form", CENTRAL, layout_areas=layout_areas(paths)),
-        lambda: sampler_check(spec, short_corners(spec), None, "sampler (short form)")))
+        lambda: sampler_check(spec, short_corners(spec), None, "sampler (short form)"),
+        lambda: switch_only(spec, short_corners(spec), "short form (`make check`)", out)))
     check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
     return st
+
+
+def switch_only(spec: dict, corners: list[dict], label: str, outdir: Path) -> int:
+    """The switch-only hold path (each switch and the 1 pF capacitor, no buffer; kT/C noise on) at
+    `corners`: build/th/study.json for the datasheet's th_* sections and the per-corner tables
+    outdir/figures/th_<switch>.md. No table row is judged on it (the table's SNDR row is the buffered
+    path's); a deck that fails is named and fails the step."""
+    from . import trackhold as th
+    log(f"switch-only hold path ({label}): both switches, {len(corners)} corners")
+    sizes = th.size_switches(spec)
+    try:
+        res = th.run_study(spec, sizes, corners)
+    except RuntimeError as e:      # a .noise sizing deck failed: every corner is a failed deck
+        res = {(sw, corner_name(c)): {"corner": c, "ok": False, "error": str(e)[:160]}
+               for sw in th.SWITCHES for c in corners}
+    th.save_study(res, label)
+    th.write_reports(spec, sizes, res, None, outdir / "figures")
+    bad = sorted(f"th_{s}_{cn}" for (s, cn), r in res.items() if not r.get("ok"))
+    for b in bad:
+        log(f"switch-only hold path: deck {b} FAILED ({res[tuple(b[3:].split('_', 1))]['error']})")
+    return 1 if bad else 0
 
 
 def flip_check(spec: dict, args: list[str]) -> int:

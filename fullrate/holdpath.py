@@ -358,6 +358,18 @@ def _load_json(p: Path):
     return json.loads(p.read_text()) if p.exists() else None
 
 
+def _judged(corner: str, v: dict, row: dict) -> dict:
+    x = v.get("sndr_a") if v.get("ok") else None
+    return {"corner": corner, "value": x, "pass": x is not None and x >= row["limit"], "limit": row["limit"],
+            "brief": row["brief"], "direction": "min", "margin": None if x is None else x - row["limit"],
+            "deck": corner, "error": "" if v.get("ok") else str(v.get("error", ""))}
+
+
+def _red(what: str, rows: list[dict], detail: str, note=None) -> list[str]:
+    from .check import red_line      # the datasheet's one red-row format
+    return red_line(what, rows, "dB", detail, note)
+
+
 def datasheet_section(spec: dict, th_cmp: dict | None = None, build: Path | None = None) -> list[str]:
     """Markdown for the datasheet, from the runs under build/ (budget.json, flip/pre_*.json, flip/post.json).
     The SNDR row is the brief's (sndr: holdfft, 0.8 Vpp near Nyquist, 64-point FFT); every figure beside
@@ -393,19 +405,22 @@ def datasheet_section(spec: dict, th_cmp: dict | None = None, build: Path | None
         L.append(f"| frontend_flip (flip-around, {op}) | "
                  f"{len(passing)}/{len(pre)} | {worst[1]['sndr_a']:.1f} | {worst[0]} | {lim} | {brief} | {pw} |"
                  if worst else f"| frontend_flip | 0/{len(pre)} (no deck ran) | - | - | {lim} | {brief} | {pw} |")
-        for k, v in sorted(pre.items()):
-            if not v.get("ok"):
-                red.append(f"- **FAIL** flip-around hold, {k}: deck failed ({v.get('error')})")
-            elif v["sndr_a"] < lim:
-                c = v.get("sndr_c")
-                why = (f"the op-amp is still recovering at the end of hold (6 ns earlier: {c:.1f} dB; "
-                       "reports/holdpath-flip-need.md gives the GBW and slew it needs)" if c is not None and v["sndr_a"] > c + 3
-                       else f"settled error, not recovery (6 ns earlier: {_f(c)} dB): see reports/holdpath-flip.md")
-                red.append(f"- **FAIL** flip-around hold SNDR at {k}: {v['sndr_a']:.1f} dB against >= {lim} (brief {brief}); "
-                           f"measured reason: {why}")
+        # one red line per (block, row): failing corners, the worst and its measured reason; the
+        # per-corner detail stays in reports/holdpath-flip.md
+        def why(w):
+            c = pre[w["corner"]].get("sndr_c")
+            return ("measured reason there: the op-amp is still recovering at the end of hold (6 ns earlier: "
+                    f"{c:.1f} dB; reports/holdpath-flip-need.md gives the GBW and slew it needs)"
+                    if c is not None and w["value"] is not None and w["value"] > c + 3 else
+                    f"measured reason there: settled error, not recovery (6 ns earlier: {_f(c)} dB)")
+        red += _red(f"flip-around hold ({op}) `sndr`", [_judged(k, v, row) for k, v in pre.items()],
+                    "reports/holdpath-flip.md", why)
+        if post and post.get("post"):
+            red += _red(f"flip-around hold ({op}) post-layout `sndr`",
+                        [_judged(k, v, row) for k, v in post["post"].items()], "reports/holdpath-flip-post.md")
     else:
         L.append(f"| frontend_flip (flip-around) | not run (`make flip`) | - | - | {lim} | {brief} | - |")
-        red.append("- **NOT MEASURED** flip-around hold SNDR: no run under build/flip (`make flip`)")
+        red.append("- **NOT MEASURED** flip-around hold SNDR: no run under build/flip (`make run` and `make flip` run it; the short form, `make check`, does not)")
     L += [""]
     rows = _load_json(b / "holdpath" / "budget.json")
     vcm0, vpp0 = spec["design"]["vcm"], spec["hold"]["amplitude_vpp"]
@@ -414,21 +429,27 @@ def datasheet_section(spec: dict, th_cmp: dict | None = None, build: Path | None
               "`make holdpath`, reports/holdpath-budget.md). Limit and brief as above.", "",
               "| corner | (i) switch + cap dB | (ii) follower, isolated dB | (iii) real path dB | hold node, real dB | limit dB | brief dB |",
               "|---|---|---|---|---|---|---|"]
+        budget = {}
         for r in rows:
             if abs(r["vpp"] - vpp0) < 1e-9 and abs(r["vcm"] - vcm0) < 1e-9:
                 L.append(f"| {r['corner']} | {_f(r['i_a'])} | {_f(r['ii_a'])} | {_f(r['iii_a'])} | {_f(r['hold_a'])} | {lim} | {brief} |")
-                if r["iii_a"] is not None and r["iii_a"] < lim:
-                    why = []
-                    if r["ii_a"] is not None and r["ii_a"] < lim:
-                        why.append(f"the follower alone (window and dynamics) gives {r['ii_a']:.1f} dB")
-                    if r["hold_a"] is not None and r["i_a"] is not None and r["hold_a"] < r["i_a"] - 3:
-                        why.append(f"kickback takes the hold node from {r['i_a']:.1f} to {r['hold_a']:.1f} dB")
-                    red.append(f"- **FAIL** buffered hold path (bootstrap + opamp_b) at {r['corner']}: {r['iii_a']:.1f} dB "
-                               f"against >= {lim} (brief {brief}); measured reason: " + ("; ".join(why) or "see the budget"))
+                budget[r["corner"]] = r
+
+        def reason(w):
+            r = budget[w["corner"]]
+            why = []
+            if r["ii_a"] is not None and r["ii_a"] < lim:
+                why.append(f"the follower alone (window and dynamics) gives {r['ii_a']:.1f} dB")
+            if r["hold_a"] is not None and r["i_a"] is not None and r["hold_a"] < r["i_a"] - 3:
+                why.append(f"kickback takes the hold node from {r['i_a']:.1f} to {r['hold_a']:.1f} dB")
+            return "measured reason there: " + ("; ".join(why) or "see the budget")
+        red += _red("buffered hold path (bootstrap + opamp_b), error-budget decks `sndr`",
+                    [_judged(k, {"ok": r["iii_a"] is not None, "sndr_a": r["iii_a"]}, row) for k, r in budget.items()],
+                    "reports/holdpath-budget.md", reason)
         L += [""]
     else:
         L += ["Error budget: not run (`make holdpath`).", ""]
-        red.append("- **NOT MEASURED** hold-path error budget: no run under build/holdpath (`make holdpath`)")
+        red.append("- **NOT MEASURED** hold-path error budget: no run under build/holdpath (`make run` and `make holdpath` run it; the short form does not)")
     L += ["**Hold-path figures not yet met**:" if red else "**Hold-path figures not yet met**: none."] + red + [""]
     return L
 

@@ -627,19 +627,20 @@ def report_text(spec: dict, sizes: dict, label: str, rows: list[dict], lay_st: d
     return "\n".join(L) + "\n"
 
 
-def datasheet_lines(spec: dict, single_ended: dict | None = None) -> list[str]:
+def datasheet_lines(spec: dict, single_ended: dict | None = None, sdir: Path | None = None) -> list[str]:
     """The datasheet's sampler section from build/sampler/*.json: rows beside limits and the brief,
     the list of figures not yet met, layout status, and the comparison with the single-ended paths
     (single_ended: {switch: [{corner, ok, sndr}]} of the switch-only study, datasheet.read_th_study)."""
     L = ["## Differential bottom-plate sampler (block `sampler`: sampler_diff_bs, rival sampler_diff_tg)", ""]
-    f = SDIR / "study.json"
+    sdir = Path(sdir) if sdir else SDIR
+    f = sdir / "study.json"
     if not f.exists():
-        return L + ["**No results**: `build/sampler/study.json` is missing (run `make sampler`). Every row of the "
-                    "block is therefore not met.", ""]
+        return L + [f"**No results**: `{f}` is missing (`make check` and `make run` write it; so does `make sampler`). "
+                    "Every row of the block is therefore not met.", ""]
     d = json.loads(f.read_text())
     res = {tuple(k.split("|")): v for k, v in d["fft"].items()}
     cm = {tuple(k.split("|")): v for k, v in d["cm"].items()}
-    pf, kf = SDIR / "post.json", SDIR / "ktc.json"
+    pf, kf = sdir / "post.json", sdir / "ktc.json"
     pd = json.loads(pf.read_text()) if pf.exists() else {"layout": {}, "post": {}}
     post = {tuple(k.split("|")): v for k, v in pd["post"].items()}
     rows = table_rows(spec, res, cm, post)
@@ -673,6 +674,23 @@ def datasheet_lines(spec: dict, single_ended: dict | None = None) -> list[str]:
     return L + [""]
 
 
+def save_json(label: str | None, sizes: dict, res: dict | None, cm: dict | None, lay_st: dict | None = None,
+              post: dict | None = None, ktc: list | None = None, seconds: float | None = None) -> None:
+    """build/sampler/study.json (FFT and CM step; with its label), post.json (layout and post-layout) and
+    ktc.json (static kT/C check): each written when its part is given, the others left as they are."""
+    SDIR.mkdir(parents=True, exist_ok=True)
+    if res is not None:
+        (SDIR / "study.json").write_text(json.dumps(
+            {"label": label, "sizes": sizes, "seconds": seconds,
+             "fft": {f"{s}|{c}": {k: v for k, v in r.items() if k != "bins"} for (s, c), r in res.items()},
+             "cm": {f"{s}|{c}": r for (s, c), r in (cm or {}).items()}}, indent=1, default=str))
+    if post is not None:
+        (SDIR / "post.json").write_text(json.dumps(
+            {"layout": lay_st or {}, "post": {f"{s}|{c}": v for (s, c), v in post.items()}}, indent=1, default=str))
+    if ktc is not None:
+        (SDIR / "ktc.json").write_text(json.dumps(ktc, indent=1))
+
+
 def study(spec: dict, corners: list[dict], post_corners: list[dict] | None = None, label: str = "",
           publish: bool = False) -> tuple[list[dict], list[str]]:
     """The flow's entry: FFT (and device rating, clock-phase order) at `corners`, the CM-step Monte Carlo
@@ -695,6 +713,8 @@ def study(spec: dict, corners: list[dict], post_corners: list[dict] | None = Non
         lambda: sim.side_by_side(*[(lambda s=s: ktc_static(spec, sizes, s)) for s in SWITCHES]))
     rows = table_rows(spec, res, cm, post)
     label = label or f"{len(corners)} corners"
+    # the study files the datasheet reads (as `make sampler` writes them), from the results in hand
+    save_json(label, sizes, res, cm, lay_st if post_corners else None, post if post_corners else None, ktc)
     write_report(spec, sizes, res, cm, label)
     write_csv(rows, SDIR / "figures")
     text = report_text(spec, sizes, label, rows, lay_st, post, ktc)
@@ -740,18 +760,13 @@ def main(argv=None) -> int:
         # MC runs at its one corner): 24 transients a deck; --cm-all takes every corner run
         cm = cm_study(spec, sizes, corners if a.cm_all else short_corners(spec), mc, sw)
         label = f"{len(corners)} corners"
-        SDIR.mkdir(parents=True, exist_ok=True)
-        (SDIR / "study.json").write_text(json.dumps(
-            {"label": label, "sizes": sizes, "seconds": time.time() - t0,
-             "fft": {f"{s}|{c}": {k: v for k, v in r.items() if k != "bins"} for (s, c), r in res.items()},
-             "cm": {f"{s}|{c}": r for (s, c), r in cm.items()}}, indent=1, default=str))
+        save_json(label, sizes, res, cm, seconds=time.time() - t0)
     lay_st, post = {}, {}
     pfile = SDIR / "post.json"
     if a.post:
         lay_st = layout_cells(spec, sizes, sw)
         post = post_study(spec, sizes, short_corners(spec), lay_st, sw)
-        pfile.write_text(json.dumps({"layout": lay_st, "post": {f"{s}|{c}": v for (s, c), v in post.items()}},
-                                    indent=1, default=str))
+        save_json(None, sizes, None, None, lay_st, post)
     elif pfile.exists():
         d = json.loads(pfile.read_text())
         lay_st = d["layout"]
@@ -760,7 +775,7 @@ def main(argv=None) -> int:
     kfile = SDIR / "ktc.json"
     if a.ktc:
         ktc = [ktc_static(spec, sizes, s) for s in sw]
-        kfile.write_text(json.dumps(ktc, indent=1))
+        save_json(None, sizes, None, None, ktc=ktc)
     elif kfile.exists():
         ktc = json.loads(kfile.read_text())
     rows = table_rows(spec, res, cm, post)

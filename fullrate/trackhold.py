@@ -658,6 +658,16 @@ def plot_spectrum(res_row: dict, title: str, out: Path) -> Path:
     return out
 
 
+def save_study(res: dict, label: str, path: Path | None = None) -> Path:
+    """build/th/study.json: the switch-only study (what the datasheet's th_* sections read), one entry per
+    switch|corner, plus `_label` naming the run that made it (the flow or this module's command line)."""
+    path = path or THDIR / "study.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    d = {f"{s}|{c}": {k: v for k, v in r.items() if k != "bins"} for (s, c), r in res.items()}
+    path.write_text(json.dumps({"_label": label, **d}, indent=1, default=str))
+    return path
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Track-and-hold study")
     ap.add_argument("--all", action="store_true", help="all 45 corners (default: short form)")
@@ -670,13 +680,13 @@ def main(argv=None) -> int:
     sizes = size_switches(spec)
     if a.report_only:
         d = json.loads((THDIR / "study.json").read_text())
-        res = {tuple(k.split("|")): v for k, v in d.items()}
+        res = {tuple(k.split("|")): v for k, v in d.items() if "|" in k}
         write_reports(spec, sizes, res, a.buffer)
         return 0
     corners = all_corners(spec) if a.all else short_corners(spec)
     res = run_study(spec, sizes, corners, buffer=a.buffer, buffer_path=a.buffer_path)
-    (THDIR / "study.json").write_text(json.dumps(
-        {f"{s}|{c}": {k: v for k, v in r.items() if k != "bins"} for (s, c), r in res.items()}, indent=1, default=str))
+    if not a.buffer:      # study.json is the switch-only study (the datasheet's th_* sections)
+        save_study(res, f"{len(corners)} corners (`python -m fullrate.trackhold`)")
     bad = 0
     for (s, cn), r in sorted(res.items()):
         if r["ok"]:

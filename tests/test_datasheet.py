@@ -81,7 +81,7 @@ def synthetic(tmp_path, spec, c_pm_ss=75.0, b_gbw=105.0):
 def test_planted_failing_row_is_fail(tmp_path, spec):
     text = build(tmp_path, spec, synthetic(tmp_path, spec, c_pm_ss=40.0))
     c = section(text, "opamp_c")
-    assert "**FAIL** opamp_c `pm` at ss_125C_1p62V: 40" in c
+    assert "**FAIL** opamp_c `pm`: 1/3 corners fail; worst 40.0 deg at ss_125C_1p62V against >= 60 deg (brief >= 60)" in c
     assert re.search(r"\| Phase margin[^\n]*\*\*FAIL\*\* 1/3", c)
     # the same set without the plant: no red row in that section (the FAIL is not unconditional)
     clean = build(tmp_path, spec, synthetic(tmp_path, spec, c_pm_ss=75.0))
@@ -94,7 +94,7 @@ def test_csv_pass_flag_cannot_hide_a_miss(tmp_path, spec):
     d = synthetic(tmp_path, spec)
     write_block(d, spec, "opamp_a", {**GOOD, "settle": 35.0}, csv_pass=True)
     a = section(build(tmp_path, spec, d), "opamp_a")
-    assert "**FAIL** opamp_a `settle` at tt_27C_1p80V: 35" in a
+    assert "**FAIL** opamp_a `settle`: 3/3 corners fail; worst 35.0 ns" in a
 
 
 def test_winner_from_the_data(tmp_path, spec):
@@ -177,9 +177,10 @@ def test_monte_carlo_table_and_red_rows(tmp_path, spec):
     write_mc(d, "opamp_b", settle_3s=20.9, offset_hi95=2.01)          # planted: both over their limits
     b = section(build(tmp_path, spec, d), "opamp_b")
     assert "| sf_m40C_1p62V | worst settle | settle | ns | 17.0 | 1 | 19.0 | 3-sigma 20.9 | <= 20 | **FAIL** |" in b
-    assert "**FAIL** opamp_b Monte Carlo `settle` at sf_m40C_1p62V" in b
-    assert "**FAIL** opamp_b Monte Carlo `offset_sigma` at sf_m40C_1p62V: sigma 1.6 mV, upper end of its 95 % interval 2.01" in b
-    assert "opamp_b Monte Carlo `settle` at tt_27C_1p80V" not in b
+    assert "**FAIL** opamp_b Monte Carlo `settle` (3-sigma value): 1/1 corners fail; worst 20.9 ns at sf_m40C_1p62V" in b
+    assert ("**FAIL** opamp_b Monte Carlo `offset_sigma` (upper end of sigma's 95 % interval): 1/1 corners fail; "
+            "worst 2.01 mV at sf_m40C_1p62V against <= 2 mV (brief <= 2)") in b and "sigma there 1.6 mV" in b
+    assert "tt_27C_1p80V" not in "".join(l for l in b.splitlines() if l.startswith("- **FAIL**"))
     write_mc(d, "opamp_b", settle_3s=18.8, offset_hi95=1.95)          # the same without the plant
     clean = section(build(tmp_path, spec, d), "opamp_b")
     assert "Monte Carlo over the table" in clean and "Monte Carlo `" not in clean

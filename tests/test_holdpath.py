@@ -103,14 +103,18 @@ def test_datasheet_section_lists_red_rows(setup, tmp_path):
     text = "\n".join(hp.datasheet_section(s, {}, build=tmp_path))
     red = [l for l in text.splitlines() if l.startswith("- **FAIL**")]
     assert len(red) == 2, red
-    assert any("flip-around hold SNDR at tt_27C_1p80V: 28.4 dB" in l and "still recovering" in l for l in red)
-    assert any("buffered hold path" in l and "tt_27C_1p80V: 38.9" in l and "kickback" in l and "follower alone" not in l for l in red)
+    # one red line per (block, row): failing corners, the worst value and corner, its measured reason
+    assert any("flip-around hold (opamp_b) `sndr`: 1/2 corners fail; worst 28.4 dB at tt_27C_1p80V" in l
+               and "still recovering" in l for l in red)
+    assert any("buffered hold path" in l and "1/2 corners fail; worst 38.9 dB at tt_27C_1p80V" in l and "kickback" in l
+               and "follower alone" not in l for l in red)
     assert "| frontend_flip (flip-around, opamp_b) | 1/2 | 28.4 | tt_27C_1p80V | 54 | 54 |" in text
-    # planted fault: a passing corner made failing must add a red row
+    # planted fault: a passing corner made failing is counted on the same red line
     flip["ff_m40C_1p98V"]["sndr_a"] = 53.9
     (tmp_path / "flip" / "pre_all.json").write_text(json.dumps(flip))
     text = "\n".join(hp.datasheet_section(s, {}, build=tmp_path))
-    assert len([l for l in text.splitlines() if l.startswith("- **FAIL**")]) == 3
+    red = [l for l in text.splitlines() if l.startswith("- **FAIL**")]
+    assert len(red) == 2 and any("flip-around hold (opamp_b) `sndr`: 2/2 corners fail" in l for l in red)
 
 
 def test_variant_scales_only_the_pair_and_tail():
