@@ -157,6 +157,14 @@ def read_th_study(path: Path) -> dict:
     return out
 
 
+def post_worst(post: list[dict], bad: list[dict]) -> tuple | None:
+    """(corners, failing, worst value, its corner) of a post-layout table; a corner with no value is worst."""
+    if not post:
+        return None
+    w = min(post, key=lambda r: (r["value"] is not None, r["value"] if r["value"] is not None else 0))
+    return len(post), len(bad), w["value"], w["corner"]
+
+
 def judged_post(r: dict, t: dict) -> dict:
     """A post-layout table row with the table row's limit, brief and direction, and its margin."""
     ok, m = check.judge(t, r["value"])
@@ -484,6 +492,7 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
         any_rows = True
         s = summary(rs, tt)
         fails += red_line(f"front end ({sw}) `sndr`", rs, "dB", _rel(figdir / f"{cell}-buffered.md"))
+        pb = []
         if post:
             pcol, pres, pb = post_cells(post, tt)
             fails += red_line(f"front end ({sw}) post-layout `sndr`", [judged_post(r, row) for r in post], "dB",
@@ -494,9 +503,7 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
                    f">= {row['limit']} | >= {row['brief']} | {fmt(s['worst']['margin'])} | {pcol} | "
                    f"{'PASS' if s['all_pass'] else '**FAIL** %d/%d' % (len(s['fails']), s['n'])} | {pres} |")
         cmp.setdefault(sw, []).append({"figure": "sndr, front end (opamp_b buffer)", "all_pass": s["all_pass"], "n_fail": len(s["fails"]),
-                                       "n": s["n"], "post": None if not post else
-                                       (len(post), len(pb), min((r["value"] for r in post if r["value"] is not None), default=None),
-                                        min(post, key=lambda r: r["value"] if r["value"] is not None else -1e9)["corner"]),
+                                       "n": s["n"], "post": post_worst(post, pb),
                                        "margin": s["worst"]["margin"], "limit": row["limit"],
                                        "worst": s["worst"]["value"], "corner": s["worst"]["corner"]})
     if any_rows:

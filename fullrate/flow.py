@@ -95,10 +95,15 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     listed = unmet.write(check.SEEN)
     log(f"list of figures not yet met: {unmet.UNMET} ({len(listed)} rows)")
     from . import datasheet
-    log(f"datasheet: {datasheet.write(spec)}")
+    ds = datasheet.write(spec)
+    # every study this run made must have filled its section: a hole is a study not written (named)
+    gaps = datasheet.holes(ds.read_text())
+    log(f"datasheet: {ds}: " + (f"{len(gaps)} empty section(s)" if gaps else "every section filled"))
+    for g in gaps:
+        log(f"datasheet hole: {g}")
     print("\n".join(unmet.lines(listed) + [unmet.release_line(listed)]))
     # non-zero while a row is not met: the study's answer is "not signed off", and scripts must see it
-    return st or (1 if listed else 0)
+    return st or (1 if listed or gaps else 0)
 
 
 def layout_and_post(spec: dict, sizes: dict, paths: dict, topos: list[str]) -> int:

@@ -389,8 +389,10 @@ def datasheet_section(spec: dict, th_cmp: dict | None = None, build: Path | None
         if r is None:
             L.append(f"| {name} | no results | - | - | {lim} | {brief} | - |")
             continue
+        pp = r.get("post")      # (corners, failing, worst, its corner) of the extracted front end, or None
+        pw = "not run" if not pp else f"{_f(pp[2])} at {pp[3]} ({pp[0]} corners, {pp[1]} fail)"
         L.append(f"| {name} | {'all' if r['all_pass'] else 'not all (%d fail)' % r['n_fail']} | {r['worst']:.1f} | "
-                 f"{r['corner']} | {lim} | {brief} | (switch section) |")
+                 f"{r['corner']} | {lim} | {brief} | {pw} |")
     if pre:
         ok = {k: v for k, v in pre.items() if v.get("ok")}
         passing = sorted(k for k, v in ok.items() if v["sndr_a"] >= lim)

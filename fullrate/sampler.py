@@ -627,6 +627,19 @@ def report_text(spec: dict, sizes: dict, label: str, rows: list[dict], lay_st: d
     return "\n".join(L) + "\n"
 
 
+def conditions(spec: dict, mc_n: list[int]) -> str:
+    """The conditions the sampler's decks run at (the values fft_job and cm_job render)."""
+    h, c = spec["hold"], _clock(spec)
+    fin = h["cycles"] / h["npts"] * h["fs"]
+    return (f"**Operating conditions** (as the decks ran): {h['amplitude_vpp']:g} Vpp differential tone "
+            f"({h['amplitude_vpp'] / 2:g} Vpp a side) at {h['cycles']}/{h['npts']} fs = {fin / 1e6:.3f} MHz, "
+            f"{h['fs'] / 1e6:g} MS/s, input and output common mode {spec['design']['vcm']:g} V; clock period "
+            f"{c['period'] * 1e9:g} ns, clk high (track) {c['pw'] * 1e9:.2f} ns plus {c['tr'] * 1e9:g} ns edges; "
+            f"{h['npts']}-point coherent FFT of v(outp) - v(outn) read {T_READ * 1e9:g} ns before each rising clock "
+            f"edge after a {N_LEAD}-period lead-in, kT/C noise on; common-mode rejection: a {CM_STEP:g} V input "
+            f"common-mode step, {'/'.join(map(str, mc_n)) or 'no'} mismatch samples a corner.")
+
+
 def datasheet_lines(spec: dict, single_ended: dict | None = None, sdir: Path | None = None) -> list[str]:
     """The datasheet's sampler section from build/sampler/*.json: rows beside limits and the brief,
     the list of figures not yet met, layout status, and the comparison with the single-ended paths
@@ -646,6 +659,7 @@ def datasheet_lines(spec: dict, single_ended: dict | None = None, sdir: Path | N
     rows = table_rows(spec, res, cm, post)
     L += [f"Pins: `.subckt sampler_diff_bs {' '.join(PINS)}` (clk high = track; outp/outn the sampled nodes; "
           f"vcm the fixed common-mode reference of the bottom-plate switches). Results: {d['label']}.", ""]
+    L += [conditions(spec, sorted({int(v["n"]) for v in d["cm"].values() if v.get("n")})), ""]
     L += summary_lines(spec, rows)
     if pd["layout"]:
         L += ["", "Layout (DRC, LVS, extraction):", ""] + layout_lines(pd["layout"])

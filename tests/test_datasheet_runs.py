@@ -138,6 +138,11 @@ def rendered_decks(spec, tmp_path, sized) -> dict:
     for sw in th.SWITCHES:
         j, _ = th.fft_job(spec, sizes, sw, TT, tag="cond")
         out[sw] = Path(j.deck).read_text()
+    # the differential sampler, with the sizes its recorded study ran at
+    ssz = json.loads((CASE / "sampler" / "study.json").read_text())["sizes"]
+    j, _ = sampler.fft_job(spec, ssz, "bootstrap", TT, tag="cond")
+    k, _ = sampler.cm_job(spec, ssz, "bootstrap", TT, spec["montecarlo"]["short_samples"], tag="cond")
+    out["sampler"] = (Path(j.deck).read_text(), Path(k.deck).read_text())
     return out
 
 
@@ -151,6 +156,12 @@ def deck_conditions(decks: dict) -> dict:
         c[t] = {"vcm": (lo + hi) / 2, "lo": lo, "hi": hi, "cl": float(re.search(r"^cl out 0 (\S+)", step, re.M).group(1)),
                 "vcm_offset": float(re.search(r"^vin inp 0 (\S+)$", off, re.M).group(1)),
                 "mc": int(re.search(r"Monte Carlo, (\d+) samples", off).group(1))}
+    d, cm = decks["sampler"]
+    vo, va, fin = (float(x) for x in re.search(r"^Vsp insp 0 SIN\((\S+) (\S+) (\S+)", d, re.M).groups())
+    p = [float(x) for x in re.search(r"^Vclk clk 0 PULSE\(([^)]*)\)", d, re.M).group(1).split()]
+    t0 = float(re.search(r"^meas tran s0 find \S+ at=(\S+)", d, re.M).group(1))
+    c["sampler"] = {"vcm": vo, "vpp": 4 * va, "fin": fin, "period": p[6], "pw": p[5], "tr": p[3],
+                    "t_read": p[6] - t0 % p[6], "mc": int(re.search(r"RESULT mc_samples (\d+)", cm).group(1))}
     for sw in th.SWITCHES:
         d = decks[sw]
         vo, va, fin = (float(x) for x in re.search(r"^Vsig ins 0 SIN\((\S+) (\S+) (\S+)", d, re.M).groups())
@@ -179,6 +190,15 @@ def stated_conditions(text: str) -> dict:
         ts, = _num(r"each sample read ([\d.]+) ns into its period", s, sw)
         c[sw] = {"vcm": vcm, "vpp": vpp, "fin": fin * 1e6, "period": period * 1e-9, "pw": pw * 1e-9, "tr": tr * 1e-9,
                  "t_sample": ts * 1e-9, "npts": int(npts), "fs": fs * 1e6, "cycles": cyc}
+    s = section(text, "Differential bottom-plate sampler")
+    vpp, = _num(r"([\d.]+) Vpp differential tone", s, "sampler amplitude")
+    fin, = _num(r"fs = ([\d.]+) MHz", s, "sampler tone")
+    vcm, = _num(r"common mode ([\d.]+) V", s, "sampler common mode")
+    period, pw, tr = _num(r"clock period ([\d.]+) ns, clk high \(track\) ([\d.]+) ns plus ([\d.]+) ns edges", s, "sampler clock")
+    tread, = _num(r"read ([\d.]+) ns before each rising clock edge", s, "sampler read time")
+    mc, = _num(r"(\d+) mismatch samples a corner", s, "sampler Monte Carlo samples")
+    c["sampler"] = {"vcm": vcm, "vpp": vpp, "fin": fin * 1e6, "period": period * 1e-9, "pw": pw * 1e-9, "tr": tr * 1e-9,
+                    "t_read": tread * 1e-9, "mc": int(mc)}
     return c
 
 
