@@ -29,8 +29,11 @@ def spec():
 
 
 @pytest.fixture(autouse=True)
-def fast_provenance(monkeypatch):
+def fast_provenance(monkeypatch, tmp_path):
     monkeypatch.setattr(provenance, "block", lambda spec: "> provenance: test")
+    # decks and study files of these tests go to tmp_path, never into a build/ a run left
+    monkeypatch.setattr(th, "THDIR", tmp_path / "th")
+    monkeypatch.setattr(sampler, "SDIR", tmp_path / "sampler")
 
 
 def case_copy(tmp_path) -> Path:
@@ -87,8 +90,7 @@ def test_the_flow_writes_the_switch_only_study(tmp_path, spec, monkeypatch):
     """The real path, at one corner: flow.switch_only (what make check and make run call) writes the
     study the th_* sections read and their per-corner table; without it the section is a hole."""
     study = th.THDIR / "study.json"
-    if study.exists():
-        study.unlink()
+    assert not study.exists()
     assert flow.switch_only(spec, [TT], "test (one corner)", tmp_path / "run") == 0
     d = json.loads(study.read_text())
     assert d["_label"] == "test (one corner)" and {"bootstrap|tt_27C_1p80V", "tgate|tt_27C_1p80V"} <= set(d)
@@ -106,7 +108,6 @@ def test_the_sampler_study_writes_its_files(tmp_path, spec, monkeypatch):
     res = {tuple(k.split("|")): v for k, v in rec["fft"].items()}
     cm = {tuple(k.split("|")): v for k, v in rec["cm"].items()}
     ktc = json.loads((CASE / "sampler" / "ktc.json").read_text())
-    monkeypatch.setattr(sampler, "SDIR", tmp_path / "sampler")
     monkeypatch.setattr(sampler, "run_study", lambda *a, **k: res)
     monkeypatch.setattr(sampler, "cm_study", lambda *a, **k: cm)
     monkeypatch.setattr(sampler, "ktc_static", lambda spec, sizes, s: next(k for k in ktc if k["switch"] == s))
