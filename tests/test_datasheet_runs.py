@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from fullrate import REPORTS, benches, flow, provenance, sampler, trackhold as th
+from fullrate import REPORTS, benches, flip, flow, provenance, sampler, trackhold as th
 from fullrate import datasheet as ds
 from fullrate.spec import corner_key, corner_name, load
 
@@ -34,6 +34,7 @@ def fast_provenance(monkeypatch, tmp_path):
     # decks and study files of these tests go to tmp_path, never into a build/ a run left
     monkeypatch.setattr(th, "THDIR", tmp_path / "th")
     monkeypatch.setattr(sampler, "SDIR", tmp_path / "sampler")
+    monkeypatch.setattr(flip, "FDIR", tmp_path / "flip")
 
 
 def case_copy(tmp_path) -> Path:
@@ -144,6 +145,7 @@ def rendered_decks(spec, tmp_path, sized) -> dict:
     j, _ = sampler.fft_job(spec, ssz, "bootstrap", TT, tag="cond")
     k, _ = sampler.cm_job(spec, ssz, "bootstrap", TT, spec["montecarlo"]["short_samples"], tag="cond")
     out["sampler"] = (Path(j.deck).read_text(), Path(k.deck).read_text())
+    out["flip"] = Path(flip.fft_job(spec, TT, nl, tag="cond", vref=spec["design"]["vcm"]).deck).read_text()
     return out
 
 
@@ -157,6 +159,13 @@ def deck_conditions(decks: dict) -> dict:
         c[t] = {"vcm": (lo + hi) / 2, "lo": lo, "hi": hi, "cl": float(re.search(r"^cl out 0 (\S+)", step, re.M).group(1)),
                 "vcm_offset": float(re.search(r"^vin inp 0 (\S+)$", off, re.M).group(1)),
                 "mc": int(re.search(r"Monte Carlo, (\d+) samples", off).group(1))}
+    d = decks["flip"]
+    vo, va, fin = (float(x) for x in re.search(r"^Vsig ins 0 SIN\((\S+) (\S+) (\S+)", d, re.M).groups())
+    p = [float(x) for x in re.search(r"^Vclk clk 0 PULSE\(([^)]*)\)", d, re.M).group(1).split()]
+    pe = [float(x) for x in re.search(r"^Vclke clke 0 PULSE\(([^)]*)\)", d, re.M).group(1).split()]
+    t0 = float(re.search(r"^meas tran oa_0 find v\(out\) at=(\S+)", d, re.M).group(1))
+    c["flip"] = {"vcm": vo, "vpp": 2 * va, "fin": fin, "period": p[6], "pw": p[5], "adv": p[5] - pe[5],
+                 "t_sample": t0 % p[6], "cl": float(re.search(r"^Cload out 0 (\S+)", d, re.M).group(1))}
     d, cm = decks["sampler"]
     vo, va, fin = (float(x) for x in re.search(r"^Vsp insp 0 SIN\((\S+) (\S+) (\S+)", d, re.M).groups())
     p = [float(x) for x in re.search(r"^Vclk clk 0 PULSE\(([^)]*)\)", d, re.M).group(1).split()]
@@ -191,6 +200,13 @@ def stated_conditions(text: str) -> dict:
         ts, = _num(r"each sample read ([\d.]+) ns into its period", s, sw)
         c[sw] = {"vcm": vcm, "vpp": vpp, "fin": fin * 1e6, "period": period * 1e-9, "pw": pw * 1e-9, "tr": tr * 1e-9,
                  "t_sample": ts * 1e-9, "npts": int(npts), "fs": fs * 1e6, "cycles": cyc}
+    s = section(text, "Hold paths compared")
+    vpp, cyc, npts, fs, vcm, cl = _num(r"flip-around hold\*\* \(as its decks ran\): ([\d.]+) Vpp tone at (\d+)/(\d+) fs, "
+                                      r"([\d.]+) MS/s, common mode ([\d.]+) V, ([\d.]+) pF load", s, "flip tone")
+    period, pw, adv, ts = _num(r"\(period ([\d.]+) ns, clk high ([\d.]+) ns\) with the bottom-plate clock clke falling "
+                               r"([\d.]+) ns before clk; the row's sample \(a\) read at the op-amp output ([\d.]+) ns", s, "flip clock")
+    c["flip"] = {"vcm": vcm, "vpp": vpp, "fin": cyc / npts * fs * 1e6, "period": period * 1e-9, "pw": pw * 1e-9,
+                 "adv": adv * 1e-9, "t_sample": ts * 1e-9, "cl": cl * 1e-12}
     s = section(text, "Differential bottom-plate sampler")
     vpp, = _num(r"([\d.]+) Vpp differential tone", s, "sampler amplitude")
     fin, = _num(r"fs = ([\d.]+) MHz", s, "sampler tone")

@@ -114,7 +114,7 @@ Carlo uses fixed seeds).
 | `make bench` | the study's time beside raw ngspice on the same decks (`reports/benchmark.md`); not a test |
 | `make compare [A=.. B=..]` | run-to-run differences; `A=reports/baseline.csv` compares against the published full run |
 | `make unmet`, `make release` | the list of figures not yet met; tag a release (refused while the list holds a row) |
-| `make datasheet` | `reports/datasheet.md` from the last results |
+| `make datasheet` | `reports/datasheet.md` from the last results (`build/full` after `make run`, else `build/check`): a headline (blocks signed off, the entries of `reports/unmet.yaml`, the hold path that answers the SNDR row or the closest), one red line per (block, row), each block's conditions as its decks ran; `make run` and `make check` write every study it reads, and `make run` exits non-zero on an empty section |
 | `make holdpath`, `make flip`, `make flip-layout`, `make sampler`, `make sampler-post` | the hold-path error budget; the flip-around hold (45 corners; layout and post-layout); the differential sampler (45 corners; layout and post-layout) |
 
 ## Flow
