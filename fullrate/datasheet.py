@@ -736,9 +736,13 @@ def headline(spec: dict, titles: list[str], answer: str, unmet_path: Path, signo
              (", ".join(_link(f"**{b}**", section_for(b, titles)) for b in signed) if signed else "no block") +
              ". A block is signed off after a full run shows every row met at every corner, in the Monte Carlo and "
              "after extraction.")
+    listed = sorted({b for b in signed for e in rows if str(e.get("block", "")).split("-")[0] == b})
+    if listed:    # the two files disagree: say so rather than pick one
+        L.append(f"- **Signed off but listed as not met**: {', '.join(listed)} (reports/unmet.yaml holds rows of "
+                 "them): the sign-off does not stand until they are met.")
     others = []
     for e in rows:
-        base = str(e["block"]).split("-")[0]
+        base = str(e.get("block", "?")).split("-")[0]
         if base not in signed and base not in others:
             others.append(base)
     if others:
@@ -753,13 +757,14 @@ def headline(spec: dict, titles: list[str], answer: str, unmet_path: Path, signo
             op = ">=" if e.get("direction") == "min" else "<="
             brief = "the brief gives no figure" if e.get("brief") is None else f"brief {op} {e['brief']}"
             worst = "not measured" if e.get("worst") is None else f"{e['worst']} {e.get('unit', '')}"
-            L.append(f"  - {_link(str(e['block']), section_for(e['block'], titles))} `{e.get('row', '?')}`: fails "
+            b = str(e.get("block", "?"))
+            L.append(f"  - {_link(b, section_for(b, titles))} `{e.get('row', e.get('item', '?'))}`: fails "
                      f"{e.get('failing', '?')} corners, worst {worst} at {e.get('worst_corner', '?')} (limit {op} "
                      f"{e.get('limit')} {e.get('unit', '')}, {brief})"
                      + (f"; out of reach: {e['out_of_reach']}" if e.get("out_of_reach") else "") + ".")
         if nb:
             L.append("- **Not built**: " + "; ".join(
-                f"{_link(str(e.get('block', '?')), section_for(e.get('block', ''), titles))} `{e.get('row', e.get('item', '?'))}`"
+                f"{_link(str(e.get('block', '?')), section_for(str(e.get('block', '')), titles))} `{e.get('row', e.get('item', '?'))}`"
                 + (f" ({e['name']})" if e.get("name") and e.get("name") != e.get("row") else "") for e in nb) + ".")
         else:
             L.append("- **Not built**: no item of the list is marked not built.")

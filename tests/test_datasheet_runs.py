@@ -299,6 +299,11 @@ def test_headline_counts_the_list(tmp_path, spec):
     links = re.findall(r"\]\(#([^)]+)\)", head)
     assert links and all(a in anchors for a in links), set(links) - anchors
     assert "[opamp_c-mc](#opamp_c-" in head and "[th_bootstrap](#front-end" in head
+    assert "Signed off but listed" not in head
+    # a signed-off block with a row on the list is called out, not shown as plainly signed off
+    both = section(build(tmp_path, spec, case_copy(tmp_path), unmet_path=unmet_file(tmp_path, entries + [
+        {**ENTRY, "block": f"{signed[0]}-post"}])), "Headline")
+    assert f"**Signed off but listed as not met**: {signed[0]}" in both
     # planted: the same item without its status counts as a row, not as not built
     entries[2].pop("status")
     head = section(build(tmp_path, spec, case_copy(tmp_path), unmet_path=unmet_file(tmp_path, entries)), "Headline")
