@@ -268,6 +268,15 @@ def winner(cands: dict[str, list[dict]]) -> tuple[str | None, list[tuple], str]:
 red_line = check.red_line     # one red-row format for every section (hold paths too)
 
 
+def detail_file(figdir: Path, name: str) -> str:
+    """Where a reader finds a table's per-corner detail: the published copy in reports/figures/ when it
+    is the same file (make run publishes build/full/figures there), else the run's own."""
+    src, pub = Path(figdir) / name, REPORTS / "figures" / name
+    if src.exists() and pub.exists() and src.resolve() != pub.resolve() and src.read_bytes() == pub.read_bytes():
+        return _rel(pub)
+    return _rel(src)
+
+
 def ordered(corners) -> list[str]:
     """Corner names in the spec's one order (spec.corner_key: tt 27 C 1.8 V first, then tt ss ff sf fs)."""
     return sorted(set(corners), key=corner_key)
@@ -303,7 +312,7 @@ def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir
         return L
     L += [opamp_conditions(spec, topo, [r["corner"] for r in rows], tt), ""]
     post = read_post(post_dir / f"{block}-post.md")
-    detail = _rel(figdir / f"{block}.md")
+    detail = detail_file(figdir, f"{block}.md")
     L += ["| figure | unit | min | typ | max | worst corner | MC sigma | limit | brief | worst margin | "
           "post-layout min / typ / max | pre result | post result |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     fails, post_fails = [], []
@@ -370,7 +379,7 @@ def mc_table(block: str, csv_path: Path | None, table: dict | None = None) -> tu
     num = lambda v: float(v) if v not in ("", None) else None
     ns = sorted({int(r["n"]) for r in rows if r.get("n") not in ("", None)})
     n_txt = "/".join(str(n) for n in ns) or "no"
-    L = ["", f"Monte Carlo over the table (`{_rel(csv_path.parent / (block + '-mc.md'))}`: {n_txt} samples per corner, kit `_mm` mismatch "
+    L = ["", f"Monte Carlo over the table (`{detail_file(csv_path.parent, block + '-mc.md')}`: {n_txt} samples per corner, kit `_mm` mismatch "
          "at tt and at each row's worst corner; a row passes on its 3-sigma value, the offset row on the upper end of "
          "its sigma's 95 % interval):", "",
          "| corner | why | figure | unit | mean | sigma | worst sample | judged value | limit | result |",
@@ -399,7 +408,7 @@ def mc_table(block: str, csv_path: Path | None, table: dict | None = None) -> tu
         what = ("upper end of sigma's 95 % interval" if off else "3-sigma value")
         note = (lambda w: f"sigma there {fmt(w['sigma'], w['unit'])} {w['unit']}") if off else \
                (lambda w: f"{w['n']}-sample mean {fmt(w['mean'], w['unit'])}, sigma {fmt(w['sigma'], w['unit'])}")
-        bad += red_line(f"{block} Monte Carlo `{fig}` ({what})", rs, rs[0]["unit"], _rel(csv_path.parent / f"{block}-mc.md"), note)
+        bad += red_line(f"{block} Monte Carlo `{fig}` ({what})", rs, rs[0]["unit"], detail_file(csv_path.parent, f"{block}-mc.md"), note)
     return L, bad
 
 
@@ -459,7 +468,7 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
             L += ["", "MC sigma: no mismatch run of the hold path. Post-layout of the switch alone: see the front end "
                   "(the switch is extracted as part of it).", ""]
             L += ["**Red rows**:" if s["fails"] else "**Red rows**: none at any corner run."]
-            L += red_line(f"{cell} (switch only) `sndr`", srows, "dB", _rel(figdir / f"{cell}.md") if figdir else "") + [""]
+            L += red_line(f"{cell} (switch only) `sndr`", srows, "dB", detail_file(figdir, f"{cell}.md") if figdir else "") + [""]
             cmp.setdefault(sw, []).append({"figure": "sndr, switch only", "all_pass": s["all_pass"], "n_fail": len(s["fails"]), "n": s["n"],
                                            "margin": s["worst"]["margin"], "limit": row["limit"],
                                            "worst": s["worst"]["value"], "corner": s["worst"]["corner"]})
@@ -491,7 +500,7 @@ def th_sections(spec: dict, figdir: Path | None, tt: str, post_dir: Path, th_stu
             continue
         any_rows = True
         s = summary(rs, tt)
-        fails += red_line(f"front end ({sw}) `sndr`", rs, "dB", _rel(figdir / f"{cell}-buffered.md"))
+        fails += red_line(f"front end ({sw}) `sndr`", rs, "dB", detail_file(figdir, f"{cell}-buffered.md"))
         pb = []
         if post:
             pcol, pres, pb = post_cells(post, tt)
@@ -632,6 +641,21 @@ def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict, flip_dir: 
                   + "".join(f"; then th_{s} ({said(s)})" for s in sws if f"th_{s}" != w) + ".", ""]
     L += hold_answer_lines(spec, th_cmp, flip_dir)
     return L
+
+
+def flip_conditions(spec: dict) -> str:
+    """The flip-around hold's conditions as flip.fft_job renders them (th_bootstrap's tone and clock)."""
+    from . import flip, trackhold as th
+    h = spec["hold"]
+    T, clk, _clkb, toff = th._timing(spec, spec["supply"]["vdd"], complement=False)
+    return (f"**Conditions of the flip-around hold** (as its decks ran): {h['amplitude_vpp']:g} Vpp tone at "
+            f"{h['cycles']}/{h['npts']} fs, {h['fs'] / 1e6:g} MS/s, common mode {spec['design']['vcm']:g} V, "
+            f"{spec['load']['cl'] * 1e12:g} pF load on the op-amp output; the clocks of th_bootstrap (period "
+            f"{T * 1e9:g} ns, clk high {clk['pw'] * 1e9:.2f} ns) with the bottom-plate clock clke falling "
+            f"{flip.ADV * 1e9:g} ns before clk; the row's sample (a) read at the op-amp output {toff * 1e9:.2f} ns into "
+            f"each period after a {th.N_LEAD}-period lead-in, reads b and c "
+            + " and ".join(f"{dt * 1e9:g}" for _lab, dt in flip.READS[1:]) + " ns earlier (diagnostic). The buffered "
+            "paths' conditions are in the front-end section.")
 
 
 def flip_results(flip_dir: Path) -> tuple[dict | None, dict | None]:
@@ -1053,7 +1077,8 @@ def build(spec: dict, figdir: Path | None | str = "auto", out: Path | None = Non
     th_text, th_cmp = th_sections(spec, figdir, tt, post_dir, th_study)
     L += comparison_section(spec, figdir, th_cmp, flip_dir)
     from . import holdpath   # the flip-around column, the hold-path error budget and its red rows
-    L += holdpath.datasheet_section(spec, th_cmp, flip_dir.parent)
+    hp = holdpath.datasheet_section(spec, th_cmp, flip_dir.parent)
+    L += hp[:2] + [flip_conditions(spec), ""] + hp[2:]
     for b in OPAMPS:
         L += opamp_section(spec, b, figdir, tt, post_dir, made)
     L += th_text

@@ -358,21 +358,6 @@ def _load_json(p: Path):
     return json.loads(p.read_text()) if p.exists() else None
 
 
-def flip_conditions(spec: dict) -> str:
-    """The flip-around hold's conditions as flip.fft_job renders them (th_bootstrap's tone and clock)."""
-    from . import flip
-    h = spec["hold"]
-    T, clk, _clkb, toff = th._timing(spec, spec["supply"]["vdd"], complement=False)
-    return (f"**Conditions of the flip-around hold** (as its decks ran): {h['amplitude_vpp']:g} Vpp tone at "
-            f"{h['cycles']}/{h['npts']} fs, {h['fs'] / 1e6:g} MS/s, common mode {spec['design']['vcm']:g} V, "
-            f"{spec['load']['cl'] * 1e12:g} pF load on the op-amp output; the clocks of th_bootstrap (period "
-            f"{T * 1e9:g} ns, clk high {clk['pw'] * 1e9:.2f} ns) with the bottom-plate clock clke falling "
-            f"{flip.ADV * 1e9:g} ns before clk; the row's sample (a) read at the op-amp output {toff * 1e9:.2f} ns into "
-            f"each period after a {th.N_LEAD}-period lead-in, reads b and c "
-            + " and ".join(f"{dt * 1e9:g}" for _lab, dt in flip.READS[1:]) + " ns earlier (diagnostic). The buffered "
-            "paths' conditions are in the front-end section.")
-
-
 def _judged(corner: str, v: dict, row: dict) -> dict:
     x = v.get("sndr_a") if v.get("ok") else None
     return {"corner": corner, "value": x, "pass": x is not None and x >= row["limit"], "limit": row["limit"],
@@ -398,7 +383,6 @@ def datasheet_section(spec: dict, th_cmp: dict | None = None, build: Path | None
     red = []
     cols = [("th_bootstrap + opamp_b buffer", "bootstrap"), ("th_tgate + opamp_b buffer", "tgate")]
     L += [f"{row['name']}: worst over the corners run, limit >= {lim} dB, brief >= {brief} dB.", "",
-          flip_conditions(spec), "",
           "| hold path | corners meeting the limit | worst dB | at | limit dB | brief dB | post-layout worst dB |", "|---|---|---|---|---|---|---|"]
     for name, sw in cols:
         r = next((x for x in (th_cmp or {}).get(sw, []) if x["figure"].startswith("sndr, front end")), None)

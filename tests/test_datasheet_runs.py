@@ -326,7 +326,7 @@ def test_red_rows_one_line_per_block_and_row(tmp_path, spec):
     for sw in th.SWITCHES:
         line = next(x for x in red if f"front end ({sw}) `sndr`" in x)
         assert re.search(r": 3/3 corners fail; worst [\d.]+ dB at [a-z]{2}_\w+ against >= 54 dB \(brief >= 54\)", line)
-        assert f"per corner: `tests/cases/datasheet_short/check/figures/th_{sw}-buffered.md`" in line or "per corner:" in line
+        assert re.search(rf"per corner: `\S*/check/figures/th_{sw}-buffered.md`$", line), line
     # every red line in the datasheet is of one (block, row): no two lines name the same one
     keys = [re.match(r"- \*\*FAIL\*\* (.*?): \d+/\d+ corners", x) for x in text.splitlines() if x.startswith("- **FAIL**")]
     keys = [k.group(1) for k in keys if k]
@@ -374,3 +374,17 @@ def test_the_hold_path_that_answers_the_row_is_named(tmp_path, spec):
     (fl / "post.json").write_text(json.dumps({"layout_ok": True, "post": {"tt_27C_1p80V": {"ok": True, "sndr_a": 50.0}}}))
     t = section(build(tmp_path, spec, case_copy(tmp_path), flip_dir=fl), "Comparison")
     assert "answered by" not in t and "after extraction worst 50.0 dB at tt_27C_1p80V, 1/1 fail" in t
+
+
+def test_detail_points_to_the_published_copy(tmp_path, monkeypatch):
+    """A red line's per-corner file: reports/figures/ when make run published the same file there."""
+    run, rep = tmp_path / "full" / "figures", tmp_path / "reports" / "figures"
+    run.mkdir(parents=True)
+    rep.mkdir(parents=True)
+    monkeypatch.setattr(ds, "REPORTS", tmp_path / "reports")
+    (run / "x.md").write_text("a\n")
+    assert ds.detail_file(run, "x.md").endswith("full/figures/x.md")       # not published
+    (rep / "x.md").write_text("a\n")
+    assert ds.detail_file(run, "x.md").endswith("reports/figures/x.md")
+    (rep / "x.md").write_text("another run\n")                               # planted: a stale copy
+    assert ds.detail_file(run, "x.md").endswith("full/figures/x.md")
