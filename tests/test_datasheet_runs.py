@@ -388,3 +388,24 @@ def test_detail_points_to_the_published_copy(tmp_path, monkeypatch):
     assert ds.detail_file(run, "x.md").endswith("reports/figures/x.md")
     (rep / "x.md").write_text("another run\n")                               # planted: a stale copy
     assert ds.detail_file(run, "x.md").endswith("full/figures/x.md")
+
+
+def test_monte_carlo_sample_count_is_the_decks(tmp_path, spec):
+    """The Monte Carlo over the table: the sample count the datasheet states (from the published full-run
+    table, reports/figures/opamp_b-mc.csv) is the count the montecarlo decks render for the spec, chunk
+    by chunk, and those decks run at the bench common mode the section states."""
+    from fullrate import montecarlo
+    case = case_copy(tmp_path)
+    shutil.copy(REPORTS / "figures" / "opamp_b-mc.csv", case / "check" / "figures" / "opamp_b-mc.csv")
+    s = section(build(tmp_path, spec, case), "opamp_b")
+    n, = _num(r"Monte Carlo over the table \(`[^`]*`: (\d+) samples per corner", s, "MC samples")
+    vcm, = _num(r"bench common mode ([\d.]+) V", s, "opamp_b common mode")
+    nl = tmp_path / "nl.spice"
+    nl.write_text(".subckt x a b\n.ends\n")
+    jobs = montecarlo.build_jobs(spec, "b", nl, [(TT, "mm")], spec["montecarlo"]["samples"], tmp_path / "mc")
+    steps = [Path(j.deck).read_text() for j in jobs if Path(j.deck).name.startswith("mc_step")]
+    spans = [tuple(map(int, re.search(r"samples (\d+)\.\.(\d+)", t).groups())) for t in steps]
+    assert sum(b - a + 1 for a, b in spans) == int(n)
+    for t in steps:
+        pwl = re.search(r"^vin inp 0 pwl\(([^)]*)\)", t, re.M).group(1).split()
+        assert abs((float(pwl[1]) + float(pwl[5])) / 2 - vcm) < 0.005
