@@ -141,9 +141,9 @@ def switch_only(spec: dict, corners: list[dict], label: str, outdir: Path) -> in
                for sw in th.SWITCHES for c in corners}
     th.save_study(res, label)
     th.write_reports(spec, sizes, res, None, outdir / "figures")
-    bad = sorted(f"th_{s}_{cn}" for (s, cn), r in res.items() if not r.get("ok"))
-    for b in bad:
-        log(f"switch-only hold path: deck {b} FAILED ({res[tuple(b[3:].split('_', 1))]['error']})")
+    bad = [(k, r) for k, r in sorted(res.items()) if not r.get("ok")]
+    for (s, cn), r in bad:
+        log(f"switch-only hold path: deck th_{s}_{cn} FAILED ({r.get('error', '')})")
     return 1 if bad else 0
 
 
