@@ -409,3 +409,26 @@ def test_monte_carlo_sample_count_is_the_decks(tmp_path, spec):
     for t in steps:
         pwl = re.search(r"^vin inp 0 pwl\(([^)]*)\)", t, re.M).group(1).split()
         assert abs((float(pwl[1]) + float(pwl[5])) / 2 - vcm) < 0.005
+
+
+def test_a_failed_switch_only_deck_is_named(tmp_path, spec, monkeypatch, capsys):
+    """A switch-only deck that fails (or its .noise sizing deck) fails the step, is named in the log and
+    stays in the study as failed; the datasheet's section counts it as a failing corner, not a pass."""
+    monkeypatch.setattr(th, "size_switches", lambda spec: {})
+    monkeypatch.setattr(th, "write_reports", lambda *a, **k: [])
+    ok = {"corner": TT, "ok": True, "sndr": 70.0, "sfdr": 72.0, "thd": -71.0, "enob": 11.3}
+    monkeypatch.setattr(th, "run_study", lambda spec, sizes, corners: {
+        ("bootstrap", "tt_27C_1p80V"): ok,
+        ("tgate", "tt_27C_1p80V"): {"corner": TT, "ok": False, "error": "timestep too small"}})
+    assert flow.switch_only(spec, [TT], "t", tmp_path) == 1
+    assert "deck th_tgate_tt_27C_1p80V FAILED (timestep too small)" in capsys.readouterr().err
+    text = build(tmp_path, spec, case_copy(tmp_path), th_study=th.THDIR / "study.json")
+    assert "th_tgate (switch only) `sndr`: 1/1 corners fail; worst no value" in section(text, "th_tgate")
+    assert "Red rows**: none" in section(text, "th_bootstrap")
+
+    def noise_failed(spec, sizes, corners):
+        raise RuntimeError("ktc_bootstrap_tt_27C_1p80V: no convergence")
+    monkeypatch.setattr(th, "run_study", noise_failed)
+    assert flow.switch_only(spec, [TT], "t", tmp_path) == 1
+    d = json.loads((th.THDIR / "study.json").read_text())
+    assert not d["bootstrap|tt_27C_1p80V"]["ok"] and "ktc_bootstrap" in d["tgate|tt_27C_1p80V"]["error"]
