@@ -1097,7 +1097,7 @@ def build(spec: dict, figdir: Path | None | str = "auto", out: Path | None = Non
 SECTIONS = ["Headline", "Comparison", "Hold paths compared", "opamp_a", "opamp_b", "opamp_c", "th_bootstrap",
             "th_tgate", "Front end", "Differential bottom-plate sampler", "The hand analysis"]
 HOLES = ("**No results", "**No op-amp results", "**No hold-path results", "**No front-end results",
-         "**No sizing record", "no results", "NOT MEASURED")
+         "**No sizing record", "**Seed replay not available", "no results", "NOT MEASURED")
 
 
 def holes(text: str) -> list[str]:
