@@ -66,7 +66,7 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     # the op-amps (layouts first, so the 45-corner table's area rows are the layouts' bounding boxes;
     # then the 45 corners and Monte Carlo beside the post-layout table), the front ends and the
     # hold path, and the differential sampler
-    from . import check, holdpath, postlayout, sim, unmet
+    from . import check, postlayout, sim, unmet
     from .spec import all_corners, short_corners
     check.REGENERATE = True      # this run rewrites the list of figures not yet met
     topos = list(topologies or "abc")
@@ -79,12 +79,7 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
         return a or b
 
     def hold_path() -> int:
-        # the front ends (switch + central op-amp) laid out, extracted, hold-path FFT at the short corners;
-        # the hold-path error budget (diagnostic, no rows); the flip-around hold with the central op-amp
-        a, _b, c, d = sim.side_by_side(lambda: postlayout.hold_post(spec)["exit"], lambda: holdpath.main(args),
-                                       lambda: flip_check(spec, args),
-                                       lambda: switch_only(spec, all_corners(spec), "45 corners (`make run`)", BUILD / "full"))
-        return a or c or d
+        return full_hold_path(spec, args)
 
     def sampler() -> int:
         return sampler_check(spec, all_corners(spec), short_corners(spec), "sampler (45 corners, post-layout at 3)",
@@ -104,6 +99,18 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     print("\n".join(unmet.lines(listed) + [unmet.release_line(listed)]))
     # non-zero while a row is not met: the study's answer is "not signed off", and scripts must see it
     return st or (1 if listed or gaps else 0)
+
+
+def full_hold_path(spec: dict, args: list[str]) -> int:
+    """make run's hold-path stage: the front ends (switch + central op-amp) laid out, extracted, hold-path
+    FFT at the short corners; the hold-path error budget (diagnostic, no rows); the flip-around hold with
+    the central op-amp; the switch-only study at every corner (the datasheet's th_* sections)."""
+    from . import holdpath, postlayout, sim
+    from .spec import all_corners
+    a, _b, c, d = sim.side_by_side(lambda: postlayout.hold_post(spec)["exit"], lambda: holdpath.main(args),
+                                   lambda: flip_check(spec, args),
+                                   lambda: switch_only(spec, all_corners(spec), "45 corners (`make run`)", BUILD / "full"))
+    return a or c or d
 
 
 def layout_and_post(spec: dict, sizes: dict, paths: dict, topos: list[str]) -> int:

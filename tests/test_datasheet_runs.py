@@ -15,7 +15,7 @@ import yaml
 
 from fullrate import REPORTS, benches, flip, flow, provenance, sampler, trackhold as th
 from fullrate import datasheet as ds
-from fullrate.spec import corner_key, corner_name, load
+from fullrate.spec import corner_key, corner_name, load, short_corners
 
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet_short"
 TT = {"process": "tt", "temp": 27.0, "vdd": 1.8}
@@ -432,3 +432,31 @@ def test_a_failed_switch_only_deck_is_named(tmp_path, spec, monkeypatch, capsys)
     assert flow.switch_only(spec, [TT], "t", tmp_path) == 1
     d = json.loads((th.THDIR / "study.json").read_text())
     assert not d["bootstrap|tt_27C_1p80V"]["ok"] and "ktc_bootstrap" in d["tgate|tt_27C_1p80V"]["error"]
+
+
+def test_make_check_writes_the_switch_only_study(spec, monkeypatch, tmp_path):
+    """`make check` (flow.short_check) runs the switch-only study at the short corners beside its other
+    stages, into its own run folder (the stages themselves replaced here: no simulation)."""
+    from fullrate import check
+    seen = []
+    monkeypatch.setattr(check, "run", lambda *a, **k: 0)
+    monkeypatch.setattr(check, "save_record", lambda *a, **k: None)
+    monkeypatch.setattr(flow, "sampler_check", lambda *a, **k: 0)
+    monkeypatch.setattr(flow, "layout_areas", lambda paths: {})
+    monkeypatch.setattr(flow, "switch_only", lambda spec, corners, label, outdir: seen.append((corners, outdir)) or 0)
+    assert flow.short_check(spec, {}, {}) == 0
+    assert seen == [(short_corners(spec), flow.BUILD / "check")]
+
+
+def test_make_run_writes_the_switch_only_study(spec, monkeypatch):
+    """`make run`'s hold-path stage (flow.full_hold_path) runs the switch-only study at all 45 corners
+    into build/full beside the front ends, the budget and the flip-around hold (replaced here)."""
+    from fullrate import holdpath, postlayout
+    from fullrate.spec import all_corners
+    seen = []
+    monkeypatch.setattr(postlayout, "hold_post", lambda spec: {"exit": 0})
+    monkeypatch.setattr(holdpath, "main", lambda args: 0)
+    monkeypatch.setattr(flow, "flip_check", lambda spec, args: 0)
+    monkeypatch.setattr(flow, "switch_only", lambda spec, corners, label, outdir: seen.append((corners, outdir)) or 0)
+    assert flow.full_hold_path(spec, []) == 0
+    assert seen == [(all_corners(spec), flow.BUILD / "full")]
