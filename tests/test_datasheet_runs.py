@@ -109,6 +109,7 @@ def test_the_sampler_study_writes_its_files(tmp_path, spec, monkeypatch):
     res = {tuple(k.split("|")): v for k, v in rec["fft"].items()}
     cm = {tuple(k.split("|")): v for k, v in rec["cm"].items()}
     ktc = json.loads((CASE / "sampler" / "ktc.json").read_text())
+    monkeypatch.setattr(sampler, "size_sampler", lambda spec: rec["sizes"])
     monkeypatch.setattr(sampler, "run_study", lambda *a, **k: res)
     monkeypatch.setattr(sampler, "cm_study", lambda *a, **k: cm)
     monkeypatch.setattr(sampler, "ktc_static", lambda spec, sizes, s: next(k for k in ktc if k["switch"] == s))
@@ -117,6 +118,15 @@ def test_the_sampler_study_writes_its_files(tmp_path, spec, monkeypatch):
     assert d["label"] == "test label" and d["fft"].keys() == rec["fft"].keys()
     assert json.loads((tmp_path / "sampler" / "ktc.json").read_text()) == ktc
     assert not (tmp_path / "sampler" / "post.json").exists()      # no post-layout in this call
+    # make run's call (post-layout at the short corners): the layout status and post-layout FFT too
+    post = {("bootstrap", "tt_27C_1p80V"): {"sndr": 70.1, "pre": 71.7, "ok": True, "error": "", "seconds": 9}}
+    monkeypatch.setattr(sampler, "layout_cells", lambda spec, sizes: {"bootstrap": {"ok": True, "cell": "sampler_diff_bs"}})
+    monkeypatch.setattr(sampler, "post_study", lambda spec, sizes, corners, lay: post)
+    monkeypatch.setattr(sampler, "report_text", lambda *a, **k: "report\n")
+    sampler.study(spec, [TT], [TT], "run label")
+    pj = json.loads((tmp_path / "sampler" / "post.json").read_text())
+    assert pj["layout"]["bootstrap"]["ok"] and pj["post"]["bootstrap|tt_27C_1p80V"]["sndr"] == 70.1
+    assert json.loads((tmp_path / "sampler" / "study.json").read_text())["label"] == "run label"
 
 
 # ---------------------------------------------------------------------------------- 2. conditions
