@@ -682,7 +682,7 @@ def hold_paths(spec: dict, th_cmp: dict, flip_dir: Path) -> list[dict]:
         if post and post.get("post"):
             pv = [(k2, v2.get("sndr_a") if v2.get("ok") else None) for k2, v2 in post["post"].items()]
             k2, v2 = min(pv, key=lambda kv: (kv[1] is not None, kv[1] if kv[1] is not None else 0))
-            pp = (len(pv), sum(x is None or x < lim for _, x in pv) + (0 if post.get("layout_ok") else 1), v2, k2)
+            pp = (len(pv), sum(x is None or x < lim for _, x in pv), v2, k2, bool(post.get("layout_ok")))
         op = next(iter(pre.values())).get("opamp") or "op-amp not recorded"
         out.append({"name": f"frontend_flip (flip-around, {op})", "n": len(vals),
                     "n_fail": sum(x is None or x < lim for _, x in vals), "worst": v, "corner": k, "post": pp})
@@ -696,9 +696,12 @@ def hold_answer(spec: dict, th_cmp: dict, flip_dir: Path) -> str:
     paths = hold_paths(spec, th_cmp, flip_dir)
     if not paths:
         return f"no hold path has results for the SNDR row (>= {t['limit']:g} dB)"
-    ok = [p for p in paths if p["n_fail"] == 0 and (p["post"] is None or p["post"][1] == 0)]
+    # post: (corners, failing, worst, its corner[, layout clean]) of the extracted path, or None
+    clean = lambda p: p["post"] is None or (p["post"][1] == 0 and (len(p["post"]) < 5 or p["post"][4]))
+    ok = [p for p in paths if p["n_fail"] == 0 and clean(p)]
     post_txt = lambda p: ("" if p["post"] is None else
-                          f"; after extraction worst {fmt(p['post'][2])} dB at {p['post'][3]}, {p['post'][1]}/{p['post'][0]} fail")
+                          f"; after extraction worst {fmt(p['post'][2])} dB at {p['post'][3]}, {p['post'][1]}/{p['post'][0]} fail"
+                          + ("" if len(p["post"]) < 5 or p["post"][4] else ", layout NOT CLEAN (DRC/LVS)"))
     if ok:
         return (f"answered by {', '.join(p['name'] for p in ok)} (>= {t['limit']:g} dB at all "
                 f"{ok[0]['n']} corners run{post_txt(ok[0])})")

@@ -384,6 +384,13 @@ def test_the_hold_path_that_answers_the_row_is_named(tmp_path, spec):
     (fl / "post.json").write_text(json.dumps({"layout_ok": True, "post": {"tt_27C_1p80V": {"ok": True, "sndr_a": 50.0}}}))
     t = section(build(tmp_path, spec, case_copy(tmp_path), flip_dir=fl), "Comparison")
     assert "answered by" not in t and "after extraction worst 50.0 dB at tt_27C_1p80V, 1/1 fail" in t
+    # planted: extracted figures that pass on a layout that is not clean answer nothing either
+    (fl / "post.json").write_text(json.dumps({"layout_ok": False, "post": {"tt_27C_1p80V": {"ok": True, "sndr_a": 56.0}}}))
+    t = section(build(tmp_path, spec, case_copy(tmp_path), flip_dir=fl), "Comparison")
+    assert "answered by" not in t and "0/1 fail, layout NOT CLEAN (DRC/LVS)" in t
+    (fl / "post.json").write_text(json.dumps({"layout_ok": True, "post": {"tt_27C_1p80V": {"ok": True, "sndr_a": 56.0}}}))
+    t = section(build(tmp_path, spec, case_copy(tmp_path), flip_dir=fl), "Comparison")
+    assert "answered by frontend_flip (flip-around, opamp_b) (>= 54 dB at all 3 corners run; after extraction worst 56.0" in t
 
 
 def test_detail_points_to_the_published_copy(tmp_path, monkeypatch):
