@@ -594,6 +594,17 @@ def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict, flip_dir: 
                              f"{'' if s['all_pass'] else ' **FAIL**'}")
             L.append(f"| {t['name']} | {t['unit']} | {_op(t['direction'])} {t['limit']} | {_op(t['direction'])} "
                      f"{t['brief']} | " + " | ".join(cells) + " |")
+        none = []      # rows no op-amp meets at every corner: said, with the closest
+        for fig in OPAMP_ROWS:
+            ss = [(b, per[(b, fig)]) for b in bl if (b, fig) in per]
+            if ss and not any(x["all_pass"] for _, x in ss):
+                t = spec["table"][fig]
+                b, x = max(ss, key=lambda bx: norm_margin(bx[1]["worst"]["margin"], t["limit"]))
+                none.append(f"- `{fig}`: none meets {_op(t['direction'])} {t['limit']} {t['unit']} at every corner; "
+                            f"closest: {b}, worst {fmt(x['worst']['value'], t['unit'])} {t['unit']} at "
+                            f"{x['worst']['corner']} ({len(x['fails'])}/{x['n']} corners fail)")
+        if none:
+            L += ["", "Rows no op-amp meets:"] + none
         w, rank, why = winner(cands)
         L += ["", "| op-amp | rows met at every corner | tightest row | its margin / limit |", "|---|---|---|---|"]
         L += [f"| {n} | {s[0]}/{s[2]} | {s[3]} | {100 * s[1]:+.1f} % |" for n, s in rank]

@@ -190,3 +190,17 @@ def test_monte_carlo_table_and_red_rows(tmp_path, spec):
 def test_monte_carlo_missing_is_stated(tmp_path, spec):
     a = section(build(tmp_path, spec, synthetic(tmp_path, spec)), "opamp_a")
     assert "Monte Carlo over the table: not run in this build" in a
+
+
+def test_a_row_no_op_amp_meets_is_said(tmp_path, spec):
+    """When every op-amp misses a row, the comparison says none meets it and names the closest."""
+    d = synthetic(tmp_path, spec)
+    for b, pm in (("opamp_a", 50.0), ("opamp_b", 55.0), ("opamp_c", 52.0)):
+        write_block(d, spec, b, {**GOOD, "pm": pm})
+    cmp_ = section(build(tmp_path, spec, d), "Comparison")
+    assert "- `pm`: none meets >= 60 deg at every corner; closest: opamp_b, worst 55.0 deg at" in cmp_
+    assert "**No op-amp meets every row at every corner run**; closest: opamp_b" in cmp_
+    assert "Op-amp winner" not in cmp_
+    write_block(d, spec, "opamp_b", {**GOOD, "pm": 61.0})          # one meets it: no such line, a winner
+    cmp_ = section(build(tmp_path, spec, d), "Comparison")
+    assert "none meets" not in cmp_ and "**Op-amp winner: opamp_b**" in cmp_
