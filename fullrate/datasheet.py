@@ -2,8 +2,11 @@
 
 Sources, in this order: build/full/figures (make run) when present, else build/check/figures (make
 check); the datasheet says which. Post-layout columns come from reports/figures/<block>-post.md where
-those exist; the switch-only hold-path study from build/th/study.json. Nothing here re-measures a table
-figure: the only simulations are the tt plot decks (benches/plot_*.spice.j2, via sim.run_all) whose
+those exist; the switch-only hold-path study from build/th/study.json, the sampler from build/sampler/,
+the flip-around hold and the error budget from build/flip/ and build/holdpath/ (make run and make check
+write the studies they run). A headline on top gives the blocks signed off (reports/signoff.yaml) and
+the entries of reports/unmet.yaml; each (block, row) that fails is one red line; each block states the
+conditions its decks were rendered with. Nothing here re-measures a table figure: the only simulations are the tt plot decks (benches/plot_*.spice.j2, via sim.run_all) whose
 waveforms go to build/datasheet/ and become small PNGs in reports/datasheet/. A block with no results
 gets a sentence saying so, never an empty table.
 
