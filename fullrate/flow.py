@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import BUILD, CENTRAL, REPORTS, devices, netlist, opcheck, provenance, sizing
+from .spec import corner_name
 
 
 def log(msg: str) -> None:
@@ -66,7 +67,7 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     # then the 45 corners and Monte Carlo beside the post-layout table), the front ends and the
     # hold path, and the differential sampler
     from . import check, holdpath, postlayout, sim, unmet
-    from .spec import all_corners, post_corners
+    from .spec import all_corners, post_corners, short_corners
     check.REGENERATE = True      # this run rewrites the list of figures not yet met
     topos = list(topologies or "abc")
     args = [spec["_path"]] if spec.get("_path") else []
@@ -78,11 +79,7 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
         return a or b
 
     def hold_path() -> int:
-        # the front ends (switch + central op-amp) laid out, extracted, hold-path FFT at the short corners;
-        # the hold-path error budget (diagnostic, no rows); the flip-around hold with the central op-amp
-        a, _b, c = sim.side_by_side(lambda: postlayout.hold_post(spec)["exit"], lambda: holdpath.main(args),
-                                    lambda: flip_check(spec, args))
-        return a or c
+        return full_hold_path(spec, args)
 
     def sampler() -> int:
         return sampler_check(spec, all_corners(spec), post_corners(spec), "sampler (45 corners, post-layout at 3)",
@@ -93,10 +90,27 @@ def run_step(step: str, spec: dict, topologies: str | None = None, nominal: bool
     listed = write_unmet(spec, check.SEEN)
     log(f"list of figures not yet met: {unmet.UNMET} ({len(listed)} rows)")
     from . import datasheet
-    log(f"datasheet: {datasheet.write(spec)}")
+    ds = datasheet.write(spec)
+    # every study this run made must have filled its section: a hole is a study not written (named)
+    gaps = datasheet.holes(ds.read_text())
+    log(f"datasheet: {ds}: " + (f"{len(gaps)} empty section(s)" if gaps else "every section filled"))
+    for g in gaps:
+        log(f"datasheet hole: {g}")
     print("\n".join(unmet.lines(listed) + [unmet.release_line(listed)]))
     # non-zero while a row is not met: the study's answer is "not signed off", and scripts must see it
-    return st or (1 if listed else 0)
+    return st or (1 if listed or gaps else 0)
+
+
+def full_hold_path(spec: dict, args: list[str]) -> int:
+    """make run's hold-path stage: the front ends (switch + central op-amp) laid out, extracted, hold-path
+    FFT at the short corners; the hold-path error budget (diagnostic, no rows); the flip-around hold with
+    the central op-amp; the switch-only study at every corner (the datasheet's th_* sections)."""
+    from . import holdpath, postlayout, sim
+    from .spec import all_corners
+    a, _b, c, d = sim.side_by_side(lambda: postlayout.hold_post(spec)["exit"], lambda: holdpath.main(args),
+                                   lambda: flip_check(spec, args),
+                                   lambda: switch_only(spec, all_corners(spec), "45 corners (`make run`)", BUILD / "full"))
+    return a or c or d
 
 
 def write_unmet(spec: dict, rows: list[dict]) -> list[dict]:
@@ -120,9 +134,31 @@ def short_check(spec: dict, sizes: dict, paths: dict) -> int:
     st = max(sim.side_by_side(
         lambda: check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["samples"], out,
                           "short form", CENTRAL, layout_areas=layout_areas(paths)),
-        lambda: sampler_check(spec, short_corners(spec), None, "sampler (short form)")))
+        lambda: sampler_check(spec, short_corners(spec), None, "sampler (short form)"),
+        lambda: switch_only(spec, short_corners(spec), "short form (`make check`)", out)))
     check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
     return st
+
+
+def switch_only(spec: dict, corners: list[dict], label: str, outdir: Path) -> int:
+    """The switch-only hold path (each switch and the 1 pF capacitor, no buffer; kT/C noise on) at
+    `corners`: build/th/study.json for the datasheet's th_* sections and the per-corner tables
+    outdir/figures/th_<switch>.md. No table row is judged on it (the table's SNDR row is the buffered
+    path's); a deck that fails is named and fails the step."""
+    from . import trackhold as th
+    log(f"switch-only hold path ({label}): both switches, {len(corners)} corners")
+    sizes = th.size_switches(spec)
+    try:
+        res = th.run_study(spec, sizes, corners)
+    except RuntimeError as e:      # a .noise sizing deck failed: every corner is a failed deck
+        res = {(sw, corner_name(c)): {"corner": c, "ok": False, "error": str(e)[:160]}
+               for sw in th.SWITCHES for c in corners}
+    th.save_study(res, label)
+    th.write_reports(spec, sizes, res, None, outdir / "figures")
+    bad = [(k, r) for k, r in sorted(res.items()) if not r.get("ok")]
+    for (s, cn), r in bad:
+        log(f"switch-only hold path: deck th_{s}_{cn} FAILED ({r.get('error', '')})")
+    return 1 if bad else 0
 
 
 def flip_check(spec: dict, args: list[str]) -> int:
