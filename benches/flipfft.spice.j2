@@ -14,14 +14,17 @@ Vclkb clkb 0 PULSE({{ clkb.v0|n }} {{ clkb.v1|n }} {{ clkb.td|n(6) }} {{ clk.tr|
 * input: {{ vpp|n }} Vpp at fin = {{ cycles }}/{{ npts }} * fs, common mode {{ vcm|n }} V
 Vsig ins 0 SIN({{ vcm|n }} {{ (vpp/2)|n }} {{ fin|n(10) }} 0 0 0)
 {% if noise_na > 0 %}
-* kT/C: white noise in series with the input, rms sized from .noise of the sampling network (trackhold.py)
-Vnoise vin ins DC 0 TRNOISE({{ noise_na|n }} {{ noise_nt|n(8) }} 0 0)
+* kT/C: Gaussian values held for NT each (TRRANDOM, drawn after setseed: the same draw in every run),
+* in series with the input; rms sized from .noise of the sampling network (trackhold.ktc_from_noise)
+Vnoise vin ins DC 0 TRRANDOM(2 {{ noise_nt|n(8) }} 0 {{ noise_na|n }} 0)
 {% else %}
 Vnoise vin ins DC 0
 {% endif %}
 Xdut vin out vref clk clke clkb vdd vss {{ cell }}
 Cload out 0 {{ cload|n }}
 .control
+* the kT/C draw's seed: the spec seed and this deck's bench and corner (trackhold.noise_seed)
+setseed {{ seed }}
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
 {% for r in reads %}
 * read instant {{ r.label }}: {{ (r.dt*1e9)|n }} ns before the end of hold

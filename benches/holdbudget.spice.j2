@@ -4,7 +4,7 @@
 *            the copy. v(vhold) = switch and cap alone (term i); v(out) = follower window and dynamics (term ii).
 * mode real: the buffer's input is the hold node itself. v(out) = real path (term iii); v(vhold) shows the
 *            kickback of the buffer's input onto the floating node.
-* Noiseless (no trnoise): the figures are repeatable to the solver's tolerance.
+* Noiseless (no kT/C source): the figures are repeatable to the solver's tolerance.
 {{ lib_line }}
 .include {{ cell_path }}
 .include {{ buffer_path }}

@@ -21,9 +21,11 @@ Vsp insp 0 SIN({{ vcm_in|n }} {{ (vpp/4)|n }} {{ fin|n(10) }} 0 0 0)
 Vsn insn 0 SIN({{ vcm_in|n }} {{ (-vpp/4)|n }} {{ fin|n(10) }} 0 0 0)
 {% endif %}
 {% if noise_na > 0 %}
-* kT/C: white noise in series with each input, rms sized from .noise of one side's track network
-Vnp vinp insp DC 0 TRNOISE({{ noise_na|n }} {{ noise_nt|n(8) }} 0 0)
-Vnn vinn insn DC 0 TRNOISE({{ noise_na|n }} {{ noise_nt|n(8) }} 0 0)
+* kT/C: Gaussian values held for NT each (TRRANDOM, drawn after setseed: the same draw in every run),
+* in series with each input (two independent streams of one generator); rms sized from .noise of one
+* side's track network (trackhold.ktc_from_noise)
+Vnp vinp insp DC 0 TRRANDOM(2 {{ noise_nt|n(8) }} 0 {{ noise_na|n }} 0)
+Vnn vinn insn DC 0 TRRANDOM(2 {{ noise_nt|n(8) }} 0 {{ noise_na|n }} 0)
 {% else %}
 Vnp vinp insp DC 0
 Vnn vinn insn DC 0
@@ -50,7 +52,7 @@ destroy all
 {% endfor %}
 echo "RESULT mc_samples {{ mc_samples }}"
 {% else %}
-* setseed does NOT make TRNOISE repeatable in ngspice 45; noise checks are statistical
+* the kT/C draw's seed: the spec seed and this deck's bench, cell and corner (trackhold.noise_seed)
 setseed {{ seed }}
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
 let vdo = v(outp) - v(outn)

@@ -14,7 +14,7 @@ A fault is CAUGHT when its check says FAIL on the faulted copy and PASS on the c
   spacing      layout: metal2 at 0.07 um  -> DRC in Magic and in KLayout
 
 Simulations run in one parallel batch (sim.run_all), the trackhold FFT decks in a second batch
-(they need the .noise deck's trnoise amplitude); the layout faults run meanwhile in the main thread.
+(they need the .noise deck's kT/C source amplitude); the layout faults run meanwhile in the main thread.
 
     python -m fullrate.faults [--only cc_third,m1_wide,...] [--netlist opamp_b.spice]
 Exit 1 when any fault is not caught (or a check could not run), 2 on a missing tool.

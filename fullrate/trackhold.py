@@ -5,7 +5,8 @@ Entry points
   size_switches(spec, dev=None)      -> {"bootstrap": {...}, "tgate": {...}} (hand relations)
   characterize(corner)               -> device data from ngspice operating points (Ron per um, Cgg, MIM)
   fft_metrics(samples, cycles)       -> SNDR, SFDR, THD, ENOB of a coherent rectangular-window FFT
-  noise_jobs / ktc_from_noise        -> trnoise amplitude from a .noise analysis of the sampling network
+  noise_jobs / ktc_from_noise        -> kT/C source rms from a .noise analysis of the sampling network
+  noise_seed(seed, *identity)        -> the setseed of a deck's kT/C draw (spec seed + bench, cell, corner)
   fft_job(...)                       -> one hold-path deck (switch x corner [x buffer]) as a sim.Job
   run_study(switches, corners, ...)  -> per-corner figures (runs noise decks, then FFT decks)
   render_faulted_bootstrap(p, scale) -> a copy of th_bootstrap with Cb scaled, under build/ only
@@ -18,6 +19,7 @@ import json
 import math
 import re
 import sys
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +35,7 @@ SWITCHES = ("bootstrap", "tgate")
 CELL = {"bootstrap": "th_bootstrap", "tgate": "th_tgate"}
 RATING = 1.8          # V, the 1.8 V devices' rating (nominal supply of the device family)
 N_LEAD = 5            # settling lead-in, clock periods (bootstrap cap charges from zero)
-NT_NOISE = 917.313e-12   # s, trnoise update interval (sinc^4 shaping accounted for in the sizing);
+NT_NOISE = 917.313e-12   # s, kT/C source hold time (TRRANDOM; its sinc^2 shaping is in the sizing);
                       # not a multiple of the clock edge times: coinciding breakpoints stall the step.
                       # Every NT is a breakpoint: at 91.7 ps the noise alone set 1.8x the time points.
                       # Held samples 20 ns apart stay independent and the sizing keeps the sampled rms.
@@ -373,7 +375,8 @@ def fft_job(spec: dict, sizes: dict, switch: str, corner: dict, tag: str = "", b
                cell_path=str(Path(cell_path).resolve()), buffer=buffer, buffer_path=buffer_path,
                temp=corner["temp"], vdd=vdd, reltol=1e-4, fs=h["fs"], period=T, clk=clk, clkb=clkb,
                vpp=vpp, cycles=h["cycles"], npts=h["npts"], vcm=spec["design"]["vcm"], fin=fin,
-               noise_na=noise_na, noise_nt=NT_NOISE, seed=spec["seed"] if seed is None else seed,
+               noise_na=noise_na, noise_nt=NT_NOISE,
+               seed=noise_seed(spec["seed"] if seed is None else seed, "holdfft", switch, cname),
                cload=spec["load"]["cl"], sample_times=times, devices=devs,
                rel_from=T, tstep=10e-12, tstop=times[-1] + 0.2e-9, maxstep=MAXSTEP,
                probe_gate=(switch == "bootstrap" and cell_file is None),
@@ -403,17 +406,31 @@ def boost_of(sizes: dict, vdd: float) -> float:
     return vdd * p["cb"] / (p["cb"] + p["c_par"])
 
 
+def noise_seed(seed: int, *identity: str) -> int:
+    """The `setseed` of one deck's kT/C draw: the spec seed and the deck's identity (bench, cell,
+    corner; not its tag, so pre/post-layout and fault/nominal pairs see the same draw) through CRC-32,
+    which, unlike hash(), is the same in every process. 1 .. 2^31-1: ngspice's setseed takes an int and
+    treats 0 as unseeded."""
+    return 1 + zlib.crc32("|".join([str(seed), *identity]).encode()) % (2 ** 31 - 1)
+
+
+def held_noise_gain(f, h2, nt: float) -> float:
+    """Output variance per unit source variance of Gaussian values held for nt each (TRRANDOM) through
+    |H(f)|^2: the held sequence has the one-sided density 2*NT*sinc^2(f*NT) per unit variance (rect
+    pulses of width NT, start phase uniform; the sampling instants fall at spread phases in the cells,
+    so the held samples' variance is this phase average)."""
+    return float(np.trapezoid(2 * nt * np.sinc(np.asarray(f) * nt) ** 2 * h2, f))
+
+
 def ktc_from_noise(res: sim.Result, temp_c: float, nt: float = NT_NOISE) -> dict:
-    """trnoise rms from the .noise run: the input-referred white density S (V^2/Hz, one-sided) and
-    |H|^2 = onoise^2/inoise^2; a linearly interpolated trnoise of rms NA and step NT has the
-    one-sided density 2*NA^2*NT*sinc^4(f*NT), so NA^2 = v2_out / int(2*NT*sinc^4*|H|^2 df)."""
+    """kT/C source rms from the .noise run: the input-referred white density S (V^2/Hz, one-sided) and
+    |H|^2 = onoise^2/inoise^2; the held source of rms NA gives NA^2 * held_noise_gain at the output,
+    so NA^2 = v2_out / int(2*NT*sinc^2(f*NT)*|H|^2 df)."""
     dat = np.loadtxt(Path(res.log).parent / "noise.dat")
     f, on, inn = dat[:, 0], dat[:, 1], dat[:, 3]
     h2 = (on / inn) ** 2
     v2 = res.values["onoise_total"] ** 2
-    g = 2 * nt * np.sinc(f * nt) ** 4 * h2
-    integ = np.trapezoid(g, f)
-    na = math.sqrt(v2 / integ)
+    na = math.sqrt(v2 / held_noise_gain(f, h2, nt))
     ktc = K_B * (temp_c + 273.15) / 1e-12
     return {"na": na, "v_out": math.sqrt(v2), "v_ktc_1p": math.sqrt(ktc),
             "s_in": float(inn[0] ** 2), "c_hold": res.values.get("chold", float("nan"))}
@@ -435,7 +452,7 @@ def ktc_verdict(std: float, v_noise: float, v_ktc: float) -> dict:
 
 def ktc_static(spec: dict, sizes: dict, switch: str = "bootstrap", corner: dict | None = None,
                noise: bool = True, n: int = 256, quiet: bool = True) -> dict:
-    """DC input, n held samples with the trnoise source sized from .noise (noise=False: the source
+    """DC input, n held samples with the kT/C source sized from .noise (noise=False: the source
     is removed, the planted fault); std of the held samples against .noise and kT/C."""
     corner = corner or {"process": "tt", "temp": 27.0, "vdd": spec["supply"]["vdd"]}
     nj = noise_job(spec, sizes, switch, corner)
@@ -456,7 +473,7 @@ def ktc_static(spec: dict, sizes: dict, switch: str = "bootstrap", corner: dict 
 
 def cb_fault_sndr(spec: dict, sizes: dict, scale: float = CB_FAULT_SCALE, corner: dict | None = None,
                   quiet: bool = True) -> dict:
-    """SNDR of the bootstrapped switch (switch only, kT/C trnoise on as in the study) with the
+    """SNDR of the bootstrapped switch (switch only, kT/C noise on as in the study) with the
     nominal and the scaled Cb."""
     corner = corner or {"process": "tt", "temp": 27.0, "vdd": spec["supply"]["vdd"]}
     nj = noise_job(spec, sizes, "bootstrap", corner)
@@ -590,7 +607,7 @@ def write_reports(spec: dict, sizes: dict, res: dict, buffer: str | None, out_di
              f"fs = {h['fs']/1e6:g} MS/s, fin = {h['cycles']}/{h['npts']} fs = "
              f"{h['cycles']/h['npts']*h['fs']/1e6:.3f} MHz, {h['amplitude_vpp']} Vpp at "
              f"{spec['design']['vcm']} V common mode, {h['npts']}-point coherent FFT (rectangular), "
-             "kT/C trnoise on. Generated by `python -m fullrate.trackhold`.", "",
+             "kT/C noise on (held Gaussian source sized from .noise, seeded per deck). Generated by `python -m fullrate.trackhold`.", "",
              "Sizes: " + ", ".join(f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}"
                                   for k, v in p.items() if not isinstance(v, dict)), "",
              f"| corner | SNDR dB | limit dB | brief dB | pass | SFDR dB | THD dB | ENOB | kT/C SNR bound dB |",

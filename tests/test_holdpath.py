@@ -29,7 +29,7 @@ def test_modes_wire_the_buffer_differently(setup, tmp_path):
     real = hp.budget_job(s, sz, c, "real", "opamp_m", _buf(tmp_path), 0.8, 0.7).deck.read_text()
     assert "Ecopy vcopy 0 vhold 0 1" in iso and "Xbuf vcopy out out vdd vss opamp_m" in iso
     assert "\nEcopy" not in real and "Xbuf vhold out out vdd vss opamp_m" in real
-    assert not any("TRNOISE" in l.upper() for l in (iso + real).splitlines() if not l.startswith("*"))
+    assert not any(k in l.upper() for k in ("TRNOISE", "TRRANDOM") for l in (iso + real).splitlines() if not l.startswith("*"))
     # every read instant has its 64 samples of both nodes, inside the hold phase
     T, clk, clkb, toff = th._timing(s, 1.8, complement=False)
     for lab, dt in hp.READS:
