@@ -26,9 +26,11 @@ from . import BUILD
 # unit -> (absolute floor, relative tolerance): a figure moved when |b - a| > max(floor, rel * max(|a|, |b|)).
 # dB and deg are absolute (a relative band on a log figure or a phase means nothing); the rest 0.5 %
 # relative with a floor so that figures near zero (a systematic offset) do not flag their last digit.
-# figures.csv holds 6 significant digits, so identical inputs compare exactly equal anyway.
+# figures.csv holds 6 significant digits, so identical inputs compare exactly equal anyway. dB at 0.01:
+# every figure repeats bit for bit (the kT/C noise of the FFT decks is a seeded draw), so a 0.01 dB move
+# is a real one (the 0.1 dB band once hid TRNOISE's run-to-run noise and every real move under it).
 TOLERANCES: dict[str, tuple[float, float]] = {
-    "dB": (0.1, 0.0),
+    "dB": (0.01, 0.0),
     "deg": (0.5, 0.0),
     "MHz": (0.01, 0.005),
     "V/us": (0.01, 0.005),

@@ -290,9 +290,11 @@ class _Scheduler:
 
     def save(self) -> None:
         with self.cv:
-            if self.times:
+            if self.times:   # tmp + replace: a reader (another process on the same build) never sees half
                 TIMINGS.parent.mkdir(parents=True, exist_ok=True)
-                TIMINGS.write_text(json.dumps(self.times, sort_keys=True))
+                tmp = TIMINGS.with_name(f".{TIMINGS.name}.{os.getpid()}.tmp")
+                tmp.write_text(json.dumps(self.times, sort_keys=True))
+                os.replace(tmp, TIMINGS)
 
 
 TIMINGS = BUILD / "timings.json"

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from fullrate import BUILD
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 
@@ -31,7 +33,7 @@ def test_kit_and_tools_one_line(case, env, expect):
 def test_wrong_magic_version():
     # ngspice real, magic fake: the ngspice check passes and Magic's version is named
     d = CASES / "fake_tools"
-    tmp = ROOT / "build" / "tests" / "fake_magic_only"
+    tmp = BUILD / "tests" / "fake_magic_only"      # this worker's run folder (conftest)
     tmp.mkdir(parents=True, exist_ok=True)
     link = tmp / "magic"
     if not link.exists():

@@ -141,7 +141,7 @@ def test_tolerances_pass_fail_and_missing_rows(tmp_path):
     a = fake(tmp_path / "a")
     rows = [("opamp_b", "tt", "gbw", "MHz", 100.4, 100, "PASS"),    # 0.4 % < 0.5 %: not moved
             ("opamp_b", "tt", "pm", "deg", 59.0, 60, "FAIL"),       # 3 deg: moved, and PASS -> FAIL
-            ("opamp_b", "tt", "dc_gain", "dB", 70.05, 60, "PASS"),  # 0.05 dB < 0.1 dB
+            ("opamp_b", "tt", "dc_gain", "dB", 70.009, 60, "PASS"),  # 0.009 dB < 0.01 dB
             ("opamp_b", "tt", "offset", "mV", 0.009, 5, "PASS"),    # below the 0.01 mV floor
             ("opamp_b", "tt", "slew", "V/us", 50.0, 40, "PASS")]    # only in B
     b = fake(tmp_path / "b", rows=rows)
@@ -154,6 +154,12 @@ def test_tolerances_pass_fail_and_missing_rows(tmp_path):
     d = C.compare(C.load(a), C.load(c))
     assert {k[2] for k, *_ in d.moved} == {"gbw", "pm"}
     assert {k[2] for k in d.only_a} == {"dc_gain", "offset"}
+    # dB rows are held to 0.01 dB (absolute): 0.011 dB moved, 0.009 dB not, on either side
+    for dv, moved in ((0.011, True), (-0.011, True), (0.009, False), (-0.009, False)):
+        e = fake(tmp_path / f"db{dv:+}", rows=[("opamp_b", "tt", "dc_gain", "dB", 70.0 + dv, 60, "PASS")])
+        d = C.compare(C.load(a), C.load(e))
+        assert ([k[2] for k, *_ in d.moved] == ["dc_gain"]) is moved, (dv, d.moved)
+    assert C.TOLERANCES["dB"] == (0.01, 0.0)
 
 
 def test_bad_input_is_one_line_and_exit_2(tmp_path, capsys):

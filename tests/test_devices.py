@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from fullrate import ROOT, devices, sim
+from fullrate import BUILD, ROOT, devices, sim
 
 
 SPEC = devices.load_spec()
@@ -75,8 +75,9 @@ def test_cache_key_follows_design():
 
 
 def _planted(tmp_path, old, new):
-    """A copy of the real template with one planted fault; render() wants a repo-relative path."""
-    d = ROOT / "build" / "devices" / "planted"
+    """A copy of the real template with one planted fault, in this worker's run folder (conftest);
+    render() wants a repo-relative path."""
+    d = BUILD / "devices" / "planted"
     d.mkdir(parents=True, exist_ok=True)
     text = (ROOT / devices.TEMPLATE).read_text()
     assert old in text
