@@ -95,12 +95,33 @@ in one line (exit 2).
 
 ## Run-to-run noise of the hold-path SNDR
 
-The hold-path FFT adds kT/C noise through an ngspice `TRNOISE` source sized from `.noise`. ngspice 45
-does not repeat `TRNOISE` between runs even with `setseed`, so a hold-path SNDR moves by up to about
-0.06 dB from one run to the next with nothing changed. `make compare` holds dB figures to an absolute
-0.1 dB band (`fullrate/compare.py` TOLERANCES), so this noise does not flag; a move beyond 0.1 dB does.
-Every op-amp figure is deterministic (netlists byte-identical for the same spec and seed; the Monte
-Carlo uses fixed seeds).
+There is none: the same spec and seed give the same figures to the last digit (one ngspice build). Every FFT deck (hold
+path `benches/holdfft.spice.j2`, flip-around `flipfft`, sampler `sampler_fft`) adds the kT/C noise
+through an ngspice `TRRANDOM` source: Gaussian values held for NT each (917 ps on the hold path and the
+flip-around, T/4.618 = 4.33 ns in the sampler), drawn after a `setseed` that derives from the spec seed
+and the deck's bench, cell and corner (`trackhold.noise_seed`, CRC-32). Each corner draws its own noise;
+the pre- and post-layout decks of one corner, and a planted fault and its nominal twin, draw the same, so
+their difference is the layout's or the fault's. (`TRNOISE`, used before, ignores `setseed` in ngspice 45:
+two runs of the same decks at tt differed by 1.3 dB for the bootstrapped switch alone, 0.4 dB for the
+flip-around hold and 0.8 dB for the sampler.)
+
+The source's rms is sized from `.noise` of the sampling network for the held source's one-sided density
+2 NA^2 NT sinc^2(f NT) (`trackhold.held_noise_gain`, checked against the exact variance of held values
+through an RC in `tests/test_noise_repeat.py`), so that the held samples' spread equals the `.noise`
+figure: the static check (DC input, 256 held samples; `tests/test_ktc.py`, `tests/test_sampler.py`)
+holds it within 15 % of `.noise` and 25 % of kT/C (tt: 1.07 x `.noise` for th_bootstrap, 1.08 / 0.97 for
+the two sampler cells); it fails with the source removed (a standing test case) and failed with the
+source sized for the old interpolated shape (1.29 x `.noise`).
+
+`tests/test_noise_repeat.py` runs a hold-path deck in two processes and requires identical RESULT lines
+(and different samples for the spec seed + 1). `make compare` holds dB figures to 0.01 dB
+(`fullrate/compare.py` TOLERANCES): any move it shows is real.
+
+What one draw is worth: a 64-point FFT estimates the noise from about 31 bins, so a noise-limited SNDR
+(the bootstrapped switch alone, the flip-around hold, the sampler: 67-71 dB at tt) would read about
+0.8 dB (1 sigma) differently with another draw. A figure that meets its limit by less than that meets
+it for this draw. The buffered hold-path rows (42.5 dB and 27.1 dB at tt) are set by distortion and
+moved by less than 0.1 dB between draws.
 
 ## Other targets
 
