@@ -95,9 +95,9 @@ in one line (exit 2).
 
 ## Run-to-run noise of the hold-path SNDR
 
-There is none: the same spec and seed give the same figures to the last digit (one ngspice build). Every FFT deck (hold
-path `benches/holdfft.spice.j2`, flip-around `flipfft`, sampler `sampler_fft`) adds the kT/C noise
-through an ngspice `TRRANDOM` source: Gaussian values held for NT each (917 ps on the hold path and the
+There is none: the same spec and seed give the same figures to the last digit (one ngspice build).
+Every FFT deck (hold path `benches/holdfft.spice.j2`, flip-around `flipfft`, sampler `sampler_fft`)
+adds the kT/C noise through an ngspice `TRRANDOM` source: Gaussian values held for NT each (917 ps on the hold path and the
 flip-around, T/4.618 = 4.33 ns in the sampler), drawn after a `setseed` that derives from the spec seed
 and the deck's bench, cell and corner (`trackhold.noise_seed`, CRC-32). Each corner draws its own noise;
 the pre- and post-layout decks of one corner, and a planted fault and its nominal twin, draw the same, so
