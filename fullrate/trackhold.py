@@ -418,7 +418,8 @@ def held_noise_gain(f, h2, nt: float) -> float:
     """Output variance per unit source variance of Gaussian values held for nt each (TRRANDOM) through
     |H(f)|^2: the held sequence has the one-sided density 2*NT*sinc^2(f*NT) per unit variance (rect
     pulses of width NT, start phase uniform; the sampling instants fall at spread phases in the cells,
-    so the held samples' variance is this phase average)."""
+    so the held samples' variance is this phase average: the hold path's 64 and 256 sampling instants
+    give 1.002 x it at tt, tau 36 ps)."""
     return float(np.trapezoid(2 * nt * np.sinc(np.asarray(f) * nt) ** 2 * h2, f))
 
 

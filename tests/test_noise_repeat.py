@@ -64,9 +64,10 @@ def test_noise_seed_is_stable_and_per_deck():
 
 
 def _noise_lines(text: str) -> tuple[str, str]:
-    src = re.search(r"(?m)^Vn\w* .*$", text).group(0)
-    seed = re.search(r"(?m)^setseed (\d+)$", text).group(1)
-    return src, seed
+    src = re.search(r"(?m)^Vn\w* .*$", text)
+    seed = re.search(r"(?m)^setseed (\d+)$", text)
+    assert src and seed, "deck without a kT/C source or without setseed"
+    return src.group(0), seed.group(1)
 
 
 def test_every_fft_deck_seeds_a_trrandom_source(sized):

@@ -103,7 +103,8 @@ and the deck's bench, cell and corner (`trackhold.noise_seed`, CRC-32). Each cor
 the pre- and post-layout decks of one corner, and a planted fault and its nominal twin, draw the same, so
 their difference is the layout's or the fault's. (`TRNOISE`, used before, ignores `setseed` in ngspice 45:
 two runs of the same decks at tt differed by 1.3 dB for the bootstrapped switch alone, 0.4 dB for the
-flip-around hold and 0.8 dB for the sampler.)
+flip-around hold and 0.8 dB for the sampler.) The held source costs no time points: 41 235 against
+TRNOISE's 41 216 for the bootstrapped sampler at tt, 27 831 against 27 840 for the buffered hold path.
 
 The source's rms is sized from `.noise` of the sampling network for the held source's one-sided density
 2 NA^2 NT sinc^2(f NT) (`trackhold.held_noise_gain`, checked against the exact variance of held values
