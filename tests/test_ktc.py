@@ -1,4 +1,4 @@
-"""kT/C: the trnoise source sized from .noise gives held samples whose spread matches the .noise
+"""kT/C: the held source (TRRANDOM) sized from .noise gives held samples whose spread matches the .noise
 integral (and kT/C) on a static case; with the source removed (planted fault) the check FAILS."""
 import pytest
 

@@ -188,7 +188,7 @@ def test_planted_publish_always_is_caught(monkeypatch, tmp_path):
 
 
 def test_noise_sizing_deck_gates_the_queue(sz):
-    """The .noise deck that sizes the FFT decks' trnoise starts before queued decks (sim.Job.gates);
+    """The .noise deck that sizes the FFT decks' kT/C source starts before queued decks (sim.Job.gates);
     its FFT deck does not."""
     s, sizes = sz
     assert sd.noise_job(s, sizes, "bootstrap", TT).gates

@@ -100,7 +100,7 @@ def test_bootstrap_cap_fault_lowers_sndr(sized):
 
 
 def test_noise_sizing_deck_gates_the_queue(sized):
-    """The .noise deck that sizes the hold path's trnoise starts before queued decks (sim.Job.gates);
+    """The .noise deck that sizes the hold path's kT/C source starts before queued decks (sim.Job.gates);
     its FFT deck does not."""
     s, sz = sized
     tt = {"process": "tt", "temp": 27.0, "vdd": 1.8}
