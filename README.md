@@ -110,9 +110,9 @@ The source's rms is sized from `.noise` of the sampling network for the held sou
 2 NA^2 NT sinc^2(f NT) (`trackhold.held_noise_gain`, checked against the exact variance of held values
 through an RC in `tests/test_noise_repeat.py`), so that the held samples' spread equals the `.noise`
 figure: the static check (DC input, 256 held samples; `tests/test_ktc.py`, `tests/test_sampler.py`)
-holds it within 15 % of `.noise` and 25 % of kT/C (tt: 1.07 x `.noise` for th_bootstrap, 1.007 with 1024
-samples; 1.08 / 0.97 for the two sampler cells); it fails with the source removed (a standing test case) and failed with the
-source sized for the old interpolated shape (1.29 x `.noise`).
+holds it within 15 % of `.noise` and 25 % of kT/C (tt: 1.07 x `.noise` for th_bootstrap, 1.007 with
+1024 samples; 1.08 / 0.97 for the two sampler cells); it fails with the source removed (a standing test
+case) and failed with the source sized for the old interpolated shape (1.29 x `.noise`).
 
 `tests/test_noise_repeat.py` runs a hold-path deck in two processes and requires identical RESULT lines
 (and different samples for the spec seed + 1). `make compare` holds dB figures to 0.01 dB
