@@ -113,7 +113,8 @@ def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_fli
                temp=corner["temp"], vdd=corner["vdd"], reltol=1e-4, fs=h["fs"], period=T, clk=clk, clkb=clkb,
                adv=ADV, vref=sizes(spec)["f"]["vref"] if vref is None else vref,
                vpp=h["amplitude_vpp"] if vpp is None else vpp, vcm=spec["design"]["vcm"], cycles=h["cycles"],
-               npts=n, fin=h["cycles"] / n * h["fs"], noise_na=noise_na, noise_nt=th.NT_NOISE, seed=th.noise_seed(spec["seed"], "flipfft", cn),
+               npts=n, fin=h["cycles"] / n * h["fs"], noise_na=noise_na, noise_nt=th.NT_NOISE,
+               seed=th.noise_seed(spec["seed"], "flipfft", cn),
                cload=spec["load"]["cl"], reads=rd, tstep=10e-12, rel_from=th.N_LEAD * T,
                tstop=(th.N_LEAD + n - 1) * T + toff + 0.2e-9, maxstep=th.MAXSTEP, probe=probe)
     deck = d / f"{name}.spice"
@@ -205,7 +206,8 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
          f"are put on vref from the sampling edge; load pin precharged from vin in track) + **{opamp}** "
          f"(vref = {sz['f']['vref']:g} V). "
          f"{h['fs'] / 1e6:g} MS/s, {h['amplitude_vpp']} Vpp at {spec['design']['vcm']} V, tone at {h['cycles']}/{h['npts']} fs, "
-         f"coherent {h['npts']}-point FFT, {spec['load']['cl'] * 1e12:g} pF load on out, kT/C source (held Gaussian values, seeded per corner) sized by "
+         f"coherent {h['npts']}-point FFT, {spec['load']['cl'] * 1e12:g} pF load on out, kT/C source (held Gaussian "
+         "values, seeded per corner) sized by "
          "the .noise run of the same bootstrapped sampling network (op-amp noise not added). "
          f"Read instants: a = the study's ({(toff - hs) * 1e9:.1f} ns into hold), "
          + ", ".join(f"{lab} = {dt * 1e9:g} ns earlier" for lab, dt in READS[1:]) + ".", ""]
