@@ -397,7 +397,7 @@ def write_hold_tables(spec: dict, rows: list[dict], outdir: Path, label: str) ->
         L = [f"# {block}: hold-path SNDR with {rs[0]['buffer']} as unity-gain buffer ({label})", "", provenance(spec), "",
              f"1 pF cap_mim_m3_1 hold capacitor, {spec['hold']['fs'] / 1e6:.0f} MS/s, {spec['hold']['amplitude_vpp']} Vpp "
              f"tone at {spec['hold']['cycles']}/{spec['hold']['npts']} fs, coherent {spec['hold']['npts']}-point FFT, "
-             f"kT/C noise from a held Gaussian source (TRRANDOM, seeded per deck) sized by .noise; common mode {spec['design']['vcm']} V.", "",
+             f"seeded kT/C source sized by .noise; common mode {spec['design']['vcm']} V.", "",
              f"Worst: {_fmt(worst['value'])} dB at {worst['corner']} (limit >= {worst['limit']}, brief >= {worst['brief']}); "
              f"{sum(not r['pass'] for r in rs)}/{len(rs)} corners fail.", "",
              "| corner | SNDR dB | limit | brief | margin | result | deck |", "|---|---|---|---|---|---|---|"]

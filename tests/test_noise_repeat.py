@@ -78,7 +78,8 @@ def test_every_fft_deck_seeds_a_trrandom_source(sized):
     for c in (TT, SS):
         j, _ = th.fft_job(s, sz, "bootstrap", c, tag="seedcheck", noise_na=60e-6)
         texts[("th", c["process"])] = j.deck.read_text()
-        assert th.fft_job(s, sz, "bootstrap", c, tag="seedcheck", noise_na=60e-6)[0].deck.read_text() == texts[("th", c["process"])]
+        again = th.fft_job(s, sz, "bootstrap", c, tag="seedcheck", noise_na=60e-6)[0].deck.read_text()
+        assert again == texts[("th", c["process"])]
         fj = flip.fft_job(s, c, th.render_cell("bootstrap", sz["bootstrap"], th.THDIR / "seedcheck.spice"),
                           cell="th_bootstrap", tag="seedcheck", noise_na=60e-6, probe=False)
         texts[("flip", c["process"])] = fj.deck.read_text()
