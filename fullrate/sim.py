@@ -48,12 +48,14 @@ _RES = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)
 # transient timepoint; gminsteps=1 / srcsteps=1: ngspice's stepping when the plain solve fails.
 COUNTS = ".options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1"
 # Transient budget: TRAN_FACTOR x the timepoints the maximum step alone forces (tstop / maxstep). The
-# decks take 1.0x that floor (op-amp step and start-up) to 5.6x (flip-around FFT: the clock edges and
-# every kT/C noise step are breakpoints, each followed by short steps). Measured on every deck of the
-# short form (op-amps, hold path, sampler), the flip-around FFT at five corners, and at tt the
-# extracted front ends (3.8x), flip-around (4.6x) and sampler (2.3x). 20 leaves 3.6x over the most a
-# deck took: a deck that reaches the budget has run away, never merely run on a slow machine.
-TRAN_FACTOR = 20
+# decks take 1.0x that floor (op-amp step, and start-up at 133 of 135 corners) to 5.6x (flip-around FFT:
+# the clock edges and every kT/C noise step are breakpoints, each followed by short steps), measured on
+# every deck of the short form, the flip-around FFT at five corners and the extracted front ends at tt;
+# and 39.4x by opamp_b's start-up ramp at fs/27/1.8 and fs/27/1.98 of the full run (29 531 points: the
+# buffer rings while the supply ramps through 0.63..1.39 V, then settles; the start-up figure is met).
+# 100 leaves 2.5x over the most a deck took: a deck that reaches the budget has run away, never merely
+# run on a slow machine.
+TRAN_FACTOR = 100
 _TRAN = re.compile(r"(?m)^[ \t]*tran[ \t]")
 _STOP = re.compile(r"(?m)^[ \t]*stop[ \t]+after[ \t]+(\d+)")
 _POINTS = re.compile(r"(?m)^RESULT[ \t]+tran_points[ \t]+(\d+)")

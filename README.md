@@ -72,7 +72,8 @@ when a deck fails to run (named in the output, never dropped).
 
 Every run is bounded by counts, never by seconds, so a loaded or slow machine gives the same answer as an
 idle one (`fullrate/sim.py`): each transient deck stops after a timepoint budget (`stop after N` in its
-`.control`, N = 20 x tstop / maximum step, `sim.tran_budget`; the decks take 1.0-5.6x tstop / maximum step)
+`.control`, N = 100 x tstop / maximum step, `sim.tran_budget`; the decks take 1.0-5.6x tstop / maximum step,
+and opamp_b's start-up ramp 39.4x at fs/27/1.8 and 1.98, where the buffer rings while the supply passes 0.63-1.39 V)
 and prints the timepoints it took; a deck that reaches its budget fails by name with that count. Every deck
 states ngspice's DC and operating-point iteration counts (`.options itl1=100 itl2=50 itl4=10 gminsteps=1
 srcsteps=1`, ngspice 45's own values); Monte Carlo and sweeps run their stated sample and point counts.
