@@ -1,6 +1,6 @@
 # opamp_a: Miller, res_high_po nulling resistor (45 corners)
 
-> provenance: git 7d49d079fc97 (dirty tree); spec 48f90c87d870e0be; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git cd0dac901e2a (dirty tree); spec 4275ae688e531bae; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
 ## Summary (worst corner of each row)
 
@@ -12,11 +12,11 @@
 | Linear output range (open-loop gain above half its peak) | V | 1.06 | fs_125C_1p62V | >= 1.0 | >= 1.0 | 0.0592 | 0/45 |
 | Slew rate, 10-90 %, slower edge | V/us | 60.5 | sf_m40C_1p62V | >= 50 | >= 50 | 10.5 | 0/45 |
 | 0.1 % settling of a 0.5 V step, unity gain, 2 pF | ns | 16.0 | sf_m40C_1p62V | <= 20 | <= 20 | 4.02 | 0/45 |
-| Input offset, mismatch sigma | mV | 1.5 | tt_27C_1p80V | <= 2 | <= 2 | 0.505 | 0/1 |
+| Input offset, mismatch sigma | mV | 1.81 | tt_27C_1p80V | <= 2 | <= 2 | 0.189 | 0/1 |
 | Amplifier supply current (amplifier and bias) | uA | 555.5 | fs_125C_1p98V | <= 600 | <= 600 | 44.5 | 0/45 |
 | Area | mm2 | 0.0140 | ff_125C_1p62V | <= 0.015 | <= 0.015 | 0.0010 | 0/45 |
 
-Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.495 mV over 64 samples, 95 % interval 1.274 .. 1.811 mV.
+Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.495 mV over 64 samples, 95 % interval 1.274 .. 1.811 mV; the offset row holds the upper end.
 
 ## Every corner
 
@@ -292,7 +292,7 @@ Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.495 mV over 64 samples,
 | tt_m40C_1p62V | settle (ns) | 14.4 | 20 | 20 | 5.65 | PASS | opamp_a tt_m40C_1p62V step |
 | tt_m40C_1p80V | settle (ns) | 12.9 | 20 | 20 | 7.06 | PASS | opamp_a tt_m40C_1p80V step |
 | tt_m40C_1p98V | settle (ns) | 11.9 | 20 | 20 | 8.08 | PASS | opamp_a tt_m40C_1p98V step |
-| tt_27C_1p80V | offset_sigma (mV) | 1.5 | 2 | 2 | 0.505 | PASS | opamp_a tt_27C_1p80V offset_mc |
+| tt_27C_1p80V | offset_sigma (mV) | 1.81 | 2 | 2 | 0.189 | PASS | opamp_a tt_27C_1p80V offset_mc |
 | ff_125C_1p62V | i_amp (uA) | 497.5 | 600 | 600 | 102.5 | PASS | opamp_a ff_125C_1p62V op |
 | ff_125C_1p80V | i_amp (uA) | 516.4 | 600 | 600 | 83.6 | PASS | opamp_a ff_125C_1p80V op |
 | ff_125C_1p98V | i_amp (uA) | 535.1 | 600 | 600 | 64.9 | PASS | opamp_a ff_125C_1p98V op |

@@ -1,6 +1,6 @@
 # opamp_b: Miller, tracking triode-NMOS nulling resistor (45 corners)
 
-> provenance: git 7d49d079fc97 (dirty tree); spec 48f90c87d870e0be; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git cd0dac901e2a (dirty tree); spec 4275ae688e531bae; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
 ## Summary (worst corner of each row)
 
@@ -12,11 +12,11 @@
 | Linear output range (open-loop gain above half its peak) | V | 1.06 | fs_125C_1p62V | >= 1.0 | >= 1.0 | 0.0607 | 0/45 |
 | Slew rate, 10-90 %, slower edge | V/us | 58.8 | sf_m40C_1p62V | >= 50 | >= 50 | 8.77 | 0/45 |
 | 0.1 % settling of a 0.5 V step, unity gain, 2 pF | ns | 17.1 | sf_m40C_1p62V | <= 20 | <= 20 | 2.89 | 0/45 |
-| Input offset, mismatch sigma | mV | 1.55 | tt_27C_1p80V | <= 2 | <= 2 | 0.453 | 0/1 |
+| Input offset, mismatch sigma | mV | 1.87 | tt_27C_1p80V | <= 2 | <= 2 | 0.126 | 0/1 |
 | Amplifier supply current (amplifier and bias) | uA | 574.4 | fs_125C_1p98V | <= 600 | <= 600 | 25.6 | 0/45 |
 | Area | mm2 | 0.0143 | ff_125C_1p62V | <= 0.015 | <= 0.015 | 0.0007 | 0/45 |
 
-Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.547 mV over 64 samples, 95 % interval 1.318 .. 1.874 mV.
+Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.547 mV over 64 samples, 95 % interval 1.318 .. 1.874 mV; the offset row holds the upper end.
 
 ## Every corner
 
@@ -292,7 +292,7 @@ Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.547 mV over 64 samples,
 | tt_m40C_1p62V | settle (ns) | 15.4 | 20 | 20 | 4.55 | PASS | opamp_b tt_m40C_1p62V step |
 | tt_m40C_1p80V | settle (ns) | 14.2 | 20 | 20 | 5.83 | PASS | opamp_b tt_m40C_1p80V step |
 | tt_m40C_1p98V | settle (ns) | 13.3 | 20 | 20 | 6.7 | PASS | opamp_b tt_m40C_1p98V step |
-| tt_27C_1p80V | offset_sigma (mV) | 1.55 | 2 | 2 | 0.453 | PASS | opamp_b tt_27C_1p80V offset_mc |
+| tt_27C_1p80V | offset_sigma (mV) | 1.87 | 2 | 2 | 0.126 | PASS | opamp_b tt_27C_1p80V offset_mc |
 | ff_125C_1p62V | i_amp (uA) | 514.2 | 600 | 600 | 85.8 | PASS | opamp_b ff_125C_1p62V op |
 | ff_125C_1p80V | i_amp (uA) | 534.2 | 600 | 600 | 65.8 | PASS | opamp_b ff_125C_1p80V op |
 | ff_125C_1p98V | i_amp (uA) | 553.7 | 600 | 600 | 46.3 | PASS | opamp_b ff_125C_1p98V op |
@@ -830,12 +830,12 @@ Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.547 mV over 64 samples,
 | fs_27C_1p80V | icmr_lo | 0.163 | opamp_b fs_27C_1p80V icmr |
 | fs_27C_1p80V | icmr_hi | 1.22 | opamp_b fs_27C_1p80V icmr |
 | fs_27C_1p80V | step_in_icmr | 1 | opamp_b fs_27C_1p80V icmr |
-| fs_27C_1p80V | startup_ok | 1 | opamp_b fs_27C_1p80V startup |
-| fs_27C_1p80V | i_bias_startup | 15.5 | opamp_b fs_27C_1p80V startup |
-| fs_27C_1p80V | i_startup_branch | 3.11e-20 | opamp_b fs_27C_1p80V startup |
-| fs_27C_1p80V | i_startup_standing | 1.44 | opamp_b fs_27C_1p80V startup |
-| fs_27C_1p80V | t_start | 70.2 | opamp_b fs_27C_1p80V startup |
-| fs_27C_1p80V | startup_off_ok | 1 | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | startup_ok | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | i_bias_startup | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | i_startup_branch | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | i_startup_standing | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | t_start | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | startup_off_ok | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
 | fs_27C_1p98V | gain_margin | 11.6 | opamp_b fs_27C_1p98V loopgain |
 | fs_27C_1p98V | ugf_last | 152.6 | opamp_b fs_27C_1p98V loopgain |
 | fs_27C_1p98V | pm_last | 70.6 | opamp_b fs_27C_1p98V loopgain |
@@ -862,12 +862,12 @@ Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.547 mV over 64 samples,
 | fs_27C_1p98V | icmr_lo | 0.139 | opamp_b fs_27C_1p98V icmr |
 | fs_27C_1p98V | icmr_hi | 1.4 | opamp_b fs_27C_1p98V icmr |
 | fs_27C_1p98V | step_in_icmr | 1 | opamp_b fs_27C_1p98V icmr |
-| fs_27C_1p98V | startup_ok | 1 | opamp_b fs_27C_1p98V startup |
-| fs_27C_1p98V | i_bias_startup | 16.0 | opamp_b fs_27C_1p98V startup |
-| fs_27C_1p98V | i_startup_branch | 4.45e-19 | opamp_b fs_27C_1p98V startup |
-| fs_27C_1p98V | i_startup_standing | 1.83 | opamp_b fs_27C_1p98V startup |
-| fs_27C_1p98V | t_start | 72.3 | opamp_b fs_27C_1p98V startup |
-| fs_27C_1p98V | startup_off_ok | 1 | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | startup_ok | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | i_bias_startup | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | i_startup_branch | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | i_startup_standing | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | t_start | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | startup_off_ok | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
 | fs_m40C_1p62V | gain_margin | 10.1 | opamp_b fs_m40C_1p62V loopgain |
 | fs_m40C_1p62V | ugf_last | 175.3 | opamp_b fs_m40C_1p62V loopgain |
 | fs_m40C_1p62V | pm_last | 70.5 | opamp_b fs_m40C_1p62V loopgain |

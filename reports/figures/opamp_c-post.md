@@ -1,6 +1,6 @@
 # opamp_c: pre-layout against post-layout (extracted R and C), short-form corners
 
-> provenance: git 7d49d079fc97 (dirty tree); spec 48f90c87d870e0be; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git cd0dac901e2a (dirty tree); spec 4275ae688e531bae; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
 Area is the layout's bounding box: 0.0147 mm2.
 
@@ -24,7 +24,7 @@ Area is the layout's bounding box: 0.0147 mm2.
 | ff_m40C_1p98V | settle | ns | 14.6 | 16.5 | 20 | 20 | PASS |
 | ss_125C_1p62V | settle | ns | 15.9 | 20.8 | 20 | 20 | FAIL |
 | tt_27C_1p80V | settle | ns | 16.2 | 18.4 | 20 | 20 | PASS |
-| tt_27C_1p80V | offset_sigma | mV | 1.72 | 1.7 | 2 | 2 | PASS |
+| tt_27C_1p80V | offset_sigma | mV | 2.21 | 1.98 | 2 | 2 | PASS |
 | ff_m40C_1p98V | i_amp | uA | 470.1 | 473.7 | 600 | 600 | PASS |
 | ss_125C_1p62V | i_amp | uA | 515.7 | 512.7 | 600 | 600 | PASS |
 | tt_27C_1p80V | i_amp | uA | 483.9 | 483.9 | 600 | 600 | PASS |

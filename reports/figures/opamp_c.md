@@ -1,6 +1,6 @@
 # opamp_c: Indirect compensation through a cascode node (45 corners)
 
-> provenance: git 7d49d079fc97 (dirty tree); spec 48f90c87d870e0be; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git cd0dac901e2a (dirty tree); spec 4275ae688e531bae; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
 ## Summary (worst corner of each row)
 
@@ -12,11 +12,11 @@
 | Linear output range (open-loop gain above half its peak) | V | 1.03 | fs_125C_1p62V | >= 1.0 | >= 1.0 | 0.0307 | 0/45 |
 | Slew rate, 10-90 %, slower edge | V/us | 86.6 | sf_m40C_1p62V | >= 50 | >= 50 | 36.6 | 0/45 |
 | 0.1 % settling of a 0.5 V step, unity gain, 2 pF | ns | 17.2 | fs_125C_1p62V | <= 20 | <= 20 | 2.82 | 0/45 |
-| Input offset, mismatch sigma | mV | 1.83 | tt_27C_1p80V | <= 2 | <= 2 | 0.172 | 0/1 |
+| Input offset, mismatch sigma | mV | 2.21 | tt_27C_1p80V | <= 2 | <= 2 | -0.214 | 1/1 **FAIL** |
 | Amplifier supply current (amplifier and bias) | uA | 590.3 | fs_125C_1p98V | <= 600 | <= 600 | 9.73 | 0/45 |
 | Area | mm2 | 0.0147 | ff_125C_1p62V | <= 0.015 | <= 0.015 | 0.0003 | 0/45 |
 
-Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.828 mV over 64 samples, 95 % interval 1.557 .. 2.214 mV.
+Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.828 mV over 64 samples, 95 % interval 1.557 .. 2.214 mV; the offset row holds the upper end.
 
 ## Every corner
 
@@ -292,7 +292,7 @@ Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.828 mV over 64 samples,
 | tt_m40C_1p62V | settle (ns) | 15.4 | 20 | 20 | 4.62 | PASS | opamp_c tt_m40C_1p62V step |
 | tt_m40C_1p80V | settle (ns) | 16.0 | 20 | 20 | 4 | PASS | opamp_c tt_m40C_1p80V step |
 | tt_m40C_1p98V | settle (ns) | 15.1 | 20 | 20 | 4.94 | PASS | opamp_c tt_m40C_1p98V step |
-| tt_27C_1p80V | offset_sigma (mV) | 1.83 | 2 | 2 | 0.172 | PASS | opamp_c tt_27C_1p80V offset_mc |
+| tt_27C_1p80V | offset_sigma (mV) | 2.21 | 2 | 2 | -0.214 | FAIL | opamp_c tt_27C_1p80V offset_mc |
 | ff_125C_1p62V | i_amp (uA) | 536.0 | 600 | 600 | 64.0 | PASS | opamp_c ff_125C_1p62V op |
 | ff_125C_1p80V | i_amp (uA) | 557.8 | 600 | 600 | 42.2 | PASS | opamp_c ff_125C_1p80V op |
 | ff_125C_1p98V | i_amp (uA) | 579.3 | 600 | 600 | 20.7 | PASS | opamp_c ff_125C_1p98V op |

@@ -1,8 +1,8 @@
 # th_tgate: hold-path SNDR with opamp_b as unity-gain buffer (45 corners)
 
-> provenance: git 7d49d079fc97 (dirty tree); spec 48f90c87d870e0be; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git cd0dac901e2a (dirty tree); spec 4275ae688e531bae; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
-1 pF cap_mim_m3_1 hold capacitor, 50 MS/s, 0.8 Vpp tone at 31/64 fs, coherent 64-point FFT, kT/C noise from a trnoise source sized by .noise; common mode 0.7 V.
+1 pF cap_mim_m3_1 hold capacitor, 50 MS/s, 0.8 Vpp tone at 31/64 fs, coherent 64-point FFT, seeded kT/C source sized by .noise; common mode 0.7 V.
 
 Worst: 21.7 dB at sf_m40C_1p62V (limit >= 54, brief >= 54); 45/45 corners fail.
 
@@ -51,5 +51,5 @@ Worst: 21.7 dB at sf_m40C_1p62V (limit >= 54, brief >= 54); 45/45 corners fail.
 | fs_27C_1p80V | 29.6 | 54 | 54 | -24.4 | FAIL | th_tgate_fs_27C_1p80V_opamp_b |
 | fs_27C_1p98V | 27.1 | 54 | 54 | -26.9 | FAIL | th_tgate_fs_27C_1p98V_opamp_b |
 | fs_125C_1p62V | 34.9 | 54 | 54 | -19.1 | FAIL | th_tgate_fs_125C_1p62V_opamp_b |
-| fs_125C_1p80V | 33.9 | 54 | 54 | -20.1 | FAIL | th_tgate_fs_125C_1p80V_opamp_b |
+| fs_125C_1p80V | 33.8 | 54 | 54 | -20.2 | FAIL | th_tgate_fs_125C_1p80V_opamp_b |
 | fs_125C_1p98V | 30.4 | 54 | 54 | -23.6 | FAIL | th_tgate_fs_125C_1p98V_opamp_b |
