@@ -15,7 +15,7 @@ from pathlib import Path
 
 import yaml
 
-from . import BUILD, REPORTS, benches, sim
+from . import BUILD, REPORTS, benches, crosscheck, sim
 from .milestone import area_estimate
 from .provenance import block as provenance, record
 from .spec import corner_name, margin
@@ -207,13 +207,20 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         la = (layout_areas or {}).get(t)
         areas[t] = la if la is not None else area_estimate(sizes[t]["devices"])
         area_src[t] = "layout bounding box" if la is not None else "pre-layout estimate"
+    def xc_stage():      # the second measurement of every row at the short-form corners (fullrate/crosscheck.py)
+        jobs = [j for t, nl in netlists.items()
+                for j in crosscheck.build_jobs(spec, t, nl, corners, outdir / "xc", mc_samples)]
+        return sim.run_all(jobs) if jobs else {}
+
     def hold_stage():
         print(f"[fullrate] {label}: hold path, both switches, buffer opamp_{buffer_topo}", file=sys.stderr, flush=True)
         return hold_rows(spec, corners, buffer_topo, netlists[buffer_topo])
     # the op-amp benches and the hold-path FFT side by side on the shared workers
-    res = sim.side_by_side(lambda: measure(spec, netlists, areas, corners, mc_samples, outdir, label),
+    res = sim.side_by_side(lambda: measure(spec, netlists, areas, corners, mc_samples, outdir, label), xc_stage,
                            *([hold_stage] if hold else []))
     rows, meas, failed = res[0]
+    xres = res.pop(1)
+    failed += sorted(n for n, r in xres.items() if not r.ok)
     for t in netlists:
         for r in rows[f"opamp_{t}"]:
             if r["figure"] == "area":
@@ -224,6 +231,10 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         write_tables(spec, block, rows[block], meas[block], outdir / "figures",
                      f"{spec['topologies'][topo]['name']} ({label})")
         all_rows += rows[block]
+        xrows = crosscheck.collect(spec, topo, xres, meas[block], outdir / "xc")
+        if xrows:     # the csv beside figures/ (figures/*.csv are the run record's table rows)
+            crosscheck.write(xrows, outdir / "crosscheck", outdir / "figures", block, label)
+            all_rows += crosscheck.check_rows(xrows)
     cmp_text = comparison(spec, all_rows)
     if hold:
         hrows, hfailed, _raw = res[1]
@@ -241,7 +252,7 @@ def expected_rows(spec: dict, blocks: list[str], corners) -> set:
     out = set()
     for b in blocks:
         cs = corners[b] if isinstance(corners, dict) else corners
-        if b.endswith("-mc"):     # Monte Carlo rows: the figures and corners its plan chose
+        if b.endswith(("-mc", "-xc")):   # Monte Carlo rows / second measurements: their plans chose them
             figs = []
         elif b.startswith("opamp_"):
             figs = [f for f in OPAMP_ROWS if f != "offset_sigma"]
