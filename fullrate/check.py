@@ -179,15 +179,18 @@ def signoff_blocks() -> list[str]:
 
 def measure(spec: dict, netlists: dict[str, Path], areas: dict[str, float | None], corners: list[dict],
             mc_samples: int, outdir: Path, label: str,
-            bench_names: list[str] | None = None) -> tuple[dict, dict, list[str]]:
+            bench_names: list[str] | None = None, raw: dict | None = None) -> tuple[dict, dict, list[str]]:
     """Run every bench of every topology at every corner in parallel; returns
-    ({block: table rows}, {block: all measured rows}, [failed deck names])."""
+    ({block: table rows}, {block: all measured rows}, [failed deck names]); raw, when given, receives
+    every deck's result by name (the cross-check reads the offset Monte Carlo's samples)."""
     jobs = []
     for topo, nl in netlists.items():
         jobs += benches.build_jobs(spec, topo, nl, corners, outdir / "decks", mc_samples, bench_names)
     print(f"[fullrate] {label}: {len(jobs)} decks, {len(netlists)} topologies x {len(corners)} corners, "
           f"{sim.workers()} in parallel", file=sys.stderr, flush=True)
     results = sim.run_all(jobs)
+    if raw is not None:
+        raw.update(results)
     rows, meas = {}, {}
     for topo in netlists:
         block = f"opamp_{topo}"
@@ -216,7 +219,8 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         print(f"[fullrate] {label}: hold path, both switches, buffer opamp_{buffer_topo}", file=sys.stderr, flush=True)
         return hold_rows(spec, corners, buffer_topo, netlists[buffer_topo])
     # the op-amp benches and the hold-path FFT side by side on the shared workers
-    res = sim.side_by_side(lambda: measure(spec, netlists, areas, corners, mc_samples, outdir, label), xc_stage,
+    raw: dict = {}
+    res = sim.side_by_side(lambda: measure(spec, netlists, areas, corners, mc_samples, outdir, label, raw=raw), xc_stage,
                            *([hold_stage] if hold else []))
     rows, meas, failed = res[0]
     xres = res.pop(1)
@@ -231,7 +235,7 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         write_tables(spec, block, rows[block], meas[block], outdir / "figures",
                      f"{spec['topologies'][topo]['name']} ({label})")
         all_rows += rows[block]
-        xrows = crosscheck.collect(spec, topo, xres, meas[block], outdir / "xc")
+        xrows = crosscheck.collect(spec, topo, {**raw, **xres}, meas[block], outdir / "xc")
         if xrows:     # the csv beside figures/ (figures/*.csv are the run record's table rows)
             crosscheck.write(xrows, outdir / "crosscheck", outdir / "figures", block, label)
             all_rows += crosscheck.check_rows(xrows)

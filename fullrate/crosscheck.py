@@ -11,8 +11,11 @@ gbw        probe                                    the break, raw              
 pm         probe                                    the break, raw                             loading +-0.5 deg
 gain_margin probe                                   the break, raw                             loading +-0.5 dB
 out_range  open-loop DC sweep (out_lo, out_hi)      inverting gain -1, op + AC point per step  +-2 mV per end
-slew       step bench 10-90 % times (meas), each    the same waveform from xc_step written     +-1 %; deriv
-           edge, and the slower edge                out, 10-90 % times scanned here            peak >= 10-90
+slew       step bench 10-90 % times (meas), each    the same waveform from xc_step written     +-1 %
+           edge, and the slower edge                out, 10-90 % times scanned here
+           step bench, rising edge                  peak of ngspice's deriv over the 10-90 %   ratio 1.0..1.1
+                                                    span (the rise slews: a plateau)
+           step bench, falling edge                 the same peak                              ratio >= 0.98
 settle     step bench .measure, each edge and the   the written waveform scanned here          +-0.05 ns
            later edge
 offset     offset Monte Carlo (64 samples)          the MC loop-gain decks, same seeds         +-0.01 mV a
@@ -26,6 +29,18 @@ input pair keeps); the break drives inn from an ideal source and loads out with 
 deck measures inn's input impedance Zin and the open-loop output impedance Zout, and the loop gain of the
 loaded amplifier A Zin / (Zin + Zout) gives the share of the difference the loading explains (the
 `loading` centre of the GBW, PM and gain-margin bands); what is left is held to the band.
+
+Why the other bands: DC gain, output-range ends, slew, settling, supply current and the offset samples
+are the same quantity of the same operating point or waveform measured by other code, so their bands
+are the numerics' (interpolation between 50 ps timepoints, 6.5 mV sweep steps, Newton tolerance), each
+at least 10x what was measured at the nine short-form cases and far inside a factor 2 or an edge swap
+(the edges differ by 8-45 % in slew and 25-95 % in settling). The .pz figure DC gain x p1 is the crossing
+of a one-pole response: the compensation zero of (a) and (b) lifts the real crossing (1.12-1.37 x) and
+the second pole lowers it, so its band is 0.75-1.5 x. The rising edge slews at a plateau (its deriv peak
+is 1.01-1.04 x its 10-90 % slope at the nine cases); the falling edge does not (the output stage's NMOS
+discharges the load 3.5-6 x faster for its first half nanosecond), so there the peak bounds the slope
+from above only (mean-value theorem). Pelgrom (the kit's threshold-only mismatch of M1/M2 and M4/M5,
+the mirror referred by gm4/gm1) leaves out the second stage and the bias: within 1.5 x of the samples.
 """
 from __future__ import annotations
 
@@ -61,8 +76,8 @@ BANDS = {
     ("slew", "rise"): (0.0, 1.0, "%", "(second - first)/first"),
     ("slew", "fall"): (0.0, 1.0, "%", "(second - first)/first"),
     ("slew", "slower edge"): (0.0, 1.0, "%", "(reported - smaller scanned edge)/reported"),
-    ("slew", "deriv rise"): (None, None, "x", "deriv peak / 10-90 slew >= 0.98"),
-    ("slew", "deriv fall"): (None, None, "x", "deriv peak / 10-90 slew >= 0.98"),
+    ("slew", "deriv rise"): (1.05, 0.05, "x", "deriv peak over the 10-90 % span / first (a slewing plateau)"),
+    ("slew", "deriv fall"): (None, None, "x", "deriv peak over the 10-90 % span / first >= 0.98 (no plateau)"),
     ("settle", "rise"): (0.0, 0.05, "ns", "second - first"),
     ("settle", "fall"): (0.0, 0.05, "ns", "second - first"),
     ("settle", "later edge"): (0.0, 0.05, "ns", "reported - later scanned edge"),
@@ -227,10 +242,12 @@ def _cross(t: np.ndarray, y: np.ndarray, level: float, rising: bool) -> float | 
     return float(t[i] + (-s[i]) / (s[i + 1] - s[i]) * (t[i + 1] - t[i]))
 
 
-def scan_edge(t: np.ndarray, y: np.ndarray, ta: float, tb: float, band: float) -> dict:
+def scan_edge(t: np.ndarray, y: np.ndarray, ta: float, tb: float, band: float, dvdt: np.ndarray | None = None) -> dict:
     """One edge of the written step waveform: 10-90 % slew (V/us) between the level 1 ns before the
     input step and the level 0.2 ns before the window's end, and the settling time (ns): from the input
-    step to the last time |out - final| exceeds band (None when that is within the window's last 20 ns)."""
+    step to the last time |out - final| exceeds band (None when that is within the window's last 20 ns);
+    with dvdt (ngspice's deriv at the same timepoints), the largest slope along the edge between its 10 %
+    and 90 % times (V/us)."""
     v0 = float(np.interp(ta - 1e-9, t, y))
     vf = float(np.interp(tb - 0.2e-9, t, y))
     m = (t >= ta) & (t <= tb - 0.2e-9)
@@ -247,7 +264,12 @@ def scan_edge(t: np.ndarray, y: np.ndarray, ta: float, tb: float, band: float) -
         tx = tt[i] + err[i] / (err[i] - err[i + 1]) * (tt[i + 1] - tt[i])
         if tx < tb - 20e-9:
             settle = (tx - ta) * 1e9
-    return {"slew": slew, "settle": settle, "v0": v0, "vf": vf}
+    peak = None
+    if dvdt is not None and slew is not None:
+        w = (t >= t10) & (t <= t90)
+        if w.any():
+            peak = float(np.max(np.sign(vf - v0) * dvdt[w])) / 1e6
+    return {"slew": slew, "settle": settle, "v0": v0, "vf": vf, "peak": peak}
 
 
 def pelgrom(spec: dict, dev: dict, gm: dict) -> float | None:
@@ -284,7 +306,7 @@ def _row(topo, cn, row, check, first, second, diff, centre, deck, note="", error
         ok = False
     elif (row, check) == ("offset_sigma", "pelgrom"):
         ok = 1 / PELGROM_FACTOR <= diff <= PELGROM_FACTOR
-    elif check.startswith("deriv"):
+    elif check.startswith("deriv") and half is None:
         ok = diff >= DERIV_MIN
     elif isinstance(diff, float) and math.isinf(diff):
         ok = math.isinf(first) and math.isinf(second)     # no -180 deg crossing in either
@@ -298,7 +320,7 @@ def _row(topo, cn, row, check, first, second, diff, centre, deck, note="", error
 def band_text(r: dict) -> str:
     if (r["row"], r["check"]) == ("offset_sigma", "pelgrom"):
         return f"{1 / PELGROM_FACTOR:.3g} .. {PELGROM_FACTOR:g} x"
-    if r["check"].startswith("deriv"):
+    if r["check"].startswith("deriv") and r["half"] is None:
         return f">= {DERIV_MIN:g} x"
     return f"{r['centre']:+.3g} +- {r['half']:g} {r['unit']}"
 
@@ -403,8 +425,9 @@ def _step_rows(topo, cn, r, d, f):
     except (OSError, ValueError) as e:
         return _failed(topo, cn, STEP_CHECKS, deck, f"waveform unreadable: {e}"[:160])
     band = benches.SETTLE_TOL * benches.STEP
-    e = {"rise": scan_edge(w[:, 0], w[:, 1], T1, T2, band),
-         "fall": scan_edge(w[:, 0], w[:, 1], T2, benches.STEP_TEND, band)}
+    dv = w[:, 3] if w.shape[1] >= 4 else None
+    e = {"rise": scan_edge(w[:, 0], w[:, 1], T1, T2, band, dv),
+         "fall": scan_edge(w[:, 0], w[:, 1], T2, benches.STEP_TEND, band, dv)}
     out = []
     for edge in ("rise", "fall"):
         v1, v2 = f(f"slew_{edge}"), e[edge]["slew"]
@@ -416,7 +439,7 @@ def _step_rows(topo, cn, r, d, f):
     out.append(_row(topo, cn, "slew", "slower edge", v1, v2, None if v1 is None or v2 is None else 100 * (v1 - v2) / v1,
                     None, deck))
     for edge in ("rise", "fall"):
-        v1, pk = f(f"slew_{edge}"), r.values.get(f"dslew_{edge}")
+        v1, pk = f(f"slew_{edge}"), e[edge]["peak"]
         out.append(_row(topo, cn, "slew", f"deriv {edge}", v1, pk, None if v1 is None or pk is None else pk / v1,
                         None, deck))
     for edge in ("rise", "fall"):
@@ -481,7 +504,7 @@ def check_rows(rows: list[dict]) -> list[dict]:
         if r["diff"] is not None:
             if (r["row"], r["check"]) == ("offset_sigma", "pelgrom"):
                 v, lim = max(r["diff"], 1 / r["diff"]), PELGROM_FACTOR
-            elif r["check"].startswith("deriv"):
+            elif r["check"].startswith("deriv") and r["half"] is None:
                 v, lim = max(0.0, DERIV_MIN - r["diff"]), 0.0
             elif math.isinf(r["diff"]):
                 v, lim = 0.0, r["half"]

@@ -352,6 +352,9 @@ def opamp_section(spec: dict, block: str, figdir: Path | None, tt: str, post_dir
     mc_rows, mc_fails = mc_table(block, figdir / f"{block}-mc.csv" if figdir else None, spec["table"])
     L += mc_rows
     fails += mc_fails
+    xc_rows, xc_fails = xc_table(block, figdir.parent / "crosscheck" / f"{block}-xc.csv" if figdir else None, tt)
+    L += xc_rows
+    fails += xc_fails
     if not post:
         L += ["", f"Post-layout: no `{_rel(post_dir / (block + '-post.md'))}` (this op-amp was not laid out and "
                   "re-simulated), so the post columns say *not run*."]
@@ -414,6 +417,39 @@ def mc_table(block: str, csv_path: Path | None, table: dict | None = None) -> tu
         note = (lambda w: f"sigma there {fmt(w['sigma'], w['unit'])} {w['unit']}") if off else \
                (lambda w: f"{w['n']}-sample mean {fmt(w['mean'], w['unit'])}, sigma {fmt(w['sigma'], w['unit'])}")
         bad += red_line(f"{block} Monte Carlo `{fig}` ({what})", rs, rs[0]["unit"], detail_file(csv_path.parent, f"{block}-mc.md"), note)
+    return L, bad
+
+
+def xc_table(block: str, csv_path: Path | None, tt: str) -> tuple[list[str], list[str]]:
+    """The second measurement of each row (fullrate/crosscheck.py): at tt both figures, their difference and
+    its band; at the other short-form corners how many checks stay inside their bands; (lines, red lines)."""
+    if csv_path is None or not csv_path.exists():
+        return ["", "Second measurement of each row: not run in this build (`make check` and `make run` run it)."], []
+    with open(csv_path) as f:
+        rows = list(csv.DictReader(f))
+    from .crosscheck import PELGROM_FACTOR, DERIV_MIN
+    def band(r):
+        if (r["row"], r["check"]) == ("offset_sigma", "pelgrom"):
+            return f"{1 / PELGROM_FACTOR:.3g} .. {PELGROM_FACTOR:g} x"
+        if r["check"].startswith("deriv") and r["half"] in ("", "—", None):
+            return f">= {DERIV_MIN:g} x"
+        return f"{float(r['centre']):+.3g} ± {r['half']} {r['unit']}"
+    L = ["", f"Every row measured twice (`{detail_file(csv_path.parent.parent / 'figures', block + '-xc.md')}`; "
+         "methods and bands: `fullrate/crosscheck.py`). At tt 27 C 1.8 V, first = the table's bench, second = the "
+         "other bench or method, difference (second - first unless the band says otherwise) against its band:", "",
+         "| row | check | first | second | difference | band | result |", "|---|---|---|---|---|---|---|"]
+    for r in (x for x in rows if x["corner"] == tt):
+        res = "PASS" if r["pass"] == "PASS" else "**FAIL**" + (f" ({r['error']})" if r["error"] else "")
+        L.append(f"| {r['row']} | {r['check']} | {r['first']} | {r['second']} | {r['diff']} {r['unit']} | "
+                 f"{band(r)} | {res} |")
+    others = sorted({x["corner"] for x in rows if x["corner"] != tt})
+    if others:
+        L += ["", "Other short-form corners: " + "; ".join(
+            f"{c}: {sum(x['pass'] == 'PASS' for x in rows if x['corner'] == c)}/{sum(x['corner'] == c for x in rows)} "
+            "inside their bands" for c in others) + "."]
+    bad = [f"- **FAIL** {block} second measurement `{r['row']} {r['check']}` at {r['corner']}: first {r['first']}, "
+           f"second {r['second']}, difference {r['diff']} {r['unit']} outside {band(r)}"
+           + (f" ({r['error']})" if r["error"] else "") for r in rows if r["pass"] != "PASS"]
     return L, bad
 
 

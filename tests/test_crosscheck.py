@@ -164,7 +164,8 @@ def test_band_edges(run):
     ok = X._row("b", CN, "offset_sigma", "pelgrom", 1.0, 1.0, 1.49, None, "x")
     assert ok["pass"] and not X._row("b", CN, "offset_sigma", "pelgrom", 1.0, 1.0, 1.51, None, "x")["pass"]
     assert not X._row("b", CN, "offset_sigma", "pelgrom", 1.0, 1.0, 1 / 1.51, None, "x")["pass"]
-    assert not X._row("b", CN, "slew", "deriv rise", 1.0, 1.0, 0.97, None, "x")["pass"]
+    assert not X._row("b", CN, "slew", "deriv fall", 1.0, 1.0, 0.97, None, "x")["pass"]
+    assert X._row("b", CN, "slew", "deriv fall", 1.0, 1.0, 0.99, None, "x")["pass"]
 
 
 def test_decks_keep_the_count_rules(run):
@@ -226,3 +227,38 @@ def test_pelgrom_uses_the_kits_coefficients():
                "w": 100.0, "l": 1.0, "m": 1.0} for n in ("M1", "M2", "M4", "M5")}
     want = 1e3 * math.sqrt(2 * (1.089e-2 / 10) ** 2 + 0.25 * 2 * (3.356e-3 / 10) ** 2)
     assert X.pelgrom({}, dev, {"M1": 2e-3, "M4": 1e-3}) == pytest.approx(want)
+
+
+def test_check_run_holds_the_cross_check_rows(run, tmp_path, monkeypatch):
+    """check.run (make check / make run) runs the cross-check beside the benches and judges its rows,
+    offset rows included (the offset Monte Carlo's samples reach the cross-check), and writes its tables;
+    the benches and decks are this module's (no new simulation)."""
+    monkeypatch.setattr(unmet, "UNMET", tmp_path / "unmet.yaml")
+    monkeypatch.setattr(check, "REGENERATE", False)
+    monkeypatch.setattr(check, "signoff_blocks", lambda: [])
+    res, spec = run["res"], run["spec"]
+    bench = {k: v for k, v in res.items() if k.startswith("opamp_b ")}
+
+    def measure(spec_, netlists, areas, corners, mc, outdir, label, raw=None):
+        raw.update(bench)
+        meas = {"opamp_b": B.collect(spec_, "b", bench)}
+        return {"opamp_b": check.table_rows(spec_, "opamp_b", meas["opamp_b"], 0.01)}, meas, []
+
+    seen = {}
+
+    def run_all(jobs, quiet=False):
+        seen["jobs"] = sorted(j.name for j in jobs)
+        return {j.name: res[j.name] for j in jobs}
+
+    monkeypatch.setattr(check, "measure", measure)
+    monkeypatch.setattr(check.sim, "run_all", run_all)
+    monkeypatch.setattr(check, "SEEN", [])
+    out = Path(run["dir"]).parent
+    st = check.run(spec, {"b": out / "xc" / "opamp_b" / "opamp_b.spice"}, {}, [TT], spec["montecarlo"]["samples"],
+                   out, "t", hold=False, layout_areas={"b": 0.01})
+    assert seen["jobs"] and all(n.startswith("xc opamp_b ") for n in seen["jobs"])
+    xc = [r for r in check.SEEN if r["block"] == "opamp_b-xc"]
+    assert {r["figure"] for r in xc} == {f"{a} {b}" for a, b in X.BANDS}
+    assert all(r["pass"] for r in xc), [r for r in xc if not r["pass"]]
+    assert (out / "crosscheck" / "opamp_b-xc.csv").exists() and (out / "figures" / "opamp_b-xc.md").exists()
+    assert st == 0

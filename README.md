@@ -196,6 +196,26 @@ moved by less than 0.1 dB between draws.
 | `make datasheet` | `reports/datasheet.md` from the last results (`build/full` after `make run`, else `build/check`): a headline (blocks signed off, the entries of `reports/unmet.yaml`, the hold path that answers the SNDR row or the closest), one red line per (block, row), each block's conditions as its decks ran; `make run` and `make check` write every study it reads, and `make run` exits non-zero on an empty section |
 | `make holdpath`, `make flip`, `make flip-layout`, `make sampler`, `make sampler-post` | the hold-path error budget; the flip-around hold (45 corners; layout and post-layout); the differential sampler (45 corners; layout and post-layout) |
 
+## Every op-amp row measured twice
+
+`fullrate/crosscheck.py` measures each op-amp table row a second time, by another bench or method with
+its own deck (`benches/xc_*.spice.j2`) and its own post-processing, at tt and the two short-form extremes
+(in `make check` and `make run`; the offset rows at tt, where the offset Monte Carlo runs), and holds the
+difference to a stated band (the module's docstring gives each method and why its band is what it is):
+DC gain, GBW, PM and gain margin from a 1 MH / 1 uF loop break at the inverting input against the
+loop-gain probe (the break's PM is 1-3 deg higher: the probe's output also drives the inverting input's
+gate; the break deck measures that loading, Zin and Zout, and the rest of the difference is held to
++-0.5 deg), GBW against DC gain x the dominant pole of `.pz`; the output range's ends from an inverting
+gain of -1 (op and an AC point per step) against the open-loop sweep (+-2 mV); slew and settling of each
+edge from the step waveform written out and scanned in Python against ngspice's `.measure` (and the
+rising edge's `deriv` peak), with the reported slew the slower edge and the settling the later one;
+the offset Monte Carlo's 64 samples against the Monte Carlo loop-gain decks with the same seeds and
+against a Pelgrom estimate from the kit's `sw_mm_vth0` coefficients (within 1.5 x); the operating-point
+current against the mean of a quiet transient. A difference outside its band is a FAIL row of block
+`opamp_<t>-xc`, named, and fails the run like a table row; `reports/figures/opamp_<t>-xc.md` gives every
+pair and the datasheet both figures and their difference at tt. `tests/test_crosscheck.py` plants a
+factor 2, a swapped edge, a swapped sign and a maximum for a minimum, and each fails its check.
+
 ## Flow
 
 `spec/frontend.yaml` (the one input) -> `fullrate/devices.py` (device data from ngspice operating
