@@ -67,10 +67,10 @@ MC_CORNER = {"process": "tt", "temp": 27.0, "vdd": 1.8}
 # (row, check) -> (centre, half-width, unit, what the band holds); centre None: derived per corner
 BANDS = {
     ("dc_gain", "break"): (0.0, 0.1, "dB", "second - first"),
-    ("gbw", "break"): (None, 1.0, "%", "(second - first)/first - loading share"),
+    ("gbw", "break"): (None, 1.0, "%", "(second - first)/first, centred on the loading share"),
     ("gbw", "pz"): (1.125, 0.375, "x", "first / (DC gain x dominant pole of .pz)"),
-    ("pm", "break"): (None, 0.5, "deg", "second - first - loading share"),
-    ("gain_margin", "break"): (None, 0.5, "dB", "second - first - loading share"),
+    ("pm", "break"): (None, 0.5, "deg", "second - first, centred on the loading share"),
+    ("gain_margin", "break"): (None, 0.5, "dB", "second - first, centred on the loading share"),
     ("out_range", "out_lo"): (0.0, 2.0, "mV", "second - first"),
     ("out_range", "out_hi"): (0.0, 2.0, "mV", "second - first"),
     ("slew", "rise"): (0.0, 1.0, "%", "(second - first)/first"),
@@ -331,7 +331,8 @@ def collect(spec: dict, topo: str, results: dict, meas: list[dict], outdir: Path
     first = {(r["corner"], r["figure"]): r["value"] for r in meas}
     rows = []
     prefix = f"xc opamp_{topo} "
-    corners = sorted({n.split(" ")[2] for n in results if n.startswith(prefix)})
+    from .spec import corner_key
+    corners = sorted({n.split(" ")[2] for n in results if n.startswith(prefix)}, key=corner_key)
     for cn in corners:
         d = Path(outdir) / f"opamp_{topo}" / cn
         get = lambda b: results.get(job_name(topo, cn, b))

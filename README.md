@@ -203,7 +203,7 @@ its own deck (`benches/xc_*.spice.j2`) and its own post-processing, at tt and th
 (in `make check` and `make run`; the offset rows at tt, where the offset Monte Carlo runs), and holds the
 difference to a stated band (the module's docstring gives each method and why its band is what it is):
 DC gain, GBW, PM and gain margin from a 1 MH / 1 uF loop break at the inverting input against the
-loop-gain probe (the break's PM is 1-3 deg higher: the probe's output also drives the inverting input's
+loop-gain probe (the break's PM is 1.0-3.2 deg higher: the probe's output also drives the inverting input's
 gate; the break deck measures that loading, Zin and Zout, and the rest of the difference is held to
 +-0.5 deg), GBW against DC gain x the dominant pole of `.pz`; the output range's ends from an inverting
 gain of -1 (op and an AC point per step) against the open-loop sweep (+-2 mV); slew and settling of each
