@@ -262,3 +262,21 @@ def test_check_run_holds_the_cross_check_rows(run, tmp_path, monkeypatch):
     assert all(r["pass"] for r in xc), [r for r in xc if not r["pass"]]
     assert (out / "crosscheck" / "opamp_b-xc.csv").exists() and (out / "figures" / "opamp_b-xc.md").exists()
     assert st == 0
+
+
+def test_datasheet_shows_both_figures_and_their_difference_at_tt(run, tmp_path):
+    from fullrate import datasheet
+    rows = list(rows_of(run).values())
+    X.write(rows, tmp_path / "crosscheck", tmp_path / "figures", "opamp_b", "t")
+    lines, bad = datasheet.xc_table("opamp_b", tmp_path / "crosscheck" / "opamp_b-xc.csv", CN)
+    table = [ln for ln in lines if ln.startswith("| ") and not ln.startswith("| row")]
+    assert len(table) == len(rows) and bad == []
+    for r in rows:
+        cells = next(ln for ln in table if ln.startswith(f"| {r['row']} | {r['check']} |")).split("|")
+        assert cells[3].strip() == X._fmt(r["first"]) and cells[4].strip() == X._fmt(r["second"])
+        assert cells[5].strip().startswith(X._fmt(r["diff"])) and cells[7].strip() == "PASS"
+    planted = list(rows_of(run, **{f"{CN} op": {"i_amp": lambda v: 2 * v["i_amp"]}}).values())
+    X.write(planted, tmp_path / "crosscheck", tmp_path / "figures", "opamp_b", "t")
+    _lines, bad = datasheet.xc_table("opamp_b", tmp_path / "crosscheck" / "opamp_b-xc.csv", CN)
+    assert len(bad) == 1 and "i_amp quiet tran" in bad[0] and bad[0].startswith("- **FAIL** opamp_b")
+    assert "not run" in datasheet.xc_table("opamp_b", tmp_path / "none.csv", CN)[0][-1]
