@@ -215,6 +215,9 @@ current against the mean of a quiet transient. A difference outside its band is 
 `opamp_<t>-xc`, named, and fails the run like a table row; `reports/figures/opamp_<t>-xc.md` gives every
 pair and the datasheet both figures and their difference at tt. `tests/test_crosscheck.py` plants a
 factor 2, a swapped edge, a swapped sign and a maximum for a minimum, and each fails its check.
+Cost: 48 decks, 89 deck-seconds in `make check` (of 613 in all on a machine at load 8-9, floor 306 s on
+2 workers; opamp_c's inverting sweep takes 10-11 s of them, its saturated points need gmin stepping),
+the same 48 in `make run`.
 
 ## Flow
 
