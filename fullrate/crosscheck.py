@@ -34,12 +34,13 @@ Why the other bands: DC gain, output-range ends, slew, settling, supply current 
 are the same quantity of the same operating point or waveform measured by other code, so their bands
 are the numerics' (interpolation between 50 ps timepoints, 6.5 mV sweep steps, Newton tolerance), each
 at least 10x what was measured at the nine short-form cases and far inside a factor 2 or an edge swap
-(the edges differ by 8-45 % in slew and 25-95 % in settling). The .pz figure DC gain x p1 is the crossing
+(at the nine cases the two edges differ by 7-43 % in slew and 3-97 % in settling). The .pz figure DC gain x p1 is the crossing
 of a one-pole response: the compensation zero of (a) and (b) lifts the real crossing (1.12-1.37 x) and
 the second pole lowers it, so its band is 0.75-1.5 x. The rising edge slews at a plateau (its deriv peak
-is 1.01-1.04 x its 10-90 % slope at the nine cases); the falling edge does not (the output stage's NMOS
-discharges the load 3.5-6 x faster for its first half nanosecond), so there the peak bounds the slope
-from above only (mean-value theorem). Pelgrom (the kit's threshold-only mismatch of M1/M2 and M4/M5,
+is 1.01-1.04 x its 10-90 % slope at the nine cases); the falling edge does not (its output drops 3.5-6 x
+faster than its 10-90 % slope for about the first half nanosecond), so there the peak bounds the slope
+from above only (mean-value theorem); the slower edge, the one the row reports, was the rising one at
+all nine. Pelgrom (the kit's threshold-only mismatch of M1/M2 and M4/M5,
 the mirror referred by gm4/gm1) leaves out the second stage and the bias: within 1.5 x of the samples.
 """
 from __future__ import annotations
