@@ -15,7 +15,7 @@ from pathlib import Path
 
 import yaml
 
-from . import BUILD, REPORTS, benches, sim
+from . import BUILD, REPORTS, benches, crosscheck, sim
 from .milestone import area_estimate
 from .provenance import block as provenance, record
 from .spec import corner_name, margin
@@ -179,15 +179,18 @@ def signoff_blocks() -> list[str]:
 
 def measure(spec: dict, netlists: dict[str, Path], areas: dict[str, float | None], corners: list[dict],
             mc_samples: int, outdir: Path, label: str,
-            bench_names: list[str] | None = None) -> tuple[dict, dict, list[str]]:
+            bench_names: list[str] | None = None, raw: dict | None = None) -> tuple[dict, dict, list[str]]:
     """Run every bench of every topology at every corner in parallel; returns
-    ({block: table rows}, {block: all measured rows}, [failed deck names])."""
+    ({block: table rows}, {block: all measured rows}, [failed deck names]); raw, when given, receives
+    every deck's result by name (the cross-check reads the offset Monte Carlo's samples)."""
     jobs = []
     for topo, nl in netlists.items():
         jobs += benches.build_jobs(spec, topo, nl, corners, outdir / "decks", mc_samples, bench_names)
     print(f"[fullrate] {label}: {len(jobs)} decks, {len(netlists)} topologies x {len(corners)} corners, "
           f"{sim.workers()} in parallel", file=sys.stderr, flush=True)
     results = sim.run_all(jobs)
+    if raw is not None:
+        raw.update(results)
     rows, meas = {}, {}
     for topo in netlists:
         block = f"opamp_{topo}"
@@ -207,13 +210,21 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         la = (layout_areas or {}).get(t)
         areas[t] = la if la is not None else area_estimate(sizes[t]["devices"])
         area_src[t] = "layout bounding box" if la is not None else "pre-layout estimate"
+    def xc_stage():      # the second measurement of every row at the short-form corners (fullrate/crosscheck.py)
+        jobs = [j for t, nl in netlists.items()
+                for j in crosscheck.build_jobs(spec, t, nl, corners, outdir / "xc", mc_samples)]
+        return sim.run_all(jobs) if jobs else {}
+
     def hold_stage():
         print(f"[fullrate] {label}: hold path, both switches, buffer opamp_{buffer_topo}", file=sys.stderr, flush=True)
         return hold_rows(spec, corners, buffer_topo, netlists[buffer_topo])
     # the op-amp benches and the hold-path FFT side by side on the shared workers
-    res = sim.side_by_side(lambda: measure(spec, netlists, areas, corners, mc_samples, outdir, label),
+    raw: dict = {}
+    res = sim.side_by_side(lambda: measure(spec, netlists, areas, corners, mc_samples, outdir, label, raw=raw), xc_stage,
                            *([hold_stage] if hold else []))
     rows, meas, failed = res[0]
+    xres = res.pop(1)
+    failed += sorted(n for n, r in xres.items() if not r.ok)
     for t in netlists:
         for r in rows[f"opamp_{t}"]:
             if r["figure"] == "area":
@@ -224,6 +235,10 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         write_tables(spec, block, rows[block], meas[block], outdir / "figures",
                      f"{spec['topologies'][topo]['name']} ({label})")
         all_rows += rows[block]
+        xrows = crosscheck.collect(spec, topo, {**raw, **xres}, meas[block], outdir / "xc")
+        if xrows:     # the csv beside figures/ (figures/*.csv are the run record's table rows)
+            crosscheck.write(xrows, outdir / "crosscheck", outdir / "figures", block, label)
+            all_rows += crosscheck.check_rows(xrows)
     cmp_text = comparison(spec, all_rows)
     if hold:
         hrows, hfailed, _raw = res[1]
@@ -241,7 +256,7 @@ def expected_rows(spec: dict, blocks: list[str], corners) -> set:
     out = set()
     for b in blocks:
         cs = corners[b] if isinstance(corners, dict) else corners
-        if b.endswith("-mc"):     # Monte Carlo rows: the figures and corners its plan chose
+        if b.endswith(("-mc", "-xc")):   # Monte Carlo rows / second measurements: their plans chose them
             figs = []
         elif b.startswith("opamp_"):
             figs = [f for f in OPAMP_ROWS if f != "offset_sigma"]
