@@ -1134,7 +1134,8 @@ def build(spec: dict, figdir: Path | None | str = "auto", out: Path | None = Non
           f"Process {', '.join(c['process'])}; temperature {', '.join(str(t) for t in c['temp'])} C; supply "
           f"{', '.join(str(v) for v in c['vdd'])} V: {len(all_corners(spec))} corners in the full run; the short "
           f"form runs " + ", ".join(ordered(corner_name(x) for x in c["short"])) + ". typ = tt 27 C 1.8 V. Load "
-          f"{spec['load']['cl'] * 1e12:g} pF; Monte Carlo {spec['montecarlo']['samples']} samples (short form "
+          f"{spec['load']['cl'] * 1e12:g} pF; Monte Carlo {spec['montecarlo']['samples']} samples (the offset row's in "
+          f"every run and the Monte Carlo over the table; the short form's sampler common-mode step "
           f"{spec['montecarlo']['short_samples']}), seed {spec['seed']}.", "",
           "Every row: min / typ / max over the corners that ran, beside the checked limit and the brief's figure; "
           "*pre* = pre-layout result over all corners run, *post* = post-layout (extracted) where it ran.", ""]

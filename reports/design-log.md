@@ -1780,3 +1780,58 @@ layout/th_flip.yaml, benches/opamp_ideal.spice.j2 (diagnostic model bound), test
 reports/holdpath-flip.md, holdpath-flip-post.md, holdpath-flip-need.md, reports/layout/th_flip.*,
 frontend_flip.* regenerated. reports/holdpath-budget.md is unchanged in content (the buffered path and
 its bench are untouched; the 5-corner base decks above reproduce its (iii) column to 0.1 dB).
+
+## Session 6 (2026-12-17): one offset definition, repeatable kT/C, count budgets, gates at their edges
+
+### 6.1 The offset row: the upper end of the sigma's 95 % interval, 64 samples, in every run
+Until now `make check` judged the sample sigma and the Monte Carlo over the table the upper end of its
+95 % chi-square interval (`benches.sigma_ci`). One row, one reading: the stricter one everywhere
+(`check.table_rows` judges `offset_sigma_hi95`). The upper end is 1.403 sigma at 24 samples and 1.211 at
+64, so one definition also needs one count: the offset Monte Carlo takes `montecarlo.samples` (64) in
+`make check`, `make quick`, `make layout`, the hold-path sizing and `make run` (spec comment).
+Measured (tt, offset Monte Carlo, fixed seeds):
+
+| block | 24 samples: sigma / upper end | 64 samples: sigma / upper end | limit |
+|---|---|---|---|
+| opamp_a | 1.360 / 1.907 mV | full run 1.54 (post-layout upper end) | <= 2 |
+| opamp_b | 1.395 / 1.956 mV | 1.547 / 1.874 mV | <= 2 |
+| opamp_b extracted | 1.633 / **2.291** mV | upper end 1.97 mV (`make layout`) | <= 2 |
+| opamp_c | 1.720 / 2.413 mV | 1.828 / **2.214** mV | <= 2 |
+
+At 24 samples the extracted opamp_b failed (sigma must be <= 1.425 mV to pass there); with 64 it passes by
+0.03 mV. opamp_c's offset is now red in the 45-corner table too (it was red in the Monte Carlo already):
+a new list entry, the same shortfall. The extracted netlist gives every finger its own mismatch draw, so
+its samples differ from the schematic's; the 64-sample Monte Carlo decks of the extracted op-amps take
+29 s each.
+
+### 6.2 kT/C that repeats: TRRANDOM held values, the sizing re-derived
+ngspice 45's TRNOISE gave other samples in every process whatever the seed; noise-limited SNDR figures
+moved by up to 1.3 dB between identical runs (the README's "0.06 dB" held only for the distortion-limited
+buffered rows). Every FFT bench (hold path, flip-around, sampler) now uses `TRRANDOM(2 NT 0 sigma 0)` after
+`setseed`, the seed a CRC-32 of the spec seed with the bench, cell and corner (`trackhold.noise_seed`; the
+deck's tag is left out, so pre/post-layout and fault/nominal pairs share one draw). A held source has the
+one-sided density 2 sigma^2 NT sinc^2(f NT) (TRNOISE's interpolation gave sinc^4): `held_noise_gain`
+integrates this shape against |H|^2 from `.noise`. Static check at tt, 256 samples, against kT/C from
+`.noise`: th_bootstrap 1.07x (1.007x at 1024 samples), sampler bootstrap cell 1.08x, sampler tgate cell
+0.97x. SNDR at tt before (two runs) -> after (identical in every run): th_bootstrap + opamp_b 42.51 / 42.42
+-> 42.50; th_tgate + opamp_b 27.08 / 27.08 -> 27.08; flip + opamp_b 67.48 / 67.09 -> 66.72; sampler_diff_bs
+70.87 / 70.06 -> 70.90; sampler_diff_tg 72.12 / 71.68 -> 70.81 dB: inside the draw spread of a 64-point
+FFT (about 0.8 dB, 1 sigma). `make compare` holds dB rows to 0.01 dB. Noticed, left alone: th_tgate's
+static kT/C check (no test runs it) reads 1.22x `.noise`; its noiseless held samples spread by 22 uV.
+
+### 6.3 Runs bounded by counts
+Every transient stops after `sim.TRAN_FACTOR` x tstop / maxstep timepoints (`stop after N`) and prints
+the points it took; DC and operating points state ngspice's own iteration counts. The first full run at
+factor 20 failed two decks by name: opamp_b's start-up ramp at fs/27/1.8 and fs/27/1.98 took 29 531
+timepoints (39.4x; every other start-up deck 1.0-1.05x). From the waveform (fs/27/1.8): between 35 and
+77 us of the 100 us ramp (supply 0.63..1.39 V) the buffer's output rings between 0.44 and 0.67 V (with and
+without the start-up branch alike), then settles; the start-up figure (bias within 10 % of its operating
+point) is met. The factor is 100 (2.5x over that deck). Noticed, left alone: opamp_b is not stable as a
+unity-gain buffer below about 1.4 V supply at fs/27; no row covers supplies below 1.62 V.
+
+### 6.4 Checks that could not fail, found while testing every gate at its edge
+- The Monte Carlo PM row never counted 0 dB crossings, so a sample crossing three times passed. Each
+  sample now prints its crossing count; a count other than 1 leaves the sample without a PM. All 64
+  samples of a, b and c cross once at every Monte Carlo corner (PM figures unchanged).
+- The sampler's phase-order check only wrote a note; clock phases out of order (or not measured) now fail
+  the SNDR row. All 90 pre-layout sampler decks are in order.
