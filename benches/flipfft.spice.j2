@@ -1,5 +1,6 @@
 * flipfft: flip-around track-and-hold FFT bench ({{ cell }}), corner {{ corner }}. Ideal sources only here.
 {{ lib_line }}
+{{ counts }}
 .include {{ cell_path }}
 .temp {{ temp|n }}
 .options reltol={{ reltol|n }} method=gear
@@ -12,15 +13,22 @@ Vclk clk 0 PULSE(0 {{ vdd|n }} {{ clk.td|n(6) }} {{ clk.tr|n }} {{ clk.tr|n }} {
 * input: {{ vpp|n }} Vpp at fin = {{ cycles }}/{{ npts }} * fs, common mode {{ vcm|n }} V
 Vsig ins 0 SIN({{ vcm|n }} {{ (vpp/2)|n }} {{ fin|n(10) }} 0 0 0)
 {% if noise_na > 0 %}
-* kT/C: white noise in series with the input, rms sized from .noise of the sampling network (trackhold.py)
-Vnoise vin ins DC 0 TRNOISE({{ noise_na|n }} {{ noise_nt|n(8) }} 0 0)
+* kT/C: Gaussian values held for NT each (TRRANDOM, drawn after setseed: the same draw in every run),
+* in series with the input; rms sized from .noise of the sampling network (trackhold.ktc_from_noise)
+Vnoise vin ins DC 0 TRRANDOM(2 {{ noise_nt|n(8) }} 0 {{ noise_na|n }} 0)
 {% else %}
 Vnoise vin ins DC 0
 {% endif %}
 Xdut vin out vref clk vdd vss {{ cell }}
 Cload out 0 {{ cload|n }}
 .control
+* count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
+stop after {{ budget }}
+* the kT/C draw's seed: the spec seed and this deck's bench and corner (trackhold.noise_seed)
+setseed {{ seed }}
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 {% for r in reads %}
 * read instant {{ r.label }}: {{ (r.dt*1e9)|n }} ns before the end of hold
 {% for t in r.times %}

@@ -2,6 +2,7 @@
 * One clock in (clk, high = track); the cell makes its own phases. Held differential voltage
 * v(outp) - v(outn) read near the end of each hold phase.
 {{ lib_line }}
+{{ counts }}
 .include {{ cell_path }}
 .temp {{ temp|n }}
 .options reltol={{ reltol|n }} method=gear
@@ -21,21 +22,27 @@ Vsp insp 0 SIN({{ vcm_in|n }} {{ (vpp/4)|n }} {{ fin|n(10) }} 0 0 0)
 Vsn insn 0 SIN({{ vcm_in|n }} {{ (-vpp/4)|n }} {{ fin|n(10) }} 0 0 0)
 {% endif %}
 {% if noise_na > 0 %}
-* kT/C: white noise in series with each input, rms sized from .noise of one side's track network
-Vnp vinp insp DC 0 TRNOISE({{ noise_na|n }} {{ noise_nt|n(8) }} 0 0)
-Vnn vinn insn DC 0 TRNOISE({{ noise_na|n }} {{ noise_nt|n(8) }} 0 0)
+* kT/C: Gaussian values held for NT each (TRRANDOM, drawn after setseed: the same draw in every run),
+* in series with each input (two independent streams of one generator); rms sized from .noise of one
+* side's track network (trackhold.ktc_from_noise)
+Vnp vinp insp DC 0 TRRANDOM(2 {{ noise_nt|n(8) }} 0 {{ noise_na|n }} 0)
+Vnn vinn insn DC 0 TRRANDOM(2 {{ noise_nt|n(8) }} 0 {{ noise_na|n }} 0)
 {% else %}
 Vnp vinp insp DC 0
 Vnn vinn insn DC 0
 {% endif %}
 Xdut vinp vinn outp outn vcm clk vdd vss {{ cell }}
 .control
+* count bound: the transient stops after this many timepoints (fullrate/sim.py tran_budget)
+stop after {{ budget }}
 {% if mc_samples %}
 * mismatch Monte Carlo: sample k redraws every instance with setseed seed+1+k, mc_source
 {% for k in range(mc_first, mc_first + mc_samples) %}
 setseed {{ seed + 1 + k }}
 mc_source
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 let vdo = v(outp) - v(outn)
 let vco = (v(outp) + v(outn))/2
 meas tran da{{ k }} find vdo at={{ t_before|n(10) }}
@@ -50,9 +57,11 @@ destroy all
 {% endfor %}
 echo "RESULT mc_samples {{ mc_samples }}"
 {% else %}
-* setseed does NOT make TRNOISE repeatable in ngspice 45; noise checks are statistical
+* the kT/C draw's seed: the spec seed and this deck's bench, cell and corner (trackhold.noise_seed)
 setseed {{ seed }}
 tran {{ tstep|n }} {{ tstop|n(8) }} 0 {{ maxstep|n }}
+let tran_points = length(time)
+echo "RESULT tran_points $&tran_points"
 let vdo = v(outp) - v(outn)
 {% for t in sample_times %}
 meas tran s{{ loop.index0 }} find vdo at={{ t|n(10) }}

@@ -15,21 +15,24 @@ from pathlib import Path
 
 import yaml
 
-from . import BUILD, REPORTS, benches, sim
+from . import BUILD, REPORTS, benches, crosscheck, sim
 from .milestone import area_estimate
 from .provenance import block as provenance, record
-from .spec import corner_name
+from .spec import corner_name, margin
 
 SIGNOFF = REPORTS / "signoff.yaml"
 RED, GREEN, OFF = "\033[31m", "\033[32m", "\033[0m"
 OPAMP_ROWS = [r for r in ("dc_gain", "gbw", "pm", "out_range", "slew", "settle", "offset_sigma", "i_amp", "area")]
+# the measured figure the offset row is judged on: the upper end of the sigma's 95 % interval, as in the
+# Monte Carlo over the table (montecarlo.judge_rows); the sample sigma is shown beside it
+OFFSET_JUDGED = "offset_sigma_hi95"
 
 
 def judge(row: dict, value: float | None) -> tuple[bool, float | None]:
-    """(pass, margin): margin is value - limit for a min row, limit - value for a max row."""
-    if value is None or (isinstance(value, float) and math.isnan(value)):
+    """(pass, margin): margin is value - limit for a min row, limit - value for a max row (spec.margin)."""
+    m = margin(row, value)
+    if m is None:
         return False, None
-    m = value - row["limit"] if row["direction"] == "min" else row["limit"] - value
     return m >= 0, m
 
 
@@ -45,9 +48,12 @@ def table_rows(spec: dict, block: str, measured: list[dict], area_mm2: float | N
             if rid == "area":
                 m = {"value": area_mm2, "deck": "area", "ok": area_mm2 is not None, "error": ""}
             elif rid == "offset_sigma":
-                m = by.get((cn, rid))
-                if m is None:
+                # one definition with the Monte Carlo over the table: the row holds the upper end of the
+                # sigma's 95 % chi-square interval (benches.sigma_ci), the stricter reading of few samples
+                if (cn, rid) not in by and (cn, OFFSET_JUDGED) not in by:
                     continue          # Monte Carlo runs at its one corner only
+                m = by.get((cn, OFFSET_JUDGED)) or {**by[(cn, rid)], "value": None, "ok": False,
+                                                     "error": "no 95 % upper end of the offset sigma"}
                 if m["value"] is not None and m["value"] < 1e-6:
                     # identical samples: the mismatch was never redrawn; that is a broken bench, not a pass
                     m = {**m, "value": None, "ok": False, "error": "Monte Carlo samples show no variation"}
@@ -70,6 +76,31 @@ def _fmt(v, unit=""):
     if unit == "mm2":
         return f"{v:.4f}"
     return f"{v:.3g}" if abs(v) < 10 else f"{v:.1f}"
+
+
+def _brief(op: str, brief) -> str:
+    return "the brief gives no figure" if brief is None else f"brief {op} {brief:g}"
+
+
+def red_line(what: str, rows: list[dict], unit: str, detail: str = "", note=None) -> list[str]:
+    """The red row of one (block, row): how many of the corners run fail, the worst value and its corner
+    beside the limit and the brief's figure; the per-corner detail stays in `detail` (a file).
+    rows: {corner, value, margin, pass, limit, brief, direction[, deck]}; note(worst row) -> extra text."""
+    bad = [r for r in rows if not r["pass"]]
+    if not bad:
+        return []
+    w = min(bad, key=lambda r: (r["margin"] is not None, r["margin"] if r["margin"] is not None else 0))
+    op = ">=" if w["direction"] == "min" else "<="
+    worst = "no value" if w["value"] is None else f"{_fmt(w['value'], unit)} {unit}"
+    line = (f"- **FAIL** {what}: {len(bad)}/{len(rows)} corners fail; worst {worst} at {w['corner']} against "
+            f"{op} {w['limit']:g} {unit} ({_brief(op, w['brief'])})"
+            + ("" if w["margin"] is None else f", margin {_fmt(w['margin'], unit)}"))
+    nov = [r for r in bad if r["value"] is None]
+    if nov:
+        line += f"; {len(nov)} corner(s) gave no value (deck {nov[0].get('deck', '?')}" + \
+                (f": {nov[0]['error']}" if nov[0].get("error") else "") + ")"
+    extra = note(w) if note else ""
+    return [line + (f"; {extra}" if extra else "") + (f"; per corner: `{detail}`" if detail else "")]
 
 
 def write_tables(spec: dict, block: str, rows: list[dict], extra: list[dict], outdir: Path, title: str) -> None:
@@ -99,7 +130,7 @@ def write_tables(spec: dict, block: str, rows: list[dict], extra: list[dict], ou
     if mc.get("offset_sigma") is not None:
         L += ["", f"Monte Carlo (kit `_mm` sections, seed {spec['seed']}): sigma {mc['offset_sigma']:.3f} mV over "
               f"{int(mc.get('mc_n', 0))} samples, 95 % interval {mc.get('offset_sigma_lo95', float('nan')):.3f} .. "
-              f"{mc.get('offset_sigma_hi95', float('nan')):.3f} mV."]
+              f"{mc.get('offset_sigma_hi95', float('nan')):.3f} mV; the offset row holds the upper end."]
     L += ["", "## Every corner", "", "| corner | figure | value | limit | brief | margin | result | deck |",
           "|---|---|---|---|---|---|---|---|"]
     for r in rows:
@@ -147,16 +178,19 @@ def signoff_blocks() -> list[str]:
 
 
 def measure(spec: dict, netlists: dict[str, Path], areas: dict[str, float | None], corners: list[dict],
-            mc_samples: int, outdir: Path, label: str, bench_names: list[str] | None = None,
-            timeout_scale: float = 1.0) -> tuple[dict, dict, list[str]]:
+            mc_samples: int, outdir: Path, label: str,
+            bench_names: list[str] | None = None, raw: dict | None = None) -> tuple[dict, dict, list[str]]:
     """Run every bench of every topology at every corner in parallel; returns
-    ({block: table rows}, {block: all measured rows}, [failed deck names])."""
+    ({block: table rows}, {block: all measured rows}, [failed deck names]); raw, when given, receives
+    every deck's result by name (the cross-check reads the offset Monte Carlo's samples)."""
     jobs = []
     for topo, nl in netlists.items():
-        jobs += benches.build_jobs(spec, topo, nl, corners, outdir / "decks", mc_samples, bench_names, timeout_scale)
+        jobs += benches.build_jobs(spec, topo, nl, corners, outdir / "decks", mc_samples, bench_names)
     print(f"[fullrate] {label}: {len(jobs)} decks, {len(netlists)} topologies x {len(corners)} corners, "
           f"{sim.workers()} in parallel", file=sys.stderr, flush=True)
     results = sim.run_all(jobs)
+    if raw is not None:
+        raw.update(results)
     rows, meas = {}, {}
     for topo in netlists:
         block = f"opamp_{topo}"
@@ -176,13 +210,21 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         la = (layout_areas or {}).get(t)
         areas[t] = la if la is not None else area_estimate(sizes[t]["devices"])
         area_src[t] = "layout bounding box" if la is not None else "pre-layout estimate"
+    def xc_stage():      # the second measurement of every row at the short-form corners (fullrate/crosscheck.py)
+        jobs = [j for t, nl in netlists.items()
+                for j in crosscheck.build_jobs(spec, t, nl, corners, outdir / "xc", mc_samples)]
+        return sim.run_all(jobs) if jobs else {}
+
     def hold_stage():
         print(f"[fullrate] {label}: hold path, both switches, buffer opamp_{buffer_topo}", file=sys.stderr, flush=True)
         return hold_rows(spec, corners, buffer_topo, netlists[buffer_topo])
     # the op-amp benches and the hold-path FFT side by side on the shared workers
-    res = sim.side_by_side(lambda: measure(spec, netlists, areas, corners, mc_samples, outdir, label),
+    raw: dict = {}
+    res = sim.side_by_side(lambda: measure(spec, netlists, areas, corners, mc_samples, outdir, label, raw=raw), xc_stage,
                            *([hold_stage] if hold else []))
     rows, meas, failed = res[0]
+    xres = res.pop(1)
+    failed += sorted(n for n, r in xres.items() if not r.ok)
     for t in netlists:
         for r in rows[f"opamp_{t}"]:
             if r["figure"] == "area":
@@ -193,6 +235,10 @@ def run(spec: dict, netlists: dict[str, Path], sizes: dict, corners: list[dict],
         write_tables(spec, block, rows[block], meas[block], outdir / "figures",
                      f"{spec['topologies'][topo]['name']} ({label})")
         all_rows += rows[block]
+        xrows = crosscheck.collect(spec, topo, {**raw, **xres}, meas[block], outdir / "xc")
+        if xrows:     # the csv beside figures/ (figures/*.csv are the run record's table rows)
+            crosscheck.write(xrows, outdir / "crosscheck", outdir / "figures", block, label)
+            all_rows += crosscheck.check_rows(xrows)
     cmp_text = comparison(spec, all_rows)
     if hold:
         hrows, hfailed, _raw = res[1]
@@ -210,7 +256,7 @@ def expected_rows(spec: dict, blocks: list[str], corners) -> set:
     out = set()
     for b in blocks:
         cs = corners[b] if isinstance(corners, dict) else corners
-        if b.endswith("-mc"):     # Monte Carlo rows: the figures and corners its plan chose
+        if b.endswith(("-mc", "-xc")):   # Monte Carlo rows / second measurements: their plans chose them
             figs = []
         elif b.startswith("opamp_"):
             figs = [f for f in OPAMP_ROWS if f != "offset_sigma"]
@@ -397,7 +443,7 @@ def write_hold_tables(spec: dict, rows: list[dict], outdir: Path, label: str) ->
         L = [f"# {block}: hold-path SNDR with {rs[0]['buffer']} as unity-gain buffer ({label})", "", provenance(spec), "",
              f"1 pF cap_mim_m3_1 hold capacitor, {spec['hold']['fs'] / 1e6:.0f} MS/s, {spec['hold']['amplitude_vpp']} Vpp "
              f"tone at {spec['hold']['cycles']}/{spec['hold']['npts']} fs, coherent {spec['hold']['npts']}-point FFT, "
-             f"kT/C noise from a trnoise source sized by .noise; common mode {spec['design']['vcm']} V.", "",
+             f"seeded kT/C source sized by .noise; common mode {spec['design']['vcm']} V.", "",
              f"Worst: {_fmt(worst['value'])} dB at {worst['corner']} (limit >= {worst['limit']}, brief >= {worst['brief']}); "
              f"{sum(not r['pass'] for r in rs)}/{len(rs)} corners fail.", "",
              "| corner | SNDR dB | limit | brief | margin | result | deck |", "|---|---|---|---|---|---|---|"]

@@ -14,7 +14,7 @@ A fault is CAUGHT when its check says FAIL on the faulted copy and PASS on the c
   spacing      layout: metal2 at 0.07 um  -> DRC in Magic and in KLayout
 
 Simulations run in one parallel batch (sim.run_all), the trackhold FFT decks in a second batch
-(they need the .noise deck's trnoise amplitude); the layout faults run meanwhile in the main thread.
+(they need the .noise deck's kT/C source amplitude); the layout faults run meanwhile in the main thread.
 
     python -m fullrate.faults [--only cc_third,m1_wide,...] [--netlist opamp_b.spice]
 Exit 1 when any fault is not caught (or a check could not run), 2 on a missing tool.
@@ -53,6 +53,24 @@ OFFSET_ROW = "offset_sigma"
 SIM_FAULTS = ["cc_third", "m1_wide", "cb_small"]
 LAYOUT_FAULTS = ["gate_short", "net_short", "net_open", "m1_layout", "spacing"]
 ALL = SIM_FAULTS + LAYOUT_FAULTS
+# the planted faults the brief names, in its words, and the faults above that plant them; a brief fault
+# without all of its faults in ALL is on reports/unmet.yaml as `not built` (unmet.not_built)
+BRIEF_FAULTS = {
+    "Cc cut to a third (PM)": ("cc_third",),
+    "the bootstrap capacitor shrunk (SNDR)": ("cb_small",),
+    "one input device mis-sized (offset)": ("m1_wide",),
+    "a gate short (LVS)": ("gate_short",),
+    "a spacing cut (DRC)": ("spacing",),
+    "a key device mis-sized": ("m1_wide", "m1_layout"),      # CI's list: the spec check and LVS catch it
+    "a net shorted or opened in the layout": ("net_short", "net_open"),
+}
+
+
+def missing_brief_faults(planted: list[str] | None = None) -> dict[str, list[str]]:
+    """{the brief's words: [faults not planted]} for each brief fault this module does not plant whole."""
+    planted = ALL if planted is None else planted
+    miss = {w: [f for f in fs if f not in planted] for w, fs in BRIEF_FAULTS.items()}
+    return {w: fs for w, fs in miss.items() if fs}
 
 
 def log(msg: str) -> None:
@@ -144,7 +162,7 @@ def opamp_jobs(spec: dict, variants: dict) -> list[sim.Job]:
         for j in benches.build_jobs(spec, TOPO, nl, [TT], OUT / "decks" / tag, None, bn):
             if j.name.endswith(" " + benches.CROSSCHECK):
                 continue        # the open-loop cross-check is tests/test_benches.py's business
-            jobs.append(sim.Job(name=f"{tag}|{j.name}", deck=j.deck, timeout=j.timeout, label=f"{tag}: {j.label}"))
+            jobs.append(sim.Job(name=f"{tag}|{j.name}", deck=j.deck, budget=j.budget, label=f"{tag}: {j.label}"))
     return jobs
 
 

@@ -4,7 +4,7 @@ cap_mim_m3_1 flipped around the op-amp, bottom-plate sampling.
   sizes(spec)                       -> th_flip sizes (switch sizes from trackhold.size_switches)
   netlists(spec, opamp, out)        -> th_flip.spice, frontend_flip.spice (op-amp netlist inlined)
   fft_job(...)                      -> one benches/flipfft.spice.j2 deck
-  run(spec, corners, ...)           -> per-corner SNDR (kT/C trnoise sized as for th_bootstrap)
+  run(spec, corners, ...)           -> per-corner SNDR (kT/C source sized as for th_bootstrap)
   python -m fullrate.flip [--all] [--opamp opamp_b] [--opamp-path F] [--layout] [--post]
 
 The op-amp is a parameter (default: the flow's central block, build/netlists/opamp_<CENTRAL>.spice).
@@ -26,7 +26,7 @@ import numpy as np
 from . import BUILD, REPORTS, ROOT, sim
 from . import trackhold as th
 from .netlist import render
-from .spec import all_corners, corner_name, load, short_corners
+from .spec import all_corners, corner_name, load, meets, post_corners, short_corners
 
 FDIR = BUILD / "flip"
 TR = 0.2e-9           # s, the bench clock's edges (as trackhold._timing)
@@ -209,7 +209,7 @@ def netlists(spec: dict, opamp: str, opamp_path: Path, out: Path, sz: dict | Non
 
 def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_flip", tag: str = "",
             noise_na: float = 0.0, vref: float | None = None, vpp: float | None = None,
-            timeout: float = 1800.0, probe: bool = True, phases: bool = True, budget_nodes: dict | None = None,
+            probe: bool = True, phases: bool = True, budget_nodes: dict | None = None,
             phase_nodes: dict | None = None) -> sim.Job:
     """phases=False: no phase probes (an extracted cell without phase_nodes: its nets have no schematic names).
     phase_nodes {clke, ck1, clkb, nov, s5g, clkl: vector names} for an extracted cell (budget_nodes_extracted).
@@ -233,12 +233,14 @@ def fft_job(spec: dict, corner: dict, cell_path: Path, cell: str = "frontend_fli
                vref=sizes(spec)["f"]["vref"] if vref is None else vref,
                vpp=h["amplitude_vpp"] if vpp is None else vpp, vcm=spec["design"]["vcm"], cycles=h["cycles"],
                npts=n, fin=h["cycles"] / n * h["fs"], noise_na=noise_na, noise_nt=th.NT_NOISE,
+               seed=th.noise_seed(spec["seed"], "flipfft", cn),
                cload=spec["load"]["cl"], reads=rd, tstep=10e-12, rel_from=th.N_LEAD * T, phase_probes=pr,
                budget_meas=budget_meas(spec, corner, budget_nodes, rd) if budget_nodes else [],
                tstop=(th.N_LEAD + n - 1) * T + toff + 0.2e-9, maxstep=th.MAXSTEP, probe=probe)
+    ctx["budget"] = sim.tran_budget(ctx["tstop"], ctx["maxstep"])
     deck = d / f"{name}.spice"
     render("benches/flipfft.spice.j2", out=deck, **ctx)
-    return sim.Job(name, deck, timeout=timeout, label=f"{cell} {cn} flipfft{(' ' + tag) if tag else ''}")
+    return sim.Job(name, deck, budget=ctx["budget"], label=f"{cell} {cn} flipfft{(' ' + tag) if tag else ''}")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -358,7 +360,7 @@ def budget_nodes_extracted(pex: Path, out: Path) -> tuple[Path, dict]:
 
 
 def noise_na(spec: dict, corners: list[dict], quiet: bool = True) -> dict:
-    """trnoise rms per corner from the .noise run of the bootstrapped sampling network (the same
+    """kT/C source rms per corner from the .noise run of the bootstrapped sampling network (the same
     switch and 1 pF as th_bootstrap): the sampled kT/C. The op-amp's own noise is not added (as in
     the buffered hold-path study)."""
     sw = th.size_switches(spec)
@@ -452,7 +454,8 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
          f"{fk['track'] * 1e9:g} ns of {T * 1e9:g} ns (track); the cell makes its phases from it "
          "(cells/flip_clkgen.spice.j2). "
          f"{h['fs'] / 1e6:g} MS/s, {h['amplitude_vpp']} Vpp at {spec['design']['vcm']} V, tone at {h['cycles']}/{h['npts']} fs, "
-         f"coherent {h['npts']}-point FFT, {spec['load']['cl'] * 1e12:g} pF load on out, kT/C trnoise sized by "
+         f"coherent {h['npts']}-point FFT, {spec['load']['cl'] * 1e12:g} pF load on out, kT/C source (held Gaussian "
+         "values, seeded per corner) sized by "
          "the .noise run of the same bootstrapped sampling network (op-amp noise not added). "
          f"Read instants: a = {READ_BEFORE * 1e9:g} ns before the clock pin rises (the cell's hold ends after it; "
          "checked by the phase gate), "
@@ -470,7 +473,7 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
         r = res[cn]
         if post:
             q = post.get(cn, {})
-            ok = q.get("ok") and q.get("sndr_a", -1) >= lim and q.get("phase_ok") is not False
+            ok = bool(q.get("ok")) and meets(row, q.get("sndr_a")) and q.get("phase_ok") is not False
             npass += bool(ok)
             gp, gq = phase_gaps(r.get("phases") or {}), phase_gaps(q.get("phases") or {})
             ph = {True: "in order", False: "WRONG: " + "; ".join(q.get("phase_violations", [])), None: "not measured"}[q.get("phase_ok")]
@@ -481,7 +484,7 @@ def write_report(spec: dict, res: dict, opamp: str, out: Path, title: str, note:
         if not r["ok"]:
             L.append(f"| {cn} | FAILED ({r['error']}) | {lim} | {brief} | FAIL | | | | | |")
             continue
-        ok = r["sndr_a"] >= lim and r.get("phase_ok") is not False
+        ok = meets(row, r["sndr_a"]) and r.get("phase_ok") is not False
         npass += ok
         g = phase_gaps(r.get("phases") or {})
         ph = {True: "in order", False: "WRONG: " + "; ".join(r.get("phase_violations", [])), None: "not measured"}[r.get("phase_ok")]
@@ -641,8 +644,7 @@ def main(argv=None) -> int:
     write_report(spec, res, a.opamp, out, f"Flip-around hold, pre-layout, {len(corners)} corners",
                  note=f"Run time {time.time() - t0:.0f} s.")
     print(f"flip: {out}", file=sys.stderr)
-    lim = spec["table"]["sndr"]["limit"]
-    return 0 if all(r["ok"] and r["sndr_a"] >= lim for r in res.values()) else 1
+    return 0 if all(r["pass"] for r in table_rows(spec, res, "th_flip")) else 1
 
 
 def budget_run(spec: dict, corner: dict, fe_path: Path, post: bool, quiet: bool = False) -> dict:
@@ -652,7 +654,7 @@ def budget_run(spec: dict, corner: dict, fe_path: Path, post: bool, quiet: bool 
     if post:
         named, nodes = budget_nodes_extracted(fe_path, FDIR / "budget" / "frontend_flip_pex_named.spice")
         cell = post_adapter(named, FDIR / "budget" / "flip_post.spice")
-        j = fft_job(spec, corner, cell, cell="flip_post", tag="budget_post", timeout=POST_TIMEOUT,
+        j = fft_job(spec, corner, cell, cell="flip_post", tag="budget_post",
                     budget_nodes=nodes, phase_nodes=nodes)
     else:
         j = fft_job(spec, corner, fe_path, tag="budget_pre", budget_nodes=budget_nodes_schematic())
@@ -704,7 +706,6 @@ def write_budget(spec: dict, rows: list[dict], out: Path) -> Path:
     return out
 
 
-POST_TIMEOUT = 4 * 3600.0   # s: the extracted front end (R and C) is ~50x the schematic deck's run time
 NEED_GBW = (100e6, 200e6, 400e6)       # Hz
 NEED_SR = (50e6, 100e6, 200e6, 400e6)   # V/s
 
@@ -740,7 +741,7 @@ def write_need(spec: dict, res: dict, out: Path, reached: dict | None = None) ->
             for sr in NEED_SR:
                 r = res.get((cn, g, sr))
                 v = r.get("sndr_a") if r and r["ok"] else None
-                cells.append("FAILED" if v is None else f"{v:.1f}{' (pass)' if v >= lim else ''}")
+                cells.append("FAILED" if v is None else f"{v:.1f}{' (pass)' if meets(spec['table']['sndr'], v) else ''}")
             L.append(f"| {g / 1e6:g} | " + " | ".join(cells) + " |")
         L.append("")
     if reached:
@@ -795,7 +796,7 @@ def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict], reuse: bo
         named, nodes = budget_nodes_extracted(Path(pex), FDIR / "post" / "frontend_flip_pex_named.spice")
         ad = post_adapter(named, FDIR / "post" / "flip_post.spice")
         jobs.update({("post", corner_name(c)): fft_job(spec, c, ad, cell="flip_post", tag="post", noise_na=na[corner_name(c)],
-                                                       timeout=POST_TIMEOUT, phase_nodes=nodes) for c in corners})
+                                                       phase_nodes=nodes) for c in corners})
     rr = sim.run_all(list(jobs.values()))
     res_pre, res_post = {}, {}
     for (kind, cn), j in jobs.items():
@@ -806,8 +807,7 @@ def layout_main(spec: dict, opamp: str, op: Path, corners: list[dict], reuse: bo
                                                 "opamp": opamp, "seconds": round(time.time() - t0)},
                                                indent=1, default=str))
     write_post(spec)
-    lim = spec["table"]["sndr"]["limit"]
-    return 0 if st["ok"] and res_post and all(r["ok"] and r["sndr_a"] >= lim for r in res_post.values()) else 1
+    return 0 if st["ok"] and res_post and all(r["pass"] for r in table_rows(spec, res_post, "th_flip-post")) else 1
 
 
 if __name__ == "__main__":

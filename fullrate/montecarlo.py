@@ -32,14 +32,14 @@ from pathlib import Path
 from . import BUILD, REPORTS, benches, sim
 from .netlist import render
 from .provenance import block as provenance
-from .spec import all_corners, corner_name
+from .spec import all_corners, corner_name, margin, meets
 
 ROWS = ["dc_gain", "gbw", "pm", "slew", "settle"]     # the table rows measured per sample
 OFFSET_ROW = "offset_sigma"
 CHUNK = 16                      # samples per deck
 TOPOLOGIES = "abc"              # every op-amp of the table: the same mismatch rules for (a), (b), (c)
 TT = {"process": "tt", "temp": 27.0, "vdd": 1.8}
-BENCH_KEYS = {"mc_loopgain": ["dc_gain", "gbw", "pm", "offset"], "mc_step": ["slew", "settle"]}
+BENCH_KEYS = {"mc_loopgain": ["dc_gain", "gbw", "pm", "offset", "n_cross"], "mc_step": ["slew", "settle"]}
 
 
 def _corner_of(name: str, spec: dict) -> dict:
@@ -100,9 +100,8 @@ def build_jobs(spec: dict, topo: str, netlist: Path, todo: list[tuple[dict, str]
                 ctx.update(lib=lib, k0=k0, n=m, mc=True)
                 deck = d / f"{bench}_{k0}.spice"
                 render(f"benches/{bench}.spice.j2", deck, **ctx)
-                # a step sample takes up to ~20 s on a loaded machine
-                jobs.append(sim.Job(name=name, deck=deck, timeout=120.0 + (40.0 if bench == "mc_step" else 8.0) * m,
-                                    label=name))
+                # the sample count bounds the deck; each step sample's transient has its own budget
+                jobs.append(sim.Job(name=name, deck=deck, budget=benches.budget(bench), label=name))
     return jobs
 
 
@@ -148,19 +147,27 @@ def judge_rows(spec: dict, topo: str, data: dict, worst: dict[str, str]) -> list
         tag = "tt" if cn == corner_name(TT) else "worst " + "/".join(why.get(cn, []))
         for fig in ROWS:
             lim = t[fig]
-            st = stats(vals[fig])
+            xs, multi = vals[fig], 0
+            if fig == "pm":     # a sample whose loop crosses 0 dB more than once (or uncounted) has no PM
+                bad = [k for k, nc in enumerate(vals.get("n_cross") or [None] * len(xs)) if nc != 1]
+                multi = sum(xs[k] is not None for k in bad)
+                xs = [None if k in bad else x for k, x in enumerate(xs)]
+            st = stats(xs)
             d = lim["direction"]
             r = {"block": f"opamp_{topo}", "corner": cn, "section": section, "why": tag, "figure": fig,
                  "unit": lim["unit"], "limit": lim["limit"], "direction": d, **st}
             if "sigma" in st:
                 r["worst"] = st["min"] if d == "min" else st["max"]
                 r["three_sigma"] = st["mean"] - 3 * st["sigma"] if d == "min" else st["mean"] + 3 * st["sigma"]
-                ok = r["three_sigma"] >= lim["limit"] if d == "min" else r["three_sigma"] <= lim["limit"]
+                ok = meets(lim, r["three_sigma"])
                 r["pass"] = bool(ok and st["missing"] == 0)
             else:
                 r["pass"] = False
             if st.get("missing"):
                 r["error"] = f"{st['missing']} of {len(vals[fig])} samples missing"
+                if multi:
+                    r["error"] += (f" ({multi} cross 0 dB more than once or were not counted, "
+                                   f"PM {min(x for x in vals[fig] if x is not None):.1f} deg or more at the first)")
             rows.append(r)
         # offset: sigma and its 95 % interval (the row's limit applies to the upper end)
         good = [x for x in vals["offset"] if x is not None]
@@ -172,7 +179,7 @@ def judge_rows(spec: dict, topo: str, data: dict, worst: dict[str, str]) -> list
             mean, s, lo, hi = benches.sigma_ci(good)
             r.update(mean=mean, sigma=s, sigma_lo95=lo, sigma_hi95=hi, min=min(good), max=max(good),
                      worst=max(abs(x) for x in good), three_sigma=hi)
-            r["pass"] = bool(hi <= lim["limit"] and r["missing"] == 0)
+            r["pass"] = bool(meets(lim, hi) and r["missing"] == 0)
         else:
             r["pass"] = False
         if r["missing"]:
@@ -189,7 +196,7 @@ def table_rows(spec: dict, rows: list[dict]) -> list[dict]:
         if r["section"] != "mm":
             continue
         v = r.get("three_sigma")
-        m = None if v is None else (v - r["limit"] if r["direction"] == "min" else r["limit"] - v)
+        m = margin(r, v)
         out.append({"block": f"{r['block']}-mc", "corner": r["corner"], "figure": r["figure"], "name": r["figure"],
                     "unit": r["unit"], "value": v, "limit": r["limit"], "brief": spec["table"][r["figure"]]["brief"],
                     "direction": r["direction"], "margin": m, "pass": r["pass"], "deck": f"{r['block']} mc {r['corner']}",

@@ -32,7 +32,7 @@ from . import BUILD, REPORTS
 from . import sim
 from . import trackhold as th
 from .netlist import render
-from .spec import all_corners, corner_name, load, short_corners
+from .spec import all_corners, corner_name, load, meets, post_corners, short_corners
 
 SDIR = BUILD / "sampler"
 SWITCHES = ("bootstrap", "tgate")
@@ -42,11 +42,11 @@ N_LEAD = 4            # clock periods before the first FFT sample (bootstrap cap
 T_READ = 0.3e-9       # s, samples read this long before the clock's rising edge (end of hold)
 CM_STEP = 0.1         # V, input common-mode step of the rejection bench
 RATING = th.RATING
-# trnoise update interval: T/NT = 4.618 (golden-ratio fraction), so NT <= T/2 (each held sample comes from
-# its own pair of noise points: samples independent) and the sampling instant falls at evenly spread
-# positions between the points. The sizing (trackhold.ktc_from_noise) integrates the sinc^4 shaping,
-# so NA is right for any NT; the static check below confirms the held std against .noise. The single-
-# ended study's 91.7 ps puts 17 000 breakpoints in a deck; this one puts 320 (decks 4x faster).
+# kT/C source hold time: T/NT = 4.618 (golden-ratio fraction), so NT <= T/2 (each held sample comes from
+# its own noise values: samples independent) and the sampling instant falls at evenly spread positions
+# in the hold cells. The sizing (trackhold.ktc_from_noise) integrates the held source's sinc^2 shaping,
+# so NA is right for any NT; the static check below confirms the held std against .noise. 320 breakpoints
+# a deck (the single-ended study's 917 ps would put 1 500).
 NT_SAMPLER = 20e-9 / 4.618
 
 
@@ -55,6 +55,7 @@ NT_SAMPLER = 20e-9 / 4.618
 # ---------------------------------------------------------------------------------------------
 _S2_DECK = """* sampler: Ron*W of the bottom-plate switch (NMOS, source at vcm, gate at VDD)
 {lib}
+{counts}
 .temp {temp}
 vcm s 0 {vcm}
 vg g 0 {vdd}
@@ -72,7 +73,7 @@ echo "RESULT done 1"
 
 def characterize_s2(corner: dict, vcm: float, l: float = 0.15) -> float:
     """Ron*W (Ohm*um) of an NMOS with its source at vcm and gate at VDD, from an ngspice op point."""
-    text = _S2_DECK.format(lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
+    text = _S2_DECK.format(counts=sim.COUNTS, lib=sim.lib_line(corner["process"]), temp=corner["temp"], vdd=corner["vdd"],
                            vcm=vcm, l=l)
     return th.cached_op(text, SDIR / "char", "s2", "sampler S2 characterisation", lambda v: {"rw": v["rw"]})["rw"]
 
@@ -186,7 +187,7 @@ def _base_ctx(spec: dict, corner: dict, cell: str, cell_path: Path, mismatch: bo
 
 def fft_job(spec: dict, sizes: dict, sw: str, corner: dict, tag: str = "", noise_na: float = 0.0,
             npts: int | None = None, vpp: float | None = None, cell_file: Path | None = None,
-            seed: int | None = None, timeout: float = 900.0, extracted: bool = False) -> tuple[sim.Job, dict]:
+            seed: int | None = None, extracted: bool = False) -> tuple[sim.Job, dict]:
     """extracted=True: cell_file is an extracted netlist (same subcircuit and pins); its devices sit in
     generated subcells, so the device-rating and phase probes (schematic node names) are left out."""
     h = spec["hold"]
@@ -201,12 +202,14 @@ def fft_job(spec: dict, sizes: dict, sw: str, corner: dict, tag: str = "", noise
     devs = [] if extracted else th.cell_devices(Path(cell_path).read_text(), PINS, PINS)
     ctx.update(pwl_cm=False, vpp=h["amplitude_vpp"] if vpp is None else vpp, cycles=h["cycles"], npts=h["npts"],
                fin=h["cycles"] / h["npts"] * h["fs"], noise_na=noise_na, noise_nt=NT_SAMPLER,
-               seed=spec["seed"] if seed is None else seed, mc_samples=0, mc_first=0, sample_times=times, devices=devs,
+               seed=th.noise_seed(spec["seed"] if seed is None else seed, "sampler_fft", sw, cname),
+               mc_samples=0, mc_first=0, sample_times=times, devices=devs,
                rel_from=T, tstep=10e-12, tstop=times[-1] + 0.1e-9, maxstep=100e-12,
                probe=not extracted, t_probe=N_LEAD * T)
+    ctx["budget"] = sim.tran_budget(ctx["tstop"], ctx["maxstep"])
     deck = d / f"{name}.spice"
     render("benches/sampler_fft.spice.j2", out=deck, **ctx)
-    return sim.Job(name, deck, timeout=timeout, label=f"{CELL[sw]} {cname} fft{(' ' + tag) if tag else ''}"), ctx
+    return sim.Job(name, deck, budget=ctx["budget"], label=f"{CELL[sw]} {cname} fft{(' ' + tag) if tag else ''}"), ctx
 
 
 def cm_job(spec: dict, sizes: dict, sw: str, corner: dict, mc_samples: int, tag: str = "",
@@ -225,9 +228,10 @@ def cm_job(spec: dict, sizes: dict, sw: str, corner: dict, mc_samples: int, tag:
     ctx.update(pwl_cm=True, vdiff=vdiff, cm_step=cm_step, t_step=3 * T + 0.5e-9, t_before=3 * T - T_READ,
                t_after=5 * T - T_READ, noise_na=0.0, seed=spec["seed"], mc_samples=mc_samples, mc_first=first,
                tstep=10e-12, tstop=5 * T, maxstep=25e-12)
+    ctx["budget"] = sim.tran_budget(ctx["tstop"], ctx["maxstep"])
     deck = d / f"{name}.spice"
     render("benches/sampler_fft.spice.j2", out=deck, **ctx)
-    return sim.Job(name, deck, timeout=600.0, label=f"{CELL[sw]} {cname} cm step{(' ' + tag) if tag else ''}"), ctx
+    return sim.Job(name, deck, budget=ctx["budget"], label=f"{CELL[sw]} {cname} cm step{(' ' + tag) if tag else ''}"), ctx
 
 
 def noise_job(spec: dict, sizes: dict, sw: str, corner: dict) -> sim.Job:
@@ -345,7 +349,7 @@ KTC_TOL_KTC = th.KTC_TOL_KTC
 
 def ktc_static(spec: dict, sizes: dict, sw: str = "bootstrap", corner: dict | None = None,
                noise: bool = True, n: int = 256, quiet: bool = True) -> dict:
-    """DC input (0 V differential), n held samples with both trnoise sources sized from .noise
+    """DC input (0 V differential), n held samples with both kT/C sources sized from .noise
     (noise=False removes them: the planted fault). The held differential std, divided by the cell's
     DC gain (from a noiseless 0.1 V differential run), is held against sqrt(2) x the .noise figure and
     sqrt(2 kT/C)."""
@@ -385,7 +389,7 @@ def write_report(spec: dict, sizes: dict, res: dict, cm: dict, label: str, out_d
         L = [f"# {CELL[sw]}: differential bottom-plate sampler, {spec['switches'][sw]['name'].lower()} ({label})", "",
              f"fs = {h['fs']/1e6:g} MS/s, fin = {h['cycles']}/{h['npts']} fs, {h['amplitude_vpp']} Vpp differential "
              f"({h['amplitude_vpp']/2:g} Vpp a side) at {spec['design']['vcm']} V, coherent {h['npts']}-point FFT of "
-             "v(outp) - v(outn) read 0.3 ns before each clock edge, kT/C trnoise in series with each input. "
+             "v(outp) - v(outn) read 0.3 ns before each clock edge, seeded kT/C source in series with each input. "
              "Generated by `python -m fullrate.sampler`.", "",
              "| corner | SNDR dB | limit | brief | pass | SFDR dB | THD dB | ENOB | 2kT/C bound dB | phases | worst device V (rating 1.8) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -396,7 +400,7 @@ def write_report(spec: dict, sizes: dict, res: dict, cm: dict, label: str, out_d
                 continue
             w = max(max(e["gs"], e["gd"], e["ds"]) for e in r["rel"].values())
             L.append(f"| {cn} | {r['sndr']:.1f} | {tab['sndr']['limit']} | {tab['sndr']['brief']} | "
-                     f"{'pass' if r['sndr'] >= tab['sndr']['limit'] else 'FAIL'} | {r['sfdr']:.1f} | {r['thd']:.1f} | "
+                     f"{'pass' if meets(tab['sndr'], r['sndr']) and r['phase_order'] else 'FAIL'} | {r['sfdr']:.1f} | {r['thd']:.1f} | "
                      f"{r['enob']:.2f} | {kb:.1f} | {'ok' if r['phase_order'] else 'WRONG ORDER'} | {w:.3f} |")
         cms = sorted((cn, r) for (s, cn), r in cm.items() if s == sw)
         if cms:
@@ -431,20 +435,26 @@ def table_rows(spec: dict, res: dict, cm: dict, post: dict | None = None) -> lis
     tab = spec["table"]
     rows = []
 
-    def add(block, cn, fig, value, deck, err="", note=""):
+    def add(block, cn, fig, value, deck, err="", note="", broken=""):
+        """broken: why the figure is not that of a working cell although measured; the row FAILS."""
         row = tab["sd_sndr" if fig == "sd_sndr_post" else fig]
         ok, margin = judge(row, value)
+        if broken:
+            ok, err = False, broken
         rows.append({"block": block, "corner": cn, "figure": fig, "name": row["name"] + (" (post-layout)" if fig == "sd_sndr_post" else ""),
                      "unit": row["unit"], "value": value, "limit": row["limit"], "brief": row["brief"],
                      "direction": row["direction"], "margin": margin, "pass": ok, "deck": deck, "error": err,
                      "note": note, "ran": value is not None})
     for (sw, cn), r in sorted(res.items()):
         b = CELL[sw]
-        add(b, cn, "sd_sndr", r.get("sndr") if r["ok"] else None, r["deck"], r.get("error", ""))
+        # the SNDR of a cell whose phases run out of order (or were not measured) is not that of a
+        # bottom-plate sampler: its SNDR row fails, whatever the FFT gave
+        order = r.get("phase_order") if r["ok"] else True
+        broken = "" if order else ("clock phases out of order (ph1e, ph1 falling, ph2 rising): " if order is False
+                                   else "clock phase order not measured: ") + str(r.get("phases"))
+        add(b, cn, "sd_sndr", r.get("sndr") if r["ok"] else None, r["deck"], r.get("error", ""), broken=broken)
         if r["ok"]:
             w, dev = overstress(r["rel"])
-            if r.get("phase_order") is False:
-                dev += "; PHASE ORDER WRONG"
             add(b, cn, "sd_overstress", w, r["deck"], note=dev)
         else:
             add(b, cn, "sd_overstress", None, r["deck"], r.get("error", ""))
@@ -543,7 +553,7 @@ def layout_cells(spec: dict, sizes: dict, switches=SWITCHES, build: bool = True,
 def post_study(spec: dict, sizes: dict, corners: list[dict], lay_st: dict, switches=SWITCHES,
                quiet: bool = False) -> dict:
     """FFT of the extracted cell (R and C) at the given corners beside the schematic in the same batch,
-    both with the trnoise amplitude from the schematic's .noise (same na per switch and corner)."""
+    both with the kT/C source amplitude from the schematic's .noise (same na per switch and corner)."""
     nz = noise_amplitudes(spec, sizes, corners, switches, quiet)
     jobs = {}
     for sw in switches:
@@ -554,7 +564,7 @@ def post_study(spec: dict, sizes: dict, corners: list[dict], lay_st: dict, switc
             jobs[(sw, cn, "pre")] = fft_job(spec, sizes, sw, c, tag="pre", noise_na=na)[0]
             if pex:
                 jobs[(sw, cn, "post")] = fft_job(spec, sizes, sw, c, tag="post", noise_na=na, cell_file=Path(pex),
-                                                 extracted=True, timeout=3600)[0]
+                                                 extracted=True)[0]
     rr = sim.run_all(list(jobs.values()), quiet=quiet)
     out: dict = {}
     for sw in switches:
@@ -598,7 +608,7 @@ def report_text(spec: dict, sizes: dict, label: str, rows: list[dict], lay_st: d
     L = [f"# Differential bottom-plate sampler ({label})", "", provenance(spec), "",
          f"{h['amplitude_vpp']} Vpp differential tone ({h['amplitude_vpp'] / 2:g} Vpp a side) at {h['cycles']}/{h['npts']} x "
          f"{h['fs'] / 1e6:g} MS/s, input and output common mode {spec['design']['vcm']} V, coherent {h['npts']}-point FFT of "
-         "v(outp) - v(outn) read 0.3 ns before each clock edge; kT/C trnoise in series with each input, sized from "
+         "v(outp) - v(outn) read 0.3 ns before each clock edge; seeded kT/C source in series with each input, sized from "
          ".noise of one side's track network. One clock in; phases made in the cell. Generated by "
          "`python -m fullrate.sampler`.", "",
          f"Sizes: input switch as th_bootstrap (W {sizes['boot']['wsw']} um) / transmission gate "
@@ -627,24 +637,39 @@ def report_text(spec: dict, sizes: dict, label: str, rows: list[dict], lay_st: d
     return "\n".join(L) + "\n"
 
 
-def datasheet_lines(spec: dict, single_ended: dict | None = None) -> list[str]:
+def conditions(spec: dict, mc_n: list[int]) -> str:
+    """The conditions the sampler's decks run at (the values fft_job and cm_job render)."""
+    h, c = spec["hold"], _clock(spec)
+    fin = h["cycles"] / h["npts"] * h["fs"]
+    return (f"**Operating conditions** (as the decks ran): {h['amplitude_vpp']:g} Vpp differential tone "
+            f"({h['amplitude_vpp'] / 2:g} Vpp a side) at {h['cycles']}/{h['npts']} fs = {fin / 1e6:.3f} MHz, "
+            f"{h['fs'] / 1e6:g} MS/s, input and output common mode {spec['design']['vcm']:g} V; clock period "
+            f"{c['period'] * 1e9:g} ns, clk high (track) {c['pw'] * 1e9:.2f} ns plus {c['tr'] * 1e9:g} ns edges; "
+            f"{h['npts']}-point coherent FFT of v(outp) - v(outn) read {T_READ * 1e9:g} ns before each rising clock "
+            f"edge after a {N_LEAD}-period lead-in, kT/C noise on; common-mode rejection: a {CM_STEP:g} V input "
+            f"common-mode step, {'/'.join(map(str, mc_n)) or 'no'} mismatch samples a corner.")
+
+
+def datasheet_lines(spec: dict, single_ended: dict | None = None, sdir: Path | None = None) -> list[str]:
     """The datasheet's sampler section from build/sampler/*.json: rows beside limits and the brief,
     the list of figures not yet met, layout status, and the comparison with the single-ended paths
     (single_ended: {switch: [{corner, ok, sndr}]} of the switch-only study, datasheet.read_th_study)."""
     L = ["## Differential bottom-plate sampler (block `sampler`: sampler_diff_bs, rival sampler_diff_tg)", ""]
-    f = SDIR / "study.json"
+    sdir = Path(sdir) if sdir else SDIR
+    f = sdir / "study.json"
     if not f.exists():
-        return L + ["**No results**: `build/sampler/study.json` is missing (run `make sampler`). Every row of the "
-                    "block is therefore not met.", ""]
+        return L + [f"**No results**: `{f}` is missing (`make check` and `make run` write it; so does `make sampler`). "
+                    "Every row of the block is therefore not met.", ""]
     d = json.loads(f.read_text())
     res = {tuple(k.split("|")): v for k, v in d["fft"].items()}
     cm = {tuple(k.split("|")): v for k, v in d["cm"].items()}
-    pf, kf = SDIR / "post.json", SDIR / "ktc.json"
+    pf, kf = sdir / "post.json", sdir / "ktc.json"
     pd = json.loads(pf.read_text()) if pf.exists() else {"layout": {}, "post": {}}
     post = {tuple(k.split("|")): v for k, v in pd["post"].items()}
     rows = table_rows(spec, res, cm, post)
     L += [f"Pins: `.subckt sampler_diff_bs {' '.join(PINS)}` (clk high = track; outp/outn the sampled nodes; "
           f"vcm the fixed common-mode reference of the bottom-plate switches). Results: {d['label']}.", ""]
+    L += [conditions(spec, sorted({int(v["n"]) for v in d["cm"].values() if v.get("n")})), ""]
     L += summary_lines(spec, rows)
     if pd["layout"]:
         L += ["", "Layout (DRC, LVS, extraction):", ""] + layout_lines(pd["layout"])
@@ -673,6 +698,23 @@ def datasheet_lines(spec: dict, single_ended: dict | None = None) -> list[str]:
     return L + [""]
 
 
+def save_json(label: str | None, sizes: dict, res: dict | None, cm: dict | None, lay_st: dict | None = None,
+              post: dict | None = None, ktc: list | None = None, seconds: float | None = None) -> None:
+    """build/sampler/study.json (FFT and CM step; with its label), post.json (layout and post-layout) and
+    ktc.json (static kT/C check): each written when its part is given, the others left as they are."""
+    SDIR.mkdir(parents=True, exist_ok=True)
+    if res is not None:
+        (SDIR / "study.json").write_text(json.dumps(
+            {"label": label, "sizes": sizes, "seconds": seconds,
+             "fft": {f"{s}|{c}": {k: v for k, v in r.items() if k != "bins"} for (s, c), r in res.items()},
+             "cm": {f"{s}|{c}": r for (s, c), r in (cm or {}).items()}}, indent=1, default=str))
+    if post is not None:
+        (SDIR / "post.json").write_text(json.dumps(
+            {"layout": lay_st or {}, "post": {f"{s}|{c}": v for (s, c), v in post.items()}}, indent=1, default=str))
+    if ktc is not None:
+        (SDIR / "ktc.json").write_text(json.dumps(ktc, indent=1))
+
+
 def study(spec: dict, corners: list[dict], post_corners: list[dict] | None = None, label: str = "",
           publish: bool = False) -> tuple[list[dict], list[str]]:
     """The flow's entry: FFT (and device rating, clock-phase order) at `corners`, the CM-step Monte Carlo
@@ -695,6 +737,8 @@ def study(spec: dict, corners: list[dict], post_corners: list[dict] | None = Non
         lambda: sim.side_by_side(*[(lambda s=s: ktc_static(spec, sizes, s)) for s in SWITCHES]))
     rows = table_rows(spec, res, cm, post)
     label = label or f"{len(corners)} corners"
+    # the study files the datasheet reads (as `make sampler` writes them), from the results in hand
+    save_json(label, sizes, res, cm, lay_st if post_corners else None, post if post_corners else None, ktc)
     write_report(spec, sizes, res, cm, label)
     write_csv(rows, SDIR / "figures")
     text = report_text(spec, sizes, label, rows, lay_st, post, ktc)
@@ -740,18 +784,13 @@ def main(argv=None) -> int:
         # MC runs at its one corner): 24 transients a deck; --cm-all takes every corner run
         cm = cm_study(spec, sizes, corners if a.cm_all else short_corners(spec), mc, sw)
         label = f"{len(corners)} corners"
-        SDIR.mkdir(parents=True, exist_ok=True)
-        (SDIR / "study.json").write_text(json.dumps(
-            {"label": label, "sizes": sizes, "seconds": time.time() - t0,
-             "fft": {f"{s}|{c}": {k: v for k, v in r.items() if k != "bins"} for (s, c), r in res.items()},
-             "cm": {f"{s}|{c}": r for (s, c), r in cm.items()}}, indent=1, default=str))
+        save_json(label, sizes, res, cm, seconds=time.time() - t0)
     lay_st, post = {}, {}
     pfile = SDIR / "post.json"
     if a.post:
         lay_st = layout_cells(spec, sizes, sw)
-        post = post_study(spec, sizes, short_corners(spec), lay_st, sw)
-        pfile.write_text(json.dumps({"layout": lay_st, "post": {f"{s}|{c}": v for (s, c), v in post.items()}},
-                                    indent=1, default=str))
+        post = post_study(spec, sizes, post_corners(spec), lay_st, sw)
+        save_json(None, sizes, None, None, lay_st, post)
     elif pfile.exists():
         d = json.loads(pfile.read_text())
         lay_st = d["layout"]
@@ -760,7 +799,7 @@ def main(argv=None) -> int:
     kfile = SDIR / "ktc.json"
     if a.ktc:
         ktc = [ktc_static(spec, sizes, s) for s in sw]
-        kfile.write_text(json.dumps(ktc, indent=1))
+        save_json(None, sizes, None, None, ktc=ktc)
     elif kfile.exists():
         ktc = json.loads(kfile.read_text())
     rows = table_rows(spec, res, cm, post)

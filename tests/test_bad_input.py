@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from fullrate import BUILD
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 
@@ -17,7 +19,7 @@ def _run(args, **env):
 
 
 @pytest.mark.parametrize("case, env, expect", [
-    ("missing kit", {"PDK_ROOT": str(CASES / "no_such_kit")}, "kit missing"),
+    ("missing kit", {"PDK_ROOT": str(CASES / "nokit")}, "kit missing"),
     ("kit without combined", {"PDK_ROOT": str(CASES / "kit_without_combined")}, "libs.tech/combined does not exist"),
     ("wrong ngspice", {"PATH": f"{CASES / 'fake_tools'}:{os.environ['PATH']}"}, "ngspice is 44, the flow needs 45"),
 ])
@@ -31,7 +33,7 @@ def test_kit_and_tools_one_line(case, env, expect):
 def test_wrong_magic_version():
     # ngspice real, magic fake: the ngspice check passes and Magic's version is named
     d = CASES / "fake_tools"
-    tmp = ROOT / "build" / "tests" / "fake_magic_only"
+    tmp = BUILD / "tests" / "fake_magic_only"      # this worker's run folder (conftest)
     tmp.mkdir(parents=True, exist_ok=True)
     link = tmp / "magic"
     if not link.exists():
@@ -42,7 +44,7 @@ def test_wrong_magic_version():
 
 def test_a_study_step_checks_the_kit_too():
     # not only check-spec: any step that simulates stops at once with the same line
-    rc, err, _ = _run(["design"], PDK_ROOT=str(CASES / "no_such_kit"))
+    rc, err, _ = _run(["design"], PDK_ROOT=str(CASES / "nokit"))
     assert rc == 2 and err.startswith("kit missing") and "\n" not in err, err
 
 

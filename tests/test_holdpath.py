@@ -29,7 +29,7 @@ def test_modes_wire_the_buffer_differently(setup, tmp_path):
     real = hp.budget_job(s, sz, c, "real", "opamp_m", _buf(tmp_path), 0.8, 0.7).deck.read_text()
     assert "Ecopy vcopy 0 vhold 0 1" in iso and "Xbuf vcopy out out vdd vss opamp_m" in iso
     assert "\nEcopy" not in real and "Xbuf vhold out out vdd vss opamp_m" in real
-    assert not any("TRNOISE" in l.upper() for l in (iso + real).splitlines() if not l.startswith("*"))
+    assert not any(k in l.upper() for k in ("TRNOISE", "TRRANDOM") for l in (iso + real).splitlines() if not l.startswith("*"))
     # every read instant has its 64 samples of both nodes, inside the hold phase
     T, clk, clkb, toff = th._timing(s, 1.8, complement=False)
     for lab, dt in hp.READS:
@@ -103,20 +103,26 @@ def test_datasheet_section_lists_red_rows(setup, tmp_path):
     text = "\n".join(hp.datasheet_section(s, {}, build=tmp_path))
     red = [l for l in text.splitlines() if l.startswith("- **FAIL**")]
     assert len(red) == 2, red
-    assert any("flip-around hold SNDR at tt_27C_1p80V: 28.4 dB" in l and "still recovering" in l for l in red)
-    assert any("buffered hold path" in l and "tt_27C_1p80V: 38.9" in l and "kickback" in l and "follower alone" not in l for l in red)
+    # one red line per (block, row): failing corners, the worst value and corner, its measured reason
+    assert any("flip-around hold (opamp_b) `sndr`: 1/2 corners fail; worst 28.4 dB at tt_27C_1p80V" in l
+               and "still recovering" in l for l in red)
+    assert any("buffered hold path" in l and "1/2 corners fail; worst 38.9 dB at tt_27C_1p80V" in l and "kickback" in l
+               and "follower alone" not in l for l in red)
     assert "| frontend_flip (flip-around, opamp_b) | 1/2 | 28.4 | tt_27C_1p80V | 54 | 54 |" in text
-    # planted fault: a passing corner made failing must add a red row
+    # planted fault: a passing corner made failing is counted on the same red line
     flip["ff_m40C_1p98V"]["sndr_a"] = 53.9
     (tmp_path / "flip" / "pre_all.json").write_text(json.dumps(flip))
     text = "\n".join(hp.datasheet_section(s, {}, build=tmp_path))
-    assert len([l for l in text.splitlines() if l.startswith("- **FAIL**")]) == 3
-    # a corner above the limit whose clock phases are out of order (flip.PHASE_ORDER) is red too
+    red = [l for l in text.splitlines() if l.startswith("- **FAIL**")]
+    assert len(red) == 2 and any("flip-around hold (opamp_b) `sndr`: 2/2 corners fail" in l for l in red)
+    # a corner above the limit whose clock phases are out of order (flip.PHASE_ORDER) fails the row too
     flip["ff_m40C_1p98V"].update(sndr_a=60.0, phase_ok=False, phase_violations=["ck1_f 10 ps after clke_f (>= 50): x"])
+    flip["tt_27C_1p80V"]["sndr_a"] = 60.0
     (tmp_path / "flip" / "pre_all.json").write_text(json.dumps(flip))
     text = "\n".join(hp.datasheet_section(s, {}, build=tmp_path))
-    assert any("clock phases out of order" in l and "ff_m40C_1p98V" in l for l in text.splitlines() if l.startswith("- **FAIL**"))
-    assert "| frontend_flip (flip-around, opamp_b) | 0/2 |" in text
+    red = [l for l in text.splitlines() if l.startswith("- **FAIL**") and "flip-around" in l]
+    assert len(red) == 1 and "1/2 corners fail" in red[0] and "clock phases out of order" in red[0], red
+    assert "| frontend_flip (flip-around, opamp_b) | 1/2 |" in text
 
 
 def test_variant_scales_only_the_pair_and_tail():
