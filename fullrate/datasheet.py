@@ -696,18 +696,19 @@ def comparison_section(spec: dict, figdir: Path | None, th_cmp: dict, flip_dir: 
 
 
 def flip_conditions(spec: dict) -> str:
-    """The flip-around hold's conditions as flip.fft_job renders them (th_bootstrap's tone and clock)."""
+    """The flip-around hold's conditions as flip.fft_job renders them (one clock pin, its phases made in the cell)."""
     from . import flip, trackhold as th
     h = spec["hold"]
-    T, clk, _clkb, toff = th._timing(spec, spec["supply"]["vdd"], complement=False)
+    tm = flip.timing(spec)
+    T, toff = tm["T"], tm["toff"]
     return (f"**Conditions of the flip-around hold** (as its decks ran): {h['amplitude_vpp']:g} Vpp tone at "
             f"{h['cycles']}/{h['npts']} fs, {h['fs'] / 1e6:g} MS/s, common mode {spec['design']['vcm']:g} V, "
-            f"{spec['load']['cl'] * 1e12:g} pF load on the op-amp output; the clocks of th_bootstrap (period "
-            f"{T * 1e9:g} ns, clk high {clk['pw'] * 1e9:.2f} ns) with the bottom-plate clock clke falling "
-            f"{flip.ADV * 1e9:g} ns before clk; the row's sample (a) read at the op-amp output {toff * 1e9:.2f} ns into "
-            f"each period after a {th.N_LEAD}-period lead-in, reads b and c "
-            + " and ".join(f"{dt * 1e9:g}" for _lab, dt in flip.READS[1:]) + " ns earlier (diagnostic). The buffered "
-            "paths' conditions are in the front-end section.")
+            f"{spec['load']['cl'] * 1e12:g} pF load on the op-amp output; one clock pin (period {T * 1e9:g} ns, clk high "
+            f"(track) {tm['clk']['pw'] * 1e9:.2f} ns), the bottom-plate, input-switch, hold and load phases made in the "
+            "cell (cells/flip_clkgen.spice.j2; their order a gate of the row, flip.PHASE_ORDER); the row's sample (a) "
+            f"read at the op-amp output {toff * 1e9:.2f} ns into each period after a {th.N_LEAD}-period lead-in, reads b "
+            "and c " + " and ".join(f"{dt * 1e9:g}" for _lab, dt in flip.READS[1:]) + " ns earlier (diagnostic). The "
+            "buffered paths' conditions are in the front-end section.")
 
 
 def flip_results(flip_dir: Path) -> tuple[dict | None, dict | None]:
@@ -734,10 +735,13 @@ def hold_paths(spec: dict, th_cmp: dict, flip_dir: Path) -> list[dict]:
         if post and post.get("post"):
             pv = [(k2, v2.get("sndr_a") if v2.get("ok") else None) for k2, v2 in post["post"].items()]
             k2, v2 = min(pv, key=lambda kv: (kv[1] is not None, kv[1] if kv[1] is not None else 0))
-            pp = (len(pv), sum(x is None or x < lim for _, x in pv), v2, k2, bool(post.get("layout_ok")))
+            pp = (len(pv), sum(x is None or x < lim or post["post"][c].get("phase_ok") is False for c, x in pv),
+                  v2, k2, bool(post.get("layout_ok")))
         op = next(iter(pre.values())).get("opamp") or "op-amp not recorded"
+        # a corner whose clock phases are out of order fails whatever its SNDR (flip.PHASE_ORDER)
         out.append({"name": f"frontend_flip (flip-around, {op})", "n": len(vals),
-                    "n_fail": sum(x is None or x < lim for _, x in vals), "worst": v, "corner": k, "post": pp})
+                    "n_fail": sum(x is None or x < lim or pre[c].get("phase_ok") is False for c, x in vals),
+                    "worst": v, "corner": k, "post": pp})
     return out
 
 

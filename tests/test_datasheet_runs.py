@@ -172,9 +172,9 @@ def deck_conditions(decks: dict) -> dict:
     d = decks["flip"]
     vo, va, fin = (float(x) for x in re.search(r"^Vsig ins 0 SIN\((\S+) (\S+) (\S+)", d, re.M).groups())
     p = [float(x) for x in re.search(r"^Vclk clk 0 PULSE\(([^)]*)\)", d, re.M).group(1).split()]
-    pe = [float(x) for x in re.search(r"^Vclke clke 0 PULSE\(([^)]*)\)", d, re.M).group(1).split()]
+    assert not re.search(r"^V\S* clk[eb] ", d, re.M)     # one clock pin: the cell makes its phases (issue 24)
     t0 = float(re.search(r"^meas tran oa_0 find v\(out\) at=(\S+)", d, re.M).group(1))
-    c["flip"] = {"vcm": vo, "vpp": 2 * va, "fin": fin, "period": p[6], "pw": p[5], "adv": p[5] - pe[5],
+    c["flip"] = {"vcm": vo, "vpp": 2 * va, "fin": fin, "period": p[6], "pw": p[5],
                  "t_sample": t0 % p[6], "cl": float(re.search(r"^Cload out 0 (\S+)", d, re.M).group(1))}
     d, cm = decks["sampler"]
     vo, va, fin = (float(x) for x in re.search(r"^Vsp insp 0 SIN\((\S+) (\S+) (\S+)", d, re.M).groups())
@@ -213,10 +213,10 @@ def stated_conditions(text: str) -> dict:
     s = section(text, "Hold paths compared")
     vpp, cyc, npts, fs, vcm, cl = _num(r"flip-around hold\*\* \(as its decks ran\): ([\d.]+) Vpp tone at (\d+)/(\d+) fs, "
                                       r"([\d.]+) MS/s, common mode ([\d.]+) V, ([\d.]+) pF load", s, "flip tone")
-    period, pw, adv, ts = _num(r"\(period ([\d.]+) ns, clk high ([\d.]+) ns\) with the bottom-plate clock clke falling "
-                               r"([\d.]+) ns before clk; the row's sample \(a\) read at the op-amp output ([\d.]+) ns", s, "flip clock")
+    period, pw = _num(r"one clock pin \(period ([\d.]+) ns, clk high \(track\) ([\d.]+) ns\)", s, "flip clock")
+    ts, = _num(r"the row's sample \(a\) read at the op-amp output ([\d.]+) ns", s, "flip read instant")
     c["flip"] = {"vcm": vcm, "vpp": vpp, "fin": cyc / npts * fs * 1e6, "period": period * 1e-9, "pw": pw * 1e-9,
-                 "adv": adv * 1e-9, "t_sample": ts * 1e-9, "cl": cl * 1e-12}
+                 "t_sample": ts * 1e-9, "cl": cl * 1e-12}
     s = section(text, "Differential bottom-plate sampler")
     vpp, = _num(r"([\d.]+) Vpp differential tone", s, "sampler amplitude")
     fin, = _num(r"fs = ([\d.]+) MHz", s, "sampler tone")
@@ -477,3 +477,23 @@ def test_make_run_writes_the_switch_only_study(spec, monkeypatch):
     monkeypatch.setattr(flow, "switch_only", lambda spec, corners, label, outdir: seen.append((corners, outdir)) or 0)
     assert flow.full_hold_path(spec, []) == 0
     assert seen == [(all_corners(spec), flow.BUILD / "full")]
+
+
+def test_flip_phase_order_fails_its_hold_path_corner(tmp_path):
+    """A flip-around corner above the SNDR limit whose clock phases are out of order counts as failing in
+    the datasheet's hold-path comparison (before and after layout); in order it passes."""
+    import json
+    from fullrate import datasheet, spec as S
+    s = S.load()
+    d = tmp_path / "flip"
+    d.mkdir()
+    pre = {"tt_27C_1p80V": {"ok": True, "sndr_a": 60.0, "phase_ok": True, "opamp": "opamp_b"},
+           "ss_125C_1p62V": {"ok": True, "sndr_a": 61.0, "phase_ok": False}}
+    (d / "pre_all.json").write_text(json.dumps(pre))
+    (d / "post.json").write_text(json.dumps({"layout_ok": True, "post": {
+        "tt_27C_1p80V": {"ok": True, "sndr_a": 59.0, "phase_ok": False}}}))
+    p = [x for x in datasheet.hold_paths(s, {}, d) if x["name"].startswith("frontend_flip")][0]
+    assert p["n_fail"] == 1 and p["post"][1] == 1
+    pre["ss_125C_1p62V"]["phase_ok"] = True
+    (d / "pre_all.json").write_text(json.dumps(pre))
+    assert [x for x in datasheet.hold_paths(s, {}, d) if x["name"].startswith("frontend_flip")][0]["n_fail"] == 0
