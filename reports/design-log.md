@@ -1983,3 +1983,11 @@ cause; th_flip (pre-layout) leaves the list (45/45).
   would cut both area and the wiring that shifts the extracted phases (see 4-6).
 - Not re-run with the kept cell: the ideal-clock step "hold 0.5 ns later alone" (1), and single-key
   sensitivities of the kept cell (vref, track, hold_delay, load_delay one at a time).
+
+### 9. After merging main (count budgets, seeded kT/C source)
+The flip decks now carry `stop after N` and the seeded TRRANDOM kT/C source of main (no wall-clock timeouts;
+the flip's own `timeout` arguments and POST_TIMEOUT are gone). Re-run of the kept cell's schematic decks
+(kT/C on): tt/27/1.8 59.9 dB (59.3 with the old TRNOISE source), ss/125/1.62 60.6 (61.4), ff/27/1.62 57.8
+(57.7, the 45-corner worst); phases identical to the ps; 48 308 timepoints at tt, inside the deck's budget.
+The 45-corner and post-layout tables (reports/holdpath-flip*.md) are from the runs before the merge (TRNOISE):
+the next full run regenerates them with the seeded source.
