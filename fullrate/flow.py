@@ -135,7 +135,8 @@ def short_check(spec: dict, sizes: dict, paths: dict) -> int:
         lambda: check.run(spec, paths, sizes, short_corners(spec), spec["montecarlo"]["samples"], out,
                           "short form", CENTRAL, layout_areas=layout_areas(paths)),
         lambda: sampler_check(spec, short_corners(spec), None, "sampler (short form)"),
-        lambda: switch_only(spec, short_corners(spec), "short form (`make check`)", out)))
+        lambda: switch_only(spec, short_corners(spec), "short form (`make check`)", out),
+        lambda: flip_short(spec, paths)))
     check.save_record(spec, sorted((out / "figures").glob("*.csv")), "check")
     return st
 
@@ -179,6 +180,24 @@ def flip_check(spec: dict, args: list[str]) -> int:
         failed.append("frontend_flip layout (DRC/LVS)")
     return check.finish(spec, rows, failed + [r["deck"] for r in rows if not r["ran"]],
                         "flip-around hold", time.time() - t0, summary_file=True)
+
+
+def flip_short(spec: dict, paths: dict) -> int:
+    """make check's flip-around hold: the pre-layout FFT (kT/C on, the cell's own clock phases) with the
+    central op-amp at the short corners, rows th_flip held to the SNDR row and the phase order, and to the
+    list like every other row (the layout and the extracted decks run in `make run` and `make flip-layout`)."""
+    import json
+    import time
+    from . import check, flip
+    from .spec import short_corners
+    t0 = time.time()
+    nl = flip.netlists(spec, f"opamp_{CENTRAL}", paths[CENTRAL], flip.FDIR / "netlists")
+    res = flip.run(spec, short_corners(spec), nl["frontend"], opamp=f"opamp_{CENTRAL}")
+    flip.FDIR.mkdir(parents=True, exist_ok=True)
+    (flip.FDIR / "pre_short.json").write_text(json.dumps(res, indent=1, default=str))
+    rows = flip.table_rows(spec, res, "th_flip")
+    return check.finish(spec, rows, [r["deck"] for r in rows if not r["ran"]], "flip-around hold (short form)",
+                        time.time() - t0, summary_file=True)
 
 
 def sampler_check(spec: dict, corners: list[dict], post_corners, label: str, to_reports: bool = False) -> int:

@@ -460,6 +460,7 @@ def test_make_check_writes_the_switch_only_study(spec, monkeypatch, tmp_path):
     monkeypatch.setattr(check, "save_record", lambda *a, **k: None)
     monkeypatch.setattr(flow, "sampler_check", lambda *a, **k: 0)
     monkeypatch.setattr(flow, "layout_areas", lambda paths: {})
+    monkeypatch.setattr(flow, "flip_short", lambda spec, paths: 0)
     monkeypatch.setattr(flow, "switch_only", lambda spec, corners, label, outdir: seen.append((corners, outdir)) or 0)
     assert flow.short_check(spec, {}, {}) == 0
     assert seen == [(short_corners(spec), flow.BUILD / "check")]

@@ -6,6 +6,7 @@ The expected bench conditions are parsed from the brief (fullrate/brief.py), not
 import copy
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -188,12 +189,18 @@ def test_short_form_uses_the_spec_short_corners_and_the_offset_rows_samples(s, m
     def fake_sampler(spec_, corners, post, label, **k):
         seen["sampler"] = corners
         return 0
+    def fake_flip(spec_, corners, fe, **k):
+        seen["flip"] = corners
+        return {spec.corner_name(c): {"ok": True, "sndr_a": 60.0} for c in corners}
     monkeypatch.setattr(check, "run", fake_run)
     monkeypatch.setattr(flow, "sampler_check", fake_sampler)
     monkeypatch.setattr(check, "save_record", lambda *a, **k: None)
     monkeypatch.setattr(flow, "layout_areas", lambda paths: {})
-    flow.short_check(s, {}, {})
-    assert _keys(seen["opamps"]) == _keys(s["corners"]["short"]) == _keys(seen["sampler"])
+    monkeypatch.setattr(flow, "switch_only", lambda *a, **k: 0)
+    monkeypatch.setattr(flip, "netlists", lambda *a, **k: {"frontend": Path("frontend_flip.spice")})
+    monkeypatch.setattr(flip, "run", fake_flip)
+    assert flow.short_check(s, {}, {"b": Path("opamp_b.spice")}) == 0
+    assert _keys(seen["opamps"]) == _keys(s["corners"]["short"]) == _keys(seen["sampler"]) == _keys(seen["flip"])
     # the offset row's Monte Carlo has one count in every run: its 95 % upper end depends on it
     assert seen["samples"] == s["montecarlo"]["samples"]
     lists = {**brief.corners(brief.read())}
