@@ -1,6 +1,6 @@
 # opamp_b: Miller, tracking triode-NMOS nulling resistor (45 corners)
 
-> provenance: git cd0dac901e2a (dirty tree); spec 4275ae688e531bae; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
+> provenance: git 6c432e003c35 (dirty tree); spec c91eba2b5faa5771; seed 20261216; corners 5x3x3; ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629; netgen Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970; klayout KLayout 0.30.8; openvaf OpenVAF-reloaded unknown; open_pdks (sky130A) 3e0e31dcce8519a7dbb82590346db16d91b7244f
 
 ## Summary (worst corner of each row)
 
@@ -830,12 +830,12 @@ Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.547 mV over 64 samples,
 | fs_27C_1p80V | icmr_lo | 0.163 | opamp_b fs_27C_1p80V icmr |
 | fs_27C_1p80V | icmr_hi | 1.22 | opamp_b fs_27C_1p80V icmr |
 | fs_27C_1p80V | step_in_icmr | 1 | opamp_b fs_27C_1p80V icmr |
-| fs_27C_1p80V | startup_ok | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
-| fs_27C_1p80V | i_bias_startup | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
-| fs_27C_1p80V | i_startup_branch | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
-| fs_27C_1p80V | i_startup_standing | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
-| fs_27C_1p80V | t_start | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
-| fs_27C_1p80V | startup_off_ok | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | startup_ok | 1 | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | i_bias_startup | 15.5 | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | i_startup_branch | 3.11e-20 | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | i_startup_standing | 1.44 | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | t_start | 70.2 | opamp_b fs_27C_1p80V startup |
+| fs_27C_1p80V | startup_off_ok | 1 | opamp_b fs_27C_1p80V startup |
 | fs_27C_1p98V | gain_margin | 11.6 | opamp_b fs_27C_1p98V loopgain |
 | fs_27C_1p98V | ugf_last | 152.6 | opamp_b fs_27C_1p98V loopgain |
 | fs_27C_1p98V | pm_last | 70.6 | opamp_b fs_27C_1p98V loopgain |
@@ -862,12 +862,12 @@ Monte Carlo (kit `_mm` sections, seed 20261216): sigma 1.547 mV over 64 samples,
 | fs_27C_1p98V | icmr_lo | 0.139 | opamp_b fs_27C_1p98V icmr |
 | fs_27C_1p98V | icmr_hi | 1.4 | opamp_b fs_27C_1p98V icmr |
 | fs_27C_1p98V | step_in_icmr | 1 | opamp_b fs_27C_1p98V icmr |
-| fs_27C_1p98V | startup_ok | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
-| fs_27C_1p98V | i_bias_startup | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
-| fs_27C_1p98V | i_startup_branch | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
-| fs_27C_1p98V | i_startup_standing | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
-| fs_27C_1p98V | t_start | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
-| fs_27C_1p98V | startup_off_ok | — FAILED deck failed: timepoint budget reached: 15000 of 15000 timepoints | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | startup_ok | 1 | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | i_bias_startup | 16.0 | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | i_startup_branch | 4.45e-19 | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | i_startup_standing | 1.83 | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | t_start | 72.3 | opamp_b fs_27C_1p98V startup |
+| fs_27C_1p98V | startup_off_ok | 1 | opamp_b fs_27C_1p98V startup |
 | fs_m40C_1p62V | gain_margin | 10.1 | opamp_b fs_m40C_1p62V loopgain |
 | fs_m40C_1p62V | ugf_last | 175.3 | opamp_b fs_m40C_1p62V loopgain |
 | fs_m40C_1p62V | pm_last | 70.5 | opamp_b fs_m40C_1p62V loopgain |

@@ -1,4 +1,4 @@
-# opamp_c: every table row measured twice (short form)
+# opamp_c: every table row measured twice (45 corners)
 
 First figure: the table's bench; second: fullrate/crosscheck.py (its module docstring gives each method and why each band is what it is). diff is second - first unless the band says otherwise.
 
