@@ -9,33 +9,36 @@ over 45 corners and Monte Carlo, before and after extraction.
 ## Where the study stands
 
 Two op-amps are signed off (`reports/signoff.yaml`): **opamp_a** and **opamp_b** meet all nine rows at all
-45 corners, in the Monte Carlo over the table (64 samples, 3-sigma values; offset on the upper end of its
-95 % interval) and after extraction (tt, ss/125/1.62, ff/-40/1.98), with layouts clean in Magic and
-KLayout DRC and matched by netgen. CI fails if either regresses. `reports/unmet.yaml` lists 12 (block,
-row) pairs not yet met (full run of 2026-12-16; two added when the offset row took its upper end) and 18
-entries not built: the brief's 3.3 V thick-oxide option (described in the spec, `supply_options.hv33`, not
-built). Worst value against the limit (the brief's figure equals the limit for every row but the sampler's
-added rows):
+45 corners, in the Monte Carlo over the table (64 samples, 3-sigma values; the offset row everywhere on the
+upper end of its sigma's 95 % interval, 64 samples) and after extraction (tt, ss/125/1.62, ff/-40/1.98),
+with layouts clean in Magic and KLayout DRC and matched by netgen. CI fails if either regresses.
+`reports/unmet.yaml` (full run of 2026-12-17) holds 10 (block, row) pairs not yet met and 18 entries not
+built: the brief's 3.3 V thick-oxide option (described in the spec, `supply_options.hv33`: its nine op-amp
+rows, its hold path's SNDR, and layout, DRC, LVS and post-layout of both). Worst value against the limit
+(the brief's figure equals the limit for every row but the sampler's added rows):
 
 - **opamp_a** (signed off): thinnest margins DC gain 60.3 dB at fs/125/1.62 (>= 60), post-layout PM
   60.2 deg at ss/125/1.62 (>= 60), Monte Carlo settling 19.85 ns at sf/-40/1.62 (<= 20).
-- **opamp_b** (signed off, the central block): post-layout PM 61.9 deg at ss/125/1.62; Monte Carlo offset
-  upper end 1.95 mV at sf/-40/1.62 (<= 2), settling 18.8 ns. Since the offset row holds the upper end
-  everywhere, its post-layout short form (24 samples at tt) gives 2.29 mV (sigma 1.63 mV; the schematic's
-  24 samples 1.96 mV): the signed-off block misses that row and `make layout` fails (on the list).
-- **opamp_c**: 8/9 rows at all 45 corners and every Monte Carlo row but one: offset sigma's 95 % upper
-  end 2.31 mV (<= 2; sigma 1.83 mV); at tt 2.21 mV in the corner table (64 samples). After extraction settling at ss/125/1.62 is 20.8 ns (<= 20).
-- **Hold path** (bootstrap switch buffered by opamp_b, the table's row): fails at all 45 corners, 42.6 dB
-  at tt, 22.5 dB worst (sf/-40/1.62); the transmission gate 27.1 at tt, 21.7 worst. The error budget
-  (`reports/holdpath-budget.md`) names the terms: the follower's charge kicked back onto the 1 pF node
-  (tt, ss, ff) and its input window at the 1.62 V extremes.
-- **Flip-around hold** with opamp_b (one clock pin, high 5.1 ns of 20 ns; the cell makes its phases from kit
-  devices, their order a gate of every row): 45 of 45 corners meet 54 dB before layout, 57.7 dB worst
-  (ff/27/1.62); after extraction 2 of the spec's 6 post-layout corners: tt 59.6, ff/-40/1.98 60.1, and 49.5
-  (ss/125/1.62) to 49.9 dB at the four 1.62 V corners (`reports/holdpath-flip-post.md`, budget in
-  `reports/holdpath-flip-budget.md`).
-- **Differential bottom-plate sampler**: both cells meet SNDR at all 45 corners; the device-rating row
-  (an added row, <= 1.98 V) fails at the 15 corners with a 1.98 V supply (2.11 / 2.12 V).
+- **opamp_b** (signed off, the central block): post-layout PM 61.9 deg at ss/125/1.62 (>= 60) and offset
+  upper end 1.97 mV at tt (<= 2; 64 samples of the extracted netlist); Monte Carlo offset upper end
+  1.95 mV at sf/-40/1.62 (1.87 at tt).
+- **opamp_c**: offset upper end 2.21 mV at tt in the corner table and 2.31 mV at sf/-40/1.62 in the Monte
+  Carlo (<= 2; sigma 1.83 mV); after extraction settling at ss/125/1.62 is 20.8 ns (<= 20). Every other row
+  is met at all 45 corners, in the Monte Carlo and after extraction.
+- **Hold path** (bootstrap switch buffered by opamp_b): fails at all 45 corners, 42.5 dB at tt, 22.5 dB
+  worst (sf/-40/1.62); the transmission gate 27.1 at tt, 21.7 worst; after extraction 35.9 and 23.6 dB
+  worst. The error budget (`reports/holdpath-budget.md`) names the terms: the follower's charge kicked
+  back onto the 1 pF node and its input window at the 1.62 V extremes.
+- **Flip-around hold** with opamp_b (track 5.1 ns, vref 0.55 V, its clock phases made in the cell from one
+  50 MHz clock): **45 of 45 corners meet 54 dB before layout**, 57.8 dB worst (sf/125/1.62), phases in order
+  at every corner. After extraction 2 of 6 corners: tt 59.4, ff/-40/1.98 60.0; ss/125/1.62 49.5,
+  sf/125/1.62 49.8, ss/-40/1.62 50.0, sf/-40/1.62 50.1 dB. The budget at ss/125/1.62
+  (`reports/holdpath-flip-budget.md`) spreads the loss over the charge moved onto C in hold, hold settling
+  and the load switch, each near 54 dB.
+- **Differential bottom-plate sampler**: both cells meet SNDR at all 45 corners and the common-mode row;
+  the device-rating row (an added row, <= 1.98 V) fails at the 15 corners with a 1.98 V supply (2.11 / 2.12 V).
+- Every op-amp row is measured twice at the three short-form corners (`reports/figures/opamp_*-xc.md`):
+  each difference inside its stated band.
 
 Datasheet: `reports/datasheet.md`; every table: `reports/figures/`; layouts: `reports/layout.md`,
 `reports/layout/`; the reasons behind each sizing: `reports/design-log.md`.
@@ -47,22 +50,20 @@ make run     # the full study at the default spec (creates .venv, installs requi
 make test    # the tests (same set-up, then pytest)
 ```
 
-Measured on this machine on 2026-12-16 (8 cores; `make run` alone on it, the others with other engineers'
-simulations beside them, load 8-14); the 2-core figures come from CI dry runs on a clean clone pinned with `taskset` to 2 cores
-(times include creating the venv there):
+Measured on this machine on 2026-12-17 (8 cores). `make run` ran alone on it; `make test` with other
+simulations beside it (load 6-8). The 2-core figures come from CI dry runs on a clean clone with `../shared`
+beside it, pinned with `taskset` to 2 cores, HOME empty (times include creating the venv there):
 
 | command | 8 cores | 2 cores |
 |---|---|---|
-| `make run` | 20 min 16 s (1.01x its deck floor of 1198 s) | not measured: its 9 600 deck-seconds put its floor near 80 min |
-| `make test` (263 tests, one pytest-xdist process per core) | 3 min 32 s (252 tests, before the last merges) | 315 s |
-| `make check` | 52 s (1.02x its floor: 403 deck-seconds) | 222 s (floor 202 s) |
-| `make quick` | 5 s | not measured |
-| `bash .ci/run` | not measured | 812-938 s (13.5-15.6 min) in four dry runs at the session's end |
+| `make run` | 33 min 4 s (1984 s, 1.01x its deck floor: 2236 decks, 15 678 deck-seconds) | not measured: its deck-seconds put its floor near 2 h 10 min |
+| `make test` (551 tests, one pytest-xdist process per core) | 3 min 14 s (6 processes) | 392 s |
+| `make check` | not measured alone | 309 s |
+| `bash .ci/run` | not measured | 1048 s (17.5 min) at f37ad48, load 3-7; 1611 s at the session's start, load 10-16 |
 
-What `make run` spends its 20 minutes on (deck-seconds of one run): op-amp benches at 45 corners and the
-short-form pre/post-layout decks 20 %, the differential sampler 25 %, the Monte Carlo over the table 19 %,
-the hold path and the flip-around hold 31 % (the extracted flip-around decks took 650-750 s each; since issue 24
-the flip runs six of them, at its own post-layout corners, 470-610 s each on a loaded machine; not timed in a full run).
+What `make run` spends its time on: op-amp benches at 45 corners with their cross-checks, the Monte Carlo
+over the table, the differential sampler, the hold paths (buffered, and switch-only at 45 corners) and the
+flip-around hold (its six extracted decks take 470-610 s each).
 Every flow step ends with a line giving its decks' summed seconds, the floor they set on the workers and
 the wall time (`fullrate/sim.py` load_line); `reports/benchmark.md` (`make bench`) sets the study's time
 beside raw ngspice on the same decks.
