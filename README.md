@@ -57,7 +57,7 @@ beside it, pinned with `taskset` to 2 cores, HOME empty (times include creating 
 | command | 8 cores | 2 cores |
 |---|---|---|
 | `make run` | 33 min 4 s (1984 s, 1.01x its deck floor: 2236 decks, 15 678 deck-seconds) | not measured: its deck-seconds put its floor near 2 h 10 min |
-| `make test` (551 tests, one pytest-xdist process per core) | 3 min 14 s (6 processes) | 392 s |
+| `make test` (558 tests, one pytest-xdist process per core) | 3 min 30 s (5 processes) | 392 s (551 tests), 524 s (558, loaded) |
 | `make check` | not measured alone | 309 s |
 | `bash .ci/run` | not measured | 1303 s (21.7 min) at b5864d3 (a 5-process test run on the other cores during its tests); 1048 s at f37ad48, load 3-7; 1611 s at the session's start, load 10-16 |
 
