@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from fullrate import spec
+from fullrate import brief, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -18,12 +18,8 @@ BAD = json.loads((CASES / "bad_options.json").read_text())
 
 
 def brief_text() -> str:
-    """The user's brief: shared/reference/brief.txt beside the clone (CI) or beside the worktrees."""
-    for d in (ROOT.parent, ROOT.parent.parent):
-        p = d / "shared" / "reference" / "brief.txt"
-        if p.exists():
-            return p.read_text()
-    raise AssertionError("shared/reference/brief.txt not found beside the repository")
+    """The user's brief, found as every other reader finds it (fullrate.brief: FULLRATE_SHARED or ../shared)."""
+    return brief.read()
 
 
 @pytest.fixture
