@@ -34,3 +34,13 @@ def fresh_netlists(tmp_path_factory):
         flow.BUILD = old
     assert all(p.is_relative_to(out) for p in paths.values()), paths
     return paths
+
+
+@pytest.fixture
+def own_list(tmp_path, monkeypatch):
+    """Rows held against an empty list of figures not yet met of the test's own (never reports/unmet.yaml,
+    never regenerated), with no block signed off; a test that needs a signed block sets its own."""
+    from fullrate import check, unmet
+    monkeypatch.setattr(unmet, "UNMET", tmp_path / "unmet.yaml")
+    monkeypatch.setattr(check, "REGENERATE", False)
+    monkeypatch.setattr(check, "signoff_blocks", lambda: [])

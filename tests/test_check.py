@@ -9,11 +9,9 @@ def s():
     return spec.load()
 
 
-@pytest.fixture(autouse=True)
-def empty_list(tmp_path, monkeypatch):
-    """Each test holds its rows against its own list of figures not yet met (empty unless written)."""
-    monkeypatch.setattr(unmet, "UNMET", tmp_path / "unmet.yaml")
-    monkeypatch.setattr(check, "REGENERATE", False)
+# each test holds its rows against its own list (empty unless written), no block signed unless it says
+# so (conftest.own_list)
+pytestmark = pytest.mark.usefixtures("own_list")
 
 
 def measured(corner="tt_27C_1p80V", **over):

@@ -18,7 +18,7 @@ import numpy as np
 import pytest
 
 from fullrate import benches as B
-from fullrate import check, sim, unmet
+from fullrate import check, sim
 from fullrate import crosscheck as X
 from fullrate import spec as S
 from fullrate.netlist import render
@@ -137,10 +137,7 @@ def test_a_failed_cross_check_deck_fails_its_rows(run):
     assert rows[("i_amp", "quiet tran")]["error"].startswith("deck failed")
 
 
-def test_a_difference_outside_its_band_fails_the_run_named(run, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(unmet, "UNMET", tmp_path / "unmet.yaml")
-    monkeypatch.setattr(check, "REGENERATE", False)
-    monkeypatch.setattr(check, "signoff_blocks", lambda: [])
+def test_a_difference_outside_its_band_fails_the_run_named(run, own_list, capsys):
     good = X.check_rows(list(rows_of(run).values()))
     assert all(r["pass"] for r in good) and {r["block"] for r in good} == {"opamp_b-xc"}
     assert check.finish(run["spec"], good, [], "t", 0) == 0
@@ -229,13 +226,10 @@ def test_pelgrom_uses_the_kits_coefficients():
     assert X.pelgrom({}, dev, {"M1": 2e-3, "M4": 1e-3}) == pytest.approx(want)
 
 
-def test_check_run_holds_the_cross_check_rows(run, tmp_path, monkeypatch):
+def test_check_run_holds_the_cross_check_rows(run, own_list, monkeypatch):
     """check.run (make check / make run) runs the cross-check beside the benches and judges its rows,
     offset rows included (the offset Monte Carlo's samples reach the cross-check), and writes its tables;
     the benches and decks are this module's (no new simulation)."""
-    monkeypatch.setattr(unmet, "UNMET", tmp_path / "unmet.yaml")
-    monkeypatch.setattr(check, "REGENERATE", False)
-    monkeypatch.setattr(check, "signoff_blocks", lambda: [])
     res, spec = run["res"], run["spec"]
     bench = {k: v for k, v in res.items() if k.startswith("opamp_b ")}
 

@@ -30,12 +30,8 @@ def sp():
     return S.load()
 
 
-@pytest.fixture(autouse=True)
-def own_list(tmp_path, monkeypatch):
-    """Each test holds its rows against an empty list of figures not yet met of its own, no block signed."""
-    monkeypatch.setattr(unmet, "UNMET", tmp_path / "unmet.yaml")
-    monkeypatch.setattr(check, "REGENERATE", False)
-    monkeypatch.setattr(check, "signoff_blocks", lambda: [])
+# each test holds its rows against an empty list of its own, no block signed (conftest.own_list)
+pytestmark = pytest.mark.usefixtures("own_list")
 
 
 def edge(row: dict, d: float, side: str) -> float:
