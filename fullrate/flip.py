@@ -634,17 +634,24 @@ def main(argv=None) -> int:
         res = json.loads((FDIR / "pre_all.json").read_text())
         write_report(spec, res, a.opamp, REPORTS / "holdpath-flip.md", f"Flip-around hold, pre-layout, {len(res)} corners")
         return 0
-    nl = netlists(spec, a.opamp, op, FDIR / "netlists")
     corners = all_corners(spec) if a.all else short_corners(spec)
     t0 = time.time()
-    res = run(spec, corners, nl["frontend"], opamp=a.opamp)
-    FDIR.mkdir(parents=True, exist_ok=True)
-    (FDIR / f"pre_{'all' if a.all else 'short'}.json").write_text(json.dumps(res, indent=1, default=str))
+    res = pre_layout(spec, corners, a.opamp, op, "all" if a.all else "short")
     out = Path(a.out) if a.out else REPORTS / f"holdpath-flip{'' if a.all else '-short'}.md"
     write_report(spec, res, a.opamp, out, f"Flip-around hold, pre-layout, {len(corners)} corners",
                  note=f"Run time {time.time() - t0:.0f} s.")
     print(f"flip: {out}", file=sys.stderr)
     return 0 if all(r["pass"] for r in table_rows(spec, res, "th_flip")) else 1
+
+
+def pre_layout(spec: dict, corners: list[dict], opamp: str, opamp_path: Path, name: str) -> dict:
+    """The pre-layout FFT (kT/C on) of frontend_flip with this op-amp at `corners`; the results are also
+    written to build/flip/pre_<name>.json (the datasheet and the flow read them)."""
+    nl = netlists(spec, opamp, opamp_path, FDIR / "netlists")
+    res = run(spec, corners, nl["frontend"], opamp=opamp)
+    FDIR.mkdir(parents=True, exist_ok=True)
+    (FDIR / f"pre_{name}.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
 
 
 def budget_run(spec: dict, corner: dict, fe_path: Path, post: bool, quiet: bool = False) -> dict:

@@ -186,15 +186,11 @@ def flip_short(spec: dict, paths: dict) -> int:
     """make check's flip-around hold: the pre-layout FFT (kT/C on, the cell's own clock phases) with the
     central op-amp at the short corners, rows th_flip held to the SNDR row and the phase order, and to the
     list like every other row (the layout and the extracted decks run in `make run` and `make flip-layout`)."""
-    import json
     import time
     from . import check, flip
     from .spec import short_corners
     t0 = time.time()
-    nl = flip.netlists(spec, f"opamp_{CENTRAL}", paths[CENTRAL], flip.FDIR / "netlists")
-    res = flip.run(spec, short_corners(spec), nl["frontend"], opamp=f"opamp_{CENTRAL}")
-    flip.FDIR.mkdir(parents=True, exist_ok=True)
-    (flip.FDIR / "pre_short.json").write_text(json.dumps(res, indent=1, default=str))
+    res = flip.pre_layout(spec, short_corners(spec), f"opamp_{CENTRAL}", paths[CENTRAL], "short")
     rows = flip.table_rows(spec, res, "th_flip")
     return check.finish(spec, rows, [r["deck"] for r in rows if not r["ran"]], "flip-around hold (short form)",
                         time.time() - t0, summary_file=True)
